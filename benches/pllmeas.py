@@ -1,0 +1,212 @@
+"""Measurements on the waveforms of the PLL's transistor runs.
+
+Every function takes sampled waveforms (time in seconds, values in volts or amperes) or edge
+times, and returns one figure. An input that is missing, empty, too short, not finite or not in
+time order raises MeasureError: a measurement that cannot be made is never a number.
+
+Sign conventions (used by every bench that imports this module):
+- phase error = t(div edge) - t(ref edge) at the detector: positive when the divider is late;
+- supply current = current drawn from the supply (positive), so power is vdd * mean(current).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or edge list from which a figure cannot be measured."""
+
+
+def _array(x, name: str, minimum: int = 2) -> np.ndarray:
+    if x is None:
+        raise MeasureError(f"{name}: missing")
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1 or a.size < minimum:
+        raise MeasureError(f"{name}: needs at least {minimum} samples, got {a.size}")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{name}: holds a value that is not finite")
+    return a
+
+
+def _times(x, name: str, minimum: int = 2) -> np.ndarray:
+    a = _array(x, name, minimum)
+    if np.any(np.diff(a) <= 0):
+        raise MeasureError(f"{name}: times are not strictly increasing")
+    return a
+
+
+def crossings(t, v, level: float, edge: str = "rise") -> np.ndarray:
+    """Times where v crosses level, rising or falling, by linear interpolation."""
+    t = _times(t, "time")
+    v = _array(v, "signal")
+    if v.size != t.size:
+        raise MeasureError("time and signal differ in length")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = v > level
+    if edge == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_frequency(edges) -> float:
+    """Mean frequency (Hz) of a train of like edges."""
+    e = _times(edges, "edges")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+def phase_errors(ref_edges, div_edges, ref_period: float) -> np.ndarray:
+    """For each reference edge, t(div) - t(ref) of the nearest divider edge.
+
+    A reference edge with no divider edge within half a reference period gives NaN (no
+    comparison: out of lock)."""
+    r = _times(ref_edges, "reference edges", 1)
+    d = _times(div_edges, "divider edges", 1)
+    if not ref_period > 0:
+        raise MeasureError("reference period must be positive")
+    j = np.clip(np.searchsorted(d, r), 1, d.size - 1) if d.size > 1 else np.zeros(r.size, int)
+    cand = np.stack([d[j - 1], d[j]]) if d.size > 1 else np.stack([d[j], d[j]])
+    best = cand[np.argmin(np.abs(cand - r), axis=0), np.arange(r.size)]
+    err = best - r
+    err[np.abs(err) > ref_period / 2] = np.nan
+    return err
+
+
+def locked_cycles(errors, limit: float) -> int:
+    """Reference cycles at the end of the run, in a row, with |phase error| <= limit."""
+    e = np.asarray(errors if errors is not None else [], dtype=float)
+    if e.ndim != 1 or e.size == 0:
+        raise MeasureError("phase errors: none")
+    if not limit > 0:
+        raise MeasureError("limit must be positive")
+    ok = np.abs(e) <= limit  # NaN compares False: no comparison is no lock
+    n = 0
+    for good in ok[::-1]:
+        if not good:
+            break
+        n += 1
+    return n
+
+
+def cycle_counts(ref_edges, osc_edges) -> np.ndarray:
+    """Oscillator edges counted in each reference cycle [ref_k, ref_k+1)."""
+    r = _times(ref_edges, "reference edges")
+    o = _times(osc_edges, "oscillator edges")
+    if o[0] > r[0] or o[-1] < r[-1]:
+        raise MeasureError("oscillator edges do not span the reference cycles")
+    return np.diff(np.searchsorted(o, r))
+
+
+def count_error(ref_edges, osc_edges, n: int) -> int:
+    """Largest |count - n| over the reference cycles given (the worst cycle)."""
+    if n < 1:
+        raise MeasureError("division ratio must be positive")
+    c = cycle_counts(ref_edges, osc_edges)
+    return int(np.max(np.abs(c - n)))
+
+
+def correction_pct(errors, cycles: int = 10) -> float:
+    """Share (%) of the first phase error removed after `cycles` reference cycles.
+
+    100 % is full correction; a correction of the wrong sign gives a negative share."""
+    e = np.asarray(errors if errors is not None else [], dtype=float)
+    if e.ndim != 1 or e.size <= cycles:
+        raise MeasureError(f"phase errors: need more than {cycles}")
+    e0, ek = e[0], e[cycles]
+    if not (np.isfinite(e0) and np.isfinite(ek)) or e0 == 0:
+        raise MeasureError("first or last phase error is missing or zero")
+    return float((e0 - ek) / e0 * 100.0)
+
+
+def static_phase_error(errors) -> float:
+    """Mean of the phase errors (s), signed; the row takes its magnitude."""
+    e = _array(errors, "phase errors", 4)
+    return float(np.mean(e))
+
+
+def ref_spur_dbc(osc_edges, fref: float) -> float:
+    """Reference spur (dBc) from the phase modulation of the output's edges.
+
+    The time-interval error of the edges (edge times less a straight line, so the mean
+    frequency is removed) is fitted with a sinusoid at fref; its amplitude A (s) is a phase
+    modulation of index beta = 2*pi*f0*A, whose first sidebands stand at 20*log10(beta/2)."""
+    o = _times(osc_edges, "oscillator edges", 8)
+    if not fref > 0:
+        raise MeasureError("reference frequency must be positive")
+    span = o[-1] - o[0]
+    if span * fref < 2:
+        raise MeasureError("edges span fewer than two reference cycles")
+    f0 = mean_frequency(o)
+    k = np.arange(o.size, dtype=float)
+    tk = k / f0  # ideal edge times: the mean frequency is removed with the straight line
+    basis = np.column_stack([np.ones_like(k), k,
+                             np.cos(2 * math.pi * fref * tk), np.sin(2 * math.pi * fref * tk)])
+    coef, *_ = np.linalg.lstsq(basis, o, rcond=None)
+    amp = math.hypot(coef[2], coef[3])
+    beta = 2 * math.pi * f0 * amp
+    if beta <= 0:
+        return -300.0
+    return 20 * math.log10(beta / 2)
+
+
+def average_power(t, i_drawn, vdd: float, t0: float, t1: float) -> float:
+    """Mean power (W) from the supply over [t0, t1]; i_drawn is the current drawn (positive)."""
+    t = _times(t, "time")
+    i = _array(i_drawn, "supply current")
+    if i.size != t.size:
+        raise MeasureError("time and current differ in length")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("power window lies outside the run")
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2:
+        raise MeasureError("power window holds fewer than two samples")
+    tw, iw = t[m], i[m]
+    mean_i = float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+    if mean_i <= 0:
+        raise MeasureError("the supply delivers no power: current sign or probe is wrong")
+    return vdd * mean_i
+
+
+def read_wrdata(path, names) -> dict:
+    """Reads an ngspice `wrdata` file of the vectors `names`, in that order.
+
+    wrdata writes a (time, value) pair of columns for each vector, with no header row (the
+    decks leave wr_vecnames unset); every row must hold exactly those columns, all numbers,
+    and the times of each pair must agree. Of a time point that ngspice writes twice (at a
+    breakpoint) the last row is kept; time running backwards fails."""
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f if ln.strip()]
+    except OSError as exc:
+        raise MeasureError(f"{path}: {exc.strerror}") from exc
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    width = 2 * len(names)
+    rows = []
+    for n, ln in enumerate(lines, 1):
+        parts = ln.split()
+        if len(parts) != width:
+            raise MeasureError(f"{path}: row {n} has {len(parts)} columns, expected {width}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError as exc:
+            raise MeasureError(f"{path}: row {n} is not numeric") from exc
+    data = np.array(rows)
+    t = data[:, 0]
+    if not np.allclose(data[:, 0::2], t[:, None], rtol=0, atol=1e-18):
+        raise MeasureError(f"{path}: the vectors' times disagree")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    keep = np.append(np.diff(t) > 0, True)  # ngspice repeats a time point at breakpoints
+    out = {"time": _times(t[keep], f"{path}: time")}
+    for k, name in enumerate(names):
+        out[name] = _array(data[keep, 2 * k + 1], f"{path}: {name}")
+    return out

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Writes the PNGs in docs/plots/ from the last bench runs in build/ (make plots).
+
+- tuning_tt.png: the eight bands' tuning curves, from the vco bench at tt
+  (build/signoff/pll.sim.vco/spec/vco/tt/run.log, made by `make vco`);
+- lock_tt.png: the lock transient at tt, from the loop bench
+  (build/signoff/pll.sim.loop/spec/loop/tt/lock.txt, made by `make lock`).
+Each plot's title names the run and says that it comes from the transistor schematic.
+"""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+import pllmeas as pm  # noqa: E402
+import vcomeas  # noqa: E402
+
+OUT = ROOT / "docs" / "plots"
+VCO_LOG = ROOT / "build/signoff/pll.sim.vco/spec/vco/tt/run.log"
+LOCK_DIR = ROOT / "build/signoff/pll.sim.loop/spec/loop/tt"
+
+
+def tuning():
+    table = vcomeas.read_table(VCO_LOG.read_text())
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in sorted(table):
+        v, f = zip(*table[band])
+        ax.plot(v, f, "o-", ms=3, label=f"band {band}")
+    ax.axhspan(400, 800, color="0.9", zorder=0, label="400 … 800 MHz")
+    ax.set_xlabel("vint (V), vp at rest")
+    ax.set_ylabel("frequency (MHz)")
+    ax.set_title("Tuning curves, tt: vco bench, transistor schematic", fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(OUT / "tuning_tt.png")
+
+
+def lock_transient():
+    data = pm.read_wrdata(LOCK_DIR / "lock.txt", ["ref", "div", "lo_i_p", "i(vdd)", "vint", "vp"])
+    t = data["time"]
+    half = 0.9
+    ref = pm.crossings(t, data["ref"], half, "rise")
+    ref = ref[ref > 2 * loop.TREF - loop.TREF / 4]
+    err = pm.phase_errors(ref, pm.crossings(t, data["div"], half, "rise"), loop.TREF)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    a1.plot(ref * 1e6, err * 1e12, ".-", ms=3)
+    a1.axhspan(-300, 300, color="0.9", zorder=0, label="±300 ps (lock)")
+    a1.set_ylabel("phase error (ps)")
+    a1.legend(fontsize=8)
+    a1.grid(alpha=0.3)
+    a2.plot(t * 1e6, data["vint"], label="vint")
+    a2.plot(t * 1e6, data["vp"], label="vp", lw=0.5)
+    a2.set_xlabel("time (µs)")
+    a2.set_ylabel("V")
+    a2.legend(fontsize=8)
+    a2.grid(alpha=0.3)
+    a1.set_title("Lock transient, tt, N = 16: loop bench (lock_tt), transistor schematic",
+                 fontsize=10)
+    fig.tight_layout()
+    fig.savefig(OUT / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    tuning()
+    lock_transient()
+    print(f"wrote {OUT}/tuning_tt.png and lock_tt.png")

@@ -3,7 +3,7 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup test unit lock lock-full vco plots clean
+.PHONY: setup test unit lock loop vco plots clean
 
 setup:                 ## all set-up on a fresh machine (Debian and Python packages)
 	bash tools/setup.sh
@@ -14,11 +14,11 @@ test: setup            ## what CI runs: the tests and every sign-off configurati
 unit: setup            ## the project's own tests alone
 	$(PY) -m pytest -q tests
 
-lock: setup            ## the main job: the whole loop on transistors at typical, its figures
-	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
+lock: setup            ## the main job: the whole loop locking on transistors at tt (about 35 min),
+	bash tools/record_lock.sh $(CORNER)   # figures printed and recorded in docs/runs/
 
-lock-full: setup       ## the full transistor lock at tt, timed and recorded in docs/runs/
-	bash tools/record_lock.sh $(CORNER)
+loop: setup            ## the sign-off loop bench (its two-run form) at one corner
+	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
 
 vco: setup             ## the oscillator bench at one corner
 	$(SIGNOFF) sim signoff/pll.toml vco --corner $(CORNER)

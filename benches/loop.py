@@ -1,23 +1,36 @@
 #!/usr/bin/env python3
-"""The loop bench: the whole PLL closed on transistors at one corner, N = 16 (800 MHz).
+"""The loop bench: the whole PLL closed at one corner, N = 16 (800 MHz).
 
 signoff runs this as the command bench `loop` (signoff/pll.toml) once a corner, with
-SIGNOFF_HEADER (kit models and corner), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (the
-run folder) set. Every deck it writes includes those two files and the parents from analog/.
-It makes two transistor runs, both named in its output:
+SIGNOFF_HEADER (kit models and corner), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (the run
+folder) and SIGNOFF_VDD set; every deck it writes includes those two files and the parents from
+analog/. `make lock` runs the full form with the same models and cells, prepared by
+benches/sim_block.sh --prepare. Runs, each named in the output:
 
-  char_<corner>  the oscillator as it sits in the loop (bias, vreg, ring_vco, four buffers with
-                 20 fF each): every band at vint = vmid, then the band whose frequency there is
-                 nearest 800 MHz (the band search's choice) at two more points, and the vint for
-                 800 MHz by interpolation. This is the preset, as calibration would leave it.
-  lock_<corner>  pll_core closed, from that band, trim code 5 and that vint (an initial
-                 condition on the integral capacitor), with the divider released 1 ns after the
-                 reference edge: the first comparison has a phase error of over 1 ns. It runs
-                 60 reference cycles from the first comparison.
+  char_<c>    the oscillator as it sits in the loop (bias, vreg, ring_vco, four buffers with
+              20 fF): every band at vint = vmid, the band nearest 800 MHz there (the band
+              search's choice), three vint points in it, then long points at the
+              interpolated vint, refined by secant steps, with vp -/+ 50 mV there for Kvp:
+              the preset that calibration would leave, and the behavioural oscillator's fit.
+  align_<c>   pll_core with the loop open, up to the divider's first edge after release: the
+              reference's phase is then set so that the first comparison has the error wanted.
 
+Form `full` (the specification's whole-loop run; `make lock`):
+  full_<c>    pll_core on transistors, closed from preset band, trim 5 and vint, with a first
+              phase error of about 1.1 ns at the detector (divider late), for CYCLES
+              reference cycles. Every figure comes from this run.
+Form `two-run` (the specification's stand-in when the full run takes over 30 minutes a
+corner; the recorded run time is in docs/runs/):
+  settle_<c>  bias, PFD, both pumps, cint and the reference buffer on transistors, with the
+              oscillator and divider behavioural (benches/behav/osc_div_behav.spice, fitted in
+              char_<c>); same start as full_<c>: locked_cycles, static_phase_error_ps.
+  step_<c>    pll_core on transistors alone, started in lock at the vint that settle_<c> ends
+              at, STEADY cycles in lock, then the reference advanced by 1 ns, and STEP_CYCLES
+              more: count_error, ref_spur_dbc and power_mw over the steady cycles,
+              correction_pct over the ten cycles after the step.
 Figures (names fixed by the locked rows): locked_cycles, count_error, correction_pct,
-ref_spur_dbc, static_phase_error_ps, power_mw, all from lock_<corner>. The run stops with a
-non-zero exit when a simulation fails or a figure cannot be measured.
+ref_spur_dbc, static_phase_error_ps, power_mw. The bench exits non-zero when a simulation
+fails or a figure cannot be measured.
 """
 from __future__ import annotations
 
@@ -39,20 +52,27 @@ NDIV = 16
 FTARGET = NDIV * FREF
 VMID = 0.9               # the bias's vmid (docs/blocks.md): band search presets vint there
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (the lock rows' definition)
-CYCLES = 60              # reference cycles run from the first comparison
+CYCLES = 50              # full and settling runs: comparisons after the loop closes
 HOLD_WINDOW = 32         # cycles at the end over which spur, offset, count and power are taken
-PHASE_STEP = 1.0e-9      # the divider is released this long after a reference edge
-TRIM = 5                 # cp_prop's nominal code, no trim
+FIRST_ERROR = 1.2e-9     # first phase error of the full and settling runs, set at the reference
+                         # source (about 1.1 ns at the detector, after the reference buffer)
+STEADY = 5               # step run: comparisons in lock before the step
+STEP_CYCLES = 10         # step run: comparisons after the 1 ns step
+STEP = 1.0e-9
+TRIM = 5                 # cp_prop's nominal code: no trim
+REFINE_TOL = 0.25e6      # the preset vint puts the oscillator within this of 800 MHz
+REFINE_RUNS = 4
+DVP = 0.05               # vp steps for the proportional gain
+T_RING = 2e-9            # ring_on rises
+T_REL = 20.3e-9          # the divider is released (its first edge comes N cycles later)
+TMAX = 25e-12            # largest time step of a transistor run: 50 a cycle at 800 MHz
 PARENTS = ["ring_core", "ring_vco", "divider", "pll_core"]
 OUTPUTS = ["lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n"]
+PROBES = ["ref", "div", "lo_i_p", "i(vdd)", "vint", "vp"]
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def spiceinit(folder: Path) -> None:
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
 
 
 def run_ngspice(folder: Path, name: str, text: str) -> str:
@@ -67,12 +87,11 @@ def run_ngspice(folder: Path, name: str, text: str) -> str:
     return log
 
 
-def head(env: dict, core: str) -> str:
+def head(env: dict, behavioural: bool = False) -> str:
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    if core == "behav":
-        lines.append(f".include {ROOT}/benches/behav/pll_core_behav.spice")
-    else:
-        lines += [f".include {ROOT}/analog/{p}.spice" for p in PARENTS]
+    lines += [f".include {ROOT}/analog/{p}.spice" for p in PARENTS]
+    if behavioural:
+        lines.append(f".include {ROOT}/benches/behav/osc_div_behav.spice")
     return "\n".join(lines)
 
 
@@ -85,146 +104,290 @@ def band_bits(band: int) -> list[int]:
     return [(band >> k) & 1 for k in range(3)]
 
 
+def pwl(points) -> str:
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def step_wave(t: float, before, after) -> str:
+    return pwl([(0, before), (t - 50e-12, before), (t + 50e-12, after)])
+
+
+def crossings_of(data: dict, name: str, vdd: float) -> np.ndarray:
+    return pm.crossings(data["time"], data[name], vdd / 2, "rise")
+
+
 # ---------------------------------------------------------------- characterisation
 
-def char_deck(env: dict, points: list[tuple[int, float]]) -> str:
-    """Oscillator in its loop surroundings; one transient a point, each printing its frequency."""
-    body = [f"char_{env['corner']}: oscillator as in the loop", head(env, "transistor"),
+def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: float) -> str:
+    """Oscillator in its loop surroundings, one transient: after 35 ns of start-up (the
+    regulator's hand-over from its dummy load), one segment of t_seg a point; each segment
+    sets band, vint and vp's offset from vmid."""
+    t0 = 35e-9
+    v = env["vdd"]
+    band_pts = [[(0, band_bits(segments[0]["band"])[k] * v)] for k in range(3)]
+    vint_pts, dvp_pts = [(0, segments[0]["vint"])], [(0, segments[0].get("dvp", 0.0))]
+    for i, seg in enumerate(segments[1:], 1):
+        t = t0 + i * t_seg
+        prev = segments[i - 1]
+        for k in range(3):
+            band_pts[k] += [(t - 50e-12, band_bits(prev["band"])[k] * v),
+                            (t + 50e-12, band_bits(seg["band"])[k] * v)]
+        vint_pts += [(t - 50e-12, prev["vint"]), (t + 50e-12, seg["vint"])]
+        dvp_pts += [(t - 50e-12, prev.get("dvp", 0.0)), (t + 50e-12, seg.get("dvp", 0.0))]
+    body = [f"{name}: oscillator as in the loop", head(env),
             "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
             "xbias vdd 0 en ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
             "xvreg vdd 0 en ring_on vref_reg vring vreg",
             "Rbp ibp 0 100k", "Rbi ibi 0 100k",
             "Ven en_s 0 {vdd}", kit_buffer("ben", "en_s", "en"),
-            "Vron ron_s 0 pwl(0 0 2n 0 2.1n {vdd})", kit_buffer("bron", "ron_s", "ring_on"),
-            "Vint vint 0 0.9",
-            "xvco vdd 0 vring ring_on vint vmid b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n ring_vco",
+            "Vron ron_s 0 " + step_wave(T_RING, 0, v), kit_buffer("bron", "ron_s", "ring_on"),
+            "Vint vint 0 " + pwl(vint_pts),
+            "Vvp vp vmid " + pwl(dvp_pts),
+            "xvco vdd 0 vring ring_on vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n ring_vco",
             "xbip vdd 0 vring n0p n0n ring_on lo_i_p buf_cml2cmos",
             "xbqp vdd 0 vring n2p n2n ring_on lo_q_p buf_cml2cmos",
             "xbin vdd 0 vring n0n n0p ring_on lo_i_n buf_cml2cmos",
-            "xbqn vdd 0 vring n2n n2p ring_on lo_q_n buf_cml2cmos"]
+            "xbqn vdd 0 vring n2n n2p ring_on lo_q_n buf_cml2cmos",
+            "xdclk lo_i_p 0 0 vdd vdd dclk sky130_fd_sc_hd__buf_2"]
     body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
     for k in range(3):
-        body += [f"Vb{k} bs{k} 0 0", kit_buffer(f"bb{k}", f"bs{k}", f"b{k}")]
-    body += [".options method=trap", ".control"]
-    for i, (band, vint) in enumerate(points):
-        bits = band_bits(band)
-        body += [f"alter vb{k} dc = {bits[k] * env['vdd']}" for k in range(3)]
-        body += [f"alter vint dc = {vint}",
-                 "tran 5p 26n 0 20p",
-                 "meas tran ta when v(lo_i_p)=0.9 rise=8",
-                 "meas tran tb when v(lo_i_p)=0.9 rise=18",
-                 "let f = 10/(tb-ta)",
-                 f'echo "point {i} {band} {vint} $&f"',
-                 "destroy all"]
-    body += ["quit", ".endc", ".end"]
+        body += [f"Vb{k} bs{k} 0 " + pwl(band_pts[k]), kit_buffer(f"bb{k}", f"bs{k}", f"b{k}")]
+    t_stop = t0 + len(segments) * t_seg
+    body += [".options method=trap klu", ".control", f"tran 5p {t_stop:.6g} 0 {tmax:.3g}",
+             "wrdata osc.txt v(lo_i_p)", "quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
-def parse_points(log: str, n: int) -> dict[int, float]:
-    got = {}
-    for ln in log.splitlines():
-        p = ln.split()
-        if len(p) == 5 and p[0] == "point":
-            got[int(p[1])] = float(p[4])
-    if len(got) != n:
-        raise BenchError(f"characterisation: {n - len(got)} of {n} points gave no frequency")
-    return got
+def segment_frequencies(folder: Path, n: int, t_seg: float, vdd: float) -> list[float]:
+    """Mean frequency of lo_i_p in each segment, from 3 ns after its change to its end;
+    0 where a segment holds fewer than three edges (too slow, or stopped)."""
+    data = pm.read_wrdata(folder / "osc.txt", ["lo_i_p"])
+    edges = crossings_of(data, "lo_i_p", vdd)
+    out = []
+    for i in range(n):
+        lo, hi = 35e-9 + i * t_seg + 3e-9, 35e-9 + (i + 1) * t_seg
+        e = edges[(edges >= lo) & (edges <= hi)]
+        out.append(pm.mean_frequency(e) if e.size >= 3 else 0.0)
+    return out
 
 
-def characterise(env: dict, folder: Path) -> tuple[int, float, dict]:
-    mid = [(b, VMID) for b in range(8)]
-    f_mid = parse_points(run_ngspice(folder, "char_bands", char_deck(env, mid)), 8)
-    band = min(range(8), key=lambda b: abs(f_mid[b] - FTARGET))
-    pts = [(band, VMID - 0.15), (band, VMID + 0.15)]
-    f_pts = parse_points(run_ngspice(folder, "char_band", char_deck(env, pts)), 2)
-    v = np.array([VMID - 0.15, VMID, VMID + 0.15])
-    f = np.array([f_pts[0], f_mid[band], f_pts[1]])
-    if np.any(np.diff(f) <= 0):
-        raise BenchError(f"band {band}: frequency does not rise with vint: {f}")
-    coef = np.polyfit(v, f, 2)
+def characterise(env: dict, folder: Path) -> dict:
+    vdd = env["vdd"]
+    scan = [{"band": b, "vint": VMID} for b in range(8)]
+    run_ngspice(folder, f"char_{env['corner']}_scan", char_deck(env, "scan", scan, 12e-9, TMAX))
+    f_scan = segment_frequencies(folder, 8, 12e-9, vdd)
+    if max(f_scan) <= 0:
+        raise BenchError("characterisation: the oscillator did not run in any band")
+    band = min(range(8), key=lambda b: abs(f_scan[b] - FTARGET) if f_scan[b] > 0 else 1e30)
+    pts = [{"band": band, "vint": VMID - 0.15}, {"band": band, "vint": VMID},
+           {"band": band, "vint": VMID + 0.15}]
+    run_ngspice(folder, f"char_{env['corner']}_band", char_deck(env, "band", pts, 15e-9, TMAX))
+    f = segment_frequencies(folder, 3, 15e-9, vdd)
+    v3, f3 = np.array([VMID - 0.15, VMID, VMID + 0.15]), np.array(f)
+    if np.any(f3 <= 0) or np.any(np.diff(f3) <= 0):
+        raise BenchError(f"band {band}: frequency does not rise with vint: {f3 / 1e6} MHz")
+    coef = np.polyfit(v3, f3, 2)
     roots = [r.real for r in np.roots(coef - np.array([0, 0, FTARGET]))
-             if abs(r.imag) < 1e-9 and 0.4 <= r.real <= 1.4]
+             if abs(r.imag) < 1e-9 and 0.45 <= r.real <= 1.35]
     if not roots:
-        raise BenchError(f"band {band}: 800 MHz lies outside vint 0.4 .. 1.4 V ({f / 1e6} MHz)")
+        raise BenchError(f"band {band}: 800 MHz lies outside vint 0.45 .. 1.35 V ({f3 / 1e6} MHz)")
     vint0 = min(roots, key=lambda r: abs(r - VMID))
     kvi = float(np.polyval(np.polyder(coef), vint0))
-    return band, float(vint0), {"f_mid": f_mid, "kvi": kvi}
+    # refine: a finer step, secant steps on the local slope, until the frequency is within
+    # REFINE_TOL of 800 MHz (at most REFINE_RUNS runs); each run also takes vp -/+ DVP there
+    vint, f_ref, kvp = float(vint0), 0.0, 0.0
+    for i in range(REFINE_RUNS):
+        segs = [{"band": band, "vint": vint}, {"band": band, "vint": vint, "dvp": -DVP},
+                {"band": band, "vint": vint, "dvp": DVP}]
+        run_ngspice(folder, f"char_{env['corner']}_refine{i}",
+                    char_deck(env, f"refine{i}", segs, 25e-9, 10e-12))
+        f_ref, f_lo, f_hi = segment_frequencies(folder, 3, 25e-9, vdd)
+        if min(f_ref, f_lo, f_hi) <= 0:
+            raise BenchError(f"characterisation: no frequency at vint {vint:.4f} V")
+        kvp = (f_hi - f_lo) / (2 * DVP)
+        if abs(f_ref - FTARGET) <= REFINE_TOL:
+            break
+        vint += (FTARGET - f_ref) / kvi
+    else:
+        raise BenchError(f"characterisation: {f_ref / 1e6:.3f} MHz after {REFINE_RUNS} refining runs")
+    return {"band": band, "vint": vint, "kvi": kvi, "kvp": float(kvp), "f_scan": f_scan,
+            "f_ref": f_ref, "vint0": float(vint0), "coef": coef, "refine_runs": i + 1}
 
 
-# ---------------------------------------------------------------- the locked loop
+# ---------------------------------------------------------------- the closed loop
 
-def lock_deck(env: dict, core: str, band: int, vint0: float) -> str:
-    t_rel = TREF + PHASE_STEP           # divider released after the reference edge at 20 ns
-    t_close = 1.5 * TREF                # pfd_rst, cp_en and hold on the next falling ref edge
-    t_stop = 2 * TREF + CYCLES * TREF + 3e-9
-    v = "{vdd}"
-    body = [f"lock_{env['corner']}: pll_core closed at N = {NDIV}", head(env, core),
+def ref_wave(rises: list[float], vdd: float) -> str:
+    """Reference: 100 ps edges, high for half a period after each rise (mid-edge times)."""
+    if not rises:
+        return "0"
+    pts = [(0, 0)]
+    for r in rises:
+        pts += [(r - 50e-12, 0), (r + 50e-12, vdd), (r + TREF / 2 - 50e-12, vdd),
+                (r + TREF / 2 + 50e-12, 0)]
+    return pwl(pts)
+
+
+def loop_deck(env: dict, name: str, band: int, vint0: float, rises: list[float],
+              t_close: float | None, t_stop: float, behavioural: dict | None = None) -> str:
+    """pll_core (or, with `behavioural`, the settling netlist) with its logic codes through
+    kit buffers, the reference through 50 ohm, 20 fF on each output."""
+    vdd = env["vdd"]
+    t_close = t_close if t_close is not None else 2 * t_stop      # never: the loop stays open
+    body = [f"{name}: the loop at N = {NDIV}", head(env, behavioural is not None),
             "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
-            # reference: 50 MHz, 100 ps edges, 50 ohm source; mid-edge at k * 20 ns
-            f"Vrefs refs 0 pulse(0 {v} {TREF - 50e-12} 100p 100p {TREF / 2 - 100e-12} {TREF})",
-            "Rref refs ref 50"]
+            "Vrefs refs 0 " + ref_wave(rises, vdd), "Rref refs ref 50"]
     static = {"en": 1, "preset0": 0, "preset1": 0, "cal_up": 0, "cal_dn": 0}
     static.update({f"t{k}": (TRIM >> k) & 1 for k in range(4)})
     static.update({f"b{k}": bit for k, bit in enumerate(band_bits(band))})
     static.update({f"n{k}": (NDIV >> k) & 1 for k in range(5)})
-    for node, bit in static.items():
-        body += [f"V{node} s_{node} 0 {v if bit else 0}", kit_buffer(f"k{node}", f"s_{node}", node)]
-    edges = {"ring_on": (2e-9, 1), "div_rst_b": (t_rel, 1), "pfd_rst": (t_close, 0),
-             "cp_en": (t_close, 1), "hold": (t_close, 0)}
-    for node, (t, final) in edges.items():
-        a, b = (0, v) if final else (v, 0)
-        body += [f"V{node} s_{node} 0 pwl(0 {a} {t - 50e-12} {a} {t + 50e-12} {b})",
-                 kit_buffer(f"k{node}", f"s_{node}", node)]
-    body += ["xpll vdd 0 ref en ring_on pfd_rst cp_en hold preset0 preset1 cal_up cal_dn "
-             "t0 t1 t2 t3 b0 b1 b2 n0 n1 n2 n3 n4 div_rst_b " + " ".join(OUTPUTS) +
-             " div wide pll_core"]
-    body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
-    if core == "behav":
-        body += [f".ic v(xpll.vint)={vint0} v(xpll.ph)={-PHASE_STEP * FTARGET}"]
+    # static codes: one kit buffer holds every code bit at 1, one every bit at 0
+    body += ["Vhi s_hi 0 {vdd}", kit_buffer("khi", "s_hi", "code_hi"),
+             "Vlo s_lo 0 0", kit_buffer("klo", "s_lo", "code_lo")]
+    port = {node: ("code_hi" if bit else "code_lo") for node, bit in static.items()}
+    dynamic = {"ring_on": (T_RING, 0, vdd), "div_rst_b": (T_REL, 0, vdd),
+               "pfd_rst": (t_close, vdd, 0), "cp_en": (t_close, 0, vdd), "hold": (t_close, vdd, 0)}
+    for node, (t, a, b) in dynamic.items():
+        body += [f"V{node} s_{node} 0 " + step_wave(t, a, b), kit_buffer(f"k{node}", f"s_{node}", node)]
+    if behavioural is None:
+        pins = ["ref", "en", "ring_on", "pfd_rst", "cp_en", "hold", "preset0", "preset1", "cal_up",
+                "cal_dn", "t0", "t1", "t2", "t3", "b0", "b1", "b2", "n0", "n1", "n2", "n3", "n4",
+                "div_rst_b"] + OUTPUTS + ["div", "wide"]
+        body += ["xpll vdd 0 " + " ".join(port.get(p, p) for p in pins) + " pll_core"]
+        body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
+        body += [f".ic v(xpll.vint)={vint0:.6f} v(xpll.vcp)={vint0:.6f}"]
+        probes = "v(xpll.refb) v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)"
     else:
-        body += [f".ic v(xpll.vint)={vint0} v(xpll.vcp)={vint0}"]
-    ref_probe = "v(ref)" if core == "behav" else "v(xpll.refb)"
-    body += [".options method=trap", ".control",
-             f"tran 5p {t_stop} 0 20p",
-             f"wrdata lock.txt {ref_probe} v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)",
-             "quit", ".endc", ".end"]
+        b = behavioural
+        t = port  # trim bits and presets from the same code buffers
+        body += [f"xbias vdd 0 {t['en']} ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
+                 "xrefb ref 0 0 vdd vdd refb sky130_fd_sc_hd__buf_2",
+                 "xpfd vdd 0 refb div pfd_rst up up_b dn dn_b wide pfd",
+                 f"xcpp vdd 0 up up_b dn dn_b cp_en {t['cal_up']} {t['cal_dn']} "
+                 f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vmid vp cp_prop",
+                 "xcpi vdd 0 up up_b dn dn_b cp_en ibi vcp cp_int",
+                 f"xcint vdd 0 vcp vint hold {t['preset0']} {t['preset1']} vmid vcal_lo vcal_hi cint",
+                 f"xosc vint vp vmid div 0 osc_div_behav fc={b['fc']:.9g} vc={b['vc']:.6f} "
+                 f"k1={b['k1']:.6g} k2={b['k2']:.6g} kvp={b['kvp']:.6g} ndiv={NDIV} vhi={vdd}",
+                 "Cw_div div 0 8f", "Cw_refb refb 0 8f", "Cw_vint vint 0 15f", "Cw_vp vp 0 10f",
+                 "Rlo lo_i_p 0 1meg"]  # no oscillator output in this run: the probe reads 0
+        body += [f".ic v(vint)={vint0:.6f} v(vcp)={vint0:.6f} v(xosc.ph)={b['ph0']:.9g}"]
+        probes = "v(refb) v(div) v(lo_i_p) i(vdd) v(vint) v(vp)"
+    tmax = TMAX if behavioural is None else 50e-12
+    body += [".options method=trap klu", ".control", f"tran 5p {t_stop:.6g} 0 {tmax:.3g}",
+             f"wrdata {name}.txt {probes}", "quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
-def lock_figures(data: dict, vdd: float) -> dict:
-    t = data["time"]
-    half = vdd / 2
-    ref = pm.crossings(t, data["ref"], half, "rise")
-    div = pm.crossings(t, data["div"], half, "rise")
-    osc = pm.crossings(t, data["lo_i_p"], half, "rise")
-    ref = ref[ref > 2 * TREF - TREF / 4]          # comparisons from the first after closing
-    if ref.size < HOLD_WINDOW + 11:
-        raise BenchError(f"only {ref.size} reference edges after the loop closed")
-    err = pm.phase_errors(ref, div, TREF)
-    win_ref = ref[-HOLD_WINDOW - 1:]
-    win_err = err[-HOLD_WINDOW:]
+def align(env: dict, folder: Path, band: int, vint0: float) -> float:
+    """Time of the divider's first rising edge after release, with the loop open."""
+    name = f"align_{env['corner']}"
+    t_stop = T_REL + 1.5 * NDIV / FTARGET + 4e-9
+    run_ngspice(folder, name, loop_deck(env, name, band, vint0, [], None, t_stop))
+    data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
+    div = crossings_of(data, "div", env["vdd"])
+    div = div[div > T_REL]
+    if div.size == 0:
+        raise BenchError(f"{name}: the divider gave no edge after release")
+    return float(div[0])
+
+
+def comparisons(data: dict, vdd: float, t_first: float):
+    """Reference edges from the first comparison on, and the phase error at each."""
+    ref = crossings_of(data, "ref", vdd)
+    ref = ref[ref > t_first - TREF / 4]
+    err = pm.phase_errors(ref, crossings_of(data, "div", vdd), TREF)
+    return ref, err
+
+
+def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None, step_at=None):
+    """A closed-loop run whose first comparison is the reference edge at t_first."""
+    rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
+             for k in range(-1, cycles + 1)]
+    t_stop = rises[-1] + 3e-9
+    run_ngspice(folder, name, loop_deck(env, name, band, vint0, rises, t_first - TREF / 2,
+                                        t_stop, behavioural))
+    return pm.read_wrdata(folder / f"{name}.txt", PROBES)
+
+
+def hold_window(data, ref, err, vdd, first: int, last: int):
+    """Count, spur, mean offset and power over comparisons first .. last (reference cycles
+    between them)."""
+    win_ref = ref[first:last + 1]
+    osc = crossings_of(data, "lo_i_p", vdd)
     win_osc = osc[(osc >= win_ref[0]) & (osc <= win_ref[-1])]
-    fig = {
-        "locked_cycles": pm.locked_cycles(err, LOCK_LIMIT),
-        "count_error": pm.count_error(win_ref, osc, NDIV),
-        "correction_pct": pm.correction_pct(err, 10),
-        "ref_spur_dbc": pm.ref_spur_dbc(win_osc, FREF),
-        "static_phase_error_ps": abs(pm.static_phase_error(win_err)) * 1e12,
-        "power_mw": pm.average_power(t, -data["i(vdd)"], vdd, win_ref[0], win_ref[-1]) * 1e3,
-    }
-    extra = {"first_phase_error_ps": err[0] * 1e12,
-             "fout_mhz": pm.mean_frequency(win_osc) / 1e6,
-             "vint_end_v": float(np.interp(win_ref[-1], t, data["vint"])),
-             "errors_ps": err * 1e12}
-    return fig, extra
+    return {"count_error": pm.count_error(win_ref, osc, NDIV),
+            "ref_spur_dbc": pm.ref_spur_dbc(win_osc, FREF),
+            "static_phase_error_ps": abs(pm.static_phase_error(err[first:last])) * 1e12,
+            "power_mw": pm.average_power(data["time"], -data["i(vdd)"], vdd,
+                                         win_ref[0], win_ref[-1]) * 1e3}
+
+
+def errors_line(err) -> str:
+    return " ".join("nan" if np.isnan(e) else f"{e * 1e12:.0f}" for e in err)
+
+
+def full_form(env, folder, ch, t_d1):
+    c = env["corner"]
+    name = f"full_{c}"
+    t_first = t_d1 - FIRST_ERROR
+    data = run_closed(env, folder, name, ch["band"], ch["vint"], t_first, CYCLES)
+    ref, err = comparisons(data, env["vdd"], t_first)
+    if ref.size < CYCLES:
+        raise BenchError(f"{name}: only {ref.size} comparisons")
+    fig = hold_window(data, ref, err, env["vdd"], ref.size - HOLD_WINDOW - 1, ref.size - 1)
+    fig["locked_cycles"] = pm.locked_cycles(err, LOCK_LIMIT)
+    fig["correction_pct"] = pm.correction_pct(err, 10)
+    notes = [f"# run {name} (transistors, schematic): first error {err[0] * 1e12:.0f} ps; "
+             f"vint at end {np.interp(ref[-1], data['time'], data['vint']):.4f} V",
+             f"# {name} phase error by reference cycle (ps): {errors_line(err)}"]
+    return fig, {k: name for k in fig}, notes
+
+
+def two_run_form(env, folder, ch, t_d1):
+    c = env["corner"]
+    vdd = env["vdd"]
+    # settle: behavioural oscillator fitted at this corner, about the refined point
+    fc = ch["f_ref"]               # measured at the preset vint, within REFINE_TOL of 800 MHz
+    beh = {"fc": fc, "vc": ch["vint"], "k1": ch["kvi"], "k2": float(ch["coef"][0]),
+           "kvp": ch["kvp"]}
+    t_first = t_d1 - FIRST_ERROR
+    beh["ph0"] = NDIV - fc * t_d1          # the behavioural divider's first edge at t_d1
+    name_s = f"settle_{c}"
+    data = run_closed(env, folder, name_s, ch["band"], ch["vint"], t_first, CYCLES, beh)
+    ref, err = comparisons(data, vdd, t_first)
+    if ref.size < CYCLES:
+        raise BenchError(f"{name_s}: only {ref.size} comparisons")
+    vint_end = float(np.interp(ref[-1], data["time"], data["vint"]))
+    fig = {"locked_cycles": pm.locked_cycles(err, LOCK_LIMIT),
+           "static_phase_error_ps":
+               abs(pm.static_phase_error(err[-HOLD_WINDOW:])) * 1e12}
+    src = {k: name_s for k in fig}
+    notes = [f"# run {name_s} (PFD, pumps, cint, bias on transistors; oscillator and divider "
+             f"behavioural, fitted in char_{c}): first error {err[0] * 1e12:.0f} ps, "
+             f"correction after ten cycles {pm.correction_pct(err, 10):.1f} %, vint at end "
+             f"{vint_end:.4f} V",
+             f"# {name_s} phase error by reference cycle (ps): {errors_line(err)}"]
+    # step: transistors alone, started in lock at settle's vint, then a 1 ns step
+    name_t = f"step_{c}"
+    cycles = STEADY + STEP_CYCLES
+    data = run_closed(env, folder, name_t, ch["band"], vint_end, t_d1, cycles, step_at=STEADY)
+    ref, err = comparisons(data, vdd, t_d1)
+    if ref.size < cycles + 1:
+        raise BenchError(f"{name_t}: only {ref.size} comparisons")
+    steady = hold_window(data, ref, err, vdd, 0, STEADY)
+    for k in ("count_error", "ref_spur_dbc", "power_mw"):
+        fig[k], src[k] = steady[k], name_t
+    fig["correction_pct"], src["correction_pct"] = pm.correction_pct(err[STEADY:], 10), name_t
+    notes += [f"# run {name_t} (transistors, schematic): started in lock at vint {vint_end:.4f} V, "
+              f"offset over the {STEADY} steady cycles {steady['static_phase_error_ps']:.0f} ps, "
+              f"then the reference 1 ns early",
+              f"# {name_t} phase error by reference cycle (ps): {errors_line(err)}"]
+    return fig, src, notes
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--core", choices=["transistor", "behav"], default="transistor",
-                    help="behav: the bench-only behavioural stand-in, for designing the bench")
-    ap.add_argument("--vint", type=float, help="skip characterisation, preset this vint")
-    ap.add_argument("--band", type=int, default=None)
+    ap.add_argument("--form", choices=["full", "two-run"], required=True)
     args = ap.parse_args()
     try:
         env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
@@ -234,30 +397,28 @@ def main() -> int:
         print(f"loop: {exc.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2
     folder = env["dir"]
-    spiceinit(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    c = env["corner"]
     try:
-        if args.core == "behav" or args.vint is not None:
-            band, vint0, info = args.band or 0, args.vint if args.vint is not None else VMID, {}
-        else:
-            band, vint0, info = characterise(env, folder)
-            print(f"# run char_{env['corner']} (transistors, schematic): band {band}, "
-                  f"vint for 800 MHz {vint0:.4f} V, Kvi {info['kvi'] / 1e6:.0f} MHz/V; "
-                  "f at vint 0.9 V by band (MHz): " +
-                  " ".join(f"{info['f_mid'][b] / 1e6:.0f}" for b in range(8)))
-        run_ngspice(folder, "lock", lock_deck(env, args.core, band, vint0))
-        data = pm.read_wrdata(folder / "lock.txt", ["ref", "div", "lo_i_p", "i(vdd)", "vint", "vp"])
-        fig, extra = lock_figures(data, env["vdd"])
+        ch = characterise(env, folder)
+        print(f"# run char_{c} (transistors, schematic): f at vint 0.9 V by band (MHz): " +
+              " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
+              f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
+              f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} refining runs, last "
+              f"{ch['f_ref'] / 1e6:.3f} MHz), "
+              f"Kvi {ch['kvi'] / 1e6:.0f} MHz/V, Kvp {ch['kvp'] / 1e6:.0f} MHz/V")
+        t_d1 = align(env, folder, ch["band"], ch["vint"])
+        print(f"# run align_{c} (transistors, schematic): first divider edge at {t_d1 * 1e9:.4f} ns")
+        form = full_form if args.form == "full" else two_run_form
+        fig, src, notes = form(env, folder, ch, t_d1)
     except (BenchError, pm.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
-    kind = "behavioural stand-in, NOT the IP" if args.core == "behav" else "transistors, schematic"
-    print(f"# run lock_{env['corner']} ({kind}): N = {NDIV}, band {band}, trim {TRIM}, "
-          f"vint preset {vint0:.4f} V, first phase error {extra['first_phase_error_ps']:.0f} ps, "
-          f"fout {extra['fout_mhz']:.3f} MHz, vint at end {extra['vint_end_v']:.4f} V")
-    print("# phase error by reference cycle (ps): " +
-          " ".join("nan" if np.isnan(e) else f"{e:.0f}" for e in extra["errors_ps"]))
-    for name, value in fig.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(notes))
+    for k in ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
+              "static_phase_error_ps", "power_mw"]:
+        print(f"# {k} from run {src[k]}")
+        print(f"{k} = {fig[k]:.6g}")
     return 0
 
 

@@ -1,11 +1,15 @@
 #!/usr/bin/env bash
-# Runs one ngspice deck at one corner while designing: the same kit models, corner
-# settings and leaf cells that signoff supplies, written into build/dev/DECK/CORNER.
+# Runs one ngspice deck at one corner while designing: the same kit models, corner settings,
+# kit standard cells and leaf cells that signoff supplies, written into build/dev/DECK/CORNER.
 # Sign-off itself runs the benches through `signoff`; this is only the designer's loop.
-# usage: benches/sim_block.sh DECK [tt|ss|ff] [TEMP]
+#   benches/sim_block.sh DECK [tt|ss|ff] [TEMP]
+#   benches/sim_block.sh --prepare DIR [tt|ss|ff] [TEMP]   writes DIR/header.spice and
+#       DIR/cells.spice and prints the SIGNOFF_* settings a command bench reads
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-deck=$1; corner=${2:-tt}; temp_override=${3:-}
+prepare=""
+if [ "${1:-}" = "--prepare" ]; then prepare=$2; shift 2; else deck=$1; shift; fi
+corner=${1:-tt}; temp_override=${2:-}
 case $corner in
   tt) fet=tt res=nom cap=nom rc=res_typical__cap_typical temp=27  vdd=1.8 ;;
   ss) fet=ss res=high cap=high rc=res_high__cap_high     temp=125 vdd=1.71 ;;
@@ -13,14 +17,11 @@ case $corner in
   *) echo "sim_block: unknown corner '$corner' (tt, ss or ff)" >&2; exit 2 ;;
 esac
 [ -n "$temp_override" ] && temp=$temp_override
-[ -f "$deck" ] || { echo "sim_block: no deck '$deck'" >&2; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 k=$PDK_ROOT/sky130A/libs.tech/combined
-name=$(basename "$deck" .sp)
-dir=$root/build/dev/$name/${corner}_${temp}
-mkdir -p "$dir"
-{
-  echo "* $name at $corner, $vdd V, $temp C (designer's run)"
+
+header() {
+  echo "* $corner, $vdd V, $temp C (designer's run)"
   echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
   for f in continuous/parameters_fet_$fet continuous/parameters_res_$res continuous/parameters_cap_$cap \
            continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
@@ -31,21 +32,37 @@ mkdir -p "$dir"
   echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  # leaf cells as listed in signoff/pll.toml
+}
+
+cells() {  # leaf cells as listed in signoff/pll.toml
   python3 - "$root" <<'PY'
 import sys, tomllib, pathlib
 root = pathlib.Path(sys.argv[1])
-cfg = tomllib.loads((root / "signoff/pll.toml").read_text())
-lib = cfg["library"]
+lib = tomllib.loads((root / "signoff/pll.toml").read_text())["library"]
 for cell in lib["cells"]:
     p = root / lib["schematic"].format(cell=cell)
-    if p.exists():
-        print(p.read_text())
+    if not p.exists():
+        sys.exit(f"sim_block: leaf cell {cell} has no file {p}")
+    print(p.read_text())
 PY
-  sed "1d; s#\$ROOT#$root#g" "$deck"
-} > "$dir/run.sp"
+}
+
+if [ -n "$prepare" ]; then
+  mkdir -p "$prepare"
+  header > "$prepare/header.spice"
+  cells > "$prepare/cells.spice"
+  dir=$(cd "$prepare" && pwd)
+  echo "SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp"
+  exit 0
+fi
+
+[ -f "$deck" ] || { echo "sim_block: no deck '$deck'" >&2; exit 2; }
+name=$(basename "$deck" .sp)
+dir=$root/build/dev/$name/${corner}_${temp}
+mkdir -p "$dir"
+{ header; cells; sed "1d; s#\$ROOT#$root#g" "$deck"; } > "$dir/run.sp"
 cd "$dir"
 printf "set ngbehavior=hsa\nset num_threads=1\n" > .spiceinit
 ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; echo "sim_block: ngspice failed, see $dir/run.log" >&2; exit 1; }
-grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || true
+grep -E '^[a-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$' run.log || true
 echo "log: $dir/run.log"

@@ -1,22 +1,23 @@
 #!/usr/bin/env bash
-# Runs the full transistor lock (the loop bench) at one corner, times it, and records what it
-# printed in docs/runs/lock_<corner>.txt. A failed run is recorded too, and this exits non-zero.
+# The full transistor lock (benches/loop.py --form full) at one corner, with the same models
+# and cells as sign-off (benches/sim_block.sh --prepare), timed; what it printed is recorded in
+# docs/runs/lock_<corner>.txt. A failed run is recorded too, and this exits non-zero.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 corner=${1:-tt}
+dir=build/lock_full/$corner
+rm -rf "$dir"
+settings=$(benches/sim_block.sh --prepare "$dir" "$corner") || exit 1
 out=docs/runs/lock_$corner.txt
 start=$(date +%s)
-log=$(signoff sim signoff/pll.toml loop --corner "$corner" 2>&1); rc=$?
+log=$(env $settings python3 benches/loop.py --form full 2>&1); rc=$?
 secs=$(( $(date +%s) - start ))
-cmdlog=build/signoff/pll.sim.loop/spec/loop/$corner/command.log
 {
-  echo "# Full transistor lock at $corner: written by tools/record_lock.sh (make lock-full)"
-  echo "# command: signoff sim signoff/pll.toml loop --corner $corner"
-  echo "# date: $(date -u +%Y-%m-%dT%H:%MZ); wall time: $((secs / 60)) min $((secs % 60)) s on one ngspice thread; exit $rc"
-  echo "## what the bench printed"
-  [ -f "$cmdlog" ] && cat "$cmdlog" || echo "(no command log)"
-  echo "## signoff's summary"
+  echo "# Full transistor lock at $corner: written by tools/record_lock.sh (make lock)."
+  echo "# command: python3 benches/loop.py --form full, models and cells as sign-off supplies them"
+  echo "# date: $(date -u +%Y-%m-%dT%H:%MZ); wall time: $((secs / 60)) min $((secs % 60)) s, one ngspice thread; exit $rc"
   echo "$log"
 } > "$out"
-echo "recorded $out (exit $rc, $secs s)"
+echo "$log"
+echo "recorded $out (exit $rc, $((secs / 60)) min $((secs % 60)) s)"
 exit $rc

@@ -1,0 +1,128 @@
+* cp_int: integral charge pump, about 13 uA, with its output clamped to vint's usable range.
+*
+* Reference: 10 uA sourced by bias into ibi (this block's NMOS diode), self-biased cascodes as
+* in cp_prop (ibi is the NMOS cascode gate; 0.25 V across a res_xhigh_po sets the sources'
+* Vds). Output cells: ii_m reference fingers (0.4 uA each) a polarity, rail enable switches, one
+* cascode, and a differential steering pair to vcp or to vdump (a unity-gain OTA copy of
+* vcp, 1 pF), so the sources never stop and their drains never jump.
+* Clamp (not ideal, but no leakage onto vcp): two comparators against vhi = 10/13 vdd and
+* vlo = 3/13 vdd from a res_xhigh_po divider (about 1.38 / 0.42 V at tt; they move with vdd,
+* see the divider's comment). Above vhi the up sources' enable switch opens; below vlo the dn
+* sinks' enable switch opens. The comparators' inputs are gates only: nothing leaks onto vcp.
+* en = 0 opens the series switches to vcp (XMNEN, XMPEN); the sources keep running into vdump.
+* Figures: benches/blocks/cp_mismatch.sp.
+*
+* Ports: vdd vss up up_b dn dn_b en ibi vcp (docs/blocks.md).
+
+* helper cells (prefixed cpi_)
+.subckt cpi_inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends cpi_inv
+.subckt cpi_nand2 a b y vdd vss
+XMN1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends cpi_nand2
+
+.subckt cp_int vdd vss up up_b dn dn_b en ibi vcp
+* design value: Ii = ii_m x 0.4 uA (ii_m = 10 -> 4.0 uA): with the measured Kvi (about
+* 1.6 GHz/V at 800 MHz, tt) and Cint = 40 pF the zero sits at fc/6 (docs/loop.md)
+.param ii_m = 10
+* ---- NMOS reference: ibi -> Rb (0.25 V) -> nrg; ibi is the cascode gate ----
+XRB ibi nrg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
+* reference cascode (same density as the output cascode: 10 uA in w = 2)
+XMNRC nrg ibi nrs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference source: 25 fingers of w = 1, l = 2
+XMNR nrs nrg nrb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+* dummy enable switch (gate vdd), same density as the output's (10 uA per 1.5 um)
+XMNRS nrb vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* ---- copy of 10 uA for the PMOS reference ----
+XMNPC pcg ibi npcs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNP npcs nrg npb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+XMNPS npb vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* PMOS self-biased cascode reference: prg (diode) -> Rpb (0.25 V) -> pcg
+XRPB prg pcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
+XMPRC prg pcg prs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25
+XMPRS prb vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ---- output: NMOS sinks (ii_m fingers), enable switch dne (en AND vcp above vlo) ----
+XMNS ncn nrg nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ii_m}
+XMNE nb dne vss vss sky130_fd_pr__nfet_01v8 w={1.5*ii_m/25} l=0.15 ad={1.5*ii_m/25*0.29} as={1.5*ii_m/25*0.29} pd={2*(1.5*ii_m/25+0.29)} ps={2*(1.5*ii_m/25+0.29)}
+XMNC nsn ibi ncn vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* steering (w = 1: small charge injection at 13 uA)
+XMNON xn dn nsn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNEN vcp ena xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ park: en = 0 cuts the path to vcp; twice the steering width
+XIEN en enb vdd vss cpi_inv
+XIEN2 enb ena vdd vss cpi_inv
+XMNOFF vdump dn_b nsn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy gate loads: each of up, up_b, dn, dn_b carries one PMOS-type and one NMOS-type gate
+* (a steering switch plus a dummy of the other type: PMOS 2 um, S/D at vdd, on dn / dn_b;
+* NMOS 1 um, S/D at vss, on up / up_b), so the detector's four outputs see the same
+* voltage-dependent load: equal up / dn rise and fall times
+XMPDD vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPDDB vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNDU vss up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNDUB vss up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- output: PMOS sources, enable switch upeb (low = on: en AND vcp below vhi) ----
+XMPS ncp prg pb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ii_m}
+XMPE pb upeb vdd vdd sky130_fd_pr__pfet_01v8 w={3*ii_m/25} l=0.15 ad={3*ii_m/25*0.29} as={3*ii_m/25*0.29} pd={2*(3*ii_m/25+0.29)} ps={2*(3*ii_m/25+0.29)}
+XMPC nsp pcg ncp vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=11 ps=11
+XMPON xp up_b nsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPEN vcp enb xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ park, as XMNEN
+XMPOFF vdump up nsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- vdump follower: 5T OTA, NMOS lvt pair, 4.8 uA tail (12 reference fingers) ----
+XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+XMO1 od vcp ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2 vdump vdump ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO3 od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO4 vdump od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vdump decoupling 1 pF MIM
+XCD vdump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* ---- clamp levels: a 13-segment res_xhigh_po divider of vdd (3.7 uA): vlo = 3/13 vdd
+*      (0.42 V at tt, 0.39 V at ss, 0.44 V at ff), vhi = 10/13 vdd (1.38 V at tt, 1.32 V at ss,
+*      1.45 V at ff). Each segment 0.35 x 5 um (about 37 kohm). ----
+XRV0 dv1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV1 dv2 dv1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV2 vlo dv2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV3 dv4 vlo vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV4 dv5 dv4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV5 dv6 dv5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV6 dv7 dv6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV7 dv8 dv7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV8 dv9 dv8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV9 vhi dv9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV10 dv11 vhi vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV11 dv12 dv11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+XRV12 vdd dv12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
+* filter on the levels (the comparators' kickback), 0.5 pF each
+XCVH vhi vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCVL vlo vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* ---- high comparator: NMOS pair vcp / vhi, 2 uA tail (5 fingers); ch high when vcp > vhi ----
+XMHT ht nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+XMH1 hd vcp ht vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH2 ch vhi ht vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH3 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH4 ch hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIH1 ch chb vdd vss cpi_inv
+* upeb = NAND(en, vcp below vhi)
+XNH vdd chb upeb vdd vss cpi_nand2 $ the clamp alone opens the rail switch: the sources keep running while parked (docs/failures/pump-enable-transient.md)
+* ---- low comparator: PMOS pair vcp / vlo, 2 uA tail; cl low when vcp < vlo ----
+XMLT lt prg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
+XML1 ld vcp lt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2 cl vlo lt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML3 ld ld vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4 cl ld vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIL1 cl clb vdd vss cpi_inv
+XIL2 clb clok vdd vss cpi_inv
+* dne = en AND vcp above vlo
+XNL vdd clok dneb vdd vss cpi_nand2
+XIL3 dneb dne vdd vss cpi_inv
+* wire load estimate (vcp to cint's T-switch)
+Cvcp vcp vss 10f
+* wire load estimate (steering nodes)
+Cnsn nsn vss 2f
+* wire load estimate
+Cnsp nsp vss 2f
+.ends cp_int

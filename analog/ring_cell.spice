@@ -6,7 +6,7 @@
 * Change from the reference cell: a PMOS input pair (MP3, MP4) beside the NMOS pair, so each
 * latch node is a CMOS inverter driven from the opposite input, plus the PMOS latch. With the
 * NMOS pair alone the cell topped out near 700 MHz at tt (lumped 4-cell ring, TGs fully on,
-* lead's runs): the NMOS had to overpower an on latch PMOS from a slowly rising TG output.
+* exploratory runs): the NMOS had to overpower an on latch PMOS from a slowly rising TG output.
 * The TG is split: a large TG on vi/vi_b (integral path, vint) and a small TG on vp/vp_b
 * (proportional path) in parallel, sized for Kvp ~ Kvi/3 at 800 MHz (tt).
 * Measured with these sizes (benches/vco.sp: bias + vreg, ring_vco, four buffers, 20 fF each):

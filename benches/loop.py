@@ -25,7 +25,7 @@ corner; the recorded run time is in docs/runs/):
               oscillator and divider behavioural (benches/behav/osc_div_behav.spice, fitted in
               char_<c>); same start as full_<c>: locked_cycles, static_phase_error_ps.
   step_<c>    pll_core on transistors alone, started in lock at the vint that settle_<c> ends
-              at, STEADY cycles in lock, then the reference advanced by 1 ns, and STEP_CYCLES
+              at (plus the ring start's pull on vint, measured in align_<c>), STEADY cycles in lock, then the reference advanced by 1 ns, and STEP_CYCLES
               more: count_error, ref_spur_dbc and power_mw over the steady cycles,
               correction_pct over the ten cycles after the step.
 Figures (names fixed by the locked rows): locked_cycles, count_error, correction_pct,
@@ -278,8 +278,10 @@ def loop_deck(env: dict, name: str, band: int, vint0: float, rises: list[float],
     return "\n".join(body) + "\n"
 
 
-def align(env: dict, folder: Path, band: int, vint0: float) -> float:
-    """Time of the divider's first rising edge after release, with the loop open."""
+def align(env: dict, folder: Path, band: int, vint0: float) -> tuple[float, float]:
+    """With the loop open: the time of the divider's first rising edge after release, and how
+    far vint has moved from its initial condition by then (the ring's start draws charge
+    from the integral capacitor through the TGs' gates; a closed run presets that much more)."""
     name = f"align_{env['corner']}"
     t_stop = T_REL + 1.5 * NDIV / FTARGET + 4e-9
     run_ngspice(folder, name, loop_deck(env, name, band, vint0, [], None, t_stop))
@@ -288,7 +290,9 @@ def align(env: dict, folder: Path, band: int, vint0: float) -> float:
     div = div[div > T_REL]
     if div.size == 0:
         raise BenchError(f"{name}: the divider gave no edge after release")
-    return float(div[0])
+    t_d1 = float(div[0])
+    dv = float(np.interp(t_d1 - FIRST_ERROR - TREF / 2, data["time"], data["vint"])) - vint0
+    return t_d1, dv
 
 
 def comparisons(data: dict, vdd: float, t_first: float):
@@ -330,7 +334,7 @@ def full_form(env, folder, ch, t_d1):
     c = env["corner"]
     name = f"full_{c}"
     t_first = t_d1 - FIRST_ERROR
-    data = run_closed(env, folder, name, ch["band"], ch["vint"], t_first, CYCLES)
+    data = run_closed(env, folder, name, ch["band"], ch["vint"] - ch["dv_start"], t_first, CYCLES)
     ref, err = comparisons(data, env["vdd"], t_first)
     if ref.size < CYCLES:
         raise BenchError(f"{name}: only {ref.size} comparisons")
@@ -370,7 +374,8 @@ def two_run_form(env, folder, ch, t_d1):
     # step: transistors alone, started in lock at settle's vint, then a 1 ns step
     name_t = f"step_{c}"
     cycles = STEADY + STEP_CYCLES
-    data = run_closed(env, folder, name_t, ch["band"], vint_end, t_d1, cycles, step_at=STEADY)
+    data = run_closed(env, folder, name_t, ch["band"], vint_end - ch["dv_start"], t_d1, cycles,
+                      step_at=STEADY)
     ref, err = comparisons(data, vdd, t_d1)
     if ref.size < cycles + 1:
         raise BenchError(f"{name_t}: only {ref.size} comparisons")
@@ -407,8 +412,10 @@ def main() -> int:
               f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} refining runs, last "
               f"{ch['f_ref'] / 1e6:.3f} MHz), "
               f"Kvi {ch['kvi'] / 1e6:.0f} MHz/V, Kvp {ch['kvp'] / 1e6:.0f} MHz/V")
-        t_d1 = align(env, folder, ch["band"], ch["vint"])
-        print(f"# run align_{c} (transistors, schematic): first divider edge at {t_d1 * 1e9:.4f} ns")
+        t_d1, dv = align(env, folder, ch["band"], ch["vint"])
+        ch["dv_start"] = dv
+        print(f"# run align_{c} (transistors, schematic): first divider edge at {t_d1 * 1e9:.4f} ns; "
+              f"the ring's start moved vint by {dv * 1e3:.2f} mV, which the closed runs' preset adds")
         form = full_form if args.form == "full" else two_run_form
         fig, src, notes = form(env, folder, ch, t_d1)
     except (BenchError, pm.MeasureError) as exc:

@@ -3,8 +3,8 @@
 
 - tuning_tt.png: the eight bands' tuning curves, from the vco bench at tt
   (build/signoff/pll.sim.vco/spec/vco/tt/run.log, made by `make vco`);
-- lock_tt.png: the lock transient at tt, from the loop bench
-  (build/signoff/pll.sim.loop/spec/loop/tt/lock.txt, made by `make lock`).
+- lock_tt.png: the full transistor lock at tt (run full_tt of benches/loop.py --form full,
+  build/lock_full/tt/full_tt.txt, made by `make lock`).
 Each plot's title names the run and says that it comes from the transistor schematic.
 """
 import re
@@ -25,7 +25,7 @@ import vcomeas  # noqa: E402
 
 OUT = ROOT / "docs" / "plots"
 VCO_LOG = ROOT / "build/signoff/pll.sim.vco/spec/vco/tt/run.log"
-LOCK_DIR = ROOT / "build/signoff/pll.sim.loop/spec/loop/tt"
+LOCK_RUN = ROOT / "build/lock_full/tt/full_tt.txt"
 
 
 def tuning():
@@ -45,12 +45,11 @@ def tuning():
 
 
 def lock_transient():
-    data = pm.read_wrdata(LOCK_DIR / "lock.txt", ["ref", "div", "lo_i_p", "i(vdd)", "vint", "vp"])
+    data = pm.read_wrdata(LOCK_RUN, loop.PROBES)
     t = data["time"]
-    half = 0.9
-    ref = pm.crossings(t, data["ref"], half, "rise")
-    ref = ref[ref > 2 * loop.TREF - loop.TREF / 4]
-    err = pm.phase_errors(ref, pm.crossings(t, data["div"], half, "rise"), loop.TREF)
+    # the first comparison is the first reference edge after the loop closed (pfd_rst fell)
+    ref_all = pm.crossings(t, data["ref"], 0.9, "rise")
+    ref, err = loop.comparisons(data, 1.8, ref_all[1])
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(ref * 1e6, err * 1e12, ".-", ms=3)
     a1.axhspan(-300, 300, color="0.9", zorder=0, label="±300 ps (lock)")
@@ -63,7 +62,7 @@ def lock_transient():
     a2.set_ylabel("V")
     a2.legend(fontsize=8)
     a2.grid(alpha=0.3)
-    a1.set_title("Lock transient, tt, N = 16: loop bench (lock_tt), transistor schematic",
+    a1.set_title("Lock transient, tt, N = 16: run full_tt (make lock), transistor schematic",
                  fontsize=10)
     fig.tight_layout()
     fig.savefig(OUT / "lock_tt.png")

@@ -5,8 +5,7 @@ divider_fmax: highest clk frequency at which the divider still divides by N (N =
 * N clk periods within a quarter period. The sweep stops at the failure (0.1 GHz resolution).
 * Prints fmax_n16, fmax_n8 = last passing frequency (Hz), ffail_n16, ffail_n8 = first failing one.
 * Run: benches/sim_block.sh benches/blocks/divider_fmax.sp tt|ss|ff (results: analog/divider.spice).
-* The lead may replace the kit cell .include below by the project's own way of reading kit cells.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* The kit's standard cells come with the models (benches/sim_block.sh, signoff's [spice] include).
 .include $ROOT/analog/divider.spice
 .param fclk=800e6 tclk={1/fclk} b0=0 b1=0 b2=0 b3=0 b4=1
 Vdd vdd 0 {vdd}

@@ -12,8 +12,7 @@ divider_n: divide ratio and first-edge count for every N = 8..16 at 800 MHz
 * Also: div_power_n16 (W, divider's own supply, 800 MHz, N = 16) and div_standby_i_clklow,
 * div_standby_i_clkhigh (A, rst_b = 0, clk stopped low / high).
 * Run: benches/sim_block.sh benches/blocks/divider_n.sp tt|ss|ff (results: analog/divider.spice header).
-* The lead may replace the kit cell .include below by the project's own way of reading kit cells.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* The kit's standard cells come with the models (benches/sim_block.sh, signoff's [spice] include).
 .include $ROOT/analog/divider.spice
 .param fclk=800e6 tclk={1/fclk} trst=10e-9 b0=0 b1=0 b2=0 b3=1 b4=0 clklo=0 clkhi=1
 Vdd vdd 0 {vdd}

@@ -17,7 +17,7 @@ closed-loop −3 dB bandwidth of about 1.9 MHz and about 66° of margin with the
 
 | quantity | measured or chosen | source |
 |---|---|---|
-| Kvp at 800 MHz, tt | 348 MHz/V (band 0, vint 0.9 V, vp 0.8 … 1.0 V) | vco bench, tt, schematic (helper run of benches/vco.sp) |
+| Kvp at 800 MHz, tt | 348 MHz/V (band 0, vint 0.9 V, vp 0.8 … 1.0 V) | vco bench (benches/vco.sp), tt, schematic |
 | Kvi at 800 MHz, tt | 1334 MHz/V from the five-point table, about 1600 MHz/V locally | vco bench, tt, schematic |
 | Ip·Rp | 2π·16·1.25 MHz / 348 MHz/V = 0.36 V | chosen |
 | Ip | 64 µA (trim code 5; 0.5 … 2 × by the trim) | cp_prop `unit_m = 16` |

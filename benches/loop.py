@@ -9,9 +9,10 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
 
   char_<c>    the oscillator as it sits in the loop (bias, vreg, ring_vco, four buffers with
               20 fF): every band at vint = vmid, the band nearest 800 MHz there (the band
-              search's choice), three vint points in it, then long points at the
-              interpolated vint, refined by secant steps, with vp -/+ 50 mV there for Kvp:
-              the preset that calibration would leave, and the behavioural oscillator's fit.
+              search's choice), three vint points in it on 800 MHz's side of vmid, then long
+              points at the interpolated vint, refined by secant steps, with vp -/+ 50 mV
+              there for Kvp: the preset that calibration would leave, and the behavioural
+              oscillator's fit.
   align_<c>   pll_core with the loop open, up to the divider's first edge after release: the
               reference's phase is then set so that the first comparison has the error wanted.
 
@@ -61,7 +62,7 @@ STEP_CYCLES = 10         # step run: comparisons after the 1 ns step
 STEP = 1.0e-9
 TRIM = 5                 # cp_prop's nominal code: no trim
 REFINE_TOL = 0.25e6      # the preset vint puts the oscillator within this of 800 MHz
-REFINE_RUNS = 4
+REFINE_RUNS = 5
 DVP = 0.05               # vp steps for the proportional gain
 T_RING = 2e-9            # ring_on rises
 T_REL = 20.3e-9          # the divider is released (its first edge comes N cycles later)
@@ -179,11 +180,12 @@ def characterise(env: dict, folder: Path) -> dict:
     if max(f_scan) <= 0:
         raise BenchError("characterisation: the oscillator did not run in any band")
     band = min(range(8), key=lambda b: abs(f_scan[b] - FTARGET) if f_scan[b] > 0 else 1e30)
-    pts = [{"band": band, "vint": VMID - 0.15}, {"band": band, "vint": VMID},
-           {"band": band, "vint": VMID + 0.15}]
+    # three points on the side of vmid where 800 MHz lies, so the fit interpolates
+    side = 1.0 if f_scan[band] < FTARGET else -1.0
+    v3 = np.array(sorted([VMID, VMID + side * 0.15, VMID + side * 0.3]))
+    pts = [{"band": band, "vint": float(v)} for v in v3]
     run_ngspice(folder, f"char_{env['corner']}_band", char_deck(env, "band", pts, 15e-9, TMAX))
-    f = segment_frequencies(folder, 3, 15e-9, vdd)
-    v3, f3 = np.array([VMID - 0.15, VMID, VMID + 0.15]), np.array(f)
+    f3 = np.array(segment_frequencies(folder, 3, 15e-9, vdd))
     if np.any(f3 <= 0) or np.any(np.diff(f3) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vint: {f3 / 1e6} MHz")
     coef = np.polyfit(v3, f3, 2)
@@ -196,6 +198,7 @@ def characterise(env: dict, folder: Path) -> dict:
     # refine: a finer step, secant steps on the local slope, until the frequency is within
     # REFINE_TOL of 800 MHz (at most REFINE_RUNS runs); each run also takes vp -/+ DVP there
     vint, f_ref, kvp = float(vint0), 0.0, 0.0
+    tried = []
     for i in range(REFINE_RUNS):
         segs = [{"band": band, "vint": vint}, {"band": band, "vint": vint, "dvp": -DVP},
                 {"band": band, "vint": vint, "dvp": DVP}]
@@ -205,11 +208,18 @@ def characterise(env: dict, folder: Path) -> dict:
         if min(f_ref, f_lo, f_hi) <= 0:
             raise BenchError(f"characterisation: no frequency at vint {vint:.4f} V")
         kvp = (f_hi - f_lo) / (2 * DVP)
+        tried.append((vint, f_ref))
         if abs(f_ref - FTARGET) <= REFINE_TOL:
             break
-        vint += (FTARGET - f_ref) / kvi
+        # secant on the last two points once there are two, else the quadratic's slope
+        (v1, f1), (v2, f2) = tried[-2:] if len(tried) > 1 else ((vint0, 0.0), (vint, f_ref))
+        slope = (f2 - f1) / (v2 - v1) if len(tried) > 1 and v2 != v1 else kvi
+        if not 0.2 * kvi < slope < 5 * kvi:
+            slope = kvi  # two points too close to give a slope: keep the fitted one
+        vint += (FTARGET - f_ref) / slope
     else:
-        raise BenchError(f"characterisation: {f_ref / 1e6:.3f} MHz after {REFINE_RUNS} refining runs")
+        raise BenchError("characterisation: no vint within tolerance of 800 MHz: " +
+                         ", ".join(f"{v:.5f} V -> {f / 1e6:.3f} MHz" for v, f in tried))
     return {"band": band, "vint": vint, "kvi": kvi, "kvp": float(kvp), "f_scan": f_scan,
             "f_ref": f_ref, "vint0": float(vint0), "coef": coef, "refine_runs": i + 1}
 

@@ -132,6 +132,8 @@ XNO yu yd o2 vdd vss pfd_nand2 wn=0.42 wp=0.42
 * never reach XIW's switching point
 XRW o2 o3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=60
 XIW o3 o4 vdd vss pfd_inv wn=1 wp=2
+XCLWP o3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: drain junction clamps o3 below vdd + 0.6 V
+XCLWN o3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: clamps o3 above -0.6 V; both keep the operating-point search off the resistor model's overflow (seen at ss, docs/failures/nonphysical-operating-points.md); about 1 fF more on the filter node
 XIW2 o4 setw vdd vss pfd_inv wn=0.42 wp=0.84
 * latch node wb: pulled low by setw AND ref_high (clkr), pulled high while ref is low (refb high
 * -> use clkr low: PMOS gate clkr)

@@ -26,7 +26,8 @@ corner; the recorded run time is in docs/runs/):
               oscillator and divider behavioural (benches/behav/osc_div_behav.spice, fitted in
               char_<c>); same start as full_<c>: locked_cycles, static_phase_error_ps.
   step_<c>    pll_core on transistors alone, started in lock at the vint that settle_<c> ends
-              at (plus the ring start's pull on vint, measured in align_<c>), STEADY cycles in lock, then the reference advanced by 1 ns, and STEP_CYCLES
+              at (plus the ring start's pull on vint, measured in align_<c>), STEADY
+              cycles in lock, then the reference advanced by 1 ns, and STEP_CYCLES
               more: count_error, ref_spur_dbc and power_mw over the steady cycles,
               correction_pct over the ten cycles after the step.
 Figures (names fixed by the locked rows): locked_cycles, count_error, correction_pct,
@@ -57,7 +58,7 @@ CYCLES = 50              # full and settling runs: comparisons after the loop cl
 HOLD_WINDOW = 32         # cycles at the end over which spur, offset, count and power are taken
 FIRST_ERROR = 1.2e-9     # first phase error of the full and settling runs, set at the reference
                          # source (about 1.1 ns at the detector, after the reference buffer)
-STEADY = 5               # step run: comparisons in lock before the step
+STEADY = 5               # step run: reference cycles in lock before the step
 STEP_CYCLES = 10         # step run: comparisons after the 1 ns step
 STEP = 1.0e-9
 TRIM = 5                 # cp_prop's nominal code: no trim
@@ -195,7 +196,7 @@ def characterise(env: dict, folder: Path) -> dict:
         raise BenchError(f"band {band}: 800 MHz lies outside vint 0.45 .. 1.35 V ({f3 / 1e6} MHz)")
     vint0 = min(roots, key=lambda r: abs(r - VMID))
     kvi = float(np.polyval(np.polyder(coef), vint0))
-    # refine: a finer step, secant steps on the local slope, until the frequency is within
+    # refine: longer segments, secant steps on the local slope, until the frequency is within
     # REFINE_TOL of 800 MHz (at most REFINE_RUNS runs); each run also takes vp -/+ DVP there
     vint, f_ref, kvp = float(vint0), 0.0, 0.0
     tried = []
@@ -203,7 +204,7 @@ def characterise(env: dict, folder: Path) -> dict:
         segs = [{"band": band, "vint": vint}, {"band": band, "vint": vint, "dvp": -DVP},
                 {"band": band, "vint": vint, "dvp": DVP}]
         run_ngspice(folder, f"char_{env['corner']}_refine{i}",
-                    char_deck(env, f"refine{i}", segs, 25e-9, 10e-12))
+                    char_deck(env, f"refine{i}", segs, 25e-9, 20e-12))
         f_ref, f_lo, f_hi = segment_frequencies(folder, 3, 25e-9, vdd)
         if min(f_ref, f_lo, f_hi) <= 0:
             raise BenchError(f"characterisation: no frequency at vint {vint:.4f} V")
@@ -383,16 +384,18 @@ def two_run_form(env, folder, ch, t_d1):
              f"# {name_s} phase error by reference cycle (ps): {errors_line(err)}"]
     # step: transistors alone, started in lock at settle's vint, then a 1 ns step
     name_t = f"step_{c}"
-    cycles = STEADY + STEP_CYCLES
+    # comparisons 0 .. STEADY bound the steady cycles; the reference edge after them is the
+    # first one advanced, so the cycle that it ends is the short one and is not counted
+    cycles = STEADY + 1 + STEP_CYCLES
     data = run_closed(env, folder, name_t, ch["band"], vint_end - ch["dv_start"], t_d1, cycles,
-                      step_at=STEADY)
+                      step_at=STEADY + 1)
     ref, err = comparisons(data, vdd, t_d1)
     if ref.size < cycles + 1:
         raise BenchError(f"{name_t}: only {ref.size} comparisons")
     steady = hold_window(data, ref, err, vdd, 0, STEADY)
     for k in ("count_error", "ref_spur_dbc", "power_mw"):
         fig[k], src[k] = steady[k], name_t
-    fig["correction_pct"], src["correction_pct"] = pm.correction_pct(err[STEADY:], 10), name_t
+    fig["correction_pct"], src["correction_pct"] = pm.correction_pct(err[STEADY + 1:], 10), name_t
     notes += [f"# run {name_t} (transistors, schematic): started in lock at vint {vint_end:.4f} V, "
               f"offset over the {STEADY} steady cycles {steady['static_phase_error_ps']:.0f} ps, "
               f"then the reference 1 ns early",

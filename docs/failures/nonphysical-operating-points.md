@@ -12,3 +12,9 @@ gives the DC equations solutions far outside the supplies; nothing in those nets
 vdd + 0.6 V on the regulator's feedback node (vreg `XCLF`) and the bias's ladder (`XCLP`, with
 a sub-µA trickle into the ladder), and a vdd-referenced divider for the integral pump's clamp.
 The clamps are reverse biased in use. The vco bench also sets `.nodeset v(vring)=1.45`.
+
+**Again, in the PFD:** the operating point of the whole loop at ss overflowed the resistor
+model on the `wide` filter's node (run align_ss: "out of range for ^" in the res_xhigh_po body
+that feeds an inverter's gate; ngspice recovered by gmin stepping, but the bench counts any
+ngspice error as a failed run). Fix: off-transistor junction clamps to both rails on that node
+(pfd `XCLWP`, `XCLWN`).

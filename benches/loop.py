@@ -18,7 +18,7 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
 
 Form `full` (the specification's whole-loop run; `make lock`):
   full_<c>    pll_core on transistors, closed from preset band, trim 5 and vint, with a first
-              phase error of about 1.1 ns at the detector (divider late), for CYCLES
+              phase error of over 1 ns at the detector (divider late), for CYCLES
               reference cycles. Every figure comes from this run.
 Form `two-run` (the specification's stand-in when the full run takes over 30 minutes a
 corner; the recorded run time is in docs/runs/):
@@ -56,8 +56,9 @@ VMID = 0.9               # the bias's vmid (docs/blocks.md): band search presets
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (the lock rows' definition)
 CYCLES = 50              # full and settling runs: comparisons after the loop closes
 HOLD_WINDOW = 32         # cycles at the end over which spur, offset, count and power are taken
-FIRST_ERROR = 1.2e-9     # first phase error of the full and settling runs, set at the reference
-                         # source (about 1.1 ns at the detector, after the reference buffer)
+FIRST_ERROR = 1.5e-9     # first phase error of the full and settling runs, set at the reference
+                         # source: at the detector, after the reference buffer and the loop's
+                         # closing, 1.2 to 1.4 ns (1.2 ns set here gave 0.89 ns in full_tt)
 STEADY = 5               # step run: reference cycles in lock before the step
 STEP_CYCLES = 10         # step run: comparisons after the 1 ns step
 STEP = 1.0e-9
@@ -114,6 +115,19 @@ def step_wave(t: float, before, after) -> str:
     return pwl([(0, before), (t - 50e-12, before), (t + 50e-12, after)])
 
 
+def nodeset(prefix: str, pfd: bool, regulator: bool) -> str:
+    """Starting guesses for the operating point (released in the transient): the kit
+    resistors' voltage coefficient lets the solver settle far outside the supplies (vreg's
+    feedback node at 105 V, vring at -0.5 V, seen at tt), or overflow the resistor model on
+    the PFD's filter nodes (seen at ss): docs/failures/nonphysical-operating-points.md."""
+    guess = {"vmid": 0.9}
+    if pfd:
+        guess.update({"xpfd.o2": 0.0, "xpfd.o3": 0.0, "xpfd.a": 0.0, "xpfd.a2": 0.0})
+    if regulator:
+        guess.update({"vring": 1.45, "xvreg.fb": 0.9})
+    return ".nodeset " + " ".join(f"v({prefix}{k})={v}" for k, v in guess.items())
+
+
 def crossings_of(data: dict, name: str, vdd: float) -> np.ndarray:
     return pm.crossings(data["time"], data[name], vdd / 2, "rise")
 
@@ -155,6 +169,7 @@ def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: fl
     for k in range(3):
         body += [f"Vb{k} bs{k} 0 " + pwl(band_pts[k]), kit_buffer(f"bb{k}", f"bs{k}", f"b{k}")]
     t_stop = t0 + len(segments) * t_seg
+    body += [nodeset("", pfd=False, regulator=True)]
     body += [".options method=trap klu", ".control", f"tran 5p {t_stop:.6g} 0 {tmax:.3g}",
              "wrdata osc.txt v(lo_i_p)", "quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
@@ -265,7 +280,8 @@ def loop_deck(env: dict, name: str, band: int, vint0: float, rises: list[float],
                 "div_rst_b"] + OUTPUTS + ["div", "wide"]
         body += ["xpll vdd 0 " + " ".join(port.get(p, p) for p in pins) + " pll_core"]
         body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
-        body += [f".ic v(xpll.vint)={vint0:.6f} v(xpll.vcp)={vint0:.6f}"]
+        body += [f".ic v(xpll.vint)={vint0:.6f} v(xpll.vcp)={vint0:.6f}",
+                 nodeset("xpll.", pfd=True, regulator=True)]
         probes = "v(xpll.refb) v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)"
     else:
         b = behavioural
@@ -281,7 +297,8 @@ def loop_deck(env: dict, name: str, band: int, vint0: float, rises: list[float],
                  f"k1={b['k1']:.6g} k2={b['k2']:.6g} kvp={b['kvp']:.6g} ndiv={NDIV} vhi={vdd}",
                  "Cw_div div 0 8f", "Cw_refb refb 0 8f", "Cw_vint vint 0 15f", "Cw_vp vp 0 10f",
                  "Rlo lo_i_p 0 1meg"]  # no oscillator output in this run: the probe reads 0
-        body += [f".ic v(vint)={vint0:.6f} v(vcp)={vint0:.6f} v(xosc.ph)={b['ph0']:.9g}"]
+        body += [f".ic v(vint)={vint0:.6f} v(vcp)={vint0:.6f} v(xosc.ph)={b['ph0']:.9g}",
+                 nodeset("", pfd=True, regulator=False)]
         probes = "v(refb) v(div) v(lo_i_p) i(vdd) v(vint) v(vp)"
     tmax = TMAX if behavioural is None else 50e-12
     body += [".options method=trap klu", ".control", f"tran 5p {t_stop:.6g} 0 {tmax:.3g}",

@@ -29,7 +29,52 @@ answers them: `docs/review.md`. Design failures met: `docs/failures/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematic (junction areas, estimated wire loads;
+nothing is drawn or extracted yet) or, where it says so, from a behavioural stand-in; none from
+a model. Runs are named as the benches print them. CI: `.ci/run` on a clean clone, 2026-12-20,
+`signoff run signoff/pll.toml` over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, and −40 °C for the
+cold rows) and ff (1.89 V, −40 °C).
+
+| row | limit | tt | ss | ff | run (bench) |
+|---|---|---|---|---|---|
+| vco_low_end (MHz) | ≤ 400 | 178 | 138 | 260 | vco (plain deck + benches/vcomeas.py) |
+| vco_high_end (MHz) | ≥ 800 | 1156 | 926 | 1545 | vco |
+| vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 934 | | vco |
+| band_overlap (%) | ≥ 15 | 98.1 | 97.7 | 98.4 | vco |
+| lock_typical (cycles) | ≥ 32 | **41** | | | settle_tt (loop, two-run form) |
+| lock_corners (cycles) | ≥ 32 | 41 | stopped ¹ | 44 | settle_<c> |
+| lock_count (cycles) | ≤ 0 | 0 | stopped ¹ | **1** ² | step_<c> |
+| lock_correction (%) | ≥ 10 | 154.8 ² | stopped ¹ | 111.5 ² | step_<c> |
+| ref_spur (dBc) | ≤ −33 | −43.1 | stopped ¹ | −35.9 | step_<c> |
+| static_phase_error (ps) | ≤ 150 | 55.2 | stopped ¹ | 62.3 | settle_<c> |
+| power (mW) | ≤ 14 | 5.20 | | | step_tt |
+| all other rows | | not built | | | `signoff/pending` |
+
+¹ At ss the loop bench stops in step_ss: its operating point is non-physical (vmid at vdd, the
+supply taking in current), which the power measurement refuses. settle_ss's waveform (read, not
+printed) held 32 cycles in lock with a 45.8 ps offset. ² The step runs should start in lock, but
+closing the loop kicks vp, and the alignment run is taken with the loop open, so their first
+cycles are 330 … 520 ps off (step_ff counts one cycle short); the correction is taken from there.
+All of these stand in `signoff/pending`.
+
+**Full transistor lock at tt** (`make lock`, run full_tt, every block on transistors, recorded
+in `docs/runs/lock_tt.txt`): 45 locked cycles at the end of 50, 16 oscillator cycles in every
+reference cycle of the last 32 (count error 0), 91 % of the first error removed after ten
+cycles, spur −49.5 dBc, static phase error 125 ps (mostly the integral path's slow tail), power
+5.19 mW. Its first phase error was 0.89 ns, short of the 1 ns asked (the run was started with
+1.2 ns set at the reference source; the bench now sets 1.5 ns). It took **46 min 30 s** on one
+thread, over the 30 minutes a corner that CI allows, so CI's `loop` bench uses the
+specification's two-run form: settle_<c> (PFD, pumps, cint, bias on transistors; oscillator and
+divider behavioural, fitted to the transistor oscillator at that corner in char_<c>) and
+step_<c> (all transistors, 15 reference cycles with a 1 ns reference step).
+
+**Oscillator** (vco bench, tt): eight bands, 178 … 1156 MHz; at 800 MHz (band 0, vint ≈ 0.97 V)
+Kvi 1334 MHz/V and Kvp 348 MHz/V from the five-point table (char_tt measures 1396 and 296 MHz/V
+at the lock point itself). Tuning curves: `docs/plots/tuning_tt.png`; lock transient:
+`docs/plots/lock_tt.png`.
+
+**CI time**: 33 min on 8 cores (the loop bench is the longest: about 30 min a corner, run in
+parallel).
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

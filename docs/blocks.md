@@ -54,6 +54,13 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
   nominal). `cal_up` / `cal_dn` drive Ip/4 continuously into Rp, so vp = vmid ± Ip·Rp/4.
 - `cint preset1 preset0`: 00 none, 01 vmid, 10 vcal_lo, 11 vcal_hi. `hold` high opens the
   T-switch between the pump's node `vcp` and the capacitor's node `vint`.
+- `cp_prop en`, `cp_int en`: 0 parks the pump by a series switch to its output; the current
+  sources keep running into the dump node whenever the bias runs (switching them takes
+  microseconds to settle: `docs/failures/pump-enable-transient.md`).
+- `ring_cell`: NMOS and PMOS input pairs (each side a CMOS inverter from the opposite input)
+  with the PMOS cross-coupled latch; `docs/failures/ring-cell-too-slow.md` says why.
+- Starting the ring pulls vint down by about 2.7 mV (align runs of the loop bench, every
+  corner): the preset and the wake sequence must allow for it.
 
 ## Control logic (not built yet: `pll_ctrl`, SystemVerilog)
 

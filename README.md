@@ -79,8 +79,8 @@ parallel).
 ## Two commands (all set-up included, on a fresh machine of this kind)
 
 - `make lock`: the main job. The whole loop on transistors at typical locks from preset codes
-  and a 1 ns phase error (`benches/loop.py --form full`), prints its figures and records them
-  with the run time in `docs/runs/lock_tt.txt`.
+  and a phase error of over 1 ns (`benches/loop.py --form full`, about 47 minutes on one
+  thread), prints its figures and records them with the run time in `docs/runs/lock_tt.txt`.
 - `make test`: what CI runs (`.ci/run`): set-up, the project's tests, `signoff run` on every
   configuration in `signoff/`, and the pending list.
 

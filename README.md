@@ -58,15 +58,19 @@ cycles are 330 … 520 ps off (step_ff counts one cycle short); the correction i
 All of these stand in `signoff/pending`.
 
 **Full transistor lock at tt** (`make lock`, run full_tt, every block on transistors, recorded
-in `docs/runs/lock_tt.txt`): 45 locked cycles at the end of 50, 16 oscillator cycles in every
-reference cycle of the last 32 (count error 0), 91 % of the first error removed after ten
-cycles, spur −49.5 dBc, static phase error 125 ps (mostly the integral path's slow tail), power
-5.19 mW. Its first phase error was 0.89 ns, short of the 1 ns asked (the run was started with
-1.2 ns set at the reference source; the bench now sets 1.5 ns). It took **46 min 30 s** on one
-thread, over the 30 minutes a corner that CI allows, so CI's `loop` bench uses the
-specification's two-run form: settle_<c> (PFD, pumps, cint, bias on transistors; oscillator and
-divider behavioural, fitted to the transistor oscillator at that corner in char_<c>) and
-step_<c> (all transistors, 15 reference cycles with a 1 ns reference step).
+in `docs/runs/lock_tt.txt`): first phase error 1.18 ns; the error falls to 0 in 9 cycles, then
+undershoots to −511 ps and is still recovering (−241 ps) at the end of 50 cycles, so only the
+last **5 cycles** count as locked: the preset vint (0.9716 V from char_tt) is about 1.5 mV above
+where the closed loop settles (0.9702 V), a 2 MHz offset that the integral path removes slowly
+(listed as `full_lock_tt`). Count error 0, correction 111 %, spur −41.6 dBc, static phase error
+423 ps (the tail), 5.19 mW; **43 min 10 s** on one thread. An earlier run of the same bench
+(`docs/runs/lock_tt_earlier.txt`, first error set to 1.2 ns, which gave only 0.89 ns at the
+detector) held 45 cycles in lock, with a static phase error of 125 ps, spur −49.5 dBc and
+5.19 mW, in 46 min 30 s. Either way the full run takes over the 30 minutes a corner that CI
+allows, so CI's `loop` bench uses the specification's two-run form: settle_<c> (PFD, pumps,
+cint, bias on transistors; oscillator and divider behavioural, fitted to the transistor
+oscillator at that corner in char_<c>) and step_<c> (all transistors, 15 reference cycles with
+a 1 ns reference step).
 
 **Oscillator** (vco bench, tt): eight bands, 178 … 1156 MHz; at 800 MHz (band 0, vint ≈ 0.97 V)
 Kvi 1334 MHz/V and Kvp 348 MHz/V from the five-point table (char_tt measures 1396 and 296 MHz/V

@@ -14,7 +14,9 @@
 * transmission gate (NMOS 3/0.35, PMOS 8/0.35) each, decoded by static gates.
 * Droop: benches/blocks/cint_hold.sp (ff, 1.89 V, 125 C).
 *
-* Ports: vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi (docs/blocks.md).
+* Ports: vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo (docs/blocks.md); fo is
+* the follower's output, the buffered copy of vint that holds ring_vco's vi while the ring is
+* stopped (its vcopy port).
 
 * helper cells (prefixed cint_)
 .subckt cint_inv a y vdd vss
@@ -39,7 +41,7 @@ XMN a g b vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP a gb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends cint_tgp
 
-.subckt cint vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi
+.subckt cint vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo
 * ---- Cint: 4 x 70.6 x 70.6 um MIM, about 40 pF ----
 XC0 vint vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 XC1 vint vss sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6

@@ -17,7 +17,7 @@ xbias vdd vss en ibp ibi vmid vcal_lo vcal_hi vref_reg bias
 xvreg vdd vss en ring_on vref_reg vring vreg
 
 * oscillator and its four output buffers; I from cell 0, Q from cell 2 (docs/blocks.md)
-xvco vdd vss vring ring_on vint vp b0 b1 b2 r0p r0n r1p r1n r2p r2n r3p r3n ring_vco
+xvco vdd vss vring ring_on vint vp b0 b1 b2 r0p r0n r1p r1n r2p r2n r3p r3n vcopy ring_vco
 xbip vdd vss vring r0p r0n ring_on lo_i_p buf_cml2cmos
 xbqp vdd vss vring r2p r2n ring_on lo_q_p buf_cml2cmos
 xbin vdd vss vring r0n r0p ring_on lo_i_n buf_cml2cmos
@@ -34,7 +34,7 @@ xpfd vdd vss refb div pfd_rst up up_b dn dn_b wide pfd
 * pumps and loop filter
 xcpp vdd vss up up_b dn dn_b cp_en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp cp_prop
 xcpi vdd vss up up_b dn dn_b cp_en ibi vcp cp_int
-xcint vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi cint
+xcint vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi vcopy cint
 
 * estimated wire loads between blocks (routing across the macro, about 100 to 300 um each)
 Cw_vint vint vss 15f   $ wire load estimate: vint to the ring's large TGs and ctl_comp

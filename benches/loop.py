@@ -159,7 +159,7 @@ def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: fl
             "Vron ron_s 0 " + step_wave(T_RING, 0, v), kit_buffer("bron", "ron_s", "ring_on"),
             "Vint vint 0 " + pwl(vint_pts),
             "Vvp vp vmid " + pwl(dvp_pts),
-            "xvco vdd 0 vring ring_on vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n ring_vco",
+            "xvco vdd 0 vring ring_on vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco",
             "xbip vdd 0 vring n0p n0n ring_on lo_i_p buf_cml2cmos",
             "xbqp vdd 0 vring n2p n2n ring_on lo_q_p buf_cml2cmos",
             "xbin vdd 0 vring n0n n0p ring_on lo_i_n buf_cml2cmos",
@@ -292,7 +292,7 @@ def loop_deck(env: dict, name: str, band: int, vint0: float, rises: list[float],
                  f"xcpp vdd 0 up up_b dn dn_b cp_en {t['cal_up']} {t['cal_dn']} "
                  f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vmid vp cp_prop",
                  "xcpi vdd 0 up up_b dn dn_b cp_en ibi vcp cp_int",
-                 f"xcint vdd 0 vcp vint hold {t['preset0']} {t['preset1']} vmid vcal_lo vcal_hi cint",
+                 f"xcint vdd 0 vcp vint hold {t['preset0']} {t['preset1']} vmid vcal_lo vcal_hi vcopy cint",
                  f"xosc vint vp vmid div 0 osc_div_behav fc={b['fc']:.9g} vc={b['vc']:.6f} "
                  f"k1={b['k1']:.6g} k2={b['k2']:.6g} kvp={b['kvp']:.6g} ndiv={NDIV} vhi={vdd}",
                  "Cw_div div 0 8f", "Cw_refb refb 0 8f", "Cw_vint vint 0 15f", "Cw_vp vp 0 10f",

@@ -44,7 +44,7 @@ Vb2 b2s 0 {bb2*vdd}
 xkb0 b0s 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 xkb1 b1s 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xkb2 b2s 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-XV vdd 0 vring run vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n ring_vco
+XV vdd 0 vring run vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco
 XBIP vdd 0 vring n0p n0n run lo_i_p buf_cml2cmos
 XBIN vdd 0 vring n0n n0p run lo_i_n buf_cml2cmos
 XBQP vdd 0 vring n2p n2n run lo_q_p buf_cml2cmos

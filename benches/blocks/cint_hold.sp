@@ -13,9 +13,9 @@ Vlo vcal_lo 0 0.5
 Vhi vcal_hi 0 1.3
 Vcpa vcpa 0 {vdd}
 Vcpb vcpb 0 0
-XA vdd 0 vcpa vinta hold 0 0 vmid vcal_lo vcal_hi cint
-XB vdd 0 vcpb vintb hold 0 0 vmid vcal_lo vcal_hi cint
-XC vdd 0 vcpc vintc hold 0 0 vmid vcal_lo vcal_hi cint
+XA vdd 0 vcpa vinta hold 0 0 vmid vcal_lo vcal_hi foa cint
+XB vdd 0 vcpb vintb hold 0 0 vmid vcal_lo vcal_hi fob cint
+XC vdd 0 vcpc vintc hold 0 0 vmid vcal_lo vcal_hi foc cint
 Ibi vdd ibi 10u
 XP vdd 0 0 vdd 0 vdd 0 ibi vcpc cp_int
 .ic v(vinta)=0.5 v(vintb)=1.3 v(vintc)=0.9

@@ -6,7 +6,7 @@ Vring vring 0 1.45
 Ven en 0 pwl(0 0 2n 0 2.1n {vdd})
 Vint vint 0 1.3
 Vp vp 0 0.9
-XV vdd 0 vring en vint vp 0 0 0 n0p n0n n1p n1n n2p n2n n3p n3n ring_vco
+XV vdd 0 vring en vint vp 0 0 0 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco
 XBIP vdd 0 vring n0p n0n en lo_i_p buf_cml2cmos
 XBIN vdd 0 vring n0n n0p en lo_i_n buf_cml2cmos
 XBQP vdd 0 vring n2p n2n en lo_q_p buf_cml2cmos

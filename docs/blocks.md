@@ -28,14 +28,14 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 .subckt cap_bank     node vss b0 b1 b2
 .subckt ctl_comp     vring vss vctl vctl_b
 .subckt ring_core    vring vss vi vi_b vp vp_b b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n
-.subckt ring_vco     vdd vss vring en vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n
+.subckt ring_vco     vdd vss vring en vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vcopy
 .subckt buf_cml2cmos vdd vss vring in_p in_n en out
 .subckt div23        (cell of the divider chain; ports in its file)
 .subckt divider      vdd vss clk n0 n1 n2 n3 n4 rst_b div
 .subckt pfd          vdd vss ref div pfd_rst up up_b dn dn_b wide
 .subckt cp_prop      vdd vss up up_b dn dn_b en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp
 .subckt cp_int       vdd vss up up_b dn dn_b en ibi vcp
-.subckt cint         vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi
+.subckt cint         vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo
 .subckt pll_core     (the whole analog loop; ports in its file)
 ```
 

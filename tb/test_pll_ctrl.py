@@ -1,0 +1,563 @@
+"""Self-checking cases of pll_ctrl, its loops closed around the loop model (tb/plant.py).
+
+Every check is recorded (tb/figures.py) and counted by tb/run_logic.py. Band and trim are
+checked against model/cal.py run on the very counts the logic made, and every count against
+the divider edges that the plant delivered in the same window.
+"""
+from __future__ import annotations
+
+import copy
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+
+from figures import Recorder
+from plant import (BAND, CAUSE, CTRL, DCLO, DCHI, DCT, EN, LOCKWIN, MANUAL, NDIV, S_BAND,
+                   S_FAIL, S_LOCKED, S_STANDBY, STATE, STATUS, ST_CAL_DONE, ST_CAL_FAIL, ST_LOL,
+                   ST_NERR, STBY, TRIM, VREGWAIT, Plant, div_rate_scale, freq_scale, kvp_scale,
+                   load_params)
+from model import cal
+from model.loop import WIDE_S
+
+PARAMS = Path(__file__).resolve().parent / "params"
+LOCK_LIMIT = 30_000        # reference cycles allowed from enable to lock (600 us)
+LOCKED_ERR_PS = 500.0      # |phase error| of the last comparisons once lock is flagged: well
+                           # inside the 1.3 ns at which the tt set's PFD raises wide
+WAKE_ERR_PS = 300.0        # |phase error| 64 cycles after a wake (the wake row's window)
+OUTPUTS = ("rdata", "en", "ring_on", "pfd_rst", "cp_en", "hold", "preset", "cal_up", "cal_dn",
+           "trim", "band", "ndiv", "div_rst_b", "lock", "cal_fail")
+
+
+# ------------------------------------------------------------------------ shared steps
+async def bring_up(dut, params: dict, ndiv: int = 16, dead: bool = False) -> Plant:
+    """Reset with the plant running, then N and enable."""
+    dut.rst_n.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.wr.value = 0
+    plant = Plant(dut, params, dead=dead)
+    await plant.start()
+    await plant.cycles(4)
+    dut.rst_n.value = 1
+    await plant.cycles(4)
+    if ndiv != 16:
+        await plant.write(NDIV, ndiv)
+    await plant.write(CTRL, EN)
+    return plant
+
+
+def check_calibration(rec: Recorder, plant: Plant, since_k: int, label: str, dct: int = 40):
+    """Band searches and trims after since_k against model/cal.py on the logic's own counts."""
+    meas = [m for m in plant.meas if m.k_done > since_k]
+    bad = [m for m in meas if m.count is not None and abs(m.count - m.expected) > 1]
+    rec.check(f"{label}: every count equals the plant's divider edges in its window (+-1)",
+              meas and not bad,
+              f"{len(meas)} counts" + (f"; first off: {bad[0]}" if bad else ""))
+    searches = [b for b in plant.bs_done if b[0] > since_k]
+    if not rec.check(f"{label}: a band search ran", bool(searches)):
+        return None
+    prev = since_k
+    result = None
+    for k_done, band, fail, cause in searches:
+        recs = [m for m in plant.meas if m.kind == "band" and prev < m.k_done <= k_done]
+        prev = k_done
+        it = iter(recs)
+        asked = []
+
+        def count(b, p):
+            m = next(it, None)
+            asked.append((b, p))
+            if m is None:
+                raise LookupError(f"cal.py asks for ({b}, {p}), the logic made no more counts")
+            if (m.band, m.preset) != (b, p):
+                raise LookupError(f"cal.py asks for ({b}, {p}), the logic counted "
+                                  f"({m.band}, {m.preset})")
+            return m.count
+        try:
+            r = cal.band_search(count)
+            left = list(it)
+            same = (not left and (r.band, r.fail, r.cause) == (band, fail, cause))
+            detail = (f"logic band {band} fail {fail} cause {cause}; cal.py band {r.band} "
+                      f"fail {r.fail} cause {r.cause}; {len(recs)} counts"
+                      + (f", {len(left)} more than cal.py asked" if left else "")
+                      + f"; trace {[(m.band, m.preset, m.count) for m in recs]}")
+        except LookupError as exc:
+            same, detail = False, str(exc)
+        rec.check(f"{label}: band search equals model/cal.py on the same counts", same, detail)
+        result = (band, fail, cause)
+    for k, code, fail, dc in [t for t in plant.trims if t[0] > since_k]:
+        # at the lock point (L7): no wide in the last 16 comparisons, and the frequency within
+        # 0.1 % of N fref (the phase error's drift per cycle over Tref)
+        starts = [e for ks, e in plant.trim_starts if since_k < ks <= k]
+        errs = starts[-1] if starts else []
+        thr = WIDE_S - plant.p.t_reset_s
+        drift = abs(errs[-1] - errs[0]) / (len(errs) - 1) / plant.lp.tref if len(errs) > 1 else 1
+        rec.check(f"{label}: the gain is taken at the lock point (phase error under wide's "
+                  f"threshold, frequency within 0.1 %)",
+                  len(errs) == 16 and max(abs(x) for x in errs) < thr and drift < 1e-3,
+                  f"last phase errors {[round(x * 1e12) for x in errs]} ps, frequency off by "
+                  f"{100 * drift:.3f} %")
+        ups = [m for m in plant.meas if m.kind == "trim" and m.preset == "up" and since_k < m.k_done <= k]
+        dns = [m for m in plant.meas if m.kind == "trim" and m.preset == "dn" and since_k < m.k_done <= k]
+        if not (ups and dns) or ups[-1].count is None or dns[-1].count is None:
+            rec.check(f"{label}: trim counted cal_up and cal_dn", False, f"{ups} {dns}")
+            continue
+        dc_b = ups[-1].count - dns[-1].count
+        want = cal.trim_code(dc_b, cal.NOMINAL_CODE, dct)
+        rec.check(f"{label}: trim equals model/cal.py trim_code on the same counts",
+                  (dc, code, fail) == (dc_b, want[0], want[1]),
+                  f"logic dc {dc} code {code} fail {fail}; counts {ups[-1].count} - "
+                  f"{dns[-1].count} = {dc_b}: cal.py code {want[0]} fail {want[1]}")
+    return result
+
+
+async def wait_lock(rec: Recorder, plant: Plant, label: str, limit: int = LOCK_LIMIT) -> bool:
+    k0 = plant.k
+    ok = await plant.until(lambda p: p.dut.lock.value == 1, limit)
+    rec.check(f"{label}: lock flagged", ok, f"after {plant.k - k0} cycles (limit {limit})")
+    if ok:
+        errs = plant.phase_errors_ps(16)
+        rec.check(f"{label}: the model is in lock when lock is flagged",
+                  len(errs) == 16 and max(abs(e) for e in errs) < LOCKED_ERR_PS,
+                  f"last phase errors {[round(e) for e in errs]} ps")
+    return ok
+
+
+def check_model(rec: Recorder, plant: Plant, label: str):
+    rec.check(f"{label}: the model took every control", not plant.model_errors,
+              "; ".join(plant.model_errors[:3]))
+
+
+async def window_with_step(plant: Plant, dt: float) -> tuple[bool, bool]:
+    """Step the reference by dt 8 cycles into a lock window; return (judgement of the window
+    that holds the step, judgement of the window after it)."""
+    n = len(plant.windows)
+    await plant.until(lambda p: len(p.windows) > n, 40)
+    await plant.cycles(8)
+    k_step = plant.k
+    plant.move_reference(dt)
+    await plant.until(lambda p: sum(1 for k, _ in p.windows if k > k_step) >= 2, 80)
+    after = [g for k, g in plant.windows if k > k_step]
+    return (after[0], after[1]) if len(after) >= 2 else (None, None)
+
+
+# ------------------------------------------------------------------------ cases
+@cocotb.test()
+async def reset_unknown_outputs(dut):
+    """After reset with the divider stopped, every output is 0 or 1; then enabled, with the
+    divider still stopped, calibration ends in cal_fail (no div clock), every output known."""
+    rec = Recorder("reset_unknown_outputs", dut._log)
+    dut.div.value = 0
+    dut.wide.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.wr.value = 0
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+
+    def unknown():
+        bad = set()
+        for name in OUTPUTS:
+            v = getattr(dut, name).value
+            for i, ch in enumerate(str(v)):
+                if ch not in "01":
+                    bad.add(f"{name}[{len(str(v)) - 1 - i}]")
+        return bad
+
+    bad = unknown()                                    # reset held, no clock edge yet
+    rec.check("outputs known in reset before any clock edge", not bad, sorted(bad))
+    clk = cocotb.start_soon(Clock(dut.clk_ref, 20, unit="ns").start())
+    await Timer(100, unit="ns")
+    b2 = unknown()
+    rec.check("outputs known in reset with the clock running", not b2, sorted(b2))
+    bad |= b2
+    dut.rst_n.value = 1
+    await Timer(200, unit="ns")
+    b3 = unknown()
+    rec.check("outputs known after reset, divider stopped", not b3, sorted(b3))
+    bad |= b3
+    # enable with the divider stopped: the band search must time out
+    dut.addr.value = CTRL
+    dut.wdata.value = EN
+    dut.wr.value = 1
+    await Timer(20, unit="ns")
+    dut.wr.value = 0
+    await Timer(20 * 600, unit="ns")
+    b4 = unknown()
+    rec.check("outputs known after enable with the divider stopped", not b4, sorted(b4))
+    bad |= b4
+    st = dut.u_seq.st_q.value
+    rec.check("stopped divider: calibration ends in cal_fail, cause no div clock",
+              st.is_resolvable and int(st) == S_FAIL and dut.cal_fail.value == 1
+              and int(dut.u_seq.cause_q.value) == cal.CAUSE_NO_DIV_CLOCK,
+              f"state {st}, cal_fail {dut.cal_fail.value}, cause {dut.u_seq.cause_q.value}")
+    rec.figure("unknown_outputs", len(bad))
+    clk.cancel()
+
+
+@cocotb.test()
+async def cold_start_n16_then_locked_cases(dut):
+    """Cold start at N = 16 (tt), then in lock: N = 7 and 17 refused; div edges within
+    +-100 ps of ref; wide just above and below its threshold; a late and an early divider
+    (case 1); 1 ms of standby and a wake; a channel change to N = 8; the divider dying in
+    lock (loss of lock, recalibration, cal_fail)."""
+    rec = Recorder("cold_start_n16_then_locked_cases", dut._log)
+    params = load_params(PARAMS / "tt.json")
+    plant = await bring_up(dut, params, ndiv=16)
+    try:
+        locked = await wait_lock(rec, plant, "cold start N=16")
+        check_calibration(rec, plant, 0, "cold start N=16")
+        st = await plant.read(STATUS)
+        rec.check("cold start N=16: status lock and cal_done, no cal_fail",
+                  st is not None and st & (ST_CAL_DONE | 1) == (ST_CAL_DONE | 1)
+                  and not st & ST_CAL_FAIL, f"status {st}")
+        if not locked:
+            return
+
+        # ---- N outside 8 ... 16 refused, the loop undisturbed ----
+        for bad_n in (7, 17):
+            k0 = plant.k
+            n_win = len(plant.windows)
+            await plant.write(NDIV, bad_n)
+            await plant.until(lambda p: len(p.windows) >= n_win + 4, 200)
+            st = await plant.read(STATUS)
+            nd = await plant.read(NDIV)
+            rec.check(f"N = {bad_n} refused: error bit set, N still 16",
+                      st is not None and st & ST_NERR and nd == 16
+                      and int(dut.ndiv.value) == 16, f"status {st}, NDIV {nd}")
+            rec.check(f"N = {bad_n} refused: lock held, no loss of lock, no recalibration",
+                      plant.state() == S_LOCKED and dut.lock.value == 1 and not st & ST_LOL
+                      and all(g for k, g in plant.windows if k > k0),
+                      f"state {plant.state()}, windows {[g for k, g in plant.windows if k > k0]}")
+            await plant.write(STATUS, ST_NERR)          # clear the error bit
+        st = await plant.read(STATUS)
+        rec.check("error bit clears on write", st is not None and not st & ST_NERR, f"status {st}")
+
+        # ---- divider edges within +-100 ps of the reference edges (R6) ----
+        k0 = plant.k
+        n_err0 = len(plant.lp.phase_errors)
+        for i in range(9):                  # the loop pulls each kick back within 16 cycles
+            plant.move_reference(100e-12 if i % 2 else -100e-12)
+            await plant.cycles(16)
+        errs = [e * 1e12 for _, e in plant.lp.phase_errors[n_err0:]]
+        wins = [g for k, g in plant.windows if k > k0]
+        rec.check("div edges within +-100 ps of ref: every window good, lock held",
+                  len(wins) >= 4 and all(wins) and dut.lock.value == 1,
+                  f"windows {wins}, phase errors {min(errs):.0f} ... {max(errs):.0f} ps")
+        rec.check("div edges within +-100 ps of ref: the edges did come that close",
+                  errs and 60 <= max(abs(e) for e in errs) <= 130,
+                  f"largest |phase error| {max(abs(e) for e in errs):.0f} ps")
+
+        # ---- wide just above and just below its threshold ----
+        thr = WIDE_S - plant.p.t_reset_s   # a pulse lasts the phase error plus the reset delay
+        above = await window_with_step(plant, -(thr + 100e-12))
+        rec.check("wide just above its threshold: that window bad, the next good",
+                  above == (False, True), f"windows {above}, step {(thr + 100e-12) * 1e12:.0f} ps")
+        below = await window_with_step(plant, +(thr + 100e-12))      # back (divider early)
+        below = await window_with_step(plant, -(thr - 100e-12))
+        rec.check("wide just below its threshold: that window good",
+                  below[0] is True, f"windows {below}, step {(thr - 100e-12) * 1e12:.0f} ps")
+
+        # ---- a late and an early divider (case 1): wide sticky until read ----
+        late = await window_with_step(plant, -3e-9)
+        rec.check("late divider (3 ns): the window is bad, the next good", late == (False, True),
+                  f"windows {late}")
+        early = await window_with_step(plant, +3e-9)
+        rec.check("early divider (3 ns): the window is bad, the next good", early == (False, True),
+                  f"windows {early}")
+        st = await plant.read(STATUS)
+        rec.check("single bad windows: no loss of lock", st is not None and not st & ST_LOL
+                  and plant.state() == S_LOCKED, f"status {st}, state {plant.state()}")
+
+        # ---- 1 ms standby and wake ----
+        band0, trim0 = int(dut.band.value), int(dut.trim.value)
+        await plant.write(CTRL, EN | STBY)
+        ok = await plant.until(lambda p: p.state() == S_STANDBY, 20)
+        await plant.cycles(2)
+        pins = {n: int(getattr(dut, n).value) for n in
+                ("en", "ring_on", "cp_en", "hold", "pfd_rst", "div_rst_b")}
+        rec.check("standby: loop open, divider held, ring stopped, en on",
+                  ok and pins == dict(en=1, ring_on=0, cp_en=0, hold=1, pfd_rst=1, div_rst_b=0),
+                  str(pins))
+        vint0 = plant.lp.vint
+        await plant.cycles(50_000)                      # 1 ms
+        vint1 = plant.lp.vint
+        k_wake = plant.k
+        await plant.write(CTRL, EN)
+        ok = await plant.until(lambda p: p.dut.lock.value == 1, 2_000)
+        relock = plant.k - k_wake
+        rec.check("wake after 1 ms: lock again within 150 cycles (3 us)",
+                  ok and relock <= 150, f"{relock} cycles; vint moved {1e3 * (vint1 - vint0):.2f} mV "
+                  f"in standby")
+        st = await plant.read(STATUS)
+        rec.check("wake: no loss-of-lock flag, band and trim kept",
+                  st is not None and not st & ST_LOL and int(dut.band.value) == band0
+                  and int(dut.trim.value) == trim0, f"status {st}, band {int(dut.band.value)}, "
+                  f"trim {int(dut.trim.value)} (were {band0}, {trim0})")
+        await plant.cycles(64)
+        errs = plant.phase_errors_ps(32)
+        rec.check("wake: the model is in lock 64 cycles after the flag",
+                  errs and max(abs(e) for e in errs) < WAKE_ERR_PS,
+                  f"largest |error| {max(abs(e) for e in errs):.0f} ps")
+
+        # ---- channel change: N = 16 -> 8 ----
+        k0 = plant.k
+        await plant.write(NDIV, 8)
+        await plant.until(lambda p: p.state() != S_LOCKED, 10)
+        await wait_lock(rec, plant, "channel change to N=8")
+        check_calibration(rec, plant, k0, "channel change to N=8")
+        st = await plant.read(STATUS)
+        rec.check("channel change: no loss-of-lock flag", st is not None and not st & ST_LOL,
+                  f"status {st}")
+        check_model(rec, plant, "N=16 case")
+
+        # ---- the divider dies in lock: loss of lock after 2 bad windows, recalibration ----
+        states = []
+        plant.hooks.append(lambda p: states.append(p.state())
+                           if not states or states[-1] != p.state() else None)
+        k0 = plant.k
+        plant.dead = True
+        ok = await plant.until(lambda p: p.state() == S_FAIL, 2_000)
+        bad_windows = [g for k, g in plant.windows if k > k0]
+        st = await plant.read(STATUS)
+        c = await plant.read(CAUSE)
+        rec.check("divider dies in lock: loss of lock after 2 bad windows, sticky",
+                  ok and bad_windows[:2] == [False, False] and st is not None and st & ST_LOL
+                  and 1 <= (st >> 5) & 3, f"windows {bad_windows[:3]}, status {st}")
+        rec.check("divider dies in lock: recalibration, then cal_fail (no div clock)",
+                  ok and S_BAND in states and c == cal.CAUSE_NO_DIV_CLOCK,
+                  f"states {states}, cause {c}")
+    finally:
+        plant.stop()
+
+
+async def cold_start(dut, case: str, corner: str, ndiv: int, early_standby: bool = False):
+    """Cold start; with early_standby, standby is requested with enable: it must wait for
+    lock (then standby, and a wake that relocks)."""
+    rec = Recorder(case, dut._log)
+    plant = await bring_up(dut, load_params(PARAMS / f"{corner}.json"), ndiv=ndiv)
+    states = []
+    plant.hooks.append(lambda p: states.append(p.state())
+                       if not states or states[-1] != p.state() else None)
+    try:
+        label = f"cold start N={ndiv} ({corner})"
+        if early_standby:
+            await plant.write(CTRL, EN | STBY)
+        await wait_lock(rec, plant, label)
+        check_calibration(rec, plant, 0, label)
+        st = await plant.read(STATUS)
+        rec.check(f"{label}: cal_done, no cal_fail, no loss of lock",
+                  st is not None and st & ST_CAL_DONE and not st & (ST_CAL_FAIL | ST_LOL),
+                  f"status {st}")
+        if early_standby:
+            await plant.until(lambda p: p.state() == S_STANDBY, 20)
+            first_locked = states.index(S_LOCKED) if S_LOCKED in states else None
+            rec.check(f"{label}: standby requested early waits for lock, then is taken",
+                      first_locked is not None and S_STANDBY in states
+                      and S_STANDBY not in states[:first_locked], f"states {states}")
+            await plant.cycles(500)
+            k_wake = plant.k
+            await plant.write(CTRL, EN)
+            ok = await plant.until(lambda p: p.dut.lock.value == 1, 2_000)
+            st = await plant.read(STATUS)
+            rec.check(f"{label}: wake relocks within 150 cycles, no loss-of-lock flag",
+                      ok and plant.k - k_wake <= 150 and st is not None and not st & ST_LOL,
+                      f"{plant.k - k_wake} cycles, status {st}")
+        check_model(rec, plant, label)
+    finally:
+        plant.stop()
+
+
+@cocotb.test()
+async def cold_start_n12_ss(dut):
+    """Cold start at N = 12 with the ss parameter set."""
+    await cold_start(dut, "cold_start_n12_ss", "ss", 12)
+
+
+@cocotb.test()
+async def cold_start_n8_ff(dut):
+    """Cold start at N = 8 with the ff parameter set, standby requested from the start."""
+    await cold_start(dut, "cold_start_n8_ff", "ff", 8, early_standby=True)
+
+
+async def expect_cal_fail(dut, rec: Recorder, plant: Plant, cause: int, label: str) -> bool:
+    ok = await plant.until(lambda p: p.state() == S_FAIL, LOCK_LIMIT)
+    await plant.cycles(200)
+    c = await plant.read(CAUSE)
+    st = await plant.read(STATUS)
+    pins = {n: int(getattr(dut, n).value) for n in ("cal_fail", "cp_en", "pfd_rst", "hold", "lock")}
+    flagged = (ok and c == cause and st is not None and st & ST_CAL_FAIL
+               and pins == dict(cal_fail=1, cp_en=0, pfd_rst=1, hold=1, lock=0)
+               and plant.state() == S_FAIL)
+    rec.check(f"{label}: cal_fail with cause {cause}, loop left open", flagged,
+              f"state {plant.state()}, cause {c}, status {st}, pins {pins}")
+    return bool(flagged)
+
+
+@cocotb.test()
+async def dead_divider(dut):
+    """The divider never toggles: the first count times out, cal_fail cause no div clock."""
+    rec = Recorder("dead_divider", dut._log)
+    plant = await bring_up(dut, load_params(PARAMS / "tt.json"), ndiv=16, dead=True)
+    try:
+        await expect_cal_fail(dut, rec, plant, cal.CAUSE_NO_DIV_CLOCK, "dead divider")
+        check_calibration(rec, plant, 0, "dead divider")
+        check_model(rec, plant, "dead divider")
+    finally:
+        plant.stop()
+
+
+@cocotb.test()
+async def divider_at_3x_rate(dut):
+    """The divider's output at 3 x the rate the logic expects (N = 8): counts up to about
+    2000 in a window must not wrap, the search must follow cal.py, and no band holds."""
+    rec = Recorder("divider_at_3x_rate", dut._log)
+    plant = await bring_up(dut, div_rate_scale(load_params(PARAMS / "tt.json"), 3.0), ndiv=8)
+    try:
+        await expect_cal_fail(dut, rec, plant, cal.CAUSE_NO_BAND, "divider at 3x")
+        check_calibration(rec, plant, 0, "divider at 3x")
+        top = max((m.count or 0) for m in plant.meas)
+        rec.check("divider at 3x: the largest count is over 3 x WINDOW", top > 3 * cal.WINDOW,
+                  f"largest count {top}")
+        check_model(rec, plant, "divider at 3x")
+    finally:
+        plant.stop()
+
+
+@cocotb.test()
+async def no_band_holds_the_channel(dut):
+    """Every band 0.6 x as fast (band 0 tops out near 690 MHz): N = 16 (800 MHz) cannot be
+    reached. cal_fail (cause no band) and the loop left open: the figure cal_fail_flagged."""
+    rec = Recorder("no_band_holds_the_channel", dut._log)
+    plant = await bring_up(dut, freq_scale(load_params(PARAMS / "tt.json"), 0.6), ndiv=16)
+    try:
+        flagged = await expect_cal_fail(dut, rec, plant, cal.CAUSE_NO_BAND, "no band")
+        check_calibration(rec, plant, 0, "no band")
+        check_model(rec, plant, "no band")
+        rec.figure("cal_fail_flagged", 1 if flagged else 0)
+    finally:
+        plant.stop()
+
+
+def overlap_params(base: dict) -> dict:
+    """Bands linear in vint over vcal_lo ... vcal_hi, each 200 MHz wide, adjacent bands
+    overlapping by 30 MHz (15 % of a band's span): band 3 spans 787 ... 987 MHz and band 4
+    617 ... 817 MHz, so the channel at 800 MHz (N = 16) lies in their overlap with 13 and
+    17 MHz of room (6.5 % and 8.5 % of the span): neither has 10 % to spare, band 4 has the
+    most room (second review, case 2)."""
+    d = copy.deepcopy(base)
+    vint = d["tuning"]["vint"]
+    dvp = d["tuning"]["dvp"]
+    kvp_rel = 298e6 / 800e6
+    lo0 = 787e6 + 3 * 170e6                  # band 0's bottom; each band 170 MHz lower
+    f = []
+    for b in range(8):
+        lo = lo0 - 170e6 * b
+        f.append([[(lo + 200e6 * (v - 0.5) / 0.8) * (1 + x * kvp_rel) for x in dvp] for v in vint])
+    d["tuning"]["f_hz"] = f
+    d["div_fmax_hz"] = 2.5e9
+    d["note"] = "tb/test_pll_ctrl.py overlap_params: synthetic bands for case 2, not a fit"
+    return d
+
+
+@cocotb.test()
+async def case2_bands_overlap_15pct(dut):
+    """Two bands overlap by 15 % with the channel in the overlap: no cal_fail, the band with
+    the most room (band 4), lock."""
+    rec = Recorder("case2_bands_overlap_15pct", dut._log)
+    plant = await bring_up(dut, overlap_params(load_params(PARAMS / "tt.json")), ndiv=16)
+    try:
+        await wait_lock(rec, plant, "case 2")
+        res = check_calibration(rec, plant, 0, "case 2")
+        rec.check("case 2: band 4 (the most room), no cal_fail",
+                  res is not None and res[:2] == (4, False) and dut.cal_fail.value == 0
+                  and int(dut.band.value) == 4, f"result {res}, band {int(dut.band.value)}")
+        check_model(rec, plant, "case 2")
+    finally:
+        plant.stop()
+
+
+@cocotb.test()
+async def manual_mode_and_readback(dut):
+    """Register defaults read back; manual band and trim: no calibration, lock at N = 16."""
+    rec = Recorder("manual_mode_and_readback", dut._log)
+    dut.rst_n.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.wr.value = 0
+    plant = Plant(dut, load_params(PARAMS / "tt.json"))
+    await plant.start()
+    await plant.cycles(4)
+    dut.rst_n.value = 1
+    await plant.cycles(4)
+    try:
+        got = {name: await plant.read(a) for name, a in
+               (("CTRL", CTRL), ("NDIV", NDIV), ("BAND", BAND), ("TRIM", TRIM),
+                ("LOCKWIN", LOCKWIN), ("STATUS", STATUS), ("CAUSE", CAUSE), ("STATE", STATE),
+                ("DCT", DCT), ("VREGWAIT", VREGWAIT), ("DCLO", DCLO), ("DCHI", DCHI))}
+        want = dict(CTRL=0, NDIV=16, BAND=0, TRIM=cal.NOMINAL_CODE, LOCKWIN=1, STATUS=0,
+                    CAUSE=0, STATE=0, DCT=40, VREGWAIT=10, DCLO=0, DCHI=0)
+        rec.check("register defaults read back", got == want, f"read {got}")
+        await plant.write(DCT, 0x5A)
+        await plant.write(VREGWAIT, 0xA5)
+        d1, v1 = await plant.read(DCT), await plant.read(VREGWAIT)
+        rec.check("DCT and VREGWAIT written and read back", (d1, v1) == (0x5A, 0xA5), f"{d1} {v1}")
+        await plant.write(DCT, 40)
+        await plant.write(VREGWAIT, 10)
+        await plant.write(BAND, 0)
+        await plant.write(TRIM, 4)
+        await plant.write(CTRL, EN | MANUAL)
+        await wait_lock(rec, plant, "manual band 0, trim 4")
+        b, t, c = await plant.read(BAND), await plant.read(TRIM), await plant.read(CTRL)
+        rec.check("manual: band and trim driven from the registers, no band search, no trim",
+                  (int(dut.band.value), int(dut.trim.value), b, t, c) == (0, 4, 0, 4, EN | MANUAL)
+                  and not plant.bs_done and not plant.trims,
+                  f"pins {int(dut.band.value)} {int(dut.trim.value)}, read {b} {t} {c}, "
+                  f"{len(plant.bs_done)} searches")
+        check_model(rec, plant, "manual")
+    finally:
+        plant.stop()
+
+
+@cocotb.test()
+async def trim_out_of_range(dut):
+    """Kvp a fifth of tt's: the count difference is about 7 against 40, the code would need
+    about 34 units against the DAC's 18: cal_fail, cause trim outside the DAC, loop open."""
+    rec = Recorder("trim_out_of_range", dut._log)
+    plant = await bring_up(dut, kvp_scale(load_params(PARAMS / "tt.json"), 0.2), ndiv=16)
+    try:
+        await expect_cal_fail(dut, rec, plant, cal.CAUSE_TRIM_RANGE, "trim out of range")
+        check_calibration(rec, plant, 0, "trim out of range")
+        dc = (await plant.read(DCHI)) << 8 | await plant.read(DCLO)
+        dc = dc - (1 << 13) if dc & (1 << 12) else dc
+        rec.check("trim out of range: DC register holds the count difference",
+                  plant.trims and dc == plant.trims[-1][3], f"DC {dc}, trims {plant.trims}")
+        check_model(rec, plant, "trim out of range")
+    finally:
+        plant.stop()
+
+
+@cocotb.test()
+async def three_failed_recalibrations(dut):
+    """The divider drops out each time lock is flagged (until the logic leaves lock): loss of
+    lock, recalibration, lock again, three times; the fourth loss sets cal_fail, cause 4."""
+    rec = Recorder("three_failed_recalibrations", dut._log)
+    plant = await bring_up(dut, load_params(PARAMS / "tt.json"), ndiv=16)
+
+    def drop_out_in_lock(p):
+        p.dead = p.state() == S_LOCKED and p.dut.lock.value == 1 or (p.dead and p.state() == S_LOCKED)
+    plant.hooks.append(drop_out_in_lock)
+    try:
+        flagged = await expect_cal_fail(dut, rec, plant, cal.CAUSE_RECAL, "three recalibrations")
+        st = await plant.read(STATUS)
+        rec.check("three recalibrations: loss of lock flagged, three recalibrations counted",
+                  flagged and st is not None and st & ST_LOL and (st >> 5) & 3 == 3,
+                  f"status {st}")
+        rec.check("three recalibrations: four band searches", len(plant.bs_done) == 4,
+                  f"{len(plant.bs_done)} band searches")
+        check_calibration(rec, plant, 0, "three recalibrations")
+        check_model(rec, plant, "three recalibrations")
+    finally:
+        plant.stop()

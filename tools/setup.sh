@@ -13,7 +13,7 @@ if [ ${#need_apt[@]} -gt 0 ]; then
   apt-get install -y -qq --no-install-recommends "${need_apt[@]}"
 fi
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
-for tool in ngspice signoff; do
+for tool in ngspice signoff iverilog yosys; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: '$tool' is needed on PATH and is missing" >&2; exit 1; }
 done
 : "${PDK_ROOT:?setup: PDK_ROOT must point at the process kits (sky130A)}"

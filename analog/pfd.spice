@@ -13,8 +13,11 @@
 * both pumps as load) is in benches/blocks/pfd_reset.sp. The kit's res_xhigh_po showed no
 * temperature dependence in these runs (tt 21.9 k at -40, 27 and 125 C for 0.35 x 3 um), so
 * the RC follows the resistor's process corner (ss/ff about 1.35) and the gates follow the
-* transistors' (about 2.2). pfd_reset.sp, up / dn width: tt 192 / 197 ps, ss 241 / 249 ps,
-* ff 149 / 152 ps (ff up is 1.5 ps under the 150 ps floor: the spread is at the window's limit).
+* transistors' (about 2.2), so the ss/ff spread of the width (about 1.63) nearly fills the
+* 150 ... 250 ps window (1.67). The narrower of up and dn sets the floor (the reset starts from
+* the later of the two edges), the wider the ceiling: the two clocks are evened (XMWDN) and the
+* resistor centres the window. pfd_reset.sp (schematic, cp_prop at code 3 and cp_int as load),
+* up / dn width: tt 195.0 / 196.1 ps, ss 245.2 / 249.2 ps, ff 151.1 / 151.4 ps.
 * Outputs: up = q through two inverters, up_b = not q through an always-on transmission gate
 * (standing in for the first inverter's delay) and one inverter; the same for dn.
 * wide: (up_i OR dn_i) = NAND(y_u, y_d) through a res_xhigh_po into an inverter's gate (an RC
@@ -111,8 +114,9 @@ XFD clkd rst ab yd dni vdd vss pfd_ff
 * (two halves with the inputs in opposite order: equal load and delay from y_u and y_d)
 XNR1 yu yd a vdd vss pfd_nor2 wn=0.42 wp=2
 XNR2 yd yu a vdd vss pfd_nor2 wn=0.42 wp=2
-* delay resistor: xhigh_po 0.35 x 1.87 um (about 14 kohm at tt); the capacitor is XIB's gate
-XRD a a2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.87
+* delay resistor: xhigh_po 0.35 x 1.92 um (about 14.5 kohm at tt); the capacitor is XIB's gate.
+* 1.87 um (before XMWDN) left the ff floor at 148.1 ps; 1.95 um put ss at 251.2 ps (pfd_reset)
+XRD a a2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.92
 XIB a2 ab vdd vss pfd_inv wn=1.5 wp=3
 * wire load estimate (ab runs to both flip-flops)
 Cab ab vss 2f
@@ -146,6 +150,10 @@ XMKWP wb wide vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 XMKWN wb wide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wire load estimate (route to the logic)
 Cwide wide vss 5f
+* dummy gate on clkd: the wide latch hangs two gates on clkr, and up rose 1.7 ps (ff) and 3.4 ps
+* (ss) after dn, which widened dn by as much; a copy of both gates on clkd over-did it (dn 4.5 ps
+* late at ff), so one minimum NMOS gate evens the clocks (up 0.15 ps late at ff, 1.3 ps at ss)
+XMWDN vss clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends pfd
 
 * 2-input NOR (series PMOS)

@@ -9,8 +9,12 @@
 * vring = vref_reg * (1 + XRFT/XRFB) = 0.90 V * 1.61; vref_reg comes from bias (vx times a
 * resistor ratio).
 * Dummy load: a high_po resistor switched by an NMOS, on while ring_on = 0; an asymmetric NOR
-* turns it off fast when ring_on rises (break, about 0.2 ns) and on again about 2.5 ns after
-* ring_on falls (make), both at tt in vreg_step.
+* turns it off about 1.7 ns after ring_on rises (break: through a poly resistor, so the delay
+* spreads little over the corners: 1.5 ns ff, 1.9 ns ss), just before the ring draws its
+* current (2 ns after ring_on in vreg_step), and on again about 2.5 ns after ring_on falls
+* (make). A fast break (0.15 ns) left the follower with no load for 1.9 ns: vring rose 41 mV,
+* the follower cut off and then vring dipped 28 mV below its level when the ring came on (ff,
+* vreg_step, schematic); with the timed break the dip is 1.9 mV tt, 6.0 mV ss, 4.8 mV ff.
 * Quiescent current (en = 1, ring_on = 1, no ring load): about 160 uA at tt (op, scratch
 * probe). en = 0 leaves 2..4 uA: the native follower's leakage through the divider. Ports as in
 * docs/blocks.md.
@@ -69,11 +73,12 @@ XCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=95 ad=2.9 as=2.9 pd=20
 C4 vring vss 200f $ wire load estimate (vring mesh)
 
 * dummy load: about 725 ohm with its switch, 2.0 mA at 1.45 V (the ring's current at tt)
-* dg = NOR(ring_on, en_b): strong NMOS pull-downs (off in well under 1 ns), weak series PMOS
-* pull-ups (on after a few ns)
+* dg = NOR(ring_on, en_b): NMOS pull-downs, the ring_on one through XRDB (timed break, above),
+* the en_b one strong (the regulator's own turn-off); weak series PMOS pull-ups (on after a few ns)
 XMDP1 dgp ring_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: make about 2.5 ns after ring_on falls (tt, vreg_step)
 XMDP2 dg en_b dgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDN1 dg ring_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong: fast break
+XMDN1 dg ring_on dgn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong switch: the resistor below sets the break's delay
+XRDB dgn vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.2 $ about 16 kohm: with dg's load (XMDS's 50 um gate, about 110 fF) dg crosses 0.9 V 1.5 .. 1.9 ns after ring_on (vreg_step, schematic: dummy_off_after_ring_on_rise_ns)
 XMDN2 dg en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDS dl dg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch, about 9 ohm
 XRD vring dl vss sky130_fd_pr__res_high_po w=5.73 l=11.4 $ about 715 ohm (with the switch at 1.45 V: 1.98 mA tt, 1.64 ss, 2.39 ff)

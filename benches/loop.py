@@ -7,32 +7,43 @@ folder) and SIGNOFF_VDD set; every deck it writes includes those two files and t
 analog/. `make lock` runs the full form with the same models and cells, prepared by
 benches/sim_block.sh --prepare. Runs, each named in the output:
 
+  ramp_<c>    pll_core on transistors in the state every closed run starts from (ring stopped,
+              divider and PFD held, loop open), its supply ramped from 0 V (every node from
+              0 V, no operating point solved) for 3 us: the bias's and the regulator's
+              start-up, and the node voltages of the loop side and the regulator (every
+              resistor node among them) from which every later run starts its operating-point
+              solution (review L4).
   char_<c>    the oscillator as it sits in the loop (bias, vreg, ring_vco, four buffers with
               20 fF): every band at vint = vmid, the band nearest 800 MHz there (the band
               search's choice), three vint points in it on 800 MHz's side of vmid, then long
-              points at the interpolated vint, refined by secant steps, with vp -/+ 50 mV
-              there for Kvp: the preset that calibration would leave, and the behavioural
-              oscillator's fit.
-  align_<c>   pll_core with the loop open, up to the divider's first edge after release: the
-              reference's phase is then set so that the first comparison has the error wanted.
-
-Form `full` (the specification's whole-loop run; `make lock`):
-  full_<c>    pll_core on transistors, closed from preset band, trim 5 and vint, with a first
-              phase error of over 1 ns at the detector (divider late), for CYCLES
-              reference cycles. Every figure comes from this run.
-Form `two-run` (the specification's stand-in when the full run takes over 30 minutes a
-corner; the recorded run time is in docs/runs/):
-  settle_<c>  bias, PFD, both pumps, cint and the reference buffer on transistors, with the
-              oscillator and divider behavioural (benches/behav/osc_div_behav.spice, fitted in
-              char_<c>); same start as full_<c>: locked_cycles, static_phase_error_ps.
-  step_<c>    pll_core on transistors alone, started in lock at the vint that settle_<c> ends
-              at (plus the ring start's pull on vint, measured in align_<c>), STEADY
-              cycles in lock, then the reference advanced by 1 ns, and STEP_CYCLES
-              more: count_error, ref_spur_dbc and power_mw over the steady cycles,
-              correction_pct over the ten cycles after the step.
+              points at the interpolated vint with vp -/+ 50 mV there for Kvp: the behavioural
+              oscillator's fit and the first guess of the preset.
+  align_<c>   pll_core with the loop open, up to the divider's first edge after release.
+  settle_<c>  pll_loop on transistors (bias, reference buffer, PFD, both pumps, cint) with its
+              oscillator side behavioural (benches/behav/osc_div_behav.spice, fitted in
+              char_<c>), closed with a first phase error of over 1 ns and run until settled
+              (review L6): locked_cycles and static_phase_error_ps, and the closed loop's DC
+              state on the loop side (the settled offset and vp's settled mean).
+  drift_<c>_a, drift_<c>_b
+              pll_core on transistors, closed at the settled offset, a few cycles each: the
+              oscillator's frequency at the settled vp, from its divider periods with vp's
+              excursion taken out, at two vint presets; a secant on vint gives the closed
+              loop's own DC state, and the runs' first divider edges the reference's phase
+              (review L3).
+Form `two-run` (CI, signoff bench `loop`):
+  step_<c>    pll_core on transistors, started in lock from the drift runs' preset, STEADY
+              cycles in lock, then the reference advanced by 1 ns and STEP_CYCLES more:
+              count_error, ref_spur_dbc and power_mw over the steady cycles, correction_pct
+              over the ten cycles after the step.
+Form `full` (`make lock`):
+  full_<c>    pll_core on transistors, preset as the step run, closed with a first phase error
+              of over 1 ns for CYCLES reference cycles. Every figure comes from this run
+              (static_phase_error_ps only if its last cycles have settled).
 Figures (names fixed by the locked rows): locked_cycles, count_error, correction_pct,
-ref_spur_dbc, static_phase_error_ps, power_mw. The bench exits non-zero when a simulation
-fails or a figure cannot be measured.
+ref_spur_dbc, static_phase_error_ps, power_mw. Every run refuses an operating point in which a
+supply takes in current or a node lies outside the rails. The bench exits non-zero when a
+simulation fails or a figure cannot be measured; a figure whose run did not settle or did not
+start in lock is not printed.
 """
 from __future__ import annotations
 
@@ -40,59 +51,146 @@ import argparse
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pllmeas as pm  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT))
+import pllmeas as pm  # noqa: E402
+from model.cal import NOMINAL_CODE  # noqa: E402
+
 FREF = 50e6
 TREF = 1 / FREF
 NDIV = 16
 FTARGET = NDIV * FREF
 VMID = 0.9               # the bias's vmid (docs/blocks.md): band search presets vint there
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (the lock rows' definition)
-CYCLES = 50              # full and settling runs: comparisons after the loop closes
-HOLD_WINDOW = 32         # cycles at the end over which spur, offset, count and power are taken
-FIRST_ERROR = 1.5e-9     # first phase error of the full and settling runs, set at the reference
-                         # source: at the detector, after the reference buffer and the loop's
-                         # closing, 1.2 to 1.4 ns (1.2 ns set here gave 0.89 ns in full_tt)
-STEADY = 5               # step run: reference cycles in lock before the step
-STEP_CYCLES = 10         # step run: comparisons after the 1 ns step
+CYCLES = 50              # full run: comparisons after the loop closes
+HOLD_WINDOW = 32         # full run: cycles at the end over which spur, count and power are taken
+SETTLE_CYCLES = (150, 300)  # settling run lengths tried in turn until one has settled (the
+                         # integral zero's tail, about 40 cycles a time constant, sets them)
+SETTLE_WINDOW = 16       # settled: the mean error over the last 16 cycles ...
+SETTLE_TOL = 10e-12      # ... moves by less than this from the 16 before
+FIRST_ERROR = 1.2e-9     # full and settling runs: first phase error at the detector (div late)
+REF_BUFFER = 0.3e-9      # the reference's kit buffer and 50 ohm: the settling run's first guess
+                         # (full_tt: 1.5 ns set at the source gave 1.18 ns at the detector);
+                         # later runs take the delay that the settling run measures
+DRIFT_CYCLES = 8         # drift runs: comparisons; the frequency is taken over cycles 3 .. 7
+DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns)
+DRIFT_TOL = 0.1e6        # a preset within this of the closed loop's DC frequency needs no secant
+START_TOL = 50e-12       # step run: the first error within this of the settled offset
+STEADY = 16              # step run: reference cycles in lock before the step
+STEP_CYCLES = 12         # step run: comparisons after the 1 ns step
 STEP = 1.0e-9
-TRIM = 5                 # cp_prop's nominal code: no trim
-REFINE_TOL = 0.25e6      # the preset vint puts the oscillator within this of 800 MHz
-REFINE_RUNS = 5
+TRIM = NOMINAL_CODE      # cp_prop's nominal code: the loop before any trim
+REFINE_TOL = 3e6         # char: the long point lies within this of 800 MHz (the drift runs refine)
+REFINE_RUNS = 4
 DVP = 0.05               # vp steps for the proportional gain
 T_RING = 2e-9            # ring_on rises
-T_REL = 20.3e-9          # the divider is released (its first edge comes N cycles later)
+T_REL = 120.3e-9         # the divider is released (its first edge comes N cycles later): the
+                         # ring's wake settles first (ring_vco's two-phase wake and the 20 pF
+                         # filter on vi_b: the oscillator rose from 802 to 809 MHz over the
+                         # first 120 ns after the loop closed 38 ns after ring_on, drift_tt_a
+                         # of the make lock run of 13:18Z, schematic)
 TMAX = 25e-12            # largest time step of a transistor run: 50 a cycle at 800 MHz
-PARENTS = ["ring_core", "ring_vco", "divider", "pll_core"]
+T_RAMP = 200e-9          # ramp run: the supply rises from 0 V over this time
+T_RAMP_RUN = 3e-6        # ramp run: length (bias and regulator up; vmid's 50 kHz filter still
+                         # closing in, which the operating point's Newton steps finish)
+OP_MARGIN = 0.15         # operating point: a node beyond a rail by more than this is refused
+OP_SINK = 1e-6           # operating point: a supply taking in more than this is refused
+PARENTS = ["ring_core", "ring_vco", "divider", "pll_loop", "pll_osc", "pll_core"]
 OUTPUTS = ["lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n"]
 PROBES = ["ref", "div", "lo_i_p", "i(vdd)", "vint", "vp"]
+SUPPLIES = ["vdd#branch", "vddl#branch"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def run_ngspice(folder: Path, name: str, text: str) -> str:
+# ---------------------------------------------------------------- running ngspice
+
+def check_operating_point(path: Path, vdd: float, name: str, skip: tuple = ()) -> dict:
+    """Reads the first points of a run (wrdata of every vector, names in the first row) and
+    refuses a non-physical operating point: a supply taking in current, or a node beyond a
+    rail (review L4); `skip`: nodes that hold no voltage (a behavioural stand-in's phase
+    count). Returns the first point's values."""
+    try:
+        lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    except OSError as exc:
+        raise BenchError(f"{name}: no first points ({exc.strerror})") from exc
+    if len(lines) < 2 or len(lines[0]) != len(lines[1]):
+        raise BenchError(f"{name}: first points unreadable ({path.name})")
+    try:
+        values = [float(x) for x in lines[1]]
+    except ValueError as exc:
+        raise BenchError(f"{name}: first points unreadable ({path.name})") from exc
+    point = {k: v for k, v in zip(lines[0], values) if k != "time"}
+    for s in SUPPLIES:
+        if s in point and point[s] > OP_SINK:
+            raise BenchError(f"{name}: non-physical operating point: the supply {s.split('#')[0]} "
+                             f"takes in {point[s] * 1e3:.3g} mA")
+    bad = sorted((k, v) for k, v in point.items() if "#branch" not in k and k not in skip
+                 and not -OP_MARGIN <= v <= vdd + OP_MARGIN)
+    if bad:
+        raise BenchError(f"{name}: non-physical operating point: {len(bad)} nodes outside the "
+                         "rails: " + ", ".join(f"{k} {v:.3g} V" for k, v in bad[:4]))
+    return point
+
+
+def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
+                skip: tuple = ()) -> str:
+    """Runs one deck. With vdd, the deck's first points (written by `control(..., first=True)`)
+    are checked while it runs, and a non-physical start stops the run (BenchError)."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    res = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = res.stdout + res.stderr
-    (folder / f"{name}.log").write_text(log)
+    done = folder / f"{name}_first.done"
+    done.unlink(missing_ok=True)
+    checked = vdd is None
+    with open(folder / f"{name}.log", "w") as logf:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=logf,
+                                stderr=subprocess.STDOUT)
+        while proc.poll() is None:
+            if not checked and done.exists():
+                checked = True
+                try:
+                    check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
+                except BenchError:
+                    proc.kill()
+                    proc.wait()
+                    raise
+            time.sleep(0.5)
+    log = (folder / f"{name}.log").read_text()
     bad = [ln for ln in log.splitlines() if ln.lower().startswith("error")]
-    if res.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {res.returncode}): {' | '.join(bad[:3])}")
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): {' | '.join(bad[:3])}")
+    if not checked:
+        check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
     return log
+
+
+def control(name: str, tran: str, probes: str, first: bool = True,
+            extra: list[str] | None = None) -> list[str]:
+    """The deck's .control block: the transient, its first three points of every vector in
+    <name>_first.txt (for check_operating_point), and the probes in <name>.txt."""
+    lines = [".control"]
+    if first:
+        lines += ["stop after 3", tran, "set wr_vecnames", "set wr_singlescale",
+                  f"wrdata {name}_first.txt all", "unset wr_vecnames", "unset wr_singlescale",
+                  f"shell touch {name}_first.done", "resume"]
+    else:
+        lines.append(tran)
+    lines += [f"wrdata {name}.txt {probes}"] + (extra or []) + ["quit", ".endc", ".end"]
+    return lines
 
 
 def head(env: dict, behavioural: bool = False) -> str:
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {ROOT}/analog/{p}.spice" for p in PARENTS]
+    analog = env.get("analog", ROOT / "analog")
+    lines += [f".include {analog}/{p}.spice" for p in PARENTS]
     if behavioural:
         lines.append(f".include {ROOT}/benches/behav/osc_div_behav.spice")
     return "\n".join(lines)
@@ -115,17 +213,107 @@ def step_wave(t: float, before, after) -> str:
     return pwl([(0, before), (t - 50e-12, before), (t + 50e-12, after)])
 
 
-def nodeset(prefix: str, pfd: bool, regulator: bool) -> str:
-    """Starting guesses for the operating point (released in the transient): the kit
-    resistors' voltage coefficient lets the solver settle far outside the supplies (vreg's
-    feedback node at 105 V, vring at -0.5 V, seen at tt), or overflow the resistor model on
-    the PFD's filter nodes (seen at ss): docs/failures/nonphysical-operating-points.md."""
-    guess = {"vmid": 0.9}
-    if pfd:
-        guess.update({"xpfd.o2": 0.0, "xpfd.o3": 0.0, "xpfd.a": 0.0, "xpfd.a2": 0.0})
-    if regulator:
-        guess.update({"vring": 1.45, "xvreg.fb": 0.9})
-    return ".nodeset " + " ".join(f"v({prefix}{k})={v}" for k, v in guess.items())
+# ---------------------------------------------------------------- starting state (L4)
+
+# Where each deck kind puts the blocks that the ramp run (pll_core as xpll) holds: a prefix of
+# the ramp run's node names and what it becomes in that deck. The blocks with resistors (the
+# loop side and the regulator) and the nets between the sides are taken; nodes set by an
+# initial condition (vint, vcp) are left out, and so are the ring's and the divider's, whose
+# held states hold no resistor: a ramp that ends part-way through the ring's parking would
+# otherwise hand the solver a half-parked ring.
+STATE_MAP = {
+    "core": [("xpll.xloop.", "xpll.xloop."), ("xpll.xosc.xvreg.", "xpll.xosc.xvreg."),
+             ("xpll.xosc.vring", "xpll.xosc.vring"), ("xpll.vp", "xpll.vp"),
+             ("xpll.vcopy", "xpll.vcopy"), ("xpll.vref_reg", "xpll.vref_reg")],
+    "loop": [("xpll.xloop.", "xloop."), ("xpll.vp", "vp"), ("xpll.vcopy", "vcopy"),
+             ("xpll.vref_reg", "vref_reg")],
+    "char": [("xpll.xloop.xbias.", "xbias."), ("xpll.xosc.xvreg.", "xvreg."),
+             ("xpll.xloop.vmid", "vmid"), ("xpll.xloop.vcal_lo", "vcal_lo"),
+             ("xpll.xloop.vcal_hi", "vcal_hi"), ("xpll.xloop.ibp", "ibp"),
+             ("xpll.xloop.ibi", "ibi"), ("xpll.vref_reg", "vref_reg"),
+             ("xpll.xosc.vring", "vring")],
+}
+STATE_SKIP = ("xpll.vint", "xpll.xloop.vcp")
+
+
+def nodesets(state: dict | None, kind: str) -> dict:
+    """.nodeset lines that start the operating-point solution from the ramp run's physical
+    state: every node of the blocks that the deck shares with pll_core (every resistor node
+    among them), so the solver cannot settle on the kit resistors' non-physical branches
+    (docs/failures/nonphysical-operating-points.md)."""
+    if not state:
+        return {}
+    out = {}
+    for k, v in state.items():
+        if "#" in k or k in STATE_SKIP:
+            continue
+        for a, b in STATE_MAP[kind]:
+            if a.endswith(".") and k.startswith(a):
+                out[b + k[len(a):]] = v
+            elif k == a:
+                out[b] = v
+    return out
+
+
+def nodeset_lines(sets: dict) -> list[str]:
+    items = [f"v({k})={v:.6g}" for k, v in sorted(sets.items())]
+    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+
+
+def read_state(path: Path) -> tuple[np.ndarray, dict]:
+    """A wrdata file of every vector with the names in its first row: the scale (the first
+    column: time, or the swept source) and the other columns by name."""
+    rows = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if len(rows) < 3:
+        raise BenchError(f"{path.name}: too few points")
+    names = rows[0]
+    try:
+        data = np.array([[float(x) for x in r] for r in rows[1:]])
+    except ValueError as exc:
+        raise BenchError(f"{path.name}: unreadable") from exc
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path.name}: rows do not match its {len(names)} names")
+    cols = {n: data[:, i] for i, n in enumerate(names) if n != names[0]}
+    return data[:, 0], cols
+
+
+def settle_time(t: np.ndarray, v: np.ndarray, tol: float) -> float:
+    """First time after which v stays within tol of its last value."""
+    off = np.abs(v - v[-1]) > tol
+    if not off.any():
+        return float(t[0])
+    last = int(np.nonzero(off)[0][-1])
+    return float(t[min(last + 1, t.size - 1)])
+
+
+RAMP_NODES = {"vmid": "xpll.xloop.vmid", "vref_reg": "xpll.vref_reg", "vring": "xpll.xosc.vring",
+              "vcal_lo": "xpll.xloop.vcal_lo", "vcal_hi": "xpll.xloop.vcal_hi"}
+
+
+def ramp(env: dict, folder: Path, band: int = 0) -> dict:
+    """pll_core in its starting state (ring stopped, loop open) with the supply ramped from
+    0 V (every node starting at 0 V: no operating point is solved): the time each level comes within 1 % of its value at the end, and every node's
+    voltage at the end (a physical state: the solution followed the supply up from 0 V)."""
+    vdd = env["vdd"]
+    name = f"ramp_{env['corner']}"
+    run_ngspice(folder, name, loop_deck(env, name, band, None, [], None, T_RAMP_RUN, ramp_up=True))
+    t, cols = read_state(folder / f"{name}_all.txt")
+    missing = [n for n in list(RAMP_NODES.values()) + ["vdd#branch"] if n not in cols]
+    if missing or t[-1] < 0.99 * T_RAMP_RUN:
+        raise BenchError(f"{name}: incomplete output ({missing[0] if missing else 'short'})")
+    state = {k: float(v[-1]) for k, v in cols.items()}
+    if state["vdd#branch"] > OP_SINK:
+        raise BenchError(f"{name}: the supply takes in current at the end of the ramp")
+    # a node that the transient leaves beyond a rail (a stack node between two off devices,
+    # whose voltage the solver does not pin down) gives no starting guess
+    wild = [k for k, v in state.items() if "#branch" not in k
+            and not -OP_MARGIN <= v <= vdd + OP_MARGIN]
+    for k in wild:
+        del state[k]
+    return {"state": state, "dropped": wild, "final": {k: state[n] for k, n in RAMP_NODES.items()},
+            "t_start": {k: settle_time(t, cols[n], 0.01 * abs(state[n]))
+                        for k, n in RAMP_NODES.items()},
+            "i_vdd": -state["vdd#branch"]}
 
 
 def crossings_of(data: dict, name: str, vdd: float) -> np.ndarray:
@@ -134,7 +322,8 @@ def crossings_of(data: dict, name: str, vdd: float) -> np.ndarray:
 
 # ---------------------------------------------------------------- characterisation
 
-def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: float) -> str:
+def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: float,
+              state: dict | None = None) -> str:
     """Oscillator in its loop surroundings, one transient: after 35 ns of start-up (the
     regulator's hand-over from its dummy load), one segment of t_seg a point; each segment
     sets band, vint and vp's offset from vmid."""
@@ -169,10 +358,13 @@ def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: fl
     for k in range(3):
         body += [f"Vb{k} bs{k} 0 " + pwl(band_pts[k]), kit_buffer(f"bb{k}", f"bs{k}", f"b{k}")]
     t_stop = t0 + len(segments) * t_seg
-    body += [nodeset("", pfd=False, regulator=True)]
-    body += [".options method=trap klu", ".control", f"tran 5p {t_stop:.6g} 0 {tmax:.3g}",
-             "wrdata osc.txt v(lo_i_p)", "quit", ".endc", ".end"]
-    return "\n".join(body) + "\n"
+    sets = nodesets(state, "char") or {"vmid": 0.9, "vring": 1.45, "xvreg.fb": 0.9}
+    body += nodeset_lines(sets)
+    body += [".options method=trap klu"]
+    # the oscillator's output lands in osc.txt (segment_frequencies), vmid in osc_vmid.txt
+    body += control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.3g}", "v(lo_i_p)",
+                    first=state is not None, extra=["wrdata osc_vmid.txt v(vmid)"])
+    return "\n".join(body).replace(f"wrdata {name}.txt v(lo_i_p)", "wrdata osc.txt v(lo_i_p)") + "\n"
 
 
 def segment_frequencies(folder: Path, n: int, t_seg: float, vdd: float) -> list[float]:
@@ -188,10 +380,12 @@ def segment_frequencies(folder: Path, n: int, t_seg: float, vdd: float) -> list[
     return out
 
 
-def characterise(env: dict, folder: Path) -> dict:
+def characterise(env: dict, folder: Path, state: dict | None = None) -> dict:
     vdd = env["vdd"]
+    c = env["corner"]
     scan = [{"band": b, "vint": VMID} for b in range(8)]
-    run_ngspice(folder, f"char_{env['corner']}_scan", char_deck(env, "scan", scan, 12e-9, TMAX))
+    run_ngspice(folder, f"char_{c}_scan", char_deck(env, f"char_{c}_scan", scan, 12e-9, TMAX, state),
+                vdd if state else None)
     f_scan = segment_frequencies(folder, 8, 12e-9, vdd)
     if max(f_scan) <= 0:
         raise BenchError("characterisation: the oscillator did not run in any band")
@@ -200,7 +394,8 @@ def characterise(env: dict, folder: Path) -> dict:
     side = 1.0 if f_scan[band] < FTARGET else -1.0
     v3 = np.array(sorted([VMID, VMID + side * 0.15, VMID + side * 0.3]))
     pts = [{"band": band, "vint": float(v)} for v in v3]
-    run_ngspice(folder, f"char_{env['corner']}_band", char_deck(env, "band", pts, 15e-9, TMAX))
+    run_ngspice(folder, f"char_{c}_band", char_deck(env, f"char_{c}_band", pts, 15e-9, TMAX, state),
+                vdd if state else None)
     f3 = np.array(segment_frequencies(folder, 3, 15e-9, vdd))
     if np.any(f3 <= 0) or np.any(np.diff(f3) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vint: {f3 / 1e6} MHz")
@@ -211,23 +406,26 @@ def characterise(env: dict, folder: Path) -> dict:
         raise BenchError(f"band {band}: 800 MHz lies outside vint 0.45 .. 1.35 V ({f3 / 1e6} MHz)")
     vint0 = min(roots, key=lambda r: abs(r - VMID))
     kvi = float(np.polyval(np.polyder(coef), vint0))
-    # refine: longer segments, secant steps on the local slope, until the frequency is within
-    # REFINE_TOL of 800 MHz (at most REFINE_RUNS runs); each run also takes vp -/+ DVP there
-    vint, f_ref, kvp = float(vint0), 0.0, 0.0
+    # long points: secant steps on the local slope until the frequency is within REFINE_TOL
+    # of 800 MHz (at most REFINE_RUNS runs); each run also takes vp -/+ DVP there
+    vint, f_ref, kvp, vmid = float(vint0), 0.0, 0.0, VMID
     tried = []
     for i in range(REFINE_RUNS):
         segs = [{"band": band, "vint": vint}, {"band": band, "vint": vint, "dvp": -DVP},
                 {"band": band, "vint": vint, "dvp": DVP}]
-        run_ngspice(folder, f"char_{env['corner']}_refine{i}",
-                    char_deck(env, f"refine{i}", segs, 25e-9, 20e-12))
+        run_ngspice(folder, f"char_{c}_refine{i}",
+                    char_deck(env, f"char_{c}_refine{i}", segs, 25e-9, 20e-12, state),
+                    vdd if state else None)
         f_ref, f_lo, f_hi = segment_frequencies(folder, 3, 25e-9, vdd)
         if min(f_ref, f_lo, f_hi) <= 0:
             raise BenchError(f"characterisation: no frequency at vint {vint:.4f} V")
+        data = pm.read_wrdata(folder / "osc_vmid.txt", ["vmid"])
+        seg0 = (data["time"] > 38e-9) & (data["time"] < 60e-9)
+        vmid = float(np.mean(data["vmid"][seg0]))
         kvp = (f_hi - f_lo) / (2 * DVP)
         tried.append((vint, f_ref))
         if abs(f_ref - FTARGET) <= REFINE_TOL:
             break
-        # secant on the last two points once there are two, else the quadratic's slope
         (v1, f1), (v2, f2) = tried[-2:] if len(tried) > 1 else ((vint0, 0.0), (vint, f_ref))
         slope = (f2 - f1) / (v2 - v1) if len(tried) > 1 and v2 != v1 else kvi
         if not 0.2 * kvi < slope < 5 * kvi:
@@ -237,7 +435,8 @@ def characterise(env: dict, folder: Path) -> dict:
         raise BenchError("characterisation: no vint within tolerance of 800 MHz: " +
                          ", ".join(f"{v:.5f} V -> {f / 1e6:.3f} MHz" for v, f in tried))
     return {"band": band, "vint": vint, "kvi": kvi, "kvp": float(kvp), "f_scan": f_scan,
-            "f_ref": f_ref, "vint0": float(vint0), "coef": coef, "refine_runs": i + 1}
+            "f_ref": f_ref, "vint0": float(vint0), "coef": coef, "refine_runs": i + 1,
+            "vmid": vmid}
 
 
 # ---------------------------------------------------------------- the closed loop
@@ -253,73 +452,107 @@ def ref_wave(rises: list[float], vdd: float) -> str:
     return pwl(pts)
 
 
-def loop_deck(env: dict, name: str, band: int, vint0: float, rises: list[float],
-              t_close: float | None, t_stop: float, behavioural: dict | None = None) -> str:
-    """pll_core (or, with `behavioural`, the settling netlist) with its logic codes through
-    kit buffers, the reference through 50 ohm, 20 fF on each output."""
+def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[float],
+              t_close: float | None, t_stop: float, behavioural: dict | None = None,
+              vp0: float | None = None, state: dict | None = None,
+              ramp_up: bool = False) -> str:
+    """pll_core (or, with `behavioural`, pll_loop with the behavioural oscillator side) with
+    its logic codes through kit buffers, the reference through 50 ohm, 20 fF on each output.
+    vint0 and vp0 are the preset (initial conditions); `state` the ramp run's node voltages
+    for the operating point; ramp_up: the supply rises from 0 V, ring stopped, vint preset to
+    vmid, nothing else moves (the ramp run)."""
     vdd = env["vdd"]
-    t_close = t_close if t_close is not None else 2 * t_stop      # never: the loop stays open
+    never = 2 * t_stop
+    t_close = t_close if t_close is not None else never      # never: the loop stays open
+    supply = pwl([(0, 0), (T_RAMP, vdd)]) if ramp_up else "{vdd}"
     body = [f"{name}: the loop at N = {NDIV}", head(env, behavioural is not None),
-            "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
+            f"Vdd vdd 0 {supply}",
+            # the ramp run ramps Vdd: the bench's logic supply and high codes follow it
+            "Vddl vddl vdd 0" if ramp_up else "Vddl vddl 0 {vdd}",
             "Vrefs refs 0 " + ref_wave(rises, vdd), "Rref refs ref 50"]
-    static = {"en": 1, "preset0": 0, "preset1": 0, "cal_up": 0, "cal_dn": 0}
+    static = {"en": 1, "preset0": 1 if ramp_up else 0, "preset1": 0, "cal_up": 0, "cal_dn": 0}
     static.update({f"t{k}": (TRIM >> k) & 1 for k in range(4)})
     static.update({f"b{k}": bit for k, bit in enumerate(band_bits(band))})
     static.update({f"n{k}": (NDIV >> k) & 1 for k in range(5)})
     # static codes: one kit buffer holds every code bit at 1, one every bit at 0
-    body += ["Vhi s_hi 0 {vdd}", kit_buffer("khi", "s_hi", "code_hi"),
+    body += ["Vhi s_hi vdd 0" if ramp_up else "Vhi s_hi 0 {vdd}", kit_buffer("khi", "s_hi", "code_hi"),
              "Vlo s_lo 0 0", kit_buffer("klo", "s_lo", "code_lo")]
     port = {node: ("code_hi" if bit else "code_lo") for node, bit in static.items()}
-    dynamic = {"ring_on": (T_RING, 0, vdd), "div_rst_b": (T_REL, 0, vdd),
+    t_ring = never if ramp_up else T_RING
+    t_rel = never if ramp_up else T_REL
+    dynamic = {"ring_on": (t_ring, 0, vdd), "div_rst_b": (t_rel, 0, vdd),
                "pfd_rst": (t_close, vdd, 0), "cp_en": (t_close, 0, vdd), "hold": (t_close, vdd, 0)}
     for node, (t, a, b) in dynamic.items():
-        body += [f"V{node} s_{node} 0 " + step_wave(t, a, b), kit_buffer(f"k{node}", f"s_{node}", node)]
+        src = f"V{node} s_{node} vdd 0" if ramp_up and a else f"V{node} s_{node} 0 " + step_wave(t, a, b)
+        body += [src, kit_buffer(f"k{node}", f"s_{node}", node)]
+    osc_pins = ["en", "ring_on", "vref_reg", "vint", "vp", "vcopy", "b0", "b1", "b2",
+                "n0", "n1", "n2", "n3", "n4", "div_rst_b"] + OUTPUTS + ["div"]
+    osc_pins = " ".join(port.get(p, p) for p in osc_pins)
+    ics = []
     if behavioural is None:
         pins = ["ref", "en", "ring_on", "pfd_rst", "cp_en", "hold", "preset0", "preset1", "cal_up",
                 "cal_dn", "t0", "t1", "t2", "t3", "b0", "b1", "b2", "n0", "n1", "n2", "n3", "n4",
                 "div_rst_b"] + OUTPUTS + ["div", "wide"]
         body += ["xpll vdd 0 " + " ".join(port.get(p, p) for p in pins) + " pll_core"]
         body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
-        body += [f".ic v(xpll.vint)={vint0:.6f} v(xpll.vcp)={vint0:.6f}",
-                 nodeset("xpll.", pfd=True, regulator=True)]
-        probes = "v(xpll.refb) v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)"
+        pre = "xpll."
+        sets = nodesets(state, "core")
+        probes = "v(xpll.xloop.refb) v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)"
+        vcp = "xpll.xloop.vcp"
     else:
         b = behavioural
-        t = port  # trim bits and presets from the same code buffers
-        body += [f"xbias vdd 0 {t['en']} ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
-                 "xrefb ref 0 0 vdd vdd refb sky130_fd_sc_hd__buf_2",
-                 "xpfd vdd 0 refb div pfd_rst up up_b dn dn_b wide pfd",
-                 f"xcpp vdd 0 up up_b dn dn_b cp_en {t['cal_up']} {t['cal_dn']} "
-                 f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vmid vp cp_prop",
-                 "xcpi vdd 0 up up_b dn dn_b cp_en ibi vcp cp_int",
-                 f"xcint vdd 0 vcp vint hold {t['preset0']} {t['preset1']} vmid vcal_lo vcal_hi vcopy cint",
-                 f"xosc vint vp vmid div 0 osc_div_behav fc={b['fc']:.9g} vc={b['vc']:.6f} "
-                 f"k1={b['k1']:.6g} k2={b['k2']:.6g} kvp={b['kvp']:.6g} ndiv={NDIV} vhi={vdd}",
-                 "Cw_div div 0 8f", "Cw_refb refb 0 8f", "Cw_vint vint 0 15f", "Cw_vp vp 0 10f",
-                 "Rlo lo_i_p 0 1meg"]  # no oscillator output in this run: the probe reads 0
-        body += [f".ic v(vint)={vint0:.6f} v(vcp)={vint0:.6f} v(xosc.ph)={b['ph0']:.9g}",
-                 nodeset("", pfd=True, regulator=False)]
-        probes = "v(refb) v(div) v(lo_i_p) i(vdd) v(vint) v(vp)"
-    tmax = TMAX if behavioural is None else 50e-12
-    body += [".options method=trap klu", ".control", f"tran 5p {t_stop:.6g} 0 {tmax:.3g}",
-             f"wrdata {name}.txt {probes}", "quit", ".endc", ".end"]
+        loop_pins = ["ref", "en", "pfd_rst", "cp_en", "hold", "preset0", "preset1", "cal_up",
+                     "cal_dn", "t0", "t1", "t2", "t3", "div", "wide", "vint", "vp", "vcopy",
+                     "vref_reg"]
+        body += ["xloop vdd 0 " + " ".join(port.get(p, p) for p in loop_pins) + " pll_loop",
+                 f"xosc vdd 0 {osc_pins} osc_div_behav fc={b['fc']:.9g} vc={b['vc']:.6f} "
+                 f"k1={b['k1']:.6g} k2={b['k2']:.6g} kvp={b['kvp']:.6g} vpc={b['vpc']:.6f} "
+                 f"ndiv={NDIV} vhi={vdd}"]
+        body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
+        pre = ""
+        ics.append(f"v(xosc.ph)={b['ph0']:.9g}")
+        sets = nodesets(state, "loop")
+        probes = "v(xloop.refb) v(div) v(lo_i_p) i(vdd) v(vint) v(vp)"
+        vcp = "xloop.vcp"
+    if vint0 is not None:
+        ics += [f"v({pre}vint)={vint0:.6f}", f"v({vcp})={vint0:.6f}"]
+    if vp0 is not None:
+        ics.append(f"v({pre}vp)={vp0:.6f}")
+    if ics:
+        body.append(".ic " + " ".join(ics))
+    if not state and not ramp_up:
+        sets = {f"{pre}vmid" if behavioural is None else "xloop.vmid": 0.9}
+    # a node with an initial condition takes no starting guess
+    preset_nodes = {ic.split(")")[0][2:] for ic in ics}
+    body += nodeset_lines({k: v for k, v in sets.items() if k not in preset_nodes})
+    if ramp_up:
+        body += [".options method=trap klu interp", ".control", f"tran 10n {t_stop:.6g} uic",
+                 "set wr_vecnames", "set wr_singlescale", f"wrdata {name}_all.txt all", "quit",
+                 ".endc", ".end"]
+    else:
+        # behavioural oscillator: the step control resolves the edges; 200 ps between them
+        tmax = TMAX if behavioural is None else 200e-12
+        body += [".options method=trap klu"]
+        body += control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.3g}", probes)
     return "\n".join(body) + "\n"
 
 
-def align(env: dict, folder: Path, band: int, vint0: float) -> tuple[float, float]:
+def align(env: dict, folder: Path, band: int, vint0: float,
+          state: dict | None = None) -> tuple[float, float]:
     """With the loop open: the time of the divider's first rising edge after release, and how
     far vint has moved from its initial condition by then (the ring's start draws charge
     from the integral capacitor through the TGs' gates; a closed run presets that much more)."""
     name = f"align_{env['corner']}"
     t_stop = T_REL + 1.5 * NDIV / FTARGET + 4e-9
-    run_ngspice(folder, name, loop_deck(env, name, band, vint0, [], None, t_stop))
+    run_ngspice(folder, name, loop_deck(env, name, band, vint0, [], None, t_stop, state=state),
+                env["vdd"])
     data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
     div = crossings_of(data, "div", env["vdd"])
     div = div[div > T_REL]
     if div.size == 0:
         raise BenchError(f"{name}: the divider gave no edge after release")
     t_d1 = float(div[0])
-    dv = float(np.interp(t_d1 - FIRST_ERROR - TREF / 2, data["time"], data["vint"])) - vint0
+    dv = float(np.interp(t_d1 - TREF / 2, data["time"], data["vint"])) - vint0
     return t_d1, dv
 
 
@@ -331,14 +564,39 @@ def comparisons(data: dict, vdd: float, t_first: float):
     return ref, err
 
 
-def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None, step_at=None):
-    """A closed-loop run whose first comparison is the reference edge at t_first."""
+def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None, step_at=None,
+               vp0=None, state=None):
+    """A closed-loop run whose first comparison is the reference edge at t_first (the source's
+    edge; the detector sees it a kit buffer later). The loop closes half a period before."""
     rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
              for k in range(-1, cycles + 1)]
     t_stop = rises[-1] + 3e-9
     run_ngspice(folder, name, loop_deck(env, name, band, vint0, rises, t_first - TREF / 2,
-                                        t_stop, behavioural))
+                                        t_stop, behavioural, vp0=vp0, state=state), env["vdd"],
+                ("xosc.ph",) if behavioural else ())
     return pm.read_wrdata(folder / f"{name}.txt", PROBES)
+
+
+def window_mean(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2:
+        raise pm.MeasureError("averaging window holds fewer than two samples")
+    tw, vw = t[m], v[m]
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def settled(err, window: int = SETTLE_WINDOW, tol: float = SETTLE_TOL) -> tuple[bool, float]:
+    """Settled (review L6): the mean phase error over the last `window` cycles differs from the
+    mean over the `window` before by less than tol. Returns (settled, that difference); a run
+    with a missing comparison in those cycles, or too short, has not settled."""
+    e = np.asarray(err, dtype=float)
+    if e.ndim != 1 or e.size < 2 * window:
+        raise pm.MeasureError(f"phase errors: need {2 * window} to tell whether settled")
+    last, before = e[-window:], e[-2 * window:-window]
+    if not (np.all(np.isfinite(last)) and np.all(np.isfinite(before))):
+        return False, float("nan")
+    d = float(np.mean(last) - np.mean(before))
+    return abs(d) < tol, d
 
 
 def hold_window(data, ref, err, vdd, first: int, last: int):
@@ -358,66 +616,288 @@ def errors_line(err) -> str:
     return " ".join("nan" if np.isnan(e) else f"{e * 1e12:.0f}" for e in err)
 
 
-def full_form(env, folder, ch, t_d1):
-    c = env["corner"]
-    name = f"full_{c}"
-    t_first = t_d1 - FIRST_ERROR
-    data = run_closed(env, folder, name, ch["band"], ch["vint"] - ch["dv_start"], t_first, CYCLES)
-    ref, err = comparisons(data, env["vdd"], t_first)
-    if ref.size < CYCLES:
-        raise BenchError(f"{name}: only {ref.size} comparisons")
-    fig = hold_window(data, ref, err, env["vdd"], ref.size - HOLD_WINDOW - 1, ref.size - 1)
-    fig["locked_cycles"] = pm.locked_cycles(err, LOCK_LIMIT)
-    fig["correction_pct"] = pm.correction_pct(err, 10)
-    notes = [f"# run {name} (transistors, schematic): first error {err[0] * 1e12:.0f} ps; "
-             f"vint at end {np.interp(ref[-1], data['time'], data['vint']):.4f} V",
-             f"# {name} phase error by reference cycle (ps): {errors_line(err)}"]
-    return fig, {k: name for k in fig}, notes
-
-
-def two_run_form(env, folder, ch, t_d1):
+def settle_run(env, folder, ch, t_d1, state=None) -> dict:
+    """The settling run (pll_loop on transistors, oscillator side behavioural), started like
+    the full run with a first error of over 1 ns, run until settled (SETTLE_CYCLES in turn)."""
     c = env["corner"]
     vdd = env["vdd"]
-    # settle: behavioural oscillator fitted at this corner, about the refined point
-    fc = ch["f_ref"]               # measured at the preset vint, within REFINE_TOL of 800 MHz
-    beh = {"fc": fc, "vc": ch["vint"], "k1": ch["kvi"], "k2": float(ch["coef"][0]),
-           "kvp": ch["kvp"]}
-    t_first = t_d1 - FIRST_ERROR
-    beh["ph0"] = NDIV - fc * t_d1          # the behavioural divider's first edge at t_d1
-    name_s = f"settle_{c}"
-    data = run_closed(env, folder, name_s, ch["band"], ch["vint"], t_first, CYCLES, beh)
-    ref, err = comparisons(data, vdd, t_first)
-    if ref.size < CYCLES:
-        raise BenchError(f"{name_s}: only {ref.size} comparisons")
-    vint_end = float(np.interp(ref[-1], data["time"], data["vint"]))
-    fig = {"locked_cycles": pm.locked_cycles(err, LOCK_LIMIT),
-           "static_phase_error_ps":
-               abs(pm.static_phase_error(err[-HOLD_WINDOW:])) * 1e12}
-    src = {k: name_s for k in fig}
-    notes = [f"# run {name_s} (PFD, pumps, cint, bias on transistors; oscillator and divider "
-             f"behavioural, fitted in char_{c}): first error {err[0] * 1e12:.0f} ps, "
-             f"correction after ten cycles {pm.correction_pct(err, 10):.1f} %, vint at end "
-             f"{vint_end:.4f} V",
-             f"# {name_s} phase error by reference cycle (ps): {errors_line(err)}"]
-    # step: transistors alone, started in lock at settle's vint, then a 1 ns step
-    name_t = f"step_{c}"
+    beh = {"fc": ch["f_ref"], "vc": ch["vint"], "k1": ch["kvi"], "k2": float(ch["coef"][0]),
+           "kvp": ch["kvp"], "vpc": ch["vmid"]}
+    # the behavioural oscillator's own 800 MHz point at vp = vmid
+    vint = ch["vint"] + (FTARGET - ch["f_ref"]) / ch["kvi"]
+    # its divider's first edge at t_d1 (transistor oscillator, align run); the reference
+    # FIRST_ERROR earlier (at the source: the reference buffer adds its delay at the detector)
+    beh["ph0"] = NDIV - ch["f_ref"] * t_d1
+    t_first = t_d1 - FIRST_ERROR - REF_BUFFER
+    for n, cycles in enumerate(SETTLE_CYCLES):
+        name = f"settle_{c}" if n == 0 else f"settle_{c}_{cycles}"
+        data = run_closed(env, folder, name, ch["band"], vint, t_first, cycles, beh, state=state)
+        ref, err = comparisons(data, vdd, t_first)
+        if ref.size < cycles:
+            raise BenchError(f"{name}: only {ref.size} comparisons")
+        ok, drift = settled(err)
+        if ok:
+            break
+    win = ref[-SETTLE_WINDOW - 1:]
+    vp_mean = window_mean(data["time"], data["vp"], win[0], win[-1])
+    return {"name": name, "err": err, "settled": ok, "drift_s": drift,
+            "buffer": float(ref[0] - t_first),
+            "offset_s": float(np.mean(err[-SETTLE_WINDOW:])), "vp": vp_mean,
+            "vint_end": float(np.interp(ref[-1], data["time"], data["vint"])),
+            "first_s": float(err[0]), "locked_cycles": pm.locked_cycles(err, LOCK_LIMIT),
+            "correction_pct": pm.correction_pct(err, 10)}
+
+
+# ---------------------------------------------------------------- preset from the drift (L3)
+
+def drift_measure(data: dict, ref: np.ndarray, err: np.ndarray, kvp: float, vp_lock: float,
+                  k_from: int = DRIFT_FROM) -> dict:
+    """The oscillator's frequency at the settled vp, from a short closed run: for each
+    reference cycle k >= k_from, N over the divider's period, less Kvp times vp's mean
+    excursion from vp_lock over that period (the proportional path's own correction, not the
+    preset's error; the integral path moves vint by under 0.1 mV in these few cycles).
+    Returns the mean of those (f_hz), vint just before the loop closed (vint_close) and the
+    first error."""
+    if err.size < k_from + 2 or not np.all(np.isfinite(err[:k_from + 2])):
+        raise pm.MeasureError("drift run: too few comparisons")
+    t, vp_w = data["time"], data["vp"]
+    vint_close = float(np.interp(ref[0] - TREF / 2 - 0.5e-9, t, data["vint"]))
+    div = ref + err
+    f = []
+    for k in range(k_from, err.size - 1):
+        if not (np.isfinite(div[k]) and np.isfinite(div[k + 1])):
+            break
+        vp_m = window_mean(t, vp_w, div[k], div[k + 1])
+        f.append(NDIV / (div[k + 1] - div[k]) - kvp * (vp_m - vp_lock))
+    if len(f) < 2:
+        raise pm.MeasureError("drift run: fewer than two full cycles after the kick")
+    return {"f_hz": float(np.mean(f)), "f_cycles": f, "vint_close": vint_close,
+            "first_s": float(err[0])}
+
+
+def secant(x_a: float, g_a: float, x_b: float, g_b: float, slope_guess: float) -> float:
+    """The zero of g by the secant through (x_a, g_a) and (x_b, g_b); the guessed slope where
+    the two points give none or one far from it (more than 3 x off, or of the wrong sign)."""
+    slope = (g_b - g_a) / (x_b - x_a) if x_b != x_a else 0.0
+    if not slope_guess / 3 < slope < 3 * slope_guess:
+        slope = slope_guess
+    return x_a - g_a / slope
+
+
+def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None) -> dict:
+    """The closed loop's own DC state for the transistor runs (review L3): one or two short
+    closed runs, each started at the settled offset; the oscillator's frequency at the settled
+    vp from each (drift_measure); a secant on vint for 800 MHz. Returns band, trim, vint (the
+    preset, initial condition), vp (the settled mean, initial condition), t_first (the
+    reference source's edge for a first error equal to the settled offset) and the runs."""
+    c = env["corner"]
+    vdd = env["vdd"]
+    offset = lock["offset_s"]
+    v_a = ch["vint"] - ch["dv_start"]
+    t_a = t_d1 - offset - lock["buffer"]
+    runs = []
+    v, t_src = v_a, t_a
+    for tag in ("a", "b"):
+        name = f"drift_{c}_{tag}"
+        data = run_closed(env, folder, name, ch["band"], v, t_src, DRIFT_CYCLES,
+                          vp0=lock["vp"], state=state)
+        ref, err = comparisons(data, vdd, t_src)
+        d = drift_measure(data, ref, err, ch["kvp"], lock["vp"])
+        d.update({"name": name, "preset": v, "t_src": t_src,
+                  "t_div0": float(ref[0] + err[0]), "buffer": float(ref[0] - t_src),
+                  "err": err})
+        runs.append(d)
+        g = d["f_hz"] - FTARGET
+        if tag == "a":
+            if abs(g) <= DRIFT_TOL:
+                break
+            v = v_a - g / ch["kvi"]
+            # every oscillator edge moves with the frequency from the ring's start on
+            t_src = t_a + (t_d1 - T_RING) * g / FTARGET
+    # the secant is on the preset itself: the ring's start, the wake's hand-over of vi and the
+    # closing's charge move vint alike in every run
+    a = runs[0]
+    if len(runs) == 1:
+        vint = a["preset"]
+    else:
+        b = runs[1]
+        vint = secant(a["preset"], a["f_hz"] - FTARGET, b["preset"], b["f_hz"] - FTARGET,
+                      ch["kvi"])
+    last = runs[-1]
+    # first divider edge: every oscillator edge from the ring's start moves with the frequency
+    # (the straight line through the two runs' first edges, unless it is far from that slope:
+    # an edge that crossed the divider's release moves by a whole period)
+    s = -(last["t_div0"] - T_RING) * ch["kvi"] / FTARGET
+    if len(runs) == 2 and runs[1]["preset"] != runs[0]["preset"]:
+        s2 = (runs[1]["t_div0"] - runs[0]["t_div0"]) / (runs[1]["preset"] - runs[0]["preset"])
+        if s2 / s > 1 / 3 and s2 / s < 3:
+            s = s2
+    t_div0 = last["t_div0"] + s * (vint - last["preset"])
+    t_first = t_div0 - offset - last["buffer"]
+    return {"band": ch["band"], "trim": TRIM, "vint": float(vint), "vp": lock["vp"],
+            "t_first": float(t_first), "offset_s": offset, "runs": runs}
+
+
+def drift_notes(pre: dict) -> list[str]:
+    out = []
+    for r in pre["runs"]:
+        out.append(f"# run {r['name']} (transistors, schematic): preset vint {r['preset']:.5f} V "
+                   f"({r['vint_close']:.5f} V when the loop closes), first error "
+                   f"{r['first_s'] * 1e12:.0f} ps; oscillator at the settled vp "
+                   f"{r['f_hz'] / 1e6:.3f} MHz (cycles: " +
+                   " ".join(f"{f / 1e6:.3f}" for f in r["f_cycles"]) + ")")
+    out.append(f"# preset from the drift runs: band {pre['band']}, trim {pre['trim']}, vint "
+               f"{pre['vint']:.5f} V, vp {pre['vp']:.5f} V, "
+               f"first error aimed at the settled offset {pre['offset_s'] * 1e12:.1f} ps")
+    return out
+
+
+def step_run(env: dict, folder: Path, pre: dict, state: dict | None = None) -> dict:
+    """The step run: pll_core on transistors started in lock from the preset (band, trim,
+    vint, vp, reference phase) of preset_from_drift, STEADY reference cycles, then the
+    reference 1 ns early and STEP_CYCLES comparisons more. Returns the run's name, the state
+    it started from (band, trim, vint_v, vp_v), first_error_s, steady_errors_s (the STEADY + 1
+    comparisons before the step), step_errors_s (the phase error at each reference cycle from
+    the step on: the first is the stepped comparison), started_in_lock (first error within
+    START_TOL of the settled offset) and figures (count_error, ref_spur_dbc, power_mw and
+    the steady offset over the steady cycles, correction_pct over the ten after the step)."""
+    vdd = env["vdd"]
+    name = f"step_{env['corner']}"
     # comparisons 0 .. STEADY bound the steady cycles; the reference edge after them is the
     # first one advanced, so the cycle that it ends is the short one and is not counted
     cycles = STEADY + 1 + STEP_CYCLES
-    data = run_closed(env, folder, name_t, ch["band"], vint_end - ch["dv_start"], t_d1, cycles,
-                      step_at=STEADY + 1)
-    ref, err = comparisons(data, vdd, t_d1)
+    data = run_closed(env, folder, name, pre["band"], pre["vint"], pre["t_first"], cycles,
+                      step_at=STEADY + 1, vp0=pre["vp"], state=state)
+    ref, err = comparisons(data, vdd, pre["t_first"])
     if ref.size < cycles + 1:
-        raise BenchError(f"{name_t}: only {ref.size} comparisons")
+        raise BenchError(f"{name}: only {ref.size} comparisons")
     steady = hold_window(data, ref, err, vdd, 0, STEADY)
-    for k in ("count_error", "ref_spur_dbc", "power_mw"):
-        fig[k], src[k] = steady[k], name_t
-    fig["correction_pct"], src["correction_pct"] = pm.correction_pct(err[STEADY + 1:], 10), name_t
-    notes += [f"# run {name_t} (transistors, schematic): started in lock at vint {vint_end:.4f} V, "
-              f"offset over the {STEADY} steady cycles {steady['static_phase_error_ps']:.0f} ps, "
-              f"then the reference 1 ns early",
-              f"# {name_t} phase error by reference cycle (ps): {errors_line(err)}"]
-    return fig, src, notes
+    fig = {k: steady[k] for k in ("count_error", "ref_spur_dbc", "power_mw")}
+    fig["steady_offset_ps"] = pm.static_phase_error(err[:STEADY + 1]) * 1e12
+    fig["correction_pct"] = pm.correction_pct(err[STEADY + 1:], 10)
+    return {"run": name, "band": pre["band"], "trim": pre["trim"], "vint_v": pre["vint"],
+            "vp_v": pre["vp"], "first_error_s": float(err[0]),
+            "steady_errors_s": [float(e) for e in err[:STEADY + 1]],
+            "step_errors_s": [float(e) for e in err[STEADY + 1:]],
+            "started_in_lock": bool(abs(err[0] - pre["offset_s"]) <= START_TOL),
+            "steady_spread_s": float(np.nanmax(np.abs(err[:STEADY + 1] - pre["offset_s"]))),
+            "figures": fig}
+
+
+# ---------------------------------------------------------------- the two forms
+
+def settle_notes(s: dict, c: str) -> list[str]:
+    state = ("settled" if s["settled"] else "NOT settled") + \
+        f": the mean error over its last {SETTLE_WINDOW} cycles moved {s['drift_s'] * 1e12:.1f} ps " \
+        f"from the {SETTLE_WINDOW} before (limit {SETTLE_TOL * 1e12:.0f} ps)"
+    return [f"# run {s['name']} (pll_loop on transistors; oscillator side behavioural, fitted in "
+            f"char_{c}): first error {s['first_s'] * 1e12:.0f} ps, correction after ten cycles "
+            f"{s['correction_pct']:.1f} %, {len(s['err'])} cycles, {state}; offset over the last "
+            f"{SETTLE_WINDOW} {s['offset_s'] * 1e12:.1f} ps, vp's mean there {s['vp']:.5f} V, "
+            f"vint at end {s['vint_end']:.5f} V",
+            f"# {s['name']} phase error by reference cycle (ps): {errors_line(s['err'])}"]
+
+
+def two_run_form(env, folder, ch, t_d1, state=None):
+    c = env["corner"]
+    s = settle_run(env, folder, ch, t_d1, state)
+    notes = settle_notes(s, c)
+    fig, src = {"locked_cycles": s["locked_cycles"]}, {"locked_cycles": s["name"]}
+    if s["settled"]:
+        fig["static_phase_error_ps"] = abs(s["offset_s"]) * 1e12
+        src["static_phase_error_ps"] = s["name"]
+    else:
+        notes.append(f"# static_phase_error_ps: not printed, {s['name']} did not settle")
+    pre = preset_from_drift(env, folder, ch, t_d1, s, state)
+    notes += drift_notes(pre)
+    st = step_run(env, folder, pre, state)
+    notes += [f"# run {st['run']} (transistors, schematic): started from band {st['band']}, trim "
+              f"{st['trim']}, vint {st['vint_v']:.5f} V, vp {st['vp_v']:.5f} V; first error "
+              f"{st['first_error_s'] * 1e12:.0f} ps against the settled offset "
+              f"{pre['offset_s'] * 1e12:.0f} ps ({'in lock' if st['started_in_lock'] else 'NOT in lock'}"
+              f", within +-{START_TOL * 1e12:.0f} ps); over its {STEADY} steady cycles the error "
+              f"stays within {st['steady_spread_s'] * 1e12:.0f} ps of that offset, mean "
+              f"{st['figures']['steady_offset_ps']:.1f} ps; then the reference 1 ns early",
+              f"# {st['run']} phase error by reference cycle (ps): "
+              f"{errors_line(st['steady_errors_s'] + st['step_errors_s'])}"]
+    if st["started_in_lock"]:
+        for k in ("count_error", "ref_spur_dbc", "power_mw", "correction_pct"):
+            fig[k], src[k] = st["figures"][k], st["run"]
+    else:
+        notes.append(f"# count_error, ref_spur_dbc, power_mw, correction_pct: not printed, "
+                     f"{st['run']} did not start in lock")
+    return fig, src, notes, st
+
+
+def full_form(env, folder, ch, t_d1, state=None):
+    c = env["corner"]
+    vdd = env["vdd"]
+    # the drift runs aim at zero offset and take vp's reference at vmid (char_<c>): the full
+    # run starts over 1 ns off, so the settled offset (tens of ps) is not needed here
+    lock = {"offset_s": 0.0, "vp": ch["vmid"], "buffer": REF_BUFFER}
+    notes = []
+    pre = preset_from_drift(env, folder, ch, t_d1, lock, state)
+    notes += drift_notes(pre)
+    name = f"full_{c}"
+    t_first = pre["t_first"] - FIRST_ERROR
+    data = run_closed(env, folder, name, pre["band"], pre["vint"], t_first, CYCLES,
+                      vp0=pre["vp"], state=state)
+    ref, err = comparisons(data, vdd, t_first)
+    if ref.size < CYCLES:
+        raise BenchError(f"{name}: only {ref.size} comparisons")
+    fig = hold_window(data, ref, err, vdd, ref.size - HOLD_WINDOW - 1, ref.size - 1)
+    ok, drift = settled(err)
+    fig["static_phase_error_ps"] = abs(float(np.mean(err[-SETTLE_WINDOW:]))) * 1e12
+    if not ok:
+        del fig["static_phase_error_ps"]
+    fig["locked_cycles"] = pm.locked_cycles(err, LOCK_LIMIT)
+    fig["correction_pct"] = pm.correction_pct(err, 10)
+    notes += [f"# run {name} (transistors, schematic): preset band {pre['band']}, trim "
+              f"{pre['trim']}, vint {pre['vint']:.5f} V, vp {pre['vp']:.5f} V; first error "
+              f"{err[0] * 1e12:.0f} ps; {'settled' if ok else 'NOT settled'}: the mean error over "
+              f"its last {SETTLE_WINDOW} cycles moved {drift * 1e12:.1f} ps from the {SETTLE_WINDOW} "
+              f"before; vint at end {np.interp(ref[-1], data['time'], data['vint']):.5f} V",
+              f"# {name} phase error by reference cycle (ps): {errors_line(err)}"]
+    if not ok:
+        notes.append(f"# static_phase_error_ps: not printed, {name} did not settle")
+    return fig, {k: name for k in fig}, notes, None
+
+
+FIGURES = ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
+           "static_phase_error_ps", "power_mw"]
+
+
+def run_bench(env: dict, folder: Path, form: str):
+    """The corner's runs in folder: ramp, char, align, then the form's runs. Returns the
+    figures, the run each comes from, the notes to print (every run named) and, for the
+    two-run form, the step run (step_run's dict; None for the full form)."""
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    c = env["corner"]
+    r = ramp(env, folder)
+    notes = [f"# run ramp_{c} (transistors, schematic; ring stopped, loop open, supply 0 -> "
+             f"{env['vdd']} V in {T_RAMP * 1e9:.0f} ns): at {T_RAMP_RUN * 1e6:.1f} us " +
+             ", ".join(f"{k} {r['final'][k]:.4f} V" for k in RAMP_NODES) +
+             " (each within 1 % of that from " +
+             ", ".join(f"{k} {r['t_start'][k] * 1e6:.2f} us" for k in RAMP_NODES) +
+             f"); supply current {r['i_vdd'] * 1e3:.3f} mA; {len(r['dropped'])} nodes beyond a "
+             f"rail give no guess ({', '.join(r['dropped'][:3])}). Every later run starts its operating "
+             f"point from this state's node voltages and refuses one with a supply taking in "
+             f"current or a node outside the rails"]
+    state = r["state"]
+    ch = characterise(env, folder, state)
+    notes.append(f"# run char_{c} (transistors, schematic): f at vint 0.9 V by band (MHz): " +
+                 " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
+                 f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
+                 f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} long runs, last "
+                 f"{ch['f_ref'] / 1e6:.3f} MHz), Kvi {ch['kvi'] / 1e6:.0f} MHz/V, "
+                 f"Kvp {ch['kvp'] / 1e6:.0f} MHz/V, vmid {ch['vmid']:.4f} V")
+    t_d1, dv = align(env, folder, ch["band"], ch["vint"], state)
+    ch["dv_start"] = dv
+    notes.append(f"# run align_{c} (transistors, schematic): first divider edge at "
+                 f"{t_d1 * 1e9:.4f} ns; the ring's start moved vint by {dv * 1e3:.2f} mV")
+    run = full_form if form == "full" else two_run_form
+    fig, src, more, step = run(env, folder, ch, t_d1, state)
+    return fig, src, notes + more, step
 
 
 def main() -> int:
@@ -431,31 +911,23 @@ def main() -> int:
     except KeyError as exc:
         print(f"loop: {exc.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2
-    folder = env["dir"]
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    c = env["corner"]
+    t_start = time.time()
     try:
-        ch = characterise(env, folder)
-        print(f"# run char_{c} (transistors, schematic): f at vint 0.9 V by band (MHz): " +
-              " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
-              f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
-              f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} refining runs, last "
-              f"{ch['f_ref'] / 1e6:.3f} MHz), "
-              f"Kvi {ch['kvi'] / 1e6:.0f} MHz/V, Kvp {ch['kvp'] / 1e6:.0f} MHz/V")
-        t_d1, dv = align(env, folder, ch["band"], ch["vint"])
-        ch["dv_start"] = dv
-        print(f"# run align_{c} (transistors, schematic): first divider edge at {t_d1 * 1e9:.4f} ns; "
-              f"the ring's start moved vint by {dv * 1e3:.2f} mV, which the closed runs' preset adds")
-        form = full_form if args.form == "full" else two_run_form
-        fig, src, notes = form(env, folder, ch, t_d1)
+        fig, src, notes, _ = run_bench(env, env["dir"], args.form)
     except (BenchError, pm.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
     print("\n".join(notes))
-    for k in ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
-              "static_phase_error_ps", "power_mw"]:
-        print(f"# {k} from run {src[k]}")
-        print(f"{k} = {fig[k]:.6g}")
+    missing = [k for k in FIGURES if k not in fig]
+    for k in FIGURES:
+        if k in fig:
+            print(f"# {k} from run {src[k]}")
+            print(f"{k} = {fig[k]:.6g}")
+    print(f"# bench time {(time.time() - t_start) / 60:.1f} min on one ngspice thread")
+    if missing:
+        print(f"loop: not printed (run not settled or not in lock): {', '.join(missing)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

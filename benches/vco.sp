@@ -2,24 +2,46 @@
 * ring_vco + the four buf_cml2cmos (20 fF each), so the ring carries its real next stage;
 * vring from the real regulator (bias + vreg), band bits through kit buffers.
 * Prints only raw points (MHz): f_b<band>_v<k> (vint = 0.5 0.7 0.9 1.1 1.3 for k = 0 .. 4,
-* vp = vmid) and fvp_b<band>_lo / fvp_b<band>_hi (vint = 0.9 V, vp = vmid - 0.1 / + 0.1 V).
+* vp = vmid) and, for band 0, fvp_b0_lo / fvp_b0_hi (vint = 0.9 V, vp = vmid - 0.1 / + 0.1 V).
+* Then the lock point of 800 MHz in band 0 (review L7: gains are taken at the lock point):
+* lock_b0_vint is vint at 800 MHz, interpolated linearly in band 0's own five-point table and,
+* when the run there misses 800 MHz by more than 8 MHz, moved once by a secant step with the
+* local Kvi (lock_b0_iter = 1 or 2 says which set of runs is printed). At that vint the lock
+* runs measure lock_b0_f (vp = vmid), lock_b0_f_vplo / _vphi (vp = vmid -/+ lock_b0_dvp, each
+* the mean of two windows in the order -, +, +, -, which cancels a steady drift),
+* lock_b0_f_again (vp = vmid once more at the end of that run: its drift) and, in two more
+* runs with the same timing, lock_b0_f_vilo / _vihi (vint -/+ lock_b0_dvi, vp = vmid). Nothing
+* of the lock runs is printed if band 0's table misses a point or does not hold 800 MHz.
+* Every table point is read 10 ns after the ring starts (the lock runs 25 ns after), when it
+* has not quite settled: at wake
+* ring_vco connects the large TGs' PMOS gates (held at vring in standby) to vi_b, whose 20 pF
+* takes a charge that relaxes over more than 100 ns. Band 0 at vint 1.0 V, tt (a 150 ns scratch
+* run): 789 MHz at 13 ns, 801 at 50 ns, 810 at 130 ns; so the table reads up to about 3 % low,
+* and the lock point sits about 15 mV of vint above the settled one.
 * A point whose measure fails (or runs past its window) prints nothing. benches/vcomeas.py
-* computes fmin_mhz, fmax_mhz, overlap_min_pct, kvi_mhz_per_v and kvp_mhz_per_v from them.
-* One transient a band (the operating point with bias and vreg is slow to solve, so vint and
-* vp step through their seven values inside the run on 2 ns ramps: the regulator sees no big
-* load step); the ring starts at vint = 0.5 V, where it draws least. Each window's length is
-* set for that band's expected speed (.control below), so faster bands run shorter.
+* computes fmin_mhz, fmax_mhz, overlap_min_pct and the gains at the lock point from them.
+* One transient a (band, vint) point, vint held from the operating point on: ring_vco's vi copy
+* of ctl_comp carries a 20 pF noise filter (a pole near 2.7 MHz, review L2), so a vint step
+* inside a run takes some 300 ns to settle (stepping vint every 20 ns, as this bench first
+* did, read band 0 at 476 instead of 711 MHz at vint 0.9 V, tt), while the operating point
+* starts it settled. Only vp steps inside a run (its copy passes 100 MHz): 2 ns ramps, 4 ns
+* settle. Each window's length, and the run's largest time step (50 steps a cycle at three times
+* the slowest frequency expected there, at least 25 ps), are set for the point's expected speed
+* (control section below); the bench must finish within signoff's 15 minutes a run (at 25 ps
+* steps throughout and 25 ns settles, tt -40 C ran out of time; with 20 ns settles, ff did).
 .include $ROOT/analog/ring_core.spice
 .include $ROOT/analog/ring_vco.spice
 .param bb0=0 bb1=0 bb2=0
 Vdd vdd 0 {vdd}
 * bias and regulator enabled from the start (their operating point is the starting state)
 Ven_bias en 0 {vdd}
-Vring_on ring_on 0 {vdd}
 Xbias vdd 0 en ibp ibi vmid vcal_lo vcal_hi vref_reg bias
 Rlp ibp 0 100k
 Rli ibi 0 100k
-Xvreg vdd 0 en ring_on vref_reg vring vreg
+* vreg's ring_on rises with the ring's enable (run, below), as in the wake sequence: its dummy
+* load carries the regulator until the ring draws (with ring_on high from the start the
+* regulator idled unloaded at the operating point and took the ring's start as a load step)
+Xvreg vdd 0 en run vref_reg vring vreg
 * operating-point guard: at tt with vint = 1.0 V the solver once settled vreg in a non-physical
 * state (its divider node fb at 163 V, vring 0.13 V, kept through a 50 ns transient); the
 * nodeset steers it to the real state and is released in the transient
@@ -27,16 +49,16 @@ Xvreg vdd 0 en ring_on vref_reg vring vreg
 * the ring's own enable rises at 0.2 .. 0.3 ns (real 100 ps edge): the ring starts from its
 * parked, fully differential state
 Vrun run 0 pwl(0 0 0.2n 0 0.3n {vdd})
-* vint: 0.5, 0.7, 0.9 (three windows: vp at rest, low, high), 1.1, 1.3 V; ta<i>/tb<i> are the
-* start/end of the ramp into window i, set per band by the .control section
-.param ta1=30n tb1=32n ta2=50n tb2=52n ta3=70n tb3=72n ta4=90n tb4=92n ta5=110n tb5=112n
-.param ta6=130n tb6=132n
-Vint vint 0 pwl(0 0.5 {ta1} 0.5 {tb1} 0.7 {ta2} 0.7 {tb2} 0.9 {ta5} 0.9 {tb5} 1.1 {ta6} 1.1 {tb6} 1.3)
+* vint: held at vintv for the whole run (set per run by the control section)
+.param vintv=0.5
+Vint vint 0 {vintv}
 * vp: bias's vmid is 0.889 .. 0.902 V (benches/blocks/bias_dc.sp, all corners), inside
-* 0.85 .. 0.95 V, so vp is vmid itself through Vdp, which is 0 V (a wire) except in the two
-* Kvp windows (window 3: -0.1 V, window 4: +0.1 V); they follow the vint = 0.9 V window, so
-* only vp's small steps (not vint's large one) precede them
-Vdp vp vmid pwl(0 0 {ta3} 0 {tb3} -0.1 {ta4} -0.1 {tb4} 0.1 {ta5} 0.1 {tb5} 0)
+* 0.85 .. 0.95 V, so vp is vmid itself through Vdp, which is 0 V (a wire) except in the Kvp
+* windows: window i (0 .. 5) holds dp<i>, reached on a ramp from ta<i> to tb<i>
+.param ta1=30n tb1=32n ta2=50n tb2=52n ta3=70n tb3=72n ta4=90n tb4=92n ta5=110n tb5=112n
+.param dp1=0 dp2=0 dp3=0 dp4=0 dp5=0
+Vdp vp vmid pwl(0 0 {ta1} 0 {tb1} {dp1} {ta2} {dp1} {tb2} {dp2} {ta3} {dp2} {tb3} {dp3}
++ {ta4} {dp3} {tb4} {dp4} {ta5} {dp4} {tb5} {dp5})
 * band bits through kit buffers
 Vb0 b0s 0 {bb0*vdd}
 Vb1 b1s 0 {bb1*vdd}
@@ -56,55 +78,181 @@ Cl4 lo_q_n 0 20f
 .options method=trap
 .save lo_i_p
 .control
-* windows i = 0 .. 6: vint 0.5, 0.7, 0.9, 0.9 (vp - 0.1), 0.9 (vp + 0.1), 1.1, 1.3 V
-* fsl: band 7's lowest expected frequency: at ss -40 C (114, about 140, 322, 260, 345, 476,
-* 639 MHz in this bench's run with the small TG 3/3.75; 106, 130, 315, 265, 340, 472, 638 MHz
-* with the present cell, still inside the windows) times 0.85; the low vint end is slower
-* cold than at 125 C (lvt thresholds). Band b is taken as 1 + 0.055 (7 - b) times faster (the
-* runs at ss 125 C and ss -40 C gave 1.40 .. 1.61 for band 0)
-let fsl = vector(7)
+* fsl[k]: band 7's lowest expected frequency at vint point k (0.5, 0.7, 0.9, 1.1, 1.3 V) at
+* ss -40 C (114, about 140, 322, 476, 639 MHz in this bench's run with the small TG 3/3.75;
+* 106, 130, 315, 472, 638 MHz with the cell of the first loop) times 0.85; the low vint end is
+* slower cold than at 125 C (lvt thresholds). Band b is taken as 1 + 0.055 (7 - b) times faster
+* (the runs at ss 125 C and ss -40 C gave 1.40 .. 1.61 for band 0). fvl: the same for the vp
+* windows at 0.9 V (vp - 0.1 V: 265, vp + 0.1 V: 340 MHz, times 0.85)
+let fsl = vector(5)
 let fsl[0] = 97e6
 let fsl[1] = 117e6
 let fsl[2] = 273e6
-let fsl[3] = 221e6
-let fsl[4] = 293e6
-let fsl[5] = 404e6
-let fsl[6] = 543e6
-* periods measured a window (from the first rising edge after the settle time); a window
-* lasts np + 1.2 expected periods. The first settle is 25 ns: vreg rings for tens of ns after
-* the ring starts (a 10 ns settle left the vint 0.7 V window of band 0 or 1 up to 3 % low);
-* the vp low window used to follow vint's 0.7 -> 0.9 V step directly and read up to 3 % low
-let npl = vector(7)
+let fsl[3] = 404e6
+let fsl[4] = 543e6
+let fvlo = 221e6
+let fvhi = 293e6
+let vit = vector(5)
+let vit[0] = 0.5
+let vit[1] = 0.7
+let vit[2] = 0.9
+let vit[3] = 1.1
+let vit[4] = 1.3
+* periods measured at point k (from the first rising edge after the settle time); a window
+* lasts np + 1.2 expected periods
+let npl = vector(5)
 let npl[0] = 1
 let npl[1] = 2
 let npl[2] = 2
-let npl[3] = 2
-let npl[4] = 2
-let npl[5] = 3
-let npl[6] = 3
-let tramp = 2e-9
+let npl[3] = 3
+let npl[4] = 3
+* settle: 10 ns after the ring's start (vreg's dummy load hands over to the ring as in a wake,
+* so vring moves a few mV; with vint stepped inside a run and vreg unloaded at the start a 10 ns
+* settle had read up to 3 % low), 4 ns after each vp ramp
+let tset0 = 10e-9
+* the lock runs settle 25 ns after the ring's start: with 10 ns a window at vint + dvi read
+* 973 MHz where band 0 runs 922 MHz at 1.1 V (tt), an early-cycle reading
+let tsetl = 25e-9
 let tset = 4e-9
-* window 2 follows the largest step (vint 0.7 -> 0.9 V doubles the ring's current): longer settle
-let tset2 = 15e-9
-let tset0 = 25e-9
-let tda = vector(7)
-let tea = vector(7)
+let tramp = 2e-9
+* band 0's table (MHz at vit; -1 = not measured)
+let fb0 = vector(5)
+let fb0 = 0 * fb0 - 1
+* lock runs (band 0, 800 MHz): 4 periods a window, at least 600 MHz expected in every window
+* (vint - dvi and vp - dvp lower it by up to about 130 MHz)
+let flock = 800
+let dvi = 0.05
+let dvp = 0.1
+let npk = 4
+let fslk = 600e6
+* per run: nwin windows (1 .. 6), vp - vmid dw[i], periods nw[i], expected lowest frequency fw[i]
+let dw = vector(6)
+let nw = vector(6)
+let fw = vector(6)
+let tda = vector(6)
+let tea = vector(6)
+let fxw = vector(6)
+* figures carried from run to run live in this vector (a vector made by let after an analysis
+* belongs to that analysis's plot and is not seen from the next one; an element of a vector
+* made here is): st[0] lock vint (-1: none), st[1] lock passes, st[2 .. 5] f, f_vplo, f_vphi,
+* f_again of the run at the lock vint, st[6], st[7] f at vint -/+ dvi
+let st = vector(8)
+let st = 0 * st - 1
+let st[1] = 0
+* runs: bd = 0 .. 7 the table (band bd, points k = 0 .. 4); bd = 8 the lock runs, bd = 9 their
+* secant step; in a lock pass, k = 0 is the run at vl (four windows), k = 1, 2 at vl -/+ dvi
 let bd = 0
-while bd < 8
-  let bb2v = floor(bd/4)
-  let bb1v = floor((bd - 4*bb2v)/2)
-  let bb0v = bd - 4*bb2v - 2*bb1v
+while bd < 10
+  let lockrun = 0
+  if bd > 7
+    let lockrun = 1
+    if st[0] < 0
+      break
+    end
+  end
+  let bdb = bd
+  if lockrun = 1
+    let bdb = 0
+  end
+  let bb2v = floor(bdb/4)
+  let bb1v = floor((bdb - 4*bb2v)/2)
+  let bb0v = bdb - 4*bb2v - 2*bb1v
   alterparam bb0 = $&bb0v
   alterparam bb1 = $&bb1v
   alterparam bb2 = $&bb2v
-  let sc = 1 + 0.055*(7 - bd)
-  * schedule: window 0 starts with the ring (en at 0.3 ns); window i > 0 begins with a ramp
-  let t = 0.3e-9 + tset0
-  let i = 0
-  while i < 7
-    if i > 0
-      let ta = t
-      let tb = t + tramp
+  let sc = 1 + 0.055*(7 - bdb)
+  let kmax = 5
+  if lockrun = 1
+    let kmax = 3
+  end
+  let k = 0
+  while k < kmax
+    * this run's settings
+    let dw = 0 * dw
+    let nwin = 1
+    if lockrun = 0
+      let vv = vit[k]
+      let nw = 0 * nw + npl[k]
+      let fw = 0 * fw + fsl[k] * sc
+      if k = 2
+        if bd = 0
+          let nwin = 3
+        end
+        let dw[1] = -0.1
+        let dw[2] = 0.1
+        let fw[1] = fvlo * sc
+        let fw[2] = fvhi * sc
+      end
+    else
+      let vv = st[0]
+      let nw = 0 * nw + npk
+      let fw = 0 * fw + fslk
+      if k = 0
+        let nwin = 6
+        let dw[1] = 0 - dvp
+        let dw[2] = dvp
+        let dw[3] = dvp
+        let dw[4] = 0 - dvp
+      end
+      if k = 1
+        let vv = st[0] - dvi
+      end
+      if k = 2
+        let vv = st[0] + dvi
+      end
+    end
+    alterparam vintv = $&vv
+    let x = dw[1]
+    alterparam dp1 = $&x
+    let x = dw[2]
+    alterparam dp2 = $&x
+    let x = dw[3]
+    alterparam dp3 = $&x
+    let x = dw[4]
+    alterparam dp4 = $&x
+    let x = dw[5]
+    alterparam dp5 = $&x
+    * schedule: window 0 starts with the ring (en at 0.3 ns); window i > 0 begins with a ramp
+    let t = 0.3e-9 + tset0
+    if lockrun = 1
+      let t = 0.3e-9 + tsetl
+    end
+    let i = 0
+    while i < nwin
+      if i > 0
+        let ta = t
+        let tb = t + tramp
+        if i = 1
+          alterparam ta1 = $&ta
+          alterparam tb1 = $&tb
+        end
+        if i = 2
+          alterparam ta2 = $&ta
+          alterparam tb2 = $&tb
+        end
+        if i = 3
+          alterparam ta3 = $&ta
+          alterparam tb3 = $&tb
+        end
+        if i = 4
+          alterparam ta4 = $&ta
+          alterparam tb4 = $&tb
+        end
+        if i = 5
+          alterparam ta5 = $&ta
+          alterparam tb5 = $&tb
+        end
+        let t = tb + tset
+      end
+      let tda[i] = t
+      let t = t + (nw[i] + 1.2)/fw[i]
+      let tea[i] = t
+      let i = i + 1
+    end
+    * unused ramps after the run's end
+    while i < 6
+      let ta = t + 3e-9*i
+      let tb = ta + tramp
       if i = 1
         alterparam ta1 = $&ta
         alterparam tb1 = $&tb
@@ -125,62 +273,162 @@ while bd < 8
         alterparam ta5 = $&ta
         alterparam tb5 = $&tb
       end
-      if i = 6
-        alterparam ta6 = $&ta
-        alterparam tb6 = $&tb
-      end
-      let t = tb + tset
-      if i = 2
-        let t = tb + tset2
-      end
+      let i = i + 1
     end
-    let tda[i] = t
-    let t = t + (npl[i] + 1.2)/(fsl[i]*sc)
-    let tea[i] = t
-    let i = i + 1
-  end
-  let tstop = tea[6]
-  reset
-  * 25 ps steps: 50 a cycle at 800 MHz
-  tran 25p $&tstop 0 25p
-  let i = 0
-  while i < 7
-    let td = tda[i]
-    let r2 = npl[i] + 1
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(lo_i_p)=0.9 rise=1 td=$&td > /dev/null
-    meas tran t2 when v(lo_i_p)=0.9 rise=$&r2 td=$&td > /dev/null
-    * a point counts only if its edges lie inside its own window
-    if t1 > 0
-      if t2 > t1
-        if t2 < tea[i]
-          let fx = npl[i]/(t2 - t1)/1e6
-          if i = 0
-            echo "f_b{$&bd}_v0 = $&fx"
-          end
-          if i = 1
-            echo "f_b{$&bd}_v1 = $&fx"
-          end
-          if i = 2
-            echo "f_b{$&bd}_v2 = $&fx"
-          end
-          if i = 3
-            echo "fvp_b{$&bd}_lo = $&fx"
-          end
-          if i = 4
-            echo "fvp_b{$&bd}_hi = $&fx"
-          end
-          if i = 5
-            echo "f_b{$&bd}_v3 = $&fx"
-          end
-          if i = 6
-            echo "f_b{$&bd}_v4 = $&fx"
+    let tstop = tea[nwin - 1]
+    * largest step: 50 a cycle at three times the slowest frequency expected in the first window,
+    * but at least 25 ps (50 a cycle at 800 MHz, the step of every point before): only the slow
+    * points run coarser
+    let tmx = 1/(150*fw[0])
+    if tmx < 25e-12
+      let tmx = 25e-12
+    end
+    reset
+    tran $&tmx $&tstop 0 $&tmx
+    let fxw = 0 * fxw - 1
+    let i = 0
+    while i < nwin
+      let td = tda[i]
+      let r2 = nw[i] + 1
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(lo_i_p)=0.9 rise=1 td=$&td > /dev/null
+      meas tran t2 when v(lo_i_p)=0.9 rise=$&r2 td=$&td > /dev/null
+      * a point counts only if its edges lie inside its own window
+      if t1 > 0
+        if t2 > t1
+          if t2 < tea[i]
+            let fxw[i] = nw[i]/(t2 - t1)/1e6
           end
         end
       end
+      let i = i + 1
     end
-    let i = i + 1
+    if lockrun = 0
+      let fx = fxw[0]
+      if fx > 0
+        echo "f_b{$&bd}_v{$&k} = $&fx"
+      end
+      if nwin = 3
+        let fx = fxw[1]
+        if fx > 0
+          echo "fvp_b{$&bd}_lo = $&fx"
+        end
+        let fx = fxw[2]
+        if fx > 0
+          echo "fvp_b{$&bd}_hi = $&fx"
+        end
+      end
+      if bd = 0
+        let fb0[k] = fxw[0]
+      end
+    else
+      if k = 0
+        let st[2] = fxw[0]
+        let st[3] = (fxw[1] + fxw[4])/2
+        let st[4] = (fxw[2] + fxw[3])/2
+        let st[5] = fxw[5]
+        if fxw[1] <= 0
+          let st[3] = -1
+        end
+        if fxw[4] <= 0
+          let st[3] = -1
+        end
+        if fxw[2] <= 0
+          let st[4] = -1
+        end
+        if fxw[3] <= 0
+          let st[4] = -1
+        end
+      end
+      if k = 1
+        let st[6] = fxw[0]
+      end
+      if k = 2
+        let st[7] = fxw[0]
+      end
+    end
+    let k = k + 1
+  end
+  if lockrun = 0
+    if bd = 0
+      * the lock point: linear between the two points of band 0 around 800 MHz
+      let k = 0
+      while k < 4
+        if fb0[k] > 0
+          if fb0[k+1] > fb0[k]
+            if fb0[k] <= flock
+              if fb0[k+1] >= flock
+                let st[0] = vit[k] + (vit[k+1] - vit[k])*(flock - fb0[k])/(fb0[k+1] - fb0[k])
+              end
+            end
+          end
+        end
+        let k = k + 1
+      end
+      let k = 0
+      while k < 5
+        if fb0[k] <= 0
+          let st[0] = -1
+        end
+        let k = k + 1
+      end
+    end
+  else
+    * a lock pass: every window must be measured
+    let lock_ok = 1
+    let i = 2
+    while i < 8
+      if st[i] <= 0
+        let lock_ok = 0
+      end
+      let i = i + 1
+    end
+    if lock_ok = 0
+      let x = st[0]
+      echo "vco: a lock run at vint $&x V lost a window"
+      break
+    end
+    let st[1] = st[1] + 1
+    let ferr = st[2] - flock
+    let kvil = (st[7] - st[6]) / (2*dvi)
+    * one secant step, if the runs missed 800 MHz by more than 8 MHz and the slope is sane
+    let again = 0
+    if bd = 8
+      if abs(ferr) > 8
+        if kvil > 0
+          let again = 1
+        end
+      end
+    end
+    if again = 1
+      let st[0] = st[0] - ferr/kvil
+      let i = 2
+      while i < 8
+        let st[i] = -1
+        let i = i + 1
+      end
+    else
+      let x = st[1]
+      echo "lock_b0_iter = $&x"
+      let x = st[0]
+      echo "lock_b0_vint = $&x"
+      echo "lock_b0_dvp = $&dvp"
+      echo "lock_b0_dvi = $&dvi"
+      let x = st[2]
+      echo "lock_b0_f = $&x"
+      let x = st[3]
+      echo "lock_b0_f_vplo = $&x"
+      let x = st[4]
+      echo "lock_b0_f_vphi = $&x"
+      let x = st[6]
+      echo "lock_b0_f_vilo = $&x"
+      let x = st[7]
+      echo "lock_b0_f_vihi = $&x"
+      let x = st[5]
+      echo "lock_b0_f_again = $&x"
+      break
+    end
   end
   let bd = bd + 1
 end

@@ -2,14 +2,26 @@
 """The vco bench's figures, from the tuning table that benches/vco.sp prints.
 
 The deck prints one line a point, `f_b<band>_v<k> = <MHz>`, for band 0 … 7 (0 the fastest)
-at vint = VINT[k] with vp at rest, and for the proportional gain `fvp_b<band>_lo = ` and
-`fvp_b<band>_hi = ` (MHz, vp at VMID -/+ DVP, vint at VMID).
+at vint = VINT[k] with vp at rest, and `fvp_b<band>_lo = ` / `fvp_b<band>_hi = ` (MHz, vp at
+VMID -/+ DVP, vint at VMID). Then the lock point of 800 MHz in band 0 (review L7: gains are
+taken at the lock point): `lock_b0_vint` (V, vint at 800 MHz from band 0's own table, refined
+by one secant step in the deck), `lock_b0_dvp`, `lock_b0_dvi` (V) and the frequencies (MHz)
+`lock_b0_f` (vp at vmid), `lock_b0_f_vplo` / `_vphi` (vp at vmid -/+ dvp, each the mean of two
+windows taken in the order -, +, +, -), `lock_b0_f_vilo` / `_vihi` (vint -/+ dvi, runs of their
+own with the same timing), `lock_b0_f_again` (as lock_b0_f, at the end of that run).
 Run as the bench's post script (signoff sets SIGNOFF_DIR), it reads run.log there and prints:
-  fmin_mhz         lowest frequency of the slowest band over vint's usable range
-  fmax_mhz         highest frequency of the fastest band over vint's usable range
-  overlap_min_pct  least overlap of adjacent bands, as a share of the narrower band's span
-  kvi_mhz_per_v    d f / d vint at 800 MHz in the band that holds it nearest its middle
-  kvp_mhz_per_v    d f / d vp in that band, at vint = vmid (where the band search presets it)
+  fmin_mhz                 lowest frequency of the slowest band over vint's usable range
+  fmax_mhz                 highest frequency of the fastest band over vint's usable range
+  overlap_min_pct          least overlap of adjacent bands, as a share of the narrower band's span
+  vint_lock_b0_v           vint at 800 MHz in band 0 (the lock point), vp at vmid
+  f_lock_b0_mhz            the frequency measured there (within LOCK_TOL_MHZ of 800)
+  kvp_lock_b0_mhz_per_v    d f / d vp at the lock point: (f(vp + dvp) - f(vp - dvp)) / 2 dvp
+  kvi_lock_b0_mhz_per_v    d f / d vint at the lock point: (f(vint + dvi) - f(vint - dvi)) / 2 dvi
+  drift_lock_b0_mhz        lock_b0_f_again - lock_b0_f (the run's own drift)
+  kvi_table_b0_mhz_per_v   band 0's table slope between the two points around 800 MHz
+  kvp_vint0v9_b0_mhz_per_v band 0's d f / d vp at vint = 0.9 V (the table run's vp windows)
+If band 0 does not hold 800 MHz the lock run is not made (vco_high_end fails then) and only
+the first three figures are printed; if it does, a missing or garbled lock line fails.
 """
 from __future__ import annotations
 
@@ -23,6 +35,9 @@ import numpy as np
 VINT = [0.5, 0.7, 0.9, 1.1, 1.3]
 VMID = 0.9
 DVP = 0.1
+F_LOCK_MHZ = 800.0
+LOCK_TOL_MHZ = 16.0   # 2 %: the lock run must sit at 800 MHz for its gains to be the lock point's
+LOCK_KEYS = ("vint", "dvp", "dvi", "f", "f_vplo", "f_vphi", "f_vilo", "f_vihi", "f_again")
 POINT = re.compile(r"^\s*f_b(\d)_v(\d)\s*=\s*(\S+)\s*$")
 
 
@@ -113,17 +128,46 @@ def read_value(text: str, name: str) -> float:
         raise VcoError(f"{name}: '{m.group(1)}' is not a number") from exc
 
 
+def read_lock(text: str) -> dict[str, float]:
+    """The lock run's lines (`lock_b0_<key> = number` for every key in LOCK_KEYS)."""
+    lock = {key: read_value(text, f"lock_b0_{key}") for key in LOCK_KEYS}
+    for key, value in lock.items():
+        if not np.isfinite(value) or value <= 0:
+            raise VcoError(f"lock_b0_{key}: bad value {value}")
+    if abs(lock["f"] - F_LOCK_MHZ) > LOCK_TOL_MHZ:
+        raise VcoError(f"the lock run sits at {lock['f']:.1f} MHz, not within "
+                       f"{LOCK_TOL_MHZ:g} MHz of {F_LOCK_MHZ:g} MHz")
+    return lock
+
+
+def lock_gains(lock: dict[str, float]) -> dict[str, float]:
+    """Figures of the lock point (MHz, V): centred differences over vp and vint."""
+    return {"vint_lock_b0_v": lock["vint"],
+            "f_lock_b0_mhz": lock["f"],
+            "kvp_lock_b0_mhz_per_v": (lock["f_vphi"] - lock["f_vplo"]) / (2 * lock["dvp"]),
+            "kvi_lock_b0_mhz_per_v": (lock["f_vihi"] - lock["f_vilo"]) / (2 * lock["dvi"]),
+            "drift_lock_b0_mhz": lock["f_again"] - lock["f"]}
+
+
+def figures(text: str) -> dict[str, float]:
+    """Every figure of the bench from the deck's log (raises VcoError on a bad log)."""
+    table = read_table(text)
+    figs = summary(table)
+    lo, hi = spans(table)[0]
+    if not lo <= F_LOCK_MHZ <= hi:
+        print(f"vcomeas: band 0 runs {lo:.1f} … {hi:.1f} MHz and does not hold "
+              f"{F_LOCK_MHZ:g} MHz: no lock-point gains", file=sys.stderr)
+        return figs
+    figs.update(lock_gains(read_lock(text)))
+    _, figs["kvi_table_b0_mhz_per_v"] = vint_for(table, 0, F_LOCK_MHZ)
+    figs["kvp_vint0v9_b0_mhz_per_v"] = kvp(text, 0)
+    return figs
+
+
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        text = (folder / "run.log").read_text()
-        table = read_table(text)
-        figs = summary(table)
-        band = band_for(table, 800.0)
-        _, kvi = vint_for(table, band, 800.0)
-        figs["kvi_mhz_per_v"] = kvi
-        figs["kvp_mhz_per_v"] = kvp(text, band)
-        figs["band_800"] = band
+        figs = figures((folder / "run.log").read_text())
     except (OSError, VcoError) as exc:
         print(f"vcomeas: {exc}", file=sys.stderr)
         return 1

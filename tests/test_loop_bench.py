@@ -62,3 +62,115 @@ def test_reference_wave_steps_one_period_short():
     times = pts[0::2]
     assert times == sorted(times)
     assert pytest.approx(59e-9 - 50e-12) in times
+
+
+# ---- operating-point check (review L4): known good, supply sinking, node outside, garbled
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_operating_point_good_passes():
+    point = loop.check_operating_point(CASES / "loop_op_good.txt", 1.8, "good")
+    assert point["xpll.xloop.vmid"] == pytest.approx(0.9)
+    assert point["vdd#branch"] == pytest.approx(-5.2e-3)
+
+
+def test_operating_point_supply_sinking_refused():
+    with pytest.raises(loop.BenchError, match="takes in 24 mA"):
+        loop.check_operating_point(CASES / "loop_op_sinking.txt", 1.8, "sink")
+
+
+def test_operating_point_node_outside_rails_refused():
+    with pytest.raises(loop.BenchError, match="xbias.fb 163"):
+        loop.check_operating_point(CASES / "loop_op_outside.txt", 1.8, "outside")
+
+
+@pytest.mark.parametrize("case", ["loop_op_garbled.txt", "loop_op_missing.txt"])
+def test_operating_point_garbled_or_missing_fails(case):
+    with pytest.raises(loop.BenchError, match="first points"):
+        loop.check_operating_point(CASES / case, 1.8, "bad")
+
+
+# ---- settled (review L6): the mean of the last 16 cycles against the 16 before
+
+def test_settled_known_answer():
+    err = np.concatenate([np.linspace(1e-9, 0, 20), np.full(40, 55e-12)])
+    ok, d = loop.settled(err)
+    assert ok and d == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settled_drift_either_way_is_not_settled(sign):
+    err = np.concatenate([np.full(16, 40e-12), np.full(16, 40e-12 + sign * 12e-12)])
+    ok, d = loop.settled(err)
+    assert not ok and d == pytest.approx(sign * 12e-12)
+
+
+def test_settled_short_or_missing_comparison():
+    with pytest.raises(pm.MeasureError):
+        loop.settled(np.zeros(31))
+    err = np.zeros(40)
+    err[-3] = np.nan
+    assert loop.settled(err)[0] is False
+
+
+# ---- the preset from the drift runs (review L3)
+
+def drift_data(f_osc, vp, vint, cycles=6, t0=40e-9):
+    ref = t0 + np.arange(cycles + 1) * loop.TREF
+    div = t0 + 30e-12 + np.arange(cycles + 1) * loop.NDIV / f_osc
+    t = np.arange(0, ref[-1] + 5e-9, 10e-12)
+    data = {"time": t, "vp": np.full(t.size, vp), "vint": np.full(t.size, vint)}
+    return data, ref, div - ref
+
+
+def test_drift_measure_takes_out_vp_excursion():
+    # divider periods say 800.4 MHz; vp sits 10 mV above its settled mean at Kvp 300 MHz/V,
+    # so the oscillator at the settled vp runs 3 MHz slower: 797.4 MHz
+    data, ref, err = drift_data(800.4e6, 0.91, 0.97)
+    d = loop.drift_measure(data, ref, err, 300e6, 0.90)
+    assert d["f_hz"] == pytest.approx(797.4e6, abs=2e3)
+    assert d["vint_close"] == pytest.approx(0.97)
+    assert d["first_s"] == pytest.approx(30e-12)
+
+
+def test_drift_measure_too_short_fails():
+    data, ref, err = drift_data(800e6, 0.9, 0.97, cycles=2)
+    with pytest.raises(pm.MeasureError):
+        loop.drift_measure(data, ref, err, 300e6, 0.9)
+
+
+def test_secant_known_zero_and_fallback():
+    g = lambda x: 1.4e9 * (x - 0.9712)  # noqa: E731
+    assert loop.secant(0.970, g(0.970), 0.972, g(0.972), 1.4e9) == pytest.approx(0.9712)
+    # two equal points give no slope: the guess is used
+    assert loop.secant(0.970, g(0.970), 0.970, g(0.970), 1.4e9) == pytest.approx(0.9712)
+    # a slope of the wrong sign is refused for the guess
+    assert loop.secant(0.970, 1e6, 0.972, 1.8e6, 1e9) == pytest.approx(0.9675)
+    assert loop.secant(0.970, 1e6, 0.972, 0.5e6, 1e9) == pytest.approx(0.969)
+
+
+def test_nodesets_map_the_loop_side_and_skip_presets():
+    state = {"xpll.xloop.xbias.ns": 0.4, "xpll.xloop.vcp": 0.9, "xpll.vint": 0.9,
+             "xpll.vp": 0.9, "xpll.xosc.vring": 1.45, "vdd#branch": -5e-3}
+    assert loop.nodesets(state, "loop") == {"xloop.xbias.ns": 0.4, "vp": 0.9}
+    core = loop.nodesets(state, "core")
+    assert "xpll.vint" not in core and core["xpll.xosc.vring"] == 1.45
+    assert loop.nodesets({"xpll.xosc.r0n": 0.03}, "core") == {}
+    assert loop.nodesets(None, "core") == {}
+
+
+def test_window_mean_known_answer():
+    t = np.linspace(0, 10e-9, 101)
+    v = np.where(t < 5e-9, 0.0, 1.0)
+    assert loop.window_mean(t, v, 0, 10e-9) == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(pm.MeasureError):
+        loop.window_mean(t, v, 20e-9, 30e-9)
+
+
+def test_operating_point_skips_a_phase_count():
+    path = CASES / "loop_op_phase.txt"
+    point = loop.check_operating_point(path, 1.8, "settle", ("xosc.ph",))
+    assert point["xosc.ph"] == pytest.approx(-16.3)
+    with pytest.raises(loop.BenchError, match="xosc.ph"):
+        loop.check_operating_point(path, 1.8, "settle")

@@ -73,3 +73,77 @@ def test_garbled_and_missing_inputs_fail():
         vm.read_table("")
     with pytest.raises(vm.VcoError):
         vm.kvp(table_text(EVEN).replace("fvp_b3_hi", "fvp_bX_hi"), 3)
+
+
+# ---- the lock point of 800 MHz in band 0 (review L7) ----
+
+LOCKS = [700 - 60 * b for b in range(8)]  # band 0 runs 700 … 1100: 800 MHz at vint 0.7 V
+
+
+def lock_text(**over):
+    """Lock-run lines at vint 0.7 V: Kvp 150 MHz/V (dvp 0.1), Kvi 400 MHz/V (dvi 0.05)."""
+    lines = {"vint": 0.7, "dvp": 0.1, "dvi": 0.05, "f": 801.0, "f_vplo": 786.0,
+             "f_vphi": 816.0, "f_vilo": 781.0, "f_vihi": 821.0, "f_again": 801.5, "iter": 2}
+    lines.update(over)
+    return "".join(f"lock_b0_{k} = {v}\n" for k, v in lines.items())
+
+
+def test_lock_point_known_answer():
+    figs = vm.figures(table_text(LOCKS) + lock_text())
+    assert figs["vint_lock_b0_v"] == pytest.approx(0.7)
+    assert figs["f_lock_b0_mhz"] == pytest.approx(801.0)
+    assert figs["kvp_lock_b0_mhz_per_v"] == pytest.approx(150.0)   # 30 MHz over 2 x 0.1 V
+    assert figs["kvi_lock_b0_mhz_per_v"] == pytest.approx(400.0)   # 40 MHz over 2 x 0.05 V
+    assert figs["drift_lock_b0_mhz"] == pytest.approx(0.5)
+    assert figs["kvi_table_b0_mhz_per_v"] == pytest.approx(500.0)  # the table's own slope
+    assert figs["kvp_vint0v9_b0_mhz_per_v"] == pytest.approx(150.0)
+    # the rows' figures keep their meaning next to the lock figures
+    assert figs["fmax_mhz"] == pytest.approx(1100.0)
+    assert figs["fmin_mhz"] == pytest.approx(280.0)
+
+
+def test_lock_gains_keep_their_sign():
+    swapped = vm.figures(table_text(LOCKS) + lock_text(f_vplo=816.0, f_vphi=786.0,
+                                                        f_vilo=821.0, f_vihi=781.0))
+    assert swapped["kvp_lock_b0_mhz_per_v"] == pytest.approx(-150.0)
+    assert swapped["kvi_lock_b0_mhz_per_v"] == pytest.approx(-400.0)
+
+
+def test_lock_window_widths_come_from_the_log():
+    figs = vm.figures(table_text(LOCKS) + lock_text(dvp=0.05, dvi=0.1))
+    assert figs["kvp_lock_b0_mhz_per_v"] == pytest.approx(300.0)
+    assert figs["kvi_lock_b0_mhz_per_v"] == pytest.approx(200.0)
+
+
+def test_no_lock_run_needed_when_band_0_misses_800_mhz():
+    figs = vm.figures(table_text(EVEN))  # band 0 runs 900 … 1300 MHz
+    assert set(figs) == {"fmin_mhz", "fmax_mhz", "overlap_min_pct"}
+
+
+def test_lock_run_off_800_mhz_fails():
+    with pytest.raises(vm.VcoError, match="not within"):
+        vm.figures(table_text(LOCKS) + lock_text(f=830.0))
+
+
+@pytest.mark.parametrize("case", ["vco_lock_missing.log", "vco_lock_garbled.log"])
+def test_missing_or_garbled_lock_lines_fail(case, tmp_path, monkeypatch, capsys):
+    with pytest.raises(vm.VcoError):
+        vm.figures((CASES / case).read_text())
+    (tmp_path / "run.log").write_text((CASES / case).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vm.main() == 1
+    assert "vcomeas:" in capsys.readouterr().err
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(table_text(LOCKS) + lock_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vm.main() == 0
+    out = capsys.readouterr().out
+    assert "kvp_lock_b0_mhz_per_v = 150\n" in out
+    assert "vint_lock_b0_v = 0.7\n" in out
+
+
+def test_main_without_a_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vm.main() == 1

@@ -1,6 +1,7 @@
 pfd_reset: reset pulse width, up/dn skew, complementary timing, pfd_rst, wide
 * Three PFDs, each driven by its own ref and div sources through 50 ohm with 100 ps edges
-* (50 MHz), each loaded with the two pumps (cp_prop at code 5 and cp_int, en = 1) as in the loop.
+* (50 MHz), each loaded with the two pumps (cp_prop at its nominal code 3 and cp_int, en = 1)
+* as in the loop.
 *   A: div at zero offset; pfd_rst high until 15 ns (the ref/div edges at 10 ns must give
 *      no up/dn); width and skew measured on the edge at 70 ns.
 *   B: div 2 ns after ref: wide must be high before ref falls (80 ns) and low after.
@@ -25,14 +26,14 @@ RdC sdc divc 50
 XA vdd 0 refa diva vrst upa upba dna dnba widea pfd
 XB vdd 0 refb divb 0 upb upbb dnb dnbb wideb pfd
 XC vdd 0 refc divc 0 upc upbc dnc dnbc widec pfd
-* ---- loads: the two pumps on every PFD (cp_prop trim code 5, cp_int), 10 uA references ----
+* ---- loads: the two pumps on every PFD (cp_prop trim code 3: t0 = t1 = 1, cp_int), 10 uA references ----
 .subckt pfd_load vdd up upb dn dnb
 Ibp vdd ibp 10u
 Ibi vdd ibi 10u
 Vmid vmid 0 0.9
 Vvp vp 0 0.9
 Vvcp vcp 0 0.9
-XP vdd 0 up upb dn dnb vdd 0 0 vdd 0 vdd 0 ibp vmid vp cp_prop
+XP vdd 0 up upb dn dnb vdd 0 0 vdd vdd 0 0 ibp vmid vp cp_prop
 XI vdd 0 up upb dn dnb vdd ibi vcp cp_int
 .ends pfd_load
 XLA vdd upa upba dna dnba pfd_load

@@ -4,7 +4,12 @@
 * starts a little after its enable): 2.04 mA at 1.45 V at tt, 3 % more than the dummy (1.98 mA)
 * to show a mismatch. A resistor tracks high_po's corners like the dummy does, which a real
 * ring will not (see the report).
+* vreg times its dummy's break for this 2 ns (analog/vreg.spice); copies of this deck with the
+* ring drawing 1 ns after ring_on gave a dip of 17.1 mV ff and 22.3 mV ss, 3 ns after gave
+* 18.9 mV ff and 6.3 mV ss (schematic): the hand-over holds the 20 mV budget for a ring that
+* starts up to 1 ns later than this model's, but not one that starts 1 ns earlier at ss.
 * ring_on and the ring-load gate come through 100 ohm with 0.1 ns edges; vdd through 0.5 ohm.
+* run: benches/sim_block.sh benches/blocks/vreg_step.sp tt|ss|ff [TEMP]
 * Then a slow vdd ramp (dummy load on) for the regulation headroom.
 .options method=trap reltol=1e-4
 .param tr=0.1n t1=2u t2=3u

@@ -1,0 +1,1104 @@
+#!/usr/bin/env python3
+"""The model bench's block benches: the loop model's parameters from transistor runs at one corner.
+
+`fit(env, folder)` runs the benches below on the schematic (every deck includes the kit header
+and the leaf cells that signoff supplies, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the parents
+from analog/; nothing ideal sits in or between the IP's blocks: logic codes come through kit
+buffers, clocks through 50 ohm and kit buffers with real edges, every block drives its next
+stage) and returns the loop parameters as a JSON-serialisable dict (model/ `Params.from_dict`).
+At most two ngspice processes run at once. Runs, each named in the dict's "runs":
+
+  ramp_<corner>   the loop bench's supply ramp (lp.ramp: pll_core in standby, every node from
+              0 V): its end state is every other deck's starting guess (RAMP_STATE).
+  tune_<c>_v050 ... tune_<c>_v130   the oscillator as in the loop (bias, vreg, ring_vco,
+              four buffers with 20 fF, the divider's kit buffer on lo_i_p), one run a vint
+              (0.5 ... 1.3 V, five points, then a sixth at the lock point found in them,
+              beside the wake run): every band x vp - vmid = 0, +0.1, -0.1 V. vint never
+              steps inside a run: its path to the TGs' PMOS gates now has ctl_comp's 2.7 MHz
+              noise filter (review L2), so after a vint step the frequency was still moving
+              after 15 ns (a first cut of this bench); the ring starts at its vint (ctl_comp's
+              vi copy sits on vint through standby). Each point is read over a whole period of one of the
+              four outputs, 6 ns after a band change, 6 ns after vp's step up, 3 ns after its
+              step down (5 and 2 ns seen at tt).
+  pumps_<c>   cp_prop with up or dn held on and vp held at 0.9 V (the design vmid) by a
+              source: current into vp per trim code, less the current with both off (Rp's);
+              cp_int likewise (vcp held at 0.9 V); and a second cp_prop in calibration mode
+              (cal_up or cal_dn, vp on its own Rp || Cp): vp - vmid per code. One transient
+              (a DC operating point a code took minutes with gmin stepping).
+  filter_<c>  Rp and Cp from the admittance between vp and vmid at 5 MHz (cp_prop parked, a
+              test current into vp); Cint from a 10 uA, 200 ns charge into vint, hold = 1.
+  pfd_<c>     ref and div aligned through 50 ohm and kit buffers, both pumps as load: the
+              up and dn pulse width (the reset delay).
+  div_<c>     the divider at N = 16, clocked from a kit buffer (lo_i_p's stand-in) through the
+              divider's own kit buffer: oscillator cycles from div_rst_b's rise to the first
+              div edge, and the edge-to-edge latency.
+  fmax_<c>    the divider's highest clock at N = 16 (benches/blocks/divider_fmax.sp's pass
+              test, by bisection).
+  ctl_<c>     ring_vco at the lock point (operating point with en = 1), small signal from vp to
+              the small TGs' PMOS gate vp_b: ctl_comp's pole on the vp path.
+  hold_<c>    standby on vint (review L1): cint (hold = 1), ring_vco stopped (vi grounded,
+              its T-switch's middle node on cint's follower copy), both pumps parked, bias and
+              regulator; vint at the lock point; droop as a slope over 5 ... 20 us, and the
+              follower's tracking fo - vint.
+  wake_<c>    pll_core from standby at the lock point (band and vint from the tuning table):
+              ring_on rises, the divider is released on a rising reference edge 55 ns later;
+              vring's dip and recovery, the ring's start time, vint's step at restart (the
+              start error), the first div edge, and the frequency's recovery: the model's
+              wake term kvring * dip * exp(-t / tau) is fitted to the frequency's shortfall
+              against the tuning table (vring's own dip and vi's first 20 ns on the follower
+              both move the first periods), so kvring and tau are effective values.
+
+A failed simulation or a figure that cannot be measured raises FitError (the CLI exits 1).
+Run alone:  env $(benches/sim_block.sh --prepare build/blockfit/tt tt) python3 benches/blockfit.py
+(the wake and hold corner: --prepare build/blockfit/ff125 ff 125); it writes the parameters to
+$SIGNOFF_DIR/params.json and prints one summary line a bench. The prepared cells are a copy:
+prepare again after a leaf cell changes.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop as lp  # noqa: E402
+import pllmeas as pm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+FREF = 50e6
+TREF = 1 / FREF
+NDIV = 16                      # the wake and divider benches run at 800 MHz, N = 16
+F_LOCK = NDIV * FREF
+BANDS = 8
+VINT = [0.5, 0.7, 0.9, 1.1, 1.3]
+DVP = [-0.1, 0.0, 0.1]
+TRIM_CODES = 16
+TRIM_NOMINAL = 3               # model/cal.py NOMINAL_CODE
+WORKERS = 2                    # ngspice processes at once
+T_TUNE_START = 35e-9           # first tuning point: ring_on at 5 ns, 30 ns of start-up
+SETTLE_BAND = 6e-9             # after a band change with vp back to vmid (5 ns seen, tt)
+SETTLE_VP_UP = 6e-9            # after vp's step up to vmid + 0.1 V (5 ns seen, tt)
+SETTLE_VP_DN = 3e-9            # after vp's step from vmid + 0.1 to vmid - 0.1 V (2 ns seen)
+# largest time step of each vint's run: at least 20 a period at its fastest point at ff
+# -40 C (about 1.35 x tt)
+TUNE_TMAX = {0.5: 100e-12, 0.7: 90e-12, 0.9: 60e-12, 1.1: 40e-12, 1.3: 35e-12}
+
+
+def tune_tmax(vint: float) -> float:
+    return float(np.interp(vint, list(TUNE_TMAX), list(TUNE_TMAX.values())))
+
+
+def extra_vint(vlock: float) -> float:
+    """The sixth vint point: the lock point (the tuning curve bends between the five points:
+    at tt, band 0, the ring ran at 815 MHz at vint 1.004 V where a line between 0.9 and
+    1.1 V reads 800 MHz and a parabola 804 ... 806 MHz; run pt1, build/blockfit/tt); moved to
+    the middle of its interval when it falls within 20 mV of a grid point."""
+    v = round(vlock, 3)
+    near = min(VINT, key=lambda g: abs(g - v))
+    if abs(near - v) < 0.02:
+        v = near + (0.1 if near < VINT[-1] else -0.1)
+    return v
+MAX_DRIFT = 0.02               # a tuning point whose periods still move by this is unsettled
+# tt frequencies (MHz) of bands 0 and 7 at VINT, vp - vmid = -0.1 V (the slowest of the three;
+# run tune_tt27_a/b of a first cut of this bench): the windows' length guess
+F_GUESS = {0: [190, 323, 634, 911, 1115], 7: [129, 189, 448, 610, 842]}
+GUESS_MARGIN = 0.75            # windows hold WINDOW_PERIODS at 0.75 x the guess (ss 125 C
+WINDOW_PERIODS = 1.35          # is about 0.78 x tt at both ends), so one output of the four
+WINDOW_MIN = 1.5e-9            # shows a whole period
+T_ON = 10e-9                   # wake: ring_on rises (standby before it, from the op)
+T_REF0 = 5e-9                  # wake: first reference rising edge
+REL_AFTER = 55e-9              # wake: div_rst_b rises on the first ref edge this long after T_ON
+TMAX_WAKE = 40e-12
+HOLD_T = (5e-6, 20e-6)         # hold: slope window
+CINT_I, CINT_T = 10e-6, 200e-9  # filter: charge into vint
+
+
+# The physical state of pll_core in standby from the loop bench's supply ramp (lp.ramp, run
+# ramp_<corner>), set by fit(): the starting guesses of every deck's bias and regulator. With
+# a guess on vmid alone, the pumps run's operating point put vmid at 1.12 V, vcal_lo at
+# 0.17 V and the bench drawing 52 mA (tt, run pumps_tt27 of a first cut of this bench):
+# docs/failures/nonphysical-operating-points.md.
+RAMP_STATE: dict[str, float] = {}
+
+
+def guesses(pairs: dict[str, float]) -> str:
+    """Starting guesses for the operating point (released in the transient)."""
+    items = [f"v({k})={v:.6g}" for k, v in pairs.items()]
+    return "\n".join(".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def from_ramp(src: str, dst: str) -> dict[str, float]:
+    """The ramp state's nodes under src (a prefix ending in '.'), renamed under dst."""
+    return {dst + k[len(src):]: v for k, v in RAMP_STATE.items() if k.startswith(src)}
+
+
+def bias_guess(inst: str = "xbias", sfx: str = "") -> dict[str, float]:
+    out = from_ramp("xpll.xloop.xbias.", inst + ".")
+    for k in ("vcal_lo", "vcal_hi", "ibp", "ibi"):
+        if f"xpll.xloop.{k}" in RAMP_STATE:
+            out[k + sfx] = RAMP_STATE[f"xpll.xloop.{k}"]
+    # the ramp ends before vmid's and vref_reg's filters have charged: their design values
+    out.update({f"vmid{sfx}": 0.9, f"vref_reg{sfx}": 0.9})
+    return out
+
+
+def osc_guess(prefix: str = "") -> dict[str, float]:
+    out = from_ramp("xpll.xosc.xvreg.", prefix + "xvreg.")
+    out.update({f"{prefix}vring": 1.45, f"{prefix}xvreg.fb": 0.9})
+    return out
+
+
+def core_guess() -> dict[str, float]:
+    """pll_core's standby state from the ramp, as the loop bench starts its own runs."""
+    out = {}
+    for src in ("xpll.xloop.", "xpll.xosc.xvreg.", "xpll.vp", "xpll.vcopy", "xpll.vref_reg"):
+        out.update({k: v for k, v in RAMP_STATE.items() if k.startswith(src)})
+    out.pop("xpll.xloop.vcp", None)       # set by .ic
+    out.update({"xpll.xloop.vmid": 0.9, "xpll.vref_reg": 0.9, "xpll.xosc.vring": 1.45})
+    return pfd_guess("xpll.xloop.") | out     # the ramp's PFD nodes where it has them
+
+
+def pfd_guess(prefix: str = "") -> dict[str, float]:
+    return {f"{prefix}xpfd.{k}": 0.0 for k in ("o2", "o3", "a", "a2")}
+
+
+class FitError(RuntimeError):
+    """A simulation failed or a figure could not be measured."""
+
+
+# ================================================================ measurements (pure)
+
+def window_frequency(edges, t0: float, t1: float) -> tuple[float, float]:
+    """Mean frequency in [t0, t1] from the rising edges of one output, or of several (a list
+    of edge arrays: the four phases, whose edges are a quarter period apart, so a window of
+    1.25 periods holds two edges of at least one of them): each output with at least two
+    edges in the window gives its periods; the frequency is the mean over all of them, the
+    drift the relative change from the first period to the last of the output with the
+    most. No output with two edges is no figure."""
+    lists = [edges] if np.ndim(edges[0] if len(edges) else 0) == 0 else list(edges)
+    periods, n, longest = [], 0, None
+    for e in lists:
+        e = np.asarray(e, dtype=float)
+        e = e[(e >= t0) & (e <= t1)]
+        if e.size >= 2:
+            periods.append(np.diff(e))
+            if e.size > n:
+                n, longest = e.size, np.diff(e)
+    if not periods:
+        raise FitError(f"window {t0 * 1e9:.2f} .. {t1 * 1e9:.2f} ns holds no output with two "
+                       f"rising edges")
+    per = np.concatenate(periods)
+    return float(1.0 / per.mean()), float(abs(longest[-1] - longest[0]) / longest.mean())
+
+
+def slope(t, v, t0: float, t1: float) -> float:
+    """Least-squares slope (V/s) of v over [t0, t1]; at least 10 samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 10:
+        raise FitError(f"slope window {t0:.3g} .. {t1:.3g} s holds {np.count_nonzero(m)} samples")
+    return float(np.polyfit(t[m], v[m], 1)[0])
+
+
+def pulse_width(t, v, level: float, after: float) -> float:
+    """Width (s) of the first pulse of v above level that rises after `after`."""
+    rise = pm.crossings(t, v, level, "rise")
+    fall = pm.crossings(t, v, level, "fall")
+    rise = rise[rise > after]
+    if rise.size == 0:
+        raise FitError(f"no pulse after {after * 1e9:.2f} ns")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise FitError(f"the pulse at {rise[0] * 1e9:.2f} ns does not end")
+    return float(fall[0] - rise[0])
+
+
+def first_division(lo_edges, t_rel: float, div_edges, n: int) -> tuple[int, float]:
+    """Oscillator rising edges from t_rel (div_rst_b's rise) to the first div rising edge, and
+    the latency from the last of them to that div edge. The second div edge must follow n
+    oscillator cycles later (within a quarter cycle) and the latency must be shorter than a
+    cycle, or the edge that caused the div edge is not known."""
+    lo = np.asarray(lo_edges, dtype=float)
+    d = np.asarray(div_edges, dtype=float)
+    d = d[d > t_rel]
+    if d.size < 2:
+        raise FitError(f"{d.size} div edges after release, need 2")
+    before = lo[(lo > t_rel) & (lo < d[0])]
+    if before.size < 2:
+        raise FitError("no oscillator edges between release and the first div edge")
+    period = float(np.median(np.diff(lo[lo > t_rel])))
+    latency = float(d[0] - before[-1])
+    if not 0 < latency < period:
+        raise FitError(f"latency {latency * 1e12:.0f} ps is not inside one cycle ({period * 1e12:.0f} ps)")
+    ratio = (d[1] - d[0]) / period
+    if abs(ratio - n) > 0.25:
+        raise FitError(f"div period is {ratio:.2f} oscillator cycles, expected {n}")
+    return int(before.size), latency
+
+
+def recovery(t, v, t_on: float, t_end: float, settle: float = 15e-9) -> tuple[float, float, float]:
+    """Dip and recovery of a supply after a load step at t_on: (dip, tau, final), dip = level
+    before t_on - minimum after it (positive for a sag), final = mean over the last `settle`
+    seconds (whose two halves must agree within a tenth of the dip), tau = time from the
+    minimum to the last time |v - final| exceeds (final - minimum) / e; the run must go on
+    for three tau after the minimum."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    pre = (t >= t_on - 5e-9) & (t < t_on)
+    post = (t >= t_on) & (t <= t_end)
+    tail = (t >= t_end - settle) & (t <= t_end)
+    if min(np.count_nonzero(pre), np.count_nonzero(post), np.count_nonzero(tail)) < 3:
+        raise FitError("recovery: too few samples before, after or at the end of the step")
+    v0 = float(np.mean(v[pre]))
+    k = np.argmin(np.where(post, v, np.inf))
+    dip = v0 - float(v[k])
+    if dip <= 0:
+        raise FitError("recovery: no dip after the load step")
+    tw, vw = t[tail], v[tail]
+    final = float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+    half = tw <= tw[0] + settle / 2
+    if abs(np.mean(vw[~half]) - np.mean(vw[half])) > 0.1 * dip:
+        raise FitError("recovery: the supply has not recovered before the end of the run")
+    dev = np.abs(v - final)
+    late = (t > t[k]) & (t <= t_end) & (dev > (final - v[k]) / math.e)
+    t_last = float(t[late][-1]) if np.any(late) else float(t[k])
+    tau = max(t_last - float(t[k]), 0.0)
+    if t_last > t_end - settle or t_end - float(t[k]) < 3 * tau:
+        raise FitError("recovery: the supply has not recovered before the end of the run "
+                       f"(time constant {tau * 1e9:.1f} ns)")
+    return dip, tau, final
+
+
+def first_full_swing(t, v, vdd: float, after: float) -> float:
+    """Time (vdd/2 crossing) of the first rising edge after `after` that starts below 0.1 vdd
+    and reaches 0.9 vdd before falling back through vdd/2."""
+    rise = pm.crossings(t, v, vdd / 2, "rise")
+    fall = pm.crossings(t, v, vdd / 2, "fall")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    last_fall = after
+    for r in rise[rise > after]:
+        nxt = fall[fall > r]
+        end = nxt[0] if nxt.size else t[-1]
+        lo_ok = np.any(v[(t >= last_fall) & (t <= r)] < 0.1 * vdd)
+        hi_ok = np.any(v[(t >= r) & (t <= end)] > 0.9 * vdd)
+        if lo_ok and hi_ok:
+            return float(r)
+        last_fall = r
+    raise FitError("no full-swing edge")
+
+
+def exp_fit(t, d, t0: float) -> tuple[float, float]:
+    """(A, tau) of d(t) = A exp(-(t - t0) / tau) by least squares: A in closed form for each
+    tau of a logarithmic grid (0.5 ns ... 2 us, 2 % steps), the best tau kept. At least 4
+    points; a best tau at either end of the grid is no figure."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(d, dtype=float)
+    if t.size < 4 or t.size != d.size:
+        raise FitError(f"exponential fit: {t.size} points, need 4")
+    taus = 0.5e-9 * 1.02 ** np.arange(int(math.log(4000) / math.log(1.02)) + 1)
+    best = (math.inf, 0.0, 0)
+    for k, tau in enumerate(taus):
+        g = np.exp(-(t - t0) / tau)
+        a = float(g @ d / (g @ g))
+        sse = float(np.sum((d - a * g) ** 2))
+        if sse < best[0]:
+            best = (sse, a, k)
+    if best[2] in (0, taus.size - 1):
+        raise FitError("exponential fit: the time constant lies outside 0.5 ns ... 2 us")
+    return best[1], float(taus[best[2]])
+
+
+def period_frequencies(edges, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency of each period between rising edges inside [t0, t1], at its middle."""
+    e = np.asarray(edges, dtype=float)
+    e = e[(e >= t0) & (e <= t1)]
+    if e.size < 5:
+        raise FitError(f"{e.size} edges in {t0 * 1e9:.1f} .. {t1 * 1e9:.1f} ns, need 5")
+    return 0.5 * (e[1:] + e[:-1]), 1.0 / np.diff(e)
+
+
+def crossing_inside(x, y, target: float) -> float:
+    """x where the monotonic rising table y(x) passes target (linear between points)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or np.any(np.diff(y) <= 0):
+        raise FitError(f"table does not rise monotonically: {np.round(y / 1e6, 1)} MHz")
+    if not y[0] <= target <= y[-1]:
+        raise FitError(f"{target / 1e6:.1f} MHz lies outside {y[0] / 1e6:.1f} .. {y[-1] / 1e6:.1f} MHz")
+    return float(np.interp(target, y, x))
+
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_values(log: str, names) -> dict[str, float]:
+    """The `name = number` lines of an ngspice log for each of `names` (the last one given
+    wins); a name that is missing or not a finite number fails."""
+    found = {}
+    for ln in log.splitlines():
+        m = VALUE_LINE.match(ln)
+        if m:
+            found[m.group(1).lower()] = m.group(2)
+    out = {}
+    for n in names:
+        s = found.get(n.lower())
+        if s is None:
+            raise FitError(f"value {n} missing from the log")
+        try:
+            val = float(s)
+        except ValueError as exc:
+            raise FitError(f"value {n} = {s!r} is not a number") from exc
+        if not math.isfinite(val):
+            raise FitError(f"value {n} is not finite")
+        out[n] = val
+    return out
+
+
+# ================================================================ decks
+
+def tag(env: dict) -> str:
+    return env["corner"] + (f"{env['temp']:g}" if env.get("temp") is not None else "")
+
+
+def footer(tran: str, probes: str, name: str) -> list[str]:
+    return [".options method=trap klu", ".control", tran, f"wrdata {name}.txt {probes}",
+            "quit", ".endc", ".end"]
+
+
+def band_guess(band: int, vint: float) -> float:
+    lo = np.interp(vint, VINT, F_GUESS[7]) * 1e6
+    hi = np.interp(vint, VINT, F_GUESS[0]) * 1e6
+    return float(hi + (lo - hi) * band / 7)
+
+
+def tune_schedule(vint: float) -> list[dict]:
+    """Points in the order run at one vint: every band, vp - vmid 0, +0.1, -0.1 at each.
+    Each point: band, vint, dvp, t (its change), t_meas (its window's start), t_end."""
+    pts, t = [], T_TUNE_START
+    for b in range(BANDS):
+        for dvp in (0.0, 0.1, -0.1):
+            settle = {0.1: SETTLE_VP_UP, -0.1: SETTLE_VP_DN}.get(dvp, SETTLE_BAND if b else 0.0)
+            window = max(WINDOW_MIN, WINDOW_PERIODS / (GUESS_MARGIN * band_guess(b, vint)))
+            pts.append({"band": b, "vint": vint, "dvp": dvp, "t": t, "t_meas": t + settle,
+                        "t_end": t + settle + window})
+            t += settle + window
+    return pts
+
+
+def osc_deck(env: dict, name: str, pts: list[dict], tmax: float) -> str:
+    """The oscillator in its loop surroundings, as lp.char_deck, with a schedule of points."""
+    v = env["vdd"]
+    bits = [[(0, lp.band_bits(pts[0]["band"])[k] * v)] for k in range(3)]
+    vint = [(0, pts[0]["vint"])]
+    dvp = [(0, pts[0]["dvp"])]
+    for prev, p in zip(pts, pts[1:]):
+        t = p["t"]
+        for k in range(3):
+            a, b = lp.band_bits(prev["band"])[k] * v, lp.band_bits(p["band"])[k] * v
+            if a != b:
+                bits[k] += [(t - 50e-12, a), (t + 50e-12, b)]
+        if p["vint"] != prev["vint"]:
+            vint += [(t, prev["vint"]), (t + 2e-9, p["vint"])]   # 2 ns ramp, as benches/vco.sp
+        if p["dvp"] != prev["dvp"]:
+            dvp += [(t - 50e-12, prev["dvp"]), (t + 50e-12, p["dvp"])]
+    body = [f"{name}: the oscillator as in the loop, {len(pts)} points", lp.head(env),
+            "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
+            "xbias vdd 0 en ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
+            "xvreg vdd 0 en ring_on vref_reg vring vreg",
+            "Rbp ibp 0 100k", "Rbi ibi 0 100k",
+            "Ven en_s 0 {vdd}", lp.kit_buffer("ben", "en_s", "en"),
+            "Vron ron_s 0 " + lp.step_wave(5e-9, 0, v), lp.kit_buffer("bron", "ron_s", "ring_on"),
+            "Vint vint 0 " + lp.pwl(vint),
+            "Vvp vp vmid " + lp.pwl(dvp),
+            "xvco vdd 0 vring ring_on vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco",
+            "xbip vdd 0 vring n0p n0n ring_on lo_i_p buf_cml2cmos",
+            "xbqp vdd 0 vring n2p n2n ring_on lo_q_p buf_cml2cmos",
+            "xbin vdd 0 vring n0n n0p ring_on lo_i_n buf_cml2cmos",
+            "xbqn vdd 0 vring n2n n2p ring_on lo_q_n buf_cml2cmos",
+            "xdclk lo_i_p 0 0 vdd vdd dclk sky130_fd_sc_hd__buf_2",
+            "Cw_dclk dclk 0 8f   $ wire load estimate: divider clock line, as in pll_core"]
+    body += [f"C{o} {o} 0 20f" for o in lp.OUTPUTS]
+    for k in range(3):
+        body += [f"Vb{k} bs{k} 0 " + lp.pwl(bits[k]), lp.kit_buffer(f"bb{k}", f"bs{k}", f"b{k}")]
+    body.append(guesses(bias_guess() | osc_guess()))
+    body += footer(f"tran 5p {pts[-1]['t_end']:.6g} 0 {tmax:.3g}",
+                   " ".join(f"v({o})" for o in lp.OUTPUTS) + " v(vmid)", name)
+    return "\n".join(body) + "\n"
+
+
+def code_sources(nodes: dict[str, int], vdd: float) -> list[str]:
+    """One bench source and one kit buffer per logic node (static level 0 or 1)."""
+    out = []
+    for node, bit in nodes.items():
+        out += [f"V{node} s_{node} 0 {bit * vdd:g}", lp.kit_buffer(f"k{node}", f"s_{node}", node)]
+    return out
+
+
+PUMP_SETTLE = 0.8e-6   # after a trim code change (the shared gate lines settle in microseconds)
+PUMP_ON = 1.2e-6       # each direction held on (up with cal_up, then dn with cal_dn): with one
+                       # side held on, the other side's current fills the dump node, and the
+                       # on current still moved 1 % from 0.3 to 0.7 us (code 8, tt, run pumps_tt)
+PUMP_READ = 0.3e-6     # the last part of each window is averaged (up to 10 ns before its end)
+
+
+def pump_windows() -> list[dict]:
+    """Per trim code: both off (settle), then up and cal_up, then dn and cal_dn."""
+    out, t = [], 0.0
+    for k in range(TRIM_CODES):
+        for d, length in (("off", PUMP_SETTLE), ("up", PUMP_ON), ("dn", PUMP_ON)):
+            out.append({"code": k, "dir": d, "t": t, "t_end": t + length})
+            t += length
+    return out
+
+
+def pumps_deck(env: dict, name: str) -> str:
+    """Two biases; A: cp_prop and cp_int with up or dn held on, vp and vcp held at 0.9 V (the
+    design vmid) by bench sources; Rp returns to the bias's vmid, so the current with both
+    off (Rp's) is subtracted. B: cp_prop in calibration mode, vp on its own Rp || Cp. One
+    transient: the trim code and directions step through pump_windows() (logic levels
+    through kit buffers); the operating point is solved once."""
+    vdd = env["vdd"]
+    win = pump_windows()
+    lev = {n: [] for n in ("t0", "t1", "t2", "t3", "up", "upb", "dn", "dnb", "cu", "cd")}
+    for w in win:
+        on_up, on_dn = w["dir"] == "up", w["dir"] == "dn"
+        val = {f"t{j}": (w["code"] >> j) & 1 for j in range(4)}
+        val.update({"up": on_up, "upb": not on_up, "dn": on_dn, "dnb": not on_dn,
+                    "cu": on_up, "cd": on_dn})
+        for node, bit in val.items():
+            lev[node].append((w["t"], int(bit) * vdd))
+    body = [f"{name}: pump currents and calibration steps per trim code", lp.head(env),
+            "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
+    body += code_sources({"hi": 1, "lo": 0}, vdd)
+    for node, pts in lev.items():
+        wave = [(0, pts[0][1])]
+        for (t0, a), (t1, b) in zip(pts, pts[1:]):
+            if a != b:
+                wave += [(t1 - 50e-12, a), (t1 + 50e-12, b)]
+        body += [f"V{node} s_{node} 0 " + lp.pwl(wave), lp.kit_buffer(f"k{node}", f"s_{node}", node)]
+    body += ["xbiasa vdd 0 hi ibpa ibia vmida vcal_loa vcal_hia vref_rega bias",
+             "xcppa vdd 0 up upb dn dnb hi lo lo t0 t1 t2 t3 ibpa vmida vpa cp_prop",
+             "Vvp vpa 0 0.9",
+             "xcpia vdd 0 up upb dn dnb hi ibia vcpa cp_int",
+             "Vvcp vcpa 0 0.9",
+             "xbiasb vdd 0 hi ibpb ibib vmidb vcal_lob vcal_hib vref_regb bias",
+             "xcppb vdd 0 lo hi lo hi hi cu cd t0 t1 t2 t3 ibpb vmidb vpb cp_prop",
+             "xcpib vdd 0 lo hi lo hi lo ibib vcpb cp_int",
+             "Cw_vpb vpb 0 10f   $ wire load estimate, as in pll_core",
+             guesses(bias_guess("xbiasa", "a") | bias_guess("xbiasb", "b") | {"vpb": 0.9}),
+             ".options method=trap klu", ".control", "op",
+             "let x = v(xcpia.vlo)", 'echo "clamp_lo = $&x"',
+             "let x = v(xcpia.vhi)", 'echo "clamp_hi = $&x"',
+             "let x = v(vcal_loa)", 'echo "vcal_lo = $&x"',
+             "let x = v(vcal_hia)", 'echo "vcal_hi = $&x"',
+             f"tran 1n {win[-1]['t_end']:.6g} 0 30n",
+             f"wrdata {name}.txt i(vvp) i(vvcp) v(vpb) v(vmidb) v(vmida) i(vdd)",
+             "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+PUMP_PROBES = ["ip", "ii", "vpb", "vmidb", "vmid", "idd"]
+
+
+def window_mean(t, v, t0: float, t1: float) -> float:
+    """Time average of v over [t0, t1] (trapezoids); at least 3 samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 3:
+        raise FitError(f"window {t0:.4g} .. {t1:.4g} s holds {np.count_nonzero(m)} samples")
+    tw, vw = t[m], v[m]
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def settled_mean(t, v, t_end: float, read: float, what: str, tol: float, floor: float) -> float:
+    """Mean over the last `read` before t_end; fails when it differs from the mean over the
+    `read` before that by more than tol (relative) + floor (absolute): not settled."""
+    last = window_mean(t, v, t_end - read, t_end)
+    prev = window_mean(t, v, t_end - 2 * read, t_end - read)
+    if abs(last - prev) > tol * abs(last) + floor:
+        raise FitError(f"{what} has not settled: {prev:.6g} then {last:.6g}")
+    return last
+
+
+def filter_deck(env: dict, name: str) -> str:
+    """Rp, Cp: admittance from vp to vmid at 5 MHz, near the pole (cp_prop parked, a 1 A AC
+    test current into vp);
+    Cint: CINT_I for CINT_T into vint with hold = 1 (presets off), from the operating point."""
+    vdd = env["vdd"]
+    nodes = {"hi": 1, "lo": 0, "t0": 1, "t1": 1, "t2": 0, "t3": 0}
+    t1 = 100e-9
+    body = [f"{name}: loop filter values", lp.head(env), "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
+    body += code_sources(nodes, vdd)
+    body += ["xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
+             "xcpp vdd 0 lo hi lo hi lo lo lo t0 t1 t2 t3 ibp vmid vp cp_prop",
+             "xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int",
+             "xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint",
+             "Itp 0 vp dc 0 ac 1",
+             f"Iint 0 vint pwl(0 0 {t1:.4g} 0 {t1 + 1e-9:.4g} {CINT_I:g} {t1 + CINT_T:.4g} {CINT_I:g} "
+             f"{t1 + CINT_T + 1e-9:.4g} 0)",
+             ".ic v(vint)=0.85",
+             guesses(bias_guess()),
+             ".options method=trap klu", ".control",
+             "ac lin 1 5e6 5e6",
+             "let y = 1/(v(vp) - v(vmid))",
+             "let x = 1/real(y)", 'echo "rp_ohm = $&x"',
+             "let x = imag(y)/(2*pi*5e6)", 'echo "cvp_f = $&x"',
+             f"tran 1n {t1 + CINT_T + 50e-9:.4g} 0 1n",
+             f"meas tran va find v(vint) at={t1 - 5e-9:.4g}",
+             f"meas tran vb find v(vint) at={t1 + CINT_T + 40e-9:.4g}",
+             f"let x = {CINT_I * (CINT_T + 1e-9):.6g}/(vb - va)", 'echo "cint_f = $&x"',
+             "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def pfd_deck(env: dict, name: str) -> str:
+    """ref and div aligned (50 MHz, 100 ps edges, 50 ohm, kit buffers); pfd_rst falls at 15 ns;
+    both pumps (trim code 3, cp_en = 1) as the load, vp on Rp || Cp, vcp on cint."""
+    vdd = env["vdd"]
+    nodes = {"hi": 1, "lo": 0, "t0": 1, "t1": 1, "t2": 0, "t3": 0}
+    clk = f"pulse(0 {vdd:g} 10n 100p 100p 9.9n 20n)"
+    body = [f"{name}: PFD reset delay", lp.head(env), "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
+    body += code_sources(nodes, vdd)
+    body += [f"Vrs rs 0 {clk}", "Rrs rs ra 50", "xbr ra 0 0 vdd vdd refb sky130_fd_sc_hd__buf_2",
+             f"Vds ds 0 {clk}", "Rds ds da 50", "xbd da 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+             "Vrst srst 0 " + lp.step_wave(15e-9, vdd, 0), lp.kit_buffer("krst", "srst", "pfd_rst"),
+             "xpfd vdd 0 refb div pfd_rst up up_b dn dn_b wide pfd",
+             "xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
+             "xcpp vdd 0 up up_b dn dn_b hi lo lo t0 t1 t2 t3 ibp vmid vp cp_prop",
+             "xcpi vdd 0 up up_b dn dn_b hi ibi vcp cp_int",
+             "xcint vdd 0 vcp vint lo lo lo vmid vcal_lo vcal_hi fo cint",
+             "Cw_div div 0 8f   $ wire load estimates, as in pll_core",
+             "Cw_refb refb 0 8f", "Cw_up up 0 4f", "Cw_upb up_b 0 4f", "Cw_dn dn 0 4f",
+             "Cw_dnb dn_b 0 4f", ".ic v(vint)=0.9 v(vcp)=0.9", guesses(bias_guess() | pfd_guess())]
+    body += footer("tran 5p 55n 0 20p", "v(up) v(dn) v(refb)", name)
+    return "\n".join(body) + "\n"
+
+
+def div_deck(env: dict, name: str) -> str:
+    """Divider at N = 16: 800 MHz (40 ps edges) through 50 ohm into a kit buffer (osc, with
+    lo_i_p's 20 fF), the divider's own kit buffer, div into the PFD (held in reset); div_rst_b
+    through a kit buffer, released half a cycle before a clock edge."""
+    vdd = env["vdd"]
+    nodes = {"n0": 0, "n1": 0, "n2": 0, "n3": 0, "n4": 1, "hi": 1, "lo": 0}
+    tclk = 1 / F_LOCK
+    t_rel = 4e-9 + 2.5 * tclk
+    body = [f"{name}: divider latency and first edge at N = {NDIV}", lp.head(env),
+            "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"] + code_sources(nodes, vdd)
+    body += [f"Vclk cs 0 pulse(0 {vdd:g} 2n 40p 40p {tclk / 2 - 40e-12:.6g} {tclk:.6g})",
+             "Rclk cs ca 50", "xosc ca 0 0 vdd vdd osc sky130_fd_sc_hd__buf_2", "Cosc osc 0 20f",
+             "xdclk osc 0 0 vdd vdd dclk sky130_fd_sc_hd__buf_2",
+             "xdiv vdd 0 dclk n0 n1 n2 n3 n4 div_rst_b div divider",
+             "Vrel srel 0 " + lp.step_wave(t_rel, 0, vdd), lp.kit_buffer("krel", "srel", "div_rst_b"),
+             "xpfd vdd 0 lo div hi up up_b dn dn_b wide pfd",   # the PFD's div input as load
+             "Cw_dclk dclk 0 8f   $ wire load estimates, as in pll_core", "Cw_div div 0 8f",
+             guesses(pfd_guess())]
+    t_stop = t_rel + (2 * NDIV + 4) * tclk
+    body += footer(f"tran 2p {t_stop:.6g} 0 {tclk / 50:.4g}", "v(osc) v(div) v(div_rst_b)", name)
+    return "\n".join(body) + "\n"
+
+
+FMAX_LO, FMAX_HI, FMAX_STEPS = 1.0e9, 4.2e9, 4   # bisection: 0.2 GHz at the end (the
+                                                  # block deck: 1.7 GHz ss ... 2.7 GHz ff)
+
+
+def fmax_deck(env: dict, name: str) -> str:
+    """The divider's highest clock at N = 16 by benches/blocks/divider_fmax.sp's method (clock
+    through 50 ohm and a kit buffer, div into a kit gate and 5 fF; a frequency passes when
+    div's first period and the mean of the next three are N clock periods within a quarter),
+    searched by bisection between FMAX_LO and FMAX_HI (an answer at either end fails)."""
+    body = [f"{name}: divider maximum clock, N = {NDIV}", lp.head(env),
+            f".param fclk={FMAX_LO:g} tclk={{1/fclk}}", "Vdd vdd 0 {vdd}",
+            "Vclk clks 0 pulse(0 {vdd} 0.3n 40p 40p {tclk/2-40p} {tclk})",
+            "Rs clks clka 50", "Xbuf clka 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
+            "Vrst rst_b 0 pwl(0 0 2n 0 2.05n {vdd})",
+            "Vn0 n0 0 0", "Vn1 n1 0 0", "Vn2 n2 0 0", "Vn3 n3 0 0", "Vn4 n4 0 {vdd}",
+            "Xdiv vdd 0 clk n0 n1 n2 n3 n4 rst_b div divider",
+            "Xload div 0 0 vdd vdd nc_load sky130_fd_sc_hd__buf_2",
+            "Cwire div 0 5f   $ wire load estimate to the PFD",
+            ".options method=trap", ".control", "let vh = 0.5 * " + f"{env['vdd']:g}",
+            f"let flo = {FMAX_LO:g}", f"let fhi = {FMAX_HI:g}", "let k = 0", "let first = 1"]
+    body += ["while k < " + str(FMAX_STEPS),
+             "  let f = (flo + fhi) / 2",
+             "  let tc = 1/f", "  let pw = tc/2 - 40e-12",
+             f"  alter @vclk[pulse] = [ 0 {env['vdd']:g} 0.3e-9 40e-12 40e-12 $&pw $&tc ]",
+             "  let tstep = tc/30", f"  let tstop = 2.5e-9 + {6 * NDIV + 2}*tc",
+             "  tran $&tstep $&tstop 0 $&tstep",
+             "  let t1 = 0", "  let t2 = 0", "  let t5 = 0",
+             "  meas tran t1 when v(div)=$&vh rise=1",
+             "  meas tran t2 when v(div)=$&vh rise=2",
+             "  meas tran t5 when v(div)=$&vh rise=5",
+             "  let ok = 1", "  if t1 = 0", "    let ok = 0", "  end", "  if t5 = 0", "    let ok = 0", "  end",
+             f"  if abs((t2-t1)/tc - {NDIV}) > 0.25", "    let ok = 0", "  end",
+             f"  if abs((t5-t2)/tc/3 - {NDIV}) > 0.25", "    let ok = 0", "  end",
+             '  echo "try_$&k = $&f ok $&ok"',
+             "  if ok = 1", "    let flo = f", "  else", "    let fhi = f", "  end",
+             "  let k = k + 1", "end",
+             'echo "fmax_hz = $&flo"', 'echo "fmin_fail_hz = $&fhi"', "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def ctl_deck(env: dict, name: str, band: int, vint: float) -> str:
+    """ring_vco with en = 1 at the lock point's vint, vp = vmid + AC: vp_b / vp from the
+    operating point (the ring's nodes rest where the operating point puts them)."""
+    vdd = env["vdd"]
+    nodes = {"hi": 1} | {f"b{k}": bit for k, bit in enumerate(lp.band_bits(band))}
+    body = [f"{name}: ctl_comp on the vp path, small signal", lp.head(env),
+            "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"] + code_sources(nodes, vdd)
+    body += ["xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
+             "xvreg vdd 0 hi hi vref_reg vring vreg", "Rbp ibp 0 100k", "Rbi ibi 0 100k",
+             f"Vint vint 0 {vint:.6f}", "Vvp vp vmid dc 0 ac 1",
+             "xvco vdd 0 vring hi vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco",
+             "xbip vdd 0 vring n0p n0n hi lo_i_p buf_cml2cmos",
+             "xbqp vdd 0 vring n2p n2n hi lo_q_p buf_cml2cmos",
+             "xbin vdd 0 vring n0n n0p hi lo_i_n buf_cml2cmos",
+             "xbqn vdd 0 vring n2n n2p hi lo_q_n buf_cml2cmos"]
+    body += [f"C{o} {o} 0 20f" for o in lp.OUTPUTS]
+    body += [guesses(bias_guess() | osc_guess()), ".options klu", ".control",
+             "ac dec 40 1e6 1e11",
+             "let h = mag(v(xvco.vp_b))",
+             "let h0 = h[0]", 'echo "h0 = $&h0"',
+             "meas ac f3db when h=h0/sqrt(2) fall=1",
+             'echo "f3db = $&f3db"', "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def standby_codes(band: int, trim: int) -> dict[str, int]:
+    codes = {"en": 1, "ring_on": 0, "pfd_rst": 1, "cp_en": 0, "hold": 1, "preset0": 0,
+             "preset1": 0, "cal_up": 0, "cal_dn": 0, "div_rst_b": 0}
+    codes.update({f"t{k}": (trim >> k) & 1 for k in range(4)})
+    codes.update({f"b{k}": bit for k, bit in enumerate(lp.band_bits(band))})
+    codes.update({f"n{k}": (NDIV >> k) & 1 for k in range(5)})
+    return codes
+
+
+def hold_deck(env: dict, name: str, vint: float) -> str:
+    """Standby on vint, as benches/blocks/cint_hold.sp, one copy at the lock point's vint."""
+    vdd = env["vdd"]
+    nodes = {"hi": 1, "lo": 0}
+    body = [f"{name}: vint held in standby", lp.head(env), "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
+    body += code_sources(nodes, vdd)
+    body += ["xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
+             "xvreg vdd 0 hi lo vref_reg vring vreg",
+             "xvco vdd 0 vring lo vint vp lo lo lo n0p n0n n1p n1n n2p n2n n3p n3n fo ring_vco",
+             "xcpp vdd 0 lo hi lo hi lo lo lo hi hi lo lo ibp vmid vp cp_prop",
+             "xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int",
+             "xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint",
+             "Cw_vint vint 0 15f   $ wire load estimates, as in pll_core", "Cw_vp vp 0 10f",
+             f".ic v(vint)={vint:.6f}", guesses(bias_guess() | osc_guess())]
+    body += footer(f"tran 20n {HOLD_T[1]:.4g} 0 50n", "v(vint) v(fo)", name)
+    return "\n".join(body) + "\n"
+
+
+def wake_times() -> tuple[float, float]:
+    rel = T_REF0 + math.ceil((T_ON + REL_AFTER - T_REF0) / TREF) * TREF + 0.3e-9
+    return rel, rel + (NDIV + 3) / F_LOCK + 1e-9
+
+
+def wake_deck(env: dict, name: str, band: int, vint: float, trim: int = TRIM_NOMINAL,
+              ring_vco_file: Path | None = None) -> str:
+    """pll_core in standby at the lock point (op), then ring_on rises at T_ON; div_rst_b rises
+    0.3 ns after a rising reference edge (the logic's flip-flop), REL_AFTER later; pfd_rst,
+    cp_en and hold stay in standby (the loop would close on the next falling edge)."""
+    vdd = env["vdd"]
+    t_rel, t_stop = wake_times()
+    rises = [T_REF0 + k * TREF for k in range(int(t_stop / TREF) + 2)]
+    codes = standby_codes(band, trim)
+    dynamic = {"ring_on": (T_ON, 0, vdd), "div_rst_b": (t_rel, 0, vdd)}
+    static = {k: v for k, v in codes.items() if k not in dynamic}
+    head = lp.head(env)
+    if ring_vco_file is not None:   # a variant's ring_vco (comparison runs only)
+        head = head.replace(str(ROOT / "analog/ring_vco.spice"), str(ring_vco_file))
+    body = [f"{name}: pll_core wakes from standby", head, "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
+            "Vrefs refs 0 " + lp.ref_wave(rises, vdd), "Rref refs ref 50",
+            "Vhi s_hi 0 {vdd}", lp.kit_buffer("khi", "s_hi", "code_hi"),
+            "Vlo s_lo 0 0", lp.kit_buffer("klo", "s_lo", "code_lo")]
+    port = {node: ("code_hi" if bit else "code_lo") for node, bit in static.items()}
+    for node, (t, a, b) in dynamic.items():
+        body += [f"V{node} s_{node} 0 " + lp.step_wave(t, a, b),
+                 lp.kit_buffer(f"k{node}", f"s_{node}", node)]
+    pins = ["ref", "en", "ring_on", "pfd_rst", "cp_en", "hold", "preset0", "preset1", "cal_up",
+            "cal_dn", "t0", "t1", "t2", "t3", "b0", "b1", "b2", "n0", "n1", "n2", "n3", "n4",
+            "div_rst_b"] + lp.OUTPUTS + ["div", "wide"]
+    body += ["xpll vdd 0 " + " ".join(port.get(p, p) for p in pins) + " pll_core"]
+    body += [f"C{o} {o} 0 20f" for o in lp.OUTPUTS]
+    body += [f".ic v(xpll.vint)={vint:.6f} v(xpll.xloop.vcp)={vint:.6f}",
+             guesses(core_guess())]
+    probes = ("v(lo_i_p) v(div) v(ring_on) v(div_rst_b) v(xpll.xosc.vring) v(xpll.vint) "
+              "v(xpll.vcopy) v(xpll.xloop.vmid)")
+    body += footer(f"tran 5p {t_stop:.6g} 0 {TMAX_WAKE:.3g}", probes, name)
+    return "\n".join(body) + "\n"
+
+
+WAKE_PROBES = ["lo_i_p", "div", "ring_on", "div_rst_b", "vring", "vint", "vcopy", "vmid"]
+
+
+# ================================================================ running
+
+MAY_FAIL = re.compile(r"^error: measure +(t1|t2|t5) +when", re.IGNORECASE)
+
+
+def run_deck(folder: Path, name: str, text: str) -> str:
+    """One ngspice run (lp.run_ngspice); in the fmax run, the measures that a failing clock
+    frequency leaves without a crossing (t1, t2, t5) may fail, and nothing else."""
+    try:
+        return lp.run_ngspice(folder, name, text)
+    except lp.BenchError as exc:
+        log_path = folder / f"{name}.log"
+        if not name.startswith("fmax_") or not log_path.exists():
+            raise FitError(str(exc)) from exc
+        log = log_path.read_text()
+        bad = [ln for ln in log.splitlines() if ln.lower().startswith("error")
+               and not MAY_FAIL.match(ln)]
+        if bad or "fmax_hz =" not in log:
+            raise FitError(str(exc)) from exc
+        return log
+
+
+def run_all(folder: Path, jobs: list[tuple[str, str]], times: dict,
+            reuse: bool = False) -> dict[str, str]:
+    """Runs (name, deck) pairs, WORKERS at a time; returns each run's log. With reuse, a run
+    whose log and deck (the same text) are already in folder is measured again, not rerun."""
+    def one(job):
+        name, text = job
+        t0 = time.time()
+        deck, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+        if reuse and log_path.exists() and deck.exists() and deck.read_text() == text:
+            return name, log_path.read_text()
+        log = run_deck(folder, name, text)
+        times[name] = time.time() - t0
+        return name, log
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(pool.map(one, jobs))
+
+
+def read_run(folder: Path, name: str, probes: list[str]) -> dict:
+    try:
+        return pm.read_wrdata(folder / f"{name}.txt", probes)
+    except pm.MeasureError as exc:
+        raise FitError(f"{name}: {exc}") from exc
+
+
+def check_vmid(name: str, t, vmid) -> None:
+    """vmid (0.90 V by design) within 0.8 ... 1.0 V over the run: else the operating point
+    was non-physical."""
+    lo, hi = float(np.min(vmid)), float(np.max(vmid))
+    if lo < 0.8 or hi > 1.0:
+        raise FitError(f"{name}: vmid spans {lo:.3f} .. {hi:.3f} V: a non-physical operating point")
+
+
+def tune_name(c: str, vint: float) -> str:
+    return f"tune_{c}_v{round(vint * 1000):04d}"
+
+
+def tune_decks(env: dict, c: str, vints) -> list[tuple[str, str]]:
+    return [(tune_name(c, v), osc_deck(env, tune_name(c, v), tune_schedule(v), tune_tmax(v)))
+            for v in vints]
+
+
+def tuning_table(folder: Path, c: str, vdd: float, notes: list[str], vints) -> np.ndarray:
+    """The frequency table [band][vint][dvp] from the tuning runs at vints."""
+    table = np.zeros((BANDS, len(vints), len(DVP)))
+    worst = (0.0, None)
+    for i, v in enumerate(vints):
+        name = tune_name(c, v)
+        data = read_run(folder, name, lp.OUTPUTS + ["vmid"])
+        check_vmid(name, data["time"], data["vmid"])
+        edges = [pm.crossings(data["time"], data[o], vdd / 2, "rise") for o in lp.OUTPUTS]
+        for p in tune_schedule(v):
+            try:
+                f, drift = window_frequency(edges, p["t_meas"], p["t_end"])
+            except FitError as exc:
+                raise FitError(f"{name}: band {p['band']}, vp {p['dvp']:+.1f} V: {exc}") from exc
+            if drift > worst[0]:
+                worst = (drift, p)
+            table[p["band"], i, DVP.index(p["dvp"])] = f
+    d, p = worst
+    if d > MAX_DRIFT:
+        raise FitError(f"tuning point band {p['band']}, vint {p['vint']} V, vp {p['dvp']:+.1f} V "
+                       f"has not settled: its periods moved {d * 100:.1f} %")
+    notes.append(f"# runs {', '.join(tune_name(c, v) for v in vints)} (transistors, schematic): f at "
+                 f"vint " + "/".join(f"{v:g}" for v in vints) + " V, vp = vmid, by band (MHz): "
+                 + "; ".join(f"b{b} " + " ".join(f"{table[b, i, 1] / 1e6:.0f}" for i in range(len(vints)))
+                             for b in range(BANDS))
+                 + f"; largest period drift inside a window {d * 100:.2f} %")
+    return table
+
+
+def lock_point(table: np.ndarray, vmid: float) -> tuple[int, float]:
+    """The band search's choice at vint = vmid (nearest 800 MHz), and vint for 800 MHz in it."""
+    at_mid = [float(np.interp(vmid, VINT, table[b, :, 1])) for b in range(BANDS)]
+    band = min(range(BANDS), key=lambda b: abs(at_mid[b] - F_LOCK))
+    return band, crossing_inside(VINT, table[band, :, 1], F_LOCK)
+
+
+class _Notes(list):
+    """Summary lines, passed on to `report` as they come."""
+    def __init__(self, report):
+        super().__init__()
+        self.report = report
+
+    def append(self, line: str) -> None:
+        super().append(line)
+        if self.report is not None:
+            self.report(line)
+
+
+def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
+    """Runs every block bench at env's corner in folder and returns the loop parameters;
+    `report` gets one summary line per bench (`# run <name> ...`) as each is measured. With
+    reuse, runs already in folder from the same decks are measured again, not rerun."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    c = tag(env)
+    vdd = env["vdd"]
+    times: dict[str, float] = {}
+    notes = _Notes(report)
+    t_start = time.time()
+    global RAMP_STATE
+    ramp_name = f"ramp_{env['corner']}"
+    t0 = time.time()
+    reused = (folder / f"{ramp_name}_all.txt").exists() and reuse
+    try:
+        ramp = lp.ramp(env, folder) if not reused else None
+    except lp.BenchError as exc:
+        raise FitError(str(exc)) from exc
+    if ramp is not None:
+        RAMP_STATE = ramp["state"]
+        (folder / "ramp_state.json").write_text(json.dumps(RAMP_STATE))
+    else:
+        RAMP_STATE = json.loads((folder / "ramp_state.json").read_text())
+    times[ramp_name] = time.time() - t0
+    notes.append(f"# run {ramp_name} (loop bench's supply ramp, pll_core in standby): the starting "
+                 f"state of every deck's bias and regulator ({len(RAMP_STATE)} nodes)")
+    n = {k: f"{k}_{c}" for k in ("wake", "pumps", "filter", "pfd", "div", "fmax", "ctl", "hold")}
+    # first the benches that need no lock point, the longest first
+    first = tune_decks(env, c, VINT)
+    first = first[:2] + [(n["pumps"], pumps_deck(env, n["pumps"]))] + first[2:] + [
+        (n["fmax"], fmax_deck(env, n["fmax"])), (n["pfd"], pfd_deck(env, n["pfd"])),
+        (n["div"], div_deck(env, n["div"])), (n["filter"], filter_deck(env, n["filter"]))]
+    logs = run_all(folder, first, times, reuse)
+    coarse = tuning_table(folder, c, vdd, [], VINT)
+    band, vlock = lock_point(coarse, lp.VMID)
+    v6 = extra_vint(vlock)
+    vints = sorted(VINT + [v6])
+    notes.append(f"# lock point at {F_LOCK / 1e6:.0f} MHz (from the five-point table): band {band}, "
+                 f"vint {vlock:.4f} V; sixth tuning point at {v6:g} V")
+    logs.update(run_all(folder, [(n["wake"], wake_deck(env, n["wake"], band, vlock)),
+                                 *tune_decks(env, c, [v6]),
+                                 (n["hold"], hold_deck(env, n["hold"], vlock)),
+                                 (n["ctl"], ctl_deck(env, n["ctl"], band, vlock))], times, reuse))
+    table = tuning_table(folder, c, vdd, notes, vints)
+
+    # ---- pumps and calibration
+    pv = read_values(logs[n["pumps"]], ["vcal_lo", "vcal_hi", "clamp_lo", "clamp_hi"])
+    d = read_run(folder, n["pumps"], PUMP_PROBES)
+    t = d["time"]
+    res = {}
+    vmid_out = []    # calibration windows in which the bias's vmid left 0.85 ... 0.95 V
+    for w in pump_windows():
+        k, dr = w["code"], w["dir"]
+        m = (t >= w["t_end"] - 10e-9 - 2 * PUMP_READ) & (t <= w["t_end"])   # the read part
+        cal_ok = bool(np.all(np.abs(d["vmidb"][m] - 0.9) <= 0.05))
+        if dr != "off" and not cal_ok:
+            vmid_out.append((k, dr, float(np.min(d["vmidb"][m])), float(np.max(d["vmidb"][m]))))
+        # settled within 1 %, or within 0.2 % of the nominal current / step (the off windows)
+        for q, wave, tol, floor in (("ip", d["ip"], 1e-2, 0.13e-6), ("ii", d["ii"], 1e-2, 10e-9),
+                                    ("cal", d["vpb"] - d["vmidb"], 1e-2, 0.2e-3)):
+            if q == "cal" and (dr == "off" or not cal_ok):
+                if dr != "off":   # recorded as it ends, not a settled figure (see the notes)
+                    res[q, dr, k] = window_mean(t, wave, w["t_end"] - 10e-9 - PUMP_READ,
+                                                w["t_end"] - 10e-9)
+                continue
+            res[q, dr, k] = settled_mean(t, wave, w["t_end"] - 10e-9, PUMP_READ,
+                                         f"{n['pumps']}: {q} at code {k}, {dr}", tol, floor)
+    if any(k == TRIM_NOMINAL for k, *_ in vmid_out):
+        raise FitError(f"{n['pumps']}: vmid leaves 0.85 ... 0.95 V in calibration at the nominal code")
+    vmid = window_mean(t, d["vmid"], 0.0, pump_windows()[-1]["t_end"])
+    check_vmid(n["pumps"], t, d["vmid"])
+    first_off = t <= PUMP_SETTLE   # the calibration copy's vmid at its start (its buffer may
+    check_vmid(n["pumps"] + " (calibration copy)", t[first_off], d["vmidb"][first_off])  # sag later)
+    if window_mean(t, d["idd"], 0.0, t[-1]) >= 0:
+        raise FitError(f"{n['pumps']}: the supply takes in current")
+    # current into vp (the held source's current) with the pump on, less the current with both
+    # off (Rp's, from 0.9 V to the bias's vmid); ip_dn_a is the current drawn from vp
+    ip_up = [res["ip", "up", k] - res["ip", "off", k] for k in range(TRIM_CODES)]
+    ip_dn = [res["ip", "off", k] - res["ip", "dn", k] for k in range(TRIM_CODES)]
+    ii_up = float(np.mean([res["ii", "up", k] - res["ii", "off", k] for k in range(TRIM_CODES)]))
+    ii_dn = float(np.mean([res["ii", "off", k] - res["ii", "dn", k] for k in range(TRIM_CODES)]))
+    cal_up = [res["cal", "up", k] for k in range(TRIM_CODES)]
+    cal_dn = [res["cal", "dn", k] for k in range(TRIM_CODES)]
+    bad = {k for k, *_ in vmid_out}
+    for what, seq in (("cp_prop up current", ip_up), ("cp_prop dn current", ip_dn),
+                      ("calibration up step", [x for k, x in enumerate(cal_up) if k not in bad]),
+                      ("calibration dn step", [-x for k, x in enumerate(cal_dn) if k not in bad])):
+        if min(seq) <= 0 or np.any(np.diff(seq) <= 0):
+            raise FitError(f"{n['pumps']}: {what} does not rise with the trim code: "
+                           + " ".join(f"{x:.3g}" for x in seq))
+    if ii_up <= 0 or ii_dn <= 0:
+        raise FitError(f"{n['pumps']}: cp_int gives {ii_up:.3g} A up and {ii_dn:.3g} A down")
+    pv["vmid"] = vmid
+    if vmid_out:
+        notes.append(f"# run {n['pumps']}: in calibration the bias's vmid left 0.85 ... 0.95 V at "
+                     + ", ".join(f"code {k} {dr} ({lo:.3f} .. {hi:.3f} V)" for k, dr, lo, hi in vmid_out)
+                     + ": its buffer does not supply the calibration current there; those steps are "
+                     "the window's last 0.3 us, not settled figures")
+    notes.append(f"# run {n['pumps']} (transistors, schematic): vmid {vmid:.4f} V, vcal "
+                 f"{pv['vcal_lo']:.4f} / {pv['vcal_hi']:.4f} V; cp_prop code 0/{TRIM_NOMINAL}/15 up "
+                 f"{ip_up[0] * 1e6:.1f}/{ip_up[TRIM_NOMINAL] * 1e6:.1f}/{ip_up[15] * 1e6:.1f} uA, dn "
+                 f"{ip_dn[0] * 1e6:.1f}/{ip_dn[TRIM_NOMINAL] * 1e6:.1f}/{ip_dn[15] * 1e6:.1f} uA; "
+                 f"cp_int {ii_up * 1e6:.2f} / {ii_dn * 1e6:.2f} uA; calibration vp - vmid at code "
+                 f"{TRIM_NOMINAL} {cal_up[TRIM_NOMINAL] * 1e3:+.1f} / {cal_dn[TRIM_NOMINAL] * 1e3:+.1f} mV; "
+                 f"cp_int clamps {pv['clamp_lo']:.3f} / {pv['clamp_hi']:.3f} V")
+
+    # ---- filter
+    fv = read_values(logs[n["filter"]], ["rp_ohm", "cvp_f", "cint_f"])
+    if not (fv["rp_ohm"] > 0 and fv["cvp_f"] > 0 and fv["cint_f"] > 0):
+        raise FitError(f"{n['filter']}: Rp {fv['rp_ohm']:.4g}, Cp {fv['cvp_f']:.4g}, "
+                       f"Cint {fv['cint_f']:.4g}: not all positive")
+    notes.append(f"# run {n['filter']} (transistors, schematic): Rp {fv['rp_ohm'] / 1e3:.3f} kohm, "
+                 f"Cp {fv['cvp_f'] * 1e12:.3f} pF, Cint {fv['cint_f'] * 1e12:.2f} pF")
+
+    # ---- PFD
+    d = read_run(folder, n["pfd"], ["up", "dn", "refb"])
+    widths = []
+    for t_edge in (30e-9, 50e-9):
+        widths += [pulse_width(d["time"], d[s], vdd / 2, t_edge - 2e-9) for s in ("up", "dn")]
+    t_reset = float(np.mean(widths))
+    notes.append(f"# run {n['pfd']} (transistors, schematic): up / dn width with ref and div "
+                 f"aligned {widths[0] * 1e12:.0f} / {widths[1] * 1e12:.0f} ps (30 ns), "
+                 f"{widths[2] * 1e12:.0f} / {widths[3] * 1e12:.0f} ps (50 ns)")
+
+    # ---- divider
+    d = read_run(folder, n["div"], ["lo", "div", "rst"])
+    lo_e = pm.crossings(d["time"], d["lo"], vdd / 2, "rise")
+    t_rel = pm.crossings(d["time"], d["rst"], vdd / 2, "rise")
+    if t_rel.size != 1:
+        raise FitError(f"{n['div']}: div_rst_b rises {t_rel.size} times")
+    first, t_div = first_division(lo_e, float(t_rel[0]),
+                                  pm.crossings(d["time"], d["div"], vdd / 2, "rise"), NDIV)
+    fmax = read_values(logs[n["fmax"]], ["fmax_hz", "fmin_fail_hz"])
+    if fmax["fmax_hz"] <= FMAX_LO or fmax["fmin_fail_hz"] >= FMAX_HI:
+        raise FitError(f"{n['fmax']}: the divider's limit lies outside the search, "
+                       f"{FMAX_LO / 1e9:g} .. {FMAX_HI / 1e9:g} GHz")
+    div_fmax = fmax["fmax_hz"]
+    notes.append(f"# run {n['div']} (transistors, schematic): first div edge on oscillator edge "
+                 f"{first} after div_rst_b, latency {t_div * 1e12:.0f} ps; run {n['fmax']}: "
+                 f"the divider divides by {NDIV} up to {div_fmax / 1e9:.2f} GHz (bisection, "
+                 f"{(FMAX_HI - FMAX_LO) / 2 ** FMAX_STEPS / 1e9:.1f} GHz steps)")
+
+    # ---- ctl_comp
+    cv = read_values(logs[n["ctl"]], ["h0", "f3db"])
+    tau_ctl = 1 / (2 * math.pi * cv["f3db"])
+    notes.append(f"# run {n['ctl']} (transistors, schematic, small signal at the lock point): "
+                 f"vp_b / vp {cv['h0']:.3f} at 1 MHz, -3 dB at {cv['f3db'] / 1e6:.0f} MHz")
+
+    # ---- hold
+    d = read_run(folder, n["hold"], ["vint", "fo"])
+    droop = slope(d["time"], d["vint"], *HOLD_T)
+    mid = 0.5 * (HOLD_T[0] + HOLD_T[1])
+    s1, s2 = slope(d["time"], d["vint"], HOLD_T[0], mid), slope(d["time"], d["vint"], mid, HOLD_T[1])
+    if abs(s1 - s2) > 0.3 * max(abs(s1), abs(s2)) + 0.05:
+        raise FitError(f"{n['hold']}: vint's slope has not settled ({s1:.3g} then {s2:.3g} V/s)")
+    track = float(np.interp(HOLD_T[1], d["time"], d["fo"] - d["vint"]))
+    notes.append(f"# run {n['hold']} (transistors, schematic): droop {droop:+.4f} mV/ms at vint "
+                 f"{vlock:.4f} V (slope {HOLD_T[0] * 1e6:.0f} .. {HOLD_T[1] * 1e6:.0f} us), fo - vint "
+                 f"{track * 1e3:+.3f} mV")
+
+    # ---- wake
+    d = read_run(folder, n["wake"], WAKE_PROBES)
+    check_vmid(n["wake"], d["time"], d["vmid"])
+    t_rel, t_stop = wake_times()
+    t = d["time"]
+    t_on = pm.crossings(t, d["ring_on"], vdd / 2, "rise")
+    t_rst = pm.crossings(t, d["div_rst_b"], vdd / 2, "rise")
+    if t_on.size != 1 or t_rst.size != 1:
+        raise FitError(f"{n['wake']}: ring_on or div_rst_b does not rise once")
+    t_on, t_rst = float(t_on[0]), float(t_rst[0])
+    dip, tau, vring_end = recovery(t, d["vring"], t_on, t_stop - 0.5e-9)
+    t_first = first_full_swing(t, d["lo_i_p"], vdd, t_on)
+    lo_e = pm.crossings(t, d["lo_i_p"], vdd / 2, "rise")
+    # the frequency's recovery: per-period frequency against the tuning table's at the lock
+    # point (vp at vmid: the pumps are parked), fitted as f_table - A exp(-(t - t_on) / tau);
+    # the model's wake term is kvring * dip * exp(-(t - t_on) / tau), so kvring = A / dip
+    f_table = float(np.interp(vlock, vints, table[band, :, 1]))   # v6 is vlock to 1 mV
+    tm, fp = period_frequencies(lo_e, t_first + 2e-9, t_stop)
+    amp, tau_f = exp_fit(tm, f_table - fp, t_on)
+    kvring = amp / dip
+    f_end = float(np.mean(fp[-8:]))
+    pre = (t >= t_on - 5e-9) & (t <= t_on)
+    post = (t >= t_rel - 15e-9) & (t <= t_rel)
+    dvint = float(np.mean(d["vint"][post]) - np.mean(d["vint"][pre]))
+    track_w = float(np.mean(d["vcopy"][pre] - d["vint"][pre]))
+    div_e = pm.crossings(t, d["div"], vdd / 2, "rise")
+    div_e = div_e[div_e > t_rst]
+    if div_e.size == 0:
+        raise FitError(f"{n['wake']}: no div edge after div_rst_b")
+    first_w = int(np.count_nonzero((lo_e > t_rst) & (lo_e < div_e[0])))
+    notes.append(f"# run {n['wake']} (transistors, schematic, pll_core from standby at band {band}, "
+                 f"vint {vlock:.4f} V): vring dips {dip * 1e3:.1f} mV, recovers in {tau * 1e9:.1f} ns "
+                 f"(to {vring_end:.4f} V); first full-swing lo_i_p edge {(t_first - t_on) * 1e9:.2f} ns "
+                 f"after ring_on; the frequency starts {amp / 1e6:.1f} MHz below the table's "
+                 f"{f_table / 1e6:.1f} MHz and recovers with {tau_f * 1e9:.1f} ns ({f_end / 1e6:.1f} MHz "
+                 f"at the end); vint steps {dvint * 1e3:+.3f} mV at restart (vcopy - vint in standby "
+                 f"{track_w * 1e3:+.3f} mV); first div edge {(div_e[0] - t_rst) * 1e9:.2f} ns after "
+                 f"div_rst_b, on lo_i_p edge {first_w}")
+    budget = abs(droop) * 1e-3 + abs(dvint)
+    notes.append(f"# droop over 1 ms plus start error: {budget * 1e3:.3f} mV (runs {n['hold']}, "
+                 f"{n['wake']}; the budget is 8 mV at ff 125 C)")
+
+    params = {
+        "corner": env["corner"], "vdd": vdd, "temp": float(env.get("temp", 27.0)),
+        "runs": [ramp_name] + [tune_name(c, v) for v in vints]
+        + [n[k] for k in ("pumps", "filter", "pfd", "div", "fmax", "ctl", "hold", "wake")],
+        "fref": FREF, "vmid": pv["vmid"], "vcal_lo": pv["vcal_lo"], "vcal_hi": pv["vcal_hi"],
+        "vint_min": pv["clamp_lo"], "vint_max": pv["clamp_hi"],
+        "tuning": {"vint": list(vints), "dvp": list(DVP), "f_hz": table.tolist()},
+        "ip_up_a": ip_up, "ip_dn_a": ip_dn, "ii_up_a": ii_up, "ii_dn_a": ii_dn,
+        "rp_ohm": fv["rp_ohm"], "cp_f": fv["cvp_f"], "cint_f": fv["cint_f"],
+        "cal_dvp_up_v": cal_up, "cal_dvp_dn_v": cal_dn,
+        "t_reset_s": t_reset, "t_div_s": t_div, "div_first_cycles": first,
+        "div_fmax_hz": div_fmax, "droop_v_per_s": droop,
+        "wake": {"dvint_v": dvint, "t_start_s": t_first - t_on, "vring_dip_v": dip,
+                 "vring_tau_s": tau_f, "kvring_hz_per_v": kvring},
+        "tau_ctl_s": tau_ctl,
+    }
+    notes.append(f"# fit at {c}: {time.time() - t_start:.0f} s wall; runs (s): "
+                 + ", ".join(f"{k} {v:.0f}" for k, v in times.items()))
+    return params
+
+
+def main() -> int:
+    try:
+        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+               "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+               "vdd": float(os.environ["SIGNOFF_VDD"]),
+               "temp": float(os.environ.get("SIGNOFF_TEMP", "27"))}
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as exc:
+        print(f"blockfit: {exc.args[0]} is not set (run through signoff, or with "
+              f"benches/sim_block.sh --prepare)", file=sys.stderr)
+        return 2
+    try:
+        params = fit(env, folder)
+    except (FitError, pm.MeasureError) as exc:
+        print(f"blockfit: {exc}", file=sys.stderr)
+        return 1
+    out = folder / "params.json"
+    out.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"# params: {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+Design review table
+===================
+
+The project's one review table: each finding of the reviews of the plan (R1 … R8, the two
+cases of the second review of the plan) and of the first loop on transistors (L1 … L7), what
+it changed, and the test, bench or run that answers it. Runs are named as the benches print
+them; figures say whether they come from the model or the transistor schematic (nothing is
+drawn yet). What is not met or not built stands in ``signoff/pending`` with its reason.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - finding
+     - built in
+     - answered by
+     - state
+   * - R1 the limit is the closed-loop −3 dB bandwidth, not the crossover
+     - loop values from the measured gains (``docs/loop.md``); ``model/linear.py`` computes the
+       −3 dB bandwidth of G/(1+G), the crossover and the margin with the sampling delay and
+       ctl_comp's pole
+     - rows bandwidth_low, bandwidth_high, phase_margin (model bench, every corner);
+       ``tests/test_model_linear.py``: a loop whose −3 dB bandwidth and margin are worked by hand
+     - @R1@
+   * - R2 the gain trim measures Kvp·Ip·Rp/N
+     - cp_prop's calibration mode (Ip/4 into Rp); ``rtl/gain_trim.sv`` and ``model/cal.py``
+       ``trim_code`` (512-cycle counts, the code computed for the channel's N, cal_fail outside
+       the DAC)
+     - logic bench cases cold start N = 8, 12, 16 (band and trim equal to ``model/cal.py`` on
+       the same counts); model rows after the logic's trim at every corner
+     - @R2@
+   * - R3 VCO range margin at ss 125 °C, ff −40 °C and after extraction
+     - band plan from measured tuning curves, 12 fF estimated wire on each ring node
+     - rows vco_low_end, vco_high_end, vco_high_end_cold, band_overlap (vco bench)
+     - @R3@
+   * - R4 regulator headroom, supply ripple through vmid
+     - vreg: a native NMOS follower with a vdd-referenced driver; vmid filtered and buffered;
+       ``benches/blocks/vreg_psr.sp`` loads vmid with cp_prop's own Rp ∥ Cp, vp following vmid
+     - rows supply_jitter, supply_jitter_cold (supply bench)
+     - supply bench not built yet (later work): pending
+   * - R5 wake: load step, unparked PFD, unpinned first divider edge
+     - vreg dummy load (ring_on); pfd_rst through standby; the divider's first edge N clock
+       cycles after div_rst_b; ``rtl/seq.sv`` wake order (ring on, vreg wait register,
+       div_rst_b on a rising ref edge, pfd_rst, cp_en, hold on the next falling edge)
+     - wake row (model bench at ff 125 °C, wake and hold benches in ``benches/blockfit.py``);
+       logic bench case "1 ms standby and wake, no loss-of-lock flag"
+     - @R5@
+   * - R6 lock detector sampling, standby
+     - ``rtl/freq_count.sv``: free-running Gray counter on div with asynchronous reset, sampled
+       on ref's falling edge; ``rtl/lock_det.sv``: 32 ± 1 accepted, frozen and masked in
+       standby and calibration, one good window after a wake; ``wide`` caught by a toggle flop
+       and kept until the window is judged
+     - logic bench cases: div edges within ±100 ps of ref, standby and wake with no loss-of-lock
+       flag, ``wide`` just above and below its threshold
+     - met: logic_bench 0 failures (logic bench)
+   * - R7 dead or overrun divider, X at reset
+     - time-out in the ref domain sets cal_fail "no div clock"; asynchronous reset in the div
+       domain; divider maximum ≥ 1.2 × the fastest band's top; recalibration on loss of lock at
+       most three times
+     - logic bench cases dead divider, divider at 3 × the rate, three failed recalibrations;
+       reset test in Icarus (logic_reset); div_fmax_margin printed by the model bench
+     - met: logic_reset 0 unknown outputs, logic_calibration_fail 1
+   * - R8 the whole transistor loop within CI time
+     - ``make lock`` records the full form; CI's loop bench uses the specification's two-run
+       form where the full form takes over 30 minutes a corner
+     - ``docs/runs/lock_tt.txt`` (run time), the README's CI time
+     - @R8@
+
+Second review of the plan (cases)
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 35 25
+
+   * - case
+     - held?
+     - rule taken
+     - answered by
+   * - 1 A late divider edge is not seen by the lock detector
+     - yes
+     - ``wide`` is caught by a toggle flop on its rising edge, synchronised into the ref domain
+       and kept until the 32-cycle window is judged; a window with ``wide`` seen is bad
+     - logic bench cases "late divider" and "early divider" with real edge timing; the planted
+       fault ``tests/faults/logic_wide_level_sampled.patch`` (the level sampled on ref's rising
+       edge) is caught by them
+   * - 2 Band search refuses channels that the oscillator covers
+     - yes
+     - the 10 % margin is a preference; otherwise the band that holds the channel with most
+       room; cal_fail only when no band holds it (``model/cal.py`` ``band_search``,
+       ``rtl/band_search.sv``)
+     - logic bench case "two bands overlapping by 15 %, channel in the overlap";
+       ``tests/test_cal.py``
+
+Review of the first loop on transistors
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - finding
+     - built in
+     - answered by
+     - state
+   * - L1 the hold bench misses the largest leak; 20 mV of droop fails the wake row
+     - ring_vco holds vi at cint's buffered copy of vint (``vcopy``, the follower's output
+       ``fo``) while the ring is stopped, so the restart shares no charge; the hold bench holds
+       cint, ring_vco stopped and both parked pumps on vint
+     - hold and wake benches in ``benches/blockfit.py``; wake row at ff 125 °C
+     - @L1@
+   * - L2 ctl_comp alone spends the jitter budget
+     - ctl_comp's devices at many times the area at the same W/L, a capacitor from vi_b to vring
+     - jitter row with its table of contributions by source (model bench, tt)
+     - @L2@
+   * - L3 the step run is not started in lock; the full lock does not hold
+     - the step and full runs are preset from the closed loop's own drift (short closed runs,
+       a secant on vint, vp from the settled mean); the first error is printed; 16 steady
+       cycles before the step
+     - step_<c>'s first error at every corner; ``make lock`` (``docs/runs/lock_tt.txt``)
+     - @L3@
+   * - L4 the ss loop stops on a solver artefact
+     - every closed run starts from the node voltages of a supply ramp (ramp_<c>); every run
+       refuses an operating point in which a supply takes in current or a node lies outside
+       the rails
+     - every loop row printed at ss
+     - @L4@
+   * - L5 the extracted ring may miss 800 MHz at ss
+     - (the drawn core is later work)
+     - vco rows on the extracted core, the recorded extracted-to-schematic ratio
+     - not drawn yet: pending (ring_core_layout)
+   * - L6 the bank sets little of the range; settled figures
+     - the plan's Kvi budget is withdrawn; the settling run runs until settled and prints its
+       last-window drift; noise and offsets budgeted at the measured gains
+     - settle_<c> (drift printed); the model's rows with the gains fitted at each corner
+     - @L6@
+   * - L7 at ss the proportional gain collapses and the trim runs out
+     - cp_prop's DAC re-centred: Ip = (3 + code) units, code 0 … 15, code 3 the nominal 64 µA;
+       gains taken at the lock point (the trim runs with vint held where the loop locked); the
+       vco bench prints Kvp at the 800 MHz lock point
+     - bandwidth_low, bandwidth_high, phase_margin at every corner with the trim code of each
+       case printed (model bench)
+     - @L7@
+   * - smaller items
+     - vreg_psr.sp loads vmid with cp_prop's Rp ∥ Cp; the regulator is named a native NMOS
+       follower; ``pll_core`` split into ``pll_loop`` and ``pll_osc``; the PFD's shortest pulse
+       at ff and the regulator's wake dip
+     - ``benches/blocks/vreg_psr.sp``, ``benches/blocks/pfd_reset.sp``,
+       ``benches/blocks/vreg_step.sp``
+     - @SMALL@

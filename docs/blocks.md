@@ -36,7 +36,11 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 .subckt cp_prop      vdd vss up up_b dn dn_b en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp
 .subckt cp_int       vdd vss up up_b dn dn_b en ibi vcp
 .subckt cint         vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo
-.subckt pll_core     (the whole analog loop; ports in its file)
+.subckt pll_loop     vdd vss ref en pfd_rst cp_en hold preset0 preset1 cal_up cal_dn t0 t1 t2 t3
+                     div wide vint vp vcopy vref_reg   (loop side: ref buffer, pfd, pumps, cint, bias)
+.subckt pll_osc      vdd vss en ring_on vref_reg vint vp vcopy b0 b1 b2 n0 n1 n2 n3 n4 div_rst_b
+                     lo_i_p lo_q_p lo_i_n lo_q_n div   (oscillator side: vreg, ring_vco, buffers, divider)
+.subckt pll_core     (the whole analog loop: pll_loop and pll_osc; ports in its file)
 ```
 
 - `n0p … n3n`: the eight ring nodes, cell k's outputs at k·45° (n0p 0°, n1p 45°, n2p 90°,
@@ -50,8 +54,9 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
   comes N `clk` cycles after `rst_b` rises. `clk` is lo_i_p through a kit buffer.
 - `pfd_rst` high holds the PFD in reset (no up, no dn). `wide` rises when up or dn lasts over
   about 1.5 ns and is held until ref falls.
-- `cp_prop t3 … t0`: trim code k = 0 … 15; Ip = (5 + k)/10 × Ip,nom (0.5 … 2 ×; code 5 is
-  nominal). `cal_up` / `cal_dn` drive Ip/4 continuously into Rp, so vp = vmid ± Ip·Rp/4.
+- `cp_prop t3 … t0`: trim code k = 0 … 15; Ip = (3 + k) × unit, unit ≈ 10.8 µA (code 3 ≈ 64 µA
+  is nominal; code 1 ≈ 0.67 ×, code 14 ≈ 2.85 ×, review L7). `cal_up` / `cal_dn` drive Ip/4
+  continuously into Rp, so vp = vmid ± Ip·Rp/4.
 - `cint preset1 preset0`: 00 none, 01 vmid, 10 vcal_lo, 11 vcal_hi. `hold` high opens the
   T-switch between the pump's node `vcp` and the capacitor's node `vint`.
 - `cp_prop en`, `cp_int en`: 0 parks the pump by a series switch to its output; the current

@@ -13,3 +13,8 @@ integral capacitor through ring_vco's control pass gates. With Kvi about 1.5 GHz
 **Fix:** in the loop bench, the closed runs preset vint 2.7 mV (the measured step) above the
 value for 800 MHz. The same step comes at every wake from standby: the wake sequence and the
 loop model must carry it (pending with the model and the logic).
+
+**Since (review L1):** vi is precharged from cint's buffered copy of vint before it is handed
+to vint, so the restart takes almost no charge from Cint: +0.075 mV at tt, +0.141 mV at
+ff 125 °C (wake runs of the model bench's block benches, schematic;
+`docs/failures/ring-stuck-in-standby.md` has the form that works).

@@ -1,0 +1,25 @@
+# The gain trim cannot reach every channel at every corner (rows bandwidth_low, bandwidth_high)
+
+**Seen (model bench, schematic fits):** after the logic's trim, every channel at the band the
+band search keeps: tt 1.91 … 2.21 MHz (met); ff −40 °C 1.93 … 3.16 MHz: N = 8 (400 MHz) locks
+in band 7 at vint 0.70 V where Kvp is 512 MHz/V and needs 0.36 × the nominal Ip, below the
+DAC's lowest code (0.5 ×), and the trim flags the code outside the DAC; ss 125 °C: the
+proportional gain at the 800 MHz lock point is about 102 MHz/V (vco bench), so the trim needs
+about 4 × the nominal Ip against the DAC's 3 ×.
+
+**Cause:** the bank sets little of the range (review L6), so the low channels lock near the
+bottom of the slowest band and the high channels near the top of the fastest, where the small
+TG's share of the conductance (Kvp) changes by over 4 : 1; across corners the needed Ip spans
+about 0.36 … 4 × (11 : 1) while a linear 4-bit DAC of (F + code) units spans (F + 15)/F.
+
+**Attempts:**
+1. Ip = (5 + k)/10 × 64 µA (0.5 … 2 ×), the first loop's DAC: ss needs over 2 × (review L7).
+2. Ip = (3 + k) × 10.8 µA (0.5 … 3 ×, analog/cp_prop.spice now): tt met; ff N = 8 and ss N = 16
+   out of reach (figures above; model bench runs of the fits at 13:52Z tt and 14:37Z ff).
+3. Ip = (2 + k) × 12.8 µA (0.4 … 3.4 ×), worked through with the model on the ff fit: ff N = 8
+   comes inside (2 units, 0.4 ×), but ss still needs about 4 ×; not built.
+
+**Way out (not built):** a DAC with geometric steps (each code about 1.17 × the last covers
+11 : 1 in 16 codes at 8 % steps), or a larger small TG so that Kvp at the top of the band does
+not collapse (the ring cell's comment has it at 0.22 of the large TG; 1/4 … 1/3 was the plan),
+which the oscillator's top at ss (874 … 894 MHz against 800) may afford.

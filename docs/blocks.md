@@ -1,8 +1,8 @@
 # Blocks and ports
 
 The IP's analog blocks, one hand-written SPICE subcircuit a file in `analog/`. Leaf blocks are
-listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_core`) are
-`.include`d by the decks. Port order is the `.subckt` line below. Logic inputs swing 0 … vdd
+listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_loop`, `pll_osc`,
+`pll_core`) are `.include`d by the decks. Port order is the `.subckt` line below. Logic inputs swing 0 … vdd
 (1.8 V CMOS), active high unless the name ends in `_b`.
 
 ## Shared levels (tt; every corner keeps the same design values)
@@ -64,16 +64,31 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
   microseconds to settle: `docs/failures/pump-enable-transient.md`).
 - `ring_cell`: NMOS and PMOS input pairs (each side a CMOS inverter from the opposite input)
   with the PMOS cross-coupled latch; `docs/failures/ring-cell-too-slow.md` says why.
-- Starting the ring pulls vint down by about 2.7 mV (align runs of the loop bench, every
-  corner): the preset and the wake sequence must allow for it.
+- `ring_vco en = 0` (standby): vi is grounded and the large TGs' PMOS gates sit at vring (every
+  TG off, so the park holds); at wake vi is first charged from `vcopy` (cint's follower `fo`,
+  a buffered copy of vint) and about 20 ns later handed to vint through a T-switch, so the
+  restart takes almost no charge from Cint (+0.075 mV at tt, +0.141 mV at ff 125 °C; wake
+  runs of the model bench's block benches, schematic; review L1).
 
-## Control logic (not built yet: `pll_ctrl`, SystemVerilog)
+## Control logic (`rtl/`, SystemVerilog, clocked by ref)
 
-Its plan is in the architecture's control section. Rules that it must keep, from the second
-review of the plan:
-- `wide` from the PFD is synchronised into the ref clock domain and held sticky in pll_ctrl
-  until it is read at the end of each 32-cycle lock window, and only then cleared; a window
-  with `wide` seen is bad. Early and late divider edges are both tested with real edge timing.
-- Band search: the 10%-of-span margin at each end is a preference. If no band holds the channel
-  with that margin, the band that holds it with most room is taken; cal_fail is set only when
-  no band holds the channel at all.
+`pll_ctrl` (top) with `regs`, `seq`, `band_search`, `gain_trim`, `lock_det`, `freq_count`, one
+module a file; its register map is the header of `rtl/regs.sv` (addresses 0x0 … 0xB: CTRL,
+NDIV, BAND, TRIM, LOCKWIN, STATUS, CAUSE, STATE, DCT, VREGWAIT, DC). Its outputs drive
+pll_core's pins of the same names; `div` and `wide` come back from the loop.
+- Sequence: off → bias → vreg → ring → band search (vint preset to vmid, 512-cycle counts) →
+  the loop closed at the nominal code 3 until lock → the gain trim at the lock point (hold = 1,
+  PFD in reset, cp_en = 1 because cp_prop's calibration switches are gated by its enable;
+  cal_up then cal_dn, 512 cycles each) → the loop closed with the trimmed code → lock.
+- The band search and the trim are `model/cal.py`'s `band_search` and `trim_code`, bit for bit
+  (the logic bench checks them on the same counts).
+- `wide` from the PFD is caught by a toggle flop, synchronised into the ref domain and kept until
+  the 32-cycle window is judged; a window with `wide` seen is bad (second review, case 1). The
+  band search's 10 % margin is a preference; otherwise the band with most room; cal_fail only
+  when no band holds the channel (case 2).
+- Standby only from locked; wake: ring on, the VREGWAIT cycles, div_rst_b on a rising ref edge,
+  pfd_rst, cp_en and hold on the next falling edge; one good window relocks after a wake.
+- cal_fail causes (CAUSE): 1 no band holds the channel, 2 no div clock (time-out), 3 trim code
+  outside the DAC, 4 lock lost after three recalibrations; the loop is left open.
+- Synthesis: `make synth` (Yosys with read_slang, sky130_fd_sc_hd typical Liberty): 2663 cells,
+  23 895 µm², no latch.

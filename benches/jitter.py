@@ -76,7 +76,10 @@ F_LO, F_HI = 10e3, 25e6    # integration band of the row
 BAND = 0                   # band of the 800 MHz lock point at tt (docs/runs/lock_tt.txt)
 VINT_TT = 0.9716           # vint of the lock point at tt (char_tt, docs/runs/lock_tt.txt)
 KICKS = 20                 # charge kicks in isf_<c> (20 .. 50; the run time at tt)
-KICK_Q = 5e-15             # charge of a kick (C): a few % of q_max, phase shifts of ps
+KICK_Q = 5e-15             # charge of a kick (C): a few % of q_max, phase shifts of ps;
+                           # small-signal: half the charge gave Gamma rms 1.48 and dc 0.97
+                           # against 1.41 and 0.87 (runs isf_half and isf_tt, tt, vint
+                           # 1.004 V, the same kick phases, build/jitter2/lin and tt/first)
 KICK_W = 20e-12            # kick length (triangle)
 KICK_GAP = 12              # cycles between kicks: KICK_SKIP after each kick, then clean edges
 KICK_SKIP = 8.0            # periods after a kick left out of the edge fit: the ring's own
@@ -940,8 +943,9 @@ def estimate(env: dict, folder: Path, loop=None) -> dict:
                  f"DC gain; vi_b held at vring - {op['vib']:.4f} V)")
     f_asked = float(env.get("f_osc", F0))
     if abs(f_osc / f_asked - 1) > 0.01:
-        notes.append(f"# note: at vint {vint:.4f} V this bench's ring runs at {f_osc / 1e6:.1f} MHz, "
-                     f"not {f_asked / 1e6:.1f} MHz (vp at vmid, the ideal vint source)")
+        notes.append(f"# note: at vint {vint:.4f} V this bench's ring runs at "
+                     f"{f_osc / 1e6:.1f} MHz, not {f_asked / 1e6:.1f} MHz (vp at vmid, the "
+                     "ideal vint source)")
     ring_log, ctl_log, pump_log = (read_log(folder, n) for n in (n_ring, n_ctl, n_pump))
     idata = pm.read_wrdata(folder / f"{n_isf}.txt", ["n2p", "n2n"])
     x, dphi, resid = kick_response(ring_edges(idata), kicks)

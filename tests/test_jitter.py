@@ -121,7 +121,8 @@ def test_kick_response_refuses_a_ring_that_does_not_run_free():
     t = 0.3e-9 + np.arange(n) * T
     for tk in kicks:
         after = t > tk
-        periods[after] += 1.5e-12 * np.exp(-(t[after] - tk) / (jt.KICK_SKIP * T)) * (1 + (tk % 3e-9) / 3e-9)
+        periods[after] += (1.5e-12 * np.exp(-(t[after] - tk) / (jt.KICK_SKIP * T))
+                           * (1 + (tk % 3e-9) / 3e-9))
     with pytest.raises(jt.JitterError, match="do(es)? not run free"):
         jt.kick_response(edges_from_periods(periods[:-1]), kicks)
 

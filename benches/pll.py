@@ -12,13 +12,14 @@ leaf block in `cell`), at one corner:
         trim; wake_relock_us (1 ms of standby, then the wake sequence); at the typical corner
         also jitter_rms_ps, the estimate from the impulse sensitivity function and .noise
         (benches/jitter.py) with its table of contributions by source.
-    python3 benches/pll.py --bench loop
+    python3 benches/pll.py --bench loop [--model]
         the corner's transistor runs (benches/loop.py: supply ramp, characterisation, the
         settling run until settled, the drift runs that preset the step run, the step run in
-        lock with its 1 ns reference step), and, beside them, the same block benches and fit;
-        then the model on the same phase step from its own lock point: model_error_pct, the
-        rms difference of the two responses to the step (each less its pre-step mean) as a
-        share of the transistors' rms response.
+        lock with its 1 ns reference step); with --model, beside them, the same block benches
+        and fit, then the model on the same phase step from its own lock point:
+        model_error_pct, the rms difference of the two responses to the step (each less its
+        pre-step mean) as a share of the transistors' rms response. CI runs it without
+        --model (time: signoff/pending, model_agreement).
 
 Every figure says its source (model or schematic) and its run. The script exits non-zero when
 a simulation fails or a figure cannot be measured.
@@ -138,29 +139,34 @@ def model_error_pct(p: Params, step: dict) -> tuple[float, np.ndarray, np.ndarra
     return float(np.sqrt(np.mean((mod_step - tr_step) ** 2)) / rms_t * 100), mod_step, tr_step
 
 
-def loop_bench(env: dict, form: str) -> int:
+def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
+    """The loop bench's transistor runs; with_model also runs the block benches and the fit
+    beside them and prints model_error_pct. CI runs it without: the fit beside each corner's
+    transistor runs took CI past its time (signoff/pending, model_agreement)."""
     folder = env["dir"]
     c = env["corner"]
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    figures = list(lb.FIGURES) + (["model_error_pct"] if with_model else [])
     with ThreadPoolExecutor(max_workers=1) as pool:
-        fit_job = pool.submit(run_fit, env, folder / "blockfit")
+        fit_job = pool.submit(run_fit, env, folder / "blockfit") if with_model else None
         fig, src, notes, step = lb.run_bench(env, folder, form)
-        params, lines = fit_job.result()
+        params, lines = fit_job.result() if fit_job is not None else (None, [])
     print("\n".join(notes))
-    print("\n".join(lines))
-    if step is not None and step.get("started_in_lock"):
+    if lines:
+        print("\n".join(lines))
+    if with_model and step is not None and step.get("started_in_lock"):
         p = Params.from_dict(params)
         err_pct, mod, tr = model_error_pct(p, step)
         print(f"# model against {step['run']}: response to the 1 ns step by reference cycle (ps), "
               f"transistors {lb.errors_line(list(tr))}; model {lb.errors_line(list(mod))}")
         fig["model_error_pct"], src["model_error_pct"] = err_pct, f"{step['run']} and the model fitted in blockfit_{c}"
-    elif step is not None:
+    elif with_model and step is not None:
         print(f"# model_error_pct: not printed, {step['run']} did not start in lock")
-    for k in lb.FIGURES + ["model_error_pct"]:
+    for k in figures:
         if k in fig:
             print(f"# {k} from run {src[k]}")
             print(f"{k} = {fig[k]:.6g}")
-    missing = [k for k in lb.FIGURES + ["model_error_pct"] if k not in fig]
+    missing = [k for k in figures if k not in fig]
     if missing:
         print(f"pll: no figure for {', '.join(missing)} (see the notes above)", file=sys.stderr)
         return 1
@@ -172,11 +178,13 @@ def main() -> int:
     ap.add_argument("--bench", choices=["model", "loop"], required=True)
     ap.add_argument("--form", choices=["two-run", "full"], default="two-run",
                     help="loop bench: the specification's two-run form (CI) or the full run")
+    ap.add_argument("--model", action="store_true",
+                    help="loop bench: also fit the model beside the runs and compare it on the step")
     args = ap.parse_args()
     t0 = time.time()
     try:
         env = read_env()
-        rc = model_bench(env) if args.bench == "model" else loop_bench(env, args.form)
+        rc = model_bench(env) if args.bench == "model" else loop_bench(env, args.form, args.model)
     except (PllBenchError, ParamsError, RowsError, LoopModelError, ml.LoopError,
             blockfit.FitError if hasattr(blockfit, "FitError") else PllBenchError,
             lb.BenchError, pm.MeasureError) as exc:

@@ -7,6 +7,11 @@ the architecture's 150 … 250 ps (192 ps at tt, 241 ps at ss).
 resistor showed no temperature dependence here, so the gates' 2.2 × spread from ss to ff sets
 the spread.
 
-**Fix:** open. A delay from a bias current that tracks the gates would need a bias port on the
-PFD. No specification row judges this budget directly; the static phase error and spur rows
-do, and stand as the README reports.
+**Also:** the narrower of the two pulses sets the floor, since the reset waits for the later
+edge; the `wide` latch's extra load on the reference clock skewed the two clocks.
+
+**Fix:** one minimum-width dummy gate (`XMWDN`) on the divider-side clock to balance the two
+clocks (a full copy of the `wide` load over-corrected by 4.5 ps), and the reset resistor from
+1.87 to 1.92 µm (`analog/pfd.spice`). Up / dn widths (benches/blocks/pfd_reset.sp, schematic,
+pump load at code 3): tt 195.0 / 196.1 ps, ss 245.2 / 249.2 ps, ff 151.1 / 151.4 ps, all inside
+150 … 250 ps with thin margins (1.1 ps at the ff floor, 0.8 ps at the ss ceiling).

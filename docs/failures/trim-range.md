@@ -3,9 +3,11 @@
 **Seen (model bench, schematic fits):** after the logic's trim, every channel at the band the
 band search keeps: tt 1.91 … 2.21 MHz (met); ff −40 °C 1.93 … 3.16 MHz: N = 8 (400 MHz) locks
 in band 7 at vint 0.70 V where Kvp is 512 MHz/V and needs 0.36 × the nominal Ip, below the
-DAC's lowest code (0.5 ×), and the trim flags the code outside the DAC; ss 125 °C: the
-proportional gain at the 800 MHz lock point is about 102 MHz/V (vco bench), so the trim needs
-about 4 × the nominal Ip against the DAC's 3 ×.
+DAC's lowest code (0.5 ×), and the trim flags the code outside the DAC; ss 125 °C (CI run of
+commit 0d83d23, model bench): 1.65 … 2.28 MHz, but at N = 16 (800 MHz, band 0, Kvp
+100 MHz/V) the channel needs 2.96 × (17.8 units of the DAC's 18) and the trim's count
+difference is only 12, whose quantisation puts the ideal at 20 units: the logic flags the
+code outside the DAC although the clamped code 15 gives 1.65 MHz.
 
 **Cause:** the bank sets little of the range (review L6), so the low channels lock near the
 bottom of the slowest band and the high channels near the top of the fastest, where the small

@@ -24,18 +24,18 @@ First review of the plan
        ctl_comp's pole
      - rows bandwidth_low, bandwidth_high, phase_margin (model bench, every corner);
        ``tests/test_model_linear.py``: a loop whose −3 dB bandwidth and margin are worked by hand
-     - @R1@
+     - bandwidth and margin rows printed at every corner by the model bench; bandwidth_high missed at ff (3.16 MHz, N = 8): pending, docs/failures/trim-range.md
    * - R2 the gain trim measures Kvp·Ip·Rp/N
      - cp_prop's calibration mode (Ip/4 into Rp); ``rtl/gain_trim.sv`` and ``model/cal.py``
        ``trim_code`` (512-cycle counts, the code computed for the channel's N, cal_fail outside
        the DAC)
      - logic bench cases cold start N = 8, 12, 16 (band and trim equal to ``model/cal.py`` on
        the same counts); model rows after the logic's trim at every corner
-     - @R2@
+     - built and checked bit for bit (logic bench, 0 failures); the DAC's range falls short at the ends (ff N = 8, ss N = 16): pending
    * - R3 VCO range margin at ss 125 °C, ff −40 °C and after extraction
      - band plan from measured tuning curves, 12 fF estimated wire on each ring node
      - rows vco_low_end, vco_high_end, vco_high_end_cold, band_overlap (vco bench)
-     - @R3@
+     - met at every corner on the schematic (vco bench): bottom 266 MHz at ff, top 894 MHz at ss 125 °C, 935 MHz at ss −40 °C; extraction later
    * - R4 regulator headroom, supply ripple through vmid
      - vreg: a native NMOS follower with a vdd-referenced driver; vmid filtered and buffered;
        ``benches/blocks/vreg_psr.sp`` loads vmid with cp_prop's own Rp ∥ Cp, vp following vmid
@@ -47,7 +47,7 @@ First review of the plan
        div_rst_b on a rising ref edge, pfd_rst, cp_en, hold on the next falling edge)
      - wake row (model bench at ff 125 °C, wake and hold benches in ``benches/blockfit.py``);
        logic bench case "1 ms standby and wake, no loss-of-lock flag"
-     - @R5@
+     - wake met: 1.38 µs at ff 125 °C (model bench, CI run of 0d83d23); logic bench wake case passes
    * - R6 lock detector sampling, standby
      - ``rtl/freq_count.sv``: free-running Gray counter on div with asynchronous reset, sampled
        on ref's falling edge; ``rtl/lock_det.sv``: 32 ± 1 accepted, frozen and masked in
@@ -67,7 +67,7 @@ First review of the plan
      - ``make lock`` records the full form; CI's loop bench uses the specification's two-run
        form where the full form takes over 30 minutes a corner
      - ``docs/runs/lock_tt.txt`` (run time), the README's CI time
-     - @R8@
+     - the full form takes 66 min at tt (docs/runs/lock_tt.txt): CI uses the two-run form; the loop bench itself takes 50 … 80 min a corner beside the other benches, so the model comparison is left out of CI (pending)
 
 Second review of the plan (cases)
 ---------------------------------
@@ -111,23 +111,23 @@ Review of the first loop on transistors
        ``fo``) while the ring is stopped, so the restart shares no charge; the hold bench holds
        cint, ring_vco stopped and both parked pumps on vint
      - hold and wake benches in ``benches/blockfit.py``; wake row at ff 125 °C
-     - @L1@
+     - restart moves vint by +0.075 mV at tt and +0.141 mV at ff 125 °C (was −5.2 and −5.35 mV); droop over 1 ms plus start error 4.55 mV at ff 125 °C against 8 mV (CI run of 0d83d23: hold_ff125, wake_ff125); wake 1.38 µs
    * - L2 ctl_comp alone spends the jitter budget
      - ctl_comp's devices at many times the area at the same W/L, a capacitor from vi_b to vring
      - jitter row with its table of contributions by source (model bench, tt)
-     - @L2@
+     - both ctl_comp copies 1.95 ps rms at tt (vi copy 1.90, vp copy 0.46 ps, smallest plate) against 2 ps; jitter 10.0 ps rms against 12 (stretch 9 missed: ring 6.2, vreg 5.3, bias 5.4 ps); jitter bench at tt, schematic
    * - L3 the step run is not started in lock; the full lock does not hold
      - the step and full runs are preset from the closed loop's own drift (short closed runs,
        a secant on vint, vp from the settled mean); the first error is printed; 16 steady
        cycles before the step
      - step_<c>'s first error at every corner; ``make lock`` (``docs/runs/lock_tt.txt``)
-     - @L3@
+     - step runs start in lock at ss and ff (first error 100 ps against a settled 90 ps, 14 against 18 ps); make lock held 17 cycles, not 32 (swing to +302 ps from cycle 27, cause not isolated): pending full_lock_tt
    * - L4 the ss loop stops on a solver artefact
      - every closed run starts from the node voltages of a supply ramp (ramp_<c>); every run
        refuses an operating point in which a supply takes in current or a node lies outside
        the rails
      - every loop row printed at ss
-     - @L4@
+     - every loop row prints at ss (two-run form, schematic): 129 locked cycles, 90.5 ps, −63.5 dBc, count 0
    * - L5 the extracted ring may miss 800 MHz at ss
      - (the drawn core is later work)
      - vco rows on the extracted core, the recorded extracted-to-schematic ratio
@@ -136,18 +136,18 @@ Review of the first loop on transistors
      - the plan's Kvi budget is withdrawn; the settling run runs until settled and prints its
        last-window drift; noise and offsets budgeted at the measured gains
      - settle_<c> (drift printed); the model's rows with the gains fitted at each corner
-     - @L6@
+     - settle_<c> prints its last-window drift (ss 1.7 ps, ff 0.3 ps); a run that has not settled prints no static phase error; budget_kvi withdrawn
    * - L7 at ss the proportional gain collapses and the trim runs out
      - cp_prop's DAC re-centred: Ip = (3 + code) units, code 0 … 15, code 3 the nominal 64 µA;
        gains taken at the lock point (the trim runs with vint held where the loop locked); the
        vco bench prints Kvp at the 800 MHz lock point
      - bandwidth_low, bandwidth_high, phase_margin at every corner with the trim code of each
        case printed (model bench)
-     - @L7@
+     - DAC 0.5 … 3 × built; the model gives the Ip each kept band and channel needs: tt 0.58 … 1.78 ×, ss 0.73 … 2.96 ×, ff 0.36 … 1.17 ×: out of reach at ff N = 8 and (by quantisation) ss N = 16; pending with three attempts (docs/failures/trim-range.md)
    * - smaller items
      - vreg_psr.sp loads vmid with cp_prop's Rp ∥ Cp; the regulator is named a native NMOS
        follower; ``pll_core`` split into ``pll_loop`` and ``pll_osc``; the PFD's shortest pulse
        at ff and the regulator's wake dip
      - ``benches/blocks/vreg_psr.sp``, ``benches/blocks/pfd_reset.sp``,
        ``benches/blocks/vreg_step.sp``
-     - @SMALL@
+     - vreg ripple 0.22 mV tt, 0.29 mV ss, 0.82 mV ss −40 °C against 0.6 mV (pending); PFD pulse 151 … 249 ps at every corner; wake dip 1.9 … 6.0 mV (vreg_step) against 20 mV

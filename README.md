@@ -21,86 +21,124 @@ every ring node. The proportional path drives a small TG, the integral path a la
    │                                                       → lo_i_p lo_q_p lo_i_n lo_q_n
    └── divider (TSPC div23 chain, ÷8 … 16, retimed) ◄── kit buf ◄── lo_i_p
  bias (constant-gm core, poly-referenced pump currents, filtered buffered vmid, vcal_lo/hi, vref_reg)
- vreg (vdd → vring 1.45 V, native pass device, decap, dummy load while the ring is stopped)
+ vreg (vdd → vring 1.45 V, native NMOS follower, decap, dummy load while the ring is stopped)
+ pll_ctrl (rtl/, SystemVerilog, clk = ref): regs · seq (start-up, standby, wake) · band_search ·
+   gain_trim · lock_det · freq_count → en, ring_on, pfd_rst, cp_en, hold, preset, cal_up/dn,
+   trim, band, ndiv, div_rst_b; ← div, wide
 ```
 
-Blocks and ports: `docs/blocks.md`. Loop values: `docs/loop.md`. Review findings and what
-answers them: `docs/review.md`. Design failures met: `docs/failures/`.
+Blocks and ports: `docs/blocks.md` (the control logic's register map: `rtl/regs.sv`). Loop values
+and the fitted loop per corner: `docs/loop.md`. Review findings and what answers each:
+`doc/design_review.rst`. Design failures met: `docs/failures/`. Open items: `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the transistor schematic (junction areas, estimated wire loads;
-nothing is drawn or extracted yet) or, where it says so, from a behavioural stand-in; none from
-a model. Runs are named as the benches print them. CI: `.ci/run` on a clean clone, 2026-12-20,
-`signoff run signoff/pll.toml` over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, and −40 °C for the
-cold rows) and ff (1.89 V, −40 °C).
+Each figure names its source: **schematic** (transistors with junction areas and estimated wire
+loads; nothing is drawn or extracted yet) or **model** (the edge-by-edge loop model in `model/`,
+fitted at that corner to the model bench's transistor block benches). Runs are named as the
+benches print them. The columns are the CI run below: `.ci/run` on a clean clone, 2026-12-20 (commit 0d83d23, 15:07Z),
+`signoff run signoff/pll.toml` over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C; −40 °C for the cold
+row) and ff (1.89 V, −40 °C; 125 °C for the wake row).
 
-| row | limit | tt | ss | ff | run (bench) |
+| row | limit | tt | ss | ff | source, run (bench) |
 |---|---|---|---|---|---|
-| vco_low_end (MHz) | ≤ 400 | 178 | 138 | 260 | vco (plain deck + benches/vcomeas.py) |
-| vco_high_end (MHz) | ≥ 800 | 1156 | 926 | 1545 | vco |
-| vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 934 | | vco |
-| band_overlap (%) | ≥ 15 | 98.1 | 97.7 | 98.4 | vco |
-| lock_typical (cycles) | ≥ 32 | **41** | | | settle_tt (loop, two-run form) |
-| lock_corners (cycles) | ≥ 32 | 41 | stopped ¹ | 44 | settle_<c> |
-| lock_count (cycles) | ≤ 0 | 0 | stopped ¹ | **1** ² | step_<c> |
-| lock_correction (%) | ≥ 10 | 154.8 ² | stopped ¹ | 111.5 ² | step_<c> |
-| ref_spur (dBc) | ≤ −33 | −43.1 | stopped ¹ | −35.9 | step_<c> |
-| static_phase_error (ps) | ≤ 150 | 55.2 | stopped ¹ | 62.3 | settle_<c> |
-| power (mW) | ≤ 14 | 5.20 | | | step_tt |
-| all other rows | | not built | | | `signoff/pending` |
+| vco_low_end (MHz) | ≤ 400 | 179 | 131 | 266 | schematic, vco |
+| vco_high_end (MHz) | ≥ 800 | 1136 | 895 | 1523 | schematic, vco |
+| vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 942 | | schematic, vco |
+| band_overlap (%) | ≥ 15 | 98.0 | 97.3 | 98.3 | schematic, vco |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.91 | 1.65 ² | 1.93 | model fitted in blockfit_<c> (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.21 | 2.28 | **3.16** ³ | model (model) |
+| phase_margin (°) | ≥ 55 | 63.1 | 64.3 | 61.3 | model (model) |
+| wake (µs, ff 125 °C) | ≤ 3 | | | 1.38 ⁴ | model with the hold and wake benches (model) |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.0 | | | model estimate from .noise and the ISF (model) |
+| lock_typical, lock_corners (cycles) | ≥ 32 | @LT@ | 129 | 142 | schematic + behavioural oscillator, settle_<c> (loop) |
+| lock_count (cycles) | ≤ 0 | @LC@ | 0 | 0 | schematic, step_<c> (loop) |
+| lock_correction (%) | ≥ 10 | @LCO@ | 56.5 | 98.0 | schematic, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | @LS@ | −63.5 | −52.1 | schematic, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | @LP@ | 90.5 | 17.5 | schematic + behavioural oscillator, settle_<c> (loop) |
+| power (mW) | ≤ 14 | @LW@ | | | schematic, step_tt (loop) |
+| model_agreement (%) | ≤ 20 | not in CI | | | pending (time) |
+| logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
+| logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
+| logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
+| jitter_stretch (ps, stretch) | ≤ 9 | 10.0 | | | model estimate (model) |
+| supply, pump mismatch, quadrature, flow rows | | not built | | | `signoff/pending` |
 
-¹ At ss the loop bench stops in step_ss: its operating point is non-physical (vmid at vdd, the
-supply taking in current), which the power measurement refuses. settle_ss's waveform (read, not
-printed) held 32 cycles in lock with a 45.8 ps offset. ² The step runs should start in lock, but
-closing the loop kicks vp, and the alignment run is taken with the loop open, so their first
-cycles are 330 … 520 ps off (step_ff counts one cycle short); the correction is taken from there.
-All of these stand in `signoff/pending`.
+Where each figure comes from (every figure from the schematic or from the model fitted to
+schematic block benches; nothing is drawn yet):
+- **vco rows**: vco bench runs of 2026-12-20 (`signoff sim signoff/pll.toml vco`, one corner a
+  run, 14:00 … 14:45Z) with ctl_comp's vi copy carrying a 20 pF plate, since reduced to its
+  smallest (`docs/failures/ctl-comp-plate.md`); the ff column is from the bench one step before
+  its last. Kvp and Kvi at the 800 MHz lock point (band 0): tt 257 and 1327 MHz/V (vint
+  0.994 V), ss 102 and 867 MHz/V (1.194 V), ss −40 °C 53 and 860 MHz/V. The ss column is the final circuit: `signoff sim signoff/pll.toml vco --corner ss`, 15:57Z (Kvp 98 and Kvi 863 MHz/V at the lock point, vint 1.191 V).
+- **model rows**: ss from the CI run below (commit 0d83d23, model bench, fit blockfit_ss125);
+  tt from the fit of 13:52Z (benches/blockfit.py at tt, params in the run folder) through
+  `python3 -m model.rows`; ff and ff 125 °C from `signoff sim signoff/pll.toml model --corner ff`
+  at 14:37Z; tt and ff with the 20 pF plate. ⁴ ff 125 °C from the CI run below (final circuit): wake 1.38 µs, bandwidth 1.84 … 2.31 MHz, margin 62.0°; droop over 1 ms plus start error 4.55 mV against 8 mV (runs hold_ff125, wake_ff125 of the same run: droop +4.42 mV/ms, restart +0.13 mV, vring dip 17.3 mV). ² At ss, N = 16, the trim's count
+  difference (12) is too coarse: the logic flags the code outside the DAC (cal_fail) although
+  the clamped top code gives 1.65 MHz (`trim_count_quantisation_ss` in `signoff/pending`).
+  ³ At ff, N = 8 (400 MHz, band 7) needs 0.36 × the nominal Ip, under the DAC's 0.5 ×
+  (`docs/failures/trim-range.md`, three attempts).
+- **jitter**: `benches/jitter.py` at tt (20 charge kicks on n1p in one transient for the
+  impulse sensitivity function, `.noise` at 8 points of the cycle, closed-loop shaping from the
+  fitted loop): 10.0 ps rms with the smallest plate (9.99 ps with the 20 pF plate); by source:
+  ring 6.2 (large TGs' flicker 5.0), bias and vmid 5.4, vreg 5.3, ctl_comp 1.9 + 0.5, pumps
+  0.9, divider, PFD and reference under 0.1 ps. An estimate: ngspice's devices are silent in a
+  transient. Plot: `docs/plots/phase_noise_tt.png`.
+- **loop rows**: ss and ff from the loop bench's runs of 13:42Z (two-run form: supply ramp,
+  char, align, settle until settled, drift runs, step run in lock; 20 pF plate): step_ss started
+  100 ps against a settled 90 ps, step_ff 14 against 18 ps; 51 and 80 min a corner. @LOOPNOTE@
+- **logic rows**: the CI run below (`tb/run_logic.py`, 11 cases, 90 s).
 
-**Full transistor lock at tt** (`make lock`, run full_tt, every block on transistors, recorded
-in `docs/runs/lock_tt.txt`): first phase error 1.18 ns; the error falls to 0 in 9 cycles, then
-undershoots to −511 ps and is still recovering (−241 ps) at the end of 50 cycles, so only the
-last **5 cycles** count as locked: the preset vint (0.9716 V from char_tt) is about 1.5 mV above
-where the closed loop settles (0.9702 V), a 2 MHz offset that the integral path removes slowly
-(listed as `full_lock_tt`). Count error 0, correction 111 %, spur −41.6 dBc, static phase error
-423 ps (the tail), 5.19 mW; **43 min 10 s** on one thread. An earlier run of the same bench
-(`docs/runs/lock_tt_earlier.txt`, first error set to 1.2 ns, which gave only 0.89 ns at the
-detector) held 45 cycles in lock, with a static phase error of 125 ps, spur −49.5 dBc and
-5.19 mW, in 46 min 30 s. Either way the full run takes over the 30 minutes a corner that CI
-allows, so CI's `loop` bench uses the specification's two-run form: settle_<c> (PFD, pumps,
-cint, bias on transistors; oscillator and divider behavioural, fitted to the transistor
-oscillator at that corner in char_<c>) and step_<c> (all transistors, 15 reference cycles with
-a 1 ns reference step).
+**Full transistor lock at tt** (`make lock`, run full_tt, 14:48Z, `docs/runs/lock_tt.txt`):
+preset from the closed loop's own drift (drift_tt_a/b, a secant on vint), first error
+1002 ps; within ±30 ps from cycle 12 to 26, then a swing to +302 ps with a period of about 16
+cycles: only the last **17** of 50 cycles count as locked (32 needed; `full_lock_tt` in
+`signoff/pending`); 66 min on one thread, so CI keeps the two-run form.
 
-**Oscillator** (vco bench, tt): eight bands, 178 … 1156 MHz; at 800 MHz (band 0, vint ≈ 0.97 V)
-Kvi 1334 MHz/V and Kvp 348 MHz/V from the five-point table (char_tt measures 1396 and 296 MHz/V
-at the lock point itself). Tuning curves: `docs/plots/tuning_tt.png`; lock transient:
-`docs/plots/lock_tt.png`.
+**Logic**: pll_ctrl synthesises to sky130_fd_sc_hd in Yosys with no latch: 2663 cells,
+23 895 µm² (typical Liberty; `make synth`). The logic bench passes its 11 cases (cold start at
+N = 8, 12, 16 on the tt, ss and ff parameter sets, channel change, 1 ms standby and wake, N = 7
+and 17 refused, dead and 3 × divider, no band, div edges within ±100 ps, `wide` at its
+threshold, late and early divider, bands overlapping 15 %, manual mode, trim out of range,
+three failed recalibrations); its planted fault (`tests/faults/logic_wide_level_sampled.patch`)
+is caught.
 
-**CI time**: 33 min on 8 cores (the loop bench is the longest: about 30 min a corner, run in
-parallel).
+**CI time**: @CITIME@
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 
-- `make lock`: the main job. The whole loop on transistors at typical locks from preset codes
-  and a phase error of over 1 ns (`benches/loop.py --form full`, about 47 minutes on one
-  thread), prints its figures and records them with the run time in `docs/runs/lock_tt.txt`.
-- `make test`: what CI runs (`.ci/run`): set-up, the project's tests, `signoff run` on every
-  configuration in `signoff/`, and the pending list.
+- `make lock`: the main job. The whole loop on transistors at typical, preset from the closed
+  loop's own drift and started over 1 ns out of lock (`benches/loop.py --form full`, about
+  66 minutes on one thread), prints its figures and records them with the run time in
+  `docs/runs/lock_tt.txt`.
+- `make test`: what CI runs (`.ci/run`): set-up (Debian and Python packages), the project's
+  tests, pll_ctrl's synthesis, `signoff run` on every configuration in `signoff/`, and the
+  pending list.
 
-Others: `make loop` and `make vco` (one sign-off bench at one corner, `CORNER=ss`), `make unit`,
-`make plots`; `benches/sim_block.sh DECK CORNER` runs a block deck from `benches/blocks/`.
+Others: `make model`, `make loop` and `make vco` (one sign-off bench at one corner,
+`CORNER=ss`), `make logic` (the logic bench), `make synth` (Yosys: cells, area, no latch),
+`make unit`, `make plots`; `benches/sim_block.sh DECK CORNER [TEMP]` runs a block deck from
+`benches/blocks/`.
+
+## Benches
+
+| bench | what runs | rows |
+|---|---|---|
+| vco | one deck a (band, vint) point, the 800 MHz lock point in band 0 with Kvp and Kvi there | vco_low_end, vco_high_end, vco_high_end_cold, band_overlap |
+| model | `benches/pll.py --bench model`: the block benches (`benches/blockfit.py`: tuning table of every band with vp steps, pump currents per code and direction, calibration-mode steps, PFD reset, divider latency and first edge, ctl_comp's pole, hold and wake benches), the fit, the loop model's rows; at tt the jitter estimate (`benches/jitter.py`) | bandwidth_low, bandwidth_high, phase_margin, wake, jitter |
+| loop | `benches/pll.py --bench loop`: supply ramp, characterisation, settling run until settled, drift runs, step run in lock with a 1 ns step (`benches/loop.py`); the model on the same step | lock_*, ref_spur, static_phase_error, power, model_agreement |
+| logic | `tb/run_logic.py`: cocotb on Icarus, pll_ctrl closed around the loop model, 11 cases; a reset test | logic_bench, logic_calibration_fail, logic_reset |
 
 ## Tools
 
-The project needs `signoff` (the sign-off command, on PATH), ngspice 45, Python 3.11 with the
-packages in `requirements.txt`, and the SKY130 kit under `$PDK_ROOT`; `tools/setup.sh`
-installs the Debian and Python packages and stops if a tool or the kit is missing. The last
-line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
-that all that failed is on `signoff/pending`, which CI prints.
+The project needs `signoff` (the sign-off command, on PATH), ngspice 45, Icarus Verilog 13,
+Yosys (with read_slang), Python 3.11 with the packages in `requirements.txt` (numpy, pytest,
+matplotlib, cocotb), and the SKY130 kit under `$PDK_ROOT`; `tools/setup.sh` installs the
+Debian and Python packages and stops if a tool or the kit is missing. The last line of
+`signoff run` is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
+that failed is on `signoff/pending`, which CI prints.
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending` with its reason. In short: the
-control logic (SystemVerilog), the loop model, the supply, pump and quadrature benches, the
-layout, the OpenROAD flow, the datasheet and the four planted faults come in later work.
+Everything not met or not built stands in `signoff/pending` with its reason. In short: the trim's reach (bandwidth_high at ff, the quantised trim at ss), the model comparison in CI, the full lock's 32 cycles, the noise budgets of vreg, bias and ring, the supply, pump and quadrature benches, the layout, the OpenROAD flow, the datasheet and two faults come in later work.

@@ -36,9 +36,9 @@ and the fitted loop per corner: `docs/loop.md`. Review findings and what answers
 Each figure names its source: **schematic** (transistors with junction areas and estimated wire
 loads; nothing is drawn or extracted yet) or **model** (the edge-by-edge loop model in `model/`,
 fitted at that corner to the model bench's transistor block benches). Runs are named as the
-benches print them. The columns are the CI run below: `.ci/run` on a clean clone, 2026-12-20 (commit 0d83d23, 15:07Z),
-`signoff run signoff/pll.toml` over tt (1.8 V, 27 °C), ss (1.71 V, 125 °C; −40 °C for the cold
-row) and ff (1.89 V, −40 °C; 125 °C for the wake row).
+benches print them; the notes under the table say which run gave each column. Corners: tt
+(1.8 V, 27 °C), ss (1.71 V, 125 °C; −40 °C for the cold row) and ff (1.89 V, −40 °C; 125 °C for
+the wake row), as `signoff/pll.limits.toml` sets them.
 
 | row | limit | tt | ss | ff | source, run (bench) |
 |---|---|---|---|---|---|
@@ -46,17 +46,17 @@ row) and ff (1.89 V, −40 °C; 125 °C for the wake row).
 | vco_high_end (MHz) | ≥ 800 | 1136 | 895 | 1523 | schematic, vco |
 | vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 942 | | schematic, vco |
 | band_overlap (%) | ≥ 15 | 98.0 | 97.3 | 98.3 | schematic, vco |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.91 | 1.65 ² | 1.93 | model fitted in blockfit_<c> (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.21 | 2.28 | **3.16** ³ | model (model) |
-| phase_margin (°) | ≥ 55 | 63.1 | 64.3 | 61.3 | model (model) |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.85 | 1.65 ² | 1.93 | model fitted in blockfit_<c> (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.39 | 2.28 | **3.16** ³ | model (model) |
+| phase_margin (°) | ≥ 55 | 63.4 | 64.3 | 61.3 | model (model) |
 | wake (µs, ff 125 °C) | ≤ 3 | | | 1.38 ⁴ | model with the hold and wake benches (model) |
 | jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.0 | | | model estimate from .noise and the ISF (model) |
-| lock_typical, lock_corners (cycles) | ≥ 32 | @LT@ | 129 | 142 | schematic + behavioural oscillator, settle_<c> (loop) |
-| lock_count (cycles) | ≤ 0 | @LC@ | 0 | 0 | schematic, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | @LCO@ | 56.5 | 98.0 | schematic, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | @LS@ | −63.5 | −52.1 | schematic, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | @LP@ | 90.5 | 17.5 | schematic + behavioural oscillator, settle_<c> (loop) |
-| power (mW) | ≤ 14 | @LW@ | | | schematic, step_tt (loop) |
+| lock_typical, lock_corners (cycles) | ≥ 32 | ⁵ | 129 ⁶ | 142 | schematic + behavioural oscillator, settle_<c> (loop) |
+| lock_count (cycles) | ≤ 0 | ⁵ | 0 | 0 | schematic, step_<c> (loop) |
+| lock_correction (%) | ≥ 10 | ⁵ | 56.5 | 98.0 | schematic, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | ⁵ | −63.5 | −52.1 | schematic, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | ⁵ | 90.5 | 17.5 | schematic + behavioural oscillator, settle_<c> (loop) |
+| power (mW) | ≤ 14 | ⁵ | | | schematic, step_tt (loop) |
 | model_agreement (%) | ≤ 20 | not in CI | | | pending (time) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
@@ -71,10 +71,9 @@ schematic block benches; nothing is drawn yet):
   smallest (`docs/failures/ctl-comp-plate.md`); the ff column is from the bench one step before
   its last. Kvp and Kvi at the 800 MHz lock point (band 0): tt 257 and 1327 MHz/V (vint
   0.994 V), ss 102 and 867 MHz/V (1.194 V), ss −40 °C 53 and 860 MHz/V. The ss column is the final circuit: `signoff sim signoff/pll.toml vco --corner ss`, 15:57Z (Kvp 98 and Kvi 863 MHz/V at the lock point, vint 1.191 V).
-- **model rows**: ss from the CI run below (commit 0d83d23, model bench, fit blockfit_ss125);
-  tt from the fit of 13:52Z (benches/blockfit.py at tt, params in the run folder) through
-  `python3 -m model.rows`; ff and ff 125 °C from `signoff sim signoff/pll.toml model --corner ff`
-  at 14:37Z; tt and ff with the 20 pF plate. ⁴ ff 125 °C from the CI run below (final circuit): wake 1.38 µs, bandwidth 1.84 … 2.31 MHz, margin 62.0°; droop over 1 ms plus start error 4.55 mV against 8 mV (runs hold_ff125, wake_ff125 of the same run: droop +4.42 mV/ms, restart +0.13 mV, vring dip 17.3 mV). ² At ss, N = 16, the trim's count
+- **model rows**: tt and ss from the CI run below (commit 0d83d23, final circuit; tt's rows
+  from its fit blockfit_tt27 through `python3 -m model.rows`, as the bench computes them); ff
+  −40 °C from `signoff sim signoff/pll.toml model --corner ff` at 14:37Z (the 20 pF plate). ⁴ ff 125 °C from the CI run below (final circuit): wake 1.38 µs, bandwidth 1.84 … 2.31 MHz, margin 62.0°; droop over 1 ms plus start error 4.55 mV against 8 mV (runs hold_ff125, wake_ff125 of the same run: droop +4.42 mV/ms, restart +0.13 mV, vring dip 17.3 mV). ² At ss, N = 16, the trim's count
   difference (12) is too coarse: the logic flags the code outside the DAC (cal_fail) although
   the clamped top code gives 1.65 MHz (`trim_count_quantisation_ss` in `signoff/pending`).
   ³ At ff, N = 8 (400 MHz, band 7) needs 0.36 × the nominal Ip, under the DAC's 0.5 ×
@@ -87,7 +86,11 @@ schematic block benches; nothing is drawn yet):
   transient. Plot: `docs/plots/phase_noise_tt.png`.
 - **loop rows**: ss and ff from the loop bench's runs of 13:42Z (two-run form: supply ramp,
   char, align, settle until settled, drift runs, step run in lock; 20 pF plate): step_ss started
-  100 ps against a settled 90 ps, step_ff 14 against 18 ps; 51 and 80 min a corner. @LOOPNOTE@
+  100 ps against a settled 90 ps, step_ff 14 against 18 ps; 51 and 80 min a corner. ⁵ tt: the CI run's loop bench at tt had not finished when this
+  was written (its settling run needed 300 cycles to settle); the runs of 13:42Z did not
+  include tt. ⁶ ss: in the CI run (final circuit) the loop bench stopped in align_ss on a
+  non-physical operating point (`docs/failures/loop-ss-operating-point.md`), so the ss loop
+  rows stand in `signoff/pending`; the ss figures here are the runs of 13:42Z.
 - **logic rows**: the CI run below (`tb/run_logic.py`, 11 cases, 90 s).
 
 **Full transistor lock at tt** (`make lock`, run full_tt, 14:48Z, `docs/runs/lock_tt.txt`):
@@ -104,7 +107,12 @@ threshold, late and early divider, bands overlapping 15 %, manual mode, trim out
 three failed recalibrations); its planted fault (`tests/faults/logic_wide_level_sampled.patch`)
 is caught.
 
-**CI time**: @CITIME@
+**CI time**: the CI run of commit 0d83d23 (15:07Z, clean clone, empty HOME) ran its tests, the
+synthesis and the logic bench in minutes; its model benches took 30 … 50 minutes a corner and its
+loop benches 60 … 100 minutes a corner, every bench at once on 8 cores beside other work, and
+it had not finished when this was written. Since then the loop bench runs without the model
+fit beside it and the model-bench fault is left out (both in `signoff/pending`), to keep CI
+within its two hours; the 45 minutes the plan aims at are not reached.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

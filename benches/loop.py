@@ -684,7 +684,7 @@ def secant(x_a: float, g_a: float, x_b: float, g_b: float, slope_guess: float) -
     return x_a - g_a / slope
 
 
-def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None) -> dict:
+def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None, runs_wanted: int = 2) -> dict:
     """The closed loop's own DC state for the transistor runs (review L3): one or two short
     closed runs, each started at the settled offset; the oscillator's frequency at the settled
     vp from each (drift_measure); a secant on vint for 800 MHz. Returns band, trim, vint (the
@@ -697,7 +697,7 @@ def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None) -> dict:
     t_a = t_d1 - offset - lock["buffer"]
     runs = []
     v, t_src = v_a, t_a
-    for tag in ("a", "b"):
+    for tag in ("a", "b")[:runs_wanted]:
         name = f"drift_{c}_{tag}"
         data = run_closed(env, folder, name, ch["band"], v, t_src, DRIFT_CYCLES,
                           vp0=lock["vp"], state=state)
@@ -718,7 +718,11 @@ def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None) -> dict:
     # closing's charge move vint alike in every run
     a = runs[0]
     if len(runs) == 1:
-        vint = a["preset"]
+        # one run: within DRIFT_TOL it is the preset; else a step on the characterisation's
+        # slope (review L3 allows one or two short closed runs; CI's two-run form takes one
+        # for time, make lock's full form two)
+        g_a = a["f_hz"] - FTARGET
+        vint = a["preset"] if abs(g_a) <= DRIFT_TOL else a["preset"] - g_a / ch["kvi"]
     else:
         b = runs[1]
         vint = secant(a["preset"], a["f_hz"] - FTARGET, b["preset"], b["f_hz"] - FTARGET,
@@ -808,7 +812,7 @@ def two_run_form(env, folder, ch, t_d1, state=None):
         src["static_phase_error_ps"] = s["name"]
     else:
         notes.append(f"# static_phase_error_ps: not printed, {s['name']} did not settle")
-    pre = preset_from_drift(env, folder, ch, t_d1, s, state)
+    pre = preset_from_drift(env, folder, ch, t_d1, s, state, runs_wanted=1)
     notes += drift_notes(pre)
     st = step_run(env, folder, pre, state)
     notes += [f"# run {st['run']} (transistors, schematic): started from band {st['band']}, trim "

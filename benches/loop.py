@@ -29,7 +29,8 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
               oscillator's frequency at the settled vp, from its divider periods with vp's
               excursion taken out, at two vint presets; a secant on vint gives the closed
               loop's own DC state, and the runs' first divider edges the reference's phase
-              (review L3).
+              (review L3). The two-run form (CI) takes drift_<c>_a alone and a step on the
+              characterisation's slope, for time; the full form (make lock) both.
 Form `two-run` (CI, signoff bench `loop`):
   step_<c>    pll_core on transistors, started in lock from the drift runs' preset, STEADY
               cycles in lock, then the reference advanced by 1 ns and STEP_CYCLES more:

@@ -29,8 +29,9 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
               oscillator's frequency at the settled vp, from its divider periods with vp's
               excursion taken out, at two vint presets; a secant on vint gives the closed
               loop's own DC state, and the runs' first divider edges the reference's phase
-              (review L3). The two-run form (CI) takes drift_<c>_a alone and a step on the
-              characterisation's slope, for time; the full form (make lock) both.
+              (review L3). For CI's time the two-run form at ss and ff takes drift_<c>_a
+              alone and a step on the characterisation's slope; tt and the full form
+              (make lock) take both.
 Form `two-run` (CI, signoff bench `loop`):
   step_<c>    pll_core on transistors, started in lock from the drift runs' preset, STEADY
               cycles in lock, then the reference advanced by 1 ns and STEP_CYCLES more:
@@ -813,7 +814,9 @@ def two_run_form(env, folder, ch, t_d1, state=None):
         src["static_phase_error_ps"] = s["name"]
     else:
         notes.append(f"# static_phase_error_ps: not printed, {s['name']} did not settle")
-    pre = preset_from_drift(env, folder, ch, t_d1, s, state, runs_wanted=1)
+    # CI time: the tt corner, which starts first, keeps both drift runs; ss and ff take one
+    pre = preset_from_drift(env, folder, ch, t_d1, s, state,
+                            runs_wanted=2 if env["corner"] == "tt" else 1)
     notes += drift_notes(pre)
     st = step_run(env, folder, pre, state)
     notes += [f"# run {st['run']} (transistors, schematic): started from band {st['band']}, trim "

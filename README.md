@@ -51,11 +51,11 @@ the wake row), as `signoff/pll.limits.toml` sets them.
 | phase_margin (°) | ≥ 55 | 63.4 | 64.3 | 61.3 | model (model) |
 | wake (µs, ff 125 °C) | ≤ 3 | | | 1.38 ⁴ | model with the hold and wake benches (model) |
 | jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.0 | | | model estimate from .noise and the ISF (model) |
-| lock_typical, lock_corners (cycles) | ≥ 32 | ⁵ | 129 ⁶ | 142 | schematic + behavioural oscillator, settle_<c> (loop) |
+| lock_typical, lock_corners (cycles) | ≥ 32 | 289 ⁵ | 129 ⁶ | 142 | schematic + behavioural oscillator, settle_<c> (loop) |
 | lock_count (cycles) | ≤ 0 | ⁵ | 0 | 0 | schematic, step_<c> (loop) |
 | lock_correction (%) | ≥ 10 | ⁵ | 56.5 | 98.0 | schematic, step_<c> (loop) |
 | ref_spur (dBc) | ≤ −33 | ⁵ | −63.5 | −52.1 | schematic, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | ⁵ | 90.5 | 17.5 | schematic + behavioural oscillator, settle_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 62.3 ⁵ | 90.5 | 17.5 | schematic + behavioural oscillator, settle_<c> (loop) |
 | power (mW) | ≤ 14 | ⁵ | | | schematic, step_tt (loop) |
 | model_agreement (%) | ≤ 20 | not in CI | | | pending (time) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
@@ -86,9 +86,10 @@ schematic block benches; nothing is drawn yet):
   transient. Plot: `docs/plots/phase_noise_tt.png`.
 - **loop rows**: ss and ff from the loop bench's runs of 13:42Z (two-run form: supply ramp,
   char, align, settle until settled, drift runs, step run in lock; 20 pF plate): step_ss started
-  100 ps against a settled 90 ps, step_ff 14 against 18 ps; 51 and 80 min a corner. ⁵ tt: the CI run's loop bench at tt had not finished when this
-  was written (its settling run needed 300 cycles to settle); the runs of 13:42Z did not
-  include tt. ⁶ ss: in the CI run (final circuit) the loop bench stopped in align_ss on a
+  100 ps against a settled 90 ps, step_ff 14 against 18 ps; 51 and 80 min a corner. ⁵ tt: from the CI run's settle_tt_300 (final circuit; settled: its
+  last-16-cycle mean moved 0.08 ps; the 150-cycle run had not settled), read from its waveform
+  with benches/pllmeas.py; the step run at tt had not finished when this was written, so
+  count, correction, spur and power at tt are not given. ⁶ ss: in the CI run (final circuit) the loop bench stopped in align_ss on a
   non-physical operating point (`docs/failures/loop-ss-operating-point.md`), so the ss loop
   rows stand in `signoff/pending`; the ss figures here are the runs of 13:42Z.
 - **logic rows**: the CI run below (`tb/run_logic.py`, 11 cases, 90 s).
@@ -110,9 +111,10 @@ is caught.
 **CI time**: the CI run of commit 0d83d23 (15:07Z, clean clone, empty HOME) ran its tests, the
 synthesis and the logic bench in minutes; its model benches took 30 … 50 minutes a corner and its
 loop benches 60 … 100 minutes a corner, every bench at once on 8 cores beside other work, and
-it had not finished when this was written. Since then the loop bench runs without the model
-fit beside it and the model-bench fault is left out (both in `signoff/pending`), to keep CI
-within its two hours; the 45 minutes the plan aims at are not reached.
+it had not finished when this was written. Since then, to keep CI within its two hours, the loop bench runs
+without the model fit beside it, at ss and ff it presets the step run from one drift run, and
+the model-bench fault is left out (`signoff/pending`); the 45 minutes the plan aims at are not
+reached.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

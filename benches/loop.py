@@ -29,9 +29,8 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
               oscillator's frequency at the settled vp, from its divider periods with vp's
               excursion taken out, at two vint presets; a secant on vint gives the closed
               loop's own DC state, and the runs' first divider edges the reference's phase
-              (review L3). For CI's time the two-run form at ss and ff takes drift_<c>_a
-              alone and a step on the characterisation's slope; tt and the full form
-              (make lock) take both.
+              (review L3). For CI's time the two-run form takes drift_<c>_a alone and a
+              step on the characterisation's slope; the full form (make lock) takes both.
 Form `two-run` (CI, signoff bench `loop`):
   step_<c>    pll_core on transistors, started in lock from the drift runs' preset, STEADY
               cycles in lock, then the reference advanced by 1 ns and STEP_CYCLES more:
@@ -814,9 +813,8 @@ def two_run_form(env, folder, ch, t_d1, state=None):
         src["static_phase_error_ps"] = s["name"]
     else:
         notes.append(f"# static_phase_error_ps: not printed, {s['name']} did not settle")
-    # CI time: the tt corner, which starts first, keeps both drift runs; ss and ff take one
-    pre = preset_from_drift(env, folder, ch, t_d1, s, state,
-                            runs_wanted=2 if env["corner"] == "tt" else 1)
+    # CI time: the two-run form takes one drift run (make lock's full form takes two)
+    pre = preset_from_drift(env, folder, ch, t_d1, s, state, runs_wanted=1)
     notes += drift_notes(pre)
     st = step_run(env, folder, pre, state)
     notes += [f"# run {st['run']} (transistors, schematic): started from band {st['band']}, trim "
@@ -832,8 +830,17 @@ def two_run_form(env, folder, ch, t_d1, state=None):
         for k in ("count_error", "ref_spur_dbc", "power_mw", "correction_pct"):
             fig[k], src[k] = st["figures"][k], st["run"]
     else:
-        notes.append(f"# count_error, ref_spur_dbc, power_mw, correction_pct: not printed, "
-                     f"{st['run']} did not start in lock")
+        notes.append(f"# count_error, ref_spur_dbc, correction_pct: not printed, "
+                     f"{st['run']} did not start in lock (first error beyond +-"
+                     f"{START_TOL * 1e12:.0f} ps of the settled offset)")
+        # the supply power needs the loop locked at 800 MHz (every steady cycle within the
+        # lock rows' 300 ps), not the step's tighter start
+        if float(np.nanmax(np.abs(st["steady_errors_s"]))) <= LOCK_LIMIT:
+            fig["power_mw"], src["power_mw"] = st["figures"]["power_mw"], st["run"]
+            notes.append(f"# power_mw from {st['run']}: every steady cycle's error within "
+                         f"{LOCK_LIMIT * 1e12:.0f} ps (locked)")
+        else:
+            notes.append(f"# power_mw: not printed, {st['run']}'s steady cycles left the lock")
     return fig, src, notes, st
 
 

@@ -112,7 +112,8 @@ is caught.
 synthesis and the logic bench in minutes; its model benches took 30 … 50 minutes a corner and its
 loop benches 60 … 100 minutes a corner, every bench at once on 8 cores beside other work, and
 it had not finished when this was written. Since then, to keep CI within its two hours, the loop bench runs
-without the model fit beside it, at ss and ff it presets the step run from one drift run, and
+without the model fit beside it, it presets the step run from one drift run (a step on the
+characterisation's slope; make lock keeps two), and
 the model-bench fault is left out (`signoff/pending`); the 45 minutes the plan aims at are not
 reached.
 

@@ -509,22 +509,11 @@ def pumps_deck(env: dict, name: str) -> str:
 PUMP_PROBES = ["ip", "ii", "vpb", "vmidb", "vmid", "idd"]
 
 
-def window_mean(t, v, t0: float, t1: float) -> float:
-    """Time average of v over [t0, t1] (trapezoids); at least 3 samples."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    m = (t >= t0) & (t <= t1)
-    if np.count_nonzero(m) < 3:
-        raise FitError(f"window {t0:.4g} .. {t1:.4g} s holds {np.count_nonzero(m)} samples")
-    tw, vw = t[m], v[m]
-    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
-
-
 def settled_mean(t, v, t_end: float, read: float, what: str, tol: float, floor: float) -> float:
     """Mean over the last `read` before t_end; fails when it differs from the mean over the
     `read` before that by more than tol (relative) + floor (absolute): not settled."""
-    last = window_mean(t, v, t_end - read, t_end)
-    prev = window_mean(t, v, t_end - 2 * read, t_end - read)
+    last = pm.window_mean(t, v, t_end - read, t_end)
+    prev = pm.window_mean(t, v, t_end - 2 * read, t_end - read)
     if abs(last - prev) > tol * abs(last) + floor:
         raise FitError(f"{what} has not settled: {prev:.6g} then {last:.6g}")
     return last
@@ -917,18 +906,18 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
                                     ("cal", d["vpb"] - d["vmidb"], 1e-2, 0.2e-3)):
             if q == "cal" and (dr == "off" or not cal_ok):
                 if dr != "off":   # recorded as it ends, not a settled figure (see the notes)
-                    res[q, dr, k] = window_mean(t, wave, w["t_end"] - 10e-9 - PUMP_READ,
+                    res[q, dr, k] = pm.window_mean(t, wave, w["t_end"] - 10e-9 - PUMP_READ,
                                                 w["t_end"] - 10e-9)
                 continue
             res[q, dr, k] = settled_mean(t, wave, w["t_end"] - 10e-9, PUMP_READ,
                                          f"{n['pumps']}: {q} at code {k}, {dr}", tol, floor)
     if any(k == TRIM_NOMINAL for k, *_ in vmid_out):
         raise FitError(f"{n['pumps']}: vmid leaves 0.85 ... 0.95 V in calibration at the nominal code")
-    vmid = window_mean(t, d["vmid"], 0.0, pump_windows()[-1]["t_end"])
+    vmid = pm.window_mean(t, d["vmid"], 0.0, pump_windows()[-1]["t_end"])
     check_vmid(n["pumps"], t, d["vmid"])
     first_off = t <= PUMP_SETTLE   # the calibration copy's vmid at its start (its buffer may
     check_vmid(n["pumps"] + " (calibration copy)", t[first_off], d["vmidb"][first_off])  # sag later)
-    if window_mean(t, d["idd"], 0.0, t[-1]) >= 0:
+    if pm.window_mean(t, d["idd"], 0.0, t[-1]) >= 0:
         raise FitError(f"{n['pumps']}: the supply takes in current")
     # current into vp (the held source's current) with the pump on, less the current with both
     # off (Rp's, from 0.9 V to the bias's vmid); ip_dn_a is the current drawn from vp
@@ -1080,15 +1069,11 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
 
 def main() -> int:
     try:
-        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-               "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-               "vdd": float(os.environ["SIGNOFF_VDD"]),
-               "temp": float(os.environ.get("SIGNOFF_TEMP", "27"))}
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as exc:
-        print(f"blockfit: {exc.args[0]} is not set (run through signoff, or with "
-              f"benches/sim_block.sh --prepare)", file=sys.stderr)
+        env = pm.bench_env()
+    except pm.MeasureError as exc:
+        print(f"blockfit: {exc}", file=sys.stderr)
         return 2
+    folder = env["dir"]
     try:
         params = fit(env, folder)
     except (FitError, pm.MeasureError) as exc:

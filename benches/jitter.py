@@ -1063,20 +1063,10 @@ def main() -> int:
                     "ring_vco (default analog/): a designer's variant of a parent")
     args = ap.parse_args()
     try:
-        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-               "dir": Path(os.environ["SIGNOFF_DIR"]),
-               "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-               "vdd": float(os.environ["SIGNOFF_VDD"]),
-               "temp": float(os.environ.get("SIGNOFF_TEMP", "27"))}
-    except KeyError as exc:
-        print(f"jitter: {exc.args[0]} is not set (run through signoff, or outside it with "
-              f"env $(benches/sim_block.sh --prepare build/jitter/tt tt) python3 "
-              f"benches/jitter.py)", file=sys.stderr)
+        env = pm.bench_env()
+    except pm.MeasureError as exc:
+        print(f"jitter: {exc}", file=sys.stderr)
         return 2
-    for key in ("header", "netlist"):
-        if not Path(env[key]).is_file():
-            print(f"jitter: {env[key]} does not exist", file=sys.stderr)
-            return 2
     if args.vint is not None:
         env["vint"] = args.vint
     if args.f_osc is not None:

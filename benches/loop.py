@@ -261,6 +261,36 @@ def nodeset_lines(sets: dict) -> list[str]:
     return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
 
 
+def settled_overlay(state: dict, first: Path, vdd: float, name: str) -> tuple[dict, int]:
+    """The ramp run's state with the blocks that a characterisation run shares with pll_core
+    (bias, regulator, vmid, vring) taken from that run's operating point instead: a solved,
+    settled DC point that check_operating_point has passed. The ramp's 3 us leave the bias's
+    filtered taps part-way up (vmid 0.52 V of 0.90 V at ss), and from those guesses the
+    solver can land on the kit resistors' non-physical branch
+    (docs/failures/loop-ss-operating-point.md). Returns the state and how many nodes moved."""
+    point = check_operating_point(first, vdd, name)
+    out = dict(state)
+    moved = 0
+    for k, v in point.items():
+        if "#" in k:
+            continue
+        for core, char in STATE_MAP["char"]:
+            if char in ("ibp", "ibi"):    # loaded by 100 kohm there, by the pumps' mirrors here
+                continue
+            if char.endswith(".") and k.startswith(char):
+                key = core + k[len(char):]
+            elif k == char:
+                key = core
+            else:
+                continue
+            out[key] = v
+            moved += 1
+            break
+    if moved == 0:
+        raise BenchError(f"{name}: no node of the shared blocks in its operating point")
+    return out, moved
+
+
 def read_state(path: Path) -> tuple[np.ndarray, dict]:
     """A wrdata file of every vector with the names in its first row: the scale (the first
     column: time, or the swept source) and the other columns by name."""
@@ -578,14 +608,6 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
     return pm.read_wrdata(folder / f"{name}.txt", PROBES)
 
 
-def window_mean(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
-    m = (t >= t0) & (t <= t1)
-    if np.count_nonzero(m) < 2:
-        raise pm.MeasureError("averaging window holds fewer than two samples")
-    tw, vw = t[m], v[m]
-    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
-
-
 def settled(err, window: int = SETTLE_WINDOW, tol: float = SETTLE_TOL) -> tuple[bool, float]:
     """Settled (review L6): the mean phase error over the last `window` cycles differs from the
     mean over the `window` before by less than tol. Returns (settled, that difference); a run
@@ -640,7 +662,7 @@ def settle_run(env, folder, ch, t_d1, state=None) -> dict:
         if ok:
             break
     win = ref[-SETTLE_WINDOW - 1:]
-    vp_mean = window_mean(data["time"], data["vp"], win[0], win[-1])
+    vp_mean = pm.window_mean(data["time"], data["vp"], win[0], win[-1])
     return {"name": name, "err": err, "settled": ok, "drift_s": drift,
             "buffer": float(ref[0] - t_first),
             "offset_s": float(np.mean(err[-SETTLE_WINDOW:])), "vp": vp_mean,
@@ -668,7 +690,7 @@ def drift_measure(data: dict, ref: np.ndarray, err: np.ndarray, kvp: float, vp_l
     for k in range(k_from, err.size - 1):
         if not (np.isfinite(div[k]) and np.isfinite(div[k + 1])):
             break
-        vp_m = window_mean(t, vp_w, div[k], div[k + 1])
+        vp_m = pm.window_mean(t, vp_w, div[k], div[k + 1])
         f.append(NDIV / (div[k + 1] - div[k]) - kvp * (vp_m - vp_lock))
     if len(f) < 2:
         raise pm.MeasureError("drift run: fewer than two full cycles after the kick")
@@ -882,10 +904,12 @@ FIGURES = ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
            "static_phase_error_ps", "power_mw"]
 
 
-def run_bench(env: dict, folder: Path, form: str):
+def run_bench(env: dict, folder: Path, form: str, on_closed=None):
     """The corner's runs in folder: ramp, char, align, then the form's runs. Returns the
     figures, the run each comes from, the notes to print (every run named) and, for the
-    two-run form, the step run (step_run's dict; None for the full form)."""
+    two-run form, the step run (step_run's dict; None for the full form). on_closed, if
+    given, is called once as the closed runs begin (a caller's work that should not share
+    the cores with the characterisation: the model's fit beside the runs, benches/pll.py)."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     c = env["corner"]
     r = ramp(env, folder)
@@ -900,6 +924,11 @@ def run_bench(env: dict, folder: Path, form: str):
              f"current or a node outside the rails"]
     state = r["state"]
     ch = characterise(env, folder, state)
+    state, moved = settled_overlay(state, folder / f"char_{c}_scan_first.txt", env["vdd"],
+                                   f"char_{c}_scan")
+    notes.append(f"# run char_{c}_scan: its operating point gives the later runs' guesses for "
+                 f"the bias, regulator, vmid and vring ({moved} nodes; the ramp's 3 us leave the "
+                 f"bias's filtered taps part-way up)")
     notes.append(f"# run char_{c} (transistors, schematic): f at vint 0.9 V by band (MHz): " +
                  " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
                  f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
@@ -910,7 +939,17 @@ def run_bench(env: dict, folder: Path, form: str):
     ch["dv_start"] = dv
     notes.append(f"# run align_{c} (transistors, schematic): first divider edge at "
                  f"{t_d1 * 1e9:.4f} ns; the ring's start moved vint by {dv * 1e3:.2f} mV")
+    # align's operating point is pll_core's own DC solution in the state every closed run
+    # starts from (checked physical as it ran): the closed runs take their guesses from it, so
+    # Newton starts on a solution and needs no gmin stepping, which from the ramp's guesses
+    # found the bias ladder's non-physical branch at ss (drift_ss_a, 18:20Z)
+    state = check_operating_point(folder / f"align_{c}_first.txt", env["vdd"], f"align_{c}")
+    notes.append(f"# run align_{c}: its operating point gives the closed runs' guesses "
+                 f"(vmid {state['xpll.xloop.vmid']:.4f} V, vref_reg {state['xpll.vref_reg']:.4f} V, "
+                 f"vring {state['xpll.xosc.vring']:.4f} V)")
     run = full_form if form == "full" else two_run_form
+    if on_closed is not None:
+        on_closed()
     fig, src, more, step = run(env, folder, ch, t_d1, state)
     return fig, src, notes + more, step
 
@@ -920,11 +959,9 @@ def main() -> int:
     ap.add_argument("--form", choices=["full", "two-run"], required=True)
     args = ap.parse_args()
     try:
-        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-               "dir": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-               "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as exc:
-        print(f"loop: {exc.args[0]} is not set (run through signoff)", file=sys.stderr)
+        env = pm.bench_env()
+    except pm.MeasureError as exc:
+        print(f"loop: {exc}", file=sys.stderr)
         return 2
     t_start = time.time()
     try:
@@ -933,7 +970,10 @@ def main() -> int:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
     print("\n".join(notes))
-    missing = [k for k in FIGURES if k not in fig]
+    # the full run's 50 cycles need not settle (the two-run form's settling run runs until
+    # settled): there a static phase error is printed only if they did, as its notes say
+    needed = [k for k in FIGURES if args.form == "two-run" or k != "static_phase_error_ps"]
+    missing = [k for k in needed if k not in fig]
     for k in FIGURES:
         if k in fig:
             print(f"# {k} from run {src[k]}")

@@ -15,11 +15,10 @@ leaf block in `cell`), at one corner:
     python3 benches/pll.py --bench loop [--model]
         the corner's transistor runs (benches/loop.py: supply ramp, characterisation, the
         settling run until settled, the drift runs that preset the step run, the step run in
-        lock with its 1 ns reference step); with --model, beside them, the same block benches
-        and fit, then the model on the same phase step from its own lock point:
-        model_error_pct, the rms difference of the two responses to the step (each less its
-        pre-step mean) as a share of the transistors' rms response. CI runs it without
-        --model (time: signoff/pending, model_agreement).
+        lock with its 1 ns reference step); with --model (as signoff/pll.toml runs it), beside
+        the closed runs, the same block benches and fit, then the model on the same phase step
+        from its own lock point: model_error_pct, the rms difference of the two responses to
+        the step (each less its pre-step mean) as a share of the transistors' rms response.
 
 Every figure says its source (model or schematic) and its run. The script exits non-zero when
 a simulation fails or a figure cannot be measured.
@@ -54,20 +53,6 @@ N_JITTER = 16                # the jitter row: 800 MHz
 
 class PllBenchError(RuntimeError):
     pass
-
-
-def read_env() -> dict:
-    try:
-        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-               "dir": Path(os.environ["SIGNOFF_DIR"]),
-               "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
-               "vdd": float(os.environ["SIGNOFF_VDD"]),
-               "temp": float(os.environ.get("SIGNOFF_TEMP", "nan"))}
-    except KeyError as exc:
-        raise PllBenchError(f"{exc.args[0]} is not set (run through signoff)") from exc
-    except ValueError as exc:
-        raise PllBenchError(f"a SIGNOFF_* setting is not a number: {exc}") from exc
-    return env
 
 
 def run_fit(env: dict, folder: Path) -> tuple[dict, list[str]]:
@@ -141,26 +126,36 @@ def model_error_pct(p: Params, step: dict) -> tuple[float, np.ndarray, np.ndarra
 
 def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
     """The loop bench's transistor runs; with_model also runs the block benches and the fit
-    beside them and prints model_error_pct. CI runs it without: the fit beside each corner's
-    transistor runs took CI past its time (signoff/pending, model_agreement)."""
+    beside the closed runs and prints model_error_pct (CI runs it so). A fit that fails leaves
+    model_error_pct unprinted and the transistors' figures standing."""
     folder = env["dir"]
     c = env["corner"]
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     figures = list(lb.FIGURES) + (["model_error_pct"] if with_model else [])
+    jobs = []
     with ThreadPoolExecutor(max_workers=1) as pool:
-        fit_job = pool.submit(run_fit, env, folder / "blockfit") if with_model else None
-        fig, src, notes, step = lb.run_bench(env, folder, form)
-        params, lines = fit_job.result() if fit_job is not None else (None, [])
+        # the fit starts with the closed runs, once the characterisation (and, in CI, most
+        # of the other benches) have left the cores
+        start_fit = (lambda: jobs.append(pool.submit(run_fit, env, folder / "blockfit"))) \
+            if with_model else None
+        fig, src, notes, step = lb.run_bench(env, folder, form, start_fit)
+        params, lines = None, []
+        if jobs:
+            try:
+                params, lines = jobs[0].result()
+            except (blockfit.FitError, lb.BenchError, pm.MeasureError) as exc:
+                # the transistors' rows stand on their own; only model_error_pct goes unprinted
+                lines = [f"# model_error_pct: not printed, the fit beside the runs failed: {exc}"]
     print("\n".join(notes))
     if lines:
         print("\n".join(lines))
-    if with_model and step is not None and step.get("started_in_lock"):
+    if params is not None and step is not None and step.get("started_in_lock"):
         p = Params.from_dict(params)
         err_pct, mod, tr = model_error_pct(p, step)
         print(f"# model against {step['run']}: response to the 1 ns step by reference cycle (ps), "
               f"transistors {lb.errors_line(list(tr))}; model {lb.errors_line(list(mod))}")
         fig["model_error_pct"], src["model_error_pct"] = err_pct, f"{step['run']} and the model fitted in blockfit_{c}"
-    elif with_model and step is not None:
+    elif params is not None and step is not None:
         print(f"# model_error_pct: not printed, {step['run']} did not start in lock")
     for k in figures:
         if k in fig:
@@ -184,7 +179,7 @@ def main() -> int:
     args = ap.parse_args()
     t0 = time.time()
     try:
-        env = read_env()
+        env = pm.bench_env(default_temp=math.nan)
         rc = model_bench(env) if args.bench == "model" else loop_bench(env, args.form, args.model)
     except (PllBenchError, ParamsError, RowsError, LoopModelError, ml.LoopError,
             blockfit.FitError if hasattr(blockfit, "FitError") else PllBenchError,

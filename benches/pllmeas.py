@@ -11,6 +11,8 @@ Sign conventions (used by every bench that imports this module):
 from __future__ import annotations
 
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 
@@ -210,3 +212,38 @@ def read_wrdata(path, names) -> dict:
     for k, name in enumerate(names):
         out[name] = _array(data[keep, 2 * k + 1], f"{path}: {name}")
     return out
+
+
+def window_mean(t, v, t0: float, t1: float) -> float:
+    """Time average of v over [t0, t1] (trapezoids over the samples inside); at least two."""
+    t = _array(t, "window time")
+    v = _array(v, "window values")
+    if t.size != v.size:
+        raise MeasureError("window: times and values differ in length")
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2:
+        raise MeasureError(f"window {t0:.4g} .. {t1:.4g} s holds {np.count_nonzero(m)} samples")
+    tw, vw = t[m], v[m]
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def bench_env(default_temp: float = 27.0) -> dict:
+    """The corner a command bench runs at, from the settings signoff gives it: SIGNOFF_HEADER
+    (kit models and corner), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (the run folder),
+    SIGNOFF_VDD, SIGNOFF_CORNER (default tt) and SIGNOFF_TEMP. A missing setting, a value
+    that is not a number, or a header or netlist that does not exist raises MeasureError."""
+    try:
+        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+               "dir": Path(os.environ["SIGNOFF_DIR"]),
+               "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+               "vdd": float(os.environ["SIGNOFF_VDD"]),
+               "temp": float(os.environ.get("SIGNOFF_TEMP", default_temp))}
+    except KeyError as exc:
+        raise MeasureError(f"{exc.args[0]} is not set (run through signoff, or outside it with "
+                           "env $(benches/sim_block.sh --prepare DIR CORNER) ...)") from exc
+    except ValueError as exc:
+        raise MeasureError(f"a SIGNOFF_* setting is not a number: {exc}") from exc
+    for key in ("header", "netlist"):
+        if not Path(env[key]).is_file():
+            raise MeasureError(f"{env[key]} ({key}) does not exist")
+    return env

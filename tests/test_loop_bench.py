@@ -163,9 +163,55 @@ def test_nodesets_map_the_loop_side_and_skip_presets():
 def test_window_mean_known_answer():
     t = np.linspace(0, 10e-9, 101)
     v = np.where(t < 5e-9, 0.0, 1.0)
-    assert loop.window_mean(t, v, 0, 10e-9) == pytest.approx(0.5, abs=0.01)
-    with pytest.raises(pm.MeasureError):
-        loop.window_mean(t, v, 20e-9, 30e-9)
+    assert pm.window_mean(t, v, 0, 10e-9) == pytest.approx(0.5, abs=0.01)
+    # a ramp over the second half only: a quarter, not a half (catches a window's wrong end)
+    assert pm.window_mean(t, t / 10e-9, 0, 5e-9) == pytest.approx(0.25, abs=1e-6)
+    for call in (lambda: pm.window_mean(t, v, 20e-9, 30e-9),
+                 lambda: pm.window_mean(t, v[:50], 0, 10e-9),
+                 lambda: pm.window_mean(None, v, 0, 10e-9)):
+        with pytest.raises(pm.MeasureError):
+            call()
+
+
+def test_bench_env_reads_the_corner(tmp_path, monkeypatch):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* ss\n")
+    cells.write_text("* cells\n")
+    for k, v in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_DIR": tmp_path,
+                 "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "125"}.items():
+        monkeypatch.setenv(k, str(v))
+    env = pm.bench_env()
+    assert (env["corner"], env["vdd"], env["temp"], env["dir"]) == ("ss", 1.71, 125.0, tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert pm.bench_env(default_temp=27.0)["temp"] == 27.0
+    monkeypatch.setenv("SIGNOFF_VDD", "one")
+    with pytest.raises(pm.MeasureError, match="not a number"):
+        pm.bench_env()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "nokit.spice"))
+    with pytest.raises(pm.MeasureError, match="does not exist"):
+        pm.bench_env()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(pm.MeasureError, match="SIGNOFF_HEADER is not set"):
+        pm.bench_env()
+
+
+def test_settled_overlay_takes_the_characterisation_point():
+    ramp = {"xpll.xloop.vmid": 0.52, "xpll.vref_reg": 0.73, "xpll.xosc.vring": 1.19,
+            "xpll.xloop.xbias.lm": 0.906, "xpll.xloop.ibp": 0.58, "xpll.xloop.xcpp.n1": 0.4}
+    state, moved = loop.settled_overlay(ramp, CASES / "char_op_good.txt", 1.71, "char")
+    # the shared blocks take the solved point; the pump's node and the mirror's gate keep the ramp's
+    assert state["xpll.xloop.vmid"] == 0.905 and state["xpll.vref_reg"] == 0.904
+    assert state["xpll.xosc.vring"] == 1.468 and state["xpll.xosc.xvreg.fb"] == 0.899
+    assert state["xpll.xloop.ibp"] == 0.58 and state["xpll.xloop.xcpp.n1"] == 0.4
+    assert "ring_vco_node" not in state and moved == 5
+    assert ramp["xpll.xloop.vmid"] == 0.52          # the ramp's own state is left as it was
+    with pytest.raises(loop.BenchError, match="non-physical"):
+        loop.settled_overlay(ramp, CASES / "char_op_outside.txt", 1.71, "char")
+    with pytest.raises(loop.BenchError, match="no node"):
+        loop.settled_overlay(ramp, CASES / "char_op_unshared.txt", 1.71, "char")
+    with pytest.raises(loop.BenchError):
+        loop.settled_overlay(ramp, CASES / "no_such_file.txt", 1.71, "char")
 
 
 def test_operating_point_skips_a_phase_count():
@@ -174,3 +220,51 @@ def test_operating_point_skips_a_phase_count():
     assert point["xosc.ph"] == pytest.approx(-16.3)
     with pytest.raises(loop.BenchError, match="xosc.ph"):
         loop.check_operating_point(path, 1.8, "settle")
+
+
+# ---- the loop bench's model comparison beside the closed runs (benches/pll.py)
+
+def _fake_bench(calls):
+    def run_bench(env, folder, form, on_closed=None):
+        calls.append("char")                 # the characterisation runs before the hook
+        if on_closed is not None:
+            on_closed()
+        calls.append("closed")
+        fig = {k: 1.0 for k in loop.FIGURES}
+        src = {k: "step_tt" for k in loop.FIGURES}
+        step = {"run": "step_tt", "started_in_lock": True}
+        return fig, src, ["# notes"], step
+    return run_bench
+
+
+def test_loop_bench_fits_beside_the_closed_runs(tmp_path, monkeypatch, capsys):
+    import pll
+    calls = []
+    monkeypatch.setattr(pll.lb, "run_bench", _fake_bench(calls))
+    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append("fit") or {}, ["# fit"]))
+    monkeypatch.setattr(pll.Params, "from_dict", classmethod(lambda cls, d: "params"))
+    monkeypatch.setattr(pll, "model_error_pct",
+                        lambda p, step: (12.5, np.array([1e-9]), np.array([1e-9])))
+    env = {"dir": tmp_path, "corner": "tt"}
+    assert pll.loop_bench(env, "two-run", with_model=True) == 0
+    out = capsys.readouterr().out
+    assert calls.index("fit") > calls.index("char")      # not beside the characterisation
+    assert "model_error_pct = 12.5" in out and "locked_cycles = 1" in out
+    # without --model no fit runs and no model figure is printed
+    calls.clear()
+    assert pll.loop_bench(env, "two-run", with_model=False) == 0
+    assert "fit" not in calls and "model_error_pct" not in capsys.readouterr().out
+
+
+def test_a_failed_fit_leaves_the_transistor_figures(tmp_path, monkeypatch, capsys):
+    import pll
+
+    def broken_fit(env, folder):
+        raise pll.blockfit.FitError("pumps_tt27: no current")
+    monkeypatch.setattr(pll.lb, "run_bench", _fake_bench([]))
+    monkeypatch.setattr(pll, "run_fit", broken_fit)
+    assert pll.loop_bench({"dir": tmp_path, "corner": "tt"}, "two-run", with_model=True) == 0
+    cap = capsys.readouterr()
+    assert "ref_spur_dbc = 1" in cap.out and "model_error_pct =" not in cap.out
+    assert "fit beside the runs failed: pumps_tt27" in cap.out
+    assert "no figure for model_error_pct" in cap.err

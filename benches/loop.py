@@ -742,8 +742,8 @@ def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None, runs_wanted
     a = runs[0]
     if len(runs) == 1:
         # one run: within DRIFT_TOL it is the preset; else a step on the characterisation's
-        # slope (review L3 allows one or two short closed runs; CI's two-run form takes one
-        # for time, make lock's full form two)
+        # slope (review L3 allows one or two short closed runs; both forms ask for two, and
+        # the second is left out only where the first is already within DRIFT_TOL)
         g_a = a["f_hz"] - FTARGET
         vint = a["preset"] if abs(g_a) <= DRIFT_TOL else a["preset"] - g_a / ch["kvi"]
     else:
@@ -835,8 +835,10 @@ def two_run_form(env, folder, ch, t_d1, state=None):
         src["static_phase_error_ps"] = s["name"]
     else:
         notes.append(f"# static_phase_error_ps: not printed, {s['name']} did not settle")
-    # CI time: the two-run form takes one drift run (make lock's full form takes two)
-    pre = preset_from_drift(env, folder, ch, t_d1, s, state, runs_wanted=1)
+    # two drift runs, as the full form: with one, the first divider edge's move with vint is
+    # only estimated from the characterisation's slope, and step_ff started 54 ps off the
+    # settled offset (CI run of d60772e, 19:13Z); with two it is measured
+    pre = preset_from_drift(env, folder, ch, t_d1, s, state, runs_wanted=2)
     notes += drift_notes(pre)
     st = step_run(env, folder, pre, state)
     notes += [f"# run {st['run']} (transistors, schematic): started from band {st['band']}, trim "

@@ -67,7 +67,7 @@ First review of the plan
      - ``make lock`` records the full form; CI's loop bench uses the specification's two-run
        form where the full form takes over 30 minutes a corner
      - ``docs/runs/lock_tt.txt`` (run time), the README's CI time
-     - the full form takes 66 min at tt (docs/runs/lock_tt.txt): CI uses the two-run form; the loop bench itself takes 50 … 80 min a corner beside the other benches, so the model comparison is left out of CI (pending)
+     - the full form takes 67 … 83 min at tt (docs/runs/lock_tt.txt): CI uses the two-run form; the loop bench takes 50 … 65 min a corner beside the other benches, with the model's fit for the step comparison started beside its closed runs, once the characterisation is done; CI's time is in the README
 
 Second review of the plan (cases)
 ---------------------------------
@@ -121,13 +121,16 @@ Review of the first loop on transistors
        a secant on vint, vp from the settled mean); the first error is printed; 16 steady
        cycles before the step
      - step_<c>'s first error at every corner; ``make lock`` (``docs/runs/lock_tt.txt``)
-     - step runs start in lock at ss and ff (first error 100 ps against a settled 90 ps, 14 against 18 ps); make lock held 17 cycles, not 32 (swing to +302 ps from cycle 27, cause not isolated): pending full_lock_tt
+     - step runs start in lock at every corner (first error against the settled offset: tt 46 against 62 ps, ss 89 against 90 ps, ff 61 against 18 ps; loop bench runs of 17:54Z, 18:26Z and 17:58Z, schematic); ``make lock`` at tt holds 40 of 50 cycles, first error 1199 ps, no swing (run full_tt, 20:31Z, 83 min beside a CI run; ``docs/runs/lock_tt.txt``)
    * - L4 the ss loop stops on a solver artefact
-     - every closed run starts from the node voltages of a supply ramp (ramp_<c>); every run
-       refuses an operating point in which a supply takes in current or a node lies outside
-       the rails
+     - every run starts from the node voltages of a supply ramp (ramp_<c>), with the bias,
+       regulator and vring taken from the characterisation's solved point (the ramp's 3 µs
+       leave the bias's filters part-way up); the closed runs take their guesses from align's
+       solved point, so Newton starts on a solution; every run refuses an operating point in
+       which a supply takes in current or a node lies outside the rails
+       (``docs/failures/loop-ss-operating-point.md``)
      - every loop row printed at ss
-     - every loop row prints at ss (two-run form, schematic): 129 locked cycles, 90.5 ps, −63.5 dBc, count 0
+     - every loop row prints and is met at ss (two-run form, schematic, ``signoff sim`` of 18:26Z): 130 locked cycles, count 0, 49.8 %, −69.3 dBc, 90.3 ps, 5.38 mW
    * - L5 the extracted ring may miss 800 MHz at ss
      - (the drawn core is later work)
      - vco rows on the extracted core, the recorded extracted-to-schematic ratio

@@ -46,18 +46,18 @@ the wake row), as `signoff/pll.limits.toml` sets them.
 | vco_high_end (MHz) | ≥ 800 | 1136 | 895 | 1523 | schematic, vco |
 | vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 942 | | schematic, vco |
 | band_overlap (%) | ≥ 15 | 98.0 | 97.3 | 98.3 | schematic, vco |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.85 | 1.65 ² | 1.93 | model fitted in blockfit_<c> (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.39 | 2.28 | **3.16** ³ | model (model) |
-| phase_margin (°) | ≥ 55 | 63.4 | 64.3 | 61.3 | model (model) |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.85 | 1.65 ² | 2.01 | model fitted in blockfit_<c> (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.39 | 2.28 | **3.25** ³ | model (model) |
+| phase_margin (°) | ≥ 55 | 63.4 | 64.3 | 61.6 | model (model) |
 | wake (µs, ff 125 °C) | ≤ 3 | | | 1.38 ⁴ | model with the hold and wake benches (model) |
 | jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.0 | | | model estimate from .noise and the ISF (model) |
-| lock_typical, lock_corners (cycles) | ≥ 32 | 289 ⁵ | 129 ⁶ | 142 | schematic + behavioural oscillator, settle_<c> (loop) |
-| lock_count (cycles) | ≤ 0 | ⁵ | 0 | 0 | schematic, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | ⁵ | 56.5 | 98.0 | schematic, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | ⁵ | −63.5 | −52.1 | schematic, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 62.3 ⁵ | 90.5 | 17.5 | schematic + behavioural oscillator, settle_<c> (loop) |
-| power (mW) | ≤ 14 | ⁵ | | | schematic, step_tt (loop) |
-| model_agreement (%) | ≤ 20 | not in CI | | | pending (time) |
+| lock_typical, lock_corners (cycles) | ≥ 32 | 289 | 130 | 141 | schematic + behavioural oscillator, settle_<c> (loop) |
+| lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | schematic, step_<c> (loop) |
+| lock_correction (%) | ≥ 10 | 75.4 | 49.8 | 87.8 | schematic, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −70.7 | −69.3 | −63.8 | schematic, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 61.8 | 90.3 | 18.5 | schematic + behavioural oscillator, settle_<c> (loop) |
+| power (mW) | ≤ 14 | 5.45 | 5.38 | 6.28 | schematic, step_<c> (loop) |
+| model_agreement (%) | ≤ 20 | 11.3 | 11.8 ⁵ | 5.7 ⁵ | model fitted beside the runs against step_<c> (loop) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
@@ -71,34 +71,45 @@ schematic block benches; nothing is drawn yet):
   smallest (`docs/failures/ctl-comp-plate.md`); the ff column is from the bench one step before
   its last. Kvp and Kvi at the 800 MHz lock point (band 0): tt 257 and 1327 MHz/V (vint
   0.994 V), ss 102 and 867 MHz/V (1.194 V), ss −40 °C 53 and 860 MHz/V. The ss column is the final circuit: `signoff sim signoff/pll.toml vco --corner ss`, 15:57Z (Kvp 98 and Kvi 863 MHz/V at the lock point, vint 1.191 V).
-- **model rows**: tt and ss from the CI run below (commit 0d83d23, final circuit; tt's rows
-  from its fit blockfit_tt27 through `python3 -m model.rows`, as the bench computes them); ff
-  −40 °C from `signoff sim signoff/pll.toml model --corner ff` at 14:37Z (the 20 pF plate). ⁴ ff 125 °C from the CI run below (final circuit): wake 1.38 µs, bandwidth 1.84 … 2.31 MHz, margin 62.0°; droop over 1 ms plus start error 4.55 mV against 8 mV (runs hold_ff125, wake_ff125 of the same run: droop +4.42 mV/ms, restart +0.13 mV, vring dip 17.3 mV). ² At ss, N = 16, the trim's count
-  difference (12) is too coarse: the logic flags the code outside the DAC (cal_fail) although
-  the clamped top code gives 1.65 MHz (`trim_count_quantisation_ss` in `signoff/pending`).
-  ³ At ff, N = 8 (400 MHz, band 7) needs 0.36 × the nominal Ip, under the DAC's 0.5 ×
-  (`docs/failures/trim-range.md`, three attempts).
+- **model rows**: tt and ss from the CI run of commit 0d83d23 (the circuit is unchanged since;
+  tt's rows from its fit blockfit_tt27 through `python3 -m model.rows`, as the bench computes
+  them); ff −40 °C from `signoff sim signoff/pll.toml model --corner ff` (18:07Z, final
+  circuit). ⁴ ff 125 °C from the same sim run and the CI run of 0d83d23: wake 1.38 µs,
+  bandwidth 1.84 … 2.31 MHz, margin 62.0°; droop over 1 ms plus start error 4.55 mV against
+  8 mV (runs hold_ff125, wake_ff125: droop +4.42 mV/ms, restart +0.13 mV, vring dip 17.3 mV).
+  ² At ss, N = 16, the trim's count difference (12) is too coarse: the logic flags the code
+  outside the DAC (cal_fail) although the clamped top code gives 1.65 MHz
+  (`trim_count_quantisation_ss` in `signoff/pending`). ³ At ff, N = 8 (400 MHz, band 7, Kvp
+  523 MHz/V) needs 0.35 × the nominal Ip, under the DAC's 0.5 × (`docs/failures/trim-range.md`,
+  three attempts).
 - **jitter**: `benches/jitter.py` at tt (20 charge kicks on n1p in one transient for the
   impulse sensitivity function, `.noise` at 8 points of the cycle, closed-loop shaping from the
   fitted loop): 10.0 ps rms with the smallest plate (9.99 ps with the 20 pF plate); by source:
   ring 6.2 (large TGs' flicker 5.0), bias and vmid 5.4, vreg 5.3, ctl_comp 1.9 + 0.5, pumps
   0.9, divider, PFD and reference under 0.1 ps. An estimate: ngspice's devices are silent in a
   transient. Plot: `docs/plots/phase_noise_tt.png`.
-- **loop rows**: ss and ff from the loop bench's runs of 13:42Z (two-run form: supply ramp,
-  char, align, settle until settled, drift runs, step run in lock; 20 pF plate): step_ss started
-  100 ps against a settled 90 ps, step_ff 14 against 18 ps; 51 and 80 min a corner. ⁵ tt: from the CI run's settle_tt_300 (final circuit; settled: its
-  last-16-cycle mean moved 0.08 ps; the 150-cycle run had not settled), read from its waveform
-  with benches/pllmeas.py; the step run at tt had not finished when this was written, so
-  count, correction, spur and power at tt are not given. ⁶ ss: in the CI run (final circuit) the loop bench stopped in align_ss on a
-  non-physical operating point (`docs/failures/loop-ss-operating-point.md`), so the ss loop
-  rows stand in `signoff/pending`; the ss figures here are the runs of 13:42Z.
+- **loop rows** (two-run form: supply ramp, characterisation, align, settling run until
+  settled, one drift run, step run in lock; schematic, final circuit): tt from
+  `python3 benches/pll.py --bench loop --model` at 17:54Z (settle_tt_300: 289 locked cycles,
+  settled to 0.4 ps; step_tt started 46 ps against a settled 62 ps; 64 min beside other runs),
+  ss from `signoff sim signoff/pll.toml loop --corner ss` at 18:26Z (settle_ss settled to
+  1.2 ps; step_ss started 89 against 90 ps), ff from the same at 17:58Z (step_ff started 61
+  against 18 ps; its closed runs still took their guesses from the ramp, one change before
+  the final bench). model_agreement: tt printed by that run (its fit beside the runs); ⁵ ss
+  and ff computed with `pll.model_error_pct` from step_ss and step_ff against the fits of the
+  same circuit (blockfit_ss125 of the CI run of 0d83d23, blockfit_ff-40 of the model sim run
+  of 18:07Z): the transistors' and the model's responses to the 1 ns step differ by 11.3,
+  11.8 and 5.7 % rms.
 - **logic rows**: the CI run below (`tb/run_logic.py`, 11 cases, 90 s).
 
-**Full transistor lock at tt** (`make lock`, run full_tt, 14:48Z, `docs/runs/lock_tt.txt`):
+**Full transistor lock at tt** (`make lock`, run full_tt, 20:31Z, `docs/runs/lock_tt.txt`):
 preset from the closed loop's own drift (drift_tt_a/b, a secant on vint), first error
-1002 ps; within ±30 ps from cycle 12 to 26, then a swing to +302 ps with a period of about 16
-cycles: only the last **17** of 50 cycles count as locked (32 needed; `full_lock_tt` in
-`signoff/pending`); 66 min on one thread, so CI keeps the two-run form.
+1199 ps, falling smoothly to −48 ps by cycle 28 and staying within ±50 ps: the last **40** of
+50 cycles count as locked (32 needed); count error 0, correction 73.9 %, spur −57.4 dBc,
+5.45 mW; the 50 cycles end before the integral path settles (its last-16-cycle mean still
+moving 14 ps), so no static phase error is printed from it. 83 min on one thread beside a CI
+run (67 min in a run of 19:06Z on a quieter machine, which gave the same 40 cycles), so CI
+keeps the two-run form.
 
 **Logic**: pll_ctrl synthesises to sky130_fd_sc_hd in Yosys with no latch: 2663 cells,
 23 895 µm² (typical Liberty; `make synth`). The logic bench passes its 11 cases (cold start at
@@ -120,8 +131,8 @@ reached.
 ## Two commands (all set-up included, on a fresh machine of this kind)
 
 - `make lock`: the main job. The whole loop on transistors at typical, preset from the closed
-  loop's own drift and started over 1 ns out of lock (`benches/loop.py --form full`, about
-  66 minutes on one thread), prints its figures and records them with the run time in
+  loop's own drift and started over 1 ns out of lock (`benches/loop.py --form full`, 67 … 83
+  minutes on one thread), prints its figures and records them with the run time in
   `docs/runs/lock_tt.txt`.
 - `make test`: what CI runs (`.ci/run`): set-up (Debian and Python packages), the project's
   tests, pll_ctrl's synthesis, `signoff run` on every configuration in `signoff/`, and the
@@ -152,4 +163,4 @@ that failed is on `signoff/pending`, which CI prints.
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending` with its reason. In short: the trim's reach (bandwidth_high at ff, the quantised trim at ss), the model comparison in CI, the full lock's 32 cycles, the noise budgets of vreg, bias and ring, the supply, pump and quadrature benches, the layout, the OpenROAD flow, the datasheet and two faults come in later work.
+Everything not met or not built stands in `signoff/pending` with its reason. In short: the trim's reach (bandwidth_high at ff, the quantised trim at ss), the noise budgets of vreg, bias and ring, the supply, pump and quadrature benches, the layout, the OpenROAD flow, the datasheet and two faults come in later work.

@@ -1,9 +1,10 @@
 # The gain trim cannot reach every channel at every corner (rows bandwidth_low, bandwidth_high)
 
 **Seen (model bench, schematic fits):** after the logic's trim, every channel at the band the
-band search keeps: tt 1.91 … 2.21 MHz (met); ff −40 °C 1.93 … 3.16 MHz: N = 8 (400 MHz) locks
-in band 7 at vint 0.70 V where Kvp is 512 MHz/V and needs 0.36 × the nominal Ip, below the
-DAC's lowest code (0.5 ×), and the trim flags the code outside the DAC; ss 125 °C (CI run of
+band search keeps: tt 1.91 … 2.21 MHz (met); ff −40 °C 1.93 … 3.16 MHz with ctl_comp's former 20 pF plate and 2.01 … 3.25 MHz on
+the final circuit (`signoff sim signoff/pll.toml model --corner ff`, 18:07Z): N = 8 (400 MHz)
+locks in band 7 at vint 0.70 V where Kvp is 523 MHz/V and needs 0.35 × the nominal Ip, below
+the DAC's lowest code (0.5 ×), and the trim flags the code outside the DAC; ss 125 °C (CI run of
 commit 0d83d23, model bench): 1.65 … 2.28 MHz, but at N = 16 (800 MHz, band 0, Kvp
 100 MHz/V) the channel needs 2.96 × (17.8 units of the DAC's 18) and the trim's count
 difference is only 12, whose quantisation puts the ideal at 20 units: the logic flags the
@@ -21,7 +22,16 @@ about 0.36 … 4 × (11 : 1) while a linear 4-bit DAC of (F + code) units spans 
 3. Ip = (2 + k) × 12.8 µA (0.4 … 3.4 ×), worked through with the model on the ff fit: ff N = 8
    comes inside (2 units, 0.4 ×), but ss still needs about 4 ×; not built.
 
-**Way out (not built):** a DAC with geometric steps (each code about 1.17 × the last covers
-11 : 1 in 16 codes at 8 % steps), or a larger small TG so that Kvp at the top of the band does
-not collapse (the ring cell's comment has it at 0.22 of the large TG; 1/4 … 1/3 was the plan),
-which the oscillator's top at ss (874 … 894 MHz against 800) may afford.
+**Way out (not built):** the architecture leaves the trim's width open (trim[k:0]). What the
+model bench's tables ask for (the column "Ip/64uA for 1.9 MHz" at the kept band of each
+channel): tt 0.58 … 1.78 ×, ss 0.73 … 2.96 ×, ff −40 °C 0.35 … 1.17 × (model sim run of 18:07Z,
+final circuit), 0.35 … 2.96 × in all. A linear 5-bit DAC Ip = (1 + code) × 6.48 µA (0.1 × a
+step, 0.1 … 3.2 ×, nominal code 9 = 64.8 µA) covers that with one code to spare at each end;
+its coarsest step is at the low end, 3 to 4 units for the 0.35 × that ff N = 8 needs, which
+leaves the bandwidth within ±14 % of its aim (1.63 … 2.17 MHz for 1.9 MHz). The trim's own
+count must then resolve under 10 % at ss N = 16 (a longer window than the count difference of
+12 that sets trim_count_quantisation_ss). A DAC with geometric steps (each code about 1.17 ×
+the last covers 11 : 1 in 16 codes at 8 % steps) needs a thermometer decoder in the pump. A
+larger small TG, so that Kvp at the top of the band does not collapse (the ring cell's comment
+has it at 0.22 of the large TG; 1/4 … 1/3 was the plan), narrows what the trim must span but
+moves every oscillator row. None of these is built yet.

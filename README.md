@@ -53,11 +53,11 @@ the wake row), as `signoff/pll.limits.toml` sets them.
 | jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.0 | | | model estimate from .noise and the ISF (model) |
 | lock_typical, lock_corners (cycles) | ≥ 32 | 289 | 130 | 141 | schematic + behavioural oscillator, settle_<c> (loop) |
 | lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | schematic, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 75.4 | 49.8 | 87.8 | schematic, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −70.7 | −69.3 | −63.8 | schematic, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 61.8 | 90.3 | 18.5 | schematic + behavioural oscillator, settle_<c> (loop) |
+| lock_correction (%) | ≥ 10 | 75.8 | 50.1 | 88.0 | schematic, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −68.4 | −71.0 | −94.4 | schematic, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 62.0 | 90.3 | 18.5 | schematic + behavioural oscillator, settle_<c> (loop) |
 | power (mW) | ≤ 14 | 5.45 | 5.38 | 6.28 | schematic, step_<c> (loop) |
-| model_agreement (%) | ≤ 20 | 11.3 | 11.8 ⁵ | 5.7 ⁵ | model fitted beside the runs against step_<c> (loop) |
+| model_agreement (%) | ≤ 20 | 12.2 | 12.4 | 5.7 | model fitted beside the runs against step_<c> (loop) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
@@ -89,17 +89,12 @@ schematic block benches; nothing is drawn yet):
   0.9, divider, PFD and reference under 0.1 ps. An estimate: ngspice's devices are silent in a
   transient. Plot: `docs/plots/phase_noise_tt.png`.
 - **loop rows** (two-run form: supply ramp, characterisation, align, settling run until
-  settled, one drift run, step run in lock; schematic, final circuit): tt from
-  `python3 benches/pll.py --bench loop --model` at 17:54Z (settle_tt_300: 289 locked cycles,
-  settled to 0.4 ps; step_tt started 46 ps against a settled 62 ps; 64 min beside other runs),
-  ss from `signoff sim signoff/pll.toml loop --corner ss` at 18:26Z (settle_ss settled to
-  1.2 ps; step_ss started 89 against 90 ps), ff from the same at 17:58Z (step_ff started 61
-  against 18 ps; its closed runs still took their guesses from the ramp, one change before
-  the final bench). model_agreement: tt printed by that run (its fit beside the runs); ⁵ ss
-  and ff computed with `pll.model_error_pct` from step_ss and step_ff against the fits of the
-  same circuit (blockfit_ss125 of the CI run of 0d83d23, blockfit_ff-40 of the model sim run
-  of 18:07Z): the transistors' and the model's responses to the 1 ns step differ by 11.3,
-  11.8 and 5.7 % rms.
+  settled, two drift runs, step run in lock; schematic, final circuit): the CI run of commit
+  55d76ce on a clean clone (20:47Z): settle_tt_300 289 locked cycles, settle_ss 130,
+  settle_ff 141, each settled (last-16-cycle mean moved under 2 ps); step runs started in lock
+  (first error against the settled offset: tt 61 against 62 ps, ss 90 against 90, ff 2 against
+  18). model_agreement: the model fitted beside each corner's closed runs, on the same 1 ns
+  step: 12.2, 12.4 and 5.7 % rms.
 - **logic rows**: the CI run below (`tb/run_logic.py`, 11 cases, 90 s).
 
 **Full transistor lock at tt** (`make lock`, run full_tt, 20:31Z, `docs/runs/lock_tt.txt`):
@@ -119,13 +114,11 @@ threshold, late and early divider, bands overlapping 15 %, manual mode, trim out
 three failed recalibrations); its planted fault (`tests/faults/logic_wide_level_sampled.patch`)
 is caught.
 
-**CI time**: the CI run of commit 0d83d23 (15:07Z, clean clone, empty HOME) ran its tests, the
-synthesis and the logic bench in minutes; its model benches took 30 … 50 minutes a corner and its
-loop benches 60 … 100 minutes a corner, every bench at once on 8 cores beside other work, and
-it had not finished when this was written. Since then, to keep CI within its two hours, the loop bench runs
-without the model fit beside it, it presets the step run from one drift run (a step on the
-characterisation's slope; make lock keeps two), and
-the model-bench fault is left out (`signoff/pending`); the 45 minutes the plan aims at are not
+**CI time**: the project's CI of commit c8205a0 passed in 78 min (4666 s). On this machine a
+clean clone with an empty HOME took 89 min for commit d60772e (19:13Z, beside a `make lock`
+and a loop bench) and 96 min for commit 55d76ce (20:47Z, SIGNOFF OPEN); the loop benches set it (64 … 80 min a
+corner, their model fits beside the closed runs), then the logic fault (2 min). The model-bench
+fault is left out for time (`signoff/pending`); the 45 minutes the plan aims at are not
 reached.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)

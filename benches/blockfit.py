@@ -58,7 +58,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import sys
 import time

@@ -49,7 +49,6 @@ start in lock is not printed.
 from __future__ import annotations
 
 import argparse
-import os
 import subprocess
 import sys
 import time

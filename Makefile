@@ -3,7 +3,7 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup test unit lock loop model logic synth vco plots clean
+.PHONY: setup test unit lock loop model logic synth vco layout extract plots clean
 
 setup:                 ## all set-up on a fresh machine (Debian and Python packages)
 	bash tools/setup.sh
@@ -14,13 +14,13 @@ test: setup            ## what CI runs: the tests and every sign-off configurati
 unit: setup            ## the project's own tests alone
 	$(PY) -m pytest -q tests
 
-lock: setup            ## the main job: the whole loop locking on transistors at tt (67 ... 83 min),
+lock: setup extract    ## the main job: the whole loop locking on transistors at tt (67 ... 83 min),
 	bash tools/record_lock.sh $(CORNER)   # figures printed and recorded in docs/runs/
 
-loop: setup            ## the sign-off loop bench (its two-run form) at one corner
+loop: setup layout     ## the sign-off loop bench (its two-run form) at one corner
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
 
-model: setup           ## the model bench (block benches, fit, loop model) at one corner
+model: setup layout    ## the model bench (block benches, fit, loop model) at one corner
 	$(SIGNOFF) sim signoff/pll.toml model --corner $(CORNER)
 
 logic: setup           ## the logic bench: pll_ctrl in Icarus under cocotb, around the loop model
@@ -32,8 +32,19 @@ synth: setup           ## pll_ctrl through Yosys to sky130_fd_sc_hd: no latch; c
 	TMPDIR=/tmp yosys -q -s build/logic/synth.ys
 	tail -n 40 build/logic/synth_stat.txt
 
-vco: setup             ## the oscillator bench at one corner
+vco: setup layout      ## the oscillator bench at one corner
 	$(SIGNOFF) sim signoff/pll.toml vco --corner $(CORNER)
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:                ## the ring core drawn from its Magic scripts into build/layout/ (.mag)
+	rm -rf build/layout && mkdir -p build/layout
+	for c in ring_cell cap_bank ring_core; do \
+	  (cd build/layout && $(MAGIC) ../../layout/$$c.tcl < /dev/null > $$c.log 2>&1) || { tail -n 30 build/layout/$$c.log; exit 1; }; \
+	  grep -q "^LAYOUT DONE $$c" build/layout/$$c.log || { tail -n 30 build/layout/$$c.log; echo "layout: $$c.tcl did not finish"; exit 1; }; \
+	done
+
+extract: layout        ## the drawn core's netlist as sign-off simulates it: build/extracted/ring_core.spice
+	$(SIGNOFF) extract signoff/ring_core.toml ring_core
 
 plots: setup           ## the PNGs in docs/plots/ from the last runs in build/
 	$(PY) tools/plots.py

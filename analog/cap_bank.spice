@@ -22,8 +22,6 @@ XC2b node bt2 sky130_fd_pr__cap_mim_m3_1 w={wu} l={wu}
 XC2c node bt2 sky130_fd_pr__cap_mim_m3_1 w={wu} l={wu}
 XC2d node bt2 sky130_fd_pr__cap_mim_m3_1 w={wu} l={wu}
 XS2 bt2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wire load estimate: bottom plates (M3 over substrate) and their strap to the switch drain
-Cwb0 bt0 vss 0.3f
-Cwb1 bt1 vss 0.6f
-Cwb2 bt2 vss 1.2f
+* wire loads: the bank is drawn (layout/cap_bank.tcl); its extraction brings them (the
+* 0.3 / 0.6 / 1.2 fF estimates on the bottom plates left with the drawing)
 .ends cap_bank

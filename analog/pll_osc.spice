@@ -1,7 +1,7 @@
 * pll_osc: the oscillator side of pll_core (parent; the decks .include it): the ring's
 * regulator, ring_vco, the four output buffers, and the divider with its clock's kit buffer.
 * It takes vint, vp and vcopy from the loop side (pll_loop) and vref_reg from its bias, and
-* gives div back to the PFD. Needs ring_core, ring_vco and divider included before it.
+* gives div back to the PFD. Needs ring_core (a cell) and ring_vco and divider included before it.
 * Ports: logic inputs at vdd levels (docs/blocks.md, pll_core's list):
 *   en        regulator on (stays on in standby)
 *   ring_on   ring running, dummy load off, output buffers on (0 in standby)

@@ -52,7 +52,6 @@ XTSN1 dn vp out_n vss sky130_fd_pr__nfet_01v8_lvt w=2.7 l=0.15 ad=0.78 as=0.78 p
 XTSP1 dn vp_b out_n vring sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.99 as=0.99 pd=7.38 ps=7.38
 XTSN2 dp vp out_p vss sky130_fd_pr__nfet_01v8_lvt w=2.7 l=0.15 ad=0.78 as=0.78 pd=5.98 ps=5.98
 XTSP2 dp vp_b out_p vring sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 ad=0.99 as=0.99 pd=7.38 ps=7.38
-* wire load estimate: latch nodes (short, inside the cell)
-Cwdn dn vss 2f
-Cwdp dp vss 2f
+* wire loads: the cell is drawn (layout/ring_cell.tcl); its extraction brings them (the 2 fF
+* estimates on dn and dp left with the drawing)
 .ends ring_cell

@@ -28,19 +28,7 @@ XD3PA vss n3p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.
 XD3PB vss n3p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XD3NA vss n3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XD3NB vss n3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* wire load estimate: each ring node (cell-to-cell route, bank, buffer or dummy taps);
-* generous on purpose, replaced by extraction later
-Cw0p n0p vss 12f
-Cw0n n0n vss 12f
-Cw1p n1p vss 12f
-Cw1n n1n vss 12f
-Cw2p n2p vss 12f
-Cw2n n2n vss 12f
-Cw3p n3p vss 12f
-Cw3n n3n vss 12f
-* wire load estimate: control lines along the ring
-Cwvi vi vss 10f
-Cwvib vi_b vss 10f
-Cwvp vp vss 5f
-Cwvpb vp_b vss 5f
+* wire loads: the core is drawn (layout/ring_core.tcl) and simulated from its extraction, which
+* brings the real ones (the estimates it replaced: 12 fF on each ring node, 10 fF on vi and
+* vi_b, 5 fF on vp and vp_b)
 .ends ring_core

@@ -1,5 +1,5 @@
 * ring_vco: ring_core + two ctl_comp (vint -> vi_b, vp -> vp_b) + the enable (parent, .included).
-* Needs ring_core: a deck includes $ROOT/analog/ring_core.spice before this file.
+* Needs ring_core, which sign-off supplies as a cell (the drawn core, extracted).
 *
 * en = 0 (standby): vi (the large TGs' NMOS gates) is grounded, their PMOS gates (vbc) are at
 * vring and vpi is pulled to vss, so every TG is off, and n0p/n0n are parked at vss/vring:

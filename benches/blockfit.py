@@ -814,7 +814,7 @@ def tuning_table(folder: Path, c: str, vdd: float, notes: list[str], vints) -> n
     if d > MAX_DRIFT:
         raise FitError(f"tuning point band {p['band']}, vint {p['vint']} V, vp {p['dvp']:+.1f} V "
                        f"has not settled: its periods moved {d * 100:.1f} %")
-    notes.append(f"# runs {', '.join(tune_name(c, v) for v in vints)} (transistors, schematic): f at "
+    notes.append(f"# runs {', '.join(tune_name(c, v) for v in vints)} (transistors, {pm.netlist_source()}): f at "
                  f"vint " + "/".join(f"{v:g}" for v in vints) + " V, vp = vmid, by band (MHz): "
                  + "; ".join(f"b{b} " + " ".join(f"{table[b, i, 1] / 1e6:.0f}" for i in range(len(vints)))
                              for b in range(BANDS))
@@ -941,7 +941,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
                      + ", ".join(f"code {k} {dr} ({lo:.3f} .. {hi:.3f} V)" for k, dr, lo, hi in vmid_out)
                      + ": its buffer does not supply the calibration current there; those steps are "
                      "the window's last 0.3 us, not settled figures")
-    notes.append(f"# run {n['pumps']} (transistors, schematic): vmid {vmid:.4f} V, vcal "
+    notes.append(f"# run {n['pumps']} (transistors, {pm.netlist_source()}): vmid {vmid:.4f} V, vcal "
                  f"{pv['vcal_lo']:.4f} / {pv['vcal_hi']:.4f} V; cp_prop code 0/{TRIM_NOMINAL}/15 up "
                  f"{ip_up[0] * 1e6:.1f}/{ip_up[TRIM_NOMINAL] * 1e6:.1f}/{ip_up[15] * 1e6:.1f} uA, dn "
                  f"{ip_dn[0] * 1e6:.1f}/{ip_dn[TRIM_NOMINAL] * 1e6:.1f}/{ip_dn[15] * 1e6:.1f} uA; "
@@ -954,7 +954,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     if not (fv["rp_ohm"] > 0 and fv["cvp_f"] > 0 and fv["cint_f"] > 0):
         raise FitError(f"{n['filter']}: Rp {fv['rp_ohm']:.4g}, Cp {fv['cvp_f']:.4g}, "
                        f"Cint {fv['cint_f']:.4g}: not all positive")
-    notes.append(f"# run {n['filter']} (transistors, schematic): Rp {fv['rp_ohm'] / 1e3:.3f} kohm, "
+    notes.append(f"# run {n['filter']} (transistors, {pm.netlist_source()}): Rp {fv['rp_ohm'] / 1e3:.3f} kohm, "
                  f"Cp {fv['cvp_f'] * 1e12:.3f} pF, Cint {fv['cint_f'] * 1e12:.2f} pF")
 
     # ---- PFD
@@ -963,7 +963,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     for t_edge in (30e-9, 50e-9):
         widths += [pulse_width(d["time"], d[s], vdd / 2, t_edge - 2e-9) for s in ("up", "dn")]
     t_reset = float(np.mean(widths))
-    notes.append(f"# run {n['pfd']} (transistors, schematic): up / dn width with ref and div "
+    notes.append(f"# run {n['pfd']} (transistors, {pm.netlist_source()}): up / dn width with ref and div "
                  f"aligned {widths[0] * 1e12:.0f} / {widths[1] * 1e12:.0f} ps (30 ns), "
                  f"{widths[2] * 1e12:.0f} / {widths[3] * 1e12:.0f} ps (50 ns)")
 
@@ -980,7 +980,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
         raise FitError(f"{n['fmax']}: the divider's limit lies outside the search, "
                        f"{FMAX_LO / 1e9:g} .. {FMAX_HI / 1e9:g} GHz")
     div_fmax = fmax["fmax_hz"]
-    notes.append(f"# run {n['div']} (transistors, schematic): first div edge on oscillator edge "
+    notes.append(f"# run {n['div']} (transistors, {pm.netlist_source()}): first div edge on oscillator edge "
                  f"{first} after div_rst_b, latency {t_div * 1e12:.0f} ps; run {n['fmax']}: "
                  f"the divider divides by {NDIV} up to {div_fmax / 1e9:.2f} GHz (bisection, "
                  f"{(FMAX_HI - FMAX_LO) / 2 ** FMAX_STEPS / 1e9:.1f} GHz steps)")
@@ -988,7 +988,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     # ---- ctl_comp
     cv = read_values(logs[n["ctl"]], ["h0", "f3db"])
     tau_ctl = 1 / (2 * math.pi * cv["f3db"])
-    notes.append(f"# run {n['ctl']} (transistors, schematic, small signal at the lock point): "
+    notes.append(f"# run {n['ctl']} (transistors, {pm.netlist_source()}, small signal at the lock point): "
                  f"vp_b / vp {cv['h0']:.3f} at 1 MHz, -3 dB at {cv['f3db'] / 1e6:.0f} MHz")
 
     # ---- hold
@@ -999,7 +999,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     if abs(s1 - s2) > 0.3 * max(abs(s1), abs(s2)) + 0.05:
         raise FitError(f"{n['hold']}: vint's slope has not settled ({s1:.3g} then {s2:.3g} V/s)")
     track = float(np.interp(HOLD_T[1], d["time"], d["fo"] - d["vint"]))
-    notes.append(f"# run {n['hold']} (transistors, schematic): droop {droop:+.4f} mV/ms at vint "
+    notes.append(f"# run {n['hold']} (transistors, {pm.netlist_source()}): droop {droop:+.4f} mV/ms at vint "
                  f"{vlock:.4f} V (slope {HOLD_T[0] * 1e6:.0f} .. {HOLD_T[1] * 1e6:.0f} us), fo - vint "
                  f"{track * 1e3:+.3f} mV")
 
@@ -1033,7 +1033,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     if div_e.size == 0:
         raise FitError(f"{n['wake']}: no div edge after div_rst_b")
     first_w = int(np.count_nonzero((lo_e > t_rst) & (lo_e < div_e[0])))
-    notes.append(f"# run {n['wake']} (transistors, schematic, pll_core from standby at band {band}, "
+    notes.append(f"# run {n['wake']} (transistors, {pm.netlist_source()}, pll_core from standby at band {band}, "
                  f"vint {vlock:.4f} V): vring dips {dip * 1e3:.1f} mV, recovers in {tau * 1e9:.1f} ns "
                  f"(to {vring_end:.4f} V); first full-swing lo_i_p edge {(t_first - t_on) * 1e9:.2f} ns "
                  f"after ring_on; the frequency starts {amp / 1e6:.1f} MHz below the table's "

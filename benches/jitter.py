@@ -117,7 +117,7 @@ EDGE_STAGES = {"pfd": 6, "divider": 4}  # reference buffer and the PFD's flip-fl
                                         # gates; the divider's kit buffer and retiming flop
 # stated reference profile: a 50 MHz crystal oscillator, L(f) in dBc/Hz (log-interpolated)
 REF_PROFILE = [(1e3, -135.0), (1e4, -148.0), (1e5, -155.0), (1e6, -160.0), (1e8, -160.0)]
-PARENTS = ["ring_core", "ring_vco"]
+PARENTS = ["ring_vco"]
 # a snapshot of the running ring (cells 0 .. 2 agree, cell 3 about to switch): the start
 START_LEVELS = [0.0, 1.45, 0.0, 1.45, 0.0, 1.45, 1.45, 0.0]
 OUTPUTS = ["lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n"]
@@ -772,6 +772,12 @@ def group_density(block: dict, f: float, prefixes, only_flicker: bool = False) -
     return tot
 
 
+def has_devices(parsed: dict, prefixes) -> bool:
+    """Whether any noise block holds a device whose path starts with one of prefixes."""
+    return any(device_path(name).startswith(p) for key, blk in parsed.items()
+               if isinstance(blk, dict) and "dev" in blk for name in blk["dev"] for p in prefixes)
+
+
 def ring_tables(parsed: dict, points: int, prefixes=("xcore.",)):
     """White (mean over 0.1 .. 10 MHz of the non-flicker part) and flicker densities of n1p's
     noise current at each phase, from ring_<c>'s blocks."""
@@ -935,7 +941,7 @@ def estimate(env: dict, folder: Path, loop=None) -> dict:
     notes = ["# estimate from .noise and the ISF; ngspice transient devices are silent"]
     op = parse_op_log(read_log(folder, n_op))
     f_osc, k, levels, swing = gain_results(folder, n_gain, a_ci=op["a_ci"])
-    notes.append(f"# run {n_gain} (transistors, schematic): band {BAND}, vint {vint:.4f} V: "
+    notes.append(f"# run {n_gain} (transistors, {pm.netlist_source()}): band {BAND}, vint {vint:.4f} V: "
                  f"{f_osc / 1e6:.2f} MHz; K (MHz/V): " +
                  ", ".join(f"{n} {v / 1e6:.0f}" for n, v in k.items()) +
                  f"; vint = vint_direct + {op['a_ci']:.3f} x vi_b (run {n_op}: the vi copy's "
@@ -953,7 +959,7 @@ def estimate(env: dict, folder: Path, loop=None) -> dict:
     qmax = float(np.mean(cap)) * swing
     grid, gam = isf_table(x, dphi, KICK_Q, qmax, PHASES)
     g = gam / qmax                                       # rad/C at the noise runs' phases
-    notes.append(f"# run {n_isf} (transistors, schematic): {len(kicks)} kicks of "
+    notes.append(f"# run {n_isf} (transistors, {pm.netlist_source()}): {len(kicks)} kicks of "
                  f"{KICK_Q * 1e15:.1f} fC on n1p; q_max {qmax * 1e15:.0f} fC (n1p "
                  f"{np.mean(cap) * 1e15:.0f} fF x {swing:.2f} V); Gamma rms "
                  f"{np.sqrt(np.mean(gam ** 2)):.3f}, dc {np.mean(gam):+.3f}, peak "
@@ -1002,9 +1008,11 @@ def estimate(env: dict, folder: Path, loop=None) -> dict:
     total = integrated_jitter_s(f, sum(shaped.values())) * 1e12
     ring_groups = {}
     for grp in RING_GROUPS:
+        if not has_devices(ring_p, ring_group_prefixes(grp)):
+            continue   # an extracted core is flat: its devices carry no cell names to group by
         gw, gf, _ = ring_tables(ring_p, PHASES, ring_group_prefixes(grp))
         ring_groups[grp] = integrated_jitter_s(f, ring_phase_noise(f, g, gw, gf) * vco_shape) * 1e12
-    notes.append(f"# run {n_ring} (transistors, schematic): ring_core held at {PHASES} phases; "
+    notes.append(f"# run {n_ring} (transistors, {pm.netlist_source()}): ring_core held at {PHASES} phases; "
                  f"{n_ctl}: bias, vreg, ring_vco, cp_prop at the lock point; {n_pump}: both pumps "
                  f"with up and dn on, duty {duty * 100:.2f} % (reset pulse "
                  f"{duty / FREF * 1e12:.0f} ps)")
@@ -1076,7 +1084,7 @@ def main() -> int:
         res = jitter(env, env["dir"], None)
         if args.plot:
             plot_phase_noise(res, args.plot, f"Phase noise by source, {env['corner']}, 800 MHz: "
-                             "estimate from .noise and the ISF, schematic\n(runs "
+                             f"estimate from .noise and the ISF, {pm.netlist_source()}\n(runs "
                              + ", ".join(res["runs"]) + ")")
     except (JitterError, pm.MeasureError) as exc:
         print(f"jitter: {exc}", file=sys.stderr)
@@ -1085,8 +1093,11 @@ def main() -> int:
     print("# jitter at 800 MHz by source, 10 kHz .. 25 MHz, closed loop (ps rms):")
     for name, ps in res["table"].items():
         print(f"#   {name:28s} {ps:7.3f}")
-    print("# the ring's own devices (ps rms): " +
-          ", ".join(f"{n} {v:.2f}" for n, v in res["ring_groups"].items()))
+    if res["ring_groups"]:
+        print("# the ring's own devices (ps rms): " +
+              ", ".join(f"{n} {v:.2f}" for n, v in res["ring_groups"].items()))
+    else:
+        print("# the ring's own devices: no split by device group (the extracted core is flat)")
     print(f"jitter_rms_ps = {res['jitter_rms_ps']:.4g}")
     return 0
 

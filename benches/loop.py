@@ -101,7 +101,7 @@ T_RAMP_RUN = 3e-6        # ramp run: length (bias and regulator up; vmid's 50 kH
                          # closing in, which the operating point's Newton steps finish)
 OP_MARGIN = 0.15         # operating point: a node beyond a rail by more than this is refused
 OP_SINK = 1e-6           # operating point: a supply taking in more than this is refused
-PARENTS = ["ring_core", "ring_vco", "divider", "pll_loop", "pll_osc", "pll_core"]
+PARENTS = ["ring_vco", "divider", "pll_loop", "pll_osc", "pll_core"]
 OUTPUTS = ["lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n"]
 PROBES = ["ref", "div", "lo_i_p", "i(vdd)", "vint", "vp"]
 SUPPLIES = ["vdd#branch", "vddl#branch"]
@@ -767,7 +767,7 @@ def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None, runs_wanted
 def drift_notes(pre: dict) -> list[str]:
     out = []
     for r in pre["runs"]:
-        out.append(f"# run {r['name']} (transistors, schematic): preset vint {r['preset']:.5f} V "
+        out.append(f"# run {r['name']} (transistors, {pm.netlist_source()}): preset vint {r['preset']:.5f} V "
                    f"({r['vint_close']:.5f} V when the loop closes), first error "
                    f"{r['first_s'] * 1e12:.0f} ps; oscillator at the settled vp "
                    f"{r['f_hz'] / 1e6:.3f} MHz (cycles: " +
@@ -840,7 +840,7 @@ def two_run_form(env, folder, ch, t_d1, state=None):
     pre = preset_from_drift(env, folder, ch, t_d1, s, state, runs_wanted=2)
     notes += drift_notes(pre)
     st = step_run(env, folder, pre, state)
-    notes += [f"# run {st['run']} (transistors, schematic): started from band {st['band']}, trim "
+    notes += [f"# run {st['run']} (transistors, {pm.netlist_source()}): started from band {st['band']}, trim "
               f"{st['trim']}, vint {st['vint_v']:.5f} V, vp {st['vp_v']:.5f} V; first error "
               f"{st['first_error_s'] * 1e12:.0f} ps against the settled offset "
               f"{pre['offset_s'] * 1e12:.0f} ps ({'in lock' if st['started_in_lock'] else 'NOT in lock'}"
@@ -890,7 +890,7 @@ def full_form(env, folder, ch, t_d1, state=None):
         del fig["static_phase_error_ps"]
     fig["locked_cycles"] = pm.locked_cycles(err, LOCK_LIMIT)
     fig["correction_pct"] = pm.correction_pct(err, 10)
-    notes += [f"# run {name} (transistors, schematic): preset band {pre['band']}, trim "
+    notes += [f"# run {name} (transistors, {pm.netlist_source()}): preset band {pre['band']}, trim "
               f"{pre['trim']}, vint {pre['vint']:.5f} V, vp {pre['vp']:.5f} V; first error "
               f"{err[0] * 1e12:.0f} ps; {'settled' if ok else 'NOT settled'}: the mean error over "
               f"its last {SETTLE_WINDOW} cycles moved {drift * 1e12:.1f} ps from the {SETTLE_WINDOW} "
@@ -914,7 +914,7 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     c = env["corner"]
     r = ramp(env, folder)
-    notes = [f"# run ramp_{c} (transistors, schematic; ring stopped, loop open, supply 0 -> "
+    notes = [f"# run ramp_{c} (transistors, {pm.netlist_source()}; ring stopped, loop open, supply 0 -> "
              f"{env['vdd']} V in {T_RAMP * 1e9:.0f} ns): at {T_RAMP_RUN * 1e6:.1f} us " +
              ", ".join(f"{k} {r['final'][k]:.4f} V" for k in RAMP_NODES) +
              " (each within 1 % of that from " +
@@ -930,7 +930,7 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
     notes.append(f"# run char_{c}_scan: its operating point gives the later runs' guesses for "
                  f"the bias, regulator, vmid and vring ({moved} nodes; the ramp's 3 us leave the "
                  f"bias's filtered taps part-way up)")
-    notes.append(f"# run char_{c} (transistors, schematic): f at vint 0.9 V by band (MHz): " +
+    notes.append(f"# run char_{c} (transistors, {pm.netlist_source()}): f at vint 0.9 V by band (MHz): " +
                  " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
                  f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
                  f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} long runs, last "
@@ -938,7 +938,7 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
                  f"Kvp {ch['kvp'] / 1e6:.0f} MHz/V, vmid {ch['vmid']:.4f} V")
     t_d1, dv = align(env, folder, ch["band"], ch["vint"], state)
     ch["dv_start"] = dv
-    notes.append(f"# run align_{c} (transistors, schematic): first divider edge at "
+    notes.append(f"# run align_{c} (transistors, {pm.netlist_source()}): first divider edge at "
                  f"{t_d1 * 1e9:.4f} ns; the ring's start moved vint by {dv * 1e3:.2f} mV")
     # align's operating point is pll_core's own DC solution in the state every closed run
     # starts from (checked physical as it ran): the closed runs take their guesses from it, so

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -225,6 +226,18 @@ def window_mean(t, v, t0: float, t1: float) -> float:
         raise MeasureError(f"window {t0:.4g} .. {t1:.4g} s holds {np.count_nonzero(m)} samples")
     tw, vw = t[m], v[m]
     return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def netlist_source(netlist=None) -> str:
+    """What the transistor runs simulate, for the runs' notes: "schematic", or "schematic, ring
+    core extracted" where the cells' netlist (SIGNOFF_NETLIST unless given) holds a subcircuit
+    that Magic extracted. A netlist that is not set or not there raises MeasureError."""
+    path = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise MeasureError(f"the cells' netlist {path!r} is not there")
+    text = Path(path).read_text()
+    m = re.search(r"^\*\s*(\w+), extracted by Magic", text, flags=re.M)
+    return f"schematic, {m.group(1).replace('_', ' ')} extracted" if m else "schematic"
 
 
 def bench_env(default_temp: float = 27.0) -> dict:

@@ -34,15 +34,23 @@ header() {
   echo ".param vdd=$vdd"
 }
 
-cells() {  # leaf cells as listed in signoff/pll.toml
+cells() {  # cells as listed in signoff/pll.toml; a drawn one (a [[cell]] with a layout) from
+           # its extraction, build/extracted/CELL.spice (make extract), as sign-off simulates it
   python3 - "$root" <<'PY'
 import sys, tomllib, pathlib
 root = pathlib.Path(sys.argv[1])
-lib = tomllib.loads((root / "signoff/pll.toml").read_text())["library"]
+conf = tomllib.loads((root / "signoff/pll.toml").read_text())
+lib = conf["library"]
+drawn = {c["name"] for c in conf.get("cell", []) if c.get("layout")}
 for cell in lib["cells"]:
-    p = root / lib["schematic"].format(cell=cell)
-    if not p.exists():
-        sys.exit(f"sim_block: leaf cell {cell} has no file {p}")
+    if cell in drawn:
+        p = root / "build/extracted" / f"{cell}.spice"
+        if not p.exists():
+            sys.exit(f"sim_block: drawn cell {cell} has no extraction {p}: run make extract")
+    else:
+        p = root / lib["schematic"].format(cell=cell)
+        if not p.exists():
+            sys.exit(f"sim_block: cell {cell} has no file {p}")
     print(p.read_text())
 PY
 }

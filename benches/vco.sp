@@ -29,7 +29,6 @@
 * the slowest frequency expected there, at least 25 ps), are set for the point's expected speed
 * (control section below); the bench must finish within signoff's 15 minutes a run (at 25 ps
 * steps throughout and 25 ns settles, tt -40 C ran out of time; with 20 ns settles, ff did).
-.include $ROOT/analog/ring_core.spice
 .include $ROOT/analog/ring_vco.spice
 .param bb0=0 bb1=0 bb2=0
 Vdd vdd 0 {vdd}
@@ -79,17 +78,19 @@ Cl4 lo_q_n 0 20f
 .save lo_i_p
 .control
 * fsl[k]: band 7's lowest expected frequency at vint point k (0.5, 0.7, 0.9, 1.1, 1.3 V) at
-* ss -40 C (114, about 140, 322, 476, 639 MHz in this bench's run with the small TG 3/3.75;
-* 106, 130, 315, 472, 638 MHz with the cell of the first loop) times 0.85; the low vint end is
-* slower cold than at 125 C (lvt thresholds). Band b is taken as 1 + 0.055 (7 - b) times faster
-* (the runs at ss 125 C and ss -40 C gave 1.40 .. 1.61 for band 0). fvl: the same for the vp
-* windows at 0.9 V (vp - 0.1 V: 265, vp + 0.1 V: 340 MHz, times 0.85)
+* ss -40 C times 0.85: on the extracted core about 78 (band 4 gave 91), 116, 243, 436, 579 MHz (at
+* ss -40 C, run of 00:40Z on the drawn core; on the schematic the same points ran at 114, about
+* 140, 322, 476, 639 MHz, and windows set from those missed band 5 .. 7 at 0.5 V on the drawn
+* core); the low vint end is slower cold than at 125 C (lvt thresholds). Band b is taken as
+* 1 + 0.055 (7 - b) times faster (the runs at ss 125 C and ss -40 C gave 1.40 .. 1.61 for
+* band 0). fvl: the same for the vp windows at 0.9 V (vp - 0.1 V: 265, vp + 0.1 V: 340 MHz,
+* times 0.85, on the schematic; band 0 on the drawn core at ss -40 C: 387 and 448 MHz)
 let fsl = vector(5)
-let fsl[0] = 97e6
-let fsl[1] = 117e6
-let fsl[2] = 273e6
-let fsl[3] = 404e6
-let fsl[4] = 543e6
+let fsl[0] = 66e6
+let fsl[1] = 99e6
+let fsl[2] = 206e6
+let fsl[3] = 370e6
+let fsl[4] = 492e6
 let fvlo = 221e6
 let fvhi = 293e6
 let vit = vector(5)

@@ -132,9 +132,16 @@ Review of the first loop on transistors
      - every loop row printed at ss
      - every loop row prints and is met at ss (two-run form, schematic, ``signoff sim`` of 18:26Z): 130 locked cycles, count 0, 49.8 %, −69.3 dBc, 90.3 ps, 5.38 mW
    * - L5 the extracted ring may miss 800 MHz at ss
-     - (the drawn core is later work)
-     - vco rows on the extracted core, the recorded extracted-to-schematic ratio
-     - not drawn yet: pending (ring_core_layout)
+     - one ring cell drawn and extracted first (ratio 0.922 at ss 125 °C with the schematic bank
+       and 12 fF nodes, 0.895 with the drawn bank: band 0's top near 830 MHz); the core then
+       drawn with each node's wiring at about 3.4 fF (the schematic estimated 12 fF), which gave
+       the speed back, so bank and cell were not rebalanced (``docs/layout.md``)
+     - the core bench on the extracted core (core_fmax) and the vco rows on it; the recorded
+       extracted-to-schematic ratio per corner
+     - core_fmax met on the extracted core: 1091.7 / 861.8 / 1391.1 MHz at tt / ss / ff, ratio
+       to the schematic 0.917 / 0.928 / 0.893 (``signoff run signoff/ring_core.toml``, 00:53Z);
+       vco bench on the drawn core at ss (layout of 00:39Z): band 0's top 835.4 MHz at 125 °C,
+       848.6 MHz at −40 °C
    * - L6 the bank sets little of the range; settled figures
      - the plan's Kvi budget is withdrawn; the settling run runs until settled and prints its
        last-window drift; noise and offsets budgeted at the measured gains

@@ -359,3 +359,13 @@ def test_garbled_or_missing_op_log_fails():
         jt.parse_op_log((CASES / "jitter_op_garbled.log").read_text())
     with pytest.raises(jt.JitterError, match="op log: no"):
         jt.parse_op_log("")
+
+
+def test_ring_groups_found_only_where_the_devices_carry_cell_names():
+    dev = {"m.xcore.xr0.xmn1.msky130_fd_pr__nfet_01v8_lvt": (1e-9, 1e-10)}
+    flat = {"m.xcore.x17": (1e-9, 1e-10)}
+    assert jt.has_devices({"ring 0 0": {"dev": dev}}, jt.ring_group_prefixes("NMOS input pair"))
+    assert not jt.has_devices({"ring 0 0": {"dev": flat}},
+                              jt.ring_group_prefixes("NMOS input pair"))
+    assert jt.has_devices({"ring 0 0": {"dev": flat}}, ("xcore.",))
+    assert not jt.has_devices({"cap 0": 1e-15}, ("xcore.",))

@@ -139,3 +139,17 @@ def test_read_wrdata_good_and_garbled():
                  "wrdata_backwards.txt", "no_such_file.txt"]:
         with pytest.raises(pm.MeasureError):
             pm.read_wrdata(CASES / name, ["v(ref)", "v(div)"])
+
+
+def test_netlist_source_names_an_extracted_cell(tmp_path):
+    sch = tmp_path / "cells.spice"
+    sch.write_text("* ring_core: four ring_cells\n.subckt ring_core a b\n.ends\n")
+    assert pm.netlist_source(str(sch)) == "schematic"
+    ext = tmp_path / "ext.spice"
+    ext.write_text("* bias ...\n* ring_core, extracted by Magic\n.subckt ring_core a b\n.ends\n")
+    assert pm.netlist_source(str(ext)) == "schematic, ring core extracted"
+
+
+def test_netlist_source_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(pm.MeasureError):
+        pm.netlist_source(str(tmp_path / "none.spice"))

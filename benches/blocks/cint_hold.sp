@@ -12,7 +12,6 @@ cint_hold: droop of vint in standby, with everything that sits on vint (review L
 * T-switches' inner gates in cint and ring_vco) and sets where vi sits when ring_vco hands it
 * from fo to vint at wake.
 * run: benches/sim_block.sh benches/blocks/cint_hold.sp ff 125
-.include $ROOT/analog/ring_core.spice
 .include $ROOT/analog/ring_vco.spice
 
 * one standby copy: bias, vreg, cint, ring_vco (stopped), both pumps parked

@@ -7,7 +7,6 @@
 * bw_vi_mhz, bw_vp_mhz, settle_dn_ns and settle_up_ns (to within 1 mV of the final level).
 * The ring nodes are held at one snapshot of the running ring (a cell in mid-switch), so the TG
 * channels under the gates are partly on, as in the ring's average.
-.include $ROOT/analog/ring_core.spice
 Vring vring 0 1.45
 Vrci vri 0 1.45
 Vrcp vrp 0 1.45

@@ -1,5 +1,4 @@
 * ring_vco_start: start-up after en rises (band 0, vint 1.3 V, vp 0.9 V), four buffers loaded
-.include $ROOT/analog/ring_core.spice
 .include $ROOT/analog/ring_vco.spice
 Vdd vdd 0 {vdd}
 Vring vring 0 1.45

@@ -27,6 +27,10 @@ every ring node. The proportional path drives a small TG, the integral path a la
    trim, band, ndiv, div_rst_b; ← div, wide
 ```
 
+The ring core (four cells, eight banks) is drawn in Magic by three short Tcl scripts in
+`layout/` (`make layout`), DRC- and LVS-clean, and every transistor bench simulates its
+extraction: `docs/layout.md` (floorplan, extracted-to-schematic ratio, picture).
+
 Blocks and ports: `docs/blocks.md` (the control logic's register map: `rtl/regs.sv`). Loop values
 and the fitted loop per corner: `docs/loop.md`. Review findings and what answers each:
 `doc/design_review.rst`. Design failures met: `docs/failures/`. Open items: `signoff/pending`.
@@ -128,12 +132,14 @@ reached.
   minutes on one thread), prints its figures and records them with the run time in
   `docs/runs/lock_tt.txt`.
 - `make test`: what CI runs (`.ci/run`): set-up (Debian and Python packages), the project's
-  tests, pll_ctrl's synthesis, `signoff run` on every configuration in `signoff/`, and the
-  pending list.
+  tests, pll_ctrl's synthesis, the ring core's layout from its scripts, `signoff run` on every
+  configuration in `signoff/` (`pll.toml`: the IP's rows; `ring_core.toml`: the drawn core's
+  DRC, LVS and core_fmax), and the pending list.
 
 Others: `make model`, `make loop` and `make vco` (one sign-off bench at one corner,
 `CORNER=ss`), `make logic` (the logic bench), `make synth` (Yosys: cells, area, no latch),
-`make unit`, `make plots`; `benches/sim_block.sh DECK CORNER [TEMP]` runs a block deck from
+`make unit`, `make plots`, `make layout` (the core's .mag files in `build/layout/`), `make
+extract` (its netlist as sign-off simulates it); `benches/sim_block.sh DECK CORNER [TEMP]` runs a block deck from
 `benches/blocks/`.
 
 ## Benches
@@ -148,7 +154,8 @@ Others: `make model`, `make loop` and `make vco` (one sign-off bench at one corn
 ## Tools
 
 The project needs `signoff` (the sign-off command, on PATH), ngspice 45, Icarus Verilog 13,
-Yosys (with read_slang), Python 3.11 with the packages in `requirements.txt` (numpy, pytest,
+Yosys (with read_slang), Magic and Netgen (the core's layout, its DRC and LVS), KLayout's Python
+module under `$PYTHON_EXE` (`tools/layout_png.py`), Python 3.11 with the packages in `requirements.txt` (numpy, pytest,
 matplotlib, cocotb), and the SKY130 kit under `$PDK_ROOT`; `tools/setup.sh` installs the
 Debian and Python packages and stops if a tool or the kit is missing. The last line of
 `signoff run` is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
@@ -156,4 +163,4 @@ that failed is on `signoff/pending`, which CI prints.
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending` with its reason. In short: the trim's reach (bandwidth_high at ff, the quantised trim at ss), the noise budgets of vreg, bias and ring, the supply, pump and quadrature benches, the layout, the OpenROAD flow, the datasheet and two faults come in later work.
+Everything not met or not built stands in `signoff/pending` with its reason. In short: the trim's reach (bandwidth_high at ff, the quantised trim at ss), the noise budgets of vreg, bias and ring, the supply, pump and quadrature benches, the OpenROAD flow, the datasheet and two faults come in later work.

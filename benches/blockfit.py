@@ -82,9 +82,13 @@ TRIM_CODES = 16
 TRIM_NOMINAL = 3               # model/cal.py NOMINAL_CODE
 WORKERS = 2                    # ngspice processes at once
 T_TUNE_START = 35e-9           # first tuning point: ring_on at 5 ns, 30 ns of start-up
-SETTLE_BAND = 6e-9             # after a band change with vp back to vmid (5 ns seen, tt)
-SETTLE_VP_UP = 6e-9            # after vp's step up to vmid + 0.1 V (5 ns seen, tt)
-SETTLE_VP_DN = 3e-9            # after vp's step from vmid + 0.1 to vmid - 0.1 V (2 ns seen)
+# settling after each change (5, 5 and 2 ns seen at tt on the schematic; on the drawn core the
+# periods still moved by 1 % 3 ns after vp's step down at ff, band 0, vint 0.7 V, CI run of
+# c579b84, tune_ff-40_v0700, and by about 2 % 8 ns after a band change at ff 125 C, band 3,
+# vint 0.9 V, a designer's run of the same deck: the regulator's answer to the new load)
+SETTLE_BAND = 14e-9            # after a band change with vp back to vmid
+SETTLE_VP_UP = 8e-9            # after vp's step up to vmid + 0.1 V
+SETTLE_VP_DN = 6e-9            # after vp's step from vmid + 0.1 to vmid - 0.1 V
 # largest time step of each vint's run: at least 20 a period at its fastest point at ff
 # -40 C (about 1.35 x tt)
 TUNE_TMAX = {0.5: 100e-12, 0.7: 90e-12, 0.9: 60e-12, 1.1: 40e-12, 1.3: 35e-12}
@@ -108,9 +112,10 @@ MAX_DRIFT = 0.02               # a tuning point whose periods still move by this
 # tt frequencies (MHz) of bands 0 and 7 at VINT, vp - vmid = -0.1 V (the slowest of the three;
 # run tune_tt27_a/b of a first cut of this bench): the windows' length guess
 F_GUESS = {0: [190, 323, 634, 911, 1115], 7: [129, 189, 448, 610, 842]}
-GUESS_MARGIN = 0.75            # windows hold WINDOW_PERIODS at 0.75 x the guess (ss 125 C
-WINDOW_PERIODS = 1.35          # is about 0.78 x tt at both ends), so one output of the four
-WINDOW_MIN = 1.5e-9            # shows a whole period
+GUESS_MARGIN = 0.65            # windows hold WINDOW_PERIODS at 0.65 x the guess (ss 125 C
+WINDOW_PERIODS = 1.6           # is about 0.78 x tt at both ends on the schematic, about 0.72 on
+WINDOW_MIN = 1.5e-9            # the drawn core), so one output of the four shows a whole period
+                               # and the drift's line has several periods to go through
 T_ON = 10e-9                   # wake: ring_on rises (standby before it, from the op)
 T_REF0 = 5e-9                  # wake: first reference rising edge
 REL_AFTER = 55e-9              # wake: div_rst_b rises on the first ref edge this long after T_ON
@@ -178,23 +183,31 @@ def window_frequency(edges, t0: float, t1: float) -> tuple[float, float]:
     """Mean frequency in [t0, t1] from the rising edges of one output, or of several (a list
     of edge arrays: the four phases, whose edges are a quarter period apart, so a window of
     1.25 periods holds two edges of at least one of them): each output with at least two
-    edges in the window gives its periods; the frequency is the mean over all of them, the
-    drift the relative change from the first period to the last of the output with the
-    most. No output with two edges is no figure."""
+    edges in the window gives its periods; the frequency is the mean over all of them. The
+    drift is the relative change of the period across the window, from a straight line fitted
+    through every output's periods against their mid-times: an edge read between two time
+    steps of a coarse run is off by up to some 20 ps (an 800 MHz buffer edge can pass in one
+    60 ps step), and one output's first and last periods alone then read a steady ring as
+    drifting by 2 % or more (band 5 at ff, run tune_ff-40_v0900 of the drawn core: periods
+    1532, 1539, 1529, 1512, 1547, 1515 ps), while the four outputs' errors differ and average
+    out in the line. No output with two edges is no figure."""
     lists = [edges] if np.ndim(edges[0] if len(edges) else 0) == 0 else list(edges)
-    periods, n, longest = [], 0, None
+    periods, mids = [], []
     for e in lists:
         e = np.asarray(e, dtype=float)
         e = e[(e >= t0) & (e <= t1)]
         if e.size >= 2:
             periods.append(np.diff(e))
-            if e.size > n:
-                n, longest = e.size, np.diff(e)
+            mids.append((e[1:] + e[:-1]) / 2)
     if not periods:
         raise FitError(f"window {t0 * 1e9:.2f} .. {t1 * 1e9:.2f} ns holds no output with two "
                        f"rising edges")
-    per = np.concatenate(periods)
-    return float(1.0 / per.mean()), float(abs(longest[-1] - longest[0]) / longest.mean())
+    per, mid = np.concatenate(periods), np.concatenate(mids)
+    drift = 0.0
+    if per.size >= 2 and np.ptp(mid) > 0:
+        b = np.polyfit(mid, per, 1)[0]
+        drift = float(abs(b * np.ptp(mid)) / per.mean())
+    return float(1.0 / per.mean()), drift
 
 
 def slope(t, v, t0: float, t1: float) -> float:

@@ -31,7 +31,7 @@ def test_window_frequency_drift():
     e = np.cumsum([0, 1.00e-9, 1.01e-9, 1.02e-9])
     f, drift = bf.window_frequency(e, 0, 5e-9)
     assert f == pytest.approx(3 / 3.03e-9)
-    assert drift == pytest.approx(0.02 / 1.01)
+    assert drift == pytest.approx(0.02 / 1.01, rel=1e-3)
 
 
 def test_window_frequency_too_few_edges_fails():
@@ -272,3 +272,17 @@ def test_extra_vint_is_the_lock_point_unless_on_the_grid():
     assert bf.extra_vint(1.29) == pytest.approx(1.2)
     vints = sorted(bf.VINT + [bf.extra_vint(0.8)])
     assert np.all(np.diff(vints) > 0)
+
+
+def test_window_frequency_drift_ignores_edge_read_errors_and_keeps_a_trend():
+    # four outputs a quarter period apart at 1.5 ns; each edge read off by up to +-20 ps in a
+    # pattern that differs between outputs: no trend, so the drift stays well under 2 %
+    rng = np.random.default_rng(7)
+    base = [np.arange(8) * 1.5e-9 + k * 0.375e-9 for k in range(4)]
+    noisy = [b + rng.uniform(-20e-12, 20e-12, b.size) for b in base]
+    f, drift = bf.window_frequency(noisy, 0, 12e-9)
+    assert f == pytest.approx(1 / 1.5e-9, rel=0.01)
+    assert drift < 0.01
+    # the same outputs with the period growing by 3 % over the window: seen as about 3 %
+    grow = [np.cumsum(np.r_[k * 0.375e-9, 1.5e-9 * (1 + 0.03 * np.arange(7) / 6)]) for k in range(4)]
+    assert bf.window_frequency(grow, 0, 14e-9)[1] == pytest.approx(0.03, rel=0.15)

@@ -1,0 +1,49 @@
+# Two benches that did not survive the drawn core
+
+**Seen (1), the core bench at ss:** the first form of `benches/core.sp` fed vring from bias and
+vreg. With the drawn core's extraction in it, its operating point at ss 125 °C fell, for one
+device order of the extracted netlist, on the bias ladder's non-physical branch (a ladder node
+at −40984 V, vref_reg −0.99 V, vring 1.12 V): the ring slowed and stopped and the 11th edge was
+never found (two runs under `signoff sim` while the core was being drawn). Other layout variants of the same circuit
+had run at 872.7 MHz; with `.options rshunt=1e12` the failing one ran at 873.3 MHz.
+
+**Cause (1):** the kit's res_xhigh_po with its voltage coefficient gives the bias more than one
+DC solution (`docs/failures/nonphysical-operating-points.md`); which one Newton finds depends on
+where it starts, and a new device order moves the start.
+
+**Fix (1):** the row judges the core alone, so the bench now feeds vring from a bench source at
+the regulator's level (1.45 V, at or below what the regulator gave in that bench at each corner:
+1.450 / 1.468 / 1.454 V) and vp from a source at vmid + 0.3 V; no bias in it. `signoff run
+signoff/ring_core.toml` (00:53Z): 1091.7 / 861.8 / 1391.1 MHz at tt / ss / ff.
+
+**Seen (2), the vco bench at ss −40 °C:** on the drawn core (run of 00:40Z) bands 5, 6 and 7 at
+vint 0.5 V printed nothing: the measure of the second edge ran past the run's end, so
+vco_high_end_cold went unmeasured.
+
+**Cause (2):** each point's window is set from the slowest frequency expected there (fsl, band 7
+at ss −40 °C times 0.85, scaled up for faster bands). Those values came from the schematic;
+the drawn core runs at about 0.9 of it, and at vint 0.5 V band 5 ran at 86.7 MHz where the window
+expected at least 107.7.
+
+**Fix (2):** fsl from the drawn core's own run (band 7 about 78, 116, 243, 436, 579 MHz, times
+0.85). `signoff sim signoff/pll.toml vco --corner ss` on the committed layout (01:15Z): every
+point printed; vco_high_end 835.4 MHz, vco_high_end_cold 848.6 MHz, vco_low_end 117.2 MHz,
+band_overlap 98.2 %.
+
+**Seen (3), the model bench's tuning table at ss, ff and ff 125 °C:** in the CI run of commit
+c579b84 (the first on the drawn core) the model bench printed no row at those three corners:
+at ss a window at vint 0.5 V (band 4, vp − 0.1 V) held no two edges of any output; at ff and
+ff 125 °C a point's periods "moved" 2.5 and 2.7 % inside its window (limit 2 %).
+
+**Cause (3):** the windows were set from the schematic's tt frequencies at 0.75 of them; the
+drawn core at ss runs at about 0.72. The movement was partly real (after vp's step down the
+periods still moved by 1 % 3 ns later; after a band change, about 2 % 8 ns later at ff 125 °C,
+the regulator's answer to the new load) and partly read noise: the buffer edges pass in one
+50 ps step of those runs, so an edge is read up to some 20 ps off, and the drift was taken from
+one output's first and last periods.
+
+**Fix (3):** windows hold 1.6 periods at 0.65 of the guess; settling 14 ns after a band change,
+8 ns after vp's step up, 6 ns after its step down; the drift is the change along a line fitted
+through all four outputs' periods. Designer's runs of the same decks (the CI run's corner
+set-up): the worst drift of tune_ff-40_v0700, tune_ff125_v0900 and tune_ss125_v0500 0.90,
+1.19 and 0.62 %, every window with a figure. The tuning runs take about 40 % longer.

@@ -135,16 +135,18 @@ class JitterError(RuntimeError):
 
 # ---------------------------------------------------------------- running ngspice
 
-def run_ngspice(folder: Path, name: str, text: str, timeout: float = 1200) -> str:
+def run_ngspice(folder: Path, name: str, text: str) -> str:
+    """Runs one deck to its end. No wall-clock limit of its own: a run's length is set by its
+    deck (steps and stop time), and the sign-off bench's own limit bounds the whole bench (a
+    1200 s limit here ended gain_tt beside a busy CI run of commit ac78258, so the jitter went
+    unprinted)."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
         res = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                             text=True, timeout=timeout)
+                             text=True)
     except FileNotFoundError as exc:
         raise JitterError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise JitterError(f"{name}: ngspice ran over {timeout:.0f} s") from exc
     log = res.stdout + res.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [ln for ln in log.splitlines() if ln.lower().startswith("error")

@@ -141,6 +141,36 @@ def check_operating_point(path: Path, vdd: float, name: str, skip: tuple = ()) -
     return point
 
 
+def ngspice_errors(log: str) -> list[str]:
+    """The error lines of an ngspice log, less those of an abandoned operating-point trial: an
+    error printed while dynamic gmin stepping runs, when ngspice then reports that stepping
+    failed and a later stepping (true gmin or source stepping) completed, belongs to a trial
+    it threw away (model bench at ff 125 C, CI run of commit ac78258, wake_ff125: "Error:
+    1.39344e+218, 2 out of range for ^" in a kit resistor's body during dynamic gmin stepping,
+    then true gmin stepping completed on a physical point: vmid 0.903 V, vring 1.464 V). Every
+    other error line counts, and so does this one where no stepping completed after it."""
+    lines = log.splitlines()
+    completed_after = [False] * (len(lines) + 1)
+    for i in range(len(lines) - 1, -1, -1):
+        low = lines[i].lower()
+        completed_after[i] = completed_after[i + 1] or (
+            "stepping completed" in low and ("gmin" in low or "source" in low))
+    bad, trial = [], None
+    for i, ln in enumerate(lines):
+        low = ln.lower()
+        if "starting dynamic gmin stepping" in low:
+            trial = []
+        elif trial is not None and "dynamic gmin stepping failed" in low:
+            if not completed_after[i]:
+                bad += trial
+            trial = None
+        elif low.startswith("error"):
+            (trial if trial is not None else bad).append(ln)
+    if trial:
+        bad += trial   # a trial that never ended: its errors stand
+    return bad
+
+
 def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
                 skip: tuple = ()) -> str:
     """Runs one deck. With vdd, the deck's first points (written by `control(..., first=True)`)
@@ -164,7 +194,7 @@ def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
                     raise
             time.sleep(0.5)
     log = (folder / f"{name}.log").read_text()
-    bad = [ln for ln in log.splitlines() if ln.lower().startswith("error")]
+    bad = ngspice_errors(log)
     if proc.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): {' | '.join(bad[:3])}")
     if not checked:

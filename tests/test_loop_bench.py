@@ -268,3 +268,26 @@ def test_a_failed_fit_leaves_the_transistor_figures(tmp_path, monkeypatch, capsy
     assert "ref_spur_dbc = 1" in cap.out and "model_error_pct =" not in cap.out
     assert "fit beside the runs failed: pumps_tt27" in cap.out
     assert "no figure for model_error_pct" in cap.err
+
+
+GMIN_TRIAL = """Note: Starting dynamic gmin stepping
+
+Error: 1.39344e+218, 2 out of range for ^
+    in line b.xpll.xloop.xpfd.xrd.brbody
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+
+def test_ngspice_errors_drops_an_abandoned_gmin_trial_only():
+    assert loop.ngspice_errors(GMIN_TRIAL + "ngspice-45 done\n") == []
+    # no stepping completed after the failed trial: its error stands
+    failed = GMIN_TRIAL.replace("Note: True gmin stepping completed\n", "")
+    assert loop.ngspice_errors(failed) == ["Error: 1.39344e+218, 2 out of range for ^"]
+    # an error outside the trial always counts
+    assert loop.ngspice_errors(GMIN_TRIAL + "Error: measure t2 failed\n") == ["Error: measure t2 failed"]
+    # a trial that never ended: its errors stand
+    assert loop.ngspice_errors("Note: Starting dynamic gmin stepping\nError: singular matrix\n") \
+        == ["Error: singular matrix"]

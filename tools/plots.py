@@ -5,7 +5,8 @@
   (build/signoff/pll.sim.vco/spec/vco/tt/run.log, made by `make vco`);
 - lock_tt.png: the full transistor lock at tt (run full_tt of benches/loop.py --form full,
   build/lock_full/tt/full_tt.txt, made by `make lock`).
-Each plot's title names the run and says that it comes from the transistor schematic.
+Each plot's title names the run and what it simulated (the schematic, or the schematic with the
+ring core extracted: pllmeas.netlist_source on the cells beside the run).
 """
 import re
 import sys
@@ -37,7 +38,8 @@ def tuning():
     ax.axhspan(400, 800, color="0.9", zorder=0, label="400 … 800 MHz")
     ax.set_xlabel("vint (V), vp at rest")
     ax.set_ylabel("frequency (MHz)")
-    ax.set_title("Tuning curves, tt: vco bench, transistor schematic", fontsize=10)
+    src = pm.netlist_source(str(VCO_LOG.parent / "cells.spice"))
+    ax.set_title(f"Tuning curves, tt: vco bench, transistors ({src})", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
@@ -62,8 +64,9 @@ def lock_transient():
     a2.set_ylabel("V")
     a2.legend(fontsize=8)
     a2.grid(alpha=0.3)
-    a1.set_title("Lock transient, tt, N = 16: run full_tt (make lock), transistor schematic",
-                 fontsize=10)
+    src = pm.netlist_source(str(LOCK_RUN.parent / "cells.spice"))
+    a1.set_title(f"Lock transient, tt, N = 16: run full_tt (make lock)\ntransistors ({src})",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "lock_tt.png")
 

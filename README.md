@@ -101,14 +101,13 @@ schematic block benches; nothing is drawn yet):
   step: 12.2, 12.4 and 5.7 % rms.
 - **logic rows**: the CI run below (`tb/run_logic.py`, 11 cases, 90 s).
 
-**Full transistor lock at tt** (`make lock`, run full_tt, 20:31Z, `docs/runs/lock_tt.txt`):
-preset from the closed loop's own drift (drift_tt_a/b, a secant on vint), first error
-1199 ps, falling smoothly to −48 ps by cycle 28 and staying within ±50 ps: the last **40** of
-50 cycles count as locked (32 needed); count error 0, correction 73.9 %, spur −57.4 dBc,
-5.45 mW; the 50 cycles end before the integral path settles (its last-16-cycle mean still
-moving 14 ps), so no static phase error is printed from it. 83 min on one thread beside a CI
-run (67 min in a run of 19:06Z on a quieter machine, which gave the same 40 cycles), so CI
-keeps the two-run form.
+**Full transistor lock at tt** (`make lock`, run full_tt, 02:42Z, `docs/runs/lock_tt.txt`;
+transistors with the ring core extracted): preset from the closed loop's own drift
+(drift_tt_a/b, a secant on vint), first error 1198 ps, falling smoothly through zero at cycle
+26 to about −120 ps: the last **36** of 50 cycles count as locked (32 needed); count error 0,
+correction 58.8 %, spur −52.9 dBc, 5.56 mW. The 50 cycles end before the integral path settles
+(its last-16-cycle mean still moving), so no static phase error is printed from it. 107 min on
+one thread beside a CI run (67 … 83 min on the schematic), so CI keeps the two-run form.
 
 **Logic**: pll_ctrl synthesises to sky130_fd_sc_hd in Yosys with no latch: 2663 cells,
 23 895 µm² (typical Liberty; `make synth`). The logic bench passes its 11 cases (cold start at
@@ -128,8 +127,8 @@ reached.
 ## Two commands (all set-up included, on a fresh machine of this kind)
 
 - `make lock`: the main job. The whole loop on transistors at typical, preset from the closed
-  loop's own drift and started over 1 ns out of lock (`benches/loop.py --form full`, 67 … 83
-  minutes on one thread), prints its figures and records them with the run time in
+  loop's own drift and started over 1 ns out of lock (`benches/loop.py --form full`, on the
+  extracted core, 107 minutes on one thread beside CI), prints its figures and records them with the run time in
   `docs/runs/lock_tt.txt`.
 - `make test`: what CI runs (`.ci/run`): set-up (Debian and Python packages), the project's
   tests, pll_ctrl's synthesis, the ring core's layout from its scripts, `signoff run` on every

@@ -47,3 +47,20 @@ one output's first and last periods.
 through all four outputs' periods. Designer's runs of the same decks (the CI run's corner
 set-up): the worst drift of tune_ff-40_v0700, tune_ff125_v0900 and tune_ss125_v0500 0.90,
 1.19 and 0.62 %, every window with a figure. The tuning runs take about 40 % longer.
+
+**Seen (4), the jitter and wake runs in the second CI run on the drawn core (commit ac78258):**
+at tt the jitter estimate's gain_tt run was ended by the jitter bench's own 1200 s limit beside
+the busy CI (the first CI run on the drawn core had finished the same six runs in 1723 s), so
+jitter_rms_ps went unprinted; at ff 125 °C the wake bench's log held "Error: 1.39344e+218, 2
+out of range for ^" from a kit resistor's body during ngspice's dynamic gmin stepping, which
+ngspice then abandoned for true gmin stepping, which completed on a physical point (vmid
+0.903 V, vring 1.464 V) and ran the transient to its end; the bench counted the line and
+printed no model row at ff 125 °C.
+
+**Fix (4):** the jitter bench's runs have no wall-clock limit of their own (the sign-off
+bench's limit bounds the bench); the error filter of the benches' ngspice runs
+(`loop.ngspice_errors`) leaves out the error lines of a dynamic gmin trial that ngspice reports
+as failed when a later stepping completes, and keeps every other (tests in
+`tests/test_loop_bench.py`). Designer's runs of the model bench at tt and at ff 125 °C on this
+code were started at 02:55Z and 03:06Z; their outcome is in the closing record of this change
+(README, CI note).

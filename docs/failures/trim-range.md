@@ -10,6 +10,14 @@ commit 0d83d23, model bench): 1.65 … 2.28 MHz, but at N = 16 (800 MHz, band 0,
 difference is only 12, whose quantisation puts the ideal at 20 units: the logic flags the
 code outside the DAC although the clamped code 15 gives 1.65 MHz.
 
+**Seen on the drawn core (model bench, fits on the extracted ring core):** the core runs at
+about 0.93 of the schematic at ss 125 °C, so 800 MHz now locks at vint 1.253 V in band 0,
+higher on the tuning curve, where Kvp is 74 MHz/V (98 on the schematic): N = 16 needs 4.0 × the
+nominal Ip, the DAC's top code gives 3 ×, and the bandwidth there is 1.19 MHz against
+bandwidth_low's 1.5 (N = 15: 2.99 ×, 1.62 MHz, flagged by the trim). ss rows 1.19 … 2.12 MHz,
+margin ≥ 64.1° (CI run of commit ac78258 on a clean clone, model bench at ss). bandwidth_low
+is listed in `signoff/pending` with that figure; the cause and the way out are those below.
+
 **Cause:** the bank sets little of the range (review L6), so the low channels lock near the
 bottom of the slowest band and the high channels near the top of the fastest, where the small
 TG's share of the conductance (Kvp) changes by over 4 : 1; across corners the needed Ip spans
@@ -22,7 +30,8 @@ about 0.36 … 4 × (11 : 1) while a linear 4-bit DAC of (F + code) units spans 
 3. Ip = (2 + k) × 12.8 µA (0.4 … 3.4 ×), worked through with the model on the ff fit: ff N = 8
    comes inside (2 units, 0.4 ×), but ss still needs about 4 ×; not built.
 
-**Way out (not built):** the architecture leaves the trim's width open (trim[k:0]). What the
+**Way out (not built; with the drawn core the span is 0.35 … 4.0 ×, 11.4 : 1, so the
+5-bit DAC below needs a larger unit, about (1 + code) × 8.4 µA: 0.13 … 4.2 ×):** the architecture leaves the trim's width open (trim[k:0]). What the
 model bench's tables ask for (the column "Ip/64uA for 1.9 MHz" at the kept band of each
 channel): tt 0.58 … 1.78 ×, ss 0.73 … 2.96 ×, ff −40 °C 0.35 … 1.17 × (model sim run of 18:07Z,
 final circuit), 0.35 … 2.96 × in all. A linear 5-bit DAC Ip = (1 + code) × 6.48 µA (0.1 × a

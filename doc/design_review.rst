@@ -140,8 +140,9 @@ Review of the first loop on transistors
        extracted-to-schematic ratio per corner
      - core_fmax met on the extracted core: 1091.7 / 861.8 / 1391.1 MHz at tt / ss / ff, ratio
        to the schematic 0.917 / 0.928 / 0.893 (``signoff run signoff/ring_core.toml``, 00:53Z);
-       vco bench on the drawn core at ss (layout of 00:39Z): band 0's top 835.4 MHz at 125 °C,
-       848.6 MHz at −40 °C
+       vco bench on the drawn core (CI run of commit ac78258): band 0's top 835.4 MHz at ss
+       125 °C, 848.6 MHz at ss −40 °C, 1052.0 MHz at tt, 1351.1 MHz at ff; band_overlap
+       ≥ 97.8 %
    * - L6 the bank sets little of the range; settled figures
      - the plan's Kvi budget is withdrawn; the settling run runs until settled and prints its
        last-window drift; noise and offsets budgeted at the measured gains

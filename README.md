@@ -37,69 +37,67 @@ and the fitted loop per corner: `docs/loop.md`. Review findings and what answers
 
 ## Results
 
-Each figure names its source: **schematic** (transistors with junction areas and estimated wire
-loads; nothing is drawn or extracted yet) or **model** (the edge-by-edge loop model in `model/`,
-fitted at that corner to the model bench's transistor block benches). Runs are named as the
-benches print them; the notes under the table say which run gave each column. Corners: tt
-(1.8 V, 27 °C), ss (1.71 V, 125 °C; −40 °C for the cold row) and ff (1.89 V, −40 °C; 125 °C for
-the wake row), as `signoff/pll.limits.toml` sets them.
+Each figure names its source: **extracted** (transistors, with the ring core simulated from its
+drawn layout's extraction and every other block from its schematic, which carries junction
+areas and estimated wire loads), **schematic** (the same before the core was drawn), or
+**model** (the edge-by-edge loop model in `model/`, fitted at that corner to the model bench's
+transistor block benches on the extracted core). Corners: tt (1.8 V, 27 °C), ss (1.71 V,
+125 °C; −40 °C for the cold row) and ff (1.89 V, −40 °C; 125 °C for the wake row), as
+`signoff/pll.limits.toml` sets them.
 
 | row | limit | tt | ss | ff | source, run (bench) |
 |---|---|---|---|---|---|
-| vco_low_end (MHz) | ≤ 400 | 179 | 131 | 266 | schematic, vco |
-| vco_high_end (MHz) | ≥ 800 | 1136 | 895 | 1523 | schematic, vco |
-| vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 942 | | schematic, vco |
-| band_overlap (%) | ≥ 15 | 98.0 | 97.3 | 98.3 | schematic, vco |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.85 | 1.65 ² | 2.01 | model fitted in blockfit_<c> (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.39 | 2.28 | **3.25** ³ | model (model) |
-| phase_margin (°) | ≥ 55 | 63.4 | 64.3 | 61.6 | model (model) |
-| wake (µs, ff 125 °C) | ≤ 3 | | | 1.38 ⁴ | model with the hold and wake benches (model) |
-| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.0 | | | model estimate from .noise and the ISF (model) |
-| lock_typical, lock_corners (cycles) | ≥ 32 | 289 | 130 | 141 | schematic + behavioural oscillator, settle_<c> (loop) |
-| lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | schematic, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 75.8 | 50.1 | 88.0 | schematic, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −68.4 | −71.0 | −94.4 | schematic, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 62.0 | 90.3 | 18.5 | schematic + behavioural oscillator, settle_<c> (loop) |
-| power (mW) | ≤ 14 | 5.45 | 5.38 | 6.28 | schematic, step_<c> (loop) |
-| model_agreement (%) | ≤ 20 | 12.2 | 12.4 | 5.7 | model fitted beside the runs against step_<c> (loop) |
+| core_fmax (MHz, `ring_core.toml`) | ≥ 800 | 1091.7 | 861.8 | 1391.1 | extracted, core |
+| vco_low_end (MHz) | ≤ 400 | 151.7 | 117.2 | 220.6 | extracted, vco |
+| vco_high_end (MHz) | ≥ 800 | 1052.0 | 835.4 | 1351.1 | extracted, vco |
+| vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 848.6 | | extracted, vco |
+| band_overlap (%) | ≥ 15 | 97.8 | 98.2 | 97.8 | extracted, vco |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.86 | **1.19** ² | 1.93 | model (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.24 | 2.12 | **3.00** ³ | model (model) |
+| phase_margin (°) | ≥ 55 | 63.2 | 64.1 | 59.6 | model (model) |
+| wake (µs, ff 125 °C) | ≤ 3 | | | 1.42 ⁴ | model with the hold and wake benches (model) |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 9.07 ⁵ | | | model estimate from .noise and the ISF (model) |
+| lock_typical, lock_corners (cycles) | ≥ 32 | 136 | 130 ⁶ | 141 ⁶ | extracted + behavioural oscillator, settle_<c> (loop) |
+| lock_count (cycles) | ≤ 0 | 0 | 0 ⁶ | 0 ⁶ | extracted, step_<c> (loop) |
+| lock_correction (%) | ≥ 10 | 61.7 | 50.1 ⁶ | 88.0 ⁶ | extracted, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −66.7 | −71.0 ⁶ | −94.4 ⁶ | extracted, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 62.6 | 90.3 ⁶ | 18.5 ⁶ | extracted + behavioural oscillator, settle_<c> (loop) |
+| power (mW) | ≤ 14 | 5.56 | 5.38 ⁶ | 6.28 ⁶ | extracted, step_<c> (loop) |
+| model_agreement (%) | ≤ 20 | 3.6 | 12.4 ⁶ | 5.7 ⁶ | model fitted beside the runs against step_<c> (loop) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
-| jitter_stretch (ps, stretch) | ≤ 9 | 10.0 | | | model estimate (model) |
+| jitter_stretch (ps, stretch) | ≤ 9 | 9.07 ⁵ | | | model estimate (model) |
 | supply, pump mismatch, quadrature, flow rows | | not built | | | `signoff/pending` |
 
-Where each figure comes from (every figure from the schematic or from the model fitted to
-schematic block benches; nothing is drawn yet):
-- **vco rows**: vco bench runs of 2026-12-20 (`signoff sim signoff/pll.toml vco`, one corner a
-  run, 14:00 … 14:45Z) with ctl_comp's vi copy carrying a 20 pF plate, since reduced to its
-  smallest (`docs/failures/ctl-comp-plate.md`); the ff column is from the bench one step before
-  its last. Kvp and Kvi at the 800 MHz lock point (band 0): tt 257 and 1327 MHz/V (vint
-  0.994 V), ss 102 and 867 MHz/V (1.194 V), ss −40 °C 53 and 860 MHz/V. The ss column is the final circuit: `signoff sim signoff/pll.toml vco --corner ss`, 15:57Z (Kvp 98 and Kvi 863 MHz/V at the lock point, vint 1.191 V).
-- **model rows**: tt and ss from the CI run of commit 0d83d23 (the circuit is unchanged since;
-  tt's rows from its fit blockfit_tt27 through `python3 -m model.rows`, as the bench computes
-  them); ff −40 °C from `signoff sim signoff/pll.toml model --corner ff` (18:07Z, final
-  circuit). ⁴ ff 125 °C from the same sim run and the CI run of 0d83d23: wake 1.38 µs,
-  bandwidth 1.84 … 2.31 MHz, margin 62.0°; droop over 1 ms plus start error 4.55 mV against
-  8 mV (runs hold_ff125, wake_ff125: droop +4.42 mV/ms, restart +0.13 mV, vring dip 17.3 mV).
-  ² At ss, N = 16, the trim's count difference (12) is too coarse: the logic flags the code
-  outside the DAC (cal_fail) although the clamped top code gives 1.65 MHz
-  (`trim_count_quantisation_ss` in `signoff/pending`). ³ At ff, N = 8 (400 MHz, band 7, Kvp
-  523 MHz/V) needs 0.35 × the nominal Ip, under the DAC's 0.5 × (`docs/failures/trim-range.md`,
-  three attempts).
-- **jitter**: `benches/jitter.py` at tt (20 charge kicks on n1p in one transient for the
-  impulse sensitivity function, `.noise` at 8 points of the cycle, closed-loop shaping from the
-  fitted loop): 10.0 ps rms with the smallest plate (9.99 ps with the 20 pF plate); by source:
-  ring 6.2 (large TGs' flicker 5.0), bias and vmid 5.4, vreg 5.3, ctl_comp 1.9 + 0.5, pumps
-  0.9, divider, PFD and reference under 0.1 ps. An estimate: ngspice's devices are silent in a
-  transient. Plot: `docs/plots/phase_noise_tt.png`.
+Where each figure comes from:
+- **core_fmax**: `signoff run signoff/ring_core.toml` (00:53Z), which also passed DRC (kit
+  KLayout deck and Magic's full rules) and LVS for ring_cell, cap_bank and ring_core, and
+  caught the layout fault (`tests/faults/ring_core_bank_via_missing.patch`, by LVS).
+  Extracted-to-schematic ratio 0.917 / 0.928 / 0.893: `docs/layout.md`.
+- **vco rows**: the CI run of commit ac78258 on a clean clone (01:59Z). Kvp and Kvi at the
+  800 MHz lock point (band 0): tt 172 and 1117 MHz/V (vint 1.053 V), ss 76 and 811 MHz/V
+  (1.257 V), ss −40 °C 27 and 748 MHz/V (1.226 V), ff 441 and 1916 MHz/V (0.891 V).
+- **model rows**: tt, ss and ff −40 °C from the same CI run. ² At ss, N = 16 locks at vint
+  1.253 V where Kvp is 74 MHz/V and needs 4.0 × the nominal Ip, beyond the DAC's 3 ×
+  (`signoff/pending`, `docs/failures/trim-range.md`); on the schematic it was 1.65 MHz. ³ At
+  ff, N = 8 (400 MHz, band 7, Kvp 480 MHz/V) needs 0.37 × the nominal Ip, under the DAC's 0.5 ×
+  (3.25 MHz on the schematic). ⁴ ff 125 °C: that CI run printed no model row there (an
+  abandoned gmin trial's error line voided the wake run; `docs/failures/drawn-core-benches.md`);
+  after the fix, `signoff sim signoff/pll.toml model --corner ff --at temp=125` (03:35Z):
+  bandwidth 1.91 … 2.27 MHz, margin 62.5°, wake 1.42 µs, droop over 1 ms plus start error
+  4.55 mV against 8 mV. ⁵ The jitter of the first CI run on the drawn core (commit c579b84,
+  00:55Z; in the run of ac78258 the jitter's gain run hit the jitter bench's own 1200 s limit
+  beside the busy CI, now removed): 9.07 ps rms; the stretch limit of 9 ps is missed by
+  0.07 ps.
 - **loop rows** (two-run form: supply ramp, characterisation, align, settling run until
-  settled, two drift runs, step run in lock; schematic, final circuit): the CI run of commit
-  55d76ce on a clean clone (20:47Z): settle_tt_300 289 locked cycles, settle_ss 130,
-  settle_ff 141, each settled (last-16-cycle mean moved under 2 ps); step runs started in lock
-  (first error against the settled offset: tt 61 against 62 ps, ss 90 against 90, ff 2 against
-  18). model_agreement: the model fitted beside each corner's closed runs, on the same 1 ns
-  step: 12.2, 12.4 and 5.7 % rms.
-- **logic rows**: the CI run below (`tb/run_logic.py`, 11 cases, 90 s).
+  settled, two drift runs, step run in lock): tt from the CI run of ac78258 on the extracted
+  core: settle_tt 136 locked cycles, settled; step_tt started in lock (68 ps against the
+  settled 63 ps); model agreement 3.6 % on the same 1 ns step. ⁶ ss and ff: the CI run of
+  commit 55d76ce on the schematic (20:47Z, 2026-12-20); on the extracted core their step runs had
+  not finished when this was written (over 110 minutes into that CI run's loop bench; its limit
+  was 110 minutes, now 150), so they are not yet judged on the drawn core.
+- **logic rows**: the CI runs above (`tb/run_logic.py`, 11 cases, 90 s).
 
 **Full transistor lock at tt** (`make lock`, run full_tt, 02:42Z, `docs/runs/lock_tt.txt`;
 transistors with the ring core extracted): preset from the closed loop's own drift
@@ -117,12 +115,15 @@ threshold, late and early divider, bands overlapping 15 %, manual mode, trim out
 three failed recalibrations); its planted fault (`tests/faults/logic_wide_level_sampled.patch`)
 is caught.
 
-**CI time**: the project's CI of commit c8205a0 passed in 78 min (4666 s). On this machine a
-clean clone with an empty HOME took 89 min for commit d60772e (19:13Z, beside a `make lock`
-and a loop bench) and 96 min for commit 55d76ce (20:47Z, SIGNOFF OPEN); the loop benches set it (64 … 80 min a
-corner, their model fits beside the closed runs), then the logic fault (2 min). The model-bench
-fault is left out for time (`signoff/pending`); the 45 minutes the plan aims at are not
-reached.
+**CI time**: the project's CI of commit 414a356 (schematic) passed in 74 min (4458 s). On the
+drawn core the benches are slower (the fit's tuning runs are longer, the extracted netlist
+larger): on this machine the clean-clone CI run of commit ac78258 (01:59Z, beside a `make lock`
+and two designer's runs) had its loop benches at ss and ff still in their step runs after
+110 minutes; the loop bench's limit is now 150 minutes and the model bench's 130. That run
+cannot end better than SIGNOFF FAIL: it printed no jitter at tt and no model row at ff 125 °C
+(both mended since, see ⁴ and ⁵) and bandwidth_low at ss was not yet on the pending list; the
+commits after it have had no full CI run here. The model-bench fault is
+left out for time (`signoff/pending`); the 45 minutes the plan aims at are not reached.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

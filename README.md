@@ -57,13 +57,13 @@ transistor block benches on the extracted core). Corners: tt (1.8 V, 27 °C), ss
 | phase_margin (°) | ≥ 55 | 63.2 | 64.1 | 59.6 | model (model) |
 | wake (µs, ff 125 °C) | ≤ 3 | | | 1.42 ⁴ | model with the hold and wake benches (model) |
 | jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 9.07 ⁵ | | | model estimate from .noise and the ISF (model) |
-| lock_typical, lock_corners (cycles) | ≥ 32 | 136 | 276 | 141 ⁶ | extracted + behavioural oscillator, settle_<c> (loop) |
-| lock_count (cycles) | ≤ 0 | 0 | 0 | 0 ⁶ | extracted, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 61.7 | 39.9 | 88.0 ⁶ | extracted, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −66.7 | −66.6 | −94.4 ⁶ | extracted, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 62.6 | **182.9** ⁷ | 18.5 ⁶ | extracted + behavioural oscillator, settle_<c> (loop) |
-| power (mW) | ≤ 14 | 5.56 | 5.44 | 6.28 ⁶ | extracted, step_<c> (loop) |
-| model_agreement (%) | ≤ 20 | 3.6 | 11.9 | 5.7 ⁶ | model fitted beside the runs against step_<c> (loop) |
+| lock_typical, lock_corners (cycles) | ≥ 32 | 136 | 276 | 143 | extracted + behavioural oscillator, settle_<c> (loop) |
+| lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | extracted, step_<c> (loop) |
+| lock_correction (%) | ≥ 10 | 61.7 | 39.9 | 91.0 | extracted, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −66.7 | −66.6 | −58.8 | extracted, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 62.6 | **182.9** ⁷ | 18.5 | extracted + behavioural oscillator, settle_<c> (loop) |
+| power (mW) | ≤ 14 | 5.56 | 5.44 | 6.02 | extracted, step_<c> (loop) |
+| model_agreement (%) | ≤ 20 | 3.6 | 11.9 | 8.6 | model fitted beside the runs against step_<c> (loop) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
@@ -97,10 +97,9 @@ Where each figure comes from:
   settle_ss_300 276 locked cycles, settled; step_ss started in lock (183 against 183 ps); model
   agreement 11.9 %. ⁷ On the drawn core 800 MHz locks at ss at vint 1.253 V (1.19 V on the
   schematic, where the offset was 90.3 ps), near the top of cp_int's range; the pumps' balance
-  there is not yet measured (`signoff/pending`). ⁶ ff: the CI run of commit 55d76ce on the
-  schematic (20:47Z, 2026-12-20); on the extracted core its step run had not finished when this
-  was written (over two hours into that CI run; the loop bench's limit is now 150 minutes), so
-  ff's loop rows are not yet judged on the drawn core.
+  there is not yet measured (`signoff/pending`). ff from the same CI run: settle_ff 143 locked
+  cycles, settled; step_ff started in lock (23 against 18 ps); model agreement 8.6 %. The loop
+  benches at ss and ff took over two hours in that run (their limit was 110 minutes, now 150).
 - **logic rows**: the CI runs above (`tb/run_logic.py`, 11 cases, 90 s).
 
 **Full transistor lock at tt** (`make lock`, run full_tt, 02:42Z, `docs/runs/lock_tt.txt`;

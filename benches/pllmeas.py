@@ -13,6 +13,7 @@ from __future__ import annotations
 import math
 import os
 import re
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -235,8 +236,14 @@ def netlist_source(netlist=None) -> str:
     path = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
         raise MeasureError(f"the cells' netlist {path!r} is not there")
-    text = Path(path).read_text()
-    m = re.search(r"^\*\s*(\w+), extracted by Magic", text, flags=re.M)
+    return _source_of(str(Path(path).resolve()), Path(path).stat().st_mtime_ns)
+
+
+@lru_cache(maxsize=8)
+def _source_of(path: str, mtime_ns: int) -> str:
+    """netlist_source's reading of one netlist file (read once per file and version: every
+    run's note asks, and an extracted netlist is large)."""
+    m = re.search(r"^\*\s*(\w+), extracted by Magic", Path(path).read_text(), flags=re.M)
     return f"schematic, {m.group(1).replace('_', ' ')} extracted" if m else "schematic"
 
 

@@ -72,12 +72,17 @@ XMPC nsp pcg ncp vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=11 p
 XMPON xp up_b nsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPEN vcp enb xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ park, as XMNEN
 XMPOFF vdump up nsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- vdump follower: 5T OTA, NMOS lvt pair, 4.8 uA tail (12 reference fingers) ----
+* ---- vdump follower: 5T OTA, NMOS lvt pair, low-Vt PMOS loads, 4.8 uA tail (12 reference fingers) ----
 XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
 XMO1 od vcp ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO2 vdump vdump ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO3 od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO4 vdump od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loads low-Vt: od sits 0.1 ... 0.2 V nearer vdd, so that XMO1 stays saturated up to the clamp
+* (vcp 1.30 V at ss); with regular PMOS loads vdump fell 32 mV below vcp at 1.25 V (ss), and
+* the steering nodes' charge at each switching gave 183 ps of static phase error at 800 MHz
+* (docs/failures/static-phase-error-ss-drawn-core.md). Now vdump - vcp is within -7 ... +12 mV
+* over vcp 0.45 ... 1.30 V at every corner (DC sweep, docs/failures)
+XMO3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO4 vdump od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vdump decoupling 1 pF MIM
 XCD vdump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ---- clamp levels: a 13-segment res_xhigh_po divider of vdd (3.7 uA): vlo = 3/13 vdd

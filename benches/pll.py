@@ -19,6 +19,9 @@ leaf block in `cell`), at one corner:
         the closed runs, the same block benches and fit, then the model on the same phase step
         from its own lock point: model_error_pct, the rms difference of the two responses to
         the step (each less its pre-step mean) as a share of the transistors' rms response.
+        In one sign-off run the model and loop benches at a corner share one fit (shared_fit:
+        the same header, cells and code give the same fit; the first bench runs it, the other
+        takes it from <out>/spec/fits).
 
 Every figure says its source (model or schematic) and its run. The script exits non-zero when
 a simulation fails or a figure cannot be measured.
@@ -26,6 +29,8 @@ a simulation fails or a figure cannot be measured.
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import sys
@@ -65,6 +70,49 @@ def run_fit(env: dict, folder: Path) -> tuple[dict, list[str]]:
     return params, lines
 
 
+def fit_key(env: dict) -> str:
+    """What a fit depends on: the corner's header (kit models, temperature, supply), the leaf
+    cells' netlist less its comment lines (the first names the bench that asked for it), the
+    corner's settings, and the parents, benches and model that the fit's decks and code read."""
+    h = hashlib.sha256()
+    h.update(f"{env['corner']} {float(env['vdd'])!r} {float(env['temp'])!r}\n".encode())
+    h.update(Path(env["header"]).read_bytes())
+    cells = Path(env["netlist"]).read_text()
+    h.update("\n".join(ln for ln in cells.splitlines() if not ln.startswith("*")).encode())
+    for sub, pattern in (("analog", "*.spice"), ("benches", "*.py"), ("model", "*.py")):
+        for f in sorted((ROOT / sub).glob(pattern)):
+            h.update(f"{sub}/{f.name}\n".encode())
+            h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def shared_fit(env: dict, folder: Path) -> tuple[dict, list[str]]:
+    """run_fit, once a corner for the benches of one sign-off run: the model and loop benches
+    fit the same blocks at the same corner (the same header, cells and code), so the first to
+    come runs the fit in its own folder and keeps the result in <out>/spec/fits; the other
+    waits for it there and takes it. A fit that failed is kept by no one: the next bench runs
+    its own. A bench folder outside signoff's <out>/spec/<bench>/<corner> runs its own fit."""
+    bench_dir = Path(env["dir"])
+    spec = bench_dir.parent.parent
+    if spec.name != "spec":
+        return run_fit(env, folder)
+    key = fit_key(env)
+    store = spec / "fits"
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / f"{env['corner']}_{key}.json"
+    with open(store / f"{env['corner']}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)          # released when the file closes, or the bench ends
+        if kept.is_file():
+            d = json.loads(kept.read_text())
+            return d["params"], d["lines"] + [
+                f"# fit at {env['corner']}: the one run by bench {d['bench']} in {d['folder']} "
+                f"(same header, cells, parents and code: key {key})"]
+        params, lines = run_fit(env, folder)
+        kept.write_text(json.dumps({"params": params, "lines": lines,
+                                    "bench": bench_dir.parent.name, "folder": str(folder)}))
+        return params, lines
+
+
 def jitter_800(env: dict, folder: Path, p: Params, rows: dict) -> tuple[float, list[str]]:
     import jitter  # noqa: E402  (ngspice decks of its own; imported only where it runs)
     kept = rows["kept"][N_JITTER]
@@ -82,7 +130,7 @@ def jitter_800(env: dict, folder: Path, p: Params, rows: dict) -> tuple[float, l
 def model_bench(env: dict) -> int:
     folder = env["dir"]
     c = env["corner"]
-    params, lines = run_fit(env, folder / "blockfit")
+    params, lines = shared_fit(env, folder / "blockfit")
     print("\n".join(lines))
     p = Params.from_dict(params)
     rows = model_rows(p, wake=True)
@@ -135,7 +183,7 @@ def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
     with ThreadPoolExecutor(max_workers=1) as pool:
         # the fit starts with the closed runs, once the characterisation (and, in CI, most
         # of the other benches) have left the cores
-        start_fit = (lambda: jobs.append(pool.submit(run_fit, env, folder / "blockfit"))) \
+        start_fit = (lambda: jobs.append(pool.submit(shared_fit, env, folder / "blockfit"))) \
             if with_model else None
         fig, src, notes, step = lb.run_bench(env, folder, form, start_fit)
         params, lines = None, []

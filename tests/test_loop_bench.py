@@ -291,3 +291,94 @@ def test_ngspice_errors_drops_an_abandoned_gmin_trial_only():
     # a trial that never ended: its errors stand
     assert loop.ngspice_errors("Note: Starting dynamic gmin stepping\nError: singular matrix\n") \
         == ["Error: singular matrix"]
+
+
+# ---- one fit a corner for the model and loop benches of one sign-off run (benches/pll.py)
+
+def _fit_env(tmp_path, bench, header="* tt\n.temp 27\n", cells=None, temp=27.0):
+    d = tmp_path / "out" / "spec" / bench / "tt"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "header.spice").write_text(header)
+    (d / "cells.spice").write_text(cells if cells is not None else
+                                   f"* The cells of bench {bench}\n.subckt a x\n.ends\n")
+    return {"dir": d, "corner": "tt", "vdd": 1.8, "temp": temp,
+            "header": str(d / "header.spice"), "netlist": str(d / "cells.spice")}
+
+
+def test_shared_fit_runs_once_for_both_benches(tmp_path, monkeypatch):
+    import pll
+    calls = []
+    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append(env["dir"].parent.name)
+                                                             or {"kvi": 1.0}, ["# fit lines"]))
+    m = _fit_env(tmp_path, "model")
+    lp = _fit_env(tmp_path, "loop")
+    p1, l1 = pll.shared_fit(m, m["dir"] / "blockfit")
+    p2, l2 = pll.shared_fit(lp, lp["dir"] / "blockfit")
+    assert calls == ["model"] and p1 == p2 == {"kvi": 1.0}
+    assert l2[0] == "# fit lines" and "run by bench model" in l2[-1]
+
+
+@pytest.mark.parametrize("change", ["header", "cells", "temp"])
+def test_shared_fit_refits_when_an_input_differs(tmp_path, monkeypatch, change):
+    import pll
+    calls = []
+    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append(1) or {}, []))
+    m = _fit_env(tmp_path, "model")
+    pll.shared_fit(m, m["dir"] / "blockfit")
+    kw = {"header": "* tt\n.temp 27\n.param vdd=1.71\n"} if change == "header" else \
+        {"cells": "* The cells of bench loop\n.subckt a y\n.ends\n"} if change == "cells" else \
+        {"temp": 125.0}
+    lp = _fit_env(tmp_path, "loop", **kw)
+    pll.shared_fit(lp, lp["dir"] / "blockfit")
+    assert calls == [1, 1]
+
+
+def test_a_failed_shared_fit_is_run_again_by_the_next_bench(tmp_path, monkeypatch):
+    import pll
+    calls = []
+
+    def fit(env, folder):
+        calls.append(env["dir"].parent.name)
+        if len(calls) == 1:
+            raise pll.blockfit.FitError("pumps_tt27: no current")
+        return {"ok": 1}, []
+    monkeypatch.setattr(pll, "run_fit", fit)
+    m = _fit_env(tmp_path, "model")
+    lp = _fit_env(tmp_path, "loop")
+    with pytest.raises(pll.blockfit.FitError):
+        pll.shared_fit(m, m["dir"] / "blockfit")
+    assert pll.shared_fit(lp, lp["dir"] / "blockfit")[0] == {"ok": 1}
+    assert calls == ["model", "loop"]
+
+
+def test_a_folder_outside_signoffs_layout_fits_on_its_own(tmp_path, monkeypatch):
+    import pll
+    calls = []
+    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append(1) or {}, []))
+    env = _fit_env(tmp_path, "model")
+    env["dir"] = tmp_path / "elsewhere"
+    pll.shared_fit(env, tmp_path / "elsewhere" / "blockfit")
+    pll.shared_fit(env, tmp_path / "elsewhere" / "blockfit")
+    assert calls == [1, 1]
+
+
+def test_the_second_bench_waits_for_the_first_ones_fit(tmp_path, monkeypatch):
+    import threading
+    import time
+    import pll
+    calls = []
+
+    def slow_fit(env, folder):
+        calls.append(env["dir"].parent.name)
+        time.sleep(0.4)
+        return {"kvi": 2.0}, []
+    monkeypatch.setattr(pll, "run_fit", slow_fit)
+    m = _fit_env(tmp_path, "model")
+    lp = _fit_env(tmp_path, "loop")
+    got = {}
+    t = threading.Thread(target=lambda: got.update(m=pll.shared_fit(m, m["dir"] / "blockfit")[0]))
+    t.start()
+    time.sleep(0.1)
+    got["loop"] = pll.shared_fit(lp, lp["dir"] / "blockfit")[0]
+    t.join()
+    assert calls == ["model"] and got == {"m": {"kvi": 2.0}, "loop": {"kvi": 2.0}}

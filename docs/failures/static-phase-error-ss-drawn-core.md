@@ -3,15 +3,23 @@
 **Seen:** CI run of commit ac78258 (clean clone, 01:59Z), loop bench at ss, ring core extracted:
 settle_ss_300 settled (its last-16-cycle mean moved 0.0 ps) at an offset of 182.9 ps against the
 row's 150 ps; on the schematic the same run gave 90.3 ps (CI run of 55d76ce). tt 62.6 ps and
-ff 18.5 ps, also on the drawn core, are met.
+ff 18.5 ps, also on the drawn core, were met.
 
-**Cause (not yet shown):** the drawn core runs at about 0.93 of the schematic at ss, so 800 MHz
-locks at vint 1.253 V (char_ss of that run) instead of about 1.19 V, near the top of cp_int's
-range (its clamp at about 1.39 V at tt). Where the integral pump's up and dn currents part there,
-the loop holds a phase offset whose net charge per cycle is zero; the pumps' balance at that
-vint has not been measured.
+**Cause (shown by a DC sweep, 2026-12-21):** not the pumps' currents. cp_mismatch.sp at ss
+125 °C gives cp_int's up current 4.03 µA at vcp 1.30 V and dn 4.19 µA (4 % apart: about 10 ps
+of offset with the detector's 250 ps overlap). The cause is cp_int's vdump follower, the 5T OTA
+that holds the steering nodes at vcp while a source is switched away. Its NMOS low-Vt input's
+drain (od) sits one regular PMOS Vgs below vdd, so at high vcp that input leaves saturation and
+vdump falls below vcp: −32 mV at vcp 1.25 V at ss, −26 mV at tt, −8 mV at 1.05 V (DC sweep of
+cp_int alone, vcp forced, up and dn steered to vdump). At each up and each dn turn-on the
+steering node (the cascode's drain, some 10 fF) moves from vdump to vcp and takes
+C·(vcp − vdump) from cint every cycle, which the loop can only return by holding the up pulse
+longer: the offset scales with the follower's error, about 6 ps a mV at both ss (183 ps at
+−32 mV) and tt (63 ps at about −10 mV). On the drawn core 800 MHz locks at vint 1.253 V at ss
+(1.19 V on the schematic), where the follower's error has grown fast.
 
-**Fix:** none yet; no attempt recorded. Listed in `signoff/pending`. The first step is the pump
-bench's up/dn currents of cp_int at vint 1.25 V, ss 125 °C; the ways out are a pump whose
-compliance reaches further, or the oscillator's speed back at ss so that the lock point moves
-down (the same lever as bandwidth_low at ss, `docs/failures/trim-range.md`).
+**Fix (attempt 1):** the follower's PMOS loads are low-Vt (`sky130_fd_pr__pfet_01v8_lvt`, same
+W/L), which lifts od by 0.1 to 0.2 V so that the input stays saturated up to the clamp. DC sweep
+of vdump − vcp over vcp 0.45 … 1.30 V: tt +11 … −4 mV, ss +9 … −7 mV (−5.6 mV at 1.25 V), ff
++12 … −4 mV (before: −26, −32, −16 mV at 1.25 V). The figure of the loop bench at ss with the
+new cp_int comes from the next clean-clone CI run and is entered here and in `signoff/pending`.

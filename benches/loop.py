@@ -29,8 +29,7 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
               oscillator's frequency at the settled vp, from its divider periods with vp's
               excursion taken out, at two vint presets; a secant on vint gives the closed
               loop's own DC state, and the runs' first divider edges the reference's phase
-              (review L3). For CI's time the two-run form takes drift_<c>_a alone and a
-              step on the characterisation's slope; the full form (make lock) takes both.
+              (review L3). The two run side by side, DRIFT_SPAN apart; both forms take both.
 Form `two-run` (CI, signoff bench `loop`):
   step_<c>    pll_core on transistors, started in lock from the drift runs' preset, STEADY
               cycles in lock, then the reference advanced by 1 ns and STEP_CYCLES more:
@@ -52,6 +51,7 @@ import argparse
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -70,8 +70,10 @@ VMID = 0.9               # the bias's vmid (docs/blocks.md): band search presets
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (the lock rows' definition)
 CYCLES = 50              # full run: comparisons after the loop closes
 HOLD_WINDOW = 32         # full run: cycles at the end over which spur, count and power are taken
-SETTLE_CYCLES = (150, 300)  # settling run lengths tried in turn until one has settled (the
-                         # integral zero's tail, about 40 cycles a time constant, sets them)
+SETTLE_CYCLES = (150, 300)  # settling run: one run of 300 cycles that halts after 150 and ends
+                         # there if settled (the integral zero's tail, about 40 cycles a time
+                         # constant, sets them; two runs of 150 and then 300 cost 10 minutes
+                         # more at ss, CI run of 854653a)
 SETTLE_WINDOW = 16       # settled: the mean error over the last 16 cycles ...
 SETTLE_TOL = 10e-12      # ... moves by less than this from the 16 before
 FIRST_ERROR = 1.2e-9     # full and settling runs: first phase error at the detector (div late)
@@ -80,7 +82,11 @@ REF_BUFFER = 0.3e-9      # the reference's kit buffer and 50 ohm: the settling r
                          # later runs take the delay that the settling run measures
 DRIFT_CYCLES = 8         # drift runs: comparisons; the frequency is taken over cycles 3 .. 7
 DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns)
-DRIFT_TOL = 0.1e6        # a preset within this of the closed loop's DC frequency needs no secant
+DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around the
+                         # characterisation's estimate (the closed loop's own point lay 0.3 ...
+                         # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a); the
+                         # two run side by side (one after the other, the second placed by the
+                         # first, cost 14 minutes more at ff)
 START_TOL = 50e-12       # step run: the first error within this of the settled offset
 STEADY = 16              # step run: reference cycles in lock before the step
 STEP_CYCLES = 12         # step run: comparisons after the 1 ns step
@@ -172,14 +178,23 @@ def ngspice_errors(log: str) -> list[str]:
 
 
 def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
-                skip: tuple = ()) -> str:
+                skip: tuple = (), early: tuple[str, object] | None = None) -> str:
     """Runs one deck. With vdd, the deck's first points (written by `control(..., first=True)`)
-    are checked while it runs, and a non-physical start stops the run (BenchError)."""
+    are checked while it runs, and a non-physical start stops the run (BenchError). With
+    early = (part_name, enough), once the deck has written <part_name>.txt (control's `part`)
+    enough(path) is asked; where it says True the run ends there (the log then ends at the
+    part, and the caller reads <part_name>.txt), else it runs to its end."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = folder / f"{name}_first.done"
     done.unlink(missing_ok=True)
+    part_done = folder / f"{early[0]}.done" if early else None
+    if part_done is not None:
+        part_done.unlink(missing_ok=True)
+        (folder / f"{name}.txt").unlink(missing_ok=True)   # absent after an early end
     checked = vdd is None
+    asked = part_done is None
+    ended_early = False
     with open(folder / f"{name}.log", "w") as logf:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=logf,
                                 stderr=subprocess.STDOUT)
@@ -192,10 +207,23 @@ def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
                     proc.kill()
                     proc.wait()
                     raise
+            if not asked and checked and part_done.exists():
+                asked = True
+                try:
+                    enough = early[1](folder / f"{early[0]}.txt")
+                except Exception:
+                    proc.kill()
+                    proc.wait()
+                    raise
+                if enough:
+                    proc.kill()
+                    proc.wait()
+                    ended_early = True
+                    break
             time.sleep(0.5)
     log = (folder / f"{name}.log").read_text()
     bad = ngspice_errors(log)
-    if proc.returncode != 0 or bad:
+    if (proc.returncode != 0 and not ended_early) or bad:
         raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): {' | '.join(bad[:3])}")
     if not checked:
         check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
@@ -203,16 +231,25 @@ def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
 
 
 def control(name: str, tran: str, probes: str, first: bool = True,
-            extra: list[str] | None = None) -> list[str]:
+            extra: list[str] | None = None, part: tuple[float, str] | None = None) -> list[str]:
     """The deck's .control block: the transient, its first three points of every vector in
-    <name>_first.txt (for check_operating_point), and the probes in <name>.txt."""
+    <name>_first.txt (for check_operating_point), and the probes in <name>.txt. With part =
+    (t, part_name), the transient also halts once past t, writes the probes so far to
+    <part_name>.txt, touches <part_name>.done and goes on (run_ngspice's `early` may end it
+    there)."""
     lines = [".control"]
     if first:
-        lines += ["stop after 3", tran, "set wr_vecnames", "set wr_singlescale",
+        lines.append("stop after 3")
+    if part is not None:
+        lines.append(f"stop when time > {part[0]:.6g}")
+    lines.append(tran)
+    if first:
+        lines += ["set wr_vecnames", "set wr_singlescale",
                   f"wrdata {name}_first.txt all", "unset wr_vecnames", "unset wr_singlescale",
                   f"shell touch {name}_first.done", "resume"]
-    else:
-        lines.append(tran)
+    if part is not None:
+        lines += [f"wrdata {part[1]}.txt {probes}", f"shell touch {part[1]}.done",
+                  "delete all", "resume"]
     lines += [f"wrdata {name}.txt {probes}"] + (extra or []) + ["quit", ".endc", ".end"]
     return lines
 
@@ -515,7 +552,7 @@ def ref_wave(rises: list[float], vdd: float) -> str:
 def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[float],
               t_close: float | None, t_stop: float, behavioural: dict | None = None,
               vp0: float | None = None, state: dict | None = None,
-              ramp_up: bool = False) -> str:
+              ramp_up: bool = False, part: tuple[float, str] | None = None) -> str:
     """pll_core (or, with `behavioural`, pll_loop with the behavioural oscillator side) with
     its logic codes through kit buffers, the reference through 50 ohm, 20 fF on each output.
     vint0 and vp0 are the preset (initial conditions); `state` the ramp run's node voltages
@@ -593,7 +630,7 @@ def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[
         # behavioural oscillator: the step control resolves the edges; 200 ps between them
         tmax = TMAX if behavioural is None else 200e-12
         body += [".options method=trap klu"]
-        body += control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.3g}", probes)
+        body += control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.3g}", probes, part=part)
     return "\n".join(body) + "\n"
 
 
@@ -625,16 +662,28 @@ def comparisons(data: dict, vdd: float, t_first: float):
 
 
 def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None, step_at=None,
-               vp0=None, state=None):
+               vp0=None, state=None, part_cycles=None, enough=None):
     """A closed-loop run whose first comparison is the reference edge at t_first (the source's
-    edge; the detector sees it a kit buffer later). The loop closes half a period before."""
+    edge; the detector sees it a kit buffer later). The loop closes half a period before.
+    With part_cycles and enough(data): the run also writes its first part_cycles comparisons
+    (<name>_<part_cycles>.txt) and ends there where enough says so. Returns the data, or with
+    part_cycles (data, the number of comparisons run for)."""
     rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
              for k in range(-1, cycles + 1)]
     t_stop = rises[-1] + 3e-9
+    part = early = None
+    if part_cycles is not None:
+        part_name = f"{name}_{part_cycles}"
+        part = (rises[part_cycles + 1] + 3e-9, part_name)
+        early = (part_name, lambda path: enough(pm.read_wrdata(path, PROBES)))
     run_ngspice(folder, name, loop_deck(env, name, band, vint0, rises, t_first - TREF / 2,
-                                        t_stop, behavioural, vp0=vp0, state=state), env["vdd"],
-                ("xosc.ph",) if behavioural else ())
-    return pm.read_wrdata(folder / f"{name}.txt", PROBES)
+                                        t_stop, behavioural, vp0=vp0, state=state, part=part),
+                env["vdd"], ("xosc.ph",) if behavioural else (), early=early)
+    if part_cycles is None:
+        return pm.read_wrdata(folder / f"{name}.txt", PROBES)
+    if (folder / f"{name}.txt").exists():
+        return pm.read_wrdata(folder / f"{name}.txt", PROBES), cycles
+    return pm.read_wrdata(folder / f"{part[1]}.txt", PROBES), part_cycles
 
 
 def settled(err, window: int = SETTLE_WINDOW, tol: float = SETTLE_TOL) -> tuple[bool, float]:
@@ -670,7 +719,8 @@ def errors_line(err) -> str:
 
 def settle_run(env, folder, ch, t_d1, state=None) -> dict:
     """The settling run (pll_loop on transistors, oscillator side behavioural), started like
-    the full run with a first error of over 1 ns, run until settled (SETTLE_CYCLES in turn)."""
+    the full run with a first error of over 1 ns, run until settled: SETTLE_CYCLES[1] cycles,
+    ended after SETTLE_CYCLES[0] where those have settled."""
     c = env["corner"]
     vdd = env["vdd"]
     beh = {"fc": ch["f_ref"], "vc": ch["vint"], "k1": ch["kvi"], "k2": float(ch["coef"][0]),
@@ -681,15 +731,24 @@ def settle_run(env, folder, ch, t_d1, state=None) -> dict:
     # FIRST_ERROR earlier (at the source: the reference buffer adds its delay at the detector)
     beh["ph0"] = NDIV - ch["f_ref"] * t_d1
     t_first = t_d1 - FIRST_ERROR - REF_BUFFER
-    for n, cycles in enumerate(SETTLE_CYCLES):
-        name = f"settle_{c}" if n == 0 else f"settle_{c}_{cycles}"
-        data = run_closed(env, folder, name, ch["band"], vint, t_first, cycles, beh, state=state)
+    name = f"settle_{c}"
+    short, full = SETTLE_CYCLES
+
+    def has_settled(data: dict) -> bool:
         ref, err = comparisons(data, vdd, t_first)
-        if ref.size < cycles:
-            raise BenchError(f"{name}: only {ref.size} comparisons")
-        ok, drift = settled(err)
-        if ok:
-            break
+        try:
+            return ref.size >= short and settled(err)[0]
+        except pm.MeasureError:
+            return False      # too few comparisons to tell: the run goes on to its end
+    # one run of the longer length, which halts after the shorter and ends there if settled
+    data, cycles = run_closed(env, folder, name, ch["band"], vint, t_first, full, beh,
+                              state=state, part_cycles=short, enough=has_settled)
+    ref, err = comparisons(data, vdd, t_first)
+    if ref.size < cycles:
+        raise BenchError(f"{name}: only {ref.size} comparisons")
+    ok, drift = settled(err)
+    if cycles == short:
+        name = f"{name} (its first {short} cycles)"
     win = ref[-SETTLE_WINDOW - 1:]
     vp_mean = pm.window_mean(data["time"], data["vp"], win[0], win[-1])
     return {"name": name, "err": err, "settled": ok, "drift_s": drift,
@@ -736,20 +795,24 @@ def secant(x_a: float, g_a: float, x_b: float, g_b: float, slope_guess: float) -
     return x_a - g_a / slope
 
 
-def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None, runs_wanted: int = 2) -> dict:
-    """The closed loop's own DC state for the transistor runs (review L3): one or two short
-    closed runs, each started at the settled offset; the oscillator's frequency at the settled
-    vp from each (drift_measure); a secant on vint for 800 MHz. Returns band, trim, vint (the
+def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None) -> dict:
+    """The closed loop's own DC state for the transistor runs (review L3): two short closed
+    runs at once, at vint presets DRIFT_SPAN apart around the characterisation's estimate, each
+    started at the settled offset; the oscillator's frequency at the settled vp from each
+    (drift_measure); a secant on vint for 800 MHz (drift_preset). Returns band, trim, vint (the
     preset, initial condition), vp (the settled mean, initial condition), t_first (the
     reference source's edge for a first error equal to the settled offset) and the runs."""
     c = env["corner"]
     vdd = env["vdd"]
     offset = lock["offset_s"]
-    v_a = ch["vint"] - ch["dv_start"]
-    t_a = t_d1 - offset - lock["buffer"]
-    runs = []
-    v, t_src = v_a, t_a
-    for tag in ("a", "b")[:runs_wanted]:
+    v_c = ch["vint"] - ch["dv_start"]
+    t_c = t_d1 - offset - lock["buffer"]
+
+    def one(tag: str, dv: float) -> dict:
+        v = v_c + dv
+        # every oscillator edge moves with the frequency from the ring's start on: the
+        # reference moves with the divider's expected first edge
+        t_src = t_c - (t_d1 - T_RING) * ch["kvi"] * dv / FTARGET
         name = f"drift_{c}_{tag}"
         data = run_closed(env, folder, name, ch["band"], v, t_src, DRIFT_CYCLES,
                           vp0=lock["vp"], state=state)
@@ -758,40 +821,35 @@ def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None, runs_wanted
         d.update({"name": name, "preset": v, "t_src": t_src,
                   "t_div0": float(ref[0] + err[0]), "buffer": float(ref[0] - t_src),
                   "err": err})
-        runs.append(d)
-        g = d["f_hz"] - FTARGET
-        if tag == "a":
-            if abs(g) <= DRIFT_TOL:
-                break
-            v = v_a - g / ch["kvi"]
-            # every oscillator edge moves with the frequency from the ring's start on
-            t_src = t_a + (t_d1 - T_RING) * g / FTARGET
-    # the secant is on the preset itself: the ring's start, the wake's hand-over of vi and the
-    # closing's charge move vint alike in every run
-    a = runs[0]
-    if len(runs) == 1:
-        # one run: within DRIFT_TOL it is the preset; else a step on the characterisation's
-        # slope (review L3 allows one or two short closed runs; both forms ask for two, and
-        # the second is left out only where the first is already within DRIFT_TOL)
-        g_a = a["f_hz"] - FTARGET
-        vint = a["preset"] if abs(g_a) <= DRIFT_TOL else a["preset"] - g_a / ch["kvi"]
-    else:
-        b = runs[1]
-        vint = secant(a["preset"], a["f_hz"] - FTARGET, b["preset"], b["f_hz"] - FTARGET,
-                      ch["kvi"])
-    last = runs[-1]
-    # first divider edge: every oscillator edge from the ring's start moves with the frequency
-    # (the straight line through the two runs' first edges, unless it is far from that slope:
-    # an edge that crossed the divider's release moves by a whole period)
-    s = -(last["t_div0"] - T_RING) * ch["kvi"] / FTARGET
-    if len(runs) == 2 and runs[1]["preset"] != runs[0]["preset"]:
-        s2 = (runs[1]["t_div0"] - runs[0]["t_div0"]) / (runs[1]["preset"] - runs[0]["preset"])
-        if s2 / s > 1 / 3 and s2 / s < 3:
-            s = s2
-    t_div0 = last["t_div0"] + s * (vint - last["preset"])
-    t_first = t_div0 - offset - last["buffer"]
+        return d
+    # the two runs need nothing from each other: they run side by side (one ngspice each)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(one, "a", -DRIFT_SPAN / 2), pool.submit(one, "b", DRIFT_SPAN / 2)]
+        runs = [j.result() for j in jobs]
+    vint, t_first = drift_preset(runs, ch["kvi"], offset)
     return {"band": ch["band"], "trim": TRIM, "vint": float(vint), "vp": lock["vp"],
             "t_first": float(t_first), "offset_s": offset, "runs": runs}
+
+
+def drift_preset(runs: list[dict], kvi: float, offset: float) -> tuple[float, float]:
+    """From two drift runs (each with its preset, f_hz at the settled vp, first divider edge
+    t_div0 and the reference buffer's delay): the vint preset for 800 MHz by the secant (on the
+    preset itself: the ring's start, the wake's hand-over of vi and the closing's charge move
+    vint alike in every run), and the reference source's first edge for a first error equal to
+    offset, from the straight line through the runs' first divider edges taken at that vint
+    from the run nearer to it (the characterisation's slope where the line is far from it: an
+    edge that crossed the divider's release moves by a whole period)."""
+    if len(runs) != 2 or runs[0]["preset"] == runs[1]["preset"]:
+        raise pm.MeasureError("drift runs: need two at different presets")
+    a, b = runs
+    vint = secant(a["preset"], a["f_hz"] - FTARGET, b["preset"], b["f_hz"] - FTARGET, kvi)
+    near = min(runs, key=lambda r: abs(r["preset"] - vint))
+    s = -(near["t_div0"] - T_RING) * kvi / FTARGET
+    s2 = (b["t_div0"] - a["t_div0"]) / (b["preset"] - a["preset"])
+    if 1 / 3 < s2 / s < 3:
+        s = s2
+    t_div0 = near["t_div0"] + s * (vint - near["preset"])
+    return float(vint), float(t_div0 - offset - near["buffer"])
 
 
 def drift_notes(pre: dict) -> list[str]:
@@ -867,7 +925,7 @@ def two_run_form(env, folder, ch, t_d1, state=None):
     # two drift runs, as the full form: with one, the first divider edge's move with vint is
     # only estimated from the characterisation's slope, and step_ff started 54 ps off the
     # settled offset (CI run of d60772e, 19:13Z); with two it is measured
-    pre = preset_from_drift(env, folder, ch, t_d1, s, state, runs_wanted=2)
+    pre = preset_from_drift(env, folder, ch, t_d1, s, state)
     notes += drift_notes(pre)
     st = step_run(env, folder, pre, state)
     notes += [f"# run {st['run']} (transistors, {pm.netlist_source()}): started from band {st['band']}, trim "

@@ -382,3 +382,109 @@ def test_the_second_bench_waits_for_the_first_ones_fit(tmp_path, monkeypatch):
     got["loop"] = pll.shared_fit(lp, lp["dir"] / "blockfit")[0]
     t.join()
     assert calls == ["model"] and got == {"m": {"kvi": 2.0}, "loop": {"kvi": 2.0}}
+
+
+# ---- a run that halts part-way and ends there when its caller has enough (settling run)
+
+# a 1 MHz sine into a 300-section RC ladder: some 4 s to 40 us, the part written in a
+# fraction of that, so the bench's poll sees the part long before the end
+RC_DECK = "part-way test: an RC ladder\nV1 n0 0 sin(0 1 1e6)\n" + "".join(
+    f"R{k} n{k} n{k + 1} 1k\nC{k} n{k + 1} 0 1p\n" for k in range(300)) + "Rb n300 b 1\nCb b 0 1p\n"
+
+
+def test_control_writes_the_part_then_goes_on():
+    lines = loop.control("run", "tran 1n 5e-6", "v(b)", first=True, part=(2e-6, "run_150"))
+    i = lines.index
+    assert i("stop after 3") < i("stop when time > 2e-06") < i("tran 1n 5e-6")
+    assert i("shell touch run_first.done") < i("wrdata run_150.txt v(b)") \
+        < i("shell touch run_150.done") < i("delete all") < i("wrdata run.txt v(b)")
+    assert lines.count("resume") == 2
+    # without a part nothing halts but the first points
+    plain = loop.control("run", "tran 1n 5e-6", "v(b)", first=True)
+    assert not any(ln.startswith("stop when") for ln in plain) and plain.count("resume") == 1
+
+
+@pytest.mark.parametrize("enough", [True, False])
+def test_run_ngspice_ends_at_the_part_only_when_enough(tmp_path, enough):
+    seen = []
+    deck = RC_DECK + "\n".join(loop.control("rc", "tran 1n 40e-6 0 1n", "v(b)", first=False,
+                                            part=(2e-6, "rc_part"))) + "\n"
+
+    def judge(path):
+        t = np.loadtxt(path)[:, 0]
+        seen.append(float(t[-1]))
+        return enough
+    loop.run_ngspice(tmp_path, "rc", deck, early=("rc_part", judge))
+    assert len(seen) == 1 and 2e-6 <= seen[0] < 2.1e-6        # asked once, at the part
+    assert (tmp_path / "rc_part.txt").exists()
+    assert (tmp_path / "rc.txt").exists() is (not enough)
+    if not enough:
+        assert np.loadtxt(tmp_path / "rc.txt")[-1, 0] == pytest.approx(40e-6)
+
+
+def test_run_ngspice_with_a_part_still_fails_on_an_error(tmp_path):
+    deck = RC_DECK + "R2 b 0 {nosuchparam}\n" + "\n".join(
+        loop.control("rc", "tran 1n 40e-6 0 1n", "v(b)", first=False, part=(2e-6, "rc_part"))) + "\n"
+    with pytest.raises(loop.BenchError):
+        loop.run_ngspice(tmp_path, "rc", deck, early=("rc_part", lambda path: True))
+
+
+# ---- the preset from the two drift runs (run side by side)
+
+def _drift_run(v, kvi=1.2e9, v0=1.0442, t0=140e-9, s=-190e-12 / 1e-3, buffer=0.31e-9):
+    return {"preset": v, "f_hz": loop.FTARGET + kvi * (v - v0), "t_div0": t0 + s * (v - v0),
+            "buffer": buffer}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_drift_preset_known_answer_in_either_order(order):
+    runs = [_drift_run(1.0440 - 1e-3), _drift_run(1.0440 + 1e-3)]
+    runs = [runs[i] for i in order]
+    vint, t_first = loop.drift_preset(runs, 1.1e9, offset=60e-12)
+    assert vint == pytest.approx(1.0442, abs=1e-7)
+    # at the root the first divider edge is t0; the source leads it by offset and buffer
+    assert t_first == pytest.approx(140e-9 - 60e-12 - 0.31e-9, abs=1e-13)
+
+
+def test_drift_preset_root_outside_the_pair_and_sign_of_the_edge_slope():
+    runs = [_drift_run(1.0400), _drift_run(1.0420)]         # root 2.2 mV above the upper run
+    vint, t_first = loop.drift_preset(runs, 1.1e9, offset=0.0)
+    assert vint == pytest.approx(1.0442, abs=1e-7)
+    assert t_first == pytest.approx(140e-9 - 0.31e-9, abs=1e-13)   # higher vint: earlier edge
+
+
+def test_drift_preset_falls_back_to_the_characterisation_slope():
+    a, b = _drift_run(1.0432), _drift_run(1.0452)
+    b["t_div0"] += 1.25e-9          # b's first edge crossed the release: a whole period later
+    vint, t_first = loop.drift_preset([a, b], 1.2e9, offset=0.0)
+    near = a if abs(a["preset"] - vint) < abs(b["preset"] - vint) else b
+    s = -(near["t_div0"] - loop.T_RING) * 1.2e9 / loop.FTARGET
+    assert t_first == pytest.approx(near["t_div0"] + s * (vint - near["preset"]) - near["buffer"])
+
+
+def test_drift_preset_refuses_one_run_or_equal_presets():
+    with pytest.raises(pm.MeasureError):
+        loop.drift_preset([_drift_run(1.044)], 1.1e9, 0.0)
+    with pytest.raises(pm.MeasureError):
+        loop.drift_preset([_drift_run(1.044), _drift_run(1.044)], 1.1e9, 0.0)
+
+
+def test_preset_from_drift_places_both_runs_and_moves_the_reference_with_them(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_closed(env, folder, name, band, v, t_src, cycles, **kw):
+        seen[name] = (v, t_src)
+        return {"v": v, "t": t_src}
+    monkeypatch.setattr(loop, "run_closed", fake_closed)
+    monkeypatch.setattr(loop, "comparisons", lambda data, vdd, t: (np.array([t]), np.array([0.0])))
+    kvi = 1.2e9
+    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, vp: {
+        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442), "first_s": 0.0})
+    ch = {"vint": 1.0450, "dv_start": 0.0008, "kvi": kvi, "kvp": 170e6, "band": 0}
+    lock = {"offset_s": 60e-12, "buffer": 0.3e-9, "vp": 0.9}
+    pre = loop.preset_from_drift({"corner": "tt", "vdd": 1.8}, tmp_path, ch, 140e-9, lock)
+    (va, ta), (vb, tb) = seen["drift_tt_a"], seen["drift_tt_b"]
+    assert va == pytest.approx(1.0442 - 1e-3) and vb == pytest.approx(1.0442 + 1e-3)
+    assert tb < ta          # the faster run's reference comes earlier, with its divider
+    assert ta - tb == pytest.approx((140e-9 - loop.T_RING) * kvi * 2e-3 / loop.FTARGET)
+    assert pre["vint"] == pytest.approx(1.0442, abs=1e-7)

@@ -706,10 +706,12 @@ def wake_times() -> tuple[float, float]:
 
 
 def wake_deck(env: dict, name: str, band: int, vint: float, trim: int = TRIM_NOMINAL,
-              ring_vco_file: Path | None = None) -> str:
+              ring_vco_file: Path | None = None, source_stepping: bool = False) -> str:
     """pll_core in standby at the lock point (op), then ring_on rises at T_ON; div_rst_b rises
     0.3 ns after a rising reference edge (the logic's flip-flop), REL_AFTER later; pfd_rst,
-    cp_en and hold stay in standby (the loop would close on the next falling edge)."""
+    cp_en and hold stay in standby (the loop would close on the next falling edge). With
+    source_stepping the operating point skips Newton from the guesses and gmin stepping and
+    raises the supplies from zero (ngspice's source stepping), as a supply ramp would."""
     vdd = env["vdd"]
     t_rel, t_stop = wake_times()
     rises = [T_REF0 + k * TREF for k in range(int(t_stop / TREF) + 2)]
@@ -736,8 +738,21 @@ def wake_deck(env: dict, name: str, band: int, vint: float, trim: int = TRIM_NOM
              guesses(core_guess())]
     probes = ("v(lo_i_p) v(div) v(ring_on) v(div_rst_b) v(xpll.xosc.vring) v(xpll.vint) "
               "v(xpll.vcopy) v(xpll.xloop.vmid)")
-    body += footer(f"tran 5p {t_stop:.6g} 0 {TMAX_WAKE:.3g}", probes, name)
+    foot = footer(f"tran 5p {t_stop:.6g} 0 {TMAX_WAKE:.3g}", probes, name)
+    if source_stepping:
+        foot[0] = ".options method=trap klu noopiter gminsteps=0"
+    body += foot
     return "\n".join(body) + "\n"
+
+
+def standby_physical(folder: Path, name: str, vdd: float) -> tuple[bool, dict]:
+    """The wake run's starting state (its first point: pll_core in standby) within the rails,
+    as the loop bench asks of its own runs (review L4): vring, vint, vcopy and vmid each
+    between -lp.OP_MARGIN and vdd + lp.OP_MARGIN. Returns (physical, those values)."""
+    d = read_run(folder, name, WAKE_PROBES)
+    first = {k: float(d[k][0]) for k in ("vring", "vint", "vcopy", "vmid")}
+    ok = all(-lp.OP_MARGIN <= v <= vdd + lp.OP_MARGIN for v in first.values())
+    return ok, first
 
 
 WAKE_PROBES = ["lo_i_p", "div", "ring_on", "div_rst_b", "vring", "vint", "vcopy", "vmid"]
@@ -899,6 +914,22 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
                                  *tune_decks(env, c, [v6]),
                                  (n["hold"], hold_deck(env, n["hold"], vlock)),
                                  (n["ctl"], ctl_deck(env, n["ctl"], band, vlock))], times, reuse))
+    ok, first = standby_physical(folder, n["wake"], vdd)
+    if not ok:
+        # gmin stepping can end on the kit resistors' non-physical branch (wake_ff125 of the
+        # CI run of 854653a: vring 2.178 V in standby at vdd 1.89 V, then a 0.46 V "dip"):
+        # the same deck again with source stepping, which follows the supplies up from zero
+        bad = ", ".join(f"{k} {v:.3f} V" for k, v in first.items())
+        t0 = time.time()
+        logs[n["wake"]] = run_deck(folder, n["wake"], wake_deck(env, n["wake"], band, vlock,
+                                                                source_stepping=True))
+        times[n["wake"]] = times.get(n["wake"], 0.0) + time.time() - t0
+        ok, first = standby_physical(folder, n["wake"], vdd)
+        if not ok:
+            raise FitError(f"{n['wake']}: a non-physical standby state with gmin and with source "
+                           "stepping: " + ", ".join(f"{k} {v:.3f} V" for k, v in first.items()))
+        notes.append(f"# run {n['wake']}: its first operating point (gmin stepping) lay outside "
+                     f"the rails ({bad}); run again from source stepping: vring {first['vring']:.4f} V")
     table = tuning_table(folder, c, vdd, notes, vints)
 
     # ---- pumps and calibration

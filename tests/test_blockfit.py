@@ -286,3 +286,36 @@ def test_window_frequency_drift_ignores_edge_read_errors_and_keeps_a_trend():
     # the same outputs with the period growing by 3 % over the window: seen as about 3 %
     grow = [np.cumsum(np.r_[k * 0.375e-9, 1.5e-9 * (1 + 0.03 * np.arange(7) / 6)]) for k in range(4)]
     assert bf.window_frequency(grow, 0, 14e-9)[1] == pytest.approx(0.03, rel=0.15)
+
+
+# ---------------------------------------------------------------- the wake run's standby state
+
+def _wake_file(path, vring0, vdd=1.89):
+    t = np.linspace(0, 20e-9, 50)
+    cols = {"lo_i_p": 0 * t, "div": 0 * t, "ring_on": 0 * t, "div_rst_b": 0 * t,
+            "vring": np.full_like(t, vring0), "vint": np.full_like(t, 0.93),
+            "vcopy": np.full_like(t, 0.93), "vmid": np.full_like(t, 0.90)}
+    rows = np.column_stack([np.column_stack([t, cols[k]]) for k in bf.WAKE_PROBES])
+    np.savetxt(path, rows)
+
+
+@pytest.mark.parametrize("vring0,ok", [(1.4635, True), (2.178, False), (-0.3, False)])
+def test_standby_physical_refuses_a_node_beyond_a_rail(tmp_path, vring0, ok):
+    _wake_file(tmp_path / "wake_ff125.txt", vring0)
+    got, first = bf.standby_physical(tmp_path, "wake_ff125", 1.89)
+    assert got is ok and first["vring"] == pytest.approx(vring0)
+
+
+def test_standby_physical_missing_run_fails(tmp_path):
+    with pytest.raises(bf.FitError):
+        bf.standby_physical(tmp_path, "wake_ff125", 1.89)
+
+
+def test_wake_deck_source_stepping_option():
+    env = {"vdd": 1.89, "header": "h.spice", "netlist": "c.spice", "corner": "ff"}
+    plain = bf.wake_deck(env, "wake_x", 0, 0.93)
+    src = bf.wake_deck(env, "wake_x", 0, 0.93, source_stepping=True)
+    assert ".options method=trap klu\n" in plain and "gminsteps" not in plain
+    assert ".options method=trap klu noopiter gminsteps=0\n" in src
+    assert plain.replace(".options method=trap klu\n", "") == \
+        src.replace(".options method=trap klu noopiter gminsteps=0\n", "")

@@ -52,63 +52,61 @@ transistor block benches on the extracted core). Corners: tt (1.8 V, 27 °C), ss
 | vco_high_end (MHz) | ≥ 800 | 1052.0 | 835.4 | 1351.1 | extracted, vco |
 | vco_high_end_cold (MHz, ss −40 °C) | ≥ 800 | | 848.6 | | extracted, vco |
 | band_overlap (%) | ≥ 15 | 97.8 | 98.2 | 97.8 | extracted, vco |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.86 | **1.19** ² | 1.93 | model (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.24 | 2.12 | **3.00** ³ | model (model) |
-| phase_margin (°) | ≥ 55 | 63.2 | 64.1 | 59.6 | model (model) |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.87 | **1.18** ² | 1.88 | model (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.21 | 2.28 | **3.00** ³ | model (model) |
+| phase_margin (°) | ≥ 55 | 63.6 | 64.1 | 59.7 | model (model) |
 | wake (µs, ff 125 °C) | ≤ 3 | | | 1.42 ⁴ | model with the hold and wake benches (model) |
-| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 9.07 ⁵ | | | model estimate from .noise and the ISF (model) |
-| lock_typical, lock_corners (cycles) | ≥ 32 | 136 | 276 | 143 | extracted + behavioural oscillator, settle_<c> (loop) |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 8.93 ⁵ | | | model estimate from .noise and the ISF (model) |
+| lock_typical, lock_corners (cycles) | ≥ 32 | 137 | 276 | 143 | extracted + behavioural oscillator, settle_<c> (loop) |
 | lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | extracted, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 61.7 | 39.9 | 91.0 | extracted, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −66.7 | −66.6 | −58.8 | extracted, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 62.6 | **182.9** ⁷ | 18.5 | extracted + behavioural oscillator, settle_<c> (loop) |
+| lock_correction (%) | ≥ 10 | 63.0 | 41.7 | 90.6 | extracted, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −63.9 | −74.9 | −54.6 | extracted, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 31.3 | 89.3 ⁷ | 16.5 | extracted + behavioural oscillator, settle_<c> (loop) |
 | power (mW) | ≤ 14 | 5.56 | 5.44 | 6.02 | extracted, step_<c> (loop) |
-| model_agreement (%) | ≤ 20 | 3.6 | 11.9 | 8.6 | model fitted beside the runs against step_<c> (loop) |
+| model_agreement (%) | ≤ 20 | 2.4 | 9.7 | 8.5 | model fitted at the corner against step_<c> (loop) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
-| jitter_stretch (ps, stretch) | ≤ 9 | 9.07 ⁵ | | | model estimate (model) |
+| jitter_stretch (ps, stretch) | ≤ 9 | 8.93 ⁵ | | | model estimate (model) |
 | supply, pump mismatch, quadrature, flow rows | | not built | | | `signoff/pending` |
 
 Where each figure comes from:
-- **core_fmax**: `signoff run signoff/ring_core.toml` (00:53Z), which also passed DRC (kit
-  KLayout deck and Magic's full rules) and LVS for ring_cell, cap_bank and ring_core, and
-  caught the layout fault (`tests/faults/ring_core_bank_via_missing.patch`, by LVS).
-  Extracted-to-schematic ratio 0.917 / 0.928 / 0.893: `docs/layout.md`.
-- **vco rows**: the CI run of commit ac78258 on a clean clone (01:59Z). Kvp and Kvi at the
-  800 MHz lock point (band 0): tt 172 and 1117 MHz/V (vint 1.053 V), ss 76 and 811 MHz/V
-  (1.257 V), ss −40 °C 27 and 748 MHz/V (1.226 V), ff 441 and 1916 MHz/V (0.891 V).
-- **model rows**: tt, ss and ff −40 °C from the same CI run. ² At ss, N = 16 locks at vint
-  1.253 V where Kvp is 74 MHz/V and needs 4.0 × the nominal Ip, beyond the DAC's 3 ×
-  (`signoff/pending`, `docs/failures/trim-range.md`); on the schematic it was 1.65 MHz. ³ At
-  ff, N = 8 (400 MHz, band 7, Kvp 480 MHz/V) needs 0.37 × the nominal Ip, under the DAC's 0.5 ×
-  (3.25 MHz on the schematic). ⁴ ff 125 °C: that CI run printed no model row there (an
-  abandoned gmin trial's error line voided the wake run; `docs/failures/drawn-core-benches.md`);
-  after the fix, `signoff sim signoff/pll.toml model --corner ff --at temp=125` (03:35Z):
-  bandwidth 1.91 … 2.27 MHz, margin 62.5°, wake 1.42 µs, droop over 1 ms plus start error
-  4.55 mV against 8 mV. ⁵ The jitter of the first CI run on the drawn core (commit c579b84,
-  00:55Z; in the run of ac78258 the jitter's gain run hit the jitter bench's own 1200 s limit
-  beside the busy CI, now removed): 9.07 ps rms; the stretch limit of 9 ps is missed by
-  0.07 ps.
+- **core_fmax**: `signoff run signoff/ring_core.toml`, which also passed DRC (kit KLayout deck
+  and Magic's full rules) and LVS for ring_cell, cap_bank and ring_core, and caught the layout
+  fault (`tests/faults/ring_core_bank_via_missing.patch`, by LVS); the same figures in the
+  clean-clone CI runs of commits 854653a and d89661a. Extracted-to-schematic ratio 0.917 /
+  0.928 / 0.893: `docs/layout.md`.
+- **vco rows**: the clean-clone CI run of commit d89661a (08:25Z), the same as in the runs of
+  ac78258 and 854653a. Kvp and Kvi at the 800 MHz lock point (band 0): tt 172 and 1117 MHz/V
+  (vint 1.053 V), ss 76 and 811 MHz/V (1.257 V), ss −40 °C 27 and 748 MHz/V (1.226 V), ff 441
+  and 1916 MHz/V (0.891 V).
+- **model rows**: tt, ss and ff −40 °C from the same CI run (the model and loop benches of one
+  run share the fit at each corner). ² At ss, N = 16 locks at vint 1.256 V where Kvp is about
+  74 MHz/V and needs 4.0 × the nominal Ip, beyond the DAC's 3 × (`signoff/pending`,
+  `docs/failures/trim-range.md`); on the schematic it was 1.65 MHz. ³ At ff, N = 8 (400 MHz,
+  band 7, Kvp 480 MHz/V) needs 0.37 × the nominal Ip, under the DAC's 0.5 × (3.25 MHz on the
+  schematic). ⁴ ff 125 °C, same CI run: bandwidth 1.87 … 2.29 MHz, margin 62.4°, droop over
+  1 ms plus start error 4.55 mV against 8 mV; its wake run's first operating point (gmin
+  stepping) put vring at 2.178 V and ran again from source stepping (vring 1.4635 V in standby,
+  dip 16.8 mV; `docs/failures/drawn-core-benches.md`). ⁵ 8.93 ps rms: ring 5.29, vreg 5.12,
+  bias and vmid 4.71, ctl_comp's vi copy 1.59, pumps 0.76 ps; the stretch limit of 9 ps is met
+  (9.07 ps before cp_int's follower was mended).
 - **loop rows** (two-run form: supply ramp, characterisation, align, settling run until
-  settled, two drift runs, step run in lock): tt from the CI run of ac78258 on the extracted
-  core: settle_tt 136 locked cycles, settled; step_tt started in lock (68 ps against the
-  settled 63 ps); model agreement 3.6 % on the same 1 ns step. ss from the same CI run:
-  settle_ss_300 276 locked cycles, settled; step_ss started in lock (183 against 183 ps); model
-  agreement 11.9 %. ⁷ On the drawn core 800 MHz locks at ss at vint 1.253 V (1.19 V on the
-  schematic, where the offset was 90.3 ps), near the top of cp_int's range; the pumps' balance
-  there is not yet measured (`signoff/pending`). ff from the same CI run: settle_ff 143 locked
-  cycles, settled; step_ff started in lock (23 against 18 ps); model agreement 8.6 %. The loop
-  benches at ss and ff took over two hours in that run (their limit was 110 minutes, now 150).
-- **logic rows**: the CI runs above (`tb/run_logic.py`, 11 cases, 90 s).
+  settled, two drift runs side by side, step run in lock): from the same CI run. settle_tt
+  ended after its first 150 cycles, settled; settle_ss ran its 300 cycles; settle_ff its first
+  150. Each step run started in lock: step_tt 20 ps against the settled 31 ps, step_ss 90 against 89 ps, step_ff 6 against 17 ps (band 1); over their 16 steady cycles the errors stay within 12, 5 and 31 ps of those offsets. In drift_tt_b and drift_ff_a the divider's first edge crossed its release (a first error a whole oscillator period off, 1327 and −1275 ps): the preset took the first-edge line from the other run with the characterisation's slope, and the secant used both runs' frequencies, the crossed run's pulled by its start (`docs/failures/drawn-core-benches.md`). ⁷ 182.9 ps before cp_int's vdump follower was mended (its low-Vt loads keep
+  vdump within −7 … +12 mV of vcp up to the clamp; with regular loads it fell 32 mV below at
+  vint 1.25 V at ss): `docs/failures/static-phase-error-ss-drawn-core.md`.
+- **logic rows**: the same CI run (`tb/run_logic.py`, 11 cases).
 
 **Full transistor lock at tt** (`make lock`, run full_tt, 02:42Z, `docs/runs/lock_tt.txt`;
-transistors with the ring core extracted): preset from the closed loop's own drift
-(drift_tt_a/b, a secant on vint), first error 1198 ps, falling smoothly through zero at cycle
-26 to about −120 ps: the last **36** of 50 cycles count as locked (32 needed); count error 0,
-correction 58.8 %, spur −52.9 dBc, 5.56 mW. The 50 cycles end before the integral path settles
-(its last-16-cycle mean still moving), so no static phase error is printed from it. 107 min on
-one thread beside a CI run (67 … 83 min on the schematic), so CI keeps the two-run form.
+transistors with the ring core extracted, before cp_int's follower was mended): preset from the
+closed loop's own drift (drift_tt_a/b, a secant on vint), first error 1198 ps, falling smoothly
+through zero at cycle 26 to about −120 ps: the last **36** of 50 cycles count as locked (32
+needed); count error 0, correction 58.8 %, spur −52.9 dBc, 5.56 mW. The 50 cycles end before
+the integral path settles (its last-16-cycle mean still moving), so no static phase error is
+printed from it. 107 min on one thread beside a CI run (67 … 83 min on the schematic), so CI
+keeps the two-run form.
 
 **Logic**: pll_ctrl synthesises to sky130_fd_sc_hd in Yosys with no latch: 2663 cells,
 23 895 µm² (typical Liberty; `make synth`). The logic bench passes its 11 cases (cold start at
@@ -118,15 +116,15 @@ threshold, late and early divider, bands overlapping 15 %, manual mode, trim out
 three failed recalibrations); its planted fault (`tests/faults/logic_wide_level_sampled.patch`)
 is caught.
 
-**CI time**: the project's CI of commit 414a356 (schematic) passed in 74 min (4458 s). On the
-drawn core the benches are slower (the fit's tuning runs are longer, the extracted netlist
-larger): on this machine the clean-clone CI run of commit ac78258 (01:59Z, beside a `make lock`
-and two designer's runs) had its loop benches at ss and ff still in their step runs after
-110 minutes; the loop bench's limit is now 150 minutes and the model bench's 130. That run
-cannot end better than SIGNOFF FAIL: it printed no jitter at tt and no model row at ff 125 °C
-(both mended since, see ⁴ and ⁵) and bandwidth_low at ss was not yet on the pending list; the
-commits after it have had no full CI run here. The model-bench fault is
-left out for time (`signoff/pending`); the 45 minutes the plan aims at are not reached.
+**CI time**: the project's CI of commit 414a356 (schematic) passed in 74 min (4458 s); that of
+d053d38, the first on the drawn core, did not finish within its 7200 s. On this machine the
+clean-clone run of commit 854653a (one fit a corner shared by the model and loop benches) took
+135 min, its last 40 beside the next CI run; its sign-off of pll.toml ended SIGNOFF FAIL for
+the wake row alone (mended in d89661a). The run of d89661a (drift runs side by side, the
+settling run ending where it has settled): 101 min 31 s, SIGNOFF OPEN for pll.toml (everything failed on `signoff/pending`) and SIGNOFF PASS for ring_core.toml, its first 35 minutes beside the end of the run before; its loop benches took 72, 61 and 73 minutes at tt, ss and ff (85, 89 and 112 before). The longest chain is the loop bench at ff,
+which starts when the vco bench's runs leave the cores (sign-off starts the benches in the
+order of the rows) and then runs its transistor runs one after another (step_ff about 35
+minutes); the 30 minutes the plan aims at are not reached.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 
@@ -166,4 +164,4 @@ that failed is on `signoff/pending`, which CI prints.
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending` with its reason. In short: the trim's reach (bandwidth_high at ff, the quantised trim at ss), the noise budgets of vreg, bias and ring, the supply, pump and quadrature benches, the OpenROAD flow, the datasheet and two faults come in later work.
+Everything not met or not built stands in `signoff/pending` with its reason. In short: the trim's reach (bandwidth_low at ss, bandwidth_high at ff, the trim's code at ss N = 15), the noise budgets of vreg and bias, the supply, pump and quadrature benches, the OpenROAD flow, the datasheet and two faults come in later work.

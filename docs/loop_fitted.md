@@ -2,14 +2,14 @@
 
 | corner | band | Kvp (MHz/V) | Kvi (MHz/V) | code | Ip (µA) | fc (MHz) | fz (kHz) | fp (MHz) | −3 dB (MHz) | margin (°) | −3 dB, rows (MHz) | least margin, row (°) | −3 dB, every band (MHz) | trim misses, every band |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 °C) | 0 | 165 | 1187 | 10 | 139.0 | 1.31 | 147 | 7.34 | 2.00 | 68.3 | 1.86 … 2.24 | 63.2 | 1.13 … 3.27 | 10 of 71 |
-| ss (1.71 V, 125 °C) | 0 | 74 | 782 | 15 | 167.3 | 0.82 | 128 | 5.71 | 1.19 | 69.6 | 1.19 … 2.12 | 64.1 | 1.19 … 2.48 | 14 of 51 |
-| ff (1.89 V, -40 °C) | 0 | 459 | 1837 | 2 | 63.8 | 1.46 | 273 | 9.75 | 2.25 | 65.6 | 1.93 … 3.00 | 59.6 | 1.86 … 5.47 | 20 of 72 |
-| ff (1.89 V, 125 °C) | 0 | 284 | 1486 | 4 | 88.3 | 1.26 | 287 | 9.73 | 1.91 | 65.1 | 1.91 … 2.27 | 62.5 | 1.80 … 3.84 | 7 of 72 |
+| tt (1.8 V, 27 °C) | 0 | 169 | 1174 | 10 | 139.0 | 1.34 | 141 | 7.34 | 2.06 | 68.3 | 1.87 … 2.21 | 63.6 | 1.14 … 3.31 | 10 of 71 |
+| ss (1.71 V, 125 °C) | 0 | 74 | 783 | 15 | 167.3 | 0.82 | 128 | 5.71 | 1.18 | 69.6 | 1.18 … 2.28 | 64.1 | 1.18 … 2.51 | 13 of 51 |
+| ff (1.89 V, -40 °C) | 0 | 473 | 1837 | 1 | 51.1 | 1.23 | 331 | 9.75 | 1.88 | 63.5 | 1.88 … 3.00 | 59.7 | 1.85 … 5.47 | 20 of 72 |
+| ff (1.89 V, 125 °C) | 0 | 281 | 1396 | 4 | 88.3 | 1.24 | 273 | 9.73 | 1.87 | 65.7 | 1.87 … 2.29 | 62.4 | 1.73 … 3.84 | 7 of 72 |
 
 At 800 MHz (N = 16) in the band that the band search keeps, after the gain trim; the rows' extremes over every channel N = 8 … 16 at the band that the band search keeps for it, and the same over every band that reaches each channel (judged by no row). Source: model (model/rows.py with the parameters below).
 
-- tt: `docs/runs/params_tt.json`, from runs ramp_tt, tune_tt27_v0500, tune_tt27_v0700, tune_tt27_v0900, tune_tt27_v1050, tune_tt27_v1100, tune_tt27_v1300, pumps_tt27, filter_tt27, pfd_tt27, div_tt27, fmax_tt27, ctl_tt27, hold_tt27, wake_tt27
+- tt: `docs/runs/params_tt.json`, from runs ramp_tt, tune_tt27_v0500, tune_tt27_v0700, tune_tt27_v0900, tune_tt27_v1049, tune_tt27_v1100, tune_tt27_v1300, pumps_tt27, filter_tt27, pfd_tt27, div_tt27, fmax_tt27, ctl_tt27, hold_tt27, wake_tt27
 - ss: `docs/runs/params_ss.json`, from runs ramp_ss, tune_ss125_v0500, tune_ss125_v0700, tune_ss125_v0900, tune_ss125_v1100, tune_ss125_v1256, tune_ss125_v1300, pumps_ss125, filter_ss125, pfd_ss125, div_ss125, fmax_ss125, ctl_ss125, hold_ss125, wake_ss125
 - ff: `docs/runs/params_ff.json`, from runs ramp_ff, tune_ff-40_v0500, tune_ff-40_v0700, tune_ff-40_v0900, tune_ff-40_v1000, tune_ff-40_v1100, tune_ff-40_v1300, pumps_ff-40, filter_ff-40, pfd_ff-40, div_ff-40, fmax_ff-40, ctl_ff-40, hold_ff-40, wake_ff-40
 - ff: `docs/runs/params_ff_temp_125.json`, from runs ramp_ff, tune_ff125_v0500, tune_ff125_v0700, tune_ff125_v0900, tune_ff125_v0927, tune_ff125_v1100, tune_ff125_v1300, pumps_ff125, filter_ff125, pfd_ff125, div_ff125, fmax_ff125, ctl_ff125, hold_ff125, wake_ff125

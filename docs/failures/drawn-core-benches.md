@@ -64,3 +64,51 @@ as failed when a later stepping completes, and keeps every other (tests in
 `tests/test_loop_bench.py`). Designer's runs of the model bench at tt and at ff 125 °C on this
 code were started at 02:55Z and 03:06Z; their outcome is in the closing record of this change
 (README, CI note).
+
+**Seen (5), the wake run at ff 125 °C in the CI run of commit 854653a:** the model bench at ff
+125 °C stopped with "recovery: the supply has not recovered before the end of the run (time
+constant 0.1 ns)". The run's first point put vring at 2.178 V in standby with vdd at 1.89 V:
+ngspice's dynamic gmin stepping had failed, and its true gmin stepping had completed on the kit
+resistors' non-physical branch (the same run in the CI run of ac78258 had completed on a
+physical point, 1.464 V; cp_int's follower loads changed between the two). From there vring
+fell over 80 ns to 1.71 V, which the recovery read as a 0.46 V dip that never settled.
+
+**Fix (5):** the wake run's first point is checked as the loop bench checks its own runs
+(review L4): vring, vint, vcopy and vmid within the rails by 0.15 V (`standby_physical`); where
+it is not, the same deck runs again with ngspice's source stepping in place of Newton from the
+guesses and gmin stepping (`.options noopiter gminsteps=0`), which raises the supplies from zero
+as a supply ramp does, and the bench fails if that point too lies outside. The same deck with
+source stepping (designer's run, 08:20Z): vring 1.4635 V in standby, flat until ring_on, dip
+16.8 mV, recovered to 1.4635 V. Pinning vring at 1.45 V by an initial condition instead left
+the regulator's inner nodes on the wrong branch: vring ran up to 1.86 V before ring_on.
+
+**Seen (6), CI time:** the project's CI of commit d053d38 did not finish within its 7200 s. On
+this machine the clean-clone run of ac78258 had spent 7998 s in the sign-off of pll.toml alone.
+The loop bench ran at each corner the same block benches and fit as the model bench (the fit at
+ff −40 °C alone took 4075 s with two ngspice runs at once), and its runs are one long chain:
+at ff, 18 minutes waiting for a free core behind the vco bench (sign-off starts the benches in
+the order of the rows), then characterisation 11, align 8, settling 9, two drift runs of 14
+each, the step run about 38 minutes (CI run of 854653a, 08:14Z); at ss the settling run of 150
+cycles did not settle and a run of 300 followed from the start (10 minutes more).
+
+**Fix (6):** in one sign-off run the model and loop benches at a corner share one fit
+(`benches/pll.py` shared_fit: the same header, cells and code give the same fit; the first
+bench runs it and keeps it in <out>/spec/fits, the other waits for it there); the two drift
+runs run side by side, 2 mV apart around the characterisation's estimate, and the preset comes
+from the secant and the straight line through both (`loop.drift_preset`); the settling run is
+one 300-cycle run that halts after 150 cycles and ends there where those have settled
+(`run_ngspice`'s early end). At tt the settling run ended after its first 150 cycles with the
+same figures as the two-run version (designer's run, 08:13Z: offset 31.3 ps, 137 locked cycles,
+its last-16 mean moved 4.1 ps). Clean-clone CI run of d89661a (08:25Z): 101 min 31 s in all,
+its first 35 minutes beside the end of the run of 854653a; loop benches 72, 61 and 73 minutes
+at tt, ss and ff (85, 89 and 112 in the run of 854653a), every step run in lock (first error
+20, 90 and 6 ps against settled offsets of 31, 89 and 17 ps).
+
+**Seen (7), in that run:** the 2 mV between the drift runs moved the divider's first edge across
+its release in drift_tt_b and drift_ff_a, so each began a whole oscillator period off (first
+errors 1327 and −1275 ps) and its frequency, taken over cycles 3 … 7 while the loop pulled in,
+read 0.9 and 5.8 MHz off. The preset's first-edge line fell back to the characterisation's
+slope from the other run (as it is written to), and the secant took the pulled frequency with a
+slope 0.40 and 1.66 times the characterisation's, inside the guard of 1/3 … 3; the step runs
+started in lock all the same. Not yet mended: a drift run that begins beyond the lock limit
+should leave the secant to the other run and the characterisation's slope.

@@ -21,5 +21,10 @@ longer: the offset scales with the follower's error, about 6 ps a mV at both ss 
 **Fix (attempt 1):** the follower's PMOS loads are low-Vt (`sky130_fd_pr__pfet_01v8_lvt`, same
 W/L), which lifts od by 0.1 to 0.2 V so that the input stays saturated up to the clamp. DC sweep
 of vdump − vcp over vcp 0.45 … 1.30 V: tt +11 … −4 mV, ss +9 … −7 mV (−5.6 mV at 1.25 V), ff
-+12 … −4 mV (before: −26, −32, −16 mV at 1.25 V). The figure of the loop bench at ss with the
-new cp_int comes from the next clean-clone CI run and is entered here and in `signoff/pending`.
++12 … −4 mV (before: −26, −32, −16 mV at 1.25 V). 
+**Result:** clean-clone CI runs of commits 854653a (06:48Z) and d89661a (08:25Z), loop bench,
+ring core extracted, the same settled offsets in both: tt 31.3 ps (62.6 before), ss 89.3 ps
+(182.9 before; settle_ss ran its 300 cycles and settled, its last-16 mean moving 0.0 ps), ff
+16.5 ps (18.5 before). The row is met at every corner and left `signoff/pending`. The rest of
+the offset at ss (some 90 ps against about 35 ps that the follower's remaining −5.6 mV would
+give at 6 ps a mV) is not yet taken apart.

@@ -44,3 +44,8 @@ the last covers 11 : 1 in 16 codes at 8 % steps) needs a thermometer decoder in 
 larger small TG, so that Kvp at the top of the band does not collapse (the ring cell's comment
 has it at 0.22 of the large TG; 1/4 … 1/3 was the plan), narrows what the trim must span but
 moves every oscillator row. None of these is built yet.
+
+**Figures after cp_int's follower was mended (model bench, clean-clone CI run of d89661a, ring
+core extracted):** ss N = 16 needs 4.01 × (bandwidth 1.18 MHz at the DAC's top code), ss
+N = 15 now needs 3.12 × (1.55 MHz at the top code, the row met but the trim flags its code
+outside the DAC), ff N = 8 needs 0.37 × (3.00 MHz). The way out above is unchanged.

@@ -182,7 +182,8 @@ def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
     jobs = []
     with ThreadPoolExecutor(max_workers=1) as pool:
         # the fit starts with the closed runs, once the characterisation (and, in CI, most
-        # of the other benches) have left the cores
+        # of the other benches) have left the cores; in a sign-off run that also runs the
+        # model bench at this corner, shared_fit mostly waits for that bench's fit and takes it
         start_fit = (lambda: jobs.append(pool.submit(shared_fit, env, folder / "blockfit"))) \
             if with_model else None
         fig, src, notes, step = lb.run_bench(env, folder, form, start_fit)

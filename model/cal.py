@@ -20,11 +20,12 @@ N_MIN, N_MAX = 8, 16    # the divider's range; any other N is refused by the reg
 from dataclasses import dataclass, field
 from typing import Callable, Optional
 
-# cal_fail cause codes (the status register's cause field; rtl/regs.sv reads the same numbers)
+# cal_fail cause codes (the status register's cause field; rtl/regs.sv reads the same numbers).
+# 3 is not raised and not reused: a trim outside the DAC is clamped, the loop closes and the
+# status bit trim_sat says so (trim_code's saturated).
 CAUSE_NONE = 0
 CAUSE_NO_BAND = 1          # no band tried holds the channel between its vcal_lo and vcal_hi counts
 CAUSE_NO_DIV_CLOCK = 2     # a count timed out: no divider clock
-CAUSE_TRIM_RANGE = 3       # the trim code that the loop needs lies outside the DAC
 CAUSE_RECAL = 4            # lock lost again after three recalibrations
 
 BANDS = 8                  # band 0 is the fastest (no bank capacitor), band 7 the slowest
@@ -123,25 +124,31 @@ def band_search(count: Callable[[int, str], Optional[int]]) -> BandResult:
 
 
 def trim_code(dc: int, code_meas: int, dct: int) -> tuple[int, bool]:
-    """Trim code that puts the calibration count difference at dct.
+    """Trim code that puts the calibration count difference at dct, and whether it saturated.
 
     dc = count(cal_up) - count(cal_dn) over WINDOW cycles each, measured at trim code
     code_meas with vint held at the lock point; it is proportional to Kvp Ip Rp / N, the
     loop's own gain, and Ip is proportional to DAC_FIXED_UNITS + code. The ideal number of
     units is u* = (F + code_meas) dct / dc (F = DAC_FIXED_UNITS); the code is the k in
-    0 ... 15 that minimises |(F + k) dc - (F + code_meas) dct| (the lower k on a tie).
-    fail when dc <= 0, or when u* lies more than half a unit outside the DAC:
+    0 ... 15 that minimises |(F + k) dc - (F + code_meas) dct| (the lower k on a tie), so a
+    u* beyond the DAC is clamped to its nearer end, 0 or 15.
+    saturated when dc <= 0, or when u* lies more than half a unit outside the DAC:
     2 (F + code_meas) dct < (2F - 1) dc or 2 (F + code_meas) dct > (2F + 31) dc.
+    With dc <= 0 no gain was measured (at dc = 0 every k ties; below 0 the sign is wrong), so
+    the error says nothing about the loop: the code is code_meas, the one the loop has just
+    locked with.
     """
     f = DAC_FIXED_UNITS
     dc, code_meas, dct = int(dc), int(code_meas), int(dct)
     if not 0 <= code_meas < TRIM_CODES:
         raise ValueError(f"trim_code: code_meas {code_meas} is outside 0 ... {TRIM_CODES - 1}")
+    if dc <= 0:
+        return code_meas, True
     target = (f + code_meas) * dct
     code, err_min = 0, None
     for k in range(TRIM_CODES):
         err = abs((f + k) * dc - target)
         if err_min is None or err < err_min:
             code, err_min = k, err
-    fail = dc <= 0 or 2 * target < (2 * f - 1) * dc or 2 * target > (2 * f + 2 * TRIM_CODES - 1) * dc
-    return code, fail
+    saturated = 2 * target < (2 * f - 1) * dc or 2 * target > (2 * f + 2 * TRIM_CODES - 1) * dc
+    return code, saturated

@@ -19,10 +19,11 @@ lock point of each band and channel):
     IP_NOMINAL;
   - the band that the logic's band search keeps for each N (cal.band_search on counts at the
     presets vmid, vcal_lo, vcal_hi with vp at vmid); the rows (bw_min_mhz, bw_max_mhz,
-    pm_min_deg, trim_misses) are taken over these kept cases, every channel at the band the
-    logic puts it in; the same figures over every band that reaches a channel are printed
-    with the suffix "_all_bands" and judge nothing. A case whose trim fails stays in, with its
-    figure, and is counted in trim_misses.
+    pm_min_deg, trim_saturated) are taken over these kept cases, every channel at the band
+    the logic puts it in; the same figures over every band that reaches a channel are printed
+    with the suffix "_all_bands" and judge nothing. A trim beyond the DAC is clamped to its
+    nearer end, as the logic does: the rows judge the clamped loop and count the saturated
+    cases in trim_saturated.
 Wake (architecture, "Control": seq; spec row wake): locked at the kept band and trim, then
 standby (cp_en 0, hold 1, pfd_rst 1, div_rst_b 0, ring_on 0) for STANDBY_S, in which vint
 droops by droop_v_per_s·STANDBY_S; the wake request turns the ring on (vint steps by
@@ -98,10 +99,10 @@ def case(p: Params, band: int, ndiv: int) -> dict | None:
     c_up = count(p, band, ndiv, vint, p.cal_dvp(code_m, "up"))
     c_dn = count(p, band, ndiv, vint, p.cal_dvp(code_m, "dn"))
     dc = c_up - c_dn
-    code, fail = _cal("trim_code")(dc, code_m, DCT)
+    code, saturated = _cal("trim_code")(dc, code_m, DCT)
     lv = loop_values(p, band, ndiv, vint, code)
     row = dict(band=band, ndiv=ndiv, vint=vint, kvp_mhz_per_v=lv.kvp / 1e6,
-               kvi_mhz_per_v=lv.kvi / 1e6, dc=dc, code=code, trim_fail=bool(fail),
+               kvi_mhz_per_v=lv.kvi / 1e6, dc=dc, code=code, trim_sat=bool(saturated),
                ip_ua=lv.ip * 1e6)
     try:
         row.update(fc_mhz=ml.crossover_hz(lv) / 1e6, bw_mhz=ml.bw_3db_hz(lv) / 1e6,
@@ -175,7 +176,7 @@ def _extremes(cases: list[dict]) -> dict:
                 pm_min_deg=math.nan if nan else min(pms),
                 ip_need_min_ratio=min(ips) if not any(map(math.isnan, ips)) else math.nan,
                 ip_need_max_ratio=max(ips) if not any(map(math.isnan, ips)) else math.nan,
-                trim_misses=sum(c["trim_fail"] for c in cases), cases=len(cases))
+                trim_saturated=sum(c["trim_sat"] for c in cases), cases=len(cases))
 
 
 def model_rows(p: Params, wake: bool = True) -> dict:
@@ -235,7 +236,7 @@ def format_rows(rows: dict) -> str:
         out.append(f"{c['band']:4d} {c['ndiv']:2d}  {c['vint']:.4f}  {c['kvp_mhz_per_v']:10.1f}  "
                    f"{c['kvi_mhz_per_v']:10.1f}  {c['dc']:2d}  {c['code']:4d}  {c['fc_mhz']:7.3f}  "
                    f"{c['bw_mhz']:9.3f}  {c['pm_deg']:11.1f}  {c['ip_need_ratio']:19.2f}  "
-                   f"{'yes' if c['kept'] else '   '}   {'FAIL' if c['trim_fail'] else 'ok'}")
+                   f"{'yes' if c['kept'] else '   '}   {'sat' if c['trim_sat'] else 'ok'}")
     for r in rows.get("wake", []):
         out.append(f"wake band {r['band']} N {r['ndiv']} code {r['trim']}: relock "
                    f"{r['relock_us']:.3f} us, vint moved {r['droop_mv']:.2f} mV in standby, "

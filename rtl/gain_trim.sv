@@ -6,8 +6,10 @@
 // (review R2, L7). Ip = (F + code) units (F = DAC_FIXED_UNITS = 3), measured at
 // NOMINAL_CODE = 3, so the code is the k in 0 ... 15 that minimises
 // |(F + k) dc - (F + 3) dct| (the lower k on a tie), found in 16 cycles by adding dc to
-// (F + k) dc at each step; fail when dc <= 0 or the ideal unit count lies more than half a
-// unit outside the DAC: 2 (F + 3) dct < (2F - 1) dc or > (2F + 31) dc.
+// (F + k) dc at each step: an ideal unit count beyond the DAC gives its nearer end, 0 or 15.
+// sat when dc <= 0 or the ideal unit count lies more than half a unit outside the DAC:
+// 2 (F + 3) dct < (2F - 1) dc or > (2F + 31) dc. With dc <= 0 no gain was measured: no
+// search, the code is NOMINAL_CODE, the code the loop has just locked with.
 `default_nettype none
 module gain_trim #(
     parameter int W = 12
@@ -25,7 +27,7 @@ module gain_trim #(
     output logic         cal_dn,
     output logic         busy,
     output logic         done,         // pulse
-    output logic         fail,         // trim outside the DAC (valid with done)
+    output logic         sat,          // code at the DAC's end or no gain (valid with done)
     output logic         timeout,      // no div clock (valid with done)
     output logic [3:0]   code,
     output logic signed [W:0] dc       // last count difference (status / bench)
@@ -46,7 +48,8 @@ module gain_trim #(
     wire signed [P-1:0] target = $signed({{(P-11){1'b0}}, 11'(F + NOMINAL) * {3'b0, dct}});
     wire signed [P-1:0] diff   = acc_q - target;
     wire        [P-1:0] err    = diff[P-1] ? -diff : diff;
-    wire        out_of_range   = (dc <= 0)
+    wire        no_gain        = (dc <= 0);
+    wire        out_of_range   = no_gain
                                || (2 * target < (2 * F - 1) * dcx)
                                || (2 * target > (2 * F + 31) * dcx);
 
@@ -61,7 +64,7 @@ module gain_trim #(
             cal_up     <= 1'b0;
             cal_dn     <= 1'b0;
             done       <= 1'b0;
-            fail       <= 1'b0;
+            sat        <= 1'b0;
             timeout    <= 1'b0;
             code       <= 4'(NOMINAL);
             dc         <= '0;
@@ -79,7 +82,7 @@ module gain_trim #(
                         cal_up     <= 1'b1;
                         cal_dn     <= 1'b0;
                         meas_start <= 1'b1;
-                        fail       <= 1'b0;
+                        sat        <= 1'b0;
                         timeout    <= 1'b0;
                     end
                 T_UP:
@@ -110,10 +113,12 @@ module gain_trim #(
                         end
                     end
                 T_CALC: begin                    // k = 0: acc = F dc
-                    st_q  <= T_SEARCH;
+                    st_q  <= no_gain ? T_IDLE : T_SEARCH;   // no gain: nothing to search,
+                    done  <= no_gain;                        // the code stays NOMINAL
+                    if (no_gain) code <= 4'(NOMINAL);
                     k_q   <= '0;
                     acc_q <= F * dcx;
-                    fail  <= out_of_range;
+                    sat   <= out_of_range;
                 end
                 T_SEARCH: begin
                     if (k_q == 0 || err < best_q) begin

@@ -45,7 +45,7 @@ module pll_ctrl (
     logic [3:0] trim_man;
     logic [1:0] tol;
     logic [7:0] dct, vreg_wait;
-    logic       cal_done, lol_set;
+    logic       cal_done, lol_set, trim_sat_set;
     logic [2:0] cause;
     logic [3:0] state;
     logic [1:0] recal_cnt;
@@ -55,7 +55,7 @@ module pll_ctrl (
         .clk_ref, .rst_n(rst_sync_n), .addr, .wdata, .wr, .rdata,
         .enable, .standby, .manual, .cal_req, .ndiv, .n_changed, .band_man, .trim_man,
         .tol, .dct, .vreg_wait,
-        .lock, .lol_set, .cal_done, .cal_fail, .cause, .state, .recal_cnt,
+        .lock, .lol_set, .trim_sat_set, .cal_done, .cal_fail, .cause, .state, .recal_cnt,
         .band_now(band), .trim_now(trim), .dc(dc)
     );
 
@@ -83,13 +83,13 @@ module pll_ctrl (
     );
 
     // ---- gain trim ----
-    logic       gt_start, gt_busy, gt_done, gt_fail, gt_timeout, gt_cal_up, gt_cal_dn;
+    logic       gt_start, gt_busy, gt_done, gt_sat, gt_timeout, gt_cal_up, gt_cal_dn;
     logic [3:0] gt_code;
     gain_trim #(.W(W)) u_gt (
         .clk_ref, .rst_n(rst_sync_n), .abort, .start(gt_start), .dct,
         .meas_start(gt_meas_start), .meas_done, .meas_count, .meas_timeout,
         .cal_up(gt_cal_up), .cal_dn(gt_cal_dn), .busy(gt_busy), .done(gt_done),
-        .fail(gt_fail), .timeout(gt_timeout), .code(gt_code), .dc
+        .sat(gt_sat), .timeout(gt_timeout), .code(gt_code), .dc
     );
 
     // ---- lock detection ----
@@ -105,12 +105,12 @@ module pll_ctrl (
         .clk_ref, .rst_n(rst_sync_n),
         .enable, .standby, .manual, .cal_req, .n_changed, .vreg_wait, .band_man, .trim_man,
         .bs_start, .bs_done, .bs_fail, .bs_cause, .bs_band, .bs_preset,
-        .gt_start, .gt_done, .gt_fail, .gt_timeout, .gt_code, .gt_cal_up, .gt_cal_dn,
+        .gt_start, .gt_done, .gt_sat, .gt_timeout, .gt_code, .gt_cal_up, .gt_cal_dn,
         .ld_run, .ld_restart, .ld_need4, .ld_lock, .ld_lol, .ld_acq_fail,
         .abort,
         .en, .ring_on, .pfd_rst, .cp_en, .hold, .preset, .cal_up, .cal_dn, .band, .trim,
         .div_rst_b,
-        .lock, .cal_done, .cal_fail, .cause, .state, .recal_cnt, .lol_set
+        .lock, .cal_done, .cal_fail, .cause, .state, .recal_cnt, .lol_set, .trim_sat_set
     );
 endmodule
 `default_nettype wire

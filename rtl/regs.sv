@@ -10,9 +10,13 @@
 //  0x4   LOCKWIN   rw      1:0 accepted count error of a 32-cycle lock window (reset 1)
 //  0x5   STATUS    r, w1c  0 lock, 1 loss of lock (sticky, write 1 to clear), 2 cal_done,
 //                          3 cal_fail, 4 NERR (refused N, sticky, write 1 to clear),
-//                          6:5 recalibrations after loss of lock
+//                          6:5 recalibrations after loss of lock, 7 trim_sat (a trim
+//                          saturated: its aim lay outside the DAC and the loop closed at the
+//                          nearer end, code 0 or 15, or no gain was measured and the loop
+//                          closed at the nominal code 3; sticky, write 1 to clear)
 //  0x6   CAUSE     r       2:0 cal_fail cause: 1 no band holds the channel, 2 no div clock,
-//                          3 trim code outside the DAC, 4 lock lost after three recalibrations
+//                          4 lock lost after three recalibrations; 3 is not raised (a trim
+//                          outside the DAC sets trim_sat instead) and is not reused
 //  0x7   STATE     r       3:0 seq state (rtl/seq.sv)
 //  0x8   DCT       rw      7:0 target calibration count difference (reset 40, fc 1.24 MHz)
 //  0x9   VREGWAIT  rw      7:0 reference cycles for vring to settle after the ring starts
@@ -42,6 +46,7 @@ module regs (
     // status in
     input  wire        lock,
     input  wire        lol_set,      // pulse from seq
+    input  wire        trim_sat_set, // pulse from seq
     input  wire        cal_done,
     input  wire        cal_fail,
     input  wire [2:0]  cause,
@@ -51,7 +56,7 @@ module regs (
     input  wire [3:0]  trim_now,
     input  wire [12:0] dc
 );
-    logic lol_q, nerr_q;
+    logic lol_q, nerr_q, tsat_q;
     wire  n_ok = (wdata[7:5] == 3'b000) && (wdata[4:0] >= 5'd8) && (wdata[4:0] <= 5'd16);
 
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -69,11 +74,13 @@ module regs (
             vreg_wait <= 8'd10;
             lol_q     <= 1'b0;
             nerr_q    <= 1'b0;
+            tsat_q    <= 1'b0;
             rdata     <= 8'h00;
         end else begin
             cal_req   <= 1'b0;
             n_changed <= 1'b0;
-            if (lol_set) lol_q <= 1'b1;
+            if (lol_set)      lol_q  <= 1'b1;
+            if (trim_sat_set) tsat_q <= 1'b1;
             if (wr)
                 case (addr)
                     4'h0: begin
@@ -92,8 +99,9 @@ module regs (
                     4'h3: trim_man  <= wdata[3:0];
                     4'h4: tol       <= wdata[1:0];
                     4'h5: begin
-                        if (wdata[1] && !lol_set) lol_q <= 1'b0;
-                        if (wdata[4])            nerr_q <= 1'b0;
+                        if (wdata[1] && !lol_set)      lol_q  <= 1'b0;
+                        if (wdata[4])                  nerr_q <= 1'b0;
+                        if (wdata[7] && !trim_sat_set) tsat_q <= 1'b0;
                     end
                     4'h8: dct       <= wdata;
                     4'h9: vreg_wait <= wdata;
@@ -105,7 +113,7 @@ module regs (
                 4'h2: rdata <= {5'b0, band_now};
                 4'h3: rdata <= {4'b0, trim_now};
                 4'h4: rdata <= {6'b0, tol};
-                4'h5: rdata <= {1'b0, recal_cnt, nerr_q, cal_fail, cal_done, lol_q, lock};
+                4'h5: rdata <= {tsat_q, recal_cnt, nerr_q, cal_fail, cal_done, lol_q, lock};
                 4'h6: rdata <= {5'b0, cause};
                 4'h7: rdata <= {4'b0, state};
                 4'h8: rdata <= dct;

@@ -16,8 +16,12 @@
 // div_rst_b on a rising edge, the loop on the next falling edge.
 // Loss of lock (or no lock within lock_det's acquisition time) recalibrates, at most three
 // times; the fourth failure sets cal_fail, cause 4. The count clears after RECAL_CLEAR cycles
-// in lock. A calibration failure (no band, no div clock, trim outside the DAC) leaves the loop
-// open (pfd_rst = 1, cp_en = 0, hold = 1) with cal_fail and its cause.
+// in lock. A calibration failure (no band, no div clock) leaves the loop open (pfd_rst = 1,
+// cp_en = 0, hold = 1) with cal_fail and its cause. A trim outside the DAC is no failure: the
+// gain is off its aim, not lost, so gain_trim's code (clamped to 0 or 15; NOMINAL_CODE when
+// no gain was measured) closes the loop as any trim does (trim -> close -> wait_lock ->
+// locked) and trim_sat_set pulses the sticky status bit trim_sat (rtl/regs.sv); cause 3 is
+// not raised.
 `default_nettype none
 module seq #(
     parameter int  BIAS_CYCLES  = 128,  // 2.56 us: the bias's start-up budget is 2 us
@@ -48,7 +52,7 @@ module seq #(
     // gain_trim
     output logic       gt_start,
     input  wire        gt_done,
-    input  wire        gt_fail,
+    input  wire        gt_sat,
     input  wire        gt_timeout,
     input  wire [3:0]  gt_code,
     input  wire        gt_cal_up,
@@ -81,7 +85,8 @@ module seq #(
     output logic [2:0] cause,
     output logic [3:0] state,
     output logic [1:0] recal_cnt,
-    output logic       lol_set
+    output logic       lol_set,
+    output logic       trim_sat_set  // pulse: the trim just taken saturated
 );
     localparam logic [3:0]
         S_OFF = 4'd0, S_BIAS = 4'd1, S_VREG = 4'd2, S_RING = 4'd3, S_BAND = 4'd4,
@@ -117,10 +122,11 @@ module seq #(
             band_q <= '0;       trim_q <= NOMINAL;   need4_q <= 1'b1;
             chan_pend_q <= 1'b0;
             fail_q <= 1'b0;     done_q <= 1'b0;      cause_q <= '0;   recal_q <= '0;
-            lol_set <= 1'b0;
+            lol_set <= 1'b0;    trim_sat_set <= 1'b0;
         end else begin
             prev_q  <= st_q;
             lol_set <= 1'b0;
+            trim_sat_set <= 1'b0;
             // cycles in this state (0 in the cycle that enters it), saturating
             cnt_q   <= entering ? 11'd1 : (cnt_q == 11'h7FF ? cnt_q : cnt_q + 1'b1);
             if (!enable) begin
@@ -165,10 +171,8 @@ module seq #(
                             trim_q <= gt_code;
                             if (gt_timeout) begin
                                 st_q <= S_FAIL;  fail_q <= 1'b1;  cause_q <= 3'd2;
-                            end else if (gt_fail) begin
-                                st_q <= S_FAIL;  fail_q <= 1'b1;  cause_q <= 3'd3;
-                            end else begin
-                                st_q <= S_CLOSE;  done_q <= 1'b1;
+                            end else begin   // a saturated code closes the loop too
+                                st_q <= S_CLOSE;  done_q <= 1'b1;  trim_sat_set <= gt_sat;
                             end
                         end
                     S_CLOSE:

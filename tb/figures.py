@@ -30,6 +30,7 @@ CASES = (
     "case2_bands_overlap_15pct",
     "manual_mode_and_readback",
     "trim_out_of_range",
+    "trim_below_the_dac",
     "three_failed_recalibrations",
 )
 

@@ -40,7 +40,7 @@ PRESET_NAMES = {1: "vmid", 2: "lo", 3: "hi"}
 # register map (rtl/regs.sv)
 CTRL, NDIV, BAND, TRIM, LOCKWIN, STATUS, CAUSE, STATE, DCT, VREGWAIT, DCLO, DCHI = range(12)
 EN, STBY, CALIB, MANUAL = 1, 2, 4, 8
-ST_LOCK, ST_LOL, ST_CAL_DONE, ST_CAL_FAIL, ST_NERR = 1, 2, 4, 8, 16
+ST_LOCK, ST_LOL, ST_CAL_DONE, ST_CAL_FAIL, ST_NERR, ST_TRIM_SAT = 1, 2, 4, 8, 16, 128
 # seq states (rtl/seq.sv)
 S_OFF, S_BAND, S_LOCK_NOM, S_TRIM, S_WAIT_LOCK, S_LOCKED, S_STANDBY, S_FAIL = 0, 4, 6, 7, 9, 10, 12, 14
 
@@ -103,7 +103,7 @@ class Plant:
         self.div_rises = 0              # divider rising edges delivered (or dropped, if dead)
         self.cum_fall: list[int] = []   # div_rises before each falling edge j (at (j+½)·Tref)
         self.meas: list[Meas] = []
-        self.trims: list[tuple[int, int, bool, int]] = []   # (k, code, fail, dc) at gt done
+        self.trims: list[tuple[int, int, bool, int]] = []   # (k, code, sat, dc) at gt done
         self.bs_done: list[tuple[int, int, bool, int]] = []  # (k, band, fail, cause) at bs done
         self.windows: list[tuple[int, bool]] = []            # (k, good) at each lock window
         self.trim_starts: list[tuple[int, list]] = []       # (k, last phase errors, s) at trim start
@@ -228,7 +228,7 @@ class Plant:
         if int(d.u_seq.gt_start.value):
             self.trim_starts.append((k, [e for _, e in self.lp.phase_errors[-16:]]))
         if int(d.u_gt.done.value):
-            self.trims.append((k, int(d.u_gt.code.value), bool(int(d.u_gt.fail.value)),
+            self.trims.append((k, int(d.u_gt.code.value), bool(int(d.u_gt.sat.value)),
                                d.u_gt.dc.value.to_signed()))
         if int(d.u_bs.done.value):
             self.bs_done.append((k, int(d.u_bs.band.value), bool(int(d.u_bs.fail.value)),

@@ -15,9 +15,9 @@ from cocotb.triggers import Timer
 
 from figures import Recorder
 from plant import (BAND, CAUSE, CTRL, DCLO, DCHI, DCT, EN, LOCKWIN, MANUAL, NDIV, S_BAND,
-                   S_FAIL, S_LOCKED, S_STANDBY, STATE, STATUS, ST_CAL_DONE, ST_CAL_FAIL, ST_LOL,
-                   ST_NERR, STBY, TRIM, VREGWAIT, Plant, div_rate_scale, freq_scale, kvp_scale,
-                   load_params)
+                   S_FAIL, S_LOCKED, S_STANDBY, STATE, STATUS, ST_CAL_DONE, ST_CAL_FAIL, ST_LOCK,
+                   ST_LOL, ST_NERR, ST_TRIM_SAT, STBY, TRIM, VREGWAIT, Plant, div_rate_scale,
+                   freq_scale, kvp_scale, load_params)
 from model import cal
 from model.loop import WIDE_S
 
@@ -87,7 +87,7 @@ def check_calibration(rec: Recorder, plant: Plant, since_k: int, label: str, dct
             same, detail = False, str(exc)
         rec.check(f"{label}: band search equals model/cal.py on the same counts", same, detail)
         result = (band, fail, cause)
-    for k, code, fail, dc in [t for t in plant.trims if t[0] > since_k]:
+    for k, code, sat, dc in [t for t in plant.trims if t[0] > since_k]:
         # at the lock point (L7): no wide in the last 16 comparisons, and the frequency within
         # 0.1 % of N fref (the phase error's drift per cycle over Tref)
         starts = [e for ks, e in plant.trim_starts if since_k < ks <= k]
@@ -107,9 +107,9 @@ def check_calibration(rec: Recorder, plant: Plant, since_k: int, label: str, dct
         dc_b = ups[-1].count - dns[-1].count
         want = cal.trim_code(dc_b, cal.NOMINAL_CODE, dct)
         rec.check(f"{label}: trim equals model/cal.py trim_code on the same counts",
-                  (dc, code, fail) == (dc_b, want[0], want[1]),
-                  f"logic dc {dc} code {code} fail {fail}; counts {ups[-1].count} - "
-                  f"{dns[-1].count} = {dc_b}: cal.py code {want[0]} fail {want[1]}")
+                  (dc, code, sat) == (dc_b, want[0], want[1]),
+                  f"logic dc {dc} code {code} sat {sat}; counts {ups[-1].count} - "
+                  f"{dns[-1].count} = {dc_b}: cal.py code {want[0]} saturated {want[1]}")
     return result
 
 
@@ -128,6 +128,15 @@ async def wait_lock(rec: Recorder, plant: Plant, label: str, limit: int = LOCK_L
 def check_model(rec: Recorder, plant: Plant, label: str):
     rec.check(f"{label}: the model took every control", not plant.model_errors,
               "; ".join(plant.model_errors[:3]))
+
+
+def check_trim_sat(rec: Recorder, plant: Plant, st: int | None, label: str):
+    """STATUS's trim_sat is set exactly when a trim so far saturated (each trim's flag is
+    checked against model/cal.py by check_calibration)."""
+    sats = [t[2] for t in plant.trims]
+    rec.check(f"{label}: trim_sat set exactly when a trim saturated",
+              st is not None and bool(st & ST_TRIM_SAT) == any(sats),
+              f"status {st}, trims saturated {sats}")
 
 
 async def window_with_step(plant: Plant, dt: float) -> tuple[bool, bool]:
@@ -213,6 +222,7 @@ async def cold_start_n16_then_locked_cases(dut):
         rec.check("cold start N=16: status lock and cal_done, no cal_fail",
                   st is not None and st & (ST_CAL_DONE | 1) == (ST_CAL_DONE | 1)
                   and not st & ST_CAL_FAIL, f"status {st}")
+        check_trim_sat(rec, plant, st, "cold start N=16")
         if not locked:
             return
 
@@ -351,6 +361,7 @@ async def cold_start(dut, case: str, corner: str, ndiv: int, early_standby: bool
         rec.check(f"{label}: cal_done, no cal_fail, no loss of lock",
                   st is not None and st & ST_CAL_DONE and not st & (ST_CAL_FAIL | ST_LOL),
                   f"status {st}")
+        check_trim_sat(rec, plant, st, label)
         if early_standby:
             await plant.until(lambda p: p.state() == S_STANDBY, 20)
             first_locked = states.index(S_LOCKED) if S_LOCKED in states else None
@@ -521,20 +532,63 @@ async def manual_mode_and_readback(dut):
         plant.stop()
 
 
+async def trim_at_the_dacs_end(dut, rec: Recorder, plant: Plant, code: int, label: str):
+    """A trim whose aim lies outside the DAC: the code clamped to its end, the loop closed and
+    locked there, trim_sat set (sticky, write 1 to clear), no cal_fail."""
+    locked = await wait_lock(rec, plant, label)
+    check_calibration(rec, plant, 0, label)
+    t = await plant.read(TRIM)
+    rec.check(f"{label}: the trim saturated, the loop locked at the clamped code {code}",
+              locked and plant.trims and plant.trims[-1][1:3] == (code, True)
+              and t == code and int(dut.trim.value) == code and plant.state() == S_LOCKED,
+              f"trims {plant.trims}, TRIM {t}, pin {int(dut.trim.value)}, state {plant.state()}")
+    st = await plant.read(STATUS)
+    c = await plant.read(CAUSE)
+    want = ST_TRIM_SAT | ST_CAL_DONE | ST_LOCK
+    rec.check(f"{label}: status trim_sat, cal_done and lock, no cal_fail, cause 0",
+              st is not None and st & want == want and not st & (ST_CAL_FAIL | ST_LOL)
+              and dut.cal_fail.value == 0 and c == cal.CAUSE_NONE, f"status {st}, cause {c}")
+    k0 = plant.k
+    await plant.until(lambda p: sum(1 for k, _ in p.windows if k > k0) >= 8, 400)
+    wins = [g for k, g in plant.windows if k > k0]
+    rec.check(f"{label}: lock held at the clamped code (8 good windows, still locked)",
+              len(wins) >= 8 and all(wins) and plant.state() == S_LOCKED and dut.lock.value == 1,
+              f"windows {wins}, state {plant.state()}")
+    dc = (await plant.read(DCHI)) << 8 | await plant.read(DCLO)
+    dc = dc - (1 << 13) if dc & (1 << 12) else dc
+    rec.check(f"{label}: DC register holds the count difference",
+              plant.trims and dc == plant.trims[-1][3], f"DC {dc}, trims {plant.trims}")
+    await plant.write(STATUS, ST_TRIM_SAT)
+    st1 = await plant.read(STATUS)
+    rec.check(f"{label}: trim_sat clears when written 1, lock kept",
+              st1 is not None and not st1 & ST_TRIM_SAT and st1 & ST_LOCK
+              and plant.state() == S_LOCKED, f"status {st1}")
+
+
 @cocotb.test()
 async def trim_out_of_range(dut):
     """Kvp a fifth of tt's: the count difference is about 7 against 40, the code would need
-    about 34 units against the DAC's 18: cal_fail, cause trim outside the DAC, loop open."""
+    about 34 units against the DAC's 18: the code is clamped to 15, the loop locks there,
+    trim_sat is set, no cal_fail."""
     rec = Recorder("trim_out_of_range", dut._log)
     plant = await bring_up(dut, kvp_scale(load_params(PARAMS / "tt.json"), 0.2), ndiv=16)
     try:
-        await expect_cal_fail(dut, rec, plant, cal.CAUSE_TRIM_RANGE, "trim out of range")
-        check_calibration(rec, plant, 0, "trim out of range")
-        dc = (await plant.read(DCHI)) << 8 | await plant.read(DCLO)
-        dc = dc - (1 << 13) if dc & (1 << 12) else dc
-        rec.check("trim out of range: DC register holds the count difference",
-                  plant.trims and dc == plant.trims[-1][3], f"DC {dc}, trims {plant.trims}")
+        await trim_at_the_dacs_end(dut, rec, plant, cal.TRIM_CODES - 1, "trim out of range")
         check_model(rec, plant, "trim out of range")
+    finally:
+        plant.stop()
+
+
+@cocotb.test()
+async def trim_below_the_dac(dut):
+    """Kvp three times tt's: the count difference is about 100 against 40, the code would need
+    about 2.4 units against the DAC's lowest 3: the code is clamped to 0, the loop locks
+    there, trim_sat is set, no cal_fail."""
+    rec = Recorder("trim_below_the_dac", dut._log)
+    plant = await bring_up(dut, kvp_scale(load_params(PARAMS / "tt.json"), 3.0), ndiv=16)
+    try:
+        await trim_at_the_dacs_end(dut, rec, plant, 0, "trim below the DAC")
+        check_model(rec, plant, "trim below the DAC")
     finally:
         plant.stop()
 

@@ -125,13 +125,16 @@ def test_band_search_garbled_count_fails_clearly():
     (17, 3, 40, (11, False)),   # half the gain: u* = 14.1, code 11 (14 x 17 = 238)
     (48, 3, 40, (2, False)),    # u* = 5 exactly
     (80, 3, 40, (0, False)),    # u* = 3: code 0, the DAC's low end
-    (96, 3, 40, (0, False)),    # u* = 2.5: on the low limit, still inside
-    (97, 3, 40, (0, True)),     # u* = 2.47: just outside the low end
-    (12, 3, 37, (15, False)),   # u* = 18.5: on the high limit, code 15
-    (11, 3, 37, (15, True)),    # u* = 20.2: just outside the high end
+    (96, 3, 40, (0, False)),    # u* = 2.5: on the low limit, just inside
+    (97, 3, 40, (0, True)),     # u* = 2.47: just outside the low end, clamped to 0
+    (200, 3, 40, (0, True)),    # u* = 1.2: far below the low end, clamped to 0
+    (12, 3, 37, (15, False)),   # u* = 18.5: on the high limit, just inside, code 15
+    (11, 3, 37, (15, True)),    # u* = 20.2: just outside the high end, clamped to 15
+    (7, 3, 40, (15, True)),     # u* = 34.3: far above the high end, clamped to 15
     (2, 4, 1, (0, False)),      # |6 - 7| = |8 - 7|: a tie takes the lower code
-    (0, 3, 40, (0, True)),      # no gain measured
-    (-34, 3, 40, (0, True)),    # gain of the wrong sign (cal_up and cal_dn swapped)
+    (0, 3, 40, (3, True)),      # no gain measured: the code it was measured at
+    (-34, 3, 40, (3, True)),    # gain of the wrong sign (cal_up and cal_dn swapped): the same
+    (0, 9, 40, (9, True)),      # no gain, measured at code 9: code 9
 ])
 def test_trim_code_known_answers(dc, code_meas, dct, expected):
     assert cal.trim_code(dc, code_meas, dct) == expected
@@ -140,6 +143,20 @@ def test_trim_code_known_answers(dc, code_meas, dct, expected):
 def test_trim_code_measured_at_another_code():
     # measured at code 9 (12 units) with dc = 60: u* = 12 x 40 / 60 = 8 units, code 5
     assert cal.trim_code(60, 9, 40) == (5, False)
+
+
+@pytest.mark.parametrize("dct", [1, 17, 40, 255])
+def test_trim_code_saturates_exactly_at_half_a_unit_outside(dct):
+    # the code is always the nearest of 3 ... 18 units to u*; saturated exactly when u* lies
+    # below 2.5 or above 18.5 units, or no gain was measured
+    for dc in range(-5, 4096):
+        code, sat = cal.trim_code(dc, 3, dct)
+        if dc <= 0:
+            assert (code, sat) == (3, True)
+            continue
+        u = 6 * dct / dc
+        assert abs(3 + code - u) <= min(abs(3 + k - u) for k in range(16))
+        assert sat == (u < 2.5 or u > 18.5), (dc, dct, u)
 
 
 def test_trim_code_refuses_a_code_outside_the_dac():

@@ -90,3 +90,13 @@ def test_recorder_writes_what_figures_reads(tmp_path):
     r.figure("unknown_outputs", 0)
     recs = fg.read_results(p)
     assert [x.get("ok") for x in recs] == [True, False, None] and r.failed == 1
+
+
+def test_cases_name_every_case_of_the_bench_in_order():
+    # a case that the bench runs but CASES leaves out would never count as not run
+    import ast
+    tree = ast.parse((ROOT / "tb" / "test_pll_ctrl.py").read_text())
+    names = [f.name for f in tree.body if isinstance(f, ast.AsyncFunctionDef)
+             and any("cocotb.test" in ast.unparse(d) for d in f.decorator_list)]
+    assert tuple(names) == fg.CASES
+    assert {"trim_out_of_range", "trim_below_the_dac", "no_band_holds_the_channel"} <= set(names)

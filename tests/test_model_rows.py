@@ -27,7 +27,7 @@ TT = Params.from_json(CASES / "model_params_tt.json")
 def test_trim_counts_and_loop_by_hand():
     c = mr.case(LIN, 0, 16)
     assert c["vint"] == pytest.approx(0.9, abs=1e-8)
-    assert (c["dc"], c["code"], c["trim_fail"]) == (39, 3, False)
+    assert (c["dc"], c["code"], c["trim_sat"]) == (39, 3, False)
     assert c["kvp_mhz_per_v"] == pytest.approx(348.0) and c["kvi_mhz_per_v"] == pytest.approx(1334.0)
     assert c["bw_mhz"] == pytest.approx(1.886, rel=2e-3)
     assert c["pm_deg"] == pytest.approx(68.5, abs=0.2)
@@ -45,17 +45,17 @@ def test_band_that_holds_no_channel_is_left_out():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_extremes_pick_the_worst_in_either_order(order):
-    a = dict(bw_mhz=1.4, pm_deg=70.0, ip_need_ratio=2.0, trim_fail=True)
-    b = dict(bw_mhz=2.6, pm_deg=54.0, ip_need_ratio=0.5, trim_fail=False)
+    a = dict(bw_mhz=1.4, pm_deg=70.0, ip_need_ratio=2.0, trim_sat=True)
+    b = dict(bw_mhz=2.6, pm_deg=54.0, ip_need_ratio=0.5, trim_sat=False)
     e = mr._extremes([a, b][::order])
     assert (e["bw_min_mhz"], e["bw_max_mhz"], e["pm_min_deg"]) == (1.4, 2.6, 54.0)
     assert (e["ip_need_min_ratio"], e["ip_need_max_ratio"]) == (0.5, 2.0)
-    assert e["trim_misses"] == 1 and e["cases"] == 2
+    assert e["trim_saturated"] == 1 and e["cases"] == 2
 
 
 def test_a_case_with_no_figure_makes_the_row_nan():
-    a = dict(bw_mhz=math.nan, pm_deg=math.nan, ip_need_ratio=math.nan, trim_fail=True)
-    b = dict(bw_mhz=2.0, pm_deg=60.0, ip_need_ratio=1.0, trim_fail=False)
+    a = dict(bw_mhz=math.nan, pm_deg=math.nan, ip_need_ratio=math.nan, trim_sat=True)
+    b = dict(bw_mhz=2.0, pm_deg=60.0, ip_need_ratio=1.0, trim_sat=False)
     e = mr._extremes([b, a])
     assert math.isnan(e["bw_min_mhz"]) and math.isnan(e["pm_min_deg"])
 
@@ -72,19 +72,30 @@ def test_rows_of_the_linear_case():
             <= r["bw_max_all_bands_mhz"])
 
 
-def test_rows_of_the_tt_stand_in_keep_misses_with_their_figures():
+def test_rows_of_the_tt_stand_in_judge_the_clamped_loop():
     r = mr.model_rows(TT, wake=False)
-    fails = [c for c in r["table"] if c["trim_fail"]]
-    assert r["trim_misses_all_bands"] == len(fails) > 0
+    sats = [c for c in r["table"] if c["trim_sat"]]
+    assert r["trim_saturated_all_bands"] == len(sats) > 0
+    # a saturated case is judged at the code the logic clamps to: the DAC's nearer end
+    for c in sats:
+        assert c["code"] in (0, cal.TRIM_CODES - 1) and c["dc"] > 0
+        assert (c["code"], True) == cal.trim_code(c["dc"], cal.NOMINAL_CODE, mr.DCT)
+        assert c["ip_ua"] == pytest.approx(
+            1e6 * mr.loop_values(TT, c["band"], c["ndiv"], c["vint"], c["code"]).ip)
     assert r["bw_min_all_bands_mhz"] == min(c["bw_mhz"] for c in r["table"])
-    assert r["bw_min_all_bands_mhz"] <= min(c["bw_mhz"] for c in fails)
+    assert r["bw_min_all_bands_mhz"] <= min(c["bw_mhz"] for c in sats)
     # the rows judge the kept cases alone: every channel at the band the search keeps
     kept = [c for c in r["table"] if c["kept"]]
     assert r["bw_min_mhz"] == min(c["bw_mhz"] for c in kept) and r["pm_min_deg"] == min(c["pm_deg"] for c in kept)
     assert all(r["kept"][n]["band"] in range(8) for n in range(8, 17))
-    assert r["cases"] == 9 and r["trim_misses"] == 0
+    assert r["cases"] == 9 and r["trim_saturated"] == 0
     text = mr.format_rows(r)
     assert text.startswith("source: model") and "bw_min_mhz = " in text
+    assert "trim_saturated = 0" in text.splitlines()
+    assert f"trim_saturated_all_bands = {len(sats)}" in text.splitlines()
+    table = [l for l in text.splitlines() if l[:4].strip().isdigit()]
+    assert sum(l.endswith("   sat") for l in table) == len(sats)
+    assert "FAIL" not in text
 
 
 def test_wake_droop_and_relock():

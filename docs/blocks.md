@@ -88,7 +88,10 @@ pll_core's pins of the same names; `div` and `wide` come back from the loop.
   when no band holds the channel (case 2).
 - Standby only from locked; wake: ring on, the VREGWAIT cycles, div_rst_b on a rising ref edge,
   pfd_rst, cp_en and hold on the next falling edge; one good window relocks after a wake.
-- cal_fail causes (CAUSE): 1 no band holds the channel, 2 no div clock (time-out), 3 trim code
-  outside the DAC, 4 lock lost after three recalibrations; the loop is left open.
-- Synthesis: `make synth` (Yosys with read_slang, sky130_fd_sc_hd typical Liberty): 2663 cells,
-  23 895 µm², no latch.
+- cal_fail causes (CAUSE): 1 no band holds the channel, 2 no div clock (time-out), 4 lock lost
+  after three recalibrations; the loop is left open. Cause 3 is not raised (and not reused): a
+  trim whose aim lies outside the DAC is clamped to the nearer end (code 0 or 15; with no gain
+  measured, dc ≤ 0, the nominal code 3), the loop closes and locks as after any trim, and
+  STATUS bit 7, trim_sat, is set: sticky, write 1 to clear.
+- Synthesis: `make synth` (Yosys with read_slang, sky130_fd_sc_hd typical Liberty): 2680 cells,
+  23 927 µm², no latch.

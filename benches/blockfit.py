@@ -857,6 +857,140 @@ def lock_point(table: np.ndarray, vmid: float) -> tuple[int, float]:
     return band, crossing_inside(VINT, table[band, :, 1], F_LOCK)
 
 
+
+# ================================================================ block measurements
+# Each reads one block run (its log and wrdata file in folder), appends its summary line to
+# notes and returns its values; fit() and the loop bench's own characterisation
+# (benches/pll.py) call them on their own runs.
+
+def measure_pumps(folder: Path, name: str, log: str, notes: list) -> dict:
+    """The pumps run: cp_prop's current per trim code and direction, cp_int's currents, the
+    calibration-mode steps, the bias's levels and cp_int's clamps."""
+    pv = read_values(log, ["vcal_lo", "vcal_hi", "clamp_lo", "clamp_hi"])
+    d = read_run(folder, name, PUMP_PROBES)
+    t = d["time"]
+    res = {}
+    vmid_out = []    # calibration windows in which the bias's vmid left 0.85 ... 0.95 V
+    for w in pump_windows():
+        k, dr = w["code"], w["dir"]
+        m = (t >= w["t_end"] - 10e-9 - 2 * PUMP_READ) & (t <= w["t_end"])   # the read part
+        cal_ok = bool(np.all(np.abs(d["vmidb"][m] - 0.9) <= 0.05))
+        if dr != "off" and not cal_ok:
+            vmid_out.append((k, dr, float(np.min(d["vmidb"][m])), float(np.max(d["vmidb"][m]))))
+        # settled within 1 %, or within 0.2 % of the nominal current / step (the off windows)
+        for q, wave, tol, floor in (("ip", d["ip"], 1e-2, 0.13e-6), ("ii", d["ii"], 1e-2, 10e-9),
+                                    ("cal", d["vpb"] - d["vmidb"], 1e-2, 0.2e-3)):
+            if q == "cal" and (dr == "off" or not cal_ok):
+                if dr != "off":   # recorded as it ends, not a settled figure (see the notes)
+                    res[q, dr, k] = pm.window_mean(t, wave, w["t_end"] - 10e-9 - PUMP_READ,
+                                                w["t_end"] - 10e-9)
+                continue
+            res[q, dr, k] = settled_mean(t, wave, w["t_end"] - 10e-9, PUMP_READ,
+                                         f"{name}: {q} at code {k}, {dr}", tol, floor)
+    if any(k == TRIM_NOMINAL for k, *_ in vmid_out):
+        raise FitError(f"{name}: vmid leaves 0.85 ... 0.95 V in calibration at the nominal code")
+    vmid = pm.window_mean(t, d["vmid"], 0.0, pump_windows()[-1]["t_end"])
+    check_vmid(name, t, d["vmid"])
+    first_off = t <= PUMP_SETTLE   # the calibration copy's vmid at its start (its buffer may
+    check_vmid(name + " (calibration copy)", t[first_off], d["vmidb"][first_off])  # sag later)
+    if pm.window_mean(t, d["idd"], 0.0, t[-1]) >= 0:
+        raise FitError(f"{name}: the supply takes in current")
+    # current into vp (the held source's current) with the pump on, less the current with both
+    # off (Rp's, from 0.9 V to the bias's vmid); ip_dn_a is the current drawn from vp
+    ip_up = [res["ip", "up", k] - res["ip", "off", k] for k in range(TRIM_CODES)]
+    ip_dn = [res["ip", "off", k] - res["ip", "dn", k] for k in range(TRIM_CODES)]
+    ii_up = float(np.mean([res["ii", "up", k] - res["ii", "off", k] for k in range(TRIM_CODES)]))
+    ii_dn = float(np.mean([res["ii", "off", k] - res["ii", "dn", k] for k in range(TRIM_CODES)]))
+    cal_up = [res["cal", "up", k] for k in range(TRIM_CODES)]
+    cal_dn = [res["cal", "dn", k] for k in range(TRIM_CODES)]
+    bad = {k for k, *_ in vmid_out}
+    for what, seq in (("cp_prop up current", ip_up), ("cp_prop dn current", ip_dn),
+                      ("calibration up step", [x for k, x in enumerate(cal_up) if k not in bad]),
+                      ("calibration dn step", [-x for k, x in enumerate(cal_dn) if k not in bad])):
+        if min(seq) <= 0 or np.any(np.diff(seq) <= 0):
+            raise FitError(f"{name}: {what} does not rise with the trim code: "
+                           + " ".join(f"{x:.3g}" for x in seq))
+    if ii_up <= 0 or ii_dn <= 0:
+        raise FitError(f"{name}: cp_int gives {ii_up:.3g} A up and {ii_dn:.3g} A down")
+    pv["vmid"] = vmid
+    if vmid_out:
+        notes.append(f"# run {name}: in calibration the bias's vmid left 0.85 ... 0.95 V at "
+                     + ", ".join(f"code {k} {dr} ({lo:.3f} .. {hi:.3f} V)" for k, dr, lo, hi in vmid_out)
+                     + ": its buffer does not supply the calibration current there; those steps are "
+                     "the window's last 0.3 us, not settled figures")
+    notes.append(f"# run {name} (transistors, {pm.netlist_source()}): vmid {vmid:.4f} V, vcal "
+                 f"{pv['vcal_lo']:.4f} / {pv['vcal_hi']:.4f} V; cp_prop code 0/{TRIM_NOMINAL}/15 up "
+                 f"{ip_up[0] * 1e6:.1f}/{ip_up[TRIM_NOMINAL] * 1e6:.1f}/{ip_up[15] * 1e6:.1f} uA, dn "
+                 f"{ip_dn[0] * 1e6:.1f}/{ip_dn[TRIM_NOMINAL] * 1e6:.1f}/{ip_dn[15] * 1e6:.1f} uA; "
+                 f"cp_int {ii_up * 1e6:.2f} / {ii_dn * 1e6:.2f} uA; calibration vp - vmid at code "
+                 f"{TRIM_NOMINAL} {cal_up[TRIM_NOMINAL] * 1e3:+.1f} / {cal_dn[TRIM_NOMINAL] * 1e3:+.1f} mV; "
+                 f"cp_int clamps {pv['clamp_lo']:.3f} / {pv['clamp_hi']:.3f} V")
+    return {"vmid": vmid, "vcal_lo": pv["vcal_lo"], "vcal_hi": pv["vcal_hi"],
+            "vint_min": pv["clamp_lo"], "vint_max": pv["clamp_hi"],
+            "ip_up_a": ip_up, "ip_dn_a": ip_dn, "ii_up_a": ii_up, "ii_dn_a": ii_dn,
+            "cal_dvp_up_v": cal_up, "cal_dvp_dn_v": cal_dn}
+
+
+def measure_filter(name: str, log: str, notes: list) -> dict:
+    """The filter run: Rp, Cp (vp to vmid at 5 MHz) and Cint."""
+    fv = read_values(log, ["rp_ohm", "cvp_f", "cint_f"])
+    if not (fv["rp_ohm"] > 0 and fv["cvp_f"] > 0 and fv["cint_f"] > 0):
+        raise FitError(f"{name}: Rp {fv['rp_ohm']:.4g}, Cp {fv['cvp_f']:.4g}, "
+                       f"Cint {fv['cint_f']:.4g}: not all positive")
+    notes.append(f"# run {name} (transistors, {pm.netlist_source()}): Rp {fv['rp_ohm'] / 1e3:.3f} kohm, "
+                 f"Cp {fv['cvp_f'] * 1e12:.3f} pF, Cint {fv['cint_f'] * 1e12:.2f} pF")
+    return {"rp_ohm": fv["rp_ohm"], "cp_f": fv["cvp_f"], "cint_f": fv["cint_f"]}
+
+
+def measure_pfd(folder: Path, name: str, vdd: float, notes: list) -> float:
+    """The PFD run: the up and dn pulse width with ref and div aligned (the reset delay)."""
+    d = read_run(folder, name, ["up", "dn", "refb"])
+    widths = []
+    for t_edge in (30e-9, 50e-9):
+        widths += [pulse_width(d["time"], d[s], vdd / 2, t_edge - 2e-9) for s in ("up", "dn")]
+    t_reset = float(np.mean(widths))
+    notes.append(f"# run {name} (transistors, {pm.netlist_source()}): up / dn width with ref and div "
+                 f"aligned {widths[0] * 1e12:.0f} / {widths[1] * 1e12:.0f} ps (30 ns), "
+                 f"{widths[2] * 1e12:.0f} / {widths[3] * 1e12:.0f} ps (50 ns)")
+    return t_reset
+
+
+def measure_div(folder: Path, name: str, vdd: float, notes: list) -> tuple[int, float]:
+    """The divider run: the oscillator edge of the first div edge after div_rst_b, and the
+    edge-to-edge latency."""
+    d = read_run(folder, name, ["lo", "div", "rst"])
+    lo_e = pm.crossings(d["time"], d["lo"], vdd / 2, "rise")
+    t_rel = pm.crossings(d["time"], d["rst"], vdd / 2, "rise")
+    if t_rel.size != 1:
+        raise FitError(f"{name}: div_rst_b rises {t_rel.size} times")
+    first, t_div = first_division(lo_e, float(t_rel[0]),
+                                  pm.crossings(d["time"], d["div"], vdd / 2, "rise"), NDIV)
+    notes.append(f"# run {name} (transistors, {pm.netlist_source()}): first div edge on oscillator edge "
+                 f"{first} after div_rst_b, latency {t_div * 1e12:.0f} ps")
+    return first, t_div
+
+
+def measure_fmax(name: str, log: str, notes: list) -> float:
+    """The fmax run: the divider's highest clock at N = 16 (bisection)."""
+    fmax = read_values(log, ["fmax_hz", "fmin_fail_hz"])
+    if fmax["fmax_hz"] <= FMAX_LO or fmax["fmin_fail_hz"] >= FMAX_HI:
+        raise FitError(f"{name}: the divider's limit lies outside the search, "
+                       f"{FMAX_LO / 1e9:g} .. {FMAX_HI / 1e9:g} GHz")
+    div_fmax = fmax["fmax_hz"]
+    notes.append(f"# run {name} (transistors, {pm.netlist_source()}): the divider divides by {NDIV} up to "
+                 f"{div_fmax / 1e9:.2f} GHz (bisection, {(FMAX_HI - FMAX_LO) / 2 ** FMAX_STEPS / 1e9:.1f} GHz steps)")
+    return div_fmax
+
+
+def measure_ctl(name: str, log: str, notes: list) -> float:
+    """The ctl run: ctl_comp's pole on the vp path (vp_b / vp), as a time constant."""
+    cv = read_values(log, ["h0", "f3db"])
+    tau_ctl = 1 / (2 * math.pi * cv["f3db"])
+    notes.append(f"# run {name} (transistors, {pm.netlist_source()}, small signal at the lock point): "
+                 f"vp_b / vp {cv['h0']:.3f} at 1 MHz, -3 dB at {cv['f3db'] / 1e6:.0f} MHz")
+    return tau_ctl
+
+
 class _Notes(list):
     """Summary lines, passed on to `report` as they come."""
     def __init__(self, report):
@@ -933,107 +1067,12 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     table = tuning_table(folder, c, vdd, notes, vints)
 
     # ---- pumps and calibration
-    pv = read_values(logs[n["pumps"]], ["vcal_lo", "vcal_hi", "clamp_lo", "clamp_hi"])
-    d = read_run(folder, n["pumps"], PUMP_PROBES)
-    t = d["time"]
-    res = {}
-    vmid_out = []    # calibration windows in which the bias's vmid left 0.85 ... 0.95 V
-    for w in pump_windows():
-        k, dr = w["code"], w["dir"]
-        m = (t >= w["t_end"] - 10e-9 - 2 * PUMP_READ) & (t <= w["t_end"])   # the read part
-        cal_ok = bool(np.all(np.abs(d["vmidb"][m] - 0.9) <= 0.05))
-        if dr != "off" and not cal_ok:
-            vmid_out.append((k, dr, float(np.min(d["vmidb"][m])), float(np.max(d["vmidb"][m]))))
-        # settled within 1 %, or within 0.2 % of the nominal current / step (the off windows)
-        for q, wave, tol, floor in (("ip", d["ip"], 1e-2, 0.13e-6), ("ii", d["ii"], 1e-2, 10e-9),
-                                    ("cal", d["vpb"] - d["vmidb"], 1e-2, 0.2e-3)):
-            if q == "cal" and (dr == "off" or not cal_ok):
-                if dr != "off":   # recorded as it ends, not a settled figure (see the notes)
-                    res[q, dr, k] = pm.window_mean(t, wave, w["t_end"] - 10e-9 - PUMP_READ,
-                                                w["t_end"] - 10e-9)
-                continue
-            res[q, dr, k] = settled_mean(t, wave, w["t_end"] - 10e-9, PUMP_READ,
-                                         f"{n['pumps']}: {q} at code {k}, {dr}", tol, floor)
-    if any(k == TRIM_NOMINAL for k, *_ in vmid_out):
-        raise FitError(f"{n['pumps']}: vmid leaves 0.85 ... 0.95 V in calibration at the nominal code")
-    vmid = pm.window_mean(t, d["vmid"], 0.0, pump_windows()[-1]["t_end"])
-    check_vmid(n["pumps"], t, d["vmid"])
-    first_off = t <= PUMP_SETTLE   # the calibration copy's vmid at its start (its buffer may
-    check_vmid(n["pumps"] + " (calibration copy)", t[first_off], d["vmidb"][first_off])  # sag later)
-    if pm.window_mean(t, d["idd"], 0.0, t[-1]) >= 0:
-        raise FitError(f"{n['pumps']}: the supply takes in current")
-    # current into vp (the held source's current) with the pump on, less the current with both
-    # off (Rp's, from 0.9 V to the bias's vmid); ip_dn_a is the current drawn from vp
-    ip_up = [res["ip", "up", k] - res["ip", "off", k] for k in range(TRIM_CODES)]
-    ip_dn = [res["ip", "off", k] - res["ip", "dn", k] for k in range(TRIM_CODES)]
-    ii_up = float(np.mean([res["ii", "up", k] - res["ii", "off", k] for k in range(TRIM_CODES)]))
-    ii_dn = float(np.mean([res["ii", "off", k] - res["ii", "dn", k] for k in range(TRIM_CODES)]))
-    cal_up = [res["cal", "up", k] for k in range(TRIM_CODES)]
-    cal_dn = [res["cal", "dn", k] for k in range(TRIM_CODES)]
-    bad = {k for k, *_ in vmid_out}
-    for what, seq in (("cp_prop up current", ip_up), ("cp_prop dn current", ip_dn),
-                      ("calibration up step", [x for k, x in enumerate(cal_up) if k not in bad]),
-                      ("calibration dn step", [-x for k, x in enumerate(cal_dn) if k not in bad])):
-        if min(seq) <= 0 or np.any(np.diff(seq) <= 0):
-            raise FitError(f"{n['pumps']}: {what} does not rise with the trim code: "
-                           + " ".join(f"{x:.3g}" for x in seq))
-    if ii_up <= 0 or ii_dn <= 0:
-        raise FitError(f"{n['pumps']}: cp_int gives {ii_up:.3g} A up and {ii_dn:.3g} A down")
-    pv["vmid"] = vmid
-    if vmid_out:
-        notes.append(f"# run {n['pumps']}: in calibration the bias's vmid left 0.85 ... 0.95 V at "
-                     + ", ".join(f"code {k} {dr} ({lo:.3f} .. {hi:.3f} V)" for k, dr, lo, hi in vmid_out)
-                     + ": its buffer does not supply the calibration current there; those steps are "
-                     "the window's last 0.3 us, not settled figures")
-    notes.append(f"# run {n['pumps']} (transistors, {pm.netlist_source()}): vmid {vmid:.4f} V, vcal "
-                 f"{pv['vcal_lo']:.4f} / {pv['vcal_hi']:.4f} V; cp_prop code 0/{TRIM_NOMINAL}/15 up "
-                 f"{ip_up[0] * 1e6:.1f}/{ip_up[TRIM_NOMINAL] * 1e6:.1f}/{ip_up[15] * 1e6:.1f} uA, dn "
-                 f"{ip_dn[0] * 1e6:.1f}/{ip_dn[TRIM_NOMINAL] * 1e6:.1f}/{ip_dn[15] * 1e6:.1f} uA; "
-                 f"cp_int {ii_up * 1e6:.2f} / {ii_dn * 1e6:.2f} uA; calibration vp - vmid at code "
-                 f"{TRIM_NOMINAL} {cal_up[TRIM_NOMINAL] * 1e3:+.1f} / {cal_dn[TRIM_NOMINAL] * 1e3:+.1f} mV; "
-                 f"cp_int clamps {pv['clamp_lo']:.3f} / {pv['clamp_hi']:.3f} V")
-
-    # ---- filter
-    fv = read_values(logs[n["filter"]], ["rp_ohm", "cvp_f", "cint_f"])
-    if not (fv["rp_ohm"] > 0 and fv["cvp_f"] > 0 and fv["cint_f"] > 0):
-        raise FitError(f"{n['filter']}: Rp {fv['rp_ohm']:.4g}, Cp {fv['cvp_f']:.4g}, "
-                       f"Cint {fv['cint_f']:.4g}: not all positive")
-    notes.append(f"# run {n['filter']} (transistors, {pm.netlist_source()}): Rp {fv['rp_ohm'] / 1e3:.3f} kohm, "
-                 f"Cp {fv['cvp_f'] * 1e12:.3f} pF, Cint {fv['cint_f'] * 1e12:.2f} pF")
-
-    # ---- PFD
-    d = read_run(folder, n["pfd"], ["up", "dn", "refb"])
-    widths = []
-    for t_edge in (30e-9, 50e-9):
-        widths += [pulse_width(d["time"], d[s], vdd / 2, t_edge - 2e-9) for s in ("up", "dn")]
-    t_reset = float(np.mean(widths))
-    notes.append(f"# run {n['pfd']} (transistors, {pm.netlist_source()}): up / dn width with ref and div "
-                 f"aligned {widths[0] * 1e12:.0f} / {widths[1] * 1e12:.0f} ps (30 ns), "
-                 f"{widths[2] * 1e12:.0f} / {widths[3] * 1e12:.0f} ps (50 ns)")
-
-    # ---- divider
-    d = read_run(folder, n["div"], ["lo", "div", "rst"])
-    lo_e = pm.crossings(d["time"], d["lo"], vdd / 2, "rise")
-    t_rel = pm.crossings(d["time"], d["rst"], vdd / 2, "rise")
-    if t_rel.size != 1:
-        raise FitError(f"{n['div']}: div_rst_b rises {t_rel.size} times")
-    first, t_div = first_division(lo_e, float(t_rel[0]),
-                                  pm.crossings(d["time"], d["div"], vdd / 2, "rise"), NDIV)
-    fmax = read_values(logs[n["fmax"]], ["fmax_hz", "fmin_fail_hz"])
-    if fmax["fmax_hz"] <= FMAX_LO or fmax["fmin_fail_hz"] >= FMAX_HI:
-        raise FitError(f"{n['fmax']}: the divider's limit lies outside the search, "
-                       f"{FMAX_LO / 1e9:g} .. {FMAX_HI / 1e9:g} GHz")
-    div_fmax = fmax["fmax_hz"]
-    notes.append(f"# run {n['div']} (transistors, {pm.netlist_source()}): first div edge on oscillator edge "
-                 f"{first} after div_rst_b, latency {t_div * 1e12:.0f} ps; run {n['fmax']}: "
-                 f"the divider divides by {NDIV} up to {div_fmax / 1e9:.2f} GHz (bisection, "
-                 f"{(FMAX_HI - FMAX_LO) / 2 ** FMAX_STEPS / 1e9:.1f} GHz steps)")
-
-    # ---- ctl_comp
-    cv = read_values(logs[n["ctl"]], ["h0", "f3db"])
-    tau_ctl = 1 / (2 * math.pi * cv["f3db"])
-    notes.append(f"# run {n['ctl']} (transistors, {pm.netlist_source()}, small signal at the lock point): "
-                 f"vp_b / vp {cv['h0']:.3f} at 1 MHz, -3 dB at {cv['f3db'] / 1e6:.0f} MHz")
+    pv = measure_pumps(folder, n["pumps"], logs[n["pumps"]], notes)
+    fv = measure_filter(n["filter"], logs[n["filter"]], notes)
+    t_reset = measure_pfd(folder, n["pfd"], vdd, notes)
+    first, t_div = measure_div(folder, n["div"], vdd, notes)
+    div_fmax = measure_fmax(n["fmax"], logs[n["fmax"]], notes)
+    tau_ctl = measure_ctl(n["ctl"], logs[n["ctl"]], notes)
 
     # ---- hold
     d = read_run(folder, n["hold"], ["vint", "fo"])
@@ -1093,12 +1132,8 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
         "corner": env["corner"], "vdd": vdd, "temp": float(env.get("temp", 27.0)),
         "runs": [ramp_name] + [tune_name(c, v) for v in vints]
         + [n[k] for k in ("pumps", "filter", "pfd", "div", "fmax", "ctl", "hold", "wake")],
-        "fref": FREF, "vmid": pv["vmid"], "vcal_lo": pv["vcal_lo"], "vcal_hi": pv["vcal_hi"],
-        "vint_min": pv["clamp_lo"], "vint_max": pv["clamp_hi"],
+        "fref": FREF, **pv, **fv,
         "tuning": {"vint": list(vints), "dvp": list(DVP), "f_hz": table.tolist()},
-        "ip_up_a": ip_up, "ip_dn_a": ip_dn, "ii_up_a": ii_up, "ii_dn_a": ii_dn,
-        "rp_ohm": fv["rp_ohm"], "cp_f": fv["cvp_f"], "cint_f": fv["cint_f"],
-        "cal_dvp_up_v": cal_up, "cal_dvp_dn_v": cal_dn,
         "t_reset_s": t_reset, "t_div_s": t_div, "div_first_cycles": first,
         "div_fmax_hz": div_fmax, "droop_v_per_s": droop,
         "wake": {"dvint_v": dvint, "t_start_s": t_first - t_on, "vring_dip_v": dip,

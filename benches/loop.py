@@ -48,6 +48,7 @@ start in lock is not printed.
 from __future__ import annotations
 
 import argparse
+import os
 import subprocess
 import sys
 import time
@@ -87,6 +88,7 @@ DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around
                          # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a); the
                          # two run side by side (one after the other, the second placed by the
                          # first, cost 14 minutes more at ff)
+PROGRESS_EVERY = 5       # make lock: the run reports its phase errors every this many cycles
 START_TOL = 50e-12       # step run: the first error within this of the settled offset
 STEADY = 16              # step run: reference cycles in lock before the step
 STEP_CYCLES = 12         # step run: comparisons after the 1 ns step
@@ -177,79 +179,118 @@ def ngspice_errors(log: str) -> list[str]:
     return bad
 
 
+# Priority of the runs that no other run waits for (the model and vco benches' runs, the loop
+# bench's own block runs for the model): in a sign-off run the three loop benches' chains of
+# transistor runs are the longest path, and the other runs fill the cores around them. A
+# lower priority moves no figure, only who waits.
+BACKGROUND_NICE = 10
+# Each run's wall and CPU time (s), by run name, for the benches' time tables.
+RUN_TIMES: dict[str, tuple[float, float]] = {}
+
+
 def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
-                skip: tuple = (), early: tuple[str, object] | None = None) -> str:
+                skip: tuple = (), parts: list | None = None, nice: int = 0) -> str:
     """Runs one deck. With vdd, the deck's first points (written by `control(..., first=True)`)
     are checked while it runs, and a non-physical start stops the run (BenchError). With
-    early = (part_name, enough), once the deck has written <part_name>.txt (control's `part`)
-    enough(path) is asked; where it says True the run ends there (the log then ends at the
-    part, and the caller reads <part_name>.txt), else it runs to its end."""
+    parts = [(part_name, ask), ...] (in the order the deck writes them, control's `parts`),
+    ask(path) is called once <part_name>.txt is written: where it returns True the run ends
+    there (the log then ends at that part, and the caller reads <part_name>.txt), else it goes
+    on. nice: the run's priority (0, or BACKGROUND_NICE for a run that no chain waits for).
+    The run's wall and CPU time are kept in RUN_TIMES[name]."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = folder / f"{name}_first.done"
     done.unlink(missing_ok=True)
-    part_done = folder / f"{early[0]}.done" if early else None
-    if part_done is not None:
-        part_done.unlink(missing_ok=True)
+    todo = list(parts or [])
+    for part_name, _ in todo:
+        (folder / f"{part_name}.done").unlink(missing_ok=True)
+    if todo:
         (folder / f"{name}.txt").unlink(missing_ok=True)   # absent after an early end
     checked = vdd is None
-    asked = part_done is None
     ended_early = False
+    t0 = time.time()
+    status, usage = None, None
+
+    def stop(proc):
+        proc.kill()
+        return os.wait4(proc.pid, 0)
+
     with open(folder / f"{name}.log", "w") as logf:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=logf,
-                                stderr=subprocess.STDOUT)
-        while proc.poll() is None:
-            if not checked and done.exists():
-                checked = True
-                try:
-                    check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
-                except BenchError:
-                    proc.kill()
-                    proc.wait()
-                    raise
-            if not asked and checked and part_done.exists():
-                asked = True
-                try:
-                    enough = early[1](folder / f"{early[0]}.txt")
-                except Exception:
-                    proc.kill()
-                    proc.wait()
-                    raise
-                if enough:
-                    proc.kill()
-                    proc.wait()
-                    ended_early = True
+                                stderr=subprocess.STDOUT,
+                                preexec_fn=(lambda: os.nice(nice)) if nice else None)
+        try:
+            while True:
+                pid, st, ru = os.wait4(proc.pid, os.WNOHANG)
+                if pid:
+                    status, usage = st, ru
                     break
-            time.sleep(0.5)
+                if not checked and done.exists():
+                    checked = True
+                    try:
+                        check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
+                    except BenchError:
+                        _, status, usage = stop(proc)
+                        raise
+                while checked and todo and (folder / f"{todo[0][0]}.done").exists():
+                    part_name, ask = todo.pop(0)
+                    try:
+                        enough = ask(folder / f"{part_name}.txt")
+                    except Exception:
+                        _, status, usage = stop(proc)
+                        raise
+                    if enough:
+                        _, status, usage = stop(proc)
+                        ended_early = True
+                        break
+                if ended_early:
+                    break
+                time.sleep(0.5)
+        finally:
+            if usage is not None:
+                RUN_TIMES[name] = (time.time() - t0, usage.ru_utime + usage.ru_stime)
+    returncode = os.waitstatus_to_exitcode(status)
     log = (folder / f"{name}.log").read_text()
     bad = ngspice_errors(log)
-    if (proc.returncode != 0 and not ended_early) or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): {' | '.join(bad[:3])}")
+    if (returncode != 0 and not ended_early) or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {returncode}): {' | '.join(bad[:3])}")
     if not checked:
         check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
     return log
 
 
+def times_note(names=None) -> str:
+    """One note line of the runs' wall and CPU minutes (RUN_TIMES), in the order run."""
+    items = [(k, v) for k, v in RUN_TIMES.items() if names is None or k in names]
+    return ("# run times (wall / CPU min): "
+            + ", ".join(f"{k} {w / 60:.1f} / {c / 60:.1f}" for k, (w, c) in items))
+
+
 def control(name: str, tran: str, probes: str, first: bool = True,
-            extra: list[str] | None = None, part: tuple[float, str] | None = None) -> list[str]:
+            extra: list[str] | None = None, parts: list | None = None) -> list[str]:
     """The deck's .control block: the transient, its first three points of every vector in
-    <name>_first.txt (for check_operating_point), and the probes in <name>.txt. With part =
-    (t, part_name), the transient also halts once past t, writes the probes so far to
-    <part_name>.txt, touches <part_name>.done and goes on (run_ngspice's `early` may end it
-    there)."""
+    <name>_first.txt (for check_operating_point), and the probes in <name>.txt. With parts =
+    [(t, part_name), ...] (ascending t), the transient also halts once past each t, writes the
+    probes so far to <part_name>.txt, touches <part_name>.done and goes on (run_ngspice's
+    `parts` may end it there, or only report it). A halt and resume continue the same
+    transient: the run computes the same points as one without them."""
+    parts = list(parts or [])
     lines = [".control"]
     if first:
         lines.append("stop after 3")
-    if part is not None:
-        lines.append(f"stop when time > {part[0]:.6g}")
+    if parts:
+        lines.append(f"stop when time > {parts[0][0]:.6g}")
     lines.append(tran)
     if first:
         lines += ["set wr_vecnames", "set wr_singlescale",
                   f"wrdata {name}_first.txt all", "unset wr_vecnames", "unset wr_singlescale",
                   f"shell touch {name}_first.done", "resume"]
-    if part is not None:
-        lines += [f"wrdata {part[1]}.txt {probes}", f"shell touch {part[1]}.done",
-                  "delete all", "resume"]
+    for k, (_, part_name) in enumerate(parts):
+        lines += [f"wrdata {part_name}.txt {probes}", f"shell touch {part_name}.done",
+                  "delete all"]
+        if k + 1 < len(parts):
+            lines.append(f"stop when time > {parts[k + 1][0]:.6g}")
+        lines.append("resume")
     lines += [f"wrdata {name}.txt {probes}"] + (extra or []) + ["quit", ".endc", ".end"]
     return lines
 
@@ -477,7 +518,10 @@ def segment_frequencies(folder: Path, n: int, t_seg: float, vdd: float) -> list[
     return out
 
 
-def characterise(env: dict, folder: Path, state: dict | None = None) -> dict:
+def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
+    """char_<c>_scan and char_<c>_band: every band at vint = vmid, the band nearest 800 MHz
+    there (the band search's choice), three vint points in it on 800 MHz's side of vmid; the
+    quadratic through them gives vint0 (its 800 MHz point) and Kvi there."""
     vdd = env["vdd"]
     c = env["corner"]
     scan = [{"band": b, "vint": VMID} for b in range(8)]
@@ -503,8 +547,18 @@ def characterise(env: dict, folder: Path, state: dict | None = None) -> dict:
         raise BenchError(f"band {band}: 800 MHz lies outside vint 0.45 .. 1.35 V ({f3 / 1e6} MHz)")
     vint0 = min(roots, key=lambda r: abs(r - VMID))
     kvi = float(np.polyval(np.polyder(coef), vint0))
-    # long points: secant steps on the local slope until the frequency is within REFINE_TOL
-    # of 800 MHz (at most REFINE_RUNS runs); each run also takes vp -/+ DVP there
+    return {"band": band, "kvi": kvi, "f_scan": f_scan, "vint0": float(vint0), "coef": coef}
+
+
+def char_refine(env: dict, folder: Path, ch: dict, state: dict | None = None) -> dict:
+    """char_<c>_refine<i>: long points from vint0 on, secant steps on the local slope until the
+    frequency is within REFINE_TOL of 800 MHz (at most REFINE_RUNS runs); each run also takes
+    vp -/+ DVP there (Kvp, and vp's parabola for the loop bench's model). Adds to ch: vint,
+    f_ref, f_vp (the three frequencies at vp - DVP, vmid, vp + DVP), kvp, vmid, f0 (the first
+    run's frequency, at vint0) and refine_runs."""
+    vdd = env["vdd"]
+    c = env["corner"]
+    band, kvi, vint0 = ch["band"], ch["kvi"], ch["vint0"]
     vint, f_ref, kvp, vmid = float(vint0), 0.0, 0.0, VMID
     tried = []
     for i in range(REFINE_RUNS):
@@ -531,9 +585,8 @@ def characterise(env: dict, folder: Path, state: dict | None = None) -> dict:
     else:
         raise BenchError("characterisation: no vint within tolerance of 800 MHz: " +
                          ", ".join(f"{v:.5f} V -> {f / 1e6:.3f} MHz" for v, f in tried))
-    return {"band": band, "vint": vint, "kvi": kvi, "kvp": float(kvp), "f_scan": f_scan,
-            "f_ref": f_ref, "vint0": float(vint0), "coef": coef, "refine_runs": i + 1,
-            "vmid": vmid}
+    return dict(ch, vint=vint, f_ref=f_ref, f_vp=(f_lo, f_ref, f_hi), kvp=float(kvp),
+                vmid=vmid, f0=tried[0][1], refine_runs=i + 1)
 
 
 # ---------------------------------------------------------------- the closed loop
@@ -552,7 +605,7 @@ def ref_wave(rises: list[float], vdd: float) -> str:
 def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[float],
               t_close: float | None, t_stop: float, behavioural: dict | None = None,
               vp0: float | None = None, state: dict | None = None,
-              ramp_up: bool = False, part: tuple[float, str] | None = None) -> str:
+              ramp_up: bool = False, parts: list | None = None) -> str:
     """pll_core (or, with `behavioural`, pll_loop with the behavioural oscillator side) with
     its logic codes through kit buffers, the reference through 50 ohm, 20 fF on each output.
     vint0 and vp0 are the preset (initial conditions); `state` the ramp run's node voltages
@@ -630,7 +683,7 @@ def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[
         # behavioural oscillator: the step control resolves the edges; 200 ps between them
         tmax = TMAX if behavioural is None else 200e-12
         body += [".options method=trap klu"]
-        body += control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.3g}", probes, part=part)
+        body += control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.3g}", probes, parts=parts)
     return "\n".join(body) + "\n"
 
 
@@ -661,29 +714,47 @@ def comparisons(data: dict, vdd: float, t_first: float):
     return ref, err
 
 
+def _report(progress, path: Path) -> bool:
+    """A progress part: hands its data to progress; never ends the run."""
+    progress(pm.read_wrdata(path, PROBES))
+    return False
+
+
 def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None, step_at=None,
-               vp0=None, state=None, part_cycles=None, enough=None):
+               vp0=None, state=None, part_cycles=None, enough=None, progress=None, nice=0):
     """A closed-loop run whose first comparison is the reference edge at t_first (the source's
     edge; the detector sees it a kit buffer later). The loop closes half a period before.
     With part_cycles and enough(data): the run also writes its first part_cycles comparisons
-    (<name>_<part_cycles>.txt) and ends there where enough says so. Returns the data, or with
-    part_cycles (data, the number of comparisons run for)."""
+    (<name>_<part_cycles>.txt) and ends there where enough says so. With progress(data): the
+    run also writes its data every PROGRESS_EVERY comparisons and progress is called with it
+    as the run goes (make lock's progress lines). Returns the data, or with part_cycles (data,
+    the number of comparisons run for)."""
     rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
              for k in range(-1, cycles + 1)]
     t_stop = rises[-1] + 3e-9
-    part = early = None
+    parts, asks = [], []
     if part_cycles is not None:
         part_name = f"{name}_{part_cycles}"
-        part = (rises[part_cycles + 1] + 3e-9, part_name)
-        early = (part_name, lambda path: enough(pm.read_wrdata(path, PROBES)))
+        parts.append((rises[part_cycles + 1] + 3e-9, part_name))
+        asks.append((part_name, lambda path: enough(pm.read_wrdata(path, PROBES))))
+    if progress is not None:
+        for k in range(PROGRESS_EVERY, cycles, PROGRESS_EVERY):
+            part_name = f"{name}_at{k}"
+            parts.append((rises[k + 1] + 3e-9, part_name))
+            asks.append((part_name, lambda path: _report(progress, path)))
+        order = sorted(range(len(parts)), key=lambda i: parts[i][0])
+        parts, asks = [parts[i] for i in order], [asks[i] for i in order]
     run_ngspice(folder, name, loop_deck(env, name, band, vint0, rises, t_first - TREF / 2,
-                                        t_stop, behavioural, vp0=vp0, state=state, part=part),
-                env["vdd"], ("xosc.ph",) if behavioural else (), early=early)
-    if part_cycles is None:
-        return pm.read_wrdata(folder / f"{name}.txt", PROBES)
+                                        t_stop, behavioural, vp0=vp0, state=state, parts=parts),
+                env["vdd"], ("xosc.ph",) if behavioural else (), parts=asks, nice=nice)
     if (folder / f"{name}.txt").exists():
-        return pm.read_wrdata(folder / f"{name}.txt", PROBES), cycles
-    return pm.read_wrdata(folder / f"{part[1]}.txt", PROBES), part_cycles
+        data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
+        if progress is not None:
+            progress(data)
+        return (data, cycles) if part_cycles is not None else data
+    if part_cycles is None:
+        raise BenchError(f"{name}: ended without its data")
+    return pm.read_wrdata(folder / f"{name}_{part_cycles}.txt", PROBES), part_cycles
 
 
 def settled(err, window: int = SETTLE_WINDOW, tol: float = SETTLE_TOL) -> tuple[bool, float]:
@@ -795,18 +866,17 @@ def secant(x_a: float, g_a: float, x_b: float, g_b: float, slope_guess: float) -
     return x_a - g_a / slope
 
 
-def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None) -> dict:
-    """The closed loop's own DC state for the transistor runs (review L3): two short closed
-    runs at once, at vint presets DRIFT_SPAN apart around the characterisation's estimate, each
-    started at the settled offset; the oscillator's frequency at the settled vp from each
-    (drift_measure); a secant on vint for 800 MHz (drift_preset). Returns band, trim, vint (the
-    preset, initial condition), vp (the settled mean, initial condition), t_first (the
-    reference source's edge for a first error equal to the settled offset) and the runs."""
+def drift_runs(env, folder, ch, t_d1, state=None, pool=None) -> list:
+    """The two drift runs (review L3), started at once: short closed runs at vint presets
+    DRIFT_SPAN apart around the characterisation's estimate, the reference placed for a first
+    error near zero (the settled offset is tens of ps and not known yet: the drift runs run
+    beside the settling run). Returns their futures (pool given) or results: each run's data,
+    comparisons, preset, reference source edge, first divider edge and the reference buffer's
+    delay; preset_from_drift measures them once the settled vp is known."""
     c = env["corner"]
     vdd = env["vdd"]
-    offset = lock["offset_s"]
     v_c = ch["vint"] - ch["dv_start"]
-    t_c = t_d1 - offset - lock["buffer"]
+    t_c = t_d1 - REF_BUFFER
 
     def one(tag: str, dv: float) -> dict:
         v = v_c + dv
@@ -815,20 +885,39 @@ def preset_from_drift(env, folder, ch, t_d1, lock: dict, state=None) -> dict:
         t_src = t_c - (t_d1 - T_RING) * ch["kvi"] * dv / FTARGET
         name = f"drift_{c}_{tag}"
         data = run_closed(env, folder, name, ch["band"], v, t_src, DRIFT_CYCLES,
-                          vp0=lock["vp"], state=state)
+                          vp0=ch["vmid"], state=state)
         ref, err = comparisons(data, vdd, t_src)
-        d = drift_measure(data, ref, err, ch["kvp"], lock["vp"])
-        d.update({"name": name, "preset": v, "t_src": t_src,
-                  "t_div0": float(ref[0] + err[0]), "buffer": float(ref[0] - t_src),
-                  "err": err})
-        return d
+        return {"name": name, "preset": v, "t_src": t_src, "data": data, "ref": ref,
+                "err": err, "t_div0": float(ref[0] + err[0]), "buffer": float(ref[0] - t_src)}
+    if pool is not None:
+        return [pool.submit(one, "a", -DRIFT_SPAN / 2), pool.submit(one, "b", DRIFT_SPAN / 2)]
     # the two runs need nothing from each other: they run side by side (one ngspice each)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(one, "a", -DRIFT_SPAN / 2), pool.submit(one, "b", DRIFT_SPAN / 2)]
-        runs = [j.result() for j in jobs]
-    vint, t_first = drift_preset(runs, ch["kvi"], offset)
+    with ThreadPoolExecutor(max_workers=2) as own:
+        jobs = [own.submit(one, "a", -DRIFT_SPAN / 2), own.submit(one, "b", DRIFT_SPAN / 2)]
+        return [j.result() for j in jobs]
+
+
+def preset_from_drift(ch, runs: list, lock: dict) -> dict:
+    """The closed loop's own DC state for the transistor runs (review L3), from the two drift
+    runs: the oscillator's frequency at the settled vp lock["vp"] in each (drift_measure: the
+    proportional path's excursion from lock["vp"] taken out), a secant on vint for 800 MHz and
+    the reference source's edge for a first error equal to the settled offset lock["offset_s"]
+    (drift_preset). Returns band, trim, vint (the preset, initial condition), vp (the settled
+    mean, initial condition), t_first, the offset aimed at, Kvi from the secant's two runs and
+    the runs."""
+    done = []
+    for r in runs:
+        d = drift_measure(r["data"], r["ref"], r["err"], ch["kvp"], lock["vp"])
+        d.update({k: r[k] for k in ("name", "preset", "t_src", "t_div0", "buffer", "err")})
+        done.append(d)
+    vint, t_first = drift_preset(done, ch["kvi"], lock["offset_s"])
+    a, b = done
+    kvi = (b["f_hz"] - a["f_hz"]) / (b["preset"] - a["preset"])
+    if not ch["kvi"] / 3 < kvi < 3 * ch["kvi"]:
+        kvi = ch["kvi"]
     return {"band": ch["band"], "trim": TRIM, "vint": float(vint), "vp": lock["vp"],
-            "t_first": float(t_first), "offset_s": offset, "runs": runs}
+            "t_first": float(t_first), "offset_s": lock["offset_s"], "kvi": float(kvi),
+            "runs": done}
 
 
 def drift_preset(runs: list[dict], kvi: float, offset: float) -> tuple[float, float]:
@@ -914,7 +1003,14 @@ def settle_notes(s: dict, c: str) -> list[str]:
 
 def two_run_form(env, folder, ch, t_d1, state=None):
     c = env["corner"]
-    s = settle_run(env, folder, ch, t_d1, state)
+    # the settling run and the two drift runs need nothing from each other: they run side by
+    # side (the drift runs' frequencies take the settled vp's correction afterwards, and their
+    # reference is placed for a first error near zero instead of the settled offset, tens of
+    # ps, which moves their frequency by far less than the secant's resolution)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = drift_runs(env, folder, ch, t_d1, state, pool)
+        s = settle_run(env, folder, ch, t_d1, state)
+        runs = [j.result() for j in jobs]
     notes = settle_notes(s, c)
     fig, src = {"locked_cycles": s["locked_cycles"]}, {"locked_cycles": s["name"]}
     if s["settled"]:
@@ -925,7 +1021,7 @@ def two_run_form(env, folder, ch, t_d1, state=None):
     # two drift runs, as the full form: with one, the first divider edge's move with vint is
     # only estimated from the characterisation's slope, and step_ff started 54 ps off the
     # settled offset (CI run of d60772e, 19:13Z); with two it is measured
-    pre = preset_from_drift(env, folder, ch, t_d1, s, state)
+    pre = preset_from_drift(ch, runs, s)
     notes += drift_notes(pre)
     st = step_run(env, folder, pre, state)
     notes += [f"# run {st['run']} (transistors, {pm.netlist_source()}): started from band {st['band']}, trim "
@@ -937,6 +1033,7 @@ def two_run_form(env, folder, ch, t_d1, state=None):
               f"{st['figures']['steady_offset_ps']:.1f} ps; then the reference 1 ns early",
               f"# {st['run']} phase error by reference cycle (ps): "
               f"{errors_line(st['steady_errors_s'] + st['step_errors_s'])}"]
+    st["kvi"], st["char"] = pre["kvi"], ch     # for the model's answer to the same step
     if st["started_in_lock"]:
         for k in ("count_error", "ref_spur_dbc", "power_mw", "correction_pct"):
             fig[k], src[k] = st["figures"][k], st["run"]
@@ -962,12 +1059,25 @@ def full_form(env, folder, ch, t_d1, state=None):
     # run starts over 1 ns off, so the settled offset (tens of ps) is not needed here
     lock = {"offset_s": 0.0, "vp": ch["vmid"], "buffer": REF_BUFFER}
     notes = []
-    pre = preset_from_drift(env, folder, ch, t_d1, lock, state)
+    pre = preset_from_drift(ch, drift_runs(env, folder, ch, t_d1, state), lock)
     notes += drift_notes(pre)
+    print("\n".join(notes), flush=True)
     name = f"full_{c}"
     t_first = pre["t_first"] - FIRST_ERROR
+    t_start, shown = time.time(), [0]
+
+    def progress(data: dict) -> None:
+        """Prints the phase errors of the cycles reached since the last call, with the run's
+        elapsed time, so that a run of an hour or more shows it is moving."""
+        ref, err = comparisons(data, vdd, t_first)
+        new = err[shown[0]:ref.size - 1] if ref.size > shown[0] + 1 else err[:0]
+        if new.size:
+            mins = (time.time() - t_start) / 60
+            print(f"# {name} {mins:5.1f} min: cycles {shown[0]} .. {shown[0] + new.size - 1} of "
+                  f"{CYCLES}, phase error (ps) {errors_line(new)}", flush=True)
+            shown[0] += new.size
     data = run_closed(env, folder, name, pre["band"], pre["vint"], t_first, CYCLES,
-                      vp0=pre["vp"], state=state)
+                      vp0=pre["vp"], state=state, progress=progress)
     ref, err = comparisons(data, vdd, t_first)
     if ref.size < CYCLES:
         raise BenchError(f"{name}: only {ref.size} comparisons")
@@ -978,12 +1088,12 @@ def full_form(env, folder, ch, t_d1, state=None):
         del fig["static_phase_error_ps"]
     fig["locked_cycles"] = pm.locked_cycles(err, LOCK_LIMIT)
     fig["correction_pct"] = pm.correction_pct(err, 10)
-    notes += [f"# run {name} (transistors, {pm.netlist_source()}): preset band {pre['band']}, trim "
-              f"{pre['trim']}, vint {pre['vint']:.5f} V, vp {pre['vp']:.5f} V; first error "
-              f"{err[0] * 1e12:.0f} ps; {'settled' if ok else 'NOT settled'}: the mean error over "
-              f"its last {SETTLE_WINDOW} cycles moved {drift * 1e12:.1f} ps from the {SETTLE_WINDOW} "
-              f"before; vint at end {np.interp(ref[-1], data['time'], data['vint']):.5f} V",
-              f"# {name} phase error by reference cycle (ps): {errors_line(err)}"]
+    notes = [f"# run {name} (transistors, {pm.netlist_source()}): preset band {pre['band']}, trim "
+             f"{pre['trim']}, vint {pre['vint']:.5f} V, vp {pre['vp']:.5f} V; first error "
+             f"{err[0] * 1e12:.0f} ps; {'settled' if ok else 'NOT settled'}: the mean error over "
+             f"its last {SETTLE_WINDOW} cycles moved {drift * 1e12:.1f} ps from the {SETTLE_WINDOW} "
+             f"before; vint at end {np.interp(ref[-1], data['time'], data['vint']):.5f} V",
+             f"# {name} phase error by reference cycle (ps): {errors_line(err)}"]
     if not ok:
         notes.append(f"# static_phase_error_ps: not printed, {name} did not settle")
     return fig, {k: name for k in fig}, notes, None
@@ -994,11 +1104,13 @@ FIGURES = ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
 
 
 def run_bench(env: dict, folder: Path, form: str, on_closed=None):
-    """The corner's runs in folder: ramp, char, align, then the form's runs. Returns the
-    figures, the run each comes from, the notes to print (every run named) and, for the
-    two-run form, the step run (step_run's dict; None for the full form). on_closed, if
-    given, is called once as the closed runs begin (a caller's work that should not share
-    the cores with the characterisation: the model's fit beside the runs, benches/pll.py)."""
+    """The corner's runs in folder: ramp, char (its refine runs beside align), then the form's
+    runs. Returns the figures, the run each comes from, the notes to print (every run named;
+    for the full form, those printed as it ran are left out) and, for the two-run form, the
+    step run (step_run's dict with the secant's Kvi; None for the full form). on_closed, if
+    given, is called once with the characterisation (band, lock point, gains) as the closed
+    runs begin: a caller's work beside them (the loop bench's block runs for the model,
+    benches/pll.py)."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     c = env["corner"]
     r = ramp(env, folder)
@@ -1011,23 +1123,34 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
              f"rail give no guess ({', '.join(r['dropped'][:3])}). Every later run starts its operating "
              f"point from this state's node voltages and refuses one with a supply taking in "
              f"current or a node outside the rails"]
-    state = r["state"]
-    ch = characterise(env, folder, state)
-    state, moved = settled_overlay(state, folder / f"char_{c}_scan_first.txt", env["vdd"],
-                                   f"char_{c}_scan")
+    ramp_state = state = r["state"]
+    ch = char_band(env, folder, state)
+    closed_state, moved = settled_overlay(state, folder / f"char_{c}_scan_first.txt", env["vdd"],
+                                          f"char_{c}_scan")
     notes.append(f"# run char_{c}_scan: its operating point gives the later runs' guesses for "
                  f"the bias, regulator, vmid and vring ({moved} nodes; the ramp's 3 us leave the "
                  f"bias's filtered taps part-way up)")
+    # align (pll_core, loop open, to the divider's first edge) needs only the band and a
+    # near vint: it runs beside the refine runs at char_band's estimate vint0, and its first
+    # edge is moved to the refined vint below
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(align, env, folder, ch["band"], ch["vint0"], closed_state)
+        ch = char_refine(env, folder, ch, state)
+        t_d1_0, dv = job.result()
     notes.append(f"# run char_{c} (transistors, {pm.netlist_source()}): f at vint 0.9 V by band (MHz): " +
                  " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
                  f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
                  f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} long runs, last "
                  f"{ch['f_ref'] / 1e6:.3f} MHz), Kvi {ch['kvi'] / 1e6:.0f} MHz/V, "
                  f"Kvp {ch['kvp'] / 1e6:.0f} MHz/V, vmid {ch['vmid']:.4f} V")
-    t_d1, dv = align(env, folder, ch["band"], ch["vint"], state)
+    # the oscillator edges from the ring's start to the first divider edge are the same count
+    # at the refined vint: their time scales with the period (char's refine runs give the
+    # frequencies at vint0 and at the refined vint)
+    t_d1 = T_RING + (t_d1_0 - T_RING) * ch["f0"] / ch["f_ref"]
     ch["dv_start"] = dv
-    notes.append(f"# run align_{c} (transistors, {pm.netlist_source()}): first divider edge at "
-                 f"{t_d1 * 1e9:.4f} ns; the ring's start moved vint by {dv * 1e3:.2f} mV")
+    notes.append(f"# run align_{c} (transistors, {pm.netlist_source()}; at vint {ch['vint0']:.4f} V): "
+                 f"first divider edge at {t_d1_0 * 1e9:.4f} ns, {t_d1 * 1e9:.4f} ns at the refined "
+                 f"vint; the ring's start moved vint by {dv * 1e3:.2f} mV")
     # align's operating point is pll_core's own DC solution in the state every closed run
     # starts from (checked physical as it ran): the closed runs take their guesses from it, so
     # Newton starts on a solution and needs no gmin stepping, which from the ramp's guesses
@@ -1038,8 +1161,12 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
                  f"vring {state['xpll.xosc.vring']:.4f} V)")
     run = full_form if form == "full" else two_run_form
     if on_closed is not None:
-        on_closed()
+        on_closed(ch, ramp_state)
+    if form == "full":
+        print("\n".join(notes), flush=True)     # make lock: the notes so far, as it runs
     fig, src, more, step = run(env, folder, ch, t_d1, state)
+    if form == "full":
+        return fig, src, more, step
     return fig, src, notes + more, step
 
 
@@ -1067,7 +1194,8 @@ def main() -> int:
         if k in fig:
             print(f"# {k} from run {src[k]}")
             print(f"{k} = {fig[k]:.6g}")
-    print(f"# bench time {(time.time() - t_start) / 60:.1f} min on one ngspice thread")
+    print(times_note())
+    print(f"# bench time {(time.time() - t_start) / 60:.1f} min wall")
     if missing:
         print(f"loop: not printed (run not settled or not in lock): {', '.join(missing)}",
               file=sys.stderr)

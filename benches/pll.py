@@ -14,14 +14,17 @@ leaf block in `cell`), at one corner:
         (benches/jitter.py) with its table of contributions by source.
     python3 benches/pll.py --bench loop [--model]
         the corner's transistor runs (benches/loop.py: supply ramp, characterisation, the
-        settling run until settled, the drift runs that preset the step run, the step run in
-        lock with its 1 ns reference step); with --model (as signoff/pll.toml runs it), beside
-        the closed runs, the same block benches and fit, then the model on the same phase step
-        from its own lock point: model_error_pct, the rms difference of the two responses to
-        the step (each less its pre-step mean) as a share of the transistors' rms response.
-        In one sign-off run the model and loop benches at a corner share one fit (shared_fit:
-        the same header, cells and code give the same fit; the first bench runs it, the other
-        takes it from <out>/spec/fits).
+        settling run until settled beside the drift runs that preset the step run, the step run
+        in lock with its 1 ns reference step); with --model (as signoff/pll.toml runs it), the
+        loop bench's own block runs beside its closed runs (pumps, filter, PFD, divider,
+        ctl_comp: blockfit's decks and measurements, in its own folder blocks/), and the model
+        on the same phase step from a partial parameter set of the loop bench's own (the lock
+        band's tuning near the lock point: Kvi from the drift runs' secant, vp's parabola from
+        the characterisation's refine run; no tuning table, hold, wake or divider limit: the
+        step needs none): model_error_pct, the rms difference of the two responses to the step
+        (each less its pre-step mean) as a share of the transistors' rms response. The loop
+        bench reads nothing that the model bench measures: each bench measures what its own
+        rows need, in its own run folder.
 
 Every figure says its source (model or schematic) and its run. The script exits non-zero when
 a simulation fails or a figure cannot be measured.
@@ -29,8 +32,6 @@ a simulation fails or a figure cannot be measured.
 from __future__ import annotations
 
 import argparse
-import fcntl
-import hashlib
 import json
 import math
 import sys
@@ -70,49 +71,6 @@ def run_fit(env: dict, folder: Path) -> tuple[dict, list[str]]:
     return params, lines
 
 
-def fit_key(env: dict) -> str:
-    """What a fit depends on: the corner's header (kit models, temperature, supply), the leaf
-    cells' netlist less its comment lines (the first names the bench that asked for it), the
-    corner's settings, and the parents, benches and model that the fit's decks and code read."""
-    h = hashlib.sha256()
-    h.update(f"{env['corner']} {float(env['vdd'])!r} {float(env['temp'])!r}\n".encode())
-    h.update(Path(env["header"]).read_bytes())
-    cells = Path(env["netlist"]).read_text()
-    h.update("\n".join(ln for ln in cells.splitlines() if not ln.startswith("*")).encode())
-    for sub, pattern in (("analog", "*.spice"), ("benches", "*.py"), ("model", "*.py")):
-        for f in sorted((ROOT / sub).glob(pattern)):
-            h.update(f"{sub}/{f.name}\n".encode())
-            h.update(f.read_bytes())
-    return h.hexdigest()[:16]
-
-
-def shared_fit(env: dict, folder: Path) -> tuple[dict, list[str]]:
-    """run_fit, once a corner for the benches of one sign-off run: the model and loop benches
-    fit the same blocks at the same corner (the same header, cells and code), so the first to
-    come runs the fit in its own folder and keeps the result in <out>/spec/fits; the other
-    waits for it there and takes it. A fit that failed is kept by no one: the next bench runs
-    its own. A bench folder outside signoff's <out>/spec/<bench>/<corner> runs its own fit."""
-    bench_dir = Path(env["dir"])
-    spec = bench_dir.parent.parent
-    if spec.name != "spec":
-        return run_fit(env, folder)
-    key = fit_key(env)
-    store = spec / "fits"
-    store.mkdir(parents=True, exist_ok=True)
-    kept = store / f"{env['corner']}_{key}.json"
-    with open(store / f"{env['corner']}_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)          # released when the file closes, or the bench ends
-        if kept.is_file():
-            d = json.loads(kept.read_text())
-            return d["params"], d["lines"] + [
-                f"# fit at {env['corner']}: the one run by bench {d['bench']} in {d['folder']} "
-                f"(same header, cells, parents and code: key {key})"]
-        params, lines = run_fit(env, folder)
-        kept.write_text(json.dumps({"params": params, "lines": lines,
-                                    "bench": bench_dir.parent.name, "folder": str(folder)}))
-        return params, lines
-
-
 def jitter_800(env: dict, folder: Path, p: Params, rows: dict) -> tuple[float, list[str]]:
     import jitter  # noqa: E402  (ngspice decks of its own; imported only where it runs)
     kept = rows["kept"][N_JITTER]
@@ -130,7 +88,7 @@ def jitter_800(env: dict, folder: Path, p: Params, rows: dict) -> tuple[float, l
 def model_bench(env: dict) -> int:
     folder = env["dir"]
     c = env["corner"]
-    params, lines = shared_fit(env, folder / "blockfit")
+    params, lines = run_fit(env, folder / "blockfit")
     print("\n".join(lines))
     p = Params.from_dict(params)
     rows = model_rows(p, wake=True)
@@ -171,44 +129,112 @@ def model_error_pct(p: Params, step: dict) -> tuple[float, np.ndarray, np.ndarra
     return float(np.sqrt(np.mean((mod_step - tr_step) ** 2)) / rms_t * 100), mod_step, tr_step
 
 
+MODEL_DVINT = 0.05       # the loop bench's partial tuning table: vint points this far either
+                         # side of the lock point (the step moves vint by under 1 mV)
+
+
+def loop_blocks(env: dict, folder: Path, ch: dict, ramp_state: dict) -> dict:
+    """The loop bench's own block runs for the model's answer to its step, in its own folder
+    (one after another, at the background priority: no closed run waits for them): pumps
+    (cp_prop per trim code and direction, cp_int, the calibration steps, the bias's levels,
+    cp_int's clamps), filter (Rp, Cp, Cint), PFD (reset delay), divider (first edge and
+    latency) and ctl_comp's pole at the lock point (blockfit's decks and measurements)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    blockfit.RAMP_STATE = ramp_state          # the starting guesses: this bench's own ramp
+    c = blockfit.tag(env)
+    n = {k: f"{k}_{c}" for k in ("pumps", "filter", "pfd", "div", "ctl")}
+    decks = [(n["pumps"], blockfit.pumps_deck(env, n["pumps"])),
+             (n["filter"], blockfit.filter_deck(env, n["filter"])),
+             (n["pfd"], blockfit.pfd_deck(env, n["pfd"])),
+             (n["div"], blockfit.div_deck(env, n["div"])),
+             (n["ctl"], blockfit.ctl_deck(env, n["ctl"], ch["band"], ch["vint"]))]
+    logs = {}
+    for name, deck in decks:
+        try:
+            logs[name] = lb.run_ngspice(folder, name, deck, nice=lb.BACKGROUND_NICE)
+        except lb.BenchError as exc:
+            raise blockfit.FitError(str(exc)) from exc
+    notes: list[str] = []
+    vdd = env["vdd"]
+    values = {**blockfit.measure_pumps(folder, n["pumps"], logs[n["pumps"]], notes),
+              **blockfit.measure_filter(n["filter"], logs[n["filter"]], notes),
+              "t_reset_s": blockfit.measure_pfd(folder, n["pfd"], vdd, notes),
+              "tau_ctl_s": blockfit.measure_ctl(n["ctl"], logs[n["ctl"]], notes)}
+    values["div_first_cycles"], values["t_div_s"] = blockfit.measure_div(folder, n["div"], vdd, notes)
+    return {"values": values, "notes": notes, "runs": [name for name, _ in decks]}
+
+
+def loop_params(env: dict, ch: dict, step: dict, blocks: dict) -> dict:
+    """The loop bench's partial parameter set (model/params.py): the lock band's tuning near
+    the lock point, linear in vint with the drift runs' secant slope (Kvi on the closed loop's
+    own runs), and in vp the parabola through the characterisation's refine run at vp - DVP,
+    vmid and vp + DVP; the block values of loop_blocks. No other band, no hold, wake or divider
+    limit (null): the step response needs none of them."""
+    f_lo, f_0, f_hi = ch["f_vp"]
+    h = lb.DVP
+    a, b = (f_hi - f_lo) / (2 * h), (f_hi - 2 * f_0 + f_lo) / (2 * h * h)
+    v0 = float(step["vint_v"])
+    vints = [v0 - MODEL_DVINT, v0, v0 + MODEL_DVINT]
+    f800 = lb.NDIV * lb.FREF
+    row = [[f800 + step["kvi"] * (v - v0) + a * d + b * d * d for d in (-h, 0.0, h)] for v in vints]
+    table = [None] * blockfit.BANDS
+    table[ch["band"]] = row
+    return {"corner": env["corner"], "vdd": env["vdd"], "temp": float(env["temp"]),
+            "runs": [f"char_{env['corner']}_refine{ch['refine_runs'] - 1}", "drift runs"] + blocks["runs"],
+            "fref": lb.FREF, **blocks["values"],
+            "tuning": {"vint": vints, "dvp": [-h, 0.0, h], "f_hz": table},
+            "div_fmax_hz": None, "droop_v_per_s": None, "wake": None,
+            "note": "partial: the loop bench's own characterisation for its step"}
+
+
 def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
-    """The loop bench's transistor runs; with_model also runs the block benches and the fit
-    beside the closed runs and prints model_error_pct (CI runs it so). A fit that fails leaves
-    model_error_pct unprinted and the transistors' figures standing."""
+    """The loop bench's transistor runs; with_model also runs the loop bench's own block runs
+    beside the closed runs and prints model_error_pct (CI runs it so). Block runs that fail
+    leave model_error_pct unprinted and the transistors' figures standing."""
     folder = env["dir"]
     c = env["corner"]
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     figures = list(lb.FIGURES) + (["model_error_pct"] if with_model else [])
     jobs = []
     with ThreadPoolExecutor(max_workers=1) as pool:
-        # the fit starts with the closed runs, once the characterisation (and, in CI, most
-        # of the other benches) have left the cores; in a sign-off run that also runs the
-        # model bench at this corner, shared_fit mostly waits for that bench's fit and takes it
-        start_fit = (lambda: jobs.append(pool.submit(shared_fit, env, folder / "blockfit"))) \
-            if with_model else None
-        fig, src, notes, step = lb.run_bench(env, folder, form, start_fit)
-        params, lines = None, []
+        # the block runs start with the closed runs, once the characterisation has given the
+        # lock point (ctl_comp's pole is taken there)
+        start = (lambda ch, ramp_state: jobs.append(
+            pool.submit(loop_blocks, env, folder / "blocks", ch, ramp_state))) if with_model else None
+        fig, src, notes, step = lb.run_bench(env, folder, form, start)
+        blocks, lines = None, []
         if jobs:
             try:
-                params, lines = jobs[0].result()
+                blocks = jobs[0].result()
+                lines = blocks["notes"]
             except (blockfit.FitError, lb.BenchError, pm.MeasureError) as exc:
                 # the transistors' rows stand on their own; only model_error_pct goes unprinted
-                lines = [f"# model_error_pct: not printed, the fit beside the runs failed: {exc}"]
+                lines = [f"# model_error_pct: not printed, the block runs beside the loop failed: {exc}"]
     print("\n".join(notes))
     if lines:
         print("\n".join(lines))
-    if params is not None and step is not None and step.get("started_in_lock"):
-        p = Params.from_dict(params)
+    if blocks is not None and step is not None and step.get("started_in_lock"):
+        p = Params.from_dict(loop_params(env, step["char"], step, blocks))
         err_pct, mod, tr = model_error_pct(p, step)
+        print(f"# model for {step['run']}: band {step['band']}, Kvi {step['kvi'] / 1e6:.0f} MHz/V "
+              f"(drift runs' secant), Kvp {p.kvp(step['band'], float(step['vint_v'])) / 1e6:.0f} MHz/V "
+              f"(char refine run), Ip at code {step['trim']} {p.ip(step['trim'], 'up') * 1e6:.1f} / "
+              f"{p.ip(step['trim'], 'dn') * 1e6:.1f} uA, Ii {p.ii_up_a * 1e6:.2f} / {p.ii_dn_a * 1e6:.2f} uA, "
+              f"Rp {p.rp_ohm / 1e3:.3f} kohm, Cp {p.cp_f * 1e12:.3f} pF, Cint {p.cint_f * 1e12:.2f} pF, "
+              f"reset {p.t_reset_s * 1e12:.0f} ps, ctl_comp {p.tau_ctl_s * 1e12:.0f} ps (runs "
+              f"{', '.join(p.runs)})")
         print(f"# model against {step['run']}: response to the 1 ns step by reference cycle (ps), "
               f"transistors {lb.errors_line(list(tr))}; model {lb.errors_line(list(mod))}")
-        fig["model_error_pct"], src["model_error_pct"] = err_pct, f"{step['run']} and the model fitted in blockfit_{c}"
-    elif params is not None and step is not None:
+        fig["model_error_pct"] = err_pct
+        src["model_error_pct"] = f"{step['run']} and the model on the loop bench's own block runs"
+    elif blocks is not None and step is not None:
         print(f"# model_error_pct: not printed, {step['run']} did not start in lock")
     for k in figures:
         if k in fig:
             print(f"# {k} from run {src[k]}")
             print(f"{k} = {fig[k]:.6g}")
+    print(lb.times_note())
     missing = [k for k in figures if k not in fig]
     if missing:
         # every simulation ran: a figure whose run did not settle or did not start in lock is

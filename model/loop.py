@@ -203,6 +203,8 @@ class Loop:
     def _ring_start(self) -> None:
         """ring_on rises: the start pulls vint, vring dips, the first edge comes t_start later."""
         w = self.p.wake
+        if w is None:
+            raise LoopModelError("ring restart: these parameters hold no wake bench (a partial set)")
         self.vint += w.dvint_v
         self.t_ring_on = self.t
         self.running = False
@@ -259,6 +261,9 @@ class Loop:
         elif on and not c["hold"]:
             mode = ("pump", (self.up * p.ii_up_a - self.dn * p.ii_dn_a) / p.cint_f)
         else:
+            if p.droop_v_per_s is None:
+                raise LoopModelError("vint held or pumps parked: these parameters hold no droop "
+                                     "(a partial set)")
             mode = ("droop", p.droop_v_per_s)
         return mode, v_inf
 
@@ -301,9 +306,11 @@ class Loop:
         if clipped:
             self.clipped = True
         w = p.wake
-        if w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
+        if w is not None and w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
             f = f - w.kvring_hz_per_v * w.vring_dip_v * np.exp(
                 -(self.t + u - self.t_ring_on) / w.vring_tau_s)
+        if p.div_fmax_hz is None:         # a partial set: the divider's limit not measured
+            return f, f
         over = f > p.div_fmax_hz
         if over.any():
             self.div_overrun = True
@@ -329,7 +336,7 @@ class Loop:
         if abs(self.vp - v_inf) > 1e-9 or abs(self.vpf - v_inf) > 1e-9:
             return None
         w = p.wake
-        if w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
+        if w is not None and w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
             if w.kvring_hz_per_v * w.vring_dip_v * math.exp(
                     -(self.t - self.t_ring_on) / w.vring_tau_s) > 1.0:
                 return None
@@ -342,7 +349,7 @@ class Loop:
             qc = self._qcache = (band, dvp, self.vint, float(f[0]), float(kvi[0]))
         f0 = qc[3] + qc[4] * (self.vint - qc[2])
         c = 1.0
-        if f0 > p.div_fmax_hz:
+        if p.div_fmax_hz is not None and f0 > p.div_fmax_hz:
             self.div_overrun = True
             c = 0.5
         return f0, qc[4] * rate, c

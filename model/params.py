@@ -17,6 +17,13 @@ The oscillator (architecture, "Model": "the VCO phase advances at f(band, vint, 
     ±0.1 V, and clipped (flagged) beyond ±DVP_USE, the range vp is used over (docs/blocks.md).
   Kvi = ∂f/∂vint and Kvp = ∂f/∂dvp at a point are the local slopes of the same surface.
 Pumps: Ip(code, direction) from the per-code table, cp_int's Ii by direction.
+
+A partial parameter set (the loop bench's own characterisation, benches/pll.py, which measures
+only what the model's answer to its step needs): tuning.f_hz holds null for every band not
+measured (`bands` lists those that are), and droop_v_per_s, wake and div_fmax_hz may be null
+(not measured). Asking for an unmeasured band raises ParamsError; the loop model refuses a held
+vint or a ring restart without their values and counts every edge without div_fmax; the rows
+(model/rows.py) need a complete set (`complete`).
 """
 from __future__ import annotations
 
@@ -48,6 +55,7 @@ FIELDS = {
 WAKE_FIELDS = {"dvint_v": "num", "t_start_s": "nonneg", "vring_dip_v": "nonneg",
                "vring_tau_s": "pos", "kvring_hz_per_v": "num"}
 OPTIONAL = {"note": "str", "t_preset_s": "pos"}
+UNMEASURED_OK = ("droop_v_per_s", "wake", "div_fmax_hz")   # may be null in a partial set
 T_PRESET_S = 80e-9      # preset switch into Cint when the dict gives none: the preset gate
                         # (NMOS 3/0.35 ‖ PMOS 8/0.35, analog/cint.spice) at about 2 kΩ on 40 pF
 
@@ -129,15 +137,22 @@ class Params:
     t_reset_s: float
     t_div_s: float
     div_first_cycles: int
-    div_fmax_hz: float
-    droop_v_per_s: float
-    wake: Wake
+    div_fmax_hz: float | None
+    droop_v_per_s: float | None
+    wake: Wake | None
     tau_ctl_s: float
     note: str = ""
     t_preset_s: float = T_PRESET_S
     _slopes: np.ndarray = field(default=None, repr=False)   # [band, dvp_j, vint_i]
     _poly: np.ndarray = field(default=None, repr=False)     # [band, segment, term, power]
     _inv_h: np.ndarray = field(default=None, repr=False)
+    bands: tuple = tuple(range(BANDS))                      # the bands the table holds
+
+    @property
+    def complete(self) -> bool:
+        """Every band measured and no field left null (what the rows need)."""
+        return (len(self.bands) == BANDS and self.wake is not None
+                and self.droop_v_per_s is not None and self.div_fmax_hz is not None)
 
     # ------------------------------------------------------------------ reading
     @classmethod
@@ -153,7 +168,9 @@ class Params:
         kw = {}
         for name, kind in FIELDS.items():
             v = d[name]
-            if kind in ("num", "pos", "nonneg"):
+            if v is None and name in UNMEASURED_OK:
+                kw[name] = None
+            elif kind in ("num", "pos", "nonneg"):
                 kw[name] = _num(name, v, kind)
             elif kind == "str":
                 if not isinstance(v, str) or not v:
@@ -175,7 +192,7 @@ class Params:
             elif kind == "wake":
                 kw[name] = cls._wake(v)
             elif kind == "tuning":
-                kw["vint"], kw["dvp"], kw["f_hz"] = cls._tuning(v)
+                kw["vint"], kw["dvp"], kw["f_hz"], kw["bands"] = cls._tuning(v)
         for name, kind in OPTIONAL.items():
             if name in d:
                 if kind == "str":
@@ -187,6 +204,7 @@ class Params:
         p = cls(**kw)
         p._check_levels()
         p._slopes = np.stack([np.stack([_pchip_slopes(p.vint, p.f_hz[b, :, j])
+                                        if b in p.bands else np.full(p.vint.size, np.nan)
                                         for j in range(p.dvp.size)]) for b in range(BANDS)])
         p._build_poly()
         return p
@@ -217,19 +235,24 @@ class Params:
         if not isinstance(v, dict) or sorted(v) != ["dvp", "f_hz", "vint"]:
             raise ParamsError(f"tuning: expected a dict of vint, dvp, f_hz, got {v!r:.80}")
         vint = v["vint"]
-        if not isinstance(vint, list) or len(vint) < 5:
-            raise ParamsError(f"tuning.vint: expected at least 5 points, got {vint!r}")
+        f = v["f_hz"]
+        partial = isinstance(f, list) and any(x is None for x in f)
+        least = 3 if partial else 5     # a partial table (one band near its lock point): 3
+        if not isinstance(vint, list) or len(vint) < least:
+            raise ParamsError(f"tuning.vint: expected at least {least} points, got {vint!r}")
         vint = _list("tuning.vint", vint, len(vint), "pos")
         if np.any(np.diff(vint) <= 0):
             raise ParamsError(f"tuning.vint: not ascending: {vint.tolist()}")
         dvp = _list("tuning.dvp", v["dvp"], 3, "num")
         if not (dvp[1] == 0 and dvp[0] < 0 < dvp[2] and math.isclose(-dvp[0], dvp[2])):
             raise ParamsError(f"tuning.dvp: expected (-h, 0, +h), got {dvp.tolist()}")
-        f = v["f_hz"]
         if not isinstance(f, list) or len(f) != BANDS:
             raise ParamsError(f"tuning.f_hz: expected {BANDS} bands")
-        table = np.empty((BANDS, vint.size, 3))
-        for b in range(BANDS):
+        table = np.full((BANDS, vint.size, 3), np.nan)
+        bands = tuple(b for b in range(BANDS) if f[b] is not None)
+        if not bands:
+            raise ParamsError("tuning.f_hz: no band measured")
+        for b in bands:
             if not isinstance(f[b], list) or len(f[b]) != vint.size:
                 raise ParamsError(f"tuning.f_hz[{b}]: expected {vint.size} vint points")
             for i in range(vint.size):
@@ -240,7 +263,7 @@ class Params:
                                       f"at dvp {dvp[j]:+g} V: {table[b, :, j].tolist()}")
             if np.any(table[b, :, 2] <= table[b, :, 0]):
                 raise ParamsError(f"tuning.f_hz[{b}]: frequency does not rise with vp")
-        return vint, dvp, table
+        return vint, dvp, table, bands
 
     def _check_levels(self) -> None:
         if not self.vcal_lo < self.vmid < self.vcal_hi:
@@ -259,8 +282,9 @@ class Params:
             if isinstance(v, np.ndarray):
                 d[k] = v.tolist()
         d["tuning"] = {"vint": self.vint.tolist(), "dvp": self.dvp.tolist(),
-                       "f_hz": self.f_hz.tolist()}
-        d["wake"] = dict(vars(self.wake))
+                       "f_hz": [self.f_hz[b].tolist() if b in self.bands else None
+                                for b in range(BANDS)]}
+        d["wake"] = dict(vars(self.wake)) if self.wake is not None else None
         if self.note:
             d["note"] = self.note
         if self.t_preset_s != T_PRESET_S:
@@ -271,6 +295,8 @@ class Params:
     def _check_band(self, band) -> int:
         if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
             raise ParamsError(f"band must be 0 … {BANDS - 1}, got {band!r}")
+        if int(band) not in self.bands:
+            raise ParamsError(f"band {band} is not in these parameters (bands {list(self.bands)})")
         return int(band)
 
     def _build_poly(self) -> None:
@@ -282,7 +308,8 @@ class Params:
         x, hh = self.vint, self.dvp[2]
         h = np.diff(x)[:, None]                                  # (nseg, 1)
         poly = np.empty((BANDS, x.size - 1, 3, 4))
-        for band in range(BANDS):
+        poly[:] = np.nan
+        for band in self.bands:
             y, m = self.f_hz[band], self._slopes[band].T          # (nv, 3) each
             mix = np.array([[0, 1, 0], [-1 / (2 * hh), 0, 1 / (2 * hh)],
                             [1 / (2 * hh * hh), -1 / (hh * hh), 1 / (2 * hh * hh)]])

@@ -183,6 +183,9 @@ def model_rows(p: Params, wake: bool = True) -> dict:
     """The model's rows at p's corner (see the module's text); "source": "model"."""
     if not isinstance(p, Params):
         raise RowsError("model_rows needs a model.params.Params (Params.from_dict)")
+    if not p.complete:
+        raise RowsError("model_rows needs a complete parameter set (every band, the droop, the "
+                        "wake and the divider's limit); these are partial")
     t0 = time.monotonic()
     cases = []
     kept = {}

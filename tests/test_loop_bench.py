@@ -222,52 +222,111 @@ def test_operating_point_skips_a_phase_count():
         loop.check_operating_point(path, 1.8, "settle")
 
 
-# ---- the loop bench's model comparison beside the closed runs (benches/pll.py)
+# ---- the loop bench's model comparison on its own block runs beside the closed runs (benches/pll.py)
 
 def _fake_bench(calls):
     def run_bench(env, folder, form, on_closed=None):
         calls.append("char")                 # the characterisation runs before the hook
         if on_closed is not None:
-            on_closed()
+            on_closed({"band": 0, "vint": 1.0}, {"xpll.vp": 0.9})
         calls.append("closed")
         fig = {k: 1.0 for k in loop.FIGURES}
         src = {k: "step_tt" for k in loop.FIGURES}
-        step = {"run": "step_tt", "started_in_lock": True}
+        step = {"run": "step_tt", "started_in_lock": True, "char": {}, "band": 0,
+                "trim": 3, "vint_v": 1.0, "kvi": 1e9}
         return fig, src, ["# notes"], step
     return run_bench
 
 
-def test_loop_bench_fits_beside_the_closed_runs(tmp_path, monkeypatch, capsys):
+class _FakeParams:
+    runs = ["r"]
+    ii_up_a = ii_dn_a = 4e-6
+    rp_ohm, cp_f, cint_f, t_reset_s, tau_ctl_s = 5.6e3, 3.7e-12, 4e-11, 2e-10, 1e-9
+
+    def kvp(self, band, vint):
+        return 1.7e8
+
+    def ip(self, code, direction):
+        return 6.4e-5
+
+
+def test_loop_bench_runs_its_own_blocks_beside_the_closed_runs(tmp_path, monkeypatch, capsys):
     import pll
     calls = []
     monkeypatch.setattr(pll.lb, "run_bench", _fake_bench(calls))
-    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append("fit") or {}, ["# fit"]))
-    monkeypatch.setattr(pll.Params, "from_dict", classmethod(lambda cls, d: "params"))
+    monkeypatch.setattr(pll, "loop_blocks", lambda env, folder, ch, rs: (
+        calls.append(("blocks", folder.name, ch["band"])) or {"values": {}, "notes": ["# blocks"],
+                                                               "runs": ["pumps_tt"]}))
+    monkeypatch.setattr(pll, "loop_params", lambda env, ch, step, blocks: {"partial": 1})
+    monkeypatch.setattr(pll.Params, "from_dict", classmethod(lambda cls, d: _FakeParams()))
     monkeypatch.setattr(pll, "model_error_pct",
                         lambda p, step: (12.5, np.array([1e-9]), np.array([1e-9])))
     env = {"dir": tmp_path, "corner": "tt"}
     assert pll.loop_bench(env, "two-run", with_model=True) == 0
     out = capsys.readouterr().out
-    assert calls.index("fit") > calls.index("char")      # not beside the characterisation
+    # its own block runs, in its own folder, once the characterisation has given the band
+    assert calls.index(("blocks", "blocks", 0)) > calls.index("char")
     assert "model_error_pct = 12.5" in out and "locked_cycles = 1" in out
-    # without --model no fit runs and no model figure is printed
+    assert "loop bench's own block runs" in out
+    # without --model no block runs and no model figure is printed
     calls.clear()
     assert pll.loop_bench(env, "two-run", with_model=False) == 0
-    assert "fit" not in calls and "model_error_pct" not in capsys.readouterr().out
+    assert not any(isinstance(c, tuple) for c in calls)
+    assert "model_error_pct" not in capsys.readouterr().out
 
 
-def test_a_failed_fit_leaves_the_transistor_figures(tmp_path, monkeypatch, capsys):
+def test_failed_block_runs_leave_the_transistor_figures(tmp_path, monkeypatch, capsys):
     import pll
 
-    def broken_fit(env, folder):
+    def broken(env, folder, ch, rs):
         raise pll.blockfit.FitError("pumps_tt27: no current")
     monkeypatch.setattr(pll.lb, "run_bench", _fake_bench([]))
-    monkeypatch.setattr(pll, "run_fit", broken_fit)
+    monkeypatch.setattr(pll, "loop_blocks", broken)
     assert pll.loop_bench({"dir": tmp_path, "corner": "tt"}, "two-run", with_model=True) == 0
     cap = capsys.readouterr()
     assert "ref_spur_dbc = 1" in cap.out and "model_error_pct =" not in cap.out
-    assert "fit beside the runs failed: pumps_tt27" in cap.out
+    assert "block runs beside the loop failed: pumps_tt27" in cap.out
     assert "no figure for model_error_pct" in cap.err
+
+
+def _blocks(code3=64e-6):
+    ip = [(3 + k) / 6 * code3 for k in range(16)]
+    return {"values": {"vmid": 0.9, "vcal_lo": 0.5, "vcal_hi": 1.29, "vint_min": 0.45,
+                       "vint_max": 1.32, "ip_up_a": ip, "ip_dn_a": ip, "ii_up_a": 4e-6,
+                       "ii_dn_a": 4.1e-6, "cal_dvp_up_v": [0.01 * (3 + k) for k in range(16)],
+                       "cal_dvp_dn_v": [-0.01 * (3 + k) for k in range(16)],
+                       "rp_ohm": 5.6e3, "cp_f": 3.75e-12, "cint_f": 40e-12,
+                       "t_reset_s": 2e-10, "tau_ctl_s": 1e-9, "div_first_cycles": 16,
+                       "t_div_s": 3e-10},
+            "notes": [], "runs": ["pumps_tt27", "filter_tt27"]}
+
+
+def test_loop_params_known_gains_at_the_lock_point():
+    import pll
+    from model.params import Params, ParamsError
+    ch = {"band": 2, "f_vp": (800e6 - 8.4e6, 800e6, 800e6 + 9.0e6), "refine_runs": 2}
+    step = {"vint_v": 1.05, "kvi": 1.1e9}
+    d = pll.loop_params({"corner": "tt", "vdd": 1.8, "temp": 27.0}, ch, step, _blocks())
+    p = Params.from_dict(d)
+    assert not p.complete and p.bands == (2,)
+    assert p.vint_for(2, 800e6) == pytest.approx(1.05, abs=1e-6)
+    assert p.kvi(2, 1.05) == pytest.approx(1.1e9, rel=1e-6)
+    # Kvp: the central difference of the refine run's vp steps (8.4 and 9.0 MHz over 2 x 50 mV)
+    assert p.kvp(2, 1.05) == pytest.approx((17.4e6) / (2 * loop.DVP), rel=1e-6)
+    assert p.freq(2, 1.06) == pytest.approx(800e6 + 1.1e9 * 0.01, rel=1e-9)
+    with pytest.raises(ParamsError):
+        p.freq(0, 1.05)                     # a band the loop bench did not measure
+
+
+def test_loop_params_need_every_block_value():
+    import pll
+    from model.params import Params, ParamsError
+    blocks = _blocks()
+    del blocks["values"]["cint_f"]
+    ch = {"band": 0, "f_vp": (790e6, 800e6, 810e6), "refine_runs": 1}
+    with pytest.raises(ParamsError):
+        Params.from_dict(pll.loop_params({"corner": "tt", "vdd": 1.8, "temp": 27.0}, ch,
+                                         {"vint_v": 1.0, "kvi": 1e9}, blocks))
 
 
 GMIN_TRIAL = """Note: Starting dynamic gmin stepping
@@ -293,97 +352,6 @@ def test_ngspice_errors_drops_an_abandoned_gmin_trial_only():
         == ["Error: singular matrix"]
 
 
-# ---- one fit a corner for the model and loop benches of one sign-off run (benches/pll.py)
-
-def _fit_env(tmp_path, bench, header="* tt\n.temp 27\n", cells=None, temp=27.0):
-    d = tmp_path / "out" / "spec" / bench / "tt"
-    d.mkdir(parents=True, exist_ok=True)
-    (d / "header.spice").write_text(header)
-    (d / "cells.spice").write_text(cells if cells is not None else
-                                   f"* The cells of bench {bench}\n.subckt a x\n.ends\n")
-    return {"dir": d, "corner": "tt", "vdd": 1.8, "temp": temp,
-            "header": str(d / "header.spice"), "netlist": str(d / "cells.spice")}
-
-
-def test_shared_fit_runs_once_for_both_benches(tmp_path, monkeypatch):
-    import pll
-    calls = []
-    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append(env["dir"].parent.name)
-                                                             or {"kvi": 1.0}, ["# fit lines"]))
-    m = _fit_env(tmp_path, "model")
-    lp = _fit_env(tmp_path, "loop")
-    p1, l1 = pll.shared_fit(m, m["dir"] / "blockfit")
-    p2, l2 = pll.shared_fit(lp, lp["dir"] / "blockfit")
-    assert calls == ["model"] and p1 == p2 == {"kvi": 1.0}
-    assert l2[0] == "# fit lines" and "run by bench model" in l2[-1]
-
-
-@pytest.mark.parametrize("change", ["header", "cells", "temp"])
-def test_shared_fit_refits_when_an_input_differs(tmp_path, monkeypatch, change):
-    import pll
-    calls = []
-    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append(1) or {}, []))
-    m = _fit_env(tmp_path, "model")
-    pll.shared_fit(m, m["dir"] / "blockfit")
-    kw = {"header": "* tt\n.temp 27\n.param vdd=1.71\n"} if change == "header" else \
-        {"cells": "* The cells of bench loop\n.subckt a y\n.ends\n"} if change == "cells" else \
-        {"temp": 125.0}
-    lp = _fit_env(tmp_path, "loop", **kw)
-    pll.shared_fit(lp, lp["dir"] / "blockfit")
-    assert calls == [1, 1]
-
-
-def test_a_failed_shared_fit_is_run_again_by_the_next_bench(tmp_path, monkeypatch):
-    import pll
-    calls = []
-
-    def fit(env, folder):
-        calls.append(env["dir"].parent.name)
-        if len(calls) == 1:
-            raise pll.blockfit.FitError("pumps_tt27: no current")
-        return {"ok": 1}, []
-    monkeypatch.setattr(pll, "run_fit", fit)
-    m = _fit_env(tmp_path, "model")
-    lp = _fit_env(tmp_path, "loop")
-    with pytest.raises(pll.blockfit.FitError):
-        pll.shared_fit(m, m["dir"] / "blockfit")
-    assert pll.shared_fit(lp, lp["dir"] / "blockfit")[0] == {"ok": 1}
-    assert calls == ["model", "loop"]
-
-
-def test_a_folder_outside_signoffs_layout_fits_on_its_own(tmp_path, monkeypatch):
-    import pll
-    calls = []
-    monkeypatch.setattr(pll, "run_fit", lambda env, folder: (calls.append(1) or {}, []))
-    env = _fit_env(tmp_path, "model")
-    env["dir"] = tmp_path / "elsewhere"
-    pll.shared_fit(env, tmp_path / "elsewhere" / "blockfit")
-    pll.shared_fit(env, tmp_path / "elsewhere" / "blockfit")
-    assert calls == [1, 1]
-
-
-def test_the_second_bench_waits_for_the_first_ones_fit(tmp_path, monkeypatch):
-    import threading
-    import time
-    import pll
-    calls = []
-
-    def slow_fit(env, folder):
-        calls.append(env["dir"].parent.name)
-        time.sleep(0.4)
-        return {"kvi": 2.0}, []
-    monkeypatch.setattr(pll, "run_fit", slow_fit)
-    m = _fit_env(tmp_path, "model")
-    lp = _fit_env(tmp_path, "loop")
-    got = {}
-    t = threading.Thread(target=lambda: got.update(m=pll.shared_fit(m, m["dir"] / "blockfit")[0]))
-    t.start()
-    time.sleep(0.1)
-    got["loop"] = pll.shared_fit(lp, lp["dir"] / "blockfit")[0]
-    t.join()
-    assert calls == ["model"] and got == {"m": {"kvi": 2.0}, "loop": {"kvi": 2.0}}
-
-
 # ---- a run that halts part-way and ends there when its caller has enough (settling run)
 
 # a 1 MHz sine into a 300-section RC ladder: some 4 s to 40 us, the part written in a
@@ -393,7 +361,7 @@ RC_DECK = "part-way test: an RC ladder\nV1 n0 0 sin(0 1 1e6)\n" + "".join(
 
 
 def test_control_writes_the_part_then_goes_on():
-    lines = loop.control("run", "tran 1n 5e-6", "v(b)", first=True, part=(2e-6, "run_150"))
+    lines = loop.control("run", "tran 1n 5e-6", "v(b)", first=True, parts=[(2e-6, "run_150")])
     i = lines.index
     assert i("stop after 3") < i("stop when time > 2e-06") < i("tran 1n 5e-6")
     assert i("shell touch run_first.done") < i("wrdata run_150.txt v(b)") \
@@ -408,13 +376,13 @@ def test_control_writes_the_part_then_goes_on():
 def test_run_ngspice_ends_at_the_part_only_when_enough(tmp_path, enough):
     seen = []
     deck = RC_DECK + "\n".join(loop.control("rc", "tran 1n 40e-6 0 1n", "v(b)", first=False,
-                                            part=(2e-6, "rc_part"))) + "\n"
+                                            parts=[(2e-6, "rc_part")])) + "\n"
 
     def judge(path):
         t = np.loadtxt(path)[:, 0]
         seen.append(float(t[-1]))
         return enough
-    loop.run_ngspice(tmp_path, "rc", deck, early=("rc_part", judge))
+    loop.run_ngspice(tmp_path, "rc", deck, parts=[("rc_part", judge)])
     assert len(seen) == 1 and 2e-6 <= seen[0] < 2.1e-6        # asked once, at the part
     assert (tmp_path / "rc_part.txt").exists()
     assert (tmp_path / "rc.txt").exists() is (not enough)
@@ -424,9 +392,42 @@ def test_run_ngspice_ends_at_the_part_only_when_enough(tmp_path, enough):
 
 def test_run_ngspice_with_a_part_still_fails_on_an_error(tmp_path):
     deck = RC_DECK + "R2 b 0 {nosuchparam}\n" + "\n".join(
-        loop.control("rc", "tran 1n 40e-6 0 1n", "v(b)", first=False, part=(2e-6, "rc_part"))) + "\n"
+        loop.control("rc", "tran 1n 40e-6 0 1n", "v(b)", first=False, parts=[(2e-6, "rc_part")])) + "\n"
     with pytest.raises(loop.BenchError):
-        loop.run_ngspice(tmp_path, "rc", deck, early=("rc_part", lambda path: True))
+        loop.run_ngspice(tmp_path, "rc", deck, parts=[("rc_part", lambda path: True)])
+
+
+def test_control_writes_several_parts_in_order():
+    lines = loop.control("run", "tran 1n 5e-6", "v(b)", first=True,
+                         parts=[(1e-6, "run_at5"), (2e-6, "run_at10"), (3e-6, "run_at15")])
+    i = lines.index
+    assert i("stop when time > 1e-06") < i("tran 1n 5e-6") < i("wrdata run_at5.txt v(b)") \
+        < i("stop when time > 2e-06") < i("wrdata run_at10.txt v(b)") \
+        < i("stop when time > 3e-06") < i("wrdata run_at15.txt v(b)") < i("wrdata run.txt v(b)")
+    assert lines.count("resume") == 4 and lines.count("delete all") == 3
+
+
+def test_run_ngspice_reports_every_part_and_runs_to_the_end(tmp_path):
+    seen = []
+    parts = [(k * 5e-6, f"rc_at{k}") for k in (1, 2, 3)]
+    deck = RC_DECK + "\n".join(loop.control("rc", "tran 1n 40e-6 0 1n", "v(b)", first=False,
+                                            parts=parts)) + "\n"
+
+    def progress(path):
+        seen.append((path.name, float(np.loadtxt(path)[-1, 0])))
+        return False
+    loop.run_ngspice(tmp_path, "rc", deck, parts=[(name, progress) for _, name in parts])
+    assert [n for n, _ in seen] == ["rc_at1.txt", "rc_at2.txt", "rc_at3.txt"]
+    assert all(k * 5e-6 <= t < k * 5e-6 + 0.1e-6 for k, (_, t) in zip((1, 2, 3), seen))
+    full = np.loadtxt(tmp_path / "rc.txt")
+    assert full[-1, 0] == pytest.approx(40e-6)
+    # the halts leave the run as it would be without them
+    plain = RC_DECK + "\n".join(loop.control("rc2", "tran 1n 40e-6 0 1n", "v(b)", first=False)) + "\n"
+    loop.run_ngspice(tmp_path, "rc2", plain)
+    ref = np.loadtxt(tmp_path / "rc2.txt")
+    assert np.interp(full[:, 0], ref[:, 0], ref[:, 1]) == pytest.approx(full[:, 1], abs=1e-6)
+    wall, cpu = loop.RUN_TIMES["rc"]
+    assert wall > 0 and 0 < cpu <= wall + 1
 
 
 # ---- the preset from the two drift runs (run side by side)
@@ -469,22 +470,31 @@ def test_drift_preset_refuses_one_run_or_equal_presets():
         loop.drift_preset([_drift_run(1.044), _drift_run(1.044)], 1.1e9, 0.0)
 
 
-def test_preset_from_drift_places_both_runs_and_moves_the_reference_with_them(tmp_path, monkeypatch):
+def test_drift_runs_place_both_runs_and_move_the_reference_with_them(tmp_path, monkeypatch):
     seen = {}
 
     def fake_closed(env, folder, name, band, v, t_src, cycles, **kw):
-        seen[name] = (v, t_src)
+        seen[name] = (v, t_src, kw.get("vp0"))
         return {"v": v, "t": t_src}
     monkeypatch.setattr(loop, "run_closed", fake_closed)
-    monkeypatch.setattr(loop, "comparisons", lambda data, vdd, t: (np.array([t]), np.array([0.0])))
+    monkeypatch.setattr(loop, "comparisons", lambda data, vdd, t: (np.array([t + 0.3e-9]),
+                                                                   np.array([0.0])))
     kvi = 1.2e9
-    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, vp: {
-        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442), "first_s": 0.0})
-    ch = {"vint": 1.0450, "dv_start": 0.0008, "kvi": kvi, "kvp": 170e6, "band": 0}
-    lock = {"offset_s": 60e-12, "buffer": 0.3e-9, "vp": 0.9}
-    pre = loop.preset_from_drift({"corner": "tt", "vdd": 1.8}, tmp_path, ch, 140e-9, lock)
-    (va, ta), (vb, tb) = seen["drift_tt_a"], seen["drift_tt_b"]
+    ch = {"vint": 1.0450, "dv_start": 0.0008, "kvi": kvi, "kvp": 170e6, "band": 0, "vmid": 0.9}
+    runs = loop.drift_runs({"corner": "tt", "vdd": 1.8}, tmp_path, ch, 140e-9)
+    (va, ta, vpa), (vb, tb, vpb) = seen["drift_tt_a"], seen["drift_tt_b"]
     assert va == pytest.approx(1.0442 - 1e-3) and vb == pytest.approx(1.0442 + 1e-3)
     assert tb < ta          # the faster run's reference comes earlier, with its divider
     assert ta - tb == pytest.approx((140e-9 - loop.T_RING) * kvi * 2e-3 / loop.FTARGET)
-    assert pre["vint"] == pytest.approx(1.0442, abs=1e-7)
+    assert vpa == vpb == 0.9                       # vp at the characterisation's vmid
+    assert [r["buffer"] for r in runs] == pytest.approx([0.3e-9, 0.3e-9])
+    # the settled vp's correction and the secant come afterwards
+    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, vp: {
+        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442) + kvp * (vp - 0.9), "first_s": 0.0})
+    for r in runs:
+        r["t_div0"] = 140e-9
+    pre = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.9})
+    assert pre["vint"] == pytest.approx(1.0442, abs=1e-7) and pre["kvi"] == pytest.approx(kvi)
+    # a settled vp 1 mV higher runs the oscillator 170 kHz faster: the preset moves down
+    pre2 = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.901})
+    assert pre2["vint"] == pytest.approx(1.0442 - 170e6 * 1e-3 / kvi, abs=1e-7)

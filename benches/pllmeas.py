@@ -13,6 +13,8 @@ from __future__ import annotations
 import math
 import os
 import re
+import threading
+import time
 from functools import lru_cache
 from pathlib import Path
 
@@ -267,3 +269,56 @@ def bench_env(default_temp: float = 27.0) -> dict:
         if not Path(env[key]).is_file():
             raise MeasureError(f"{env[key]} ({key}) does not exist")
     return env
+
+
+# ---------------------------------------------------------------- sharing the cores
+
+def ngspice_running() -> int:
+    """ngspice processes now running on this machine (every bench's, read from /proc)."""
+    n = 0
+    for d in os.listdir("/proc"):
+        if d.isdigit():
+            try:
+                with open(f"/proc/{d}/comm") as f:
+                    n += f.read().strip() == "ngspice"
+            except OSError:
+                pass
+    return n
+
+
+def free_cores() -> int:
+    """Cores that no ngspice run holds now (this process's cores less the runs)."""
+    return max(0, len(os.sched_getaffinity(0)) - ngspice_running())
+
+
+def run_when_free(jobs: list, fn, poll: float = 2.0, free=None) -> list:
+    """fn(job) for every job, in threads: one always runs, and each further one starts only
+    while a core is idle (free_cores, or `free` for tests), so a bench fills idle cores and
+    never crowds the others'. Returns the results in the jobs' order; the first job (in that
+    order) that raised raises its error once every started job has ended."""
+    free = free or free_cores
+    results, errors = [None] * len(jobs), [None] * len(jobs)
+    threads: list = []
+
+    def one(i):
+        try:
+            results[i] = fn(jobs[i])
+        except BaseException as exc:      # kept and raised in the jobs' order
+            errors[i] = exc
+
+    for i in range(len(jobs)):
+        while True:
+            alive = [t for t in threads if t.is_alive()]
+            if not alive or free() > 0:
+                break
+            time.sleep(poll)
+        t = threading.Thread(target=one, args=(i,))
+        t.start()
+        threads.append(t)
+        time.sleep(min(poll, 0.5))           # let the run appear before the next look
+    for t in threads:
+        t.join()
+    for e in errors:
+        if e is not None:
+            raise e
+    return results

@@ -153,3 +153,48 @@ def test_netlist_source_names_an_extracted_cell(tmp_path):
 def test_netlist_source_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(pm.MeasureError):
         pm.netlist_source(str(tmp_path / "none.spice"))
+
+
+# ---- sharing the cores: one run always, more only while a core is idle
+
+def test_run_when_free_keeps_order_and_waits_for_a_core():
+    import threading
+    import time as _t
+    from pllmeas import run_when_free
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def fn(x):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        _t.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return x * 2
+    # no idle core: one at a time, results in order
+    assert run_when_free([3, 1, 2], fn, poll=0.01, free=lambda: 0) == [6, 2, 4]
+    assert peak[0] == 1
+    # idle cores: several at once
+    peak[0] = 0
+    assert run_when_free(list(range(6)), fn, poll=0.01, free=lambda: 8) == [0, 2, 4, 6, 8, 10]
+    assert peak[0] > 1
+
+
+def test_run_when_free_raises_the_first_failure_in_order():
+    import pytest as _p
+    from pllmeas import run_when_free
+
+    def fn(x):
+        if x in (1, 2):
+            raise ValueError(f"job {x}")
+        return x
+    with _p.raises(ValueError, match="job 1"):
+        run_when_free([0, 1, 2], fn, poll=0.01, free=lambda: 8)
+    with _p.raises(ValueError, match="job 2"):
+        run_when_free([0, 2, 1], fn, poll=0.01, free=lambda: 8)
+
+
+def test_free_cores_counts_no_more_than_the_cores():
+    from pllmeas import free_cores
+    import os as _os
+    assert 0 <= free_cores() <= len(_os.sched_getaffinity(0))

@@ -18,27 +18,34 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
               search's choice), three vint points in it on 800 MHz's side of vmid, then long
               points at the interpolated vint with vp -/+ 50 mV there for Kvp: the behavioural
               oscillator's fit and the first guess of the preset.
-  align_<c>   pll_core with the loop open, up to the divider's first edge after release.
+  op_<c>      pll_core's DC point in the state every closed run starts from (ring stopped,
+              divider held, loop open, vint preset): the closed runs' starting guesses.
   settle_<c>  pll_loop on transistors (bias, reference buffer, PFD, both pumps, cint) with its
               oscillator side behavioural (benches/behav/osc_div_behav.spice, fitted in
               char_<c>), closed with a first phase error of over 1 ns and run until settled
               (review L6): locked_cycles and static_phase_error_ps, and the closed loop's DC
               state on the loop side (the settled offset and vp's settled mean).
   drift_<c>_a, drift_<c>_b
-              pll_core on transistors, closed at the settled offset, a few cycles each: the
-              oscillator's frequency at the settled vp, from its divider periods with vp's
-              excursion taken out, at two vint presets; a secant on vint gives the closed
-              loop's own DC state, and the runs' first divider edges the reference's phase
-              (review L3). The two run side by side, DRIFT_SPAN apart; both forms take both.
+              pll_core on transistors, closed with no phase error, a few cycles each, beside the
+              settling run: the oscillator's frequency at the settled vp and at vint as the loop
+              closed, from the divider's periods with vp's and vint's own excursions taken out,
+              at two vint presets; a secant gives the closed loop's own DC state (review L3).
+Every closed transistor run (drift, step, full) starts with the loop open, its divider released
+at T_REL, halts after the divider's first edge and places its own reference from its own
+divider and oscillator for a first comparison on the divider's second edge with the error it
+aims at (closed_run: the run is driven through ngspice's pipe mode, the reference's and the
+loop-closing sources' waveforms set for the times still to come, and resumed); so no run is
+placed from another's edges, and no edge can cross the release between runs.
 Form `two-run` (CI, signoff bench `loop`):
-  step_<c>    pll_core on transistors, started in lock from the drift runs' preset, STEADY
-              cycles in lock, then the reference advanced by 1 ns and STEP_CYCLES more:
-              count_error, ref_spur_dbc and power_mw over the steady cycles, correction_pct
-              over the ten cycles after the step.
+  step_<c>    pll_core on transistors, started in lock at the settled offset from the drift
+              runs' preset, STEADY cycles in lock, then the reference advanced by 1 ns and
+              STEP_CYCLES more: count_error, ref_spur_dbc and power_mw over the steady cycles,
+              correction_pct over the ten cycles after the step.
 Form `full` (`make lock`):
   full_<c>    pll_core on transistors, preset as the step run, closed with a first phase error
-              of over 1 ns for CYCLES reference cycles. Every figure comes from this run
-              (static_phase_error_ps only if its last cycles have settled).
+              of over 1 ns for CYCLES reference cycles, its phase errors printed as it runs.
+              Every figure comes from this run (static_phase_error_ps only if its last cycles
+              have settled).
 Figures (names fixed by the locked rows): locked_cycles, count_error, correction_pct,
 ref_spur_dbc, static_phase_error_ps, power_mw. Every run refuses an operating point in which a
 supply takes in current or a node lies outside the rails. The bench exits non-zero when a
@@ -81,8 +88,10 @@ FIRST_ERROR = 1.2e-9     # full and settling runs: first phase error at the dete
 REF_BUFFER = 0.3e-9      # the reference's kit buffer and 50 ohm: the settling run's first guess
                          # (full_tt: 1.5 ns set at the source gave 1.18 ns at the detector);
                          # later runs take the delay that the settling run measures
-DRIFT_CYCLES = 8         # drift runs: comparisons; the frequency is taken over cycles 3 .. 7
-DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns)
+DRIFT_CYCLES = 6         # drift runs: comparisons; the frequency is taken over cycles 3 .. 5
+DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns; vp's and
+                         # vint's own excursions are taken out cycle by cycle, and three periods
+                         # of 20 ns give the frequency to about 0.02 MHz)
 DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around the
                          # characterisation's estimate (the closed loop's own point lay 0.3 ...
                          # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a); the
@@ -91,18 +100,30 @@ DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around
 PROGRESS_EVERY = 5       # make lock: the run reports its phase errors every this many cycles
 START_TOL = 50e-12       # step run: the first error within this of the settled offset
 STEADY = 16              # step run: reference cycles in lock before the step
-STEP_CYCLES = 12         # step run: comparisons after the 1 ns step
+STEP_CYCLES = 10         # step run: comparisons after the 1 ns step (the correction row reads the
+                         # tenth; the model comparison takes all of them)
 STEP = 1.0e-9
 TRIM = NOMINAL_CODE      # cp_prop's nominal code: the loop before any trim
 REFINE_TOL = 3e6         # char: the long point lies within this of 800 MHz (the drift runs refine)
 REFINE_RUNS = 4
 DVP = 0.05               # vp steps for the proportional gain
 T_RING = 2e-9            # ring_on rises
-T_REL = 120.3e-9         # the divider is released (its first edge comes N cycles later): the
-                         # ring's wake settles first (ring_vco's two-phase wake and the 20 pF
-                         # filter on vi_b: the oscillator rose from 802 to 809 MHz over the
-                         # first 120 ns after the loop closed 38 ns after ring_on, drift_tt_a
-                         # of the make lock run of 13:18Z, schematic)
+T_REL = 100.3e-9         # the divider is released; a closed run's first comparison is its
+                         # second edge (about 140 ns), so the ring's wake has settled by then
+                         # (ring_vco's two-phase wake and the 20 pF filter on vi_b: the
+                         # oscillator rose from 802 to 809 MHz over the first 120 ns after the
+                         # loop closed 38 ns after ring_on, drift_tt_a of the make lock run of
+                         # 13:18Z, schematic; it moved 0.2 MHz from 80 to 110 ns at tt, ss and
+                         # ff in align_<c> of the CI run of 94fde60)
+T_CAL = 20e-9            # the reference's one early pulse (rise; the PFD held in reset): a
+                         # closed run measures its reference buffer's delay on it
+T_PAUSE = T_REL + (NDIV + 2) / FTARGET + 0.5e-9
+                         # a closed run halts here, after its divider's first edge (about 120
+                         # ns) and before the loop closes (about 130 ns), and places its
+                         # reference for a first comparison on the divider's second edge
+T_D1 = T_REL + (NDIV + 0.5) / FTARGET + 0.4e-9
+                         # the settling run's behavioural divider: its first edge, about where
+                         # the transistor divider's comes
 TMAX = 25e-12            # largest time step of a transistor run: 50 a cycle at 800 MHz
 T_RAMP = 200e-9          # ramp run: the supply rises from 0 V over this time
 T_RAMP_RUN = 3e-6        # ramp run: length (bias and regulator up; vmid's 50 kHz filter still
@@ -256,6 +277,104 @@ def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
         raise BenchError(f"{name}: ngspice failed (exit {returncode}): {' | '.join(bad[:3])}")
     if not checked:
         check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
+    return log
+
+
+def run_interactive(folder: Path, name: str, text: str, tran: str, probes: str, vdd: float,
+                    stops: list, skip: tuple = (), nice: int = 0) -> str:
+    """Runs a deck (a circuit with no .control) in ngspice's pipe mode, the run driven from here:
+    the transient `tran`, its first points checked as in run_ngspice, then at each stop
+    (t, ask) of `stops` (ascending t) the probes so far are written to <name>_p<k>.txt and
+    ask(path) is called; it returns None or a dict: "commands" (ngspice lines to send before
+    the run resumes, e.g. `alter` of a bench source's PWL for times still to come), "stops"
+    (more stops) and "end" (True: the run ends there and that part becomes <name>.txt). Without
+    an ending stop the run goes to `tran`'s end and writes <name>.txt. A halt and resume
+    continue the same transient. The run's wall and CPU time are kept in RUN_TIMES[name]."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    for f in folder.glob(f"{name}_p*.done"):
+        f.unlink()
+    for f in (folder / f"{name}_first.done", folder / f"{name}.txt"):
+        f.unlink(missing_ok=True)
+    pending = sorted(stops, key=lambda st: st[0])
+    t0 = time.time()
+    logf = open(folder / f"{name}.log", "w")
+    proc = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=logf,
+                            stderr=subprocess.STDOUT, text=True,
+                            preexec_fn=(lambda: os.nice(nice)) if nice else None)
+    ended_proc = {}
+
+    def reap(block: bool) -> bool:
+        """Reaps ngspice once it has ended (its status and CPU time kept); True if it has."""
+        if not ended_proc:
+            pid, st, ru = os.wait4(proc.pid, 0 if block else os.WNOHANG)
+            if pid:
+                ended_proc.update(status=st, usage=ru)
+        return bool(ended_proc)
+
+    def send(*lines):
+        proc.stdin.write("\n".join(lines) + "\n")
+        proc.stdin.flush()
+
+    def wait(flag: str):
+        while not (folder / flag).exists():
+            if reap(False):
+                raise BenchError(f"{name}: ngspice ended before {flag} "
+                                 f"({' | '.join(ngspice_errors((folder / f'{name}.log').read_text())[:3])})")
+            # a netlist that does not read makes ngspice ask on its input (y/n): it has failed
+            log = (folder / f"{name}.log").read_text(errors="replace")
+            if "y/n" in log:
+                raise BenchError(f"{name}: the deck does not read: "
+                                 + " | ".join(ln for ln in log.splitlines()
+                                              if "parameter" in ln.lower() or "error" in ln.lower())[:300])
+            time.sleep(0.3)
+    try:
+        send("set noaskquit", f"source {deck.name}", "stop after 3")
+        if pending:
+            send(f"stop when time > {pending[0][0]:.9g}")
+        send(tran, "set wr_vecnames", "set wr_singlescale", f"wrdata {name}_first.txt all",
+             "unset wr_vecnames", "unset wr_singlescale", f"shell touch {name}_first.done")
+        wait(f"{name}_first.done")
+        check_operating_point(folder / f"{name}_first.txt", vdd, name, skip)
+        send("resume")
+        k, ended = 0, False
+        while pending:
+            _, ask = pending.pop(0)
+            k += 1
+            part = f"{name}_p{k}"
+            send(f"wrdata {part}.txt {probes}", f"shell touch {part}.done")
+            wait(f"{part}.done")
+            res = ask(folder / f"{part}.txt") or {}
+            if res.get("end"):
+                (folder / f"{part}.txt").replace(folder / f"{name}.txt")
+                send("quit")
+                ended = True
+                break
+            pending = sorted(pending + list(res.get("stops", [])), key=lambda st: st[0])
+            send("delete all", *res.get("commands", []))
+            if pending:
+                send(f"stop when time > {pending[0][0]:.9g}")
+            send("resume")
+        if not ended:
+            send(f"wrdata {name}.txt {probes}", "quit")
+        proc.stdin.close()
+        reap(True)
+    except BaseException:
+        if not ended_proc:
+            proc.kill()
+            reap(True)
+        raise
+    finally:
+        logf.close()
+        if ended_proc:
+            u = ended_proc["usage"]
+            RUN_TIMES[name] = (time.time() - t0, u.ru_utime + u.ru_stime)
+    status = ended_proc["status"]
+    log = (folder / f"{name}.log").read_text()
+    bad = ngspice_errors(log)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0 or bad or not (folder / f"{name}.txt").exists():
+        raise BenchError(f"{name}: ngspice failed (exit {code}): {' | '.join(bad[:3])}")
     return log
 
 
@@ -591,26 +710,30 @@ def char_refine(env: dict, folder: Path, ch: dict, state: dict | None = None) ->
 
 # ---------------------------------------------------------------- the closed loop
 
-def ref_wave(rises: list[float], vdd: float) -> str:
+def ref_points(rises: list[float], vdd: float) -> list:
     """Reference: 100 ps edges, high for half a period after each rise (mid-edge times)."""
-    if not rises:
-        return "0"
     pts = [(0, 0)]
     for r in rises:
         pts += [(r - 50e-12, 0), (r + 50e-12, vdd), (r + TREF / 2 - 50e-12, vdd),
                 (r + TREF / 2 + 50e-12, 0)]
-    return pwl(pts)
+    return pts
+
+
+def ref_wave(rises: list[float], vdd: float) -> str:
+    return pwl(ref_points(rises, vdd)) if rises else "0"
 
 
 def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[float],
               t_close: float | None, t_stop: float, behavioural: dict | None = None,
               vp0: float | None = None, state: dict | None = None,
-              ramp_up: bool = False, parts: list | None = None) -> str:
+              ramp_up: bool = False, parts: list | None = None,
+              interactive: bool = False) -> str:
     """pll_core (or, with `behavioural`, pll_loop with the behavioural oscillator side) with
     its logic codes through kit buffers, the reference through 50 ohm, 20 fF on each output.
     vint0 and vp0 are the preset (initial conditions); `state` the ramp run's node voltages
     for the operating point; ramp_up: the supply rises from 0 V, ring stopped, vint preset to
-    vmid, nothing else moves (the ramp run)."""
+    vmid, nothing else moves (the ramp run); interactive: the circuit alone (no .control), for
+    closed_run, which places the reference and the loop's closing as it runs."""
     vdd = env["vdd"]
     never = 2 * t_stop
     t_close = t_close if t_close is not None else never      # never: the loop stays open
@@ -675,7 +798,9 @@ def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[
     # a node with an initial condition takes no starting guess
     preset_nodes = {ic.split(")")[0][2:] for ic in ics}
     body += nodeset_lines({k: v for k, v in sets.items() if k not in preset_nodes})
-    if ramp_up:
+    if interactive:
+        body += [".options method=trap klu", ".end"]
+    elif ramp_up:
         body += [".options method=trap klu interp", ".control", f"tran 10n {t_stop:.6g} uic",
                  "set wr_vecnames", "set wr_singlescale", f"wrdata {name}_all.txt all", "quit",
                  ".endc", ".end"]
@@ -687,23 +812,107 @@ def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[
     return "\n".join(body) + "\n"
 
 
-def align(env: dict, folder: Path, band: int, vint0: float,
-          state: dict | None = None) -> tuple[float, float]:
-    """With the loop open: the time of the divider's first rising edge after release, and how
-    far vint has moved from its initial condition by then (the ring's start draws charge
-    from the integral capacitor through the TGs' gates; a closed run presets that much more)."""
-    name = f"align_{env['corner']}"
-    t_stop = T_REL + 1.5 * NDIV / FTARGET + 4e-9
-    run_ngspice(folder, name, loop_deck(env, name, band, vint0, [], None, t_stop, state=state),
-                env["vdd"])
-    data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
-    div = crossings_of(data, "div", env["vdd"])
+def core_op(env: dict, folder: Path, band: int, vint0: float, state: dict | None) -> dict:
+    """op_<c>: pll_core's DC solution in the state every closed run starts from (ring stopped,
+    divider held, loop open, vint preset), the first points of a two-step transient, checked
+    physical. The closed runs take their guesses from it, so Newton starts on a solution and
+    needs no gmin stepping, which from the ramp's guesses found the bias ladder's non-physical
+    branch at ss (drift_ss_a, docs/failures/loop-ss-operating-point.md). Where the point is
+    refused it is solved again from source stepping (the supplies raised from zero). Returns
+    the point's node voltages."""
+    name = f"op_{env['corner']}"
+    text = loop_deck(env, name, band, vint0, [T_CAL], None, 50e-12, state=state)
+    try:
+        run_ngspice(folder, name, text, env["vdd"])
+    except BenchError as exc:
+        if "non-physical" not in str(exc):
+            raise
+        run_ngspice(folder, name, text.replace(".options method=trap klu",
+                                               ".options method=trap klu noopiter gminsteps=0"),
+                    env["vdd"])
+    return check_operating_point(folder / f"{name}_first.txt", env["vdd"], name)
+
+
+def placement(data: dict, vdd: float, offset: float, cycles: int, step_at: int | None,
+              t_pause: float = T_PAUSE) -> dict:
+    """Where a closed run places its reference (closed_run, at its halt): the reference
+    buffer's delay from the early pulse (T_CAL to its crossing at the detector), the divider's
+    first edge after release and the oscillator's period over its last edges, so the divider's
+    second edge t_div1 = t_div0 + NDIV periods; the reference source's first counted rise
+    t_first = t_div1 - offset - buffer (the first comparison's error is offset), then every
+    TREF (STEP earlier from comparison step_at on); the loop closes TREF/2 before t_first."""
+    ref = crossings_of(data, "ref", vdd)
+    cal = ref[(ref > T_CAL) & (ref < T_CAL + 5e-9)]
+    if cal.size != 1:
+        raise pm.MeasureError(f"the reference's early pulse reaches the detector {cal.size} times")
+    buffer = float(cal[0] - T_CAL)
+    div = crossings_of(data, "div", vdd)
     div = div[div > T_REL]
-    if div.size == 0:
-        raise BenchError(f"{name}: the divider gave no edge after release")
-    t_d1 = float(div[0])
-    dv = float(np.interp(t_d1 - TREF / 2, data["time"], data["vint"])) - vint0
-    return t_d1, dv
+    if div.size != 1:
+        raise pm.MeasureError(f"{div.size} divider edges between the release and the halt "
+                              f"at {t_pause * 1e9:.1f} ns (one expected)")
+    osc = crossings_of(data, "lo_i_p", vdd)
+    osc = osc[osc > div[0] - 10e-9]
+    if osc.size < 6:
+        raise pm.MeasureError("too few oscillator edges before the halt")
+    period = float(np.mean(np.diff(osc[-6:])))
+    t_div1 = float(div[0]) + NDIV * period
+    t_first = t_div1 - offset - buffer
+    t_close = t_first - TREF / 2
+    if t_close - 100e-12 <= t_pause + 1e-9:
+        raise pm.MeasureError(f"the loop would close at {t_close * 1e9:.2f} ns, before the halt")
+    rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
+             for k in range(cycles + 1)]
+    return {"t_first": t_first, "t_close": t_close, "buffer": buffer, "t_div0": float(div[0]),
+            "period": period, "rises": rises, "t_end": rises[-1] + 3e-9}
+
+
+def alter_pwl(source: str, points) -> str:
+    return f"alter @{source}[pwl] = [ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
+
+
+def closed_run(env, folder, name, band, vint0, vp0, state, offset, cycles, step_at=None,
+               progress=None, nice=0):
+    """pll_core on transistors, preset (band, vint0, vp0), released at T_REL with the loop
+    open; at T_PAUSE, after its divider's first edge, the run places its own reference from its
+    own divider and oscillator (placement: the first comparison, on the divider's second edge,
+    has the error `offset`), closes the loop TREF/2 before it, and runs `cycles` comparisons
+    more (the reference STEP earlier from comparison step_at on). progress(data, t_first), if
+    given, is called every PROGRESS_EVERY comparisons as the run goes. Returns the data and the
+    placement."""
+    vdd = env["vdd"]
+    t_est = T_PAUSE + NDIV / FTARGET + (cycles + 2) * TREF
+    text = loop_deck(env, name, band, vint0, [T_CAL], None, t_est, vp0=vp0, state=state,
+                     interactive=True)
+    placed = {}
+
+    def place(path: Path) -> dict:
+        pl = placement(pm.read_wrdata(path, PROBES), vdd, offset, cycles, step_at)
+        placed.update(pl)
+        if pl["t_end"] >= t_est:
+            raise BenchError(f"{name}: the run would end at {pl['t_end'] * 1e9:.1f} ns, past its "
+                             f"transient ({t_est * 1e9:.1f} ns)")
+        c = pl["t_close"]
+        cmds = [alter_pwl("vrefs", ref_points([T_CAL] + pl["rises"], vdd)),
+                alter_pwl("vpfd_rst", [(0, vdd), (c - 50e-12, vdd), (c + 50e-12, 0)]),
+                alter_pwl("vcp_en", [(0, 0), (c - 50e-12, 0), (c + 50e-12, vdd)]),
+                alter_pwl("vhold", [(0, vdd), (c - 50e-12, vdd), (c + 50e-12, 0)])]
+        stops = [(pl["t_end"], lambda p: {"end": True})]
+        if progress is not None:
+            stops += [(pl["rises"][k] + 3e-9,
+                       lambda p: progress(pm.read_wrdata(p, PROBES), pl["t_first"]))
+                      for k in range(PROGRESS_EVERY, cycles, PROGRESS_EVERY)]
+        return {"commands": cmds, "stops": stops}
+    probes = "v(xpll.xloop.refb) v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)"
+    try:
+        run_interactive(folder, name, text, f"tran 5p {t_est:.6g} 0 {TMAX:.3g}", probes, vdd,
+                        [(T_PAUSE, place)], nice=nice)
+    except pm.MeasureError as exc:
+        raise BenchError(f"{name}: {exc}") from exc
+    data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
+    if progress is not None:
+        progress(data, placed["t_first"])
+    return data, placed
 
 
 def comparisons(data: dict, vdd: float, t_first: float):
@@ -788,7 +997,7 @@ def errors_line(err) -> str:
     return " ".join("nan" if np.isnan(e) else f"{e * 1e12:.0f}" for e in err)
 
 
-def settle_run(env, folder, ch, t_d1, state=None) -> dict:
+def settle_run(env, folder, ch, state=None) -> dict:
     """The settling run (pll_loop on transistors, oscillator side behavioural), started like
     the full run with a first error of over 1 ns, run until settled: SETTLE_CYCLES[1] cycles,
     ended after SETTLE_CYCLES[0] where those have settled."""
@@ -798,10 +1007,10 @@ def settle_run(env, folder, ch, t_d1, state=None) -> dict:
            "kvp": ch["kvp"], "vpc": ch["vmid"]}
     # the behavioural oscillator's own 800 MHz point at vp = vmid
     vint = ch["vint"] + (FTARGET - ch["f_ref"]) / ch["kvi"]
-    # its divider's first edge at t_d1 (transistor oscillator, align run); the reference
+    # its divider's first edge at T_D1 (about the transistor divider's); the reference
     # FIRST_ERROR earlier (at the source: the reference buffer adds its delay at the detector)
-    beh["ph0"] = NDIV - ch["f_ref"] * t_d1
-    t_first = t_d1 - FIRST_ERROR - REF_BUFFER
+    beh["ph0"] = NDIV - ch["f_ref"] * T_D1
+    t_first = T_D1 - FIRST_ERROR - REF_BUFFER
     name = f"settle_{c}"
     short, full = SETTLE_CYCLES
 
@@ -833,27 +1042,29 @@ def settle_run(env, folder, ch, t_d1, state=None) -> dict:
 # ---------------------------------------------------------------- preset from the drift (L3)
 
 def drift_measure(data: dict, ref: np.ndarray, err: np.ndarray, kvp: float, vp_lock: float,
-                  k_from: int = DRIFT_FROM) -> dict:
-    """The oscillator's frequency at the settled vp, from a short closed run: for each
-    reference cycle k >= k_from, N over the divider's period, less Kvp times vp's mean
-    excursion from vp_lock over that period (the proportional path's own correction, not the
-    preset's error; the integral path moves vint by under 0.1 mV in these few cycles).
-    Returns the mean of those (f_hz), vint just before the loop closed (vint_close) and the
-    first error."""
+                  kvi: float, k_from: int = DRIFT_FROM) -> dict:
+    """The oscillator's frequency at the settled vp and at vint as the loop closed, from a short
+    closed run: for each reference cycle k >= k_from, N over the divider's period, less Kvp
+    times vp's mean excursion from vp_lock over that period (the proportional path's own
+    correction, not the preset's error) and less Kvi times vint's mean excursion from its
+    value as the loop closed (the integral path's, over the first comparisons). Returns the
+    mean of those (f_hz), vint as the loop closed (vint_close: between the closing and the
+    first comparison, after the closing's own step) and the first error."""
     if err.size < k_from + 2 or not np.all(np.isfinite(err[:k_from + 2])):
         raise pm.MeasureError("drift run: too few comparisons")
-    t, vp_w = data["time"], data["vp"]
-    vint_close = float(np.interp(ref[0] - TREF / 2 - 0.5e-9, t, data["vint"]))
+    t, vp_w, vi_w = data["time"], data["vp"], data["vint"]
+    vint_close = pm.window_mean(t, vi_w, ref[0] - 4e-9, ref[0] - 1e-9)
     div = ref + err
     f = []
     for k in range(k_from, err.size - 1):
         if not (np.isfinite(div[k]) and np.isfinite(div[k + 1])):
             break
         vp_m = pm.window_mean(t, vp_w, div[k], div[k + 1])
-        f.append(NDIV / (div[k + 1] - div[k]) - kvp * (vp_m - vp_lock))
+        vi_m = pm.window_mean(t, vi_w, div[k], div[k + 1])
+        f.append(NDIV / (div[k + 1] - div[k]) - kvp * (vp_m - vp_lock) - kvi * (vi_m - vint_close))
     if len(f) < 2:
         raise pm.MeasureError("drift run: fewer than two full cycles after the kick")
-    return {"f_hz": float(np.mean(f)), "f_cycles": f, "vint_close": vint_close,
+    return {"f_hz": float(np.mean(f)), "f_cycles": f, "vint_close": float(vint_close),
             "first_s": float(err[0])}
 
 
@@ -866,29 +1077,23 @@ def secant(x_a: float, g_a: float, x_b: float, g_b: float, slope_guess: float) -
     return x_a - g_a / slope
 
 
-def drift_runs(env, folder, ch, t_d1, state=None, pool=None) -> list:
+def drift_runs(env, folder, ch, state=None, pool=None) -> list:
     """The two drift runs (review L3), started at once: short closed runs at vint presets
-    DRIFT_SPAN apart around the characterisation's estimate, the reference placed for a first
-    error near zero (the settled offset is tens of ps and not known yet: the drift runs run
-    beside the settling run). Returns their futures (pool given) or results: each run's data,
-    comparisons, preset, reference source edge, first divider edge and the reference buffer's
-    delay; preset_from_drift measures them once the settled vp is known."""
+    DRIFT_SPAN apart around the characterisation's estimate, each placing its own reference for
+    a first comparison with no error (closed_run; the settled offset is tens of ps and not
+    known yet: the drift runs run beside the settling run). Returns their futures (pool given)
+    or results: each run's data, comparisons, preset and placement; preset_from_drift measures
+    them once the settled vp is known."""
     c = env["corner"]
     vdd = env["vdd"]
-    v_c = ch["vint"] - ch["dv_start"]
-    t_c = t_d1 - REF_BUFFER
 
     def one(tag: str, dv: float) -> dict:
-        v = v_c + dv
-        # every oscillator edge moves with the frequency from the ring's start on: the
-        # reference moves with the divider's expected first edge
-        t_src = t_c - (t_d1 - T_RING) * ch["kvi"] * dv / FTARGET
+        v = ch["vint"] + dv
         name = f"drift_{c}_{tag}"
-        data = run_closed(env, folder, name, ch["band"], v, t_src, DRIFT_CYCLES,
-                          vp0=ch["vmid"], state=state)
-        ref, err = comparisons(data, vdd, t_src)
-        return {"name": name, "preset": v, "t_src": t_src, "data": data, "ref": ref,
-                "err": err, "t_div0": float(ref[0] + err[0]), "buffer": float(ref[0] - t_src)}
+        data, pl = closed_run(env, folder, name, ch["band"], v, ch["vmid"], state, 0.0,
+                              DRIFT_CYCLES)
+        ref, err = comparisons(data, vdd, pl["t_first"])
+        return {"name": name, "preset": v, "data": data, "ref": ref, "err": err, "placed": pl}
     if pool is not None:
         return [pool.submit(one, "a", -DRIFT_SPAN / 2), pool.submit(one, "b", DRIFT_SPAN / 2)]
     # the two runs need nothing from each other: they run side by side (one ngspice each)
@@ -899,79 +1104,73 @@ def drift_runs(env, folder, ch, t_d1, state=None, pool=None) -> list:
 
 def preset_from_drift(ch, runs: list, lock: dict) -> dict:
     """The closed loop's own DC state for the transistor runs (review L3), from the two drift
-    runs: the oscillator's frequency at the settled vp lock["vp"] in each (drift_measure: the
-    proportional path's excursion from lock["vp"] taken out), a secant on vint for 800 MHz and
-    the reference source's edge for a first error equal to the settled offset lock["offset_s"]
-    (drift_preset). Returns band, trim, vint (the preset, initial condition), vp (the settled
-    mean, initial condition), t_first, the offset aimed at, Kvi from the secant's two runs and
-    the runs."""
+    runs: the oscillator's frequency at the settled vp lock["vp"] and at vint as the loop
+    closed in each (drift_measure), a secant on that vint for 800 MHz (drift_preset). Returns
+    band, trim, vint (the preset, initial condition), vp (the settled mean, initial condition),
+    the settled offset lock["offset_s"] the step run aims its first comparison at, Kvi from the
+    secant's two runs, and the runs."""
     done = []
     for r in runs:
-        d = drift_measure(r["data"], r["ref"], r["err"], ch["kvp"], lock["vp"])
-        d.update({k: r[k] for k in ("name", "preset", "t_src", "t_div0", "buffer", "err")})
+        d = drift_measure(r["data"], r["ref"], r["err"], ch["kvp"], lock["vp"], ch["kvi"])
+        d.update({"name": r["name"], "preset": r["preset"], "err": r["err"],
+                  "placed": r["placed"]})
         done.append(d)
-    vint, t_first = drift_preset(done, ch["kvi"], lock["offset_s"])
+    vint = drift_preset(done, ch["kvi"])
     a, b = done
-    kvi = (b["f_hz"] - a["f_hz"]) / (b["preset"] - a["preset"])
+    kvi = (b["f_hz"] - a["f_hz"]) / (b["vint_close"] - a["vint_close"])
     if not ch["kvi"] / 3 < kvi < 3 * ch["kvi"]:
         kvi = ch["kvi"]
     return {"band": ch["band"], "trim": TRIM, "vint": float(vint), "vp": lock["vp"],
-            "t_first": float(t_first), "offset_s": lock["offset_s"], "kvi": float(kvi),
-            "runs": done}
+            "offset_s": lock["offset_s"], "kvi": float(kvi), "runs": done}
 
 
-def drift_preset(runs: list[dict], kvi: float, offset: float) -> tuple[float, float]:
-    """From two drift runs (each with its preset, f_hz at the settled vp, first divider edge
-    t_div0 and the reference buffer's delay): the vint preset for 800 MHz by the secant (on the
-    preset itself: the ring's start, the wake's hand-over of vi and the closing's charge move
-    vint alike in every run), and the reference source's first edge for a first error equal to
-    offset, from the straight line through the runs' first divider edges taken at that vint
-    from the run nearer to it (the characterisation's slope where the line is far from it: an
-    edge that crossed the divider's release moves by a whole period)."""
-    if len(runs) != 2 or runs[0]["preset"] == runs[1]["preset"]:
+def drift_preset(runs: list[dict], kvi: float) -> float:
+    """From two drift runs (each with its preset, vint_close and f_hz at the settled vp): the
+    secant on vint as the loop closed for 800 MHz, less the runs' mean step from the preset to
+    that vint (the ring's start and the closing move vint alike in every run): the preset."""
+    if len(runs) != 2 or runs[0]["vint_close"] == runs[1]["vint_close"]:
         raise pm.MeasureError("drift runs: need two at different presets")
     a, b = runs
-    vint = secant(a["preset"], a["f_hz"] - FTARGET, b["preset"], b["f_hz"] - FTARGET, kvi)
-    near = min(runs, key=lambda r: abs(r["preset"] - vint))
-    s = -(near["t_div0"] - T_RING) * kvi / FTARGET
-    s2 = (b["t_div0"] - a["t_div0"]) / (b["preset"] - a["preset"])
-    if 1 / 3 < s2 / s < 3:
-        s = s2
-    t_div0 = near["t_div0"] + s * (vint - near["preset"])
-    return float(vint), float(t_div0 - offset - near["buffer"])
+    root = secant(a["vint_close"], a["f_hz"] - FTARGET, b["vint_close"], b["f_hz"] - FTARGET, kvi)
+    step = 0.5 * ((a["vint_close"] - a["preset"]) + (b["vint_close"] - b["preset"]))
+    return float(root - step)
 
 
 def drift_notes(pre: dict) -> list[str]:
     out = []
     for r in pre["runs"]:
+        pl = r["placed"]
         out.append(f"# run {r['name']} (transistors, {pm.netlist_source()}): preset vint {r['preset']:.5f} V "
-                   f"({r['vint_close']:.5f} V when the loop closes), first error "
-                   f"{r['first_s'] * 1e12:.0f} ps; oscillator at the settled vp "
-                   f"{r['f_hz'] / 1e6:.3f} MHz (cycles: " +
+                   f"({r['vint_close']:.5f} V as the loop closes); its divider's first edge at "
+                   f"{pl['t_div0'] * 1e9:.3f} ns, its reference placed on the second (buffer "
+                   f"{pl['buffer'] * 1e12:.0f} ps), first error {r['first_s'] * 1e12:.0f} ps; "
+                   f"oscillator at the settled vp {r['f_hz'] / 1e6:.3f} MHz (cycles: " +
                    " ".join(f"{f / 1e6:.3f}" for f in r["f_cycles"]) + ")")
     out.append(f"# preset from the drift runs: band {pre['band']}, trim {pre['trim']}, vint "
-               f"{pre['vint']:.5f} V, vp {pre['vp']:.5f} V, "
-               f"first error aimed at the settled offset {pre['offset_s'] * 1e12:.1f} ps")
+               f"{pre['vint']:.5f} V, vp {pre['vp']:.5f} V, Kvi {pre['kvi'] / 1e6:.0f} MHz/V "
+               f"(the runs' secant); first error aimed at the settled offset "
+               f"{pre['offset_s'] * 1e12:.1f} ps")
     return out
 
 
 def step_run(env: dict, folder: Path, pre: dict, state: dict | None = None) -> dict:
-    """The step run: pll_core on transistors started in lock from the preset (band, trim,
-    vint, vp, reference phase) of preset_from_drift, STEADY reference cycles, then the
-    reference 1 ns early and STEP_CYCLES comparisons more. Returns the run's name, the state
-    it started from (band, trim, vint_v, vp_v), first_error_s, steady_errors_s (the STEADY + 1
-    comparisons before the step), step_errors_s (the phase error at each reference cycle from
-    the step on: the first is the stepped comparison), started_in_lock (first error within
-    START_TOL of the settled offset) and figures (count_error, ref_spur_dbc, power_mw and
-    the steady offset over the steady cycles, correction_pct over the ten after the step)."""
+    """The step run: pll_core on transistors from the preset (band, trim, vint, vp) of
+    preset_from_drift, its reference placed by the run itself for a first error at the settled
+    offset (closed_run), STEADY reference cycles, then the reference 1 ns early and
+    STEP_CYCLES comparisons more. Returns the run's name, the state it started from (band,
+    trim, vint_v, vp_v), first_error_s, steady_errors_s (the STEADY + 1 comparisons before the
+    step), step_errors_s (the phase error at each reference cycle from the step on: the first
+    is the stepped comparison), started_in_lock (first error within START_TOL of the settled
+    offset), its placement and figures (count_error, ref_spur_dbc, power_mw and the steady
+    offset over the steady cycles, correction_pct over the ten after the step)."""
     vdd = env["vdd"]
     name = f"step_{env['corner']}"
     # comparisons 0 .. STEADY bound the steady cycles; the reference edge after them is the
     # first one advanced, so the cycle that it ends is the short one and is not counted
     cycles = STEADY + 1 + STEP_CYCLES
-    data = run_closed(env, folder, name, pre["band"], pre["vint"], pre["t_first"], cycles,
-                      step_at=STEADY + 1, vp0=pre["vp"], state=state)
-    ref, err = comparisons(data, vdd, pre["t_first"])
+    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["vp"], state,
+                          pre["offset_s"], cycles, step_at=STEADY + 1)
+    ref, err = comparisons(data, vdd, pl["t_first"])
     if ref.size < cycles + 1:
         raise BenchError(f"{name}: only {ref.size} comparisons")
     steady = hold_window(data, ref, err, vdd, 0, STEADY)
@@ -979,7 +1178,7 @@ def step_run(env: dict, folder: Path, pre: dict, state: dict | None = None) -> d
     fig["steady_offset_ps"] = pm.static_phase_error(err[:STEADY + 1]) * 1e12
     fig["correction_pct"] = pm.correction_pct(err[STEADY + 1:], 10)
     return {"run": name, "band": pre["band"], "trim": pre["trim"], "vint_v": pre["vint"],
-            "vp_v": pre["vp"], "first_error_s": float(err[0]),
+            "vp_v": pre["vp"], "first_error_s": float(err[0]), "placed": pl,
             "steady_errors_s": [float(e) for e in err[:STEADY + 1]],
             "step_errors_s": [float(e) for e in err[STEADY + 1:]],
             "started_in_lock": bool(abs(err[0] - pre["offset_s"]) <= START_TOL),
@@ -1001,15 +1200,15 @@ def settle_notes(s: dict, c: str) -> list[str]:
             f"# {s['name']} phase error by reference cycle (ps): {errors_line(s['err'])}"]
 
 
-def two_run_form(env, folder, ch, t_d1, state=None):
+def two_run_form(env, folder, ch, state=None):
     c = env["corner"]
     # the settling run and the two drift runs need nothing from each other: they run side by
     # side (the drift runs' frequencies take the settled vp's correction afterwards, and their
     # reference is placed for a first error near zero instead of the settled offset, tens of
     # ps, which moves their frequency by far less than the secant's resolution)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = drift_runs(env, folder, ch, t_d1, state, pool)
-        s = settle_run(env, folder, ch, t_d1, state)
+        jobs = drift_runs(env, folder, ch, state, pool)
+        s = settle_run(env, folder, ch, state)
         runs = [j.result() for j in jobs]
     notes = settle_notes(s, c)
     fig, src = {"locked_cycles": s["locked_cycles"]}, {"locked_cycles": s["name"]}
@@ -1052,21 +1251,20 @@ def two_run_form(env, folder, ch, t_d1, state=None):
     return fig, src, notes, st
 
 
-def full_form(env, folder, ch, t_d1, state=None):
+def full_form(env, folder, ch, state=None):
     c = env["corner"]
     vdd = env["vdd"]
     # the drift runs aim at zero offset and take vp's reference at vmid (char_<c>): the full
     # run starts over 1 ns off, so the settled offset (tens of ps) is not needed here
-    lock = {"offset_s": 0.0, "vp": ch["vmid"], "buffer": REF_BUFFER}
+    lock = {"offset_s": 0.0, "vp": ch["vmid"]}
     notes = []
-    pre = preset_from_drift(ch, drift_runs(env, folder, ch, t_d1, state), lock)
+    pre = preset_from_drift(ch, drift_runs(env, folder, ch, state), lock)
     notes += drift_notes(pre)
     print("\n".join(notes), flush=True)
     name = f"full_{c}"
-    t_first = pre["t_first"] - FIRST_ERROR
     t_start, shown = time.time(), [0]
 
-    def progress(data: dict) -> None:
+    def progress(data: dict, t_first: float) -> None:
         """Prints the phase errors of the cycles reached since the last call, with the run's
         elapsed time, so that a run of an hour or more shows it is moving."""
         ref, err = comparisons(data, vdd, t_first)
@@ -1076,9 +1274,10 @@ def full_form(env, folder, ch, t_d1, state=None):
             print(f"# {name} {mins:5.1f} min: cycles {shown[0]} .. {shown[0] + new.size - 1} of "
                   f"{CYCLES}, phase error (ps) {errors_line(new)}", flush=True)
             shown[0] += new.size
-    data = run_closed(env, folder, name, pre["band"], pre["vint"], t_first, CYCLES,
-                      vp0=pre["vp"], state=state, progress=progress)
-    ref, err = comparisons(data, vdd, t_first)
+    # the first comparison FIRST_ERROR late: the divider's edge after the reference's
+    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["vp"], state,
+                          FIRST_ERROR, CYCLES, progress=progress)
+    ref, err = comparisons(data, vdd, pl["t_first"])
     if ref.size < CYCLES:
         raise BenchError(f"{name}: only {ref.size} comparisons")
     fig = hold_window(data, ref, err, vdd, ref.size - HOLD_WINDOW - 1, ref.size - 1)
@@ -1104,7 +1303,7 @@ FIGURES = ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
 
 
 def run_bench(env: dict, folder: Path, form: str, on_closed=None):
-    """The corner's runs in folder: ramp, char (its refine runs beside align), then the form's
+    """The corner's runs in folder: ramp, char, pll_core's operating point, then the form's
     runs. Returns the figures, the run each comes from, the notes to print (every run named;
     for the full form, those printed as it ran are left out) and, for the two-run form, the
     step run (step_run's dict with the secant's Kvi; None for the full form). on_closed, if
@@ -1130,41 +1329,25 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
     notes.append(f"# run char_{c}_scan: its operating point gives the later runs' guesses for "
                  f"the bias, regulator, vmid and vring ({moved} nodes; the ramp's 3 us leave the "
                  f"bias's filtered taps part-way up)")
-    # align (pll_core, loop open, to the divider's first edge) needs only the band and a
-    # near vint: it runs beside the refine runs at char_band's estimate vint0, and its first
-    # edge is moved to the refined vint below
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        job = pool.submit(align, env, folder, ch["band"], ch["vint0"], closed_state)
-        ch = char_refine(env, folder, ch, state)
-        t_d1_0, dv = job.result()
+    ch = char_refine(env, folder, ch, state)
     notes.append(f"# run char_{c} (transistors, {pm.netlist_source()}): f at vint 0.9 V by band (MHz): " +
                  " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
                  f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
                  f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} long runs, last "
                  f"{ch['f_ref'] / 1e6:.3f} MHz), Kvi {ch['kvi'] / 1e6:.0f} MHz/V, "
                  f"Kvp {ch['kvp'] / 1e6:.0f} MHz/V, vmid {ch['vmid']:.4f} V")
-    # the oscillator edges from the ring's start to the first divider edge are the same count
-    # at the refined vint: their time scales with the period (char's refine runs give the
-    # frequencies at vint0 and at the refined vint)
-    t_d1 = T_RING + (t_d1_0 - T_RING) * ch["f0"] / ch["f_ref"]
-    ch["dv_start"] = dv
-    notes.append(f"# run align_{c} (transistors, {pm.netlist_source()}; at vint {ch['vint0']:.4f} V): "
-                 f"first divider edge at {t_d1_0 * 1e9:.4f} ns, {t_d1 * 1e9:.4f} ns at the refined "
-                 f"vint; the ring's start moved vint by {dv * 1e3:.2f} mV")
-    # align's operating point is pll_core's own DC solution in the state every closed run
-    # starts from (checked physical as it ran): the closed runs take their guesses from it, so
-    # Newton starts on a solution and needs no gmin stepping, which from the ramp's guesses
-    # found the bias ladder's non-physical branch at ss (drift_ss_a, 18:20Z)
-    state = check_operating_point(folder / f"align_{c}_first.txt", env["vdd"], f"align_{c}")
-    notes.append(f"# run align_{c}: its operating point gives the closed runs' guesses "
-                 f"(vmid {state['xpll.xloop.vmid']:.4f} V, vref_reg {state['xpll.vref_reg']:.4f} V, "
+    # pll_core's own DC point in the closed runs' starting state: their guesses
+    state = core_op(env, folder, ch["band"], ch["vint"], closed_state)
+    notes.append(f"# run op_{c} (transistors, {pm.netlist_source()}): pll_core's operating point "
+                 f"in the closed runs' starting state gives their guesses (vmid "
+                 f"{state['xpll.xloop.vmid']:.4f} V, vref_reg {state['xpll.vref_reg']:.4f} V, "
                  f"vring {state['xpll.xosc.vring']:.4f} V)")
     run = full_form if form == "full" else two_run_form
     if on_closed is not None:
         on_closed(ch, ramp_state)
     if form == "full":
         print("\n".join(notes), flush=True)     # make lock: the notes so far, as it runs
-    fig, src, more, step = run(env, folder, ch, t_d1, state)
+    fig, src, more, step = run(env, folder, ch, state)
     if form == "full":
         return fig, src, more, step
     return fig, src, notes + more, step

@@ -128,7 +128,7 @@ def test_drift_measure_takes_out_vp_excursion():
     # divider periods say 800.4 MHz; vp sits 10 mV above its settled mean at Kvp 300 MHz/V,
     # so the oscillator at the settled vp runs 3 MHz slower: 797.4 MHz
     data, ref, err = drift_data(800.4e6, 0.91, 0.97)
-    d = loop.drift_measure(data, ref, err, 300e6, 0.90)
+    d = loop.drift_measure(data, ref, err, 300e6, 0.90, 1.1e9)
     assert d["f_hz"] == pytest.approx(797.4e6, abs=2e3)
     assert d["vint_close"] == pytest.approx(0.97)
     assert d["first_s"] == pytest.approx(30e-12)
@@ -137,7 +137,7 @@ def test_drift_measure_takes_out_vp_excursion():
 def test_drift_measure_too_short_fails():
     data, ref, err = drift_data(800e6, 0.9, 0.97, cycles=2)
     with pytest.raises(pm.MeasureError):
-        loop.drift_measure(data, ref, err, 300e6, 0.9)
+        loop.drift_measure(data, ref, err, 300e6, 0.9, 1.1e9)
 
 
 def test_secant_known_zero_and_fallback():
@@ -432,69 +432,153 @@ def test_run_ngspice_reports_every_part_and_runs_to_the_end(tmp_path):
 
 # ---- the preset from the two drift runs (run side by side)
 
-def _drift_run(v, kvi=1.2e9, v0=1.0442, t0=140e-9, s=-190e-12 / 1e-3, buffer=0.31e-9):
-    return {"preset": v, "f_hz": loop.FTARGET + kvi * (v - v0), "t_div0": t0 + s * (v - v0),
-            "buffer": buffer}
+def _drift_run(v, kvi=1.2e9, v0=1.0442, step=0.1e-3):
+    # step: vint's move from the preset to the loop's closing (ring start, closing charge)
+    return {"preset": v, "vint_close": v + step, "f_hz": loop.FTARGET + kvi * (v + step - v0 - step)}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_drift_preset_known_answer_in_either_order(order):
     runs = [_drift_run(1.0440 - 1e-3), _drift_run(1.0440 + 1e-3)]
     runs = [runs[i] for i in order]
-    vint, t_first = loop.drift_preset(runs, 1.1e9, offset=60e-12)
-    assert vint == pytest.approx(1.0442, abs=1e-7)
-    # at the root the first divider edge is t0; the source leads it by offset and buffer
-    assert t_first == pytest.approx(140e-9 - 60e-12 - 0.31e-9, abs=1e-13)
+    assert loop.drift_preset(runs, 1.1e9) == pytest.approx(1.0442, abs=1e-7)
 
 
-def test_drift_preset_root_outside_the_pair_and_sign_of_the_edge_slope():
-    runs = [_drift_run(1.0400), _drift_run(1.0420)]         # root 2.2 mV above the upper run
-    vint, t_first = loop.drift_preset(runs, 1.1e9, offset=0.0)
-    assert vint == pytest.approx(1.0442, abs=1e-7)
-    assert t_first == pytest.approx(140e-9 - 0.31e-9, abs=1e-13)   # higher vint: earlier edge
+def test_drift_preset_root_outside_the_pair_and_the_step_to_the_closing():
+    runs = [_drift_run(1.0400, step=0.3e-3), _drift_run(1.0420, step=0.3e-3)]
+    # the root in vint as the loop closes lies 2.2 mV above the upper run; the preset is that
+    # less the runs' step from preset to closing
+    assert loop.drift_preset(runs, 1.1e9) == pytest.approx(1.0442, abs=1e-7)
 
 
 def test_drift_preset_falls_back_to_the_characterisation_slope():
     a, b = _drift_run(1.0432), _drift_run(1.0452)
-    b["t_div0"] += 1.25e-9          # b's first edge crossed the release: a whole period later
-    vint, t_first = loop.drift_preset([a, b], 1.2e9, offset=0.0)
-    near = a if abs(a["preset"] - vint) < abs(b["preset"] - vint) else b
-    s = -(near["t_div0"] - loop.T_RING) * 1.2e9 / loop.FTARGET
-    assert t_first == pytest.approx(near["t_div0"] + s * (vint - near["preset"]) - near["buffer"])
+    b["f_hz"] = a["f_hz"] - 1e6           # a slope of the wrong sign: the guess is taken
+    root = a["vint_close"] - (a["f_hz"] - loop.FTARGET) / 1.2e9
+    assert loop.drift_preset([a, b], 1.2e9) == pytest.approx(root - 0.1e-3, abs=1e-9)
 
 
 def test_drift_preset_refuses_one_run_or_equal_presets():
     with pytest.raises(pm.MeasureError):
-        loop.drift_preset([_drift_run(1.044)], 1.1e9, 0.0)
+        loop.drift_preset([_drift_run(1.044)], 1.1e9)
     with pytest.raises(pm.MeasureError):
-        loop.drift_preset([_drift_run(1.044), _drift_run(1.044)], 1.1e9, 0.0)
+        loop.drift_preset([_drift_run(1.044), _drift_run(1.044)], 1.1e9)
 
 
-def test_drift_runs_place_both_runs_and_move_the_reference_with_them(tmp_path, monkeypatch):
+def test_drift_measure_takes_out_vint_excursion():
+    # the divider's periods show the oscillator 2 MHz fast while vint sits 1 mV above its value
+    # at the closing for the whole window: with Kvi 2 GHz/V that is vint's own doing
+    tref = loop.TREF
+    ref = np.arange(8) * tref + 100e-9
+    f_true = 800e6
+    period = loop.NDIV / (f_true + 2e6)
+    div = ref[0] + np.arange(8) * period
+    err = div - ref
+    t = np.linspace(90e-9, 300e-9, 4001)
+    vint = np.where(t < ref[0] - 0.5e-9, 1.0, 1.001)
+    data = {"time": t, "vp": np.full_like(t, 0.9), "vint": vint}
+    d = loop.drift_measure(data, ref, err, kvp=170e6, vp_lock=0.9, kvi=2e9)
+    assert d["vint_close"] == pytest.approx(1.0, abs=1e-9)
+    assert d["f_hz"] == pytest.approx(f_true, abs=2e3)
+
+
+def test_drift_runs_start_both_runs_at_once_around_the_estimate(tmp_path, monkeypatch):
     seen = {}
 
-    def fake_closed(env, folder, name, band, v, t_src, cycles, **kw):
-        seen[name] = (v, t_src, kw.get("vp0"))
-        return {"v": v, "t": t_src}
-    monkeypatch.setattr(loop, "run_closed", fake_closed)
-    monkeypatch.setattr(loop, "comparisons", lambda data, vdd, t: (np.array([t + 0.3e-9]),
-                                                                   np.array([0.0])))
-    kvi = 1.2e9
-    ch = {"vint": 1.0450, "dv_start": 0.0008, "kvi": kvi, "kvp": 170e6, "band": 0, "vmid": 0.9}
-    runs = loop.drift_runs({"corner": "tt", "vdd": 1.8}, tmp_path, ch, 140e-9)
-    (va, ta, vpa), (vb, tb, vpb) = seen["drift_tt_a"], seen["drift_tt_b"]
+    def fake_closed(env, folder, name, band, v, vp0, state, offset, cycles, **kw):
+        seen[name] = (v, vp0, offset, cycles)
+        return {"v": v}, {"t_first": 140e-9, "t_div0": 120e-9, "buffer": 0.3e-9}
+    monkeypatch.setattr(loop, "closed_run", fake_closed)
+    monkeypatch.setattr(loop, "comparisons", lambda data, vdd, t: (np.array([t]), np.array([0.0])))
+    ch = {"vint": 1.0442, "kvi": 1.2e9, "kvp": 170e6, "band": 0, "vmid": 0.9}
+    runs = loop.drift_runs({"corner": "tt", "vdd": 1.8}, tmp_path, ch)
+    (va, vpa, oa, ca), (vb, vpb, ob, cb) = seen["drift_tt_a"], seen["drift_tt_b"]
     assert va == pytest.approx(1.0442 - 1e-3) and vb == pytest.approx(1.0442 + 1e-3)
-    assert tb < ta          # the faster run's reference comes earlier, with its divider
-    assert ta - tb == pytest.approx((140e-9 - loop.T_RING) * kvi * 2e-3 / loop.FTARGET)
-    assert vpa == vpb == 0.9                       # vp at the characterisation's vmid
-    assert [r["buffer"] for r in runs] == pytest.approx([0.3e-9, 0.3e-9])
+    assert vpa == vpb == 0.9 and oa == ob == 0.0 and ca == cb == loop.DRIFT_CYCLES
+    assert [r["placed"]["t_first"] for r in runs] == [140e-9, 140e-9]
     # the settled vp's correction and the secant come afterwards
-    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, vp: {
-        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442) + kvp * (vp - 0.9), "first_s": 0.0})
-    for r in runs:
-        r["t_div0"] = 140e-9
+    kvi = 1.2e9
+    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, vp, kvi_: {
+        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442) + kvp * (vp - 0.9),
+        "vint_close": data["v"], "first_s": 0.0})
     pre = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.9})
     assert pre["vint"] == pytest.approx(1.0442, abs=1e-7) and pre["kvi"] == pytest.approx(kvi)
+    assert pre["offset_s"] == 60e-12
     # a settled vp 1 mV higher runs the oscillator 170 kHz faster: the preset moves down
     pre2 = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.901})
     assert pre2["vint"] == pytest.approx(1.0442 - 170e6 * 1e-3 / kvi, abs=1e-7)
+
+
+# ---- a closed run places its own reference (placement, closed_run, run_interactive)
+
+def _placement_data(t_div0=120.6e-9, period=1 / 800e6, buffer=0.31e-9, vdd=1.8):
+    t = np.arange(0, 123.8e-9, 5e-12)
+    ref = np.where((t > loop.T_CAL + buffer) & (t < loop.T_CAL + buffer + 10e-9), vdd, 0.0)
+    div = np.where((t > t_div0) & (t < t_div0 + 1.25e-9), vdd, 0.0)
+    # an oscillator square wave with rising edges at t_div0 - k periods
+    ph = ((t - t_div0) / period) % 1.0
+    lo = np.where(ph < 0.5, vdd, 0.0)
+    return {"time": t, "ref": ref, "div": div, "lo_i_p": lo}
+
+
+def test_placement_known_answer_and_the_step():
+    d = _placement_data()
+    pl = loop.placement(d, 1.8, offset=50e-12, cycles=5, step_at=3)
+    assert pl["buffer"] == pytest.approx(0.31e-9, abs=6e-12)
+    assert pl["t_div0"] == pytest.approx(120.6e-9, abs=6e-12)
+    # the second divider edge 16 periods after the first; the source leads it by offset + buffer
+    t_div1 = 120.6e-9 + 16 / 800e6
+    assert pl["t_first"] == pytest.approx(t_div1 - 50e-12 - 0.31e-9, abs=10e-12)
+    r = np.array(pl["rises"])
+    assert r.size == 6 and np.diff(r)[:2] == pytest.approx([loop.TREF] * 2)
+    assert r[3] - r[2] == pytest.approx(loop.TREF - loop.STEP)      # the step: 1 ns early
+    assert pl["t_close"] == pytest.approx(pl["t_first"] - loop.TREF / 2)
+    # a negative offset (divider early) puts the reference later
+    pl2 = loop.placement(d, 1.8, offset=-50e-12, cycles=5, step_at=None)
+    assert pl2["t_first"] - pl["t_first"] == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_placement_refuses_a_missing_edge_or_a_late_halt():
+    d = _placement_data()
+    no_div = dict(d, div=np.zeros_like(d["div"]))
+    with pytest.raises(pm.MeasureError):
+        loop.placement(no_div, 1.8, 0.0, 5, None)
+    no_ref = dict(d, ref=np.zeros_like(d["ref"]))
+    with pytest.raises(pm.MeasureError):
+        loop.placement(no_ref, 1.8, 0.0, 5, None)
+    with pytest.raises(pm.MeasureError):       # the loop would close before the halt
+        loop.placement(d, 1.8, 0.0, 5, None, t_pause=135e-9)
+
+
+PWL_DECK = ("pipe-mode test: an RC low-pass on a PWL source\n"
+            "Vs a 0 pwl(0 0 1n 0 1.1n 1 100n 1)\nR1 a b 1k\nC1 b 0 10f\n.end\n")
+
+
+def test_run_interactive_alters_a_source_for_the_times_to_come(tmp_path):
+    seen = []
+
+    def at_pause(path):
+        d = np.loadtxt(path)
+        seen.append(float(d[-1, 0]))
+        return {"commands": [loop.alter_pwl("vs", [(0, 0), (1e-9, 0), (1.1e-9, 1), (20e-9, 1),
+                                                   (20.1e-9, 0), (100e-9, 0)])],
+                "stops": [(30e-9, lambda p: {"end": True})]}
+    loop.run_interactive(tmp_path, "rc", PWL_DECK, "tran 10p 60n 0 50p", "v(b)", 1.8,
+                         [(10e-9, at_pause)])
+    assert len(seen) == 1 and 10e-9 <= seen[0] < 10.1e-9
+    d = np.loadtxt(tmp_path / "rc.txt")
+    assert d[-1, 0] == pytest.approx(30e-9, abs=0.1e-9)          # ended at its stop
+    assert np.interp(15e-9, d[:, 0], d[:, 1]) == pytest.approx(1.0, abs=1e-3)
+    assert np.interp(25e-9, d[:, 0], d[:, 1]) == pytest.approx(0.0, abs=1e-3)   # the new fall
+    wall, cpu = loop.RUN_TIMES["rc"]
+    assert wall > 0 and cpu >= 0
+
+
+def test_run_interactive_fails_on_a_bad_command_or_a_dead_run(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.run_interactive(tmp_path, "rc", PWL_DECK, "tran 10p 60n 0 50p", "v(b)", 1.8,
+                             [(10e-9, lambda p: {"commands": ["alter @nosuch[pwl] = [ 0 0 ]"]})])
+    bad = PWL_DECK.replace("R1 a b 1k", "R1 a b {nosuchparam}")
+    with pytest.raises(loop.BenchError):
+        loop.run_interactive(tmp_path, "rc2", bad, "tran 10p 60n 0 50p", "v(b)", 1.8,
+                             [(10e-9, lambda p: None)])

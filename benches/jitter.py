@@ -1068,7 +1068,8 @@ def main() -> int:
                     "800 MHz): a note is printed if the ring runs 1 %% away from it (the kicks "
                     "are spaced by the period the gain run measures)")
     ap.add_argument("--plot", type=Path, help="write the phase noise by source as a PNG")
-    ap.add_argument("--parents", type=Path, help="folder of the parent netlists ring_core and "
+    ap.add_argument("--parents", dest="parent_dir", type=Path,
+                    help="folder of the parent netlists ring_core and "
                     "ring_vco (default analog/): a designer's variant of a parent")
     args = ap.parse_args()
     try:
@@ -1080,8 +1081,8 @@ def main() -> int:
         env["vint"] = args.vint
     if args.f_osc is not None:
         env["f_osc"] = args.f_osc
-    if args.parents is not None:
-        env["parents"] = args.parents.resolve()
+    if args.parent_dir is not None:
+        env["parents"] = args.parent_dir.resolve()
     try:
         res = jitter(env, env["dir"], None)
         if args.plot:

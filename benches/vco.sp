@@ -1,17 +1,32 @@
-* vco: sign-off VCO bench, every band x five vint points, vp at rest, plus vp -/+ 0.1 V
+* vco: sign-off VCO bench: each band's frequency at the two ends of vint's usable range, vp at
+* rest, and the 800 MHz lock point in band 0 with its gains there
 * ring_vco + the four buf_cml2cmos (20 fF each), so the ring carries its real next stage;
 * vring from the real regulator (bias + vreg), band bits through kit buffers.
-* Prints only raw points (MHz): f_b<band>_v<k> (vint = 0.5 0.7 0.9 1.1 1.3 for k = 0 .. 4,
-* vp = vmid) and, for band 0, fvp_b0_lo / fvp_b0_hi (vint = 0.9 V, vp = vmid - 0.1 / + 0.1 V).
+* Prints only raw points (MHz, vp = vmid): f_b<band>_v<k>, vint = 0.5 0.7 0.9 1.1 1.3 V for
+* k = 0 .. 4, and these points only (the model bench makes the full tuning table for the loop
+* model; this bench is no second one):
+* - every band at k = 0 and 4, vint's two ends: vco_low_end is band 7 at 0.5 V, vco_high_end
+*   band 0 at 1.3 V, and band_overlap takes each band's span from its two ends;
+* - band 0 also at the two points around 800 MHz, which the lock point is interpolated between:
+*   0.9 V, then 0.7 V if 0.9 V runs at 800 MHz or more, else 1.1 V. That is the pair the
+*   five-point table used (band 0 rises with vint), so the lock vint is the same, for one run
+*   fewer. The lock point lies at 0.891 V (ff), 1.053 (tt), 1.257 (ss), 1.226 V (ss -40 C) on
+*   the extracted core, so each of 0.7, 0.9 and 1.1 V is the pair's point at some corner. The
+*   ends and 0.9 V alone are not enough: band 0's curve is S-shaped, and at tt a line over
+*   0.9 .. 1.3 V puts the first lock run at 1.073 V, 20 mV high, about 28 MHz over 800, which
+*   costs the secant pass (three lock runs, 175 ns at 25 ps steps, about 130 s at tt) where
+*   the 1.1 V point costs 16 s. If band 0's ends do not hold 800 MHz, neither point nor lock
+*   runs.
 * Then the lock point of 800 MHz in band 0 (review L7: gains are taken at the lock point):
-* lock_b0_vint is vint at 800 MHz, interpolated linearly in band 0's own five-point table and,
+* lock_b0_vint is vint at 800 MHz, interpolated linearly between those two points and,
 * when the run there misses 800 MHz by more than 8 MHz, moved once by a secant step with the
 * local Kvi (lock_b0_iter = 1 or 2 says which set of runs is printed). At that vint the lock
 * runs measure lock_b0_f (vp = vmid), lock_b0_f_vplo / _vphi (vp = vmid -/+ lock_b0_dvp, each
 * the mean of two windows in the order -, +, +, -, which cancels a steady drift),
 * lock_b0_f_again (vp = vmid once more at the end of that run: its drift) and, in two more
 * runs with the same timing, lock_b0_f_vilo / _vihi (vint -/+ lock_b0_dvi, vp = vmid). Nothing
-* of the lock runs is printed if band 0's table misses a point or does not hold 800 MHz.
+* of the lock runs is printed if a point of band 0 that the interpolation needs is missing or
+* band 0 does not hold 800 MHz.
 * Every table point is read 10 ns after the ring starts (the lock runs 25 ns after), when it
 * has not quite settled: at wake
 * ring_vco connects the large TGs' PMOS gates (held at vring in standby) to vi_b, whose 20 pF
@@ -27,8 +42,8 @@
 * starts it settled. Only vp steps inside a run (its copy passes 100 MHz): 2 ns ramps, 4 ns
 * settle. Each window's length, and the run's largest time step (50 steps a cycle at three times
 * the slowest frequency expected there, at least 25 ps), are set for the point's expected speed
-* (control section below); the bench must finish within signoff's 15 minutes a run (at 25 ps
-* steps throughout and 25 ns settles, tt -40 C ran out of time; with 20 ns settles, ff did).
+* (control section below); at 25 ps steps throughout and 25 ns settles a run at tt -40 C ran
+* past sign-off's time limit, then 15 minutes a run, and with 20 ns settles one at ff did.
 .include $ROOT/analog/ring_vco.spice
 .param bb0=0 bb1=0 bb2=0
 Vdd vdd 0 {vdd}
@@ -83,16 +98,13 @@ Cl4 lo_q_n 0 20f
 * 140, 322, 476, 639 MHz, and windows set from those missed band 5 .. 7 at 0.5 V on the drawn
 * core); the low vint end is slower cold than at 125 C (lvt thresholds). Band b is taken as
 * 1 + 0.055 (7 - b) times faster (the runs at ss 125 C and ss -40 C gave 1.40 .. 1.61 for
-* band 0). fvl: the same for the vp windows at 0.9 V (vp - 0.1 V: 265, vp + 0.1 V: 340 MHz,
-* times 0.85, on the schematic; band 0 on the drawn core at ss -40 C: 387 and 448 MHz)
+* band 0). Bands 1 .. 7 run k = 0 and 4 alone, band 0 any of them.
 let fsl = vector(5)
 let fsl[0] = 66e6
 let fsl[1] = 99e6
 let fsl[2] = 206e6
 let fsl[3] = 370e6
 let fsl[4] = 492e6
-let fvlo = 221e6
-let fvhi = 293e6
 let vit = vector(5)
 let vit[0] = 0.5
 let vit[1] = 0.7
@@ -116,7 +128,7 @@ let tset0 = 10e-9
 let tsetl = 25e-9
 let tset = 4e-9
 let tramp = 2e-9
-* band 0's table (MHz at vit; -1 = not measured)
+* band 0's points (MHz at vit; -1 = not measured)
 let fb0 = vector(5)
 let fb0 = 0 * fb0 - 1
 * lock runs (band 0, 800 MHz): 4 periods a window, at least 600 MHz expected in every window
@@ -140,8 +152,17 @@ let fxw = vector(6)
 let st = vector(8)
 let st = 0 * st - 1
 let st[1] = 0
-* runs: bd = 0 .. 7 the table (band bd, points k = 0 .. 4); bd = 8 the lock runs, bd = 9 their
-* secant step; in a lock pass, k = 0 is the run at vl (four windows), k = 1, 2 at vl -/+ dvi
+* run counters and band 0's interpolation pair, made here for the same reason
+let kk = 0
+let nk = 0
+let k = 0
+let ka = -1
+let kb = -1
+let go = 1
+* runs: bd = 0 .. 7 the bands, bd = 8 the lock runs, bd = 9 their secant step. A band's runs
+* kk = 0, 1 are its ends (k = 0, 4); band 0's kk = 2 is k = 2 (0.9 V) and kk = 3 is k = 1 or 3,
+* the side of 0.9 V where 800 MHz lies. In a lock pass, kk = 0 is the run at vl (six windows),
+* kk = 1, 2 at vl -/+ dvi.
 let bd = 0
 while bd < 10
   let lockrun = 0
@@ -162,43 +183,47 @@ while bd < 10
   alterparam bb1 = $&bb1v
   alterparam bb2 = $&bb2v
   let sc = 1 + 0.055*(7 - bdb)
-  let kmax = 5
-  if lockrun = 1
-    let kmax = 3
+  let nk = 2
+  if bd = 0
+    let nk = 4
   end
-  let k = 0
-  while k < kmax
+  if lockrun = 1
+    let nk = 3
+  end
+  let kk = 0
+  while kk < nk
     * this run's settings
     let dw = 0 * dw
     let nwin = 1
     if lockrun = 0
+      let k = kk
+      if kk = 1
+        let k = 4
+      end
+      if kk = 3
+        let k = 3
+        if fb0[2] >= flock
+          let k = 1
+        end
+      end
       let vv = vit[k]
       let nw = 0 * nw + npl[k]
       let fw = 0 * fw + fsl[k] * sc
-      if k = 2
-        if bd = 0
-          let nwin = 3
-        end
-        let dw[1] = -0.1
-        let dw[2] = 0.1
-        let fw[1] = fvlo * sc
-        let fw[2] = fvhi * sc
-      end
     else
       let vv = st[0]
       let nw = 0 * nw + npk
       let fw = 0 * fw + fslk
-      if k = 0
+      if kk = 0
         let nwin = 6
         let dw[1] = 0 - dvp
         let dw[2] = dvp
         let dw[3] = dvp
         let dw[4] = 0 - dvp
       end
-      if k = 1
+      if kk = 1
         let vv = st[0] - dvi
       end
-      if k = 2
+      if kk = 2
         let vv = st[0] + dvi
       end
     end
@@ -310,21 +335,45 @@ while bd < 10
       if fx > 0
         echo "f_b{$&bd}_v{$&k} = $&fx"
       end
-      if nwin = 3
-        let fx = fxw[1]
-        if fx > 0
-          echo "fvp_b{$&bd}_lo = $&fx"
-        end
-        let fx = fxw[2]
-        if fx > 0
-          echo "fvp_b{$&bd}_hi = $&fx"
-        end
-      end
       if bd = 0
         let fb0[k] = fxw[0]
+        * band 0 goes on to its inner points only if its ends were measured and hold 800 MHz,
+        * and to the second one only if 0.9 V was measured
+        let go = 1
+        if kk = 1
+          if fb0[0] <= 0
+            let go = 0
+          end
+          if fb0[4] <= 0
+            let go = 0
+          end
+          if fb0[0] > flock
+            let go = 0
+          end
+          if fb0[4] < flock
+            let go = 0
+          end
+        end
+        if kk = 2
+          if fb0[2] <= 0
+            let go = 0
+          end
+        end
+        * the pair around 800 MHz: (0, 1) or (1, 2) below 0.9 V, (2, 3) or (3, 4) above
+        if kk = 3
+          let ka = k - 1
+          let kb = k
+          if fb0[k] < flock
+            let ka = k
+            let kb = k + 1
+          end
+        end
+        if go = 0
+          break
+        end
       end
     else
-      if k = 0
+      if kk = 0
         let st[2] = fxw[0]
         let st[3] = (fxw[1] + fxw[4])/2
         let st[4] = (fxw[2] + fxw[3])/2
@@ -342,40 +391,31 @@ while bd < 10
           let st[4] = -1
         end
       end
-      if k = 1
+      if kk = 1
         let st[6] = fxw[0]
       end
-      if k = 2
+      if kk = 2
         let st[7] = fxw[0]
       end
     end
-    let k = k + 1
+    let kk = kk + 1
   end
-  if lockrun = 0
-    if bd = 0
-      * the lock point: linear between the two points of band 0 around 800 MHz
-      let k = 0
-      while k < 4
-        if fb0[k] > 0
-          if fb0[k+1] > fb0[k]
-            if fb0[k] <= flock
-              if fb0[k+1] >= flock
-                let st[0] = vit[k] + (vit[k+1] - vit[k])*(flock - fb0[k])/(fb0[k+1] - fb0[k])
-              end
+  if bd = 0
+    * the lock point: linear between the pair of band 0's points around 800 MHz (none if a
+    * point is missing or the pair does not rise through 800 MHz)
+    if ka >= 0
+      if fb0[ka] > 0
+        if fb0[kb] > fb0[ka]
+          if fb0[ka] <= flock
+            if fb0[kb] >= flock
+              let st[0] = vit[ka] + (vit[kb] - vit[ka])*(flock - fb0[ka])/(fb0[kb] - fb0[ka])
             end
           end
         end
-        let k = k + 1
-      end
-      let k = 0
-      while k < 5
-        if fb0[k] <= 0
-          let st[0] = -1
-        end
-        let k = k + 1
       end
     end
-  else
+  end
+  if lockrun = 1
     * a lock pass: every window must be measured
     let lock_ok = 1
     let i = 2

@@ -80,6 +80,12 @@ def jitter_800(env: dict, folder: Path, p: Params, rows: dict) -> tuple[float, l
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     res = jitter.jitter(dict(env, dir=folder, vint=case["vint"], f_osc=N_JITTER * p.fref),
                         folder, lv)
+    # the phase noise by source as a plot in the run folder (tools/plots.py copies the sign-off
+    # run's into docs/plots/)
+    jitter.plot_phase_noise(res, folder / "phase_noise_tt.png",
+                            f"Phase noise by source, {env['corner']}, 800 MHz: estimate from .noise "
+                            f"and the ISF, {pm.netlist_source()}\n(model bench, runs "
+                            + ", ".join(res["runs"]) + ")")
     lines = [n if n.startswith("#") else f"# {n}" for n in res["notes"]]
     lines += [f"# jitter by source (ps rms): {name} {v:.2f}" for name, v in res["table"].items()]
     return float(res["jitter_rms_ps"]), lines

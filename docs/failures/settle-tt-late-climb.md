@@ -83,9 +83,12 @@ cycle; it refuses the bench's run at 150 (4.1 ps, 0.68 ps a cycle) and passes al
 runs at 150. A trend test alone does not catch a wrong steady state: the bench's numerics pass
 it from 192 comparisons on, at 61 ps.
 
-**Fix (open):** the settling deck needs `reltol=1e-4` (the largest step can stay 200 ps), and
-`settled` the trend test above; with both, settle_tt still ends after 150 cycles (its halt), at
-about 1.6 times the wall time per cycle (789 s for 213 cycles against 684 s for 300 here), some
-4 minutes more at tt. Not yet done, and not checked here: ss and ff, and the bench's other
-closed runs (align, drift, step, the full run), which use the same default reltol; the drift
-runs aim at the settled offset, so they and the step run's start check move with it.
+**Fix:** the settling deck runs at `reltol=1e-4` (its largest step stays 200 ps), and `settled`
+(benches/loop.py) asks for both: the two 16-cycle means within 3 ps and the last 16 errors'
+least-squares slope under 0.1 ps a cycle (tests/test_loop_bench.py holds the climb above as a
+case it refuses). The settling run still ends after 150 cycles where those have settled, at
+about 1.6 times the wall time per cycle (789 s for 213 cycles against 684 s for 300 here).
+**Open:** the closed transistor runs (drift, step, the full run) keep the default reltol: they
+are 6 to 50 cycles long against the 130 cycles after which the climb began here, and a tighter
+tolerance costs them the same factor of about 1.6; ss and ff were not run at the tighter
+tolerance here (the loop bench's own runs at every corner use it since).

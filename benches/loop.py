@@ -91,10 +91,10 @@ FIRST_ERROR = 1.2e-9     # full and settling runs: first phase error at the dete
 REF_BUFFER = 0.3e-9      # the reference's kit buffer and 50 ohm: the settling run's first guess
                          # (full_tt: 1.5 ns set at the source gave 1.18 ns at the detector);
                          # later runs take the delay that the settling run measures
-DRIFT_CYCLES = 6         # drift runs: comparisons; the frequency is taken over cycles 3 .. 5
+DRIFT_CYCLES = 5         # drift runs: comparisons; the frequency is taken over cycles 3 .. 4
 DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns; vp's and
-                         # vint's own excursions are taken out cycle by cycle, and three periods
-                         # of 20 ns give the frequency to about 0.02 MHz)
+                         # vint's own excursions are taken out cycle by cycle, and a period of
+                         # 20 ns gives the frequency to about 0.02 MHz)
 DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around the
                          # characterisation's estimate (the closed loop's own point lay 0.3 ...
                          # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a); the
@@ -111,28 +111,19 @@ REFINE_TOL = 3e6         # char: the long point lies within this of 800 MHz (the
 REFINE_RUNS = 4
 DVP = 0.05               # vp steps for the proportional gain
 T_RING = 2e-9            # ring_on rises
-T_REL = 80.3e-9          # the divider is released; a closed run's first comparison is its third
-                         # edge (about 140 ns), so the ring's wake has settled by then (ring_vco's
-                         # two-phase wake and the 20 pF filter on vi_b: the oscillator rose from
-                         # 802 to 809 MHz over the first 120 ns after the loop closed 38 ns after
-                         # ring_on, drift_tt_a of the make lock run of 13:18Z, schematic; it
-                         # moved 0.2 MHz from 80 to 110 ns at tt, ss and ff in align_<c> of the
-                         # CI run of 94fde60)
+T_REL = 100.3e-9         # the divider is released; a closed run's first comparison is its
+                         # second edge (about 140 ns), so the ring's wake has settled by then
+                         # (ring_vco's two-phase wake and the 20 pF filter on vi_b: the
+                         # oscillator rose from 802 to 809 MHz over the first 120 ns after the
+                         # loop closed 38 ns after ring_on, drift_tt_a of the make lock run of
+                         # 13:18Z, schematic; it moved 0.2 MHz from 80 to 110 ns at tt, ss and
+                         # ff in align_<c> of the CI run of 94fde60)
 T_CAL = 20e-9            # the reference's one early pulse (rise; the PFD held in reset): a
                          # closed run measures its reference buffer's delay on it
 T_PAUSE = T_REL + (NDIV + 2) / FTARGET + 0.5e-9
-                         # a closed run halts here, after its divider's first edge (about 100
-                         # ns): vint is trimmed to the run's target with cint's own preset
-                         # switches (trim_pulse), the loop still open
-T_PLACE = T_REL + (2 * NDIV + 2) / FTARGET + 0.5e-9
-                         # and here, after the second edge (about 120 ns): the reference is
-                         # placed for a first comparison on the third (placement), and the loop
-                         # closes TREF/2 before it (about 130 ns)
-TRIM_TOL = 30e-6         # vint trimmed to within this of its target (about 0.03 ... 0.06 MHz)
-TRIM_TAU = 50e-9         # first guess of a preset switch's time constant on Cint (about 2 kohm
-                         # on 40 pF, analog/cint.spice); each pulse's effect is then measured
-TRIM_SETTLE = 1.0e-9     # after a pulse: the decode and the switch off, vint read
-TRIM_MAX_W = 4e-9        # the longest pulse
+                         # a closed run halts here, after its divider's first edge (about 120
+                         # ns) and before the loop closes (about 130 ns), and places its
+                         # reference for a first comparison on the divider's second edge
 T_D1 = T_REL + (NDIV + 0.5) / FTARGET + 0.4e-9
                          # the settling run's behavioural divider: its first edge, about where
                          # the transistor divider's comes
@@ -767,10 +758,6 @@ def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[
     t_rel = never if ramp_up else T_REL
     dynamic = {"ring_on": (t_ring, 0, vdd), "div_rst_b": (t_rel, 0, vdd),
                "pfd_rst": (t_close, vdd, 0), "cp_en": (t_close, 0, vdd), "hold": (t_close, vdd, 0)}
-    if interactive:       # closed_run sets these as it runs: vint's trim through cint's presets
-        for node in ("preset0", "preset1"):
-            port.pop(node)
-            dynamic[node] = (never, 0, 0)
     for node, (t, a, b) in dynamic.items():
         src = f"V{node} s_{node} vdd 0" if ramp_up and a else f"V{node} s_{node} 0 " + step_wave(t, a, b)
         body += [src, kit_buffer(f"k{node}", f"s_{node}", node)]
@@ -853,14 +840,13 @@ def core_op(env: dict, folder: Path, band: int, vint0: float, state: dict | None
 
 
 def placement(data: dict, vdd: float, offset: float, cycles: int, step_at: int | None,
-              t_pause: float = T_PLACE) -> dict:
-    """Where a closed run places its reference (closed_run, at its halt T_PLACE): the reference
+              t_pause: float = T_PAUSE) -> dict:
+    """Where a closed run places its reference (closed_run, at its halt): the reference
     buffer's delay from the early pulse (T_CAL to its crossing at the detector), the divider's
-    last edge before the halt (its second after release) and the oscillator's period over its
-    last edges, so the divider's next edge t_div2 = that edge + NDIV periods; the reference
-    source's first counted rise t_first = t_div2 - offset - buffer (the first comparison's
-    error is offset), then every TREF (STEP earlier from comparison step_at on); the loop
-    closes TREF/2 before t_first."""
+    first edge after release and the oscillator's period over its last edges, so the divider's
+    second edge t_div1 = t_div0 + NDIV periods; the reference source's first counted rise
+    t_first = t_div1 - offset - buffer (the first comparison's error is offset), then every
+    TREF (STEP earlier from comparison step_at on); the loop closes TREF/2 before t_first."""
     ref = crossings_of(data, "ref", vdd)
     cal = ref[(ref > T_CAL) & (ref < T_CAL + 5e-9)]
     if cal.size != 1:
@@ -868,108 +854,47 @@ def placement(data: dict, vdd: float, offset: float, cycles: int, step_at: int |
     buffer = float(cal[0] - T_CAL)
     div = crossings_of(data, "div", vdd)
     div = div[div > T_REL]
-    if div.size != 2:
+    if div.size != 1:
         raise pm.MeasureError(f"{div.size} divider edges between the release and the halt "
-                              f"at {t_pause * 1e9:.1f} ns (two expected)")
+                              f"at {t_pause * 1e9:.1f} ns (one expected)")
     osc = crossings_of(data, "lo_i_p", vdd)
-    osc = osc[osc > div[-1] - 6e-9]
+    osc = osc[osc > div[0] - 10e-9]
     if osc.size < 6:
         raise pm.MeasureError("too few oscillator edges before the halt")
     period = float(np.mean(np.diff(osc[-6:])))
-    t_div2 = float(div[-1]) + NDIV * period
-    t_first = t_div2 - offset - buffer
+    t_div1 = float(div[0]) + NDIV * period
+    t_first = t_div1 - offset - buffer
     t_close = t_first - TREF / 2
     if t_close - 100e-12 <= t_pause + 1e-9:
         raise pm.MeasureError(f"the loop would close at {t_close * 1e9:.2f} ns, before the halt")
     rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
              for k in range(cycles + 1)]
-    return {"t_first": t_first, "t_close": t_close, "buffer": buffer, "t_div1": float(div[-1]),
-            "period": period, "rises": rises, "t_end": rises[-1] + 3e-9,
-            "vint_pre": pm.window_mean(data["time"], data["vint"], t_pause - 1e-9, t_pause)}
+    return {"t_first": t_first, "t_close": t_close, "buffer": buffer, "t_div0": float(div[0]),
+            "period": period, "rises": rises, "t_end": rises[-1] + 3e-9}
 
 
 def alter_pwl(source: str, points) -> str:
     return f"alter @{source}[pwl] = [ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
 
 
-def trim_pulse(delta: float, vint: float, levels: dict, rate: float | None,
-               t_from: float, vdd: float) -> tuple[str, float, list[str]]:
-    """One pulse of cint's preset switch that moves vint by about delta (V): up toward vcal_hi
-    (preset1:0 = 11), down toward vcal_lo (10); its width from the measured rate of the last
-    pulse the same way (V/s), else from the level's distance over TRIM_TAU; at least 100 ps,
-    at most TRIM_MAX_W. Returns the direction, the width and the alter lines of the two
-    preset inputs' sources (both edges 100 ps, the two inputs together)."""
-    up = delta > 0
-    level = levels["vcal_hi"] if up else levels["vcal_lo"]
-    if rate is None or rate * delta <= 0:
-        rate = (level - vint) / TRIM_TAU
-        if rate * delta <= 0:
-            raise pm.MeasureError(f"vint {vint:.4f} V lies beyond the preset level {level:.4f} V")
-    w = float(np.clip(delta / rate, 100e-12, TRIM_MAX_W))
-    a, b = t_from, t_from + w
-    pulse = [(0, 0), (a - 50e-12, 0), (a + 50e-12, vdd), (b - 50e-12, vdd), (b + 50e-12, 0)]
-    low = [(0, 0), (a - 50e-12, 0)]
-    cmds = [alter_pwl("vpreset1", pulse), alter_pwl("vpreset0", pulse if up else low)]
-    return ("up" if up else "down"), w, cmds
-
-
-def closed_run(env, folder, name, band, vint0, vp0, state, cycles, target, levels,
-               step_at=None, progress=None, nice=0):
+def closed_run(env, folder, name, band, vint0, vp0, state, offset, cycles, step_at=None,
+               progress=None, nice=0):
     """pll_core on transistors, preset (band, vint0, vp0), released at T_REL with the loop
-    open. At T_PAUSE, after its divider's first edge, target() (which may wait for other runs)
-    gives {"vint": the vint wanted just before the loop closes (None: as it is), "offset": the
-    first comparison's error}; the run trims vint there with cint's preset switches
-    (trim_pulse, pulse by pulse, each measured, until within TRIM_TOL), then at T_PLACE,
-    after the divider's second edge, places its own reference from its own divider and
-    oscillator (placement: the first comparison on the third edge), closes the loop TREF/2
-    before it, and runs `cycles` comparisons more (the reference STEP earlier from comparison
-    step_at on). levels: vcal_lo and vcal_hi (V, the operating point's). progress(data,
-    t_first), if given, is called every PROGRESS_EVERY comparisons as the run goes. Returns
-    the data and the placement with the trim's record."""
+    open; at T_PAUSE, after its divider's first edge, the run places its own reference from its
+    own divider and oscillator (placement: the first comparison, on the divider's second edge,
+    has the error `offset`), closes the loop TREF/2 before it, and runs `cycles` comparisons
+    more (the reference STEP earlier from comparison step_at on). progress(data, t_first), if
+    given, is called every PROGRESS_EVERY comparisons as the run goes. Returns the data and the
+    placement."""
     vdd = env["vdd"]
-    t_est = T_PLACE + NDIV / FTARGET + (cycles + 2) * TREF
+    t_est = T_PAUSE + NDIV / FTARGET + (cycles + 2) * TREF
     text = loop_deck(env, name, band, vint0, [T_CAL], None, t_est, vp0=vp0, state=state,
                      interactive=True)
-    placed = {"trims": []}
-
-    def vint_at(path: Path, t_now: float) -> float:
-        d = pm.read_wrdata(path, PROBES)
-        return pm.window_mean(d["time"], d["vint"], t_now - 0.3e-9, t_now)
-
-    def trim(path: Path, t_now: float, rate: float | None) -> dict:
-        v = vint_at(path, t_now)
-        if placed["trims"]:
-            placed["trims"][-1]["moved"] = v - placed["trims"][-1]["vint"]
-        if placed["aim"] is None or abs(placed["aim"] - v) <= TRIM_TOL:
-            return {}
-        delta = placed["aim"] - v
-        t_from = t_now + 0.3e-9
-        way, w, cmds = trim_pulse(delta, v, levels, rate, t_from, vdd)
-        t_next = t_from + w + TRIM_SETTLE
-        if t_next >= T_PLACE - 0.5e-9:
-            return {}                       # no time left: the placement reads where it is
-        placed["trims"].append({"vint": v, "aim": placed["aim"], "way": way, "width": w})
-
-        def again(p: Path) -> dict:
-            last = placed["trims"][-1]
-            moved = vint_at(p, t_next) - last["vint"]
-            r = moved / last["width"] if moved * (1 if last["way"] == "up" else -1) > 0 else None
-            return trim(p, t_next, r)
-        return {"commands": cmds, "stops": [(t_next, again)]}
-
-    def start(path: Path) -> dict:
-        tg = target()
-        placed["aim"], placed["offset"] = tg.get("vint"), tg["offset"]
-        placed["vint_start"] = vint_at(path, T_PAUSE)
-        if placed["aim"] is None:
-            return {}
-        return trim(path, T_PAUSE, None)
+    placed = {}
 
     def place(path: Path) -> dict:
-        pl = placement(pm.read_wrdata(path, PROBES), vdd, placed["offset"], cycles, step_at)
+        pl = placement(pm.read_wrdata(path, PROBES), vdd, offset, cycles, step_at)
         placed.update(pl)
-        if placed["trims"] and "moved" not in placed["trims"][-1]:
-            placed["trims"][-1]["moved"] = pl["vint_pre"] - placed["trims"][-1]["vint"]
         if pl["t_end"] >= t_est:
             raise BenchError(f"{name}: the run would end at {pl['t_end'] * 1e9:.1f} ns, past its "
                              f"transient ({t_est * 1e9:.1f} ns)")
@@ -987,12 +912,9 @@ def closed_run(env, folder, name, band, vint0, vp0, state, cycles, target, level
     probes = "v(xpll.xloop.refb) v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)"
     try:
         run_interactive(folder, name, text, f"tran 5p {t_est:.6g} 0 {TMAX:.3g}", probes, vdd,
-                        [(T_PAUSE, start), (T_PLACE, place)], nice=nice)
+                        [(T_PAUSE, place)], nice=nice)
     except pm.MeasureError as exc:
         raise BenchError(f"{name}: {exc}") from exc
-    if placed["aim"] is not None and abs(placed["vint_pre"] - placed["aim"]) > 3 * TRIM_TOL:
-        raise BenchError(f"{name}: vint {placed['vint_pre']:.5f} V before the loop closed, "
-                         f"{(placed['vint_pre'] - placed['aim']) * 1e3:+.3f} mV from its aim")
     data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
     if progress is not None:
         progress(data, placed["t_first"])
@@ -1164,113 +1086,99 @@ def secant(x_a: float, g_a: float, x_b: float, g_b: float, slope_guess: float) -
     return x_a - g_a / slope
 
 
-def drift_runs(env, folder, ch, state, levels, refined, pool) -> list:
-    """The two drift runs (review L3), started at once with the refine runs: short closed runs
-    from char_band's estimate, each trimmed before its loop closes to DRIFT_SPAN/2 either side
-    of the refine runs' vint for 800 MHz (`refined`: a future of char_refine's result), each
-    placing its own reference for a first comparison with no error (closed_run; the settled
-    offset is tens of ps and not known yet: the drift runs run beside the settling run).
-    Returns their futures: each run's data, comparisons and placement; preset_from_drift
-    measures them once the settled vp is known."""
+def drift_runs(env, folder, ch, state=None, pool=None) -> list:
+    """The two drift runs (review L3), started at once: short closed runs at vint presets
+    DRIFT_SPAN apart around the characterisation's estimate, each placing its own reference for
+    a first comparison with no error (closed_run; the settled offset is tens of ps and not
+    known yet: the drift runs run beside the settling run). Returns their futures (pool given)
+    or results: each run's data, comparisons, preset and placement; preset_from_drift measures
+    them once the settled vp is known."""
     c = env["corner"]
     vdd = env["vdd"]
 
     def one(tag: str, dv: float) -> dict:
+        v = ch["vint"] + dv
         name = f"drift_{c}_{tag}"
-        target = lambda: {"vint": refined.result()["vint"] + dv, "offset": 0.0}  # noqa: E731
-        data, pl = closed_run(env, folder, name, ch["band"], ch["vint0"], levels["vmid"], state,
-                              DRIFT_CYCLES, target, levels)
+        data, pl = closed_run(env, folder, name, ch["band"], v, ch["vmid"], state, 0.0,
+                              DRIFT_CYCLES)
         ref, err = comparisons(data, vdd, pl["t_first"])
-        return {"name": name, "data": data, "ref": ref, "err": err, "placed": pl}
-    return [pool.submit(one, "a", -DRIFT_SPAN / 2), pool.submit(one, "b", DRIFT_SPAN / 2)]
+        return {"name": name, "preset": v, "data": data, "ref": ref, "err": err, "placed": pl}
+    if pool is not None:
+        return [pool.submit(one, "a", -DRIFT_SPAN / 2), pool.submit(one, "b", DRIFT_SPAN / 2)]
+    # the two runs need nothing from each other: they run side by side (one ngspice each)
+    with ThreadPoolExecutor(max_workers=2) as own:
+        jobs = [own.submit(one, "a", -DRIFT_SPAN / 2), own.submit(one, "b", DRIFT_SPAN / 2)]
+        return [j.result() for j in jobs]
 
 
 def preset_from_drift(ch, runs: list, lock: dict) -> dict:
     """The closed loop's own DC state for the transistor runs (review L3), from the two drift
     runs: the oscillator's frequency at the settled vp lock["vp"] and at vint as the loop
-    closed in each (drift_measure), a secant on that vint for 800 MHz (drift_preset), and the
-    vint to trim to before the loop closes: that root less the closing's own step (vint as the
-    loop closed less vint just before, the runs' mean). Returns band, trim, vint (that aim),
-    vint_close (the root), the closing's step, vp (the settled mean), the settled offset
-    lock["offset_s"] the step run aims its first comparison at, Kvi from the secant's two
-    runs, and the runs."""
+    closed in each (drift_measure), a secant on that vint for 800 MHz (drift_preset). Returns
+    band, trim, vint (the preset, initial condition), vp (the settled mean, initial condition),
+    the settled offset lock["offset_s"] the step run aims its first comparison at, Kvi from the
+    secant's two runs, and the runs."""
     done = []
     for r in runs:
         d = drift_measure(r["data"], r["ref"], r["err"], ch["kvp"], lock["vp"], ch["kvi"])
-        d.update({"name": r["name"], "err": r["err"], "placed": r["placed"]})
+        d.update({"name": r["name"], "preset": r["preset"], "err": r["err"],
+                  "placed": r["placed"]})
         done.append(d)
-    root = drift_preset(done, ch["kvi"])
-    kick = float(np.mean([d["vint_close"] - d["placed"]["vint_pre"] for d in done]))
+    vint = drift_preset(done, ch["kvi"])
     a, b = done
     kvi = (b["f_hz"] - a["f_hz"]) / (b["vint_close"] - a["vint_close"])
     if not ch["kvi"] / 3 < kvi < 3 * ch["kvi"]:
         kvi = ch["kvi"]
-    return {"band": ch["band"], "trim": TRIM, "vint": float(root - kick), "vint_close": root,
-            "kick": kick, "vp": lock["vp"], "offset_s": lock["offset_s"], "kvi": float(kvi),
-            "runs": done}
+    return {"band": ch["band"], "trim": TRIM, "vint": float(vint), "vp": lock["vp"],
+            "offset_s": lock["offset_s"], "kvi": float(kvi), "runs": done}
 
 
 def drift_preset(runs: list[dict], kvi: float) -> float:
-    """From two drift runs (each with vint_close and f_hz at the settled vp): the secant on vint
-    as the loop closed for 800 MHz."""
+    """From two drift runs (each with its preset, vint_close and f_hz at the settled vp): the
+    secant on vint as the loop closed for 800 MHz, less the runs' mean step from the preset to
+    that vint (the ring's start and the closing move vint alike in every run): the preset."""
     if len(runs) != 2 or runs[0]["vint_close"] == runs[1]["vint_close"]:
-        raise pm.MeasureError("drift runs: need two at different vint")
+        raise pm.MeasureError("drift runs: need two at different presets")
     a, b = runs
-    return float(secant(a["vint_close"], a["f_hz"] - FTARGET, b["vint_close"],
-                        b["f_hz"] - FTARGET, kvi))
-
-
-def trims_line(pl: dict) -> str:
-    t = pl.get("trims", [])
-    if pl.get("aim") is None:
-        return "no trim"
-    return (f"vint {pl['vint_start']:.5f} V at the halt, aimed at {pl['aim']:.5f} V: " +
-            (", ".join(f"{x['way']} {x['width'] * 1e12:.0f} ps {x['moved'] * 1e3:+.3f} mV"
-                       for x in t) if t else "no pulse needed") +
-            f"; {pl['vint_pre']:.5f} V before the loop closed")
+    root = secant(a["vint_close"], a["f_hz"] - FTARGET, b["vint_close"], b["f_hz"] - FTARGET, kvi)
+    step = 0.5 * ((a["vint_close"] - a["preset"]) + (b["vint_close"] - b["preset"]))
+    return float(root - step)
 
 
 def drift_notes(pre: dict) -> list[str]:
     out = []
     for r in pre["runs"]:
         pl = r["placed"]
-        out.append(f"# run {r['name']} (transistors, {pm.netlist_source()}): {trims_line(pl)}, "
-                   f"{r['vint_close']:.5f} V as it closed; its reference placed on the divider's third "
-                   f"edge (buffer {pl['buffer'] * 1e12:.0f} ps), first error {r['first_s'] * 1e12:.0f} ps; "
+        out.append(f"# run {r['name']} (transistors, {pm.netlist_source()}): preset vint {r['preset']:.5f} V "
+                   f"({r['vint_close']:.5f} V as the loop closes); its divider's first edge at "
+                   f"{pl['t_div0'] * 1e9:.3f} ns, its reference placed on the second (buffer "
+                   f"{pl['buffer'] * 1e12:.0f} ps), first error {r['first_s'] * 1e12:.0f} ps; "
                    f"oscillator at the settled vp {r['f_hz'] / 1e6:.3f} MHz (cycles: " +
                    " ".join(f"{f / 1e6:.3f}" for f in r["f_cycles"]) + ")")
     out.append(f"# preset from the drift runs: band {pre['band']}, trim {pre['trim']}, vint "
-               f"{pre['vint_close']:.5f} V as the loop closes (the secant; Kvi {pre['kvi'] / 1e6:.0f} "
-               f"MHz/V), so {pre['vint']:.5f} V just before (the closing's step "
-               f"{pre['kick'] * 1e3:+.3f} mV); vp {pre['vp']:.5f} V; first error aimed at the "
-               f"settled offset {pre['offset_s'] * 1e12:.1f} ps")
+               f"{pre['vint']:.5f} V, vp {pre['vp']:.5f} V, Kvi {pre['kvi'] / 1e6:.0f} MHz/V "
+               f"(the runs' secant); first error aimed at the settled offset "
+               f"{pre['offset_s'] * 1e12:.1f} ps")
     return out
 
 
-def step_run(env: dict, folder: Path, ch: dict, state: dict, levels: dict, preset) -> dict:
-    """The step run: pll_core on transistors, started with the drift runs from char_band's
-    estimate; at its halt it waits for the preset (`preset`: a future of preset_from_drift's
-    result), trims vint to it with cint's presets and places its own reference for a first
-    error at the settled offset (closed_run), then STEADY reference cycles, the reference 1 ns
-    early and STEP_CYCLES comparisons more. Returns the run's name, the preset (band, trim,
-    vint_v: the aim before the loop closed, vp_v), first_error_s, steady_errors_s (the STEADY
-    + 1 comparisons before the step), step_errors_s (the phase error at each reference cycle
-    from the step on: the first is the stepped comparison), started_in_lock (first error
-    within START_TOL of the settled offset), its placement and trim, and figures (count_error,
-    ref_spur_dbc, power_mw and the steady offset over the steady cycles, correction_pct over the
-    ten after the step)."""
+def step_run(env: dict, folder: Path, pre: dict, state: dict | None = None) -> dict:
+    """The step run: pll_core on transistors from the preset (band, trim, vint, vp) of
+    preset_from_drift, its reference placed by the run itself for a first error at the settled
+    offset (closed_run), STEADY reference cycles, then the reference 1 ns early and
+    STEP_CYCLES comparisons more. Returns the run's name, the state it started from (band,
+    trim, vint_v, vp_v), first_error_s, steady_errors_s (the STEADY + 1 comparisons before the
+    step), step_errors_s (the phase error at each reference cycle from the step on: the first
+    is the stepped comparison), started_in_lock (first error within START_TOL of the settled
+    offset), its placement and figures (count_error, ref_spur_dbc, power_mw and the steady
+    offset over the steady cycles, correction_pct over the ten after the step)."""
     vdd = env["vdd"]
     name = f"step_{env['corner']}"
     # comparisons 0 .. STEADY bound the steady cycles; the reference edge after them is the
     # first one advanced, so the cycle that it ends is the short one and is not counted
     cycles = STEADY + 1 + STEP_CYCLES
-
-    def target() -> dict:
-        pre = preset.result()
-        return {"vint": pre["vint"], "offset": pre["offset_s"]}
-    data, pl = closed_run(env, folder, name, ch["band"], ch["vint0"], levels["vmid"], state,
-                          cycles, target, levels, step_at=STEADY + 1)
-    pre = preset.result()
+    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["vp"], state,
+                          pre["offset_s"], cycles, step_at=STEADY + 1)
     ref, err = comparisons(data, vdd, pl["t_first"])
     if ref.size < cycles + 1:
         raise BenchError(f"{name}: only {ref.size} comparisons")
@@ -1303,29 +1211,16 @@ def settle_notes(s: dict, c: str) -> list[str]:
             f"# {s['name']} phase error by reference cycle (ps): {errors_line(s['err'])}"]
 
 
-def two_run_form(env, folder, ch, state, levels, on_closed=None):
+def two_run_form(env, folder, ch, state=None):
     c = env["corner"]
-    # at once: the refine runs (then the settling run), the two drift runs and the step run;
-    # each closed run waits at its halt for what its trim needs (the refine runs' vint, the
-    # drift runs' preset and the settled offset), so their ring's wake and first edges are
-    # simulated beside the runs they wait for
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        refined = pool.submit(char_refine, env, folder, ch, state["ramp"])
-
-        def settle_after_refine():
-            chr_ = refined.result()
-            if on_closed is not None:
-                on_closed(chr_)
-            return settle_run(env, folder, chr_, state["closed"])
-        settle_job = pool.submit(settle_after_refine)
-        drift_jobs = drift_runs(env, folder, ch, state["closed"], levels, refined, pool)
-
-        def preset():
-            s = settle_job.result()
-            return preset_from_drift(refined.result(), [j.result() for j in drift_jobs], s)
-        pre_job = pool.submit(preset)
-        step_job = pool.submit(step_run, env, folder, ch, state["closed"], levels, pre_job)
-        ch, s, pre, st = refined.result(), settle_job.result(), pre_job.result(), step_job.result()
+    # the settling run and the two drift runs need nothing from each other: they run side by
+    # side (the drift runs' frequencies take the settled vp's correction afterwards, and their
+    # reference is placed for a first error near zero instead of the settled offset, tens of
+    # ps, which moves their frequency by far less than the secant's resolution)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = drift_runs(env, folder, ch, state, pool)
+        s = settle_run(env, folder, ch, state)
+        runs = [j.result() for j in jobs]
     notes = settle_notes(s, c)
     fig, src = {"locked_cycles": s["locked_cycles"]}, {"locked_cycles": s["name"]}
     if s["settled"]:
@@ -1333,12 +1228,14 @@ def two_run_form(env, folder, ch, state, levels, on_closed=None):
         src["static_phase_error_ps"] = s["name"]
     else:
         notes.append(f"# static_phase_error_ps: not printed, {s['name']} did not settle")
-    # two drift runs, as the full form: with one, the oscillator's slope in vint is only the
-    # characterisation's estimate, and step_ff started 54 ps off the settled offset (CI run of
-    # d60772e, 19:13Z); with two it is measured
+    # two drift runs, as the full form: with one, the first divider edge's move with vint is
+    # only estimated from the characterisation's slope, and step_ff started 54 ps off the
+    # settled offset (CI run of d60772e, 19:13Z); with two it is measured
+    pre = preset_from_drift(ch, runs, s)
     notes += drift_notes(pre)
-    notes += [f"# run {st['run']} (transistors, {pm.netlist_source()}): band {st['band']}, trim "
-              f"{st['trim']}; {trims_line(st['placed'])}; first error "
+    st = step_run(env, folder, pre, state)
+    notes += [f"# run {st['run']} (transistors, {pm.netlist_source()}): started from band {st['band']}, trim "
+              f"{st['trim']}, vint {st['vint_v']:.5f} V, vp {st['vp_v']:.5f} V; first error "
               f"{st['first_error_s'] * 1e12:.0f} ps against the settled offset "
               f"{pre['offset_s'] * 1e12:.0f} ps ({'in lock' if st['started_in_lock'] else 'NOT in lock'}"
               f", within +-{START_TOL * 1e12:.0f} ps); over its {STEADY} steady cycles the error "
@@ -1365,9 +1262,16 @@ def two_run_form(env, folder, ch, state, levels, on_closed=None):
     return fig, src, notes, st
 
 
-def full_form(env, folder, ch, state, levels, on_closed=None):
+def full_form(env, folder, ch, state=None):
     c = env["corner"]
     vdd = env["vdd"]
+    # the drift runs aim at zero offset and take vp's reference at vmid (char_<c>): the full
+    # run starts over 1 ns off, so the settled offset (tens of ps) is not needed here
+    lock = {"offset_s": 0.0, "vp": ch["vmid"]}
+    notes = []
+    pre = preset_from_drift(ch, drift_runs(env, folder, ch, state), lock)
+    notes += drift_notes(pre)
+    print("\n".join(notes), flush=True)
     name = f"full_{c}"
     t_start, shown = time.time(), [0]
 
@@ -1381,29 +1285,9 @@ def full_form(env, folder, ch, state, levels, on_closed=None):
             print(f"# {name} {mins:5.1f} min: cycles {shown[0]} .. {shown[0] + new.size - 1} of "
                   f"{CYCLES}, phase error (ps) {errors_line(new)}", flush=True)
             shown[0] += new.size
-    # the drift runs aim at zero offset and take vp's reference at vmid (char_<c>): the full
-    # run starts over 1 ns off, so the settled offset (tens of ps) is not needed here
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        refined = pool.submit(char_refine, env, folder, ch, state["ramp"])
-        drift_jobs = drift_runs(env, folder, ch, state["closed"], levels, refined, pool)
-
-        def preset():
-            chr_ = refined.result()
-            pre = preset_from_drift(chr_, [j.result() for j in drift_jobs],
-                                    {"offset_s": 0.0, "vp": chr_["vmid"]})
-            print("\n".join(drift_notes(pre)), flush=True)
-            return pre
-
-        pre_job = pool.submit(preset)
-
-        def target() -> dict:
-            return {"vint": pre_job.result()["vint"], "offset": FIRST_ERROR}
-        # the first comparison FIRST_ERROR late: the divider's edge after the reference's
-        full_job = pool.submit(closed_run, env, folder, name, ch["band"], ch["vint0"],
-                               levels["vmid"], state["closed"], CYCLES, target, levels,
-                               progress=progress)
-        pre = pre_job.result()
-        data, pl = full_job.result()
+    # the first comparison FIRST_ERROR late: the divider's edge after the reference's
+    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["vp"], state,
+                          FIRST_ERROR, CYCLES, progress=progress)
     ref, err = comparisons(data, vdd, pl["t_first"])
     if ref.size < CYCLES:
         raise BenchError(f"{name}: only {ref.size} comparisons")
@@ -1414,8 +1298,8 @@ def full_form(env, folder, ch, state, levels, on_closed=None):
         del fig["static_phase_error_ps"]
     fig["locked_cycles"] = pm.locked_cycles(err, LOCK_LIMIT)
     fig["correction_pct"] = pm.correction_pct(err, 10)
-    notes = [f"# run {name} (transistors, {pm.netlist_source()}): band {pre['band']}, trim "
-             f"{pre['trim']}; {trims_line(pl)}; first error "
+    notes = [f"# run {name} (transistors, {pm.netlist_source()}): preset band {pre['band']}, trim "
+             f"{pre['trim']}, vint {pre['vint']:.5f} V, vp {pre['vp']:.5f} V; first error "
              f"{err[0] * 1e12:.0f} ps; {'settled' if ok else 'NOT settled'}: the mean error over "
              f"its last {SETTLE_WINDOW} cycles moved {drift * 1e12:.1f} ps from the {SETTLE_WINDOW} "
              f"before; vint at end {np.interp(ref[-1], data['time'], data['vint']):.5f} V",
@@ -1456,32 +1340,28 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
     notes.append(f"# run char_{c}_scan: its operating point gives the later runs' guesses for "
                  f"the bias, regulator, vmid and vring ({moved} nodes; the ramp's 3 us leave the "
                  f"bias's filtered taps part-way up)")
+    ch = char_refine(env, folder, ch, state)
+    notes.append(f"# run char_{c} (transistors, {pm.netlist_source()}): f at vint 0.9 V by band (MHz): " +
+                 " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
+                 f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
+                 f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} long runs, last "
+                 f"{ch['f_ref'] / 1e6:.3f} MHz), Kvi {ch['kvi'] / 1e6:.0f} MHz/V, "
+                 f"Kvp {ch['kvp'] / 1e6:.0f} MHz/V, vmid {ch['vmid']:.4f} V")
     # pll_core's own DC point in the closed runs' starting state: their guesses
-    op = core_op(env, folder, ch["band"], ch["vint0"], closed_state)
-    levels = {"vmid": op["xpll.xloop.vmid"], "vcal_lo": op["xpll.xloop.vcal_lo"],
-              "vcal_hi": op["xpll.xloop.vcal_hi"]}
+    state = core_op(env, folder, ch["band"], ch["vint"], closed_state)
     notes.append(f"# run op_{c} (transistors, {pm.netlist_source()}): pll_core's operating point "
                  f"in the closed runs' starting state gives their guesses (vmid "
-                 f"{op['xpll.xloop.vmid']:.4f} V, vref_reg {op['xpll.vref_reg']:.4f} V, "
-                 f"vring {op['xpll.xosc.vring']:.4f} V; vcal {levels['vcal_lo']:.4f} / "
-                 f"{levels['vcal_hi']:.4f} V for the trims)")
+                 f"{state['xpll.xloop.vmid']:.4f} V, vref_reg {state['xpll.vref_reg']:.4f} V, "
+                 f"vring {state['xpll.xosc.vring']:.4f} V)")
+    run = full_form if form == "full" else two_run_form
+    if on_closed is not None:
+        on_closed(ch, ramp_state)
     if form == "full":
         print("\n".join(notes), flush=True)     # make lock: the notes so far, as it runs
-    run = full_form if form == "full" else two_run_form
-    hook = (lambda chr_: on_closed(chr_, ramp_state)) if on_closed is not None else None
-    fig, src, more, step = run(env, folder, ch, {"ramp": ramp_state, "closed": op}, levels, hook)
-    chr_ = step["char"] if step is not None else None
-    char_note = []
-    if chr_ is not None:
-        char_note = [f"# run char_{c} (transistors, {pm.netlist_source()}): f at vint 0.9 V by band (MHz): " +
-                     " ".join(f"{f / 1e6:.0f}" for f in chr_["f_scan"]) +
-                     f"; band {chr_['band']}, vint for 800 MHz {chr_['vint']:.4f} V "
-                     f"(interpolated {chr_['vint0']:.4f} V; {chr_['refine_runs']} long runs, last "
-                     f"{chr_['f_ref'] / 1e6:.3f} MHz), Kvi {chr_['kvi'] / 1e6:.0f} MHz/V, "
-                     f"Kvp {chr_['kvp'] / 1e6:.0f} MHz/V, vmid {chr_['vmid']:.4f} V"]
+    fig, src, more, step = run(env, folder, ch, state)
     if form == "full":
         return fig, src, more, step
-    return fig, src, notes + char_note + more, step
+    return fig, src, notes + more, step
 
 
 def main() -> int:

@@ -447,9 +447,9 @@ def test_run_ngspice_reports_every_part_and_runs_to_the_end(tmp_path):
 
 # ---- the preset from the two drift runs (run side by side)
 
-def _drift_run(vc, kvi=1.2e9, v0=1.0442):
-    # vc: vint as the loop closed; the oscillator at 800 MHz there at v0
-    return {"vint_close": vc, "f_hz": loop.FTARGET + kvi * (vc - v0)}
+def _drift_run(v, kvi=1.2e9, v0=1.0442, step=0.1e-3):
+    # step: vint's move from the preset to the loop's closing (ring start, closing charge)
+    return {"preset": v, "vint_close": v + step, "f_hz": loop.FTARGET + kvi * (v + step - v0 - step)}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -459,8 +459,10 @@ def test_drift_preset_known_answer_in_either_order(order):
     assert loop.drift_preset(runs, 1.1e9) == pytest.approx(1.0442, abs=1e-7)
 
 
-def test_drift_preset_root_outside_the_pair():
-    runs = [_drift_run(1.0400), _drift_run(1.0420)]         # root 2.2 mV above the upper run
+def test_drift_preset_root_outside_the_pair_and_the_step_to_the_closing():
+    runs = [_drift_run(1.0400, step=0.3e-3), _drift_run(1.0420, step=0.3e-3)]
+    # the root in vint as the loop closes lies 2.2 mV above the upper run; the preset is that
+    # less the runs' step from preset to closing
     assert loop.drift_preset(runs, 1.1e9) == pytest.approx(1.0442, abs=1e-7)
 
 
@@ -468,38 +470,14 @@ def test_drift_preset_falls_back_to_the_characterisation_slope():
     a, b = _drift_run(1.0432), _drift_run(1.0452)
     b["f_hz"] = a["f_hz"] - 1e6           # a slope of the wrong sign: the guess is taken
     root = a["vint_close"] - (a["f_hz"] - loop.FTARGET) / 1.2e9
-    assert loop.drift_preset([a, b], 1.2e9) == pytest.approx(root, abs=1e-9)
+    assert loop.drift_preset([a, b], 1.2e9) == pytest.approx(root - 0.1e-3, abs=1e-9)
 
 
-def test_drift_preset_refuses_one_run_or_equal_vint():
+def test_drift_preset_refuses_one_run_or_equal_presets():
     with pytest.raises(pm.MeasureError):
         loop.drift_preset([_drift_run(1.044)], 1.1e9)
     with pytest.raises(pm.MeasureError):
         loop.drift_preset([_drift_run(1.044), _drift_run(1.044)], 1.1e9)
-
-
-def test_preset_from_drift_aims_before_the_closing_step():
-    kvi = 1.2e9
-    runs = []
-    for vc in (1.0432, 1.0452):
-        runs.append({"name": "d", "err": np.zeros(3), "data": {"vc": vc}, "ref": None,
-                     "placed": {"vint_pre": vc - 0.12e-3}})
-    ch = {"band": 0, "kvi": kvi, "kvp": 170e6}
-    orig = loop.drift_measure
-    try:
-        loop.drift_measure = lambda data, ref, err, kvp, vp, kvi_: {
-            "f_hz": loop.FTARGET + kvi * (data["vc"] - 1.0442) + kvp * (vp - 0.9),
-            "vint_close": data["vc"], "first_s": 0.0, "f_cycles": []}
-        pre = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.9})
-        assert pre["vint_close"] == pytest.approx(1.0442, abs=1e-7)
-        assert pre["kick"] == pytest.approx(0.12e-3)
-        assert pre["vint"] == pytest.approx(1.0442 - 0.12e-3, abs=1e-7)   # the trim's aim
-        assert pre["kvi"] == pytest.approx(kvi) and pre["offset_s"] == 60e-12
-        # a settled vp 1 mV higher runs the oscillator 170 kHz faster: the aim moves down
-        pre2 = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.901})
-        assert pre2["vint"] == pytest.approx(pre["vint"] - 170e6 * 1e-3 / kvi, abs=1e-7)
-    finally:
-        loop.drift_measure = orig
 
 
 def test_drift_measure_takes_out_vint_excursion():
@@ -519,71 +497,57 @@ def test_drift_measure_takes_out_vint_excursion():
     assert d["f_hz"] == pytest.approx(f_true, abs=2e3)
 
 
-def test_drift_runs_aim_either_side_of_the_refined_vint(tmp_path, monkeypatch):
-    from concurrent.futures import Future, ThreadPoolExecutor
+def test_drift_runs_start_both_runs_at_once_around_the_estimate(tmp_path, monkeypatch):
     seen = {}
 
-    def fake_closed(env, folder, name, band, v0, vp0, state, cycles, target, levels, **kw):
-        seen[name] = (v0, vp0, cycles, target())
-        return {"v": v0}, {"t_first": 140e-9}
+    def fake_closed(env, folder, name, band, v, vp0, state, offset, cycles, **kw):
+        seen[name] = (v, vp0, offset, cycles)
+        return {"v": v}, {"t_first": 140e-9, "t_div0": 120e-9, "buffer": 0.3e-9}
     monkeypatch.setattr(loop, "closed_run", fake_closed)
     monkeypatch.setattr(loop, "comparisons", lambda data, vdd, t: (np.array([t]), np.array([0.0])))
-    refined = Future()
-    refined.set_result({"vint": 1.0442})
-    ch = {"vint0": 1.049, "band": 0}
-    with ThreadPoolExecutor(2) as pool:
-        runs = [j.result() for j in loop.drift_runs({"corner": "tt", "vdd": 1.8}, tmp_path, ch,
-                                                    {}, {"vmid": 0.9}, refined, pool)]
-    (va, vpa, ca, ta), (vb, vpb, cb, tb) = seen["drift_tt_a"], seen["drift_tt_b"]
-    assert va == vb == 1.049 and vpa == vpb == 0.9 and ca == cb == loop.DRIFT_CYCLES
-    assert ta["vint"] == pytest.approx(1.0442 - 1e-3) and tb["vint"] == pytest.approx(1.0442 + 1e-3)
-    assert ta["offset"] == tb["offset"] == 0.0
+    ch = {"vint": 1.0442, "kvi": 1.2e9, "kvp": 170e6, "band": 0, "vmid": 0.9}
+    runs = loop.drift_runs({"corner": "tt", "vdd": 1.8}, tmp_path, ch)
+    (va, vpa, oa, ca), (vb, vpb, ob, cb) = seen["drift_tt_a"], seen["drift_tt_b"]
+    assert va == pytest.approx(1.0442 - 1e-3) and vb == pytest.approx(1.0442 + 1e-3)
+    assert vpa == vpb == 0.9 and oa == ob == 0.0 and ca == cb == loop.DRIFT_CYCLES
     assert [r["placed"]["t_first"] for r in runs] == [140e-9, 140e-9]
-
-
-def test_trim_pulse_direction_width_and_refusal():
-    levels = {"vcal_lo": 0.5, "vcal_hi": 1.3}
-    way, w, cmds = loop.trim_pulse(1e-3, 1.05, levels, None, 105e-9, 1.8)
-    assert way == "up" and w == pytest.approx(1e-3 / ((1.3 - 1.05) / loop.TRIM_TAU))
-    assert cmds[0].startswith("alter @vpreset1[pwl]") and cmds[1].startswith("alter @vpreset0[pwl]")
-    assert "1.8" in cmds[1]                      # both inputs high: vcal_hi
-    way, w, cmds = loop.trim_pulse(-1e-3, 1.05, levels, None, 105e-9, 1.8)
-    assert way == "down" and "1.8" not in cmds[1]     # preset0 low: vcal_lo
-    # a measured rate sets the width; a tiny move still gets the least width
-    assert loop.trim_pulse(2e-3, 1.05, levels, 1e6, 1e-7, 1.8)[1] == pytest.approx(2e-9)
-    assert loop.trim_pulse(1e-9, 1.05, levels, 1e6, 1e-7, 1.8)[1] == pytest.approx(100e-12)
-    with pytest.raises(pm.MeasureError):
-        loop.trim_pulse(1e-3, 1.35, levels, None, 1e-7, 1.8)       # above vcal_hi
+    # the settled vp's correction and the secant come afterwards
+    kvi = 1.2e9
+    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, vp, kvi_: {
+        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442) + kvp * (vp - 0.9),
+        "vint_close": data["v"], "first_s": 0.0})
+    pre = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.9})
+    assert pre["vint"] == pytest.approx(1.0442, abs=1e-7) and pre["kvi"] == pytest.approx(kvi)
+    assert pre["offset_s"] == 60e-12
+    # a settled vp 1 mV higher runs the oscillator 170 kHz faster: the preset moves down
+    pre2 = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.901})
+    assert pre2["vint"] == pytest.approx(1.0442 - 170e6 * 1e-3 / kvi, abs=1e-7)
 
 
 # ---- a closed run places its own reference (placement, closed_run, run_interactive)
 
-def _placement_data(t_div0=100.6e-9, period=1 / 800e6, buffer=0.31e-9, vdd=1.8):
+def _placement_data(t_div0=120.6e-9, period=1 / 800e6, buffer=0.31e-9, vdd=1.8):
     t = np.arange(0, 123.8e-9, 5e-12)
     ref = np.where((t > loop.T_CAL + buffer) & (t < loop.T_CAL + buffer + 10e-9), vdd, 0.0)
-    t_div1 = t_div0 + 16 * period
-    div = np.where(((t > t_div0) & (t < t_div0 + 1.25e-9)) | ((t > t_div1) & (t < t_div1 + 1.25e-9)),
-                   vdd, 0.0)
+    div = np.where((t > t_div0) & (t < t_div0 + 1.25e-9), vdd, 0.0)
     # an oscillator square wave with rising edges at t_div0 - k periods
     ph = ((t - t_div0) / period) % 1.0
     lo = np.where(ph < 0.5, vdd, 0.0)
-    vint = np.full_like(t, 1.0442)
-    return {"time": t, "ref": ref, "div": div, "lo_i_p": lo, "vint": vint}
+    return {"time": t, "ref": ref, "div": div, "lo_i_p": lo}
 
 
 def test_placement_known_answer_and_the_step():
     d = _placement_data()
     pl = loop.placement(d, 1.8, offset=50e-12, cycles=5, step_at=3)
     assert pl["buffer"] == pytest.approx(0.31e-9, abs=6e-12)
-    assert pl["t_div1"] == pytest.approx(100.6e-9 + 16 / 800e6, abs=6e-12)
-    # the third divider edge 16 periods after the second; the source leads it by offset + buffer
-    t_div2 = 100.6e-9 + 32 / 800e6
-    assert pl["t_first"] == pytest.approx(t_div2 - 50e-12 - 0.31e-9, abs=10e-12)
+    assert pl["t_div0"] == pytest.approx(120.6e-9, abs=6e-12)
+    # the second divider edge 16 periods after the first; the source leads it by offset + buffer
+    t_div1 = 120.6e-9 + 16 / 800e6
+    assert pl["t_first"] == pytest.approx(t_div1 - 50e-12 - 0.31e-9, abs=10e-12)
     r = np.array(pl["rises"])
     assert r.size == 6 and np.diff(r)[:2] == pytest.approx([loop.TREF] * 2)
     assert r[3] - r[2] == pytest.approx(loop.TREF - loop.STEP)      # the step: 1 ns early
     assert pl["t_close"] == pytest.approx(pl["t_first"] - loop.TREF / 2)
-    assert pl["vint_pre"] == pytest.approx(1.0442)
     # a negative offset (divider early) puts the reference later
     pl2 = loop.placement(d, 1.8, offset=-50e-12, cycles=5, step_at=None)
     assert pl2["t_first"] - pl["t_first"] == pytest.approx(100e-12, abs=1e-15)
@@ -594,9 +558,6 @@ def test_placement_refuses_a_missing_edge_or_a_late_halt():
     no_div = dict(d, div=np.zeros_like(d["div"]))
     with pytest.raises(pm.MeasureError):
         loop.placement(no_div, 1.8, 0.0, 5, None)
-    one_div = dict(d, div=np.where(d["time"] < 110e-9, d["div"], 0.0))
-    with pytest.raises(pm.MeasureError):
-        loop.placement(one_div, 1.8, 0.0, 5, None)
     no_ref = dict(d, ref=np.zeros_like(d["ref"]))
     with pytest.raises(pm.MeasureError):
         loop.placement(no_ref, 1.8, 0.0, 5, None)

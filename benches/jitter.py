@@ -51,6 +51,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -67,6 +68,7 @@ import pllmeas as pm  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+BACKGROUND_NICE = 10       # as benches/loop.py's: the run's priority (no chain waits for it)
 KB = 1.380649e-23
 F0 = 800e6                 # output frequency of the row (N = 16)
 FREF = 50e6
@@ -143,8 +145,10 @@ def run_ngspice(folder: Path, name: str, text: str) -> str:
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
+        # at the background priority, as the model bench's other runs (benches/loop.py
+        # BACKGROUND_NICE): no chain of runs waits for the jitter estimate
         res = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                             text=True)
+                             text=True, preexec_fn=lambda: os.nice(BACKGROUND_NICE))
     except FileNotFoundError as exc:
         raise JitterError("ngspice is not on PATH") from exc
     log = res.stdout + res.stderr

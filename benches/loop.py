@@ -91,10 +91,11 @@ FIRST_ERROR = 1.2e-9     # full and settling runs: first phase error at the dete
 REF_BUFFER = 0.3e-9      # the reference's kit buffer and 50 ohm: the settling run's first guess
                          # (full_tt: 1.5 ns set at the source gave 1.18 ns at the detector);
                          # later runs take the delay that the settling run measures
-DRIFT_CYCLES = 5         # drift runs: comparisons; the frequency is taken over cycles 3 .. 4
+DRIFT_CYCLES = 4         # drift runs: comparisons; the frequency is taken over cycle 3 .. 4
 DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns; vp's and
-                         # vint's own excursions are taken out cycle by cycle, and a period of
-                         # 20 ns gives the frequency to about 0.02 MHz)
+                         # vint's own excursions are taken out, and one period of 20 ns gives
+                         # the frequency to about 0.02 MHz: drift_ff_a/b of a designer's run
+                         # read 796.082 / 796.371 and 800.128 / 799.997 MHz in cycles 3 and 4)
 DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around the
                          # characterisation's estimate (the closed loop's own point lay 0.3 ...
                          # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a); the
@@ -107,6 +108,10 @@ STEP_CYCLES = 10         # step run: comparisons after the 1 ns step (the correc
                          # tenth; the model comparison takes all of them)
 STEP = 1.0e-9
 TRIM = NOMINAL_CODE      # cp_prop's nominal code: the loop before any trim
+SCAN_SEG = 10e-9         # char's scan: a band a segment, read from 3 ns after the change (7 ns:
+                         # five periods or more of every band near 800 MHz, which alone decide)
+BAND_SEG = 12e-9         # char's three vint points in the band (a first estimate: the refine runs
+                         # and the drift runs take it from there)
 REFINE_TOL = 3e6         # char: the long point lies within this of 800 MHz (the drift runs refine)
 REFINE_RUNS = 4
 DVP = 0.05               # vp steps for the proportional gain
@@ -647,9 +652,9 @@ def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
     vdd = env["vdd"]
     c = env["corner"]
     scan = [{"band": b, "vint": VMID} for b in range(8)]
-    run_ngspice(folder, f"char_{c}_scan", char_deck(env, f"char_{c}_scan", scan, 12e-9, TMAX, state),
+    run_ngspice(folder, f"char_{c}_scan", char_deck(env, f"char_{c}_scan", scan, SCAN_SEG, TMAX, state),
                 vdd if state else None)
-    f_scan = segment_frequencies(folder, 8, 12e-9, vdd)
+    f_scan = segment_frequencies(folder, 8, SCAN_SEG, vdd)
     if max(f_scan) <= 0:
         raise BenchError("characterisation: the oscillator did not run in any band")
     band = min(range(8), key=lambda b: abs(f_scan[b] - FTARGET) if f_scan[b] > 0 else 1e30)
@@ -657,9 +662,9 @@ def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
     side = 1.0 if f_scan[band] < FTARGET else -1.0
     v3 = np.array(sorted([VMID, VMID + side * 0.15, VMID + side * 0.3]))
     pts = [{"band": band, "vint": float(v)} for v in v3]
-    run_ngspice(folder, f"char_{c}_band", char_deck(env, f"char_{c}_band", pts, 15e-9, TMAX, state),
+    run_ngspice(folder, f"char_{c}_band", char_deck(env, f"char_{c}_band", pts, BAND_SEG, TMAX, state),
                 vdd if state else None)
-    f3 = np.array(segment_frequencies(folder, 3, 15e-9, vdd))
+    f3 = np.array(segment_frequencies(folder, 3, BAND_SEG, vdd))
     if np.any(f3 <= 0) or np.any(np.diff(f3) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vint: {f3 / 1e6} MHz")
     coef = np.polyfit(v3, f3, 2)
@@ -1071,8 +1076,8 @@ def drift_measure(data: dict, ref: np.ndarray, err: np.ndarray, kvp: float, vp_l
         vp_m = pm.window_mean(t, vp_w, div[k], div[k + 1])
         vi_m = pm.window_mean(t, vi_w, div[k], div[k + 1])
         f.append(NDIV / (div[k + 1] - div[k]) - kvp * (vp_m - vp_lock) - kvi * (vi_m - vint_close))
-    if len(f) < 2:
-        raise pm.MeasureError("drift run: fewer than two full cycles after the kick")
+    if not f:
+        raise pm.MeasureError("drift run: no full cycle after the kick")
     return {"f_hz": float(np.mean(f)), "f_cycles": f, "vint_close": float(vint_close),
             "first_s": float(err[0])}
 
@@ -1340,19 +1345,22 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
     notes.append(f"# run char_{c}_scan: its operating point gives the later runs' guesses for "
                  f"the bias, regulator, vmid and vring ({moved} nodes; the ramp's 3 us leave the "
                  f"bias's filtered taps part-way up)")
-    ch = char_refine(env, folder, ch, state)
+    # pll_core's own DC point in the closed runs' starting state (their guesses), beside the
+    # refine runs: it needs only the band and a vint near the lock point
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        op_job = pool.submit(core_op, env, folder, ch["band"], ch["vint0"], closed_state)
+        ch = char_refine(env, folder, ch, state)
+        state = op_job.result()
     notes.append(f"# run char_{c} (transistors, {pm.netlist_source()}): f at vint 0.9 V by band (MHz): " +
                  " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
                  f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
                  f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} long runs, last "
                  f"{ch['f_ref'] / 1e6:.3f} MHz), Kvi {ch['kvi'] / 1e6:.0f} MHz/V, "
                  f"Kvp {ch['kvp'] / 1e6:.0f} MHz/V, vmid {ch['vmid']:.4f} V")
-    # pll_core's own DC point in the closed runs' starting state: their guesses
-    state = core_op(env, folder, ch["band"], ch["vint"], closed_state)
-    notes.append(f"# run op_{c} (transistors, {pm.netlist_source()}): pll_core's operating point "
-                 f"in the closed runs' starting state gives their guesses (vmid "
-                 f"{state['xpll.xloop.vmid']:.4f} V, vref_reg {state['xpll.vref_reg']:.4f} V, "
-                 f"vring {state['xpll.xosc.vring']:.4f} V)")
+    notes.append(f"# run op_{c} (transistors, {pm.netlist_source()}; at vint {ch['vint0']:.4f} V): "
+                 f"pll_core's operating point in the closed runs' starting state gives their "
+                 f"guesses (vmid {state['xpll.xloop.vmid']:.4f} V, vref_reg "
+                 f"{state['xpll.vref_reg']:.4f} V, vring {state['xpll.xosc.vring']:.4f} V)")
     run = full_form if form == "full" else two_run_form
     if on_closed is not None:
         on_closed(ch, ramp_state)

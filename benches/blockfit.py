@@ -6,20 +6,14 @@ and the leaf cells that signoff supplies, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, 
 from analog/; nothing ideal sits in or between the IP's blocks: logic codes come through kit
 buffers, clocks through 50 ohm and kit buffers with real edges, every block drives its next
 stage) and returns the loop parameters as a JSON-serialisable dict (model/ `Params.from_dict`).
-At most two ngspice processes run at once. Runs, each named in the dict's "runs":
+Runs, each named in the dict's "runs":
 
   ramp_<corner>   the loop bench's supply ramp (lp.ramp: pll_core in standby, every node from
               0 V): its end state is every other deck's starting guess (RAMP_STATE).
-  tune_<c>_v050 ... tune_<c>_v130   the oscillator as in the loop (bias, vreg, ring_vco,
-              four buffers with 20 fF, the divider's kit buffer on lo_i_p), one run a vint
-              (0.5 ... 1.3 V, five points, then a sixth at the lock point found in them,
-              beside the wake run): every band x vp - vmid = 0, +0.1, -0.1 V. vint never
-              steps inside a run: its path to the TGs' PMOS gates now has ctl_comp's 2.7 MHz
-              noise filter (review L2), so after a vint step the frequency was still moving
-              after 15 ns (a first cut of this bench); the ring starts at its vint (ctl_comp's
-              vi copy sits on vint through standby). Each point is read over a whole period of one of the
-              four outputs, 6 ns after a band change, 6 ns after vp's step up, 3 ns after its
-              step down (5 and 2 ns seen at tt).
+  tune_<c>_v0500 ... tune_<c>_v1300   the oscillator as in the loop (bias, vreg, ring_vco,
+              four buffers with 20 fF, the divider's kit buffer on lo_i_p), one run a vint,
+              every band x vp - vmid = 0, +0.1, -0.1 V (TUNING below); then a sixth at the lock
+              point, beside the wake run.
   pumps_<c>   cp_prop with up or dn held on and vp held at 0.9 V (the design vmid) by a
               source: current into vp per trim code, less the current with both off (Rp's);
               cp_int likewise (vcp held at 0.9 V); and a second cp_prop in calibration mode
@@ -48,7 +42,45 @@ At most two ngspice processes run at once. Runs, each named in the dict's "runs"
               against the tuning table (vring's own dip and vi's first 20 ns on the follower
               both move the first periods), so kvring and tau are effective values.
 
+TUNING. What the table must hold: model/params.py interpolates each band and vp column by a
+monotone cubic in vint (at least five points) and each vint's three vp points by a parabola;
+model/rows.py reads it at every band and channel's lock point (vint 0.6 ... 1.3 V over the
+corners: Kvi, and Kvp = (f(+0.1) - f(-0.1)) / 0.2 V), at vmid, vcal_lo and vcal_hi (the band
+search: vcal_lo is 0.50 ... 0.52 V, so 0.5 V is needed) and at vp = vmid +- the calibration
+step (the trim). So every band at 0.5, 0.7, 0.9, 1.1 and 1.3 V, three vp points each, and a
+sixth vint at the lock point: without it the five-point cubic read the ring 1.2 ... 2.1 % slow
+there at ff -40 C (1.0 V, by band; the band's S-shaped curve between 0.9 and 1.1 V), Kvp there
+3 ... 23 % off, and the rows moved: bw_min 1.536 to 1.508 MHz at ss -40 C (its limit 1.5),
+bw_max 3.035 to 3.060 MHz at ff -40 C (runs tune_ff-40_v1000, tune_ss-40_v1232 of this
+schedule, each table less its sixth point; in the sign-off run of cc8402c bw_min moved 8 % at
+ss 125 C). It runs beside the wake run, off the fit's longest chain.
+Kvp is the fragile figure: a point's error reaches it times f / (0.2 V x Kvp), 1.7 at 0.5 V
+and 10 ... 34 at 0.9 ... 1.1 V (tt).
+vint never steps inside a run: its path to the TGs' PMOS gates has ctl_comp's 2.7 MHz noise
+filter (review L2); the ring starts at its vint (ctl_comp's vi copy sits on vint through
+standby). The order of the points (PASSES): vp = vmid for bands 0 ... 7, then vmid + 0.1 V for
+bands 7 ... 0, then vmid - 0.1 V for bands 0 ... 7: 21 band changes at a fixed vp, which move
+the frequency 3 ... 9 % and settle in two periods, and two vp steps a run. The earlier order
+(each band's three vp points together) stepped vp 16 times a run, and at ss -40 C vp's step up
+slews: the frequency ramped for 45 ns at 0.9 V and 70 ns at 0.7 V (runs y_ss40_v09,
+y_ss40_v07); with its 14 / 8 / 6 ns settles the sign-off run of cc8402c read bands 0, 6 and 7
+at ss -40 C, 0.5 V 6 ... 20 % off (run x_ss40_v05 against tune_ss-40_v0500 of that run), at
+tt 0.5 V band 0 at vp - 0.1 V 1.2 % high, at ff 125 C 0.9 V band 7 0.5 % high (runs x_tt_v05,
+x_ff125_v09 against tune_tt27_v0500 and tune_ff125_v0900). Each point: a settle, then a
+window read over the four outputs' rising edges (window_frequency); both follow the corner
+(SPEED, TUNE_SETTLE: ss -40 C pays for its own slow settling, the other corners do not). The
+figures rest on runs of osc_deck with long holds at each corner (x_*, y_*: the earlier order,
+w_*: this one; named below), read as the frequency of every period of the four outputs
+against time from each change.
+
 A failed simulation or a figure that cannot be measured raises FitError (the CLI exits 1).
+The runs go through pm.run_when_free (one always, more only while a core is idle) at the
+background priority (lp.BACKGROUND_NICE), in one list, the longest first: the five tuning runs,
+wake and the sixth tuning point, pumps and fmax, hold and ctl, pfd, div and filter. The runs at
+the lock point (wake, sixth tuning point, hold, ctl: LockGate) start as soon as the tuning runs'
+first points give the lock point (LockFinder), and the other runs then wait for them to take an
+idle core first; they stand after every tuning run in the list, so none waits on a run queued
+behind it.
 Run alone:  env $(benches/sim_block.sh --prepare build/blockfit/tt tt) python3 benches/blockfit.py
 (the wake and hold corner: --prepare build/blockfit/ff125 ff 125); it writes the parameters to
 $SIGNOFF_DIR/params.json and prints one summary line a bench. The prepared cells are a copy:
@@ -60,8 +92,8 @@ import json
 import math
 import re
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -80,18 +112,88 @@ VINT = [0.5, 0.7, 0.9, 1.1, 1.3]
 DVP = [-0.1, 0.0, 0.1]
 TRIM_CODES = 16
 TRIM_NOMINAL = 3               # model/cal.py NOMINAL_CODE
-WORKERS = 2                    # ngspice processes at once
-T_TUNE_START = 35e-9           # first tuning point: ring_on at 5 ns, 30 ns of start-up
-# settling after each change (5, 5 and 2 ns seen at tt on the schematic; on the drawn core the
-# periods still moved by 1 % 3 ns after vp's step down at ff, band 0, vint 0.7 V, CI run of
-# c579b84, tune_ff-40_v0700, and by about 2 % 8 ns after a band change at ff 125 C, band 3,
-# vint 0.9 V, a designer's run of the same deck: the regulator's answer to the new load)
-SETTLE_BAND = 14e-9            # after a band change with vp back to vmid
-SETTLE_VP_UP = 8e-9            # after vp's step up to vmid + 0.1 V
-SETTLE_VP_DN = 6e-9            # after vp's step from vmid + 0.1 to vmid - 0.1 V
+T_RING_ON = 5e-9               # tuning runs: ring_on rises (the ring starts at the first point)
 # largest time step of each vint's run: at least 20 a period at its fastest point at ff
 # -40 C (about 1.35 x tt)
 TUNE_TMAX = {0.5: 100e-12, 0.7: 90e-12, 0.9: 60e-12, 1.1: 40e-12, 1.3: 35e-12}
+MAX_DRIFT = 0.02               # a tuning point whose periods still move by this is unsettled
+
+# ---- the tuning runs' schedule (see the module's text for the runs each figure rests on)
+# The order of the points: vp = vmid for bands 0 ... 7 (the lock point's band comes first),
+# vmid + 0.1 V for bands 7 ... 0, vmid - 0.1 V for bands 0 ... 7: 21 band changes at a fixed
+# vp (a step of 3 ... 9 % in frequency) and two vp steps, up at band 7 and down at band 0.
+PASSES = ((0.0, tuple(range(BANDS))), (0.1, tuple(range(BANDS - 1, -1, -1))),
+          (-0.1, tuple(range(BANDS))))
+# tt frequencies (MHz) of bands 0 and 7 at VINT by vp - vmid (runs tune_tt27_v* of the sign-off
+# run of cc8402c, drawn core); other bands on the line between them (bands 1 ... 6 run up to 5 %
+# below it there)
+F_TT = {0: {-0.1: [171, 288, 588, 853, 1041], 0.0: [242, 342, 616, 862, 1044],
+            0.1: [313, 404, 648, 878, 1057]},
+        7: {-0.1: [115, 201, 410, 608, 772], 0.0: [166, 240, 429, 617, 777],
+            0.1: [213, 282, 455, 630, 785]}}
+# A corner's speed as a share of tt's by vp - vmid at VINT: the least over the bands of the
+# ratio of its table to tt's (runs tune_ss125_v*, tune_ff-40_v*, tune_ff125_v* of the sign-off
+# run of cc8402c; ss -40 C from the long-hold runs w_ss40_v05, y_ss40_v07, w_ss40_v09,
+# y_ss40_v13 and vco.sp's band 7 figures at 1.1 V). A corner not listed takes the least of
+# them all: longer windows and settles, never too short ones.
+SPEED = {("tt", 27.0): {-0.1: [1.0] * 5, 0.0: [1.0] * 5, 0.1: [1.0] * 5},
+         ("ss", 125.0): {-0.1: [0.76, 0.75, 0.72, 0.73, 0.75], 0.0: [0.74, 0.75, 0.72, 0.73, 0.75],
+                         0.1: [0.73, 0.74, 0.72, 0.73, 0.75]},
+         ("ff", -40.0): {-0.1: [1.38, 1.38, 1.31, 1.27, 1.28], 0.0: [1.37, 1.35, 1.32, 1.27, 1.28],
+                         0.1: [1.36, 1.33, 1.33, 1.28, 1.27]},
+         ("ff", 125.0): {-0.1: [1.6, 1.55, 1.23, 1.19, 1.22], 0.0: [1.39, 1.43, 1.22, 1.19, 1.22],
+                         0.1: [1.31, 1.36, 1.21, 1.19, 1.22]},
+         ("ss", -40.0): {-0.1: [0.44, 0.40, 0.68, 0.68, 0.74], 0.0: [0.58, 0.55, 0.68, 0.68, 0.74],
+                         0.1: [0.65, 0.60, 0.68, 0.68, 0.74]}}
+GUESS_MARGIN = 0.8             # a point that runs below 0.8 x its guess fails: its window and
+                               # band settle held under 0.8 of their planned periods (2 of the
+                               # window's 2.5; the measured points ran at 0.98 ... 1.20 x their
+                               # guess in the fits at ss -40 C, ff -40 C and ff 125 C)
+# Each point's window: WINDOW_PERIODS periods of its guess or of tt's, whichever is slower.
+# 2.5 periods of the four outputs read a settled ring within 0.13 % rms (2 periods 0.17 %, 4
+# periods 0.10 %; run x_ff125_v09, band 0 at vint 0.9 V); Kvp = (f(+0.1) - f(-0.1)) / 0.2 V
+# carries that error times f / (0.2 Kvp), 10 ... 34 at 0.9 ... 1.1 V (tt, the sign-off run of
+# cc8402c). A fast corner keeps tt's window in time: the time step (TUNE_TMAX, set for ff
+# -40 C) leaves it fewer steps a period, and its periods read noisier. The window also carries
+# the drift check (MAX_DRIFT), a line through its periods: at ff -40 C 2.5 of its own periods
+# read a settled band 4 at 0.9 V (periods 1456 ... 1495 ps) as a 2.1 % drift, and 1.6 of tt's
+# at 0.5 V a settled band 3 (periods 3395 ... 3480 ps) as 2.4 % (runs tune_ff-40_v0900 and
+# tune_ff-40_v0500 of this schedule's first cuts); 2.5 of the slower of its own and tt's read
+# at most 1.25 % at ff -40 C, 1.31 % at ff 125 C, 1.12 % at ss -40 C (the largest over each
+# fit's 144 windows; runs tune_ff-40_v*, tune_ff125_v*, tune_ss-40_v* of this schedule).
+WINDOW_PERIODS = 2.5
+SETTLE_BAND_PERIODS = 2        # after a band change at a fixed vp, in periods of the new point's
+                               # guess: averaged over the 21 band changes of each of runs
+                               # w_tt_v05, w_ss40_v05, w_ff125_v09 and w_ss40_v09, the period
+                               # sat 0.4 ... 1.0 % from its new value in the first period, 0.02
+                               # ... 0.15 % in the second (the most at vint 0.9 V), 0.04 % or
+                               # less from the third on
+# After the ring's start (ring_on at T_RING_ON), vp's step up (band 7, vmid to vmid + 0.1 V)
+# and its step down (band 0, vmid + 0.1 to vmid - 0.1 V), ns at VINT, per corner: the time the
+# period took to come within 0.2 % of its settled value (a vp step: within 3 % of the step, if
+# that is more: Kvp's error), with a quarter or more added. The start: ctl_comp's vi copy
+# (20 pF) relaxes after the large TGs' gates join it (benches/vco.sp); vp's step: the vp copy
+# slews up at ss -40 C, where its pole lies at 6 MHz (run ctl_ss-40 of this bench; 226 MHz at
+# ff -40 C), and both steps leave a tail of 0.3 ... 1 % at low vint. Measured, in runs of
+# osc_deck with long holds: tt: start 57, up 19, down 12 at 0.5 V (w_tt_v05), up 10, down 4 at
+# 1.1 V (y_tt_v11); ss 125 C: start 62, up 8 ... 13, down 14 ... 18 at 0.5 V (y_ss125_v05);
+# ff -40 C: start 47, up 5 ... 6, down 9 at 0.5 V (y_ff40_v05); ff 125 C: start 42 (0.3 % still
+# at 30 ns in x_ff125_v09), up 3, down 5 at 0.9 V (w_ff125_v09); ss -40 C at 0.5 / 0.7 / 0.9 /
+# 1.3 V: start 134 / 143 / 115 / 28, up 83 ... 100 / 53 ... 86 / 45 ... 63 / 9 ... 17, down 24
+# (a 1 % tail to 48) / 15 ... 19 / 46 / 9 ... 11 (w_ss40_v05, y_ss40_v07, w_ss40_v09,
+# y_ss40_v13). The other entries follow those at the corner's other vints (longer at low vint).
+TUNE_SETTLE = {
+    ("tt", 27.0): {"start": [60, 55, 50, 45, 45], "up": [20, 16, 12, 10, 10],
+                   "dn": [12, 10, 8, 8, 8]},
+    ("ss", 125.0): {"start": [75, 70, 60, 50, 45], "up": [16, 14, 12, 10, 10],
+                    "dn": [22, 20, 16, 12, 10]},
+    ("ff", -40.0): {"start": [60, 55, 50, 45, 45], "up": [8, 8, 8, 8, 8],
+                    "dn": [14, 12, 10, 8, 8]},
+    ("ff", 125.0): {"start": [60, 55, 50, 45, 45], "up": [8, 8, 6, 6, 6],
+                    "dn": [12, 10, 8, 8, 8]},
+    ("ss", -40.0): {"start": [165, 170, 140, 90, 45], "up": [120, 100, 65, 30, 20],
+                    "dn": [50, 50, 60, 30, 15]},
+}
 
 
 def tune_tmax(vint: float) -> float:
@@ -108,14 +210,69 @@ def extra_vint(vlock: float) -> float:
     if abs(near - v) < 0.02:
         v = near + (0.1 if near < VINT[-1] else -0.1)
     return v
-MAX_DRIFT = 0.02               # a tuning point whose periods still move by this is unsettled
-# tt frequencies (MHz) of bands 0 and 7 at VINT, vp - vmid = -0.1 V (the slowest of the three;
-# run tune_tt27_a/b of a first cut of this bench): the windows' length guess
-F_GUESS = {0: [190, 323, 634, 911, 1115], 7: [129, 189, 448, 610, 842]}
-GUESS_MARGIN = 0.65            # windows hold WINDOW_PERIODS at 0.65 x the guess (ss 125 C
-WINDOW_PERIODS = 1.6           # is about 0.78 x tt at both ends on the schematic, about 0.72 on
-WINDOW_MIN = 1.5e-9            # the drawn core), so one output of the four shows a whole period
-                               # and the drift's line has several periods to go through
+
+
+def corner_key(env: dict) -> tuple[str, float]:
+    temp = env.get("temp")
+    return env["corner"], 27.0 if temp is None else float(temp)
+
+
+def _corner_entry(table: dict, env: dict):
+    """table's entry for env's corner (process and temperature within 0.5 C), or None."""
+    proc, temp = corner_key(env)
+    for (p, t), v in table.items():
+        if p == proc and abs(t - temp) < 0.5:
+            return v
+    return None
+
+
+def speed(env: dict, dvp: float, vint: float) -> float:
+    """The corner's speed as a share of tt's at vint (SPEED; the least of all for a corner not
+    listed)."""
+    entry = _corner_entry(SPEED, env)
+    rows = [entry[dvp]] if entry is not None else [e[dvp] for e in SPEED.values()]
+    return min(float(np.interp(vint, VINT, r)) for r in rows)
+
+
+def f_guess(env: dict, band: int, vint: float, dvp: float) -> float:
+    """The expected frequency (Hz) of a tuning point at env's corner."""
+    hi = np.interp(vint, VINT, F_TT[0][dvp])
+    lo = np.interp(vint, VINT, F_TT[7][dvp])
+    return float(hi + (lo - hi) * band / (BANDS - 1)) * 1e6 * speed(env, dvp, vint)
+
+
+def tune_settle(env: dict, kind: str, vint: float) -> float:
+    """The settle (s) after the ring's start ("start") or vp's step ("up", "dn") at vint
+    (TUNE_SETTLE; the longest of all for a corner not listed)."""
+    entry = _corner_entry(TUNE_SETTLE, env)
+    rows = [entry[kind]] if entry is not None else [e[kind] for e in TUNE_SETTLE.values()]
+    return max(float(np.interp(vint, VINT, r)) for r in rows) * 1e-9
+
+
+def tune_schedule(vint: float, env: dict) -> list[dict]:
+    """Points in the order run at one vint (PASSES). Each point: band, vint, dvp, t (its change:
+    ring_on's rise for the first), t_meas (its window's start: the change plus its settle),
+    t_end, f_guess (Hz) and change ("start", "band", "up" or "dn")."""
+    pts, t, prev = [], T_RING_ON, None
+    for dvp, bands in PASSES:
+        for b in bands:
+            f = f_guess(env, b, vint, dvp)
+            if prev is None:
+                change = "start"
+            elif prev["dvp"] != dvp:
+                change = "up" if dvp > prev["dvp"] else "dn"
+            else:
+                change = "band"
+            settle = SETTLE_BAND_PERIODS / f if change == "band" else tune_settle(env, change, vint)
+            f_tt = f_guess({"corner": "tt", "temp": 27.0}, b, vint, dvp)
+            end = t + settle + WINDOW_PERIODS / min(f, f_tt)
+            prev = {"band": b, "vint": vint, "dvp": dvp, "t": t, "t_meas": t + settle,
+                    "t_end": end, "f_guess": f, "change": change}
+            pts.append(prev)
+            t = end
+    return pts
+
+
 T_ON = 10e-9                   # wake: ring_on rises (standby before it, from the op)
 T_REF0 = 5e-9                  # wake: first reference rising edge
 REL_AFTER = 55e-9              # wake: div_rst_b rises on the first ref edge this long after T_ON
@@ -386,28 +543,10 @@ def footer(tran: str, probes: str, name: str) -> list[str]:
             "quit", ".endc", ".end"]
 
 
-def band_guess(band: int, vint: float) -> float:
-    lo = np.interp(vint, VINT, F_GUESS[7]) * 1e6
-    hi = np.interp(vint, VINT, F_GUESS[0]) * 1e6
-    return float(hi + (lo - hi) * band / 7)
-
-
-def tune_schedule(vint: float) -> list[dict]:
-    """Points in the order run at one vint: every band, vp - vmid 0, +0.1, -0.1 at each.
-    Each point: band, vint, dvp, t (its change), t_meas (its window's start), t_end."""
-    pts, t = [], T_TUNE_START
-    for b in range(BANDS):
-        for dvp in (0.0, 0.1, -0.1):
-            settle = {0.1: SETTLE_VP_UP, -0.1: SETTLE_VP_DN}.get(dvp, SETTLE_BAND if b else 0.0)
-            window = max(WINDOW_MIN, WINDOW_PERIODS / (GUESS_MARGIN * band_guess(b, vint)))
-            pts.append({"band": b, "vint": vint, "dvp": dvp, "t": t, "t_meas": t + settle,
-                        "t_end": t + settle + window})
-            t += settle + window
-    return pts
-
-
-def osc_deck(env: dict, name: str, pts: list[dict], tmax: float) -> str:
-    """The oscillator in its loop surroundings, as lp.char_deck, with a schedule of points."""
+def osc_deck(env: dict, name: str, pts: list[dict], tmax: float,
+             parts: list | None = None) -> str:
+    """The oscillator in its loop surroundings, as lp.char_deck, with a schedule of points;
+    parts: [(t, part_name), ...] as lp.control's (the waveform so far written at each t)."""
     v = env["vdd"]
     bits = [[(0, lp.band_bits(pts[0]["band"])[k] * v)] for k in range(3)]
     vint = [(0, pts[0]["vint"])]
@@ -428,7 +567,7 @@ def osc_deck(env: dict, name: str, pts: list[dict], tmax: float) -> str:
             "xvreg vdd 0 en ring_on vref_reg vring vreg",
             "Rbp ibp 0 100k", "Rbi ibi 0 100k",
             "Ven en_s 0 {vdd}", lp.kit_buffer("ben", "en_s", "en"),
-            "Vron ron_s 0 " + lp.step_wave(5e-9, 0, v), lp.kit_buffer("bron", "ron_s", "ring_on"),
+            "Vron ron_s 0 " + lp.step_wave(T_RING_ON, 0, v), lp.kit_buffer("bron", "ron_s", "ring_on"),
             "Vint vint 0 " + lp.pwl(vint),
             "Vvp vp vmid " + lp.pwl(dvp),
             "xvco vdd 0 vring ring_on vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco",
@@ -442,8 +581,9 @@ def osc_deck(env: dict, name: str, pts: list[dict], tmax: float) -> str:
     for k in range(3):
         body += [f"Vb{k} bs{k} 0 " + lp.pwl(bits[k]), lp.kit_buffer(f"bb{k}", f"bs{k}", f"b{k}")]
     body.append(guesses(bias_guess() | osc_guess()))
-    body += footer(f"tran 5p {pts[-1]['t_end']:.6g} 0 {tmax:.3g}",
-                   " ".join(f"v({o})" for o in lp.OUTPUTS) + " v(vmid)", name)
+    body += [".options method=trap klu"] + lp.control(
+        name, f"tran 5p {pts[-1]['t_end']:.6g} 0 {tmax:.3g}",
+        " ".join(f"v({o})" for o in lp.OUTPUTS) + " v(vmid)", first=False, parts=parts)
     return "\n".join(body) + "\n"
 
 
@@ -761,13 +901,27 @@ WAKE_PROBES = ["lo_i_p", "div", "ring_on", "div_rst_b", "vring", "vint", "vcopy"
 # ================================================================ running
 
 MAY_FAIL = re.compile(r"^error: measure +(t1|t2|t5) +when", re.IGNORECASE)
+POLL = 2.0             # s between looks for an idle core (as pm.run_when_free)
 
 
-def run_deck(folder: Path, name: str, text: str) -> str:
-    """One ngspice run (lp.run_ngspice); in the fmax run, the measures that a failing clock
-    frequency leaves without a crossing (t1, t2, t5) may fail, and nothing else."""
+_RUNNING = [0]                 # this process's ngspice runs now going (run_deck)
+_RUNNING_LOCK = threading.Lock()
+
+
+def running() -> int:
+    with _RUNNING_LOCK:
+        return _RUNNING[0]
+
+
+def run_deck(folder: Path, name: str, text: str, parts: list | None = None) -> str:
+    """One ngspice run (lp.run_ngspice) at the background priority (lp.BACKGROUND_NICE: no
+    closed-loop run waits for the model bench's runs); parts as lp.run_ngspice's. In the fmax
+    run, the measures that a failing clock frequency leaves without a crossing (t1, t2, t5)
+    may fail, and nothing else."""
+    with _RUNNING_LOCK:
+        _RUNNING[0] += 1
     try:
-        return lp.run_ngspice(folder, name, text)
+        return lp.run_ngspice(folder, name, text, parts=parts, nice=lp.BACKGROUND_NICE)
     except lp.BenchError as exc:
         log_path = folder / f"{name}.log"
         if not name.startswith("fmax_") or not log_path.exists():
@@ -778,23 +932,33 @@ def run_deck(folder: Path, name: str, text: str) -> str:
         if bad or "fmax_hz =" not in log:
             raise FitError(str(exc)) from exc
         return log
+    finally:
+        with _RUNNING_LOCK:
+            _RUNNING[0] -= 1
 
 
-def run_all(folder: Path, jobs: list[tuple[str, str]], times: dict,
-            reuse: bool = False) -> dict[str, str]:
-    """Runs (name, deck) pairs, WORKERS at a time; returns each run's log. With reuse, a run
-    whose log and deck (the same text) are already in folder is measured again, not rerun."""
+def run_jobs(folder: Path, jobs: list, reuse: bool = False, free=None) -> dict[str, str]:
+    """Runs jobs through pm.run_when_free (one run always, more only while `free` reports an
+    idle core; the first failure in the jobs' order is raised once the started runs have
+    ended), in the order given; returns each run's log by name. A job is (name, deck),
+    (name, deck, parts) or (name, deck, parts, after: called once the run has ended, run or
+    not), or a callable that returns one when its run may start (a run at the lock point:
+    LockGate.job). With reuse, a run whose log and deck (the same text) are already in folder
+    is measured again, not rerun (its parts are then not reported)."""
     def one(job):
-        name, text = job
-        t0 = time.time()
-        deck, log_path = folder / f"{name}.sp", folder / f"{name}.log"
-        if reuse and log_path.exists() and deck.exists() and deck.read_text() == text:
-            return name, log_path.read_text()
-        log = run_deck(folder, name, text)
-        times[name] = time.time() - t0
-        return name, log
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return dict(pool.map(one, jobs))
+        if callable(job):
+            job = job()
+        name, text, *rest = job
+        parts, after = (rest + [None, None])[:2]
+        try:
+            deck, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+            if reuse and log_path.exists() and deck.exists() and deck.read_text() == text:
+                return name, log_path.read_text()
+            return name, run_deck(folder, name, text, parts=parts)
+        finally:
+            if after is not None:
+                after()
+    return dict(pm.run_when_free(list(jobs), one, free=free))
 
 
 def read_run(folder: Path, name: str, probes: list[str]) -> dict:
@@ -811,18 +975,14 @@ def check_vmid(name: str, t, vmid) -> None:
     if lo < 0.8 or hi > 1.0:
         raise FitError(f"{name}: vmid spans {lo:.3f} .. {hi:.3f} V: a non-physical operating point")
 
-
 def tune_name(c: str, vint: float) -> str:
     return f"tune_{c}_v{round(vint * 1000):04d}"
 
 
-def tune_decks(env: dict, c: str, vints) -> list[tuple[str, str]]:
-    return [(tune_name(c, v), osc_deck(env, tune_name(c, v), tune_schedule(v), tune_tmax(v)))
-            for v in vints]
-
-
-def tuning_table(folder: Path, c: str, vdd: float, notes: list[str], vints) -> np.ndarray:
-    """The frequency table [band][vint][dvp] from the tuning runs at vints."""
+def tuning_table(folder: Path, env: dict, notes: list[str], vints) -> np.ndarray:
+    """The frequency table [band][vint][dvp] from the tuning runs at vints. A point whose ring
+    ran below GUESS_MARGIN x its guess fails: its window and settles were shorter than planned."""
+    c, vdd = tag(env), env["vdd"]
     table = np.zeros((BANDS, len(vints), len(DVP)))
     worst = (0.0, None)
     for i, v in enumerate(vints):
@@ -830,11 +990,16 @@ def tuning_table(folder: Path, c: str, vdd: float, notes: list[str], vints) -> n
         data = read_run(folder, name, lp.OUTPUTS + ["vmid"])
         check_vmid(name, data["time"], data["vmid"])
         edges = [pm.crossings(data["time"], data[o], vdd / 2, "rise") for o in lp.OUTPUTS]
-        for p in tune_schedule(v):
+        for p in tune_schedule(v, env):
+            where = f"{name}: band {p['band']}, vp {p['dvp']:+.1f} V"
             try:
                 f, drift = window_frequency(edges, p["t_meas"], p["t_end"])
             except FitError as exc:
-                raise FitError(f"{name}: band {p['band']}, vp {p['dvp']:+.1f} V: {exc}") from exc
+                raise FitError(f"{where}: {exc}") from exc
+            if f < GUESS_MARGIN * p["f_guess"]:
+                raise FitError(f"{where}: {f / 1e6:.1f} MHz, below {GUESS_MARGIN:g} x the schedule's "
+                               f"guess of {p['f_guess'] / 1e6:.1f} MHz (SPEED): its window and "
+                               "settles were too short")
             if drift > worst[0]:
                 worst = (drift, p)
             table[p["band"], i, DVP.index(p["dvp"])] = f
@@ -856,6 +1021,125 @@ def lock_point(table: np.ndarray, vmid: float) -> tuple[int, float]:
     band = min(range(BANDS), key=lambda b: abs(at_mid[b] - F_LOCK))
     return band, crossing_inside(VINT, table[band, :, 1], F_LOCK)
 
+
+class LockFinder:
+    """lock_point's answer from the tuning runs' vp = vmid points as they come in (each run
+    reports one after each band's vp = vmid window, the first eight points of its schedule),
+    so that the runs at the lock point start before the tuning runs end. The band: nearest
+    800 MHz at vint = vmid; the bands run slower with the band number (band 0 fastest), so once
+    a band at vmid runs at or below 800 MHz no later band is nearer, and the choice among the
+    bands so far is lock_point's. The vint: the line between the band's two neighbouring grid
+    points that bracket 800 MHz, which is what crossing_inside reads from the whole rising
+    column. `found` is set once both are known (`result` = (band, vint)), or by `close` when
+    no more points will come (`result` may then be None). fit() checks the answer against
+    lock_point on the whole table (the band order and the column's rise are checked there)."""
+
+    def __init__(self, vmid: float):
+        self.vmid = vmid
+        self.f: dict[tuple[float, int], float] = {}    # (vint, band) -> f at vp = vmid
+        self.result: tuple[int, float] | None = None
+        self.t_found: float | None = None               # time.time() of the answer
+        self.found = threading.Event()
+        self._lock = threading.Lock()
+
+    def add(self, vint: float, band: int, f: float) -> None:
+        with self._lock:
+            self.f[(vint, band)] = f
+            if self.result is None:
+                self.result = self._answer()
+                if self.result is not None:
+                    self.t_found = time.time()
+                    self.found.set()
+
+    def close(self) -> None:
+        self.found.set()
+
+    def _column(self, band: int) -> dict[float, float]:
+        return {v: self.f[(v, band)] for v in VINT if (v, band) in self.f}
+
+    def _answer(self) -> tuple[int, float] | None:
+        lo = max(v for v in VINT if v <= self.vmid)
+        hi = min(v for v in VINT if v >= self.vmid)
+        at_mid = []
+        for b in range(BANDS):
+            col = self._column(b)
+            if lo not in col or hi not in col:
+                break
+            at_mid.append(float(np.interp(self.vmid, sorted({lo, hi}),
+                                          [col[v] for v in sorted({lo, hi})])))
+            if at_mid[-1] <= F_LOCK:
+                break
+        if not at_mid or (at_mid[-1] > F_LOCK and len(at_mid) < BANDS):
+            return None
+        band = min(range(len(at_mid)), key=lambda b: abs(at_mid[b] - F_LOCK))
+        col = self._column(band)
+        for a, b in zip(VINT, VINT[1:]):
+            if a in col and b in col and col[a] <= F_LOCK <= col[b] and col[a] < col[b]:
+                return band, float(np.interp(F_LOCK, [col[a], col[b]], [a, b]))
+        return None
+
+
+class LockGate:
+    """The runs at the lock point (wake, sixth tuning point, hold, ctl) in the fit's one list of
+    runs, after the five tuning runs. Each (`job`) waits for the lock point: the LockFinder's
+    answer, or lock_point on the whole five-point table once every tuning run has ended
+    (`tuning_ended`) without one; then for an idle core, or for the fit to have no run going
+    (one always). While one waits for a core, `free` reports none, so that run_jobs starts
+    nothing else before it: these runs are the fit's longest chain."""
+
+    def __init__(self, finder: LockFinder, whole_table, tuning_runs: int):
+        self.finder = finder
+        self.whole_table = whole_table          # () -> (band, vint), from the whole table
+        self.left = tuning_runs
+        self.used: tuple | None = None          # (band, vint, "early" or "whole")
+        self.error: BaseException | None = None
+        self._waiting = 0
+        self._lock = threading.Lock()
+        self._start = threading.Lock()
+
+    def tuning_ended(self) -> None:
+        with self._lock:
+            self.left -= 1
+            if self.left == 0:
+                self.finder.close()
+
+    def free(self) -> int:
+        with self._lock:
+            waiting = self._waiting
+        return 0 if waiting else pm.free_cores()
+
+    def lock_point(self) -> tuple:
+        self.finder.found.wait()
+        with self._lock:
+            if self.used is None and self.error is None:
+                try:
+                    if self.finder.result is not None:
+                        self.used = (*self.finder.result, "early")
+                    else:
+                        self.used = (*self.whole_table(), "whole")
+                except BaseException as exc:
+                    self.error = exc
+            if self.error is not None:
+                raise self.error
+            return self.used
+
+    def job(self, make):
+        """A job for run_jobs: make(band, vint) -> (name, deck), given once the lock point is
+        known and a core is idle for it."""
+        def ready():
+            band, vint, _ = self.lock_point()
+            with self._lock:
+                self._waiting += 1
+            try:
+                with self._start:             # one at a time; the one before had a moment
+                    time.sleep(0.5)           # to show as a running ngspice
+                    while pm.free_cores() == 0 and running() > 0:
+                        time.sleep(POLL)
+            finally:
+                with self._lock:
+                    self._waiting -= 1
+            return make(band, vint)
+        return ready
 
 
 # ================================================================ block measurements
@@ -1003,6 +1287,44 @@ class _Notes(list):
             self.report(line)
 
 
+def tune_job(env: dict, vint: float, finder: LockFinder | None = None) -> tuple:
+    """A tuning run's job for run_jobs: with a finder, the run reports each band's vp = vmid
+    point as its window ends (its part: that point read from the waveform so far, then the
+    part's file deleted) to the finder."""
+    name = tune_name(tag(env), vint)
+    pts = tune_schedule(vint, env)
+    if finder is None:
+        return name, osc_deck(env, name, pts, tune_tmax(vint))
+    marks = [(k, p) for k, p in enumerate(pts) if p["dvp"] == 0.0]
+    parts = [(p["t_end"], f"{name}_p{k:02d}") for k, p in marks]
+    vdd = env["vdd"]
+
+    def ask_for(p):
+        def ask(path: Path) -> bool:
+            try:
+                d = pm.read_wrdata(path, lp.OUTPUTS + ["vmid"])
+                edges = [pm.crossings(d["time"], d[o], vdd / 2, "rise") for o in lp.OUTPUTS]
+            except pm.MeasureError as exc:
+                raise FitError(f"{name}: {exc}") from exc
+            f, _ = window_frequency(edges, p["t_meas"], p["t_end"])
+            for q in (path, path.with_suffix(".done")):
+                q.unlink(missing_ok=True)
+            finder.add(vint, p["band"], f)
+            return False
+        return ask
+    deck = osc_deck(env, name, pts, tune_tmax(vint), parts=parts)
+    return name, deck, [(part, ask_for(p)) for (_, p), (_, part) in zip(marks, parts)]
+
+
+def lock_makers(env: dict, n: dict) -> list:
+    """The runs at the lock point, the longest first (wake, the sixth tuning point, hold, ctl),
+    each as make(band, vint) -> (name, deck)."""
+    return [lambda band, v: (n["wake"], wake_deck(env, n["wake"], band, v)),
+            lambda band, v: tune_job(env, extra_vint(v)),
+            lambda band, v: (n["hold"], hold_deck(env, n["hold"], v)),
+            lambda band, v: (n["ctl"], ctl_deck(env, n["ctl"], band, v))]
+
+
 def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     """Runs every block bench at env's corner in folder and returns the loop parameters;
     `report` gets one summary line per bench (`# run <name> ...`) as each is measured. With
@@ -1012,15 +1334,13 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     c = tag(env)
     vdd = env["vdd"]
-    times: dict[str, float] = {}
     notes = _Notes(report)
     t_start = time.time()
     global RAMP_STATE
     ramp_name = f"ramp_{env['corner']}"
-    t0 = time.time()
     reused = (folder / f"{ramp_name}_all.txt").exists() and reuse
     try:
-        ramp = lp.ramp(env, folder) if not reused else None
+        ramp = lp.ramp(env, folder, nice=lp.BACKGROUND_NICE) if not reused else None
     except lp.BenchError as exc:
         raise FitError(str(exc)) from exc
     if ramp is not None:
@@ -1028,43 +1348,62 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
         (folder / "ramp_state.json").write_text(json.dumps(RAMP_STATE))
     else:
         RAMP_STATE = json.loads((folder / "ramp_state.json").read_text())
-    times[ramp_name] = time.time() - t0
     notes.append(f"# run {ramp_name} (loop bench's supply ramp, pll_core in standby): the starting "
                  f"state of every deck's bias and regulator ({len(RAMP_STATE)} nodes)")
     n = {k: f"{k}_{c}" for k in ("wake", "pumps", "filter", "pfd", "div", "fmax", "ctl", "hold")}
-    # first the benches that need no lock point, the longest first
-    first = tune_decks(env, c, VINT)
-    first = first[:2] + [(n["pumps"], pumps_deck(env, n["pumps"]))] + first[2:] + [
-        (n["fmax"], fmax_deck(env, n["fmax"])), (n["pfd"], pfd_deck(env, n["pfd"])),
-        (n["div"], div_deck(env, n["div"])), (n["filter"], filter_deck(env, n["filter"]))]
-    logs = run_all(folder, first, times, reuse)
-    coarse = tuning_table(folder, c, vdd, [], VINT)
-    band, vlock = lock_point(coarse, lp.VMID)
+
+    # One list of runs: the five tuning runs, those the lock point needs first (vmid's picks the
+    # band; 0.9 ... 1.3 V bracket 800 MHz at every corner so far: 0.91 V at ff -40 C ... 1.25 V
+    # at ss 125 C), then the runs at the lock point (LockGate: they start once the tuning runs'
+    # vp = vmid points give the lock point, LockFinder, ahead of the runs after them) and the
+    # block runs, the longest first.
+    finder = LockFinder(lp.VMID)
+    gate = LockGate(finder, lambda: lock_point(tuning_table(folder, env, [], VINT), lp.VMID),
+                    len(VINT))
+
+    makers = lock_makers(env, n)
+    jobs = [(*tune_job(env, v, finder), gate.tuning_ended) for v in (0.9, 1.1, 1.3, 0.7, 0.5)]
+    jobs += [gate.job(makers[0]), gate.job(makers[1]),
+             (n["pumps"], pumps_deck(env, n["pumps"])), (n["fmax"], fmax_deck(env, n["fmax"])),
+             gate.job(makers[2]), gate.job(makers[3]),
+             (n["pfd"], pfd_deck(env, n["pfd"])), (n["div"], div_deck(env, n["div"])),
+             (n["filter"], filter_deck(env, n["filter"]))]
+    try:
+        logs = run_jobs(folder, jobs, reuse, free=gate.free)
+    finally:
+        finder.close()
+    band, vlock = lock_point(tuning_table(folder, env, [], VINT), lp.VMID)
+    b_used, v_used, source = gate.used
+    if b_used == band and abs(v_used - vlock) < 1e-9:
+        when = (f"from the tuning runs' first points, {finder.t_found - t_start:.0f} s into the "
+                "fit" if source == "early" else "from the whole table")
+    else:
+        notes.append(f"# the lock point from the tuning runs' first points (band {b_used}, vint "
+                     f"{v_used:.4f} V) is not the whole table's: the runs at the lock point run "
+                     "again there")
+        logs.update(run_jobs(folder, [m(band, vlock) for m in makers], reuse))
+        when = "from the whole table"
     v6 = extra_vint(vlock)
     vints = sorted(VINT + [v6])
-    notes.append(f"# lock point at {F_LOCK / 1e6:.0f} MHz (from the five-point table): band {band}, "
+    notes.append(f"# lock point at {F_LOCK / 1e6:.0f} MHz (five-point table, {when}): band {band}, "
                  f"vint {vlock:.4f} V; sixth tuning point at {v6:g} V")
-    logs.update(run_all(folder, [(n["wake"], wake_deck(env, n["wake"], band, vlock)),
-                                 *tune_decks(env, c, [v6]),
-                                 (n["hold"], hold_deck(env, n["hold"], vlock)),
-                                 (n["ctl"], ctl_deck(env, n["ctl"], band, vlock))], times, reuse))
-    ok, first = standby_physical(folder, n["wake"], vdd)
+    ok, first_pt = standby_physical(folder, n["wake"], vdd)
     if not ok:
         # gmin stepping can end on the kit resistors' non-physical branch (wake_ff125 of the
         # CI run of 854653a: vring 2.178 V in standby at vdd 1.89 V, then a 0.46 V "dip"):
         # the same deck again with source stepping, which follows the supplies up from zero
-        bad = ", ".join(f"{k} {v:.3f} V" for k, v in first.items())
-        t0 = time.time()
+        bad = ", ".join(f"{k} {v:.3f} V" for k, v in first_pt.items())
+        before = lp.RUN_TIMES.get(n["wake"], (0.0, 0.0))
         logs[n["wake"]] = run_deck(folder, n["wake"], wake_deck(env, n["wake"], band, vlock,
                                                                 source_stepping=True))
-        times[n["wake"]] = times.get(n["wake"], 0.0) + time.time() - t0
-        ok, first = standby_physical(folder, n["wake"], vdd)
+        lp.RUN_TIMES[n["wake"]] = tuple(a + b for a, b in zip(before, lp.RUN_TIMES[n["wake"]]))
+        ok, first_pt = standby_physical(folder, n["wake"], vdd)
         if not ok:
             raise FitError(f"{n['wake']}: a non-physical standby state with gmin and with source "
-                           "stepping: " + ", ".join(f"{k} {v:.3f} V" for k, v in first.items()))
+                           "stepping: " + ", ".join(f"{k} {v:.3f} V" for k, v in first_pt.items()))
         notes.append(f"# run {n['wake']}: its first operating point (gmin stepping) lay outside "
-                     f"the rails ({bad}); run again from source stepping: vring {first['vring']:.4f} V")
-    table = tuning_table(folder, c, vdd, notes, vints)
+                     f"the rails ({bad}); run again from source stepping: vring {first_pt['vring']:.4f} V")
+    table = tuning_table(folder, env, notes, vints)
 
     # ---- pumps and calibration
     pv = measure_pumps(folder, n["pumps"], logs[n["pumps"]], notes)
@@ -1140,9 +1479,13 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
                  "vring_tau_s": tau_f, "kvring_hz_per_v": kvring},
         "tau_ctl_s": tau_ctl,
     }
-    notes.append(f"# fit at {c}: {time.time() - t_start:.0f} s wall; runs (s): "
-                 + ", ".join(f"{k} {v:.0f}" for k, v in times.items()))
+    names = params["runs"]
+    cpu = sum(lp.RUN_TIMES[k][1] for k in names if k in lp.RUN_TIMES)
+    notes.append(f"# fit at {c}: {time.time() - t_start:.0f} s wall, {cpu:.0f} s CPU in its runs; "
+                 + lp.times_note(names)[2:])
     return params
+
+
 
 
 def main() -> int:

@@ -555,13 +555,14 @@ RAMP_NODES = {"vmid": "xpll.xloop.vmid", "vref_reg": "xpll.vref_reg", "vring": "
               "vcal_lo": "xpll.xloop.vcal_lo", "vcal_hi": "xpll.xloop.vcal_hi"}
 
 
-def ramp(env: dict, folder: Path, band: int = 0) -> dict:
+def ramp(env: dict, folder: Path, band: int = 0, nice: int = 0) -> dict:
     """pll_core in its starting state (ring stopped, loop open) with the supply ramped from
     0 V (every node starting at 0 V: no operating point is solved): the time each level comes within 1 % of its value at the end, and every node's
     voltage at the end (a physical state: the solution followed the supply up from 0 V)."""
     vdd = env["vdd"]
     name = f"ramp_{env['corner']}"
-    run_ngspice(folder, name, loop_deck(env, name, band, None, [], None, T_RAMP_RUN, ramp_up=True))
+    run_ngspice(folder, name, loop_deck(env, name, band, None, [], None, T_RAMP_RUN, ramp_up=True),
+                nice=nice)
     t, cols = read_state(folder / f"{name}_all.txt")
     missing = [n for n in list(RAMP_NODES.values()) + ["vdd#branch"] if n not in cols]
     if missing or t[-1] < 0.99 * T_RAMP_RUN:

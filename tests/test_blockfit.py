@@ -181,20 +181,231 @@ def test_lock_point_nearest_band_at_vmid():
     assert band == 3 and vint == pytest.approx(0.9 + 0.2 * 10 / 160)
 
 
-def test_tune_schedule_covers_every_point_in_order():
-    pts = bf.tune_schedule(0.9)
-    assert len(pts) == bf.BANDS * len(bf.DVP)
-    assert len({(p["band"], p["dvp"]) for p in pts}) == len(pts)
-    assert all(p["vint"] == 0.9 for p in pts)
+ENV_FF125 = {"corner": "ff", "temp": 125.0, "vdd": 1.89, "header": "h.spice", "netlist": "c.spice"}
+
+
+@pytest.mark.parametrize("vint", [0.5, 0.9, 1.3])
+def test_tune_schedule_covers_every_point_in_order(vint):
+    pts = bf.tune_schedule(vint, ENV_FF125)
+    order = [(b, dvp) for dvp, bands in bf.PASSES for b in bands]
+    assert [(p["band"], p["dvp"]) for p in pts] == order
+    assert len(set(order)) == bf.BANDS * len(bf.DVP)
+    assert order[:bf.BANDS] == [(b, 0.0) for b in range(bf.BANDS)]    # the lock point's first
+    assert pts[0]["t"] == bf.T_RING_ON and pts[0]["change"] == "start"
+    assert pts[0]["t_meas"] - pts[0]["t"] == pytest.approx(bf.tune_settle(ENV_FF125, "start", vint))
     for a, b in zip(pts, pts[1:]):
-        assert b["t"] == pytest.approx(a["t_end"]) and a["t"] <= a["t_meas"] < a["t_end"]
-        settle = b["t_meas"] - b["t"]
-        if b["band"] != a["band"]:
-            assert b["dvp"] == 0.0 and settle == pytest.approx(bf.SETTLE_BAND)
-        elif b["dvp"] == 0.1:
-            assert settle == pytest.approx(bf.SETTLE_VP_UP)
+        assert b["t"] == pytest.approx(a["t_end"]) and a["t"] < a["t_meas"] < a["t_end"]
+        settle, window = b["t_meas"] - b["t"], b["t_end"] - b["t_meas"]
+        f_tt = bf.f_guess({"corner": "tt", "temp": 27.0}, b["band"], vint, b["dvp"])
+        assert window == pytest.approx(bf.WINDOW_PERIODS / min(b["f_guess"], f_tt))
+        assert f_tt < b["f_guess"]        # ff 125 C runs faster than tt: tt's window in time
+        if b["dvp"] == a["dvp"]:
+            assert b["change"] == "band" and b["band"] != a["band"]
+            assert settle == pytest.approx(bf.SETTLE_BAND_PERIODS / b["f_guess"])
         else:
-            assert settle == pytest.approx(bf.SETTLE_VP_DN)
+            assert b["band"] == a["band"]
+            kind = "up" if b["dvp"] > a["dvp"] else "dn"
+            assert b["change"] == kind
+            assert settle == pytest.approx(bf.tune_settle(ENV_FF125, kind, vint))
+    ups = [p for p in pts if p["change"] == "up"]
+    dns = [p for p in pts if p["change"] == "dn"]
+    assert len(ups) == 1 and len(dns) == 1     # two vp steps a run: up at band 7, down at band 0
+    assert ups[0]["band"] == 7 and dns[0]["band"] == 0
+
+
+def test_guess_and_settle_follow_the_corner():
+    tt = {"corner": "tt", "temp": 27.0}
+    ss40 = {"corner": "ss", "temp": -40.0}
+    other = {"corner": "tt", "temp": -40.0}      # not listed: the slowest guess, longest settle
+    assert bf.f_guess(tt, 0, 0.5, -0.1) == pytest.approx(bf.F_TT[0][-0.1][0] * 1e6)
+    assert bf.f_guess(tt, 7, 1.3, 0.1) == pytest.approx(bf.F_TT[7][0.1][4] * 1e6)
+    mid = bf.f_guess(tt, 0, 0.8, 0.0)
+    assert mid == pytest.approx(0.5 * (342 + 616) * 1e6)
+    ss = bf.f_guess(ss40, 7, 0.5, -0.1)
+    assert ss == pytest.approx(bf.F_TT[7][-0.1][0] * 1e6 * bf.SPEED[("ss", -40.0)][-0.1][0])
+    assert bf.f_guess(other, 7, 0.5, -0.1) == pytest.approx(
+        min(bf.f_guess({"corner": p, "temp": t}, 7, 0.5, -0.1) for p, t in bf.SPEED))
+    for kind in ("start", "up", "dn"):
+        assert bf.tune_settle(other, kind, 0.7) == pytest.approx(
+            max(bf.tune_settle({"corner": p, "temp": t}, kind, 0.7) for p, t in bf.TUNE_SETTLE))
+        assert bf.tune_settle(ss40, kind, 0.7) >= bf.tune_settle(tt, kind, 0.7)
+    # the cold slow corner's runs are longer than the typical corner's, the fast corner's shorter
+    ends = {k: bf.tune_schedule(0.7, dict(e, vdd=1.8))[-1]["t_end"]
+            for k, e in (("tt", tt), ("ss40", ss40), ("ff", {"corner": "ff", "temp": -40.0}))}
+    assert ends["ff"] < ends["tt"] < ends["ss40"]
+    # a slow corner's windows hold its own periods: longer than tt's in time
+    slow = bf.tune_schedule(0.9, dict(ss40, vdd=1.71))
+    assert all(p["t_end"] - p["t_meas"] == pytest.approx(bf.WINDOW_PERIODS / p["f_guess"])
+               for p in slow)
+
+
+def tune_file(path, env, vint, freq, vdd):
+    """A tuning run's wrdata file (the four outputs and vmid) whose ring runs at freq(band,
+    dvp) in each point of the schedule, from t = 0; edges 10 ps wide, quadrature outputs a
+    quarter period apart."""
+    pts = bf.tune_schedule(vint, env)
+    # phase (cycles) at each point's start, frequency constant inside a point
+    t_b = np.array([0.0] + [p["t"] for p in pts[1:]] + [pts[-1]["t_end"]])
+    f_b = [freq(p["band"], p["dvp"]) for p in pts]
+    ph_b = np.concatenate([[0.0], np.cumsum(np.diff(t_b) * f_b)])
+
+    def time_at(phase):
+        k = np.searchsorted(ph_b, phase, side="right") - 1
+        k = np.minimum(k, len(f_b) - 1)
+        return t_b[k] + (phase - ph_b[k]) / np.asarray(f_b)[k]
+
+    waves, times = [], []
+    for off in (0.0, 0.25, 0.5, 0.75):
+        n = np.arange(0, int(ph_b[-1]) + 2)
+        rise, fall = time_at(n + off + 0.01), time_at(n + off + 0.51)
+        bt = np.sort(np.concatenate([rise - 5e-12, rise + 5e-12, fall - 5e-12, fall + 5e-12]))
+        order = np.argsort(np.concatenate([rise - 5e-12, rise + 5e-12, fall - 5e-12, fall + 5e-12]))
+        vals = np.concatenate([np.zeros_like(rise), np.full_like(rise, vdd),
+                               np.full_like(fall, vdd), np.zeros_like(fall)])
+        bv = vals[order]
+        waves.append((bt, bv))
+        times.append(bt)
+    t = np.unique(np.concatenate(times + [np.linspace(0, t_b[-1], 200)]))
+    cols = [np.interp(t, bt, bv) for bt, bv in waves] + [np.full_like(t, 0.9)]
+    np.savetxt(path, np.column_stack([np.column_stack([t, c]) for c in cols]), fmt="%.9e")
+
+
+def ring_like(vint):
+    """Each point at 0.9 ... 1.07 x its guess, a different share a band and vp."""
+    guess = {(p["band"], p["dvp"]): p["f_guess"] for p in bf.tune_schedule(vint, ENV_FF125)}
+    return lambda band, dvp: guess[band, dvp] * (0.9 + 0.02 * band + 0.1 * dvp)
+
+
+def test_tuning_table_reads_each_point(tmp_path, monkeypatch):
+    name = bf.tune_name(bf.tag(ENV_FF125), 0.9)
+    freq = ring_like(0.9)
+    tune_file(tmp_path / f"{name}.txt", ENV_FF125, 0.9, freq, 1.89)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    notes = []
+    table = bf.tuning_table(tmp_path, ENV_FF125, notes, [0.9])
+    for b in range(bf.BANDS):
+        for j, dvp in enumerate(bf.DVP):
+            assert table[b, 0, j] == pytest.approx(freq(b, dvp), rel=2e-4)
+    assert notes and f"b0 {freq(0, 0.0) / 1e6:.0f};" in notes[0]
+
+
+def test_tuning_table_refuses_a_ring_slower_than_planned(tmp_path):
+    name = bf.tune_name(bf.tag(ENV_FF125), 0.9)
+    guess = {(p["band"], p["dvp"]): p["f_guess"] for p in bf.tune_schedule(0.9, ENV_FF125)}
+    like = ring_like(0.9)
+
+    def slow(band, dvp):            # band 5 at vmid - 0.1 V at 0.7 x its guess
+        return 0.7 * guess[band, dvp] if (band, dvp) == (5, -0.1) else like(band, dvp)
+    tune_file(tmp_path / f"{name}.txt", ENV_FF125, 0.9, slow, 1.89)
+    with pytest.raises(bf.FitError, match="band 5, vp -0.1 V: .* below"):
+        bf.tuning_table(tmp_path, ENV_FF125, [], [0.9])
+
+
+def test_tuning_table_missing_run_fails(tmp_path):
+    with pytest.raises(bf.FitError, match="No such file"):
+        bf.tuning_table(tmp_path, ENV_FF125, [], [0.9])
+
+
+def grid_table(shift=0.0):
+    """A rising table in vint, bands slower with the band number: f(b, 0.9 V) = 830 - 22 b MHz."""
+    table = np.zeros((bf.BANDS, len(bf.VINT), 3))
+    for b in range(bf.BANDS):
+        col = np.array([300, 500, 830, 1000, 1150]) - 22 * b + shift
+        for j, dvp in enumerate(bf.DVP):
+            table[b, :, j] = (col + 300 * dvp) * 1e6
+    return table
+
+
+def feed(finder, table, order):
+    """Feeds the vp = vmid points to the finder in the tuning runs' order of arrival (run by
+    run in `order`, bands 0 ... 7), returning how many had come when it answered."""
+    k = 0
+    for v in order:
+        i = bf.VINT.index(v)
+        for b in range(bf.BANDS):
+            finder.add(v, b, float(table[b, i, 1]))
+            k += 1
+            if finder.found.is_set():
+                return k
+    finder.close()
+    return k
+
+
+@pytest.mark.parametrize("shift", [0.0, -80.0, 60.0, -200.0])
+def test_lock_finder_agrees_with_the_whole_table(shift):
+    table = grid_table(shift)
+    finder = bf.LockFinder(0.9)
+    feed(finder, table, [0.9, 1.1, 1.3, 0.7, 0.5])
+    assert finder.result is not None
+    band, vint = bf.lock_point(table, 0.9)
+    assert finder.result[0] == band and finder.result[1] == pytest.approx(vint, abs=1e-12)
+
+
+def test_lock_finder_answers_early():
+    table = grid_table()             # band 0 at 830, band 1 at 808, band 2 at 786 MHz at 0.9 V
+    finder = bf.LockFinder(0.9)
+    # 0.9 V's run gives bands 0 ... 2 (band 2 is the first below 800 MHz: band 1 is nearest);
+    # 1.1 V's run then gives band 0 and band 1: 800 MHz in band 1 between 0.7 and 0.9 V needs
+    # 0.7 V's band 1 as well
+    for b in range(3):
+        finder.add(0.9, b, float(table[b, 2, 1]))
+    assert not finder.found.is_set()
+    finder.add(0.7, 0, float(table[0, 1, 1]))
+    assert not finder.found.is_set()
+    finder.add(0.7, 1, float(table[1, 1, 1]))
+    assert finder.found.is_set()
+    assert finder.result == (1, pytest.approx(bf.lock_point(table, 0.9)[1], abs=1e-12))
+    assert finder.result[0] == bf.lock_point(table, 0.9)[0]
+
+
+def test_lock_finder_without_a_bracket_gives_none():
+    table = grid_table(-600.0)       # no band reaches 800 MHz below 1.3 V
+    finder = bf.LockFinder(0.9)
+    feed(finder, table, [0.9, 1.1, 1.3, 0.7, 0.5])
+    assert finder.found.is_set() and finder.result is None
+    with pytest.raises(bf.FitError):
+        bf.lock_point(table, 0.9)
+
+
+def test_tuning_deck_reports_its_vmid_points():
+    job = bf.tune_job(ENV_FF125, 0.9, bf.LockFinder(0.9))
+    name, deck, parts = job
+    pts = bf.tune_schedule(0.9, ENV_FF125)
+    assert [p for p, _ in parts] == [f"{name}_p{k:02d}" for k in range(bf.BANDS)]
+    assert deck.count("stop when time >") == bf.BANDS
+    for k in range(bf.BANDS):
+        assert f"stop when time > {pts[k]['t_end']:.6g}" in deck
+        assert f"wrdata {name}_p{k:02d}.txt" in deck
+    assert f"tran 5p {pts[-1]['t_end']:.6g} 0 {bf.tune_tmax(0.9):.3g}" in deck
+    plain_name, plain = bf.tune_job(ENV_FF125, 0.9)
+    assert plain_name == name and "stop when" not in plain
+
+
+def test_tuning_part_reports_its_point_then_goes(tmp_path):
+    finder = bf.LockFinder(0.9)
+    name, deck, parts = bf.tune_job(ENV_FF125, 0.9, finder)
+    freq = ring_like(0.9)
+    part, ask = parts[2]                          # band 2 at vmid
+    path = tmp_path / f"{part}.txt"
+    tune_file(path, ENV_FF125, 0.9, freq, 1.89)   # the waveform so far (here: all of it)
+    (tmp_path / f"{part}.done").write_text("")
+    assert ask(path) is False                     # the run goes on
+    assert finder.f[(0.9, 2)] == pytest.approx(freq(2, 0.0), rel=2e-4)
+    assert not path.exists() and not (tmp_path / f"{part}.done").exists()
+    (tmp_path / "garbled.txt").write_text((CASES / "blockfit_wrdata_garbled.txt").read_text())
+    with pytest.raises(bf.FitError, match="columns"):
+        parts[3][1](tmp_path / "garbled.txt")
+    assert (0.9, 3) not in finder.f
+
+
+def test_run_jobs_reuses_matching_runs_in_order(tmp_path):
+    jobs = [("b_run", "deck b\n"), ("a_run", "deck a\n")]
+    for name, text in jobs:
+        (tmp_path / f"{name}.sp").write_text(text)
+        (tmp_path / f"{name}.log").write_text(f"log of {name}")
+    logs = bf.run_jobs(tmp_path, jobs, reuse=True, free=lambda: 8)
+    assert list(logs) == ["b_run", "a_run"] and logs["a_run"] == "log of a_run"
 
 
 # ---------------------------------------------------------------- logs and files
@@ -319,3 +530,49 @@ def test_wake_deck_source_stepping_option():
     assert ".options method=trap klu noopiter gminsteps=0\n" in src
     assert plain.replace(".options method=trap klu\n", "") == \
         src.replace(".options method=trap klu noopiter gminsteps=0\n", "")
+
+
+def _made_run(folder, name, text="deck\n"):
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.log").write_text(f"log of {name}")
+    return name, text
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_lock_gate_runs_at_the_lock_point_once_known(tmp_path, early):
+    table = grid_table()
+    finder = bf.LockFinder(0.9)
+    whole = []
+
+    def whole_table():
+        whole.append(1)
+        return bf.lock_point(table, 0.9)
+    gate = bf.LockGate(finder, whole_table, 1)
+    if early:
+        feed(finder, table, [0.9, 1.1, 1.3, 0.7, 0.5])
+    made = []
+
+    def make(band, vint):
+        made.append((band, vint))
+        return _made_run(tmp_path, "wake_x")
+    tune = (*_made_run(tmp_path, "tune_x"), None, gate.tuning_ended)
+    logs = bf.run_jobs(tmp_path, [tune, gate.job(make), _made_run(tmp_path, "pfd_x")],
+                       reuse=True, free=lambda: 8)
+    assert list(logs) == ["tune_x", "wake_x", "pfd_x"] and logs["wake_x"] == "log of wake_x"
+    band, vint = bf.lock_point(table, 0.9)
+    assert made == [(band, pytest.approx(vint, abs=1e-12))]
+    assert gate.used[:2] == (band, pytest.approx(vint, abs=1e-12))
+    assert gate.used[2] == ("early" if early else "whole") and len(whole) == (0 if early else 1)
+
+
+def test_lock_gate_without_a_lock_point_fails_its_runs(tmp_path):
+    finder = bf.LockFinder(0.9)
+
+    def no_table():
+        raise bf.FitError("tune_x: No such file")
+    gate = bf.LockGate(finder, no_table, 1)
+    tune = (*_made_run(tmp_path, "tune_x"), None, gate.tuning_ended)
+    with pytest.raises(bf.FitError, match="No such file"):
+        bf.run_jobs(tmp_path, [tune, gate.job(lambda b, v: _made_run(tmp_path, "wake_x"))],
+                    reuse=True, free=lambda: 8)
+    assert isinstance(gate.error, bf.FitError) and gate.used is None

@@ -14,9 +14,10 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
               resistor node among them) from which every later run starts its operating-point
               solution (review L4).
   char_<c>    the oscillator as it sits in the loop (bias, vreg, ring_vco, four buffers with
-              20 fF): every band at vint = vmid, the band nearest 800 MHz there (the band
-              search's choice), three vint points in it on 800 MHz's side of vmid, then long
-              points at the interpolated vint with vp -/+ 50 mV there for Kvp: the behavioural
+              20 fF): every band at vint = vmid (char_<c>_scan0 and _scan1 side by side,
+              four bands each), the band nearest 800 MHz there (the band search's choice),
+              three vint points in it on 800 MHz's side of vmid, then long points at the
+              interpolated vint with vp -/+ 50 mV there for Kvp: the behavioural
               oscillator's fit and the first guess of the preset.
   op_<c>      pll_core's DC point in the state every closed run starts from (ring stopped,
               divider held, loop open, vint preset): the closed runs' starting guesses.
@@ -116,18 +117,20 @@ REFINE_TOL = 3e6         # char: the long point lies within this of 800 MHz (the
 REFINE_RUNS = 4
 DVP = 0.05               # vp steps for the proportional gain
 T_RING = 2e-9            # ring_on rises
-T_REL = 100.3e-9         # the divider is released; a closed run's first comparison is its
-                         # second edge (about 140 ns), so the ring's wake has settled by then
-                         # (ring_vco's two-phase wake and the 20 pF filter on vi_b: the
-                         # oscillator rose from 802 to 809 MHz over the first 120 ns after the
-                         # loop closed 38 ns after ring_on, drift_tt_a of the make lock run of
-                         # 13:18Z, schematic; it moved 0.2 MHz from 80 to 110 ns at tt, ss and
-                         # ff in align_<c> of the CI run of 94fde60)
+T_REL = 60.3e-9          # the divider is released; a closed run's first comparison is its
+                         # second edge (about 100 ns). The ring's wake (ring_vco's two-phase
+                         # start and the 20 pF filter on vi_b) has then settled to about 0.1 MHz:
+                         # with the loop open, drift_ff_a's deck (vint 0.9067 V, ff) ran 795.45,
+                         # 796.08, 796.41, 796.60, 796.73 MHz over 10 ns windows from 50 to 100
+                         # ns; the drift runs read their frequency over 160 ... 180 ns, where it
+                         # moves by under 0.05 MHz, and the step run's steady cycles come later.
+                         # (100.3 ns before: 40 ns more of every closed run, about 1.8 minutes a
+                         # run at ff, for no change the drift runs could see.)
 T_CAL = 20e-9            # the reference's one early pulse (rise; the PFD held in reset): a
                          # closed run measures its reference buffer's delay on it
 T_PAUSE = T_REL + (NDIV + 2) / FTARGET + 0.5e-9
-                         # a closed run halts here, after its divider's first edge (about 120
-                         # ns) and before the loop closes (about 130 ns), and places its
+                         # a closed run halts here, after its divider's first edge (about 80
+                         # ns) and before the loop closes (about 90 ns), and places its
                          # reference for a first comparison on the divider's second edge
 T_D1 = T_REL + (NDIV + 0.5) / FTARGET + 0.4e-9
                          # the settling run's behavioural divider: its first edge, about where
@@ -627,16 +630,19 @@ def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: fl
     sets = nodesets(state, "char") or {"vmid": 0.9, "vring": 1.45, "xvreg.fb": 0.9}
     body += nodeset_lines(sets)
     body += [".options method=trap klu"]
-    # the oscillator's output lands in osc.txt (segment_frequencies), vmid in osc_vmid.txt
+    # the oscillator's output lands in <name>_osc.txt (segment_frequencies), vmid in
+    # <name>_vmid.txt: runs side by side in one folder write files of their own
     body += control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.3g}", "v(lo_i_p)",
-                    first=state is not None, extra=["wrdata osc_vmid.txt v(vmid)"])
-    return "\n".join(body).replace(f"wrdata {name}.txt v(lo_i_p)", "wrdata osc.txt v(lo_i_p)") + "\n"
+                    first=state is not None, extra=[f"wrdata {name}_vmid.txt v(vmid)"])
+    return "\n".join(body).replace(f"wrdata {name}.txt v(lo_i_p)",
+                                   f"wrdata {name}_osc.txt v(lo_i_p)") + "\n"
 
 
-def segment_frequencies(folder: Path, n: int, t_seg: float, vdd: float) -> list[float]:
-    """Mean frequency of lo_i_p in each segment, from 3 ns after its change to its end;
-    0 where a segment holds fewer than three edges (too slow, or stopped)."""
-    data = pm.read_wrdata(folder / "osc.txt", ["lo_i_p"])
+def segment_frequencies(folder: Path, name: str, n: int, t_seg: float, vdd: float) -> list[float]:
+    """Mean frequency of lo_i_p in each segment of run `name` (<name>_osc.txt), from 3 ns after
+    its change to its end; 0 where a segment holds fewer than three edges (too slow, or
+    stopped)."""
+    data = pm.read_wrdata(folder / f"{name}_osc.txt", ["lo_i_p"])
     edges = crossings_of(data, "lo_i_p", vdd)
     out = []
     for i in range(n):
@@ -647,15 +653,22 @@ def segment_frequencies(folder: Path, n: int, t_seg: float, vdd: float) -> list[
 
 
 def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
-    """char_<c>_scan and char_<c>_band: every band at vint = vmid, the band nearest 800 MHz
+    """char_<c>_scan0, _scan1 and char_<c>_band: every band at vint = vmid, the band nearest 800 MHz
     there (the band search's choice), three vint points in it on 800 MHz's side of vmid; the
     quadratic through them gives vint0 (its 800 MHz point) and Kvi there."""
     vdd = env["vdd"]
     c = env["corner"]
-    scan = [{"band": b, "vint": VMID} for b in range(8)]
-    run_ngspice(folder, f"char_{c}_scan", char_deck(env, f"char_{c}_scan", scan, SCAN_SEG, TMAX, state),
-                vdd if state else None)
-    f_scan = segment_frequencies(folder, 8, SCAN_SEG, vdd)
+    # the scan as two runs side by side, four bands each (one run of eight took 3.6 minutes at
+    # ff; each segment's frequency is read after its own change, so the split moves no figure)
+    halves = [[{"band": b, "vint": VMID} for b in range(k, k + 4)] for k in (0, 4)]
+
+    def scan_half(k):
+        name = f"char_{c}_scan{k}"
+        run_ngspice(folder, name, char_deck(env, name, halves[k], SCAN_SEG, TMAX, state),
+                    vdd if state else None)
+        return segment_frequencies(folder, name, 4, SCAN_SEG, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f_scan = [f for part in pool.map(scan_half, (0, 1)) for f in part]
     if max(f_scan) <= 0:
         raise BenchError("characterisation: the oscillator did not run in any band")
     band = min(range(8), key=lambda b: abs(f_scan[b] - FTARGET) if f_scan[b] > 0 else 1e30)
@@ -665,7 +678,7 @@ def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
     pts = [{"band": band, "vint": float(v)} for v in v3]
     run_ngspice(folder, f"char_{c}_band", char_deck(env, f"char_{c}_band", pts, BAND_SEG, TMAX, state),
                 vdd if state else None)
-    f3 = np.array(segment_frequencies(folder, 3, BAND_SEG, vdd))
+    f3 = np.array(segment_frequencies(folder, f"char_{c}_band", 3, BAND_SEG, vdd))
     if np.any(f3 <= 0) or np.any(np.diff(f3) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vint: {f3 / 1e6} MHz")
     coef = np.polyfit(v3, f3, 2)
@@ -695,10 +708,10 @@ def char_refine(env: dict, folder: Path, ch: dict, state: dict | None = None) ->
         run_ngspice(folder, f"char_{c}_refine{i}",
                     char_deck(env, f"char_{c}_refine{i}", segs, 25e-9, 20e-12, state),
                     vdd if state else None)
-        f_ref, f_lo, f_hi = segment_frequencies(folder, 3, 25e-9, vdd)
+        f_ref, f_lo, f_hi = segment_frequencies(folder, f"char_{c}_refine{i}", 3, 25e-9, vdd)
         if min(f_ref, f_lo, f_hi) <= 0:
             raise BenchError(f"characterisation: no frequency at vint {vint:.4f} V")
-        data = pm.read_wrdata(folder / "osc_vmid.txt", ["vmid"])
+        data = pm.read_wrdata(folder / f"char_{c}_refine{i}_vmid.txt", ["vmid"])
         seg0 = (data["time"] > 38e-9) & (data["time"] < 60e-9)
         vmid = float(np.mean(data["vmid"][seg0]))
         kvp = (f_hi - f_lo) / (2 * DVP)
@@ -1341,9 +1354,9 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
              f"current or a node outside the rails"]
     ramp_state = state = r["state"]
     ch = char_band(env, folder, state)
-    closed_state, moved = settled_overlay(state, folder / f"char_{c}_scan_first.txt", env["vdd"],
-                                          f"char_{c}_scan")
-    notes.append(f"# run char_{c}_scan: its operating point gives the later runs' guesses for "
+    closed_state, moved = settled_overlay(state, folder / f"char_{c}_scan0_first.txt", env["vdd"],
+                                          f"char_{c}_scan0")
+    notes.append(f"# run char_{c}_scan0: its operating point gives the later runs' guesses for "
                  f"the bias, regulator, vmid and vring ({moved} nodes; the ramp's 3 us leave the "
                  f"bias's filtered taps part-way up)")
     # pll_core's own DC point in the closed runs' starting state (their guesses), beside the

@@ -26,8 +26,8 @@ def test_segment_frequencies_in_order(tmp_path, freqs):
     f = np.where(t < 35e-9 + t_seg, freqs[0], freqs[1])
     phase = np.cumsum(f) * 2e-12
     v = np.where(phase % 1.0 < 0.5, 1.8, 0.0)
-    write_wrdata(tmp_path / "osc.txt", t, [v])
-    got = loop.segment_frequencies(tmp_path, 2, t_seg, 1.8)
+    write_wrdata(tmp_path / "char_tt_band_osc.txt", t, [v])
+    got = loop.segment_frequencies(tmp_path, "char_tt_band", 2, t_seg, 1.8)
     assert got[0] == pytest.approx(freqs[0], rel=2e-3)
     assert got[1] == pytest.approx(freqs[1], rel=2e-3)
 
@@ -35,14 +35,14 @@ def test_segment_frequencies_in_order(tmp_path, freqs):
 def test_segment_frequencies_stopped_segment_is_zero(tmp_path):
     t = np.arange(0, 75e-9, 2e-12)
     v = np.where(t < 55e-9, square(t, 800e6), 0.0)
-    write_wrdata(tmp_path / "osc.txt", t, [v])
-    got = loop.segment_frequencies(tmp_path, 2, 20e-9, 1.8)
+    write_wrdata(tmp_path / "char_tt_band_osc.txt", t, [v])
+    got = loop.segment_frequencies(tmp_path, "char_tt_band", 2, 20e-9, 1.8)
     assert got[0] == pytest.approx(800e6, rel=2e-3) and got[1] == 0.0
 
 
 def test_segment_frequencies_missing_output_fails(tmp_path):
     with pytest.raises(pm.MeasureError):
-        loop.segment_frequencies(tmp_path, 1, 20e-9, 1.8)
+        loop.segment_frequencies(tmp_path, "char_tt_band", 1, 20e-9, 1.8)
 
 
 def test_comparisons_sign_and_start():

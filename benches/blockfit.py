@@ -75,7 +75,8 @@ against time from each change.
 
 A failed simulation or a figure that cannot be measured raises FitError (the CLI exits 1).
 The runs go through pm.run_when_free (one always, more only while a core is idle) at the
-background priority (lp.BACKGROUND_NICE), in one list, the longest first: the five tuning runs,
+background priority (lp.BACKGROUND_NICE; the jitter corner's fit at the normal one, fit's
+`nice`), in one list, the longest first: the five tuning runs,
 wake and the sixth tuning point, pumps and fmax, hold and ctl, pfd, div and filter. The runs at
 the lock point (wake, sixth tuning point, hold, ctl: LockGate) start as soon as the tuning runs'
 first points give the lock point (LockFinder), and the other runs then wait for them to take an
@@ -905,6 +906,10 @@ POLL = 2.0             # s between looks for an idle core (as pm.run_when_free)
 
 
 _RUNNING = [0]                 # this process's ngspice runs now going (run_deck)
+# the runs' priority (fit's `nice`): the background (lp.BACKGROUND_NICE) where no chain of runs
+# waits for the fit; the jitter corner's fit runs at the normal priority, since the jitter's own
+# chain of runs (about 25 CPU-minutes, one after another) starts only once that fit has ended
+_NICE = [lp.BACKGROUND_NICE]
 _RUNNING_LOCK = threading.Lock()
 
 
@@ -914,14 +919,15 @@ def running() -> int:
 
 
 def run_deck(folder: Path, name: str, text: str, parts: list | None = None) -> str:
-    """One ngspice run (lp.run_ngspice) at the background priority (lp.BACKGROUND_NICE: no
-    closed-loop run waits for the model bench's runs); parts as lp.run_ngspice's. In the fmax
+    """One ngspice run (lp.run_ngspice) at the fit's priority (_NICE: the background,
+    lp.BACKGROUND_NICE, unless the fit was asked for the normal one); parts as
+    lp.run_ngspice's. In the fmax
     run, the measures that a failing clock frequency leaves without a crossing (t1, t2, t5)
     may fail, and nothing else."""
     with _RUNNING_LOCK:
         _RUNNING[0] += 1
     try:
-        return lp.run_ngspice(folder, name, text, parts=parts, nice=lp.BACKGROUND_NICE)
+        return lp.run_ngspice(folder, name, text, parts=parts, nice=_NICE[0])
     except lp.BenchError as exc:
         log_path = folder / f"{name}.log"
         if not name.startswith("fmax_") or not log_path.exists():
@@ -1325,10 +1331,13 @@ def lock_makers(env: dict, n: dict) -> list:
             lambda band, v: (n["ctl"], ctl_deck(env, n["ctl"], band, v))]
 
 
-def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
+def fit(env: dict, folder: Path, report=print, reuse: bool = False,
+        nice: int = lp.BACKGROUND_NICE) -> dict:
     """Runs every block bench at env's corner in folder and returns the loop parameters;
     `report` gets one summary line per bench (`# run <name> ...`) as each is measured. With
-    reuse, runs already in folder from the same decks are measured again, not rerun."""
+    reuse, runs already in folder from the same decks are measured again, not rerun. `nice`:
+    the runs' priority (the background unless a chain of runs waits for this fit)."""
+    _NICE[0] = nice
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
@@ -1340,7 +1349,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False) -> dict:
     ramp_name = f"ramp_{env['corner']}"
     reused = (folder / f"{ramp_name}_all.txt").exists() and reuse
     try:
-        ramp = lp.ramp(env, folder, nice=lp.BACKGROUND_NICE) if not reused else None
+        ramp = lp.ramp(env, folder, nice=nice) if not reused else None
     except lp.BenchError as exc:
         raise FitError(str(exc)) from exc
     if ramp is not None:

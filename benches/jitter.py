@@ -68,7 +68,9 @@ import pllmeas as pm  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-BACKGROUND_NICE = 10       # as benches/loop.py's: the run's priority (no chain waits for it)
+BACKGROUND_NICE = 10       # as benches/loop.py's: the runs' priority where no chain waits for them
+NICE = [BACKGROUND_NICE]   # the runs' priority: the model bench sets the normal one (0), since in a
+                           # sign-off run the jitter's chain of runs is the last to end
 KB = 1.380649e-23
 F0 = 800e6                 # output frequency of the row (N = 16)
 FREF = 50e6
@@ -145,10 +147,10 @@ def run_ngspice(folder: Path, name: str, text: str) -> str:
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        # at the background priority, as the model bench's other runs (benches/loop.py
-        # BACKGROUND_NICE): no chain of runs waits for the jitter estimate
+        # at NICE's priority (the background by default; the model bench sets the normal one)
+        nice = NICE[0]
         res = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                             text=True, preexec_fn=lambda: os.nice(BACKGROUND_NICE))
+                             text=True, preexec_fn=(lambda: os.nice(nice)) if nice else None)
     except FileNotFoundError as exc:
         raise JitterError("ngspice is not on PATH") from exc
     log = res.stdout + res.stderr

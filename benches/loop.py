@@ -59,6 +59,7 @@ import argparse
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -79,10 +80,21 @@ VMID = 0.9               # the bias's vmid (docs/blocks.md): band search presets
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (the lock rows' definition)
 CYCLES = 50              # full run: comparisons after the loop closes
 HOLD_WINDOW = 32         # full run: cycles at the end over which spur, count and power are taken
-SETTLE_CYCLES = (150, 300)  # settling run: one run of 300 cycles that halts after 150 and ends
-                         # there if settled (the integral zero's tail, about 40 cycles a time
-                         # constant, sets them; two runs of 150 and then 300 cost 10 minutes
-                         # more at ss, CI run of 854653a)
+SETTLE_CYCLES = (150, 300, 450)
+                         # settling run: one run of 450 cycles that halts after 150 and 300 and
+                         # ends at the first of them that has settled (the integral zero's
+                         # tail, about 40 cycles a time constant, sets them; two runs of 150
+                         # and then 300 cost 10 minutes more at ss, CI run of 854653a). At ss
+                         # the loop rings down slowly: settle_ss of the CI run of f42348d had
+                         # not settled at 300 (the means of its last five windows of 16 cycles
+                         # 32.5, 31.4, 33.2, 34.9, 36.4 ps, the last window's slope 0.10 ps a
+                         # cycle), so a third stage follows there
+PRESET_AT = 300          # where the settling run has not settled by this many cycles, the step
+                         # run takes its preset (the offset and vp over the last window) from
+                         # here and starts beside the settling run's last stage: the offset
+                         # moves by a few ps after it (above), well inside the step run's
+                         # start tolerance, and the settling run's last stage then costs no
+                         # time on the bench's longest chain
 SETTLE_WINDOW = 16       # settled: the mean error over the last 16 cycles ...
 SETTLE_TOL = 3e-12       # ... moves by less than this from the 16 before, and ...
 SETTLE_SLOPE = 0.1e-12   # ... the last 16 errors' least-squares slope is under this a cycle
@@ -958,8 +970,9 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
                vp0=None, state=None, part_cycles=None, enough=None, progress=None, nice=0):
     """A closed-loop run whose first comparison is the reference edge at t_first (the source's
     edge; the detector sees it a kit buffer later). The loop closes half a period before.
-    With part_cycles and enough(data): the run also writes its first part_cycles comparisons
-    (<name>_<part_cycles>.txt) and ends there where enough says so. With progress(data): the
+    With part_cycles (a count, or several in ascending order) and enough(data, count): the run
+    also writes its first count comparisons (<name>_<count>.txt) and ends there where enough
+    says so. With progress(data): the
     run also writes its data every PROGRESS_EVERY comparisons and progress is called with it
     as the run goes (make lock's progress lines). Returns the data, or with part_cycles (data,
     the number of comparisons run for)."""
@@ -967,10 +980,19 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
              for k in range(-1, cycles + 1)]
     t_stop = rises[-1] + 3e-9
     parts, asks = [], []
-    if part_cycles is not None:
-        part_name = f"{name}_{part_cycles}"
-        parts.append((rises[part_cycles + 1] + 3e-9, part_name))
-        asks.append((part_name, lambda path: enough(pm.read_wrdata(path, PROBES))))
+    stages = [] if part_cycles is None else (
+        [part_cycles] if isinstance(part_cycles, int) else list(part_cycles))
+    ended_at = []                        # the part where enough ended the run
+
+    def ask_enough(path, k):
+        if enough(pm.read_wrdata(path, PROBES), k):
+            ended_at.append(k)
+            return True
+        return False
+    for k_part in stages:
+        part_name = f"{name}_{k_part}"
+        parts.append((rises[k_part + 1] + 3e-9, part_name))
+        asks.append((part_name, lambda path, k=k_part: ask_enough(path, k)))
     if progress is not None:
         for k in range(PROGRESS_EVERY, cycles, PROGRESS_EVERY):
             part_name = f"{name}_at{k}"
@@ -981,14 +1003,14 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
     run_ngspice(folder, name, loop_deck(env, name, band, vint0, rises, t_first - TREF / 2,
                                         t_stop, behavioural, vp0=vp0, state=state, parts=parts),
                 env["vdd"], ("xosc.ph",) if behavioural else (), parts=asks, nice=nice)
-    if (folder / f"{name}.txt").exists():
-        data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
-        if progress is not None:
-            progress(data)
-        return (data, cycles) if part_cycles is not None else data
-    if part_cycles is None:
+    if ended_at:
+        return pm.read_wrdata(folder / f"{name}_{ended_at[0]}.txt", PROBES), ended_at[0]
+    if not (folder / f"{name}.txt").exists():
         raise BenchError(f"{name}: ended without its data")
-    return pm.read_wrdata(folder / f"{name}_{part_cycles}.txt", PROBES), part_cycles
+    data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
+    if progress is not None:
+        progress(data)
+    return (data, cycles) if part_cycles is not None else data
 
 
 def settled(err, window: int = SETTLE_WINDOW, tol: float = SETTLE_TOL,
@@ -1025,10 +1047,12 @@ def errors_line(err) -> str:
     return " ".join("nan" if np.isnan(e) else f"{e * 1e12:.0f}" for e in err)
 
 
-def settle_run(env, folder, ch, state=None) -> dict:
+def settle_run(env, folder, ch, state=None, on_preset=None) -> dict:
     """The settling run (pll_loop on transistors, oscillator side behavioural), started like
-    the full run with a first error of over 1 ns, run until settled: SETTLE_CYCLES[1] cycles,
-    ended after SETTLE_CYCLES[0] where those have settled."""
+    the full run with a first error of over 1 ns, run until settled: SETTLE_CYCLES[-1] cycles,
+    ended after the first of the earlier counts where those have settled. on_preset(summary),
+    if given, is called at PRESET_AT cycles where the run has not settled by then (the run goes
+    on): the summary of its cycles so far (as the returned one), for the step run's preset."""
     c = env["corner"]
     vdd = env["vdd"]
     beh = {"fc": ch["f_ref"], "vc": ch["vint"], "k1": ch["kvi"], "k2": float(ch["coef"][0]),
@@ -1040,23 +1064,30 @@ def settle_run(env, folder, ch, state=None) -> dict:
     beh["ph0"] = NDIV - ch["f_ref"] * T_D1
     t_first = T_D1 - FIRST_ERROR - REF_BUFFER
     name = f"settle_{c}"
-    short, full = SETTLE_CYCLES
+    stages, full = SETTLE_CYCLES[:-1], SETTLE_CYCLES[-1]
 
-    def has_settled(data: dict) -> bool:
+    def enough(data: dict, k: int) -> bool:
         ref, err = comparisons(data, vdd, t_first)
         try:
-            return ref.size >= short and settled(err)[0]
+            ok = ref.size >= k and settled(err)[0]
         except pm.MeasureError:
-            return False      # too few comparisons to tell: the run goes on to its end
-    # one run of the longer length, which halts after the shorter and ends there if settled
+            ok = False        # too few comparisons to tell: the run goes on
+        if not ok and k == PRESET_AT and on_preset is not None:
+            on_preset(settle_summary(f"{name} (its first {k} cycles)", data, vdd, t_first, k))
+        return ok
     data, cycles = run_closed(env, folder, name, ch["band"], vint, t_first, full, beh,
-                              state=state, part_cycles=short, enough=has_settled)
+                              state=state, part_cycles=stages, enough=enough)
+    label = name if cycles == full else f"{name} (its first {cycles} cycles)"
+    return settle_summary(label, data, vdd, t_first, cycles)
+
+
+def settle_summary(name: str, data: dict, vdd: float, t_first: float, cycles: int) -> dict:
+    """A settling run's figures from its data up to `cycles` comparisons: whether settled, the
+    offset and vp's mean over the last window, the locked cycles and the correction."""
     ref, err = comparisons(data, vdd, t_first)
     if ref.size < cycles:
         raise BenchError(f"{name}: only {ref.size} comparisons")
     ok, drift = settled(err)
-    if cycles == short:
-        name = f"{name} (its first {short} cycles)"
     win = ref[-SETTLE_WINDOW - 1:]
     vp_mean = pm.window_mean(data["time"], data["vp"], win[0], win[-1])
     return {"name": name, "err": err, "settled": ok, "drift_s": drift,
@@ -1236,10 +1267,23 @@ def two_run_form(env, folder, ch, state=None):
     # side (the drift runs' frequencies take the settled vp's correction afterwards, and their
     # reference is placed for a first error near zero instead of the settled offset, tens of
     # ps, which moves their frequency by far less than the secant's resolution)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # where the settling run has not settled by PRESET_AT cycles, the step run takes its preset
+    # from there and runs beside the settling run's last stage
+    early, early_ready = [], threading.Event()
+
+    def on_preset(summary):
+        early.append(summary)
+        early_ready.set()
+    with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = drift_runs(env, folder, ch, state, pool)
-        s = settle_run(env, folder, ch, state)
+        settle_job = pool.submit(settle_run, env, folder, ch, state, on_preset)
+        settle_job.add_done_callback(lambda _: early_ready.set())
         runs = [j.result() for j in jobs]
+        early_ready.wait()
+        lock = early[0] if early else settle_job.result()
+        pre = preset_from_drift(ch, runs, lock)
+        st = step_run(env, folder, pre, state)
+        s = settle_job.result()
     notes = settle_notes(s, c)
     fig, src = {"locked_cycles": s["locked_cycles"]}, {"locked_cycles": s["name"]}
     if s["settled"]:
@@ -1250,9 +1294,11 @@ def two_run_form(env, folder, ch, state=None):
     # two drift runs, as the full form: with one, the first divider edge's move with vint is
     # only estimated from the characterisation's slope, and step_ff started 54 ps off the
     # settled offset (CI run of d60772e, 19:13Z); with two it is measured
-    pre = preset_from_drift(ch, runs, s)
+    if early:
+        notes.append(f"# {lock['name']} had not settled: the step run's preset took its offset "
+                     f"({lock['offset_s'] * 1e12:.1f} ps) and vp ({lock['vp']:.5f} V) from its last "
+                     f"{SETTLE_WINDOW} cycles there, and ran beside the settling run's last stage")
     notes += drift_notes(pre)
-    st = step_run(env, folder, pre, state)
     notes += [f"# run {st['run']} (transistors, {pm.netlist_source()}): started from band {st['band']}, trim "
               f"{st['trim']}, vint {st['vint_v']:.5f} V, vp {st['vp_v']:.5f} V; first error "
               f"{st['first_error_s'] * 1e12:.0f} ps against the settled offset "

@@ -60,19 +60,21 @@ class PllBenchError(RuntimeError):
     pass
 
 
-def run_fit(env: dict, folder: Path) -> tuple[dict, list[str]]:
+def run_fit(env: dict, folder: Path, nice: int = lb.BACKGROUND_NICE) -> tuple[dict, list[str]]:
     """The block benches and the fit in their own folder; returns the parameters and what
     the fit printed (kept, so that a fit beside the loop's runs does not interleave)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     lines: list[str] = []
-    params = blockfit.fit(dict(env, dir=folder), folder, report=lines.append)
+    params = blockfit.fit(dict(env, dir=folder), folder, report=lines.append, nice=nice)
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     return params, lines
 
 
-def jitter_800(env: dict, folder: Path, p: Params, rows: dict) -> tuple[float, list[str]]:
+def jitter_800(env: dict, folder: Path, p: Params, rows: dict,
+               nice: int = lb.BACKGROUND_NICE) -> tuple[float, list[str]]:
     import jitter  # noqa: E402  (ngspice decks of its own; imported only where it runs)
+    jitter.NICE[0] = nice
     kept = rows["kept"][N_JITTER]
     case = next(c for c in rows["table"] if c["ndiv"] == N_JITTER and c["kept"])
     lv = loop_values(p, kept["band"], N_JITTER, case["vint"], case["code"])
@@ -91,10 +93,19 @@ def jitter_800(env: dict, folder: Path, p: Params, rows: dict) -> tuple[float, l
     return float(res["jitter_rms_ps"]), lines
 
 
+def jitter_corner(env: dict) -> bool:
+    return env["corner"] == "tt" and (math.isnan(env["temp"]) or abs(env["temp"] - TYPICAL_TEMP) < 0.5)
+
+
 def model_bench(env: dict) -> int:
     folder = env["dir"]
     c = env["corner"]
-    params, lines = run_fit(env, folder / "blockfit")
+    # at the jitter's corner the fit and the jitter's runs go at the normal priority: the
+    # jitter's chain of runs (about 25 CPU-minutes) starts only once the fit has ended, and at
+    # the background priority beside the loop benches it was the sign-off's last to end (CI
+    # run of f42348d: the tt fit ended 42 minutes in, its isf run about 70)
+    at_jitter_corner = jitter_corner(env)
+    params, lines = run_fit(env, folder / "blockfit", nice=0 if at_jitter_corner else lb.BACKGROUND_NICE)
     print("\n".join(lines))
     p = Params.from_dict(params)
     rows = model_rows(p, wake=True)
@@ -103,8 +114,8 @@ def model_bench(env: dict) -> int:
           f"blockfit_{c} (runs {', '.join(p.runs)})")
     for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "wake_relock_us"):
         print(f"{k} = {rows[k]:.6g}")
-    if c == "tt" and (math.isnan(env["temp"]) or abs(env["temp"] - TYPICAL_TEMP) < 0.5):
-        jit, jlines = jitter_800(env, folder / "jitter", p, rows)
+    if at_jitter_corner:
+        jit, jlines = jitter_800(env, folder / "jitter", p, rows, nice=0)
         print("\n".join(jlines))
         print("# jitter_rms_ps: source model estimate from .noise and the impulse sensitivity "
               "function (transient devices are silent in ngspice), closed-loop shaping from the "

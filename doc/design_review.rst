@@ -2,10 +2,14 @@ Design review table
 ===================
 
 The project's one review table: each finding of the reviews of the plan (R1 … R8, the two
-cases of the second review of the plan) and of the first loop on transistors (L1 … L7), what
-it changed, and the test, bench or run that answers it. Runs are named as the benches print
-them; figures say whether they come from the model or the transistor schematic (nothing is
-drawn yet). What is not met or not built stands in ``signoff/pending`` with its reason.
+cases of the second review of the plan), of the first loop on transistors (L1 … L7) and of the
+loop on the drawn core (M1 … M3), what it changed, and the test, bench or run that answers it.
+Runs are named as the benches print them; figures say whether they come from the model, the
+transistor schematic, or the extracted layout. The ring core (four ring cells, eight band
+banks) is drawn (``docs/layout.md``) and every transistor bench simulates its extraction; every
+other block is simulated from its schematic. Where a state below gives a schematic figure, it
+is the figure of its time, before the core was drawn. What is not met or not built stands in
+``signoff/pending`` with its reason.
 
 First review of the plan
 ------------------------
@@ -31,7 +35,7 @@ First review of the plan
        the DAC)
      - logic bench cases cold start N = 8, 12, 16 (band and trim equal to ``model/cal.py`` on
        the same counts); model rows after the logic's trim at every corner
-     - built and checked bit for bit (logic bench, 0 failures); the DAC's range falls short at the ends (ff N = 8, ss N = 16): pending
+     - built and checked bit for bit (logic bench, 0 failures); a trim outside the DAC clamps the code, closes the loop and sets ``trim_sat`` (M2); the DAC's range falls short at the ends (ff N = 8, ss N = 16): bandwidth rows pending, their cause is M1
    * - R3 VCO range margin at ss 125 °C, ff −40 °C and after extraction
      - band plan from measured tuning curves, 12 fF estimated wire on each ring node
      - rows vco_low_end, vco_high_end, vco_high_end_cold, band_overlap (vco bench)
@@ -67,7 +71,10 @@ First review of the plan
      - ``make lock`` records the full form; CI's loop bench uses the specification's two-run
        form where the full form takes over 30 minutes a corner
      - ``docs/runs/lock_tt.txt`` (run time), the README's CI time
-     - the full form takes 67 … 83 min at tt (docs/runs/lock_tt.txt): CI uses the two-run form; the loop bench takes 50 … 65 min a corner beside the other benches, with the model's fit for the step comparison started beside its closed runs, once the characterisation is done; CI's time is in the README
+     - the full form takes 60 min 25 s at tt (``make lock``, run full_tt of the loop bench of
+       commit 133d3ba, 36 of 50 cycles locked; ``docs/runs/lock_tt.txt``), over the 30 minutes a
+       corner, so CI's loop bench uses the two-run form; CI's time and where it goes are in the
+       README (@@CI_R8@@)
 
 Second review of the plan (cases)
 ---------------------------------
@@ -119,18 +126,22 @@ Review of the first loop on transistors
    * - L3 the step run is not started in lock; the full lock does not hold
      - the step and full runs are preset from the closed loop's own drift (short closed runs,
        a secant on vint, vp from the settled mean); the first error is printed; 16 steady
-       cycles before the step
+       cycles before the step; every closed run halts after its divider's first edge and
+       places its own reference from its own divider and oscillator (``closed_run``), so no
+       run is placed from another's edges
      - step_<c>'s first error at every corner; ``make lock`` (``docs/runs/lock_tt.txt``)
-     - step runs start in lock at every corner (first error against the settled offset: tt 46 against 62 ps, ss 89 against 90 ps, ff 61 against 18 ps; loop bench runs of 17:54Z, 18:26Z and 17:58Z, schematic); ``make lock`` at tt holds 40 of 50 cycles, first error 1199 ps, no swing (run full_tt, 20:31Z, 83 min beside a CI run; ``docs/runs/lock_tt.txt``)
+     - step runs start in lock at every corner (@@CI_L3@@); ``make lock`` at tt holds 36 of 50
+       cycles, first error 1199 ps, no swing (run full_tt, 18:03Z, 60 min 25 s, loop bench of
+       commit 133d3ba, extracted core; ``docs/runs/lock_tt.txt``)
    * - L4 the ss loop stops on a solver artefact
      - every run starts from the node voltages of a supply ramp (ramp_<c>), with the bias,
        regulator and vring taken from the characterisation's solved point (the ramp's 3 µs
-       leave the bias's filters part-way up); the closed runs take their guesses from align's
-       solved point, so Newton starts on a solution; every run refuses an operating point in
+       leave the bias's filters part-way up); the closed runs take their guesses from op_<c>,
+       pll_core's own operating point in their starting state, so Newton starts on a solution; every run refuses an operating point in
        which a supply takes in current or a node lies outside the rails
        (``docs/failures/loop-ss-operating-point.md``)
      - every loop row printed at ss
-     - every loop row prints and is met at ss (two-run form, schematic, ``signoff sim`` of 18:26Z): 130 locked cycles, count 0, 49.8 %, −69.3 dBc, 90.3 ps, 5.38 mW
+     - every loop row prints and is met at ss (@@CI_L4@@)
    * - L5 the extracted ring may miss 800 MHz at ss
      - one ring cell drawn and extracted first (ratio 0.922 at ss 125 °C with the schematic bank
        and 12 fF nodes, 0.895 with the drawn bank: band 0's top near 830 MHz); the core then
@@ -162,3 +173,63 @@ Review of the first loop on transistors
      - ``benches/blocks/vreg_psr.sp``, ``benches/blocks/pfd_reset.sp``,
        ``benches/blocks/vreg_step.sp``
      - vreg ripple 0.22 mV tt, 0.29 mV ss, 0.82 mV ss −40 °C against 0.6 mV (pending); PFD pulse 151 … 249 ps at every corner; wake dip 1.9 … 6.0 mV (vreg_step) against 20 mV
+
+Review of the loop on the drawn core
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - finding
+     - built in
+     - answered by
+     - state
+   * - M1 vp rests at the bias's fixed vmid while vint roams 0.6 … 1.3 V, so Kvp/Kvi is near
+       the TGs' width ratio only where vint = vmid, and no DAC width covers the trim's need
+     - not built yet: the fix (Rp ∥ Cp returned to ``vint_buf``, a unity-gain copy of vint,
+       so that vp rests on vint; Ii about 0.67 ×; cp_prop's vdump follower with low-Vt loads;
+       the model and tuning tables with vp about vint) is later work. The cause that
+       ``docs/failures/trim-range.md`` gives (the large gate's share of the conductance, L7)
+       was wrong; the note says so
+     - bandwidth_low, bandwidth_high, phase_margin at every corner and in the ``_cold`` and
+       ``_hot`` rows (model bench)
+     - open: @@CI_M1@@
+   * - M2 a trim outside the DAC left the loop open while the rows judged it closed at the
+       clamped code
+     - ``rtl/gain_trim.sv`` and ``rtl/seq.sv``: a trim outside the DAC clamps the code, closes
+       the loop and sets ``trim_sat`` (STATUS bit 7, sticky, cleared by writing 1), cause code
+       kept, no cal_fail; cal_fail stays for no band, no divider clock and three failed
+       recalibrations. ``model/cal.py`` ``trim_code`` states the clamp once; ``model/rows.py``
+       judges the clamped loop and prints ``trim_saturated``
+     - logic bench cases "trim out of range" (the loop locked at the clamped code, trim_sat
+       set, cal_fail clear) and "trim below the DAC"; ``tests/test_gain_trim_rtl.py``;
+       ``tests/test_cal.py``
+     - built: the logic bench passes its 12 cases (@@CI_M2@@)
+   * - M3 the sign-off took 101 minutes of CI's 120 and reached that only by the model and
+       loop benches sharing one fit
+     - shared_fit removed; each bench runs only what its own rows need: the vco bench each
+       band's two ends and band 0's points around 800 MHz (18 runs a corner instead of 40), the
+       model bench the tuning tables in passes at fixed vp and the block values of the fit,
+       the loop bench its own characterisation, operating point and block runs for the
+       model's answer to its own step. Closed runs place their own reference (no align run);
+       shorter scan, band and drift runs; the divider released at 60 ns instead of 100 ns;
+       CI starts pll.toml's sign-off as soon as the core is drawn, with the tests beside it
+       at a lower priority, and prints every ngspice run's wall and CPU time
+       (``tools/ci_times.py``); ``docs/failures/ci-time.md``
+     - ``tests/test_bench_isolation.py`` (no bench's code reaches outside its own run folder,
+       with ``tests/cases/bench_reads_another_folder.py.txt`` as the case it must catch); the
+       README's CI table
+     - @@CI_M3@@
+   * - smaller items
+     - the phase-noise plot and its table come from the model bench's jitter run on the
+       extracted core (``make plots`` takes ``phase_noise_tt.png`` from the run folder);
+       ``docs/runs/lock_tt.txt`` says which loop bench made it; the settling run's late climb
+       at tt was a tolerance artefact (``docs/failures/settle-tt-late-climb.md``: at
+       reltol 1e-3 the last cycles climbed from 31 to 40 ps, at 1e-4 the error stays flat
+       at about 27 ps), so the settling run runs at reltol 1e-4 and calls itself settled only
+       with a flat last window; vp_b in standby and the ss lock point's distance from cp_int's
+       clamp are not taken further here; the netlists' comment histories are not yet moved
+       into ``docs/failures/``
+     - the jitter row's plot, ``docs/runs/lock_tt.txt``, settle_<c>
+     - @@CI_SMALL@@

@@ -597,3 +597,52 @@ def test_run_interactive_fails_on_a_bad_command_or_a_dead_run(tmp_path):
     with pytest.raises(loop.BenchError):
         loop.run_interactive(tmp_path, "rc2", bad, "tran 10p 60n 0 50p", "v(b)", 1.8,
                              [(10e-9, lambda p: None)])
+
+
+# ---- the settling run's stages: run_closed ends at the first stage its caller calls enough
+
+def _fake_closed_run(monkeypatch, tmp_path, end_at):
+    """run_closed with ngspice stood in: each stage's part file holds its stage count in every
+    probe, the whole run's file holds 999; a stale part file of a later stage lies in the
+    folder. Returns what run_closed returns and the stages its caller was asked about."""
+    t = np.array([0.0, 1e-9])
+    write_wrdata(tmp_path / "s_300.txt", t, [np.full(2, -1.0)] * len(loop.PROBES))  # stale
+
+    def fake_run(folder, name, text, vdd, skip=(), parts=None, nice=0):
+        for part_name, ask in parts:
+            k = int(part_name.rsplit("_", 1)[1])
+            write_wrdata(folder / f"{part_name}.txt", t, [np.full(2, float(k))] * len(loop.PROBES))
+            if ask(folder / f"{part_name}.txt"):
+                return ""
+        write_wrdata(folder / f"{name}.txt", t, [np.full(2, 999.0)] * len(loop.PROBES))
+        return ""
+    monkeypatch.setattr(loop, "run_ngspice", fake_run)
+    monkeypatch.setattr(loop, "loop_deck", lambda *a, **k: "")
+    asked = []
+
+    def enough(data, k):
+        asked.append(k)
+        assert data[loop.PROBES[0]][0] == k        # the stage's own data
+        return k == end_at
+    env = {"vdd": 1.8}
+    out = loop.run_closed(env, tmp_path, "s", 0, 0.9, 100e-9, 450, part_cycles=(150, 300),
+                          enough=enough)
+    return out, asked
+
+
+@pytest.mark.parametrize("end_at, stages_asked, cycles, value",
+                         [(150, [150], 150, 150.0), (300, [150, 300], 300, 300.0),
+                          (None, [150, 300], 450, 999.0)])
+def test_run_closed_ends_at_the_first_stage_called_enough(monkeypatch, tmp_path, end_at,
+                                                          stages_asked, cycles, value):
+    (data, n), asked = _fake_closed_run(monkeypatch, tmp_path, end_at)
+    assert asked == stages_asked and n == cycles
+    assert data[loop.PROBES[0]][0] == value
+
+
+def test_run_closed_without_its_data_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "run_ngspice", lambda *a, **k: "")
+    monkeypatch.setattr(loop, "loop_deck", lambda *a, **k: "")
+    with pytest.raises(loop.BenchError):
+        loop.run_closed({"vdd": 1.8}, tmp_path, "s", 0, 0.9, 100e-9, 450,
+                        part_cycles=(150, 300), enough=lambda d, k: False)

@@ -112,3 +112,13 @@ slope from the other run (as it is written to), and the secant took the pulled f
 slope 0.40 and 1.66 times the characterisation's, inside the guard of 1/3 … 3; the step runs
 started in lock all the same. Not yet mended: a drift run that begins beyond the lock limit
 should leave the secant to the other run and the characterisation's slope.
+
+**Mended (7):** every closed run (drift, step, full) now places its own reference: it runs
+with the loop open, halts after its own divider's first edge after the release (ngspice's pipe
+mode), measures its reference buffer's delay on an early pulse and the oscillator's period over
+its last edges, sets the reference source's and the loop switches' waveforms for the times
+still to come so that its first comparison falls on its divider's second edge with the error it
+aims at, and resumes (`benches/loop.py` `closed_run`, `placement`). No run is placed from
+another's edges, so no edge can cross the release between runs; the align run that gave the
+edges before is gone. A run whose divider gives more or less than one edge between the release
+and the halt stops with an error (`tests/test_loop_bench.py`).

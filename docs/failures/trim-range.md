@@ -49,3 +49,20 @@ moves every oscillator row. None of these is built yet.
 core extracted):** ss N = 16 needs 4.01 × (bandwidth 1.18 MHz at the DAC's top code), ss
 N = 15 now needs 3.12 × (1.55 MHz at the top code, the row met but the trim flags its code
 outside the DAC), ff N = 8 needs 0.37 × (3.00 MHz). The way out above is unchanged.
+
+**The cause above was wrong (third design review, M1).** vp rests at the bias's fixed vmid
+(Rp ∥ Cp returns to vmid) while vint roams from about 0.6 to 1.3 V over bands, channels and
+corners, so the small TG's overdrive differs from the large TG's by vint − vmid: Kvp/Kvi lies
+near the width ratio (0.22 … 0.25) only where vint = vmid. Within tt alone Kvp runs from 518
+MHz/V (N = 8, band 0) to 72 MHz/V (N = 16, band 6); at ss the gain is one-sided (−2.2 / +12.5
+MHz for ∓0.1 V at vint 1.256 V); at ss −40 °C it is 27 MHz/V at 800 MHz (the review's figures).
+The bank's small share of the range (the cause given above) is not what spreads the need; no
+DAC width of the kind tried in the three attempts answers it. The fix is to rest vp on vint: Rp
+∥ Cp returned to a unity-gain copy of vint at low impedance (`vint_buf`), with the model and the
+tuning tables stepping vp about vint. It is not built yet; the rows stay on `signoff/pending`.
+
+**A trim outside the DAC (review M2):** where the aim lies outside the DAC the logic now clamps
+the code to the nearer end, closes the loop and sets the sticky status bit trim_sat (no
+cal_fail); the model's rows judge that clamped loop and print the number of saturated cases
+(`model/rows.py` trim_saturated). Before, the sequencer took a trim miss to its fail state and
+gave no output at all for ss N = 15, 16 and ff N = 8.

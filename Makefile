@@ -14,7 +14,7 @@ test: setup            ## what CI runs: the tests and every sign-off configurati
 unit: setup            ## the project's own tests alone
 	$(PY) -m pytest -q tests
 
-lock: setup extract    ## the main job: the whole loop locking on transistors at tt (over 100 min),
+lock: setup extract    ## the main job: the whole loop locking on transistors at tt (about an hour),
 	bash tools/record_lock.sh $(CORNER)   # figures printed and recorded in docs/runs/
 
 loop: setup layout     ## the sign-off loop bench (its two-run form) at one corner

@@ -28,7 +28,7 @@ First review of the plan
        ctl_comp's pole
      - rows bandwidth_low, bandwidth_high, phase_margin (model bench, every corner);
        ``tests/test_model_linear.py``: a loop whose −3 dB bandwidth and margin are worked by hand
-     - bandwidth and margin rows printed at every corner by the model bench; bandwidth_high missed at ff (3.16 MHz, N = 8): pending, docs/failures/trim-range.md
+     - bandwidth and margin rows printed at every corner and at ss −40 °C and ff 125 °C by the model bench on the extracted core; bandwidth_low at ss (1.04 MHz), bandwidth_high at ff (3.03 MHz) and the ss −40 °C high-bandwidth and margin rows missed (clean-clone CI run of dadd327): pending, cause M1
    * - R2 the gain trim measures Kvp·Ip·Rp/N
      - cp_prop's calibration mode (Ip/4 into Rp); ``rtl/gain_trim.sv`` and ``model/cal.py``
        ``trim_code`` (512-cycle counts, the code computed for the channel's N, cal_fail outside
@@ -39,7 +39,7 @@ First review of the plan
    * - R3 VCO range margin at ss 125 °C, ff −40 °C and after extraction
      - band plan from measured tuning curves, 12 fF estimated wire on each ring node
      - rows vco_low_end, vco_high_end, vco_high_end_cold, band_overlap (vco bench)
-     - met at every corner on the schematic (vco bench): bottom 266 MHz at ff, top 894 MHz at ss 125 °C, 935 MHz at ss −40 °C; extraction later
+     - met at every corner on the extracted core (vco bench, clean-clone CI run of dadd327): bottom 220.6 MHz at ff, top 835.4 MHz at ss 125 °C, 848.6 MHz at ss −40 °C, overlap ≥ 97.8 % (on the schematic before: 266, 894, 935 MHz)
    * - R4 regulator headroom, supply ripple through vmid
      - vreg: a native NMOS follower with a vdd-referenced driver; vmid filtered and buffered;
        ``benches/blocks/vreg_psr.sp`` loads vmid with cp_prop's own Rp ∥ Cp, vp following vmid
@@ -51,7 +51,7 @@ First review of the plan
        div_rst_b on a rising ref edge, pfd_rst, cp_en, hold on the next falling edge)
      - wake row (model bench at ff 125 °C, wake and hold benches in ``benches/blockfit.py``);
        logic bench case "1 ms standby and wake, no loss-of-lock flag"
-     - wake met: 1.38 µs at ff 125 °C (model bench, CI run of 0d83d23); logic bench wake case passes
+     - wake met: 1.44 µs at ff 125 °C (model bench on the extracted core, clean-clone CI run of dadd327); logic bench wake case passes
    * - R6 lock detector sampling, standby
      - ``rtl/freq_count.sv``: free-running Gray counter on div with asynchronous reset, sampled
        on ref's falling edge; ``rtl/lock_det.sv``: 32 ± 1 accepted, frozen and masked in
@@ -74,7 +74,7 @@ First review of the plan
      - the full form takes 60 min 25 s at tt (``make lock``, run full_tt of the loop bench of
        commit 133d3ba, 36 of 50 cycles locked; ``docs/runs/lock_tt.txt``), over the 30 minutes a
        corner, so CI's loop bench uses the two-run form; CI's time and where it goes are in the
-       README (@@CI_R8@@)
+       README (clean-clone CI run of dadd327: 63 min 16 s in all, the loop bench's chain at ff 47.2 minutes)
 
 Second review of the plan (cases)
 ---------------------------------
@@ -118,11 +118,11 @@ Review of the first loop on transistors
        ``fo``) while the ring is stopped, so the restart shares no charge; the hold bench holds
        cint, ring_vco stopped and both parked pumps on vint
      - hold and wake benches in ``benches/blockfit.py``; wake row at ff 125 °C
-     - restart moves vint by +0.075 mV at tt and +0.141 mV at ff 125 °C (was −5.2 and −5.35 mV); droop over 1 ms plus start error 4.55 mV at ff 125 °C against 8 mV (CI run of 0d83d23: hold_ff125, wake_ff125); wake 1.38 µs
+     - restart moves vint by +0.075 mV at tt and +0.141 mV at ff 125 °C (was −5.2 and −5.35 mV); droop over 1 ms plus start error 4.56 mV at ff 125 °C against 8 mV (clean-clone CI run of dadd327: hold_ff125, wake_ff125, extracted core); wake 1.44 µs
    * - L2 ctl_comp alone spends the jitter budget
      - ctl_comp's devices at many times the area at the same W/L, a capacitor from vi_b to vring
      - jitter row with its table of contributions by source (model bench, tt)
-     - both ctl_comp copies 1.95 ps rms at tt (vi copy 1.90, vp copy 0.46 ps, smallest plate) against 2 ps; jitter 10.0 ps rms against 12 (stretch 9 missed: ring 6.2, vreg 5.3, bias 5.4 ps); jitter bench at tt, schematic
+     - both ctl_comp copies 1.66 ps rms at tt on the extracted core (vi copy 1.61, vp copy 0.40 ps, in quadrature) against 2 ps; jitter 9.10 ps rms against 12 (stretch 9 missed by 0.10 ps: ring 5.38, vreg 5.24, bias and vmid 4.81 ps); jitter bench at tt, clean-clone CI run of dadd327
    * - L3 the step run is not started in lock; the full lock does not hold
      - the step and full runs are preset from the closed loop's own drift (short closed runs,
        a secant on vint, vp from the settled mean); the first error is printed; 16 steady
@@ -130,7 +130,7 @@ Review of the first loop on transistors
        places its own reference from its own divider and oscillator (``closed_run``), so no
        run is placed from another's edges
      - step_<c>'s first error at every corner; ``make lock`` (``docs/runs/lock_tt.txt``)
-     - step runs start in lock at every corner (@@CI_L3@@); ``make lock`` at tt holds 36 of 50
+     - step runs start in lock at every corner (first error against the settled offset: tt 26 against 27 ps, ss 32 against 36 ps, ff 13 against 20 ps; clean-clone CI run of dadd327, extracted core); ``make lock`` at tt holds 36 of 50
        cycles, first error 1199 ps, no swing (run full_tt, 18:03Z, 60 min 25 s, loop bench of
        commit 133d3ba, extracted core; ``docs/runs/lock_tt.txt``)
    * - L4 the ss loop stops on a solver artefact
@@ -141,7 +141,7 @@ Review of the first loop on transistors
        which a supply takes in current or a node lies outside the rails
        (``docs/failures/loop-ss-operating-point.md``)
      - every loop row printed at ss
-     - every loop row prints and is met at ss (@@CI_L4@@)
+     - every loop row prints at ss (427 locked cycles, count 0, correction 44.8 %, −78.1 dBc, static phase error 38.4 ps (settled at 450 cycles), 5.44 mW, model agreement 8.4 %; clean-clone CI run of dadd327, extracted core)
    * - L5 the extracted ring may miss 800 MHz at ss
      - one ring cell drawn and extracted first (ratio 0.922 at ss 125 °C with the schematic bank
        and 12 fF nodes, 0.895 with the drawn bank: band 0's top near 830 MHz); the core then
@@ -158,14 +158,14 @@ Review of the first loop on transistors
      - the plan's Kvi budget is withdrawn; the settling run runs until settled and prints its
        last-window drift; noise and offsets budgeted at the measured gains
      - settle_<c> (drift printed); the model's rows with the gains fitted at each corner
-     - settle_<c> prints its last-window drift (ss 1.7 ps, ff 0.3 ps); a run that has not settled prints no static phase error; budget_kvi withdrawn
+     - settle_<c> prints its last-window drift and slope and runs in up to three stages (150, 300, 450 cycles) until settled (clean-clone CI run of dadd327: tt and ff settled at 150 cycles, ss at 450); a run that has not settled prints no static phase error; budget_kvi withdrawn
    * - L7 at ss the proportional gain collapses and the trim runs out
      - cp_prop's DAC re-centred: Ip = (3 + code) units, code 0 … 15, code 3 the nominal 64 µA;
        gains taken at the lock point (the trim runs with vint held where the loop locked); the
        vco bench prints Kvp at the 800 MHz lock point
      - bandwidth_low, bandwidth_high, phase_margin at every corner with the trim code of each
        case printed (model bench)
-     - DAC 0.5 … 3 × built; the model gives the Ip each kept band and channel needs: tt 0.58 … 1.78 ×, ss 0.73 … 2.96 ×, ff 0.36 … 1.17 ×: out of reach at ff N = 8 and (by quantisation) ss N = 16; pending with three attempts (docs/failures/trim-range.md)
+     - DAC 0.5 … 3 × built; the model's tables give the Ip each kept band and channel needs, out of reach at ff N = 8 (0.36 ×) and ss N = 15, 16 (3.4 ×, 4.6 ×) on the extracted core; L7's cause was wrong (M1); pending with three attempts (docs/failures/trim-range.md)
    * - smaller items
      - vreg_psr.sp loads vmid with cp_prop's Rp ∥ Cp; the regulator is named a native NMOS
        follower; ``pll_core`` split into ``pll_loop`` and ``pll_osc``; the PFD's shortest pulse
@@ -194,7 +194,7 @@ Review of the loop on the drawn core
        was wrong; the note says so
      - bandwidth_low, bandwidth_high, phase_margin at every corner and in the ``_cold`` and
        ``_hot`` rows (model bench)
-     - open: @@CI_M1@@
+     - open: bandwidth_low at ss 1.04 MHz (N = 16, 4.6 × needed), bandwidth_high at ff 3.03 MHz (N = 8, 0.36 × needed), bandwidth_high_cold 2.67 MHz and phase_margin_cold 51.3° at ss −40 °C (model bench, clean-clone CI run of dadd327): ``signoff/pending``
    * - M2 a trim outside the DAC left the loop open while the rows judged it closed at the
        clamped code
      - ``rtl/gain_trim.sv`` and ``rtl/seq.sv``: a trim outside the DAC clamps the code, closes
@@ -205,7 +205,7 @@ Review of the loop on the drawn core
      - logic bench cases "trim out of range" (the loop locked at the clamped code, trim_sat
        set, cal_fail clear) and "trim below the DAC"; ``tests/test_gain_trim_rtl.py``;
        ``tests/test_cal.py``
-     - built: the logic bench passes its 12 cases (@@CI_M2@@)
+     - built: the logic bench passes its 12 cases, the reset test among them (clean-clone CI run of dadd327); the model's tables count the clamped cases: 0 at tt, 2 at ss, 1 at ff, 2 at ss −40 °C, 0 at ff 125 °C
    * - M3 the sign-off took 101 minutes of CI's 120 and reached that only by the model and
        loop benches sharing one fit
      - shared_fit removed; each bench runs only what its own rows need: the vco bench each
@@ -220,7 +220,7 @@ Review of the loop on the drawn core
      - ``tests/test_bench_isolation.py`` (no bench's code reaches outside its own run folder,
        with ``tests/cases/bench_reads_another_folder.py.txt`` as the case it must catch); the
        README's CI table
-     - @@CI_M3@@
+     - the isolation test passes; the circuit fault aimed at the model bench (``tests/faults/cint_follower_gate_on_vint.patch``, wake row) is in ``signoff/pll.toml`` and caught, beside the logic fault; CI took 63 min 16 s on a clean clone (run of dadd327), over the 60 minutes aimed at: bound by its CPU (about 490 CPU-minutes on 8 cores), ``docs/failures/ci-time.md``; ``ci_time`` in ``signoff/pending``
    * - smaller items
      - the phase-noise plot and its table come from the model bench's jitter run on the
        extracted core (``make plots`` takes ``phase_noise_tt.png`` from the run folder);
@@ -232,4 +232,4 @@ Review of the loop on the drawn core
        clamp are not taken further here; the netlists' comment histories are not yet moved
        into ``docs/failures/``
      - the jitter row's plot, ``docs/runs/lock_tt.txt``, settle_<c>
-     - @@CI_SMALL@@
+     - phase-noise plot from the extracted core's run (jitter 9.10 ps, the plot's title names its runs); ``docs/runs/lock_tt.txt`` is of the loop bench of commit 133d3ba, after cp_int's follower was mended; settle_tt settles at 27.0 ps (clean-clone CI run of dadd327)

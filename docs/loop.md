@@ -4,7 +4,7 @@ The loop's components follow from the oscillator gains measured on the transisto
 (`benches/vco.sp` at tt, vp at rest, real bias and regulator), not from the plan's guesses.
 Since the ring core was drawn (`docs/layout.md`), every transistor bench simulates its
 extraction: the fitted loop per corner (`docs/loop_fitted.md`) and the README's vco, model and
-loop figures at every corner come from the extracted core (clean-clone CI run of d89661a); the
+loop figures at every corner come from the extracted core (clean-clone CI run of dadd327); the
 values in the table below are the design values, taken on the schematic, and the gains at the
 lock point moved with the drawing (tt Kvp 172, Kvi 1117 MHz/V at vint 1.053 V on the extracted
 core, vco bench, same CI run).

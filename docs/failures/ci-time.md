@@ -1,0 +1,73 @@
+# CI over the hour (review M3)
+
+**Seen:** the clean-clone CI run of d89661a took 101 min 31 s on this machine, reached only by
+the model and loop benches sharing one fit through a file in sign-off's output folder (removed:
+M3); the project's CI of commit c095f74, the first without the shared fit, passed in 4285 s
+(71 min 25 s).
+
+**Where the time goes** (every ngspice run's wall and CPU time, `tools/ci_times.py`, printed at
+the end of every CI run). In the clean-clone run of f42348d (20:52Z, 79 min 3 s in all; in its last
+twenty minutes a designer's short runs, about 8 CPU-minutes, ran beside it, three of them in
+its model folder at ff −40 °C) its own runs took about 492 CPU-minutes on 8 cores, so even a
+perfect packing needs about 61 minutes before the faults:
+
+| bench, corner | span (min) | CPU (min) | its longest runs (wall / CPU min) |
+|---|---|---|---|
+| loop ff | 51.3 | 74.3 | step_ff 33.4 / 33.1, settle_ff 12.0 / 10.5, drift_ff_a, _b 10.7, 11.1 / 9.1, 9.5 |
+| loop ss | 47.9 | 62.7 | step_ss 21.2 / 20.9, settle_ss 19.8 / 18.2 (300 cycles) |
+| loop tt | 40.6 | 57.3 | step_tt 22.9 / 22.8, settle_tt 11.5 / 9.9 |
+| model ff −40 °C | 69.3 | about 72 | six tuning runs of 7 … 11 CPU-minutes, wake_ff-40 8.7 |
+| model tt with the jitter | 73.0 | 60.5 | gain_tt 17.7 / 14.9, isf_tt 12.5 / 12.4 (after the fit, 42 minutes in) |
+| model ss −40 °C, ss, ff 125 °C | 55.1, 42.0, 64.2 | 39.0, 26.9, about 29 | tuning runs of 3 … 5 CPU-minutes |
+| vco tt, ss, ff, ss −40 °C | 9.7 … 17.3 | 45 | one deck a corner, started 41 … 48 minutes in (eight benches at a time) |
+| faults (the model bench at ff 125 °C, the logic bench) | 5.5 | 24 | the whole fit again at ff 125 °C |
+
+**Cause:** the sign-off is bound by its CPU, not by one chain. The loop bench's chain at ff
+(ramp, characterisation, settling and drift runs side by side, the step run of 16 steady and 10
+stepped cycles) takes 50 minutes; the model benches run at the background priority one run at a
+time while the loop's closed runs fill the cores, so their long runs come last (the jitter's
+chain of gain_tt and isf_tt, about 27 CPU-minutes one after the other, starts only once the tt
+fit has ended); the vco benches wait for a free slot (eight benches at a time); the faults follow
+the whole specification. At ff −40 °C every transistor run costs more: a tuning deck made 4 970
+time points in its first 80 ns at 9.5 Newton iterations a point, against 3 101 points at 4.7 at
+ff 125 °C (runs x_ff and x_ff_temp_125, the same deck to 80 ns).
+
+**What was done, with what it gave:**
+1. The shared fit removed (M3): each bench runs what its own rows need; the loop bench its own
+   characterisation, operating point and block runs for the model's answer to its own step
+   (about 5 CPU-minutes a corner), the vco bench 18 runs a corner instead of 40, the model bench
+   its tuning runs in passes at a fixed vp with settles and windows by corner.
+2. Closed runs place their own reference at their halt (no align run); scan and band segments
+   shortened; drift runs of four comparisons; pll_core's operating point beside the refine runs.
+3. Tried and dropped (commit 787c94d, back in 133d3ba): starting the step run at once from the
+   characterisation's estimate beside the drift runs and trimming its vint before its loop
+   closes through cint's own preset switches. The shortest pulse moved vint by about 1 mV and
+   injected charge, far above the 0.03 mV the step run needs, and the trim oscillated in
+   drift_ff_a/b.
+4. Tried and left (the solver): on drift_ff_a's deck to 195 ns, the largest step of 25 ps took
+   503 s (10 067 points, 5.3 iterations a point); 50 and 100 ps were slower (at 65 ns when 25 ps
+   had reached 138 ns: more rejected steps), 15 ps no faster, and the gear method 15 % slower at
+   tt (89 ns in 276 s) though 30 % faster at ff −40 °C on a tuning deck (40 ns: 72 s against
+   102 s, 4.3 against 9.3 iterations a point). Gear would move every tuning figure and was not
+   taken without the fit's checks run again on it.
+5. Commit f42348d: the closed runs release their divider at 60.3 ns instead of 100.3 ns (the
+   ring's wake has settled to about 0.1 MHz by the loop's close: `benches/loop.py` T_REL), and
+   the band scan runs as two runs of four bands side by side (char_ff_scan 143 s before, 99 s
+   after). The chain before the closed runs at ff took 5.9 minutes (6.7 before).
+6. Commit dadd327: the model bench at the jitter's corner (tt) fits and runs the jitter at the
+   normal priority, so that the jitter's chain starts earlier; the settling run gets a third
+   stage (450 cycles) beside the step run where it has not settled by 300 (settle_ss of the run
+   of f42348d had not, so static_phase_error went unprinted at ss and that run ended SIGNOFF
+   FAIL). Its clean-clone CI run (22:15Z, nothing else running): **63 min 16 s**, SIGNOFF OPEN
+   for pll.toml with both faults caught, 447 CPU-minutes in its ngspice runs. The jitter's chain
+   started 27 minutes in (42 before) and ended at 48; the loop bench's chain at ff took 47.2
+   minutes; settle_ss settled at 450 cycles (38.4 ps) beside step_ss, which took its preset at
+   300 (36.3 ps; first error 32 ps). The last to end were the model bench at ff −40 °C (55.6
+   minutes) and the vco bench at ff (56.3: it started at 45, when a slot freed), then the faults
+   (6.3 minutes, the whole fit at ff 125 °C again).
+
+**Not done (the levers left):** the model's tuning runs at ff −40 °C (about 60 CPU-minutes, the
+slow Newton convergence above); the wake and hold runs at the model corners whose rows do not
+use them (about 15 CPU-minutes: the wake row is judged at ff 125 °C alone); the vco bench's
+single deck a corner, which cannot start before a slot frees. The 60 minutes aimed at are not
+reached: `signoff/pending` (ci_time).

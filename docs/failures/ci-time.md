@@ -8,8 +8,8 @@ M3); the project's CI of commit c095f74, the first without the shared fit, passe
 **Where the time goes** (every ngspice run's wall and CPU time, `tools/ci_times.py`, printed at
 the end of every CI run). In the clean-clone run of f42348d (20:52Z, 79 min 3 s in all; in its last
 twenty minutes a designer's short runs, about 8 CPU-minutes, ran beside it, three of them in
-its model folder at ff −40 °C) its own runs took about 492 CPU-minutes on 8 cores, so even a
-perfect packing needs about 61 minutes before the faults:
+its model folder at ff −40 °C) its own runs took about 468 CPU-minutes on 8 cores before the
+faults and 24 in them, so even a perfect packing needs about 58 minutes before the faults:
 
 | bench, corner | span (min) | CPU (min) | its longest runs (wall / CPU min) |
 |---|---|---|---|
@@ -64,7 +64,9 @@ ff 125 °C (runs x_ff and x_ff_temp_125, the same deck to 80 ns).
    minutes; settle_ss settled at 450 cycles (38.4 ps) beside step_ss, which took its preset at
    300 (36.3 ps; first error 32 ps). The last to end were the model bench at ff −40 °C (55.6
    minutes) and the vco bench at ff (56.3: it started at 45, when a slot freed), then the faults
-   (6.3 minutes, the whole fit at ff 125 °C again).
+   (6.3 minutes, the whole fit at ff 125 °C again). Its runs before the faults took 416
+   CPU-minutes in 56.3 minutes, 7.4 of the 8 cores on average: a perfect packing would still
+   need 52 minutes, and 58 with the faults.
 
 **Not done (the levers left):** the model's tuning runs at ff −40 °C (about 60 CPU-minutes, the
 slow Newton convergence above); the wake and hold runs at the model corners whose rows do not

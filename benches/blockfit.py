@@ -76,8 +76,7 @@ against time from each change.
 A failed simulation or a figure that cannot be measured raises FitError (the CLI exits 1).
 The runs go through pm.run_when_free (one always, more only while a core is idle) at the
 background priority (lp.BACKGROUND_NICE; the jitter corner's fit at the normal one, fit's
-`nice`), in one list, the longest first: the five tuning runs,
-wake and the sixth tuning point, pumps and fmax, hold and ctl, pfd, div and filter. The runs at
+`nice`), in one list, the longest first: the five tuning runs, wake and the sixth tuning point, pumps and fmax, hold and ctl, pfd, div and filter. The runs at
 the lock point (wake, sixth tuning point, hold, ctl: LockGate) start as soon as the tuning runs'
 first points give the lock point (LockFinder), and the other runs then wait for them to take an
 idle core first; they stand after every tuning run in the list, so none waits on a run queued
@@ -921,9 +920,8 @@ def running() -> int:
 def run_deck(folder: Path, name: str, text: str, parts: list | None = None) -> str:
     """One ngspice run (lp.run_ngspice) at the fit's priority (_NICE: the background,
     lp.BACKGROUND_NICE, unless the fit was asked for the normal one); parts as
-    lp.run_ngspice's. In the fmax
-    run, the measures that a failing clock frequency leaves without a crossing (t1, t2, t5)
-    may fail, and nothing else."""
+    lp.run_ngspice's. In the fmax run, the measures that a failing clock frequency leaves
+    without a crossing (t1, t2, t5) may fail, and nothing else."""
     with _RUNNING_LOCK:
         _RUNNING[0] += 1
     try:

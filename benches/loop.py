@@ -135,9 +135,8 @@ T_REL = 60.3e-9          # the divider is released; a closed run's first compari
                          # with the loop open, drift_ff_a's deck (vint 0.9067 V, ff) ran 795.45,
                          # 796.08, 796.41, 796.60, 796.73 MHz over 10 ns windows from 50 to 100
                          # ns; the drift runs read their frequency over 160 ... 180 ns, where it
-                         # moves by under 0.05 MHz, and the step run's steady cycles come later.
-                         # (100.3 ns before: 40 ns more of every closed run, about 1.8 minutes a
-                         # run at ff, for no change the drift runs could see.)
+                         # moves by under 0.05 MHz, and the step run's steady cycles come later
+                         # (why it moved from 100.3 ns: docs/failures/ci-time.md)
 T_CAL = 20e-9            # the reference's one early pulse (rise; the PFD held in reset): a
                          # closed run measures its reference buffer's delay on it
 T_PAUSE = T_REL + (NDIV + 2) / FTARGET + 0.5e-9
@@ -665,9 +664,9 @@ def segment_frequencies(folder: Path, name: str, n: int, t_seg: float, vdd: floa
 
 
 def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
-    """char_<c>_scan0, _scan1 and char_<c>_band: every band at vint = vmid, the band nearest 800 MHz
-    there (the band search's choice), three vint points in it on 800 MHz's side of vmid; the
-    quadratic through them gives vint0 (its 800 MHz point) and Kvi there."""
+    """char_<c>_scan0, _scan1 and char_<c>_band: every band at vint = vmid, the band nearest
+    800 MHz there (the band search's choice), three vint points in it on 800 MHz's side of
+    vmid; the quadratic through them gives vint0 (its 800 MHz point) and Kvi there."""
     vdd = env["vdd"]
     c = env["corner"]
     # the scan as two runs side by side, four bands each (one run of eight took 3.6 minutes at
@@ -970,18 +969,16 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
                vp0=None, state=None, part_cycles=None, enough=None, progress=None, nice=0):
     """A closed-loop run whose first comparison is the reference edge at t_first (the source's
     edge; the detector sees it a kit buffer later). The loop closes half a period before.
-    With part_cycles (a count, or several in ascending order) and enough(data, count): the run
-    also writes its first count comparisons (<name>_<count>.txt) and ends there where enough
-    says so. With progress(data): the
-    run also writes its data every PROGRESS_EVERY comparisons and progress is called with it
-    as the run goes (make lock's progress lines). Returns the data, or with part_cycles (data,
+    With part_cycles (counts in ascending order) and enough(data, count): the run also writes
+    its first count comparisons (<name>_<count>.txt) and ends there where enough says so. With
+    progress(data): the run also writes its data every PROGRESS_EVERY comparisons and progress
+    is called with it as the run goes (make lock's progress lines). Returns the data, or with part_cycles (data,
     the number of comparisons run for)."""
     rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
              for k in range(-1, cycles + 1)]
     t_stop = rises[-1] + 3e-9
     parts, asks = [], []
-    stages = [] if part_cycles is None else (
-        [part_cycles] if isinstance(part_cycles, int) else list(part_cycles))
+    stages = list(part_cycles or ())
     ended_at = []                        # the part where enough ended the run
 
     def ask_enough(path, k):

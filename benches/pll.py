@@ -94,18 +94,19 @@ def jitter_800(env: dict, folder: Path, p: Params, rows: dict,
 
 
 def jitter_corner(env: dict) -> bool:
-    return env["corner"] == "tt" and (math.isnan(env["temp"]) or abs(env["temp"] - TYPICAL_TEMP) < 0.5)
+    temp = env["temp"]
+    return env["corner"] == "tt" and (math.isnan(temp) or abs(temp - TYPICAL_TEMP) < 0.5)
 
 
 def model_bench(env: dict) -> int:
     folder = env["dir"]
     c = env["corner"]
     # at the jitter's corner the fit and the jitter's runs go at the normal priority: the
-    # jitter's chain of runs (about 25 CPU-minutes) starts only once the fit has ended, and at
-    # the background priority beside the loop benches it was the sign-off's last to end (CI
-    # run of f42348d: the tt fit ended 42 minutes in, its isf run about 70)
+    # jitter's chain of runs (about 25 CPU-minutes, one after another) starts only once the fit
+    # has ended (docs/failures/ci-time.md)
     at_jitter_corner = jitter_corner(env)
-    params, lines = run_fit(env, folder / "blockfit", nice=0 if at_jitter_corner else lb.BACKGROUND_NICE)
+    nice = 0 if at_jitter_corner else lb.BACKGROUND_NICE
+    params, lines = run_fit(env, folder / "blockfit", nice=nice)
     print("\n".join(lines))
     p = Params.from_dict(params)
     rows = model_rows(p, wake=True)

@@ -66,3 +66,10 @@ the code to the nearer end, closes the loop and sets the sticky status bit trim_
 cal_fail); the model's rows judge that clamped loop and print the number of saturated cases
 (`model/rows.py` trim_saturated). Before, the sequencer took a trim miss to its fail state and
 gave no output at all for ss N = 15, 16 and ff N = 8.
+
+**Figures now (model bench, clean-clone CI run of dadd327, fits on the extracted core, after the
+model bench's tuning schedule in passes):** ss N = 16 needs 4.62 × (band 0, vint 1.248 V, Kvp
+64 MHz/V; 1.035 MHz at the clamped code 15), ss N = 15 needs 3.38 × (1.42 MHz), ff N = 8 needs
+0.36 × (band 7, Kvp 485 MHz/V; 3.03 MHz at code 0); ss −40 °C: N = 9 in band 1 reads 2.67 MHz
+with 51.3° at code 1 (fc 1.39 MHz), N = 16 1.54 MHz at code 15. The three attempts above stand;
+no fourth was made this round, since the cause is M1's.

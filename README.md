@@ -168,6 +168,8 @@ ff 125 °C (6.3 minutes). What was tried and what is left: `docs/failures/ci-tim
 before it (commit f42348d, 79 min 3 s) ended SIGNOFF FAIL: its settling run at ss had not
 settled by 300 cycles, so no static phase error was printed there; the third stage mends it.
 
+The last clean-clone run, of commit 37f12e6 (2026-12-21 23:27Z; the same code as dadd327 but for comments, docstrings and one equivalent line), gave the same figures and exit 0, SIGNOFF OPEN, and took 75 min 47 s: its ngspice runs took 514 CPU-minutes against 447, every bench about 15 % more (the loop bench at ff 78.4 against 67.3), so this machine's speed moved by that much between the two runs, and 63 minutes is no bound.
+
 ## Two commands (all set-up included, on a fresh machine of this kind)
 
 - `make lock`: the main job. The whole loop on transistors at typical, preset from the closed

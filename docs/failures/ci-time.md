@@ -67,6 +67,7 @@ ff 125 °C (runs x_ff and x_ff_temp_125, the same deck to 80 ns).
    (6.3 minutes, the whole fit at ff 125 °C again). Its runs before the faults took 416
    CPU-minutes in 56.3 minutes, 7.4 of the 8 cores on average: a perfect packing would still
    need 52 minutes, and 58 with the faults.
+7. The last clean-clone run, of commit 37f12e6 (2026-12-21 23:27Z; the same code as dadd327 but for comments, docstrings and one equivalent line), gave the same figures and exit 0, SIGNOFF OPEN, and took 75 min 47 s: its ngspice runs took 514 CPU-minutes against 447, every bench about 15 % more (the loop bench at ff 78.4 against 67.3), so this machine's speed moved by that much between the two runs, and 63 minutes is no bound.
 
 **Not done (the levers left):** the model's tuning runs at ff −40 °C (about 60 CPU-minutes, the
 slow Newton convergence above); the wake and hold runs at the model corners whose rows do not

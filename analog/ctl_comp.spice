@@ -34,9 +34,12 @@
 *   ff -40 C    0.837 (0.873)  0.665 (0.716)  0.468 (0.471)  0.335 (0.303)  0.277 (0.237)
 *   power from vring, tt: 7, 36, 102, 178, 223 uW at vctl 0.5 .. 1.3 V (about 130 uW at the
 *   lock point, vint 0.97 V; first cut 3 .. 52 uW); ss 9 .. 173 uW; ff 7 .. 292 uW
-*   bandwidth vctl -> vctl_b (-3 dB, cfw = 2): vp copy at 0.9 V 214 MHz tt, 164 MHz ss,
-*   281 MHz ff (first cut 179, 128, 249); vi copy at 0.97 V 152 MHz tt (3.3 MHz with
-*   cfw = 100)
+*   bandwidth vctl -> vctl_b (-3 dB, cfw = 2), loaded by the extracted ring core: vp copy at
+*   0.9 V 189 MHz tt, 144 MHz ss, 248 MHz ff; vi copy at 0.97 V 141 MHz tt, 103 ss, 191 ff,
+*   183 ss -40 C (ctl_comp_dc.sp at each corner; on the schematic core they were 214, 164,
+*   281 and 152 MHz tt, first cut 179, 128, 249)
+* The slope is near -1 only over vctl 0.55 ... 0.9 V: the NMOS leaves saturation near
+* (vring + Vt) / 2, about 0.95 V (docs/failures/ctl-comp-slope.md: why the cell stays)
 *   vi_b settling to 1 mV after vctl 0.9 -> 0.5 V: 25 ns tt with cfw = 2 (first cut 47 ns),
 *   1.5 us with cfw = 100
 * TG complement as in "Fully-Integrated DLL/PLL-Based CMOS Frequency Synthesizers for

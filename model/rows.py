@@ -24,6 +24,11 @@ lock point of each band and channel):
     with the suffix "_all_bands" and judge nothing. A trim beyond the DAC is clamped to its
     nearer end, as the logic does: the rows judge the clamped loop and count the saturated
     cases in trim_saturated.
+  - the aim (the architecture's frequency plan, review M1): every band that reaches a channel
+    with the band search's margin (its counts at vcal_lo and vcal_hi hold the channel with 10 %
+    of their span to spare, cal.band_search step 3), after the trim, inside AIM_BW_MHZ with at
+    least AIM_PM_DEG; the table marks those cases and lists the ones that are not
+    (aim_misses counts them; no row judges the aim).
 Wake (architecture, "Control": seq; spec row wake): locked at the kept band and trim, then
 standby (cp_en 0, hold 1, pfd_rst 1, div_rst_b 0, ring_on 0) for STANDBY_S, in which vint
 droops by droop_v_per_s·STANDBY_S; the wake request turns the ring on (vint steps by
@@ -53,6 +58,8 @@ STANDBY_S = 1e-3         # the wake row's standby
 SETTLE_CYCLES = 100      # cycles in lock before the standby
 WAKE_CYCLES = 1000       # comparisons after the wake before the row is a miss (20 µs)
 VREG_WITHIN = 1e-3       # vreg settled: vring back within 1 mV (architecture, budgets)
+AIM_BW_MHZ = (1.5, 2.5)  # the aim for every band with the band search's margin (review M1) ...
+AIM_PM_DEG = 55.0        # ... and its least phase margin
 
 
 class RowsError(RuntimeError):
@@ -74,6 +81,27 @@ def count(p: Params, band: int, ndiv: int, vint: float, dvp: float = 0.0) -> int
     if f > p.div_fmax_hz:
         f /= 2
     return math.floor(cal.WINDOW * f / (ndiv * p.fref))
+
+
+def search_margin(c_lo: int, c_hi: int) -> bool:
+    """The band search's margin (cal.band_search, step 3): the counts at vcal_lo and vcal_hi
+    hold the channel's WINDOW with 10 % of their span to spare on both sides."""
+    span = c_hi - c_lo
+    return 10 * (cal.WINDOW - c_lo) >= span and 10 * (c_hi - cal.WINDOW) >= span
+
+
+def aim_misses(cases: list[dict]) -> list[dict]:
+    """The cases with the band search's margin whose loop after the trim lies outside
+    AIM_BW_MHZ or under AIM_PM_DEG (a case with no figure misses), in the table's order."""
+    lo, hi = AIM_BW_MHZ
+    out = []
+    for c in cases:
+        if not c["search_margin"]:
+            continue
+        bw, pm = c["bw_mhz"], c["pm_deg"]
+        if math.isnan(bw) or math.isnan(pm) or not lo <= bw <= hi or pm < AIM_PM_DEG:
+            out.append(c)
+    return out
 
 
 def kept_band(p: Params, ndiv: int):
@@ -101,9 +129,10 @@ def case(p: Params, band: int, ndiv: int) -> dict | None:
     dc = c_up - c_dn
     code, saturated = _cal("trim_code")(dc, code_m, DCT)
     lv = loop_values(p, band, ndiv, vint, code)
+    c_lo, c_hi = count(p, band, ndiv, p.vcal_lo), count(p, band, ndiv, p.vcal_hi)
     row = dict(band=band, ndiv=ndiv, vint=vint, kvp_mhz_per_v=lv.kvp / 1e6,
                kvi_mhz_per_v=lv.kvi / 1e6, dc=dc, code=code, trim_sat=bool(saturated),
-               ip_ua=lv.ip * 1e6)
+               ip_ua=lv.ip * 1e6, search_margin=search_margin(c_lo, c_hi))
     try:
         row.update(fc_mhz=ml.crossover_hz(lv) / 1e6, bw_mhz=ml.bw_3db_hz(lv) / 1e6,
                    pm_deg=ml.phase_margin_deg(lv), fz_khz=ml.zero_hz(lv) / 1e3,
@@ -213,6 +242,8 @@ def model_rows(p: Params, wake: bool = True) -> dict:
     rows.update({(k[:-4] + "_all_bands" + k[-4:]) if k.endswith(("_mhz", "_deg")) else
                  f"{k}_all_bands": v for k, v in _extremes(cases).items()})
     rows["band_search_failures"] = len(failed)
+    rows["aim_cases"] = sum(c["search_margin"] for c in cases)
+    rows["aim_misses"] = len(aim_misses(cases))
     rows["div_fmax_margin"] = p.div_fmax_hz / max(p.band_span(b)[1] for b in range(BANDS))
     rows["kept"] = kept
     rows["table"] = cases
@@ -234,12 +265,20 @@ def format_rows(rows: dict) -> str:
     out = [f"source: model (corner {rows['corner']}, parameters from runs: "
            f"{', '.join(rows['runs'])})"]
     out.append("band  N  vint(V)  Kvp(MHz/V)  Kvi(MHz/V)  dc  code  fc(MHz)  -3dB(MHz)  "
-               "margin(deg)  Ip/64uA for 1.9 MHz  kept  trim")
+               "margin(deg)  Ip/64uA for 1.9 MHz  kept  trim  search margin")
     for c in rows["table"]:
         out.append(f"{c['band']:4d} {c['ndiv']:2d}  {c['vint']:.4f}  {c['kvp_mhz_per_v']:10.1f}  "
                    f"{c['kvi_mhz_per_v']:10.1f}  {c['dc']:2d}  {c['code']:4d}  {c['fc_mhz']:7.3f}  "
                    f"{c['bw_mhz']:9.3f}  {c['pm_deg']:11.1f}  {c['ip_need_ratio']:19.2f}  "
-                   f"{'yes' if c['kept'] else '   '}   {'sat' if c['trim_sat'] else 'ok'}")
+                   f"{'yes' if c['kept'] else '   '}   {'sat' if c['trim_sat'] else 'ok '}  "
+                   f"{'yes' if c['search_margin'] else 'no'}")
+    misses = aim_misses(rows["table"])
+    lo, hi = AIM_BW_MHZ
+    out.append(f"aim {lo:g} ... {hi:g} MHz and at least {AIM_PM_DEG:g} deg after the trim, over "
+               f"the {rows.get('aim_cases', 0)} cases with the band search's margin: "
+               + ("all inside" if not misses else f"{len(misses)} outside: " + ", ".join(
+                   f"band {c['band']} N {c['ndiv']} ({c['bw_mhz']:.2f} MHz, {c['pm_deg']:.1f} deg)"
+                   for c in misses)))
     for r in rows.get("wake", []):
         out.append(f"wake band {r['band']} N {r['ndiv']} code {r['trim']}: relock "
                    f"{r['relock_us']:.3f} us, vint moved {r['droop_mv']:.2f} mV in standby, "

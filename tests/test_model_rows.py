@@ -94,7 +94,7 @@ def test_rows_of_the_tt_stand_in_judge_the_clamped_loop():
     assert "trim_saturated = 0" in text.splitlines()
     assert f"trim_saturated_all_bands = {len(sats)}" in text.splitlines()
     table = [l for l in text.splitlines() if l[:4].strip().isdigit()]
-    assert sum(l.endswith("   sat") for l in table) == len(sats)
+    assert sum(" sat " in l for l in table) == len(sats)
     assert "FAIL" not in text
 
 
@@ -127,3 +127,34 @@ def test_loop_table_says_where_it_comes_from(tmp_path):
         loop_table([str(tmp_path / "none.json")])
     with pytest.raises(ParamsError, match="no parameter file"):
         loop_table([])
+
+
+def test_search_margin_both_sides():
+    # band 0 at N = 16 of the linear case, by hand: 170 and 853 at vcal_lo and vcal_hi, span
+    # 683; 10 x (512 - 170) = 3420 and 10 x (853 - 512) = 3410 both at least 683
+    assert mr.count(LIN, 0, 16, LIN.vcal_lo) == 170 and mr.count(LIN, 0, 16, LIN.vcal_hi) == 853
+    assert mr.search_margin(170, 853)
+    assert mr.case(LIN, 0, 16)["search_margin"]
+    # too near the top: 10 x (520 - 512) = 80 < 350; too near the bottom: 10 x 12 = 120 < 353
+    assert not mr.search_margin(170, 520)
+    assert not mr.search_margin(500, 853)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_aim_misses_pick_every_case_outside_in_either_order(order):
+    base = dict(search_margin=True, bw_mhz=2.0, pm_deg=60.0)
+    cases = [dict(base, band=0), dict(base, band=1, bw_mhz=1.45), dict(base, band=2, bw_mhz=2.6),
+             dict(base, band=3, pm_deg=54.0), dict(base, band=4, bw_mhz=1.45, search_margin=False),
+             dict(base, band=5, bw_mhz=math.nan)][::order]
+    assert sorted(c["band"] for c in mr.aim_misses(cases)) == [1, 2, 3, 5]
+    # the ends of the aim are inside
+    assert mr.aim_misses([dict(base, bw_mhz=1.5), dict(base, bw_mhz=2.5, pm_deg=55.0)]) == []
+
+
+def test_table_lists_the_aims_misses():
+    rows = mr.model_rows(LIN, wake=False)
+    text = mr.format_rows(rows)
+    assert rows["aim_cases"] == sum(c["search_margin"] for c in rows["table"])
+    line = next(ln for ln in text.splitlines() if ln.startswith("aim "))
+    assert f"over the {rows['aim_cases']} cases" in line
+    assert ("all inside" in line) == (rows["aim_misses"] == 0)

@@ -36,6 +36,14 @@ Blocks and ports: `docs/blocks.md` (the control logic's register map: `rtl/regs.
 and the fitted loop per corner: `docs/loop.md`. Review findings and what answers each:
 `doc/design_review.rst`. Design failures met: `docs/failures/`. Open items: `signoff/pending`.
 
+Review M1's fix (Rp‖Cp returned to a buffered copy of vint, so that vp rests at vint) is part
+built: `vint_buf` and its block bench (`benches/blocks/vint_buf.sp`, every budget line met at
+tt, ss, ff and ss −40 °C) and cp_prop's match and vdump follower over vp 0.4 … 1.35 V
+(`benches/blocks/cp_mismatch.sp`). It is not wired: with vp resting on vint the ring stops at
+the low end of vint's range, which the wiring must settle first; a trial of the wiring at tt
+met every loop row and gave 1.86 … 2.29 MHz, 59.7° and 8.71 ps there
+(`docs/failures/vp-on-vint-low-end.md`; its code on branch vp-on-vint).
+
 ## Results
 
 From the clean-clone CI run of commit dadd327 (2026-12-21 22:15Z, 8 cores, empty HOME) unless a
@@ -219,6 +227,6 @@ and what answers each: `doc/design_review.rst`. Design failures met: `docs/failu
 
 Everything not met or not built stands in `signoff/pending` with its reason. In short: the
 bandwidth rows at ss, ff and ss −40 °C and the margin at ss −40 °C (vp resting on vint, review
-M1, not built), the jitter stretch row, the noise budgets of vreg and bias, the supply, pump
+M1: vint_buf built, not wired), the jitter stretch row, the noise budgets of vreg and bias, the supply, pump
 and quadrature benches, the OpenROAD flow, the datasheet and the second circuit fault; and CI's
 time (above).

@@ -3,7 +3,7 @@
 **Seen:** the clean-clone CI run of d89661a took 101 min 31 s on this machine, reached only by
 the model and loop benches sharing one fit through a file in sign-off's output folder (removed:
 M3); the project's CI of commit c095f74, the first without the shared fit, passed in 4285 s
-(71 min 25 s).
+(71 min 25 s), and of commit a26009b (the benches of dadd327) in 4648 s (77 min 28 s).
 
 **Where the time goes** (every ngspice run's wall and CPU time, `tools/ci_times.py`, printed at
 the end of every CI run). In the clean-clone run of f42348d (20:52Z, 79 min 3 s in all; in its last
@@ -68,6 +68,29 @@ ff 125 °C (runs x_ff and x_ff_temp_125, the same deck to 80 ns).
    CPU-minutes in 56.3 minutes, 7.4 of the 8 cores on average: a perfect packing would still
    need 52 minutes, and 58 with the faults.
 7. The last clean-clone run, of commit 37f12e6 (2026-12-21 23:27Z; the same code as dadd327 but for comments, docstrings and one equivalent line), gave the same figures and exit 0, SIGNOFF OPEN, and took 75 min 47 s: its ngspice runs took 514 CPU-minutes against 447, every bench about 15 % more (the loop bench at ff 78.4 against 67.3), so this machine's speed moved by that much between the two runs, and 63 minutes is no bound.
+
+8. The solver at ff −40 °C, looked at again (2026-12-22, on tune_ff-40_v0900's deck of the CI
+   run of dadd327 cut to its first 40 ns, one ngspice thread; the counts below do not depend
+   on the machine's load; frequency of lo_i_p's rising edges over 20 … 40 ns, in the ring's start):
+   | run | time points (rejected) | Newton iterations | frequency (MHz) |
+   |---|---|---|---|
+   | trapezoidal, the bench's settings (largest step 60 ps) | 2 361 (707) | 22 028 | 824.73 |
+   | the same, iteration limit 25 or 50 | the same | the same | 824.73 |
+   | trapezoidal, largest step 5 ps | 8 014 (0) | 26 018 | 822.62 |
+   | trapezoidal, reltol 1e-4 | 6 033 (2 035) | 23 682 | 822.06 |
+   | Gear, the bench's settings | 3 105 (986) | 13 363 | 810.57 |
+   | Gear, largest step 5 ps | 8 014 (0) | 26 108 | 822.14 |
+   | trapezoidal with damping xmu 0.45 / 0.40 | 2 286 / 2 300 | 21 766 / 22 439 | 819.41 / 813.57 |
+   | trapezoidal, the four output buffers (buf_cml2cmos) taken out | 1 391 (429) | 6 321 | (ring node) |
+   The same deck at tt 27 °C took 6 195 iterations over 1 317 points, at ff 27 °C 7 861 over 1 590,
+   at tt −40 °C 8 670 over 1 558. So the cost at ff −40 °C is the output buffers' fast edges
+   there (about 9.3 iterations a point against 4.5 without them), and the rejected points are the
+   truncation error's (a higher iteration limit changes nothing). Gear at the bench's settings
+   reads the ring 1.7 % slow against the 5 ps reference and trapezoidal damping 0.4 … 1.1 %
+   slow: neither is taken, since a tuning point must hold to about 0.1 % (blockfit.py,
+   WINDOW_PERIODS). The bench's own trapezoidal setting reads 0.3 % fast there, the same for
+   every band and vp point of a run, so the gains (slopes) carry little of it. No solver
+   setting found gives the time back without the accuracy.
 
 **Not done (the levers left):** the model's tuning runs at ff −40 °C (about 60 CPU-minutes, the
 slow Newton convergence above); the wake and hold runs at the model corners whose rows do not

@@ -6,35 +6,27 @@
 * code 15 = 194 uA. The 0.7 ... 2.8 x that the trim must reach at 800 MHz (L7) lies inside codes
 * 1 ... 14, one code of margin at each end.
 * Reference: 10 uA sourced by bias into ibp (this block's NMOS diode). ibp is also the NMOS
-* cascode gate: self-biased cascode, ibp -> resistor (0.21 V at tt) -> diode gate nrg, so the
-* current sources sit at Vds = 0.21 V + (Vgs difference) and the cascodes keep the current
-* flat over vp = 0.4 ... 1.35 V (vp rests at vint once Rp returns to a buffered vint). The
-* PMOS side is a copy of 10 uA into a PMOS self-biased cascode reference (prg / pcg).
+* cascode gate: self-biased cascode, ibp -> resistor (0.25 V) -> diode gate nrg, so the
+* current sources sit at Vds = 0.25 V + (Vgs difference) and the cascodes keep the current
+* flat over vp = vmid +- 0.3 V. The PMOS side is a copy of 10 uA into a PMOS self-biased
+* cascode reference (prg / pcg).
 * DAC: unit cell = unit_m fingers of the reference finger (10 uA / ref_m = 0.38 uA); groups of
-* 3 (fixed), 1, 2, 4, 8 units, each with its own enable switches at the rail (fingers of one
-* width, one finger a unit, the references' switches at the same density) and its own cascode
-* (width per unit wcu, the reference cascode at the same density), so every group's sources
-* sit at the reference's Vds at every code. The cascodes' drains meet at nsn / nsp, steered by
-* a differential switch pair: to vp (up / dn high) or to vdump (otherwise), so the sources
-* never turn off and their drains never jump (no charge sharing). vdump follows vp through
-* two unity-gain OTAs in parallel (NMOS lvt pair for the upper part of vp's range, PMOS lvt
-* pair for the lower part), decoupled by 1 pF.
+* 3 (fixed), 1, 2, 4, 8 units, each with its own enable switch at the rail (switch width
+* proportional to current in every group and in the references: same density everywhere),
+* sharing one cascode per polarity. The cascode's drain is steered by a differential switch
+* pair: to vp (up / dn high) or to vdump (otherwise), so the sources never turn off and
+* their drains never jump (no charge sharing). vdump follows vp through a unity-gain OTA
+* (NMOS lvt pair, 10 uA), decoupled by 1 pF.
 * Calibration: a quarter-size copy of the DAC (unit_m/4 = 7 fingers a unit, same codes, same
 * enables) driving vp directly, switched by cal_up / cal_dn: Ip/4 continuously into Rp,
 * vp = vmid +- Ip*Rp/4.
 * en = 0 opens the series switches to vp (XMNEN, XMPEN) and the calibration switches: no
 * current out, vp relaxes to vmid through Rp; the sources keep running into vdump.
-* Figures: benches/blocks/cp_mismatch.sp, schematic, runs at tt, ss, ff and ss -40 C. Ip up / dn
-* at vp = vmid, tt: code 0 32.3 / 32.4 uA, code 1 43.1 / 43.1, code 3 64.6 / 64.7, code 14
-* 183.1 / 183.3, code 15 193.9 / 194.1 uA (ss, ss -40 C and ff within 0.3 % of these). Up/dn
-* mismatch over vp = 0.4 ... 1.35 V, worst of codes 0, 3, 15 (prop_mismatch_pct): 0.19 % tt,
-* 0.90 % ss (code 15 at vp 1.35 V: the PMOS side's headroom at 1.71 V), 0.22 % ff, 0.50 %
-* ss -40 C (the former schematic over the former sweep, vmid +- 0.3 V: 1.3 % tt, 4.1 % ss,
-* 0.8 % ff, 3.7 % ss -40 C; docs/failures/cp-prop-vdump-follower.md). vdump - vp worst
-* (vdump_err_mv_max): +7.6 mV tt, -9.9 mV ss, +7.7 mV ff, -9.2 mV ss -40 C. Calibration steps
-* 0.98 ... 1.00 of Ip*Rp/4 at codes 0 and 3, at code 15 0.971 tt, 0.965 ss, 0.966 ff, 0.988
-* ss -40 C: the calibration copy still shares one cascode per polarity (3 x the reference's
-* density at code 15), while the main DAC's per-group cascodes now give the full (3 + k) law.
+* Figures: benches/blocks/cp_mismatch.sp (schematic). Ip up / dn at vp = vmid, tt: code 0
+* 32.8 / 32.7 uA, code 1 43.5 / 43.5, code 3 65.3 / 65.0, code 14 183.2 / 181.1, code 15
+* 193.5 / 191.3 uA (ss and ff within 2 % of these). Up/dn mismatch over vp = vmid +- 0.3 V,
+* worst of codes 0, 3, 15: 1.3 % tt, 4.1 % ss (code 15 at vp = 1.2 V: the PMOS side's
+* headroom at 1.71 V), 0.8 % ff. Calibration steps 0.97 ... 0.99 of Ip*Rp/4 (codes 0, 3, 15).
 *
 * Ports: vdd vss up up_b dn dn_b en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp (docs/blocks.md).
 
@@ -68,20 +60,16 @@ XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 * NMOS group-switch width per unit (PMOS: twice): 1.7 um for 10.8 uA keeps each switch's
 * drop near the 10 mV that the old 1 um per 6.4 uA had (switch drop in the sources' headroom)
 .param wsu = 1.7
-* main cascodes, one per group: NMOS wcu per unit, PMOS twice (l = 0.5): 10 um per 10.8 uA is
-* the density the shared w = 60 cascode had at code 3; per group, every code keeps it (one
-* shared cascode at code 15 ran at 3 x the density, its sources 50 mV lower in Vds than the
-* reference's, and Ip fell 1.5 ... 2 % short of the (3 + k) law)
-.param wcu = 10
-* calibration-copy cascodes (shared, NMOS wcn/4, PMOS wcp/4)
+* main cascodes: NMOS wcn, PMOS wcp (l = 0.5); sized for the top code (194 uA, 3 x the nominal)
+* at the density that w = 40 / 80 had at 128 uA, so the sources keep their Vds at the top code
 .param wcn = 60
 .param wcp = 120
 * =======================================================================
 * reference enable-switch width: same current density as a unit group (wsu per unit)
 .param wsr = {wsu*ref_m/unit_m}
-* reference cascode width: the groups' cascode density (wcu per unit_m fingers), so the
-* sources and the reference diode sit at the same Vds at every code
-.param wcr = {wcu*ref_m/unit_m}
+* reference cascode width: the main cascode's density at the nominal code 3 (6 units), so the
+* sources and the reference diode sit at the same Vds at the nominal code
+.param wcr = {wcn*ref_m/(6*unit_m)}
 
 * ---- logic: group enables (NMOS gate high = on; PMOS gate low = on) ----
 XIE en enb vdd vss cpp_inv
@@ -102,11 +90,9 @@ XNCD cal_dn en cdb vdd vss cpp_nand2
 XICD cdb cd vdd vss cpp_inv
 
 * ---- NMOS reference: ibp -> Rb -> nrg (diode gate); ibp is the cascode gate ----
-* Rb: xhigh_po 0.35 x 2.9 um, about 21 kohm: 0.21 V at 10 uA (tt) sets the sources' Vds
-* (0.17 V at tt); shorter than the former 3.4 um so that the sources and cascode fit under
-* vp = 0.4 V at 194 uA (ss), and it balances the NMOS and PMOS sides to 0.3 % at ss -40 C
-XRB ibp nrg vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.9
-* reference cascode: the groups' cascode density (wcr = 9.3 um at 10 uA)
+* Rb: xhigh_po 0.35 x 3.4 um, about 25 kohm: 0.25 V of Vds headroom for the sources at 10 uA
+XRB ibp nrg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
+* reference cascode: density of the main cascode at code 3 (wcr = 9.3 um at 10 uA)
 XMNRC nrg ibp nrs vss sky130_fd_pr__nfet_01v8 w={wcr} l=0.5 ad={wcr*0.29} as={wcr*0.29} pd={2*(wcr+0.29)} ps={2*(wcr+0.29)}
 * reference source: ref_m fingers of w = 1, l = 2 (long: matching and output resistance)
 XMNR nrs nrg nrb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ref_m}
@@ -120,9 +106,9 @@ XMNP npcs nrg npb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XMNPS1 npb vdd npb2 vss sky130_fd_pr__nfet_01v8 w={wsr} l=0.15 ad={wsr*0.29} as={wsr*0.29} pd={2*(wsr+0.29)} ps={2*(wsr+0.29)}
 XMNPS2 npb2 vdd vss vss sky130_fd_pr__nfet_01v8 w={wsr} l=0.15 ad={wsr*0.29} as={wsr*0.29} pd={2*(wsr+0.29)} ps={2*(wsr+0.29)}
 * PMOS reference: vdd -> switches -> source (prg diode through Rpb) -> cascode -> prg -> Rpb -> pcg
-* Rpb: as Rb (0.21 V at 10 uA at tt), xhigh_po 0.35 x 2.9 um
-XRPB prg pcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.9
-* PMOS reference cascode: twice the NMOS width (hole mobility), the PMOS groups' cascode density
+* Rpb: 0.25 V at 10 uA, xhigh_po 0.35 x 3.4 um
+XRPB prg pcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
+* PMOS reference cascode: twice the NMOS width (hole mobility), main PMOS cascode's density at code 3
 XMPRC prg pcg prs vdd sky130_fd_pr__pfet_01v8 w={2*wcr} l=0.5 ad={2*wcr*0.29} as={2*wcr*0.29} pd={2*(2*wcr+0.29)} ps={2*(2*wcr+0.29)}
 * PMOS reference source: ref_m fingers of w = 2, l = 2
 XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ref_m}
@@ -130,85 +116,70 @@ XMPRS1 prb vss prb2 vdd sky130_fd_pr__pfet_01v8 w={2*wsr} l=0.15 ad={2*wsr*0.29}
 XMPRS2 prb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsr} l=0.15 ad={2*wsr*0.29} as={2*wsr*0.29} pd={2*(2*wsr+0.29)} ps={2*(2*wsr+0.29)}
 
 * ---- main DAC, NMOS sinks: group g = units x unit_m fingers; enable switch + dummy (gate vdd)
-*      that matches the calibration copy's second switch, each m = units fingers of w = wsu
-*      (one width in every group: with one device of units x wsu the narrow reference switch
-*      and the wide group switches differed by 1 mV of drop, 3 % of current at -40 C);
-*      drains on ncn<g>, each group's own cascode ----
+*      that matches the calibration copy's second switch; all drains on ncn ----
 * group F: 3 unit(s) (fixed: always on)
-XMNSF ncnF nrg nbF vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*unit_m}
-XMNWF nbF vdd ndF vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=3
-XMNEF ndF vdd vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=3
+XMNSF ncn nrg nbF vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*unit_m}
+XMNWF nbF vdd ndF vss sky130_fd_pr__nfet_01v8 w={3*wsu} l=0.15 ad={3*wsu*0.29} as={3*wsu*0.29} pd={2*(3*wsu+0.29)} ps={2*(3*wsu+0.29)}
+XMNEF ndF vdd vss vss sky130_fd_pr__nfet_01v8 w={3*wsu} l=0.15 ad={3*wsu*0.29} as={3*wsu*0.29} pd={2*(3*wsu+0.29)} ps={2*(3*wsu+0.29)}
 * group 0: 1 unit(s)
-XMNS0 ncn0 nrg nb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={1*unit_m}
-XMNW0 nb0 vdd nd0 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=1
-XMNE0 nd0 e0 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=1
+XMNS0 ncn nrg nb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={1*unit_m}
+XMNW0 nb0 vdd nd0 vss sky130_fd_pr__nfet_01v8 w={1*wsu} l=0.15 ad={1*wsu*0.29} as={1*wsu*0.29} pd={2*(1*wsu+0.29)} ps={2*(1*wsu+0.29)}
+XMNE0 nd0 e0 vss vss sky130_fd_pr__nfet_01v8 w={1*wsu} l=0.15 ad={1*wsu*0.29} as={1*wsu*0.29} pd={2*(1*wsu+0.29)} ps={2*(1*wsu+0.29)}
 * group 1: 2 unit(s)
-XMNS1 ncn1 nrg nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*unit_m}
-XMNW1 nb1 vdd nd1 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=2
-XMNE1 nd1 e1 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=2
+XMNS1 ncn nrg nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*unit_m}
+XMNW1 nb1 vdd nd1 vss sky130_fd_pr__nfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)}
+XMNE1 nd1 e1 vss vss sky130_fd_pr__nfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)}
 * group 2: 4 unit(s)
-XMNS2 ncn2 nrg nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*unit_m}
-XMNW2 nb2 vdd nd2 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=4
-XMNE2 nd2 e2 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=4
+XMNS2 ncn nrg nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*unit_m}
+XMNW2 nb2 vdd nd2 vss sky130_fd_pr__nfet_01v8 w={4*wsu} l=0.15 ad={4*wsu*0.29} as={4*wsu*0.29} pd={2*(4*wsu+0.29)} ps={2*(4*wsu+0.29)}
+XMNE2 nd2 e2 vss vss sky130_fd_pr__nfet_01v8 w={4*wsu} l=0.15 ad={4*wsu*0.29} as={4*wsu*0.29} pd={2*(4*wsu+0.29)} ps={2*(4*wsu+0.29)}
 * group 3: 8 unit(s)
-XMNS3 ncn3 nrg nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*unit_m}
-XMNW3 nb3 vdd nd3 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=8
-XMNE3 nd3 e3 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=8
-* NMOS cascodes, one per group (wcu per unit, l = 0.5): the reference's density at every code
-XMNCF nsn ibp ncnF vss sky130_fd_pr__nfet_01v8 w={3*wcu} l=0.5 ad={3*wcu*0.29} as={3*wcu*0.29} pd={2*(3*wcu+0.29)} ps={2*(3*wcu+0.29)}
-XMNC0 nsn ibp ncn0 vss sky130_fd_pr__nfet_01v8 w={1*wcu} l=0.5 ad={1*wcu*0.29} as={1*wcu*0.29} pd={2*(1*wcu+0.29)} ps={2*(1*wcu+0.29)}
-XMNC1 nsn ibp ncn1 vss sky130_fd_pr__nfet_01v8 w={2*wcu} l=0.5 ad={2*wcu*0.29} as={2*wcu*0.29} pd={2*(2*wcu+0.29)} ps={2*(2*wcu+0.29)}
-XMNC2 nsn ibp ncn2 vss sky130_fd_pr__nfet_01v8 w={4*wcu} l=0.5 ad={4*wcu*0.29} as={4*wcu*0.29} pd={2*(4*wcu+0.29)} ps={2*(4*wcu+0.29)}
-XMNC3 nsn ibp ncn3 vss sky130_fd_pr__nfet_01v8 w={8*wcu} l=0.5 ad={8*wcu*0.29} as={8*wcu*0.29} pd={2*(8*wcu+0.29)} ps={2*(8*wcu+0.29)}
-* steering: to vp while dn is high, else to vdump; w = 7 (was 3): at 194 uA (ss) its drop
-* (about 50 mV) leaves the cascode saturated down to vp = 0.4 V; half the PMOS width, as before
-XMNON xn dn nsn vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMNEN vp ena xn vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ park: en = 0 cuts the path to vp (the sources keep running into vdump); static gate, so wide: about 7 mV at 194 uA (ss)
-XMNOFF vdump dn_b nsn vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMNS3 ncn nrg nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*unit_m}
+XMNW3 nb3 vdd nd3 vss sky130_fd_pr__nfet_01v8 w={8*wsu} l=0.15 ad={8*wsu*0.29} as={8*wsu*0.29} pd={2*(8*wsu+0.29)} ps={2*(8*wsu+0.29)}
+XMNE3 nd3 e3 vss vss sky130_fd_pr__nfet_01v8 w={8*wsu} l=0.15 ad={8*wsu*0.29} as={8*wsu*0.29} pd={2*(8*wsu+0.29)} ps={2*(8*wsu+0.29)}
+* main NMOS cascode: 32 ... 194 uA, w = wcn = 60, l = 0.5 (wide: small Vgs change over the codes)
+XMNC nsn ibp ncn vss sky130_fd_pr__nfet_01v8 w={wcn} l=0.5 ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+* steering: to vp while dn is high, else to vdump; w = 3 (was 2 for 128 uA): at 194 uA and
+* vp = vmid - 0.3 V its drop stays inside the cascode's headroom
+XMNON xn dn nsn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNEN vp ena xn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ park: en = 0 cuts the path to vp (the sources keep running into vdump); twice the steering width, fully on in use
+XMNOFF vdump dn_b nsn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * dummy gate loads: each of up, up_b, dn, dn_b carries one PMOS-type and one NMOS-type gate
-* (a steering switch plus a dummy of the other type: PMOS 14 um, S/D at vdd, on dn / dn_b;
-* NMOS 7 um, S/D at vss, on up / up_b), so the detector's four outputs see the same
-* voltage-dependent load: equal up / dn rise and fall times. The wider steering switches (14 / 7,
-* were 6 / 3) load each output 2.3 x more: pfd_reset.sp at tt (schematic, this load) gives up /
-* dn widths 191.7 / 186.4 ps (were 194.9 / 196.1) and up/dn rise skew -5.2 ps (was +0.3)
-XMPDD vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMPDDB vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMNDU vss up vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMNDUB vss up_b vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* (a steering switch plus a dummy of the other type: PMOS 6 um, S/D at vdd, on dn / dn_b;
+* NMOS 3 um, S/D at vss, on up / up_b), so the detector's four outputs see the same
+* voltage-dependent load: equal up / dn rise and fall times
+XMPDD vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMPDDB vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMNDU vss up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNDUB vss up_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- main DAC, PMOS sources (mirror of the PMOS reference; switch fingers and a cascode per
-*      group, as the NMOS side) ----
+* ---- main DAC, PMOS sources (mirror of the PMOS reference) ----
 * group F: 3 unit(s) (fixed: always on)
-XMPSF ncpF prg pbF vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={3*unit_m}
-XMPWF pbF vss pdF vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=3
-XMPEF pdF vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=3
+XMPSF ncp prg pbF vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={3*unit_m}
+XMPWF pbF vss pdF vdd sky130_fd_pr__pfet_01v8 w={6*wsu} l=0.15 ad={6*wsu*0.29} as={6*wsu*0.29} pd={2*(6*wsu+0.29)} ps={2*(6*wsu+0.29)}
+XMPEF pdF vss vdd vdd sky130_fd_pr__pfet_01v8 w={6*wsu} l=0.15 ad={6*wsu*0.29} as={6*wsu*0.29} pd={2*(6*wsu+0.29)} ps={2*(6*wsu+0.29)}
 * group 0: 1 unit(s)
-XMPS0 ncp0 prg pb0 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={1*unit_m}
-XMPW0 pb0 vss pd0 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=1
-XMPE0 pd0 e0b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=1
+XMPS0 ncp prg pb0 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={1*unit_m}
+XMPW0 pb0 vss pd0 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)}
+XMPE0 pd0 e0b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)}
 * group 1: 2 unit(s)
-XMPS1 ncp1 prg pb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={2*unit_m}
-XMPW1 pb1 vss pd1 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=2
-XMPE1 pd1 e1b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=2
+XMPS1 ncp prg pb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={2*unit_m}
+XMPW1 pb1 vss pd1 vdd sky130_fd_pr__pfet_01v8 w={4*wsu} l=0.15 ad={4*wsu*0.29} as={4*wsu*0.29} pd={2*(4*wsu+0.29)} ps={2*(4*wsu+0.29)}
+XMPE1 pd1 e1b vdd vdd sky130_fd_pr__pfet_01v8 w={4*wsu} l=0.15 ad={4*wsu*0.29} as={4*wsu*0.29} pd={2*(4*wsu+0.29)} ps={2*(4*wsu+0.29)}
 * group 2: 4 unit(s)
-XMPS2 ncp2 prg pb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*unit_m}
-XMPW2 pb2 vss pd2 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=4
-XMPE2 pd2 e2b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=4
+XMPS2 ncp prg pb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*unit_m}
+XMPW2 pb2 vss pd2 vdd sky130_fd_pr__pfet_01v8 w={8*wsu} l=0.15 ad={8*wsu*0.29} as={8*wsu*0.29} pd={2*(8*wsu+0.29)} ps={2*(8*wsu+0.29)}
+XMPE2 pd2 e2b vdd vdd sky130_fd_pr__pfet_01v8 w={8*wsu} l=0.15 ad={8*wsu*0.29} as={8*wsu*0.29} pd={2*(8*wsu+0.29)} ps={2*(8*wsu+0.29)}
 * group 3: 8 unit(s)
-XMPS3 ncp3 prg pb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={8*unit_m}
-XMPW3 pb3 vss pd3 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=8
-XMPE3 pd3 e3b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=8
-* PMOS cascodes, one per group (2 x wcu per unit, l = 0.5)
-XMPCF nsp pcg ncpF vdd sky130_fd_pr__pfet_01v8 w={6*wcu} l=0.5 ad={6*wcu*0.29} as={6*wcu*0.29} pd={2*(6*wcu+0.29)} ps={2*(6*wcu+0.29)}
-XMPC0 nsp pcg ncp0 vdd sky130_fd_pr__pfet_01v8 w={2*wcu} l=0.5 ad={2*wcu*0.29} as={2*wcu*0.29} pd={2*(2*wcu+0.29)} ps={2*(2*wcu+0.29)}
-XMPC1 nsp pcg ncp1 vdd sky130_fd_pr__pfet_01v8 w={4*wcu} l=0.5 ad={4*wcu*0.29} as={4*wcu*0.29} pd={2*(4*wcu+0.29)} ps={2*(4*wcu+0.29)}
-XMPC2 nsp pcg ncp2 vdd sky130_fd_pr__pfet_01v8 w={8*wcu} l=0.5 ad={8*wcu*0.29} as={8*wcu*0.29} pd={2*(8*wcu+0.29)} ps={2*(8*wcu+0.29)}
-XMPC3 nsp pcg ncp3 vdd sky130_fd_pr__pfet_01v8 w={16*wcu} l=0.5 ad={16*wcu*0.29} as={16*wcu*0.29} pd={2*(16*wcu+0.29)} ps={2*(16*wcu+0.29)}
-* steering: to vp while up is high (up_b low), else to vdump; twice the NMOS widths: w = 14
-* (was 6, 130 mV at 194 uA, ss): about 65 mV, so the cascode keeps its Vsd up to vp = 1.35 V
-XMPON xp up_b nsp vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMPEN vp enb xp vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 ad=41.8 as=41.8 pd=288.6 ps=288.6 $ park, as XMNEN (static gate: about 10 mV at 194 uA, ss)
-XMPOFF vdump up nsp vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMPS3 ncp prg pb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={8*unit_m}
+XMPW3 pb3 vss pd3 vdd sky130_fd_pr__pfet_01v8 w={16*wsu} l=0.15 ad={16*wsu*0.29} as={16*wsu*0.29} pd={2*(16*wsu+0.29)} ps={2*(16*wsu+0.29)}
+XMPE3 pd3 e3b vdd vdd sky130_fd_pr__pfet_01v8 w={16*wsu} l=0.15 ad={16*wsu*0.29} as={16*wsu*0.29} pd={2*(16*wsu+0.29)} ps={2*(16*wsu+0.29)}
+* main PMOS cascode, w = wcp = 120, l = 0.5
+XMPC nsp pcg ncp vdd sky130_fd_pr__pfet_01v8 w={wcp} l=0.5 ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+* steering: to vp while up is high (up_b low), else to vdump; twice the NMOS widths
+XMPON xp up_b nsp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMPEN vp enb xp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ park, as XMNEN
+XMPOFF vdump up nsp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ---- calibration copy: quarter size (unit_m/4 fingers a unit), second switch = cal_dn / cal_up;
 *      switch widths a quarter of the main ones (wsu/4 per unit: 0.425 um, above the 0.42 minimum) ----
@@ -251,36 +222,13 @@ XMPKE3 qd3 e3b vdd vdd sky130_fd_pr__pfet_01v8 w={16*wsu/4} l=0.15 ad={16*wsu/4*
 XMNKC vp ibp kcn vss sky130_fd_pr__nfet_01v8 w={wcn/4} l=0.5 ad={wcn/4*0.29} as={wcn/4*0.29} pd={2*(wcn/4+0.29)} ps={2*(wcn/4+0.29)}
 XMPKC vp pcg kcp vdd sky130_fd_pr__pfet_01v8 w={wcp/4} l=0.5 ad={wcp/4*0.29} as={wcp/4*0.29} pd={2*(wcp/4+0.29)} ps={2*(wcp/4+0.29)}
 
-* ---- vdump follower: two 5-transistor OTAs in unity gain, in parallel on vdump ----
-* vdump - vp over vp = 0.4 ... 1.35 V, up and dn off (both currents into vdump), worst of codes
-* 0, 3, 15, cp_mismatch.sp (schematic, vdump_err_mv_max): +7.6 mV tt, -9.9 mV ss (code 15,
-* vp 1.35 V), +7.7 mV ff, -9.2 mV ss -40 C. The error is the OTAs' systematic
-* offset (within about +-7 mV) plus the pump's own up - dn current, which both flow into vdump
-* between pulses, over the OTAs' transconductance (about 4 mV per uA at ss).
-* With one NMOS-pair OTA on regular PMOS loads and 10 uA, vdump - vp reached -262 mV at
-* vp 1.35 V (ss -40 C: its pair left saturation) and +34 ... +131 mV at vp 0.4 V (its tail
-* starved), in a scratch copy of that deck's prop sweep widened to 0.4 ... 1.35 V.
-* (a) NMOS lvt pair, the upper part of the range (tail starved below vp of about 0.5 V).
-* tail: 3 x ref_m reference fingers = 30 uA: transconductance for the pump's up - dn current at
-* the top code (2 uA at vp 1.35 V, ss)
-XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*ref_m}
-* pair 16 / 1: moderate inversion at 15 uA; gate area kept small (it loads vp: the follower
-* adds 0.11 pF to vp's 4.3 pF at vp 0.9 V, ss)
-XMO1 od vp ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMO2 vdump vdump ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* loads low-Vt (as cp_int's follower): od sits 0.1 ... 0.2 V nearer vdd, so XMO1 stays
-* saturated up to vp 1.35 V at 1.71 V; 64 / 4: wide for a low Vsg (od higher), long for output
-* resistance (the offset from od differing from vdump is their Vds difference over the gain)
-XMO3 od od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
-XMO4 vdump od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
-* (b) PMOS lvt pair, the lower part of the range (tail out of headroom above vp of about
-* 0.9 V): tail ref_m PMOS reference fingers = 10 uA (vp 0.4 ... 0.6 V needs little: the
-* NMOS side's current is flat there); pair 16 / 1 as (a); NMOS loads 16 / 2
-XMQT oq2 prg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ref_m}
-XMQ1 oq vp oq2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMQ2 vdump vdump oq2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMQ3 oq oq vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMQ4 vdump oq vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- vdump follower: 5-transistor OTA in unity gain, NMOS lvt pair (vp down to 0.6 V at ss) ----
+* tail: ref_m reference fingers = 10 uA
+XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ref_m}
+XMO1 od vp ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2 vdump vdump ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO3 od od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO4 vdump od vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vdump decoupling: 1 pF MIM (holds vdump while one side's current is steered to vp)
 XCD vdump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

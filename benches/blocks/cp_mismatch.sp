@@ -2,16 +2,8 @@ cp_mismatch: up/dn currents of cp_prop and cp_int vs output voltage, trim range,
 * DC: the output is held by a source; a pump's current is the source current with up (or dn)
 * on minus the current with both off (that removes Rp's current in cp_prop). Both pumps take
 * a 10 uA bench current into ibp / ibi (bias's output later). vmid = 0.90 V.
-*   prop: vp = 0.40 ... 1.35 V (vp rests at vint once Rp's return is a buffered vint, and
-*         vint's lock points span about 0.55 ... 1.3 V; vmid stays 0.90 V here: the return
-*         node's level does not change a pump's current source) at codes 3 (nominal), 0 and 15
-*         (the ends); mismatch = max |Iup - Idn| / mean over the sweep (prop_k*_mismatch_pct,
-*         and prop_mismatch_pct: the worst code); prop_mismatch_vmid_pct: the same over the
-*         former sweep, vp = 0.60 ... 1.20 V (vmid +- 0.3 V); the prop_k*_i*_min/max figures
-*         are now over 0.40 ... 1.35 V (they were over 0.60 ... 1.20 V).
-*         vdump follower: vdump - vp with up and dn off (both currents into vdump, the state
-*         between pulses) over the same sweep, in mV: prop_k*_vdump_err_mv and
-*         vdump_err_mv_max, the signed value of largest magnitude (worst code).
+*   prop: vp = 0.60 ... 1.20 V (vmid +- 0.3 V) at codes 3 (nominal), 0 and 15 (the ends);
+*         mismatch = max |Iup - Idn| / mean over the sweep (prop_mismatch_pct: the worst code).
 *   int:  vcp = 0.30 ... 1.60 V; mismatch over 0.50 ... 1.30 V (vint's usable range);
 *         the clamp: up current at 1.50 V and dn current at 0.30 V (both should be about 0),
 *         and the clamp levels (the comparators' references vhi, vlo).
@@ -19,7 +11,7 @@ cp_mismatch: up/dn currents of cp_prop and cp_int vs output voltage, trim range,
 *         17/6, 3 x the code-3 current), each also as a ratio to the loop's 64 uA.
 *   cal:  a second cp_prop with vp free: cal_up, cal_dn -> vp - vmid vs Ip*Rp/4 at codes 0, 3, 15.
 *   park: en = 0 with up = 1: current out.
-* run: benches/sim_block.sh benches/blocks/cp_mismatch.sp tt|ss|ff [TEMP]
+* run: benches/sim_block.sh benches/blocks/cp_mismatch.sp tt|ss|ff
 .param sup=0 sdn=0 ken=1 kc=3 scu=0 scd=0
 Vdd vdd 0 {vdd}
 Ibp vdd ibp 10u
@@ -48,42 +40,27 @@ XP2 vdd 0 0 vdd 0 vdd vdd cal_up cal_dn t0 t1 t2 t3 ibp2 vmid vp2 cp_prop
 set noaskquit
 * (a vector made by let lives in the plot of its analysis; figures carried from one analysis
 * to the next are kept as variables with set)
-* ---- proportional pump: both off, up, dn over vp = 0.40 ... 1.35 V at codes 3, 0, 15 ----
-* (points: index i is vp = 0.40 + 0.05 i; 0.60 V is index 4, 1.20 V index 16)
+* ---- proportional pump: both off, up, dn over vp at codes 3, 0, 15 ----
 set mmworst = 0
-set mmvworst = 0
-set veworst = 0
 foreach kk 3 0 15
   alterparam kc=$kk
   alterparam sup=0
   alterparam sdn=0
   reset
-  dc Vvp 0.4 1.35 0.05
+  dc Vvp 0.6 1.2 0.05
   set poff = "$curplot"
-  let ve = 1000 * (v(xp.vdump) - v(vp))
-  let vemx = vecmax(ve)
-  let vemn = vecmin(ve)
-  let vew = vemx
-  if abs(vemn) > abs(vemx)
-    let vew = vemn
-  end
-  echo "prop_k{$kk}_vdump_err_mv = $&vew"
-  if abs(vew) > abs($veworst)
-    set veworst = "$&vew"
-  end
   alterparam sup=1
   reset
-  dc Vvp 0.4 1.35 0.05
+  dc Vvp 0.6 1.2 0.05
   set pup = "$curplot"
   alterparam sup=0
   alterparam sdn=1
   reset
-  dc Vvp 0.4 1.35 0.05
+  dc Vvp 0.6 1.2 0.05
   let iup = {$pup}.i(vvp) - {$poff}.i(vvp)
   let idn = {$poff}.i(vvp) - i(vvp)
   let mm = abs(iup - idn) / ((iup + idn) / 2)
   let mmx = 100 * vecmax(mm)
-  let mmv = 100 * vecmax(mm[4,16])
   let iupmin = 1e6 * vecmin(iup)
   let iupmax = 1e6 * vecmax(iup)
   let idnmin = 1e6 * vecmin(idn)
@@ -96,17 +73,12 @@ foreach kk 3 0 15
   if mmx > $mmworst
     set mmworst = "$&mmx"
   end
-  if mmv > $mmvworst
-    set mmvworst = "$&mmv"
-  end
   if $kk = 3
-    let rpk = 1e-3 * 0.6 / abs({$poff}.i(vvp)[16] - {$poff}.i(vvp)[4])
+    let rpk = 1e-3 * 0.6 / abs({$poff}.i(vvp)[12] - {$poff}.i(vvp)[0])
     set rpk = "$&rpk"
   end
 end
 echo "prop_mismatch_pct = $mmworst"
-echo "prop_mismatch_vmid_pct = $mmvworst"
-echo "vdump_err_mv_max = $veworst"
 echo "rp_kohm = $rpk"
 * ---- integral pump (the proportional pump back at code 3) ----
 alterparam kc=3

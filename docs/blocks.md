@@ -18,7 +18,6 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 | vp | vmid at rest, vmid ± 0.3 V in use | cp_prop (Rp‖Cp) | ring_vco (small TG) |
 | ibp | ≈ 10 µA sourced by bias into cp_prop's NMOS diode, = Vref/Rref (poly, Rp's type) | bias | cp_prop |
 | ibi | ≈ 10 µA sourced by bias into cp_int's NMOS diode, same reference | bias | cp_int |
-| vret | vint ± 20 mV, low impedance (≤ 280 Ω up to 7.5 MHz), sources and sinks ≥ 50 µA | vint_buf | Rp‖Cp's return (review M1; not yet wired: cp_prop's Rp‖Cp still returns to vmid) |
 
 ## Subcircuits
 
@@ -37,7 +36,6 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 .subckt cp_prop      vdd vss up up_b dn dn_b en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp
 .subckt cp_int       vdd vss up up_b dn dn_b en ibi vcp
 .subckt cint         vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo
-.subckt vint_buf     vdd vss en vint vret
 .subckt pll_loop     vdd vss ref en pfd_rst cp_en hold preset0 preset1 cal_up cal_dn t0 t1 t2 t3
                      div wide vint vp vcopy vref_reg   (loop side: ref buffer, pfd, pumps, cint, bias)
 .subckt pll_osc      vdd vss en ring_on vref_reg vint vp vcopy b0 b1 b2 n0 n1 n2 n3 n4 div_rst_b
@@ -58,19 +56,12 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
   about 1.5 ns and is held until ref falls.
 - `cp_prop t3 … t0`: trim code k = 0 … 15; Ip = (3 + k) × unit, unit ≈ 10.8 µA (code 3 ≈ 64 µA
   is nominal; code 1 ≈ 0.67 ×, code 14 ≈ 2.85 ×, review L7). `cal_up` / `cal_dn` drive Ip/4
-  continuously into Rp, so vp = vmid ± Ip·Rp/4. Up/dn mismatch and the vdump follower hold over
-  vp 0.4 … 1.35 V (vp's range once it rests at vint): each DAC group has its own cascode, and
-  vdump follows vp through two unity-gain OTAs in parallel (NMOS and PMOS low-Vt pairs, 40 µA
-  together); figures in `analog/cp_prop.spice` from `benches/blocks/cp_mismatch.sp`.
+  continuously into Rp, so vp = vmid ± Ip·Rp/4.
 - `cint preset1 preset0`: 00 none, 01 vmid, 10 vcal_lo, 11 vcal_hi. `hold` high opens the
   T-switch between the pump's node `vcp` and the capacitor's node `vint`.
 - `cp_prop en`, `cp_int en`: 0 parks the pump by a series switch to its output; the current
   sources keep running into the dump node whenever the bias runs (switching them takes
   microseconds to settle: `docs/failures/pump-enable-transient.md`).
-- `vint_buf`: unity-gain two-stage amplifier (native NMOS pair, folded cascode, NMOS common
-  source into 34 pF on vret), its own resistor-referenced bias; the input is a gate on vint (no
-  DC current, on or off). `en` is the bias enable: on in standby; 0 turns every current off and
-  leaves vret floating. Figures: `benches/blocks/vint_buf.sp`.
 - `ring_cell`: NMOS and PMOS input pairs (each side a CMOS inverter from the opposite input)
   with the PMOS cross-coupled latch; `docs/failures/ring-cell-too-slow.md` says why.
 - `ring_vco en = 0` (standby): vi is grounded and the large TGs' PMOS gates sit at vring (every

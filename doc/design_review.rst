@@ -187,14 +187,21 @@ Review of the loop on the drawn core
      - state
    * - M1 vp rests at the bias's fixed vmid while vint roams 0.6 … 1.3 V, so Kvp/Kvi is near
        the TGs' width ratio only where vint = vmid, and no DAC width covers the trim's need
-     - not built yet: the fix (Rp ∥ Cp returned to ``vint_buf``, a unity-gain copy of vint,
-       so that vp rests on vint; Ii about 0.67 ×; cp_prop's vdump follower with low-Vt loads;
-       the model and tuning tables with vp about vint) is later work. The cause that
+     - part built: ``analog/vint_buf.spice`` (benches/blocks/vint_buf.sp: offset, load,
+       impedance, noise, supply ripple, power and step at tt, ss, ff and ss −40 °C, every
+       budget line met); cp_prop's match and vdump follower over vp 0.4 … 1.35 V mended and
+       taken back (the model bench's pumps run at ff 125 °C did not settle with them:
+       docs/failures/cp-prop-vdump-follower.md); ctl_comp's
+       flattening slope studied and the cell kept, with its reason
+       (docs/failures/ctl-comp-slope.md); the model's table prints the band search's margin
+       and the aim per case. Not wired: with vp resting on vint the ring stops at vint's low
+       end (tt below about 0.55 V, ss −40 °C below about 0.65 V), where the band search
+       presets vcal_lo (docs/failures/vp-on-vint-low-end.md); Ii not yet set. The cause that
        ``docs/failures/trim-range.md`` gives (the large gate's share of the conductance, L7)
        was wrong; the note says so
      - bandwidth_low, bandwidth_high, phase_margin at every corner and in the ``_cold`` and
        ``_hot`` rows (model bench)
-     - open: bandwidth_low at ss 1.04 MHz (N = 16, 4.6 × needed), bandwidth_high at ff 3.03 MHz (N = 8, 0.36 × needed), bandwidth_high_cold 2.67 MHz and phase_margin_cold 51.3° at ss −40 °C (model bench, clean-clone CI run of dadd327): ``signoff/pending``
+     - open: bandwidth_low at ss 1.04 MHz (N = 16, 4.6 × needed), bandwidth_high at ff 3.03 MHz (N = 8, 0.36 × needed), bandwidth_high_cold 2.67 MHz and phase_margin_cold 51.3° at ss −40 °C (model bench, clean-clone CI run of dadd327): ``signoff/pending``. A trial of the wiring at tt (tuning grid from 0.65 V) met every loop row and gave 1.86 … 2.29 MHz and 59.7° over the kept cases, 8.71 ps of jitter (docs/failures/vp-on-vint-low-end.md)
    * - M2 a trim outside the DAC left the loop open while the rows judged it closed at the
        clamped code
      - ``rtl/gain_trim.sv`` and ``rtl/seq.sv``: a trim outside the DAC clamps the code, closes

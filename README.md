@@ -38,8 +38,9 @@ and the fitted loop per corner: `docs/loop.md`. Review findings and what answers
 
 Review M1's fix (Rp‖Cp returned to a buffered copy of vint, so that vp rests at vint) is part
 built: `vint_buf` and its block bench (`benches/blocks/vint_buf.sp`, every budget line met at
-tt, ss, ff and ss −40 °C) and cp_prop's match and vdump follower over vp 0.4 … 1.35 V
-(`benches/blocks/cp_mismatch.sp`). It is not wired: with vp resting on vint the ring stops at
+tt, ss, ff and ss −40 °C). cp_prop's match and vdump follower over vp 0.4 … 1.35 V were mended
+and then taken back: the model bench's pumps run at ff 125 °C did not settle with them
+(`docs/failures/cp-prop-vdump-follower.md`). It is not wired: with vp resting on vint the ring stops at
 the low end of vint's range, which the wiring must settle first; a trial of the wiring at tt
 met every loop row and gave 1.86 … 2.29 MHz, 59.7° and 8.71 ps there
 (`docs/failures/vp-on-vint-low-end.md`; its code on branch vp-on-vint).

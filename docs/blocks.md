@@ -18,6 +18,7 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 | vp | vmid at rest, vmid ± 0.3 V in use | cp_prop (Rp‖Cp) | ring_vco (small TG) |
 | ibp | ≈ 10 µA sourced by bias into cp_prop's NMOS diode, = Vref/Rref (poly, Rp's type) | bias | cp_prop |
 | ibi | ≈ 10 µA sourced by bias into cp_int's NMOS diode, same reference | bias | cp_int |
+| vret | vint ± 20 mV, low impedance (≤ 280 Ω up to 7.5 MHz), sources and sinks ≥ 50 µA | vint_buf | Rp‖Cp's return (review M1; not yet wired: cp_prop's Rp‖Cp still returns to vmid) |
 
 ## Subcircuits
 
@@ -36,6 +37,7 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 .subckt cp_prop      vdd vss up up_b dn dn_b en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp
 .subckt cp_int       vdd vss up up_b dn dn_b en ibi vcp
 .subckt cint         vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo
+.subckt vint_buf     vdd vss en vint vret
 .subckt pll_loop     vdd vss ref en pfd_rst cp_en hold preset0 preset1 cal_up cal_dn t0 t1 t2 t3
                      div wide vint vp vcopy vref_reg   (loop side: ref buffer, pfd, pumps, cint, bias)
 .subckt pll_osc      vdd vss en ring_on vref_reg vint vp vcopy b0 b1 b2 n0 n1 n2 n3 n4 div_rst_b
@@ -57,6 +59,10 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 - `cp_prop t3 … t0`: trim code k = 0 … 15; Ip = (3 + k) × unit, unit ≈ 10.8 µA (code 3 ≈ 64 µA
   is nominal; code 1 ≈ 0.67 ×, code 14 ≈ 2.85 ×, review L7). `cal_up` / `cal_dn` drive Ip/4
   continuously into Rp, so vp = vmid ± Ip·Rp/4.
+- `vint_buf`: unity-gain two-stage amplifier (native NMOS pair, folded cascode, NMOS common
+  source into 34 pF on vret), its own resistor-referenced bias; the input is a gate on vint (no
+  DC current, on or off). `en` is the bias enable: on in standby; 0 turns every current off and
+  leaves vret floating. Figures: `benches/blocks/vint_buf.sp`.
 - `cint preset1 preset0`: 00 none, 01 vmid, 10 vcal_lo, 11 vcal_hi. `hold` high opens the
   T-switch between the pump's node `vcp` and the capacitor's node `vint`.
 - `cp_prop en`, `cp_int en`: 0 parks the pump by a series switch to its output; the current

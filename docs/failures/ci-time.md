@@ -92,6 +92,14 @@ ff 125 °C (runs x_ff and x_ff_temp_125, the same deck to 80 ns).
    every band and vp point of a run, so the gains (slopes) carry little of it. No solver
    setting found gives the time back without the accuracy.
 
+9. The clean-clone CI run of 8aa2585 (2026-12-22 04:23Z; cp_prop with per-group cascodes and
+   two vdump followers, later reverted) took 89 min 19 s and 583 CPU-minutes in its ngspice
+   runs (loop 71.7 / 74.7 / 87.6 at tt / ss / ff, model 69.2 / 34.9 / 85.0 / 47.1 / 35.3 at tt /
+   ss / ff / ss −40 °C / ff 125 °C), against 447 for dadd327's: part of it that cp_prop's larger
+   netlist sits in every deck of the loop and model benches, part this machine's speed (item 7),
+   which these figures do not separate. It ended SIGNOFF FAIL for another reason
+   (docs/failures/cp-prop-vdump-follower.md).
+
 **Not done (the levers left):** the model's tuning runs at ff −40 °C (about 60 CPU-minutes, the
 slow Newton convergence above); the wake and hold runs at the model corners whose rows do not
 use them (about 15 CPU-minutes: the wake row is judged at ff 125 °C alone); the vco bench's

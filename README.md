@@ -47,6 +47,14 @@ met every loop row and gave 1.86 … 2.29 MHz, 59.7° and 8.71 ps there
 
 ## Results
 
+CI state: the last clean-clone CI run, of commit 8aa2585 (2026-12-22 04:23Z, 89 min 19 s),
+ended SIGNOFF FAIL: with cp_prop's mend for vp's wider range the model bench's pumps run at
+ff 125 °C did not settle, so the `_hot` rows and the wake row (and its fault) went unjudged;
+every loop row held at tt, ss and ff. The mend was taken back (fcd115a); the model bench at
+ff 125 °C run again alone on the reverted tree (`signoff sim signoff/pll.toml model --corner ff
+--at temp=125`) gave the figures of the table below (1.83 / 2.14 MHz, 60.4°, wake 1.44 µs).
+The final commit's whole CI was not run in the same session.
+
 From the clean-clone CI run of commit dadd327 (2026-12-21 22:15Z, 8 cores, empty HOME) unless a
 row says otherwise. Each figure names its source: **extracted** (transistors, with the ring
 core simulated from its drawn layout's extraction and every other block from its schematic),

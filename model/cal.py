@@ -44,6 +44,13 @@ class _NoClock(Exception):
     pass
 
 
+def has_margin(c_lo: int, c_hi: int) -> bool:
+    """Step 3's margin: the counts at vcal_lo and vcal_hi hold WINDOW with 10 % of their span
+    to spare on both sides."""
+    span = c_hi - c_lo
+    return 10 * (WINDOW - c_lo) >= span and 10 * (c_hi - WINDOW) >= span
+
+
 def band_search(count: Callable[[int, str], Optional[int]]) -> BandResult:
     """Band for the channel from divider counts over WINDOW reference cycles.
 
@@ -101,8 +108,7 @@ def band_search(count: Callable[[int, str], Optional[int]]) -> BandResult:
         while True:
             c_lo = meas(band, "lo")
             c_hi = meas(band, "hi")
-            span = c_hi - c_lo
-            if 10 * (WINDOW - c_lo) >= span and 10 * (c_hi - WINDOW) >= span:
+            if has_margin(c_lo, c_hi):
                 return BandResult(band, False, CAUSE_NONE, trace)
             if c_lo <= WINDOW <= c_hi:
                 room = min(WINDOW - c_lo, c_hi - WINDOW)

@@ -84,10 +84,8 @@ def count(p: Params, band: int, ndiv: int, vint: float, dvp: float = 0.0) -> int
 
 
 def search_margin(c_lo: int, c_hi: int) -> bool:
-    """The band search's margin (cal.band_search, step 3): the counts at vcal_lo and vcal_hi
-    hold the channel's WINDOW with 10 % of their span to spare on both sides."""
-    span = c_hi - c_lo
-    return 10 * (cal.WINDOW - c_lo) >= span and 10 * (c_hi - cal.WINDOW) >= span
+    """The band search's margin (cal.band_search, step 3) at the counts at vcal_lo and vcal_hi."""
+    return cal.has_margin(c_lo, c_hi)
 
 
 def aim_misses(cases: list[dict]) -> list[dict]:

@@ -1,23 +1,36 @@
 cp_mismatch: up/dn currents of cp_prop and cp_int vs output voltage, trim range, calibration
 * DC: the output is held by a source; a pump's current is the source current with up (or dn)
-* on minus the current with both off (that removes Rp's current in cp_prop). Both pumps take
-* a 10 uA bench current into ibp / ibi (bias's output later). vmid = 0.90 V.
-*   prop: vp = 0.60 ... 1.20 V (vmid +- 0.3 V) at codes 3 (nominal), 0 and 15 (the ends);
-*         mismatch = max |Iup - Idn| / mean over the sweep (prop_mismatch_pct: the worst code).
-*   int:  vcp = 0.30 ... 1.60 V; mismatch over 0.50 ... 1.30 V (vint's usable range);
-*         the clamp: up current at 1.50 V and dn current at 0.30 V (both should be about 0),
-*         and the clamp levels (the comparators' references vhi, vlo).
-*   trim: Ip at vp = vmid for codes 0, 1, 3, 14, 15 (law (3 + k) x unit: expect 1/2, 2/3, 1,
-*         17/6, 3 x the code-3 current), each also as a ratio to the loop's 64 uA.
-*   cal:  a second cp_prop with vp free: cal_up, cal_dn -> vp - vmid vs Ip*Rp/4 at codes 0, 3, 15.
+* on minus the current with both off (that removes Rp's current in cp_prop). cp_prop takes a
+* 10 uA bench current into ibp; cp_int takes ibi from the bias, as in the loop (its low clamp
+* level is ibi / 5 into a resistor of Rref's kind, so only the bias's vx / Rref puts it at vlo
+* at every corner; a fixed 10 uA put it at 0.64 V at ff and 0.86 V at ss). Rp || Cp's return
+* vret (vint_buf's output in the loop) is a 0.90 V bench source.
+*   prop: vp = 0.60 ... 1.35 V at codes 3 (nominal), 0 and 15 (the ends): vp rests on vint
+*         (Rp || Cp returns to vint_buf's vret), vint's usable range is vlo ... 1.30 V, and vp
+*         must hold vlo - 0.1 V ... 1.35 V; 0.60 V covers vlo down to 0.70 V. vret stays 0.90 V
+*         here: the return node's level does not change a pump's current source.
+*         mismatch = max |Iup - Idn| / mean over the sweep (prop_k*_mismatch_pct, and
+*         prop_mismatch_pct: the worst code).
+*         vdump follower: vdump - vp with up and dn off (both currents into vdump, the state
+*         between pulses) over the same sweep, in mV: prop_k*_vdump_err_mv and
+*         vdump_err_mv_max, the signed value of largest magnitude (worst code).
+*   int:  vcp = 0.30 ... 1.60 V; mismatch over 0.80 ... 1.30 V (vint's usable range vlo ...
+*         1.30 V, vlo = 0.75 V, less the clamp's own spread); the clamp: up current at 1.50 V
+*         and dn current at 0.70 V and 0.30 V (each should be about 0), and the clamp levels
+*         (the comparators' references vhi, vlo).
+*   trim: Ip at vp = vret (0.90 V) for codes 0, 1, 3, 14, 15 (law (3 + k) x unit: expect 1/2,
+*         2/3, 1, 17/6, 3 x the code-3 current), each also as a ratio to the loop's 64 uA.
+*   cal:  a second cp_prop with vp free: cal_up, cal_dn -> vp - vret vs Ip*Rp/4 at codes 0, 3, 15.
 *   park: en = 0 with up = 1: current out.
-* run: benches/sim_block.sh benches/blocks/cp_mismatch.sp tt|ss|ff
+* run: benches/sim_block.sh benches/blocks/cp_mismatch.sp tt|ss|ff [TEMP]
 .param sup=0 sdn=0 ken=1 kc=3 scu=0 scd=0
 Vdd vdd 0 {vdd}
 Ibp vdd ibp 10u
-Ibi vdd ibi 10u
+Ven_b en_b 0 {vdd}
+XB vdd 0 en_b ibpb ibi vmidb vcal_lob vcal_hib vref_regb bias
+Rlpb ibpb 0 100k
 Ibp2 vdd ibp2 10u
-Vmid vmid 0 0.9
+Vret vret 0 0.9
 Vup up 0 {sup*vdd}
 Vupb up_b 0 {(1-sup)*vdd}
 Vdn dn 0 {sdn*vdd}
@@ -31,32 +44,45 @@ Vcu cal_up 0 {scu*vdd}
 Vcd cal_dn 0 {scd*vdd}
 Vvp vp 0 0.9
 Vvcp vcp 0 0.9
-XP vdd 0 up up_b dn dn_b en 0 0 t0 t1 t2 t3 ibp vmid vp cp_prop
+XP vdd 0 up up_b dn dn_b en 0 0 t0 t1 t2 t3 ibp vret vp cp_prop
 XI vdd 0 up up_b dn dn_b en ibi vcp cp_int
 * calibration copy: vp2 loaded only by its own Rp || Cp (and 20 fF of wire inside)
-XP2 vdd 0 0 vdd 0 vdd vdd cal_up cal_dn t0 t1 t2 t3 ibp2 vmid vp2 cp_prop
+XP2 vdd 0 0 vdd 0 vdd vdd cal_up cal_dn t0 t1 t2 t3 ibp2 vret vp2 cp_prop
 
 .control
 set noaskquit
 * (a vector made by let lives in the plot of its analysis; figures carried from one analysis
 * to the next are kept as variables with set)
-* ---- proportional pump: both off, up, dn over vp at codes 3, 0, 15 ----
+* ---- proportional pump: both off, up, dn over vp = 0.60 ... 1.35 V at codes 3, 0, 15 ----
+* (points: index i is vp = 0.60 + 0.05 i; 1.20 V is index 12)
 set mmworst = 0
+set veworst = 0
 foreach kk 3 0 15
   alterparam kc=$kk
   alterparam sup=0
   alterparam sdn=0
   reset
-  dc Vvp 0.6 1.2 0.05
+  dc Vvp 0.6 1.35 0.05
   set poff = "$curplot"
+  let ve = 1000 * (v(xp.vdump) - v(vp))
+  let vemx = vecmax(ve)
+  let vemn = vecmin(ve)
+  let vew = vemx
+  if abs(vemn) > abs(vemx)
+    let vew = vemn
+  end
+  echo "prop_k{$kk}_vdump_err_mv = $&vew"
+  if abs(vew) > abs($veworst)
+    set veworst = "$&vew"
+  end
   alterparam sup=1
   reset
-  dc Vvp 0.6 1.2 0.05
+  dc Vvp 0.6 1.35 0.05
   set pup = "$curplot"
   alterparam sup=0
   alterparam sdn=1
   reset
-  dc Vvp 0.6 1.2 0.05
+  dc Vvp 0.6 1.35 0.05
   let iup = {$pup}.i(vvp) - {$poff}.i(vvp)
   let idn = {$poff}.i(vvp) - i(vvp)
   let mm = abs(iup - idn) / ((iup + idn) / 2)
@@ -79,6 +105,7 @@ foreach kk 3 0 15
   end
 end
 echo "prop_mismatch_pct = $mmworst"
+echo "vdump_err_mv_max = $veworst"
 echo "rp_kohm = $rpk"
 * ---- integral pump (the proportional pump back at code 3) ----
 alterparam kc=3
@@ -98,11 +125,11 @@ dc Vvcp 0.3 1.6 0.05
 let jup = {$pup}.i(vvcp) - {$poff}.i(vvcp)
 let jdn = {$poff}.i(vvcp) - i(vvcp)
 let vcpx = v(vcp)
-let ju = jup[4,20]
-let jd = jdn[4,20]
+let ju = jup[10,20]
+let jd = jdn[10,20]
 let nn = abs(ju - jd) / ((ju + jd) / 2)
 let int_mismatch_pct = 100 * vecmax(nn)
-let int_mismatch_mid_pct = 100 * nn[8]
+let int_mismatch_mid_pct = 100 * nn[2]
 let int_iup_ua = 1e6 * jup[12]
 let int_idn_ua = 1e6 * jdn[12]
 let int_iup_min_ua = 1e6 * vecmin(ju)
@@ -110,7 +137,7 @@ let int_idn_min_ua = 1e6 * vecmin(jd)
 let int_iup_at_1v50_ua = 1e6 * jup[24]
 let int_idn_at_0v30_ua = 1e6 * jdn[0]
 let int_iup_at_1v30_ua = 1e6 * jup[20]
-let int_idn_at_0v50_ua = 1e6 * jdn[4]
+let int_idn_at_0v70_ua = 1e6 * jdn[8]
 echo "int_mismatch_pct = $&int_mismatch_pct"
 echo "int_mismatch_mid_pct = $&int_mismatch_mid_pct"
 echo "int_iup_ua = $&int_iup_ua"
@@ -118,11 +145,11 @@ echo "int_idn_ua = $&int_idn_ua"
 echo "int_iup_min_ua = $&int_iup_min_ua"
 echo "int_idn_min_ua = $&int_idn_min_ua"
 echo "int_iup_at_1v30_ua = $&int_iup_at_1v30_ua"
-echo "int_idn_at_0v50_ua = $&int_idn_at_0v50_ua"
+echo "int_idn_at_0v70_ua = $&int_idn_at_0v70_ua"
 echo "int_iup_at_1v50_ua = $&int_iup_at_1v50_ua"
 echo "int_idn_at_0v30_ua = $&int_idn_at_0v30_ua"
 print vcpx jup jdn > int_sweep.txt
-* ---- trim: codes 0, 1, 3, 14, 15 at vp = vmid (up and dn) ----
+* ---- trim: codes 0, 1, 3, 14, 15 at vp = vret (up and dn) ----
 foreach kk 0 1 3 14 15
   alterparam sdn=0
   alterparam sup=0
@@ -149,7 +176,7 @@ foreach kk 0 1 3 14 15
   echo "trim_k{$kk}_ratio_to_64ua = $&tr"
   set ip{$kk} = "$&ipk"
 end
-* ---- calibration: vp2 - vmid at codes 3, 0, 15, against Ip*Rp/4 from this run's own Ip, Rp ----
+* ---- calibration: vp2 - vret at codes 3, 0, 15, against Ip*Rp/4 from this run's own Ip, Rp ----
 alterparam sdn=0
 alterparam sup=0
 foreach kk 3 0 15
@@ -158,13 +185,13 @@ foreach kk 3 0 15
   alterparam scu=1
   reset
   op
-  let cu = 1000 * (v(vp2) - v(vmid))
+  let cu = 1000 * (v(vp2) - v(vret))
   set cuv = "$&cu"
   alterparam scu=0
   alterparam scd=1
   reset
   op
-  let cdn = 1000 * (v(vp2) - v(vmid))
+  let cdn = 1000 * (v(vp2) - v(vret))
   let cu = $cuv
   if $kk = 0
     let ipk = $ip0
@@ -186,7 +213,7 @@ alterparam scd=0
 alterparam kc=3
 reset
 op
-let cal_off_mv = 1000 * (v(vp2) - v(vmid))
+let cal_off_mv = 1000 * (v(vp2) - v(vret))
 echo "cal_off_mv = $&cal_off_mv"
 * ---- clamp levels (op at code 3, pumps off) ----
 let int_vhi_v = v(xi.vhi)

@@ -1,60 +1,76 @@
-# cp_prop's vdump follower and up/dn match over vp 0.4 … 1.35 V (tried, not on the main line)
+# cp_prop's vdump follower and up/dn match over vp's wider range
 
-**Seen:** once Rp‖Cp returns to a buffered vint (review M1), vp rests anywhere in 0.4 … 1.35 V
+**Seen:** once Rp‖Cp returns to vint_buf's vret (review M1), vp rests anywhere in vint's range
 instead of vmid ± 0.3 V. On the former schematic, a scratch copy of cp_mismatch.sp's prop sweep
 widened to vp 0.4 … 1.35 V (codes 0, 3, 15, up and dn off for vdump) gave vdump − vp of −262 mV
 at vp 1.35 V (ss −40 °C) and +34 … +131 mV at vp 0.4 V, and an up/dn mismatch of 18 % at ss,
 code 15, vp 1.35 V (13.7 % at ss −40 °C). The steering node's charge C·(vp − vdump) at each pulse
 gives static phase error (cp_int's case: about 6 ps a mV, `static-phase-error-ss-drawn-core.md`).
 
-**Cause:**
-- The follower (one 5T OTA, NMOS low-Vt pair, regular PMOS loads): at high vp its input leaves
-  saturation (od is one regular PMOS Vsg, up to 1.3 V at ss −40 °C, below vdd); at vp 0.4 V its
-  tail has no headroom (the pair's Vgs is about vp). Between pulses both pump currents flow into
-  vdump, so the pump's own up − dn current over the follower's transconductance adds to its
-  offset (about 9 mV per µA with 10 µA at ss).
-- The pump at code 15 and 1.71 V: the PMOS steering switch (w = 6) and park switch (w = 12)
-  dropped about 0.2 V at 194 µA, leaving the cascode in triode above vp ≈ 1.15 V.
+**Cause:** the follower (one 5T OTA, NMOS low-Vt pair, 10 µA) left saturation at high vp and
+starved its tail at low vp; between pulses both pump currents flow into vdump, so the pump's own
+up − dn current over the follower's transconductance adds to its offset. The PMOS steering and
+park switches (6 / 12 µm) dropped about 0.2 V at 194 µA and 1.71 V, leaving the cascode in
+triode above vp ≈ 1.15 V; one cascode shared by all DAC groups ran at 3 × the reference's density
+at code 15 (Ip 1.5 … 2 % short of the (3 + k) law).
 
-**Attempts** (the scratch sweep above, schematic, worst of codes 0, 3, 15):
-1. Low-Vt PMOS loads (cp_int's fix) and a second, PMOS-pair OTA in parallel for the low end;
-   park switches 4 × wider. vdump − vp: tt +42 mV, ss −67 … +35 mV (code 15); mismatch ss 9.7 %.
-   Not enough: the up − dn current at code 15 (3 µA at tt, and the PMOS side still drooping at
-   ss) over about 150 µS.
-2. Plus one cascode per DAC group at the reference's density, enable switches as fingers of one
-   width (a narrow reference switch against wide group switches differed by 1 mV of drop, 3 % of
-   current at −40 °C), PMOS / NMOS steering switches 12 / 6 um (dummies to match), PMOS park
-   switch 96 um, follower pairs and loads l = 2. Mismatch ≤ 1.1 % at every corner; vdump − vp
-   ss −20.9 … +12.1 mV, ss −40 °C −28 mV (code 15; the mismatch current and a systematic
-   offset of ±7 mV).
-3. Follower tails 20 µA each with wide l = 2 pairs: ss −11 … +6 mV, ss −40 °C −15 mV (code 15),
-   but the pairs' gates added 0.35 pF to vp (4.2 pF), moving Rp‖Cp's pole; the kept design
-   takes smaller pairs (16 / 1, +0.11 pF) and puts the current where the error is: NMOS-pair
-   OTA 30 µA with long low-Vt loads (64 / 4), PMOS-pair OTA 10 µA; sources' resistors Rb, Rpb
-   2.9 um (0.21 V at tt) to balance the two sides at ss −40 °C; steering 14 / 7 um, PMOS park
-   switch 144 um, NMOS 48 um.
+**First mend** (commit fd2c6bc, for vp 0.4 … 1.35 V; taken back in fcd115a): a cascode per DAC
+group, enable switches as fingers of one width, Rb / Rpb 2.9 µm, steering switches 14 / 7 µm,
+park switches XMPEN / XMNEN 144 / 48 µm, two followers in parallel (NMOS low-Vt pair 30 µA on
+64 / 4 low-Vt loads, PMOS low-Vt pair 10 µA). cp_mismatch.sp (schematic, tt, ss, ff, ss −40 °C):
+mismatch ≤ 0.90 %, vdump − vp −9.9 … +7.7 mV. Then, in the clean-clone CI run of commit 8aa2585
+(2026-12-22 04:23Z, vp still at vmid), the model bench at ff 125 °C stopped in its pumps run:
+cp_prop's current at code 3, up, had not settled (the held source's current −15.58 µA, then
+−16.20 µA over the next 0.3 µs window, against the fit's 1 % test): SIGNOFF FAIL.
 
-**Result** (cp_mismatch.sp, schematic): mismatch over 0.4 … 1.35 V ≤ 0.9 % and vdump − vp within
-±10 mV at tt, ss, ff and ss −40 °C (figures in `analog/cp_prop.spice`), with thin margin at ss
-(−9.9 mV, code 15, vp 1.35 V) and ss −40 °C (−9.2 mV).
+**Cause at ff 125 °C** (the pumps deck of `benches/blockfit.py` as committed in 806d7d8,
+`pumps_deck` and `measure_pumps`, run by a scratch driver at ff, 1.89 V, 125 °C, schematic,
+2026-12-22); two things together:
+1. The operating point. With the held source at 0.9 V the source reads about +77 µA at code 3,
+   up; −15.6 µA means Rp carried about 93 µA: the bias's vmid at 0.45 V, its ladder on the kit
+   resistor's non-physical solution (`nonphysical-operating-points.md`). Reproduced in the same
+   deck when a change inside cp_prop (the PMOS-pair follower off) moved gmin stepping there: lm −1.78 V, fb2 122 V, vmid 0.452 V; both off −93.0 µA, code 3 up −16.10 then
+   −16.15 µA. With the mend as committed the deck solved a physical point (vmid 0.903 V) with and
+   without the ramp's guesses. `check_vmid` would name this state, but `settled_mean` fails first.
+2. The pump's own drift, about 0.6 µA over the last 0.6 µs (1 % of a physical reading, 4 % of
+   that −16 µA one). Physical operating point, code 3 up, last two read windows: 77.92 then
+   77.42 µA (−0.65 %; −0.92 % with gear integration, so not the trapezoidal ringing of the held
+   source's current); vp held at 0.7 V: code 2 up 104.15 then 105.61 µA (fails); at 1.3 V: code 3
+   up −4.00 then −4.84 µA (fails). The former cp_prop: 77.75 then 77.76 µA. Mechanism: with up
+   held on, the dn side's current (77 µA at code 3) fills vdump beyond the followers' 40 µA, so
+   vdump falls to 0.12 V (1.72 V with dn held). The disabled groups' cascodes (gates on ibp /
+   pcg, sources floating near ibp − Vt) then turn on from their drains: at code 3, 120 µm of NMOS
+   cascode (240 µm of PMOS with dn held) form a channel and take its charge from the shared gate lines,
+   which the 10 µA references restore slowly: ibp dipped 35 mV, and nrg, prg and pcg rang back
+   over about 0.8 µs, moving the on side's current. With one shared cascode the disabled groups'
+   sources sat on the enabled groups' node and no cascode switched on. Neither the followers'
+   40 µA nor the park switches' leakage (open only when parked) moves the on current: the gate
+   switches below alone, with both kept, gave 77.052 then 77.051 µA.
+
+**Fix** (in `analog/cp_prop.spice`, range now vp 0.60 … 1.35 V, review N2):
+- a disabled group's cascode gates go to their rails: `XMNGP<g>` / `XMNGD<g>` (ncg<g> = ibp
+  or vss), `XMPGP<g>` / `XMPGU<g>` (pcg<g> = pcg or vdd), 0.42 / 0.15 µm, set by the trim code;
+- the calibration copy gets a cascode per group on the same gates (`XMNKC<g>`, `XMPKC<g>`,
+  a quarter of the main widths): its shared cascode gave 0.89 of Ip·Rp/4 at code 15, ff 125 °C;
+- PMOS steering `XMPON` / `XMPOFF` and the PMOS dummies 14 → 20 µm: vdump − vp at ss, code 15,
+  vp 1.35 V went from −10.0 to −8.9 mV;
+- park switches `XMPEN` / `XMNEN` 144 / 48 → 24 / 12 µm (the mismatch at ss, code 15, vp 1.35 V
+  rises from 0.67 to 1.1 %): vp's capacitance at vp 0.9 V, tt, 4.24 → 3.95 pF (the former
+  cp_prop 3.82 pF), parked leakage with up high at ff 125 °C 2.74 → 0.50 µA.
+
+Pumps run after the fix (same deck and driver, ff 125 °C; held source's current, last two read
+windows, code 3): up 77.026 / 77.025 µA, dn −75.954 / −75.954 µA at vp 0.9 V; code 15 up
+229.36 / 229.58 µA (0.10 %); every code and window within the test at vp held at 0.7, 0.9 and
+1.3 V, and in the deck with vint_buf as Rp's return. cp_mismatch.sp over 0.60 … 1.35 V at tt,
+ss, ff, ss −40 °C and ff 125 °C: mismatch ≤ 1.11 %, vdump − vp −8.9 … +7.1 mV, calibration steps
+0.982 … 1.001 of Ip·Rp/4 (table in `analog/cp_prop.spice`). pfd_reset.sp with this load: see
+`XMPDD`'s comment (up/dn rise skew −10.6 ps at tt, −9.4 ps at ss).
 
 **Left open:**
-- The wider steering switches load the detector's outputs 2.3 × more (gate width); in
-  pfd_reset.sp (tt, this schematic as load) up / dn widths went from 194.9 / 196.1 ps to
-  191.7 / 186.4 ps and the up/dn rise skew from +0.3 to −5.2 ps (ss: −4.0 ps, was +1.3 ps).
-  The detector's balance was not re-tuned here.
-- The calibration copy still shares one cascode per polarity, so at code 15 its step is 0.965
-  of Ip·Rp/4 at ss (0.988 before), the main DAC now following the (3 + k) law more closely.
-- The follower draws 40 µA (10 µA before).
-
-**Then, in the clean-clone CI run of commit 8aa2585** (2026-12-22 04:23Z, this cp_prop, vp still
-at vmid): every loop row held at tt, ss and ff, the static phase error falling to 5.3 / 4.4 /
-13.1 ps (27.0 / 38.4 / 20.5 before) with the spur at ff −48.9 dBc (−59.3 before) and model
-agreement 3.9 / 12.2 / 7.2 %; but the model bench at ff 125 °C stopped in its pumps run:
-cp_prop's current at code 3, up, had not settled (the held source's current −15.58 µA, then
-−16.20 µA over the next 0.3 µs window, against the fit's 1 % test), so the `_hot` rows and the
-wake row went unmeasured and the wake row's fault could not be judged: SIGNOFF FAIL. The
-change was reverted on the main line (its code stays on branch cp-prop-range). What to find
-before it comes back: why the pump's on current still moves after 0.9 µs at ff 125 °C (the
-follower's 40 µA into vdump and the much wider park switches' leakage are the suspects), with
-the pumps run at ff 125 °C as its test; and the detector's skew above.
+- The bias's ladder can still come up on its non-physical solution in the pumps deck at ff
+  125 °C; which operating point gmin stepping finds depends on unrelated parts of the deck.
+- The followers draw 40 µA (10 µA before).
+- Above about 1.25 V at ss the calibration copy's enabled source nodes join vp through their
+  cascodes: vp's capacitance (admittance at 5 MHz, scratch AC deck, schematic) is 4.41 pF at
+  0.9 V, 4.68 pF at 1.3 V and 5.04 pF at 1.35 V (the former cp_prop: 4.27 and 6.07 pF at 0.9 and
+  1.35 V).

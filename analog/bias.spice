@@ -5,12 +5,15 @@
 *    Rref = XRREF, sky130_fd_pr__res_xhigh_po, w = 0.69, l = 25 (about 79 kohm at tt), so
 *    Ip*Rp is vx times a resistor ratio when Rp is xhigh_po w = 0.69.
 *  loop B: vx onto a tap of a ladder (xhigh_po w = 0.69, ratio by length):
-*    vcal_hi 1.30 (buffered), vmid 0.90 (filtered at about 50 kHz, buffered), vcal_lo 0.50
-*    (buffered), vref_reg 0.90 (filtered at about 0.5 MHz; vreg multiplies it by 1.61).
-* Budget: about 137 uA (0.25 mW) at tt (bias_dc). en = 0: 0.5 nA at tt, 20 nA at ss 125 C.
+*    vcal_hi 1.30 (buffered), vmid 0.90 (filtered at about 50 kHz, buffered), vcal_lo 0.75
+*    (buffered: the low end of vint's usable range), vref_reg 0.90 (filtered at about 0.5 MHz;
+*    vreg multiplies it by 1.61).
+* vcal_lo 0.752 / 0.761 / 0.755 / 0.757 / 0.764 V at tt / ss / ff / ss -40 C / ff 125 C
+* (bias_dc, development runs, schematic).
+* Budget: about 134 uA (0.24 mW) at tt (bias_dc). en = 0: 0.5 nA at tt, 20 nA at ss 125 C.
 *
-* Private helper cells (used only here): bias_ota and bias_otap (5-transistor OTAs, NMOS and
-* PMOS input) and bias_buf2 (two-stage Miller buffer for vmid). Ports of bias as in docs/blocks.md.
+* Private helper cells (used only here): bias_ota (5-transistor OTA, NMOS input) and bias_buf2
+* (two-stage Miller buffer for vmid). Ports of bias as in docs/blocks.md.
 
 * ---------------------------------------------------------------------------------------
 * 5-transistor OTA: NMOS lvt input pair, PMOS lvt mirror load, tail from the core's nb.
@@ -24,20 +27,6 @@ XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m={tail_m} ad=2.9 as=2.9 pd=20
 C1 t vss 5f $ wire load estimate
 C2 d1 vss 5f $ wire load estimate
 .ends bias_ota
-
-* ---------------------------------------------------------------------------------------
-* 5-transistor OTA with a PMOS lvt input pair (own n-well tied to its sources) and an NMOS
-* mirror load, for low inputs (vcal_lo); tail current from a PMOS copy of the loop's gate pb.
-* inp is the input on the mirror's diode side (non-inverting), inn the output side.
-.subckt bias_otap vdd vss pb inp inn out
-XM1 d1 inp t t sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2 out inn t t sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5 t pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail: 1:1 copy of MPR, about 10 uA
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-XM4 out d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-C1 t vss 5f $ wire load estimate
-C2 d1 vss 5f $ wire load estimate
-.ends bias_otap
 
 * ---------------------------------------------------------------------------------------
 * Two-stage buffer (unity gain) for vmid. Stage 1: PMOS lvt input pair (own n-well tied to
@@ -101,21 +90,28 @@ XMPD2 vgr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 C1 fb vss 20f $ wire load estimate
 
 * loop B: a second OTA forces the ladder's tap fb2 = vx, so the taps are vx times a ratio
-* ladder (xhigh_po w = 0.69, about 3.15 kohm/um at tt): lt 1.30 | lm 0.90 | fb2 0.79 | ll 0.50 | vss
-* Only ll (below fb2) carries capacitance: a cap above fb2 would put a pole in the loop;
-* taps above fb2 are read through gates or a large filter resistor.
+* ladder (xhigh_po w = 0.69, about 3.15 kohm/um at tt): lt 1.30 | lm 0.90 | fb2 0.79 | ll 0.75 | vss
+* Only taps below fb2 may carry capacitance: a cap above fb2 would put a pole in the loop;
+* taps above fb2 are read through gates or a large filter resistor. ll (50 mV under fb2,
+* 5 kohm from it) carries only its wire: a 0.45 pF filter there leaves a pole at 1/(XRL4 C) with
+* its zero 16x higher, and loop B's phase margin is 34 ... 40 deg with it, 53 ... 62 deg without
+* (unity gain 5.3 ... 9.6 MHz; tt, ss, ff, ss -40 C, ff 125 C; ac loop gain broken at XAL's
+* input, development runs, schematic).
 XAL vdd vss vn fb2 vxf vgl bias_ota tail_m=2
 XMPL lt vgl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ladder source, saturated at 0.41 V (ss)
 XRL1 lt lm vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.66 $ 1.30 -> 0.90 V
 XRL2 lm fb2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.48 $ 0.90 -> 0.79 V
-XRL3 fb2 ll vss sky130_fd_pr__res_xhigh_po w=0.69 l=9.18 $ 0.79 -> 0.50 V
-XRL4 ll vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.82 $ 0.50 -> 0 V
+XRL3 fb2 ll vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.32 $ 0.79 -> 0.748 V (XRL3 + XRL4 = 25 um as before: the ladder's current stays)
+XRL4 ll vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=23.68 $ 0.748 -> 0 V: with the vcal_lo follower's systematic offset (+4 ... +13 mV) vcal_lo lands at or just above 0.75 V at every corner, inside the model's tuning table, whose first point is vlo
 XCCL vgl vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF to vdd, as XCC
 XMPD3 vgl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: ladder off
 * en = 0: ladder discharged (XMPD4..6). XCLP is an off PMOS whose drain junction clamps lm
 * below vdd + 0.6 V: without it the operating-point solver found a non-physical state at ss
 * (lm near 60 V; xhigh_po's voltage coefficient makes its current saturate at tens of volts)
 XCLP lm vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLQ ll vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the same clamp on ll: XRL3 is short, and beyond about 15 V across it the kit's voltage coefficient turns its resistance negative (a trial with XRL3 at 1.27 um and no clamp: an unguided operating point at ss 125 C put ll at 106 V)
+XCLF fb2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the same clamp on fb2 (a pumps run at ff 125 C once solved fb2 at 122 V with lm at -1.78 V, vmid 0.45 V: docs/failures/nonphysical-operating-points.md); about 1 fF of junction, beside C10's 20 fF
+XCLN lm vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: its drain junction keeps lm above -0.6 V (the same run)
 XTRK lt en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trickle (well under 1 uA) into the ladder: with loop B not yet driving, the taps still have a defined path (the solver found a negative lm at ff without it); loop B only supplies the rest, the taps stay vx times ratios
 XMPD4 lm en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD5 fb2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -123,6 +119,7 @@ XMPD6 ll en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 C8 lt vss 20f $ wire load estimate
 C9 lm vss 20f $ wire load estimate
 C10 fb2 vss 20f $ wire load estimate
+C11 ll vss 10f $ wire load estimate (short route to XBL)
 
 * pump currents: 1:1 copies of MPR, sourced from vdd
 XMPBP ibp vgr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -136,9 +133,10 @@ XCRF vref_reg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: pole near 0
 C4 vref_reg vss 20f $ wire load estimate
 
 * vcal_lo: tap ll through a single-stage follower, so the 40 pF preset does not disturb the
-* ladder (a direct tap moved lm by -140 mV and vref_reg by -13 mV during a preset)
-XCLL ll vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, tap filter (below fb2: harmless to loop B)
-XBL vdd vss vgr ll vcal_lo vcal_lo bias_otap
+* ladder (a direct tap moved lm by -140 mV and vref_reg by -13 mV during a preset). With cint
+* preset from vcal_hi to vcal_lo, vint is within 1 mV of vcal_lo after 5.4 us (tt) and 9.5 us
+* (ss -40 C), and vref_reg moves by -0.24 ... +0.43 mV (tt; development runs, schematic).
+XBL vdd vss vn ll vcal_lo vcal_lo bias_ota tail_m=2 $ NMOS lvt input as vcal_hi's: at 0.75 V in and 1.71 V its tail keeps 106 mV above saturation (ss -40 C), the PMOS pair's tail only 64 mV
 XCLO vcal_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF output cap (single-stage: output-pole compensated)
 C5 vcal_lo vss 30f $ wire load estimate
 

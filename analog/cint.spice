@@ -16,7 +16,7 @@
 * Droop: benches/blocks/cint_hold.sp (standby with everything on vint: ring_vco stopped, both
 * pumps parked; ff, 1.89 V, 125 C): vint rises 4.3 ... 4.5 mV/ms at 0.5 ... 1.3 V, about
 * 0.18 nA, the same at every level (so not the off gates' drain-source leakage), and
-* fo - vint is -0.46 ... -0.67 mV (designer's run, schematic).
+* fo - vint is -0.46 ... -0.67 mV (development run, schematic).
 *
 * Ports: vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo (docs/blocks.md); fo is
 * the follower's output, the buffered copy of vint that holds ring_vco's vi while the ring is
@@ -77,7 +77,7 @@ XTF fo mid hold holdb vdd vss cint_tg
 * so Vsg6 = Vsg3 and both mirror drains are equal for any vint.
 * fo holds ring_vco's vi (about 150 fF of TG gates) while the ring is stopped, and the middle
 * node of the T-switch while hold = 1. fo - vint with these sizes (DC sweep of cint alone in
-* hold, schematic, designer's runs): -0.18 ... -0.95 mV over vint 0.5 ... 1.3 V at tt, ss 125 C,
+* hold, schematic, development runs): -0.18 ... -0.95 mV over vint 0.5 ... 1.3 V at tt, ss 125 C,
 * ss -40 C, ff -40 C and ff 125 C (the worst, -0.95 mV, at 0.5 V, ss -40 C); in standby with
 * the whole loop: benches/blocks/cint_hold.sp.
 * bias: res_xhigh_po 0.35 x 80 um (about 0.6 Mohm) into an NMOS diode: about 2 uA

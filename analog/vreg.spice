@@ -67,6 +67,7 @@ XRFB fb vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=27 $ about 85 kohm
 XCFF vring fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF feed-forward: no pole at fb
 C3 fb vss 20f $ wire load estimate
 XCLF fb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: its drain junction clamps fb below vdd + 0.6 V, so the solver can't settle on the divider's non-physical high-voltage solution (fb at 163 V seen at tt, vring 0.13 V); in use fb is 0.9 V and the junction is reverse biased
+XCLFN fb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: its drain junction keeps fb above vss - 0.6 V (a tuning run's operating point put fb at -158 V, vring 2.74 V: docs/failures/tuning-vp-on-vint.md)
 
 * decap on vring: MOS capacitors, about 80 pF (follower pole near gm/C, 60..80 MHz, estimate)
 XCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=95 ad=2.9 as=2.9 pd=20.58 ps=20.58

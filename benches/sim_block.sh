@@ -21,7 +21,7 @@ esac
 k=$PDK_ROOT/sky130A/libs.tech/combined
 
 header() {
-  echo "* $corner, $vdd V, $temp C (designer's run)"
+  echo "* $corner, $vdd V, $temp C (development run)"
   echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
   for f in continuous/parameters_fet_$fet continuous/parameters_res_$res continuous/parameters_cap_$cap \
            continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \

@@ -1,11 +1,14 @@
 cint_hold: droop of vint in standby, with everything that sits on vint (review L1)
-* Three copies of the standby state hold vint at the ends and the middle of its range
-* (A 0.5 V, B 0.9 V, C 1.3 V). Each copy is what the loop leaves on vint while it sleeps:
+* Three copies of the standby state hold vint at 0.5, 0.9 and 1.3 V (A, B, C: below, in the
+* middle and at the top of vint's usable range 0.75 ... 1.30 V). With vint_buf on vint:
+* droop 4.53 / 4.42 / 4.30 mV/ms, fo - vint -0.49 / -0.46 / -0.67 mV at ff 125 C
+* (benches/sim_block.sh benches/blocks/cint_hold.sp ff 125, 2026-12-22, schematic). Each copy is what the loop leaves on vint while it sleeps:
 * cint with hold = 1 (T-switch open, presets 00), ring_vco stopped (en = 0: vi grounded, its
 * own T-switch from vint open with the middle node and ctl_comp's input at cint's follower
 * output fo, its vcopy port), cp_int parked (en = 0) on vcp, cp_prop parked
-* (en = 0) on vp with its Rp || Cp to vmid, and the bias and regulator that feed them (bias
-* on, regulator on with its dummy load, ring_on = 0). Logic levels come through kit buffers.
+* (en = 0) on vp with its Rp || Cp to vint_buf's copy of vint (vint_buf on, its input a gate on
+* vint), and the bias and regulator that feed them (bias on, regulator on with its dummy load,
+* ring_on = 0). Logic levels come through kit buffers.
 * vint starts at its level (.ic; every other node from the operating point, so vcp sits where
 * its own leakage puts it); the slope from 5 us to 20 us is extrapolated to 1 ms. The
 * follower's tracking fo - vint is the drain-source voltage of the off gates next to vint (the
@@ -14,13 +17,14 @@ cint_hold: droop of vint in standby, with everything that sits on vint (review L
 * run: benches/sim_block.sh benches/blocks/cint_hold.sp ff 125
 .include $ROOT/analog/ring_vco.spice
 
-* one standby copy: bias, vreg, cint, ring_vco (stopped), both pumps parked
+* one standby copy: bias, vreg, cint, ring_vco (stopped), vint_buf, both pumps parked
 .subckt hold_copy vdd hi lo vint fo vcp vp vring
 xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias
 xvreg vdd 0 hi lo vref_reg vring vreg
 xvco vdd 0 vring lo vint vp lo lo lo n0p n0n n1p n1n n2p n2n n3p n3n fo ring_vco
 * cp_prop: up = dn = 0 (the PFD held in reset), en = 0, cal off, trim code 3
-xcpp vdd 0 lo hi lo hi lo lo lo hi hi lo lo ibp vmid vp cp_prop
+xvbuf vdd 0 hi vint vret vint_buf
+xcpp vdd 0 lo hi lo hi lo lo lo hi hi lo lo ibp vret vp cp_prop
 xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int
 xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint
 * wire load estimates, as in pll_core

@@ -30,10 +30,11 @@ XC vdd 0 refc divc 0 upc upbc dnc dnbc widec pfd
 .subckt pfd_load vdd up upb dn dnb
 Ibp vdd ibp 10u
 Ibi vdd ibi 10u
-Vmid vmid 0 0.9
+* vp and vcp held at 0.9 V, cp_prop's Rp || Cp return (vint_buf's vret in the loop) there too
+Vret vret 0 0.9
 Vvp vp 0 0.9
 Vvcp vcp 0 0.9
-XP vdd 0 up upb dn dnb vdd 0 0 vdd vdd 0 0 ibp vmid vp cp_prop
+XP vdd 0 up upb dn dnb vdd 0 0 vdd vdd 0 0 ibp vret vp cp_prop
 XI vdd 0 up upb dn dnb vdd ibi vcp cp_int
 .ends pfd_load
 XLA vdd upa upba dna dnba pfd_load

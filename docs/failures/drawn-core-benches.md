@@ -78,7 +78,7 @@ fell over 80 ns to 1.71 V, which the recovery read as a 0.46 V dip that never se
 it is not, the same deck runs again with ngspice's source stepping in place of Newton from the
 guesses and gmin stepping (`.options noopiter gminsteps=0`), which raises the supplies from zero
 as a supply ramp does, and the bench fails if that point too lies outside. The same deck with
-source stepping (designer's run, 08:20Z): vring 1.4635 V in standby, flat until ring_on, dip
+source stepping (development run, 08:20Z): vring 1.4635 V in standby, flat until ring_on, dip
 16.8 mV, recovered to 1.4635 V. Pinning vring at 1.45 V by an initial condition instead left
 the regulator's inner nodes on the wrong branch: vring ran up to 1.86 V before ring_on.
 
@@ -98,7 +98,7 @@ runs run side by side, 2 mV apart around the characterisation's estimate, and th
 from the secant and the straight line through both (`loop.drift_preset`); the settling run is
 one 300-cycle run that halts after 150 cycles and ends there where those have settled
 (`run_ngspice`'s early end). At tt the settling run ended after its first 150 cycles with the
-same figures as the two-run version (designer's run, 08:13Z: offset 31.3 ps, 137 locked cycles,
+same figures as the two-run version (development run, 08:13Z: offset 31.3 ps, 137 locked cycles,
 its last-16 mean moved 4.1 ps). Clean-clone CI run of d89661a (08:25Z): 101 min 31 s in all,
 its first 35 minutes beside the end of the run of 854653a; loop benches 72, 61 and 73 minutes
 at tt, ss and ff (85, 89 and 112 in the run of 854653a), every step run in lock (first error

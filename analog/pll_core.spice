@@ -1,7 +1,7 @@
 * pll_core: the whole analog loop of gelhold-synth (parent; the decks .include it after
 * pll_loop and pll_osc). Two sides:
-*   pll_loop  ref -> kit buffer -> pfd -> cp_prop (vp, Rp||Cp to vmid) and cp_int (vcp) ->
-*             cint (vint, hold, preset, vcopy: a buffered copy of vint); bias
+*   pll_loop  ref -> kit buffer -> pfd -> cp_prop (vp, Rp||Cp to vint_buf's copy of vint) and
+*             cp_int (vcp) -> cint (vint, hold, preset, vcopy: a buffered copy of vint); bias
 *   pll_osc   vreg (vring); vint, vp -> ring_vco (large and small TGs; vi held at vcopy while
 *             the ring is stopped) -> four buf_cml2cmos -> lo_i_p lo_q_p lo_i_n lo_q_n;
 *             lo_i_p -> kit buffer -> divider (/N) -> div

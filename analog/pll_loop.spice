@@ -1,5 +1,6 @@
 * pll_loop: the loop side of pll_core (parent; the decks .include it): the reference pin's kit
-* buffer, the PFD, both pumps, the integral capacitor with its hold and presets, and the bias.
+* buffer, the PFD, both pumps, the integral capacitor with its hold and presets, vint_buf (the
+* low-impedance copy of vint that Rp || Cp returns to, so that vp rests at vint) and the bias.
 * Its outputs vint, vp and vcopy (cint's buffered copy of vint) drive the oscillator side
 * (pll_osc), and vref_reg drives pll_osc's regulator; div comes back from pll_osc's divider.
 * The loop bench's settling run puts its behavioural stand-in for pll_osc on these same nets.
@@ -18,8 +19,10 @@ xbias vdd vss en ibp ibi vmid vcal_lo vcal_hi vref_reg bias
 xrefb ref vss vss vdd vdd refb sky130_fd_sc_hd__buf_2
 xpfd vdd vss refb div pfd_rst up up_b dn dn_b wide pfd
 
-* pumps and loop filter (Rp||Cp inside cp_prop, Cint inside cint)
-xcpp vdd vss up up_b dn dn_b cp_en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp cp_prop
+* pumps and loop filter (Rp||Cp inside cp_prop, Cint inside cint); Rp||Cp returns to vret,
+* vint_buf's copy of vint (on whenever the bias is, standby too: vp rests at the held vint)
+xvbuf vdd vss en vint vret vint_buf
+xcpp vdd vss up up_b dn dn_b cp_en cal_up cal_dn t0 t1 t2 t3 ibp vret vp cp_prop
 xcpi vdd vss up up_b dn dn_b cp_en ibi vcp cp_int
 xcint vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi vcopy cint
 

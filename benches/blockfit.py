@@ -10,28 +10,34 @@ Runs, each named in the dict's "runs":
 
   ramp_<corner>   the loop bench's supply ramp (lp.ramp: pll_core in standby, every node from
               0 V): its end state is every other deck's starting guess (RAMP_STATE).
-  tune_<c>_v0500 ... tune_<c>_v1300   the oscillator as in the loop (bias, vreg, ring_vco,
+  tune_<c>_v0750 ... tune_<c>_v1300   the oscillator as in the loop (bias, vreg, ring_vco,
               four buffers with 20 fF, the divider's kit buffer on lo_i_p), one run a vint,
-              every band x vp - vmid = 0, +0.1, -0.1 V (TUNING below); then a sixth at the lock
-              point, beside the wake run.
-  pumps_<c>   cp_prop with up or dn held on and vp held at 0.9 V (the design vmid) by a
-              source: current into vp per trim code, less the current with both off (Rp's);
-              cp_int likewise (vcp held at 0.9 V); and a second cp_prop in calibration mode
-              (cal_up or cal_dn, vp on its own Rp || Cp): vp - vmid per code. One transient
-              (a DC operating point a code took minutes with gmin stepping).
-  filter_<c>  Rp and Cp from the admittance between vp and vmid at 5 MHz (cp_prop parked, a
-              test current into vp); Cint from a 10 uA, 200 ns charge into vint, hold = 1.
-  pfd_<c>     ref and div aligned through 50 ohm and kit buffers, both pumps as load: the
-              up and dn pulse width (the reset delay).
+              every band x vp - vint = 0, +0.1, -0.1 V (vp = vint + dvp: in the loop vp rests on
+              vint through vint_buf; TUNING below); then a sixth at the lock point, beside the
+              wake run.
+  pumps_<c>   two copies, each with a bias and a vint_buf whose input is a bench source for
+              vint at PUMP_V and whose vret is cp_prop's Rp || Cp return. A: cp_prop with up
+              or dn held on and vp held at PUMP_V by a source: current into vp per trim code,
+              less the current with both off (near zero: only vint_buf's offset over Rp);
+              cp_int likewise (vcp held at PUMP_V). B: cp_prop in calibration mode (cal_up or
+              cal_dn, vp on its own Rp || Cp): vp - vret per code. One transient (a DC
+              operating point a code took minutes with gmin stepping).
+  filter_<c>  Rp and Cp from the admittance between vp and vret at 5 MHz (cp_prop parked, a
+              test current into vp; vint_buf's input on cint's vint); Cint from a 10 uA,
+              200 ns charge into vint, hold = 1.
+  pfd_<c>     ref and div aligned through 50 ohm and kit buffers, both pumps as load (Rp || Cp
+              on vint_buf): the up and dn pulse width (the reset delay).
   div_<c>     the divider at N = 16, clocked from a kit buffer (lo_i_p's stand-in) through the
               divider's own kit buffer: oscillator cycles from div_rst_b's rise to the first
               div edge, and the edge-to-edge latency.
   fmax_<c>    the divider's highest clock at N = 16 (benches/blocks/divider_fmax.sp's pass
               test, by bisection).
-  ctl_<c>     ring_vco at the lock point (operating point with en = 1), small signal from vp to
-              the small TGs' PMOS gate vp_b: ctl_comp's pole on the vp path.
+  ctl_<c>     ring_vco at the lock point (operating point with en = 1), small signal from vp
+              (at rest on vint) to the small TGs' PMOS gate vp_b: ctl_comp's pole on the vp
+              path.
   hold_<c>    standby on vint (review L1): cint (hold = 1), ring_vco stopped (vi grounded,
-              its T-switch's middle node on cint's follower copy), both pumps parked, bias and
+              its T-switch's middle node on cint's follower copy), both pumps parked, vint_buf
+              (on in standby, its input gate on vint, Rp || Cp on its vret), bias and
               regulator; vint at the lock point; droop as a slope over 5 ... 20 us, and the
               follower's tracking fo - vint.
   wake_<c>    pll_core from standby at the lock point (band and vint from the tuning table):
@@ -42,36 +48,36 @@ Runs, each named in the dict's "runs":
               against the tuning table (vring's own dip and vi's first 20 ns on the follower
               both move the first periods), so kvring and tau are effective values.
 
-TUNING. What the table must hold: model/params.py interpolates each band and vp column by a
-monotone cubic in vint (at least five points) and each vint's three vp points by a parabola;
-model/rows.py reads it at every band and channel's lock point (vint 0.6 ... 1.3 V over the
-corners: Kvi, and Kvp = (f(+0.1) - f(-0.1)) / 0.2 V), at vmid, vcal_lo and vcal_hi (the band
-search: vcal_lo is 0.50 ... 0.52 V, so 0.5 V is needed) and at vp = vmid +- the calibration
-step (the trim). So every band at 0.5, 0.7, 0.9, 1.1 and 1.3 V, three vp points each, and a
-sixth vint at the lock point: without it the five-point cubic read the ring 1.2 ... 2.1 % slow
-there at ff -40 C (1.0 V, by band; the band's S-shaped curve between 0.9 and 1.1 V), Kvp there
-3 ... 23 % off, and the rows moved: bw_min 1.536 to 1.508 MHz at ss -40 C (its limit 1.5),
-bw_max 3.035 to 3.060 MHz at ff -40 C (runs tune_ff-40_v1000, tune_ss-40_v1232 of this
-schedule, each table less its sixth point; in the sign-off run of cc8402c bw_min moved 8 % at
-ss 125 C). It runs beside the wake run, off the fit's longest chain.
-Kvp is the fragile figure: a point's error reaches it times f / (0.2 V x Kvp), 1.7 at 0.5 V
-and 10 ... 34 at 0.9 ... 1.1 V (tt).
+TUNING. What the table must hold: model/params.py interpolates each band and dvp column (dvp
+= vp - vint: a column's slope in vint at fixed dvp holds both gates' share, the integral
+path's gain) by a monotone cubic in vint (at least five points) and each vint's three dvp
+points by a parabola; model/rows.py reads it at every band and channel's lock point (Kvi, and
+Kvp = (f(+0.1) - f(-0.1)) / 0.2 V), at the band search's presets vmid, vcal_lo and vcal_hi
+with dvp = 0, and at dvp = the calibration step (vp - vret, the trim). So every band at VINT's
+five points, VLO (vint's usable low end and the bias's vcal_lo: with vp on vint the ring stops
+below about 0.55 ... 0.65 V, docs/failures/vp-on-vint-low-end.md), 0.9, 1.05, 1.2 and 1.3 V,
+three dvp points each, and a sixth vint at the lock point: with vp at vmid (the former wiring)
+the five-point cubic read the ring 1.2 ... 2.1 % slow at ff -40 C's lock point and moved
+bw_min at ss -40 C from 1.536 to 1.508 MHz (runs tune_ff-40_v1000, tune_ss-40_v1232 of that
+schedule, each table less its sixth point). It runs beside the wake run, off the fit's longest
+chain.
+Kvp is the fragile figure: a point's error reaches it times f / (0.2 V x Kvp), 3 ... 5 at
+0.75 V, 10 at 0.9 V, 20 ... 40 at 1.05 ... 1.3 V (tt and ss -40 C, runs lh_* below).
 vint never steps inside a run: its path to the TGs' PMOS gates has ctl_comp's 2.7 MHz noise
 filter (review L2); the ring starts at its vint (ctl_comp's vi copy sits on vint through
-standby). The order of the points (PASSES): vp = vmid for bands 0 ... 7, then vmid + 0.1 V for
-bands 7 ... 0, then vmid - 0.1 V for bands 0 ... 7: 21 band changes at a fixed vp, which move
-the frequency 3 ... 9 % and settle in two periods, and two vp steps a run. The earlier order
-(each band's three vp points together) stepped vp 16 times a run, and at ss -40 C vp's step up
-slews: the frequency ramped for 45 ns at 0.9 V and 70 ns at 0.7 V (runs y_ss40_v09,
-y_ss40_v07); with its 14 / 8 / 6 ns settles the sign-off run of cc8402c read bands 0, 6 and 7
-at ss -40 C, 0.5 V 6 ... 20 % off (run x_ss40_v05 against tune_ss-40_v0500 of that run), at
-tt 0.5 V band 0 at vp - 0.1 V 1.2 % high, at ff 125 C 0.9 V band 7 0.5 % high (runs x_tt_v05,
-x_ff125_v09 against tune_tt27_v0500 and tune_ff125_v0900). Each point: a settle, then a
-window read over the four outputs' rising edges (window_frequency); both follow the corner
-(SPEED, TUNE_SETTLE: ss -40 C pays for its own slow settling, the other corners do not). The
-figures rest on runs of osc_deck with long holds at each corner (x_*, y_*: the earlier order,
-w_*: this one; named below), read as the frequency of every period of the four outputs
-against time from each change.
+standby). The order of the points (PASSES): dvp = 0 for bands 0 ... 7, then +0.1 V for bands
+7 ... 0, then -0.1 V for bands 0 ... 7: 21 band changes at a fixed dvp, which move the
+frequency 3 ... 9 % and settle in two periods (at ss -40 C in tens of ns: TUNE_SETTLE's
+"band"), and two vp steps a run (an order that stepped vp 16 times a run read bands 0, 6 and 7
+at ss -40 C 6 ... 20 % off in the former wiring's sign-off run of cc8402c: vp's step slews
+there). Each point: a settle, then a window read over the four outputs' rising edges
+(window_frequency); both follow the corner (SPEED, TUNE_SETTLE: ss -40 C pays for its own slow
+settling, the other corners do not). The figures rest on runs of osc_deck with long holds at
+each corner, this schedule's order with vp = vint + dvp (lh_<corner>_v<mV>: every point held
+10 periods or more, the start and vp's steps 200 ns, at ss -40 C 350 ns and more; bh_ss-40_v*:
+band changes held 40 periods, ctl_comp's copies probed; scratch runs of 2026-12-22, schematic
+with the extracted ring core), read as the frequency of the four outputs' periods against time
+from each change, in bins of four periods.
 
 A failed simulation or a figure that cannot be measured raises FitError (the CLI exits 1).
 The runs go through pm.run_when_free (one always, more only while a core is idle) at the
@@ -108,91 +114,110 @@ TREF = 1 / FREF
 NDIV = 16                      # the wake and divider benches run at 800 MHz, N = 16
 F_LOCK = NDIV * FREF
 BANDS = 8
-VINT = [0.5, 0.7, 0.9, 1.1, 1.3]
+VLO = pm.VLO                   # vint's usable low end (pllmeas: review N1) and the bias's vcal_lo
+# the tuning grid: model/params.py needs five points; the band search reads vcal_lo = VLO, vmid
+# 0.9 V and vcal_hi 1.3 V, and the lock points lie in between (0.91 ... 1.22 V over the
+# corners, see TUNE_ORDER); the sixth point (extra_vint) sits at the lock point
+VINT = [VLO, 0.9, 1.05, 1.2, 1.3]
 DVP = [-0.1, 0.0, 0.1]
 TRIM_CODES = 16
 TRIM_NOMINAL = 3               # model/cal.py NOMINAL_CODE
 T_RING_ON = 5e-9               # tuning runs: ring_on rises (the ring starts at the first point)
-# largest time step of each vint's run: at least 20 a period at its fastest point at ff
-# -40 C (about 1.35 x tt)
-TUNE_TMAX = {0.5: 100e-12, 0.7: 90e-12, 0.9: 60e-12, 1.1: 40e-12, 1.3: 35e-12}
+# the vints of the long-hold runs (lh_<corner>_v<mV>, osc_deck with every point held 10
+# periods or more and vp = vint + dvp; schematic with the extracted ring core, 2026-12-22) that
+# the tables below rest on: the grid's points with VLO at 0.75 V
+GRID = [0.75, 0.9, 1.05, 1.2, 1.3]
+# largest time step of each vint's run: at least 20 a period at its fastest point at ff -40 C
+# or ff 125 C (ff 125 C the faster at 0.75 V: 535 MHz; ff -40 C above: 875, 1122, 1312,
+# 1418 MHz at 0.9, 1.05, 1.2, 1.3 V, band 0 at vp = vint + 0.1 V; lh_ff125_*, lh_ff-40_*)
+TUNE_TMAX = {0.75: 90e-12, 0.9: 55e-12, 1.05: 44e-12, 1.2: 38e-12, 1.3: 35e-12}
 MAX_DRIFT = 0.02               # a tuning point whose periods still move by this is unsettled
 
 # ---- the tuning runs' schedule (see the module's text for the runs each figure rests on)
-# The order of the points: vp = vmid for bands 0 ... 7 (the lock point's band comes first),
-# vmid + 0.1 V for bands 7 ... 0, vmid - 0.1 V for bands 0 ... 7: 21 band changes at a fixed
-# vp (a step of 3 ... 9 % in frequency) and two vp steps, up at band 7 and down at band 0.
+# The order of the points: vp = vint for bands 0 ... 7 (the lock point's band comes first),
+# vint + 0.1 V for bands 7 ... 0, vint - 0.1 V for bands 0 ... 7: 21 band changes at a fixed
+# vp - vint (a step of 3 ... 9 % in frequency) and two vp steps, up at band 7 and down at band 0.
 PASSES = ((0.0, tuple(range(BANDS))), (0.1, tuple(range(BANDS - 1, -1, -1))),
           (-0.1, tuple(range(BANDS))))
-# tt frequencies (MHz) of bands 0 and 7 at VINT by vp - vmid (runs tune_tt27_v* of the sign-off
-# run of cc8402c, drawn core); other bands on the line between them (bands 1 ... 6 run up to 5 %
-# below it there)
-F_TT = {0: {-0.1: [171, 288, 588, 853, 1041], 0.0: [242, 342, 616, 862, 1044],
-            0.1: [313, 404, 648, 878, 1057]},
-        7: {-0.1: [115, 201, 410, 608, 772], 0.0: [166, 240, 429, 617, 777],
-            0.1: [213, 282, 455, 630, 785]}}
-# A corner's speed as a share of tt's by vp - vmid at VINT: the least over the bands of the
-# ratio of its table to tt's (runs tune_ss125_v*, tune_ff-40_v*, tune_ff125_v* of the sign-off
-# run of cc8402c; ss -40 C from the long-hold runs w_ss40_v05, y_ss40_v07, w_ss40_v09,
-# y_ss40_v13 and vco.sp's band 7 figures at 1.1 V). A corner not listed takes the least of
-# them all: longer windows and settles, never too short ones.
+# The tuning runs' order in the fit: vmid's picks the band; the lock points lie at 0.91 V (ff
+# -40 C, band 1), 0.92 V (ff 125 C), 1.03 V (tt), 1.18 V (ss -40 C) and 1.22 V (ss 125 C, band 0
+# for the others; lh_* runs), so 1.05 ... 1.3 V bracket them after 0.9 V, and VLO comes last
+TUNE_ORDER = [0.9, 1.05, 1.2, 1.3, VLO]
+# tt frequencies (MHz) of bands 0 and 7 at GRID by vp - vint (runs lh_tt27_v*); other bands on
+# the line between them (bands 1 ... 6 run up to 4.3 % below it there)
+F_TT = {0: {-0.1: [311, 589, 814, 980, 1078], 0.0: [334, 617, 831, 996, 1092],
+            0.1: [375, 653, 852, 1013, 1107]},
+        7: {-0.1: [219, 410, 582, 719, 803], 0.0: [236, 430, 599, 732, 815],
+            0.1: [263, 456, 616, 749, 830]}}
+# A corner's speed as a share of tt's by vp - vint at GRID: the least over the bands of the
+# ratio of its frequency to tt's (runs lh_ss125_v*, lh_ff-40_v*, lh_ff125_v*, lh_ss-40_v*). With
+# vp on vint the low end slows most at ss -40 C (0.44 of tt at 0.75 V: 167 MHz in band 0). A
+# corner not listed takes the least of them all: longer windows and settles, never too short
+# ones.
 SPEED = {("tt", 27.0): {-0.1: [1.0] * 5, 0.0: [1.0] * 5, 0.1: [1.0] * 5},
-         ("ss", 125.0): {-0.1: [0.76, 0.75, 0.72, 0.73, 0.75], 0.0: [0.74, 0.75, 0.72, 0.73, 0.75],
-                         0.1: [0.73, 0.74, 0.72, 0.73, 0.75]},
-         ("ff", -40.0): {-0.1: [1.38, 1.38, 1.31, 1.27, 1.28], 0.0: [1.37, 1.35, 1.32, 1.27, 1.28],
-                         0.1: [1.36, 1.33, 1.33, 1.28, 1.27]},
-         ("ff", 125.0): {-0.1: [1.6, 1.55, 1.23, 1.19, 1.22], 0.0: [1.39, 1.43, 1.22, 1.19, 1.22],
-                         0.1: [1.31, 1.36, 1.21, 1.19, 1.22]},
-         ("ss", -40.0): {-0.1: [0.44, 0.40, 0.68, 0.68, 0.74], 0.0: [0.58, 0.55, 0.68, 0.68, 0.74],
-                         0.1: [0.65, 0.60, 0.68, 0.68, 0.74]}}
+         ("ss", 125.0): {-0.1: [0.74, 0.72, 0.73, 0.75, 0.76], 0.0: [0.74, 0.72, 0.73, 0.75, 0.76],
+                         0.1: [0.74, 0.72, 0.74, 0.75, 0.76]},
+         ("ff", -40.0): {-0.1: [1.39, 1.33, 1.31, 1.30, 1.28], 0.0: [1.39, 1.34, 1.31, 1.30, 1.28],
+                         0.1: [1.37, 1.34, 1.31, 1.29, 1.28]},
+         ("ff", 125.0): {-0.1: [1.52, 1.24, 1.20, 1.22, 1.23], 0.0: [1.49, 1.23, 1.21, 1.22, 1.23],
+                         0.1: [1.42, 1.22, 1.20, 1.22, 1.24]},
+         ("ss", -40.0): {-0.1: [0.44, 0.69, 0.75, 0.75, 0.74], 0.0: [0.44, 0.70, 0.75, 0.75, 0.74],
+                         0.1: [0.51, 0.70, 0.75, 0.75, 0.74]}}
 GUESS_MARGIN = 0.8             # a point that runs below 0.8 x its guess fails: its window and
                                # band settle held under 0.8 of their planned periods (2 of the
-                               # window's 2.5; the measured points ran at 0.98 ... 1.20 x their
-                               # guess in the fits at ss -40 C, ff -40 C and ff 125 C)
+                               # window's 2.5; every point of the lh_* runs at 0.96 ... 1.14 x
+                               # its guess)
 # Each point's window: WINDOW_PERIODS periods of its guess or of tt's, whichever is slower.
 # 2.5 periods of the four outputs read a settled ring within 0.13 % rms (2 periods 0.17 %, 4
-# periods 0.10 %; run x_ff125_v09, band 0 at vint 0.9 V); Kvp = (f(+0.1) - f(-0.1)) / 0.2 V
-# carries that error times f / (0.2 Kvp), 10 ... 34 at 0.9 ... 1.1 V (tt, the sign-off run of
-# cc8402c). A fast corner keeps tt's window in time: the time step (TUNE_TMAX, set for ff
-# -40 C) leaves it fewer steps a period, and its periods read noisier. The window also carries
-# the drift check (MAX_DRIFT), a line through its periods: at ff -40 C 2.5 of its own periods
-# read a settled band 4 at 0.9 V (periods 1456 ... 1495 ps) as a 2.1 % drift, and 1.6 of tt's
-# at 0.5 V a settled band 3 (periods 3395 ... 3480 ps) as 2.4 % (runs tune_ff-40_v0900 and
-# tune_ff-40_v0500 of this schedule's first cuts); 2.5 of the slower of its own and tt's read
-# at most 1.25 % at ff -40 C, 1.31 % at ff 125 C, 1.12 % at ss -40 C (the largest over each
-# fit's 144 windows; runs tune_ff-40_v*, tune_ff125_v*, tune_ss-40_v* of this schedule).
+# periods 0.10 %; run x_ff125_v09 of the former wiring, vp at vmid, band 0 at vint 0.9 V); with
+# vp on vint, bins of four periods read 0.04 ... 0.17 % rms once settled (lh_* runs). Kvp =
+# (f(+0.1) - f(-0.1)) / 0.2 V carries that error times f / (0.2 Kvp): 3 ... 5 at 0.75 V, 10 at
+# 0.9 V, 20 ... 40 at 1.05 ... 1.3 V (tt and ss -40 C, lh_* runs). A fast corner keeps tt's
+# window in time: the time step (TUNE_TMAX, set for the fast corners) leaves it fewer steps a
+# period, and its periods read noisier. The window also carries the drift check (MAX_DRIFT), a
+# line through its periods: in the former wiring's fits, at ff -40 C 2.5 of its own periods
+# read a settled band 4 at 0.9 V as a 2.1 % drift, and 1.6 of tt's at 0.5 V a settled band 3
+# as 2.4 % (runs tune_ff-40_v0900 and tune_ff-40_v0500 of that schedule's first cuts); 2.5 of
+# the slower of its own and tt's read at most 1.25 % at ff -40 C, 1.31 % at ff 125 C, 1.12 % at
+# ss -40 C there, and 1.30 % at tt with vp on vint (tune_tt27_v* of a model bench run of
+# 2026-12-22).
 WINDOW_PERIODS = 2.5
-SETTLE_BAND_PERIODS = 2        # after a band change at a fixed vp, in periods of the new point's
-                               # guess: averaged over the 21 band changes of each of runs
-                               # w_tt_v05, w_ss40_v05, w_ff125_v09 and w_ss40_v09, the period
-                               # sat 0.4 ... 1.0 % from its new value in the first period, 0.02
-                               # ... 0.15 % in the second (the most at vint 0.9 V), 0.04 % or
-                               # less from the third on
-# After the ring's start (ring_on at T_RING_ON), vp's step up (band 7, vmid to vmid + 0.1 V)
-# and its step down (band 0, vmid + 0.1 to vmid - 0.1 V), ns at VINT, per corner: the time the
-# period took to come within 0.2 % of its settled value (a vp step: within 3 % of the step, if
-# that is more: Kvp's error), with a quarter or more added. The start: ctl_comp's vi copy
-# (20 pF) relaxes after the large TGs' gates join it (benches/vco.sp); vp's step: the vp copy
-# slews up at ss -40 C, where its pole lies at 6 MHz (run ctl_ss-40 of this bench; 226 MHz at
-# ff -40 C), and both steps leave a tail of 0.3 ... 1 % at low vint. Measured, in runs of
-# osc_deck with long holds: tt: start 57, up 19, down 12 at 0.5 V (w_tt_v05), up 10, down 4 at
-# 1.1 V (y_tt_v11); ss 125 C: start 62, up 8 ... 13, down 14 ... 18 at 0.5 V (y_ss125_v05);
-# ff -40 C: start 47, up 5 ... 6, down 9 at 0.5 V (y_ff40_v05); ff 125 C: start 42 (0.3 % still
-# at 30 ns in x_ff125_v09), up 3, down 5 at 0.9 V (w_ff125_v09); ss -40 C at 0.5 / 0.7 / 0.9 /
-# 1.3 V: start 134 / 143 / 115 / 28, up 83 ... 100 / 53 ... 86 / 45 ... 63 / 9 ... 17, down 24
-# (a 1 % tail to 48) / 15 ... 19 / 46 / 9 ... 11 (w_ss40_v05, y_ss40_v07, w_ss40_v09,
-# y_ss40_v13). The other entries follow those at the corner's other vints (longer at low vint).
+SETTLE_BAND_PERIODS = 2        # after a band change at a fixed vp - vint, in periods of the new
+                               # point's guess: averaged over the 21 band changes of each lh_tt27
+                               # run, the period sat 0.3 ... 1.4 % from its new value in the first
+                               # period, 0.24 % or less in the second, 0.15 % or less in the third;
+                               # ss -40 C also takes TUNE_SETTLE's "band" time
+# After the ring's start (ring_on at T_RING_ON), vp's step up (band 7, vp - vint 0 to +0.1 V),
+# its step down (band 0, +0.1 to -0.1 V) and at ss -40 C a band change, ns at GRID, per
+# corner: the time the period took to come within 0.2 % of its settled value (read as bins of
+# four periods of the four outputs; a vp step: within 3 % of the step, if that is more: Kvp's
+# error; a band change at ss -40 C: within 0.3 %), with a quarter or more added; at least 20 ns
+# for a start and 8 ns for a step. The start: ctl_comp's vi copy relaxes after the large TGs'
+# gates join it, and at 1.05 ... 1.2 V the ring first runs 1 ... 1.8 % fast (tt 1.05 V to 43 ns,
+# ss 125 C 1.2 V to 120 ns, then a step to its settled value); vp's step: the vp copy slews at
+# ss -40 C; a band change at ss -40 C moves both copies' outputs (vi_b, vp_b) by up to 15 mV,
+# which relax in tens of ns (bh_ss-40_v1050: band 3 at 1.05 V 0.9 ... 1.7 % fast for ten
+# periods). Measured (lh_* runs, GRID's five vints; start / up / down; a band change at ss -40 C):
+#   tt       24 26 43 36 11 / 8 18 7 5 5 / 6 7 8 4 4
+#   ss 125 C 45 34 56 125 18 / 10 15 12 10 6 / 8 18 10 10 6
+#   ff -40 C 26 24 24 15 9 / 8 12 5 4 4 / 7 5 4 3 6
+#   ff 125 C 24 16 12 20 18 / 7 7 5 4 4 / 6 11 8 4 6
+#   ss -40 C 140 187 60 12 16 / 28 95 12 10 8 / 19 70 114 12 8; band 56 34 29 18 18
+# (ss -40 C's band change at 0.75 V: a 0.42 % tail, which Kvp there takes only 3 times, so none).
+# The other corners' band changes settle in two periods but for some at 0.9 ... 1.05 V, which
+# take four to eight (tt 1.05 V, band 3: 0.8 % in its window after two periods, bh_tt27_v1050);
+# waiting for those would double those runs: not taken.
 TUNE_SETTLE = {
-    ("tt", 27.0): {"start": [60, 55, 50, 45, 45], "up": [20, 16, 12, 10, 10],
-                   "dn": [12, 10, 8, 8, 8]},
-    ("ss", 125.0): {"start": [75, 70, 60, 50, 45], "up": [16, 14, 12, 10, 10],
-                    "dn": [22, 20, 16, 12, 10]},
-    ("ff", -40.0): {"start": [60, 55, 50, 45, 45], "up": [8, 8, 8, 8, 8],
-                    "dn": [14, 12, 10, 8, 8]},
-    ("ff", 125.0): {"start": [60, 55, 50, 45, 45], "up": [8, 8, 6, 6, 6],
-                    "dn": [12, 10, 8, 8, 8]},
-    ("ss", -40.0): {"start": [165, 170, 140, 90, 45], "up": [120, 100, 65, 30, 20],
-                    "dn": [50, 50, 60, 30, 15]},
+    ("tt", 27.0): {"start": [30, 35, 55, 45, 20], "up": [10, 25, 10, 8, 8],
+                   "dn": [8, 10, 10, 8, 8], "band": [0] * 5},
+    ("ss", 125.0): {"start": [60, 45, 70, 160, 25], "up": [15, 20, 15, 15, 8],
+                    "dn": [10, 25, 15, 15, 8], "band": [0] * 5},
+    ("ff", -40.0): {"start": [35, 30, 30, 20, 20], "up": [10, 15, 8, 8, 8],
+                    "dn": [10, 8, 8, 8, 8], "band": [0] * 5},
+    ("ff", 125.0): {"start": [30, 20, 20, 25, 25], "up": [10, 10, 8, 8, 8],
+                    "dn": [8, 15, 10, 8, 8], "band": [0] * 5},
+    ("ss", -40.0): {"start": [175, 235, 75, 20, 20], "up": [35, 120, 15, 15, 10],
+                    "dn": [25, 90, 145, 15, 10], "band": [0, 45, 40, 25, 25]},
 }
 
 
@@ -201,14 +226,16 @@ def tune_tmax(vint: float) -> float:
 
 
 def extra_vint(vlock: float) -> float:
-    """The sixth vint point: the lock point (the tuning curve bends between the five points:
-    at tt, band 0, the ring ran at 815 MHz at vint 1.004 V where a line between 0.9 and
-    1.1 V reads 800 MHz and a parabola 804 ... 806 MHz; run pt1, build/blockfit/tt); moved to
-    the middle of its interval when it falls within 20 mV of a grid point."""
+    """The sixth vint point: the lock point (the tuning curve bends between the grid's points;
+    with vp at vmid, the former wiring, at tt band 0 ran at 815 MHz at vint 1.004 V where a
+    line between 0.9 and 1.1 V read 800 MHz: run pt1, build/blockfit/tt); moved to the middle
+    of the interval on its side of a grid point when it falls within 20 mV of one (the inner
+    interval at the grid's ends)."""
     v = round(vlock, 3)
-    near = min(VINT, key=lambda g: abs(g - v))
-    if abs(near - v) < 0.02:
-        v = near + (0.1 if near < VINT[-1] else -0.1)
+    i = min(range(len(VINT)), key=lambda k: abs(VINT[k] - v))
+    if abs(VINT[i] - v) < 0.02:
+        j = i + 1 if i == 0 or (v >= VINT[i] and i + 1 < len(VINT)) else i - 1
+        v = round((VINT[i] + VINT[j]) / 2, 3)
     return v
 
 
@@ -231,22 +258,23 @@ def speed(env: dict, dvp: float, vint: float) -> float:
     listed)."""
     entry = _corner_entry(SPEED, env)
     rows = [entry[dvp]] if entry is not None else [e[dvp] for e in SPEED.values()]
-    return min(float(np.interp(vint, VINT, r)) for r in rows)
+    return min(float(np.interp(vint, GRID, r)) for r in rows)
 
 
 def f_guess(env: dict, band: int, vint: float, dvp: float) -> float:
     """The expected frequency (Hz) of a tuning point at env's corner."""
-    hi = np.interp(vint, VINT, F_TT[0][dvp])
-    lo = np.interp(vint, VINT, F_TT[7][dvp])
+    hi = np.interp(vint, GRID, F_TT[0][dvp])
+    lo = np.interp(vint, GRID, F_TT[7][dvp])
     return float(hi + (lo - hi) * band / (BANDS - 1)) * 1e6 * speed(env, dvp, vint)
 
 
 def tune_settle(env: dict, kind: str, vint: float) -> float:
-    """The settle (s) after the ring's start ("start") or vp's step ("up", "dn") at vint
-    (TUNE_SETTLE; the longest of all for a corner not listed)."""
+    """The settle (s) after the ring's start ("start"), vp's step ("up", "dn") or a band change
+    ("band", the least a band change takes besides SETTLE_BAND_PERIODS) at vint (TUNE_SETTLE;
+    the longest of all for a corner not listed)."""
     entry = _corner_entry(TUNE_SETTLE, env)
     rows = [entry[kind]] if entry is not None else [e[kind] for e in TUNE_SETTLE.values()]
-    return max(float(np.interp(vint, VINT, r)) for r in rows) * 1e-9
+    return max(float(np.interp(vint, GRID, r)) for r in rows) * 1e-9
 
 
 def tune_schedule(vint: float, env: dict) -> list[dict]:
@@ -263,7 +291,8 @@ def tune_schedule(vint: float, env: dict) -> list[dict]:
                 change = "up" if dvp > prev["dvp"] else "dn"
             else:
                 change = "band"
-            settle = SETTLE_BAND_PERIODS / f if change == "band" else tune_settle(env, change, vint)
+            settle = (max(SETTLE_BAND_PERIODS / f, tune_settle(env, change, vint))
+                      if change == "band" else tune_settle(env, change, vint))
             f_tt = f_guess({"corner": "tt", "temp": 27.0}, b, vint, dvp)
             end = t + settle + WINDOW_PERIODS / min(f, f_tt)
             prev = {"band": b, "vint": vint, "dvp": dvp, "t": t, "t_meas": t + settle,
@@ -310,8 +339,26 @@ def bias_guess(inst: str = "xbias", sfx: str = "") -> dict[str, float]:
     return out
 
 
+def vbuf_guess(inst: str = "xvbuf", vret: str = "vret",
+               vint: float | None = None) -> dict[str, float]:
+    """vint_buf's nodes from the ramp (pll_loop's xvbuf) under inst, its output as vret; with
+    vint, vret's guess is that level (the ramp ends with vint near its preset, vmid)."""
+    out = from_ramp("xpll.xloop.xvbuf.", inst + ".")
+    if "xpll.xloop.vret" in RAMP_STATE:
+        out[vret] = RAMP_STATE["xpll.xloop.vret"]
+    if vint is not None:
+        out[vret] = vint
+    return out
+
+
 def osc_guess(prefix: str = "") -> dict[str, float]:
-    out = from_ramp("xpll.xosc.xvreg.", prefix + "xvreg.")
+    """The regulator's nodes from the ramp, fb and vring at their running levels. The feedback
+    divider's resistor bodies (xrfb, xrft) are left out: the ramp ends with them at its
+    unsettled 0.77 V against fb's 0.9 V, and with them the tuning run at tt, 1.2 V solved to fb
+    at -158 V and vring at 2.74 V (tune_tt27_v1200 of a model bench run of 2026-12-22: no edge
+    in its first window; without them vring 1.450 V)."""
+    out = {k: v for k, v in from_ramp("xpll.xosc.xvreg.", prefix + "xvreg.").items()
+           if not k.startswith((f"{prefix}xvreg.xrfb.", f"{prefix}xvreg.xrft."))}
     out.update({f"{prefix}vring": 1.45, f"{prefix}xvreg.fb": 0.9})
     return out
 
@@ -569,7 +616,7 @@ def osc_deck(env: dict, name: str, pts: list[dict], tmax: float,
             "Ven en_s 0 {vdd}", lp.kit_buffer("ben", "en_s", "en"),
             "Vron ron_s 0 " + lp.step_wave(T_RING_ON, 0, v), lp.kit_buffer("bron", "ron_s", "ring_on"),
             "Vint vint 0 " + lp.pwl(vint),
-            "Vvp vp vmid " + lp.pwl(dvp),
+            "Vvp vp vint " + lp.pwl(dvp),      # vp rests on vint (vint_buf in the loop)
             "xvco vdd 0 vring ring_on vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco",
             "xbip vdd 0 vring n0p n0n ring_on lo_i_p buf_cml2cmos",
             "xbqp vdd 0 vring n2p n2n ring_on lo_q_p buf_cml2cmos",
@@ -583,7 +630,7 @@ def osc_deck(env: dict, name: str, pts: list[dict], tmax: float,
     body.append(guesses(bias_guess() | osc_guess()))
     body += [".options method=trap klu"] + lp.control(
         name, f"tran 5p {pts[-1]['t_end']:.6g} 0 {tmax:.3g}",
-        " ".join(f"v({o})" for o in lp.OUTPUTS) + " v(vmid)", first=False, parts=parts)
+        " ".join(f"v({o})" for o in TUNE_PROBES), first=False, parts=parts)
     return "\n".join(body) + "\n"
 
 
@@ -612,12 +659,18 @@ def pump_windows() -> list[dict]:
     return out
 
 
+PUMP_V = 0.9           # pumps run: vint's bench source, and vp and vcp held there (vmid's level,
+                       # inside vint's range vlo ... 1.30 V, where the lock points lie near)
+
+
 def pumps_deck(env: dict, name: str) -> str:
-    """Two biases; A: cp_prop and cp_int with up or dn held on, vp and vcp held at 0.9 V (the
-    design vmid) by bench sources; Rp returns to the bias's vmid, so the current with both
-    off (Rp's) is subtracted. B: cp_prop in calibration mode, vp on its own Rp || Cp. One
-    transient: the trim code and directions step through pump_windows() (logic levels
-    through kit buffers); the operating point is solved once."""
+    """Two biases, each with a vint_buf whose input is a bench source for vint at PUMP_V and
+    whose vret is cp_prop's return. A: cp_prop and cp_int with up or dn held on, vp and vcp
+    held at PUMP_V by bench sources, so Rp || Cp carries no DC current at rest (only vret -
+    vint's offset, under 0.4 mV, over Rp); the current with both off is still subtracted. B:
+    cp_prop in calibration mode, vp on its own Rp || Cp: vp - vret per code. One transient:
+    the trim code and directions step through pump_windows() (logic levels through kit
+    buffers); the operating point is solved once."""
     vdd = env["vdd"]
     win = pump_windows()
     lev = {n: [] for n in ("t0", "t1", "t2", "t3", "up", "upb", "dn", "dnb", "cu", "cd")}
@@ -638,27 +691,35 @@ def pumps_deck(env: dict, name: str) -> str:
                 wave += [(t1 - 50e-12, a), (t1 + 50e-12, b)]
         body += [f"V{node} s_{node} 0 " + lp.pwl(wave), lp.kit_buffer(f"k{node}", f"s_{node}", node)]
     body += ["xbiasa vdd 0 hi ibpa ibia vmida vcal_loa vcal_hia vref_rega bias",
-             "xcppa vdd 0 up upb dn dnb hi lo lo t0 t1 t2 t3 ibpa vmida vpa cp_prop",
-             "Vvp vpa 0 0.9",
+             f"Vvinta vinta 0 {PUMP_V:g}",
+             "xvbufa vdd 0 hi vinta vreta vint_buf",
+             "xcppa vdd 0 up upb dn dnb hi lo lo t0 t1 t2 t3 ibpa vreta vpa cp_prop",
+             f"Vvp vpa 0 {PUMP_V:g}",
              "xcpia vdd 0 up upb dn dnb hi ibia vcpa cp_int",
-             "Vvcp vcpa 0 0.9",
+             f"Vvcp vcpa 0 {PUMP_V:g}",
              "xbiasb vdd 0 hi ibpb ibib vmidb vcal_lob vcal_hib vref_regb bias",
-             "xcppb vdd 0 lo hi lo hi hi cu cd t0 t1 t2 t3 ibpb vmidb vpb cp_prop",
+             f"Vvintb vintb 0 {PUMP_V:g}",
+             "xvbufb vdd 0 hi vintb vretb vint_buf",
+             "xcppb vdd 0 lo hi lo hi hi cu cd t0 t1 t2 t3 ibpb vretb vpb cp_prop",
              "xcpib vdd 0 lo hi lo hi lo ibib vcpb cp_int",
              "Cw_vpb vpb 0 10f   $ wire load estimate, as in pll_core",
-             guesses(bias_guess("xbiasa", "a") | bias_guess("xbiasb", "b") | {"vpb": 0.9}),
+             guesses(bias_guess("xbiasa", "a") | bias_guess("xbiasb", "b")
+                     | vbuf_guess("xvbufa", "vreta", PUMP_V) | vbuf_guess("xvbufb", "vretb", PUMP_V)
+                     | {"vpb": PUMP_V}),
              ".options method=trap klu", ".control", "op",
              "let x = v(xcpia.vlo)", 'echo "clamp_lo = $&x"',
              "let x = v(xcpia.vhi)", 'echo "clamp_hi = $&x"',
              "let x = v(vcal_loa)", 'echo "vcal_lo = $&x"',
              "let x = v(vcal_hia)", 'echo "vcal_hi = $&x"',
              f"tran 1n {win[-1]['t_end']:.6g} 0 30n",
-             f"wrdata {name}.txt i(vvp) i(vvcp) v(vpb) v(vmidb) v(vmida) i(vdd)",
+             f"wrdata {name}.txt i(vvp) i(vvcp) v(vpb) v(vretb) v(vmida) v(vmidb) i(vdd)",
              "quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
-PUMP_PROBES = ["ip", "ii", "vpb", "vmidb", "vmid", "idd"]
+PUMP_PROBES = ["ip", "ii", "vpb", "vretb", "vmid", "vmidb", "idd"]
+VRET_BUDGET = 20e-3    # vint_buf: vret - vint within 20 mV (architecture); beyond it in the
+                       # pumps run the calibration copy's vret is no copy of vint
 
 
 def settled_mean(t, v, t_end: float, read: float, what: str, tol: float, floor: float) -> float:
@@ -672,26 +733,28 @@ def settled_mean(t, v, t_end: float, read: float, what: str, tol: float, floor: 
 
 
 def filter_deck(env: dict, name: str) -> str:
-    """Rp, Cp: admittance from vp to vmid at 5 MHz, near the pole (cp_prop parked, a 1 A AC
-    test current into vp);
-    Cint: CINT_I for CINT_T into vint with hold = 1 (presets off), from the operating point."""
+    """Rp, Cp: admittance between vp and vret (Rp || Cp's return, vint_buf's copy of cint's vint)
+    at 5 MHz, near the pole (cp_prop parked, a 1 A AC test current into vp);
+    Cint: CINT_I for CINT_T into vint with hold = 1 (presets off), from the operating point: the
+    capacitance on vint, vint_buf's input gate with it."""
     vdd = env["vdd"]
     nodes = {"hi": 1, "lo": 0, "t0": 1, "t1": 1, "t2": 0, "t3": 0}
     t1 = 100e-9
     body = [f"{name}: loop filter values", lp.head(env), "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
     body += code_sources(nodes, vdd)
     body += ["xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
-             "xcpp vdd 0 lo hi lo hi lo lo lo t0 t1 t2 t3 ibp vmid vp cp_prop",
+             "xvbuf vdd 0 hi vint vret vint_buf",
+             "xcpp vdd 0 lo hi lo hi lo lo lo t0 t1 t2 t3 ibp vret vp cp_prop",
              "xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int",
              "xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint",
              "Itp 0 vp dc 0 ac 1",
              f"Iint 0 vint pwl(0 0 {t1:.4g} 0 {t1 + 1e-9:.4g} {CINT_I:g} {t1 + CINT_T:.4g} {CINT_I:g} "
              f"{t1 + CINT_T + 1e-9:.4g} 0)",
              ".ic v(vint)=0.85",
-             guesses(bias_guess()),
+             guesses(bias_guess() | vbuf_guess(vint=0.85) | {"vp": 0.85}),
              ".options method=trap klu", ".control",
              "ac lin 1 5e6 5e6",
-             "let y = 1/(v(vp) - v(vmid))",
+             "let y = 1/(v(vp) - v(vret))",
              "let x = 1/real(y)", 'echo "rp_ohm = $&x"',
              "let x = imag(y)/(2*pi*5e6)", 'echo "cvp_f = $&x"',
              f"tran 1n {t1 + CINT_T + 50e-9:.4g} 0 1n",
@@ -704,7 +767,8 @@ def filter_deck(env: dict, name: str) -> str:
 
 def pfd_deck(env: dict, name: str) -> str:
     """ref and div aligned (50 MHz, 100 ps edges, 50 ohm, kit buffers); pfd_rst falls at 15 ns;
-    both pumps (trim code 3, cp_en = 1) as the load, vp on Rp || Cp, vcp on cint."""
+    both pumps (trim code 3, cp_en = 1) as the load, vp on Rp || Cp to vint_buf's copy of vint,
+    vcp on cint."""
     vdd = env["vdd"]
     nodes = {"hi": 1, "lo": 0, "t0": 1, "t1": 1, "t2": 0, "t3": 0}
     clk = f"pulse(0 {vdd:g} 10n 100p 100p 9.9n 20n)"
@@ -715,12 +779,14 @@ def pfd_deck(env: dict, name: str) -> str:
              "Vrst srst 0 " + lp.step_wave(15e-9, vdd, 0), lp.kit_buffer("krst", "srst", "pfd_rst"),
              "xpfd vdd 0 refb div pfd_rst up up_b dn dn_b wide pfd",
              "xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
-             "xcpp vdd 0 up up_b dn dn_b hi lo lo t0 t1 t2 t3 ibp vmid vp cp_prop",
+             "xvbuf vdd 0 hi vint vret vint_buf",
+             "xcpp vdd 0 up up_b dn dn_b hi lo lo t0 t1 t2 t3 ibp vret vp cp_prop",
              "xcpi vdd 0 up up_b dn dn_b hi ibi vcp cp_int",
              "xcint vdd 0 vcp vint lo lo lo vmid vcal_lo vcal_hi fo cint",
              "Cw_div div 0 8f   $ wire load estimates, as in pll_core",
              "Cw_refb refb 0 8f", "Cw_up up 0 4f", "Cw_upb up_b 0 4f", "Cw_dn dn 0 4f",
-             "Cw_dnb dn_b 0 4f", ".ic v(vint)=0.9 v(vcp)=0.9", guesses(bias_guess() | pfd_guess())]
+             "Cw_dnb dn_b 0 4f", ".ic v(vint)=0.9 v(vcp)=0.9",
+             guesses(bias_guess() | vbuf_guess(vint=0.9) | {"vp": 0.9} | pfd_guess())]
     body += footer("tran 5p 55n 0 20p", "v(up) v(dn) v(refb)", name)
     return "\n".join(body) + "\n"
 
@@ -789,15 +855,15 @@ def fmax_deck(env: dict, name: str) -> str:
 
 
 def ctl_deck(env: dict, name: str, band: int, vint: float) -> str:
-    """ring_vco with en = 1 at the lock point's vint, vp = vmid + AC: vp_b / vp from the
-    operating point (the ring's nodes rest where the operating point puts them)."""
+    """ring_vco with en = 1 at the lock point's vint, vp = vint + AC (vp at rest on vint): vp_b /
+    vp from the operating point (the ring's nodes rest where the operating point puts them)."""
     vdd = env["vdd"]
     nodes = {"hi": 1} | {f"b{k}": bit for k, bit in enumerate(lp.band_bits(band))}
     body = [f"{name}: ctl_comp on the vp path, small signal", lp.head(env),
             "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"] + code_sources(nodes, vdd)
     body += ["xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
              "xvreg vdd 0 hi hi vref_reg vring vreg", "Rbp ibp 0 100k", "Rbi ibi 0 100k",
-             f"Vint vint 0 {vint:.6f}", "Vvp vp vmid dc 0 ac 1",
+             f"Vint vint 0 {vint:.6f}", "Vvp vp vint dc 0 ac 1",
              "xvco vdd 0 vring hi vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco",
              "xbip vdd 0 vring n0p n0n hi lo_i_p buf_cml2cmos",
              "xbqp vdd 0 vring n2p n2n hi lo_q_p buf_cml2cmos",
@@ -823,7 +889,8 @@ def standby_codes(band: int, trim: int) -> dict[str, int]:
 
 
 def hold_deck(env: dict, name: str, vint: float) -> str:
-    """Standby on vint, as benches/blocks/cint_hold.sp, one copy at the lock point's vint."""
+    """Standby on vint, as benches/blocks/cint_hold.sp, one copy at the lock point's vint;
+    vint_buf (on in standby) with its input gate on vint and Rp || Cp returned to its vret."""
     vdd = env["vdd"]
     nodes = {"hi": 1, "lo": 0}
     body = [f"{name}: vint held in standby", lp.head(env), "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
@@ -831,11 +898,13 @@ def hold_deck(env: dict, name: str, vint: float) -> str:
     body += ["xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
              "xvreg vdd 0 hi lo vref_reg vring vreg",
              "xvco vdd 0 vring lo vint vp lo lo lo n0p n0n n1p n1n n2p n2n n3p n3n fo ring_vco",
-             "xcpp vdd 0 lo hi lo hi lo lo lo hi hi lo lo ibp vmid vp cp_prop",
+             "xvbuf vdd 0 hi vint vret vint_buf",
+             "xcpp vdd 0 lo hi lo hi lo lo lo hi hi lo lo ibp vret vp cp_prop",
              "xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int",
              "xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint",
              "Cw_vint vint 0 15f   $ wire load estimates, as in pll_core", "Cw_vp vp 0 10f",
-             f".ic v(vint)={vint:.6f}", guesses(bias_guess() | osc_guess())]
+             f".ic v(vint)={vint:.6f}",
+             guesses(bias_guess() | osc_guess() | vbuf_guess(vint=vint) | {"vp": vint})]
     body += footer(f"tran 20n {HOLD_T[1]:.4g} 0 50n", "v(vint) v(fo)", name)
     return "\n".join(body) + "\n"
 
@@ -875,7 +944,7 @@ def wake_deck(env: dict, name: str, band: int, vint: float, trim: int = TRIM_NOM
     body += ["xpll vdd 0 " + " ".join(port.get(p, p) for p in pins) + " pll_core"]
     body += [f"C{o} {o} 0 20f" for o in lp.OUTPUTS]
     body += [f".ic v(xpll.vint)={vint:.6f} v(xpll.xloop.vcp)={vint:.6f}",
-             guesses(core_guess())]
+             guesses(core_guess() | {"xpll.vp": vint, "xpll.xloop.vret": vint})]
     probes = ("v(lo_i_p) v(div) v(ring_on) v(div_rst_b) v(xpll.xosc.vring) v(xpll.vint) "
               "v(xpll.vcopy) v(xpll.xloop.vmid)")
     foot = footer(f"tran 5p {t_stop:.6g} 0 {TMAX_WAKE:.3g}", probes, name)
@@ -979,6 +1048,18 @@ def check_vmid(name: str, t, vmid) -> None:
     if lo < 0.8 or hi > 1.0:
         raise FitError(f"{name}: vmid spans {lo:.3f} .. {hi:.3f} V: a non-physical operating point")
 
+TUNE_PROBES = lp.OUTPUTS + ["vmid", "vring"]
+
+
+def check_start(name: str, vring, vdd: float) -> None:
+    """vring at the run's first point within the rails (lp.OP_MARGIN beyond): else the
+    operating point was non-physical (the kit resistors' branches far outside the supplies,
+    docs/failures/nonphysical-operating-points.md), and the ring never starts."""
+    v = float(vring[0])
+    if not -lp.OP_MARGIN <= v <= vdd + lp.OP_MARGIN:
+        raise FitError(f"{name}: vring {v:.3f} V at the start: a non-physical operating point")
+
+
 def tune_name(c: str, vint: float) -> str:
     return f"tune_{c}_v{round(vint * 1000):04d}"
 
@@ -991,11 +1072,12 @@ def tuning_table(folder: Path, env: dict, notes: list[str], vints) -> np.ndarray
     worst = (0.0, None)
     for i, v in enumerate(vints):
         name = tune_name(c, v)
-        data = read_run(folder, name, lp.OUTPUTS + ["vmid"])
+        data = read_run(folder, name, TUNE_PROBES)
         check_vmid(name, data["time"], data["vmid"])
+        check_start(name, data["vring"], vdd)
         edges = [pm.crossings(data["time"], data[o], vdd / 2, "rise") for o in lp.OUTPUTS]
         for p in tune_schedule(v, env):
-            where = f"{name}: band {p['band']}, vp {p['dvp']:+.1f} V"
+            where = f"{name}: band {p['band']}, vp - vint {p['dvp']:+.1f} V"
             try:
                 f, drift = window_frequency(edges, p["t_meas"], p["t_end"])
             except FitError as exc:
@@ -1009,10 +1091,10 @@ def tuning_table(folder: Path, env: dict, notes: list[str], vints) -> np.ndarray
             table[p["band"], i, DVP.index(p["dvp"])] = f
     d, p = worst
     if d > MAX_DRIFT:
-        raise FitError(f"tuning point band {p['band']}, vint {p['vint']} V, vp {p['dvp']:+.1f} V "
-                       f"has not settled: its periods moved {d * 100:.1f} %")
+        raise FitError(f"tuning point band {p['band']}, vint {p['vint']} V, vp - vint "
+                       f"{p['dvp']:+.1f} V has not settled: its periods moved {d * 100:.1f} %")
     notes.append(f"# runs {', '.join(tune_name(c, v) for v in vints)} (transistors, {pm.netlist_source()}): f at "
-                 f"vint " + "/".join(f"{v:g}" for v in vints) + " V, vp = vmid, by band (MHz): "
+                 f"vint " + "/".join(f"{v:g}" for v in vints) + " V, vp = vint, by band (MHz): "
                  + "; ".join(f"b{b} " + " ".join(f"{table[b, i, 1] / 1e6:.0f}" for i in range(len(vints)))
                              for b in range(BANDS))
                  + f"; largest period drift inside a window {d * 100:.2f} %")
@@ -1020,15 +1102,16 @@ def tuning_table(folder: Path, env: dict, notes: list[str], vints) -> np.ndarray
 
 
 def lock_point(table: np.ndarray, vmid: float) -> tuple[int, float]:
-    """The band search's choice at vint = vmid (nearest 800 MHz), and vint for 800 MHz in it."""
+    """The band search's choice at vint = vmid (nearest 800 MHz) with vp on vint (dvp = 0), and
+    vint for 800 MHz in it."""
     at_mid = [float(np.interp(vmid, VINT, table[b, :, 1])) for b in range(BANDS)]
     band = min(range(BANDS), key=lambda b: abs(at_mid[b] - F_LOCK))
     return band, crossing_inside(VINT, table[band, :, 1], F_LOCK)
 
 
 class LockFinder:
-    """lock_point's answer from the tuning runs' vp = vmid points as they come in (each run
-    reports one after each band's vp = vmid window, the first eight points of its schedule),
+    """lock_point's answer from the tuning runs' vp = vint points as they come in (each run
+    reports one after each band's vp = vint window, the first eight points of its schedule),
     so that the runs at the lock point start before the tuning runs end. The band: nearest
     800 MHz at vint = vmid; the bands run slower with the band number (band 0 fastest), so once
     a band at vmid runs at or below 800 MHz no later band is nearer, and the choice among the
@@ -1040,7 +1123,7 @@ class LockFinder:
 
     def __init__(self, vmid: float):
         self.vmid = vmid
-        self.f: dict[tuple[float, int], float] = {}    # (vint, band) -> f at vp = vmid
+        self.f: dict[tuple[float, int], float] = {}    # (vint, band) -> f at vp = vint
         self.result: tuple[int, float] | None = None
         self.t_found: float | None = None               # time.time() of the answer
         self.found = threading.Event()
@@ -1153,65 +1236,56 @@ class LockGate:
 
 def measure_pumps(folder: Path, name: str, log: str, notes: list) -> dict:
     """The pumps run: cp_prop's current per trim code and direction, cp_int's currents, the
-    calibration-mode steps, the bias's levels and cp_int's clamps."""
+    calibration-mode steps vp - vret, the bias's levels and cp_int's clamps."""
     pv = read_values(log, ["vcal_lo", "vcal_hi", "clamp_lo", "clamp_hi"])
     d = read_run(folder, name, PUMP_PROBES)
     t = d["time"]
     res = {}
-    vmid_out = []    # calibration windows in which the bias's vmid left 0.85 ... 0.95 V
+    ret_off = 0.0    # the calibration copy's largest |vret - vint| in the read parts
     for w in pump_windows():
         k, dr = w["code"], w["dir"]
         m = (t >= w["t_end"] - 10e-9 - 2 * PUMP_READ) & (t <= w["t_end"])   # the read part
-        cal_ok = bool(np.all(np.abs(d["vmidb"][m] - 0.9) <= 0.05))
-        if dr != "off" and not cal_ok:
-            vmid_out.append((k, dr, float(np.min(d["vmidb"][m])), float(np.max(d["vmidb"][m]))))
+        ret_off = max(ret_off, float(np.max(np.abs(d["vretb"][m] - PUMP_V))))
         # settled within 1 %, or within 0.2 % of the nominal current / step (the off windows)
         for q, wave, tol, floor in (("ip", d["ip"], 1e-2, 0.13e-6), ("ii", d["ii"], 1e-2, 10e-9),
-                                    ("cal", d["vpb"] - d["vmidb"], 1e-2, 0.2e-3)):
-            if q == "cal" and (dr == "off" or not cal_ok):
-                if dr != "off":   # recorded as it ends, not a settled figure (see the notes)
-                    res[q, dr, k] = pm.window_mean(t, wave, w["t_end"] - 10e-9 - PUMP_READ,
-                                                w["t_end"] - 10e-9)
+                                    ("cal", d["vpb"] - d["vretb"], 1e-2, 0.2e-3)):
+            if q == "cal" and dr == "off":
                 continue
             res[q, dr, k] = settled_mean(t, wave, w["t_end"] - 10e-9, PUMP_READ,
                                          f"{name}: {q} at code {k}, {dr}", tol, floor)
-    if any(k == TRIM_NOMINAL for k, *_ in vmid_out):
-        raise FitError(f"{name}: vmid leaves 0.85 ... 0.95 V in calibration at the nominal code")
+    if ret_off > VRET_BUDGET:
+        raise FitError(f"{name}: vint_buf's vret leaves its vint by {ret_off * 1e3:.1f} mV in "
+                       f"calibration (its budget {VRET_BUDGET * 1e3:.0f} mV)")
+    # the bias's vmid (the band search's preset level), as an operating-point check of each bias
     vmid = pm.window_mean(t, d["vmid"], 0.0, pump_windows()[-1]["t_end"])
     check_vmid(name, t, d["vmid"])
-    first_off = t <= PUMP_SETTLE   # the calibration copy's vmid at its start (its buffer may
-    check_vmid(name + " (calibration copy)", t[first_off], d["vmidb"][first_off])  # sag later)
+    check_vmid(name + " (calibration copy)", t, d["vmidb"])
     if pm.window_mean(t, d["idd"], 0.0, t[-1]) >= 0:
         raise FitError(f"{name}: the supply takes in current")
     # current into vp (the held source's current) with the pump on, less the current with both
-    # off (Rp's, from 0.9 V to the bias's vmid); ip_dn_a is the current drawn from vp
+    # off (Rp's, from vp to vret: vint_buf's offset alone); ip_dn_a is the current drawn from vp
     ip_up = [res["ip", "up", k] - res["ip", "off", k] for k in range(TRIM_CODES)]
     ip_dn = [res["ip", "off", k] - res["ip", "dn", k] for k in range(TRIM_CODES)]
     ii_up = float(np.mean([res["ii", "up", k] - res["ii", "off", k] for k in range(TRIM_CODES)]))
     ii_dn = float(np.mean([res["ii", "off", k] - res["ii", "dn", k] for k in range(TRIM_CODES)]))
     cal_up = [res["cal", "up", k] for k in range(TRIM_CODES)]
     cal_dn = [res["cal", "dn", k] for k in range(TRIM_CODES)]
-    bad = {k for k, *_ in vmid_out}
     for what, seq in (("cp_prop up current", ip_up), ("cp_prop dn current", ip_dn),
-                      ("calibration up step", [x for k, x in enumerate(cal_up) if k not in bad]),
-                      ("calibration dn step", [-x for k, x in enumerate(cal_dn) if k not in bad])):
+                      ("calibration up step", cal_up), ("calibration dn step", [-x for x in cal_dn])):
         if min(seq) <= 0 or np.any(np.diff(seq) <= 0):
             raise FitError(f"{name}: {what} does not rise with the trim code: "
                            + " ".join(f"{x:.3g}" for x in seq))
     if ii_up <= 0 or ii_dn <= 0:
         raise FitError(f"{name}: cp_int gives {ii_up:.3g} A up and {ii_dn:.3g} A down")
-    pv["vmid"] = vmid
-    if vmid_out:
-        notes.append(f"# run {name}: in calibration the bias's vmid left 0.85 ... 0.95 V at "
-                     + ", ".join(f"code {k} {dr} ({lo:.3f} .. {hi:.3f} V)" for k, dr, lo, hi in vmid_out)
-                     + ": its buffer does not supply the calibration current there; those steps are "
-                     "the window's last 0.3 us, not settled figures")
+    i_off = max(abs(res["ip", "off", k]) for k in range(TRIM_CODES))
     notes.append(f"# run {name} (transistors, {pm.netlist_source()}): vmid {vmid:.4f} V, vcal "
                  f"{pv['vcal_lo']:.4f} / {pv['vcal_hi']:.4f} V; cp_prop code 0/{TRIM_NOMINAL}/15 up "
                  f"{ip_up[0] * 1e6:.1f}/{ip_up[TRIM_NOMINAL] * 1e6:.1f}/{ip_up[15] * 1e6:.1f} uA, dn "
-                 f"{ip_dn[0] * 1e6:.1f}/{ip_dn[TRIM_NOMINAL] * 1e6:.1f}/{ip_dn[15] * 1e6:.1f} uA; "
-                 f"cp_int {ii_up * 1e6:.2f} / {ii_dn * 1e6:.2f} uA; calibration vp - vmid at code "
-                 f"{TRIM_NOMINAL} {cal_up[TRIM_NOMINAL] * 1e3:+.1f} / {cal_dn[TRIM_NOMINAL] * 1e3:+.1f} mV; "
+                 f"{ip_dn[0] * 1e6:.1f}/{ip_dn[TRIM_NOMINAL] * 1e6:.1f}/{ip_dn[15] * 1e6:.1f} uA "
+                 f"(both off: at most {i_off * 1e9:.0f} nA into vp); "
+                 f"cp_int {ii_up * 1e6:.2f} / {ii_dn * 1e6:.2f} uA; calibration vp - vret at code "
+                 f"{TRIM_NOMINAL} {cal_up[TRIM_NOMINAL] * 1e3:+.1f} / {cal_dn[TRIM_NOMINAL] * 1e3:+.1f} mV "
+                 f"(vret within {ret_off * 1e3:.2f} mV of vint); "
                  f"cp_int clamps {pv['clamp_lo']:.3f} / {pv['clamp_hi']:.3f} V")
     return {"vmid": vmid, "vcal_lo": pv["vcal_lo"], "vcal_hi": pv["vcal_hi"],
             "vint_min": pv["clamp_lo"], "vint_max": pv["clamp_hi"],
@@ -1220,7 +1294,7 @@ def measure_pumps(folder: Path, name: str, log: str, notes: list) -> dict:
 
 
 def measure_filter(name: str, log: str, notes: list) -> dict:
-    """The filter run: Rp, Cp (vp to vmid at 5 MHz) and Cint."""
+    """The filter run: Rp, Cp (between vp and vret at 5 MHz) and Cint."""
     fv = read_values(log, ["rp_ohm", "cvp_f", "cint_f"])
     if not (fv["rp_ohm"] > 0 and fv["cvp_f"] > 0 and fv["cint_f"] > 0):
         raise FitError(f"{name}: Rp {fv['rp_ohm']:.4g}, Cp {fv['cvp_f']:.4g}, "
@@ -1292,7 +1366,7 @@ class _Notes(list):
 
 
 def tune_job(env: dict, vint: float, finder: LockFinder | None = None) -> tuple:
-    """A tuning run's job for run_jobs: with a finder, the run reports each band's vp = vmid
+    """A tuning run's job for run_jobs: with a finder, the run reports each band's vp = vint
     point as its window ends (its part: that point read from the waveform so far, then the
     part's file deleted) to the finder."""
     name = tune_name(tag(env), vint)
@@ -1306,10 +1380,11 @@ def tune_job(env: dict, vint: float, finder: LockFinder | None = None) -> tuple:
     def ask_for(p):
         def ask(path: Path) -> bool:
             try:
-                d = pm.read_wrdata(path, lp.OUTPUTS + ["vmid"])
+                d = pm.read_wrdata(path, TUNE_PROBES)
                 edges = [pm.crossings(d["time"], d[o], vdd / 2, "rise") for o in lp.OUTPUTS]
             except pm.MeasureError as exc:
                 raise FitError(f"{name}: {exc}") from exc
+            check_start(name, d["vring"], vdd)
             f, _ = window_frequency(edges, p["t_meas"], p["t_end"])
             for q in (path, path.with_suffix(".done")):
                 q.unlink(missing_ok=True)
@@ -1359,17 +1434,16 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False,
                  f"state of every deck's bias and regulator ({len(RAMP_STATE)} nodes)")
     n = {k: f"{k}_{c}" for k in ("wake", "pumps", "filter", "pfd", "div", "fmax", "ctl", "hold")}
 
-    # One list of runs: the five tuning runs, those the lock point needs first (vmid's picks the
-    # band; 0.9 ... 1.3 V bracket 800 MHz at every corner so far: 0.91 V at ff -40 C ... 1.25 V
-    # at ss 125 C), then the runs at the lock point (LockGate: they start once the tuning runs'
-    # vp = vmid points give the lock point, LockFinder, ahead of the runs after them) and the
-    # block runs, the longest first.
+    # One list of runs: the five tuning runs, those the lock point needs first (TUNE_ORDER), then
+    # the runs at the lock point (LockGate: they start once the tuning runs' vp = vint points give
+    # the lock point, LockFinder, ahead of the runs after them) and the block runs, the longest
+    # first.
     finder = LockFinder(lp.VMID)
     gate = LockGate(finder, lambda: lock_point(tuning_table(folder, env, [], VINT), lp.VMID),
                     len(VINT))
 
     makers = lock_makers(env, n)
-    jobs = [(*tune_job(env, v, finder), gate.tuning_ended) for v in (0.9, 1.1, 1.3, 0.7, 0.5)]
+    jobs = [(*tune_job(env, v, finder), gate.tuning_ended) for v in TUNE_ORDER]
     jobs += [gate.job(makers[0]), gate.job(makers[1]),
              (n["pumps"], pumps_deck(env, n["pumps"])), (n["fmax"], fmax_deck(env, n["fmax"])),
              gate.job(makers[2]), gate.job(makers[3]),
@@ -1446,7 +1520,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False,
     t_first = first_full_swing(t, d["lo_i_p"], vdd, t_on)
     lo_e = pm.crossings(t, d["lo_i_p"], vdd / 2, "rise")
     # the frequency's recovery: per-period frequency against the tuning table's at the lock
-    # point (vp at vmid: the pumps are parked), fitted as f_table - A exp(-(t - t_on) / tau);
+    # point (dvp = 0: the pumps are parked, vp rests on vint), fitted as f_table - A exp(-(t - t_on) / tau);
     # the model's wake term is kvring * dip * exp(-(t - t_on) / tau), so kvring = A / dip
     f_table = float(np.interp(vlock, vints, table[band, :, 1]))   # v6 is vlock to 1 mV
     tm, fp = period_frequencies(lo_e, t_first + 2e-9, t_stop)

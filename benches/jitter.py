@@ -5,47 +5,64 @@ ngspice devices are silent in a transient, so no run here gives random jitter by
 oscillator's phase noise is built from two kinds of simulation (Hajimiri and Lee's impulse
 sensitivity function, "A General Theory of Phase Noise in Electrical Oscillators"):
 
-  isf_<c>    one transient of the ring in its loop surroundings (bias, vreg, ring_vco at the
-             800 MHz lock point, four buffers with 20 fF, the divider's kit buffer on lo_i_p),
-             with KICKS small charge kicks on ring node n1p at phases spread over the cycle;
-             the ctl_comp outputs vi_b and vp_b are held at gain_<c>'s means by bench
-             sources (against vring), so the kicks see the ring's own ISF (their share is
-             K); vi and vpi follow vint and vp through ring_vco's own switches, as in the
-             loop. Each kick's phase shift is a step in the run's own edges, fitted at once
-             with a smooth background (the ring's slow settling), KICK_SKIP periods after
-             each kick (the ring's own recovery) left out. Gamma = shift / charge * q_max.
+  isf_<c>    one transient of the ring in its loop surroundings (bias, vreg, vint_buf,
+             ring_vco at the 800 MHz lock point, four buffers with 20 fF, the divider's kit
+             buffer on lo_i_p), with KICKS small charge kicks on ring node n1p at phases
+             spread over the cycle; the ctl_comp outputs vi_b and vp_b are held at gain_<c>'s
+             means by bench sources (against vring), so the kicks see the ring's own ISF
+             (their share is K); vi and vpi follow vint and vp through ring_vco's own
+             switches, as in the loop. Each kick's phase shift is a step in the run's own
+             edges, fitted at once with a smooth background (the ring's slow settling),
+             KICK_SKIP periods after each kick (the ring's own recovery) left out.
+             Gamma = shift / charge * q_max.
   op_<c>     the surroundings' operating point at vint and vint +- OP_DV: vring - vi_b (the
              level at which gain_<c> holds vi_b) and the vi copy's DC gain d(vi_b)/d(vint).
   gain_<c>   the same surroundings, without kicks, vi_b held against vring (its 20 pF plate
              makes a pole near 3.3 MHz that no short step settles): the ring nodes' levels
              over one cycle (the operating points of the noise runs) and the control nodes'
              means, then small steps on each control node (vi_b's hold; a current into
-             vp_b; vint, vp and the regulator's reference through bench sources), each held
-             until the frequency settles: K = df/dV per node; K of vint is the direct path
-             (through vi) plus the vi copy's DC gain times K of vi_b.
+             vp_b; vint, dvp = vp - vint and the regulator's reference through bench
+             sources), each held until the frequency settles: K = df/dV per node. vp rides
+             on vint (vint_buf), so K of vint is taken at fixed dvp: the integral path's
+             gain, the direct path (through vi) plus vp's ride, plus the vi copy's DC gain
+             times K of vi_b; K of vp is Kvp, the slope in dvp at fixed vint.
   ring_<c>   .noise of the ring's own devices at PHASES points of the cycle: ring_core with
              every ring node held at its level at that phase (the held n1p's noise current is
              the kicked node's source) and its control nodes held at theirs.
   ctl_<c>    .noise of the control nodes (vi_b, vp_b, vring, vp) with bias, vreg, ring_vco
-             (ring nodes held) and cp_prop's Rp||Cp, each device's share by name.
+             (ring nodes held), vint_buf on vint and cp_prop's Rp||Cp returning to its output
+             vret, each device's share by name.
   pump_<c>   .noise of both pumps' output currents with up and dn on (the reset pulse, a duty
-             of T_RESET / Tref).
+             of T_RESET / Tref), vp held on vret (dvp = 0, its rest in lock).
+
+vp rests on vint: cp_prop's Rp||Cp returns to vret, vint_buf's unity-gain copy of vint, as in
+pll_loop. Every deck that holds cp_prop or ring_vco holds vint_buf, its input on the bench's
+vint (cint's place), and vp is vret plus the bench's own small waves (a 0 V source between
+them), so vint_buf's output noise reaches vp as in the loop.
 
 Sources, each turned into the oscillator's phase noise and shaped by the closed loop:
   ring:            8 nodes x Gamma(phase) with the noise at that phase (white: mean of
                    Gamma^2 S_i; flicker: (mean of Gamma sqrt(S_i))^2), over (2 pi f q_max)^2;
-  control nodes:   K^2 S_v / f^2 (ctl_comp copies, vreg, bias and vmid, Rp and the pumps);
+  control nodes:   K^2 S_v / f^2 (ctl_comp copies, vreg, bias, vint_buf, Rp and the pumps);
+                   vint_buf sits in series with Rp||Cp's return, so its output noise appears
+                   on vp directly and acts through Kvp; the bias reaches the ring through
+                   vref_reg (vring) and the pumps' bias currents, and no longer through vp
+                   (its vmid only presets vint for the band search, an open switch in lock);
   these are the oscillator's own: x |1 / (1 + G)|^2;
   PFD, divider:    white edge jitter per comparison (kT/C at each switching node over the
                    edge's slope, see EDGE_*), reference: a stated crystal-oscillator profile
                    (REF_PROFILE); these enter at the detector: x N^2 |G / (1 + G)|^2.
 Integrated from F_LO to F_HI: jitter = sqrt(integral of S_phi) / (2 pi f0).
 
-The loop G comes from `loop` (model.linear.LoopValues, the fitted loop at 800 MHz) through
-model.linear.open_loop. Without one (`python3 benches/jitter.py`), the loop is built from the
-gains this run measures and the loop values of docs/loop.md, with Ip trimmed for a 1.9 MHz
--3 dB bandwidth (the gain trim's aim). The ring starts from a running (differential) state
-with ring_on high from the start: its standby start is the wake bench's subject.
+The loop G comes from `loop` (model.linear.LoopValues, the fitted loop at 800 MHz: Kvp the
+slope in vp - vint, Kvi the slope in vint at fixed vp - vint) through model.linear.open_loop.
+Without one (`python3 benches/jitter.py`), the loop is built from the gains this run measures
+and the loop values of docs/loop.md, with Ip trimmed for a 1.9 MHz -3 dB bandwidth (the gain
+trim's aim). The ring starts from a running (differential) state with ring_on high from the
+start: its standby start is the wake bench's subject.
+
+Runs named in the comments below as "vp at vmid" predate vint_buf's wiring: vp rested at the
+bias's vmid (0.9 V) through a 0 V bench source.
 """
 from __future__ import annotations
 
@@ -77,19 +94,25 @@ FREF = 50e6
 NDIV = 16
 F_LO, F_HI = 10e3, 25e6    # integration band of the row
 BAND = 0                   # band of the 800 MHz lock point at tt (docs/runs/lock_tt.txt)
-VINT_TT = 0.9716           # vint of the lock point at tt (char_tt, docs/runs/lock_tt.txt)
+VINT_TT = 1.022            # the CLI's default vint (the model bench passes its fitted lock
+                           # point): 800 MHz at tt with vp on vint, estimated from 828.0 MHz at
+                           # vint 1.0448 V and K of vint 1239 MHz/V (run gain_tt of this bench,
+                           # schematic with the extracted ring core, build/dev/jitter/tt/run)
+VLO, VINT_HI = pm.VLO, pm.VHI   # vint's usable range (pllmeas)
 KICKS = 20                 # charge kicks in isf_<c> (20 .. 50; the run time at tt)
 KICK_Q = 5e-15             # charge of a kick (C): a few % of q_max, phase shifts of ps;
                            # small-signal: half the charge gave Gamma rms 1.48 and dc 0.97
                            # against 1.41 and 0.87 (runs isf_half and isf_tt, tt, vint
-                           # 1.004 V, the same kick phases, build/jitter2/lin and tt/first)
+                           # 1.004 V, vp at vmid, the same kick phases, build/jitter2/lin and
+                           # tt/first)
 KICK_W = 20e-12            # kick length (triangle)
 KICK_GAP = 12              # cycles between kicks: KICK_SKIP after each kick, then clean edges
 KICK_SKIP = 8.0            # periods after a kick left out of the edge fit: the ring's own
                            # recovery from a kick (its cells' common modes) shortens the next
                            # periods by up to 7 ps, decaying by about 0.65 a cycle; the fit
                            # missed by 295 fs skipping 2.5 periods, 111 fs skipping 4.5,
-                           # 33 fs skipping 6.5 (run held3, tt, vint 1.004 V, build/jitter2)
+                           # 33 fs skipping 6.5 (run held3, tt, vint 1.004 V, vp at vmid,
+                           # build/jitter2)
 KNOT_KICKS = 2             # kick spacings between the knots of the edges' smooth background
 RESIDUAL_MAX = 1e-4        # largest rms misfit of the edge fit, of a period (125 fs at 800 MHz;
                            # 55 fs at tt with the ring's control nodes stiff)
@@ -98,17 +121,20 @@ T_SETTLE = 45e-9           # the ring starts at 0; vring rings for some tens of 
 PHASES = 16                # operating points of the ring's noise over one cycle
 TMAX = 10e-12              # largest time step of the transients: 125 a cycle
 T_RESET = 200e-12          # PFD reset pulse: up and dn both on (architecture: 150 .. 250 ps)
-VMID = 0.9                 # vp's level for the pumps' noise run (bias's vmid, docs/blocks.md)
+DVP_REST = 0.0             # vp - vint at rest in lock: Rp||Cp carries no current between the
+                           # pulses (the pumps' noise run holds vp there)
 NOISE_F = np.logspace(3, 8, 11)   # .noise frequencies (Hz): 1 kHz .. 100 MHz, 2 a decade
 STEPS = [  # control-node steps of gain_<c>: (name, node, kind, first level, second level)
     # vi_b: a step of its hold (gain_<c> holds vi_b against vring, see gain_deck); a current
     # into vi_b, as on vp_b, does not settle: 2 uA into its 20 pF (cfw = 100) ramped vi_b by
     # 1.3 mV in 20 ns and the frequency's half-windows differed by 40 % of the step (run
-    # gain_tt, build/jitter2/d1, tt, vint 1.004 V)
+    # gain_tt, build/jitter2/d1, tt, vint 1.004 V, vp at vmid)
     ("vi_b", "vib", "v", 5e-3, -5e-3), ("vp_b", "vpb", "i", 2e-6, -2e-6),
     # vring: the regulator's reference steps by +-6 mV (vring by about +-10 mV): a load step
     # moves vring by under a millivolt and leaves a recovery tail of tens of ns
     ("vring", "vrefi", "v", 6e-3, -6e-3),
+    # vint: its bench source; vp rides on it through vint_buf (K at fixed dvp). vp: dvp, the
+    # bench source between vret and vp (K at fixed vint, Kvp)
     ("vint", "vint", "v", 10e-3, -10e-3), ("vp", "vp", "v", 10e-3, -10e-3)]
 T_STEP = 20e-9             # each step segment (up, then down); its last T_MEAS are measured
 T_MEAS = 10e-9
@@ -126,11 +152,17 @@ PARENTS = ["ring_vco"]
 START_LEVELS = [0.0, 1.45, 0.0, 1.45, 0.0, 1.45, 1.45, 0.0]
 OUTPUTS = ["lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n"]
 RING = ["n0p", "n0n", "n1p", "n1n", "n2p", "n2n", "n3p", "n3n"]
+# gain_<c>'s probes: the ring nodes, the control nodes and vret (vp's rest, vint_buf's output)
+GAIN_NAMES = RING + ["vi", "vib", "vpi", "vpb", "vring", "vret"]
 # loop values of docs/loop.md (tt), used with the measured gains when no fitted loop is given
 TRIM_BW = 1.9e6            # the gain trim's aim for the -3 dB bandwidth (architecture)
+# (Ii set for Kvi with vp at vmid: with vp on vint the integral path's gain is Kvi + Kvp)
 LOOP_TT = {"ip": 64e-6, "ii": 4.0e-6, "rp": 5.6e3, "cp": 3.75e-12, "cint": 40e-12}
-SOURCES = ["ring", "ctl_comp vi copy", "ctl_comp vp copy", "pumps (Rp, cp_prop, cp_int)",
-           "bias and vmid", "vreg", "divider", "PFD", "reference"]
+# the table's sources, in its order: the oscillator's own (CONTROL_SOURCES after the ring),
+# then those that enter at the detector
+CONTROL_SOURCES = ["ctl_comp vi copy", "ctl_comp vp copy", "pumps (Rp, cp_prop, cp_int)",
+                   "bias", "vint_buf", "vreg"]
+SOURCES = ["ring"] + CONTROL_SOURCES + ["divider", "PFD", "reference"]
 
 
 class JitterError(RuntimeError):
@@ -197,7 +229,8 @@ def probe_ring_vco(env: dict) -> str:
 def surroundings(env: dict, vint: float, kicks: str = "",
                  extra: list[str] | None = None) -> list[str]:
     """The ring as it sits in the loop at the lock point: bias, vreg, ring_vco (probe copy)
-    in band BAND, vint from the bench (cint's place), vp at vmid (Rp's return), the four
+    in band BAND, vint from the bench (cint's place) into ring_vco and into vint_buf, vp on
+    vint_buf's output vret (Rp||Cp's return in the loop) through a 0 V bench source, the four
     buffers with 20 fF, the divider's kit buffer on lo_i_p; logic codes through kit buffers."""
     v = env["vdd"]
     body = [head(env), probe_ring_vco(env),
@@ -217,8 +250,10 @@ def surroundings(env: dict, vint: float, kicks: str = "",
             "xbron ron_s 0 0 vddl vddl ring_on sky130_fd_sc_hd__buf_2",
             "Vlo s_lo 0 0", "xblo s_lo 0 0 vddl vddl code_lo sky130_fd_sc_hd__buf_2",
             f"Vint vint 0 {vint:.6f}",
-            "* vp at vmid through a 0 V bench source (the steps of gain_<c> move it)",
-            "Vvp vp vmid 0",
+            "* vp rests on vint: vret, vint_buf's copy of vint (on with the bias), plus a 0 V",
+            "* bench source (the dvp steps of gain_<c> move it)",
+            "xvbuf vdd 0 en vint vret vint_buf",
+            "Vvp vp vret 0",
             "xvco vdd 0 vring ring_on vint vp " + " ".join(
                 ["code_lo" if (BAND >> k) & 1 == 0 else "code_hi" for k in range(3)])
             + " " + " ".join(RING) + " vint vi vib vpi vpb ring_vco_probe",
@@ -230,7 +265,7 @@ def surroundings(env: dict, vint: float, kicks: str = "",
     if BAND:
         body += ["Vhi s_hi 0 {vdd}", "xbhi s_hi 0 0 vddl vddl code_hi sky130_fd_sc_hd__buf_2"]
     body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
-    body += [".nodeset v(vring)=1.45 v(xvreg.fb)=0.9 v(vmid)=0.9",
+    body += [f".nodeset v(vring)=1.45 v(xvreg.fb)=0.9 v(vmid)=0.9 v(vret)={vint:.6f}",
              ".ic " + " ".join(f"v({n})={lv}" for n, lv in zip(RING, START_LEVELS))]
     if kicks:
         body.append(kicks)
@@ -297,10 +332,11 @@ def isf_deck(env: dict, name: str, vint: float, times, held: dict) -> str:
     running means (held: from gain_<c>'s base segment, with vring's): a kick then measures the
     ring's own ISF, and those nodes' share is their gain K. Without the holds a 5 fC kick on
     n1p also moved the control network (the period changed by up to 1.9 ps for about 8
-    cycles, tt), so the edges between kicks did not run free.
-    vi and vpi are NOT held: they reach vint and vp through the ring_vco's own switches (a
-    T-switch of two 2/0.15 gates, the 2/0.15 vp gate), as in the loop, fast nodes (about
-    0.3 ns). Held stiff, they changed the ring's waveform and made it slow (the ring_vco
+    cycles, tt, vp at vmid), so the edges between kicks did not run free.
+    vi and vpi are NOT held: they reach vint and vp (vint_buf's vret plus the 0 V bench
+    source) through the ring_vco's own switches (a T-switch of two 2/0.15 gates, the 2/0.15
+    vp gate), as in the loop, fast nodes (about 0.3 ns). Figures of these runs with vp at
+    vmid: held stiff, they changed the ring's waveform and made it slow (the ring_vco
     before its two-phase wake, large TGs' PMOS gates on vi_b itself, ran free with them held:
     edge-fit misfit 23 fs, run isf_tt, build/jitter/tt_head): its cells' common modes split
     into an alternate pattern (cells 1 and 3 up by 35 mV, 0 and 2 down by 35 mV) with a time
@@ -313,7 +349,7 @@ def isf_deck(env: dict, name: str, vint: float, times, held: dict) -> str:
     body = [f"{name}: ring at the lock point with {len(times)} charge kicks on n1p"]
     # vi_b and vp_b against vring, as ctl_comp holds them (the complement follows vring): a
     # grounded hold let the regulator's start-up tail reach the ring through the PMOS gates
-    # (the period still moved by 4 ps at 45 ns, tt)
+    # (the period still moved by 4 ps at 45 ns, tt, vp at vmid)
     holds = [f"Vhold_{n} vring {n} {held['vring'] - held[n]:.6f}" for n in ("vib", "vpb")]
     body += surroundings(env, vint, kick_source("n1p", times), extra=holds)
     body += [".options method=trap", ".control", f"tran 5p {t_stop:.6g} 0 {TMAX:.3g}",
@@ -325,7 +361,8 @@ def step_schedule(t0: float = T_SETTLE):
     """Segments of gain_<c>: a base segment, then for each control node its first and its
     second level. Returns [(name, node, kind, level, order, t_start, t_end)] with order 1 for
     the first level and -1 for the second. A step that changes the ring's current waits for
-    the regulator's recovery: 1.5 x T_STEP for vint and vp, 2 x for vring."""
+    the regulator's recovery: 1.5 x T_STEP for vint (vp follows it through vint_buf) and vp,
+    2 x for vring."""
     segs = [("base", "", "", 0.0, 0, t0, t0 + T_STEP)]
     t = t0 + T_STEP
     for name, node, kind, first, second in STEPS:
@@ -341,7 +378,9 @@ def gain_deck(env: dict, name: str, vint: float, vib_hold: float) -> str:
     (vring - vi_b at the operating point, op_<c>) through a bench source, with its step in
     series: its 20 pF plate (cfw = 100) and ctl_comp's output resistance make a pole near
     3.3 MHz that no 20 ns step settles. With vi_b held, the vint step measures the direct
-    path (vi, through the T-switch) only; estimate adds the vi copy's share at DC."""
+    path (vi, through the T-switch) with vp riding on vint (vint_buf's vret, the dvp source
+    at 0; vpi and the vp copy vp_b follow) at fixed dvp; estimate adds the vi copy's share at
+    DC. The vp step is a step of dvp: the source between vret and vp, vint fixed (Kvp)."""
     segs = step_schedule()
     ramp = 1e-9
     t_end = segs[-1][6]
@@ -360,10 +399,10 @@ def gain_deck(env: dict, name: str, vint: float, vib_hold: float) -> str:
     body = [f"{name}: ring at the lock point, unkicked cycles, then control-node steps"]
     body += surroundings(env, vint, extra=extra)
     sources = {"Vint ": "Vint vint 0 " + pwl([(t, vint + v) for t, v in waves["vint"]]),
-               "Vvp ": "Vvp vp vmid " + pwl(waves["vp"]),
+               "Vvp ": "Vvp vp vret " + pwl(waves["vp"]),
                "Vrs ": "Vrs vrefi vref_reg " + pwl(waves["vrefi"])}
     body = [next((w for key, w in sources.items() if ln.startswith(key)), ln) for ln in body]
-    probes = " ".join(f"v({n})" for n in RING + ["vi", "vib", "vpi", "vpb", "vring", "vmid"])
+    probes = " ".join(f"v({n})" for n in GAIN_NAMES)
     body += [".options method=trap", ".control", f"tran 5p {t_end:.6g} 0 {TMAX:.3g}",
              f"wrdata {name}.txt {probes}", "quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
@@ -630,8 +669,11 @@ def code_pins(code: int) -> dict:
 
 def ctl_noise_deck(env: dict, name: str, vint: float, lv: dict) -> str:
     """Control-node noise: bias, vreg, ring_vco (probe copy, ring nodes held at their levels
-    at one phase), cp_prop parked between its pulses (en = 1, up = dn = 0: vp on Rp||Cp to
-    vmid), vint from the bench (cint's place). Outputs vi_b, vp_b, vring and vp."""
+    at one phase), vint_buf on vint (on with the bias), cp_prop parked between its pulses
+    (en = 1, up = dn = 0: vp on Rp||Cp to vint_buf's vret), vint from the bench (cint's
+    place). Outputs vi_b, vp_b, vring and vp: vp carries Rp's and the parked pump's noise and
+    vint_buf's output noise (in series with Rp||Cp's return); the bias's vmid drives nothing
+    here (in the loop it only presets vint, cint's preset switch open in lock)."""
     t = code_pins(trim_code())
     body = [f"{name}: noise on the oscillator's control nodes", head(env), probe_ring_vco(env),
             "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
@@ -641,22 +683,27 @@ def ctl_noise_deck(env: dict, name: str, vint: float, lv: dict) -> str:
             "xvreg vdd 0 code_hi code_hi vref_reg vring vreg",
             "Rbi ibi 0 100k",
             f"xcpp vdd 0 code_lo code_hi code_lo code_hi code_hi code_lo code_lo "
-            f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vmid vp cp_prop",
+            f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vret vp cp_prop",
+            "xvbuf vdd 0 code_hi vint vret vint_buf",
             f"Vint vint 0 dc {vint:.6f} ac 1",
             "xvco vdd 0 vring code_hi vint vp code_lo code_lo code_lo " + " ".join(RING)
             + " vint vi vib vpi vpb ring_vco_probe"]
     body += [f"V{n} {n} 0 {lv[n]:.6f}" for n in RING]
-    body += [".nodeset v(vring)=1.45 v(xvreg.fb)=0.9 v(vmid)=0.9 v(vp)=0.9", ".control"]
+    body += [f".nodeset v(vring)=1.45 v(xvreg.fb)=0.9 v(vmid)=0.9 v(vret)={vint:.6f} "
+             f"v(vp)={vint + DVP_REST:.6f}", ".control"]
     for node in ("vib", "vpb", "vring", "vp"):
         body += noise_commands(f"v({node})", "Vint", node)
     body += ["quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
-def pump_noise_deck(env: dict, name: str, vint: float, vp: float) -> str:
-    """Both pumps during the reset pulse (up and dn on, through kit buffers), bias on; vp and
-    vcp held by bench sources at their lock levels: each source's current, read through a
-    noiseless 1 ohm probe, is that pump's output noise current."""
+def pump_noise_deck(env: dict, name: str, vint: float, dvp: float = DVP_REST) -> str:
+    """Both pumps during the reset pulse (up and dn on, through kit buffers), bias on; vint
+    from the bench (cint's place) into vint_buf, cp_prop's Rp||Cp returning to its vret; vp
+    held at vret + dvp and vcp at vint by bench sources, their lock levels: each source's
+    current, read through a noiseless 1 ohm probe, is that pump's output noise current (with
+    Rp's, which closes through vp's source). vint_buf's own noise drives no current here (vp
+    rides on vret through its source): it is counted on vp in ctl_<c>."""
     t = code_pins(trim_code())
     body = [f"{name}: pump noise with up and dn on", head(env),
             "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
@@ -665,11 +712,13 @@ def pump_noise_deck(env: dict, name: str, vint: float, vp: float) -> str:
             "xbias vdd 0 code_hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
             "* vref_reg feeds only the regulator's input gate: left open here",
             f"xcpp vdd 0 code_hi code_lo code_hi code_lo code_hi code_lo code_lo "
-            f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vmid vp cp_prop",
+            f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vret vp cp_prop",
             "xcpi vdd 0 code_hi code_lo code_hi code_lo code_hi ibi vcp cp_int",
-            f"Vvp vp 0 dc {vp:.6f} ac 1", f"Vvcp vcp 0 dc {vint:.6f} ac 1",
+            "xvbuf vdd 0 code_hi vint vret vint_buf",
+            f"Vint vint 0 dc {vint:.6f}",
+            f"Vvp vp vret dc {dvp:.6f} ac 1", f"Vvcp vcp 0 dc {vint:.6f} ac 1",
             "Hpp prp 0 Vvp 1", "Hpi pri 0 Vvcp 1",
-            ".nodeset v(vring)=1.45 v(xvreg.fb)=0.9 v(vmid)=0.9", ".control"]
+            f".nodeset v(vmid)=0.9 v(vret)={vint:.6f}", ".control"]
     body += noise_commands("v(prp)", "Vvp", "prop")
     body += noise_commands("v(pri)", "Vvcp", "int")
     body += ["quit", ".endc", ".end"]
@@ -812,13 +861,55 @@ def ring_tables(parsed: dict, points: int, prefixes=("xcore.",)):
 
 
 def node_spectrum(parsed: dict, tag: str, prefixes) -> np.ndarray:
+    """A node's noise density from the devices whose path starts with one of prefixes, at
+    NOISE_F. A missing block fails, and so does a block that holds none of those devices (a
+    deck without the block: its share would read as a silent zero)."""
     out = []
     for k, f in enumerate(NOISE_F):
         blk = parsed.get(f"{tag} {k}")
         if blk is None:
             raise JitterError(f"noise: no block {tag} at {f:.3g} Hz")
+        if not any(device_path(n).startswith(p) for n in blk["dev"] for p in prefixes):
+            raise JitterError(f"noise: block {tag} at {f:.3g} Hz holds no device of "
+                              + ", ".join(prefixes))
         out.append(group_density(blk, f, prefixes))
     return np.array(out)
+
+
+def control_sources(f, k: dict, ctl, pump, duty: float, zp2, zi2) -> dict:
+    """The oscillator's own control-node sources before the loop's shaping (rad^2/Hz on f),
+    keyed as CONTROL_SOURCES. k: the gains K (Hz/V) of gain_<c> (vi_b, vp_b, vring, vint at
+    fixed dvp, vp = Kvp); ctl(node, prefixes) and pump(tag, prefixes): the densities on f of
+    ctl_<c>'s nodes (V^2/Hz) and pump_<c>'s currents (A^2/Hz) from those devices; duty: the
+    pumps' on-time share (the reset pulse); zp2, zi2: |Z|^2 of Rp||Cp and of Cint on f.
+      pumps:    Rp's and the parked cp_prop's noise on vp, cp_prop's current into Rp||Cp
+                (Kvp), cp_int's current into Cint (vint, vp riding on it: K of vint);
+      bias:     vref_reg onto vring through vreg, and the pumps' bias currents (ibp, ibi);
+                what remains of it on vp through the parked cp_prop; vmid drives no node in
+                lock (it only presets vint for the band search);
+      vint_buf: its output noise on vp (in series with Rp||Cp's return), through Kvp; none
+                on vint (its input is a gate);
+      vreg:     its own noise on vring.
+    Not counted: the body noise of the kit's xhigh_po resistors (Rp's four strips among them),
+    whose body is a voltage-dependent expression that ngspice's .noise leaves silent (only
+    their end resistors appear); Rp's 4kT Rp (9.6 nV/rtHz at tt) through Cp and Kvp would add
+    about 0.55 ps rms (estimate with run gain_tt's Kvp of 245 MHz/V and the loop of
+    docs/runs/params_tt.json, build/dev/jitter/tt/run), 0.02 ps to the total."""
+    return {
+        "ctl_comp vi copy": control_phase_noise(f, k["vi_b"], ctl("vib", ("xvco.xci.",))),
+        "ctl_comp vp copy": control_phase_noise(f, k["vp_b"], ctl("vpb", ("xvco.xcp.",))),
+        "pumps (Rp, cp_prop, cp_int)":
+            control_phase_noise(f, k["vp"], ctl("vp", ("xcpp.",))
+                                + duty * pump("prop", ("xcpp.",)) * zp2)
+            + control_phase_noise(f, k["vint"], duty * pump("int", ("xcpi.",)) * zi2),
+        "bias":
+            control_phase_noise(f, k["vring"], ctl("vring", ("xbias.",)))
+            + control_phase_noise(f, k["vp"], ctl("vp", ("xbias.",))
+                                  + duty * pump("prop", ("xbias.",)) * zp2)
+            + control_phase_noise(f, k["vint"], duty * pump("int", ("xbias.",)) * zi2),
+        "vint_buf": control_phase_noise(f, k["vp"], ctl("vp", ("xvbuf.",))),
+        "vreg": control_phase_noise(f, k["vring"], ctl("vring", ("xvreg.",))),
+    }
 
 
 RING_GROUPS = {"NMOS input pair": ("xmn",), "PMOS input pair": ("xmp3", "xmp4"),
@@ -852,9 +943,6 @@ def run_names(env: dict) -> list[str]:
     return [f"{k}_{c}" for k in ("isf", "gain", "ring", "ctl", "pump", "op")]
 
 
-GAIN_NAMES = RING + ["vi", "vib", "vpi", "vpb", "vring", "vmid"]
-
-
 def gain_results(folder: Path, name: str, gains: bool = True, a_ci: float | None = None):
     """From gain_<c>: the frequency of the base segment, the gains K (None unless gains),
     the levels at PHASES phases and n1p's swing. vi_b is held in gain_<c>, so its vint step
@@ -875,14 +963,28 @@ def gain_results(folder: Path, name: str, gains: bool = True, a_ci: float | None
     return f_osc, k, levels, swing
 
 
+def lock_vint(env: dict) -> float:
+    """The lock point's vint (env "vint", default VINT_TT), inside vint's usable range VLO ...
+    VINT_HI: below VLO the ring may stop at some corner with vp on vint, so a lock point there
+    is a fit's or a caller's error, not a point to estimate."""
+    try:
+        vint = float(env.get("vint", VINT_TT))
+    except (TypeError, ValueError) as exc:
+        raise JitterError(f"vint {env.get('vint')!r} is not a number") from exc
+    if not VLO <= vint <= VINT_HI:
+        raise JitterError(f"vint {vint:.4f} V is outside vint's usable range {VLO:.2f} ... "
+                          f"{VINT_HI:.2f} V")
+    return vint
+
+
 def simulate(env: dict, folder: Path) -> None:
-    """The five runs, two at a time: gain_<c> then isf_<c> (which holds the control nodes at
-    gain_<c>'s means) in one slot; ctl_<c>, pump_<c> and then ring_<c> (which takes its
-    operating points from gain_<c>) in the other."""
+    """The six runs, two at a time: op_<c>, gain_<c> then isf_<c> (which holds the control
+    nodes at gain_<c>'s means) in one slot; ctl_<c>, pump_<c> and then ring_<c> (which takes
+    its operating points from gain_<c>) in the other."""
     folder = Path(folder)
+    vint = lock_vint(env)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    vint = float(env.get("vint", VINT_TT))
     n_isf, n_gain, n_ring, n_ctl, n_pump, n_op = run_names(env)
 
     def first_slot():
@@ -894,7 +996,7 @@ def simulate(env: dict, folder: Path) -> None:
     with ThreadPoolExecutor(2) as ex:
         job = ex.submit(first_slot)
         run_ngspice(folder, n_ctl, ctl_noise_deck(env, n_ctl, vint, dict(zip(RING, START_LEVELS))))
-        run_ngspice(folder, n_pump, pump_noise_deck(env, n_pump, vint, VMID))
+        run_ngspice(folder, n_pump, pump_noise_deck(env, n_pump, vint))
         while not (folder / f"{n_gain}.txt").is_file() and not job.done():
             time.sleep(2)
         if (folder / f"{n_gain}.txt").is_file():
@@ -936,29 +1038,31 @@ def kick_period(folder: Path, n_gain: str) -> float:
     """The ring's period in gain_<c>'s base segment: the kicks' spacing. The phase walks by
     1/KICKS of this period from kick to kick; spaced by a nominal 1/f_osc instead, they
     clustered: at vint 1.004 V the ring ran at 817 MHz, not 800, and 20 kicks left two gaps
-    of 0.17 cycle (run isf_tt, tt, build/jitter2/tt, first run)."""
+    of 0.17 cycle (run isf_tt, tt, vp at vmid, build/jitter2/tt, first run)."""
     return 1.0 / gain_results(Path(folder), n_gain, gains=False)[0]
 
 
 def estimate(env: dict, folder: Path, loop=None) -> dict:
-    """The estimate from the five runs' files in folder (written by simulate)."""
+    """The estimate from the six runs' files in folder (written by simulate)."""
     folder = Path(folder)
-    vint = float(env.get("vint", VINT_TT))
+    vint = lock_vint(env)
     n_isf, n_gain, n_ring, n_ctl, n_pump, n_op = run_names(env)
     kicks = kick_times(T_SETTLE, kick_period(folder, n_gain))
     notes = ["# estimate from .noise and the ISF; ngspice transient devices are silent"]
     op = parse_op_log(read_log(folder, n_op))
     f_osc, k, levels, swing = gain_results(folder, n_gain, a_ci=op["a_ci"])
-    notes.append(f"# run {n_gain} (transistors, {pm.netlist_source()}): band {BAND}, vint {vint:.4f} V: "
-                 f"{f_osc / 1e6:.2f} MHz; K (MHz/V): " +
+    vret = float(np.mean([lv["vret"] for lv in levels]))
+    notes.append(f"# run {n_gain} (transistors, {pm.netlist_source()}): band {BAND}, vint {vint:.4f} V, "
+                 f"vp on vret (vret - vint {(vret - vint) * 1e3:+.2f} mV): {f_osc / 1e6:.2f} MHz; "
+                 "K (MHz/V; vint at fixed dvp, vp riding on it; vp: dvp at fixed vint): " +
                  ", ".join(f"{n} {v / 1e6:.0f}" for n, v in k.items()) +
                  f"; vint = vint_direct + {op['a_ci']:.3f} x vi_b (run {n_op}: the vi copy's "
                  f"DC gain; vi_b held at vring - {op['vib']:.4f} V)")
     f_asked = float(env.get("f_osc", F0))
     if abs(f_osc / f_asked - 1) > 0.01:
         notes.append(f"# note: at vint {vint:.4f} V this bench's ring runs at "
-                     f"{f_osc / 1e6:.1f} MHz, not {f_asked / 1e6:.1f} MHz (vp at vmid, the "
-                     "ideal vint source)")
+                     f"{f_osc / 1e6:.1f} MHz, not {f_asked / 1e6:.1f} MHz (vp on vint_buf's "
+                     "copy of vint, vint from the bench's source)")
     ring_log, ctl_log, pump_log = (read_log(folder, n) for n in (n_ring, n_ctl, n_pump))
     idata = pm.read_wrdata(folder / f"{n_isf}.txt", ["n2p", "n2n"])
     x, dphi, resid = kick_response(ring_edges(idata), kicks)
@@ -991,29 +1095,24 @@ def estimate(env: dict, folder: Path, loop=None) -> dict:
     def pump(tag, pre):
         return on_f(node_spectrum(pump_p, tag, pre))
 
-    raw = {
-        "ring": ring_phase_noise(f, g, sw, sf),
-        "ctl_comp vi copy": control_phase_noise(f, k["vi_b"], ctl("vib", ("xvco.xci.",))),
-        "ctl_comp vp copy": control_phase_noise(f, k["vp_b"], ctl("vpb", ("xvco.xcp.",))),
-        "pumps (Rp, cp_prop, cp_int)":
-            control_phase_noise(f, k["vp"], ctl("vp", ("xcpp.",))
-                                + duty * pump("prop", ("xcpp.",)) * zp2)
-            + control_phase_noise(f, k["vint"], duty * pump("int", ("xcpi.",)) * zi2),
-        "bias and vmid":
-            control_phase_noise(f, k["vring"], ctl("vring", ("xbias.",)))
-            + control_phase_noise(f, k["vp"], ctl("vp", ("xbias.",))
-                                  + duty * pump("prop", ("xbias.",)) * zp2)
-            + control_phase_noise(f, k["vint"], duty * pump("int", ("xbias.",)) * zi2),
-        "vreg": control_phase_noise(f, k["vring"], ctl("vring", ("xvreg.",))),
-    }
+    raw = {"ring": ring_phase_noise(f, g, sw, sf),
+           **control_sources(f, k, ctl, pump, duty, zp2, zi2)}
     temp = float(env.get("temp", 27.0))
     sig = {s: edge_jitter_s(EDGE_STAGES[s], temp_c=temp) for s in ("divider", "pfd")}
     shaped = {name: s * vco_shape for name, s in raw.items()}
     shaped["divider"] = sampled_phase_noise(f, sig["divider"]) * in_shape
     shaped["PFD"] = sampled_phase_noise(f, sig["pfd"]) * in_shape
     shaped["reference"] = lv.ndiv ** 2 * reference_phase_noise(f) * in_shape
+    if list(shaped) != SOURCES:
+        raise JitterError("the sources " + ", ".join(shaped) + " are not the table's "
+                          + ", ".join(SOURCES))
     table = {name: integrated_jitter_s(f, s) * 1e12 for name, s in shaped.items()}
     total = integrated_jitter_s(f, sum(shaped.values())) * 1e12
+    # vint_buf's output noise on vp, against its block bench's (benches/blocks/vint_buf.sp:
+    # 23.5 nV/rtHz worst over 1 ... 25 MHz at tt, the budget 40)
+    vbuf = np.sqrt(node_spectrum(ctl_p, "vp", ("xvbuf.",))) * 1e9
+    vbuf_note = ", ".join(f"{vbuf[i]:.1f} at {NOISE_F[i]:.0e} Hz" for i in range(len(NOISE_F))
+                          if 1e5 <= NOISE_F[i] <= 1e7 and i % 2 == 0)
     ring_groups = {}
     for grp in RING_GROUPS:
         if not has_devices(ring_p, ring_group_prefixes(grp)):
@@ -1021,9 +1120,9 @@ def estimate(env: dict, folder: Path, loop=None) -> dict:
         gw, gf, _ = ring_tables(ring_p, PHASES, ring_group_prefixes(grp))
         ring_groups[grp] = integrated_jitter_s(f, ring_phase_noise(f, g, gw, gf) * vco_shape) * 1e12
     notes.append(f"# run {n_ring} (transistors, {pm.netlist_source()}): ring_core held at {PHASES} phases; "
-                 f"{n_ctl}: bias, vreg, ring_vco, cp_prop at the lock point; {n_pump}: both pumps "
-                 f"with up and dn on, duty {duty * 100:.2f} % (reset pulse "
-                 f"{duty / FREF * 1e12:.0f} ps)")
+                 f"{n_ctl}: bias, vreg, ring_vco, vint_buf, cp_prop at the lock point (vint_buf's "
+                 f"noise on vp, nV/rtHz: {vbuf_note}); {n_pump}: both pumps with up and dn on, "
+                 f"vp on vret, duty {duty * 100:.2f} % (reset pulse {duty / FREF * 1e12:.0f} ps)")
     notes.append(f"# divider and PFD: kT/C edge estimate ({EDGE_C * 1e15:.0f} fF, "
                  f"{EDGE_SLOPE * 1e-9:.1f} V/ns; {EDGE_STAGES['divider']} and {EDGE_STAGES['pfd']} "
                  f"stages: {sig['divider'] * 1e15:.0f} and {sig['pfd'] * 1e15:.0f} fs rms an "
@@ -1069,7 +1168,7 @@ def plot_phase_noise(result: dict, path: Path, title: str) -> None:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--vint", type=float, help="vint of the 800 MHz lock point (default: "
-                    f"{VINT_TT} V, char_tt of docs/runs/lock_tt.txt)")
+                    f"{VINT_TT} V, see VINT_TT; within {VLO} ... {VINT_HI} V)")
     ap.add_argument("--f-osc", type=float, help="the oscillator's frequency there (Hz; default "
                     "800 MHz): a note is printed if the ring runs 1 %% away from it (the kicks "
                     "are spaced by the period the gain run measures)")

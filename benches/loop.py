@@ -14,23 +14,32 @@ benches/sim_block.sh --prepare. Runs, each named in the output:
               resistor node among them) from which every later run starts its operating-point
               solution (review L4).
   char_<c>    the oscillator as it sits in the loop (bias, vreg, ring_vco, four buffers with
-              20 fF): every band at vint = vmid (char_<c>_scan0 and _scan1 side by side,
-              four bands each), the band nearest 800 MHz there (the band search's choice),
-              three vint points in it on 800 MHz's side of vmid, then long points at the
-              interpolated vint with vp -/+ 50 mV there for Kvp: the behavioural
-              oscillator's fit and the first guess of the preset.
+              20 fF), vp stepped about vint (`Vvp vp vint`: vp rests on vint through vint_buf
+              in the loop, so dvp = vp - vint): every band at vint = vmid and dvp = 0
+              (char_<c>_scan0 and _scan1 side by side, four bands each), the band nearest
+              800 MHz there (the band search's choice), three vint points in it on 800 MHz's
+              side of vmid (within vint's usable range VLO ... VHI) at dvp = 0, then long
+              points at the interpolated vint with vp -/+ 50 mV about vint there for Kvp: the
+              behavioural oscillator's fit and the first guess of the preset. A slope in vint
+              taken at fixed dvp holds the vp-riding part (Kvi is the integral path's gain).
   op_<c>      pll_core's DC point in the state every closed run starts from (ring stopped,
               divider held, loop open, vint preset): the closed runs' starting guesses.
-  settle_<c>  pll_loop on transistors (bias, reference buffer, PFD, both pumps, cint) with its
-              oscillator side behavioural (benches/behav/osc_div_behav.spice, fitted in
-              char_<c>), closed with a first phase error of over 1 ns and run until settled
+  settle_<c>  pll_loop on transistors (bias, reference buffer, PFD, both pumps, vint_buf, cint)
+              with its oscillator side behavioural (benches/behav/osc_div_behav.spice, fitted
+              in char_<c>), closed with a first phase error of over 1 ns and run until settled
               (review L6): locked_cycles and static_phase_error_ps, and the closed loop's DC
-              state on the loop side (the settled offset and vp's settled mean).
+              state on the loop side (the settled offset and the settled mean of dvp = vp - vint).
   drift_<c>_a, drift_<c>_b
               pll_core on transistors, closed with no phase error, a few cycles each, beside the
-              settling run: the oscillator's frequency at the settled vp and at vint as the loop
-              closed, from the divider's periods with vp's and vint's own excursions taken out,
-              at two vint presets; a secant gives the closed loop's own DC state (review L3).
+              settling run: the oscillator's frequency at the settled dvp and at vint as the
+              loop closed, from the divider's periods with dvp's and vint's own excursions
+              taken out, at two vint presets; a secant gives the closed loop's own DC state
+              (review L3).
+Every closed transistor run's preset is vint0 and dvp0 (initial conditions vint = vint0, vp =
+vint0 + dvp0): dvp0 = 0 in the drift and full runs (vp at rest on vint), the settling run's
+settled dvp in the step run; the settling run's vp is solved at rest on vint. pll_core and
+pll_loop hold vint_buf (Rp || Cp returns to its copy vret of vint); no deck here holds cp_prop
+outside them.
 Every closed transistor run (drift, step, full) starts with the loop open, its divider released
 at T_REL, halts after the divider's first edge and places its own reference from its own
 divider and oscillator for a first comparison on the divider's second edge with the error it
@@ -76,7 +85,9 @@ FREF = 50e6
 TREF = 1 / FREF
 NDIV = 16
 FTARGET = NDIV * FREF
-VMID = 0.9               # the bias's vmid (docs/blocks.md): band search presets vint there
+VMID = 0.9               # the bias's vmid (docs/blocks.md): the band search presets vint there
+VLO, VHI = pm.VLO, pm.VHI  # vint's usable range (pllmeas): the characterisation's points and the
+                           # lock point lie in it
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (the lock rows' definition)
 CYCLES = 50              # full run: comparisons after the loop closes
 HOLD_WINDOW = 32         # full run: cycles at the end over which spur, count and power are taken
@@ -90,11 +101,11 @@ SETTLE_CYCLES = (150, 300, 450)
                          # 32.5, 31.4, 33.2, 34.9, 36.4 ps, the last window's slope 0.10 ps a
                          # cycle), so a third stage follows there
 PRESET_AT = 300          # where the settling run has not settled by this many cycles, the step
-                         # run takes its preset (the offset and vp over the last window) from
-                         # here and starts beside the settling run's last stage: the offset
-                         # moves by a few ps after it (above), well inside the step run's
-                         # start tolerance, and the settling run's last stage then costs no
-                         # time on the bench's longest chain
+                         # run takes its preset (the offset and vp - vint over the last
+                         # window) from here and starts beside the settling run's last stage:
+                         # the offset moves by a few ps after it (above), well inside the step
+                         # run's start tolerance, and the settling run's last stage then costs
+                         # no time on the bench's longest chain
 SETTLE_WINDOW = 16       # settled: the mean error over the last 16 cycles ...
 SETTLE_TOL = 3e-12       # ... moves by less than this from the 16 before, and ...
 SETTLE_SLOPE = 0.1e-12   # ... the last 16 errors' least-squares slope is under this a cycle
@@ -105,15 +116,16 @@ REF_BUFFER = 0.3e-9      # the reference's kit buffer and 50 ohm: the settling r
                          # (full_tt: 1.5 ns set at the source gave 1.18 ns at the detector);
                          # later runs take the delay that the settling run measures
 DRIFT_CYCLES = 4         # drift runs: comparisons; the frequency is taken over cycle 3 .. 4
-DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns; vp's and
+DRIFT_FROM = 3           # (the closing kick on vp has decayed by then: Rp Cp = 21 ns; dvp's and
                          # vint's own excursions are taken out, and one period of 20 ns gives
-                         # the frequency to about 0.02 MHz: drift_ff_a/b of a designer's run
-                         # read 796.082 / 796.371 and 800.128 / 799.997 MHz in cycles 3 and 4)
+                         # the frequency to about 0.02 MHz: drift_ff_a/b of a development run
+                         # with vp then resting at vmid read 796.082 / 796.371 and 800.128 /
+                         # 799.997 MHz in cycles 3 and 4)
 DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around the
                          # characterisation's estimate (the closed loop's own point lay 0.3 ...
-                         # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a); the
-                         # two run side by side (one after the other, the second placed by the
-                         # first, cost 14 minutes more at ff)
+                         # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a, vp
+                         # then resting at vmid); the two run side by side (one after the
+                         # other, the second placed by the first, cost 14 minutes more at ff)
 PROGRESS_EVERY = 5       # make lock: the run reports its phase errors every this many cycles
 START_TOL = 50e-12       # step run: the first error within this of the settled offset
 STEADY = 16              # step run: reference cycles in lock before the step
@@ -127,16 +139,17 @@ BAND_SEG = 12e-9         # char's three vint points in the band (a first estimat
                          # and the drift runs take it from there)
 REFINE_TOL = 3e6         # char: the long point lies within this of 800 MHz (the drift runs refine)
 REFINE_RUNS = 4
-DVP = 0.05               # vp steps for the proportional gain
+DVP = 0.05               # vp steps about vint for the proportional gain (Kvp)
 T_RING = 2e-9            # ring_on rises
 T_REL = 60.3e-9          # the divider is released; a closed run's first comparison is its
                          # second edge (about 100 ns). The ring's wake (ring_vco's two-phase
                          # start and the 20 pF filter on vi_b) has then settled to about 0.1 MHz:
-                         # with the loop open, drift_ff_a's deck (vint 0.9067 V, ff) ran 795.45,
-                         # 796.08, 796.41, 796.60, 796.73 MHz over 10 ns windows from 50 to 100
-                         # ns; the drift runs read their frequency over 160 ... 180 ns, where it
-                         # moves by under 0.05 MHz, and the step run's steady cycles come later
-                         # (why it moved from 100.3 ns: docs/failures/ci-time.md)
+                         # with the loop open, drift_ff_a's deck (vint 0.9067 V, ff, vp then
+                         # resting at vmid) ran 795.45, 796.08, 796.41, 796.60, 796.73 MHz over
+                         # 10 ns windows from 50 to 100 ns; the drift runs read their frequency
+                         # over 160 ... 180 ns, where it moves by under 0.05 MHz, and the step
+                         # run's steady cycles come later (why it moved from 100.3 ns:
+                         # docs/failures/ci-time.md)
 T_CAL = 20e-9            # the reference's one early pulse (rise; the PFD held in reset): a
                          # closed run measures its reference buffer's delay on it
 T_PAUSE = T_REL + (NDIV + 2) / FTARGET + 0.5e-9
@@ -606,7 +619,8 @@ def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: fl
               state: dict | None = None) -> str:
     """Oscillator in its loop surroundings, one transient: after 35 ns of start-up (the
     regulator's hand-over from its dummy load), one segment of t_seg a point; each segment
-    sets band, vint and vp's offset from vmid."""
+    sets band, vint and dvp = vp - vint (vp stepped about vint, where vint_buf rests it in the
+    loop; the bias's vmid only levels the scan's vint)."""
     t0 = 35e-9
     v = env["vdd"]
     band_pts = [[(0, band_bits(segments[0]["band"])[k] * v)] for k in range(3)]
@@ -627,7 +641,7 @@ def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: fl
             "Ven en_s 0 {vdd}", kit_buffer("ben", "en_s", "en"),
             "Vron ron_s 0 " + step_wave(T_RING, 0, v), kit_buffer("bron", "ron_s", "ring_on"),
             "Vint vint 0 " + pwl(vint_pts),
-            "Vvp vp vmid " + pwl(dvp_pts),
+            "Vvp vp vint " + pwl(dvp_pts),
             "xvco vdd 0 vring ring_on vint vp b0 b1 b2 n0p n0n n1p n1n n2p n2n n3p n3n vint ring_vco",
             "xbip vdd 0 vring n0p n0n ring_on lo_i_p buf_cml2cmos",
             "xbqp vdd 0 vring n2p n2n ring_on lo_q_p buf_cml2cmos",
@@ -663,10 +677,19 @@ def segment_frequencies(folder: Path, name: str, n: int, t_seg: float, vdd: floa
     return out
 
 
+def band_edge(side: float) -> float:
+    """The far end of the characterisation's three vint points on `side` of vmid (+1 above,
+    -1 below): 0.3 V above vmid (inside VHI), or down to VLO (the ring's low end with vp
+    resting on vint lies under it)."""
+    return min(VMID + 0.3, VHI) if side > 0 else max(VMID - 0.3, VLO)
+
+
 def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
-    """char_<c>_scan0, _scan1 and char_<c>_band: every band at vint = vmid, the band nearest
-    800 MHz there (the band search's choice), three vint points in it on 800 MHz's side of
-    vmid; the quadratic through them gives vint0 (its 800 MHz point) and Kvi there."""
+    """char_<c>_scan0, _scan1 and char_<c>_band, all at dvp = 0 (vp on vint): every band at
+    vint = vmid (the band search's preset), the band nearest 800 MHz there (the band search's
+    choice), three vint points in it on 800 MHz's side of vmid, from vmid to band_edge(side);
+    the quadratic through them gives vint0 (its 800 MHz point, within VLO ... VHI) and Kvi
+    there (at fixed dvp: the vp-riding part included)."""
     vdd = env["vdd"]
     c = env["corner"]
     # the scan as two runs side by side, four bands each (one run of eight took 3.6 minutes at
@@ -685,7 +708,7 @@ def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
     band = min(range(8), key=lambda b: abs(f_scan[b] - FTARGET) if f_scan[b] > 0 else 1e30)
     # three points on the side of vmid where 800 MHz lies, so the fit interpolates
     side = 1.0 if f_scan[band] < FTARGET else -1.0
-    v3 = np.array(sorted([VMID, VMID + side * 0.15, VMID + side * 0.3]))
+    v3 = np.array(sorted(VMID + (band_edge(side) - VMID) * np.array([0.0, 0.5, 1.0])))
     pts = [{"band": band, "vint": float(v)} for v in v3]
     run_ngspice(folder, f"char_{c}_band", char_deck(env, f"char_{c}_band", pts, BAND_SEG, TMAX, state),
                 vdd if state else None)
@@ -694,20 +717,22 @@ def char_band(env: dict, folder: Path, state: dict | None = None) -> dict:
         raise BenchError(f"band {band}: frequency does not rise with vint: {f3 / 1e6} MHz")
     coef = np.polyfit(v3, f3, 2)
     roots = [r.real for r in np.roots(coef - np.array([0, 0, FTARGET]))
-             if abs(r.imag) < 1e-9 and 0.45 <= r.real <= 1.35]
+             if abs(r.imag) < 1e-9 and VLO <= r.real <= VHI]
     if not roots:
-        raise BenchError(f"band {band}: 800 MHz lies outside vint 0.45 .. 1.35 V ({f3 / 1e6} MHz)")
+        raise BenchError(f"band {band}: 800 MHz lies outside vint's usable range {VLO} .. {VHI} V "
+                         f"(at vint {v3.round(3).tolist()} V: {(f3 / 1e6).round(1).tolist()} MHz)")
     vint0 = min(roots, key=lambda r: abs(r - VMID))
     kvi = float(np.polyval(np.polyder(coef), vint0))
     return {"band": band, "kvi": kvi, "f_scan": f_scan, "vint0": float(vint0), "coef": coef}
 
 
 def char_refine(env: dict, folder: Path, ch: dict, state: dict | None = None) -> dict:
-    """char_<c>_refine<i>: long points from vint0 on, secant steps on the local slope until the
-    frequency is within REFINE_TOL of 800 MHz (at most REFINE_RUNS runs); each run also takes
-    vp -/+ DVP there (Kvp, and vp's parabola for the loop bench's model). Adds to ch: vint,
-    f_ref, f_vp (the three frequencies at vp - DVP, vmid, vp + DVP), kvp, vmid, f0 (the first
-    run's frequency, at vint0) and refine_runs."""
+    """char_<c>_refine<i>: long points from vint0 on (dvp = 0), secant steps on the local slope
+    until the frequency is within REFINE_TOL of 800 MHz (at most REFINE_RUNS runs); each run
+    also takes vp -/+ DVP about vint there (Kvp, and the parabola in dvp for the loop bench's
+    model). Adds to ch: vint, f_ref, f_vp (the three frequencies at dvp = -DVP, 0, +DVP),
+    kvp, vmid (the bias's level as the run measured it, the band search's preset: for the
+    notes), f0 (the first run's frequency, at vint0) and refine_runs."""
     vdd = env["vdd"]
     c = env["corner"]
     band, kvi, vint0 = ch["band"], ch["kvi"], ch["vint0"]
@@ -758,12 +783,14 @@ def ref_wave(rises: list[float], vdd: float) -> str:
 
 def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[float],
               t_close: float | None, t_stop: float, behavioural: dict | None = None,
-              vp0: float | None = None, state: dict | None = None,
+              dvp0: float | None = None, state: dict | None = None,
               ramp_up: bool = False, parts: list | None = None,
               interactive: bool = False) -> str:
     """pll_core (or, with `behavioural`, pll_loop with the behavioural oscillator side) with
-    its logic codes through kit buffers, the reference through 50 ohm, 20 fF on each output.
-    vint0 and vp0 are the preset (initial conditions); `state` the ramp run's node voltages
+    its logic codes through kit buffers, the reference through 50 ohm, 20 fF on each output;
+    vint_buf, inside pll_loop, returns Rp || Cp to its copy of vint. vint0 and dvp0 are the
+    preset (initial conditions vint = vint0 and vp = vint0 + dvp0; without dvp0 vp is solved,
+    at rest on vint); `state` the ramp run's node voltages
     for the operating point; ramp_up: the supply rises from 0 V, ring stopped, vint preset to
     vmid, nothing else moves (the ramp run); interactive: the circuit alone (no .control), for
     closed_run, which places the reference and the loop's closing as it runs."""
@@ -812,7 +839,7 @@ def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[
                      "vref_reg"]
         body += ["xloop vdd 0 " + " ".join(port.get(p, p) for p in loop_pins) + " pll_loop",
                  f"xosc vdd 0 {osc_pins} osc_div_behav fc={b['fc']:.9g} vc={b['vc']:.6f} "
-                 f"k1={b['k1']:.6g} k2={b['k2']:.6g} kvp={b['kvp']:.6g} vpc={b['vpc']:.6f} "
+                 f"k1={b['k1']:.6g} k2={b['k2']:.6g} kvp={b['kvp']:.6g} dvpc={b['dvpc']:.6f} "
                  f"ndiv={NDIV} vhi={vdd}"]
         body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
         pre = ""
@@ -822,8 +849,10 @@ def loop_deck(env: dict, name: str, band: int, vint0: float | None, rises: list[
         vcp = "xloop.vcp"
     if vint0 is not None:
         ics += [f"v({pre}vint)={vint0:.6f}", f"v({vcp})={vint0:.6f}"]
-    if vp0 is not None:
-        ics.append(f"v({pre}vp)={vp0:.6f}")
+    if dvp0 is not None:
+        if vint0 is None:
+            raise BenchError(f"{name}: dvp0 is vp - vint and needs vint0")
+        ics.append(f"v({pre}vp)={vint0 + dvp0:.6f}")
     if ics:
         body.append(".ic " + " ".join(ics))
     if not state and not ramp_up:
@@ -907,18 +936,18 @@ def alter_pwl(source: str, points) -> str:
     return f"alter @{source}[pwl] = [ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + " ]"
 
 
-def closed_run(env, folder, name, band, vint0, vp0, state, offset, cycles, step_at=None,
+def closed_run(env, folder, name, band, vint0, dvp0, state, offset, cycles, step_at=None,
                progress=None, nice=0):
-    """pll_core on transistors, preset (band, vint0, vp0), released at T_REL with the loop
-    open; at T_PAUSE, after its divider's first edge, the run places its own reference from its
-    own divider and oscillator (placement: the first comparison, on the divider's second edge,
-    has the error `offset`), closes the loop TREF/2 before it, and runs `cycles` comparisons
-    more (the reference STEP earlier from comparison step_at on). progress(data, t_first), if
-    given, is called every PROGRESS_EVERY comparisons as the run goes. Returns the data and the
-    placement."""
+    """pll_core on transistors, preset (band, vint0, dvp0: vp = vint0 + dvp0), released at
+    T_REL with the loop open; at T_PAUSE, after its divider's first edge, the run places its
+    own reference from its own divider and oscillator (placement: the first comparison, on the
+    divider's second edge, has the error `offset`), closes the loop TREF/2 before it, and runs
+    `cycles` comparisons more (the reference STEP earlier from comparison step_at on).
+    progress(data, t_first), if given, is called every PROGRESS_EVERY comparisons as the run
+    goes. Returns the data and the placement."""
     vdd = env["vdd"]
     t_est = T_PAUSE + NDIV / FTARGET + (cycles + 2) * TREF
-    text = loop_deck(env, name, band, vint0, [T_CAL], None, t_est, vp0=vp0, state=state,
+    text = loop_deck(env, name, band, vint0, [T_CAL], None, t_est, dvp0=dvp0, state=state,
                      interactive=True)
     placed = {}
 
@@ -966,7 +995,7 @@ def _report(progress, path: Path) -> bool:
 
 
 def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None, step_at=None,
-               vp0=None, state=None, part_cycles=None, enough=None, progress=None, nice=0):
+               dvp0=None, state=None, part_cycles=None, enough=None, progress=None, nice=0):
     """A closed-loop run whose first comparison is the reference edge at t_first (the source's
     edge; the detector sees it a kit buffer later). The loop closes half a period before.
     With part_cycles (counts in ascending order) and enough(data, count): the run also writes
@@ -998,7 +1027,7 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
         order = sorted(range(len(parts)), key=lambda i: parts[i][0])
         parts, asks = [parts[i] for i in order], [asks[i] for i in order]
     run_ngspice(folder, name, loop_deck(env, name, band, vint0, rises, t_first - TREF / 2,
-                                        t_stop, behavioural, vp0=vp0, state=state, parts=parts),
+                                        t_stop, behavioural, dvp0=dvp0, state=state, parts=parts),
                 env["vdd"], ("xosc.ph",) if behavioural else (), parts=asks, nice=nice)
     if ended_at:
         return pm.read_wrdata(folder / f"{name}_{ended_at[0]}.txt", PROBES), ended_at[0]
@@ -1052,9 +1081,10 @@ def settle_run(env, folder, ch, state=None, on_preset=None) -> dict:
     on): the summary of its cycles so far (as the returned one), for the step run's preset."""
     c = env["corner"]
     vdd = env["vdd"]
+    # fc taken at dvp = 0 (char_<c>_refine); k1, k2 at fixed dvp hold the vp-riding part
     beh = {"fc": ch["f_ref"], "vc": ch["vint"], "k1": ch["kvi"], "k2": float(ch["coef"][0]),
-           "kvp": ch["kvp"], "vpc": ch["vmid"]}
-    # the behavioural oscillator's own 800 MHz point at vp = vmid
+           "kvp": ch["kvp"], "dvpc": 0.0}
+    # the behavioural oscillator's own 800 MHz point at dvp = 0 (vp solved at rest on vint)
     vint = ch["vint"] + (FTARGET - ch["f_ref"]) / ch["kvi"]
     # its divider's first edge at T_D1 (about the transistor divider's); the reference
     # FIRST_ERROR earlier (at the source: the reference buffer adds its delay at the detector)
@@ -1080,16 +1110,17 @@ def settle_run(env, folder, ch, state=None, on_preset=None) -> dict:
 
 def settle_summary(name: str, data: dict, vdd: float, t_first: float, cycles: int) -> dict:
     """A settling run's figures from its data up to `cycles` comparisons: whether settled, the
-    offset and vp's mean over the last window, the locked cycles and the correction."""
+    offset and the mean of dvp = vp - vint over the last window (the preset's dvp0 for the
+    step run), the locked cycles and the correction."""
     ref, err = comparisons(data, vdd, t_first)
     if ref.size < cycles:
         raise BenchError(f"{name}: only {ref.size} comparisons")
     ok, drift = settled(err)
     win = ref[-SETTLE_WINDOW - 1:]
-    vp_mean = pm.window_mean(data["time"], data["vp"], win[0], win[-1])
+    dvp_mean = pm.window_mean(data["time"], data["vp"] - data["vint"], win[0], win[-1])
     return {"name": name, "err": err, "settled": ok, "drift_s": drift,
             "buffer": float(ref[0] - t_first),
-            "offset_s": float(np.mean(err[-SETTLE_WINDOW:])), "vp": vp_mean,
+            "offset_s": float(np.mean(err[-SETTLE_WINDOW:])), "dvp": dvp_mean,
             "vint_end": float(np.interp(ref[-1], data["time"], data["vint"])),
             "first_s": float(err[0]), "locked_cycles": pm.locked_cycles(err, LOCK_LIMIT),
             "correction_pct": pm.correction_pct(err, 10)}
@@ -1097,27 +1128,30 @@ def settle_summary(name: str, data: dict, vdd: float, t_first: float, cycles: in
 
 # ---------------------------------------------------------------- preset from the drift (L3)
 
-def drift_measure(data: dict, ref: np.ndarray, err: np.ndarray, kvp: float, vp_lock: float,
+def drift_measure(data: dict, ref: np.ndarray, err: np.ndarray, kvp: float, dvp_lock: float,
                   kvi: float, k_from: int = DRIFT_FROM) -> dict:
-    """The oscillator's frequency at the settled vp and at vint as the loop closed, from a short
-    closed run: for each reference cycle k >= k_from, N over the divider's period, less Kvp
-    times vp's mean excursion from vp_lock over that period (the proportional path's own
-    correction, not the preset's error) and less Kvi times vint's mean excursion from its
-    value as the loop closed (the integral path's, over the first comparisons). Returns the
+    """The oscillator's frequency at the settled dvp = vp - vint and at vint as the loop closed,
+    from a short closed run: for each reference cycle k >= k_from, N over the divider's period,
+    less Kvp times dvp's mean excursion from dvp_lock over that period (the proportional
+    path's own correction, not the preset's error) and less Kvi times vint's mean excursion
+    from its value as the loop closed (the integral path's, over the first comparisons; Kvi
+    taken at fixed dvp, so vp's ride on vint is in it). Returns the
     mean of those (f_hz), vint as the loop closed (vint_close: between the closing and the
     first comparison, after the closing's own step) and the first error."""
     if err.size < k_from + 2 or not np.all(np.isfinite(err[:k_from + 2])):
         raise pm.MeasureError("drift run: too few comparisons")
-    t, vp_w, vi_w = data["time"], data["vp"], data["vint"]
+    t, vi_w = data["time"], data["vint"]
+    dvp_w = data["vp"] - vi_w
     vint_close = pm.window_mean(t, vi_w, ref[0] - 4e-9, ref[0] - 1e-9)
     div = ref + err
     f = []
     for k in range(k_from, err.size - 1):
         if not (np.isfinite(div[k]) and np.isfinite(div[k + 1])):
             break
-        vp_m = pm.window_mean(t, vp_w, div[k], div[k + 1])
+        dvp_m = pm.window_mean(t, dvp_w, div[k], div[k + 1])
         vi_m = pm.window_mean(t, vi_w, div[k], div[k + 1])
-        f.append(NDIV / (div[k + 1] - div[k]) - kvp * (vp_m - vp_lock) - kvi * (vi_m - vint_close))
+        f.append(NDIV / (div[k + 1] - div[k]) - kvp * (dvp_m - dvp_lock)
+                 - kvi * (vi_m - vint_close))
     if not f:
         raise pm.MeasureError("drift run: no full cycle after the kick")
     return {"f_hz": float(np.mean(f)), "f_cycles": f, "vint_close": float(vint_close),
@@ -1136,18 +1170,17 @@ def secant(x_a: float, g_a: float, x_b: float, g_b: float, slope_guess: float) -
 def drift_runs(env, folder, ch, state=None, pool=None) -> list:
     """The two drift runs (review L3), started at once: short closed runs at vint presets
     DRIFT_SPAN apart around the characterisation's estimate, each placing its own reference for
-    a first comparison with no error (closed_run; the settled offset is tens of ps and not
-    known yet: the drift runs run beside the settling run). Returns their futures (pool given)
-    or results: each run's data, comparisons, preset and placement; preset_from_drift measures
-    them once the settled vp is known."""
+    a first comparison with no error, vp preset at rest on vint (dvp0 = 0) (closed_run; the
+    settled offset and dvp are not known yet: the drift runs run beside the settling run).
+    Returns their futures (pool given) or results: each run's data, comparisons, preset and
+    placement; preset_from_drift measures them once the settled dvp is known."""
     c = env["corner"]
     vdd = env["vdd"]
 
     def one(tag: str, dv: float) -> dict:
         v = ch["vint"] + dv
         name = f"drift_{c}_{tag}"
-        data, pl = closed_run(env, folder, name, ch["band"], v, ch["vmid"], state, 0.0,
-                              DRIFT_CYCLES)
+        data, pl = closed_run(env, folder, name, ch["band"], v, 0.0, state, 0.0, DRIFT_CYCLES)
         ref, err = comparisons(data, vdd, pl["t_first"])
         return {"name": name, "preset": v, "data": data, "ref": ref, "err": err, "placed": pl}
     if pool is not None:
@@ -1160,28 +1193,35 @@ def drift_runs(env, folder, ch, state=None, pool=None) -> list:
 
 def preset_from_drift(ch, runs: list, lock: dict) -> dict:
     """The closed loop's own DC state for the transistor runs (review L3), from the two drift
-    runs: the oscillator's frequency at the settled vp lock["vp"] and at vint as the loop
-    closed in each (drift_measure), a secant on that vint for 800 MHz (drift_preset). Returns
-    band, trim, vint (the preset, initial condition), vp (the settled mean, initial condition),
-    the settled offset lock["offset_s"] the step run aims its first comparison at, Kvi from the
-    secant's two runs, and the runs."""
+    runs: the oscillator's frequency at the settled dvp = vp - vint lock["dvp"] and at vint as
+    the loop closed in each (drift_measure), a secant on that vint for 800 MHz (drift_preset).
+    Returns band, trim, vint (the preset, initial condition), dvp (the settled mean of vp -
+    vint: vp's initial condition is vint + dvp), the settled offset lock["offset_s"] the step
+    run aims its first comparison at, Kvi from the secant's two runs (the characterisation's
+    where theirs lies outside a third to three times it, as the secant itself takes it; then
+    kvi_secant holds theirs and kvi_source says so), and the runs."""
     done = []
     for r in runs:
-        d = drift_measure(r["data"], r["ref"], r["err"], ch["kvp"], lock["vp"], ch["kvi"])
+        d = drift_measure(r["data"], r["ref"], r["err"], ch["kvp"], lock["dvp"], ch["kvi"])
         d.update({"name": r["name"], "preset": r["preset"], "err": r["err"],
                   "placed": r["placed"]})
         done.append(d)
     vint = drift_preset(done, ch["kvi"])
     a, b = done
-    kvi = (b["f_hz"] - a["f_hz"]) / (b["vint_close"] - a["vint_close"])
-    if not ch["kvi"] / 3 < kvi < 3 * ch["kvi"]:
+    kvi_secant = (b["f_hz"] - a["f_hz"]) / (b["vint_close"] - a["vint_close"])
+    kvi, source = kvi_secant, "the runs' secant"
+    if not ch["kvi"] / 3 < kvi_secant < 3 * ch["kvi"]:
         kvi = ch["kvi"]
-    return {"band": ch["band"], "trim": TRIM, "vint": float(vint), "vp": lock["vp"],
-            "offset_s": lock["offset_s"], "kvi": float(kvi), "runs": done}
+        source = (f"the characterisation's: the runs' secant, {kvi_secant / 1e6:.0f} MHz/V, "
+                  f"lies outside a third to three times it, and the preset is drift run "
+                  f"{a['name']}'s point on that slope")
+    return {"band": ch["band"], "trim": TRIM, "vint": float(vint), "dvp": float(lock["dvp"]),
+            "offset_s": lock["offset_s"], "kvi": float(kvi), "kvi_secant": float(kvi_secant),
+            "kvi_source": source, "runs": done}
 
 
 def drift_preset(runs: list[dict], kvi: float) -> float:
-    """From two drift runs (each with its preset, vint_close and f_hz at the settled vp): the
+    """From two drift runs (each with its preset, vint_close and f_hz at the settled dvp): the
     secant on vint as the loop closed for 800 MHz, less the runs' mean step from the preset to
     that vint (the ring's start and the closing move vint alike in every run): the preset."""
     if len(runs) != 2 or runs[0]["vint_close"] == runs[1]["vint_close"]:
@@ -1200,31 +1240,33 @@ def drift_notes(pre: dict) -> list[str]:
                    f"({r['vint_close']:.5f} V as the loop closes); its divider's first edge at "
                    f"{pl['t_div0'] * 1e9:.3f} ns, its reference placed on the second (buffer "
                    f"{pl['buffer'] * 1e12:.0f} ps), first error {r['first_s'] * 1e12:.0f} ps; "
-                   f"oscillator at the settled vp {r['f_hz'] / 1e6:.3f} MHz (cycles: " +
+                   f"oscillator at the settled vp - vint: {r['f_hz'] / 1e6:.3f} MHz (cycles: " +
                    " ".join(f"{f / 1e6:.3f}" for f in r["f_cycles"]) + ")")
     out.append(f"# preset from the drift runs: band {pre['band']}, trim {pre['trim']}, vint "
-               f"{pre['vint']:.5f} V, vp {pre['vp']:.5f} V, Kvi {pre['kvi'] / 1e6:.0f} MHz/V "
-               f"(the runs' secant); first error aimed at the settled offset "
+               f"{pre['vint']:.5f} V, vp - vint {pre['dvp'] * 1e3:.2f} mV, Kvi "
+               f"{pre['kvi'] / 1e6:.0f} MHz/V ({pre['kvi_source']}); first error aimed at the "
+               f"settled offset "
                f"{pre['offset_s'] * 1e12:.1f} ps")
     return out
 
 
 def step_run(env: dict, folder: Path, pre: dict, state: dict | None = None) -> dict:
-    """The step run: pll_core on transistors from the preset (band, trim, vint, vp) of
+    """The step run: pll_core on transistors from the preset (band, trim, vint, dvp) of
     preset_from_drift, its reference placed by the run itself for a first error at the settled
     offset (closed_run), STEADY reference cycles, then the reference 1 ns early and
     STEP_CYCLES comparisons more. Returns the run's name, the state it started from (band,
-    trim, vint_v, vp_v), first_error_s, steady_errors_s (the STEADY + 1 comparisons before the
-    step), step_errors_s (the phase error at each reference cycle from the step on: the first
-    is the stepped comparison), started_in_lock (first error within START_TOL of the settled
-    offset), its placement and figures (count_error, ref_spur_dbc, power_mw and the steady
-    offset over the steady cycles, correction_pct over the ten after the step)."""
+    trim, vint_v, dvp_v = vp - vint), first_error_s, steady_errors_s (the STEADY + 1
+    comparisons before the step), step_errors_s (the phase error at each reference cycle from
+    the step on: the first is the stepped comparison), started_in_lock (first error within
+    START_TOL of the settled offset), its placement and figures (count_error, ref_spur_dbc,
+    power_mw and the steady offset over the steady cycles, correction_pct over the ten after
+    the step)."""
     vdd = env["vdd"]
     name = f"step_{env['corner']}"
     # comparisons 0 .. STEADY bound the steady cycles; the reference edge after them is the
     # first one advanced, so the cycle that it ends is the short one and is not counted
     cycles = STEADY + 1 + STEP_CYCLES
-    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["vp"], state,
+    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["dvp"], state,
                           pre["offset_s"], cycles, step_at=STEADY + 1)
     ref, err = comparisons(data, vdd, pl["t_first"])
     if ref.size < cycles + 1:
@@ -1234,7 +1276,7 @@ def step_run(env: dict, folder: Path, pre: dict, state: dict | None = None) -> d
     fig["steady_offset_ps"] = pm.static_phase_error(err[:STEADY + 1]) * 1e12
     fig["correction_pct"] = pm.correction_pct(err[STEADY + 1:], 10)
     return {"run": name, "band": pre["band"], "trim": pre["trim"], "vint_v": pre["vint"],
-            "vp_v": pre["vp"], "first_error_s": float(err[0]), "placed": pl,
+            "dvp_v": pre["dvp"], "first_error_s": float(err[0]), "placed": pl,
             "steady_errors_s": [float(e) for e in err[:STEADY + 1]],
             "step_errors_s": [float(e) for e in err[STEADY + 1:]],
             "started_in_lock": bool(abs(err[0] - pre["offset_s"]) <= START_TOL),
@@ -1253,7 +1295,8 @@ def settle_notes(s: dict, c: str) -> list[str]:
     return [f"# run {s['name']} (pll_loop on transistors; oscillator side behavioural, fitted in "
             f"char_{c}): first error {s['first_s'] * 1e12:.0f} ps, correction after ten cycles "
             f"{s['correction_pct']:.1f} %, {len(s['err'])} cycles, {state}; offset over the last "
-            f"{SETTLE_WINDOW} {s['offset_s'] * 1e12:.1f} ps, vp's mean there {s['vp']:.5f} V, "
+            f"{SETTLE_WINDOW} {s['offset_s'] * 1e12:.1f} ps, the mean of vp - vint there "
+            f"{s['dvp'] * 1e3:.2f} mV, "
             f"vint at end {s['vint_end']:.5f} V",
             f"# {s['name']} phase error by reference cycle (ps): {errors_line(s['err'])}"]
 
@@ -1261,7 +1304,7 @@ def settle_notes(s: dict, c: str) -> list[str]:
 def two_run_form(env, folder, ch, state=None):
     c = env["corner"]
     # the settling run and the two drift runs need nothing from each other: they run side by
-    # side (the drift runs' frequencies take the settled vp's correction afterwards, and their
+    # side (the drift runs' frequencies take the settled dvp's correction afterwards, and their
     # reference is placed for a first error near zero instead of the settled offset, tens of
     # ps, which moves their frequency by far less than the secant's resolution)
     # where the settling run has not settled by PRESET_AT cycles, the step run takes its preset
@@ -1293,11 +1336,13 @@ def two_run_form(env, folder, ch, state=None):
     # settled offset (CI run of d60772e, 19:13Z); with two it is measured
     if early:
         notes.append(f"# {lock['name']} had not settled: the step run's preset took its offset "
-                     f"({lock['offset_s'] * 1e12:.1f} ps) and vp ({lock['vp']:.5f} V) from its last "
+                     f"({lock['offset_s'] * 1e12:.1f} ps) and vp - vint ({lock['dvp'] * 1e3:.2f} mV) "
+                     f"from its last "
                      f"{SETTLE_WINDOW} cycles there, and ran beside the settling run's last stage")
     notes += drift_notes(pre)
     notes += [f"# run {st['run']} (transistors, {pm.netlist_source()}): started from band {st['band']}, trim "
-              f"{st['trim']}, vint {st['vint_v']:.5f} V, vp {st['vp_v']:.5f} V; first error "
+              f"{st['trim']}, vint {st['vint_v']:.5f} V, vp - vint {st['dvp_v'] * 1e3:.2f} mV "
+              f"(the settling run's); first error "
               f"{st['first_error_s'] * 1e12:.0f} ps against the settled offset "
               f"{pre['offset_s'] * 1e12:.0f} ps ({'in lock' if st['started_in_lock'] else 'NOT in lock'}"
               f", within +-{START_TOL * 1e12:.0f} ps); over its {STEADY} steady cycles the error "
@@ -1305,7 +1350,8 @@ def two_run_form(env, folder, ch, state=None):
               f"{st['figures']['steady_offset_ps']:.1f} ps; then the reference 1 ns early",
               f"# {st['run']} phase error by reference cycle (ps): "
               f"{errors_line(st['steady_errors_s'] + st['step_errors_s'])}"]
-    st["kvi"], st["char"] = pre["kvi"], ch     # for the model's answer to the same step
+    # for the model's answer to the same step
+    st["kvi"], st["kvi_source"], st["char"] = pre["kvi"], pre["kvi_source"], ch
     if st["started_in_lock"]:
         for k in ("count_error", "ref_spur_dbc", "power_mw", "correction_pct"):
             fig[k], src[k] = st["figures"][k], st["run"]
@@ -1327,9 +1373,10 @@ def two_run_form(env, folder, ch, state=None):
 def full_form(env, folder, ch, state=None):
     c = env["corner"]
     vdd = env["vdd"]
-    # the drift runs aim at zero offset and take vp's reference at vmid (char_<c>): the full
-    # run starts over 1 ns off, so the settled offset (tens of ps) is not needed here
-    lock = {"offset_s": 0.0, "vp": ch["vmid"]}
+    # the drift runs aim at zero offset and take dvp's reference at 0 (vp at rest on vint, as
+    # char_<c> took its frequencies): the full run starts over 1 ns off, so the settled offset
+    # (tens of ps) and dvp are not needed here
+    lock = {"offset_s": 0.0, "dvp": 0.0}
     notes = []
     pre = preset_from_drift(ch, drift_runs(env, folder, ch, state), lock)
     notes += drift_notes(pre)
@@ -1348,7 +1395,7 @@ def full_form(env, folder, ch, state=None):
                   f"{CYCLES}, phase error (ps) {errors_line(new)}", flush=True)
             shown[0] += new.size
     # the first comparison FIRST_ERROR late: the divider's edge after the reference's
-    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["vp"], state,
+    data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["dvp"], state,
                           FIRST_ERROR, CYCLES, progress=progress)
     ref, err = comparisons(data, vdd, pl["t_first"])
     if ref.size < CYCLES:
@@ -1361,7 +1408,8 @@ def full_form(env, folder, ch, state=None):
     fig["locked_cycles"] = pm.locked_cycles(err, LOCK_LIMIT)
     fig["correction_pct"] = pm.correction_pct(err, 10)
     notes = [f"# run {name} (transistors, {pm.netlist_source()}): preset band {pre['band']}, trim "
-             f"{pre['trim']}, vint {pre['vint']:.5f} V, vp {pre['vp']:.5f} V; first error "
+             f"{pre['trim']}, vint {pre['vint']:.5f} V, vp - vint {pre['dvp'] * 1e3:.2f} mV; "
+             f"first error "
              f"{err[0] * 1e12:.0f} ps; {'settled' if ok else 'NOT settled'}: the mean error over "
              f"its last {SETTLE_WINDOW} cycles moved {drift * 1e12:.1f} ps from the {SETTLE_WINDOW} "
              f"before; vint at end {np.interp(ref[-1], data['time'], data['vint']):.5f} V",
@@ -1408,12 +1456,15 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
         op_job = pool.submit(core_op, env, folder, ch["band"], ch["vint0"], closed_state)
         ch = char_refine(env, folder, ch, state)
         state = op_job.result()
-    notes.append(f"# run char_{c} (transistors, {pm.netlist_source()}): f at vint 0.9 V by band (MHz): " +
+    notes.append(f"# run char_{c} (transistors, {pm.netlist_source()}; vp stepped about vint): f at "
+                 f"vint {VMID} V, vp - vint 0, by band (MHz): " +
                  " ".join(f"{f / 1e6:.0f}" for f in ch["f_scan"]) +
                  f"; band {ch['band']}, vint for 800 MHz {ch['vint']:.4f} V "
                  f"(interpolated {ch['vint0']:.4f} V; {ch['refine_runs']} long runs, last "
-                 f"{ch['f_ref'] / 1e6:.3f} MHz), Kvi {ch['kvi'] / 1e6:.0f} MHz/V, "
-                 f"Kvp {ch['kvp'] / 1e6:.0f} MHz/V, vmid {ch['vmid']:.4f} V")
+                 f"{ch['f_ref'] / 1e6:.3f} MHz), Kvi {ch['kvi'] / 1e6:.0f} MHz/V (at fixed vp - "
+                 f"vint: vp's ride on vint in it), Kvp {ch['kvp'] / 1e6:.0f} MHz/V (vp -/+ "
+                 f"{DVP * 1e3:.0f} mV about vint), vmid {ch['vmid']:.4f} V (the band search's "
+                 f"preset)")
     notes.append(f"# run op_{c} (transistors, {pm.netlist_source()}; at vint {ch['vint0']:.4f} V): "
                  f"pll_core's operating point in the closed runs' starting state gives their "
                  f"guesses (vmid {state['xpll.xloop.vmid']:.4f} V, vref_reg "

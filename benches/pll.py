@@ -4,9 +4,10 @@ leaf block in `cell`), at one corner:
 
     python3 benches/pll.py --bench model
         blockfit_<c>: the transistor block benches through $SIGNOFF_HEADER and
-        $SIGNOFF_NETLIST (tuning table of every band with vp steps, pump currents per trim code
-        and direction, calibration-mode vp steps, PFD reset delay, divider latency and first
-        edge, ctl_comp's pole, the hold bench and the wake bench: benches/blockfit.py), the
+        $SIGNOFF_NETLIST (tuning table of every band with vp stepped about vint, pump currents
+        per trim code and direction, calibration-mode steps vp - vret (vret: Rp || Cp's return,
+        vint_buf's copy of vint), PFD reset delay, divider latency and first edge, ctl_comp's
+        pole, the hold bench and the wake bench: benches/blockfit.py), the
         fit, then the loop model (model/): bw_min_mhz, bw_max_mhz, pm_min_deg over every
         channel N = 8 … 16 at the band the logic's band search keeps for it, after the logic's
         trim; wake_relock_us (1 ms of standby, then the wake sequence); at the typical corner
@@ -19,8 +20,10 @@ leaf block in `cell`), at one corner:
         loop bench's own block runs beside its closed runs (pumps, filter, PFD, divider,
         ctl_comp: blockfit's decks and measurements, in its own folder blocks/), and the model
         on the same phase step from a partial parameter set of the loop bench's own (the lock
-        band's tuning near the lock point: Kvi from the drift runs' secant, vp's parabola from
-        the characterisation's refine run; no tuning table, hold, wake or divider limit: the
+        band's tuning near the lock point: Kvi from the drift runs' secant (or the
+        characterisation's where the secant's lies out of bounds, as noted), the parabola in
+        dvp = vp - vint from the characterisation's refine run (vp stepped about vint); the
+        model's Loop started with dvp0 = 0; no tuning table, hold, wake or divider limit: the
         step needs none): model_error_pct, the rms difference of the two responses to the step
         (each less its pre-step mean) as a share of the transistors' rms response. The loop
         bench reads nothing that the model bench measures: each bench measures what its own
@@ -135,7 +138,9 @@ def model_error_pct(p: Params, step: dict) -> tuple[float, np.ndarray, np.ndarra
     vint0 = p.vint_for(band, lb.NDIV * p.fref)
     if vint0 is None:
         raise PllBenchError(f"model: band {band} does not reach {lb.NDIV * p.fref / 1e6:.0f} MHz")
-    err = np.asarray(step_response(p, lb.NDIV, band, trim, vint0, None, lb.STEP, steady,
+    # dvp0 = 0: vp at rest on vint, where the partial table puts 800 MHz (loop_params); the
+    # model's own steady dvp comes within Rp Cp (21 ns), long before the step
+    err = np.asarray(step_response(p, lb.NDIV, band, trim, vint0, 0.0, lb.STEP, steady,
                                    trans_step.size), float)
     mod_step = err[steady:] - np.mean(err[:steady])
     tr_step = trans_step - np.mean(trans_steady)
@@ -185,10 +190,13 @@ def loop_blocks(env: dict, folder: Path, ch: dict, ramp_state: dict) -> dict:
 
 def loop_params(env: dict, ch: dict, step: dict, blocks: dict) -> dict:
     """The loop bench's partial parameter set (model/params.py): the lock band's tuning near
-    the lock point, linear in vint with the drift runs' secant slope (Kvi on the closed loop's
-    own runs), and in vp the parabola through the characterisation's refine run at vp - DVP,
-    vmid and vp + DVP; the block values of loop_blocks. No other band, no hold, wake or divider
-    limit (null): the step response needs none of them."""
+    the lock point, linear in vint with the step's Kvi (the drift runs' secant on the closed
+    loop's own runs, or the characterisation's: step["kvi_source"]; taken at fixed dvp, so
+    vp's ride on vint is in it), and in dvp = vp - vint the
+    parabola through the characterisation's refine run at dvp = -DVP, 0, +DVP (vp stepped
+    about vint; 800 MHz at the step run's vint and dvp = 0); the block values of loop_blocks.
+    No other band, no hold, wake or divider limit (null): the step response needs none of
+    them."""
     f_lo, f_0, f_hi = ch["f_vp"]
     h = lb.DVP
     a, b = (f_hi - f_lo) / (2 * h), (f_hi - 2 * f_0 + f_lo) / (2 * h * h)
@@ -235,8 +243,10 @@ def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
     if blocks is not None and step is not None and step.get("started_in_lock"):
         p = Params.from_dict(loop_params(env, step["char"], step, blocks))
         err_pct, mod, tr = model_error_pct(p, step)
+        kvi_source = step.get("kvi_source", "the drift runs' secant")
         print(f"# model for {step['run']}: band {step['band']}, Kvi {step['kvi'] / 1e6:.0f} MHz/V "
-              f"(drift runs' secant), Kvp {p.kvp(step['band'], float(step['vint_v'])) / 1e6:.0f} MHz/V "
+              f"({kvi_source}), "
+              f"Kvp {p.kvp(step['band'], float(step['vint_v'])) / 1e6:.0f} MHz/V "
               f"(char refine run), Ip at code {step['trim']} {p.ip(step['trim'], 'up') * 1e6:.1f} / "
               f"{p.ip(step['trim'], 'dn') * 1e6:.1f} uA, Ii {p.ii_up_a * 1e6:.2f} / {p.ii_dn_a * 1e6:.2f} uA, "
               f"Rp {p.rp_ohm / 1e3:.3f} kohm, Cp {p.cp_f * 1e12:.3f} pF, Cint {p.cint_f * 1e12:.2f} pF, "

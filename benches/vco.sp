@@ -1,30 +1,31 @@
 * vco: sign-off VCO bench: each band's frequency at the two ends of vint's usable range, vp at
-* rest, and the 800 MHz lock point in band 0 with its gains there
+* rest on vint, and the 800 MHz lock point in band 0 with its gains there
 * ring_vco + the four buf_cml2cmos (20 fF each), so the ring carries its real next stage;
-* vring from the real regulator (bias + vreg), band bits through kit buffers.
-* Prints only raw points (MHz, vp = vmid): f_b<band>_v<k>, vint = 0.5 0.7 0.9 1.1 1.3 V for
+* vring from the real regulator (bias + vreg), band bits through kit buffers; vp from vint_buf
+* on vint, as in the loop (cp_prop's Rp || Cp returns to vint_buf's vret, so vp rests at vint).
+* vint's usable range is vlo .. 1.30 V, vlo = 0.75 V: the lowest vint at which every band runs
+* at every corner with vp on vint, with 100 mV to spare (benches/blocks/vint_low_end.sp, run at
+* tt, ss, ff, ss -40 C and ff 125 C; docs/failures/vp-on-vint-low-end.md).
+* Prints only raw points (MHz, vp = vint): f_b<band>_v<k>, vint = 0.75 0.825 0.9 1.1 1.3 V for
 * k = 0 .. 4, and these points only (the model bench makes the full tuning table for the loop
 * model; this bench is no second one):
-* - every band at k = 0 and 4, vint's two ends: vco_low_end is band 7 at 0.5 V, vco_high_end
+* - every band at k = 0 and 4, vint's two ends: vco_low_end is band 7 at vlo, vco_high_end
 *   band 0 at 1.3 V, and band_overlap takes each band's span from its two ends;
 * - band 0 also at the two points around 800 MHz, which the lock point is interpolated between:
-*   0.9 V, then 0.7 V if 0.9 V runs at 800 MHz or more, else 1.1 V. That is the pair the
-*   five-point table used (band 0 rises with vint), so the lock vint is the same, for one run
-*   fewer. The lock point lies at 0.891 V (ff), 1.053 (tt), 1.257 (ss), 1.226 V (ss -40 C) on
-*   the extracted core, so each of 0.7, 0.9 and 1.1 V is the pair's point at some corner. The
-*   ends and 0.9 V alone are not enough: band 0's curve is S-shaped, and at tt a line over
-*   0.9 .. 1.3 V puts the first lock run at 1.073 V, 20 mV high, about 28 MHz over 800, which
-*   costs the secant pass (three lock runs, 175 ns at 25 ps steps, about 130 s at tt) where
-*   the 1.1 V point costs 16 s. If band 0's ends do not hold 800 MHz, neither point nor lock
-*   runs.
+*   0.9 V (vmid, where the band search counts), then 0.825 V if 0.9 V runs at 800 MHz or more,
+*   else 1.1 V (band 0 rises with vint). The ends and 0.9 V alone are not enough: band 0's
+*   curve is S-shaped, and a line over 0.9 .. 1.3 V put the first lock run 20 mV high at tt
+*   (vp at vmid then), which costs a secant pass (three lock runs) where the inner point costs
+*   one short run. If band 0's ends do not hold 800 MHz, neither point nor lock runs.
 * Then the lock point of 800 MHz in band 0 (review L7: gains are taken at the lock point):
 * lock_b0_vint is vint at 800 MHz, interpolated linearly between those two points and,
 * when the run there misses 800 MHz by more than 8 MHz, moved once by a secant step with the
 * local Kvi (lock_b0_iter = 1 or 2 says which set of runs is printed). At that vint the lock
-* runs measure lock_b0_f (vp = vmid), lock_b0_f_vplo / _vphi (vp = vmid -/+ lock_b0_dvp, each
+* runs measure lock_b0_f (vp = vint), lock_b0_f_vplo / _vphi (vp = vint -/+ lock_b0_dvp, each
 * the mean of two windows in the order -, +, +, -, which cancels a steady drift),
-* lock_b0_f_again (vp = vmid once more at the end of that run: its drift) and, in two more
-* runs with the same timing, lock_b0_f_vilo / _vihi (vint -/+ lock_b0_dvi, vp = vmid). Nothing
+* lock_b0_f_again (vp = vint once more at the end of that run: its drift) and, in two more
+* runs with the same timing, lock_b0_f_vilo / _vihi (vint -/+ lock_b0_dvi, vp = vint: vp rides
+* on vint, so this is the integral path's gain, both gates' share). Nothing
 * of the lock runs is printed if a point of band 0 that the interpolation needs is missing or
 * band 0 does not hold 800 MHz.
 * Every table point is read 10 ns after the ring starts (the lock runs 25 ns after), when it
@@ -66,12 +67,14 @@ Vrun run 0 pwl(0 0 0.2n 0 0.3n {vdd})
 * vint: held at vintv for the whole run (set per run by the control section)
 .param vintv=0.5
 Vint vint 0 {vintv}
-* vp: bias's vmid is 0.889 .. 0.902 V (benches/blocks/bias_dc.sp, all corners), inside
-* 0.85 .. 0.95 V, so vp is vmid itself through Vdp, which is 0 V (a wire) except in the Kvp
-* windows: window i (0 .. 5) holds dp<i>, reached on a ramp from ta<i> to tb<i>
+* vp: vint_buf's copy vret of vint (Rp || Cp's return in the loop), through Vdp, which is 0 V
+* (a wire: vp at rest) except in the Kvp windows: window i (0 .. 5) holds dp<i>, reached on a
+* ramp from ta<i> to tb<i>
+Xvb vdd 0 en vint vret vint_buf
+C_vret vret 0 10f $ wire load estimate: vret to cp_prop (the filter's return)
 .param ta1=30n tb1=32n ta2=50n tb2=52n ta3=70n tb3=72n ta4=90n tb4=92n ta5=110n tb5=112n
 .param dp1=0 dp2=0 dp3=0 dp4=0 dp5=0
-Vdp vp vmid pwl(0 0 {ta1} 0 {tb1} {dp1} {ta2} {dp1} {tb2} {dp2} {ta3} {dp2} {tb3} {dp3}
+Vdp vp vret pwl(0 0 {ta1} 0 {tb1} {dp1} {ta2} {dp1} {tb2} {dp2} {ta3} {dp2} {tb3} {dp3}
 + {ta4} {dp3} {tb4} {dp4} {ta5} {dp4} {tb5} {dp5})
 * band bits through kit buffers
 Vb0 b0s 0 {bb0*vdd}
@@ -92,22 +95,23 @@ Cl4 lo_q_n 0 20f
 .options method=trap
 .save lo_i_p
 .control
-* fsl[k]: band 7's lowest expected frequency at vint point k (0.5, 0.7, 0.9, 1.1, 1.3 V) at
-* ss -40 C times 0.85: on the extracted core about 78 (band 4 gave 91), 116, 243, 436, 579 MHz (at
-* ss -40 C, run of 00:40Z on the drawn core; on the schematic the same points ran at 114, about
-* 140, 322, 476, 639 MHz, and windows set from those missed band 5 .. 7 at 0.5 V on the drawn
-* core); the low vint end is slower cold than at 125 C (lvt thresholds). Band b is taken as
-* 1 + 0.055 (7 - b) times faster (the runs at ss 125 C and ss -40 C gave 1.40 .. 1.61 for
-* band 0). Bands 1 .. 7 run k = 0 and 4 alone, band 0 any of them.
+* fsl[k]: band 7's lowest expected frequency at vint point k (vit below), ss -40 C, about 0.85 x
+* what it runs there: at vlo 108 MHz (`signoff sim signoff/pll.toml vco --corner ss --at
+* temp=-40`, 2026-12-22, extracted core, vp on vint); at 0.9 V vp = vint = vmid as before (243
+* MHz, run of 00:40Z on the drawn core), 0.825 V between them; 1.1 and 1.3 V are the vp-at-vmid
+* figures (436, 579 MHz), lower bounds now that vp rides up with vint. The low vint end is
+* slower cold than at 125 C (lvt thresholds). Band b is taken as 1 + 0.055 (7 - b) times faster (the runs at ss
+* 125 C and ss -40 C gave 1.40 .. 1.61 for band 0). Bands 1 .. 7 run k = 0 and 4 alone, band 0
+* any of them.
 let fsl = vector(5)
-let fsl[0] = 66e6
-let fsl[1] = 99e6
+let fsl[0] = 90e6
+let fsl[1] = 130e6
 let fsl[2] = 206e6
 let fsl[3] = 370e6
 let fsl[4] = 492e6
 let vit = vector(5)
-let vit[0] = 0.5
-let vit[1] = 0.7
+let vit[0] = 0.75
+let vit[1] = 0.825
 let vit[2] = 0.9
 let vit[3] = 1.1
 let vit[4] = 1.3
@@ -138,7 +142,7 @@ let dvi = 0.05
 let dvp = 0.1
 let npk = 4
 let fslk = 600e6
-* per run: nwin windows (1 .. 6), vp - vmid dw[i], periods nw[i], expected lowest frequency fw[i]
+* per run: nwin windows (1 .. 6), vp - vint dw[i], periods nw[i], expected lowest frequency fw[i]
 let dw = vector(6)
 let nw = vector(6)
 let fw = vector(6)

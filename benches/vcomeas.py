@@ -1,23 +1,28 @@
 #!/usr/bin/env python3
 """The vco bench's figures, from the points that benches/vco.sp prints.
 
-The deck prints one line a point, `f_b<band>_v<k> = <MHz>`, at vint = VINT[k] with vp at rest:
-every band 0 … 7 (0 the fastest) at vint's two ends (k = 0 and 4), and band 0 also at the two
-points around 800 MHz (0.9 V and 0.7 or 1.1 V) that the lock point is interpolated between.
+The deck prints one line a point, `f_b<band>_v<k> = <MHz>`, at vint = VINT[k] with vp at rest
+on vint (vint_buf's copy, as in the loop): every band 0 … 7 (0 the fastest) at the two ends of
+vint's usable range vlo … 1.30 V (k = 0 and 4), and band 0 also at the two points around 800 MHz
+(0.9 V and 0.825 or 1.1 V) that the lock point is interpolated between.
 Then the lock point of 800 MHz in band 0 (review L7: gains are taken at the lock point):
 `lock_b0_vint` (V, vint at 800 MHz from band 0's points, refined by one secant step in the
-deck), `lock_b0_dvp`, `lock_b0_dvi` (V) and the frequencies (MHz) `lock_b0_f` (vp at vmid),
-`lock_b0_f_vplo` / `_vphi` (vp at vmid -/+ dvp, each the mean of two windows taken in the order
--, +, +, -), `lock_b0_f_vilo` / `_vihi` (vint -/+ dvi, runs of their own with the same timing),
+deck), `lock_b0_dvp`, `lock_b0_dvi` (V) and the frequencies (MHz) `lock_b0_f` (vp at vint),
+`lock_b0_f_vplo` / `_vphi` (vp at vint -/+ dvp, each the mean of two windows taken in the order
+-, +, +, -), `lock_b0_f_vilo` / `_vihi` (vint -/+ dvi with vp riding on it, runs of their own
+with the same timing),
 `lock_b0_f_again` (as lock_b0_f, at the end of that run); `lock_b0_iter` is not read.
 Run as the bench's post script (signoff sets SIGNOFF_DIR), it reads run.log there and prints:
   fmin_mhz                 lowest frequency of the slowest band (7) over vint's usable range
   fmax_mhz                 highest frequency of the fastest band (0) over vint's usable range
   overlap_min_pct          least overlap of adjacent bands, as a share of the narrower band's span
-  vint_lock_b0_v           vint at 800 MHz in band 0 (the lock point), vp at vmid
+  vint_lock_b0_v           vint at 800 MHz in band 0 (the lock point), vp at rest on vint
   f_lock_b0_mhz            the frequency measured there (within LOCK_TOL_MHZ of 800)
   kvp_lock_b0_mhz_per_v    d f / d vp at the lock point: (f(vp + dvp) - f(vp - dvp)) / 2 dvp
-  kvi_lock_b0_mhz_per_v    d f / d vint at the lock point: (f(vint + dvi) - f(vint - dvi)) / 2 dvi
+  kvi_lock_b0_mhz_per_v    d f / d vint at the lock point, vp riding on vint (the integral
+                           path's gain): (f(vint + dvi) - f(vint - dvi)) / 2 dvi
+  kvp_kvi_lock_b0          their ratio (near the small-to-large TG width ratio, about 0.22,
+                           when the small TG works at the large one's point)
   drift_lock_b0_mhz        lock_b0_f_again - lock_b0_f (the run's own drift)
 A band's span is its frequencies at vint's two ends. If band 0 does not hold 800 MHz the lock
 run is not made (vco_high_end fails then) and only the first three figures are printed; if it
@@ -33,7 +38,7 @@ from pathlib import Path
 
 import numpy as np
 
-VINT = [0.5, 0.7, 0.9, 1.1, 1.3]
+VINT = [0.75, 0.825, 0.9, 1.1, 1.3]   # benches/vco.sp's vit: vlo .. 1.30 V
 ENDS = (0, len(VINT) - 1)   # the points every band needs: vint's two ends
 BANDS = 8
 F_LOCK_MHZ = 800.0
@@ -119,6 +124,8 @@ def lock_gains(lock: dict[str, float]) -> dict[str, float]:
             "f_lock_b0_mhz": lock["f"],
             "kvp_lock_b0_mhz_per_v": (lock["f_vphi"] - lock["f_vplo"]) / (2 * lock["dvp"]),
             "kvi_lock_b0_mhz_per_v": (lock["f_vihi"] - lock["f_vilo"]) / (2 * lock["dvi"]),
+            "kvp_kvi_lock_b0": ((lock["f_vphi"] - lock["f_vplo"]) / (2 * lock["dvp"]))
+                               / ((lock["f_vihi"] - lock["f_vilo"]) / (2 * lock["dvi"])),
             "drift_lock_b0_mhz": lock["f_again"] - lock["f"]}
 
 

@@ -12,7 +12,7 @@ WINDOW = 512            # reference cycles a frequency count (architecture, cont
 TRIM_CODES = 16         # cp_prop trim code 0 ... 15 (4 bits)
 DAC_FIXED_UNITS = 3     # cp_prop: Ip = (DAC_FIXED_UNITS + code) units (analog/cp_prop.spice)
 NOMINAL_CODE = 3        # the code whose Ip is the loop's nominal 64 uA: used "before any trim"
-CAL_DIVISOR = 4         # calibration mode drives Ip / CAL_DIVISOR into Rp: vp = vmid +- Ip Rp / 4
+CAL_DIVISOR = 4         # calibration mode drives Ip / CAL_DIVISOR into Rp: vp = vint +- Ip Rp / 4
 N_MIN, N_MAX = 8, 16    # the divider's range; any other N is refused by the register block
 
 # (band search and gain trim: written with the control logic)

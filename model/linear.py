@@ -40,12 +40,12 @@ class LoopError(ValueError):
 
 @dataclass
 class LoopValues:
-    kvp: float          # Hz/V, proportional control vp -> output frequency
-    kvi: float          # Hz/V, integral control vint -> output frequency
+    kvp: float          # Hz/V, proportional control vp - vint -> output frequency
+    kvi: float          # Hz/V, integral control vint -> output frequency (vp riding on vint)
     ip: float           # A, proportional pump current
     ii: float           # A, integral pump current
     rp: float           # ohm
-    cp: float           # F, across Rp (Rp‖Cp to vmid)
+    cp: float           # F, across Rp (Rp‖Cp to vint_buf's copy of vint)
     cint: float         # F
     ndiv: int           # N
     fref: float = 50e6  # Hz

@@ -8,16 +8,20 @@ between events the state moves by closed forms where the equations allow:
                                          stopped at vint_min … vint_max (cp_int's clamp)
         otherwise (held, or pumps parked): dvint/dt = droop_v_per_s (hold bench)
         preset (preset ≠ 0):            vint → V_preset through the switch, time constant t_preset
-  vp    (cp_prop into Rp‖Cp to vmid, "Blocks": cp_prop; the loop filter of "Fully-Integrated
-        DLL/PLL-Based CMOS Frequency Synthesizers for Wireless Systems", section 2.2.4)
-        Cp·dvp/dt = I − (vp − vmid)/Rp,  I = Ip_up·up − Ip_dn·dn (+ the calibration current
-        cal_dvp/Rp while cal_up or cal_dn): vp = v∞ + (vp0 − v∞)·exp(−t/(Rp·Cp)), v∞ = vmid + I·Rp
-  vpf   ctl_comp's pole on the vp path: tau_ctl·dvpf/dt = vp − vpf (closed form: two exponentials)
-  phase the oscillator's phase φ (cycles) = ∫ f dt, f = f(band, vint, vpf − vmid)
+  dvp   vp − vret, across Rp‖Cp (cp_prop into Rp‖Cp, returned to vint_buf's copy vret of vint,
+        "Blocks": cp_prop, vint_buf; the loop filter of "Fully-Integrated DLL/PLL-Based CMOS
+        Frequency Synthesizers for Wireless Systems", section 2.2.4). vp rests at vint and rides
+        on it; vret = vint (vint_buf's offset is under 0.4 mV), so dvp = vp − vint:
+        Cp·d(dvp)/dt = I − dvp/Rp,  I = Ip_up·up − Ip_dn·dn (+ the calibration current
+        cal_dvp/Rp while cal_up or cal_dn): dvp = v∞ + (dvp0 − v∞)·exp(−t/(Rp·Cp)), v∞ = I·Rp
+  dvpf  ctl_comp's pole on the vp path: tau_ctl·d(dvpf)/dt = dvp − dvpf (closed form: two
+        exponentials; vint moves slowly against tau_ctl, so the pole acts on dvp alone)
+  phase the oscillator's phase φ (cycles) = ∫ f dt, f = f(band, vint, dvpf): the tuning table
+        is taken with vp = vint + dvp, so its slope in vint holds both gates' share
         + kvring·Δvring(t), Δvring = −vring_dip·exp(−(t − t_ring_on)/vring_tau) after a
         restart; integrated by 4-point Gauss–Legendre on sub-steps of at most H_MAX, which are
         short against Rp·Cp, tau_ctl and the pulse lengths (the events bound the pulses).
-        Where nothing moves but vint, slowly (vp and vpf settled, the dip gone), f = f0 + a·t
+        Where nothing moves but vint, slowly (dvp and dvpf settled, the dip gone), f = f0 + a·t
         and the phase f0·t + a·t²/2 is exact: calibration counts cost little.
 
 Discrete parts:
@@ -39,7 +43,7 @@ Discrete parts:
   ring  ring_on = 0 (or en = 0) stops the oscillator and so the divider; ring_on's rise
         steps vint by wake.dvint_v (the start pulls Cint, docs/failures/ring-start-pulls-vint.md),
         starts the vring dip, and the first full-swing edge comes t_start later.
-  calibration  cal_up / cal_dn drive vp to vmid + cal_dvp(trim) through Rp; cp_prop's
+  calibration  cal_up / cal_dn drive vp to vret + cal_dvp(trim) through Rp; cp_prop's
         calibration switches are gated by its enable (analog/cp_prop.spice, XNCU, XNCD), so
         they act only while cp_en = 1 (a note is kept in Loop.notes otherwise).
 
@@ -84,10 +88,11 @@ class Loop:
     Reference rising edges come at k·Tref + ref_offset (falling edges half a period later);
     the first that counts is the first after t = 0. div_phase0 (s): the first divider edge
     reaches the detector div_phase0 after that first reference edge, for the oscillator at its
-    starting frequency f(band, vint0, vp0 − vmid) (0: a start in lock; > 0: divider late)."""
+    starting frequency f(band, vint0, dvp0) (0: a start in lock; > 0: divider late).
+    dvp0 = vp − vint at the start (vp at rest on vint: 0)."""
 
     def __init__(self, p: Params, ndiv: int, band: int, trim: int, vint0: float,
-                 vp0: float | None = None, ref_offset: float = 0.0, div_phase0: float = 0.0):
+                 dvp0: float = 0.0, ref_offset: float = 0.0, div_phase0: float = 0.0):
         if not isinstance(p, Params):
             raise LoopModelError("Loop needs a model.params.Params (Params.from_dict)")
         self.p = p
@@ -96,15 +101,14 @@ class Loop:
                         preset=0, cal_up=0, cal_dn=0, pfd_rst=0, div_rst_b=1)
         self._check(dict(ndiv=ndiv, band=band, trim=trim))
         self.ctl.update(ndiv=int(ndiv), band=int(band), trim=int(trim))
-        for name, v in (("vint0", vint0), ("ref_offset", ref_offset), ("div_phase0", div_phase0)):
+        for name, v in (("vint0", vint0), ("dvp0", dvp0), ("ref_offset", ref_offset),
+                        ("div_phase0", div_phase0)):
             if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
                 raise LoopModelError(f"{name} must be a finite number, got {v!r}")
         self.t = 0.0
         self.vint = float(vint0)
-        self.vp = p.vmid if vp0 is None else float(vp0)
-        if not math.isfinite(self.vp):
-            raise LoopModelError(f"vp0 must be a finite number, got {vp0!r}")
-        self.vpf = self.vp
+        self.dvp = float(dvp0)
+        self.dvpf = self.dvp
         self.ref_offset = float(ref_offset)
         # oscillator: phase phi (cycles), running, pending start, time of the last restart
         self.running = True
@@ -114,7 +118,7 @@ class Loop:
         # divider: counted phase psi (cycles) and the psi of its next edge
         self.released = True
         self.psi = 0.0
-        f0 = p.freq(self.ctl["band"], self.vint, self.vp - p.vmid)
+        f0 = p.freq(self.ctl["band"], self.vint, self.dvp)
         # the first edges strictly after the start (an edge at t = 0 has already passed)
         self.k_rise = math.floor(-self.ref_offset / self.tref + 1e-7) + 1
         self.k_fall = math.floor(-self.ref_offset / self.tref - 0.5 + 1e-7) + 1
@@ -189,7 +193,7 @@ class Loop:
             self.psi_target = math.floor(self.phi + 1e-9) + self._first_cycles()
         if (c["cal_up"] or c["cal_dn"]) and not (c["cp_en"] and c["en"]):
             self._note("cal_up/cal_dn with cp_en = 0: cp_prop's calibration switches are "
-                       "gated by its enable (analog/cp_prop.spice XNCU, XNCD); vp stays at vmid")
+                       "gated by its enable (analog/cp_prop.spice XNCU, XNCD); vp stays at vint")
         if c["cal_up"] and c["cal_dn"]:
             self._note("cal_up and cal_dn together: the two calibration currents cancel")
 
@@ -246,7 +250,7 @@ class Loop:
     # ------------------------------------------------------------------ continuous state
     def _segment(self):
         """Constants of the present segment: vint's mode (preset, pump or droop, with its
-        target or rate) and vp's end value v∞ = vmid + I·Rp."""
+        target or rate) and dvp's end value v∞ = I·Rp."""
         p, c = self.p, self.ctl
         on = c["en"] and c["cp_en"]
         trim = c["trim"]
@@ -254,7 +258,7 @@ class Loop:
         if on:
             i = self.up * p.ip_up_a[trim] - self.dn * p.ip_dn_a[trim]
             i += (c["cal_up"] * p.cal_dvp_up_v[trim] + c["cal_dn"] * p.cal_dvp_dn_v[trim]) / p.rp_ohm
-        v_inf = p.vmid + i * p.rp_ohm
+        v_inf = i * p.rp_ohm
         if c["preset"]:
             target = {1: p.vmid, 2: p.vcal_lo, 3: p.vcal_hi}[c["preset"]]
             mode = ("preset", target)
@@ -268,7 +272,7 @@ class Loop:
         return mode, v_inf
 
     def _states(self, u, mode, v_inf, xp=np):
-        """vint, vp, vpf at times self.t + u (closed forms of the module's equations); u an
+        """vint, dvp, dvpf at times self.t + u (closed forms of the module's equations); u an
         array (xp = numpy) or one time (xp = _Scalar)."""
         p = self.p
         kind, val = mode
@@ -284,25 +288,25 @@ class Loop:
             vint = self.vint + val * u
         t1, t2 = p.rp_ohm * p.cp_f, p.tau_ctl_s
         if t1 == 0:
-            vp = v_inf + 0 * u
-            vpf = v_inf + (self.vpf - v_inf) * (xp.exp(-u / t2) if t2 > 0 else 0 * u)
-            return vint, vp, vpf
+            dvp = v_inf + 0 * u
+            dvpf = v_inf + (self.dvpf - v_inf) * (xp.exp(-u / t2) if t2 > 0 else 0 * u)
+            return vint, dvp, dvpf
         e1 = xp.exp(-u / t1)
-        vp = v_inf + (self.vp - v_inf) * e1
+        dvp = v_inf + (self.dvp - v_inf) * e1
         if t2 == 0:
-            return vint, vp, vp
+            return vint, dvp, dvp
         if abs(t1 - t2) < 1e-9 * t1:
             t2 = t1 * (1 + 1e-6)
-        a = (self.vp - v_inf) * t1 / (t1 - t2)
-        b = self.vpf - v_inf - a
-        vpf = v_inf + a * e1 + b * xp.exp(-u / t2)
-        return vint, vp, vpf
+        a = (self.dvp - v_inf) * t1 / (t1 - t2)
+        b = self.dvpf - v_inf - a
+        dvpf = v_inf + a * e1 + b * xp.exp(-u / t2)
+        return vint, dvp, dvpf
 
     def _freq(self, u: np.ndarray, mode, v_inf):
         """Oscillator frequency and the divider's counting rate at times self.t + u."""
         p = self.p
-        vint, _, vpf = self._states(u, mode, v_inf)
-        f, clipped = p.freq_fast(self.ctl["band"], vint, vpf - p.vmid)
+        vint, _, dvpf = self._states(u, mode, v_inf)
+        f, clipped = p.freq_fast(self.ctl["band"], vint, dvpf)
         if clipped:
             self.clipped = True
         w = p.wake
@@ -317,7 +321,7 @@ class Loop:
         return f, np.where(over, 0.5 * f, f)
 
     def _quiet(self, mode, v_inf):
-        """(f0, a, c) when the segment's frequency is f0 + a·u to well under 1 Hz: vp and
+        """(f0, a, c) when the segment's frequency is f0 + a·u to well under 1 Hz: dvp and
         ctl_comp settled at their end value, no vring dip left, vint still or moving linearly
         (droop) by little; c is the divider's counting share (0.5 above div_fmax). None when
         the segment must be integrated."""
@@ -333,14 +337,14 @@ class Loop:
             rate = 0.0
         else:
             rate = val
-        if abs(self.vp - v_inf) > 1e-9 or abs(self.vpf - v_inf) > 1e-9:
+        if abs(self.dvp - v_inf) > 1e-9 or abs(self.dvpf - v_inf) > 1e-9:
             return None
         w = p.wake
         if w is not None and w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
             if w.kvring_hz_per_v * w.vring_dip_v * math.exp(
                     -(self.t - self.t_ring_on) / w.vring_tau_s) > 1.0:
                 return None
-        band, dvp = self.ctl["band"], v_inf - p.vmid
+        band, dvp = self.ctl["band"], v_inf
         qc = self._qcache
         if qc is None or qc[0] != band or qc[1] != dvp or abs(self.vint - qc[2]) > 2e-5:
             f, kvi, _, clipped = p.surface(band, self.vint, dvp)
@@ -426,8 +430,8 @@ class Loop:
 
     def _move(self, t_new: float, mode, v_inf) -> None:
         """The state at t_new (closed forms); the time lands on t_new exactly."""
-        vint, vp, vpf = self._states(t_new - self.t, mode, v_inf, _Scalar)
-        self.vint, self.vp, self.vpf = float(vint), float(vp), float(vpf)
+        vint, dvp, dvpf = self._states(t_new - self.t, mode, v_inf, _Scalar)
+        self.vint, self.dvp, self.dvpf = float(vint), float(dvp), float(dvpf)
         self.t = float(t_new)
 
     # ------------------------------------------------------------------ events
@@ -572,13 +576,13 @@ class Loop:
 
 
 def step_response(p: Params, ndiv: int, band: int, trim: int, vint0: float,
-                  vp0: float | None, step_s: float, steady: int, cycles: int) -> np.ndarray:
+                  dvp0: float, step_s: float, steady: int, cycles: int) -> np.ndarray:
     """Phase errors (s) at each comparison: `steady` comparisons started in lock, then the
     reference advanced by step_s (the divider late by step_s) and `cycles` more comparisons,
     as the loop bench's step run does (row model_agreement)."""
     if steady < 1 or cycles < 1:
         raise LoopModelError("step_response: steady and cycles must be at least 1")
-    lp = Loop(p, ndiv, band, trim, vint0, vp0)
+    lp = Loop(p, ndiv, band, trim, vint0, dvp0)
     tref = 1.0 / p.fref
     lp.advance((steady + 0.75) * tref)          # past the last steady comparison and ref's fall
     lp.move_reference(-step_s)

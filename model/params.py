@@ -6,8 +6,9 @@ ParamsError naming it. Fields and units: FIELDS and WAKE_FIELDS below (the param
 in "gelhold-synth: architecture", section "Model").
 
 The oscillator (architecture, "Model": "the VCO phase advances at f(band, vint, vp, vring)"):
-  f(band, vint, dvp), dvp = vp − vmid, from the tuning table f_hz[band][i][j] at vint[i],
-  dvp[j] (dvp = −0.1, 0, +0.1 V):
+  f(band, vint, dvp), dvp = vp − vint (vp rests on vint through vint_buf, so the table is
+  taken with vp = vint + dvp), from the tuning table f_hz[band][i][j] at vint[i], dvp[j]
+  (dvp = −0.1, 0, +0.1 V):
   - in vint, a monotone piecewise cubic (Hermite) through each column, with the slopes of
     "Monotone Piecewise Cubic Interpolation" (Fritsch and Carlson): the three-point slope,
     scaled back onto the circle α² + β² ≤ 9 where it would break monotonicity. The table must
@@ -15,7 +16,8 @@ The oscillator (architecture, "Model": "the VCO phase advances at f(band, vint, 
   - in dvp, the parabola through the three columns (its slope at dvp = 0 is the central
     difference (f₊ − f₋)/(2·0.1 V), the vco bench's Kvp), continued by its tangent beyond
     ±0.1 V, and clipped (flagged) beyond ±DVP_USE, the range vp is used over (docs/blocks.md).
-  Kvi = ∂f/∂vint and Kvp = ∂f/∂dvp at a point are the local slopes of the same surface.
+  Kvi = ∂f/∂vint (at fixed dvp: both gates' share, the integral path's gain) and
+  Kvp = ∂f/∂dvp at a point are the local slopes of the same surface.
 Pumps: Ip(code, direction) from the per-code table, cp_int's Ii by direction.
 
 A partial parameter set (the loop bench's own characterisation, benches/pll.py, which measures
@@ -37,7 +39,7 @@ import numpy as np
 from model import cal
 
 BANDS = 8
-DVP_USE = 0.3           # vp is used over vmid ± 0.3 V (docs/blocks.md, shared levels)
+DVP_USE = 0.3           # vp is used over vint ± 0.3 V (the largest pump excursion across Rp)
 DIRECTIONS = ("up", "dn")
 
 # contract fields: name -> kind ("num" finite float, "pos" > 0, "nonneg" >= 0, "int",
@@ -123,7 +125,7 @@ class Params:
     vint_min: float
     vint_max: float
     vint: np.ndarray        # tuning table's vint points (ascending)
-    dvp: np.ndarray         # its vp − vmid points (−h, 0, +h)
+    dvp: np.ndarray         # its vp − vint points (−h, 0, +h)
     f_hz: np.ndarray        # [band, vint_i, dvp_j]
     ip_up_a: np.ndarray
     ip_dn_a: np.ndarray
@@ -272,7 +274,7 @@ class Params:
         if not self.vint_min < self.vint_max:
             raise ParamsError("levels: need vint_min < vint_max")
         if np.any(self.cal_dvp_up_v <= 0) or np.any(self.cal_dvp_dn_v >= 0):
-            raise ParamsError("cal_dvp_up_v must be > 0 and cal_dvp_dn_v < 0 (vp − vmid, signed)")
+            raise ParamsError("cal_dvp_up_v must be > 0 and cal_dvp_dn_v < 0 (vp − vret, signed)")
         if self.div_first_cycles > 4 * cal.N_MAX:
             raise ParamsError(f"div_first_cycles: {self.div_first_cycles} is not a first edge")
 
@@ -376,7 +378,7 @@ class Params:
         return np.einsum("njq,nj,nq->n", self._poly[band][k], w, up), clipped
 
     def freq(self, band: int, vint: float, dvp: float = 0.0) -> float:
-        """f(band, vint, vp − vmid) in Hz (clipped at the table's edges)."""
+        """f(band, vint, vp − vint) in Hz (clipped at the table's edges)."""
         return float(self.surface(band, vint, dvp)[0][0])
 
     def freq_flagged(self, band: int, vint: float, dvp: float = 0.0) -> tuple[float, bool]:
@@ -397,12 +399,12 @@ class Params:
         return max(self.vint_min, self.vint[0]), min(self.vint_max, self.vint[-1])
 
     def band_span(self, band: int) -> tuple[float, float]:
-        """The band's frequencies (Hz) at both ends of vint_range(), vp at vmid."""
+        """The band's frequencies (Hz) at both ends of vint_range(), vp at rest on vint."""
         lo, hi = self.vint_range()
         return self.freq(band, lo), self.freq(band, hi)
 
     def vint_for(self, band: int, f_hz: float, dvp: float = 0.0) -> float | None:
-        """The vint (V) at which the band runs at f_hz with vp at vmid + dvp; None when f_hz
+        """The vint (V) at which the band runs at f_hz with vp at vint + dvp; None when f_hz
         lies outside the band's span over vint_range() (bisection to 1 nV)."""
         lo, hi = self.vint_range()
         if not self.freq(band, lo, dvp) <= f_hz <= self.freq(band, hi, dvp):

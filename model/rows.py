@@ -10,7 +10,7 @@ lock point of each band and channel):
     f(b, vint, 0) = N·fref, lies in vint_min … vint_max;
   - the counts that the logic would get over WINDOW reference cycles,
         count = ⌊WINDOW · f / (N · fref)⌋,
-    at the lock point with vp at vmid + cal_dvp(NOMINAL_CODE, up / dn) (calibration mode,
+    at the lock point with vp at vint + cal_dvp(NOMINAL_CODE, up / dn) (calibration mode,
     vint held at the lock point), dc = count_up − count_dn, and the logic's own gain trim
     cal.trim_code(dc, NOMINAL_CODE, DCT);
   - the linear loop (model.linear) with Kvp, Kvi the local slopes at the lock point,
@@ -18,7 +18,7 @@ lock point of each band and channel):
     phase margin; and the Ip for a −3 dB bandwidth of BW_TARGET (review L7), as a ratio to
     IP_NOMINAL;
   - the band that the logic's band search keeps for each N (cal.band_search on counts at the
-    presets vmid, vcal_lo, vcal_hi with vp at vmid); the rows (bw_min_mhz, bw_max_mhz,
+    presets vmid, vcal_lo, vcal_hi with vp resting on vint); the rows (bw_min_mhz, bw_max_mhz,
     pm_min_deg, trim_saturated) are taken over these kept cases, every channel at the band
     the logic puts it in; the same figures over every band that reaches a channel are printed
     with the suffix "_all_bands" and judge nothing. A trim beyond the DAC is clamped to its

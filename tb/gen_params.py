@@ -13,11 +13,11 @@ Two inputs, named on the command line:
 Either way the output is checked by Params.from_dict before it is written, and its "note"
 says that it was generated, by this script, from which input and runs.
 
-The oscillator from figures: f(band, vint, vmid + dvp) = f09[band] · shape(vint) ·
+The oscillator from figures: f(band, vint, vint + dvp) = f09[band] · shape(vint) ·
 (1 + dvp · Kvp / 800 MHz), the proportional gain taken relative to the frequency (a band's
 Kvp scales with its frequency). The pumps follow the DAC law of model/cal.py:
 Ip(code) = (DAC_FIXED_UNITS + code) · Ip,nom / (DAC_FIXED_UNITS + NOMINAL_CODE), and the
-calibration step is vp − vmid = ± Ip · Rp / CAL_DIVISOR.
+calibration step is vp − vint = ± Ip · Rp / CAL_DIVISOR (vp rests on vint through vint_buf).
 """
 from __future__ import annotations
 

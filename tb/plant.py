@@ -74,7 +74,7 @@ def freq_scale(d: dict, k: float) -> dict:
 
 def kvp_scale(d: dict, k: float) -> dict:
     """A parameter dict whose proportional gain Kvp is k times as large (the table's vp columns
-    moved k times as far from its vp = vmid column)."""
+    moved k times as far from its dvp = 0 column, vp = vint)."""
     d = copy.deepcopy(d)
     d["tuning"]["f_hz"] = [[[row[1] + k * (row[0] - row[1]), row[1], row[1] + k * (row[2] - row[1])]
                             for row in band] for band in d["tuning"]["f_hz"]]

@@ -169,22 +169,26 @@ def test_crossing_inside_and_outside():
 
 
 def test_lock_point_nearest_band_at_vmid():
+    assert bf.VINT[1] == 0.9 and bf.VINT[2] - bf.VINT[1] == pytest.approx(0.15)
     table = np.zeros((8, 5, 3))
     for b in range(8):
-        table[b, :, 1] = (np.array([300, 500, 700, 900, 1100]) - 40 * b) * 1e6
-    # at vint 0.9 V: 700 - 40 b MHz, so band 0 (700) is nearest to 800 (band 0 has f(0.9) = 700)
+        table[b, :, 1] = (np.array([500, 700, 900, 1000, 1100]) - 40 * b) * 1e6
+        table[b, :, 0] = table[b, :, 1] - 300e6     # the dvp columns do not pick the band
+        table[b, :, 2] = table[b, :, 1] + 300e6
+    # at vint 0.9 V: 700 - 40 b MHz, so band 0 (700) is nearest to 800; 800 MHz in band 0
+    # halfway between 0.9 and 1.05 V
     band, vint = bf.lock_point(table, 0.9)
     assert band == 0
-    assert vint == pytest.approx(1.0)
-    table[3, :, 1] = np.array([400, 600, 790, 950, 1100]) * 1e6
+    assert vint == pytest.approx(0.975)
+    table[3, :, 1] = np.array([600, 790, 950, 1000, 1100]) * 1e6
     band, vint = bf.lock_point(table, 0.9)
-    assert band == 3 and vint == pytest.approx(0.9 + 0.2 * 10 / 160)
+    assert band == 3 and vint == pytest.approx(0.9 + 0.15 * 10 / 160)
 
 
 ENV_FF125 = {"corner": "ff", "temp": 125.0, "vdd": 1.89, "header": "h.spice", "netlist": "c.spice"}
 
 
-@pytest.mark.parametrize("vint", [0.5, 0.9, 1.3])
+@pytest.mark.parametrize("vint", [bf.VLO, 0.9, 1.3])
 def test_tune_schedule_covers_every_point_in_order(vint):
     pts = bf.tune_schedule(vint, ENV_FF125)
     order = [(b, dvp) for dvp, bands in bf.PASSES for b in bands]
@@ -217,20 +221,30 @@ def test_guess_and_settle_follow_the_corner():
     tt = {"corner": "tt", "temp": 27.0}
     ss40 = {"corner": "ss", "temp": -40.0}
     other = {"corner": "tt", "temp": -40.0}      # not listed: the slowest guess, longest settle
-    assert bf.f_guess(tt, 0, 0.5, -0.1) == pytest.approx(bf.F_TT[0][-0.1][0] * 1e6)
-    assert bf.f_guess(tt, 7, 1.3, 0.1) == pytest.approx(bf.F_TT[7][0.1][4] * 1e6)
-    mid = bf.f_guess(tt, 0, 0.8, 0.0)
-    assert mid == pytest.approx(0.5 * (342 + 616) * 1e6)
-    ss = bf.f_guess(ss40, 7, 0.5, -0.1)
+    lo, hi = bf.GRID[0], bf.GRID[-1]
+    assert bf.f_guess(tt, 0, lo, -0.1) == pytest.approx(bf.F_TT[0][-0.1][0] * 1e6)
+    assert bf.f_guess(tt, 7, hi, 0.1) == pytest.approx(bf.F_TT[7][0.1][4] * 1e6)
+    # with vp on vint the ring is faster at higher vint, in every band and vp column
+    for b in (0, 7):
+        for d in bf.DVP:
+            assert np.all(np.diff(bf.F_TT[b][d]) > 0)
+            assert np.all(np.array(bf.F_TT[0][d]) > np.array(bf.F_TT[7][d]))
+        assert np.all(np.array(bf.F_TT[b][0.1]) > np.array(bf.F_TT[b][0.0]))
+        assert np.all(np.array(bf.F_TT[b][0.0]) > np.array(bf.F_TT[b][-0.1]))
+    mid = bf.f_guess(tt, 0, 0.5 * (bf.GRID[0] + bf.GRID[1]), 0.0)
+    assert mid == pytest.approx(0.5 * (bf.F_TT[0][0.0][0] + bf.F_TT[0][0.0][1]) * 1e6)
+    band4 = bf.f_guess(tt, 4, bf.GRID[2], 0.0)    # bands 1 ... 6 on the line between 0 and 7
+    assert band4 == pytest.approx((bf.F_TT[0][0.0][2] * 3 + bf.F_TT[7][0.0][2] * 4) / 7 * 1e6)
+    ss = bf.f_guess(ss40, 7, lo, -0.1)
     assert ss == pytest.approx(bf.F_TT[7][-0.1][0] * 1e6 * bf.SPEED[("ss", -40.0)][-0.1][0])
-    assert bf.f_guess(other, 7, 0.5, -0.1) == pytest.approx(
-        min(bf.f_guess({"corner": p, "temp": t}, 7, 0.5, -0.1) for p, t in bf.SPEED))
+    assert bf.f_guess(other, 7, lo, -0.1) == pytest.approx(
+        min(bf.f_guess({"corner": p, "temp": t}, 7, lo, -0.1) for p, t in bf.SPEED))
     for kind in ("start", "up", "dn"):
-        assert bf.tune_settle(other, kind, 0.7) == pytest.approx(
-            max(bf.tune_settle({"corner": p, "temp": t}, kind, 0.7) for p, t in bf.TUNE_SETTLE))
-        assert bf.tune_settle(ss40, kind, 0.7) >= bf.tune_settle(tt, kind, 0.7)
+        assert bf.tune_settle(other, kind, 0.8) == pytest.approx(
+            max(bf.tune_settle({"corner": p, "temp": t}, kind, 0.8) for p, t in bf.TUNE_SETTLE))
+        assert bf.tune_settle(ss40, kind, 0.8) >= bf.tune_settle(tt, kind, 0.8)
     # the cold slow corner's runs are longer than the typical corner's, the fast corner's shorter
-    ends = {k: bf.tune_schedule(0.7, dict(e, vdd=1.8))[-1]["t_end"]
+    ends = {k: bf.tune_schedule(0.8, dict(e, vdd=1.8))[-1]["t_end"]
             for k, e in (("tt", tt), ("ss40", ss40), ("ff", {"corner": "ff", "temp": -40.0}))}
     assert ends["ff"] < ends["tt"] < ends["ss40"]
     # a slow corner's windows hold its own periods: longer than tt's in time
@@ -239,10 +253,10 @@ def test_guess_and_settle_follow_the_corner():
                for p in slow)
 
 
-def tune_file(path, env, vint, freq, vdd):
-    """A tuning run's wrdata file (the four outputs and vmid) whose ring runs at freq(band,
-    dvp) in each point of the schedule, from t = 0; edges 10 ps wide, quadrature outputs a
-    quarter period apart."""
+def tune_file(path, env, vint, freq, vdd, vring=1.45):
+    """A tuning run's wrdata file (the four outputs, vmid and vring) whose ring runs at
+    freq(band, dvp) in each point of the schedule, from t = 0; edges 10 ps wide, quadrature
+    outputs a quarter period apart."""
     pts = bf.tune_schedule(vint, env)
     # phase (cycles) at each point's start, frequency constant inside a point
     t_b = np.array([0.0] + [p["t"] for p in pts[1:]] + [pts[-1]["t_end"]])
@@ -266,7 +280,8 @@ def tune_file(path, env, vint, freq, vdd):
         waves.append((bt, bv))
         times.append(bt)
     t = np.unique(np.concatenate(times + [np.linspace(0, t_b[-1], 200)]))
-    cols = [np.interp(t, bt, bv) for bt, bv in waves] + [np.full_like(t, 0.9)]
+    cols = [np.interp(t, bt, bv) for bt, bv in waves]
+    cols += [np.full_like(t, 0.9), np.full_like(t, vring)]
     np.savetxt(path, np.column_stack([np.column_stack([t, c]) for c in cols]), fmt="%.9e")
 
 
@@ -295,10 +310,10 @@ def test_tuning_table_refuses_a_ring_slower_than_planned(tmp_path):
     guess = {(p["band"], p["dvp"]): p["f_guess"] for p in bf.tune_schedule(0.9, ENV_FF125)}
     like = ring_like(0.9)
 
-    def slow(band, dvp):            # band 5 at vmid - 0.1 V at 0.7 x its guess
+    def slow(band, dvp):            # band 5 at vp = vint - 0.1 V at 0.7 x its guess
         return 0.7 * guess[band, dvp] if (band, dvp) == (5, -0.1) else like(band, dvp)
     tune_file(tmp_path / f"{name}.txt", ENV_FF125, 0.9, slow, 1.89)
-    with pytest.raises(bf.FitError, match="band 5, vp -0.1 V: .* below"):
+    with pytest.raises(bf.FitError, match="band 5, vp - vint -0.1 V: .* below"):
         bf.tuning_table(tmp_path, ENV_FF125, [], [0.9])
 
 
@@ -309,16 +324,17 @@ def test_tuning_table_missing_run_fails(tmp_path):
 
 def grid_table(shift=0.0):
     """A rising table in vint, bands slower with the band number: f(b, 0.9 V) = 830 - 22 b MHz."""
+    assert bf.VINT.index(0.9) == 1
     table = np.zeros((bf.BANDS, len(bf.VINT), 3))
     for b in range(bf.BANDS):
-        col = np.array([300, 500, 830, 1000, 1150]) - 22 * b + shift
+        col = np.array([500, 830, 1000, 1150, 1250]) - 22 * b + shift
         for j, dvp in enumerate(bf.DVP):
             table[b, :, j] = (col + 300 * dvp) * 1e6
     return table
 
 
 def feed(finder, table, order):
-    """Feeds the vp = vmid points to the finder in the tuning runs' order of arrival (run by
+    """Feeds the vp = vint points to the finder in the tuning runs' order of arrival (run by
     run in `order`, bands 0 ... 7), returning how many had come when it answered."""
     k = 0
     for v in order:
@@ -336,7 +352,7 @@ def feed(finder, table, order):
 def test_lock_finder_agrees_with_the_whole_table(shift):
     table = grid_table(shift)
     finder = bf.LockFinder(0.9)
-    feed(finder, table, [0.9, 1.1, 1.3, 0.7, 0.5])
+    feed(finder, table, bf.TUNE_ORDER)
     assert finder.result is not None
     band, vint = bf.lock_point(table, 0.9)
     assert finder.result[0] == band and finder.result[1] == pytest.approx(vint, abs=1e-12)
@@ -346,14 +362,13 @@ def test_lock_finder_answers_early():
     table = grid_table()             # band 0 at 830, band 1 at 808, band 2 at 786 MHz at 0.9 V
     finder = bf.LockFinder(0.9)
     # 0.9 V's run gives bands 0 ... 2 (band 2 is the first below 800 MHz: band 1 is nearest);
-    # 1.1 V's run then gives band 0 and band 1: 800 MHz in band 1 between 0.7 and 0.9 V needs
-    # 0.7 V's band 1 as well
+    # 800 MHz in band 1 between vlo and 0.9 V then needs vlo's band 1 as well
     for b in range(3):
-        finder.add(0.9, b, float(table[b, 2, 1]))
+        finder.add(0.9, b, float(table[b, 1, 1]))
     assert not finder.found.is_set()
-    finder.add(0.7, 0, float(table[0, 1, 1]))
+    finder.add(bf.VLO, 0, float(table[0, 0, 1]))
     assert not finder.found.is_set()
-    finder.add(0.7, 1, float(table[1, 1, 1]))
+    finder.add(bf.VLO, 1, float(table[1, 0, 1]))
     assert finder.found.is_set()
     assert finder.result == (1, pytest.approx(bf.lock_point(table, 0.9)[1], abs=1e-12))
     assert finder.result[0] == bf.lock_point(table, 0.9)[0]
@@ -362,13 +377,13 @@ def test_lock_finder_answers_early():
 def test_lock_finder_without_a_bracket_gives_none():
     table = grid_table(-600.0)       # no band reaches 800 MHz below 1.3 V
     finder = bf.LockFinder(0.9)
-    feed(finder, table, [0.9, 1.1, 1.3, 0.7, 0.5])
+    feed(finder, table, bf.TUNE_ORDER)
     assert finder.found.is_set() and finder.result is None
     with pytest.raises(bf.FitError):
         bf.lock_point(table, 0.9)
 
 
-def test_tuning_deck_reports_its_vmid_points():
+def test_tuning_deck_reports_its_dvp0_points():
     job = bf.tune_job(ENV_FF125, 0.9, bf.LockFinder(0.9))
     name, deck, parts = job
     pts = bf.tune_schedule(0.9, ENV_FF125)
@@ -386,7 +401,7 @@ def test_tuning_part_reports_its_point_then_goes(tmp_path):
     finder = bf.LockFinder(0.9)
     name, deck, parts = bf.tune_job(ENV_FF125, 0.9, finder)
     freq = ring_like(0.9)
-    part, ask = parts[2]                          # band 2 at vmid
+    part, ask = parts[2]                          # band 2 at vp = vint
     path = tmp_path / f"{part}.txt"
     tune_file(path, ENV_FF125, 0.9, freq, 1.89)   # the waveform so far (here: all of it)
     (tmp_path / f"{part}.done").write_text("")
@@ -478,11 +493,15 @@ def test_check_vmid_refuses_a_nonphysical_start():
 
 
 def test_extra_vint_is_the_lock_point_unless_on_the_grid():
+    assert bf.VINT == [bf.VLO, 0.9, 1.05, 1.2, 1.3]
     assert bf.extra_vint(1.0041) == pytest.approx(1.004)
-    assert bf.extra_vint(0.905) == pytest.approx(1.0)       # within 20 mV of 0.9: mid-interval
-    assert bf.extra_vint(1.29) == pytest.approx(1.2)
-    vints = sorted(bf.VINT + [bf.extra_vint(0.8)])
-    assert np.all(np.diff(vints) > 0)
+    assert bf.extra_vint(0.905) == pytest.approx(0.975)     # within 20 mV of 0.9: mid-interval
+    assert bf.extra_vint(0.895) == pytest.approx(0.825)     # on its own side
+    assert bf.extra_vint(1.29) == pytest.approx(1.25)       # the grid's top: the inner side
+    assert bf.extra_vint(bf.VLO + 0.01) == pytest.approx(0.5 * (bf.VLO + 0.9))
+    for v in (0.8, 0.905, 1.29, 1.125):
+        vints = sorted(bf.VINT + [bf.extra_vint(v)])
+        assert np.all(np.diff(vints) >= 0.02 - 1e-9)
 
 
 def test_window_frequency_drift_ignores_edge_read_errors_and_keeps_a_trend():
@@ -549,7 +568,7 @@ def test_lock_gate_runs_at_the_lock_point_once_known(tmp_path, early):
         return bf.lock_point(table, 0.9)
     gate = bf.LockGate(finder, whole_table, 1)
     if early:
-        feed(finder, table, [0.9, 1.1, 1.3, 0.7, 0.5])
+        feed(finder, table, bf.TUNE_ORDER)
     made = []
 
     def make(band, vint):
@@ -576,3 +595,163 @@ def test_lock_gate_without_a_lock_point_fails_its_runs(tmp_path):
         bf.run_jobs(tmp_path, [tune, gate.job(lambda b, v: _made_run(tmp_path, "wake_x"))],
                     reuse=True, free=lambda: 8)
     assert isinstance(gate.error, bf.FitError) and gate.used is None
+
+
+# ---------------------------------------------------------------- vp resting on vint
+
+ENV_TT = {"corner": "tt", "temp": 27.0, "vdd": 1.8, "header": "h.spice", "netlist": "c.spice"}
+
+
+def _lines(deck):
+    return [ln.split() for ln in deck.splitlines() if ln.strip() and not ln.startswith("*")]
+
+
+def _held(deck, node):
+    """The level of a bench source from node to ground, or None."""
+    for w in _lines(deck):
+        if w[0][0] in "vV" and w[1] == node and w[2] == "0":
+            return float(w[3])
+    return None
+
+
+@pytest.mark.parametrize("kind", ["pumps", "filter", "pfd", "hold"])
+def test_every_cp_prop_returns_to_a_vint_buf_on_the_decks_vint(kind):
+    deck = {"pumps": lambda: bf.pumps_deck(ENV_TT, "pumps_x"),
+            "filter": lambda: bf.filter_deck(ENV_TT, "filter_x"),
+            "pfd": lambda: bf.pfd_deck(ENV_TT, "pfd_x"),
+            "hold": lambda: bf.hold_deck(ENV_TT, "hold_x", 1.02)}[kind]()
+    words = _lines(deck)
+    pumps = [w for w in words if w[-1] == "cp_prop"]
+    bufs = {w[5]: w for w in words if w[-1] == "vint_buf"}      # by vret
+    cints = {w[4] for w in words if w[-1] == "cint"}           # cint's vint
+    assert pumps and len(bufs) == len(pumps)
+    for p in pumps:
+        assert len(p) == 18                                    # 16 ports
+        ret, vp = p[15], p[16]
+        assert ret in bufs, f"cp_prop's return {ret} is no vint_buf's vret"
+        vin = bufs[ret][4]
+        assert vin != ret and "vmid" not in (ret, vin)
+        assert vin in cints or _held(deck, vin) is not None    # a real vint node
+        if _held(deck, vp) is not None:                        # vp held: at its vint's level
+            assert _held(deck, vp) == pytest.approx(_held(deck, vin))
+    if kind == "pumps":       # both copies, the calibration copy's step read against its vret
+        assert len(pumps) == 2 and "v(vretb)" in deck
+
+
+def test_vp_steps_about_vint_in_the_oscillator_and_ctl_decks():
+    pts = bf.tune_schedule(0.9, ENV_TT)
+    osc = bf.osc_deck(ENV_TT, "tune_x", pts, 50e-12)
+    vvp = [w for w in _lines(osc) if w[0] == "Vvp"]
+    assert len(vvp) == 1 and vvp[0][1:3] == ["vp", "vint"]
+    assert "pwl(0 0.0 " in osc and " 0.1 " in osc and " -0.1)" in osc   # dvp 0, +0.1, -0.1
+    ctl = bf.ctl_deck(ENV_TT, "ctl_x", 0, 1.02)
+    assert "Vvp vp vint dc 0 ac 1" in ctl and "Vint vint 0 1.020000" in ctl
+    assert "let y = 1/(v(vp) - v(vret))" in bf.filter_deck(ENV_TT, "filter_x")
+    wake = bf.wake_deck(ENV_TT, "wake_x", 0, 1.02)
+    assert "v(xpll.vp)=1.02" in wake and "v(xpll.xloop.vret)=1.02" in wake
+
+
+def _pump_case(path, ret_off=0.25e-3, dn_sign=1.0, vmidb=0.894):
+    """A pumps run's wrdata file: cp_prop's up current 20 ... 80 uA by code, dn 2 % more, 30 nA
+    into vp with both off; cp_int 2.7 / 2.6 uA; calibration steps Ip Rp / 4 about vret, which
+    sits ret_off above the bench's vint."""
+    wins = bf.pump_windows()
+    t = np.arange(0, wins[-1]["t_end"] + 1e-9, 5e-9)
+    cols = {k: np.zeros_like(t) for k in bf.PUMP_PROBES}
+    vret = bf.PUMP_V + ret_off
+    cols["vretb"][:] = vret
+    cols["vpb"][:] = vret
+    cols["ip"][:] = 30e-9
+    for w in wins:
+        m = (t >= w["t"]) & (t < w["t_end"])
+        ip = 20e-6 * (1 + w["code"] / 5)
+        if w["dir"] == "up":
+            cols["ip"][m] += ip
+            cols["ii"][m] = 2.7e-6
+            cols["vpb"][m] = vret + ip * 5.6e3 / 4
+        elif w["dir"] == "dn":
+            cols["ip"][m] -= dn_sign * 1.02 * ip
+            cols["ii"][m] = -2.6e-6
+            cols["vpb"][m] = vret - 1.02 * ip * 5.6e3 / 4
+    cols["vmid"][:] = 0.894
+    cols["vmidb"][:] = vmidb
+    cols["idd"][:] = -5e-3
+    np.savetxt(path, np.column_stack([np.column_stack([t, cols[k]]) for k in bf.PUMP_PROBES]))
+
+
+PUMP_LOG = "vcal_lo = 0.752\nvcal_hi = 1.301\nclamp_lo = 0.745\nclamp_hi = 1.312\n"
+
+
+def test_measure_pumps_known_currents_and_steps_about_vret(tmp_path, monkeypatch):
+    _pump_case(tmp_path / "pumps_x.txt")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    notes = []
+    got = bf.measure_pumps(tmp_path, "pumps_x", PUMP_LOG, notes)
+    for k in range(bf.TRIM_CODES):
+        ip = 20e-6 * (1 + k / 5)
+        assert got["ip_up_a"][k] == pytest.approx(ip, rel=1e-6)           # both-off current out
+        assert got["ip_dn_a"][k] == pytest.approx(1.02 * ip, rel=1e-6)
+        # vp - vret, not vp - vint (vret sits 0.25 mV above vint here)
+        assert got["cal_dvp_up_v"][k] == pytest.approx(ip * 5.6e3 / 4, abs=1e-6)
+        assert got["cal_dvp_dn_v"][k] == pytest.approx(-1.02 * ip * 5.6e3 / 4, abs=1e-6)
+    assert got["ii_up_a"] == pytest.approx(2.7e-6) and got["ii_dn_a"] == pytest.approx(2.6e-6)
+    assert got["vmid"] == pytest.approx(0.894) and got["vcal_lo"] == 0.752
+    assert got["vint_min"] == 0.745 and got["vint_max"] == 1.312
+    assert notes and "vp - vret" in notes[0] and "within 0.25 mV of vint" in notes[0]
+
+
+@pytest.mark.parametrize("case,match", [
+    ({"ret_off": 30e-3}, "vret leaves its vint by 30.0 mV"),       # vint_buf not copying vint
+    ({"dn_sign": -1.0}, "dn current does not rise"),                # dn pushing into vp
+    ({"vmidb": 1.12}, "calibration copy.*non-physical"),            # a bias off its levels
+])
+def test_measure_pumps_refuses_a_broken_run(tmp_path, case, match):
+    _pump_case(tmp_path / "pumps_x.txt", **case)
+    with pytest.raises(bf.FitError, match=match):
+        bf.measure_pumps(tmp_path, "pumps_x", PUMP_LOG, [])
+
+
+def test_measure_pumps_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(bf.FitError, match="No such file"):
+        bf.measure_pumps(tmp_path, "pumps_x", PUMP_LOG, [])
+    _pump_case(tmp_path / "pumps_x.txt")
+    with pytest.raises(bf.FitError, match="clamp_hi missing"):
+        bf.measure_pumps(tmp_path, "pumps_x", PUMP_LOG.replace("clamp_hi = 1.312\n", ""), [])
+    (tmp_path / "pumps_x.txt").write_text((CASES / "blockfit_wrdata_garbled.txt").read_text())
+    with pytest.raises(bf.FitError, match="columns"):
+        bf.measure_pumps(tmp_path, "pumps_x", PUMP_LOG, [])
+
+
+def test_band_changes_at_ss_minus_40_wait_for_ctl_comps_copies():
+    ss40 = {"corner": "ss", "temp": -40.0, "vdd": 1.71}
+    for v in (0.9, 1.05):
+        band = [p for p in bf.tune_schedule(v, ss40) if p["change"] == "band"]
+        want = bf.TUNE_SETTLE[("ss", -40.0)]["band"][bf.GRID.index(v)] * 1e-9
+        assert len(band) == 21 and want > 10 / max(p["f_guess"] for p in band)
+        assert all(p["t_meas"] - p["t"] == pytest.approx(want) for p in band)
+    for p in bf.tune_schedule(1.05, ENV_TT):               # tt: two periods of its guess
+        if p["change"] == "band":
+            assert p["t_meas"] - p["t"] == pytest.approx(bf.SETTLE_BAND_PERIODS / p["f_guess"])
+
+
+def test_tuning_run_from_a_nonphysical_start_fails_clearly(tmp_path):
+    # vring at 2.74 V in the first point (the regulator's fb solved at -158 V): no ring, and
+    # the fit says so rather than reading an empty window
+    name = bf.tune_name(bf.tag(ENV_FF125), 0.9)
+    tune_file(tmp_path / f"{name}.txt", ENV_FF125, 0.9, ring_like(0.9), 1.89, vring=2.74)
+    with pytest.raises(bf.FitError, match="vring 2.740 V at the start: a non-physical"):
+        bf.tuning_table(tmp_path, ENV_FF125, [], [0.9])
+    finder = bf.LockFinder(0.9)
+    _, _, parts = bf.tune_job(ENV_FF125, 0.9, finder)
+    with pytest.raises(bf.FitError, match="non-physical"):
+        parts[0][1](tmp_path / f"{name}.txt")
+    assert not finder.f
+
+
+def test_osc_guess_leaves_out_the_feedback_divider_bodies(monkeypatch):
+    monkeypatch.setattr(bf, "RAMP_STATE", {
+        "xpll.xosc.xvreg.fb": 0.77, "xpll.xosc.xvreg.xrfb.t1": 0.77,
+        "xpll.xosc.xvreg.xrft.t2": 0.77, "xpll.xosc.xvreg.g": 1.18})
+    got = bf.osc_guess()
+    assert got == {"xvreg.g": 1.18, "xvreg.fb": 0.9, "vring": 1.45}

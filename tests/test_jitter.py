@@ -369,3 +369,121 @@ def test_ring_groups_found_only_where_the_devices_carry_cell_names():
                               jt.ring_group_prefixes("NMOS input pair"))
     assert jt.has_devices({"ring 0 0": {"dev": flat}}, ("xcore.",))
     assert not jt.has_devices({"cap 0": 1e-15}, ("xcore.",))
+
+
+# ---------------------------------------------------------------- vp on vint (vint_buf)
+
+ENV = {"header": "/h.spice", "netlist": "/n.spice", "vdd": 1.8}
+
+
+def ports(deck: str, instance: str) -> list[str]:
+    """The nodes of one instance line (its name and subcircuit left off)."""
+    lines = [ln.split() for ln in deck.splitlines() if ln.split()[:1] == [instance]]
+    assert len(lines) == 1, f"{instance}: {len(lines)} lines"
+    return lines[0][1:-1]
+
+
+def wiring_ok(deck: str, vint_node: str = "vint"):
+    """cp_prop's 15th port (Rp||Cp's return) on vint_buf's vret, vint_buf's input on the
+    deck's vint (a bench source's node), vint_buf on with the bias; no bench source sets vret
+    (its noise must reach vp), only vp's own 0 V or dvp source rides on it."""
+    buf = ports(deck, "xvbuf")
+    on_vret = [ln.split()[0] for ln in deck.splitlines()
+               if ln[:1] in "VIE" and "vret" in ln.split()[1:3]]
+    assert set(on_vret) <= {"Vvp"}, on_vret
+    assert buf[3:5] == [vint_node, "vret"]
+    assert buf[2] == ports(deck, "xbias")[2]                       # its en is the bias's
+    assert any(ln.split()[:3] == ["Vint", vint_node, "0"] for ln in deck.splitlines())
+    if any(ln.startswith("xcpp ") for ln in deck.splitlines()):
+        assert ports(deck, "xcpp")[14] == "vret"
+
+
+def test_oscillator_decks_rest_vp_on_vint_buf():
+    for deck in (jt.op_deck(ENV, "op_x", 1.0),
+                 jt.isf_deck(ENV, "isf_x", 1.0, jt.kick_times(45e-9, 1.25e-9),
+                             {"vring": 1.45, "vib": 0.4, "vpb": 0.4}),
+                 jt.gain_deck(ENV, "gain_x", 1.0, 1.04)):
+        wiring_ok(deck)
+        vvp = [ln.split() for ln in deck.splitlines() if ln.startswith("Vvp ")]
+        assert len(vvp) == 1 and vvp[0][1:3] == ["vp", "vret"]      # vp = vret + the waves
+        assert "vmid" not in ports(deck, "xvco")
+        assert "v(vret)=1.000000" in deck                          # nodeset at vint
+    # gain_<c>'s dvp step rides on vret: its first level is +10 mV about vint
+    gain = jt.gain_deck(ENV, "gain_x", 1.0, 1.04)
+    wave = next(ln for ln in gain.splitlines() if ln.startswith("Vvp "))
+    assert wave.startswith("Vvp vp vret pwl(0 0 ") and " 0.01 " in wave
+    assert "v(vret)" in gain.split("wrdata")[1] and "v(vmid)" not in gain.split("wrdata")[1]
+
+
+def test_noise_decks_return_rp_to_vret():
+    ctl = jt.ctl_noise_deck(ENV, "ctl_x", 1.0, dict(zip(jt.RING, jt.START_LEVELS)))
+    wiring_ok(ctl)
+    assert ports(ctl, "xvco")[4:6] == ["vint", "vp"]
+    assert "v(vp)=1.000000" in ctl and "v(vp)=0.9" not in ctl
+    pump = jt.pump_noise_deck(ENV, "pump_x", 1.0)
+    wiring_ok(pump)
+    vvp = next(ln.split() for ln in pump.splitlines() if ln.startswith("Vvp "))
+    assert vvp[1:5] == ["vp", "vret", "dc", "0.000000"]            # dvp = 0, vp's rest
+    assert next(ln.split() for ln in pump.splitlines() if ln.startswith("Vint "))[3:5] == ["dc", "1.000000"]
+
+
+def test_vint_outside_its_usable_range_is_refused():
+    assert jt.VLO == 0.75 and jt.VINT_HI == 1.30
+    assert jt.lock_vint({"vint": 1.04}) == pytest.approx(1.04)
+    assert jt.lock_vint({}) == jt.VINT_TT
+    for v in (0.74, 0.55, 1.31):
+        with pytest.raises(jt.JitterError, match="usable range"):
+            jt.lock_vint({"vint": v})
+    with pytest.raises(jt.JitterError, match="not a number"):
+        jt.lock_vint({"vint": "one volt"})
+
+
+def synthetic_sources(only, k=None, dens=1e-16):
+    """control_sources with a single density: only = (kind, node, prefix) gets dens (V^2/Hz or
+    A^2/Hz, flat), every other device group 0."""
+    f = np.array([1e4, 1e5, 1e6, 1e7])
+    k = k or {"vi_b": -700e6, "vp_b": -150e6, "vring": 500e6, "vint": 1400e6, "vp": 250e6}
+
+    def pick(kind):
+        def spec(node, pre):
+            hit = (kind, node, pre[0]) == only
+            return np.full(f.size, dens if hit else 0.0)
+        return spec
+    zp2 = np.full(f.size, 4e6)
+    zi2 = np.full(f.size, 9e8)
+    return f, jt.control_sources(f, k, pick("ctl"), pick("pump"), 0.01, zp2, zi2)
+
+
+def test_vint_buf_is_a_source_of_its_own_through_kvp():
+    f, raw = synthetic_sources(("ctl", "vp", "xvbuf."))
+    assert list(raw) == jt.CONTROL_SOURCES
+    assert jt.SOURCES == ["ring"] + jt.CONTROL_SOURCES + ["divider", "PFD", "reference"]
+    assert "vint_buf" in jt.SOURCES and "bias" in jt.SOURCES and "bias and vmid" not in jt.SOURCES
+    # its output noise on vp, through Kvp (250 MHz/V), nowhere else
+    assert np.allclose(raw["vint_buf"], 250e6 ** 2 * 1e-16 / f ** 2, rtol=1e-12)
+    assert all(not np.any(s) for n, s in raw.items() if n != "vint_buf")
+    # twice Kvp is four times its share; K of vint does not touch it
+    _, twice = synthetic_sources(("ctl", "vp", "xvbuf."),
+                                 {"vi_b": -700e6, "vp_b": -150e6, "vring": 500e6,
+                                  "vint": 1.0, "vp": 500e6})
+    assert np.allclose(twice["vint_buf"], 4 * raw["vint_buf"], rtol=1e-12)
+
+
+def test_bias_reaches_the_ring_through_vring_and_the_pumps_not_as_vint_buf():
+    f, raw = synthetic_sources(("ctl", "vring", "xbias."))
+    assert np.allclose(raw["bias"], 500e6 ** 2 * 1e-16 / f ** 2, rtol=1e-12)
+    assert not np.any(raw["vint_buf"]) and not np.any(raw["vreg"])
+    # the bias's current noise into cp_int: duty x S_i x |1/(s Cint)|^2 through K of vint
+    f, raw = synthetic_sources(("pump", "int", "xbias."), dens=1e-24)
+    assert np.allclose(raw["bias"], 1400e6 ** 2 * 0.01 * 1e-24 * 9e8 / f ** 2, rtol=1e-12)
+    assert not np.any(raw["pumps (Rp, cp_prop, cp_int)"])
+
+
+def test_a_noise_block_without_the_sources_devices_fails():
+    dev = {"m.xcpp.xm1.msky130_fd_pr__nfet_01v8": (1e-9, 1e-10)}
+    parsed = {f"vp {k}": {"total": 1e-9, "dev": dev} for k in range(len(jt.NOISE_F))}
+    assert jt.node_spectrum(parsed, "vp", ("xcpp.",)).shape == (len(jt.NOISE_F),)
+    with pytest.raises(jt.JitterError, match="holds no device of xvbuf."):
+        jt.node_spectrum(parsed, "vp", ("xvbuf.",))
+    with pytest.raises(jt.JitterError, match="no block vring"):
+        jt.node_spectrum(parsed, "vring", ("xvreg.",))

@@ -139,20 +139,25 @@ def drift_data(f_osc, vp, vint, cycles=6, t0=40e-9):
     return data, ref, div - ref
 
 
-def test_drift_measure_takes_out_vp_excursion():
-    # divider periods say 800.4 MHz; vp sits 10 mV above its settled mean at Kvp 300 MHz/V,
-    # so the oscillator at the settled vp runs 3 MHz slower: 797.4 MHz
-    data, ref, err = drift_data(800.4e6, 0.91, 0.97)
-    d = loop.drift_measure(data, ref, err, 300e6, 0.90, 1.1e9)
+def test_drift_measure_takes_out_the_excursion_of_vp_from_vint():
+    # divider periods say 800.4 MHz; vp - vint sits at 15 mV, 10 mV above its settled 5 mV, at
+    # Kvp 300 MHz/V, so the oscillator at the settled vp - vint runs 3 MHz slower: 797.4 MHz
+    # (an absolute vp, 0.985 V against 5 mV, or the sign turned, lands hundreds of MHz off)
+    data, ref, err = drift_data(800.4e6, 0.985, 0.97)
+    d = loop.drift_measure(data, ref, err, 300e6, 0.005, 1.1e9)
     assert d["f_hz"] == pytest.approx(797.4e6, abs=2e3)
     assert d["vint_close"] == pytest.approx(0.97)
     assert d["first_s"] == pytest.approx(30e-12)
+    # vp below vint by as much: 3 MHz faster than the divider says
+    data, ref, err = drift_data(800.4e6, 0.965, 0.97)
+    assert loop.drift_measure(data, ref, err, 300e6, 0.005, 1.1e9)["f_hz"] \
+        == pytest.approx(803.4e6, abs=2e3)
 
 
 def test_drift_measure_too_short_fails():
-    data, ref, err = drift_data(800e6, 0.9, 0.97, cycles=2)
+    data, ref, err = drift_data(800e6, 0.97, 0.97, cycles=2)
     with pytest.raises(pm.MeasureError):
-        loop.drift_measure(data, ref, err, 300e6, 0.9, 1.1e9)
+        loop.drift_measure(data, ref, err, 300e6, 0.0, 1.1e9)
 
 
 def test_secant_known_zero_and_fallback():
@@ -306,7 +311,7 @@ def test_failed_block_runs_leave_the_transistor_figures(tmp_path, monkeypatch, c
 
 def _blocks(code3=64e-6):
     ip = [(3 + k) / 6 * code3 for k in range(16)]
-    return {"values": {"vmid": 0.9, "vcal_lo": 0.5, "vcal_hi": 1.29, "vint_min": 0.45,
+    return {"values": {"vmid": 0.9, "vcal_lo": 0.75, "vcal_hi": 1.29, "vint_min": 0.73,
                        "vint_max": 1.32, "ip_up_a": ip, "ip_dn_a": ip, "ii_up_a": 4e-6,
                        "ii_dn_a": 4.1e-6, "cal_dvp_up_v": [0.01 * (3 + k) for k in range(16)],
                        "cal_dvp_dn_v": [-0.01 * (3 + k) for k in range(16)],
@@ -329,6 +334,9 @@ def test_loop_params_known_gains_at_the_lock_point():
     # Kvp: the central difference of the refine run's vp steps (8.4 and 9.0 MHz over 2 x 50 mV)
     assert p.kvp(2, 1.05) == pytest.approx((17.4e6) / (2 * loop.DVP), rel=1e-6)
     assert p.freq(2, 1.06) == pytest.approx(800e6 + 1.1e9 * 0.01, rel=1e-9)
+    # the refine run's points at vp - vint = -/+ 50 mV are the table's dvp columns
+    assert p.freq(2, 1.05, loop.DVP) == pytest.approx(809.0e6, rel=1e-9)
+    assert p.freq(2, 1.05, -loop.DVP) == pytest.approx(791.6e6, rel=1e-9)
     with pytest.raises(ParamsError):
         p.freq(0, 1.05)                     # a band the loop bench did not measure
 
@@ -482,7 +490,8 @@ def test_drift_preset_refuses_one_run_or_equal_presets():
 
 def test_drift_measure_takes_out_vint_excursion():
     # the divider's periods show the oscillator 2 MHz fast while vint sits 1 mV above its value
-    # at the closing for the whole window: with Kvi 2 GHz/V that is vint's own doing
+    # at the closing for the whole window, vp riding on it 3 mV above: with Kvi 2 GHz/V (taken
+    # at fixed vp - vint) that is vint's own doing, and vp - vint stays at its settled 3 mV
     tref = loop.TREF
     ref = np.arange(8) * tref + 100e-9
     f_true = 800e6
@@ -491,37 +500,47 @@ def test_drift_measure_takes_out_vint_excursion():
     err = div - ref
     t = np.linspace(90e-9, 300e-9, 4001)
     vint = np.where(t < ref[0] - 0.5e-9, 1.0, 1.001)
-    data = {"time": t, "vp": np.full_like(t, 0.9), "vint": vint}
-    d = loop.drift_measure(data, ref, err, kvp=170e6, vp_lock=0.9, kvi=2e9)
+    data = {"time": t, "vp": vint + 0.003, "vint": vint}
+    d = loop.drift_measure(data, ref, err, kvp=170e6, dvp_lock=0.003, kvi=2e9)
     assert d["vint_close"] == pytest.approx(1.0, abs=1e-9)
     assert d["f_hz"] == pytest.approx(f_true, abs=2e3)
+    # vp held still while vint moves (the former wiring) is an excursion of vp - vint of
+    # -1 mV: 170 kHz more, which the known answer above would miss
+    held = dict(data, vp=np.full_like(t, 1.003))
+    d2 = loop.drift_measure(held, ref, err, kvp=170e6, dvp_lock=0.003, kvi=2e9)
+    assert d2["f_hz"] - f_true == pytest.approx(170e3, abs=5e3)
 
 
 def test_drift_runs_start_both_runs_at_once_around_the_estimate(tmp_path, monkeypatch):
     seen = {}
 
-    def fake_closed(env, folder, name, band, v, vp0, state, offset, cycles, **kw):
-        seen[name] = (v, vp0, offset, cycles)
+    def fake_closed(env, folder, name, band, v, dvp0, state, offset, cycles, **kw):
+        seen[name] = (v, dvp0, offset, cycles)
         return {"v": v}, {"t_first": 140e-9, "t_div0": 120e-9, "buffer": 0.3e-9}
     monkeypatch.setattr(loop, "closed_run", fake_closed)
     monkeypatch.setattr(loop, "comparisons", lambda data, vdd, t: (np.array([t]), np.array([0.0])))
     ch = {"vint": 1.0442, "kvi": 1.2e9, "kvp": 170e6, "band": 0, "vmid": 0.9}
     runs = loop.drift_runs({"corner": "tt", "vdd": 1.8}, tmp_path, ch)
-    (va, vpa, oa, ca), (vb, vpb, ob, cb) = seen["drift_tt_a"], seen["drift_tt_b"]
+    (va, dvpa, oa, ca), (vb, dvpb, ob, cb) = seen["drift_tt_a"], seen["drift_tt_b"]
     assert va == pytest.approx(1.0442 - 1e-3) and vb == pytest.approx(1.0442 + 1e-3)
-    assert vpa == vpb == 0.9 and oa == ob == 0.0 and ca == cb == loop.DRIFT_CYCLES
+    # vp preset at rest on vint (vp - vint = 0), not at vmid
+    assert dvpa == dvpb == 0.0 and oa == ob == 0.0 and ca == cb == loop.DRIFT_CYCLES
     assert [r["placed"]["t_first"] for r in runs] == [140e-9, 140e-9]
-    # the settled vp's correction and the secant come afterwards
+    # the settled vp - vint's correction and the secant come afterwards
     kvi = 1.2e9
-    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, vp, kvi_: {
-        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442) + kvp * (vp - 0.9),
+    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, dvp, kvi_: {
+        "f_hz": loop.FTARGET + kvi * (data["v"] - 1.0442) + kvp * dvp,
         "vint_close": data["v"], "first_s": 0.0})
-    pre = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.9})
+    pre = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "dvp": 0.0})
     assert pre["vint"] == pytest.approx(1.0442, abs=1e-7) and pre["kvi"] == pytest.approx(kvi)
-    assert pre["offset_s"] == 60e-12
-    # a settled vp 1 mV higher runs the oscillator 170 kHz faster: the preset moves down
-    pre2 = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.901})
+    assert pre["offset_s"] == 60e-12 and pre["dvp"] == 0.0
+    # a settled vp 1 mV above vint runs the oscillator 170 kHz faster: the preset moves down,
+    # and the step run's vp starts 1 mV above its vint
+    pre2 = loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "dvp": 0.001})
     assert pre2["vint"] == pytest.approx(1.0442 - 170e6 * 1e-3 / kvi, abs=1e-7)
+    assert pre2["dvp"] == pytest.approx(0.001)
+    with pytest.raises(KeyError):                # a lock without vp - vint is refused
+        loop.preset_from_drift(ch, runs, {"offset_s": 60e-12, "vp": 0.9})
 
 
 # ---- a closed run places its own reference (placement, closed_run, run_interactive)
@@ -646,3 +665,124 @@ def test_run_closed_without_its_data_fails(monkeypatch, tmp_path):
     with pytest.raises(loop.BenchError):
         loop.run_closed({"vdd": 1.8}, tmp_path, "s", 0, 0.9, 100e-9, 450,
                         part_cycles=(150, 300), enough=lambda d, k: False)
+
+
+# ---- vp rests on vint (vint_buf): every preset and fit in vp - vint
+
+ENV = {"vdd": 1.8, "header": "/kit/header.spice", "netlist": "/kit/cells.spice"}
+
+
+def _ics(text):
+    line = next(ln for ln in text.splitlines() if ln.startswith(".ic "))
+    return dict(item.split("=") for item in line.split()[1:])
+
+
+def test_loop_deck_presets_vp_about_vint():
+    text = loop.loop_deck(ENV, "step_tt", 0, 1.0312, [loop.T_CAL], None, 50e-12, dvp0=0.0042)
+    ics = _ics(text)
+    assert float(ics["v(xpll.vint)"]) == pytest.approx(1.0312)
+    assert float(ics["v(xpll.xloop.vcp)"]) == pytest.approx(1.0312)
+    assert float(ics["v(xpll.vp)"]) == pytest.approx(1.0354)         # vint0 + dvp0
+    # vp at rest on vint: the drift runs' preset
+    rest = _ics(loop.loop_deck(ENV, "drift_tt_a", 0, 0.98, [loop.T_CAL], None, 50e-12, dvp0=0.0))
+    assert float(rest["v(xpll.vp)"]) == pytest.approx(0.98)
+    # without dvp0 vp takes no initial condition (solved at rest on vint, as vint_buf gives it)
+    assert "v(xpll.vp)" not in _ics(loop.loop_deck(ENV, "op_tt", 0, 0.98, [loop.T_CAL], None, 50e-12))
+    with pytest.raises(loop.BenchError, match="needs vint0"):
+        loop.loop_deck(ENV, "x", 0, None, [], None, 50e-12, dvp0=0.0)
+
+
+def test_settling_deck_passes_the_behavioural_offset_in_vp_minus_vint():
+    beh = {"fc": 800.2e6, "vc": 1.03, "k1": 1.3e9, "k2": -4e8, "kvp": 1.9e8, "dvpc": 0.0,
+           "ph0": 11.2}
+    text = loop.loop_deck(ENV, "settle_tt", 0, 1.03, [100e-9], 90e-9, 200e-9, beh)
+    line = next(ln for ln in text.splitlines() if ln.startswith("xosc "))
+    assert "dvpc=0.000000" in line and "vpc=" not in line.replace("dvpc=", "")
+    assert " pll_loop" in text and "osc_div_behav.spice" in text
+    assert "v(vp)" not in _ics(text)
+
+
+def test_char_deck_steps_vp_about_vint():
+    segs = [{"band": 0, "vint": 1.0}, {"band": 0, "vint": 1.0, "dvp": -loop.DVP},
+            {"band": 0, "vint": 1.0, "dvp": loop.DVP}]
+    text = loop.char_deck(ENV, "char_tt_refine0", segs, 25e-9, 20e-12)
+    vvp = next(ln for ln in text.splitlines() if ln.startswith("Vvp "))
+    assert vvp.startswith("Vvp vp vint pwl(")
+    vals = [float(x) for x in vvp[vvp.index("(") + 1:-1].split()][1::2]
+    assert vals[0] == 0.0 and min(vals) == -loop.DVP and max(vals) == loop.DVP
+    assert "vmid" not in vvp
+
+
+def test_band_edge_keeps_the_fit_inside_vints_usable_range():
+    assert loop.VLO == 0.75 and loop.VHI == 1.30
+    assert loop.band_edge(1.0) == pytest.approx(1.2)
+    assert loop.band_edge(-1.0) == pytest.approx(loop.VLO)
+    for side in (1.0, -1.0):
+        assert loop.VLO <= loop.band_edge(side) <= loop.VHI
+
+
+def test_settle_summary_takes_vp_minus_vint():
+    t = np.arange(0, 40 * loop.TREF + 30e-9, 20e-12)
+    # edges between the samples, so that each crossing sits as far from its edge
+    ref = square(t, 50e6, 10.005e-9)
+    div = square(t, 50e6, 10.005e-9 + 40e-12)   # divider 40 ps late
+    vint = 1.0 + 1e-3 * t / t[-1]                # vint creeping, vp riding 4 mV above it
+    data = {"time": t, "ref": ref, "div": div, "vint": vint, "vp": vint + 0.004}
+    s = loop.settle_summary("settle_tt", data, 1.8, 10.005e-9, 38)
+    assert s["dvp"] == pytest.approx(0.004, abs=1e-6)
+    assert s["offset_s"] == pytest.approx(40e-12, abs=2e-12) and s["settled"]
+    assert "vp" not in s
+
+
+BEHAV_DECK = """osc_div_behav: f in vp - vint
+.include {behav}
+Vint vint 0 {vint}
+Vvp vp vint {dvp}
+xosc 0 0 0 0 0 vint vp 0 0 0 0 0 0 0 0 0 0 lo_i_p lo_q_p lo_i_n lo_q_n div osc_div_behav
++ fc=800e6 vc=1.0 k1=1.2e9 k2=-5e8 kvp=1.7e8 dvpc={dvpc} ndiv=16 vhi=1.8
+.ic v(xosc.ph)=0
+.control
+tran 10p 20n 0 100p
+wrdata {out} v(xosc.ph)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("vint, dvp, dvpc", [(1.02, 0.01, 0.0), (1.02, -0.01, 0.0),
+                                             (0.97, 0.01, 0.004)])
+def test_behavioural_oscillator_known_frequency(tmp_path, vint, dvp, dvpc):
+    behav = Path(loop.ROOT) / "benches/behav/osc_div_behav.spice"
+    out = tmp_path / f"ph_{vint}_{dvp}.txt"
+    deck = tmp_path / "b.sp"
+    deck.write_text(BEHAV_DECK.format(behav=behav, vint=vint, dvp=dvp, dvpc=dvpc, out=out.name))
+    import subprocess
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+    d = np.loadtxt(out)
+    f = (d[-1, 1] - d[0, 1]) / (d[-1, 0] - d[0, 0])
+    x = vint - 1.0
+    # k1, k2 in vint at fixed vp - vint; kvp on vp - vint less the fit's own offset
+    want = 800e6 + 1.2e9 * x - 5e8 * x * x + 1.7e8 * (dvp - dvpc)
+    assert f == pytest.approx(want, abs=1e3)
+
+
+def test_preset_from_drift_says_when_the_secant_falls_back(tmp_path, monkeypatch):
+    ch = {"vint": 1.0184, "kvi": 1.331e9, "kvp": 245e6, "band": 0}
+    runs = [{"name": f"drift_tt_{t}", "preset": v, "data": {"v": v}, "ref": None, "err": None,
+             "placed": {}} for t, v in (("a", 1.0174), ("b", 1.0194))]
+    # drift_tt of the first run with vp on vint: the higher preset ran slower (803.03 against
+    # 801.46 MHz), a slope of the wrong sign
+    f = {1.0174: 803.032e6, 1.0194: 801.464e6}
+    monkeypatch.setattr(loop, "drift_measure", lambda data, ref, err, kvp, dvp, kvi: {
+        "f_hz": f[data["v"]], "vint_close": data["v"] + 0.1e-3, "first_s": 0.0})
+    pre = loop.preset_from_drift(ch, runs, {"offset_s": 21.6e-12, "dvp": -0.05e-3})
+    assert pre["kvi"] == ch["kvi"] and pre["kvi_secant"] == pytest.approx(-784e6, rel=1e-3)
+    assert "outside a third to three times" in pre["kvi_source"]
+    assert "drift_tt_a" in pre["kvi_source"]
+    # on the characterisation's slope through run a's point
+    assert pre["vint"] == pytest.approx(1.0174 - 3.032e6 / 1.331e9, abs=1e-7)
+    # a secant within bounds is taken and said so
+    f[1.0194] = f[1.0174] + 2.4e6
+    pre = loop.preset_from_drift(ch, runs, {"offset_s": 21.6e-12, "dvp": 0.0})
+    assert pre["kvi"] == pytest.approx(1.2e9) and pre["kvi_source"] == "the runs' secant"

@@ -35,13 +35,13 @@ def test_a_start_in_lock_stays_in_lock():
     errs = np.array([e for _, e in lp.phase_errors])
     assert errs.size == 100 and np.max(np.abs(errs)) < 0.1e-12
     assert rising(ev, "div") == pytest.approx([k * T for k in range(1, 101)], abs=0.1e-12)
-    assert lp.vint == pytest.approx(0.9, abs=1e-9) and lp.vp == pytest.approx(0.9, abs=1e-9)
+    assert lp.vint == pytest.approx(0.9, abs=1e-9) and lp.dvp == pytest.approx(0.0, abs=1e-9)
     assert not rising(ev, "wide") and not lp.clipped
 
 
 def test_first_pulse_moves_vp_and_vint_the_right_way():
     # divider 1 ns late: up from Tref for 1 ns + t_reset, dn for t_reset (equal currents):
-    # vp − vmid = Ip·Rp·(1 − e^(−1 ns/τ))·e^(−t_reset/τ) = 16.67 mV · 0.99078 = 16.51 mV;
+    # dvp = vp − vret = Ip·Rp·(1 − e^(−1 ns/τ))·e^(−t_reset/τ) = 16.67 mV · 0.99078 = 16.51 mV;
     # vint + Ii·1 ns / Cint = +0.1 mV (swapped up and dn: both negative; 2 × Ip: 33 mV)
     lp = Loop(P, 16, 0, 3, 0.9, div_phase0=1e-9)
     lp.advance(T + 5e-9)
@@ -52,7 +52,7 @@ def test_first_pulse_moves_vp_and_vint_the_right_way():
     lp = Loop(P, 16, 0, 3, 0.9, div_phase0=1e-9)
     lp.advance(T + err + 192e-12)
     dvp = 64e-6 * 5.6e3 * (1 - math.exp(-err / TAU)) * math.exp(-192e-12 / TAU)
-    assert lp.vp - 0.9 == pytest.approx(dvp, rel=1e-4)
+    assert lp.dvp == pytest.approx(dvp, rel=1e-4)
     assert lp.vint - 0.9 == pytest.approx(4e-6 * err / 40e-12, rel=1e-4)
 
 
@@ -78,7 +78,7 @@ def test_phase_step_against_the_linear_loop():
     # where its packet is delivered, which the linear model's sampling delay of half a period
     # stands for. Agreement: rms difference under 8 % of the rms response (a factor of 2 in
     # Kvi gives 12 … 22 %, in Kvp 45 %, swapped up and dn a loop that runs away).
-    errs = step_response(P, 16, 0, 3, 0.9, None, 1e-9, 5, 60)
+    errs = step_response(P, 16, 0, 3, 0.9, 0.0, 1e-9, 5, 60)
     assert np.max(np.abs(errs[:5])) < 0.1e-12
     model = errs[5:]
     k = np.arange(60)
@@ -132,16 +132,16 @@ def test_calibration_mode_sets_vp():
     lp = Loop(P, 16, 0, 3, 0.9)
     lp.set_controls(pfd_rst=1, hold=1, cal_up=1)
     lp.advance(20 * TAU)
-    assert lp.vp - 0.9 == pytest.approx(64e-6 * 5.6e3 / 4, rel=1e-6)       # +89.6 mV
+    assert lp.dvp == pytest.approx(64e-6 * 5.6e3 / 4, rel=1e-6)       # vp − vret +89.6 mV
     assert lp.frequency() == pytest.approx(P.freq(0, lp.vint) + 348e6 * 0.0896, rel=1e-9)
     lp.set_controls(cal_up=0, cal_dn=1)
     lp.advance(40 * TAU)
-    assert lp.vp - 0.9 == pytest.approx(-64e-6 * 5.6e3 / 4, rel=1e-6)
+    assert lp.dvp == pytest.approx(-64e-6 * 5.6e3 / 4, rel=1e-6)
     assert lp.notes == []
-    # cp_prop's calibration switches are gated by its enable: with cp_en = 0 vp stays at vmid
+    # cp_prop's calibration switches are gated by its enable: with cp_en = 0 vp rests on vint
     lp.set_controls(cp_en=0)
     lp.advance(80 * TAU)
-    assert lp.vp == pytest.approx(0.9, abs=1e-6) and "cp_en = 0" in lp.notes[0]
+    assert lp.dvp == pytest.approx(0.0, abs=1e-6) and "cp_en = 0" in lp.notes[0]
 
 
 def test_presets_and_the_ring_start():

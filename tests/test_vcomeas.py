@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def ends_text(lows, highs, inner=None):
-    """The deck's point lines: band b at vint 0.5 V (k = 0) and 1.3 V (k = 4); inner = {k: MHz}
+    """The deck's point lines: band b at vint 0.75 V (k = 0) and 1.3 V (k = 4); inner = {k: MHz}
     adds band 0's points around 800 MHz."""
     lines = []
     for b, (lo, hi) in enumerate(zip(lows, highs)):
@@ -31,7 +31,7 @@ HIGHS = [1000, 900, 810, 730, 660, 590, 530, 480]
 
 def test_known_summary():
     s = vm.summary(vm.read_table(ends_text(LOWS, HIGHS)))
-    assert s["fmin_mhz"] == pytest.approx(190.0)    # band 7 at 0.5 V
+    assert s["fmin_mhz"] == pytest.approx(190.0)    # band 7 at 0.75 V
     assert s["fmax_mhz"] == pytest.approx(1000.0)   # band 0 at 1.3 V
     # the pair (0, 1): band 1's top 900 - band 0's bottom 600 over the narrower span, band 1's 380
     assert s["overlap_min_pct"] == pytest.approx(100.0 * 300 / 380)
@@ -40,13 +40,13 @@ def test_known_summary():
 def test_inner_points_do_not_move_the_ends():
     inner = {2: 780.0, 3: 880.0}
     table = vm.read_table(ends_text(LOWS, HIGHS, inner))
-    assert table[0] == [(0.5, 600.0), (0.9, 780.0), (1.1, 880.0), (1.3, 1000.0)]
-    assert table[7] == [(0.5, 190.0), (1.3, 480.0)]
+    assert table[0] == [(0.75, 600.0), (0.9, 780.0), (1.1, 880.0), (1.3, 1000.0)]
+    assert table[7] == [(0.75, 190.0), (1.3, 480.0)]
     assert vm.summary(table) == vm.summary(vm.read_table(ends_text(LOWS, HIGHS)))
 
 
 def test_a_band_falling_with_vint_keeps_its_span():
-    # band 7 read 480 at 0.5 V and 190 at 1.3 V: the same span, the same figures
+    # band 7 read 480 at 0.75 V and 190 at 1.3 V: the same span, the same figures
     text = ends_text(LOWS, HIGHS).replace("f_b7_v0 = 190", "f_b7_v0 = 480", 1)
     text = text.replace("f_b7_v4 = 480", "f_b7_v4 = 190", 1)
     assert vm.summary(vm.read_table(text)) == vm.summary(vm.read_table(ends_text(LOWS, HIGHS)))
@@ -92,7 +92,7 @@ def test_missing_points_fail():
         vm.read_table("".join(ln + "\n" for ln in full.splitlines() if not ln.startswith("f_b5")))
     with pytest.raises(vm.VcoError, match="band 3: no point at vint 1.3"):
         vm.read_table(full.replace("f_b3_v4", "f_b3_v3"))
-    with pytest.raises(vm.VcoError, match="band 0: no point at vint 0.5"):
+    with pytest.raises(vm.VcoError, match="band 0: no point at vint 0.75"):
         vm.read_table(full.replace("f_b0_v0 = 600\n", ""))
     with pytest.raises(vm.VcoError):
         vm.read_table("")
@@ -116,12 +116,12 @@ def test_a_band_without_span_fails():
 
 LOCK_LOWS = [700 - 60 * b for b in range(8)]   # band 0 runs 700 … 1100 MHz: 800 MHz inside
 LOCK_HIGHS = [f + 400 for f in LOCK_LOWS]
-LOCK_INNER = {1: 800.0, 2: 900.0}              # 0.7 and 0.9 V: the pair around 800 MHz
+LOCK_INNER = {1: 800.0, 2: 900.0}              # 0.825 and 0.9 V: the pair around 800 MHz
 
 
 def lock_text(**over):
-    """Lock-run lines at vint 0.7 V: Kvp 150 MHz/V (dvp 0.1), Kvi 400 MHz/V (dvi 0.05)."""
-    lines = {"vint": 0.7, "dvp": 0.1, "dvi": 0.05, "f": 801.0, "f_vplo": 786.0,
+    """Lock-run lines at vint 0.825 V: Kvp 150 MHz/V (dvp 0.1), Kvi 400 MHz/V (dvi 0.05)."""
+    lines = {"vint": 0.825, "dvp": 0.1, "dvi": 0.05, "f": 801.0, "f_vplo": 786.0,
              "f_vphi": 816.0, "f_vilo": 781.0, "f_vihi": 821.0, "f_again": 801.5, "iter": 2}
     lines.update(over)
     return "".join(f"lock_b0_{k} = {v}\n" for k, v in lines.items())
@@ -133,10 +133,11 @@ def locked_log(**over):
 
 def test_lock_point_known_answer():
     figs = vm.figures(locked_log())
-    assert figs["vint_lock_b0_v"] == pytest.approx(0.7)
+    assert figs["vint_lock_b0_v"] == pytest.approx(0.825)
     assert figs["f_lock_b0_mhz"] == pytest.approx(801.0)
     assert figs["kvp_lock_b0_mhz_per_v"] == pytest.approx(150.0)   # 30 MHz over 2 x 0.1 V
     assert figs["kvi_lock_b0_mhz_per_v"] == pytest.approx(400.0)   # 40 MHz over 2 x 0.05 V
+    assert figs["kvp_kvi_lock_b0"] == pytest.approx(0.375)          # 150 / 400, not its inverse
     assert figs["drift_lock_b0_mhz"] == pytest.approx(0.5)
     # the rows' figures keep their meaning next to the lock figures
     assert figs["fmax_mhz"] == pytest.approx(1100.0)
@@ -144,7 +145,7 @@ def test_lock_point_known_answer():
     assert figs["overlap_min_pct"] == pytest.approx(85.0)         # 340 of 400 MHz
     assert set(figs) == {"fmin_mhz", "fmax_mhz", "overlap_min_pct", "vint_lock_b0_v",
                          "f_lock_b0_mhz", "kvp_lock_b0_mhz_per_v", "kvi_lock_b0_mhz_per_v",
-                         "drift_lock_b0_mhz"}
+                         "kvp_kvi_lock_b0", "drift_lock_b0_mhz"}
 
 
 def test_lock_gains_keep_their_sign():
@@ -159,6 +160,7 @@ def test_lock_window_widths_come_from_the_log():
     figs = vm.figures(locked_log(dvp=0.05, dvi=0.1))
     assert figs["kvp_lock_b0_mhz_per_v"] == pytest.approx(300.0)
     assert figs["kvi_lock_b0_mhz_per_v"] == pytest.approx(200.0)
+    assert figs["kvp_kvi_lock_b0"] == pytest.approx(1.5)
 
 
 def test_no_lock_run_needed_when_band_0_misses_800_mhz():
@@ -187,17 +189,19 @@ def test_missing_or_garbled_lines_fail(case, why, tmp_path, monkeypatch, capsys)
 
 
 def test_a_real_log_known_answer():
-    """The bench's own log at ss -40 C, ngspice's lines and all: figures worked by hand."""
-    figs = vm.figures((CASES / "vco_ss_cold.log").read_text())
-    assert figs["fmin_mhz"] == pytest.approx(79.6033)      # f_b7_v0
-    assert figs["fmax_mhz"] == pytest.approx(848.647)      # f_b0_v4
-    # the pair (0, 1): (799.018 - 117.535) over band 1's span, 799.018 - 109.095
-    assert figs["overlap_min_pct"] == pytest.approx(100 * 681.483 / 689.923)
-    assert figs["vint_lock_b0_v"] == pytest.approx(1.22574)
-    assert figs["f_lock_b0_mhz"] == pytest.approx(799.917)
-    assert figs["kvp_lock_b0_mhz_per_v"] == pytest.approx((801.178 - 795.737) / 0.2)
-    assert figs["kvi_lock_b0_mhz_per_v"] == pytest.approx((838.056 - 763.21) / 0.1)
-    assert figs["drift_lock_b0_mhz"] == pytest.approx(796.589 - 799.917)
+    """The bench's own log at ff -40 C, ngspice's lines and all: figures worked by hand."""
+    figs = vm.figures((CASES / "vco_ff.log").read_text())
+    assert figs["fmin_mhz"] == pytest.approx(342.991)      # f_b7_v0
+    assert figs["fmax_mhz"] == pytest.approx(1401.16)      # f_b0_v4
+    # the pair (0, 1), the narrowest overlap: band 1's top less band 0's bottom, 1350.08 -
+    # 460.643, over band 1's span 1350.08 - 435.459 (band 0's, 1401.16 - 460.643, is wider)
+    assert figs["overlap_min_pct"] == pytest.approx(100 * 889.437 / 914.621)
+    assert figs["vint_lock_b0_v"] == pytest.approx(0.891169)
+    assert figs["f_lock_b0_mhz"] == pytest.approx(802.085)
+    assert figs["kvp_lock_b0_mhz_per_v"] == pytest.approx((852.355 - 764.04) / 0.2)
+    assert figs["kvi_lock_b0_mhz_per_v"] == pytest.approx((923.08 - 683.564) / 0.1)
+    assert figs["kvp_kvi_lock_b0"] == pytest.approx(441.575 / 2395.16, rel=1e-5)
+    assert figs["drift_lock_b0_mhz"] == pytest.approx(802.428 - 802.085)
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
@@ -206,7 +210,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert vm.main() == 0
     out = capsys.readouterr().out
     assert "kvp_lock_b0_mhz_per_v = 150\n" in out
-    assert "vint_lock_b0_v = 0.7\n" in out
+    assert "vint_lock_b0_v = 0.825\n" in out
     assert "fmin_mhz = 280\n" in out
 
 

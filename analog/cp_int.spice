@@ -1,4 +1,4 @@
-* cp_int: integral charge pump, about 2.8 uA, with its output clamped to vint's usable range.
+* cp_int: integral charge pump, about 2.4 uA, with its output clamped to vint's usable range.
 *
 * Reference: 10 uA sourced by bias into ibi (this block's NMOS diode), self-biased cascodes as
 * in cp_prop (ibi is the NMOS cascode gate; 0.25 V across a res_xhigh_po sets the sources'
@@ -35,12 +35,14 @@ XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 .ends cpi_nand2
 
 .subckt cp_int vdd vss up up_b dn dn_b en ibi vcp
-* design value: Ii = ii_m x 0.4 uA (ii_m = 7 -> 2.8 uA). With vp resting on vint the integral
-* path's gain is Kvi + Kvp (both gates ride on vint), so Ii is 0.7 x the 4.0 uA that put the zero
-* at fc / 6 with vp at vmid: the model at tt gives the least margin after trim 61.5 deg with
-* 4.0 uA and 64.8 deg with 2.8 uA, bandwidth 1.83 ... 2.29 MHz (fit of the model bench at tt with
-* vp on vint, 2026-12-22, schematic with the extracted ring core, Ii scaled in the model)
-.param ii_m = 7
+* design value: Ii = ii_m x 0.4 uA (ii_m = 6 -> 2.4 uA). With vp resting on vint the integral
+* path's gain is Kvi + Kvp (both gates ride on vint), so Ii is 0.6 x the 4.0 uA that put the zero
+* at fc / 6 with vp at vmid. The model's least margin after trim, with 2.8 uA / 2.4 uA: tt 64.8 /
+* 66.0, ss 61.9 / 63.1, ff 58.1 / 60.5, ss -40 C 62.4 / 63.5, ff 125 C 60.4 / 62.2 deg; -3 dB
+* bandwidth 1.76 ... 2.33 MHz with 2.4 uA (fits of the model bench at the five corners with vp on
+* vint and Ii 2.8 uA, run signoff sim signoff/pll.toml model of 2026-12-22 16:42Z, schematic with
+* the extracted ring core; Ii scaled in the model)
+.param ii_m = 6
 * ---- NMOS reference: ibi -> Rb (0.25 V) -> nrg; ibi is the cascode gate ----
 XRB ibi nrg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
 * reference cascode (same density as the output cascode: 10 uA in w = 2)

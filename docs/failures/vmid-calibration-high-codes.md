@@ -11,3 +11,7 @@ that measured at a high code would read a wrong gain.
 
 **Fix:** open: a stronger vmid buffer (bias) or a calibration current that returns to the
 pump's own supply. Listed in `signoff/pending` as budget_vmid_calibration.
+
+**No longer applies:** Rp‖Cp now returns to vint_buf's vret, not to the bias's vmid, so the
+calibration current no longer loads vmid; vint_buf holds vret within 0.33 mV of vint with the
+calibration current of the top code (benches/blocks/vint_buf.sp, every corner, schematic).

@@ -43,6 +43,7 @@ XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 * vint and Ii 2.8 uA, run signoff sim signoff/pll.toml model of 2026-12-22 16:42Z, schematic with
 * the extracted ring core; Ii scaled in the model)
 .param ii_m = 6
+.param wne = {max(0.42, 1.5*ii_m/25)}
 * ---- NMOS reference: ibi -> Rb (0.25 V) -> nrg; ibi is the cascode gate ----
 XRB ibi nrg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
 * reference cascode (same density as the output cascode: 10 uA in w = 2)
@@ -62,7 +63,7 @@ XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMPRS prb vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ---- output: NMOS sinks (ii_m fingers), enable switch dne (en AND vcp above vlo) ----
 XMNS ncn nrg nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ii_m}
-XMNE nb dne vss vss sky130_fd_pr__nfet_01v8 w={1.5*ii_m/25} l=0.15 ad={1.5*ii_m/25*0.29} as={1.5*ii_m/25*0.29} pd={2*(1.5*ii_m/25+0.29)} ps={2*(1.5*ii_m/25+0.29)}
+XMNE nb dne vss vss sky130_fd_pr__nfet_01v8 w={wne} l=0.15 ad={wne*0.29} as={wne*0.29} pd={2*(wne+0.29)} ps={2*(wne+0.29)} $ the reference's density (1.5 um for 25 fingers), but not under the kit's 0.42 um: at 6 fingers 0.42 um, 2.4 uA, a drop of a few mV
 XMNC nsn ibi ncn vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
 * steering (w = 1: small charge injection at a few uA)
 XMNON xn dn nsn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

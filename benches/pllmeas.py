@@ -23,9 +23,11 @@ import numpy as np
 
 # vint's usable range, which the benches' decks and points keep to (analog/bias.spice vcal_lo,
 # analog/cp_int.spice's clamps, docs/blocks.md). VLO: with vp resting on vint (vint_buf) the
-# ring slows and stops as vint falls; benches/blocks/vint_low_end.sp runs every band down to
-# 0.45 V at tt, ss, ff, ss -40 C and ff 125 C, and the highest vint at which a band stopped is
-# 0.55 V (band 0, ss -40 C); VLO sits 200 mV above it (docs/failures/vp-on-vint-low-end.md).
+# ring slows as vint falls, by about a decade per 100 mV below 0.65 V at ss -40 C, and no band
+# stopped down to 0.45 ... 0.5 V at any corner (benches/blocks/vint_low_end.sp at tt, ss, ff,
+# ss -40 C and ff 125 C). Taking a band as running where it runs at 12.5 MHz or more, the
+# highest such floor is 0.625 V (every band at ss -40 C), so 0.725 V keeps 100 mV to spare;
+# VLO is 0.75 V (docs/failures/vp-on-vint-low-end.md).
 # VHI: the top of the range, under cp_int's high clamp (10/13 vdd, 1.32 V at 1.71 V).
 VLO = 0.75
 VHI = 1.30

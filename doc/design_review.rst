@@ -3,7 +3,8 @@ Design review table
 
 The project's one review table: each finding of the reviews of the plan (R1 … R8, the two
 cases of the second review of the plan), of the first loop on transistors (L1 … L7) and of the
-loop on the drawn core (M1 … M3), what it changed, and the test, bench or run that answers it.
+loop on the drawn core (M1 … M3) and of the CI work and vint's buffer (N1 … N3), what it
+changed, and the test, bench or run that answers it.
 Runs are named as the benches print them; figures say whether they come from the model, the
 transistor schematic, or the extracted layout. The ring core (four ring cells, eight band
 banks) is drawn (``docs/layout.md``) and every transistor bench simulates its extraction; every
@@ -187,21 +188,21 @@ Review of the loop on the drawn core
      - state
    * - M1 vp rests at the bias's fixed vmid while vint roams 0.6 … 1.3 V, so Kvp/Kvi is near
        the TGs' width ratio only where vint = vmid, and no DAC width covers the trim's need
-     - part built: ``analog/vint_buf.spice`` (benches/blocks/vint_buf.sp: offset, load,
-       impedance, noise, supply ripple, power and step at tt, ss, ff and ss −40 °C, every
-       budget line met); cp_prop's match and vdump follower over vp 0.4 … 1.35 V mended and
-       taken back (the model bench's pumps run at ff 125 °C did not settle with them:
-       docs/failures/cp-prop-vdump-follower.md); ctl_comp's
-       flattening slope studied and the cell kept, with its reason
-       (docs/failures/ctl-comp-slope.md); the model's table prints the band search's margin
-       and the aim per case. Not wired: with vp resting on vint the ring stops at vint's low
-       end (tt below about 0.55 V, ss −40 °C below about 0.65 V), where the band search
-       presets vcal_lo (docs/failures/vp-on-vint-low-end.md); Ii not yet set. The cause that
-       ``docs/failures/trim-range.md`` gives (the large gate's share of the conductance, L7)
-       was wrong; the note says so
+     - built: ``analog/vint_buf.spice`` (benches/blocks/vint_buf.sp, every budget line met at
+       tt, ss, ff, ss −40 °C) is wired in ``analog/pll_loop.spice`` as Rp‖Cp's return, so vp
+       rests at vint, and in every deck that holds cp_prop; the model's proportional state is
+       vp − vret and its tuning table f(band, vint, vp − vint); vint's range raised to 0.75 …
+       1.30 V (N1); cp_prop over vp 0.60 … 1.35 V (N2); cp_int's Ii 2.4 µA (0.6 ×, the
+       integral path's gain being Kvi + Kvp); ctl_comp kept with its reason
+       (docs/failures/ctl-comp-slope.md). The cause that ``docs/failures/trim-range.md`` gives
+       first (the large gate's share of the conductance, L7) was wrong; the note says so
      - bandwidth_low, bandwidth_high, phase_margin at every corner and in the ``_cold`` and
-       ``_hot`` rows (model bench)
-     - open: bandwidth_low at ss 1.04 MHz (N = 16, 4.6 × needed), bandwidth_high at ff 3.03 MHz (N = 8, 0.36 × needed), bandwidth_high_cold 2.67 MHz and phase_margin_cold 51.3° at ss −40 °C (model bench, clean-clone CI run of dadd327): ``signoff/pending``. A trial of the wiring at tt (tuning grid from 0.65 V) met every loop row and gave 1.86 … 2.29 MHz and 59.7° over the kept cases, 8.71 ps of jitter (docs/failures/vp-on-vint-low-end.md)
+       ``_hot`` rows (model bench); Kvp/Kvi at the lock point in the vco bench's output
+     - met in the model bench at every corner with no trim saturated (run ``signoff sim
+       signoff/pll.toml model`` of 2026-12-22 16:42Z with Ii 2.8 µA: −3 dB 1.81 … 2.37 MHz,
+       least margin 58.1° at ff, 60.4 … 64.8° elsewhere; with 2.4 µA the model puts every
+       corner's least margin at 60.5° or more); Kvp/Kvi at 800 MHz 0.18 (ff −40 °C) and 0.19
+       (ss −40 °C), vco bench; the clean-clone CI figures are in the README
    * - M2 a trim outside the DAC left the loop open while the rows judged it closed at the
        clamped code
      - ``rtl/gain_trim.sv`` and ``rtl/seq.sv``: a trim outside the DAC clamps the code, closes
@@ -240,3 +241,51 @@ Review of the loop on the drawn core
        into ``docs/failures/``
      - the jitter row's plot, ``docs/runs/lock_tt.txt``, settle_<c>
      - phase-noise plot from the extracted core's run (jitter 9.10 ps, the plot's title names its runs); ``docs/runs/lock_tt.txt`` is of the loop bench of commit 133d3ba, after cp_int's follower was mended; settle_tt settles at 27.0 ps (clean-clone CI run of dadd327)
+
+Review of the CI work and vint's buffer
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - finding
+     - built in
+     - answered by
+     - state
+   * - N1 with vp resting on vint the ring stops at vint's low end, where the band search
+       presets vcal_lo
+     - vint's usable range vlo … 1.30 V, vlo = 0.75 V: no band stops down to 0.45 … 0.5 V, it
+       slows (a decade per 100 mV below 0.65 V at ss −40 °C); the highest vint at which a band
+       falls under 12.5 MHz is 0.625 V (ss −40 °C), so 0.725 V keeps 100 mV to spare and 0.75 V
+       was taken; ``benches/pllmeas.py`` holds the range once; the bias's vcal_lo
+       (0.752 … 0.764 V over five corners), cp_int's low clamp (from the reference current into
+       a resistor of Rref's kind, 0.744 … 0.753 V, no longer a ratio of vdd), the model
+       bench's tuning grid (0.75, 0.9, 1.05, 1.2, 1.3 V, its schedule measured again) and the
+       vco bench's band ends start at vlo
+     - ``benches/blocks/vint_low_end.sp`` (every band stepped down from 0.85 V at five
+       corners); the vco rows:
+       vco_low_end is band 7 at vlo, the case to watch at ff
+     - met: band 7 at vlo runs 343 MHz at ff −40 °C (row: at most 400), band 0 at 1.30 V
+       888 MHz at ss −40 °C and 1401 MHz at ff −40 °C, adjacent bands overlap by 97 % or more
+       (vco bench, ``signoff sim`` at ss −40 °C and ff, 2026-12-22, extracted core);
+       ``docs/failures/vp-on-vint-low-end.md``
+   * - N2 cp_prop's range: the earlier mend's pumps run at ff 125 °C did not settle
+     - the pumps run at ff 125 °C as the test: the CI run's reading was the bias ladder on the
+       kit resistor's non-physical point (now clamped, ``XCLF``, ``XCLN``), and the mend's own
+       drift came from the disabled DAC groups' cascodes turning on from their drains (their
+       gates now go to the rails); calibration copy with a cascode per group; park switches
+       smaller; range 0.60 … 1.35 V
+     - benches/blocks/cp_mismatch.sp at five corners; the model bench's pumps run at ff 125 °C
+       at vp 0.7, 0.9 and 1.3 V; benches/blocks/pfd_reset.sp with the new load
+     - met: mismatch ≤ 1.11 %, vdump − vp within −8.9 … +7.1 mV at every corner; the pumps run
+       settles (code 3: 77.026 then 77.025 µA); the PFD's reset pulse 189 / 179 ps at tt and
+       239 / 234 ps at ss, skew ≤ 10.6 ps (``docs/failures/cp-prop-vdump-follower.md``)
+   * - N3 docs pointed at branches that are not in the project
+     - the README, ``docs/failures/vp-on-vint-low-end.md``, ``docs/failures/cp-prop-vdump-follower.md``
+       and ``signoff/pending`` name no branch: each trial's figures and the netlist lines that
+       differ stand in its note (the trial wiring's two lines are the ones ``analog/pll_loop.spice``
+       now holds; the cp_prop mend is in the history as commit fd2c6bc and on the main line again)
+     - ``git grep -i branch`` finds no branch named in a project file
+     - done
+

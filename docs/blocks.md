@@ -12,13 +12,13 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 | vdd | 1.8 V ± 5% | supply | all |
 | vring | ≈ 1.45 V (1.4 … 1.5) | vreg | ring_core, ctl_comp, buf_cml2cmos input stage |
 | vref_reg | sets vring | bias | vreg |
-| vmid | 0.90 V, filtered below 100 kHz, buffered | bias | cp_prop (Rp's return), cint preset |
-| vcal_lo, vcal_hi | 0.50 V, 1.30 V: the ends of vint's usable range | bias | cint preset |
-| vint | 0.50 … 1.30 V usable (cp_int clamps just outside) | cp_int / cint | ring_vco (large TG) |
-| vp | vmid at rest, vmid ± 0.3 V in use | cp_prop (Rp‖Cp) | ring_vco (small TG) |
+| vmid | 0.90 V, filtered below 100 kHz, buffered | bias | cint preset (the band search's level for vint) |
+| vcal_lo, vcal_hi | 0.75 V, 1.30 V: the ends of vint's usable range (vcal_lo 0.752 … 0.764 V over tt, ss, ff, ss −40 °C, ff 125 °C, at or above vlo so that the model's tuning table holds it: bias_dc, 2026-12-22, schematic) | bias | cint preset |
+| vint | vlo … 1.30 V usable, vlo = 0.75 V (cp_int clamps at the ends: dn off below vlo, set by the reference current, 0.744 … 0.753 V; up off above 10/13 vdd, 1.32 … 1.46 V; a slow vcp ramp with ibi from bias over the same five corners, development runs, schematic) | cp_int / cint | ring_vco (large TG) |
+| vp | at rest on vint (Rp‖Cp returns to vint_buf's vret), vint ± 0.3 V in use | cp_prop (Rp‖Cp) | ring_vco (small TG) |
 | ibp | ≈ 10 µA sourced by bias into cp_prop's NMOS diode, = Vref/Rref (poly, Rp's type) | bias | cp_prop |
 | ibi | ≈ 10 µA sourced by bias into cp_int's NMOS diode, same reference | bias | cp_int |
-| vret | vint ± 20 mV, low impedance (≤ 280 Ω up to 7.5 MHz), sources and sinks ≥ 50 µA | vint_buf | Rp‖Cp's return (review M1; not yet wired: cp_prop's Rp‖Cp still returns to vmid) |
+| vret | vint ± 20 mV, low impedance (≤ 280 Ω up to 7.5 MHz), sources and sinks ≥ 50 µA | vint_buf | cp_prop: Rp‖Cp's return (review M1), so vp rests at vint |
 
 ## Subcircuits
 
@@ -34,7 +34,7 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 .subckt div23        (cell of the divider chain; ports in its file)
 .subckt divider      vdd vss clk n0 n1 n2 n3 n4 rst_b div
 .subckt pfd          vdd vss ref div pfd_rst up up_b dn dn_b wide
-.subckt cp_prop      vdd vss up up_b dn dn_b en cal_up cal_dn t0 t1 t2 t3 ibp vmid vp
+.subckt cp_prop      vdd vss up up_b dn dn_b en cal_up cal_dn t0 t1 t2 t3 ibp vret vp
 .subckt cp_int       vdd vss up up_b dn dn_b en ibi vcp
 .subckt cint         vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo
 .subckt vint_buf     vdd vss en vint vret
@@ -58,7 +58,11 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
   about 1.5 ns and is held until ref falls.
 - `cp_prop t3 … t0`: trim code k = 0 … 15; Ip = (3 + k) × unit, unit ≈ 10.8 µA (code 3 ≈ 64 µA
   is nominal; code 1 ≈ 0.67 ×, code 14 ≈ 2.85 ×, review L7). `cal_up` / `cal_dn` drive Ip/4
-  continuously into Rp, so vp = vmid ± Ip·Rp/4.
+  continuously into Rp, so vp = vret ± Ip·Rp/4 = vint ± Ip·Rp/4. Up/dn match and the vdump
+  follower hold over vp 0.60 … 1.35 V (vlo − 0.1 … 1.35 V for vlo down to 0.70 V): a cascode per
+  DAC group (a disabled group's cascode gates at their rails), two unity-gain OTAs in parallel
+  on vdump (NMOS and PMOS low-Vt pairs, 40 µA together); figures in `analog/cp_prop.spice` from
+  `benches/blocks/cp_mismatch.sp`.
 - `vint_buf`: unity-gain two-stage amplifier (native NMOS pair, folded cascode, NMOS common
   source into 34 pF on vret), its own resistor-referenced bias; the input is a gate on vint (no
   DC current, on or off). `en` is the bias enable: on in standby; 0 turns every current off and

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the PNGs in docs/plots/ from the last runs in build/ (make plots).
 
-- tuning_tt.png: the eight bands' tuning curves at tt, vp at rest, from the model bench's fit
+- tuning_tt.png: the eight bands' tuning curves at tt, vp at rest on vint, from the model bench's fit
   (build/signoff/pll/spec/model/tt/blockfit/params.json of the last sign-off run, `make test`;
   or of `make model`, build/signoff/pll.sim.model/...);
 - phase_noise_tt.png: the phase noise by source at 800 MHz, tt, the model bench's jitter
@@ -47,7 +47,7 @@ def tuning(run: Path):
     for band, rows in enumerate(p["tuning"]["f_hz"]):
         ax.plot(vint, [r[rest] / 1e6 for r in rows], "o-", ms=3, label=f"band {band}")
     ax.axhspan(400, 800, color="0.9", zorder=0, label="400 … 800 MHz")
-    ax.set_xlabel("vint (V), vp at rest")
+    ax.set_xlabel("vint (V), vp at rest on vint")
     ax.set_ylabel("frequency (MHz)")
     src = pm.netlist_source(str(run / "cells.spice"))
     ax.set_title(f"Tuning curves, tt: the model bench's tuning runs\ntransistors ({src})",

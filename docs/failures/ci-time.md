@@ -105,3 +105,10 @@ slow Newton convergence above); the wake and hold runs at the model corners whos
 use them (about 15 CPU-minutes: the wake row is judged at ff 125 °C alone); the vco bench's
 single deck a corner, which cannot start before a slot frees. The 60 minutes aimed at are not
 reached: `signoff/pending` (ci_time).
+
+**Then (vp resting on vint):** the clean-clone CI run of 7bc2c25 (2026-12-22 17:24Z, 8 cores,
+empty HOME) took 40 min 52 s with other work on the same machine (`make lock` and block decks,
+about 175 CPU-minutes beside it); CI's own ngspice runs took about 195 CPU-minutes. The model
+bench's tuning runs start at vint 0.75 V with vp on vint (the ring's slow low-vint points at
+0.5 and 0.7 V are gone from the grid). `ci_time` has left `signoff/pending`; a run with nothing
+beside it was not made.

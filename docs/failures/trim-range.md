@@ -59,7 +59,7 @@ MHz for ∓0.1 V at vint 1.256 V); at ss −40 °C it is 27 MHz/V at 800 MHz (th
 The bank's small share of the range (the cause given above) is not what spreads the need; no
 DAC width of the kind tried in the three attempts answers it. The fix is to rest vp on vint: Rp
 ∥ Cp returned to a unity-gain copy of vint at low impedance (`vint_buf`), with the model and the
-tuning tables stepping vp about vint. It is not built yet; the rows stay on `signoff/pending`.
+tuning tables stepping vp about vint.
 
 **A trim outside the DAC (review M2):** where the aim lies outside the DAC the logic now clamps
 the code to the nearer end, closes the loop and sets the sticky status bit trim_sat (no
@@ -73,3 +73,12 @@ model bench's tuning schedule in passes):** ss N = 16 needs 4.62 × (band 0, vin
 0.36 × (band 7, Kvp 485 MHz/V; 3.03 MHz at code 0); ss −40 °C: N = 9 in band 1 reads 2.67 MHz
 with 51.3° at code 1 (fc 1.39 MHz), N = 16 1.54 MHz at code 15. The three attempts above stand;
 no fourth was made this round, since the cause is M1's.
+
+**Fixed (vp resting on vint):** Rp ∥ Cp returns to `vint_buf`'s vret (`analog/pll_loop.spice`),
+the model takes vp − vret across Rp ∥ Cp and a tuning table in vp − vint, vint's range starts at
+0.75 V, and cp_int's Ii is 2.4 µA. In the clean-clone CI run of 7bc2c25 (fits on the extracted
+core) no trim saturates at any corner; the rows read −3 dB 1.77 … 2.25 MHz and 60.4° or more at
+tt, ss and ff, 1.92 … 2.27 MHz and 63.6° at ss −40 °C, 1.78 … 2.29 MHz and 62.2° at ff 125 °C;
+over every band that reaches a channel with the band search's margin, 1.68 … 2.31 MHz and at
+least 59.9°. The bandwidth and margin rows have left `signoff/pending`.
+

@@ -667,7 +667,7 @@ def pumps_deck(env: dict, name: str) -> str:
     """Two biases, each with a vint_buf whose input is a bench source for vint at PUMP_V and
     whose vret is cp_prop's return. A: cp_prop and cp_int with up or dn held on, vp and vcp
     held at PUMP_V by bench sources, so Rp || Cp carries no DC current at rest (only vret -
-    vint's offset, under 0.4 mV, over Rp); the current with both off is still subtracted. B:
+    vint's offset, under 2 mV at every corner in the CI run of 7bc2c25, over Rp); the current with both off is still subtracted. B:
     cp_prop in calibration mode, vp on its own Rp || Cp: vp - vret per code. One transient:
     the trim code and directions step through pump_windows() (logic levels through kit
     buffers); the operating point is solved once."""

@@ -11,7 +11,8 @@ between events the state moves by closed forms where the equations allow:
   dvp   vp − vret, across Rp‖Cp (cp_prop into Rp‖Cp, returned to vint_buf's copy vret of vint,
         "Blocks": cp_prop, vint_buf; the loop filter of "Fully-Integrated DLL/PLL-Based CMOS
         Frequency Synthesizers for Wireless Systems", section 2.2.4). vp rests at vint and rides
-        on it; vret = vint (vint_buf's offset is under 0.4 mV), so dvp = vp − vint:
+        on it; vret = vint within 2 mV (1.77 mV at most in the pumps runs of the CI run of 7bc2c25,
+        within vint_buf's 20 mV budget), so dvp = vp − vint:
         Cp·d(dvp)/dt = I − dvp/Rp,  I = Ip_up·up − Ip_dn·dn (+ the calibration current
         cal_dvp/Rp while cal_up or cal_dn): dvp = v∞ + (dvp0 − v∞)·exp(−t/(Rp·Cp)), v∞ = I·Rp
   dvpf  ctl_comp's pole on the vp path: tau_ctl·d(dvpf)/dt = dvp − dvpf (closed form: two

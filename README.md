@@ -144,34 +144,35 @@ within the wake row's 20 µs window).
 
 ## CI time
 
-The clean-clone CI run of commit 7bc2c25 (2026-12-22 17:24Z, 8 cores, empty HOME) took
-**40 min 52 s**, within the 60 minutes aimed at, with other work beside it: `make lock` (24
-CPU-minutes) and block decks of this session's development (about 150 CPU-minutes) ran on the
-same machine during it, so the figure is an upper bound for CI alone. CI's own ngspice runs
-took about 195 CPU-minutes (`tools/ci_times.py`, which samples every ngspice run on the
-machine while CI runs: "from" is the bench's first run's start after the sampling began,
-"span" its first start to its last end, in minutes; the other work's runs and the project's
-tests' few ngspice runs are left out of this table):
+The clean-clone CI run of commit ee86447 (2026-12-22 18:25Z, 8 cores, empty HOME, nothing else
+running; the same circuits and benches as 7bc2c25, whose figures it printed again unchanged,
+docs and the pending list aside) took **25 min 50 s**, within the 60 minutes aimed at (45 in
+the plan), exit 0: SIGNOFF OPEN for `pll.toml` (26 of 32, the same six open items), both
+faults caught, SIGNOFF PASS for `ring_core.toml`, 361 tests passed. Its ngspice runs took 177.5
+CPU-minutes (`tools/ci_times.py`, which samples every ngspice run while CI runs: "from" is the
+bench's first run's start after the sign-off began, "span" its first start to its last end, in
+minutes; the project's own tests' few ngspice runs are left out here):
 
 | bench | corner | from (min) | span (min) | CPU (min) |
 |---|---|---|---|---|
-| loop | tt | 46.6 | 28.5 | 28.8 |
-| loop | ss | 46.6 | 26.2 | 25.6 |
-| loop | ff | 46.6 | 30.7 | 34.1 |
-| model | tt | 46.6 | 29.3 | 20.0 |
-| model | ss | 46.6 | 35.4 | 10.0 |
-| model | ff | 46.6 | 38.3 | 20.4 |
-| model | ss_temp_-40 | 46.6 | 37.3 | 22.5 |
-| model | ff_temp_125 | 46.6 | 34.8 | 9.6 |
-| core (copy) | tt, ss, ff | 50.7 | 5.5 | 0.7 |
-| vco | tt, ss, ff, ss_temp_-40 | 72.9 | 8.6 | 13.8 |
-| model (copy, the wake fault) | ff_temp_125 | 85.0 | 2.1 | 8.1 |
+| loop | tt | 0.0 | 16.5 | 23.5 |
+| loop | ss | 0.0 | 14.8 | 21.0 |
+| loop | ff | 0.0 | 20.5 | 29.4 |
+| model | tt | 0.0 | 17.8 | 17.2 |
+| model | ss | 0.0 | 17.1 | 9.7 |
+| model | ff | 0.0 | 21.2 | 21.0 |
+| model | ss_temp_-40 | 0.0 | 23.3 | 22.5 |
+| model | ff_temp_125 | 0.0 | 16.7 | 9.2 |
+| core (copy) | tt, ss, ff | 0.8 | 0.5 | 0.6 |
+| vco | tt, ss, ff, ss_temp_-40 | 14.9 | 8.0 | 14.9 |
+| model (copy, the wake fault) | ff_temp_125 | 23.4 | 2.2 | 8.8 |
+| all | | 0.0 | 25.5 | 177.5 |
 
-("from" counts from the sampler's start with the other work's runs, 46.6 minutes before CI's
-sign-off began.) The same benches took 447 CPU-minutes in the CI run of dadd327 (vp at vmid)
-and 186 in a clean-clone run of 806d7d8 on a faster machine; this machine's speed against
-theirs was not measured, so the two are not compared here. `ci_time` has left
-`signoff/pending`; `docs/failures/ci-time.md` keeps what was tried before.
+The run of 7bc2c25 before it (17:24Z) took 40 min 52 s with `make lock` and development decks
+(about 175 CPU-minutes) beside it. The same benches took 447 CPU-minutes in the CI run of
+dadd327 (vp at vmid, grid from 0.5 V); machines' speeds differ between sessions, so that
+comparison is loose. `ci_time` has left `signoff/pending`; `docs/failures/ci-time.md` keeps
+what was tried before.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

@@ -110,5 +110,6 @@ reached: `signoff/pending` (ci_time).
 empty HOME) took 40 min 52 s with other work on the same machine (`make lock` and block decks,
 about 175 CPU-minutes beside it); CI's own ngspice runs took about 195 CPU-minutes. The model
 bench's tuning runs start at vint 0.75 V with vp on vint (the ring's slow low-vint points at
-0.5 and 0.7 V are gone from the grid). `ci_time` has left `signoff/pending`; a run with nothing
-beside it was not made.
+0.5 and 0.7 V are gone from the grid). The clean-clone run of ee86447 (18:25Z, nothing else running, the same
+benches and figures) took 25 min 50 s and 177.5 CPU-minutes. `ci_time` has left
+`signoff/pending`.

@@ -2,11 +2,13 @@
 //
 // A free-running Gray counter in the div domain (asynchronous reset, R7: it is known after
 // reset even with the divider stopped) is sampled on the falling edge of ref, 10 ns from the
-// rising edges that the PFD compares, through a two-flop synchroniser; only one bit of a Gray
-// code changes per div edge, so a sample taken during a change is the old or the new count,
-// never a third value (R6). The ref domain converts it to binary (div_cnt) for lock_det and
-// for the WINDOW-cycle measurements of the calibration. A count that stays still for TIMEOUT
-// reference cycles means no div clock (div_dead, R7).
+// rising edges that the PFD compares, through a two-flop synchroniser whose second stage takes
+// the next rising edge, so that the Gray-to-binary conversion and the counts behind it have a
+// whole cycle (about 13 ns at the slow corner: docs/failures/flow-half-cycle-count.md); only
+// one bit of a Gray code changes per div edge, so a sample taken during a change is the old or
+// the new count, never a third value (R6). The ref domain converts it to binary (div_cnt) for
+// lock_det and for the WINDOW-cycle measurements of the calibration. A count that stays still
+// for TIMEOUT reference cycles means no div clock (div_dead, R7).
 `default_nettype none
 module freq_count #(
     parameter int W       = 12,   // 4095 edges: 8 x fref over a 512-cycle window does not wrap
@@ -38,16 +40,17 @@ module freq_count #(
             gray_q <= bin_nx ^ (bin_nx >> 1);
         end
 
-    // ---- ref domain: two-flop synchroniser on the falling edge ----
+    // ---- ref domain: two-flop synchroniser, sampled on the falling edge ----
+    // sync1 samples on the falling edge, 10 ns from the div edges of a locked loop; sync2 takes
+    // it on the next rising edge (10 ns to resolve), so div_cnt is a whole cycle's logic from
+    // the rising-edge registers that read it
     logic [W-1:0] sync1, sync2;
     always_ff @(negedge clk_ref or negedge rst_n)
-        if (!rst_n) begin
-            sync1 <= '0;
-            sync2 <= '0;
-        end else begin
-            sync1 <= gray_q;
-            sync2 <= sync1;
-        end
+        if (!rst_n) sync1 <= '0;
+        else        sync1 <= gray_q;
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) sync2 <= '0;
+        else        sync2 <= sync1;
 
     // Gray to binary: bit i is the XOR of the Gray bits i and above
     function automatic logic [W-1:0] gray2bin(input logic [W-1:0] g);

@@ -5,23 +5,46 @@
 #   benches/sim_block.sh DECK [tt|ss|ff] [TEMP]
 #   benches/sim_block.sh --prepare DIR [tt|ss|ff] [TEMP]   writes DIR/header.spice and
 #       DIR/cells.spice and prints the SIGNOFF_* settings a command bench reads
+# A crossing of the specification's ranges sets each axis apart (options before DECK or --prepare):
+#   --vdd V          supply (default: the corner's, 1.8 / 1.71 / 1.89 V)
+#   --rc nom|high|low  the kit's resistor and capacitor corner (default: the corner's)
+#   --out DIR        run folder (default build/dev/DECK/CORNER_TEMP, with _VDDv_rcRC when set)
+#   benches/sim_block.sh --vdd 1.71 --rc low --out build/x benches/blocks/pfd_reset.sp ff 125
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-prepare=""
+prepare="" vdd_override="" rc_override="" out=""
+while [ $# -gt 0 ]; do
+  case $1 in
+    --vdd) vdd_override=$2; shift 2 ;;
+    --rc) rc_override=$2; shift 2 ;;
+    --out) out=$2; shift 2 ;;
+    *) break ;;
+  esac
+done
 if [ "${1:-}" = "--prepare" ]; then prepare=$2; shift 2; else deck=$1; shift; fi
 corner=${1:-tt}; temp_override=${2:-}
 case $corner in
-  tt) fet=tt res=nom cap=nom rc=res_typical__cap_typical temp=27  vdd=1.8 ;;
-  ss) fet=ss res=high cap=high rc=res_high__cap_high     temp=125 vdd=1.71 ;;
-  ff) fet=ff res=low cap=low rc=res_low__cap_low         temp=-40 vdd=1.89 ;;
+  tt) fet=tt rcc=nom  temp=27  vdd=1.8 ;;
+  ss) fet=ss rcc=high temp=125 vdd=1.71 ;;
+  ff) fet=ff rcc=low  temp=-40 vdd=1.89 ;;
   *) echo "sim_block: unknown corner '$corner' (tt, ss or ff)" >&2; exit 2 ;;
 esac
 [ -n "$temp_override" ] && temp=$temp_override
+[ -n "$vdd_override" ] && vdd=$vdd_override
+[ -n "$rc_override" ] && rcc=$rc_override
+case $rcc in
+  nom)  res=nom cap=nom rc=res_typical__cap_typical ;;
+  high) res=high cap=high rc=res_high__cap_high ;;
+  low)  res=low cap=low rc=res_low__cap_low ;;
+  *) echo "sim_block: unknown res/cap corner '$rcc' (nom, high or low)" >&2; exit 2 ;;
+esac
+python3 -c "import sys; v = float(sys.argv[1]); sys.exit(0 if 1.0 < v < 2.0 else 1)" "$vdd" 2>/dev/null \
+  || { echo "sim_block: vdd '$vdd' is not a supply in volts (1.0 ... 2.0)" >&2; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 k=$PDK_ROOT/sky130A/libs.tech/combined
 
 header() {
-  echo "* $corner, $vdd V, $temp C (development run)"
+  echo "* $corner, $vdd V, $temp C, res/cap $rcc (development run)"
   echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
   for f in continuous/parameters_fet_$fet continuous/parameters_res_$res continuous/parameters_cap_$cap \
            continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
@@ -67,6 +90,8 @@ fi
 [ -f "$deck" ] || { echo "sim_block: no deck '$deck'" >&2; exit 2; }
 name=$(basename "$deck" .sp)
 dir=$root/build/dev/$name/${corner}_${temp}
+[ -n "$vdd_override$rc_override" ] && dir=${dir}_${vdd}v_rc${rcc}
+[ -n "$out" ] && dir=$out
 mkdir -p "$dir"
 { header; cells; sed "1d; s#\$ROOT#$root#g" "$deck"; } > "$dir/run.sp"
 cd "$dir"

@@ -53,9 +53,10 @@ Form `two-run` (CI, signoff bench `loop`):
               correction_pct over the ten cycles after the step.
 Form `full` (`make lock`):
   full_<c>    pll_core on transistors, preset as the step run, closed with a first phase error
-              of over 1 ns for CYCLES reference cycles, its phase errors printed as it runs.
-              Every figure comes from this run (static_phase_error_ps only if its last cycles
-              have settled).
+              of over 1 ns and run until settled, as the settling run (SETTLE_CYCLES: it
+              ends at the first of 150, 300 and 450 cycles whose last cycles have settled),
+              its phase errors printed as it runs. Every figure comes from this run
+              (static_phase_error_ps only if it settled).
 Figures (names fixed by the locked rows): locked_cycles, count_error, correction_pct,
 ref_spur_dbc, static_phase_error_ps, power_mw. Every run refuses an operating point in which a
 supply takes in current or a node lies outside the rails. The bench exits non-zero when a
@@ -89,7 +90,6 @@ VMID = 0.9               # the bias's vmid (docs/blocks.md): the band search pre
 VLO, VHI = pm.VLO, pm.VHI  # vint's usable range (pllmeas): the characterisation's points and the
                            # lock point lie in it
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (the lock rows' definition)
-CYCLES = 50              # full run: comparisons after the loop closes
 HOLD_WINDOW = 32         # full run: cycles at the end over which spur, count and power are taken
 SETTLE_CYCLES = (150, 300, 450)
                          # settling run: one run of 450 cycles that halts after 150 and 300 and
@@ -126,7 +126,10 @@ DRIFT_SPAN = 2e-3        # drift runs: their vint presets this far apart, around
                          # 1.2 mV from that estimate at tt, ss and ff, CI run of 854653a, vp
                          # then resting at vmid); the two run side by side (one after the
                          # other, the second placed by the first, cost 14 minutes more at ff)
-PROGRESS_EVERY = 5       # make lock: the run reports its phase errors every this many cycles
+REF_CHUNK = 50           # a closed run's reference is set REF_CHUNK cycles at a time (ngspice's
+                         # alter took a PWL of 209 points, and refused one of 1805 with "alter:
+                         # too many args", the run going on with no reference), at a halt that
+                         # also gives make lock's progress report and the settling check
 START_TOL = 50e-12       # step run: the first error within this of the settled offset
 STEADY = 16              # step run: reference cycles in lock before the step
 STEP_CYCLES = 10         # step run: comparisons after the 1 ns step (the correction row reads the
@@ -943,8 +946,8 @@ def closed_run(env, folder, name, band, vint0, dvp0, state, offset, cycles, step
     own reference from its own divider and oscillator (placement: the first comparison, on the
     divider's second edge, has the error `offset`), closes the loop TREF/2 before it, and runs
     `cycles` comparisons more (the reference STEP earlier from comparison step_at on).
-    progress(data, t_first), if given, is called every PROGRESS_EVERY comparisons as the run
-    goes. Returns the data and the placement."""
+    progress(data, t_first), if given, is called at every halt of the run (every REF_CHUNK
+    comparisons) and at its end; at a halt it may return {"end": True}. Returns the data and the placement."""
     vdd = env["vdd"]
     t_est = T_PAUSE + NDIV / FTARGET + (cycles + 2) * TREF
     text = loop_deck(env, name, band, vint0, [T_CAL], None, t_est, dvp0=dvp0, state=state,
@@ -958,15 +961,25 @@ def closed_run(env, folder, name, band, vint0, dvp0, state, offset, cycles, step
             raise BenchError(f"{name}: the run would end at {pl['t_end'] * 1e9:.1f} ns, past its "
                              f"transient ({t_est * 1e9:.1f} ns)")
         c = pl["t_close"]
-        cmds = [alter_pwl("vrefs", ref_points([T_CAL] + pl["rises"], vdd)),
+        rises = pl["rises"]
+        cmds = [alter_pwl("vrefs", ref_points([T_CAL] + rises[:REF_CHUNK + 1], vdd)),
                 alter_pwl("vpfd_rst", [(0, vdd), (c - 50e-12, vdd), (c + 50e-12, 0)]),
                 alter_pwl("vcp_en", [(0, 0), (c - 50e-12, 0), (c + 50e-12, vdd)]),
                 alter_pwl("vhold", [(0, vdd), (c - 50e-12, vdd), (c + 50e-12, 0)])]
         stops = [(pl["t_end"], lambda p: {"end": True})]
-        if progress is not None:
-            stops += [(pl["rises"][k] + 3e-9,
-                       lambda p: progress(pm.read_wrdata(p, PROBES), pl["t_first"]))
-                      for k in range(PROGRESS_EVERY, cycles, PROGRESS_EVERY)]
+
+        def halt(p: Path, k: int) -> dict:
+            """A halt every REF_CHUNK cycles of a long run: the reference's next piece (set
+            while the reference is high in cycle k, 3 ns after its rise, so the wave is
+            unbroken) and, with progress, its report (which may end the run)."""
+            res = {"commands": [alter_pwl("vrefs", ref_points(rises[k:k + REF_CHUNK + 1], vdd))]}
+            if progress is not None:
+                res.update(progress(pm.read_wrdata(p, PROBES), pl["t_first"]) or {})
+            return res
+        # each halt and resume kicks the loop (about 15 ps, gone in 8 cycles: 
+        # docs/failures/full-run-halt-kicks.md), so a run halts only where it must
+        stops += [(rises[k] + 3e-9, lambda p, k=k: halt(p, k))
+                  for k in range(REF_CHUNK, cycles, REF_CHUNK)]
         return {"commands": cmds, "stops": stops}
     probes = "v(xpll.xloop.refb) v(div) v(lo_i_p) i(vdd) v(xpll.vint) v(xpll.vp)"
     try:
@@ -974,6 +987,10 @@ def closed_run(env, folder, name, band, vint0, dvp0, state, offset, cycles, step
                         [(T_PAUSE, place)], nice=nice)
     except pm.MeasureError as exc:
         raise BenchError(f"{name}: {exc}") from exc
+    refused = [ln.strip() for ln in (folder / f"{name}.log").read_text(errors="replace").splitlines()
+               if ln.strip().startswith("alter:")]
+    if refused:
+        raise BenchError(f"{name}: ngspice refused a source's new waveform ({refused[0]})")
     data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
     if progress is not None:
         progress(data, placed["t_first"])
@@ -988,21 +1005,13 @@ def comparisons(data: dict, vdd: float, t_first: float):
     return ref, err
 
 
-def _report(progress, path: Path) -> bool:
-    """A progress part: hands its data to progress; never ends the run."""
-    progress(pm.read_wrdata(path, PROBES))
-    return False
-
-
 def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None, step_at=None,
-               dvp0=None, state=None, part_cycles=None, enough=None, progress=None, nice=0):
+               dvp0=None, state=None, part_cycles=None, enough=None, nice=0):
     """A closed-loop run whose first comparison is the reference edge at t_first (the source's
     edge; the detector sees it a kit buffer later). The loop closes half a period before.
     With part_cycles (counts in ascending order) and enough(data, count): the run also writes
-    its first count comparisons (<name>_<count>.txt) and ends there where enough says so. With
-    progress(data): the run also writes its data every PROGRESS_EVERY comparisons and progress
-    is called with it as the run goes (make lock's progress lines). Returns the data, or with part_cycles (data,
-    the number of comparisons run for)."""
+    its first count comparisons (<name>_<count>.txt) and ends there where enough says so.
+    Returns the data, or with part_cycles (data, the number of comparisons run for)."""
     rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
              for k in range(-1, cycles + 1)]
     t_stop = rises[-1] + 3e-9
@@ -1019,13 +1028,6 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
         part_name = f"{name}_{k_part}"
         parts.append((rises[k_part + 1] + 3e-9, part_name))
         asks.append((part_name, lambda path, k=k_part: ask_enough(path, k)))
-    if progress is not None:
-        for k in range(PROGRESS_EVERY, cycles, PROGRESS_EVERY):
-            part_name = f"{name}_at{k}"
-            parts.append((rises[k + 1] + 3e-9, part_name))
-            asks.append((part_name, lambda path: _report(progress, path)))
-        order = sorted(range(len(parts)), key=lambda i: parts[i][0])
-        parts, asks = [parts[i] for i in order], [asks[i] for i in order]
     run_ngspice(folder, name, loop_deck(env, name, band, vint0, rises, t_first - TREF / 2,
                                         t_stop, behavioural, dvp0=dvp0, state=state, parts=parts),
                 env["vdd"], ("xosc.ph",) if behavioural else (), parts=asks, nice=nice)
@@ -1034,8 +1036,6 @@ def run_closed(env, folder, name, band, vint0, t_first, cycles, behavioural=None
     if not (folder / f"{name}.txt").exists():
         raise BenchError(f"{name}: ended without its data")
     data = pm.read_wrdata(folder / f"{name}.txt", PROBES)
-    if progress is not None:
-        progress(data)
     return (data, cycles) if part_cycles is not None else data
 
 
@@ -1370,7 +1370,7 @@ def two_run_form(env, folder, ch, state=None):
     return fig, src, notes, st
 
 
-def full_form(env, folder, ch, state=None):
+def full_form(env, folder, ch, state=None, most=None):
     c = env["corner"]
     vdd = env["vdd"]
     # the drift runs aim at zero offset and take dvp's reference at 0 (vp at rest on vint, as
@@ -1383,22 +1383,36 @@ def full_form(env, folder, ch, state=None):
     print("\n".join(notes), flush=True)
     name = f"full_{c}"
     t_start, shown = time.time(), [0]
+    # the settling run's counts; `most` (make lock's MOST) may end the run sooner, unsettled
+    most = SETTLE_CYCLES[-1] if most is None else most
+    stages = [k for k in SETTLE_CYCLES if k < most]
+    checked = set()
 
-    def progress(data: dict, t_first: float) -> None:
+    def progress(data: dict, t_first: float):
         """Prints the phase errors of the cycles reached since the last call, with the run's
-        elapsed time, so that a run of an hour or more shows it is moving."""
+        elapsed time, so that a run of an hour or more shows it is moving; at each of the
+        settling run's stage counts, ends the run if its last cycles have settled."""
         ref, err = comparisons(data, vdd, t_first)
         new = err[shown[0]:ref.size - 1] if ref.size > shown[0] + 1 else err[:0]
         if new.size:
             mins = (time.time() - t_start) / 60
             print(f"# {name} {mins:5.1f} min: cycles {shown[0]} .. {shown[0] + new.size - 1} of "
-                  f"{CYCLES}, phase error (ps) {errors_line(new)}", flush=True)
+                  f"at most {most}, phase error (ps) {errors_line(new)}", flush=True)
             shown[0] += new.size
+        done = ref.size - 1
+        for k in [k for k in stages if k <= done and k not in checked]:
+            checked.add(k)
+            ok = settled(err[:k])[0]
+            print(f"# {name}: at {k} cycles "
+                  f"{'settled: the run ends' if ok else 'not settled: the run goes on'}", flush=True)
+            if ok:
+                return {"end": True}
+        return None
     # the first comparison FIRST_ERROR late: the divider's edge after the reference's
     data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["dvp"], state,
-                          FIRST_ERROR, CYCLES, progress=progress)
+                          FIRST_ERROR, most, progress=progress)
     ref, err = comparisons(data, vdd, pl["t_first"])
-    if ref.size < CYCLES:
+    if ref.size < min([most] + stages):
         raise BenchError(f"{name}: only {ref.size} comparisons")
     fig = hold_window(data, ref, err, vdd, ref.size - HOLD_WINDOW - 1, ref.size - 1)
     ok, drift = settled(err)
@@ -1423,7 +1437,7 @@ FIGURES = ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
            "static_phase_error_ps", "power_mw"]
 
 
-def run_bench(env: dict, folder: Path, form: str, on_closed=None):
+def run_bench(env: dict, folder: Path, form: str, on_closed=None, most=None):
     """The corner's runs in folder: ramp, char, pll_core's operating point, then the form's
     runs. Returns the figures, the run each comes from, the notes to print (every run named;
     for the full form, those printed as it ran are left out) and, for the two-run form, the
@@ -1474,7 +1488,8 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
         on_closed(ch, ramp_state)
     if form == "full":
         print("\n".join(notes), flush=True)     # make lock: the notes so far, as it runs
-    fig, src, more, step = run(env, folder, ch, state)
+    fig, src, more, step = (full_form(env, folder, ch, state, most) if form == "full"
+                            else run(env, folder, ch, state))
     if form == "full":
         return fig, src, more, step
     return fig, src, notes + more, step
@@ -1483,7 +1498,12 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None):
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--form", choices=["full", "two-run"], required=True)
+    ap.add_argument("--most", type=int, default=None,
+                    help="full form: end the run after this many cycles even if not settled "
+                         f"(default {SETTLE_CYCLES[-1]})")
     args = ap.parse_args()
+    if args.most is not None and (args.form != "full" or args.most < 2 * SETTLE_WINDOW):
+        ap.error(f"--most: the full form only, at least {2 * SETTLE_WINDOW} cycles")
     try:
         env = pm.bench_env()
     except pm.MeasureError as exc:
@@ -1491,13 +1511,13 @@ def main() -> int:
         return 2
     t_start = time.time()
     try:
-        fig, src, notes, _ = run_bench(env, env["dir"], args.form)
+        fig, src, notes, _ = run_bench(env, env["dir"], args.form, most=args.most)
     except (BenchError, pm.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
     print("\n".join(notes))
-    # the full run's 50 cycles need not settle (the two-run form's settling run runs until
-    # settled): there a static phase error is printed only if they did, as its notes say
+    # the full run goes on until settled or SETTLE_CYCLES[-1] cycles: there a static phase
+    # error is printed only if it settled, as its notes say
     needed = [k for k in FIGURES if args.form == "two-run" or k != "static_phase_error_ps"]
     missing = [k for k in needed if k not in fig]
     for k in FIGURES:

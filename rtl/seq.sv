@@ -24,7 +24,10 @@
 // not raised.
 `default_nettype none
 module seq #(
-    parameter int  BIAS_CYCLES  = 128,  // 2.56 us: the bias's start-up budget is 2 us
+    parameter int  BIAS_CYCLES  = 2000, // 40 us: the band search presets vint to vmid, whose
+                                        // 50 kHz filter reaches 1 mV of its end 21.6 ... 29.5 us
+                                        // after en (benches/blocks/bias_dc.sp at tt, ss, ff and
+                                        // ss -40 C; vref_reg 1 % by 3.3 us); cnt_q holds 2047
     parameter int  VREG_CYCLES  = 32,   // 640 ns for vring from 0, ring stopped (an estimate:
                                         // no regulator start-up bench yet)
     parameter int  ALIGN_CYCLES = 16,   // divider reset and vint preset before a close (320 ns)

@@ -193,7 +193,8 @@ async def reset_unknown_outputs(dut):
     dut.wr.value = 1
     await Timer(20, unit="ns")
     dut.wr.value = 0
-    await Timer(20 * 600, unit="ns")
+    # the sequencer's bias wait (its parameter, read from the design), then 600 cycles
+    await Timer(20 * (int(dut.u_seq.BIAS_CYCLES.value) + 600), unit="ns")
     b4 = unknown()
     rec.check("outputs known after enable with the divider stopped", not b4, sorted(b4))
     bad |= b4

@@ -3,7 +3,7 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup test unit lock loop model logic synth vco layout extract plots clean
+.PHONY: setup test unit lock loop model logic synth flow vco layout extract plots crossings clean
 
 setup:                 ## all set-up on a fresh machine (Debian and Python packages)
 	bash tools/setup.sh
@@ -15,7 +15,7 @@ unit: setup            ## the project's own tests alone
 	$(PY) -m pytest -q tests
 
 lock: setup extract    ## the main job: the whole loop locking on transistors at tt (about an hour),
-	bash tools/record_lock.sh $(CORNER)   # figures printed and recorded in docs/runs/
+	bash tools/record_lock.sh $(CORNER) $(MOST)   # figures recorded in docs/runs/; MOST=150 ends it there
 
 loop: setup layout     ## the sign-off loop bench (its two-run form) at one corner
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
@@ -31,6 +31,9 @@ synth: setup           ## pll_ctrl through Yosys to sky130_fd_sc_hd: no latch; c
 	sed "s#/opt/pdk#$(PDK_ROOT)#g" rtl/synth.ys > build/logic/synth.ys
 	TMPDIR=/tmp yosys -q -s build/logic/synth.ys
 	tail -n 40 build/logic/synth_stat.txt
+
+flow: setup            ## pll_ctrl through the stock OpenROAD flow (sky130hd) into build/flow/: DRC, slack
+	$(PY) flow/run_flow.py  # at the slow and fast corners; about 10 minutes on 2 threads
 
 vco: setup layout      ## the oscillator bench at one corner
 	$(SIGNOFF) sim signoff/pll.toml vco --corner $(CORNER)
@@ -48,6 +51,9 @@ extract: layout        ## the drawn core's netlist as sign-off simulates it: bui
 
 plots: setup           ## the PNGs in docs/plots/ from the last runs in build/
 	$(PY) tools/plots.py
+
+crossings: setup extract ## each block's shortest bench at the crossings of the spec's ranges (outside CI,
+	bash tools/crossings.sh   # about 1.5 h on two cores): results and failures in docs/runs/crossings.md
 
 clean:
 	rm -rf build

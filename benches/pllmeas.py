@@ -13,6 +13,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import sys
 import threading
 import time
 from functools import lru_cache
@@ -334,3 +335,17 @@ def run_when_free(jobs: list, fn, poll: float = 2.0, free=None) -> list:
         if e is not None:
             raise e
     return results
+
+
+def post_main(tag: str, figures, errors: tuple) -> int:
+    """A deck bench's post script: figures(text) on the run's log ($SIGNOFF_DIR/run.log),
+    printed as "name = value"; a missing log or one of `errors` prints why and returns 1."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figs = figures((folder / "run.log").read_text())
+    except (OSError, *errors) as exc:
+        print(f"{tag}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0

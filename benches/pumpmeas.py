@@ -26,10 +26,10 @@ a solution outside the supplies, not the circuit's).
 from __future__ import annotations
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+import pllmeas as pm  # benches/ (the post script runs from there)
 
 POINT = re.compile(r"^\s*pump_k(\d+)_(dt_ps|q_fc)\s*=\s*(.*?)\s*$")
 IDD = re.compile(r"^\s*pump_idd_ua\s*=\s*(.*?)\s*$")
@@ -116,15 +116,7 @@ def figures(text: str) -> dict[str, float]:
 
 
 def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figs = figures((folder / "run.log").read_text())
-    except (OSError, PumpError) as exc:
-        print(f"pumpmeas: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return pm.post_main("pumpmeas", figures, (PumpError,))
 
 
 if __name__ == "__main__":

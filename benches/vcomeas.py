@@ -31,10 +31,10 @@ not a positive number, fails.
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
-from pathlib import Path
+
+import pllmeas as pm  # benches/ (the post script runs from there)
 
 import numpy as np
 
@@ -143,15 +143,7 @@ def figures(text: str) -> dict[str, float]:
 
 
 def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figs = figures((folder / "run.log").read_text())
-    except (OSError, VcoError) as exc:
-        print(f"vcomeas: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return pm.post_main("vcomeas", figures, (VcoError,))
 
 
 if __name__ == "__main__":

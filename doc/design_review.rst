@@ -42,10 +42,24 @@ First review of the plan
      - rows vco_low_end, vco_high_end, vco_high_end_cold, band_overlap (vco bench)
      - met at every corner on the extracted core (vco bench, clean-clone CI run of dadd327): bottom 220.6 MHz at ff, top 835.4 MHz at ss 125 °C, 848.6 MHz at ss −40 °C, overlap ≥ 97.8 % (on the schematic before: 266, 894, 935 MHz)
    * - R4 regulator headroom, supply ripple through vmid
-     - vreg: a native NMOS follower with a vdd-referenced driver; vmid filtered and buffered;
-       ``benches/blocks/vreg_psr.sp`` loads vmid with cp_prop's own Rp ∥ Cp, vp following vmid
+     - vreg: a native NMOS follower with a vdd-referenced driver; vmid filtered and buffered, and
+       no longer on vp (vp rests on vint_buf's vret, M1); ``benches/blocks/vreg_psr.sp``; the
+       supply bench ``benches/supply.py``: bias, vint_buf, cp_prop with its own Rp ∥ Cp, cp_int
+       and cint locked between pulses (no source on vint or vp), pll_osc on the extracted core,
+       10 mV at 10 MHz on vdd through 0.5 Ω, vint for 800 MHz in band 0 found by its own runs;
+       the TIE (least-squares line removed) in ``benches/supplymeas.py``,
+       ``tests/test_supplymeas.py``
      - rows supply_jitter, supply_jitter_cold (supply bench)
-     - supply bench not built yet (later work): pending
+     - supply bench built; ``signoff sim signoff/pll.toml supply`` at each row's corner,
+       2026-12-22 22:16Z, extracted core, each run at 799.4 … 800.6 MHz from its own search
+       (its second pair of runs at the ripple run's step): tt 13.24 ps, ss 125 °C 15.45 ps,
+       ff −40 °C 27.28 ps (met); ss −40 °C 50.55 ps against 50 (the 10 MHz tone 21.37 ps peak,
+       107.5 MHz/V of vdd against the budget's 60; vring 0.87 mV against 0.6; a steady
+       frequency ramp of the open loop 9.42 ps of it): supply_jitter_cold not met, through
+       vreg's rejection at ss −40 °C; pending, no mend tried yet
+       (docs/failures/supply-ripple-cold.md). The tt and ff runs printed no figure under the
+       bench's first settling rule (a parabola over 10 ps refused: 11.3 and 10.9 ps of steady
+       ramp); their figures are the same runs' waveforms measured with the present rule
    * - R5 wake: load step, unparked PFD, unpinned first divider edge
      - vreg dummy load (ring_on); pfd_rst through standby; the divider's first edge N clock
        cycles after div_rst_b; ``rtl/seq.sv`` wake order (ring on, vreg wait register,

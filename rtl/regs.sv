@@ -20,7 +20,8 @@
 //  0x7   STATE     r       3:0 seq state (rtl/seq.sv)
 //  0x8   DCT       rw      7:0 target calibration count difference (reset 40, fc 1.24 MHz)
 //  0x9   VREGWAIT  rw      7:0 reference cycles for vring to settle after the ring starts
-//                          (reset 10 = 200 ns, the regulator's settling budget at wake)
+//                          (reset 10: the wake waits VREGWAIT + 1 = 11 cycles, 220 ns, for
+//                          the regulator's 200 ns settling budget)
 //  0xA   DC        r       7:0 last calibration count difference, low byte (signed 13 bits)
 //  0xB   DCHI      r       4:0 its high bits
 `default_nettype none

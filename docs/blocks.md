@@ -53,7 +53,8 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 - `ring_vco en`: 0 stops the ring (the enable that parks it in standby).
 - `vreg ring_on`: 0 switches the dummy load on (the ring is stopped), break before make.
 - `divider n4 … n0`: N in binary, 8 … 16; `rst_b` low holds it; the first `div` rising edge
-  comes N `clk` cycles after `rst_b` rises. `clk` is lo_i_p through a kit buffer.
+  comes N `clk` cycles after `rst_b` rises. `clk` is lo_i_p through a kit buffer; lo_q_p,
+  lo_i_n and lo_q_n each drive an equal dummy kit buffer, so the four outputs see one load.
 - `pfd_rst` high holds the PFD in reset (no up, no dn). `wide` rises when up or dn lasts over
   about 1.5 ns and is held until ref falls.
 - `cp_prop t3 … t0`: trim code k = 0 … 15; Ip = (3 + k) × unit, unit ≈ 10.8 µA (code 3 ≈ 64 µA
@@ -84,7 +85,7 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 
 `pll_ctrl` (top) with `regs`, `seq`, `band_search`, `gain_trim`, `lock_det`, `freq_count`, one
 module a file; its register map is the header of `rtl/regs.sv` (addresses 0x0 … 0xB: CTRL,
-NDIV, BAND, TRIM, LOCKWIN, STATUS, CAUSE, STATE, DCT, VREGWAIT, DC). Its outputs drive
+NDIV, BAND, TRIM, LOCKWIN, STATUS, CAUSE, STATE, DCT, VREGWAIT, DC, DCHI). Its outputs drive
 pll_core's pins of the same names; `div` and `wide` come back from the loop.
 - Sequence: off → bias → vreg → ring → band search (vint preset to vmid, 512-cycle counts) →
   the loop closed at the nominal code 3 until lock → the gain trim at the lock point (hold = 1,

@@ -1,0 +1,47 @@
+# Supply ripple at ss −40 °C: the ring's TIE reaches the 50 ps limit through vring
+
+**Seen:** the supply bench (`benches/supply.py`, 10 mV peak at 10 MHz on vdd through 0.5 Ω,
+the loop side locked between pulses with no source on vint or vp, pll_osc on the extracted
+ring core, band 0 at 800 MHz), 2026-12-22:
+
+| run | lock point | TIE pk-pk | 10 MHz tone | drift part | vring | vp | vint |
+|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/pll.toml supply --corner ss --at temp=125` | vint 1.207 V, 802.3 MHz | 15.4 ps | 4.6 ps peak (23 MHz/V) | 8.8 ps | 0.29 mV | 0.35 mV | 0.017 mV |
+| `signoff sim signoff/pll.toml supply --corner ss --at temp=-40` | vint 1.174 V, 802.3 MHz | 50.1 ps | 21.3 ps peak (107 MHz/V) | 9.1 ps | 0.87 mV | 0.26 mV | 0.015 mV |
+
+(ripple as the 10 MHz component's peak over the window 250 … 650 ns; MHz/V is the tone as a
+frequency modulation per volt of vdd's own 10 MHz component, the budget's Ks of 60 MHz/V.)
+Both runs printed no figure when they ran: their ripple runs came out at 802.3 MHz, outside the
+bench's tolerance of then (2 MHz; the search reads at 25 ps steps, the ripple run at 6.25 ps).
+The figures above are the same runs' waveforms measured again with the bench's present
+measurement (tolerance 5 MHz), not a new simulation.
+
+**Cause (as far as read):** at ss −40 °C vring carries 0.87 mV of the 10 mV (vreg's budget
+0.6 mV; benches/blocks/vreg_psr.sp read 0.81 mV there, pending budget_vreg_ripple_cold), three
+times its ripple at ss 125 °C, and the tone per volt of vdd is 4.6 times larger. vp carries
+0.26 … 0.35 mV and vint 0.015 mV at both corners, so the vp and vint paths change little
+between the two; the difference follows vring. The split between vring and the ring's and
+buffers' own vdd paths was not measured (no run with vring or vp held).
+
+**Drift:** the per-ripple-period mean frequency rises by about 0.1 MHz over the window at both
+corners (a parabola of about 9 ps in the TIE). vint rises by 47 … 64 µV over the 400 ns (the
+parked pumps' offset current integrating on Cint with the loop open; the loop would take it out
+at every reference edge), worth about 40 … 50 kHz at Kvi 0.8 … 0.9 GHz/V; the rest, as in a run
+without ripple at tt (build/supply/diag, a frequency creep of 0.02 MHz per 100 ns with vint, vp,
+vring and vret steady), is not identified. The bench keeps that part in its figure and refuses
+the figure where it exceeds 10 ps; the ripple's own TIE lies within the figure ± that part, so
+at ss −40 °C it lies between 41 and 59 ps.
+
+**Fix:** not made. The regulator's rejection at ss −40 °C is the path to mend (vreg's supply
+feed-forward alone could not reach 0.6 mV at every corner, benches/blocks/vreg_psr.sp's
+trials); the row supply_jitter_cold stays unmet until then.
+
+**Runs again (22:16Z, the search's second pair at the ripple run's step, so each run lands
+within 0.6 MHz):** `signoff sim signoff/pll.toml supply` at tt 27 C, ss 125 C, ff −40 C and ss
+−40 C. ss −40 C: 800.57 MHz, **50.55 ps** (tone 21.37 ps peak, 107.5 MHz/V; parabolic part
+9.42 ps; vring 0.87 mV); ss 125 C 15.45 ps. The tt and ff runs were refused by the settling
+rule of then (a parabola over 10 ps: 11.33 and 10.86 ps), though their ripple periods' mean
+frequencies rise by equal steps (799.363, 799.420, 799.464, 799.505 MHz at tt): the open loop's
+steady integration, not a start. The rule now refuses only a start still dying away
+(benches/supplymeas.py start_decaying); the same waveforms then give tt 13.24 ps and ff −40 C
+27.28 ps (tone 8.47 ps peak, 42.6 MHz/V). Attempts on the cold row: none yet.

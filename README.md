@@ -53,9 +53,9 @@ that suited vp at vmid: the integral path's gain is now Kvi + Kvp).
 
 ## Results
 
-From the clean-clone CI run of commit 7bc2c25 (2026-12-22 17:24Z, 8 cores, empty HOME, 40 min
-52 s, exit 0): `pll.toml` SIGNOFF OPEN (26 of 32 spec items met; the 6 that fail are the
-benches not built yet, all on `signoff/pending`), both faults caught; `ring_core.toml` SIGNOFF
+From the clean-clone CI run of commit 6d2223e (2026-12-22 22:56Z, 8 cores, empty HOME, 72 min
+55 s, exit 0): `pll.toml` SIGNOFF OPEN (31 of 32 spec items met; supply_jitter_cold, the one
+that fails, is on `signoff/pending`), all three of its faults caught; `ring_core.toml` SIGNOFF
 PASS. Each figure names its source: **extracted** (transistors, with the ring core simulated
 from its drawn layout's extraction and every other block from its schematic), or **model**
 (the edge-by-edge loop model in `model/`, fitted at that corner to the model bench's own
@@ -71,25 +71,30 @@ ss −40 °C and the `_hot` rows and wake at ff 125 °C. **Bold**: missed, liste
 | vco_high_end (MHz) | ≥ 800 | 1095.1 | 876.8 | 1402.0 | extracted (vco: band 0 at 1.30 V) |
 | vco_high_end_cold (MHz) | ≥ 800 | | 888.2 (−40 °C) | | extracted (vco) |
 | band_overlap (%) | ≥ 15 | 97.3 | 97.1 | 97.4 | extracted (vco) |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.80 | 1.83 | 1.77 | model (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.25 | 2.04 | 2.18 | model (model) |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.80 | 1.83 | 1.75 | model (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.25 | 2.04 | 2.16 | model (model) |
 | phase_margin (°) | ≥ 55 | 65.9 | 63.3 | 60.4 | model (model) |
 | bandwidth_low_cold, _high_cold (MHz), phase_margin_cold (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | 1.92, 2.27, 63.6 (−40 °C) | | model (model) |
-| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.78, 2.29, 62.2 (125 °C) | model (model) |
-| wake (µs) | ≤ 3 | | | 1.70 (125 °C) ¹ | model with the hold and wake benches (model) |
+| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.80, 2.05, 59.8 (125 °C) | model (model) |
+| wake (µs) | ≤ 3 | | | 1.68 (125 °C) | model with the hold and wake benches (model) |
 | jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 9.76 ² | | | model estimate from .noise and the ISF (model) |
 | jitter_stretch (ps, stretch) | ≤ 9 | **9.76** ² | | | as jitter |
 | lock_typical, lock_corners (cycles) | ≥ 32 | 140 | 135 | 144 | extracted + behavioural oscillator, settle_<c> (loop) |
 | lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | extracted, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 82.0 | 67.8 | 99.9 | extracted, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −81.5 | −59.4 | −57.0 | extracted, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 24.0 | 47.4 | 1.3 | extracted + behavioural oscillator, settle_<c> (loop) |
-| power (mW) | ≤ 14 | 5.89 | | | extracted, step_tt (loop) |
-| model_agreement (%) | ≤ 20 | 4.4 | 13.4 | 2.8 | model against step_<c>, on the loop bench's own block runs (loop) |
+| lock_correction (%) | ≥ 10 | 76.1 | 68.8 | 101.8 | extracted, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −68.6 | −59.7 | −54.5 | extracted, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 24.1 | 47.4 | 1.3 | extracted + behavioural oscillator, settle_<c> (loop) |
+| power (mW) | ≤ 14 | 5.98 | | | extracted, step_tt (loop) |
+| model_agreement (%) | ≤ 20 | 3.0 | 13.9 | 5.0 | model against step_<c>, on the loop bench's own block runs (loop) |
+| supply_jitter (ps pk-pk) | ≤ 50 | 13.24 | 15.45 | 27.28 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω) |
+| supply_jitter_cold (ps pk-pk) | ≤ 50 | | **50.55** (−40 °C) | | extracted (supply) |
+| static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 27.1 (0.7 … 27.1) | | | schematic (pump) |
+| quadrature (°, stretch, 10 samples) | ≤ 2 | **9.07** (0.87 … 9.07) | | | extracted (quad) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model, 12 cases with the reset test (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
-| supply_jitter(_cold), static_phase_error_mismatch, flow_routed, flow_setup, flow_hold; quadrature (stretch) | | not built | | | `signoff/pending` |
+| flow_routed (violations) | ≤ 0 | 0 | | | routed logic (flow) |
+| flow_setup, flow_hold (ns) | ≥ 0 | 1.655, 0.157 | | | routed logic, worst of ss −40 °C 1.60 V and ff 1.95 V with a 5 % derate (flow) |
 
 Where the figures come from:
 - **vco rows**: vp rests on vint through vint_buf in the deck, as in the loop; band ends at
@@ -101,7 +106,7 @@ Where the figures come from:
 - **model rows**: every channel N = 8 … 16 at the band the logic's band search keeps, after
   the logic's trim: no trim saturated at any corner, and over every band that reaches a
   channel with the band search's margin none misses the aim of 1.5 … 2.5 MHz and 55°
-  (`aim_misses` 0; every band and channel: 1.68 … 2.31 MHz, least margin 59.9° at ff 125 °C).
+  (`aim_misses` 0 at every corner).
   cp_int's Ii is 2.4 µA, set from the model's least margin after trim (`analog/cp_int.spice`).
   ¹ ff 125 °C: droop +4.41 mV/ms, droop over 1 ms plus start error 4.56 mV against 8 mV
   (hold_ff125, wake_ff125). ² 9.76 ps rms: ring 6.21, vreg 5.70, bias 4.24 (through vref_reg
@@ -110,13 +115,13 @@ Where the figures come from:
   is missed (9.10 ps with vp at vmid in the CI run of dadd327).
 - **loop rows** (the specification's two-run form; `benches/loop.py`): every settling run
   settled in its first 150 cycles (last-16-cycle means moved 0.5, 1.7 and 0.7 ps); every step
-  run started in lock, its first error against the settled offset: tt −32 against −24 ps, ss
-  −47 against −47 ps, ff −7 against 1 ps (band 1); over their 16 steady cycles the errors stay
-  within 11, 24 and 24 ps of those offsets. power is judged at tt alone (5.76 mW at ss, 6.42 mW
-  at ff). At tt the two drift runs read a secant of the wrong sign (802.95 MHz at 1.0175 V,
-  801.35 MHz at 1.0195 V), so the preset took the characterisation's Kvi: the band bank's
-  floating off plates (`docs/failures/cap-bank-off-plates.md`, pending). Read from the bench's
-  notes of each run (phase error by reference cycle); the waveforms were not plotted.
+  run started in lock, its first error against the settled offset: tt −24 against −24 ps, ss
+  −48 against −47 ps, ff −20 against 1 ps (band 1); each preset took its drift runs' own
+  secant. power is judged at tt alone (5.82 mW at ss, 6.50 mW at ff; with the three matched
+  dummy buffers). The band bank's floating off plates can still turn a drift secant's sign
+  (it did at tt in the CI run of 7bc2c25; `docs/failures/cap-bank-off-plates.md`, pending).
+  Read from the bench's notes of each run (phase error by reference cycle); the waveforms
+  were not plotted.
 - **logic rows**: `tb/run_logic.py`, 12 cases (one of them the reset test in Icarus): cold
   start at N = 8, 12, 16 on the tt, ss and ff parameter sets, channel change, 1 ms standby and
   wake, N = 7 and 17 refused, dead and 3 × divider, no band, div edges within ±100 ps, `wide`
@@ -125,17 +130,18 @@ Where the figures come from:
   three failed recalibrations. Its parameter sets (`tb/params/`) are made from typed-in figures
   of earlier runs (`tb/gen_params.py`), not from this run's fits.
 
-**Full transistor lock at tt** (`make lock`, 2026-12-22 17:45Z, the loop bench of this
-session with vp on vint; `docs/runs/lock_tt.txt`, ring core extracted): preset from the
-characterisation (the drift runs' secant fell back, as above), first error 1191 ps, falling
-smoothly through zero at cycle 16 to about −125 ps and back towards −90 ps: the last **41** of
-50 cycles count as locked (32 needed); count error 0, correction 77.5 %, spur −57.0 dBc,
-power 5.89 mW. The 50 cycles end before the integral path settles (its last-16-cycle mean still
-moving 13.6 ps), so no static phase error is printed from it. 22 min 53 s wall (17.8
-CPU-minutes for the full run), beside the CI run above, so under the 30 minutes a corner at
-which the specification lets the full run replace the two-run form at tt; CI keeps the two-run
-form, which also gives the settled static phase error and the model comparison, and the full
-form was not run at ss or ff.
+**Full transistor lock at tt** (`make lock MOST=150`, 2026-12-22 22:54Z; `docs/runs/lock_tt.txt`,
+ring core extracted): preset from the closed loop's own drift (the drift runs' secant, Kvi
+1169 MHz/V), first error 1209 ps, through zero at cycle 18 to about −130 ps and back to a
+settled −31 ps: settled in 150 cycles (last-16-cycle mean moved 0.4 ps), **140** of 150 cycles
+locked (32 needed), count error 0, correction 73.7 %, spur −68.8 dBc, static phase error
+31.1 ps, power 5.98 mW. 60 min 51 s wall (55.3 CPU-minutes for the full run), beside other
+runs: over the 30 minutes a corner at which the specification lets the full run replace the
+two-run form, so CI keeps the two-run form at every corner (the full form was not run at ss or
+ff; their loop benches' transistor runs took 21.0 and 29.4 CPU-minutes against tt's 23.5 in
+the CI run of ee86447, so the full form would take about as long there). An earlier run halted every 10 cycles for its
+progress report, and each halt kicked the loop by about 14 ps, so it could not settle; runs now
+halt every 50 cycles (`docs/failures/full-run-halt-kicks.md`).
 
 **Logic**: pll_ctrl synthesises to sky130_fd_sc_hd in Yosys with no latch: 2680 cells,
 23 927 µm² (typical Liberty; `make synth`). Two planted faults in `signoff/pll.toml`, both
@@ -146,43 +152,27 @@ within the wake row's 20 µs window).
 
 ## CI time
 
-The clean-clone CI run of commit ee86447 (2026-12-22 18:25Z, 8 cores, empty HOME, nothing else
-running; the same circuits and benches as 7bc2c25, whose figures it printed again unchanged,
-docs and the pending list aside) took **25 min 50 s**, within the 60 minutes aimed at (45 in
-the plan), exit 0: SIGNOFF OPEN for `pll.toml` (26 of 32, the same six open items), both
-faults caught, SIGNOFF PASS for `ring_core.toml`, 361 tests passed. Its ngspice runs took 177.5
-CPU-minutes (`tools/ci_times.py`, which samples every ngspice run while CI runs: "from" is the
-bench's first run's start after the sign-off began, "span" its first start to its last end, in
-minutes; the project's own tests' few ngspice runs are left out here):
-
-| bench | corner | from (min) | span (min) | CPU (min) |
-|---|---|---|---|---|
-| loop | tt | 0.0 | 16.5 | 23.5 |
-| loop | ss | 0.0 | 14.8 | 21.0 |
-| loop | ff | 0.0 | 20.5 | 29.4 |
-| model | tt | 0.0 | 17.8 | 17.2 |
-| model | ss | 0.0 | 17.1 | 9.7 |
-| model | ff | 0.0 | 21.2 | 21.0 |
-| model | ss_temp_-40 | 0.0 | 23.3 | 22.5 |
-| model | ff_temp_125 | 0.0 | 16.7 | 9.2 |
-| core (copy) | tt, ss, ff | 0.8 | 0.5 | 0.6 |
-| vco | tt, ss, ff, ss_temp_-40 | 14.9 | 8.0 | 14.9 |
-| model (copy, the wake fault) | ff_temp_125 | 23.4 | 2.2 | 8.8 |
-| all | | 0.0 | 25.5 | 177.5 |
-
-The run of 7bc2c25 before it (17:24Z) took 40 min 52 s with `make lock` and development decks
-(about 175 CPU-minutes) beside it. The same benches took 447 CPU-minutes in the CI run of
-dadd327 (vp at vmid, grid from 0.5 V); machines' speeds differ between sessions, so that
-comparison is loose. `ci_time` has left `signoff/pending`; `docs/failures/ci-time.md` keeps
-what was tried before.
+The clean-clone CI run of commit 6d2223e (2026-12-22 22:56Z, 8 cores, empty HOME, with
+nothing else running) took **72 min 55 s**, exit 0, against the plan's aim of 45 minutes (60 at
+most): not met. Its ngspice runs took 430 CPU-minutes (`tools/ci_times.py`; 177.5 in the run
+of ee86447 before the supply, pump and quad benches and the flow). Sign-off starts eight bench
+runs at a time in the order of the locked rows, so the supply bench's four corners start when
+the loop and model benches leave cores free (21 minutes in) and take 34 … 39 minutes each
+under that load (a search of four runs, then the ripple run of 104 000 steps); the pump
+fault's eight samples run last (62 … 73 minutes). The longest single runs: the model bench at
+ss −40 °C and ff (42 and 41 minutes wall), the loop bench at ff (27 minutes), the supply bench
+(39 minutes a corner). `docs/failures/ci-time.md` keeps what was tried before; shortening the
+supply bench's ripple run (its 250 ns of start before the window are at the window's step) is
+the next thing to try.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 
 - `make lock`: the main job. The whole loop on transistors at typical, preset from the closed
   loop's own drift and started over 1 ns out of lock (`benches/loop.py --form full`, on the
-  extracted core, about an hour on one thread); it prints each reference cycle's phase error
-  every five cycles with the time elapsed, then its figures, and records them with the run time
-  in `docs/runs/lock_tt.txt`.
+  extracted core), run until settled (150, 300 or 450 cycles; `make lock MOST=150` ends it at
+  150: about an hour on one thread); it prints each reference cycle's phase error every 50
+  cycles with the time elapsed, then its figures, and records them with the run time in
+  `docs/runs/lock_tt.txt`.
 - `make test`: what CI runs (`.ci/run`): set-up (Debian and Python packages), the ring core's
   layout from its scripts, `signoff run` on every configuration in `signoff/` (`pll.toml`: the
   IP's rows and two faults; `ring_core.toml`: the drawn core's DRC, LVS, core_fmax and layout

@@ -15,12 +15,14 @@ on. Every figure names its run and its source:
   from the extraction of its drawn layout and every other block from its schematic. Every
   transistor bench of the sign-off simulates the extracted core.
 
-Unless a line says otherwise, figures come from the clean-clone CI run of commit 7bc2c25
-(2026-12-22 17:24Z, `make test`, exit 0: SIGNOFF OPEN for `signoff/pll.toml`, with every failed
-row on `signoff/pending`; SIGNOFF PASS for `signoff/ring_core.toml`). The CI run of ee86447
-(18:25Z) ran the same circuits and benches and printed the same figures. Figures marked
-The rows whose benches came after that run (supply, pump, quad, flow) give the figures of their
-`signoff sim` runs of 2026-12-22, named in each line.
+Unless a line says otherwise, figures come from the clean-clone CI run of commit 6d2223e
+(2026-12-22 22:56Z, `make test`, 8 cores, empty HOME, exit 0: SIGNOFF OPEN for
+`signoff/pll.toml`, 31 of 32 rows met, the one missed (supply_jitter_cold) on
+`signoff/pending`, all three faults caught; SIGNOFF PASS for `signoff/ring_core.toml`). The
+supply, pump, quad and flow figures of that run are those of the `signoff sim` runs named in
+their lines (the same decks gave the same figures). Lines that name the CI run of 7bc2c25
+(2026-12-22 17:24Z) give that run's figures where the later run printed no table of them
+(the jitter by source, the logic bench's lock times).
 
 Corners are those of the locked limits file `signoff/pll.limits.toml`:
 
@@ -259,14 +261,14 @@ vint_buf off; the off-state current has not been simulated as a whole either.
 
 | figure | value | run, source |
 |---|---|---|
-| wake row: from the wake request to the end of 32 cycles in a row within 300 ps, after 1 ms of standby, ff 125 °C | **1.70 µs** (limit 3) | model bench at ff 125 °C, CI run of 7bc2c25; model with droop from the hold bench |
+| wake row: from the wake request to the end of 32 cycles in a row within 300 ps, after 1 ms of standby, ff 125 °C | **1.68 µs** (limit 3) | model bench at ff 125 °C, CI run of 7bc2c25; model with droop from the hold bench |
 | the same at tt (every channel, 0.66 … 0.80 µs) | 0.80 µs | model bench at tt, the same run (no row judges it) |
 | lock flag after 1 ms standby, logic bench | 80 cycles (1.60 µs) on the tt set, 81 cycles on the ff set | logic bench, the same run (model) |
 
 ## 5. Electrical characteristics
 
 The output is at 800 MHz (N = 16) unless a row says otherwise. "Bench" is the sign-off bench of
-`signoff/pll.toml`, and the run is the clean-clone CI run of 7bc2c25 unless named. In the
+`signoff/pll.toml`, and the run is the clean-clone CI run of 6d2223e unless named. In the
 loop rows, "settling run" is the specification's two-run form: the loop side on transistors
 from schematic and the oscillator side behavioural, fitted to that run's own characterisation on
 the extracted core, run until settled. "Step run" is the whole loop on transistors (extracted
@@ -280,19 +282,19 @@ core), started in lock, with 16 steady cycles, then a 1 ns step and 10 cycles.
 | vco_high_end (MHz): fastest band at vint 1.30 V | ≥ 800 | 1095.1 | 876.8 | 1402.0 | | | extracted core | vco |
 | vco_high_end_cold (MHz) | ≥ 800 | | | | 888.2 | | extracted core | vco |
 | band_overlap (%, of the narrower band's span) | ≥ 15 | 97.3 | 97.1 | 97.4 | | | extracted core | vco |
-| bandwidth_low, bandwidth_low_cold, bandwidth_low_hot (MHz, least −3 dB over every band and channel after trim) | ≥ 1.5 | 1.80 | 1.83 | 1.77 | 1.92 | 1.78 | model | model |
-| bandwidth_high, _cold, _hot (MHz, greatest) | ≤ 2.5 | 2.25 | 2.04 | 2.18 | 2.27 | 2.29 | model | model |
-| phase_margin, _cold, _hot (°, least, with the sampling delay) | ≥ 55 | 65.9 | 63.3 | 60.4 | 63.6 | 62.2 | model | model |
-| wake (µs) | ≤ 3 | | | | | 1.70 | model, droop from the hold bench | model |
+| bandwidth_low, bandwidth_low_cold, bandwidth_low_hot (MHz, least −3 dB over every band and channel after trim) | ≥ 1.5 | 1.80 | 1.83 | 1.75 | 1.92 | 1.80 | model | model |
+| bandwidth_high, _cold, _hot (MHz, greatest) | ≤ 2.5 | 2.25 | 2.04 | 2.16 | 2.27 | 2.05 | model | model |
+| phase_margin, _cold, _hot (°, least, with the sampling delay) | ≥ 55 | 65.9 | 63.3 | 60.4 | 63.6 | 59.8 | model | model |
+| wake (µs) | ≤ 3 | | | | | 1.68 | model, droop from the hold bench | model |
 | jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 9.76 | | | | | model estimate from .noise and the impulse sensitivity function | model (jitter estimate) |
 | jitter_stretch (ps rms, stretch) | ≤ 9 | **9.76, not met** | | | | | as jitter | model |
 | lock_typical, lock_corners (cycles within ±300 ps at the end of the run) | ≥ 32 | 140 | 135 | 144 | | | settling run | loop (settle_<c>) |
 | lock_count (cycles off N in one reference cycle, in lock) | ≤ 0 | 0 | 0 | 0 | | | extracted core | loop (step_<c>) |
-| lock_correction (% of the step removed in 10 cycles) | ≥ 10 | 82.0 | 67.8 | 99.9 | | | extracted core | loop (step_<c>) |
-| ref_spur (dBc) | ≤ −33 | −81.5 | −59.4 | −57.0 | | | extracted core | loop (step_<c>) |
-| static_phase_error (ps, no trim) | ≤ 150 | 24.0 | 47.4 | 1.3 | | | settling run | loop (settle_<c>) |
-| power (mW, in lock, 20 fF on each output) | ≤ 14 | 5.89 | (5.76, not judged) | (6.42, not judged) | | | extracted core | loop (step_tt) |
-| model_agreement (% rms, phase-step response) | ≤ 20 | 4.4 | 13.4 | 2.8 | | | model against the step run | loop |
+| lock_correction (% of the step removed in 10 cycles) | ≥ 10 | 76.1 | 68.8 | 101.8 | | | extracted core | loop (step_<c>) |
+| ref_spur (dBc) | ≤ −33 | −68.6 | −59.7 | −54.5 | | | extracted core | loop (step_<c>) |
+| static_phase_error (ps, no trim) | ≤ 150 | 24.1 | 47.4 | 1.3 | | | settling run | loop (settle_<c>) |
+| power (mW, in lock, 20 fF on each output) | ≤ 14 | 5.98 | (5.82, not judged) | (6.50, not judged) | | | extracted core | loop (step_tt) |
+| model_agreement (% rms, phase-step response) | ≤ 20 | 3.0 | 13.9 | 5.0 | | | model against the step run | loop |
 | supply_jitter (ps pk-pk, 10 mV peak at 10 MHz on vdd) | ≤ 50 | 13.24 | 15.45 | 27.28 | | | extracted core | supply, `signoff sim` 2026-12-22 22:16Z |
 | supply_jitter_cold (ps pk-pk) | ≤ 50 | | | | **50.55, not met** | | extracted core | supply, the same runs |
 | static_phase_error_mismatch (ps, 8 mismatch samples) | ≤ 150 | 27.1 (worst; 0.7 … 27.1) | (1.0, no mismatch, not judged) | (14.9, no mismatch, not judged) | | | schematic | pump, `signoff sim` 2026-12-22 (8 samples at tt; ss and ff without samples) |
@@ -448,10 +450,12 @@ The shaded strip is 400 … 800 MHz.*
 
 ![lock transient](plots/lock_tt.png)
 
-*Lock transient at tt, N = 16 (`make lock`, 2026-12-22 17:45Z; extracted core, whole loop on
-transistors). The phase error starts at 1191 ps, falls through zero at cycle 16 to about
-−127 ps, and returns towards −90 ps. vint stays near 1.015 V; vp rides on it with the pumps'
-kicks. 41 of 50 cycles lie within ±300 ps, but the run had not settled in 50 cycles.*
+*Lock transient at tt, N = 16 (`make lock MOST=150`, 2026-12-22 22:54Z; extracted core,
+whole loop on transistors). The phase error starts at 1209 ps, falls through zero at cycle 18
+to about −130 ps and returns over the integral path's slow zero to a settled −31 ps by cycle
+120 (the small dips at cycles 52 and 102 are the run's halts to set the reference's next
+piece, `docs/failures/full-run-halt-kicks.md`). vint stays near 1.0185 V; vp rides on it with
+the pumps' kicks. 140 of 150 cycles lie within ±300 ps.*
 
 ![phase noise by source](plots/phase_noise_tt.png)
 

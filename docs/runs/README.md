@@ -1,8 +1,9 @@
 # Recorded runs
 
-- `lock_tt.txt`: the full transistor lock at tt (`make lock`), written by tools/record_lock.sh
-  with its run time: 2026-12-22 17:45Z, the loop bench with vp resting on vint (commit
-  7bc2c25's tree); `lock_tt_earlier.txt`: the first loop's record, kept for comparison.
+- `lock_tt.txt`: the full transistor lock at tt (`make lock MOST=150`), written by
+  tools/record_lock.sh with its run time: 2026-12-22 22:54Z, run until settled (it settled at
+  150 cycles), commit 05ddb1b's benches with the matched dummy buffers of c35c19f;
+  `lock_tt_earlier.txt`: the first loop's record, kept for comparison.
 - `params_tt.json`, `params_ss.json`, `params_ff.json`, `params_ff_temp_125.json`,
   `params_ss_temp_-40.json`: the loop parameters that the model bench fitted
   (benches/blockfit.py) on the drawn core (ring core extracted, every other block its

@@ -1483,13 +1483,12 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None, most=None):
                  f"pll_core's operating point in the closed runs' starting state gives their "
                  f"guesses (vmid {state['xpll.xloop.vmid']:.4f} V, vref_reg "
                  f"{state['xpll.vref_reg']:.4f} V, vring {state['xpll.xosc.vring']:.4f} V)")
-    run = full_form if form == "full" else two_run_form
     if on_closed is not None:
         on_closed(ch, ramp_state)
     if form == "full":
         print("\n".join(notes), flush=True)     # make lock: the notes so far, as it runs
     fig, src, more, step = (full_form(env, folder, ch, state, most) if form == "full"
-                            else run(env, folder, ch, state))
+                            else two_run_form(env, folder, ch, state))
     if form == "full":
         return fig, src, more, step
     return fig, src, notes + more, step

@@ -6,8 +6,9 @@
 *    Ip*Rp is vx times a resistor ratio when Rp is xhigh_po w = 0.69.
 *  loop B: vx onto a tap of a ladder (xhigh_po w = 0.69, ratio by length):
 *    vcal_hi 1.30 (buffered), vmid 0.90 (filtered at about 50 kHz, buffered), vcal_lo 0.75
-*    (buffered: the low end of vint's usable range), vref_reg 0.90 (filtered at about 0.5 MHz;
-*    vreg multiplies it by 1.61).
+*    (buffered: the low end of vint's usable range); vref_reg is fb2 = vx itself, 0.785 V, filtered
+*    at about 0.5 MHz (vreg multiplies it by 1.848; its error amplifier's PMOS pair needs the low
+*    input level for its tail's headroom at ss -40 C, analog/vreg.spice).
 * vcal_lo 0.752 / 0.761 / 0.755 / 0.757 / 0.764 V at tt / ss / ff / ss -40 C / ff 125 C
 * (bias_dc, development runs, schematic).
 * Budget: about 134 uA (0.24 mW) at tt (bias_dc). en = 0: 0.5 nA at tt, 20 nA at ss 125 C.
@@ -127,8 +128,11 @@ XMPBI ibi vgr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=8 ad=1.45 as=1.45 pd
 C2 ibp vss 30f $ wire load estimate (route to cp_prop)
 C3 ibi vss 30f $ wire load estimate (route to cp_int)
 
-* vref_reg = lm (0.90 V) filtered outside the loop; vreg divides vring by 0.90/1.45
-XRRF lm vref_reg vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 330 kohm: loads lm lightly
+* vref_reg = fb2 (vx, 0.785 V at tt) filtered outside the loop; vreg divides vring by 1.848. The
+* filter's branch on loop B's feedback node is 330 kohm against the node's own 31 kohm (an
+* estimate from the ladder; loop B's margin was not measured again with it). vref_reg within 1 %
+* 2.27 us after en at tt (bias_dc, development run, schematic)
+XRRF fb2 vref_reg vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 330 kohm: loads fb2 lightly (a gate behind it)
 XCRF vref_reg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: pole near 0.5 MHz
 C4 vref_reg vss 20f $ wire load estimate
 

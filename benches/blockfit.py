@@ -335,7 +335,7 @@ def bias_guess(inst: str = "xbias", sfx: str = "") -> dict[str, float]:
         if f"xpll.xloop.{k}" in RAMP_STATE:
             out[k + sfx] = RAMP_STATE[f"xpll.xloop.{k}"]
     # the ramp ends before vmid's and vref_reg's filters have charged: their design values
-    out.update({f"vmid{sfx}": 0.9, f"vref_reg{sfx}": 0.9})
+    out.update({f"vmid{sfx}": 0.9, f"vref_reg{sfx}": 0.785})
     return out
 
 
@@ -354,12 +354,12 @@ def vbuf_guess(inst: str = "xvbuf", vret: str = "vret",
 def osc_guess(prefix: str = "") -> dict[str, float]:
     """The regulator's nodes from the ramp, fb and vring at their running levels. The feedback
     divider's resistor bodies (xrfb, xrft) are left out: the ramp ends with them at its
-    unsettled 0.77 V against fb's 0.9 V, and with them the tuning run at tt, 1.2 V solved to fb
+    unsettled 0.77 V against fb's then 0.9 V, and with them the tuning run at tt, 1.2 V solved to fb
     at -158 V and vring at 2.74 V (tune_tt27_v1200 of a model bench run of 2026-12-22: no edge
     in its first window; without them vring 1.450 V)."""
     out = {k: v for k, v in from_ramp("xpll.xosc.xvreg.", prefix + "xvreg.").items()
            if not k.startswith((f"{prefix}xvreg.xrfb.", f"{prefix}xvreg.xrft."))}
-    out.update({f"{prefix}vring": 1.45, f"{prefix}xvreg.fb": 0.9})
+    out.update({f"{prefix}vring": 1.45, f"{prefix}xvreg.fb": 0.785})
     return out
 
 
@@ -369,7 +369,7 @@ def core_guess() -> dict[str, float]:
     for src in ("xpll.xloop.", "xpll.xosc.xvreg.", "xpll.vp", "xpll.vcopy", "xpll.vref_reg"):
         out.update({k: v for k, v in RAMP_STATE.items() if k.startswith(src)})
     out.pop("xpll.xloop.vcp", None)       # set by .ic
-    out.update({"xpll.xloop.vmid": 0.9, "xpll.vref_reg": 0.9, "xpll.xosc.vring": 1.45})
+    out.update({"xpll.xloop.vmid": 0.9, "xpll.vref_reg": 0.785, "xpll.xosc.vring": 1.45})
     return pfd_guess("xpll.xloop.") | out     # the ramp's PFD nodes where it has them
 
 

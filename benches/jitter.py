@@ -265,7 +265,7 @@ def surroundings(env: dict, vint: float, kicks: str = "",
     if BAND:
         body += ["Vhi s_hi 0 {vdd}", "xbhi s_hi 0 0 vddl vddl code_hi sky130_fd_sc_hd__buf_2"]
     body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
-    body += [f".nodeset v(vring)=1.45 v(xvreg.fb)=0.9 v(vmid)=0.9 v(vret)={vint:.6f}",
+    body += [f".nodeset v(vring)=1.45 v(xvreg.fb)=0.785 v(vmid)=0.9 v(vret)={vint:.6f}",
              ".ic " + " ".join(f"v({n})={lv}" for n, lv in zip(RING, START_LEVELS))]
     if kicks:
         body.append(kicks)
@@ -689,7 +689,7 @@ def ctl_noise_deck(env: dict, name: str, vint: float, lv: dict) -> str:
             "xvco vdd 0 vring code_hi vint vp code_lo code_lo code_lo " + " ".join(RING)
             + " vint vi vib vpi vpb ring_vco_probe"]
     body += [f"V{n} {n} 0 {lv[n]:.6f}" for n in RING]
-    body += [f".nodeset v(vring)=1.45 v(xvreg.fb)=0.9 v(vmid)=0.9 v(vret)={vint:.6f} "
+    body += [f".nodeset v(vring)=1.45 v(xvreg.fb)=0.785 v(vmid)=0.9 v(vret)={vint:.6f} "
              f"v(vp)={vint + DVP_REST:.6f}", ".control"]
     for node in ("vib", "vpb", "vring", "vp"):
         body += noise_commands(f"v({node})", "Vint", node)

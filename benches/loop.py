@@ -655,7 +655,7 @@ def char_deck(env: dict, name: str, segments: list[dict], t_seg: float, tmax: fl
     for k in range(3):
         body += [f"Vb{k} bs{k} 0 " + pwl(band_pts[k]), kit_buffer(f"bb{k}", f"bs{k}", f"b{k}")]
     t_stop = t0 + len(segments) * t_seg
-    sets = nodesets(state, "char") or {"vmid": 0.9, "vring": 1.45, "xvreg.fb": 0.9}
+    sets = nodesets(state, "char") or {"vmid": 0.9, "vring": 1.45, "xvreg.fb": 0.785}
     body += nodeset_lines(sets)
     body += [".options method=trap klu"]
     # the oscillator's output lands in <name>_osc.txt (segment_frequencies), vmid in

@@ -164,7 +164,7 @@ def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes:
             "Cdiv div 0 5f        $ the divider's next stage (the PFD's div input), estimate"]
     body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
     body += [f".ic v(vint)={vint:.6f} v(vcp)={vint:.6f}",
-             ".nodeset v(xosc.vring)=1.45 v(vref_reg)=0.9 v(vmid)=0.9",
+             ".nodeset v(xosc.vring)=1.45 v(vref_reg)=0.785 v(vmid)=0.9",
              ".options method=trap klu"]
     body += lb.control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.4g}",
                        " ".join(f"v({p})" for p in probes))

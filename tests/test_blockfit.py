@@ -754,4 +754,4 @@ def test_osc_guess_leaves_out_the_feedback_divider_bodies(monkeypatch):
         "xpll.xosc.xvreg.fb": 0.77, "xpll.xosc.xvreg.xrfb.t1": 0.77,
         "xpll.xosc.xvreg.xrft.t2": 0.77, "xpll.xosc.xvreg.g": 1.18})
     got = bf.osc_guess()
-    assert got == {"xvreg.g": 1.18, "xvreg.fb": 0.9, "vring": 1.45}
+    assert got == {"xvreg.g": 1.18, "xvreg.fb": 0.785, "vring": 1.45}

@@ -45,7 +45,7 @@ XB vdd hi lo vintb fob vcpb vpb vringb hold_copy
 XC vdd hi lo vintc foc vcpc vpc vringc hold_copy
 .ic v(vinta)=0.5 v(vintb)=0.9 v(vintc)=1.3
 * operating-point guesses (docs/failures/nonphysical-operating-points.md)
-.nodeset v(xa.vmid)=0.9 v(vringa)=1.45 v(xa.xvreg.fb)=0.9 v(xb.vmid)=0.9 v(vringb)=1.45 v(xb.xvreg.fb)=0.9 v(xc.vmid)=0.9 v(vringc)=1.45 v(xc.xvreg.fb)=0.9
+.nodeset v(xa.vmid)=0.9 v(vringa)=1.45 v(xa.xvreg.fb)=0.785 v(xb.vmid)=0.9 v(vringb)=1.45 v(xb.xvreg.fb)=0.785 v(xc.vmid)=0.9 v(vringc)=1.45 v(xc.xvreg.fb)=0.785
 .options method=trap
 .save v(vinta) v(vintb) v(vintc) v(foa) v(fob) v(foc) v(vcpa) v(vcpb) v(vcpc)
 .tran 20n 20u 0 50n

@@ -11,7 +11,7 @@ listed in `signoff/pll.toml`; parents (`ring_core`, `ring_vco`, `divider`, `pll_
 |---|---|---|---|
 | vdd | 1.8 V ± 5% | supply | all |
 | vring | ≈ 1.45 V (1.4 … 1.5) | vreg | ring_core, ctl_comp, buf_cml2cmos input stage |
-| vref_reg | sets vring | bias | vreg |
+| vref_reg | 0.785 V (the bias's vx, filtered); vring = 1.848 × vref_reg | bias | vreg |
 | vmid | 0.90 V, filtered below 100 kHz, buffered | bias | cint preset (the band search's level for vint) |
 | vcal_lo, vcal_hi | 0.75 V, 1.30 V: the ends of vint's usable range (vcal_lo 0.752 … 0.764 V over tt, ss, ff, ss −40 °C, ff 125 °C, at or above vlo so that the model's tuning table holds it: bias_dc, 2026-12-22, schematic) | bias | cint preset |
 | vint | vlo … 1.30 V usable, vlo = 0.75 V (cp_int clamps at the ends: dn off below vlo, set by the reference current, 0.744 … 0.753 V; up off above 10/13 vdd, 1.32 … 1.46 V; a slow vcp ramp with ibi from bias over the same five corners, development runs, schematic) | cp_int / cint | ring_vco (large TG) |

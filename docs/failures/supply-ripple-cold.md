@@ -32,7 +32,7 @@ vring and vret steady), is not identified. The bench keeps that part in its figu
 the figure where it exceeds 10 ps; the ripple's own TIE lies within the figure ± that part, so
 at ss −40 °C it lies between 41 and 59 ps.
 
-**Fix:** not made. The regulator's rejection at ss −40 °C is the path to mend (vreg's supply
+**Fix, first read:** The regulator's rejection at ss −40 °C is the path to mend (vreg's supply
 feed-forward alone could not reach 0.6 mV at every corner, benches/blocks/vreg_psr.sp's
 trials); the row supply_jitter_cold stays unmet until then.
 
@@ -45,3 +45,37 @@ frequencies rise by equal steps (799.363, 799.420, 799.464, 799.505 MHz at tt): 
 steady integration, not a start. The rule now refuses only a start still dying away
 (benches/supplymeas.py start_decaying); the same waveforms then give tt 13.24 ps and ff −40 C
 27.28 ps (tone 8.47 ps peak, 42.6 MHz/V). Attempts on the cold row: none yet.
+
+**Fix (attempt 1, met):** the cause was the error amplifier's tail, not the pass device. At ss
+−40 °C and 1.71 V (operating point of benches/blocks/vreg_psr.sp's circuit, schematic) the PMOS lvt
+pair's threshold is 0.67 V and its gate-source 0.72 V, so with the inputs at 0.90 V its source sat
+1.62 V up and the tail XM5 had 79 mV across it against the 116 mV it needs to saturate; the tail
+gave 22 µA, the pair's gm fell to 177 µS and with it the loop gain at 10 MHz. Changed lines:
+- `analog/bias.spice`: XRRF takes vref_reg from the ladder's tap fb2 (vx, 0.785 V at tt) instead
+  of lm (0.90 V).
+- `analog/vreg.spice`: the divider XRFT / XRFB from 16.8 / 27 µm to 20.1 / 23.7 µm (vring =
+  1.848 × vref_reg, the same gain from vx; total length kept, so the divider's current stays);
+  the supply feed-forward XCF from 9.5 to 12 µm square.
+- nodesets of fb and vref_reg at 0.785 V in the benches that guide the operating point.
+
+With the inputs at 0.785 V the tail has 168 mV (30 µA, gm 226 µS) at ss −40 °C. vring's ripple for
+10 mV at 10 MHz (vreg_psr.sp, schematic, 2026-12-23), by XCF's side:
+
+| XCF (µm) | tt | ss 125 °C | ff −40 °C | ss −40 °C |
+|---|---|---|---|---|
+| 9.5 | 0.18 | 0.27 | 0.25 | 0.74 |
+| 11 | 0.31 | 0.25 | 0.37 | 0.60 |
+| 11.5 | 0.37 | 0.30 | 0.42 | 0.55 |
+| **12** | **0.44** | **0.37** | **0.47** | **0.50** |
+| 12.5 | 0.51 | 0.45 | 0.52 | 0.44 |
+| 14 | 0.75 | 0.76 | 0.70 | 0.34 |
+
+(mV peak; 12 µm also 0.31 mV at ff 1.71 V 125 °C and 0.29 mV at ss 125 °C with res/cap low.)
+The feed-forward under-cancels slow and cold and over-cancels at tt and fast; 12 µm makes the
+worst corner least. The supply bench (`signoff sim signoff/pll.toml supply`, 2026-12-23, ring
+core extracted): ss −40 °C **36.48 ps** (800.57 MHz; tone 14.91 ps peak, 75.0 MHz/V; vring 0.545
+mV; parabolic part 9.37 ps), tt 13.37 ps (tone 0.86 ps peak, 4.3 MHz/V: vring's over-cancelled
+0.44 mV nearly cancels the ring's and buffers' own paths there; parabolic part 11.50 ps). The
+regulation margin at ss −40 °C is unchanged (103 mV, vreg_step.sp): it is set by the native
+follower's gate-source and the gate driver's PMOS, not by the error amplifier
+(crossing_vreg_headroom_cold).

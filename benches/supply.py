@@ -31,11 +31,13 @@ Runs (each named in the output):
                    steps: lo_i_p's frequency over 50 ... 80 ns; a secant gives vint for
                    800 MHz;
   find_<c>_c, _d   the same at that vint -/+ FIND_DV, at the ripple run's 6.25 ps steps, read
-                   over 70 ... 110 ns: a local secant gives the lock point (each pair runs
+                   over 40 ... 60 ns: a local secant gives the lock point (each pair runs
                    side by side);
   supply_<c>       the ripple run at the lock point: lo_i_p's rising edges (vdd/2) over the
                    measurement window MEAS_FROM ... MEAS_TO (four ripple periods), the TIE with
-                   the least-squares line removed (benches/supplymeas.py), peak-to-peak.
+                   the least-squares line removed (benches/supplymeas.py), peak-to-peak, at
+                   6.25 ps largest steps throughout (the bench reads the largest step inside
+                   the window from the time vector and refuses the figure over 6.25 ps).
 The ring runs in band 0 at every corner: 800 MHz lies inside it at each (its lock point is the
 highest vint of the bands that reach 800 MHz, where vp's ripple through cp_prop is largest).
 Settled: the ring starts at 2 ns, the ripple is raised over 50 ... 150 ns and the window starts
@@ -86,17 +88,29 @@ TSTEP = 1.25e-9 / 200    # largest time step: 200 a cycle of 800 MHz
 FIND_V = (0.90, 1.20)    # first two vint points of the search (band 0 reaches 800 MHz between
                          # them at every corner: about 0.82 V at ff, 1.21 V at ss)
 FIND_DV = 0.010          # second pair: the first secant's vint -/+ this
-FIND_TO = (80e-9, 110e-9)    # search runs, first and second pair: length, and the window read
-FIND_FROM = (50e-9, 70e-9)   # for the frequency (the second pair's within about 0.3 MHz of the
-                             # settled ring: vp reaches vret with Rp Cp, 21 ns; the first pair
-                             # only centres the second)
+FIND_TO = (80e-9, 60e-9)     # search runs, first and second pair: length, and the window read
+FIND_FROM = (50e-9, 40e-9)   # for the frequency. The first pair only centres the second. The
+                             # second reads 1.05 ... 1.35 MHz under the settled ring, alike in
+                             # both runs of the pair (vp still rising to vret with Rp Cp, 21 ns),
+                             # so the ripple run lands 0.9 ... 1.8 MHz above 800 MHz, well within
+                             # F_TOL (tt and ss -40 C, 2026-12-23; the waveforms of the runs of
+                             # 2026-12-22 read over 40 ... 60 ns against 70 ... 110 ns). The
+                             # window of 70 ... 110 ns cost 110 ns at the fine step, this 60
 FIND_TMAX = (25e-12, TSTEP)  # search runs' largest time step: the first pair at 50 a cycle (as
                          # the loop bench's runs), the second at the ripple run's own step (at
                          # 25 ps the search and the ripple run read 2.3 ... 5.4 MHz apart, runs
                          # of 2026-12-22 at ss 125 C and tt)
 T_RIP0 = 50e-9           # the ripple's ramp starts ...
 T_RIP1 = T_RIP0 + 1 / F_RIP   # ... and reaches 10 mV one ripple period later
-MEAS_FROM = T_RIP1 + 100e-9   # the measurement window: four ripple periods
+MEAS_FROM = T_RIP1 + 100e-9   # the measurement window: four ripple periods. Not earlier: the
+                              # same waveforms (runs of 2026-12-22) read from 150 ns give tt
+                              # 16.6 ps against 13.2 (a larger parabola) and are refused at ss
+                              # 125 C (the start still dying away); a window moved by less than a
+                              # ripple period reads the tone at another phase (ff -40 C 23.6 ps
+                              # from 200 ns against 27.3). Nor coarser before it: a run with free
+                              # steps until 200 ns (nostepsizelimit, then 6.25 ps) read tt 10.96
+                              # ps against 13.24, its vint drifting half as fast over the window
+                              # (docs/failures/ci-time.md item 10)
 MEAS_TO = MEAS_FROM + 4 / F_RIP
 F_TOL = 5e6              # the ripple run's mean frequency within this of 800 MHz (0.6 %; the
                          # tone's TIE scales as 1/f0 and Kv moves by under 1 %)
@@ -220,6 +234,7 @@ def measure(data: dict, vdd: float, name: str) -> tuple[list[str], float | None,
     """The ripple run's figures: note lines, the TIE peak-to-peak of lo_i_p (s), and the
     reason why no figure stands (None where it does)."""
     t = data["time"]
+    step = sm.largest_step(t, MEAS_FROM, MEAS_TO)
     figs = {}
     for o in OUTPUTS:
         e = pm.crossings(t, data[o], vdd / 2, "rise")
@@ -235,7 +250,8 @@ def measure(data: dict, vdd: float, name: str) -> tuple[list[str], float | None,
     lines = [f"# {name}: vdd from {vdd} V + {V_RIP * 1e3:g} mV peak at {F_RIP / 1e6:g} MHz "
              f"through {R_SUPPLY} ohm (raised over {T_RIP0 * 1e9:.0f} ... {T_RIP1 * 1e9:.0f} ns); "
              f"window {MEAS_FROM * 1e9:.0f} ... {MEAS_TO * 1e9:.0f} ns, {e.size} rising edges of "
-             f"lo_i_p at vdd/2, largest step {TSTEP * 1e12:.3g} ps",
+             f"lo_i_p at vdd/2, largest step {step * 1e12:.4g} ps in the window (allowed "
+             f"{TSTEP * 1e12:.3g} ps)",
              f"# mean frequency (the line removed): {f_mean / 1e6:.3f} MHz; by ripple period: "
              + ", ".join(f"{f / 1e6:.3f}" for f in fwin) + " MHz"]
     for n, r in ripple.items():
@@ -260,7 +276,10 @@ def measure(data: dict, vdd: float, name: str) -> tuple[list[str], float | None,
             others.append(f"{o} not measured ({exc})")
     lines.append("# TIE pk-pk of the other outputs (ps): " + ", ".join(others))
     why = None
-    if abs(f_mean - FTARGET) > F_TOL:
+    if step > TSTEP * (1 + 1e-6):
+        why = (f"{name}: a step of {step * 1e12:.4g} ps inside the window, over "
+               f"{TSTEP * 1e12:.3g} ps: no figure")
+    elif abs(f_mean - FTARGET) > F_TOL:
         why = (f"{name} ran at {f_mean / 1e6:.3f} MHz, not within {F_TOL / 1e6:g} MHz of "
                "800 MHz: no figure")
     elif sm.start_decaying(fwin):

@@ -141,3 +141,18 @@ def start_decaying(fwin, floor: float = 20e3, ratio: float = 0.5) -> bool:
     steps = np.diff(f)
     first, last = abs(steps[0]), abs(steps[-1])
     return bool(first > floor and (last < ratio * first or np.sign(steps[-1]) != np.sign(steps[0])))
+
+
+def largest_step(t, t0: float, t1: float) -> float:
+    """The largest time step (s) of a run inside the window [t0, t1]: the largest spacing of
+    consecutive time points among the steps that reach into the window (the step that enters
+    it at t0 and the one that leaves it at t1 included). The run must span the window."""
+    t = _times(t, "time")
+    if not t0 < t1:
+        raise MeasureError(f"window {t0:.4g} .. {t1:.4g} s is empty")
+    if not (t[0] <= t0 and t1 <= t[-1]):
+        raise MeasureError(f"window {t0:.4g} .. {t1:.4g} s lies outside the run "
+                           f"({t[0]:.4g} .. {t[-1]:.4g} s)")
+    dt = np.diff(t)
+    into = (t[1:] > t0) & (t[:-1] < t1)
+    return float(np.max(dt[into]))

@@ -158,3 +158,31 @@ def test_start_decaying_refuses_short_or_garbled_input():
         sm.start_decaying([800e6, 801e6])
     with pytest.raises(pm.MeasureError):
         sm.start_decaying([800e6, float("nan"), 801e6])
+
+
+def test_largest_step_inside_the_window_known_answer():
+    # 25 ps steps up to 200 ns, 6.25 ps from there on: a window from 250 ns reads 6.25 ps
+    t = np.r_[np.arange(0, 200e-9, 25e-12), np.arange(200e-9, 660e-9, 6.25e-12)]
+    assert sm.largest_step(t, 250e-9, 650e-9) == pytest.approx(6.25e-12, rel=1e-6)
+    # a window that reaches back past the switch reads the coarse step (the step entering it)
+    assert sm.largest_step(t, 199.99e-9, 650e-9) == pytest.approx(25e-12, rel=1e-6)
+    # one long step inside the window is found, whether early or late in it
+    for k in (8000 + 8000 + 10, t.size - 2000):    # at 250 ns and at 647 ns
+        t2 = np.delete(t, [k, k + 1, k + 2])
+        assert sm.largest_step(t2, 250e-9, 650e-9) == pytest.approx(4 * 6.25e-12, rel=1e-6)
+    # the step that leaves the window at its end counts too
+    t3 = np.arange(0, 400e-9, 6.25e-12)
+    t3 = np.r_[t3, t3[-1] + 50e-12, 401e-9]
+    assert sm.largest_step(t3, 100e-9, 400e-9) == pytest.approx(50e-12, rel=1e-6)
+
+
+def test_largest_step_bad_window_or_time_fails():
+    t = np.arange(0, 100e-9, 6.25e-12)
+    with pytest.raises(pm.MeasureError, match="outside the run"):
+        sm.largest_step(t, 50e-9, 200e-9)
+    with pytest.raises(pm.MeasureError, match="empty"):
+        sm.largest_step(t, 60e-9, 50e-9)
+    with pytest.raises(pm.MeasureError, match="increasing"):
+        sm.largest_step(t[::-1], 10e-9, 50e-9)
+    with pytest.raises(pm.MeasureError, match="missing"):
+        sm.largest_step(None, 10e-9, 50e-9)

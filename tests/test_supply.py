@@ -1,0 +1,54 @@
+"""The supply bench (benches/supply.py): its decks' largest step, and the ripple run's figure
+refused where a step inside the window exceeds 6.25 ps (200 a cycle of 800 MHz)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import supply  # noqa: E402
+
+ENV = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "corner": "tt", "temp": 27}
+
+
+def control_of(text: str) -> list[str]:
+    lines = text.splitlines()
+    return lines[lines.index(".control"):]
+
+
+def test_every_run_has_a_fixed_largest_step_of_6_25_ps():
+    for ripple, t_stop, probes in [(True, supply.MEAS_TO + 2e-9, supply.PROBES),
+                                   (False, supply.FIND_TO[1], ["lo_i_p"])]:
+        c = control_of(supply.deck(ENV, "r", 1.0, ripple, t_stop, probes))
+        tran = next(ln for ln in c if ln.startswith("tran ")).split()
+        assert float(tran[-1]) == pytest.approx(6.25e-12) and float(tran[2]) == pytest.approx(t_stop)
+        assert "set nostepsizelimit" not in c
+
+
+def synthetic_run(step_at=None):
+    """A ripple run's probes over the window: four outputs at 800 MHz (edges every 1.25 ns),
+    vdd with 10 mV at 10 MHz, the other nodes still; 6.25 ps steps, or one step of 100 ps
+    at step_at."""
+    t = np.arange(200e-9, 660e-9, 6.25e-12)
+    if step_at is not None:
+        k = np.searchsorted(t, step_at)
+        t = np.delete(t, np.arange(k, k + 15))
+    data = {"time": t, "vdd": 1.8 + 0.01 * np.sin(2 * np.pi * 10e6 * t)}
+    for n, o in enumerate(supply.OUTPUTS):
+        data[o] = np.where(((t * 800e6) + n / 4) % 1.0 < 0.5, 1.8, 0.0)
+    for p in ("xosc.vring", "vint", "vp", "vret"):
+        data[p] = np.full_like(t, 1.0)
+    return data
+
+
+def test_measure_takes_a_clean_window_and_refuses_a_long_step_in_it():
+    lines, pp, why = supply.measure(synthetic_run(), 1.8, "supply_x")
+    assert why is None and pp < 1e-15
+    assert "largest step 6.25 ps in the window" in lines[0]
+    for at in (supply.MEAS_FROM + 1e-9, supply.MEAS_TO - 1e-9):
+        lines, _, why = supply.measure(synthetic_run(step_at=at), 1.8, "supply_x")
+        assert why is not None and "a step of 100 ps inside the window" in why
+        assert "largest step 100 ps in the window" in lines[0]

@@ -113,3 +113,62 @@ bench's tuning runs start at vint 0.75 V with vp on vint (the ring's slow low-vi
 0.5 and 0.7 V are gone from the grid). The clean-clone run of ee86447 (18:25Z, nothing else running, the same
 benches and figures) took 25 min 50 s and 177.5 CPU-minutes. `ci_time` has left
 `signoff/pending`.
+
+10. The supply bench (2026-12-23; 10 mV at 10 MHz through 0.5 Ω, four ripple periods at 6.25 ps,
+    the ripple run within F_TOL of 800 MHz, the settling rule and the deck's blocks unchanged).
+    Under CI load a corner cost: the first search pair 1.5 min, the second (6.25 ps, 110 ns)
+    6.5 min, the ripple run (6.25 ps, 652 ns, about 104 000 steps) 29.5 min.
+    - **Second search pair shortened (taken):** it reads 40 … 60 ns of a 60 ns run instead of
+      70 … 110 ns of 110 ns. Read again from the waveforms of the CI run of 2026-12-22 (find
+      runs c and d at every corner), 40 … 60 ns reads 1.05 … 1.35 MHz under 70 … 110 ns, the
+      two runs of a pair alike within 0.05 MHz, so the secant's slope holds and the lock point
+      moves by about +1 mV (the ripple run about 1.2 MHz higher; F_TOL is 5 MHz). 30 … 50 ns
+      was not taken (at ss 125 °C the frequency still turns there). tt 27 °C, `signoff sim
+      signoff/pll.toml supply --corner tt --out build/sf/tt -j 1` (01:43Z, other work on the
+      machine): find c, d 2.5 / 2.4 and 2.1 / 2.1 min wall / CPU (6.5 / 5.3 and 6.6 / 5.4 in the
+      CI run), lock point vint 1.0173 V (1.0162 V), local slope 1.235 GHz/V (1.233).
+    - **An earlier window (not taken):** a window that starts a whole ripple period earlier
+      keeps the tone's phase, but the start has not died away there. The same waveforms, with
+      the window 150 … 550 ns, give tt 16.61 ps (13.24 from 250 ns; parabolic part 13.99 against
+      11.33 ps), ss 125 °C refused by the settling rule (period steps 85, 42, 37 kHz), ff −40 °C
+      28.54 ps (27.27), ss −40 °C 50.97 ps (50.55). A window moved by less than a period reads
+      the tone at another phase: from 200 ns tt 16.21, ff −40 °C 23.57 ps. Moving the ripple's
+      start and the window 30 ns earlier together would keep the phase and add about 0.3 … 0.7
+      ps of parabola (windows from 220 ns: 11.88, 9.54, 11.28, 9.76 ps of parabola against 11.33,
+      8.87, 10.86, 9.42) for 30 of 652 ns; not run.
+    - **A coarser step before the window (tried, not taken):** ngspice-45 reads its largest step
+      again on `resume`: with no tmax on the tran line, `set nostepsizelimit` before it and
+      `unset nostepsizelimit` at a halt, the largest step goes from a fiftieth of the run to the
+      tran's step (a test deck, RC with a 100 MHz sine: 1.75 ns before the halt, 10 ps after).
+      A `tran` given at a halt starts a new run from the operating point instead. The ripple run
+      at tt with free steps until 200 ns and 6.25 ps from there on (same search, same run):
+      1 430 and 4 505 points over 0 … 50 and 50 … 200 ns (largest 926 ps, median 33 ps) against
+      8 018 and 24 000; 6.25 ps at most inside the window; 22.3 min wall against 29.6 in the CI
+      run. But the figure moved: 10.96 ps against 13.24 (tone 2.28 ps peak in both; parabolic
+      part 8.37 against 11.33 ps), the mean frequency 799.313 MHz where the lock point 1.1 mV
+      higher should have given about 800.8, and vint rose 34.9 µV over the window against
+      64.5 µV. Some slow state is left elsewhere by the coarse part (vp, vret, vring and vdd
+      agree within 0.15 mV with a run at 6.25 ps throughout: find run c at tt with free steps
+      until 30 ns, whose frequency then stood 5.9 MHz high and fell back with about 8 ns, 1.1 MHz
+      high still over 40 … 60 ns). The figure is not the same measurement, so the ripple run
+      keeps 6.25 ps throughout; the bench now reads the largest step inside the window from the
+      time vector, prints it and refuses a figure over 6.25 ps.
+    - **The bench as left (second pair shortened, 6.25 ps throughout), against the CI run of
+      2026-12-22 22:16Z:** ss −40 °C, `signoff sim signoff/pll.toml supply --corner ss --at
+      temp=-40 --out build/sf/ss40 -j 1` (02:37Z, about 12 ngspice runs of other work on the 8
+      cores): lock point 1.1734 V (1.1719), 801.755 MHz (800.572), ripple periods 801.700,
+      801.757, 801.778, 801.808 MHz (800.517, 800.557, 800.599, 800.629), **50.05 ps** (50.55;
+      tone 21.27 against 21.37 ps peak, parabolic part 8.95 against 9.42 ps); a, b 0.9 / 0.9 min,
+      c, d 2.1 / 2.1 and 1.9 / 1.9, ripple run 25.6 / 25.6, bench 28.7 min wall and 31.4
+      CPU-minutes (38.0 and 43.2 in the CI run). tt 27 °C: its ripple run at the lock point of
+      the search above (1.0173 V), made by the bench's own deck() and measure() and run alone
+      (build/sf/tt_final, 02:40Z, same load): 800.886 MHz (799.439), periods 800.823, 800.870,
+      800.907, 800.939 MHz, **11.42 ps** (13.24; tone 2.12 against 2.28 ps, parabolic part 9.36
+      against 11.33 ps, vint +57.8 against +64.5 µV over the window), 24.5 / 24.4 min. The tt
+      figure moves by 1.8 ps with the 1.45 MHz higher landing: most of it is the parabola of
+      the open loop's drift, which the figure keeps and which depends on the lock point (the
+      same bench landing at 794.63 MHz read 11.47 ps, build/supply of 2026-12-22). Neither
+      figure is the truer; the cold row's figure agrees within 0.5 ps. Saved a corner: about 4
+      minutes of wall and 7 CPU-minutes in the search (8 and 13.5 before, under CI load); the
+      ripple run, 80 % of the bench, is unchanged. Not run: ss 125 °C and ff −40 °C with this
+      bench.

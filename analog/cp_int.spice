@@ -132,6 +132,18 @@ XRLO1 vlo rlo1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ Rlo strip 1 of 4
 XRLO2 rlo1 rlo2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ strip 2
 XRLO3 rlo2 rlo3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ strip 3
 XRLO4 rlo3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ strip 4
+* junction clamps on the strip (off devices whose drain junctions hold each link node within
+* vss - 0.6 ... vdd + 0.6 V): an operating point of the supply bench at tt overflowed the kit's
+* xhigh_po model in XRLO2's body on its way ("1.36e190 out of range for ^", find_tt27_d of a
+* sign-off run of 2026-12-23), and a pump-bench mismatch sample did so before; in use the
+* junctions are reverse biased by 0.2 ... 1.6 V (about 1 fF and well under 1 pA each)
+XLCP0 vlo vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: vlo below vdd + 0.6 V
+XLCP1 rlo1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS on link 1
+XLCN1 rlo1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS on link 1
+XLCP2 rlo2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS on link 2
+XLCN2 rlo2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS on link 2
+XLCP3 rlo3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS on link 3
+XLCN3 rlo3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS on link 3
 Clrs lrs vss 2f $ wire load estimate
 Crlo rlo2 vss 10f $ wire load estimate (strip links)
 * filter on the levels (the comparators' kickback), 0.5 pF each

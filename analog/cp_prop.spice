@@ -132,6 +132,16 @@ XMPRC prg pcg prs vdd sky130_fd_pr__pfet_01v8 w={2*wcr} l=0.5 ad={2*wcr*0.29} as
 XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ref_m}
 XMPRS1 prb vss prb2 vdd sky130_fd_pr__pfet_01v8 w={2*wsr} l=0.15 ad={2*wsr*0.29} as={2*wsr*0.29} pd={2*(2*wsr+0.29)} ps={2*(2*wsr+0.29)}
 XMPRS2 prb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsr} l=0.15 ad={2*wsr*0.29} as={2*wsr*0.29} pd={2*(2*wsr+0.29)} ps={2*(2*wsr+0.29)}
+* junction clamps on the PMOS reference (off devices): prg, prs and prb sit on PMOS diffusions
+* (clamped above vdd + 0.6 V by their n-well) and pcg on an NMOS drain (clamped above -0.6 V);
+* the other side of each had no clamp, and a supply-bench operating point at ss 125 C solved
+* prg at -1.1e4 V and pcg at 29.9 V through XRPB's voltage coefficient (find_ss125_b of the CI
+* run of 1113a0f, 2026-12-23; docs/failures/nonphysical-operating-points.md); in use each
+* junction is reverse biased (about 1 fF, well under 1 pA)
+XCLRG prg vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prg above -0.6 V
+XCLRS prs vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prs above -0.6 V
+XCLRB prb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prb above -0.6 V
+XCLCG pcg vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: pcg below vdd + 0.6 V
 
 * ---- main DAC, NMOS sinks: group g = units x unit_m fingers; enable switch + dummy (gate vdd)
 *      that matches the calibration copy's second switch, each m = units fingers of w = wsu

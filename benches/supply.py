@@ -27,6 +27,8 @@ switched on at its zero carries a mean of A/omega into every slow pole; a ramp o
 period carries none).
 
 Runs (each named in the output):
+  ramp_<corner>    the loop bench's supply ramp (loop.ramp), run here: its end state starts
+                   every run's operating point (STATE_MAP);
   find_<c>_a, _b   the same circuit without ripple at vint 0.90 and 1.20 V (band 0), 25 ps
                    steps: lo_i_p's frequency over 50 ... 80 ns; a secant gives vint for
                    800 MHz;
@@ -122,6 +124,41 @@ F_TOL = 5e6              # the ripple run's mean frequency within this of 800 MH
 # bounds the ripple's own TIE from above (that part lies within figure -/+ drift_pp). A first
 # rule that refused a parabola over 10 ps refused the tt and ff runs of 2026-12-22 (11.3 and
 # 10.9 ps, steady ramps).
+# The operating point of every run starts from this bench's own supply ramp (lb.ramp: pll_core
+# with its supply raised from 0 V, ring stopped, so every node's end value is physical): each
+# node of the blocks this deck shares with pll_core as a .nodeset, renamed to the deck's
+# instances. With three nodesets only, runs of the CI of 1113a0f solved cp_prop's reference at
+# prg -1.1e4 V (find_ss125_b) and overflowed the kit's xhigh_po model (find_ss-40_b, and
+# find_tt27_d of the release run of 06e5d95) (docs/failures/nonphysical-operating-points.md).
+STATE_MAP = [("xpll.xloop.xbias.", "xbias."), ("xpll.xloop.xvbuf.", "xvbuf."),
+             ("xpll.xloop.xcpp.", "xcpp."), ("xpll.xloop.xcpi.", "xcpi."),
+             ("xpll.xloop.xcint.", "xcint."), ("xpll.xosc.", "xosc."),
+             ("xpll.xloop.ibp", "ibp"), ("xpll.xloop.ibi", "ibi"), ("xpll.xloop.vmid", "vmid"),
+             ("xpll.xloop.vcal_lo", "vcal_lo"), ("xpll.xloop.vcal_hi", "vcal_hi"),
+             ("xpll.xloop.vret", "vret"), ("xpll.vp", "vp"), ("xpll.vcopy", "vcopy")]
+# the ramp ends before vmid's (50 kHz) and vref_reg's (0.5 MHz) filters have charged: their
+# design levels instead
+STATE_LEVELS = {"xosc.vring": 1.45, "vref_reg": 0.785, "vmid": 0.9}
+
+
+def ramp_sets(state: dict) -> dict:
+    """The ramp's end state as .nodeset values under this deck's names (STATE_MAP); vint and
+    vcp are left to the deck's .ic."""
+    out = {}
+    for k, v in state.items():
+        if "#" in k:
+            continue
+        for a, b in STATE_MAP:
+            if a.endswith(".") and k.startswith(a):
+                out[b + k[len(a):]] = v
+            elif k == a:
+                out[b] = v
+    if not any(k.startswith("xcpp.") for k in out) or not any(k.startswith("xosc.") for k in out):
+        raise SupplyError("the ramp's state has no cp_prop or pll_osc nodes to start from")
+    out.update(STATE_LEVELS)
+    return out
+
+
 PROBES = ["vdd", "lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n", "xosc.vring", "vint", "vp", "vret"]
 OUTPUTS = ["lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n"]
 
@@ -135,7 +172,7 @@ def bits(value: int, n: int) -> list[int]:
 
 
 def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes: list,
-         tmax: float = TSTEP) -> str:
+         tmax: float = TSTEP, sets: dict | None = None) -> str:
     """The loop side's blocks in their locked state and pll_osc (module docstring), vint
     preset to `vint`."""
     vdd = env["vdd"]
@@ -177,9 +214,9 @@ def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes:
             + " ".join(OUTPUTS) + " div pll_osc",
             "Cdiv div 0 5f        $ the divider's next stage (the PFD's div input), estimate"]
     body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
-    body += [f".ic v(vint)={vint:.6f} v(vcp)={vint:.6f}",
-             ".nodeset v(xosc.vring)=1.45 v(vref_reg)=0.785 v(vmid)=0.9",
-             ".options method=trap klu"]
+    body += [f".ic v(vint)={vint:.6f} v(vcp)={vint:.6f}"]
+    body += lb.nodeset_lines(sets if sets else STATE_LEVELS)
+    body += [".options method=trap klu"]
     body += lb.control(name, f"tran 5p {t_stop:.6g} 0 {tmax:.4g}",
                        " ".join(f"v({p})" for p in probes))
     return "\n".join(body) + "\n"
@@ -187,7 +224,8 @@ def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes:
 
 def run(env: dict, folder: Path, name: str, vint: float, ripple: bool, t_stop: float,
         probes: list, tmax: float = TSTEP) -> dict:
-    lb.run_ngspice(folder, name, deck(env, name, vint, ripple, t_stop, probes, tmax), env["vdd"])
+    lb.run_ngspice(folder, name, deck(env, name, vint, ripple, t_stop, probes, tmax,
+                                      env.get("nodesets")), env["vdd"])
     return pm.read_wrdata(folder / f"{name}.txt", probes)
 
 
@@ -301,6 +339,11 @@ def main() -> int:
     vdd = env["vdd"]
     try:
         source = pm.netlist_source(env["netlist"])
+        r = lb.ramp(env, folder)
+        env["nodesets"] = ramp_sets(r["state"])
+        ramp_note = (f"# ramp_{env['corner']}: pll_core's supply raised from 0 V (ring stopped); "
+                     f"{len(env['nodesets'])} nodes of its end state start every run's operating "
+                     f"point ({len(r['dropped'])} beyond a rail left out)")
         with ThreadPoolExecutor(max_workers=2) as pool:    # each pair side by side
             vint0, notes, c = find_lock_point(env, folder, pool)
         name = f"supply_{c}"
@@ -311,7 +354,7 @@ def main() -> int:
         return 1
     print(f"# supply bench at {env['corner']}, {vdd} V, {env['temp']:g} C ({source}); runs in "
           f"{folder}")
-    print("\n".join(notes + lines))
+    print("\n".join([ramp_note] + notes + lines))
     print(lb.times_note() + f"; bench {(time.time() - t_start) / 60:.1f} min wall")
     if why:
         print(f"supply: {why}", file=sys.stderr)

@@ -52,3 +52,33 @@ def test_measure_takes_a_clean_window_and_refuses_a_long_step_in_it():
         lines, _, why = supply.measure(synthetic_run(step_at=at), 1.8, "supply_x")
         assert why is not None and "a step of 100 ps inside the window" in why
         assert "largest step 100 ps in the window" in lines[0]
+
+
+RAMP = {"xpll.xloop.xcpp.prg": 0.95, "xpll.xloop.xcpi.rlo2": 0.37, "xpll.xosc.xvreg.fb": 0.78,
+        "xpll.xloop.ibp": 1.2, "xpll.vp": 0.9, "xpll.vint": 0.9, "xpll.xloop.vcp": 0.9,
+        "xpll.xloop.xpfd.o2": 0.0, "vdd#branch": -2e-3, "xpll.xosc.vring": 1.40,
+        "xpll.xloop.vmid": 0.61}
+
+
+def test_ramp_state_renamed_to_the_decks_instances():
+    sets = supply.ramp_sets(RAMP)
+    assert sets["xcpp.prg"] == 0.95 and sets["xcpi.rlo2"] == 0.37 and sets["xosc.xvreg.fb"] == 0.78
+    assert sets["ibp"] == 1.2 and sets["vp"] == 0.9
+    # vint and vcp are the deck's .ic; the PFD is not in the deck; branches are no nodes
+    assert not any(k in sets for k in ("vint", "vcp", "xpll.vint", "xpfd.o2", "vdd#branch"))
+    # the filters the ramp leaves uncharged take their design levels
+    assert sets["vmid"] == 0.9 and sets["xosc.vring"] == 1.45 and sets["vref_reg"] == 0.785
+
+
+def test_a_ramp_state_without_the_pumps_or_the_oscillator_fails():
+    with pytest.raises(supply.SupplyError):
+        supply.ramp_sets({k: v for k, v in RAMP.items() if not k.startswith("xpll.xloop.xcpp.")})
+    with pytest.raises(supply.SupplyError):
+        supply.ramp_sets({k: v for k, v in RAMP.items() if not k.startswith("xpll.xosc.")})
+
+
+def test_the_decks_nodesets_come_from_the_ramp():
+    text = supply.deck(ENV, "r", 1.0, False, supply.FIND_TO[1], ["lo_i_p"],
+                       sets=supply.ramp_sets(RAMP))
+    ns = " ".join(ln for ln in text.splitlines() if ln.startswith(".nodeset"))
+    assert "v(xcpp.prg)=0.95" in ns and "v(xcpi.rlo2)=0.37" in ns and "v(vint)" not in ns

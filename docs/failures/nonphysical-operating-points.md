@@ -33,3 +33,26 @@ cp_prop's code 3 read −16.1 µA instead of +77 µA (scratch runs of the pumps 
 2026-12-22; the same fault as the CI run of 8aa2585's "unsettled" pump current, see
 cp-prop-vdump-follower.md). Fix: junction clamps on fb2 (an off PMOS, `XCLF`) and under lm (an
 off NMOS, `XCLN`), beside `XCLP` and `XCLQ`.
+
+**And on cp_int's low-clamp strip's links:** the release run `signoff run signoff/pll.toml
+--release` of 06e5d95 (2026-12-23, 02:28 … 03:41Z) lost the supply bench at tt: its search run
+find_tt27_d stopped its operating point with "Error: 1.35932e+190, 2 out of range for ^ in line
+b.xcpi.xrlo2.brbody" (the kit's xhigh_po expression overflowing in XRLO2 on the way through
+gmin stepping), although the point it then reached was the physical one (vring 1.4496 V). The
+same deck at vint 24 µV lower with the earlier nodeset of vref_reg (0.9 V) had run clean, and a
+pump-bench mismatch sample had met the same overflow before (pending then as
+cp_int_lo_strip_unclamped). Only vlo had a clamp (to vss). Fix: off PMOS on vlo and off PMOS and
+NMOS on each link rlo1 … rlo3 (`XLCP0 … XLCN3`). The failed deck, run again with the new cp_int in
+place of the old (build/vm/fd, ngspice alone), printed no error.
+
+**And in the supply bench at ss (CI run of 1113a0f, 2026-12-23 03:41Z):** with cp_int's strip
+clamped, two other search runs failed: find_ss125_b solved cp_prop's PMOS reference at prg
+−1.1·10⁴ V, pcg 29.9 V, prs −4.12 V, prb −1.75 V (XRPB's voltage coefficient again), and
+find_ss-40_b overflowed the kit's xhigh_po model ("6.02e177 out of range for ^"). The bench had
+guided its operating points with three nodesets only. Fixes: (1) the supply bench now runs the
+loop bench's supply ramp of pll_core itself and starts every run's operating point from its end
+state (`benches/supply.py` STATE_MAP; pfd joins the bench's cells for the ramp); with that alone
+find_ss-40_b, find_tt27_b and find_ff-40_b ran clean, but find_ss125_b came to the same
+non-physical point with the ramp's physical values as nodesets (build/fx, 05:27Z): a solution
+the solver holds. (2) cp_prop: off NMOS clamps on prg, prs and prb and an off PMOS on pcg
+(`XCLRG`, `XCLRS`, `XCLRB`, `XCLCG`); find_ss125_b then ran clean (build/fx/ss_125b, 05:31Z).

@@ -79,3 +79,11 @@ mV; parabolic part 9.37 ps), tt 13.37 ps (tone 0.86 ps peak, 4.3 MHz/V: vring's 
 regulation margin at ss −40 °C is unchanged (103 mV, vreg_step.sp): it is set by the native
 follower's gate-source and the gate driver's PMOS, not by the error amplifier
 (crossing_vreg_headroom_cold).
+
+**Its cost and the other corners (release run of 06e5d95, `signoff run signoff/pll.toml
+--release`, 2026-12-23):** supply_jitter 13.68 ps at ss 125 °C and 27.53 ps at ff −40 °C (15.45
+and 27.28 before), supply_jitter_cold 36.48 ps. The jitter row at tt went from 9.76 to 10.89 ps
+(limit 12, stretch 9): vreg's share from 5.70 to 6.88 ps and the bias's from 4.24 to 4.77 ps,
+as vring is now 1.848 × vref_reg (1.622 before), so the error amplifier's input noise reaches
+vring 14 % larger. The tt supply run of that release stopped on an operating-point overflow in
+cp_int (nonphysical-operating-points.md, last part); 13.37 ps at tt is the development run above.

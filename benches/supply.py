@@ -130,12 +130,14 @@ F_TOL = 5e6              # the ripple run's mean frequency within this of 800 MH
 # instances. With three nodesets only, runs of the CI of 1113a0f solved cp_prop's reference at
 # prg -1.1e4 V (find_ss125_b) and overflowed the kit's xhigh_po model (find_ss-40_b, and
 # find_tt27_d of the release run of 06e5d95) (docs/failures/nonphysical-operating-points.md).
+# The map is loop.STATE_MAP["supply"] (loop.nodesets renames by it).
 STATE_MAP = [("xpll.xloop.xbias.", "xbias."), ("xpll.xloop.xvbuf.", "xvbuf."),
              ("xpll.xloop.xcpp.", "xcpp."), ("xpll.xloop.xcpi.", "xcpi."),
              ("xpll.xloop.xcint.", "xcint."), ("xpll.xosc.", "xosc."),
              ("xpll.xloop.ibp", "ibp"), ("xpll.xloop.ibi", "ibi"), ("xpll.xloop.vmid", "vmid"),
              ("xpll.xloop.vcal_lo", "vcal_lo"), ("xpll.xloop.vcal_hi", "vcal_hi"),
              ("xpll.xloop.vret", "vret"), ("xpll.vp", "vp"), ("xpll.vcopy", "vcopy")]
+lb.STATE_MAP["supply"] = STATE_MAP
 # the ramp ends before vmid's (50 kHz) and vref_reg's (0.5 MHz) filters have charged: their
 # design levels instead
 STATE_LEVELS = {"xosc.vring": 1.45, "vref_reg": 0.785, "vmid": 0.9}
@@ -144,15 +146,7 @@ STATE_LEVELS = {"xosc.vring": 1.45, "vref_reg": 0.785, "vmid": 0.9}
 def ramp_sets(state: dict) -> dict:
     """The ramp's end state as .nodeset values under this deck's names (STATE_MAP); vint and
     vcp are left to the deck's .ic."""
-    out = {}
-    for k, v in state.items():
-        if "#" in k:
-            continue
-        for a, b in STATE_MAP:
-            if a.endswith(".") and k.startswith(a):
-                out[b + k[len(a):]] = v
-            elif k == a:
-                out[b] = v
+    out = lb.nodesets(state, "supply")
     if not any(k.startswith("xcpp.") for k in out) or not any(k.startswith("xosc.") for k in out):
         raise SupplyError("the ramp's state has no cp_prop or pll_osc nodes to start from")
     out.update(STATE_LEVELS)

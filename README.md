@@ -53,10 +53,14 @@ that suited vp at vmid: the integral path's gain is now Kvi + Kvp).
 
 ## Results
 
-From the clean-clone CI run of commit 6d2223e (2026-12-22 22:56Z, 8 cores, empty HOME, 72 min
-55 s, exit 0): `pll.toml` SIGNOFF OPEN (31 of 32 spec items met; supply_jitter_cold, the one
-that fails, is on `signoff/pending`), all three of its faults caught; `ring_core.toml` SIGNOFF
-PASS. Each figure names its source: **extracted** (transistors, with the ring core simulated
+From the clean-clone CI run of commit 1113a0f (2026-12-23 03:41Z, 8 cores, empty HOME, 85 min
+14 s): `pll.toml` **SIGNOFF FAIL**: 30 of 32 spec items met; supply_jitter at ss and
+supply_jitter_cold gave no value, because two of the supply bench's search runs stopped on
+operating points the solver could not hold physical (cp_prop's reference at −1.1·10⁴ V at
+ss 125 °C, the kit's xhigh_po model overflowing at ss −40 °C). All three faults were caught, and
+`ring_core.toml` ended SIGNOFF PASS. The supply bench now starts every run from its own supply
+ramp's physical state, and cp_prop's reference has junction clamps (f9ed831). The supply rows below come from `signoff sim` runs
+of that bench, not from a CI run (see CI time). The other rows are the CI run's. Each figure names its source: **extracted** (transistors, with the ring core simulated
 from its drawn layout's extraction and every other block from its schematic), or **model**
 (the edge-by-edge loop model in `model/`, fitted at that corner to the model bench's own
 transistor block benches on the extracted core). Corners as `signoff/pll.limits.toml` sets
@@ -67,29 +71,29 @@ ss −40 °C and the `_hot` rows and wake at ff 125 °C. **Bold**: missed, liste
 | row | limit | tt | ss | ff | source (bench, runs) |
 |---|---|---|---|---|---|
 | core_fmax (MHz, `ring_core.toml`) | ≥ 800 | 1091.7 | 861.8 | 1391.1 | extracted (core) |
-| vco_low_end (MHz) | ≤ 400 | 232.9 | 172.5 | 343.0 | extracted (vco: band 7 at vlo 0.75 V) |
-| vco_high_end (MHz) | ≥ 800 | 1095.1 | 876.8 | 1402.0 | extracted (vco: band 0 at 1.30 V) |
-| vco_high_end_cold (MHz) | ≥ 800 | | 888.2 (−40 °C) | | extracted (vco) |
+| vco_low_end (MHz) | ≤ 400 | 232.9 | 172.5 | 342.8 | extracted (vco: band 7 at vlo 0.75 V) |
+| vco_high_end (MHz) | ≥ 800 | 1095.8 | 876.9 | 1401.9 | extracted (vco: band 0 at 1.30 V) |
+| vco_high_end_cold (MHz) | ≥ 800 | | 887.4 (−40 °C) | | extracted (vco) |
 | band_overlap (%) | ≥ 15 | 97.3 | 97.1 | 97.4 | extracted (vco) |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.80 | 1.83 | 1.75 | model (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.25 | 2.04 | 2.16 | model (model) |
-| phase_margin (°) | ≥ 55 | 65.9 | 63.3 | 60.4 | model (model) |
-| bandwidth_low_cold, _high_cold (MHz), phase_margin_cold (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | 1.92, 2.27, 63.6 (−40 °C) | | model (model) |
-| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.80, 2.05, 59.8 (125 °C) | model (model) |
-| wake (µs) | ≤ 3 | | | 1.68 (125 °C) | model with the hold and wake benches (model) |
-| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 9.76 ² | | | model estimate from .noise and the ISF (model) |
-| jitter_stretch (ps, stretch) | ≤ 9 | **9.76** ² | | | as jitter |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.70 | 1.75 | 1.89 | model (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.12 | 1.98 | 2.17 | model (model) |
+| phase_margin (°) | ≥ 55 | 66.3 | 63.2 | 60.3 | model (model) |
+| bandwidth_low_cold, _high_cold (MHz), phase_margin_cold (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | 1.95, 2.32, 63.5 (−40 °C) | | model (model) |
+| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.79, 2.08, 59.9 (125 °C) | model (model) |
+| wake (µs) | ≤ 3 | | | 1.70 (125 °C) | model with the hold and wake benches (model) |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.89 ² | | | model estimate from .noise and the ISF (model) |
+| jitter_stretch (ps, stretch) | ≤ 9 | **10.89** ² | | | as jitter |
 | lock_typical, lock_corners (cycles) | ≥ 32 | 140 | 135 | 144 | extracted + behavioural oscillator, settle_<c> (loop) |
 | lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | extracted, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 76.1 | 68.8 | 101.8 | extracted, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −68.6 | −59.7 | −54.5 | extracted, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 24.1 | 47.4 | 1.3 | extracted + behavioural oscillator, settle_<c> (loop) |
+| lock_correction (%) | ≥ 10 | 76.1 | 68.4 | 100.6 | extracted, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −68.3 | −60.3 | −57.4 | extracted, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 24.1 | 47.5 | 1.4 | extracted + behavioural oscillator, settle_<c> (loop) |
 | power (mW) | ≤ 14 | 5.98 | | | extracted, step_tt (loop) |
-| model_agreement (%) | ≤ 20 | 3.0 | 13.9 | 5.0 | model against step_<c>, on the loop bench's own block runs (loop) |
+| model_agreement (%) | ≤ 20 | 2.9 | 13.7 | 3.8 | model against step_<c>, on the loop bench's own block runs (loop) |
 | supply_jitter (ps pk-pk) | ≤ 50 | 13.24 | 15.45 | 27.28 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω) |
 | supply_jitter_cold (ps pk-pk) | ≤ 50 | | **50.55** (−40 °C) | | extracted (supply) |
-| static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 27.1 (0.7 … 27.1) | | | schematic (pump) |
-| quadrature (°, stretch, 10 samples) | ≤ 2 | **9.07** (0.87 … 9.07) | | | extracted (quad) |
+| static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 25.9 (0.9 … 25.9) | | | schematic (pump) |
+| quadrature (°, stretch, 10 samples) | ≤ 2 | **9.14** (0.87 … 9.14) | | | extracted (quad) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model, 12 cases with the reset test (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
@@ -109,14 +113,16 @@ Where the figures come from:
   (`aim_misses` 0 at every corner).
   cp_int's Ii is 2.4 µA, set from the model's least margin after trim (`analog/cp_int.spice`).
   ¹ ff 125 °C: droop +4.41 mV/ms, droop over 1 ms plus start error 4.56 mV against 8 mV
-  (hold_ff125, wake_ff125). ² 9.76 ps rms: ring 6.21, vreg 5.70, bias 4.24 (through vref_reg
-  into vring), ctl_comp's vi copy 1.70, vint_buf 1.52, pumps 0.96, ctl_comp's vp copy 0.38 ps
+  (hold_ff125, wake_ff125). ² 10.89 ps rms: vreg 6.88, ring 6.45, bias 4.77 (through vref_reg
+  into vring), ctl_comp's vi copy 1.78, vint_buf 1.59, pumps 1.03, ctl_comp's vp copy 0.39 ps
   (gain_tt, isf_tt, ring_tt, ctl_tt, pump_tt on the extracted core); the stretch limit of 9 ps
-  is missed (9.10 ps with vp at vmid in the CI run of dadd327).
+  is missed. It was 9.76 ps before vreg's error amplifier moved to 0.785 V inputs, the mend of
+  supply_jitter_cold: vring is 1.848 × vref_reg now against 1.622, so the amplifier's input
+  noise reaches vring 14 % larger (`docs/failures/supply-ripple-cold.md`).
 - **loop rows** (the specification's two-run form; `benches/loop.py`): every settling run
-  settled in its first 150 cycles (last-16-cycle means moved 0.5, 1.7 and 0.7 ps); every step
-  run started in lock, its first error against the settled offset: tt −24 against −24 ps, ss
-  −48 against −47 ps, ff −20 against 1 ps (band 1); each preset took its drift runs' own
+  settled in its first 150 cycles (last-16-cycle means moved 0.8, 1.6 and 0.4 ps at tt, ss, ff); every step
+  run started in lock, its first error against the settled offset: tt −21 against −24 ps, ss
+  −46 against −47 ps, ff −8 against 1 ps (band 1); each preset took its drift runs' own
   secant. power is judged at tt alone (5.82 mW at ss, 6.50 mW at ff; with the three matched
   dummy buffers). The band bank's floating off plates can still turn a drift secant's sign
   (it did at tt in the CI run of 7bc2c25; `docs/failures/cap-bank-off-plates.md`, pending).
@@ -152,18 +158,19 @@ within the wake row's 20 µs window).
 
 ## CI time
 
-The clean-clone CI run of commit 6d2223e (2026-12-22 22:56Z, 8 cores, empty HOME, with
-nothing else running) took **72 min 55 s**, exit 0, against the plan's aim of 45 minutes (60 at
-most): not met. Its ngspice runs took 430 CPU-minutes (`tools/ci_times.py`; 177.5 in the run
-of ee86447 before the supply, pump and quad benches and the flow). Sign-off starts eight bench
-runs at a time in the order of the locked rows, so the supply bench's four corners start when
-the loop and model benches leave cores free (21 minutes in) and take 34 … 39 minutes each
-under that load (a search of four runs, then the ripple run of 104 000 steps); the pump
-fault's eight samples run last (62 … 73 minutes). The longest single runs: the model bench at
-ss −40 °C and ff (42 and 41 minutes wall), the loop bench at ff (27 minutes), the supply bench
-(39 minutes a corner). `docs/failures/ci-time.md` keeps what was tried before; shortening the
-supply bench's ripple run (its 250 ns of start before the window are at the window's step) is
-the next thing to try.
+The last clean-clone CI run, of commit 1113a0f (2026-12-23 03:41Z, 8 cores, empty HOME), took
+**85 min 14 s** and failed: `pll.toml` ended SIGNOFF FAIL (the supply bench at ss and ss −40 °C
+gave no value; mended in f9ed831, which no CI run has checked yet). That time is not a clean
+figure: one development ngspice run ran beside its first 6 minutes and the release run of
+`pll.toml` beside its last 18. The last clean run, of 6d2223e (2026-12-22 22:56Z, nothing
+else running), took **72 min 55 s** (430 CPU-minutes, `tools/ci_times.py`), against the plan's
+aim of 45 minutes (60 at most): not met. Sign-off starts eight bench runs at a time in the
+order of the locked rows, so the supply bench's four corners start when the loop and model
+benches leave cores free (21 … 30 minutes in) and take 35 … 39 minutes each, most of it the
+ripple run of 104 000 steps at the window's step throughout (a shorter start or a coarser step
+before the window changed the figure, `docs/failures/ci-time.md` item 10); the pump fault's
+eight samples run last. The longest single runs: the model bench at ss −40 °C and ff (42 … 44
+minutes wall), the loop bench at ff (27 … 33 minutes), the supply bench.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

@@ -15,12 +15,12 @@ on. Every figure names its run and its source:
   from the extraction of its drawn layout and every other block from its schematic. Every
   transistor bench of the sign-off simulates the extracted core.
 
-Unless a line says otherwise, figures come from the clean-clone CI run of commit 6d2223e
-(2026-12-22 22:56Z, `make test`, 8 cores, empty HOME, exit 0: SIGNOFF OPEN for
-`signoff/pll.toml`, 31 of 32 rows met, the one missed (supply_jitter_cold) on
-`signoff/pending`, all three faults caught; SIGNOFF PASS for `signoff/ring_core.toml`). The
-supply, pump, quad and flow figures of that run are those of the `signoff sim` runs named in
-their lines (the same decks gave the same figures). Lines that name the CI run of 7bc2c25
+Unless a line says otherwise, figures come from the clean-clone CI run of commit 1113a0f
+(2026-12-23 03:41Z, `make test`, 8 cores, empty HOME): SIGNOFF FAIL for `signoff/pll.toml`,
+30 of 32 rows met, the supply bench at ss and ss −40 °C without a value (non-physical operating
+points, mended in f9ed831; `docs/failures/nonphysical-operating-points.md`), all three faults
+caught; SIGNOFF PASS for `signoff/ring_core.toml`. The supply rows come from `signoff sim` runs
+of f9ed831's bench, named in their lines. Lines that name the CI run of 7bc2c25
 (2026-12-22 17:24Z) give that run's figures where the later run printed no table of them
 (the jitter by source, the logic bench's lock times).
 
@@ -278,27 +278,27 @@ core), started in lock, with 16 steady cycles, then a 1 ns step and 10 cycles.
 
 | row | limit | tt | ss | ff | ss −40 °C | ff 125 °C | source | bench, run |
 |---|---|---|---|---|---|---|---|---|
-| vco_low_end (MHz): slowest band at vint = vlo 0.75 V | ≤ 400 | 232.9 | 172.5 | 343.0 | | | extracted core | vco |
-| vco_high_end (MHz): fastest band at vint 1.30 V | ≥ 800 | 1095.1 | 876.8 | 1402.0 | | | extracted core | vco |
-| vco_high_end_cold (MHz) | ≥ 800 | | | | 888.2 | | extracted core | vco |
+| vco_low_end (MHz): slowest band at vint = vlo 0.75 V | ≤ 400 | 232.9 | 172.5 | 342.8 | | | extracted core | vco |
+| vco_high_end (MHz): fastest band at vint 1.30 V | ≥ 800 | 1095.8 | 876.9 | 1401.9 | | | extracted core | vco |
+| vco_high_end_cold (MHz) | ≥ 800 | | | | 887.4 | | extracted core | vco |
 | band_overlap (%, of the narrower band's span) | ≥ 15 | 97.3 | 97.1 | 97.4 | | | extracted core | vco |
-| bandwidth_low, bandwidth_low_cold, bandwidth_low_hot (MHz, least −3 dB over every band and channel after trim) | ≥ 1.5 | 1.80 | 1.83 | 1.75 | 1.92 | 1.80 | model | model |
-| bandwidth_high, _cold, _hot (MHz, greatest) | ≤ 2.5 | 2.25 | 2.04 | 2.16 | 2.27 | 2.05 | model | model |
-| phase_margin, _cold, _hot (°, least, with the sampling delay) | ≥ 55 | 65.9 | 63.3 | 60.4 | 63.6 | 59.8 | model | model |
-| wake (µs) | ≤ 3 | | | | | 1.68 | model, droop from the hold bench | model |
-| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 9.76 | | | | | model estimate from .noise and the impulse sensitivity function | model (jitter estimate) |
-| jitter_stretch (ps rms, stretch) | ≤ 9 | **9.76, not met** | | | | | as jitter | model |
+| bandwidth_low, bandwidth_low_cold, bandwidth_low_hot (MHz, least −3 dB over every band and channel after trim) | ≥ 1.5 | 1.70 | 1.75 | 1.89 | 1.95 | 1.79 | model | model |
+| bandwidth_high, _cold, _hot (MHz, greatest) | ≤ 2.5 | 2.12 | 1.98 | 2.17 | 2.32 | 2.08 | model | model |
+| phase_margin, _cold, _hot (°, least, with the sampling delay) | ≥ 55 | 66.3 | 63.2 | 60.3 | 63.5 | 59.9 | model | model |
+| wake (µs) | ≤ 3 | | | | | 1.70 | model, droop from the hold bench | model |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.89 | | | | | model estimate from .noise and the impulse sensitivity function | model (jitter estimate) |
+| jitter_stretch (ps rms, stretch) | ≤ 9 | **10.89, not met** | | | | | as jitter | model |
 | lock_typical, lock_corners (cycles within ±300 ps at the end of the run) | ≥ 32 | 140 | 135 | 144 | | | settling run | loop (settle_<c>) |
 | lock_count (cycles off N in one reference cycle, in lock) | ≤ 0 | 0 | 0 | 0 | | | extracted core | loop (step_<c>) |
-| lock_correction (% of the step removed in 10 cycles) | ≥ 10 | 76.1 | 68.8 | 101.8 | | | extracted core | loop (step_<c>) |
-| ref_spur (dBc) | ≤ −33 | −68.6 | −59.7 | −54.5 | | | extracted core | loop (step_<c>) |
-| static_phase_error (ps, no trim) | ≤ 150 | 24.1 | 47.4 | 1.3 | | | settling run | loop (settle_<c>) |
+| lock_correction (% of the step removed in 10 cycles) | ≥ 10 | 76.1 | 68.4 | 100.6 | | | extracted core | loop (step_<c>) |
+| ref_spur (dBc) | ≤ −33 | −68.3 | −60.3 | −57.4 | | | extracted core | loop (step_<c>) |
+| static_phase_error (ps, no trim) | ≤ 150 | 24.1 | 47.5 | 1.4 | | | settling run | loop (settle_<c>) |
 | power (mW, in lock, 20 fF on each output) | ≤ 14 | 5.98 | (5.82, not judged) | (6.50, not judged) | | | extracted core | loop (step_tt) |
-| model_agreement (% rms, phase-step response) | ≤ 20 | 3.0 | 13.9 | 5.0 | | | model against the step run | loop |
+| model_agreement (% rms, phase-step response) | ≤ 20 | 2.9 | 13.7 | 3.8 | | | model against the step run | loop |
 | supply_jitter (ps pk-pk, 10 mV peak at 10 MHz on vdd) | ≤ 50 | 13.24 | 15.45 | 27.28 | | | extracted core | supply, `signoff sim` 2026-12-22 22:16Z |
 | supply_jitter_cold (ps pk-pk) | ≤ 50 | | | | **50.55, not met** | | extracted core | supply, the same runs |
-| static_phase_error_mismatch (ps, 8 mismatch samples) | ≤ 150 | 27.1 (worst; 0.7 … 27.1) | (1.0, no mismatch, not judged) | (14.9, no mismatch, not judged) | | | schematic | pump, `signoff sim` 2026-12-22 (8 samples at tt; ss and ff without samples) |
-| quadrature (°, stretch, 10 mismatch samples) | ≤ 2 | **9.07, not met** (0.87 … 9.07; 0.61 without mismatch) | (0.64, no mismatch) | (0.39, no mismatch) | | | extracted core | quad, `signoff sim` 2026-12-22 |
+| static_phase_error_mismatch (ps, 8 mismatch samples) | ≤ 150 | 25.9 (worst; 0.9 … 25.9) | (1.0, no mismatch, not judged) | (14.9, no mismatch, not judged) | | | schematic | pump, `signoff sim` 2026-12-22 (8 samples at tt; ss and ff without samples) |
+| quadrature (°, stretch, 10 mismatch samples) | ≤ 2 | **9.14, not met** (0.87 … 9.14; 0.61 without mismatch) | (0.64, no mismatch) | (0.39, no mismatch) | | | extracted core | quad, `signoff sim` 2026-12-22 |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | | | logic, around the model | logic |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | | | logic | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | | | Icarus | logic |
@@ -320,9 +320,10 @@ Notes on the rows:
 - **jitter**: an estimate, because ngspice's devices are silent in a transient. The impulse
   sensitivity function comes from 20 small charge kicks in one transient, the device noise
   from .noise at the cycle's bias points, and the shaping from the loop fitted at tt. By
-  source (ps rms): ring 6.21, vreg 5.70, bias 4.24 (through vref_reg into vring), ctl_comp's
-  vi copy 1.70, vint_buf 1.52, pumps 0.96, ctl_comp's vp copy 0.38, reference 0.08, divider
-  0.02, PFD 0.02. The divider and PFD terms are kT/C edge estimates, not simulated. The
+  source (ps rms): vreg 6.88, ring 6.45, bias 4.77 (through vref_reg into vring), ctl_comp's
+  vi copy 1.78, vint_buf 1.59, pumps 1.03, ctl_comp's vp copy 0.39, reference 0.08, divider
+  0.02, PFD 0.02 (9.76 ps in all, vreg 5.70, before vreg's error amplifier moved to 0.785 V
+  inputs, the mend of supply_jitter_cold). The divider and PFD terms are kT/C edge estimates, not simulated. The
   reference term is the stated profile of section 6.1. Runs gain_tt, isf_tt, ring_tt, ctl_tt
   and pump_tt, extracted core.
 - **loop rows**: every settling run settled within its first 150 cycles. Every step run
@@ -403,7 +404,7 @@ series impedance or a package.
 Each of lo_i_p, lo_q_p, lo_i_n and lo_q_n is designed for, and simulated with, 20 fF. The
 output buffer's last inverter is sized for that load (`analog/buf_cml2cmos.spice`). Inside the
 IP, lo_i_p also drives the divider's kit buffer. The outputs are low in standby. Quadrature
-spacing under mismatch: 0.87 … 9.07° over 10 samples at tt against the stretch aim of 2°
+spacing under mismatch: 0.87 … 9.14° over 10 samples at tt against the stretch aim of 2°
 (0.61° without mismatch; quad bench). The three outputs other than lo_i_p each drive a dummy kit
 buffer equal to the divider's clock buffer on lo_i_p, so that all four see the same load
 (0.45 … 0.56° of skew on lo_i_p without them; about 0.07 mW).
@@ -425,12 +426,10 @@ buffer equal to the divider's clock buffer on lo_i_p, so that all four see the s
 
 | item | state |
 |---|---|
-| jitter_stretch | 9.76 ps rms at tt against 9 ps (stretch: printed, gates nothing). The largest shares after the ring are vreg (5.70 ps) and the bias through vref_reg (4.24 ps). No attempt on this row has been recorded yet |
-| quadrature (stretch) | 9.07° worst of 10 mismatch samples at tt against 2° (stretch: printed, gates nothing): the four output buffers' delay mismatch (about 285 ps of delay, 4.9 ps sigma a buffer); the ring's own spacing stays within 0.57° (`docs/failures/quadrature-buffer-mismatch.md`) |
-| supply_jitter_cold | 50.55 ps pk-pk at ss −40 °C against 50: the 10 MHz tone is 21.37 ps peak (107.5 MHz/V of vdd against the plan's 60), vring carries 0.87 mV of the 10 mV; a steady ramp of the bench's open loop adds 9.42 ps. No mend tried yet (`docs/failures/supply-ripple-cold.md`) |
-| budget: vreg noise | 5.70 ps of the jitter at tt against the plan's 3 ps |
-| budget: bias noise | 4.24 ps at tt. With vreg and the ring the total is 9.76 ps against the plan's 8 ps |
-| budget: vring ripple at ss −40 °C | 0.81 mV against 0.6 mV for 10 mV at 10 MHz on vdd |
+| jitter_stretch | 10.89 ps rms at tt against 9 ps (stretch: printed, gates nothing). The largest shares are vreg (6.88 ps), the ring (6.45 ps) and the bias through vref_reg (4.77 ps); 9.76 ps before the mend of supply_jitter_cold raised vreg's noise gain. No attempt on this row has been recorded yet |
+| quadrature (stretch) | 9.14° worst of 10 mismatch samples at tt against 2° (stretch: printed, gates nothing): the four output buffers' delay mismatch (about 285 ps of delay, 4.9 ps sigma a buffer); the ring's own spacing stays within 0.57° (`docs/failures/quadrature-buffer-mismatch.md`) |
+| budget: vreg noise | 6.88 ps of the jitter at tt against the plan's 3 ps |
+| budget: bias noise | 4.77 ps at tt. With vreg and the ring the total is 10.89 ps against the plan's 8 ps |
 | budget: vp ripple near the top of cp_prop's range | 1.88 mV at vint 1.35 V against 0.7 mV; not measured at 1.30 V |
 | band bank's off plates | the switched-off bottom plates have no DC path, so the ring's frequency remembers their history (about 0.35 %, 2.8 MHz at 800 MHz, band 0, tt) |
 | PFD `wide` at ss | not set for a 2 ns divider offset at ss (`benches/blocks/pfd_reset.sp`). The lock detector also counts each window's divider edges |

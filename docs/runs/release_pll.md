@@ -52,3 +52,11 @@ the release check was not run again after it (see the end). Faults: 3 of 3 caugh
 | logic_wide_level_sampled | pass | caught by spec:logic_bench: 4 checks (at most 0) at tt |
 | cint_follower_gate_on_vint | pass | caught by spec:wake: 1 of 1 runs gave no value: at ff temp=125, wake_relock_us has no value: its measure found nothing, or it is not one finite real number; see /work/main/build/signoff/pll/faults/cint_follower_gate_on_vint/run/sp |
 | cp_int_sink_gate_on_cascode_bias | pass | caught by spec:static_phase_error_mismatch: 3262.01 ps (at most 150) at tt sample 5; 8 values from 2334.1 to 3262, 8 outside |
+
+**After it.** The clean-clone CI run of 1113a0f (cp_int's strip clamped) then lost the supply
+bench at ss and ss −40 °C to two more non-physical operating points (cp_prop's reference; the
+xhigh_po model). f9ed831 starts every supply-bench run from the bench's own supply ramp and
+clamps cp_prop's reference. The release check was not run again at f9ed831: it takes about an
+hour on 8 cores, and the time left after the fixes did not hold it. `signoff/pending` keeps it as
+release_pll. `ring_core.toml --release` passed in a run of 2026-12-22; the ring core's cells have
+not changed since.

@@ -90,8 +90,8 @@ ss −40 °C and the `_hot` rows and wake at ff 125 °C. **Bold**: missed, liste
 | static_phase_error (ps) | ≤ 150 | 24.1 | 47.5 | 1.4 | extracted + behavioural oscillator, settle_<c> (loop) |
 | power (mW) | ≤ 14 | 5.98 | | | extracted, step_tt (loop) |
 | model_agreement (%) | ≤ 20 | 2.9 | 13.7 | 3.8 | model against step_<c>, on the loop bench's own block runs (loop) |
-| supply_jitter (ps pk-pk) | ≤ 50 | 13.24 | 15.45 | 27.28 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω) |
-| supply_jitter_cold (ps pk-pk) | ≤ 50 | | **50.55** (−40 °C) | | extracted (supply) |
+| supply_jitter (ps pk-pk) | ≤ 50 | 11.29 | 13.87 | 27.89 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω; `signoff sim` of f9ed831's bench, 2026-12-23 05:25 … 06:08Z) |
+| supply_jitter_cold (ps pk-pk) | ≤ 50 | | 36.09 (−40 °C) | | extracted (supply, the same runs) |
 | static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 25.9 (0.9 … 25.9) | | | schematic (pump) |
 | quadrature (°, stretch, 10 samples) | ≤ 2 | **9.14** (0.87 … 9.14) | | | extracted (quad) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model, 12 cases with the reset test (logic) |

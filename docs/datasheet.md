@@ -295,8 +295,8 @@ core), started in lock, with 16 steady cycles, then a 1 ns step and 10 cycles.
 | static_phase_error (ps, no trim) | ≤ 150 | 24.1 | 47.5 | 1.4 | | | settling run | loop (settle_<c>) |
 | power (mW, in lock, 20 fF on each output) | ≤ 14 | 5.98 | (5.82, not judged) | (6.50, not judged) | | | extracted core | loop (step_tt) |
 | model_agreement (% rms, phase-step response) | ≤ 20 | 2.9 | 13.7 | 3.8 | | | model against the step run | loop |
-| supply_jitter (ps pk-pk, 10 mV peak at 10 MHz on vdd) | ≤ 50 | 13.24 | 15.45 | 27.28 | | | extracted core | supply, `signoff sim` 2026-12-22 22:16Z |
-| supply_jitter_cold (ps pk-pk) | ≤ 50 | | | | **50.55, not met** | | extracted core | supply, the same runs |
+| supply_jitter (ps pk-pk, 10 mV peak at 10 MHz on vdd) | ≤ 50 | 11.29 | 13.87 | 27.89 | | | extracted core | supply, `signoff sim` of f9ed831's bench 2026-12-23 05:25 … 06:08Z (ss with cp_prop's clamps; tt and ff without them) |
+| supply_jitter_cold (ps pk-pk) | ≤ 50 | | | | 36.09 | | extracted core | supply, the same runs (without cp_prop's clamps) |
 | static_phase_error_mismatch (ps, 8 mismatch samples) | ≤ 150 | 25.9 (worst; 0.9 … 25.9) | (1.0, no mismatch, not judged) | (14.9, no mismatch, not judged) | | | schematic | pump, `signoff sim` 2026-12-22 (8 samples at tt; ss and ff without samples) |
 | quadrature (°, stretch, 10 mismatch samples) | ≤ 2 | **9.14, not met** (0.87 … 9.14; 0.61 without mismatch) | (0.64, no mismatch) | (0.39, no mismatch) | | | extracted core | quad, `signoff sim` 2026-12-22 |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | | | logic, around the model | logic |
@@ -374,13 +374,14 @@ Notes on the rows:
 - vdd 1.8 V ± 5 % (1.71 … 1.89 V at the corners) on one pin; the ring runs from the internal
   vring (≈ 1.45 V), which vreg makes from vdd.
 - The specification's check on ripple is 10 mV peak at 10 MHz on vdd, with at most 50 ps
-  peak-to-peak jitter at 800 MHz (rows supply_jitter and supply_jitter_cold: 13.24, 15.45 and
-  27.28 ps at tt, ss and ff; **50.55 ps at ss −40 °C, not met**, through the regulator's
-  rejection cold; supply bench, extracted core). The block benches
-  give vring ripple of 0.81 mV at ss −40 °C for that ripple, against the plan's 0.6 mV
-  (`benches/blocks/vreg_psr.sp`, schematic). vp ripple is 1.88 mV at vint 1.35 V, above vint's
-  usable range, against 0.7 mV (`benches/blocks/vint_buf.sp`, schematic). Both are open budgets
-  on `signoff/pending`.
+  peak-to-peak jitter at 800 MHz (rows supply_jitter and supply_jitter_cold: 11.29, 13.87 and
+  27.89 ps at tt, ss and ff, 36.09 ps at ss −40 °C; supply bench, extracted core; each figure
+  keeps the open loop's steady drift of 9 … 11 ps, so it bounds the ripple's own part from
+  above). The block benches give vring ripple of 0.37 … 0.50 mV at tt, ss, ff and ss −40 °C for
+  that ripple, within the plan's 0.6 mV (`benches/blocks/vreg_psr.sp`, schematic, after vreg's
+  error amplifier moved to 0.785 V inputs; 0.81 mV at ss −40 °C before). vp ripple is 1.88 mV
+  at vint 1.35 V, above vint's usable range, against 0.7 mV (`benches/blocks/vint_buf.sp`,
+  schematic), an open budget on `signoff/pending`.
 - Supply current in lock at tt: 5.89 mW / 1.8 V ≈ 3.3 mA (step_tt, extracted core).
 
 ### 6.3 Decoupling

@@ -87,3 +87,10 @@ and 27.28 before), supply_jitter_cold 36.48 ps. The jitter row at tt went from 9
 as vring is now 1.848 × vref_reg (1.622 before), so the error amplifier's input noise reaches
 vring 14 % larger. The tt supply run of that release stopped on an operating-point overflow in
 cp_int (nonphysical-operating-points.md, last part); 13.37 ps at tt is the development run above.
+
+**With the bench of f9ed831** (its own supply ramp as the operating points' start, the second
+search pair at 60 ns; `signoff sim signoff/pll.toml supply --corner C --at temp=T`, 2026-12-23
+05:25 … 06:08Z, ring core extracted): tt 11.29 ps, ss 125 °C 13.87 ps, ff −40 °C 27.89 ps, ss
+−40 °C **36.09 ps** (tone 14.83 ps peak; ripple periods 801.685, 801.739, 801.765, 801.795 MHz,
+a steady ramp). The ss 125 °C run has cp_prop's reference clamps; the other three started
+before them.

@@ -3,7 +3,7 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup test unit lock loop model logic synth flow vco layout extract plots crossings clean
+.PHONY: setup test unit lock loop model logic synth flow vco layout extract netlist plots crossings clean
 
 setup:                 ## all set-up on a fresh machine (Debian and Python packages)
 	bash tools/setup.sh
@@ -14,13 +14,13 @@ test: setup            ## what CI runs: the tests and every sign-off configurati
 unit: setup            ## the project's own tests alone
 	$(PY) -m pytest -q tests
 
-lock: setup extract    ## the main job: the whole loop locking on transistors at tt (about an hour),
+lock: setup netlist    ## the main job: the whole loop locking on transistors at tt (about an hour),
 	bash tools/record_lock.sh $(CORNER) $(MOST)   # figures recorded in docs/runs/; MOST=150 ends it there
 
-loop: setup layout     ## the sign-off loop bench (its two-run form) at one corner
+loop: setup netlist    ## the sign-off loop bench (its two-run form) at one corner
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
 
-model: setup layout    ## the model bench (block benches, fit, loop model) at one corner
+model: setup netlist   ## the model bench (block benches, fit, loop model) at one corner
 	$(SIGNOFF) sim signoff/pll.toml model --corner $(CORNER)
 
 logic: setup           ## the logic bench: pll_ctrl in Icarus under cocotb, around the loop model
@@ -35,7 +35,7 @@ synth: setup           ## pll_ctrl through Yosys to sky130_fd_sc_hd: no latch; c
 flow: setup            ## pll_ctrl through the stock OpenROAD flow (sky130hd) into build/flow/: DRC, slack
 	$(PY) flow/run_flow.py  # at the slow and fast corners; about 10 minutes on 2 threads
 
-vco: setup layout      ## the oscillator bench at one corner
+vco: setup netlist     ## the oscillator bench at one corner
 	$(SIGNOFF) sim signoff/pll.toml vco --corner $(CORNER)
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -46,13 +46,16 @@ layout:                ## the ring core drawn from its Magic scripts into build/
 	  grep -q "^LAYOUT DONE $$c" build/layout/$$c.log || { tail -n 30 build/layout/$$c.log; echo "layout: $$c.tcl did not finish"; exit 1; }; \
 	done
 
-extract: layout        ## the drawn core's netlist as sign-off simulates it: build/extracted/ring_core.spice
+extract: layout        ## the drawn core as Magic extracts it (capacitance only): build/extracted/ring_core.spice
 	$(SIGNOFF) extract signoff/ring_core.toml ring_core
+
+netlist: extract       ## the drawn core's netlist as signoff/pll.toml simulates it: its fingers merged
+	$(PY) tools/merge_parallel.py build/extracted/ring_core.spice build/netlist/ring_core.spice
 
 plots: setup           ## the PNGs in docs/plots/ from the last runs in build/
 	$(PY) tools/plots.py
 
-crossings: setup extract ## each block's shortest bench at the crossings of the spec's ranges (outside CI,
+crossings: setup netlist ## each block's shortest bench at the crossings of the spec's ranges (outside CI,
 	bash tools/crossings.sh   # about 1.5 h on two cores): results and failures in docs/runs/crossings.md
 
 clean:

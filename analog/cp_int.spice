@@ -61,6 +61,16 @@ XRPB prg pcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
 XMPRC prg pcg prs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25
 XMPRS prb vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* junction clamps on the PMOS reference (off devices), as cp_prop's: prg, prs and prb sit on
+* PMOS diffusions (clamped above vdd + 0.6 V by their n-well) and pcg on an NMOS drain (clamped
+* above -0.6 V); the other side of each had no clamp, and the supply bench's first search run
+* at tt solved prg at -1.69e4 V, pcg at 46.7 V (find_tt27_a, 2026-12-23, the deck without the
+* divider; docs/failures/nonphysical-operating-points.md); in use each junction is reverse
+* biased (about 1 fF, well under 1 pA)
+XCLRG prg vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prg above -0.6 V
+XCLRS prs vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prs above -0.6 V
+XCLRB prb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prb above -0.6 V
+XCLCG pcg vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: pcg below vdd + 0.6 V
 * ---- output: NMOS sinks (ii_m fingers), enable switch dne (en AND vcp above vlo) ----
 XMNS ncn nrg nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ii_m}
 XMNE nb dne vss vss sky130_fd_pr__nfet_01v8 w={wne} l=0.15 ad={wne*0.29} as={wne*0.29} pd={2*(wne+0.29)} ps={2*(wne+0.29)} $ the reference's density (1.5 um for 25 fingers), but not under the kit's 0.42 um: at 6 fingers 0.42 um, 2.4 uA, a drop of a few mV

@@ -178,6 +178,11 @@ class BenchError(RuntimeError):
     pass
 
 
+class OperatingPointError(BenchError):
+    """A run's start that check_operating_point refuses (a supply taking in current, a node
+    beyond a rail)."""
+
+
 # ---------------------------------------------------------------- running ngspice
 
 def check_operating_point(path: Path, vdd: float, name: str, skip: tuple = ()) -> dict:
@@ -198,12 +203,14 @@ def check_operating_point(path: Path, vdd: float, name: str, skip: tuple = ()) -
     point = {k: v for k, v in zip(lines[0], values) if k != "time"}
     for s in SUPPLIES:
         if s in point and point[s] > OP_SINK:
-            raise BenchError(f"{name}: non-physical operating point: the supply {s.split('#')[0]} "
+            raise OperatingPointError(f"{name}: non-physical operating point: the supply "
+                                      f"{s.split('#')[0]} "
                              f"takes in {point[s] * 1e3:.3g} mA")
     bad = sorted((k, v) for k, v in point.items() if "#branch" not in k and k not in skip
                  and not -OP_MARGIN <= v <= vdd + OP_MARGIN)
     if bad:
-        raise BenchError(f"{name}: non-physical operating point: {len(bad)} nodes outside the "
+        raise OperatingPointError(f"{name}: non-physical operating point: {len(bad)} nodes "
+                                  "outside the "
                          "rails: " + ", ".join(f"{k} {v:.3g} V" for k, v in bad[:4]))
     return point
 
@@ -247,8 +254,63 @@ BACKGROUND_NICE = 10
 RUN_TIMES: dict[str, tuple[float, float]] = {}
 
 
+# A refused start is solved once more with gmin stepping off. ngspice's operating point first
+# iterates from the nodesets; where that fails it steps gmin, then the sources. Gmin stepping can
+# end on a point that the kit's resistor model allows and no circuit has: the xhigh_po body's
+# voltage coefficient makes its resistance negative beyond some tens of volts, and a resistor
+# whose internal nodes sit at -26 and +34 V then drives its neighbours. The loop bench's drift
+# run at ss (CI run of f429990, 2026-12-23, drift_ss_b) ended there, vret at 6.95 V and the
+# supply taking in 1.27 A, where the same deck 2 mV lower had needed no stepping; with gmin
+# stepping off, source stepping (the supplies raised from 0, as a power-up) reached vret 1.2067
+# V against vp 1.2066 V, vdd giving 2.3 mA (docs/failures/nonphysical-operating-points.md).
+# Only a refused start is run again, so every other run is as before.
+SOURCE_STEPPED = ".options gminsteps=0"
+# run name -> why its first start was refused (each bench prints these with its run times)
+RETRIED: dict[str, str] = {}
+
+
+def source_stepped(text: str) -> str:
+    """The deck with SOURCE_STEPPED before its .control block, or before its .end where it has
+    none. A deck with neither raises BenchError."""
+    lines = text.splitlines()
+    at = next((i for i, ln in enumerate(lines) if ln.strip().lower() == ".control"), None)
+    if at is None:
+        at = next((i for i in range(len(lines) - 1, -1, -1)
+                   if lines[i].strip().lower() == ".end"), None)
+    if at is None:
+        raise BenchError("the deck has neither .control nor .end to put its options before")
+    return "\n".join(lines[:at] + [SOURCE_STEPPED] + lines[at:]) + "\n"
+
+
+def _retrying(run, folder: Path, name: str, text: str, *args, **kwargs) -> str:
+    """run(folder, name, text, ...) once; on a refused start, once more on source_stepped(text).
+    The refused run's log and first points stay as <name>_refused.log, _refused_first.txt; the
+    run's time is the sum of both; RETRIED[name] says why. A second refusal raises."""
+    try:
+        return run(folder, name, text, *args, **kwargs)
+    except OperatingPointError as exc:
+        for src, dst in ((f"{name}.log", f"{name}_refused.log"),
+                         (f"{name}_first.txt", f"{name}_refused_first.txt")):
+            if (folder / src).exists():
+                (folder / src).replace(folder / dst)
+        before = RUN_TIMES.pop(name, (0.0, 0.0))
+        RETRIED[name] = str(exc)
+        try:
+            return run(folder, name, source_stepped(text), *args, **kwargs)
+        finally:
+            after = RUN_TIMES.get(name, (0.0, 0.0))
+            RUN_TIMES[name] = (before[0] + after[0], before[1] + after[1])
+
+
 def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
                 skip: tuple = (), parts: list | None = None, nice: int = 0) -> str:
+    """Runs one deck (a start that check_operating_point refuses is run once more with gmin
+    stepping off: _retrying)."""
+    return _retrying(_run_batch, folder, name, text, vdd, skip, parts, nice)
+
+
+def _run_batch(folder: Path, name: str, text: str, vdd: float | None = None,
+               skip: tuple = (), parts: list | None = None, nice: int = 0) -> str:
     """Runs one deck. With vdd, the deck's first points (written by `control(..., first=True)`)
     are checked while it runs, and a non-physical start stops the run (BenchError). With
     parts = [(part_name, ask), ...] (in the order the deck writes them, control's `parts`),
@@ -320,6 +382,12 @@ def run_ngspice(folder: Path, name: str, text: str, vdd: float | None = None,
 
 def run_interactive(folder: Path, name: str, text: str, tran: str, probes: str, vdd: float,
                     stops: list, skip: tuple = (), nice: int = 0) -> str:
+    """_run_piped, a refused start run once more with gmin stepping off (_retrying)."""
+    return _retrying(_run_piped, folder, name, text, tran, probes, vdd, stops, skip, nice)
+
+
+def _run_piped(folder: Path, name: str, text: str, tran: str, probes: str, vdd: float,
+               stops: list, skip: tuple = (), nice: int = 0) -> str:
     """Runs a deck (a circuit with no .control) in ngspice's pipe mode, the run driven from here:
     the transient `tran`, its first points checked as in run_ngspice, then at each stop
     (t, ask) of `stops` (ascending t) the probes so far are written to <name>_p<k>.txt and
@@ -419,8 +487,13 @@ def run_interactive(folder: Path, name: str, text: str, tran: str, probes: str, 
 def times_note(names=None) -> str:
     """One note line of the runs' wall and CPU minutes (RUN_TIMES), in the order run."""
     items = [(k, v) for k, v in RUN_TIMES.items() if names is None or k in names]
-    return ("# run times (wall / CPU min): "
+    note = ("# run times (wall / CPU min): "
             + ", ".join(f"{k} {w / 60:.1f} / {c / 60:.1f}" for k, (w, c) in items))
+    for k, why in RETRIED.items():
+        if names is None or k in names:
+            note += (f"\n# {k}: its first start refused ({why.split(': ', 1)[-1]}); run again "
+                     "with gmin stepping off (source stepping), its time the sum of both")
+    return note
 
 
 def control(name: str, tran: str, probes: str, first: bool = True,

@@ -247,7 +247,7 @@ def window_mean(t, v, t0: float, t1: float) -> float:
 def netlist_source(netlist=None) -> str:
     """What the transistor runs simulate, for the runs' notes: "schematic", or "schematic, ring
     core extracted" where the cells' netlist (SIGNOFF_NETLIST unless given) holds a subcircuit
-    that Magic extracted. A netlist that is not set or not there raises MeasureError."""
+    extracted from its layout. A netlist that is not set or not there raises MeasureError."""
     path = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
         raise MeasureError(f"the cells' netlist {path!r} is not there")
@@ -258,7 +258,10 @@ def netlist_source(netlist=None) -> str:
 def _source_of(path: str, mtime_ns: int) -> str:
     """netlist_source's reading of one netlist file (read once per file and version: every
     run's note asks, and an extracted netlist is large)."""
-    m = re.search(r"^\*\s*(\w+), extracted by Magic", Path(path).read_text(), flags=re.M)
+    # sign-off heads a cell from Magic "CELL, extracted by Magic" and one from a netlist of the
+    # project's (`extracted`, here Magic's with its fingers merged) "CELL, extracted by the project"
+    m = re.search(r"^\*\s*(\w+), extracted by (?:Magic|the project)", Path(path).read_text(),
+                  flags=re.M)
     return f"schematic, {m.group(1).replace('_', ' ')} extracted" if m else "schematic"
 
 

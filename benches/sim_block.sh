@@ -58,18 +58,19 @@ header() {
 }
 
 cells() {  # cells as listed in signoff/pll.toml; a drawn one (a [[cell]] with a layout) from
-           # its extraction, build/extracted/CELL.spice (make extract), as sign-off simulates it
+           # the netlist its [[cell]] names as `extracted` (make netlist), else from Magic's
+           # extraction, build/extracted/CELL.spice (make extract), as sign-off simulates it
   python3 - "$root" <<'PY'
 import sys, tomllib, pathlib
 root = pathlib.Path(sys.argv[1])
 conf = tomllib.loads((root / "signoff/pll.toml").read_text())
 lib = conf["library"]
-drawn = {c["name"] for c in conf.get("cell", []) if c.get("layout")}
+drawn = {c["name"]: c for c in conf.get("cell", []) if c.get("layout")}
 for cell in lib["cells"]:
     if cell in drawn:
-        p = root / "build/extracted" / f"{cell}.spice"
+        p = root / drawn[cell].get("extracted", f"build/extracted/{cell}.spice")
         if not p.exists():
-            sys.exit(f"sim_block: drawn cell {cell} has no extraction {p}: run make extract")
+            sys.exit(f"sim_block: drawn cell {cell} has no extraction {p}: run make netlist")
     else:
         p = root / lib["schematic"].format(cell=cell)
         if not p.exists():

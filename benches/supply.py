@@ -14,9 +14,13 @@ or vp:
     up = dn = 0, hold = 0 (Cint on vint through the closed T-switch, cp_int's parked output on
     it), no preset, no calibration, trim at the nominal code; pll_loop's wire loads on vint
     and vp;
-  - pll_osc itself (.included): vreg, ring_vco (both ctl_comp copies, the extracted
-    ring_core), the four buf_cml2cmos outputs with 20 fF each, the divider's kit clock buffer
-    and the divider (N = 16, released at T_REL), div loaded with 5 fF (the PFD's input);
+  - pll_osc less its divider (osc_side: the subcircuit read from analog/pll_osc.spice with
+    the divider's instance and ports left out): vreg, ring_vco (both ctl_comp copies, the
+    extracted ring_core), the four buf_cml2cmos outputs with 20 fF each, the divider's kit
+    clock buffer on lo_i_p and the three matched dummies, the divider's clock input as its
+    gate capacitance on the kit buffer's output. The divider is on vdd, not on vring, and no
+    part of the path from the ripple to lo_i_p; its 196 transistors were a fifth of the
+    deck's, evaluated at every step (docs/failures/ci-time.md item 11);
   - vint is held by Cint alone: an initial condition (vint = vcp = the lock point), then only
     the circuit; vp is solved at rest on vint through Rp.
 The logic codes come through kit buffers from the bench's own logic supply (vddl, clean), as in
@@ -78,14 +82,12 @@ import pllmeas as pm  # noqa: E402
 import supplymeas as sm  # noqa: E402
 from model.cal import NOMINAL_CODE  # noqa: E402
 
-NDIV = 16
 FTARGET = 800e6
 BAND = 0
 F_RIP = 10e6             # ripple frequency
 V_RIP = 10e-3            # ripple peak at the generator
 R_SUPPLY = 0.5           # the supply's source impedance (as benches/blocks/vreg_psr.sp)
 T_RING = 2e-9            # ring_on rises (the ring starts from its parked state)
-T_REL = 20.3e-9          # the divider is released
 TSTEP = 1.25e-9 / 200    # largest time step: 200 a cycle of 800 MHz
 FIND_V = (0.90, 1.20)    # first two vint points of the search (band 0 reaches 800 MHz between
                          # them at every corner: about 0.82 V at ff, 1.21 V at ss)
@@ -145,12 +147,78 @@ STATE_LEVELS = {"xosc.vring": 1.45, "vref_reg": 0.785, "vmid": 0.9}
 
 def ramp_sets(state: dict) -> dict:
     """The ramp's end state as .nodeset values under this deck's names (STATE_MAP); vint and
-    vcp are left to the deck's .ic."""
-    out = lb.nodesets(state, "supply")
+    vcp are left to the deck's .ic, the divider's nodes (not in this deck) left out."""
+    out = {k: v for k, v in lb.nodesets(state, "supply").items()
+           if not k.startswith(DIVIDER_NODES)}
     if not any(k.startswith("xcpp.") for k in out) or not any(k.startswith("xosc.") for k in out):
         raise SupplyError("the ramp's state has no cp_prop or pll_osc nodes to start from")
     out.update(STATE_LEVELS)
     return out
+
+
+# The oscillator side less its divider. What the divider puts on the kit buffer's output
+# (dclk) is its clock input: the gates of XMg1p/n (0.42 um each) and XMg6p/n (1.5 um each) at
+# L = 0.15 (analog/divider.spice), 0.58 um2 at about 8.3 fF/um2 (tox 4.15 nm) plus 3.84 um of
+# both overlaps at about 0.26 fF/um: 7 fF. Against the deck with the divider (supply bench's
+# search run find_tt27_c at tt, 60 ns at 6.25 ps, 2026-12-23): 820.339 against 820.312 MHz,
+# 110 against 135 s.
+OSC_SIDE = "pll_osc_nodiv"
+DIVIDER_PORTS = ("n0", "n1", "n2", "n3", "n4", "div_rst_b", "div")
+DIVIDER_LINES = ("xdiv", "cw_div")       # the divider's instance and its output's wire load
+DIVIDER_NODES = ("xosc.xdiv.",)
+DCLK_IN = "7f"
+
+
+def _logical(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def osc_side(env: dict) -> list[str]:
+    """pll_osc as analog/pll_osc.spice (env["analog"] where set) draws it, less its divider:
+    the same devices and wire loads under the name OSC_SIDE, without the divider's instance,
+    its output's wire load and its ports, and with the divider's clock input (DCLK_IN) on
+    dclk. Raises SupplyError where the file does not hold pll_osc in the form this expects
+    (its divider's lines or ports missing, or a divider port used by another line)."""
+    path = Path(env.get("analog", ROOT / "analog")) / "pll_osc.spice"
+    if not path.is_file():
+        raise SupplyError(f"no {path}")
+    lines = _logical(path.read_text())
+    try:
+        start = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt pll_osc "))
+        end = next(i for i in range(start, len(lines))
+                   if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise SupplyError(f"{path} holds no .subckt pll_osc ... .ends") from None
+    ports = lines[start].split()[2:]
+    if not all(p in ports for p in DIVIDER_PORTS):
+        raise SupplyError(f"pll_osc's ports {ports} lack the divider's {list(DIVIDER_PORTS)}")
+    body, dropped = [], set()
+    for ln in lines[start + 1:end]:
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        name = s.split()[0].lower()
+        if name in DIVIDER_LINES:
+            dropped.add(name)
+            continue
+        nodes = s.split("$")[0].split(";")[0].split()
+        used = [p for p in DIVIDER_PORTS if p in nodes[1:]]
+        if used:
+            raise SupplyError(f"pll_osc's line {s!r} uses the divider's port {used[0]}")
+        body.append(s)
+    if dropped != set(DIVIDER_LINES):
+        raise SupplyError(f"pll_osc has no {sorted(set(DIVIDER_LINES) - dropped)} line")
+    keep = [p for p in ports if p not in DIVIDER_PORTS]
+    return ([f"* pll_osc less its divider (benches/supply.py, read from {path})",
+             f".subckt {OSC_SIDE} " + " ".join(keep)] + body
+            + [f"Cdclk_in dclk vss {DCLK_IN}  $ the divider's clock input (gates, estimate)",
+               f".ends {OSC_SIDE}"])
 
 
 PROBES = ["vdd", "lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n", "xosc.vring", "vint", "vp", "vret"]
@@ -172,7 +240,6 @@ def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes:
     vdd = env["vdd"]
     code = {f"t{k}": b for k, b in enumerate(bits(NOMINAL_CODE, 4))}
     code.update({f"b{k}": b for k, b in enumerate(bits(BAND, 3))})
-    code.update({f"n{k}": b for k, b in enumerate(bits(NDIV, 5))})
     c = {k: ("code_hi" if b else "code_lo") for k, b in code.items()}
     amp = V_RIP if ripple else 0.0
     gen = (f"Bgen vgen 0 V = {vdd} + {amp}*sin(6.283185307179586*{F_RIP:g}*(time-{T_RIP0:g}))"
@@ -188,8 +255,6 @@ def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes:
             "Vlo s_lo 0 0", lb.kit_buffer("klo", "s_lo", "code_lo"),
             "Vring_on s_ring_on 0 " + lb.step_wave(T_RING, 0, vdd),
             lb.kit_buffer("kring_on", "s_ring_on", "ring_on"),
-            "Vdiv_rst_b s_div_rst_b 0 " + lb.step_wave(T_REL, 0, vdd),
-            lb.kit_buffer("kdiv_rst_b", "s_div_rst_b", "div_rst_b"),
             "* the loop side as in pll_loop, locked between the pumps' pulses: en = cp_en = 1,",
             "* up = dn = 0 (up_b = dn_b = 1), hold = 0 (Cint on vint through the closed T-switch),",
             "* no preset, no calibration, cp_prop's trim at the nominal code",
@@ -202,11 +267,10 @@ def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes:
             "Cw_vint vint 0 15f   $ wire load estimate, as pll_loop's",
             "Cw_vp vp 0 10f       $ wire load estimate, as pll_loop's",
             "* the oscillator side: vreg, ring_vco, four buffers, the divider's kit clock buffer "
-            "and the divider",
-            f"xosc vdd 0 code_hi ring_on vref_reg vint vp vcopy {c['b0']} {c['b1']} {c['b2']} "
-            f"{c['n0']} {c['n1']} {c['n2']} {c['n3']} {c['n4']} div_rst_b "
-            + " ".join(OUTPUTS) + " div pll_osc",
-            "Cdiv div 0 5f        $ the divider's next stage (the PFD's div input), estimate"]
+            "and its dummies; the divider's clock input on the buffer (osc_side)"]
+    body += osc_side(env)
+    body += [f"xosc vdd 0 code_hi ring_on vref_reg vint vp vcopy {c['b0']} {c['b1']} {c['b2']} "
+             + " ".join(OUTPUTS) + f" {OSC_SIDE}"]
     body += [f"C{o} {o} 0 20f" for o in OUTPUTS]
     body += [f".ic v(vint)={vint:.6f} v(vcp)={vint:.6f}"]
     body += lb.nodeset_lines(sets if sets else STATE_LEVELS)

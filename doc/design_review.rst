@@ -45,7 +45,8 @@ First review of the plan
      - vreg: a native NMOS follower with a vdd-referenced driver; vmid filtered and buffered, and
        no longer on vp (vp rests on vint_buf's vret, M1); ``benches/blocks/vreg_psr.sp``; the
        supply bench ``benches/supply.py``: bias, vint_buf, cp_prop with its own Rp ∥ Cp, cp_int
-       and cint locked between pulses (no source on vint or vp), pll_osc on the extracted core,
+       and cint locked between pulses (no source on vint or vp), pll_osc less its divider on
+       the extracted core,
        10 mV at 10 MHz on vdd through 0.5 Ω, vint for 800 MHz in band 0 found by its own runs;
        the TIE (least-squares line removed) in ``benches/supplymeas.py``,
        ``tests/test_supplymeas.py``

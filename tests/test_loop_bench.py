@@ -786,3 +786,65 @@ def test_preset_from_drift_says_when_the_secant_falls_back(tmp_path, monkeypatch
     f[1.0194] = f[1.0174] + 2.4e6
     pre = loop.preset_from_drift(ch, runs, {"offset_s": 21.6e-12, "dvp": 0.0})
     assert pre["kvi"] == pytest.approx(1.2e9) and pre["kvi_source"] == "the runs' secant"
+
+
+# ---- a refused start, run once more with gmin stepping off
+
+def test_source_stepped_puts_the_option_before_control_or_end():
+    deck = "t\nR1 a 0 1k\n.options method=trap\n.control\ntran 1n 10n\n.endc\n.end\n"
+    out = loop.source_stepped(deck).splitlines()
+    assert out.index(loop.SOURCE_STEPPED) == out.index(".control") - 1
+    assert out.count(loop.SOURCE_STEPPED) == 1
+    out = loop.source_stepped("t\nR1 a 0 1k\n.end\n").splitlines()
+    assert out[-2:] == [loop.SOURCE_STEPPED, ".end"]
+    with pytest.raises(loop.BenchError):
+        loop.source_stepped("t\nR1 a 0 1k\n")
+
+
+def test_check_operating_point_refuses_with_its_own_error(tmp_path):
+    f = tmp_path / "r_first.txt"
+    f.write_text("time v(a) vdd#branch\n0 6.9 1.2\n")
+    with pytest.raises(loop.OperatingPointError):
+        loop.check_operating_point(f, 1.8, "r")
+    f.write_text("time v(a)\n0 x\n")      # unreadable: a BenchError, not a refusal
+    with pytest.raises(loop.BenchError) as e:
+        loop.check_operating_point(f, 1.8, "r")
+    assert not isinstance(e.value, loop.OperatingPointError)
+
+
+def test_a_refused_start_runs_once_more_source_stepped(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, name, text, *args):
+        calls.append(text)
+        loop.RUN_TIMES[name] = (10.0, 8.0)
+        if len(calls) == 1:
+            (folder / f"{name}.log").write_text("first")
+            (folder / f"{name}_first.txt").write_text("time v(a)\n0 6.9\n")
+            raise loop.OperatingPointError(f"{name}: non-physical operating point: 1 nodes")
+        return "second"
+
+    monkeypatch.setattr(loop, "RETRIED", {})
+    assert loop._retrying(fake, tmp_path, "r", "t\n.end\n") == "second"
+    assert loop.SOURCE_STEPPED not in calls[0] and loop.SOURCE_STEPPED in calls[1]
+    assert (tmp_path / "r_refused.log").read_text() == "first"
+    assert (tmp_path / "r_refused_first.txt").exists()
+    assert loop.RUN_TIMES["r"] == (20.0, 16.0)
+    assert "r" in loop.RETRIED and "gmin stepping off" in loop.times_note(["r"])
+
+
+def test_a_second_refusal_or_another_error_is_not_retried(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "RETRIED", {})
+
+    def always(folder, name, text, *args):
+        raise loop.OperatingPointError(f"{name}: non-physical operating point")
+    with pytest.raises(loop.OperatingPointError):
+        loop._retrying(always, tmp_path, "r2", "t\n.end\n")
+    calls = []
+
+    def broken(folder, name, text, *args):
+        calls.append(1)
+        raise loop.BenchError(f"{name}: ngspice failed")
+    with pytest.raises(loop.BenchError):
+        loop._retrying(broken, tmp_path, "r3", "t\n.end\n")
+    assert len(calls) == 1

@@ -148,6 +148,12 @@ def test_netlist_source_names_an_extracted_cell(tmp_path):
     ext = tmp_path / "ext.spice"
     ext.write_text("* bias ...\n* ring_core, extracted by Magic\n.subckt ring_core a b\n.ends\n")
     assert pm.netlist_source(str(ext)) == "schematic, ring core extracted"
+    own = tmp_path / "own.spice"   # the project's netlist (fingers merged), as sign-off heads it
+    own.write_text("* The cells\n* ring_core, extracted by the project\n.subckt ring_core a\n.ends\n")
+    assert pm.netlist_source(str(own)) == "schematic, ring core extracted"
+    odd = tmp_path / "odd.spice"
+    odd.write_text("* ring_core, extracted by hand\n.subckt ring_core a\n.ends\n")
+    assert pm.netlist_source(str(odd)) == "schematic"
 
 
 def test_netlist_source_refuses_a_missing_netlist(tmp_path):

@@ -82,3 +82,44 @@ def test_the_decks_nodesets_come_from_the_ramp():
                        sets=supply.ramp_sets(RAMP))
     ns = " ".join(ln for ln in text.splitlines() if ln.startswith(".nodeset"))
     assert "v(xcpp.prg)=0.95" in ns and "v(xcpi.rlo2)=0.37" in ns and "v(vint)" not in ns
+
+
+def test_the_oscillator_side_is_pll_osc_less_its_divider():
+    text = supply.deck(ENV, "r", 1.0, True, supply.MEAS_TO + 2e-9, supply.PROBES)
+    lines = text.splitlines()
+    sub = lines[lines.index(next(ln for ln in lines if ln.startswith(".subckt pll_osc_nodiv"))):]
+    sub = sub[:sub.index(".ends pll_osc_nodiv") + 1]
+    assert sub[0].split()[2:] == ["vdd", "vss", "en", "ring_on", "vref_reg", "vint", "vp",
+                                  "vcopy", "b0", "b1", "b2", "lo_i_p", "lo_q_p", "lo_i_n",
+                                  "lo_q_n"]
+    names = [ln.split()[0] for ln in sub[1:-1]]
+    # every instance of pll_osc but the divider and its output's wire, plus its clock input
+    assert {"xvreg", "xvco", "xbip", "xbqp", "xbin", "xbqn", "xdclk", "xdmq", "xdmn", "xdmm",
+            "Cw_dclk", "Cdclk_in"} <= set(names)
+    assert "xdiv" not in names and "Cw_div" not in names
+    assert next(ln for ln in sub if ln.startswith("Cdclk_in")).split()[1:4] == ["dclk", "vss", "7f"]
+    inst = next(ln for ln in lines if ln.startswith("xosc "))
+    assert inst.split()[-1] == "pll_osc_nodiv" and len(inst.split()) == len(sub[0].split())
+    assert not any(ln.startswith(("Vdiv_rst_b", "Cdiv ")) for ln in lines)
+
+
+def test_ramp_sets_leave_out_the_dividers_nodes():
+    sets = supply.ramp_sets({**RAMP, "xpll.xosc.xdiv.xc0.a": 1.8, "xpll.xosc.dclk": 0.0})
+    assert "xosc.dclk" in sets and not any(k.startswith("xosc.xdiv.") for k in sets)
+
+
+@pytest.mark.parametrize("edit", ["no_file", "no_xdiv", "no_cw_div", "port_used", "no_subckt"])
+def test_a_pll_osc_not_of_the_expected_form_fails(tmp_path, edit):
+    src = (ROOT / "analog" / "pll_osc.spice").read_text()
+    if edit == "no_xdiv":
+        src = "\n".join(ln for ln in src.splitlines() if not ln.startswith("xdiv "))
+    elif edit == "no_cw_div":
+        src = "\n".join(ln for ln in src.splitlines() if not ln.startswith("Cw_div "))
+    elif edit == "port_used":
+        src = src.replace("Cw_dclk dclk vss 8f", "Cw_dclk dclk div 8f")
+    elif edit == "no_subckt":
+        src = src.replace(".subckt pll_osc ", ".subckt pll_lo ")
+    if edit != "no_file":
+        (tmp_path / "pll_osc.spice").write_text(src)
+    with pytest.raises(supply.SupplyError):
+        supply.osc_side({**ENV, "analog": tmp_path})

@@ -386,7 +386,7 @@ def report(root: Path) -> str:
              + (f"ended {utc(ended)}, wall {(ended - info['started']) / 60:.0f} min"
                 if ended else "did not end (no 'ended' line)")
              + ", two ngspice runs at once, one thread each; schematic, ring core extracted "
-             "(build/extracted/ring_core.spice), through benches/sim_block.sh.")
+             "(the netlist the file table below names), through benches/sim_block.sh.")
     for i, (t, commit, skip) in enumerate(info["resumed"]):
         p = info.get("paused", [])
         before = f"the pass before it ended {utc(p[i])}; " if i < len(p) else ""

@@ -28,7 +28,7 @@ ring_vco_start buf_cml2cmos_duty vreg_step vreg_psr bias_dc"
 skip=" ${CROSSINGS_SKIP:-} "
 only=" ${CROSSINGS_ONLY:-a b c d} "
 command -v ngspice > /dev/null || { echo "crossings: ngspice is not on PATH" >&2; exit 2; }
-[ -f build/extracted/ring_core.spice ] || { echo "crossings: no build/extracted/ring_core.spice (make extract)" >&2; exit 2; }
+[ -f build/netlist/ring_core.spice ] || { echo "crossings: no build/netlist/ring_core.spice (make netlist)" >&2; exit 2; }
 
 t0=$(date -u +%s)
 if [ "${CROSSINGS_RESUME:-0}" = 1 ]; then
@@ -48,7 +48,7 @@ fi
 # the files the runs read, hashed before the runs and after them (a file changed meanwhile is
 # named in the record); "modified" when the working tree differs from the commit
 files() {
-  for f in benches/sim_block.sh benches/blocks/*.sp analog/*.spice build/extracted/ring_core.spice; do
+  for f in benches/sim_block.sh benches/blocks/*.sp analog/*.spice build/netlist/ring_core.spice; do
     state=clean
     git ls-files --error-unmatch "$f" > /dev/null 2>&1 || state=untracked
     [ $state = clean ] && ! git diff --quiet HEAD -- "$f" && state=modified

@@ -1,0 +1,3 @@
+.subckt cell a b
+C0 a b lots
+.ends

@@ -1,0 +1,3 @@
+.subckt cell a b
+R0 a b 100
+.ends

@@ -29,7 +29,7 @@ every ring node. The proportional path drives a small TG, the integral path a la
 
 The ring core (four cells, eight banks) is drawn in Magic by three short Tcl scripts in
 `layout/` (`make layout`), DRC- and LVS-clean, and every transistor bench simulates its
-extraction: `docs/layout.md` (floorplan, extracted-to-schematic ratio, picture). Every other
+extraction (parallel fingers merged into one instance each): `docs/layout.md` (floorplan, extracted-to-schematic ratio, picture). Every other
 block is simulated from its schematic (junction areas and estimated wire loads).
 
 The datasheet: `docs/datasheet.md` (pins, register map, modes and their timing, the electrical
@@ -190,7 +190,8 @@ Others: `make model`, `make loop` and `make vco` (one sign-off bench at one corn
 `CORNER=ss`), `make logic` (the logic bench), `make synth` (Yosys: cells, area, no latch),
 `make flow` (the OpenROAD flow of pll_ctrl), `make crossings` (every block deck at the crossings
 of the specification's ranges, recorded in `docs/runs/crossings.md`; outside CI), `make unit`, `make plots`, `make layout` (the core's .mag files in `build/layout/`), `make
-extract` (its netlist as sign-off simulates it); `benches/sim_block.sh DECK CORNER [TEMP]` runs
+extract` (Magic's extraction of it), `make netlist` (that extraction with its parallel fingers
+merged, as `signoff/pll.toml` simulates it: `docs/layout.md`); `benches/sim_block.sh DECK CORNER [TEMP]` runs
 a block deck from `benches/blocks/`.
 
 ## Benches
@@ -203,7 +204,7 @@ own run folder (`tests/test_bench_isolation.py`).
 | vco | `benches/vco.sp`, one transient a point: each band's two ends over vint's usable range, band 0 around 800 MHz and the lock runs there, which print Kvp and Kvi with the vint where they were taken | vco_low_end, vco_high_end, vco_high_end_cold, band_overlap |
 | model | `benches/pll.py --bench model`: the block benches of the fit (`benches/blockfit.py`: the tuning table of every band at six vint and three vp points, in passes at a fixed vp; pump currents per code and direction, calibration-mode steps, Rp, Cp, Cint, PFD reset, divider latency, first edge and limit, ctl_comp's pole, hold and wake benches), the loop model's rows with each case's trim code; at tt the jitter estimate (`benches/jitter.py`) | bandwidth_*, phase_margin*, wake, jitter, jitter_stretch |
 | loop | `benches/pll.py --bench loop --model`: supply ramp, characterisation (band scan, three vint points, refine runs), pll_core's operating point, the settling run until settled beside two drift runs, the step run in lock (16 steady cycles, then a 1 ns step and 10 cycles), each closed run placing its own reference; the model on the same step from the bench's own block runs (`benches/loop.py`) | lock_*, ref_spur, static_phase_error, power, model_agreement |
-| supply | `benches/supply.py`: the loop side locked between the pumps' pulses (bias, vint_buf, cp_prop with its Rp‖Cp, cp_int, cint; no source on vint or vp) and pll_osc on the extracted core; its own search for vint at 800 MHz in band 0, then 10 mV peak at 10 MHz on vdd through 0.5 Ω and lo_i_p's time-interval error over four ripple periods at 200 steps a cycle, the mean frequency removed (`benches/supplymeas.py`) | supply_jitter, supply_jitter_cold |
+| supply | `benches/supply.py`: the loop side locked between the pumps' pulses (bias, vint_buf, cp_prop with its Rp‖Cp, cp_int, cint; no source on vint or vp) and pll_osc less its divider (its kit clock buffer and dummies kept, its clock input as 7 fF) on the extracted core; its own search for vint at 800 MHz in band 0, then 10 mV peak at 10 MHz on vdd through 0.5 Ω and lo_i_p's time-interval error over four ripple periods at 200 steps a cycle, the mean frequency removed (`benches/supplymeas.py`) | supply_jitter, supply_jitter_cold |
 | pump | `benches/pump.sp`: pll_loop (reference buffer, PFD, both pumps, cint, vint_buf, bias) at detector offsets set by the divider source's edge, the offset at which the integral pump's net charge per cycle is zero (`benches/pumpmeas.py`), 8 mismatch samples at tt | static_phase_error_mismatch |
 | quad | `benches/quad.sp`: pll_osc at 800 MHz (its own vint search), the four outputs' rising edges over 36 periods, the largest error of their spacing from 90° (`benches/quadmeas.py`), 10 mismatch samples at tt | quadrature (stretch) |
 | logic | `tb/run_logic.py`: cocotb on Icarus, pll_ctrl closed around the loop model, 12 cases, one of them the reset test | logic_bench, logic_calibration_fail, logic_reset |

@@ -4,11 +4,20 @@
 short Magic Tcl scripts, one block each: `layout/ring_cell.tcl`, `layout/cap_bank.tcl` and
 `layout/ring_core.tcl`, which places the two cells and the kit's device generators for the
 dummies and draws every wire itself. `make layout` builds them into `build/layout/` (about 4 s);
-`make extract` writes the netlist that sign-off simulates (`build/extracted/ring_core.spice`,
-capacitance only). Nothing built is committed. Sign-off of the core alone:
-`signoff/ring_core.toml` (kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS
-by netgen, the row core_fmax from `benches/core.sp`); in `signoff/pll.toml` ring_core is listed
-with its layout, so the vco, model and loop benches simulate the extracted core.
+`make extract` writes Magic's extraction (`signoff extract`, `build/extracted/ring_core.spice`,
+capacitance only), and `make netlist` the netlist that `signoff/pll.toml` simulates
+(`build/netlist/ring_core.spice`, its `extracted` key): the same extraction with each device's
+parallel fingers merged into one instance (`tools/merge_parallel.py`: m, and the kit's mult or
+mf so that mismatch draws the whole device's sigma; each node keeps its junction area and
+perimeter, and all 453 wiring capacitors stay), 84 transistors and 24 MIM instances in place
+of 272 and 56. The drawing has each wide device as fingers (a 22 µm input device as eight of
+2.75 µm), and a transient evaluates every instance at every step. Side by side at tt (the
+supply bench's search run find_tt27_c, 60 ns at 6.25 ps, 2026-12-23) the merged core gave
+820.3124 MHz against 820.3123 MHz and took 135 s against 179 s. Nothing built is committed.
+Sign-off of the core alone: `signoff/ring_core.toml` (kind analog: DRC in the kit's KLayout
+deck and Magic's full rules, LVS by netgen, the row core_fmax from `benches/core.sp`, on Magic's
+own extraction); in `signoff/pll.toml` ring_core is listed with its layout and the merged
+netlist, so every transistor bench there simulates the extracted core.
 
 ![ring core](plots/ring_core_layout.png)
 

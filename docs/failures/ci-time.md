@@ -172,3 +172,27 @@ benches and figures) took 25 min 50 s and 177.5 CPU-minutes. `ci_time` has left
       minutes of wall and 7 CPU-minutes in the search (8 and 13.5 before, under CI load); the
       ripple run, 80 % of the bench, is unchanged. Not run: ss 125 °C and ff −40 °C with this
       bench.
+11. Fewer instances a step (2026-12-23). A transient evaluates every transistor at every step,
+    and the ripple run's 104 000 steps are fixed by its window and its 200 steps a cycle, so the
+    count of instances sets its time.
+    - **The drawn core's fingers merged (taken):** Magic's extraction holds each wide device as
+      its fingers (272 transistors and 56 MIM units against the schematic's 88 and 24).
+      `tools/merge_parallel.py` merges parallel fingers into one instance with m (and the kit's
+      mult or mf, so that mismatch draws the whole device's sigma), keeping each node's junction
+      area, perimeter and every wiring capacitor; `signoff/pll.toml` simulates that netlist
+      (its `extracted` key; `make netlist`). The supply bench's search run find_tt27_c at tt
+      (60 ns at 6.25 ps), both netlists side by side under CI load: 820.3124 against 820.3123
+      MHz, 135 against 179 s. Every bench on the core gains alike.
+    - **The supply bench's oscillator side less its divider (taken):** the divider (196
+      transistors, on vdd, not on the path from the ripple to lo_i_p) is left out; its kit clock
+      buffer and the three dummies stay, the divider's clock input as 7 fF on the buffer's
+      output (`benches/supply.py` osc_side). The same search run, merged core: 820.339 against
+      820.312 MHz, 110 against 135 s.
+    - Together, the whole supply bench at tt (`signoff sim signoff/pll.toml supply --corner tt
+      --at temp=27 --out build/sx -j 1`, 08:05 … 08:22Z, beside the CI run of f429990): ripple
+      run 14.7 min wall against 33.7 (build/fx, 2026-12-23 05:25Z, beside fewer runs), bench 17.0
+      against 38.2 min. Its figure 12.87 ps against 11.29: the tone 0.80 against 0.95 ps peak,
+      the open loop's parabola 11.56 against 9.54 ps (vint +83.5 against +58.7 µV over the
+      window: the parked pumps' offset integrating on Cint, which depends on the operating point
+      the run starts from; this run had cp_int's new junction clamps on its PMOS reference,
+      nonphysical-operating-points.md).

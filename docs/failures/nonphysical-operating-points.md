@@ -56,3 +56,25 @@ find_ss-40_b, find_tt27_b and find_ff-40_b ran clean, but find_ss125_b came to t
 non-physical point with the ramp's physical values as nodesets (build/fx, 05:27Z): a solution
 the solver holds. (2) cp_prop: off NMOS clamps on prg, prs and prb and an off PMOS on pcg
 (`XCLRG`, `XCLRS`, `XCLRB`, `XCLCG`); find_ss125_b then ran clean (build/fx/ss_125b, 05:31Z).
+
+**And in cp_int's PMOS reference (supply bench at tt, 2026-12-23 08:00Z):** the same reference
+as cp_prop's (prg diode through Rpb to pcg) had no clamps in cp_int. With the supply deck's
+oscillator side less its divider (and so a ramp state with the divider's nodes left out of the
+nodesets), the first search run find_tt27_a solved prg at −1.69·10⁴ V, pcg 46.7 V, prs −15.8 V
+and prb −8.07 V (`signoff sim signoff/pll.toml supply --corner tt --at temp=27 --out build/sx`);
+the bench refused it. Fix: the four clamps of cp_prop in cp_int too (`XCLRG`, `XCLRS`, `XCLRB`,
+`XCLCG`); the planted fault on cp_int's sinks has its hunk's context moved with them.
+
+**And through gmin stepping in the loop bench at ss (CI run of f429990, 2026-12-23 07:30Z):**
+the drift run drift_ss_b (the closed loop's start at vint 1.2066 V, 2 mV above drift_ss_a, which
+had needed no stepping) failed its first Newton iteration from the nodesets, dynamic gmin
+stepping failed, and true gmin stepping "completed" on vret 6.95 V with the supply taking in
+1.27 A: the four Rp strips' internal nodes at −26 and +34 V, where the kit's xhigh_po body
+(resistance × (1.1228 − 0.1228 √(1 + (1.304 |V| / L)²))) turns negative and drives the rest.
+No junction clamp reaches those nodes (they sit behind the resistor's heads inside the kit's
+subcircuit). The bench refused it, and the row's figures at ss were lost. The same deck with
+`.options gminsteps=0` (gmin stepping off, so source stepping follows the failed iteration)
+reached vret 1.2067 V, vdd giving 2.3 mA (`/tmp/op`, ngspice alone to the first points). Fix
+(benches/loop.py `_retrying`, every bench's runs): a start that the bench refuses is run once
+more with gmin stepping off; the refused run's log stays beside it (`NAME_refused.log`), the
+bench prints that it happened, and a second refusal fails the run.

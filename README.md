@@ -53,14 +53,10 @@ that suited vp at vmid: the integral path's gain is now Kvi + Kvp).
 
 ## Results
 
-From the clean-clone CI run of commit 1113a0f (2026-12-23 03:41Z, 8 cores, empty HOME, 85 min
-14 s): `pll.toml` **SIGNOFF FAIL**: 30 of 32 spec items met; supply_jitter at ss and
-supply_jitter_cold gave no value, because two of the supply bench's search runs stopped on
-operating points the solver could not hold physical (cp_prop's reference at −1.1·10⁴ V at
-ss 125 °C, the kit's xhigh_po model overflowing at ss −40 °C). All three faults were caught, and
-`ring_core.toml` ended SIGNOFF PASS. The supply bench now starts every run from its own supply
-ramp's physical state, and cp_prop's reference has junction clamps (f9ed831). The supply rows below come from `signoff sim` runs
-of that bench, not from a CI run (see CI time). The other rows are the CI run's. Each figure names its source: **extracted** (transistors, with the ring core simulated
+From the clean-clone CI run of commit 3d8d5c4 (2026-12-23 09:02Z, 8 cores, empty HOME, 41 min
+54 s, nothing else running): `pll.toml` **SIGNOFF PASS**, 32 of 32 spec items met (the two stretch
+rows missed, as printed), 3 of 3 faults caught; `ring_core.toml` SIGNOFF PASS. Every row comes
+from that run. Each figure names its source: **extracted** (transistors, with the ring core simulated
 from its drawn layout's extraction and every other block from its schematic), or **model**
 (the edge-by-edge loop model in `model/`, fitted at that corner to the model bench's own
 transistor block benches on the extracted core). Corners as `signoff/pll.limits.toml` sets
@@ -72,28 +68,28 @@ ss −40 °C and the `_hot` rows and wake at ff 125 °C. **Bold**: missed, liste
 |---|---|---|---|---|---|
 | core_fmax (MHz, `ring_core.toml`) | ≥ 800 | 1091.7 | 861.8 | 1391.1 | extracted (core) |
 | vco_low_end (MHz) | ≤ 400 | 232.9 | 172.5 | 342.8 | extracted (vco: band 7 at vlo 0.75 V) |
-| vco_high_end (MHz) | ≥ 800 | 1095.8 | 876.9 | 1401.9 | extracted (vco: band 0 at 1.30 V) |
-| vco_high_end_cold (MHz) | ≥ 800 | | 887.4 (−40 °C) | | extracted (vco) |
-| band_overlap (%) | ≥ 15 | 97.3 | 97.1 | 97.4 | extracted (vco) |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.70 | 1.75 | 1.89 | model (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.12 | 1.98 | 2.17 | model (model) |
-| phase_margin (°) | ≥ 55 | 66.3 | 63.2 | 60.3 | model (model) |
-| bandwidth_low_cold, _high_cold (MHz), phase_margin_cold (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | 1.95, 2.32, 63.5 (−40 °C) | | model (model) |
-| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.79, 2.08, 59.9 (125 °C) | model (model) |
-| wake (µs) | ≤ 3 | | | 1.70 (125 °C) | model with the hold and wake benches (model) |
-| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.89 ² | | | model estimate from .noise and the ISF (model) |
-| jitter_stretch (ps, stretch) | ≤ 9 | **10.89** ² | | | as jitter |
+| vco_high_end (MHz) | ≥ 800 | 1096.0 | 876.9 | 1401.2 | extracted (vco: band 0 at 1.30 V) |
+| vco_high_end_cold (MHz) | ≥ 800 | | 887.3 (−40 °C) | | extracted (vco) |
+| band_overlap (%) | ≥ 15 | 97.3 | 97.1 | 97.5 | extracted (vco) |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.79 | 1.80 | 1.76 | model (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.26 | 1.98 | 2.16 | model (model) |
+| phase_margin (°) | ≥ 55 | 65.9 | 63.3 | 60.5 | model (model) |
+| bandwidth_low_cold, _high_cold (MHz), phase_margin_cold (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | 1.96, 2.36, 63.4 (−40 °C) | | model (model) |
+| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.81, 2.24, 62.0 (125 °C) | model (model) |
+| wake (µs) | ≤ 3 | | | 1.74 (125 °C) | model with the hold and wake benches (model) |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.35 ² | | | model estimate from .noise and the ISF (model) |
+| jitter_stretch (ps, stretch) | ≤ 9 | **10.35** ² | | | as jitter |
 | lock_typical, lock_corners (cycles) | ≥ 32 | 140 | 135 | 144 | extracted + behavioural oscillator, settle_<c> (loop) |
 | lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | extracted, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 76.1 | 68.4 | 100.6 | extracted, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −68.3 | −60.3 | −57.4 | extracted, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 24.1 | 47.5 | 1.4 | extracted + behavioural oscillator, settle_<c> (loop) |
+| lock_correction (%) | ≥ 10 | 76.1 | 68.8 | 102.4 | extracted, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −68.5 | −57.6 | −61.1 | extracted, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 24.1 | 47.4 | 1.3 | extracted + behavioural oscillator, settle_<c> (loop) |
 | power (mW) | ≤ 14 | 5.98 | | | extracted, step_tt (loop) |
-| model_agreement (%) | ≤ 20 | 2.9 | 13.7 | 3.8 | model against step_<c>, on the loop bench's own block runs (loop) |
-| supply_jitter (ps pk-pk) | ≤ 50 | 11.29 | 13.87 | 27.89 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω; `signoff sim` of f9ed831's bench, 2026-12-23 05:25 … 06:08Z) |
-| supply_jitter_cold (ps pk-pk) | ≤ 50 | | 36.09 (−40 °C) | | extracted (supply, the same runs) |
-| static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 25.9 (0.9 … 25.9) | | | schematic (pump) |
-| quadrature (°, stretch, 10 samples) | ≤ 2 | **9.14** (0.87 … 9.14) | | | extracted (quad) |
+| model_agreement (%) | ≤ 20 | 2.7 | 13.9 | 7.2 | model against step_<c>, on the loop bench's own block runs (loop) |
+| supply_jitter (ps pk-pk) | ≤ 50 | 12.88 | 13.29 | 30.19 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω; the 10 MHz tone 0.80, 2.56, 8.72 ps peak, the rest mostly the open loop's drift) |
+| supply_jitter_cold (ps pk-pk) | ≤ 50 | | 35.98 (−40 °C) | | extracted (supply; tone 14.75 ps peak) |
+| static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 22.8 (1.2 … 22.8) | | | schematic (pump) |
+| quadrature (°, stretch, 10 samples) | ≤ 2 | **6.60** (1.57 … 6.60) | | | extracted (quad) |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model, 12 cases with the reset test (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
@@ -113,10 +109,11 @@ Where the figures come from:
   (`aim_misses` 0 at every corner).
   cp_int's Ii is 2.4 µA, set from the model's least margin after trim (`analog/cp_int.spice`).
   ¹ ff 125 °C: droop +4.41 mV/ms, droop over 1 ms plus start error 4.56 mV against 8 mV
-  (hold_ff125, wake_ff125). ² 10.89 ps rms: vreg 6.88, ring 6.45, bias 4.77 (through vref_reg
-  into vring), ctl_comp's vi copy 1.78, vint_buf 1.59, pumps 1.03, ctl_comp's vp copy 0.39 ps
-  (gain_tt, isf_tt, ring_tt, ctl_tt, pump_tt on the extracted core); the stretch limit of 9 ps
-  is missed. It was 9.76 ps before vreg's error amplifier moved to 0.785 V inputs, the mend of
+  (hold_ff125, wake_ff125). ² 10.35 ps rms: vreg 6.72, ring 5.86, bias 4.57 (through vref_reg
+  into vring), ctl_comp's vi copy 1.73, vint_buf 1.55, pumps 1.00, ctl_comp's vp copy 0.41 ps
+  (gain_tt, isf_tt, ring_tt, ctl_tt, pump_tt on the extracted core, its fingers merged); the
+  stretch limit of 9 ps is missed. With the unmerged extraction it read 10.89 ps (release run
+  of 06e5d95; the cause of the difference was not looked into), and 9.76 ps before vreg's error amplifier moved to 0.785 V inputs, the mend of
   supply_jitter_cold: vring is 1.848 × vref_reg now against 1.622, so the amplifier's input
   noise reaches vring 14 % larger (`docs/failures/supply-ripple-cold.md`).
 - **loop rows** (the specification's two-run form; `benches/loop.py`): every settling run
@@ -158,19 +155,15 @@ within the wake row's 20 µs window).
 
 ## CI time
 
-The last clean-clone CI run, of commit 1113a0f (2026-12-23 03:41Z, 8 cores, empty HOME), took
-**85 min 14 s** and failed: `pll.toml` ended SIGNOFF FAIL (the supply bench at ss and ss −40 °C
-gave no value; mended in f9ed831, which no CI run has checked yet). That time is not a clean
-figure: one development ngspice run ran beside its first 6 minutes and the release run of
-`pll.toml` beside its last 18. The last clean run, of 6d2223e (2026-12-22 22:56Z, nothing
-else running), took **72 min 55 s** (430 CPU-minutes, `tools/ci_times.py`), against the plan's
-aim of 45 minutes (60 at most): not met. Sign-off starts eight bench runs at a time in the
-order of the locked rows, so the supply bench's four corners start when the loop and model
-benches leave cores free (21 … 30 minutes in) and take 35 … 39 minutes each, most of it the
-ripple run of 104 000 steps at the window's step throughout (a shorter start or a coarser step
-before the window changed the figure, `docs/failures/ci-time.md` item 10); the pump fault's
-eight samples run last. The longest single runs: the model bench at ss −40 °C and ff (42 … 44
-minutes wall), the loop bench at ff (27 … 33 minutes), the supply bench.
+The last clean-clone CI run, of commit 3d8d5c4 (2026-12-23 09:02Z, 8 cores, empty HOME, nothing
+else running), took **41 min 54 s** (240 CPU-minutes, `tools/ci_times.py`) and passed, within
+the plan's aim of 45 minutes. The runs before it took 72 min 55 s (6d2223e, 430 CPU-minutes) and
+71 min 48 s (f429990, SIGNOFF FAIL, with development runs beside it). What halved it
+(`docs/failures/ci-time.md` item 11): the ring core is simulated with its extracted fingers
+merged (84 transistor instances in place of 272), and the supply bench leaves the divider out of
+its oscillator side; the supply bench now takes 14.5 … 15.9 minutes a corner (35 … 39 before).
+The longest benches: the model bench at ss −40 °C and ff (23.3 minutes), the loop bench at ff
+(17.5), then the faults (583 s).
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

@@ -15,6 +15,14 @@ on. Every figure names its run and its source:
   from the extraction of its drawn layout and every other block from its schematic. Every
   transistor bench of the sign-off simulates the extracted core.
 
+**Newer run, not yet carried into the table below:** the clean-clone CI run of commit 3d8d5c4
+(2026-12-23 09:02Z, 41 min 54 s) ended SIGNOFF PASS for `signoff/pll.toml` (32 of 32 rows, 3 of
+3 faults) and `signoff/ring_core.toml`. It simulates the ring core with its extracted fingers
+merged and the supply bench without the divider. Its figures are in the README's results table
+(for example supply_jitter 12.88 / 13.29 / 30.19 ps at tt / ss / ff, supply_jitter_cold
+35.98 ps, jitter 10.35 ps, quadrature 1.57 … 6.60°). The table here still gives the figures
+of the earlier runs named below, and has not been brought up to date with that run.
+
 Unless a line says otherwise, figures come from the clean-clone CI run of commit 1113a0f
 (2026-12-23 03:41Z, `make test`, 8 cores, empty HOME): SIGNOFF FAIL for `signoff/pll.toml`,
 30 of 32 rows met, the supply bench at ss and ss −40 °C without a value (non-physical operating

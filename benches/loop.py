@@ -204,14 +204,13 @@ def check_operating_point(path: Path, vdd: float, name: str, skip: tuple = ()) -
     for s in SUPPLIES:
         if s in point and point[s] > OP_SINK:
             raise OperatingPointError(f"{name}: non-physical operating point: the supply "
-                                      f"{s.split('#')[0]} "
-                             f"takes in {point[s] * 1e3:.3g} mA")
+                                      f"{s.split('#')[0]} takes in {point[s] * 1e3:.3g} mA")
     bad = sorted((k, v) for k, v in point.items() if "#branch" not in k and k not in skip
                  and not -OP_MARGIN <= v <= vdd + OP_MARGIN)
     if bad:
         raise OperatingPointError(f"{name}: non-physical operating point: {len(bad)} nodes "
-                                  "outside the "
-                         "rails: " + ", ".join(f"{k} {v:.3g} V" for k, v in bad[:4]))
+                                  "outside the rails: "
+                                  + ", ".join(f"{k} {v:.3g} V" for k, v in bad[:4]))
     return point
 
 
@@ -485,7 +484,8 @@ def _run_piped(folder: Path, name: str, text: str, tran: str, probes: str, vdd: 
 
 
 def times_note(names=None) -> str:
-    """One note line of the runs' wall and CPU minutes (RUN_TIMES), in the order run."""
+    """One note line of the runs' wall and CPU minutes (RUN_TIMES), in the order run, and a
+    line for each of those runs whose first start was refused (RETRIED)."""
     items = [(k, v) for k, v in RUN_TIMES.items() if names is None or k in names]
     note = ("# run times (wall / CPU min): "
             + ", ".join(f"{k} {w / 60:.1f} / {c / 60:.1f}" for k, (w, c) in items))

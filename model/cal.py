@@ -14,6 +14,9 @@ DAC_FIXED_UNITS = 3     # cp_prop: Ip = (DAC_FIXED_UNITS + code) units (analog/c
 NOMINAL_CODE = 3        # the code whose Ip is the loop's nominal 64 uA: used "before any trim"
 CAL_DIVISOR = 4         # calibration mode drives Ip / CAL_DIVISOR into Rp: vp = vint +- Ip Rp / 4
 N_MIN, N_MAX = 8, 16    # the divider's range; any other N is refused by the register block
+SETTLE_CYCLES = 128     # reference cycles from a preset, band or calibration step to the start of
+                        # a count: register SETTLE's reset value (rtl/regs.sv), from the preset
+                        # bench's slowest corner with margin (benches/blocks/preset_settle.sp)
 
 # (band search and gain trim: written with the control logic)
 

@@ -3,7 +3,7 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup test unit lock loop model logic synth flow vco layout extract netlist plots crossings clean
+.PHONY: setup test unit lock loop model logic synth flow vco layout extract netlist plots crossings coldstart clean
 
 setup:                 ## all set-up on a fresh machine (Debian and Python packages)
 	bash tools/setup.sh
@@ -57,6 +57,9 @@ plots: setup           ## the PNGs in docs/plots/ from the last runs in build/
 
 crossings: setup netlist ## each block's shortest bench at the crossings of the spec's ranges (outside CI,
 	bash tools/crossings.sh   # about 1.5 h on two cores): results and failures in docs/runs/crossings.md
+
+coldstart: setup netlist ## pll_ctrl (Icarus, d_cosim) and the loop side on transistors from en to locked, N=16
+	$(PY) benches/coldstart.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --ndiv $(or $(N),16) $(if $(PARAMS),--params $(PARAMS))  # outside CI; TEMP=-40, PARAMS=path; record: docs/runs/coldstart.md
 
 clean:
 	rm -rf build

@@ -12,11 +12,12 @@
 * stage, from a res_xhigh_po into an NMOS diode). Its input is a gate on vint (the kit models
 * carry no gate current).
 * Presets: preset1 preset0 = 01 vint to vmid, 10 to vcal_lo, 11 to vcal_hi, 00 none; one
-* transmission gate (NMOS 3/0.35, PMOS 8/0.35) each, decoded by static gates.
+* lvt transmission gate (NMOS 3/0.35, PMOS 8/0.35) each (vmid's through 2.4 kohm), decoded by
+* static gates.
 * Droop: benches/blocks/cint_hold.sp (standby with everything on vint: ring_vco stopped, both
-* pumps parked; ff, 1.89 V, 125 C): vint rises 4.3 ... 4.5 mV/ms at 0.5 ... 1.3 V, about
-* 0.18 nA, the same at every level (so not the off gates' drain-source leakage), and
-* fo - vint is -0.46 ... -0.67 mV (development run, schematic).
+* pumps parked; ff, 1.89 V, 125 C): vint moves +0.27 / +0.14 / -0.06 mV/ms at 0.5 / 0.9 /
+* 1.3 V, at most 11 pA (4.3 ... 4.5 mV/ms, 0.18 nA at every level, with regular-Vt preset
+* gates), and fo - vint is -0.46 ... -0.67 mV (2026-12-23, development run, schematic).
 *
 * Ports: vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo (docs/blocks.md); fo is
 * the follower's output, the buffered copy of vint that holds ring_vco's vi while the ring is
@@ -39,10 +40,12 @@ XMN a g b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=
 XMP a gb b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends cint_tg
 * preset gate: wider and shorter (mid-rail at ss and near vcal_hi at ff -40 C, with the
-* PMOS's body at vdd, the minimum gate is too weak to charge 40 pF in 2 us)
+* PMOS's body at vdd, the minimum gate is too weak to charge 40 pF in 2 us); lvt: with regular
+* Vt both devices are nearly off at vmid at ss -40 C, 1.71 V, and vint took 48 us to come within
+* 1 mV of vmid from vcal_hi (benches/blocks/preset_settle.sp, docs/failures/preset-slew.md)
 .subckt cint_tgp a b g gb vdd vss
-XMN a g b vss sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP a gb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMN a g b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP a gb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends cint_tgp
 
 .subckt cint vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi fo
@@ -110,9 +113,11 @@ XCF fo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * wire load estimate (fo to ring_vco's vi precharge gate, about 100 um)
 Cfo fo vss 10f
 * ---- presets ----
-XTM vmid vint sm smb vdd vss cint_tgp
+XRTM vmid vmr vss sky130_fd_pr__res_high_po w=0.69 l=4.6 $ about 2.4 kohm: keeps cint's 40 pF off vmid's buffer through the lvt gate (without it vint went 14 ... 47 mV past vmid and back; with it 0.1 ... 4.4 mV)
+XTM vmr vint sm smb vdd vss cint_tgp
 XTL vcal_lo vint sl slb vdd vss cint_tgp
 XTH vcal_hi vint sh shb vdd vss cint_tgp
-* wire load estimate (mid)
+* wire load estimates (mid, vmr)
 Cmid mid vss 2f
+Cvmr vmr vss 2f
 .ends cint

@@ -5,22 +5,24 @@
 * Vds). Output cells: ii_m reference fingers (0.4 uA each) a polarity, rail enable switches, one
 * cascode, and a differential steering pair to vcp or to vdump (a unity-gain OTA copy of
 * vcp, 1 pF), so the sources never stop and their drains never jump.
-* Clamp (not ideal, but no leakage onto vcp): two comparators, vcp against vhi = 10/13 vdd (a
-* res_xhigh_po divider of vdd: 1.32 V at 1.71 V, above the top of vint's range, 1.30 V) and
-* against vlo = vx x (Rlo/Rref) / 5 from the reference current (about 0.75 V at every corner, the
-* low end of vint's usable range; a ratio of vdd would move it by 75 mV over 1.71 ... 1.89 V).
-* Above vhi the up sources' enable switch opens; below vlo the dn sinks' enable switch opens.
-* The comparators' inputs are gates only: nothing leaks onto vcp.
-* Clamp points with ibi from bias, vcp ramped at 5 mV/us, pumps parked (development runs,
-* schematic): dn off below 0.744 / 0.752 / 0.748 / 0.753 / 0.753 V, up off above 1.387 / 1.317 /
-* 1.457 / 1.325 / 1.452 V at tt / ss / ff / ss -40 C / ff 125 C. The low level draws Rlo's
-* 1.7 ... 2.4 uA and its comparator's tail 2.0 ... 3.4 uA (vcp 0.9 V, the same runs). With a bench
-* current of exactly 10 uA into ibi (cp_mismatch.sp) vlo follows Rlo's absolute value instead:
-* 0.64 V at ff, 0.86 V at ss.
+* Clamp (no leakage onto vcp: the comparators' inputs are gates): above vhi = 10/13 vdd (a
+* res_xhigh_po divider of vdd, 1.32 V at 1.71 V, over the top of vint's range) the up sources'
+* rail switch opens; below vcal_lo - delta the dn sinks' rail switch opens. vcal_lo is the
+* bias's buffered low preset, the level at which the band search counts, so the lowest lock
+* point sits over the clamp by the search's own margin plus delta, whatever the reference
+* current does; delta is a designed offset of the low comparator (Rd, below), and this
+* block's only load on vcal_lo is one gate, 0.38 ... 0.42 pF (XML2's cgg).
+* Figures (benches/blocks/cp_int_clamp.sp, schematic, 2026-12-23 20:48Z, nominal and 8 mismatch
+* samples a corner; docs/runs/cp-int-clamp.md), at tt / ss / ff / ss -40 C / ff 125 C:
+*   delta 11.2 / 12.9 / 10.7 / 10.8 / 13.5 mV, over the samples sigma 1.3 ... 1.8 mV and mean
+*   - 3 sigma 6.4 ... 8.2 mV (never above vcal_lo); dn off below 0.740 / 0.748 / 0.744 /
+*   0.746 / 0.751 V; up off above 1.385 / 1.316 / 1.454 / 1.316 / 1.455 V (its comparator's
+*   offset sigma 0.8 mV, the divider's 7 mV).
+*   vdd's current with the bias 159.4 / 151.6 / 179.4 / 127.0 / 210.4 uA (vcp 0.60 V).
 * en = 0 opens the series switches to vcp (XMNEN, XMPEN); the sources keep running into vdump.
 * Figures: benches/blocks/cp_mismatch.sp.
 *
-* Ports: vdd vss up up_b dn dn_b en ibi vcp (docs/blocks.md).
+* Ports: vdd vss up up_b dn dn_b en ibi vcal_lo vcp (docs/blocks.md).
 
 * helper cells (prefixed cpi_)
 .subckt cpi_inv a y vdd vss
@@ -34,7 +36,7 @@ XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends cpi_nand2
 
-.subckt cp_int vdd vss up up_b dn dn_b en ibi vcp
+.subckt cp_int vdd vss up up_b dn dn_b en ibi vcal_lo vcp
 * design value: Ii = ii_m x 0.4 uA (ii_m = 6 -> 2.4 uA). With vp resting on vint the integral
 * path's gain is Kvi + Kvp (both gates ride on vint), so Ii is 0.6 x the 4.0 uA that put the zero
 * at fc / 6 with vp at vmid. The model's least margin after trim, with 2.8 uA / 2.4 uA: tt 64.8 /
@@ -49,17 +51,17 @@ XRB ibi nrg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
 * reference cascode (same density as the output cascode: 10 uA in w = 2)
 XMNRC nrg ibi nrs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reference source: 25 fingers of w = 1, l = 2
-XMNR nrs nrg nrb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+XMNR nrs nrg nrb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
 * dummy enable switch (gate vdd), same density as the output's (10 uA per 1.5 um)
 XMNRS nrb vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ---- copy of 10 uA for the PMOS reference ----
 XMNPC pcg ibi npcs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNP npcs nrg npb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+XMNP npcs nrg npb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
 XMNPS npb vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * PMOS self-biased cascode reference: prg (diode) -> Rpb (0.25 V) -> pcg
 XRPB prg pcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.4
 XMPRC prg pcg prs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25
+XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25 mult=25
 XMPRS prb vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * junction clamps on the PMOS reference (off devices), as cp_prop's: prg, prs and prb sit on
 * PMOS diffusions (clamped above vdd + 0.6 V by their n-well) and pcg on an NMOS drain (clamped
@@ -71,8 +73,8 @@ XCLRG prg vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XCLRS prs vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prs above -0.6 V
 XCLRB prb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: prb above -0.6 V
 XCLCG pcg vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: pcg below vdd + 0.6 V
-* ---- output: NMOS sinks (ii_m fingers), enable switch dne (en AND vcp above vlo) ----
-XMNS ncn nrg nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ii_m}
+* ---- output: NMOS sinks (ii_m fingers), enable switch dne (en AND vcp above the low clamp) ----
+XMNS ncn nrg nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ii_m} mult={ii_m}
 XMNE nb dne vss vss sky130_fd_pr__nfet_01v8 w={wne} l=0.15 ad={wne*0.29} as={wne*0.29} pd={2*(wne+0.29)} ps={2*(wne+0.29)} $ the reference's density (1.5 um for 25 fingers), but not under the kit's 0.42 um: at 6 fingers 0.42 um, 2.4 uA, a drop of a few mV
 XMNC nsn ibi ncn vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
 * steering (w = 1: small charge injection at a few uA)
@@ -90,14 +92,14 @@ XMPDDB vdd dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XMNDU vss up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNDUB vss up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- output: PMOS sources, enable switch upeb (low = on: en AND vcp below vhi) ----
-XMPS ncp prg pb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ii_m}
+XMPS ncp prg pb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ii_m} mult={ii_m}
 XMPE pb upeb vdd vdd sky130_fd_pr__pfet_01v8 w={3*ii_m/25} l=0.15 ad={3*ii_m/25*0.29} as={3*ii_m/25*0.29} pd={2*(3*ii_m/25+0.29)} ps={2*(3*ii_m/25+0.29)}
 XMPC nsp pcg ncp vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=11 ps=11
 XMPON xp up_b nsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPEN vcp enb xp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ park, as XMNEN
 XMPOFF vdump up nsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- vdump follower: 5T OTA, NMOS lvt pair, low-Vt PMOS loads, 4.8 uA tail (12 reference fingers) ----
-XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
+XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12
 XMO1 od vcp ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO2 vdump vdump ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * loads low-Vt: od sits 0.1 ... 0.2 V nearer vdd, so that XMO1 stays saturated up to the clamp
@@ -124,60 +126,39 @@ XRV9 vhi dv9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
 XRV10 dv11 vhi vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
 XRV11 dv12 dv11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
 XRV12 vdd dv12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5
-* ---- low clamp level: 5 reference fingers (2 uA = ibi/5) into Rlo, xhigh_po of Rref's width
-*      (bias's XRREF, w = 0.69, l = 25), so vlo = vx x (Rlo/Rref) / 5, about 0.75 V, not a
-*      ratio of vdd. The copy is a 1/5 replica of the reference column (XMPRS, XMPR, XMPRC), so
-*      that its fingers' drain sits at XMPR's: XMPR runs near the edge of saturation (Vsd about
-*      0.13 V at ff 125 C), and a copy with more Vsd drew up to 5 % more. Rlo: four strips of
-*      29.74 um (119.0 um, about 376 kohm at tt). ----
-XMLRS1 lrb vss ls1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy enable switch: five of XMPRS in series (1/5 its conductance at 1/5 its current: the same drop; one w = 0.6 device, narrower, dropped more: -4.5 % at ss -40 C)
-XMLRS2 ls1 vss ls2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMLRS3 ls2 vss ls3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMLRS4 ls3 vss ls4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMLRS5 ls4 vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMLR lrs prg lrb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 $ 5 of XMPR's 25 fingers (0.4 uA each)
-XMLRC vlo pcg lrs vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.7 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cascode: its source within 10 mV of XMPRC's (prs) at every corner; at l = 0.5 (XMPRC's density) it sat 50 mV lower
-XMLCL vlo vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: its drain junction keeps vlo above -0.6 V (an unguided operating point at ff 125 C put vlo at -99 kV without it: the kit's voltage coefficient turns a long xhigh_po's resistance negative)
-XRLO1 vlo rlo1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ Rlo strip 1 of 4
-XRLO2 rlo1 rlo2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ strip 2
-XRLO3 rlo2 rlo3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ strip 3
-XRLO4 rlo3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=29.74 $ strip 4
-* junction clamps on the strip (off devices whose drain junctions hold each link node within
-* vss - 0.6 ... vdd + 0.6 V): an operating point of the supply bench at tt overflowed the kit's
-* xhigh_po model in XRLO2's body on its way ("1.36e190 out of range for ^", find_tt27_d of a
-* sign-off run of 2026-12-23), and a pump-bench mismatch sample did so before; in use the
-* junctions are reverse biased by 0.2 ... 1.6 V (about 1 fF and well under 1 pA each)
-XLCP0 vlo vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: vlo below vdd + 0.6 V
-XLCP1 rlo1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS on link 1
-XLCN1 rlo1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS on link 1
-XLCP2 rlo2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS on link 2
-XLCN2 rlo2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS on link 2
-XLCP3 rlo3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS on link 3
-XLCN3 rlo3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS on link 3
-Clrs lrs vss 2f $ wire load estimate
-Crlo rlo2 vss 10f $ wire load estimate (strip links)
-* filter on the levels (the comparators' kickback), 0.5 pF each
+* filter on the high level (the comparator's kickback), 0.5 pF
 XCVH vhi vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCVL vlo vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * ---- high comparator: NMOS pair vcp / vhi, 2 uA tail (5 fingers); ch high when vcp > vhi ----
-XMHT ht nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-XMH1 hd vcp ht vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH2 ch vhi ht vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH3 hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH4 ch hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIH1 ch chb vdd vss cpi_inv
+XMHT ht nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
+XMH1 hd vcp ht vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, 4 fingers of w = 4 a side (ABBA BAAB with XMH2): 32 um^2 a side
+XMH2 ch vhi ht vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMH3 hd hd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror load, 4 fingers of w = 4 a side (common centroid), lvt: a regular PMOS's Vsg (1.17 V at ss -40 C, w = 16, l = 2) left the pair 8 mV of Vds at vhi and a 21 mV offset; long, so its gm stays under the pair's
+XMH4 ch hd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMH5 chb ch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second stage: PMOS common source at the load's current density (0.8 uA in W/L 1.5 against 1 uA in 2), so it trips near ch = hd (the inverter it replaces tripped near vdd/2, where the pair ran out of Vds); short and small, so ch stays fast
+XMH6 chb nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ its sink: 2 reference fingers, 0.8 uA; chb high when vcp < vhi
 * upeb = NAND(en, vcp below vhi)
 XNH vdd chb upeb vdd vss cpi_nand2 $ the clamp alone opens the rail switch: the sources keep running while parked (docs/failures/pump-enable-transient.md)
-* ---- low comparator: NMOS lvt pair vcp / vlo, 2 uA tail (5 fingers), PMOS mirror load as the
-*      high comparator's; cl high when vcp > vlo ----
-XMLT lt nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ tail: 5 reference fingers, 2 uA
-XML1 ld vcp lt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: at the trip point (ss -40 C, 1.71 V) the tail keeps 62 mV above saturation; the PMOS pair's tail from vdd had 3 mV across it there
-XML2 cl vlo lt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML3 ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load as XMH3/XMH4
-XML4 cl ld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIL1 cl clb vdd vss cpi_inv
+* ---- low comparator: vcp against vcal_lo, tripping delta below it: tails of 3 and 1
+*      reference fingers at the two sources, Rd between them. At balance Rd carries half the
+*      tails' difference (one finger's current), and the pair's body effect (its sources
+*      differ by that drop) adds to it. Rd is of Rref's kind and width, so Rd x (one finger) =
+*      vx x (Rd/Rref) / 25; the tails' Vds (0.2 ... 0.4 V) against the reference fingers'
+*      (XMNR near triode when hot) moves delta 10.7 ... 13.5 mV over the corners (figures
+*      above). cl high when vcp > vcal_lo - delta ----
+XMLTA lt nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ vcp side's tail: 3 reference fingers, 1.2 uA
+XMLTB ltb nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcal_lo side's tail: 1 finger, 0.4 uA (3:1: 0.8 uA a side at balance, as the mirror and second stage are sized for)
+XRD lt ltb vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.85 $ Rd about 22 kohm (delta 11.2 mV at tt); Rref's width, so Rd/Rref is a length ratio at every corner
+XCLTA lt vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: lt below vdd + 0.6 V (Rd is xhigh_po: docs/failures/nonphysical-operating-points.md)
+XCLTB ltb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off PMOS: ltb likewise
+XML1 ld vcp lt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ input pair, 8 fingers of w = 4 a side (common centroid with XML2): 64 um^2 a side, so that delta's sigma stays under 2 mV; lvt: the tails keep 0.2 V at the trip (ss -40 C), with a regular pair 0.07 V
+XML2 cl vcal_lo ltb vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ the only device on vcal_lo: a gate, about 0.4 pF
+XML3 ld ld vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, 4 fingers of w = 2 a side (common centroid); long (W/L 1), so its gm is well under the pair's and its mismatch counts less
+XML4 cl ld vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XML5 clb cl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage: PMOS common source at the load's density at balance (0.8 uA in W/L 1), so it trips near a balanced mirror; short and small, so cl stays fast
+XML6 clb nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ its sink, 0.8 uA; clb high when vcp below the clamp
+Cltb ltb vss 2f $ wire load estimate (Rd's ends)
 XIL2 clb clok vdd vss cpi_inv
-* dne = en AND vcp above vlo
+* dne = en AND vcp above the low clamp
 XNL vdd clok dneb vdd vss cpi_nand2
 XIL3 dneb dne vdd vss cpi_inv
 * wire load estimate (vcp to cint's T-switch)

@@ -113,14 +113,14 @@ XRB ibp nrg vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.9
 * reference cascode: the groups' cascode density (wcr = 9.3 um at 10 uA)
 XMNRC nrg ibp nrs vss sky130_fd_pr__nfet_01v8 w={wcr} l=0.5 ad={wcr*0.29} as={wcr*0.29} pd={2*(wcr+0.29)} ps={2*(wcr+0.29)}
 * reference source: ref_m fingers of w = 1, l = 2 (long: matching and output resistance)
-XMNR nrs nrg nrb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ref_m}
+XMNR nrs nrg nrb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ref_m} mult={ref_m}
 * dummy enable switches (gate vdd), same density as the groups' switches
 XMNRS1 nrb vdd nrb2 vss sky130_fd_pr__nfet_01v8 w={wsr} l=0.15 ad={wsr*0.29} as={wsr*0.29} pd={2*(wsr+0.29)} ps={2*(wsr+0.29)}
 XMNRS2 nrb2 vdd vss vss sky130_fd_pr__nfet_01v8 w={wsr} l=0.15 ad={wsr*0.29} as={wsr*0.29} pd={2*(wsr+0.29)} ps={2*(wsr+0.29)}
 
 * ---- copy of 10 uA for the PMOS reference (same cascode and fingers as the NMOS reference) ----
 XMNPC pcg ibp npcs vss sky130_fd_pr__nfet_01v8 w={wcr} l=0.5 ad={wcr*0.29} as={wcr*0.29} pd={2*(wcr+0.29)} ps={2*(wcr+0.29)}
-XMNP npcs nrg npb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ref_m}
+XMNP npcs nrg npb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={ref_m} mult={ref_m}
 XMNPS1 npb vdd npb2 vss sky130_fd_pr__nfet_01v8 w={wsr} l=0.15 ad={wsr*0.29} as={wsr*0.29} pd={2*(wsr+0.29)} ps={2*(wsr+0.29)}
 XMNPS2 npb2 vdd vss vss sky130_fd_pr__nfet_01v8 w={wsr} l=0.15 ad={wsr*0.29} as={wsr*0.29} pd={2*(wsr+0.29)} ps={2*(wsr+0.29)}
 * PMOS reference: vdd -> switches -> source (prg diode through Rpb) -> cascode -> prg -> Rpb -> pcg
@@ -129,7 +129,7 @@ XRPB prg pcg vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.9
 * PMOS reference cascode: twice the NMOS width (hole mobility), the PMOS groups' cascode density
 XMPRC prg pcg prs vdd sky130_fd_pr__pfet_01v8 w={2*wcr} l=0.5 ad={2*wcr*0.29} as={2*wcr*0.29} pd={2*(2*wcr+0.29)} ps={2*(2*wcr+0.29)}
 * PMOS reference source: ref_m fingers of w = 2, l = 2
-XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ref_m}
+XMPR prs prg prb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ref_m} mult={ref_m}
 XMPRS1 prb vss prb2 vdd sky130_fd_pr__pfet_01v8 w={2*wsr} l=0.15 ad={2*wsr*0.29} as={2*wsr*0.29} pd={2*(2*wsr+0.29)} ps={2*(2*wsr+0.29)}
 XMPRS2 prb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsr} l=0.15 ad={2*wsr*0.29} as={2*wsr*0.29} pd={2*(2*wsr+0.29)} ps={2*(2*wsr+0.29)}
 * junction clamps on the PMOS reference (off devices): prg, prs and prb sit on PMOS diffusions
@@ -149,25 +149,25 @@ XCLCG pcg vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 *      and the wide group switches differed by 1 mV of drop, 3 % of current at -40 C);
 *      drains on ncn<g>, each group's own cascode ----
 * group F: 3 unit(s) (fixed: always on)
-XMNSF ncnF nrg nbF vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*unit_m}
-XMNWF nbF vdd ndF vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=3
-XMNEF ndF vdd vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=3
+XMNSF ncnF nrg nbF vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*unit_m} mult={3*unit_m}
+XMNWF nbF vdd ndF vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=3 mult=3
+XMNEF ndF vdd vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=3 mult=3
 * group 0: 1 unit(s)
-XMNS0 ncn0 nrg nb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={1*unit_m}
-XMNW0 nb0 vdd nd0 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=1
-XMNE0 nd0 e0 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=1
+XMNS0 ncn0 nrg nb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={1*unit_m} mult={1*unit_m}
+XMNW0 nb0 vdd nd0 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=1 mult=1
+XMNE0 nd0 e0 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=1 mult=1
 * group 1: 2 unit(s)
-XMNS1 ncn1 nrg nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*unit_m}
-XMNW1 nb1 vdd nd1 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=2
-XMNE1 nd1 e1 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=2
+XMNS1 ncn1 nrg nb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*unit_m} mult={2*unit_m}
+XMNW1 nb1 vdd nd1 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=2 mult=2
+XMNE1 nd1 e1 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=2 mult=2
 * group 2: 4 unit(s)
-XMNS2 ncn2 nrg nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*unit_m}
-XMNW2 nb2 vdd nd2 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=4
-XMNE2 nd2 e2 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=4
+XMNS2 ncn2 nrg nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*unit_m} mult={4*unit_m}
+XMNW2 nb2 vdd nd2 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=4 mult=4
+XMNE2 nd2 e2 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=4 mult=4
 * group 3: 8 unit(s)
-XMNS3 ncn3 nrg nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*unit_m}
-XMNW3 nb3 vdd nd3 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=8
-XMNE3 nd3 e3 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=8
+XMNS3 ncn3 nrg nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*unit_m} mult={8*unit_m}
+XMNW3 nb3 vdd nd3 vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=8 mult=8
+XMNE3 nd3 e3 vss vss sky130_fd_pr__nfet_01v8 w={wsu} l=0.15 ad={wsu*0.29} as={wsu*0.29} pd={2*(wsu+0.29)} ps={2*(wsu+0.29)} m=8 mult=8
 * NMOS cascodes, one per group (wcu per unit, l = 0.5): the reference's density at every code;
 * gates: ibp for the fixed group, ncg<g> (switched below) for the others
 XMNCF nsn ibp ncnF vss sky130_fd_pr__nfet_01v8 w={3*wcu} l=0.5 ad={3*wcu*0.29} as={3*wcu*0.29} pd={2*(3*wcu+0.29)} ps={2*(3*wcu+0.29)}
@@ -196,25 +196,25 @@ XMNDUB vss up_b vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14
 * ---- main DAC, PMOS sources (mirror of the PMOS reference; switch fingers and a cascode per
 *      group, as the NMOS side) ----
 * group F: 3 unit(s) (fixed: always on)
-XMPSF ncpF prg pbF vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={3*unit_m}
-XMPWF pbF vss pdF vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=3
-XMPEF pdF vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=3
+XMPSF ncpF prg pbF vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={3*unit_m} mult={3*unit_m}
+XMPWF pbF vss pdF vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=3 mult=3
+XMPEF pdF vss vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=3 mult=3
 * group 0: 1 unit(s)
-XMPS0 ncp0 prg pb0 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={1*unit_m}
-XMPW0 pb0 vss pd0 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=1
-XMPE0 pd0 e0b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=1
+XMPS0 ncp0 prg pb0 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={1*unit_m} mult={1*unit_m}
+XMPW0 pb0 vss pd0 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=1 mult=1
+XMPE0 pd0 e0b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=1 mult=1
 * group 1: 2 unit(s)
-XMPS1 ncp1 prg pb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={2*unit_m}
-XMPW1 pb1 vss pd1 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=2
-XMPE1 pd1 e1b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=2
+XMPS1 ncp1 prg pb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={2*unit_m} mult={2*unit_m}
+XMPW1 pb1 vss pd1 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=2 mult=2
+XMPE1 pd1 e1b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=2 mult=2
 * group 2: 4 unit(s)
-XMPS2 ncp2 prg pb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*unit_m}
-XMPW2 pb2 vss pd2 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=4
-XMPE2 pd2 e2b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=4
+XMPS2 ncp2 prg pb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*unit_m} mult={4*unit_m}
+XMPW2 pb2 vss pd2 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=4 mult=4
+XMPE2 pd2 e2b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=4 mult=4
 * group 3: 8 unit(s)
-XMPS3 ncp3 prg pb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={8*unit_m}
-XMPW3 pb3 vss pd3 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=8
-XMPE3 pd3 e3b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=8
+XMPS3 ncp3 prg pb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={8*unit_m} mult={8*unit_m}
+XMPW3 pb3 vss pd3 vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=8 mult=8
+XMPE3 pd3 e3b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu} l=0.15 ad={2*wsu*0.29} as={2*wsu*0.29} pd={2*(2*wsu+0.29)} ps={2*(2*wsu+0.29)} m=8 mult=8
 * PMOS cascodes, one per group (2 x wcu per unit, l = 0.5); gates: pcg for the fixed group,
 * pcg<g> (switched below) for the others
 XMPCF nsp pcg ncpF vdd sky130_fd_pr__pfet_01v8 w={6*wcu} l=0.5 ad={6*wcu*0.29} as={6*wcu*0.29} pd={2*(6*wcu+0.29)} ps={2*(6*wcu+0.29)}
@@ -232,38 +232,38 @@ XMPOFF vdump up nsp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.
 * ---- calibration copy: quarter size (unit_m/4 fingers a unit), second switch = cal_dn / cal_up;
 *      switch widths a quarter of the main ones (wsu/4 per unit: 0.425 um, above the 0.42 minimum) ----
 * cal group F: 3 quarter unit(s) (fixed: on while en = 1)
-XMNKSF kcnF nrg kbF vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*unit_m/4}
+XMNKSF kcnF nrg kbF vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*unit_m/4} mult={3*unit_m/4}
 XMNKWF kbF cd kdF vss sky130_fd_pr__nfet_01v8 w={3*wsu/4} l=0.15 ad={3*wsu/4*0.29} as={3*wsu/4*0.29} pd={2*(3*wsu/4+0.29)} ps={2*(3*wsu/4+0.29)}
 XMNKEF kdF ena vss vss sky130_fd_pr__nfet_01v8 w={3*wsu/4} l=0.15 ad={3*wsu/4*0.29} as={3*wsu/4*0.29} pd={2*(3*wsu/4+0.29)} ps={2*(3*wsu/4+0.29)}
-XMPKSF kcpF prg qbF vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={3*unit_m/4}
+XMPKSF kcpF prg qbF vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={3*unit_m/4} mult={3*unit_m/4}
 XMPKWF qbF cub qdF vdd sky130_fd_pr__pfet_01v8 w={6*wsu/4} l=0.15 ad={6*wsu/4*0.29} as={6*wsu/4*0.29} pd={2*(6*wsu/4+0.29)} ps={2*(6*wsu/4+0.29)}
 XMPKEF qdF enb vdd vdd sky130_fd_pr__pfet_01v8 w={6*wsu/4} l=0.15 ad={6*wsu/4*0.29} as={6*wsu/4*0.29} pd={2*(6*wsu/4+0.29)} ps={2*(6*wsu/4+0.29)}
 * cal group 0: 1 quarter unit(s)
-XMNKS0 kcn0 nrg kb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={1*unit_m/4}
+XMNKS0 kcn0 nrg kb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={1*unit_m/4} mult={1*unit_m/4}
 XMNKW0 kb0 cd kd0 vss sky130_fd_pr__nfet_01v8 w={1*wsu/4} l=0.15 ad={1*wsu/4*0.29} as={1*wsu/4*0.29} pd={2*(1*wsu/4+0.29)} ps={2*(1*wsu/4+0.29)}
 XMNKE0 kd0 e0 vss vss sky130_fd_pr__nfet_01v8 w={1*wsu/4} l=0.15 ad={1*wsu/4*0.29} as={1*wsu/4*0.29} pd={2*(1*wsu/4+0.29)} ps={2*(1*wsu/4+0.29)}
-XMPKS0 kcp0 prg qb0 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={1*unit_m/4}
+XMPKS0 kcp0 prg qb0 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={1*unit_m/4} mult={1*unit_m/4}
 XMPKW0 qb0 cub qd0 vdd sky130_fd_pr__pfet_01v8 w={2*wsu/4} l=0.15 ad={2*wsu/4*0.29} as={2*wsu/4*0.29} pd={2*(2*wsu/4+0.29)} ps={2*(2*wsu/4+0.29)}
 XMPKE0 qd0 e0b vdd vdd sky130_fd_pr__pfet_01v8 w={2*wsu/4} l=0.15 ad={2*wsu/4*0.29} as={2*wsu/4*0.29} pd={2*(2*wsu/4+0.29)} ps={2*(2*wsu/4+0.29)}
 * cal group 1: 2 quarter unit(s)
-XMNKS1 kcn1 nrg kb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*unit_m/4}
+XMNKS1 kcn1 nrg kb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={2*unit_m/4} mult={2*unit_m/4}
 XMNKW1 kb1 cd kd1 vss sky130_fd_pr__nfet_01v8 w={2*wsu/4} l=0.15 ad={2*wsu/4*0.29} as={2*wsu/4*0.29} pd={2*(2*wsu/4+0.29)} ps={2*(2*wsu/4+0.29)}
 XMNKE1 kd1 e1 vss vss sky130_fd_pr__nfet_01v8 w={2*wsu/4} l=0.15 ad={2*wsu/4*0.29} as={2*wsu/4*0.29} pd={2*(2*wsu/4+0.29)} ps={2*(2*wsu/4+0.29)}
-XMPKS1 kcp1 prg qb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={2*unit_m/4}
+XMPKS1 kcp1 prg qb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={2*unit_m/4} mult={2*unit_m/4}
 XMPKW1 qb1 cub qd1 vdd sky130_fd_pr__pfet_01v8 w={4*wsu/4} l=0.15 ad={4*wsu/4*0.29} as={4*wsu/4*0.29} pd={2*(4*wsu/4+0.29)} ps={2*(4*wsu/4+0.29)}
 XMPKE1 qd1 e1b vdd vdd sky130_fd_pr__pfet_01v8 w={4*wsu/4} l=0.15 ad={4*wsu/4*0.29} as={4*wsu/4*0.29} pd={2*(4*wsu/4+0.29)} ps={2*(4*wsu/4+0.29)}
 * cal group 2: 4 quarter unit(s)
-XMNKS2 kcn2 nrg kb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*unit_m/4}
+XMNKS2 kcn2 nrg kb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={4*unit_m/4} mult={4*unit_m/4}
 XMNKW2 kb2 cd kd2 vss sky130_fd_pr__nfet_01v8 w={4*wsu/4} l=0.15 ad={4*wsu/4*0.29} as={4*wsu/4*0.29} pd={2*(4*wsu/4+0.29)} ps={2*(4*wsu/4+0.29)}
 XMNKE2 kd2 e2 vss vss sky130_fd_pr__nfet_01v8 w={4*wsu/4} l=0.15 ad={4*wsu/4*0.29} as={4*wsu/4*0.29} pd={2*(4*wsu/4+0.29)} ps={2*(4*wsu/4+0.29)}
-XMPKS2 kcp2 prg qb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*unit_m/4}
+XMPKS2 kcp2 prg qb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={4*unit_m/4} mult={4*unit_m/4}
 XMPKW2 qb2 cub qd2 vdd sky130_fd_pr__pfet_01v8 w={8*wsu/4} l=0.15 ad={8*wsu/4*0.29} as={8*wsu/4*0.29} pd={2*(8*wsu/4+0.29)} ps={2*(8*wsu/4+0.29)}
 XMPKE2 qd2 e2b vdd vdd sky130_fd_pr__pfet_01v8 w={8*wsu/4} l=0.15 ad={8*wsu/4*0.29} as={8*wsu/4*0.29} pd={2*(8*wsu/4+0.29)} ps={2*(8*wsu/4+0.29)}
 * cal group 3: 8 quarter unit(s)
-XMNKS3 kcn3 nrg kb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*unit_m/4}
+XMNKS3 kcn3 nrg kb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={8*unit_m/4} mult={8*unit_m/4}
 XMNKW3 kb3 cd kd3 vss sky130_fd_pr__nfet_01v8 w={8*wsu/4} l=0.15 ad={8*wsu/4*0.29} as={8*wsu/4*0.29} pd={2*(8*wsu/4+0.29)} ps={2*(8*wsu/4+0.29)}
 XMNKE3 kd3 e3 vss vss sky130_fd_pr__nfet_01v8 w={8*wsu/4} l=0.15 ad={8*wsu/4*0.29} as={8*wsu/4*0.29} pd={2*(8*wsu/4+0.29)} ps={2*(8*wsu/4+0.29)}
-XMPKS3 kcp3 prg qb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={8*unit_m/4}
+XMPKS3 kcp3 prg qb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={8*unit_m/4} mult={8*unit_m/4}
 XMPKW3 qb3 cub qd3 vdd sky130_fd_pr__pfet_01v8 w={16*wsu/4} l=0.15 ad={16*wsu/4*0.29} as={16*wsu/4*0.29} pd={2*(16*wsu/4+0.29)} ps={2*(16*wsu/4+0.29)}
 XMPKE3 qd3 e3b vdd vdd sky130_fd_pr__pfet_01v8 w={16*wsu/4} l=0.15 ad={16*wsu/4*0.29} as={16*wsu/4*0.29} pd={2*(16*wsu/4+0.29)} ps={2*(16*wsu/4+0.29)}
 * calibration cascodes, one per group (a quarter of the main ones, the same switched gates),
@@ -310,7 +310,7 @@ XMPGU3 pcg3 e3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * (a) NMOS lvt pair, the upper part of the range (its tail starves below vp of about 0.7 V).
 * tail: 3 x ref_m reference fingers = 30 uA: transconductance for the pump's up - dn current at
 * the top code; 40 uA took od lower and the error at vp = 1.35 V larger
-XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*ref_m}
+XMOT ot nrg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={3*ref_m} mult={3*ref_m}
 * pair 16 / 1: moderate inversion at 15 uA; gate area kept small (XMO1 and XMQ1 load vp)
 XMO1 od vp ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMO2 vdump vdump ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -322,7 +322,7 @@ XMO4 vdump od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.6 as=18.6 pd=12
 * (b) PMOS lvt pair, the lower part of the range, where (a)'s tail starves (its own tail is out
 * of headroom above vp of about 0.9 V): tail ref_m PMOS reference fingers = 10 uA; pair 16 / 1
 * as (a); NMOS loads 16 / 2
-XMQT oq2 prg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ref_m}
+XMQT oq2 prg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={ref_m} mult={ref_m}
 XMQ1 oq vp oq2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMQ2 vdump vdump oq2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMQ3 oq oq vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -48,11 +48,11 @@
 * transconductor: lvt (matches the diode's low Vt, so the pair tracks over corners); three
 * fingers of 2.6/2.8 (W/L 0.93, a little under the first cut's 1 to hold the power at the lock
 * point under 0.15 mW): gm for the thermal floor, 87 x the first cut's area for the flicker
-XMN vctl_b vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=2.8 m=3 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XMN vctl_b vctl vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=2.8 m=3 mult=3 ad=0.75 as=0.75 pd=5.78 ps=5.78
 * PMOS diode from vring: lvt (its low |Vt| lets vctl_b reach about 0.87 V at vctl = 0.5 V);
 * three fingers of 8/2: W/L 4 per finger (the long-channel lvt PMOS needs the extra width to
 * hold vctl_b ~ vring - vctl), 96 x the first cut's area
-XMP vctl_b vctl_b vring vring sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP vctl_b vctl_b vring vring sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * standing current: about 3 uA at vctl_b = 0.9 V (xhigh_po, about 300 kohm at tt: the first
 * cut's 2 uA scaled with the fingers)
 XRS vctl_b vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=40

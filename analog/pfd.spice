@@ -7,25 +7,34 @@
 *                (the fast reset, ab active low) and held high by P(x) while x is low;
 *   q = not y    (internal up / dn, to the output drivers).
 * Reset loop: y_u and y_d low (both set) -> a = NOR(y_u, y_d) rises -> res_xhigh_po into the
-* next inverter's gate (the RC sets most of the width) -> ab falls -> y pulled up directly (and,
-* one gate later, rst = NOT ab OR pfd_rst clears x, so the flip-flop stays reset while clk is
-* high). Three gates and the RC: the minimum up/dn pulse (50 % points at the outputs, with
-* both pumps as load) is in benches/blocks/pfd_reset.sp. The kit's res_xhigh_po showed no
-* temperature dependence in these runs (tt 21.9 k at -40, 27 and 125 C for 0.35 x 3 um), so
-* the RC follows the resistor's process corner (ss/ff about 1.35) and the gates follow the
-* transistors' (about 2.2), so the ss/ff spread of the width (about 1.63) nearly fills the
-* 150 ... 250 ps window (1.67). The narrower of up and dn sets the floor (the reset starts from
-* the later of the two edges), the wider the ceiling: the two clocks are evened (XMWDN) and the
-* resistor centres the window. pfd_reset.sp (schematic, cp_prop at code 3 and cp_int as load),
-* up / dn width: tt 195.0 / 196.1 ps, ss 245.2 / 249.2 ps, ff 151.1 / 151.4 ps.
+* next inverter's gate (the RC) -> ab falls -> y pulled up directly (and, one gate later,
+* rst = NOT ab OR pfd_rst clears x, so the flip-flop stays reset while clk is high).
+* q = NOR(y, y two inverters later) through two inverters: q rises that delay after y falls and
+* falls as soon as y rises, so the output pulse is y's less a delay of gates, with sharp edges.
+* Widths: the RC follows the resistor's corner (ss/ff about 1.35 ... 1.5), the gates the
+* transistors' (about 1.8 ... 2.1); the gate delay taken off y's pulse cancels part of the
+* gates' spread in the loop, so the ss/ff spread of the width (1.52) fits the 150 ... 250 ps
+* window (1.67), and the resistor centres it. pfd_reset.sp (schematic, cp_prop at code 3 and
+* cp_int as load, development runs of 2026-12-25), up / dn width: tt 203.1 / 200.3 ps, ss
+* 241.3 / 241.6, ff 161.7 / 158.5, ss -40 C 218.1 / 213.1, ff 125 C 185.7 / 188.0 ps; up / dn
+* skew within 3.8 ps (rise) and 3.3 ps (fall) at all five.
+* Gain: every node of the lagging (shortest) pulse reaches its full swing before the reset
+* edge, so the leading pulse is the offset plus the lagging one and the pumps' charge is a
+* straight line through zero offset (benches/pfdgain.sp, docs/failures/pfd-gain-near-zero.md).
+* Slope from -50 to +50 ps over the mean slope from 100 to 400 ps on either side (signoff sim
+* signoff/pll.toml pfdgain, schematic, 2026-12-25), integral / proportional pump: tt 1.13 / 1.10,
+* ss 1.13 / 1.10, ff 1.15 / 1.09, ff 125 C 1.08 / 1.16, ss -40 C - / 0.96 (the integral pump's
+* charge does not settle there in the bench's six cycles); (up - dn - offset) moves by 9 ... 24
+* ps from -400 to +400 ps.
 * Outputs: up = q through two inverters, up_b = not q through an always-on transmission gate
 * (standing in for the first inverter's delay) and one inverter; the same for dn.
 * wide: (up_i OR dn_i) = NAND(y_u, y_d) through a res_xhigh_po into an inverter's gate (an RC
 * low-pass: a pulse shorter than the threshold never reaches the inverter's switching point),
 * then a reset-dominant set/reset latch: set while the filtered pulse is high and ref is high,
 * cleared while ref is low, so it holds from about 1.5 ns into a long pulse until ref falls.
-* Threshold (scratch runs, PFD with 30 fF loads): set by a div offset of 1.10 ns but not
-* 1.05 ns at ff; set by 1.90 ns but not 1.80 ns at ss.
+* pfd_reset.sp (the runs above): set by a 2 ns divider offset and not by 1 ns at all five
+* corners, rising 2.14 / 2.82 / 1.64 / 2.61 / 1.88 ns after ref's edge at tt / ss / ff /
+* ss -40 C / ff 125 C for 2 ns.
 *
 * Ports: vdd vss ref div pfd_rst up up_b dn dn_b wide (docs/blocks.md).
 
@@ -58,15 +67,23 @@ XMKXP x xk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps
 XMKXN x xk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * y: set by clk AND x AND ab (clk device at the output node for speed); the ab device opens
 * the stack at the same time as the fast reset pull-up closes, so the reset never fights it
-XMNY1 y clk ny vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNY2 ny x ny2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNY3 ny2 ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fast reset pull-up (ab low): the end of the up/dn pulse
-XMPYA y ab vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* (w = 4 each: y falls fast, so the reset's NOR sees sharp inputs)
+XMNY1 y clk ny vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNY2 ny x ny2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNY3 ny2 ab vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fast reset pull-up (ab low): the end of the up/dn pulse; w = 6 against the stack of w = 4
+XMPYA y ab vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * holding pull-up while x is low (after the reset, and while pfd_rst is high)
 XMPY y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* q = not y (to the output driver only)
-XIQ y q vdd vss pfd_inv wn=0.84 wp=1.65
+* q = not y, delayed on its rising edge only: yd is y two minimum inverters later, and
+* q0 = NOR(yd, y) rises when yd falls (the late input on the output-side PMOS) and falls as
+* soon as y rises; the delay of the two inverters is taken off the pulse with sharp edges
+XDL1 y yd1 vdd vss pfd_inv wn=0.42 wp=0.84
+XDL2 yd1 yd vdd vss pfd_inv wn=0.42 wp=0.84
+XIQ yd y q0 vdd vss pfd_nor2 wn=1 wp=4
+* two inverters to q: a light load on y, and q driven for the drivers' 2 / 4 inverter and TG
+XIQ1 q0 q1 vdd vss pfd_inv wn=1.5 wp=3
+XIQ2 q1 q vdd vss pfd_inv wn=4 wp=8
 * keeper of y through its own minimum inverter (keeps the long keeper gates off q), weak (l = 2)
 XIKY y yk vdd vss pfd_inv wn=0.42 wp=0.42
 XMKYP y yk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -75,17 +92,24 @@ XMKYN y yk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps
 Cy y vss 1f
 * wire load estimate
 Cq q vss 2f
+* wire load estimate
+Cq0 q0 vss 1f
+* wire load estimate
+Cq1 q1 vss 1f
+* wire load estimate (the delay line)
+Cyd yd vss 1f
 .ends pfd_ff
 
 * output driver pair from q: out = q (two inverters), out_b = not q (always-on TG + inverter)
-* sized for the pumps' switch gates (about 10 ... 20 fF each output, both pumps together)
+* sized for the pumps' switch gates: each output carries cp_prop's 20 um PMOS steering gate or
+* its dummy, a 7 um NMOS gate, cp_int's 2 um and 1 um and the route, about 70 fF
 .subckt pfd_drv q out out_b vdd vss
-XI1 q a vdd vss pfd_inv wn=0.84 wp=1.65
-XI2 a out vdd vss pfd_inv wn=2 wp=4
-* TG: always on, gives q -> c about the delay of the first inverter of the true path
-XTGN q vdd c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XTGP q vss c vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 ad=0.48 as=0.48 pd=3.88 ps=3.88
-XI4 c out_b vdd vss pfd_inv wn=2 wp=4
+XI1 q a vdd vss pfd_inv wn=2 wp=4
+XI2 a out vdd vss pfd_inv wn=4 wp=8
+* TG: always on, gives q -> c about the delay of the first inverter of the true path (XI1's size)
+XTGN q vdd c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTGP q vss c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI4 c out_b vdd vss pfd_inv wn=4 wp=8
 * wire load estimate
 Ca a vss 1f
 * wire load estimate
@@ -114,10 +138,11 @@ XFD clkd rst ab yd dni vdd vss pfd_ff
 * (two halves with the inputs in opposite order: equal load and delay from y_u and y_d)
 XNR1 yu yd a vdd vss pfd_nor2 wn=0.42 wp=2
 XNR2 yd yu a vdd vss pfd_nor2 wn=0.42 wp=2
-* delay resistor: xhigh_po 0.35 x 1.92 um (about 14.5 kohm at tt); the capacitor is XIB's gate.
-* 1.87 um (before XMWDN) left the ff floor at 148.1 ps; 1.95 um put ss at 251.2 ps (pfd_reset)
-XRD a a2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.92
-XIB a2 ab vdd vss pfd_inv wn=1.5 wp=3
+* delay resistor: xhigh_po 0.35 x 1.44 um (about 10.4 kohm at tt) centres the width window;
+* the capacitor is XIB's gate (a gate's capacitance spreads less over the corners than a MIM's)
+XRD a a2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.44
+* 3 / 6: the RC's capacitance, and ab (both flip-flops' XMPYA and XMNY3) driven fast
+XIB a2 ab vdd vss pfd_inv wn=3 wp=6
 * wire load estimate (ab runs to both flip-flops)
 Cab ab vss 2f
 * rst = not ab OR pfd_rst: clears and holds x (slower path, not in the pulse-width loop)
@@ -150,9 +175,8 @@ XMKWP wb wide vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 XMKWN wb wide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wire load estimate (route to the logic)
 Cwide wide vss 5f
-* dummy gate on clkd: the wide latch hangs two gates on clkr, and up rose 1.7 ps (ff) and 3.4 ps
-* (ss) after dn, which widened dn by as much; a copy of both gates on clkd over-did it (dn 4.5 ps
-* late at ff), so one minimum NMOS gate evens the clocks (up 0.15 ps late at ff, 1.3 ps at ss)
+* dummy gate on clkd: the wide latch hangs two gates on clkr; one minimum NMOS gate evens the
+* two clocks' loads (a copy of both gates over-did it); skew in the header
 XMWDN vss clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends pfd
 

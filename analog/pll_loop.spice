@@ -23,7 +23,7 @@ xpfd vdd vss refb div pfd_rst up up_b dn dn_b wide pfd
 * vint_buf's copy of vint (on whenever the bias is, standby too: vp rests at the held vint)
 xvbuf vdd vss en vint vret vint_buf
 xcpp vdd vss up up_b dn dn_b cp_en cal_up cal_dn t0 t1 t2 t3 ibp vret vp cp_prop
-xcpi vdd vss up up_b dn dn_b cp_en ibi vcp cp_int
+xcpi vdd vss up up_b dn dn_b cp_en ibi vcal_lo vcp cp_int
 xcint vdd vss vcp vint hold preset0 preset1 vmid vcal_lo vcal_hi vcopy cint
 
 * estimated wire loads of the nets this side drives (routing across the macro, 100 to 300 um)

@@ -68,13 +68,13 @@ XCPC pcas vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF: pcas follows vdd
 XMPBO pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ en = 0: PMOS sources off
 
 * ---- stage 1: native NMOS pair, folded cascode, NMOS mirror ----
-XMT t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: 6 units, 24 uA; Vds 0.3 V or more at vint 0.5 V
-XM1 vf1 vint t vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, 40/0.9 (L 0.6 ... 0.9 in the kit): weak inversion, gm/Id about 20; thick-oxide gate on vint
-XM2 vf2 vret t vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feedback side
-XMP3 vf1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fold source, 5 units (20 uA): 12 to the pair, 8 to the cascode; L = 2 for output resistance
-XMP4 vf2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP5 o1 pcas vf1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode on vint's side: o1 rises with vint, Mo inverts, so vret's side closes the loop negative
-XMP6 dm pcas vf2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, mirror diode side
+XMT t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: 6 units, 24 uA; Vds 0.3 V or more at vint 0.5 V
+XM1 vf1 vint t vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, 40/0.9 (L 0.6 ... 0.9 in the kit): weak inversion, gm/Id about 20; thick-oxide gate on vint
+XM2 vf2 vret t vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feedback side
+XMP3 vf1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 mult=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fold source, 5 units (20 uA): 12 to the pair, 8 to the cascode; L = 2 for output resistance
+XMP4 vf2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=5 mult=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP5 o1 pcas vf1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode on vint's side: o1 rises with vint, Mo inverts, so vret's side closes the loop negative
+XMP6 dm pcas vf2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, mirror diode side
 XMN7 dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode (8 uA); 2/1.5: area for flicker (the largest noise after the pair's) with its pole still above 100 MHz
 XMN8 o1 dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, as XMN7
 XMOO o1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ en = 0: output stage off
@@ -86,7 +86,7 @@ C4 vf2 vss 5f $ wire load estimate
 
 * ---- stage 2: NMOS common source against a PMOS source, into Cl ----
 XMO vret o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: 80 uA at moderate inversion with little gate capacitance on o1 (the second pole)
-XMPS vret pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 20 units: 80 uA at tt, 65 at ss 125 C; sources the 50 uA load with 15 uA left in Mo; L = 2 for output resistance
+XMPS vret pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 m=20 mult=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 20 units: 80 uA at tt, 65 at ss 125 C; sources the 50 uA load with 15 uA left in Mo; L = 2 for output resistance
 XCL1 vret vss sky130_fd_pr__cap_mim_m3_1 w=65 l=65 $ Cl: 4 x 8.5 pF = 34 pF at tt (30 pF at the low corner); more than the 20 pF minimum for the phase margin at ff -40 C
 XCL2 vret vss sky130_fd_pr__cap_mim_m3_1 w=65 l=65
 XCL3 vret vss sky130_fd_pr__cap_mim_m3_1 w=65 l=65

@@ -33,21 +33,21 @@ XRB vbr nb vss sky130_fd_pr__res_xhigh_po w=0.35 l=19 $ about 125 kohm
 XMBD nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NMOS unit diode
 XMBO nb en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: bias off
 XMBN pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy into the PMOS diode
-XMBP pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ PMOS diode, 2 units (about 5 uA a unit)
+XMBP pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ PMOS diode, 2 units (about 5 uA a unit)
 XMBX pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: PMOS sources off
 XCB nb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF: quiet NMOS bias
 XCBP pb vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF: pb follows vdd
 
 * error amplifier, stage 1: PMOS lvt input pair at 0.785 V, NMOS mirror load (its output o1 is
 * referred to vss, so vdd ripple does not reach the NMOS second stage); fb on the diode side
-XM1 d1 fb t t sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 40 at 30 uA (gm estimate 0.7 mS); own n-well tied to t (no body effect from vdd)
-XM2 o1 vref_reg t t sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5 t pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail 12 units, about 50 uA at tt; at ss -40 C 1.71 V 168 mV across it against 116 mV to saturate (op, schematic)
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 30 uA each
-XM4 o1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 d1 fb t t sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 40 at 30 uA (gm estimate 0.7 mS); own n-well tied to t (no body effect from vdd)
+XM2 o1 vref_reg t t sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5 t pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail 12 units, about 50 uA at tt; at ss -40 C 1.71 V 168 mV across it against 116 mV to saturate (op, schematic)
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 30 uA each
+XM4 o1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stage 2: NMOS common source into a PMOS current source; its drain is the follower's gate
-XM6 g o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.3x XM4 at 100 uA (XM7)
-XM7 g pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 units, 100 uA source, wide so g reaches vdd - 0.05 V; gate follows vdd, so little ripple reaches g
+XM6 g o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.3x XM4 at 100 uA (XM7)
+XM7 g pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 units, 100 uA source, wide so g reaches vdd - 0.05 V; gate follows vdd, so little ripple reaches g
 XRZ g gz vss sky130_fd_pr__res_high_po w=0.69 l=2.3 $ nulling resistor about 1 kohm
 XCC gz o1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ Miller capacitor about 0.7 pF: loop unity gain about 33 MHz, phase margin about 60 deg at tt and ff (ac probe): holds g at low impedance (Cgd ripple of the follower)
 * supply feed-forward: vdd ripple into o1 comes out of the Miller integrator at g as
@@ -62,10 +62,10 @@ C1 d1 vss 10f $ wire load estimate
 C2 t vss 10f $ wire load estimate
 C6 o1 vss 10f $ wire load estimate
 C7 g vss 30f $ wire load estimate
-XCVR vss vref_reg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS cap at the input, 2.85 ... 2.94 pF at 0.785 V over tt / ss / ff (op, schematic): absorbs the pair's kick-back
+XCVR vss vref_reg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS cap at the input, 2.85 ... 2.94 pF at 0.785 V over tt / ss / ff (op, schematic): absorbs the pair's kick-back
 
 * pass device: native follower, W = 1000: Vgs about 0.12 V at 2 mA at ss -40 C (op); W = 2000 cost phase margin
-XMN vdd g vring vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 m=50 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN vdd g vring vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 m=50 mult=50 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * feedback divider 1.45 -> 0.785 V (xhigh_po w = 0.69, ratio by length, the same 43.8 um as before), about 10.5 uA
 XRFT vring fb vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.1 $ about 63 kohm: 1 + 20.1/23.7 = 1.848
@@ -76,7 +76,7 @@ XCLF fb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XCLFN fb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off NMOS: its drain junction keeps fb above vss - 0.6 V (a tuning run's operating point put fb at -158 V, vring 2.74 V: docs/failures/tuning-vp-on-vint.md)
 
 * decap on vring: MOS capacitors, about 80 pF (follower pole near gm/C, 60..80 MHz, estimate)
-XCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=95 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCD vss vring vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=95 mult=95 ad=2.9 as=2.9 pd=20.58 ps=20.58
 C4 vring vss 200f $ wire load estimate (vring mesh)
 
 * dummy load: about 725 ohm with its switch, 2.0 mA at 1.45 V (the ring's current at tt)
@@ -87,7 +87,7 @@ XMDP2 dg en_b dgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMDN1 dg ring_on dgn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong switch: the resistor below sets the break's delay
 XRDB dgn vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.2 $ about 16 kohm: with dg's load (XMDS's 50 um gate, about 110 fF) dg crosses 0.9 V 1.5 .. 1.9 ns after ring_on (vreg_step, schematic: dummy_off_after_ring_on_rise_ns)
 XMDN2 dg en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDS dl dg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch, about 9 ohm
+XMDS dl dg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch, about 9 ohm
 XRD vring dl vss sky130_fd_pr__res_high_po w=5.73 l=11.4 $ about 715 ohm (with the switch at 1.45 V: 1.98 mA tt, 1.64 ss, 2.39 ff)
 C5 dg vss 10f $ wire load estimate
 .ends vreg

@@ -47,6 +47,19 @@ Runs, each named in the dict's "runs":
               wake term kvring * dip * exp(-t / tau) is fitted to the frequency's shortfall
               against the tuning table (vring's own dip and vi's first 20 ns on the follower
               both move the first periods), so kvring and tau are effective values.
+  preset_<c>  pll_loop (ref held, PFD in reset, both pumps parked, hold = 1, as the sequencer
+              holds them up to the band search's end) with the oscillator side's load on vint
+              and vp, from power-up: the supply from 0 V with en = 0 and no preset, then en
+              and vint's vmid preset together, held through the start-up states and the band
+              search's first count, then vcal_lo, vcal_hi, vcal_lo, vcal_hi, vmid as the band
+              search steps it (PRESET_SCHEDULE: the cycles of rtl/seq.sv, band_search.sv and
+              freq_count.sv, the lengths from model/cal.py). vint when en rises
+              (vint_powerup_v); each count's vint against its level at its start and over its
+              window (preset_run; the model bench prints those and the counts that the fitted
+              tuning table gives over the run's vint: preset_report); the trajectory into each
+              level after each step between presets fitted as a slew, then an exponential
+              (fit_preset; model/loop.py preset_vint). The rise from power-up is vmid's own
+              start-up, no follower's slew, and is not fitted.
 
 TUNING. What the table must hold: model/params.py interpolates each band and dvp column (dvp
 = vp - vint: a column's slope in vint at fixed dvp holds both gates' share, the integral
@@ -82,7 +95,7 @@ from each change, in bins of four periods.
 A failed simulation or a figure that cannot be measured raises FitError (the CLI exits 1).
 The runs go through pm.run_when_free (one always, more only while a core is idle) at the
 background priority (lp.BACKGROUND_NICE; the jitter corner's fit at the normal one, fit's
-`nice`), in one list, the longest first: the five tuning runs, wake and the sixth tuning point, pumps and fmax, hold and ctl, pfd, div and filter. The runs at
+`nice`), in one list, the longest first: the five tuning runs, wake and the sixth tuning point, pumps and fmax, hold and ctl, pfd, div, preset and filter. The runs at
 the lock point (wake, sixth tuning point, hold, ctl: LockGate) start as soon as the tuning runs'
 first points give the lock point (LockFinder), and the other runs then wait for them to take an
 idle core first; they stand after every tuning run in the list, so none waits on a run queued
@@ -105,8 +118,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loop as lp  # noqa: E402
 import pllmeas as pm  # noqa: E402
+from model import cal  # noqa: E402
+from model.loop import preset_vint, preset_within  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 50e6
@@ -695,19 +711,21 @@ def pumps_deck(env: dict, name: str) -> str:
              "xvbufa vdd 0 hi vinta vreta vint_buf",
              "xcppa vdd 0 up upb dn dnb hi lo lo t0 t1 t2 t3 ibpa vreta vpa cp_prop",
              f"Vvp vpa 0 {PUMP_V:g}",
-             "xcpia vdd 0 up upb dn dnb hi ibia vcpa cp_int",
+             "xcpia vdd 0 up upb dn dnb hi ibia vcal_loa vcpa cp_int",
              f"Vvcp vcpa 0 {PUMP_V:g}",
              "xbiasb vdd 0 hi ibpb ibib vmidb vcal_lob vcal_hib vref_regb bias",
              f"Vvintb vintb 0 {PUMP_V:g}",
              "xvbufb vdd 0 hi vintb vretb vint_buf",
              "xcppb vdd 0 lo hi lo hi hi cu cd t0 t1 t2 t3 ibpb vretb vpb cp_prop",
-             "xcpib vdd 0 lo hi lo hi lo ibib vcpb cp_int",
+             "xcpib vdd 0 lo hi lo hi lo ibib vcal_lob vcpb cp_int",
              "Cw_vpb vpb 0 10f   $ wire load estimate, as in pll_core",
              guesses(bias_guess("xbiasa", "a") | bias_guess("xbiasb", "b")
                      | vbuf_guess("xvbufa", "vreta", PUMP_V) | vbuf_guess("xvbufb", "vretb", PUMP_V)
                      | {"vpb": PUMP_V}),
              ".options method=trap klu", ".control", "op",
-             "let x = v(xcpia.vlo)", 'echo "clamp_lo = $&x"',
+             # cp_int's low clamp: vcal_lo less the drop on its comparator's offset resistor
+             # (with vcp above the clamp that drop is the designed offset, analog/cp_int.spice)
+             "let x = v(vcal_loa) - (v(xcpia.lt) - v(xcpia.ltb))", 'echo "clamp_lo = $&x"',
              "let x = v(xcpia.vhi)", 'echo "clamp_hi = $&x"',
              "let x = v(vcal_loa)", 'echo "vcal_lo = $&x"',
              "let x = v(vcal_hia)", 'echo "vcal_hi = $&x"',
@@ -745,7 +763,7 @@ def filter_deck(env: dict, name: str) -> str:
     body += ["xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
              "xvbuf vdd 0 hi vint vret vint_buf",
              "xcpp vdd 0 lo hi lo hi lo lo lo t0 t1 t2 t3 ibp vret vp cp_prop",
-             "xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int",
+             "xcpi vdd 0 lo hi lo hi lo ibi vcal_lo vcp cp_int",
              "xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint",
              "Itp 0 vp dc 0 ac 1",
              f"Iint 0 vint pwl(0 0 {t1:.4g} 0 {t1 + 1e-9:.4g} {CINT_I:g} {t1 + CINT_T:.4g} {CINT_I:g} "
@@ -781,7 +799,7 @@ def pfd_deck(env: dict, name: str) -> str:
              "xbias vdd 0 hi ibp ibi vmid vcal_lo vcal_hi vref_reg bias",
              "xvbuf vdd 0 hi vint vret vint_buf",
              "xcpp vdd 0 up up_b dn dn_b hi lo lo t0 t1 t2 t3 ibp vret vp cp_prop",
-             "xcpi vdd 0 up up_b dn dn_b hi ibi vcp cp_int",
+             "xcpi vdd 0 up up_b dn dn_b hi ibi vcal_lo vcp cp_int",
              "xcint vdd 0 vcp vint lo lo lo vmid vcal_lo vcal_hi fo cint",
              "Cw_div div 0 8f   $ wire load estimates, as in pll_core",
              "Cw_refb refb 0 8f", "Cw_up up 0 4f", "Cw_upb up_b 0 4f", "Cw_dn dn 0 4f",
@@ -900,7 +918,7 @@ def hold_deck(env: dict, name: str, vint: float) -> str:
              "xvco vdd 0 vring lo vint vp lo lo lo n0p n0n n1p n1n n2p n2n n3p n3n fo ring_vco",
              "xvbuf vdd 0 hi vint vret vint_buf",
              "xcpp vdd 0 lo hi lo hi lo lo lo hi hi lo lo ibp vret vp cp_prop",
-             "xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int",
+             "xcpi vdd 0 lo hi lo hi lo ibi vcal_lo vcp cp_int",
              "xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint",
              "Cw_vint vint 0 15f   $ wire load estimates, as in pll_core", "Cw_vp vp 0 10f",
              f".ic v(vint)={vint:.6f}",
@@ -965,6 +983,159 @@ def standby_physical(folder: Path, name: str, vdd: float) -> tuple[bool, dict]:
 
 
 WAKE_PROBES = ["lo_i_p", "div", "ring_on", "div_rst_b", "vring", "vint", "vcopy", "vmid"]
+
+
+# ---- the preset run
+# The run steps vint as the control logic does from power-up (rtl/seq.sv, rtl/band_search.sv,
+# rtl/freq_count.sv), times on the core's side (seq's registered outputs):
+#   - the supply rises from 0 V (every node from 0 V, uic: no operating point to solve, so none
+#     on the kit resistors' non-physical branches, docs/failures/nonphysical-operating-points.md)
+#     with en = 0 and preset = 00 (pll_ctrl in reset) until T_EN;
+#   - en rises; seq's states bias, vreg and ring last cal.BIAS_CYCLES, cal.VREG_CYCLES and
+#     VREGWAIT + 1 (RING_EXTRA) cycles, through which vint is preset to vmid from en's cycle on;
+#   - the band state's first count: band_search takes its start, issues the request (preset vmid,
+#     meas_start) and freq_count begins its wait BAND_REQUEST cycles after the band state's first
+#     cycle; the count starts SETTLE cycles later and lasts cal.WINDOW;
+#   - each later count: COUNT_GAP cycles from a count's end (meas_done; band_search issues the
+#     next preset and request, seq registers the preset) its preset reaches the core and
+#     freq_count's wait begins: SETTLE cycles, then WINDOW. COUNT_GAP is the least gap: a
+#     neighbour band outside 0 ... 7 that band_search skips adds a cycle. (freq_count's counter
+#     is sampled half a cycle before each of its edges: not modelled.)
+#   The run makes one count at each preset of PRESET_SEQ: the search's further counts at vmid
+#   (successive approximation and neighbours) change only the band, not vint's preset; the last
+#   vmid is vint's step from vcal_hi to vmid as a recalibration's search starts (and the close's
+#   preset). In Icarus (pll_ctrl of 2026-12-24 with a divider at fref, scratch run) the first
+#   count's base is taken 2141 cycles after en rises on the pins, as counts() gives.
+# The landed design's schedule (LANDED_SCHEDULE, for a scratch run that shows its faults): no
+# preset before the band state, and a fixed 16-cycle wait (freq_count's parameter SETTLE in
+# 61b914e). The bench runs PRESET_SCHEDULE.
+PRESET_SEQ = ("vmid", "lo", "hi", "lo", "hi", "vmid")    # as the band search steps vint
+RING_EXTRA = 1                 # seq: S_RING lasts vreg_wait + 1 cycles
+BAND_REQUEST = 2               # band state's first cycle -> freq_count's wait begins (first count)
+COUNT_GAP = 3                  # a count's end -> the next preset and freq_count's wait begin
+T_EN = 2e-6                    # en rises: the supply ramped (lp.T_RAMP) and settled, en = 0
+PRESET_CODES = {"none": (0, 0), "vmid": (1, 0), "lo": (0, 1), "hi": (1, 1)}  # (preset0, preset1)
+PRESET_NODES = {"vmid": "vmid", "lo": "vcal_lo", "hi": "vcal_hi"}
+PRESET_PROBES = ["vint", "vmid", "vcal_lo", "vcal_hi"]
+PRESET_TMAX = 20e-9            # largest time step: the run's steps once vint has settled
+PRESET_GRID = 2000             # fit: samples of each step, evenly over its hold
+PRESET_MIN_STEP = 50e-3        # a step that moves vint less than this is no step
+PRESET_START_TOL = 1e-3        # a count starts with vint within this of its level (P1)
+PRESET_LEVEL_READ = (0.5e-6, 10e-9)   # a level: its node's mean over 0.5 us ... 10 ns before
+                               # its preset connects (the follower's output, unloaded)
+PRESET_TAIL = 0.2              # the judged part: the last 20 % of the way to the level ...
+PRESET_TAIL_MAX = 10e-3        # ... where the fitted curve stays within 10 mV of the run: an
+                               # error held over a whole count moves it by error / (vcal_hi -
+                               # vcal_lo) of the band's span, so 10 mV is under 2 % of it, a fifth
+                               # of the band search's 10 % margin (the error decays with tau, so
+                               # a count moves by less)
+PRESET_TAU = (2e-9, 100e-6)    # fit: the time constant's search range
+PRESET_SLEW_MIN = 1e3          # fit: the least slew rate searched (V/s)
+# the counts printed over the run's vint (preset_counts): (band, N) at each preset: band 0 at
+# 800 MHz at vcal_hi (the channel that binds at ss -40 C: review P1), band 7 at 400 MHz at
+# vcal_lo (the lowest channel, near cp_int's clamp: review P2), both at vmid (the search's
+# first counts)
+PRESET_COUNT_CASES = {"hi": ((0, 16),), "lo": ((7, 8),), "vmid": ((0, 16), (7, 8))}
+PRESET_COUNT_GRID = 4096       # samples of vint over a count window (the run's, interpolated)
+
+
+class PresetSchedule:
+    """How the logic steps vint from en: settle, the wait from a preset to its count (cycles);
+    vmid_from_en, whether vint is preset to vmid from en's cycle (else from the band state)."""
+
+    def __init__(self, name: str, settle: int, vmid_from_en: bool):
+        if not 1 <= settle <= 255:
+            raise ValueError(f"preset schedule {name}: settle {settle} is outside 1 ... 255")
+        self.name, self.settle, self.vmid_from_en = name, int(settle), bool(vmid_from_en)
+
+    def startup_cycles(self) -> int:
+        """en's rise to the band state's first cycle (seq: bias, vreg, ring)."""
+        return cal.BIAS_CYCLES + cal.VREG_CYCLES + cal.VREGWAIT_RESET + RING_EXTRA
+
+    def counts(self) -> list[dict]:
+        """Each count of the run, in order: key (its preset), prev (the preset before it, "none"
+        before the first), t_preset (its preset reaches the core), t_start and t_end (the count's
+        window), all in s from the run's start."""
+        t_band = T_EN + self.startup_cycles() * TREF
+        start = t_band + (BAND_REQUEST + self.settle) * TREF
+        out = [{"key": PRESET_SEQ[0], "prev": "none",
+                "t_preset": T_EN if self.vmid_from_en else t_band,
+                "t_start": start, "t_end": start + cal.WINDOW * TREF}]
+        for a, b in zip(PRESET_SEQ, PRESET_SEQ[1:]):
+            t_pre = out[-1]["t_end"] + COUNT_GAP * TREF
+            start = t_pre + self.settle * TREF
+            out.append({"key": b, "prev": a, "t_preset": t_pre, "t_start": start,
+                        "t_end": start + cal.WINDOW * TREF})
+        return out
+
+    def end(self) -> float:
+        """The run's length: the last count's end."""
+        return self.counts()[-1]["t_end"]
+
+    def describe(self) -> str:
+        c = self.counts()
+        return (f"{self.name}: supply from 0 V, en at {T_EN * 1e6:g} us, vint preset to vmid from "
+                f"{'en' if self.vmid_from_en else 'the band state'}, the first count "
+                f"{(c[0]['t_start'] - T_EN) / TREF:.0f} cycles after en, then "
+                f"{' -> '.join(PRESET_SEQ[1:])}, each {COUNT_GAP} + {self.settle} + {cal.WINDOW} "
+                "cycles")
+
+
+PRESET_SCHEDULE = PresetSchedule("the sequence from en", cal.SETTLE_CYCLES, True)
+LANDED_SETTLE = 16             # freq_count's fixed wait before SETTLE became a register
+LANDED_SCHEDULE = PresetSchedule("the landed sequence", LANDED_SETTLE, False)
+
+
+def preset_waves(schedule: PresetSchedule, vdd: float) -> list[list[tuple[float, float]]]:
+    """The preset0 and preset1 codes' points (s, V): 00 until vmid's preset connects, then each
+    count's code from its t_preset, 0.1 ns edges."""
+    waves = [[(0.0, 0.0)] for _ in range(2)]
+    code = PRESET_CODES["none"]
+    for c in schedule.counts():
+        new = PRESET_CODES[c["key"]]
+        for k in range(2):
+            if new[k] != code[k]:
+                t = c["t_preset"]
+                waves[k] += [(t - 50e-12, code[k] * vdd), (t + 50e-12, new[k] * vdd)]
+        code = new
+    return waves
+
+
+def preset_deck(env: dict, name: str, schedule: PresetSchedule = PRESET_SCHEDULE) -> str:
+    """pll_loop as the logic holds it from power-up through the band search: the supply (and the
+    bench's logic supply and high codes with it) rising from 0 V over lp.T_RAMP, every node
+    from 0 V (uic); en rising at T_EN through a kit buffer; the preset codes through kit
+    buffers at the schedule's times (00 until vmid's preset); hold = 1, pfd_rst = 1, cp_en = 0
+    (both pumps parked, the PFD in reset: seq's outputs in every state up to the band search's
+    end), trim code TRIM_NOMINAL, the reference held low through 50 ohm; the oscillator side's
+    load on vint and vp (benches/behav/osc_div_behav.spice's estimate)."""
+    vdd = env["vdd"]
+    end = schedule.end()
+    static = {"pfd_rst": 1, "cp_en": 0, "hold": 1, "cal_up": 0, "cal_dn": 0, "div": 0}
+    static.update({f"t{k}": (TRIM_NOMINAL >> k) & 1 for k in range(4)})
+    port = {n: ("code_hi" if bit else "code_lo") for n, bit in static.items()}
+    pins = ["ref", "en", "pfd_rst", "cp_en", "hold", "preset0", "preset1", "cal_up", "cal_dn",
+            "t0", "t1", "t2", "t3", "div", "wide", "vint", "vp", "vcopy", "vref_reg"]
+    body = [f"{name}: vint from power-up through the band search's presets ({schedule.name})",
+            lp.head(env),
+            f"Vdd vdd 0 {lp.pwl([(0, 0), (lp.T_RAMP, vdd)])}",
+            "Vddl vddl vdd 0      $ the bench's logic supply follows the supply",
+            "Vrefs refs 0 0", "Rref refs ref 50",
+            "Vhi s_hi vdd 0", lp.kit_buffer("khi", "s_hi", "code_hi"),
+            "Vlo s_lo 0 0", lp.kit_buffer("klo", "s_lo", "code_lo"),
+            f"Ven s_en 0 {lp.pwl([(0, 0), (T_EN - 50e-12, 0), (T_EN + 50e-12, vdd)])}",
+            lp.kit_buffer("ken", "s_en", "en")]
+    for k, wave in enumerate(preset_waves(schedule, vdd)):
+        body += [f"Vp{k} sp{k} 0 pwl(" + " ".join(f"{t:.10g} {v:g}" for t, v in wave) + ")",
+                 lp.kit_buffer(f"kp{k}", f"sp{k}", f"preset{k}")]
+    body += ["xloop vdd 0 " + " ".join(port.get(p, p) for p in pins) + " pll_loop",
+             "Cl_vint vint 0 150f   $ load estimate: the oscillator side on vint, as osc_div_behav",
+             "Cl_vp vp 0 50f       $ load estimate: the small TGs' gates and ctl_comp on vp"]
+    probes = "v(vint) v(xloop.vmid) v(xloop.vcal_lo) v(xloop.vcal_hi)"
+    body += [".options method=trap klu", ".control", f"save {probes}",
+             f"tran 10n {end + 20e-9:.6g} 0 {PRESET_TMAX:.3g} uic", f"wrdata {name}.txt {probes}",
+             "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
 
 
 # ================================================================ running
@@ -1353,6 +1524,372 @@ def measure_ctl(name: str, log: str, notes: list) -> float:
     return tau_ctl
 
 
+def _min_log(fun, lo: float, hi: float, n: int = 48) -> tuple[float, float, int]:
+    """(x, fun(x), edge) at fun's least over [lo, hi]: a logarithmic grid of n points, then a
+    golden-section search between the best point's neighbours to 1e-4 relative; edge is -1 or
+    +1 where the best grid point is lo or hi, else 0."""
+    xs = np.geomspace(lo, hi, n)
+    fs = [fun(x) for x in xs]
+    k = int(np.argmin(fs))
+    a, b = math.log(xs[max(k - 1, 0)]), math.log(xs[min(k + 1, n - 1)])
+    g = (math.sqrt(5) - 1) / 2
+    c, d = b - g * (b - a), a + g * (b - a)
+    fc, fd = fun(math.exp(c)), fun(math.exp(d))
+    while b - a > 1e-4:
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - g * (b - a)
+            fc = fun(math.exp(c))
+        else:
+            a, c, fc = c, d, fd
+            d = a + g * (b - a)
+            fd = fun(math.exp(d))
+    x, fx = (math.exp(c), fc) if fc < fd else (math.exp(d), fd)
+    if fs[k] < fx:
+        x, fx = float(xs[k]), fs[k]
+    return x, fx, (-1 if k == 0 else 1 if k == n - 1 else 0)
+
+
+def _tail(step: dict) -> np.ndarray:
+    """The run's samples of a step within PRESET_TAIL of the way from its level."""
+    return np.abs(step["level"] - step["v"]) <= PRESET_TAIL * abs(step["level"] - step["v0"])
+
+
+def preset_errors(step: dict, slew_up: float, slew_dn: float, tau: float) -> tuple[float, float]:
+    """The fitted curve against a step of the run: the largest |error| (V) over its hold, and
+    over the last PRESET_TAIL of the way (_tail). A step that never comes that near its level
+    fails."""
+    tail = _tail(step)
+    if not np.any(tail):
+        raise FitError(f"the step {step['what']} never comes within {PRESET_TAIL * 100:.0f} % of "
+                       f"the way to its level ({step['level']:.4f} V) in its hold")
+    err = np.abs(preset_vint(step["v0"], step["level"], slew_up, slew_dn, tau, step["u"])
+                 - step["v"])
+    return float(err.max()), float(err[tail].max())
+
+
+def count_error(step: dict, slew_up: float, slew_dn: float, tau: float) -> float:
+    """The fitted curve's mean error (V) against the run over the step's count (from
+    step["count_at"] after the step, cal.SETTLE_CYCLES cycles where the step does not say, for
+    WINDOW cycles or the rest of the hold): what moves the model's count."""
+    a = step.get("count_at", cal.SETTLE_CYCLES * TREF)
+    m = (step["u"] >= a) & (step["u"] <= a + cal.WINDOW * TREF)
+    e = preset_vint(step["v0"], step["level"], slew_up, slew_dn, tau, step["u"][m]) - step["v"][m]
+    return float(np.mean(e))
+
+
+def fit_preset(steps: list[dict], notes: list) -> dict:
+    """The "preset" entry of the parameters from the run's steps (each: key (the target), what
+    (its name), v0, level, u (s from the step, evenly spaced), v (vint there) and settle (the
+    run's time to within 1 mV)): per target, tau and the slew rate of each direction that
+    make preset_vint's largest error in the last PRESET_TAIL of the way (the judged part, where
+    a settled count is taken) the least over every step into it (minimax; for each tau each
+    direction's rate alone, tau by a search over PRESET_TAU). A direction that the run does
+    not step takes the other's rate (said in the note). A slew that no step reaches (the whole
+    way exponential) is set at the largest step over tau. Fails (FitError) where a target has
+    no step, a step moves vint under PRESET_MIN_STEP or never comes within PRESET_TAIL of its
+    level, tau lies at an end of its range, or the curve leaves the run by more than
+    PRESET_TAIL_MAX in the last PRESET_TAIL of the way."""
+    out = {}
+    for key in cal.PRESETS:
+        mine = [s for s in steps if s["key"] == key]
+        if not mine:
+            raise FitError(f"preset: no step into {key} in the run")
+        for s in mine:
+            if abs(s["level"] - s["v0"]) < PRESET_MIN_STEP:
+                raise FitError(f"preset: the step {s['what']} moves vint by "
+                               f"{abs(s['level'] - s['v0']) * 1e3:.1f} mV: no step")
+            if not np.any(_tail(s)):
+                raise FitError(f"preset: the step {s['what']} never comes within "
+                               f"{PRESET_TAIL * 100:.0f} % of the way to its level "
+                               f"({s['level']:.4f} V) in its hold: vint at "
+                               f"{s['v'][-1]:.4f} V at its end")
+        groups = {"up": [s for s in mine if s["level"] > s["v0"]],
+                  "dn": [s for s in mine if s["level"] < s["v0"]]}
+
+        def worst(group, slew, tau):
+            return max(float(np.max(np.abs(preset_vint(s["v0"], s["level"], slew, slew, tau,
+                                                       s["u"][_tail(s)]) - s["v"][_tail(s)])))
+                       for s in group)
+
+        def best_slew(group, tau):
+            top = max(abs(s["level"] - s["v0"]) for s in group) / tau     # beyond: exponential
+            if top <= PRESET_SLEW_MIN:
+                return top, worst(group, top, tau), 1
+            r, e, edge = _min_log(lambda r: worst(group, r, tau), PRESET_SLEW_MIN, top)
+            if edge > 0:                   # exponential all the way, unless a slew beats it
+                e_top = worst(group, top, tau)
+                return (top, e_top, 1) if e_top <= e + 1e-6 else (r, e, 0)
+            return r, e, edge
+
+        def total(tau):
+            return max(best_slew(g, tau)[1] for g in groups.values() if g)
+
+        tau, _, edge = _min_log(total, *PRESET_TAU)
+        if edge:
+            raise FitError(f"preset {key}: the time constant lies at the end of its range "
+                           f"{PRESET_TAU[0] * 1e9:g} ns ... {PRESET_TAU[1] * 1e6:g} us")
+        rate, said = {}, []
+        for d, g in groups.items():
+            if g:
+                r, _, edge = best_slew(g, tau)
+                if edge < 0:
+                    raise FitError(f"preset {key}: the {d} slew lies at the end of its range "
+                                   f"({PRESET_SLEW_MIN:g} V/s)")
+                rate[d] = r
+                if edge > 0:
+                    said.append(f"{d}: exponential all the way (no slew reached; set at the "
+                                "step over tau)")
+        for d, other in (("up", "dn"), ("dn", "up")):
+            if d not in rate:
+                rate[d] = rate[other]
+                said.append(f"{d}: not stepped in the run, the {other} rate taken")
+        bad = []
+        for s in mine:
+            most, tail = preset_errors(s, rate["up"], rate["dn"], tau)
+            model_in = preset_within(s["v0"], s["level"], rate["up"], rate["dn"], tau, 1e-3)
+            within = (f"{s['settle'] * 1e6:.2f} us" if math.isfinite(s["settle"])
+                      else "not by the hold's end")
+            notes.append(f"#   {s['what']}: {s['v0']:.4f} -> {s['level']:.4f} V; within 1 mV: "
+                         f"run {within}, fit {model_in * 1e6:.2f} us (the wait "
+                         f"{s.get('count_at', cal.SETTLE_CYCLES * TREF) * 1e6:.2f} us); fitted "
+                         "curve off the run by "
+                         f"{most * 1e3:.2f} mV at most, {tail * 1e3:.2f} mV in the last "
+                         f"{PRESET_TAIL * 100:.0f} % of the way; mean over a count after the "
+                         f"wait {count_error(s, rate['up'], rate['dn'], tau) * 1e3:+.2f} mV")
+            if tail > PRESET_TAIL_MAX:
+                bad.append(f"{s['what']} by {tail * 1e3:.2f} mV")
+        notes.append(f"#   preset {key}: slew up {rate['up'] / 1e6:.4g} V/us, down "
+                     f"{rate['dn'] / 1e6:.4g} V/us, tau {tau * 1e9:.1f} ns"
+                     + (f" ({'; '.join(said)})" if said else ""))
+        if bad:
+            raise FitError(f"preset {key}: the fitted curve leaves {', '.join(bad)} in the last "
+                           f"{PRESET_TAIL * 100:.0f} % of the way (bound "
+                           f"{PRESET_TAIL_MAX * 1e3:g} mV)")
+        out[key] = {"slew_up_v_per_s": rate["up"], "slew_dn_v_per_s": rate["dn"], "tau_s": tau}
+    return out
+
+
+def preset_run(folder: Path, name: str, schedule: PresetSchedule = PRESET_SCHEDULE) -> dict:
+    """The preset run as the schedule made it: the run's time and vint (t, vint), vint where
+    power-up leaves it (vint_powerup: its mean over PRESET_LEVEL_READ before en; a negative
+    one fails: cint starts from 0 V and the supply's ramp lifts it), and each count of
+    schedule.counts() with its level (the preset's node over PRESET_LEVEL_READ before the
+    preset connects; a preset that connects with en, before its node is up, takes the level
+    of the run's last preset of that node), v_start (vint at the count's start), err_start
+    (v_start - level), err_mean (vint - level over the count's window), err_max (its largest
+    magnitude there), all in V. The run must reach the last count's end, every level be read,
+    vmid lie within 0.8 ... 1.0 V (check_vmid: else a non-physical state) and vcal_lo < vmid <
+    vcal_hi."""
+    d = read_run(folder, name, PRESET_PROBES)
+    t, vint = d["time"], d["vint"]
+    counts = [dict(c) for c in schedule.counts()]
+    end = counts[-1]["t_end"]
+    if t[-1] < end * (1 - 1e-6):
+        raise FitError(f"{name}: the run ends at {t[-1] * 1e6:.2f} us, before its last count's "
+                       f"end at {end * 1e6:.2f} us")
+
+    def mean(v, t0, t1, what):
+        try:
+            return pm.window_mean(t, v, t0, t1)
+        except pm.MeasureError as exc:
+            raise FitError(f"{name}: {what}: {exc}") from exc
+
+    early, late = PRESET_LEVEL_READ
+    for c in counts:
+        if c["t_preset"] > T_EN + 1e-9:
+            node = PRESET_NODES[c["key"]]
+            c["level"] = mean(d[node], c["t_preset"] - early, c["t_preset"] - late,
+                              f"{node} before its preset at {c['t_preset'] * 1e6:.2f} us")
+    for c in counts:
+        if "level" not in c:
+            later = [x for x in counts if x["key"] == c["key"] and "level" in x]
+            if not later:
+                raise FitError(f"{name}: no level of {PRESET_NODES[c['key']]} read in the run "
+                               "(every preset to it connects with en)")
+            c["level"] = later[-1]["level"]
+    lv = {c["key"]: c["level"] for c in counts}
+    check_vmid(name, t, np.array([c["level"] for c in counts if c["key"] == "vmid"]))
+    if not lv.get("lo", -math.inf) < lv["vmid"] < lv.get("hi", math.inf):
+        raise FitError(f"{name}: the levels are out of order: "
+                       + ", ".join(f"{PRESET_NODES[k]} {v:.4f} V" for k, v in lv.items()))
+    for c in counts:
+        c["v_start"] = float(np.interp(c["t_start"], t, vint))
+        c["err_start"] = c["v_start"] - c["level"]
+        c["err_mean"] = mean(vint - c["level"], c["t_start"], c["t_end"],
+                             f"vint over the count at {c['t_start'] * 1e6:.2f} us")
+        inside = (t > c["t_start"]) & (t < c["t_end"])
+        edges = np.interp([c["t_start"], c["t_end"]], t, vint)
+        c["err_max"] = float(np.max(np.abs(np.concatenate([vint[inside], edges]) - c["level"])))
+    vint_powerup = mean(vint, T_EN - early, T_EN - late, "vint before en")
+    if vint_powerup < 0:
+        raise FitError(f"{name}: vint is {vint_powerup * 1e3:.3f} mV before en: below 0 V, "
+                       "not a level power-up leaves on cint")
+    return {"name": name, "schedule": schedule, "t": t, "vint": vint, "counts": counts,
+            "vint_powerup": vint_powerup}
+
+
+def preset_run_notes(run: dict, notes: list, per_count: bool = True) -> None:
+    """One line for the run, one a count (with per_count), and the check of the band state's
+    first count."""
+    s, counts = run["schedule"], run["counts"]
+    lv = {c["key"]: c["level"] for c in counts}
+    notes.append(f"# run {run['name']} (transistors, {pm.netlist_source()}, pll_loop from power-up, "
+                 f"ref held, PFD in reset, pumps parked, hold = 1; {s.describe()}): vint at en "
+                 f"{run['vint_powerup'] * 1e3:.3f} mV (where power-up leaves it); levels "
+                 + ", ".join(f"{PRESET_NODES[k]} {lv[k]:.4f} V" for k in ("vmid", "lo", "hi")
+                             if k in lv))
+    for k, c in enumerate(counts if per_count else [], 1):
+        notes.append(f"#   count {k} at {PRESET_NODES[c['key']]} (from "
+                     f"{'power-up' if c['prev'] == 'none' else PRESET_NODES[c['prev']]}; preset "
+                     f"{(c['t_start'] - c['t_preset']) / TREF:.0f} cycles before, count "
+                     f"{c['t_start'] * 1e6:.2f} ... {c['t_end'] * 1e6:.2f} us): vint - level "
+                     f"{c['err_start'] * 1e3:+.3f} mV at its start, {c['err_mean'] * 1e3:+.3f} mV "
+                     f"mean over the count, {c['err_max'] * 1e3:.3f} mV at most")
+    first = counts[0]
+    ok = abs(first["err_start"]) <= PRESET_START_TOL
+    notes.append(f"#   the band state's first count starts with vint {first['err_start'] * 1e3:+.3f} "
+                 f"mV from vmid ({first['v_start']:.4f} V against {first['level']:.4f} V): "
+                 + ("within" if ok else "NOT within") + f" {PRESET_START_TOL * 1e3:g} mV")
+    late = [(k, c) for k, c in enumerate(counts, 1) if abs(c["err_start"]) > PRESET_START_TOL]
+    if late and per_count:
+        notes.append("#   counts that start more than "
+                     f"{PRESET_START_TOL * 1e3:g} mV from their level: "
+                     + ", ".join(f"count {k} at {PRESET_NODES[c['key']]} by "
+                                 f"{c['err_start'] * 1e3:+.3f} mV" for k, c in late))
+
+
+def preset_steps(run: dict) -> list[dict]:
+    """The run's steps between presets (every count but the first, which starts from power-up
+    and is no follower's slew), for fit_preset: key, what, v0 (vint when the preset
+    connects), level, u (s from the preset, PRESET_GRID points to the next preset or the run's
+    last count's end), v (vint there), settle (the run's time to within 1 mV of the level for
+    good; inf where it never stays there) and count_at (the schedule's wait)."""
+    t, vint, counts = run["t"], run["vint"], run["counts"]
+    steps = []
+    for k, c in enumerate(counts[1:], 1):
+        ts = c["t_preset"]
+        hold = (counts[k + 1]["t_preset"] if k + 1 < len(counts) else c["t_end"]) - ts
+        u = np.linspace(0.0, hold, PRESET_GRID)
+        tt = (t >= ts) & (t <= ts + hold)
+        far = np.abs(vint[tt] - c["level"]) > 1e-3
+        settle = (0.0 if not far.any() else math.inf if far[-1]
+                  else float(t[tt][np.nonzero(far)[0][-1] + 1] - ts))
+        steps.append({"key": c["key"], "what": f"{PRESET_NODES[c['prev']]} to "
+                      f"{PRESET_NODES[c['key']]} at {ts * 1e6:.2f} us",
+                      "v0": float(np.interp(ts, t, vint)), "level": c["level"], "u": u,
+                      "v": np.interp(ts + u, t, vint), "settle": settle,
+                      "count_at": run["schedule"].settle * TREF})
+    return steps
+
+
+def measure_preset(folder: Path, name: str, notes: list,
+                   schedule: PresetSchedule = PRESET_SCHEDULE) -> dict:
+    """The preset run (preset_run, its notes), then fit_preset on its steps between presets.
+    Returns {"preset": fit_preset's entry, "vint_powerup_v": vint at en}."""
+    run = preset_run(folder, name, schedule)
+    preset_run_notes(run, notes, per_count=False)     # each count: the model bench's report
+    return {"preset": fit_preset(preset_steps(run), notes), "vint_powerup_v": run["vint_powerup"]}
+
+
+def preset_counts(p, run: dict) -> list[dict]:
+    """The counts that the model's tuning table (p: model.params.Params, the frequency at
+    dvp = 0, vp resting on vint) gives over the run's vint in each count's window, for the
+    (band, N) of PRESET_COUNT_CASES at its preset: count = the integral of f(band, vint(t))
+    over the window (the run's vint interpolated at PRESET_COUNT_GRID points, trapezoids) / N;
+    settled = f(band, level) x the window / N; shift = count - settled; clipped: "below",
+    "above" (or both) where vint left the table's vint range in the window (the table is held
+    at its edge there: below, the count is an upper bound, the ring running slower or not at
+    all; above, a lower bound), else ""; and the band's settled counts at the run's vcal_lo
+    and vcal_hi levels (c_lo, c_hi: its span for the band search's 10 % margin)."""
+    t, vint = run["t"], run["vint"]
+    lv = {c["key"]: c["level"] for c in run["counts"]}
+    out = []
+    for k, c in enumerate(run["counts"], 1):
+        tw = np.linspace(c["t_start"], c["t_end"], PRESET_COUNT_GRID)
+        vw = np.interp(tw, t, vint)
+        span = tw[-1] - tw[0]
+        for band, ndiv in PRESET_COUNT_CASES[c["key"]]:
+            f = p.surface(band, vw, np.zeros_like(vw))[0]
+            count = float(np.sum(0.5 * (f[1:] + f[:-1]) * np.diff(tw))) / ndiv
+            below, above = bool(np.any(vw < p.vint[0])), bool(np.any(vw > p.vint[-1]))
+            settled = p.freq(band, c["level"]) * span / ndiv
+            ends = {key: p.freq(band, lv[key]) * span / ndiv for key in ("lo", "hi") if key in lv}
+            out.append({"index": k, "key": c["key"], "band": band, "ndiv": ndiv,
+                        "count": count, "settled": settled, "shift": count - settled,
+                        "clipped": ("below" if below else "") + (" and " if below and above
+                                                                  else "") + ("above" if above else ""),
+                        "c_lo": ends.get("lo", math.nan),
+                        "c_hi": ends.get("hi", math.nan)})
+    return out
+
+
+def preset_count_notes(cases: list[dict], notes: list) -> None:
+    """Each count: the count, the settled count, the shift, and where it stands against the
+    band search's test at its preset (cal.has_margin's 10 % of the band's span at vcal_lo and
+    vcal_hi, the successive approximation's count >= WINDOW at vmid)."""
+    for x in cases:
+        head = (f"#   count {x['index']} at {PRESET_NODES[x['key']]}, band {x['band']}, N = "
+                f"{x['ndiv']}: {x['count']:.2f} (settled {x['settled']:.2f}, shift "
+                f"{x['shift']:+.2f})")
+        span = x["c_hi"] - x["c_lo"]
+        if x["key"] == "vmid":
+            tail = (f"; {x['count'] - cal.WINDOW:+.2f} from {cal.WINDOW} (settled "
+                    f"{x['settled'] - cal.WINDOW:+.2f}): the successive approximation "
+                    f"{'keeps' if x['count'] >= cal.WINDOW else 'drops'} the band "
+                    f"({'keeps' if x['settled'] >= cal.WINDOW else 'drops'} it settled)")
+        else:
+            room = (x["count"] - cal.WINDOW) if x["key"] == "hi" else (cal.WINDOW - x["count"])
+            room_s = (x["settled"] - cal.WINDOW) if x["key"] == "hi" else (cal.WINDOW - x["settled"])
+            side = "above" if x["key"] == "hi" else "below"
+            tail = (f"; room {side} {cal.WINDOW} {room:+.2f} = {100 * room / span:+.1f} % of the "
+                    f"band's settled span {span:.2f} (settled {100 * room_s / span:+.1f} %; the "
+                    "band search needs 10 %)")
+        if x["clipped"]:
+            tail += (f"; vint {x['clipped']} the tuning table's range in the window, where the table "
+                     "is held at its edge: the count is "
+                     + ("a bound" if "and" in x["clipped"] else "an upper bound"
+                        if x["clipped"] == "below" else "a lower bound"))
+        notes.append(head + tail)
+
+
+PRESET_FIGURES = ("preset_vint_powerup_mv", "preset_err_start_mv", "preset_err_mean_mv",
+                  "preset_count_shift")
+
+
+def preset_figures(run: dict, cases: list[dict]) -> dict:
+    """The run's figures: vint at en (mV), the largest |vint - level| at a count's start and of
+    the mean over a count (mV), the largest |count - settled count| (counts)."""
+    counts = run["counts"]
+    if not counts or not cases:
+        raise FitError(f"{run['name']}: no counts to judge")
+    return {"preset_vint_powerup_mv": run["vint_powerup"] * 1e3,
+            "preset_err_start_mv": max(abs(c["err_start"]) for c in counts) * 1e3,
+            "preset_err_mean_mv": max(abs(c["err_mean"]) for c in counts) * 1e3,
+            "preset_count_shift": max(abs(x["shift"]) for x in cases)}
+
+
+def preset_report(folder: Path, name: str, p, schedule: PresetSchedule = PRESET_SCHEDULE,
+                  fitted_in: str = "") -> tuple[list[str], dict, dict]:
+    """The preset run's figures for the model bench: (note lines, figures, each figure's
+    source). vint's figures come from the run (transistors); the counts from the model's tuning
+    table (p, fitted in `fitted_in`) over the run's vint."""
+    run = preset_run(folder, name, schedule)
+    lines: list[str] = []
+    preset_run_notes(run, lines)
+    cases = preset_counts(p, run)
+    lines.append(f"# counts over run {name}'s vint in each count's window, from the model's "
+                 f"tuning table{' fitted in ' + fitted_in if fitted_in else ''} (f at dvp = 0, "
+                 "vp resting on vint), against the same count with vint at the level:")
+    preset_count_notes(cases, lines)
+    fig = preset_figures(run, cases)
+    src_run = f"run {name} (transistors, {pm.netlist_source()}, from power-up, {schedule.name})"
+    src = {k: src_run for k in PRESET_FIGURES}
+    src["preset_count_shift"] = (f"the model's tuning table{' (' + fitted_in + ')' if fitted_in else ''}"
+                                 f" over vint of {src_run}")
+    return lines, fig, src
+
+
 class _Notes(list):
     """Summary lines, passed on to `report` as they come."""
     def __init__(self, report):
@@ -1432,7 +1969,8 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False,
         RAMP_STATE = json.loads((folder / "ramp_state.json").read_text())
     notes.append(f"# run {ramp_name} (loop bench's supply ramp, pll_core in standby): the starting "
                  f"state of every deck's bias and regulator ({len(RAMP_STATE)} nodes)")
-    n = {k: f"{k}_{c}" for k in ("wake", "pumps", "filter", "pfd", "div", "fmax", "ctl", "hold")}
+    n = {k: f"{k}_{c}" for k in ("wake", "pumps", "filter", "pfd", "div", "fmax", "ctl", "hold",
+                                 "preset")}
 
     # One list of runs: the five tuning runs, those the lock point needs first (TUNE_ORDER), then
     # the runs at the lock point (LockGate: they start once the tuning runs' vp = vint points give
@@ -1448,6 +1986,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False,
              (n["pumps"], pumps_deck(env, n["pumps"])), (n["fmax"], fmax_deck(env, n["fmax"])),
              gate.job(makers[2]), gate.job(makers[3]),
              (n["pfd"], pfd_deck(env, n["pfd"])), (n["div"], div_deck(env, n["div"])),
+             (n["preset"], preset_deck(env, n["preset"])),
              (n["filter"], filter_deck(env, n["filter"]))]
     try:
         logs = run_jobs(folder, jobs, reuse, free=gate.free)
@@ -1493,6 +2032,7 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False,
     first, t_div = measure_div(folder, n["div"], vdd, notes)
     div_fmax = measure_fmax(n["fmax"], logs[n["fmax"]], notes)
     tau_ctl = measure_ctl(n["ctl"], logs[n["ctl"]], notes)
+    preset = measure_preset(folder, n["preset"], notes)     # the "preset" fit and vint at en
 
     # ---- hold
     d = read_run(folder, n["hold"], ["vint", "fo"])
@@ -1551,14 +2091,16 @@ def fit(env: dict, folder: Path, report=print, reuse: bool = False,
     params = {
         "corner": env["corner"], "vdd": vdd, "temp": float(env.get("temp", 27.0)),
         "runs": [ramp_name] + [tune_name(c, v) for v in vints]
-        + [n[k] for k in ("pumps", "filter", "pfd", "div", "fmax", "ctl", "hold", "wake")],
+        + [n[k] for k in ("pumps", "filter", "pfd", "div", "fmax", "ctl", "hold", "wake",
+                          "preset")],
         "fref": FREF, **pv, **fv,
         "tuning": {"vint": list(vints), "dvp": list(DVP), "f_hz": table.tolist()},
         "t_reset_s": t_reset, "t_div_s": t_div, "div_first_cycles": first,
         "div_fmax_hz": div_fmax, "droop_v_per_s": droop,
         "wake": {"dvint_v": dvint, "t_start_s": t_first - t_on, "vring_dip_v": dip,
                  "vring_tau_s": tau_f, "kvring_hz_per_v": kvring},
-        "tau_ctl_s": tau_ctl,
+        "tau_ctl_s": tau_ctl, "preset": preset["preset"],
+        "vint_powerup_v": preset["vint_powerup_v"],
     }
     names = params["runs"]
     cpu = sum(lp.RUN_TIMES[k][1] for k in names if k in lp.RUN_TIMES)

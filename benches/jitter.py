@@ -713,7 +713,7 @@ def pump_noise_deck(env: dict, name: str, vint: float, dvp: float = DVP_REST) ->
             "* vref_reg feeds only the regulator's input gate: left open here",
             f"xcpp vdd 0 code_hi code_lo code_hi code_lo code_hi code_lo code_lo "
             f"{t['t0']} {t['t1']} {t['t2']} {t['t3']} ibp vret vp cp_prop",
-            "xcpi vdd 0 code_hi code_lo code_hi code_lo code_hi ibi vcp cp_int",
+            "xcpi vdd 0 code_hi code_lo code_hi code_lo code_hi ibi vcal_lo vcp cp_int",
             "xvbuf vdd 0 code_hi vint vret vint_buf",
             f"Vint vint 0 dc {vint:.6f}",
             f"Vvp vp vret dc {dvp:.6f} ac 1", f"Vvcp vcp 0 dc {vint:.6f} ac 1",

@@ -51,6 +51,13 @@ Form `two-run` (CI, signoff bench `loop`):
               runs' preset, STEADY cycles in lock, then the reference advanced by 1 ns and
               STEP_CYCLES more: count_error, ref_spur_dbc and power_mw over the steady cycles,
               correction_pct over the ten cycles after the step.
+  small_<c>_nostep, small_<c>_step
+              at tt only, beside the step run: pll_core on transistors from the step run's
+              preset and placement, STEADY cycles in lock, then in small_<c>_step every
+              reference edge SMALL_STEP (20 ps) later, STEP_CYCLES more; the response is the
+              difference of the two runs comparison by comparison (the drift both share
+              cancels): small_step_corrected5_pct, the share of the delay corrected after five
+              cycles (benches/pll.py compares the model's answer: small_step_error_pct).
 Form `full` (`make lock`):
   full_<c>    pll_core on transistors, preset as the step run, closed with a first phase error
               of over 1 ns and run until settled, as the settling run (SETTLE_CYCLES: it
@@ -58,7 +65,8 @@ Form `full` (`make lock`):
               its phase errors printed as it runs. Every figure comes from this run
               (static_phase_error_ps only if it settled).
 Figures (names fixed by the locked rows): locked_cycles, count_error, correction_pct,
-ref_spur_dbc, static_phase_error_ps, power_mw. Every run refuses an operating point in which a
+ref_spur_dbc, static_phase_error_ps, power_mw; at tt in the two-run form also
+small_step_corrected5_pct. Every run refuses an operating point in which a
 supply takes in current or a node lies outside the rails. The bench exits non-zero when a
 simulation fails or a figure cannot be measured; a figure whose run did not settle or did not
 start in lock is not printed.
@@ -135,6 +143,17 @@ STEADY = 16              # step run: reference cycles in lock before the step
 STEP_CYCLES = 10         # step run: comparisons after the 1 ns step (the correction row reads the
                          # tenth; the model comparison takes all of them)
 STEP = 1.0e-9
+SMALL_STEP = 20e-12      # small-step runs (tt only): every reference edge from comparison
+                         # STEADY + 1 on delayed by this: the loop's answer inside the +-100 ps
+                         # about zero where it locks, where the detector and pumps depart from
+                         # their gain at 1 ns (the step run's step lies far outside it)
+SMALL_CORNER = ("tt", 27.0)  # the small-step runs' corner and temperature (the row's)
+SMALL_PRE_TOL = 2e-12    # the two small-step runs' errors before the delay agree within this
+                         # (the same deck and start: they differ only in later reference edges)
+SMALL_FIRST_TOL = 0.25   # the first delayed comparison's response is -SMALL_STEP within this
+                         # share (the loop has not yet acted on it): a swapped sign or a missed
+                         # delay is refused
+SMALL_AT = 5             # the share of the delay corrected after this many reference cycles
 TRIM = NOMINAL_CODE      # cp_prop's nominal code: the loop before any trim
 SCAN_SEG = 10e-9         # char's scan: a band a segment, read from 3 ns after the change (7 ns:
                          # five periods or more of every band near 800 MHz, which alone decide)
@@ -975,13 +994,14 @@ def core_op(env: dict, folder: Path, band: int, vint0: float, state: dict | None
 
 
 def placement(data: dict, vdd: float, offset: float, cycles: int, step_at: int | None,
-              t_pause: float = T_PAUSE) -> dict:
+              t_pause: float = T_PAUSE, step: float = STEP) -> dict:
     """Where a closed run places its reference (closed_run, at its halt): the reference
     buffer's delay from the early pulse (T_CAL to its crossing at the detector), the divider's
     first edge after release and the oscillator's period over its last edges, so the divider's
     second edge t_div1 = t_div0 + NDIV periods; the reference source's first counted rise
     t_first = t_div1 - offset - buffer (the first comparison's error is offset), then every
-    TREF (STEP earlier from comparison step_at on); the loop closes TREF/2 before t_first."""
+    TREF (`step` earlier from comparison step_at on: STEP, or a negative step for a delay);
+    the loop closes TREF/2 before t_first."""
     ref = crossings_of(data, "ref", vdd)
     cal = ref[(ref > T_CAL) & (ref < T_CAL + 5e-9)]
     if cal.size != 1:
@@ -1002,7 +1022,7 @@ def placement(data: dict, vdd: float, offset: float, cycles: int, step_at: int |
     t_close = t_first - TREF / 2
     if t_close - 100e-12 <= t_pause + 1e-9:
         raise pm.MeasureError(f"the loop would close at {t_close * 1e9:.2f} ns, before the halt")
-    rises = [t_first + k * TREF - (STEP if step_at is not None and k >= step_at else 0.0)
+    rises = [t_first + k * TREF - (step if step_at is not None and k >= step_at else 0.0)
              for k in range(cycles + 1)]
     return {"t_first": t_first, "t_close": t_close, "buffer": buffer, "t_div0": float(div[0]),
             "period": period, "rises": rises, "t_end": rises[-1] + 3e-9}
@@ -1013,12 +1033,13 @@ def alter_pwl(source: str, points) -> str:
 
 
 def closed_run(env, folder, name, band, vint0, dvp0, state, offset, cycles, step_at=None,
-               progress=None, nice=0):
+               progress=None, nice=0, step=STEP):
     """pll_core on transistors, preset (band, vint0, dvp0: vp = vint0 + dvp0), released at
     T_REL with the loop open; at T_PAUSE, after its divider's first edge, the run places its
     own reference from its own divider and oscillator (placement: the first comparison, on the
     divider's second edge, has the error `offset`), closes the loop TREF/2 before it, and runs
-    `cycles` comparisons more (the reference STEP earlier from comparison step_at on).
+    `cycles` comparisons more (the reference `step` earlier from comparison step_at on: the
+    step run's STEP, or the small-step run's delay as a negative step).
     progress(data, t_first), if given, is called at every halt of the run (every REF_CHUNK
     comparisons) and at its end; at a halt it may return {"end": True}. Returns the data and the placement."""
     vdd = env["vdd"]
@@ -1028,7 +1049,7 @@ def closed_run(env, folder, name, band, vint0, dvp0, state, offset, cycles, step
     placed = {}
 
     def place(path: Path) -> dict:
-        pl = placement(pm.read_wrdata(path, PROBES), vdd, offset, cycles, step_at)
+        pl = placement(pm.read_wrdata(path, PROBES), vdd, offset, cycles, step_at, step=step)
         placed.update(pl)
         if pl["t_end"] >= t_est:
             raise BenchError(f"{name}: the run would end at {pl['t_end'] * 1e9:.1f} ns, past its "
@@ -1357,6 +1378,132 @@ def step_run(env: dict, folder: Path, pre: dict, state: dict | None = None) -> d
             "figures": fig}
 
 
+# ---------------------------------------------------------------- the small step (tt)
+
+def small_step_corner(env: dict) -> bool:
+    """The small-step runs' corner: tt at its own temperature (not set, or 27 C)."""
+    temp = float(env.get("temp", float("nan")))
+    return env["corner"] == SMALL_CORNER[0] and (np.isnan(temp) or abs(temp - SMALL_CORNER[1]) < 0.5)
+
+
+def small_step_response(err_plain, err_delayed, steady: int, cycles: int,
+                        step: float = SMALL_STEP, pre_tol: float = SMALL_PRE_TOL) -> dict:
+    """The loop's response to its reference delayed by `step` from comparison `steady` on,
+    from two runs from the same start, err_plain without the delay and err_delayed with it:
+    their difference comparison by comparison (the drift that both share cancels), less its
+    mean over the `steady` comparisons before the delay. Returns response_s (the `cycles`
+    comparisons from the first delayed one on), pre_mean_s and pre_spread_s (the largest
+    |difference| before the delay). Refused (MeasureError): fewer than steady + cycles
+    comparisons in either run or a missing one among them, runs that differ by more than
+    pre_tol before the delay (not the same start), or a first delayed comparison whose
+    response is not -step within SMALL_FIRST_TOL (a swapped sign or a missed delay)."""
+    if steady < 1 or cycles < SMALL_AT + 1 or not step > 0:
+        raise pm.MeasureError("small step: need steady and more than "
+                              f"{SMALL_AT} cycles, and a positive delay")
+    n = steady + cycles
+    runs = []
+    for label, e in (("without the delay", err_plain), ("with the delay", err_delayed)):
+        a = np.asarray(e if e is not None else [], dtype=float)
+        if a.ndim != 1 or a.size < n:
+            raise pm.MeasureError(f"small step: the run {label} has {a.size if a.ndim == 1 else 0} "
+                                  f"comparisons, {n} needed")
+        if not np.all(np.isfinite(a[:n])):
+            raise pm.MeasureError(f"small step: the run {label} misses a comparison in its first {n}")
+        runs.append(a[:n])
+    diff = runs[1] - runs[0]
+    pre = diff[:steady]
+    spread = float(np.max(np.abs(pre)))
+    if spread > pre_tol:
+        raise pm.MeasureError(f"small step: the two runs differ by {spread * 1e12:.1f} ps before "
+                              f"the delay (limit {pre_tol * 1e12:.1f} ps): not the same start")
+    resp = diff[steady:] - float(np.mean(pre))
+    if abs(resp[0] + step) > SMALL_FIRST_TOL * step:
+        raise pm.MeasureError(f"small step: the first delayed comparison moved by "
+                              f"{resp[0] * 1e12:.1f} ps, not the delay's {-step * 1e12:.0f} ps")
+    return {"response_s": resp, "pre_mean_s": float(np.mean(pre)), "pre_spread_s": spread}
+
+
+def error_share_pct(model, trans) -> float:
+    """The rms difference of two responses (each already less its pre-step mean) as a share
+    (%) of the second's (the transistors') rms. Refused: unequal lengths, a missing value, a
+    zero response."""
+    m, t = np.asarray(model, dtype=float), np.asarray(trans, dtype=float)
+    if m.ndim != 1 or m.shape != t.shape or m.size == 0:
+        raise pm.MeasureError("responses: they do not line up")
+    if not (np.all(np.isfinite(m)) and np.all(np.isfinite(t))):
+        raise pm.MeasureError("responses: a value is missing")
+    rms_t = float(np.sqrt(np.mean(t ** 2)))
+    if rms_t <= 0:
+        raise pm.MeasureError("responses: the transistors' response is zero")
+    return float(np.sqrt(np.mean((m - t) ** 2)) / rms_t * 100)
+
+
+def small_step_runs(env: dict, folder: Path, pre: dict, state: dict | None = None) -> dict:
+    """The small-step pair, side by side (tt only, beside the step run): pll_core on
+    transistors from the step run's preset and placement (first error at the settled offset,
+    STEADY steady cycles), one run with every reference edge from comparison STEADY + 1 on
+    delayed by SMALL_STEP through the reference source's own timing, one without; STEP_CYCLES
+    comparisons after. Returns both runs (name, errors, first error, whether started in lock,
+    within START_TOL of the settled offset) and, where both started in lock, the response
+    (small_step_response) and the share corrected after SMALL_AT cycles, or why there is none
+    (refused)."""
+    c = env["corner"]
+    vdd = env["vdd"]
+    cycles = STEADY + 1 + STEP_CYCLES
+
+    def one(tag: str, step_at: int | None) -> dict:
+        name = f"small_{c}_{tag}"
+        data, pl = closed_run(env, folder, name, pre["band"], pre["vint"], pre["dvp"], state,
+                              pre["offset_s"], cycles, step_at=step_at, step=-SMALL_STEP)
+        ref, err = comparisons(data, vdd, pl["t_first"])
+        if ref.size < cycles + 1:
+            raise BenchError(f"{name}: only {ref.size} comparisons")
+        return {"run": name, "err": [float(e) for e in err[:cycles + 1]],
+                "first_error_s": float(err[0]),
+                "started_in_lock": bool(abs(err[0] - pre["offset_s"]) <= START_TOL)}
+    with ThreadPoolExecutor(max_workers=2) as own:
+        jobs = [own.submit(one, "nostep", None), own.submit(one, "step", STEADY + 1)]
+        plain, delayed = [j.result() for j in jobs]
+    out = {"plain": plain, "delayed": delayed, "steady": STEADY + 1, "step_s": SMALL_STEP,
+           "band": pre["band"], "trim": pre["trim"], "vint_v": pre["vint"], "dvp_v": pre["dvp"],
+           "offset_s": pre["offset_s"]}
+    late = [r["run"] for r in (plain, delayed) if not r["started_in_lock"]]
+    if late:
+        out["refused"] = (f"{' and '.join(late)} did not start in lock (first error beyond +-"
+                          f"{START_TOL * 1e12:.0f} ps of the settled offset)")
+        return out
+    try:
+        m = small_step_response(plain["err"], delayed["err"], STEADY + 1, STEP_CYCLES + 1)
+        out.update(m, corrected_pct=pm.correction_pct(m["response_s"], SMALL_AT))
+    except pm.MeasureError as exc:
+        out["refused"] = str(exc)
+    return out
+
+
+def small_notes(sm: dict) -> list[str]:
+    """The small-step pair's notes: each run's start and phase errors, the response."""
+    a, b = sm["plain"], sm["delayed"]
+    lines = [f"# runs {a['run']} and {b['run']} (transistors, {pm.netlist_source()}): started from "
+             f"the step run's preset (band {sm['band']}, trim {sm['trim']}, vint {sm['vint_v']:.5f} V, "
+             f"vp - vint {sm['dvp_v'] * 1e3:.2f} mV), first errors {a['first_error_s'] * 1e12:.1f} and "
+             f"{b['first_error_s'] * 1e12:.1f} ps against the settled offset "
+             f"{sm['offset_s'] * 1e12:.1f} ps; {sm['steady']} comparisons, then in {b['run']} every "
+             f"reference edge {sm['step_s'] * 1e12:.0f} ps later (the reference source's timing)",
+             f"# {a['run']} phase error by reference cycle (ps): {errors_line(a['err'])}",
+             f"# {b['run']} phase error by reference cycle (ps): {errors_line(b['err'])}"]
+    if "refused" in sm:
+        lines.append(f"# small_step_corrected5_pct, small_step_error_pct: not printed, {sm['refused']}")
+        return lines
+    r = sm["response_s"]
+    lines.append(f"# small step response ({b['run']} less {a['run']}, less its mean "
+                 f"{sm['pre_mean_s'] * 1e12:.2f} ps over the {sm['steady']} comparisons before "
+                 f"the delay, where the two runs differ by at most {sm['pre_spread_s'] * 1e12:.2f} "
+                 f"ps) by reference cycle from the first delayed comparison (ps): "
+                 + " ".join(f"{e * 1e12:.1f}" for e in r)
+                 + f"; corrected after {SMALL_AT} cycles {sm['corrected_pct']:.1f} %")
+    return lines
+
+
 # ---------------------------------------------------------------- the two forms
 
 def settle_notes(s: dict, c: str) -> list[str]:
@@ -1374,7 +1521,10 @@ def settle_notes(s: dict, c: str) -> list[str]:
             f"# {s['name']} phase error by reference cycle (ps): {errors_line(s['err'])}"]
 
 
-def two_run_form(env, folder, ch, state=None):
+def two_run_form(env, folder, ch, state=None, small=False):
+    """The two-run form's runs (module docstring); with `small` (tt: small_step_corner), the
+    small-step pair beside the step run (small_step_runs): small_step_corrected5_pct, and the
+    pair in the returned step dict (its "small") for the model's answer."""
     c = env["corner"]
     # the settling run and the two drift runs need nothing from each other: they run side by
     # side (the drift runs' frequencies take the settled dvp's correction afterwards, and their
@@ -1395,8 +1545,18 @@ def two_run_form(env, folder, ch, state=None):
         early_ready.wait()
         lock = early[0] if early else settle_job.result()
         pre = preset_from_drift(ch, runs, lock)
+        # the small-step pair (tt) from the same preset, beside the step run: two ngspice runs
+        # of the step run's length, so the chain does not grow
+        small_job = pool.submit(small_step_runs, env, folder, pre, state) if small else None
         st = step_run(env, folder, pre, state)
         s = settle_job.result()
+        sm = None
+        if small_job is not None:
+            try:
+                sm = small_job.result()
+            except (BenchError, pm.MeasureError) as exc:
+                # the other rows stand on their own; only the small step's figures go unprinted
+                sm = {"failed": str(exc)}
     notes = settle_notes(s, c)
     fig, src = {"locked_cycles": s["locked_cycles"]}, {"locked_cycles": s["name"]}
     if s["settled"]:
@@ -1425,6 +1585,16 @@ def two_run_form(env, folder, ch, state=None):
               f"{errors_line(st['steady_errors_s'] + st['step_errors_s'])}"]
     # for the model's answer to the same step
     st["kvi"], st["kvi_source"], st["char"] = pre["kvi"], pre["kvi_source"], ch
+    st["small"] = None
+    if sm is not None and "failed" in sm:
+        notes.append(f"# small_step_corrected5_pct, small_step_error_pct: not printed, the "
+                     f"small-step runs failed: {sm['failed']}")
+    elif sm is not None:
+        notes += small_notes(sm)
+        if "refused" not in sm:
+            fig["small_step_corrected5_pct"] = sm["corrected_pct"]
+            src["small_step_corrected5_pct"] = f"{sm['delayed']['run']} less {sm['plain']['run']}"
+            st["small"] = sm
     if st["started_in_lock"]:
         for k in ("count_error", "ref_spur_dbc", "power_mw", "correction_pct"):
             fig[k], src[k] = st["figures"][k], st["run"]
@@ -1508,13 +1678,15 @@ def full_form(env, folder, ch, state=None, most=None):
 
 FIGURES = ["locked_cycles", "count_error", "correction_pct", "ref_spur_dbc",
            "static_phase_error_ps", "power_mw"]
+SMALL_FIGURES = ["small_step_corrected5_pct"]   # the two-run form at tt only
 
 
 def run_bench(env: dict, folder: Path, form: str, on_closed=None, most=None):
     """The corner's runs in folder: ramp, char, pll_core's operating point, then the form's
     runs. Returns the figures, the run each comes from, the notes to print (every run named;
     for the full form, those printed as it ran are left out) and, for the two-run form, the
-    step run (step_run's dict with the secant's Kvi; None for the full form). on_closed, if
+    step run (step_run's dict with the secant's Kvi and, at tt, the small-step pair in its
+    "small": None where that gave no response; None for the full form). on_closed, if
     given, is called once with the characterisation (band, lock point, gains) as the closed
     runs begin: a caller's work beside them (the loop bench's block runs for the model,
     benches/pll.py)."""
@@ -1561,7 +1733,7 @@ def run_bench(env: dict, folder: Path, form: str, on_closed=None, most=None):
     if form == "full":
         print("\n".join(notes), flush=True)     # make lock: the notes so far, as it runs
     fig, src, more, step = (full_form(env, folder, ch, state, most) if form == "full"
-                            else two_run_form(env, folder, ch, state))
+                            else two_run_form(env, folder, ch, state, small=small_step_corner(env)))
     if form == "full":
         return fig, src, more, step
     return fig, src, notes + more, step
@@ -1591,8 +1763,10 @@ def main() -> int:
     # the full run goes on until settled or SETTLE_CYCLES[-1] cycles: there a static phase
     # error is printed only if it settled, as its notes say
     needed = [k for k in FIGURES if args.form == "two-run" or k != "static_phase_error_ps"]
+    if args.form == "two-run" and small_step_corner(env):
+        needed += SMALL_FIGURES
     missing = [k for k in needed if k not in fig]
-    for k in FIGURES:
+    for k in FIGURES + SMALL_FIGURES:
         if k in fig:
             print(f"# {k} from run {src[k]}")
             print(f"{k} = {fig[k]:.6g}")

@@ -7,11 +7,12 @@ leaf block in `cell`), at one corner:
         $SIGNOFF_NETLIST (tuning table of every band with vp stepped about vint, pump currents
         per trim code and direction, calibration-mode steps vp - vret (vret: Rp || Cp's return,
         vint_buf's copy of vint), PFD reset delay, divider latency and first edge, ctl_comp's
-        pole, the hold bench and the wake bench: benches/blockfit.py), the
+        pole, the hold bench, the wake bench and the preset run: benches/blockfit.py), the
         fit, then the loop model (model/): bw_min_mhz, bw_max_mhz, pm_min_deg over every
-        channel N = 8 … 16 at the band the logic's band search keeps for it, after the logic's
-        trim; wake_relock_us (1 ms of standby, then the wake sequence); at the typical corner
-        also jitter_rms_ps, the estimate from the impulse sensitivity function and .noise
+        channel N = 8 … 16 at the band the logic's band search keeps for it (its counts over
+        vint's preset trajectory), after the logic's trim; the band search's margins
+        (unjudged); wake_relock_us (1 ms of standby, then the wake sequence); at the typical
+        corner also jitter_rms_ps, the estimate from the impulse sensitivity function and .noise
         (benches/jitter.py) with its table of contributions by source.
     python3 benches/pll.py --bench loop [--model]
         the corner's transistor runs (benches/loop.py: supply ramp, characterisation, the
@@ -23,9 +24,14 @@ leaf block in `cell`), at one corner:
         band's tuning near the lock point: Kvi from the drift runs' secant (or the
         characterisation's where the secant's lies out of bounds, as noted), the parabola in
         dvp = vp - vint from the characterisation's refine run (vp stepped about vint); the
-        model's Loop started with dvp0 = 0; no tuning table, hold, wake or divider limit: the
-        step needs none): model_error_pct, the rms difference of the two responses to the step
-        (each less its pre-step mean) as a share of the transistors' rms response. The loop
+        model's Loop started with dvp0 = 0; no tuning table, hold, wake, preset or divider limit:
+        the step needs none): model_error_pct, the rms difference of the two responses to the step
+        (each less its pre-step mean) as a share of the transistors' rms response. At tt also
+        the small-step pair beside the step run (the same start, one run with every reference
+        edge 20 ps later, one without; the response their difference cycle by cycle):
+        small_step_corrected5_pct, and with --model small_step_error_pct, the same share
+        against the model's answer to the same delay (its own runs with and without it,
+        differenced alike). The loop
         bench reads nothing that the model bench measures: each bench measures what its own
         rows need, in its own run folder.
 
@@ -118,6 +124,17 @@ def model_bench(env: dict) -> int:
           f"blockfit_{c} (runs {', '.join(p.runs)})")
     for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "wake_relock_us"):
         print(f"{k} = {rows[k]:.6g}")
+    # the preset run from power-up (blockfit.preset_report): vint's figures from the run, the
+    # counts from the tuning table just fitted, over the run's vint
+    pre = [r for r in p.runs if r.startswith("preset_")]
+    if len(pre) != 1:
+        raise PllBenchError(f"model: the fit names {len(pre)} preset runs, not one")
+    plines, pfig, psrc = blockfit.preset_report(folder / "blockfit", pre[0], p,
+                                                fitted_in=f"blockfit_{c}")
+    print("\n".join(plines))
+    for k, v in pfig.items():
+        print(f"# {k}: source {psrc[k]}")
+        print(f"{k} = {v:.6g}")
     if at_jitter_corner:
         jit, jlines = jitter_800(env, folder / "jitter", p, rows, nice=0)
         print("\n".join(jlines))
@@ -150,6 +167,27 @@ def model_error_pct(p: Params, step: dict) -> tuple[float, np.ndarray, np.ndarra
     if rms_t <= 0:
         raise PllBenchError("model comparison: the transistors' response is zero")
     return float(np.sqrt(np.mean((mod_step - tr_step) ** 2)) / rms_t * 100), mod_step, tr_step
+
+
+def small_step_error_pct(p: Params, small: dict) -> tuple[float, np.ndarray, np.ndarray, float]:
+    """The model's and the transistors' responses to the same small reference delay
+    (lb.SMALL_STEP from comparison small["steady"] on; small: the loop bench's small-step pair,
+    lb.small_step_runs): the model's, as the transistors', the difference of a run with the
+    delay and one without from the same start, cycle by cycle, less its pre-step mean
+    (lb.small_step_response); the model started as model_error_pct's. Returns the rms
+    difference as a share of the transistors' rms response (lb.error_share_pct), the model's
+    and the transistors' responses and the model's share corrected after lb.SMALL_AT cycles."""
+    tr = np.asarray(small["response_s"], float)
+    steady = int(small["steady"])
+    band, trim = int(small["band"]), int(small["trim"])
+    vint0 = p.vint_for(band, lb.NDIV * p.fref)
+    if vint0 is None:
+        raise PllBenchError(f"model: band {band} does not reach {lb.NDIV * p.fref / 1e6:.0f} MHz")
+    runs = [np.asarray(step_response(p, lb.NDIV, band, trim, vint0, 0.0, -d, steady, tr.size), float)
+            for d in (0.0, float(small["step_s"]))]
+    mod = lb.small_step_response(runs[0], runs[1], steady, tr.size, step=float(small["step_s"]))
+    mod_r = mod["response_s"]
+    return (lb.error_share_pct(mod_r, tr), mod_r, tr, pm.correction_pct(mod_r, lb.SMALL_AT))
 
 
 MODEL_DVINT = 0.05       # the loop bench's partial tuning table: vint points this far either
@@ -195,8 +233,8 @@ def loop_params(env: dict, ch: dict, step: dict, blocks: dict) -> dict:
     vp's ride on vint is in it), and in dvp = vp - vint the
     parabola through the characterisation's refine run at dvp = -DVP, 0, +DVP (vp stepped
     about vint; 800 MHz at the step run's vint and dvp = 0); the block values of loop_blocks.
-    No other band, no hold, wake or divider limit (null): the step response needs none of
-    them."""
+    No other band, no hold, wake, preset or divider limit (null): the step response needs
+    none of them."""
     f_lo, f_0, f_hi = ch["f_vp"]
     h = lb.DVP
     a, b = (f_hi - f_lo) / (2 * h), (f_hi - 2 * f_0 + f_lo) / (2 * h * h)
@@ -210,18 +248,24 @@ def loop_params(env: dict, ch: dict, step: dict, blocks: dict) -> dict:
             "runs": [f"char_{env['corner']}_refine{ch['refine_runs'] - 1}", "drift runs"] + blocks["runs"],
             "fref": lb.FREF, **blocks["values"],
             "tuning": {"vint": vints, "dvp": [-h, 0.0, h], "f_hz": table},
-            "div_fmax_hz": None, "droop_v_per_s": None, "wake": None,
+            "div_fmax_hz": None, "droop_v_per_s": None, "wake": None, "preset": None,
+            "vint_powerup_v": None,
             "note": "partial: the loop bench's own characterisation for its step"}
 
 
 def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
     """The loop bench's transistor runs; with_model also runs the loop bench's own block runs
-    beside the closed runs and prints model_error_pct (CI runs it so). Block runs that fail
-    leave model_error_pct unprinted and the transistors' figures standing."""
+    beside the closed runs and prints model_error_pct (CI runs it so). At tt in the two-run
+    form also the small-step pair (lb.small_step_runs): small_step_corrected5_pct and, with
+    the model, small_step_error_pct (small_step_error_pct). Block runs that fail leave the
+    model's figures unprinted and the transistors' figures standing."""
     folder = env["dir"]
     c = env["corner"]
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    figures = list(lb.FIGURES) + (["model_error_pct"] if with_model else [])
+    small_corner = form == "two-run" and lb.small_step_corner(env)
+    model_figures = ["model_error_pct"] + (["small_step_error_pct"] if small_corner else [])
+    figures = (list(lb.FIGURES) + (model_figures if with_model else [])
+               + (list(lb.SMALL_FIGURES) if small_corner else []))
     jobs = []
     with ThreadPoolExecutor(max_workers=1) as pool:
         # the block runs start with the closed runs, once the characterisation has given the
@@ -236,13 +280,15 @@ def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
                 lines = blocks["notes"]
             except (blockfit.FitError, lb.BenchError, pm.MeasureError) as exc:
                 # the transistors' rows stand on their own; only model_error_pct goes unprinted
-                lines = [f"# model_error_pct: not printed, the block runs beside the loop failed: {exc}"]
+                lines = [f"# {', '.join(model_figures)}: not printed, the block runs beside the loop "
+                         f"failed: {exc}"]
     print("\n".join(notes))
     if lines:
         print("\n".join(lines))
-    if blocks is not None and step is not None and step.get("started_in_lock"):
+    small = step.get("small") if step is not None else None
+    p = None
+    if blocks is not None and step is not None and (step.get("started_in_lock") or small):
         p = Params.from_dict(loop_params(env, step["char"], step, blocks))
-        err_pct, mod, tr = model_error_pct(p, step)
         kvi_source = step.get("kvi_source", "the drift runs' secant")
         print(f"# model for {step['run']}: band {step['band']}, Kvi {step['kvi'] / 1e6:.0f} MHz/V "
               f"({kvi_source}), "
@@ -252,12 +298,36 @@ def loop_bench(env: dict, form: str, with_model: bool = False) -> int:
               f"Rp {p.rp_ohm / 1e3:.3f} kohm, Cp {p.cp_f * 1e12:.3f} pF, Cint {p.cint_f * 1e12:.2f} pF, "
               f"reset {p.t_reset_s * 1e12:.0f} ps, ctl_comp {p.tau_ctl_s * 1e12:.0f} ps (runs "
               f"{', '.join(p.runs)})")
+    if p is not None and step.get("started_in_lock"):
+        err_pct, mod, tr = model_error_pct(p, step)
         print(f"# model against {step['run']}: response to the 1 ns step by reference cycle (ps), "
               f"transistors {lb.errors_line(list(tr))}; model {lb.errors_line(list(mod))}")
         fig["model_error_pct"] = err_pct
         src["model_error_pct"] = f"{step['run']} and the model on the loop bench's own block runs"
     elif blocks is not None and step is not None:
         print(f"# model_error_pct: not printed, {step['run']} did not start in lock")
+    if p is not None and small:
+        runs = f"{small['delayed']['run']} less {small['plain']['run']}"
+        try:
+            sm_pct, sm_mod, sm_tr, sm_mod5 = small_step_error_pct(p, small)
+        except (PllBenchError, LoopModelError, pm.MeasureError) as exc:
+            # the other rows stand on their own; only small_step_error_pct goes unprinted
+            print(f"# small_step_error_pct: not printed, the model's answer failed: {exc}")
+        else:
+            ps = lambda r: " ".join(f"{e * 1e12:.1f}" for e in r)  # noqa: E731
+            print(f"# model against {runs}: response to the reference delayed by "
+                  f"{small['step_s'] * 1e12:.0f} ps, each less its pre-step mean, by reference "
+                  f"cycle from the first delayed comparison (ps): transistors {ps(sm_tr)}; "
+                  f"model {ps(sm_mod)} (the model's own runs with and without the delay, "
+                  f"differenced as the transistors')")
+            print(f"# share of the delay corrected after {lb.SMALL_AT} cycles: transistors "
+                  f"{small['corrected_pct']:.1f} % (small_step_corrected5_pct), model "
+                  f"{sm_mod5:.1f} % (small_step_model_corrected5_pct, unjudged)")
+            fig["small_step_error_pct"] = sm_pct
+            src["small_step_error_pct"] = f"{runs} and the model on the loop bench's own block runs"
+    elif small_corner and with_model and blocks is not None and step is not None:
+        print("# small_step_error_pct: not printed, the small-step pair gave no response "
+              "(see its notes)")
     for k in figures:
         if k in fig:
             print(f"# {k} from run {src[k]}")

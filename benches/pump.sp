@@ -12,9 +12,10 @@ pump: the detector offset at which the integral pump's net charge per reference 
 * nmeas, read 2 ns before each reference edge (pulses over, vcp back on vint), after nset
 * cycles; Cint is the sum of cint's four MIM capacitances as this sample draws them.
 * Runs: a search in the control section (zero source delay, 100 ps toward the zero, then
-* regula falsi on the bracket), 3 to 6 runs. The charge is not a straight line in dt: near
-* coincidence it rises some 6 ... 13 fC a ns (tt, ss, ff and the 8 samples at tt), away from it
-* about Ii's 2.3 (runs from -1 to +1 ns of source delay, development run at tt), so the search
+* regula falsi on the bracket), 3 to 6 runs. The charge is close to a straight line in dt: through
+* zero it rises 2.4 ... 2.9 fC a ns against 2.0 ... 2.8 away from it, a little steeper where dn
+* is the longer pulse (benches/pfdgain.sp at tt, ss and ff, schematic, 2026-12-25), and this
+* bench finds 1.8 ... 3.1 fC a ns at the zero (tt's 8 samples, ss, ff, 2026-12-25); the search
 * closes on the zero rather than drawing one line through fixed points. Each run prints
 *   pump_k<i>_dt_ps, pump_k<i>_q_fc, pump_k<i>_dv_uv   (i = 0, 1, ...)
 * and benches/pumpmeas.py finds static_phase_error_ps, the magnitude of the zero, from them.
@@ -65,13 +66,8 @@ Cl_vp vp 0 40f
 Cl_vcopy vcopy 0 5f
 Cl_vref vref_reg 0 10f
 Cl_wide wide 0 2f
-* operating-point guide: cp_int's low-clamp string (vlo and the links of Rlo's four strips, at
-* about 3/4, 1/2 and 1/4 of vlo) and the loop's mid-rail nodes; unguided, the first Newton
-* steps of some mismatch samples at tt overflowed the kit's xhigh_po body expression in Rlo's
-* third strip ("out of range for ^" in xloop.xcpi.xrlo3; gmin stepping then found the same
-* point, but an ngspice error voids the run)
-.nodeset v(xloop.xcpi.vlo)=0.74 v(xloop.xcpi.rlo1)=0.56 v(xloop.xcpi.rlo2)=0.37
-+ v(xloop.xcpi.rlo3)=0.19 v(xloop.vmid)=0.9 v(vint)=0.9 v(xloop.vret)=0.9 v(vp)=0.9
+* operating-point guide: the loop's mid-rail nodes
+.nodeset v(xloop.vmid)=0.9 v(vint)=0.9 v(xloop.vret)=0.9 v(vp)=0.9
 .options method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-17
 .save i(vdd) v(xloop.vmid) v(vint) v(xloop.refb) v(div) v(xloop.up) v(xloop.dn) v(vp) v(xloop.vcp)
 

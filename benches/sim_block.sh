@@ -9,15 +9,18 @@
 #   --vdd V          supply (default: the corner's, 1.8 / 1.71 / 1.89 V)
 #   --rc nom|high|low  the kit's resistor and capacitor corner (default: the corner's)
 #   --out DIR        run folder (default build/dev/DECK/CORNER_TEMP, with _VDDv_rcRC when set)
+#   --seed N         the kit's mismatch on (MC_MM_SWITCH=1) with .option seed=N, as sign-off's
+#                    mismatch samples are; the run folder gets _seedN
 #   benches/sim_block.sh --vdd 1.71 --rc low --out build/x benches/blocks/pfd_reset.sp ff 125
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-prepare="" vdd_override="" rc_override="" out=""
+prepare="" vdd_override="" rc_override="" out="" seed=""
 while [ $# -gt 0 ]; do
   case $1 in
     --vdd) vdd_override=$2; shift 2 ;;
     --rc) rc_override=$2; shift 2 ;;
     --out) out=$2; shift 2 ;;
+    --seed) seed=$2; shift 2 ;;
     *) break ;;
   esac
 done
@@ -32,6 +35,8 @@ esac
 [ -n "$temp_override" ] && temp=$temp_override
 [ -n "$vdd_override" ] && vdd=$vdd_override
 [ -n "$rc_override" ] && rcc=$rc_override
+[ -z "$seed" ] || [[ $seed =~ ^[1-9][0-9]{0,8}$ ]] \
+  || { echo "sim_block: seed '$seed' is not a whole number 1 ... 999999999" >&2; exit 2; }
 case $rcc in
   nom)  res=nom cap=nom rc=res_typical__cap_typical ;;
   high) res=high cap=high rc=res_high__cap_high ;;
@@ -45,13 +50,14 @@ k=$PDK_ROOT/sky130A/libs.tech/combined
 
 header() {
   echo "* $corner, $vdd V, $temp C, res/cap $rcc (development run)"
-  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+  echo ".param MC_MM_SWITCH=$([ -n "$seed" ] && echo 1 || echo 0) MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
   for f in continuous/parameters_fet_$fet continuous/parameters_res_$res continuous/parameters_cap_$cap \
            continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
            continuous/models_resistors continuous/models_capacitors corners/$fet corners/$fet/specialized_cells \
            rescap/$rc rescap/${rc}__lin; do
     echo ".include $k/$f.spice"
   done
+  [ -n "$seed" ] && echo ".option seed=$seed"
   echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
@@ -92,6 +98,7 @@ fi
 name=$(basename "$deck" .sp)
 dir=$root/build/dev/$name/${corner}_${temp}
 [ -n "$vdd_override$rc_override" ] && dir=${dir}_${vdd}v_rc${rcc}
+[ -n "$seed" ] && dir=${dir}_seed$seed
 [ -n "$out" ] && dir=$out
 mkdir -p "$dir"
 { header; cells; sed "1d; s#\$ROOT#$root#g" "$deck"; } > "$dir/run.sp"

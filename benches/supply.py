@@ -262,7 +262,7 @@ def deck(env: dict, name: str, vint: float, ripple: bool, t_stop: float, probes:
             "xvbuf vdd 0 code_hi vint vret vint_buf",
             f"xcpp vdd 0 code_lo code_hi code_lo code_hi code_hi code_lo code_lo "
             f"{c['t0']} {c['t1']} {c['t2']} {c['t3']} ibp vret vp cp_prop",
-            "xcpi vdd 0 code_lo code_hi code_lo code_hi code_hi ibi vcp cp_int",
+            "xcpi vdd 0 code_lo code_hi code_lo code_hi code_hi ibi vcal_lo vcp cp_int",
             "xcint vdd 0 vcp vint code_lo code_lo code_lo vmid vcal_lo vcal_hi vcopy cint",
             "Cw_vint vint 0 15f   $ wire load estimate, as pll_loop's",
             "Cw_vp vp 0 10f       $ wire load estimate, as pll_loop's",

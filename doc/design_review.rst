@@ -304,3 +304,23 @@ Review of the CI work and vint's buffer
      - ``git grep -i branch`` finds no branch named in a project file
      - done
 
+
+Review of the finished brief and after
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 20
+
+   * - finding
+     - built in
+     - answered by
+     - state
+   * - P1 counts before vint reaches its preset
+     - vmid preset from en; SETTLE 96; faster followers; time-out from divider release
+     - preset rows (model bench), logic bench from power-up
+     - met: ≤ 0.066 mV at every count's start
+   * - Detector gain doubled near lock
+     - PFD drivers and flip-flops sized for full swing on the shortest pulse
+     - pfd_gain_linearity_* rows; 20 ps step row
+     - met: 1.08 … 1.16; 8.3 %

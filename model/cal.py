@@ -14,9 +14,15 @@ DAC_FIXED_UNITS = 3     # cp_prop: Ip = (DAC_FIXED_UNITS + code) units (analog/c
 NOMINAL_CODE = 3        # the code whose Ip is the loop's nominal 64 uA: used "before any trim"
 CAL_DIVISOR = 4         # calibration mode drives Ip / CAL_DIVISOR into Rp: vp = vint +- Ip Rp / 4
 N_MIN, N_MAX = 8, 16    # the divider's range; any other N is refused by the register block
-SETTLE_CYCLES = 128     # reference cycles from a preset, band or calibration step to the start of
-                        # a count: register SETTLE's reset value (rtl/regs.sv), from the preset
-                        # bench's slowest corner with margin (benches/blocks/preset_settle.sp)
+SETTLE_CYCLES = 96      # reference cycles from a preset, band or calibration step to the start of
+                        # a count: register SETTLE's reset value (rtl/pll_ctrl.sv); 1.61 x the
+                        # slowest preset's 1 mV time, 1.20 us at ss 125 C (preset_settle.sp)
+# the start-up sequence before the band search (rtl/seq.sv, rtl/regs.sv): the states bias, vreg
+# and ring last these many reference cycles, and vint is preset to vmid through all three, from
+# the cycle en rises, so that the band search's first count starts with vint at vmid
+BIAS_CYCLES = 2000      # seq BIAS_CYCLES: vmid's start-up (40 us)
+VREG_CYCLES = 32        # seq VREG_CYCLES: vring from 0, ring stopped
+VREGWAIT_RESET = 10     # register VREGWAIT's reset value: the ring state's length
 
 # (band search and gain trim: written with the control logic)
 

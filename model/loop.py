@@ -7,7 +7,8 @@ between events the state moves by closed forms where the equations allow:
         pumping (hold = 0, cp_en = 1):  dvint/dt = (Ii_up·up − Ii_dn·dn) / Cint, a ramp,
                                          stopped at vint_min … vint_max (cp_int's clamp)
         otherwise (held, or pumps parked): dvint/dt = droop_v_per_s (hold bench)
-        preset (preset ≠ 0):            vint → V_preset through the switch, time constant t_preset
+        preset (preset ≠ 0):            vint → V (vmid, vcal_lo, vcal_hi) by preset_vint: the
+                                         follower's slew, then tau near V (preset bench)
   dvp   vp − vret, across Rp‖Cp (cp_prop into Rp‖Cp, returned to vint_buf's copy vret of vint,
         "Blocks": cp_prop, vint_buf; the loop filter of "Fully-Integrated DLL/PLL-Based CMOS
         Frequency Synthesizers for Wireless Systems", section 2.2.4). vp rests at vint and rides
@@ -18,12 +19,15 @@ between events the state moves by closed forms where the equations allow:
   dvpf  ctl_comp's pole on the vp path: tau_ctl·d(dvpf)/dt = dvp − dvpf (closed form: two
         exponentials; vint moves slowly against tau_ctl, so the pole acts on dvp alone)
   phase the oscillator's phase φ (cycles) = ∫ f dt, f = f(band, vint, dvpf): the tuning table
-        is taken with vp = vint + dvp, so its slope in vint holds both gates' share
+        is taken with vp = vint + dvp, so its slope in vint holds both gates' share; the ring
+        is stopped (f = 0) below the table's first vint less RING_STOP_BELOW_V
         + kvring·Δvring(t), Δvring = −vring_dip·exp(−(t − t_ring_on)/vring_tau) after a
         restart; integrated by 4-point Gauss–Legendre on sub-steps of at most H_MAX, which are
         short against Rp·Cp, tau_ctl and the pulse lengths (the events bound the pulses).
         Where nothing moves but vint, slowly (dvp and dvpf settled, the dip gone), f = f0 + a·t
-        and the phase f0·t + a·t²/2 is exact: calibration counts cost little.
+        and the phase f0·t + a·t²/2 is exact: calibration counts cost little. In a preset's
+        tail within one table segment, the segment's cubic over vint's exponential is
+        integrated in closed form (_flow_tail).
 
 Discrete parts:
   PFD   tri-state ("Fully-Integrated …", section 2.2.2): ref's rising edge sets up, the
@@ -57,13 +61,18 @@ import math
 import numpy as np
 
 from model import cal
-from model.params import Params
+from model.params import DVP_USE, Params
 
 WIDE_S = 1.5e-9          # `wide`: up or dn longer than this (architecture, "Blocks": pfd)
 H_MAX = 2.5e-9           # longest integration sub-step
 FLOW_SPAN = 4 * H_MAX    # longest span integrated in one go (so that finding the divider's
                          # edge never integrates far past it)
 N_FIT = 16               # N at which div_first_cycles is measured (the loop bench's N)
+RING_STOP_BELOW_V = 0.1  # below the tuning table's first vint less this the ring is taken as
+                         # stopped (no phase): the benches show every band running at least
+                         # 12.5 MHz only down to vlo − 0.1 V (architecture, cp_int, N1), and the
+                         # table starts at vlo; nearer the table its first point's frequency
+                         # stands (clipped, flagged). Only a start from power-up goes there.
 _GX, _GW = np.polynomial.legendre.leggauss(4)
 GX, GW = 0.5 * (_GX + 1.0), 0.5 * _GW          # nodes and weights on [0, 1]
 
@@ -76,6 +85,42 @@ class _Scalar:
     exp = staticmethod(math.exp)
     minimum = staticmethod(min)
     maximum = staticmethod(max)
+    where = staticmethod(lambda c, a, b: a if c else b)
+
+
+KNEE_MIN_V = 1e-12       # a knee nearer than this (V) to vint is no knee: the tail from here
+
+
+def preset_knee(v0: float, target: float, slew_up: float, slew_dn: float, tau: float):
+    """(slew, knee): the rate of the step's direction (V/s) and the time (s) at which vint,
+    from v0, comes within slew·tau of target (0 when it starts within)."""
+    slew = slew_up if target >= v0 else slew_dn
+    far = abs(target - v0) - slew * tau
+    return slew, (far / slew if far > KNEE_MIN_V else 0.0)
+
+
+def preset_within(v0: float, target: float, slew_up: float, slew_dn: float, tau: float,
+                  tol: float) -> float:
+    """The time (s) after which preset_vint stays within tol of target."""
+    slew, knee = preset_knee(v0, target, slew_up, slew_dn, tau)
+    r0 = slew * tau if knee > 0 else abs(target - v0)
+    if r0 > tol:
+        return knee + tau * math.log(r0 / tol)
+    return max(0.0, (abs(target - v0) - tol) / slew)
+
+
+def preset_vint(v0: float, target: float, slew_up: float, slew_dn: float, tau: float, u,
+                xp=np):
+    """vint at times u (s) after a preset toward target from v0 (V): at the slew rate of its
+    direction while |target − v| > slew·tau, then target − v = ±slew·tau·exp(−(u − knee)/tau)
+    (the derivative continuous at the knee). u an array (xp = numpy) or one time (_Scalar)."""
+    slew, knee = preset_knee(v0, target, slew_up, slew_dn, tau)
+    s = 1.0 if target >= v0 else -1.0
+    r0 = slew * tau if knee > 0 else abs(target - v0)
+    tail = target - s * r0 * xp.exp(-xp.maximum(u - knee, 0.0) / tau)
+    if knee == 0:
+        return tail
+    return xp.where(u < knee, v0 + s * slew * u, tail)
 
 
 class LoopModelError(RuntimeError):
@@ -152,6 +197,7 @@ class Loop:
         self._out: list[tuple[float, str, int]] = []
         self._f_cross = f0
         self._qcache = None                               # (band, dvp, vint, f, kvi)
+        self._tcache: dict = {}                           # _tail_poly's cubics about a level
 
     # ------------------------------------------------------------------ controls
     def _check(self, kw: dict) -> None:
@@ -261,8 +307,12 @@ class Loop:
             i += (c["cal_up"] * p.cal_dvp_up_v[trim] + c["cal_dn"] * p.cal_dvp_dn_v[trim]) / p.rp_ohm
         v_inf = i * p.rp_ohm
         if c["preset"]:
-            target = {1: p.vmid, 2: p.vcal_lo, 3: p.vcal_hi}[c["preset"]]
-            mode = ("preset", target)
+            if p.preset is None:
+                raise LoopModelError("vint preset: these parameters hold no preset trajectory "
+                                     "(a partial set)")
+            key = cal.PRESETS[c["preset"] - 1]
+            e = p.preset[key]
+            mode = ("preset", (p.preset_level(key), e.slew_up_v_per_s, e.slew_dn_v_per_s, e.tau_s))
         elif on and not c["hold"]:
             mode = ("pump", (self.up * p.ii_up_a - self.dn * p.ii_dn_a) / p.cint_f)
         else:
@@ -278,7 +328,7 @@ class Loop:
         p = self.p
         kind, val = mode
         if kind == "preset":
-            vint = val + (self.vint - val) * xp.exp(-u / p.t_preset_s)
+            vint = preset_vint(self.vint, *val, u, xp)
         elif kind == "pump":
             vint = self.vint + val * u
             if val > 0:
@@ -310,6 +360,7 @@ class Loop:
         f, clipped = p.freq_fast(self.ctl["band"], vint, dvpf)
         if clipped:
             self.clipped = True
+            f = np.where(vint < p.vint[0] - RING_STOP_BELOW_V, 0.0, f)
         w = p.wake
         if w is not None and w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
             f = f - w.kvring_hz_per_v * w.vring_dip_v * np.exp(
@@ -329,7 +380,7 @@ class Loop:
         p = self.p
         kind, val = mode
         if kind == "preset":
-            if abs(self.vint - val) > 1e-9:
+            if abs(self.vint - val[0]) > 1e-9:
                 return None
             rate = 0.0
         elif kind == "pump":
@@ -339,6 +390,8 @@ class Loop:
         else:
             rate = val
         if abs(self.dvp - v_inf) > 1e-9 or abs(self.dvpf - v_inf) > 1e-9:
+            return None
+        if self.vint < p.vint[0] - RING_STOP_BELOW_V:      # stopped: _freq's zero
             return None
         w = p.wake
         if w is not None and w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
@@ -365,10 +418,19 @@ class Loop:
         if t1 <= self.t:
             return False
         mode, v_inf = self._segment()
+        tail = None
+        if mode[0] == "preset":                  # the knee ends a span: no sub-step across it
+            knee = preset_knee(self.vint, *mode[1])[1]
+            if knee > 0:
+                t1 = min(t1, self.t + knee)
+            elif self.running:
+                tail = self._tail_poly(mode, v_inf)
         if self.running:
             q = self._quiet(mode, v_inf)
             if q is not None:
                 return self._flow_quiet(t1, q, mode, v_inf)
+            if tail is not None:
+                return self._flow_tail(t1, tail, mode, v_inf)
             t1 = min(t1, self.t + FLOW_SPAN)
             dt = t1 - self.t
             m = max(1, math.ceil(dt / H_MAX))
@@ -391,6 +453,83 @@ class Loop:
                 return True
             self.phi += float(np.sum(dphi))
             self.psi += float(cum[-1])
+        self._move(t1, mode, v_inf)
+        return False
+
+    def _tail_poly(self, mode, v_inf):
+        """(a, x0, tau, c) in a preset's tail, where vint − V = x0·exp(−u/tau) and the table's
+        cubic in vint holds the whole way to V (one segment, inside the table and DVP_USE): f =
+        Σ a_k·(vint − V)^k exactly; dvp and ctl_comp settled, no vring dip, the divider's
+        share c the same at both ends. None otherwise (the span is integrated)."""
+        p = self.p
+        target, _, _, tau = mode[1]
+        if abs(self.dvp - v_inf) > 1e-9 or abs(self.dvpf - v_inf) > 1e-9 or abs(v_inf) > DVP_USE:
+            return None
+        w = p.wake
+        if w is not None and w.vring_dip_v and w.kvring_hz_per_v and math.isfinite(self.t_ring_on):
+            if w.kvring_hz_per_v * w.vring_dip_v * math.exp(
+                    -(self.t - self.t_ring_on) / w.vring_tau_s) > 1.0:
+                return None
+        x = p.vint
+        lo, hi = min(self.vint, target), max(self.vint, target)
+        k = min(int(np.searchsorted(x, lo, side="right")) - 1, x.size - 2)
+        if not (0 <= k < x.size - 1 and x[k] <= lo and hi <= x[k + 1]):
+            return None
+        band = self.ctl["band"]
+        key = (band, k, v_inf, target)
+        a = self._tcache.get(key)
+        if a is None:
+            c = p._poly[band][k]                                 # (term, power) in (vint − x_k)/h
+            hh = p.dvp[2]
+            xx = min(max(v_inf, -hh), hh)
+            g0, g1, g2, g3 = (float(v) for v in c[0] + v_inf * c[1] + xx * (2 * v_inf - xx) * c[2])
+            h = float(x[k + 1] - x[k])
+            uv = (target - float(x[k])) / h                      # the cubic about V, in vint − V
+            a = (g0 + uv * (g1 + uv * (g2 + uv * g3)), (g1 + uv * (2 * g2 + 3 * uv * g3)) / h,
+                 (g2 + 3 * uv * g3) / (h * h), g3 / (h * h * h))
+            self._tcache[key] = a
+        xv = self.vint - target
+        f_ends = [a[0] + xv * (a[1] + xv * (a[2] + xv * a[3])), a[0]]
+        share = 1.0
+        if p.div_fmax_hz is not None:
+            over = [f > p.div_fmax_hz for f in f_ends]
+            if over[0] != over[1]:
+                return None
+            if over[0]:
+                self.div_overrun = True
+                share = 0.5
+        return a, self.vint - target, tau, share
+
+    def _flow_tail(self, t1: float, tail, mode, v_inf) -> bool:
+        """_flow in a preset's tail (_tail_poly): the phase Σ a_k·x0^k·tau/k·(1 − e^(−k·u/tau))
+        (a_0·u for k = 0), exact; the divider's edge by Newton steps on it to 1e-10 cycles."""
+        a, x0, tau, share = tail
+
+        def phase(u):
+            e = math.exp(-u / tau)
+            return a[0] * u + sum(a[k] * x0 ** k * tau / k * (1 - e ** k) for k in range(1, 4))
+
+        def freq(u):
+            xe = x0 * math.exp(-u / tau)
+            return a[0] + xe * (a[1] + xe * (a[2] + xe * a[3]))
+
+        dt = t1 - self.t
+        dphi = phase(dt)
+        if self.released and self.psi + share * dphi >= self.psi_target:
+            need = (self.psi_target - self.psi) / share
+            uc = min(dt, need / freq(0.0))
+            for _ in range(50):
+                err = phase(uc) - need
+                if abs(err) < 1e-10:
+                    break
+                uc = min(dt, max(0.0, uc - err / freq(uc)))
+            self.phi += phase(uc)
+            self.psi = self.psi_target
+            self._f_cross = freq(uc)
+            self._move(self.t + uc, mode, v_inf)
+            return True
+        self.phi += dphi
+        self.psi += share * dphi
         self._move(t1, mode, v_inf)
         return False
 

@@ -20,10 +20,18 @@ The oscillator (architecture, "Model": "the VCO phase advances at f(band, vint, 
   Kvp = ∂f/∂dvp at a point are the local slopes of the same surface.
 Pumps: Ip(code, direction) from the per-code table, cp_int's Ii by direction.
 
+Presets (preset bench, benches/blockfit.py `preset_<c>`): "preset" maps each target (PRESETS:
+vmid, lo, hi) to slew_up_v_per_s, slew_dn_v_per_s and tau_s (PRESET_FIELDS, each > 0). Toward
+its level V from v0, vint moves at the slew rate of its direction while |V − v| > slew·tau,
+then as V − v ∝ exp(−t/tau): the derivative is continuous at the knee (model/loop.py
+preset_vint). The same run starts from power-up (the supply from 0 V, en = 0, no preset):
+vint_powerup_v (≥ 0) is vint when en rises, the level cint holds before the start-up
+sequence presets it to vmid (where a plant started from power-up starts vint).
+
 A partial parameter set (the loop bench's own characterisation, benches/pll.py, which measures
 only what the model's answer to its step needs): tuning.f_hz holds null for every band not
-measured (`bands` lists those that are), and droop_v_per_s, wake and div_fmax_hz may be null
-(not measured). Asking for an unmeasured band raises ParamsError; the loop model refuses a held
+measured (`bands` lists those that are), and droop_v_per_s, wake, preset, vint_powerup_v and
+div_fmax_hz may be null (not measured). Asking for an unmeasured band raises ParamsError; the loop model refuses a held
 vint or a ring restart without their values and counts every edge without div_fmax; the rows
 (model/rows.py) need a complete set (`complete`).
 """
@@ -53,13 +61,15 @@ FIELDS = {
     "cal_dvp_up_v": "dvp16", "cal_dvp_dn_v": "dvp16",
     "t_reset_s": "pos", "t_div_s": "nonneg", "div_first_cycles": "int",
     "div_fmax_hz": "pos", "droop_v_per_s": "num", "wake": "wake", "tau_ctl_s": "nonneg",
+    "preset": "preset", "vint_powerup_v": "nonneg",
 }
 WAKE_FIELDS = {"dvint_v": "num", "t_start_s": "nonneg", "vring_dip_v": "nonneg",
                "vring_tau_s": "pos", "kvring_hz_per_v": "num"}
-OPTIONAL = {"note": "str", "t_preset_s": "pos"}
-UNMEASURED_OK = ("droop_v_per_s", "wake", "div_fmax_hz")   # may be null in a partial set
-T_PRESET_S = 80e-9      # preset switch into Cint when the dict gives none: the preset gate
-                        # (NMOS 3/0.35 ‖ PMOS 8/0.35, analog/cint.spice) at about 2 kΩ on 40 pF
+# "preset": target (cal.PRESETS) -> these, each > 0
+PRESET_FIELDS = {"slew_up_v_per_s": "pos", "slew_dn_v_per_s": "pos", "tau_s": "pos"}
+OPTIONAL = {"note": "str"}
+# null in a partial set
+UNMEASURED_OK = ("droop_v_per_s", "wake", "div_fmax_hz", "preset", "vint_powerup_v")
 
 
 class ParamsError(ValueError):
@@ -113,6 +123,13 @@ class Wake:
 
 
 @dataclass
+class Preset:
+    slew_up_v_per_s: float  # vint rising toward its level, far from it
+    slew_dn_v_per_s: float  # vint falling toward its level, far from it
+    tau_s: float            # the time constant near it (within slew·tau)
+
+
+@dataclass
 class Params:
     corner: str
     vdd: float
@@ -143,8 +160,9 @@ class Params:
     droop_v_per_s: float | None
     wake: Wake | None
     tau_ctl_s: float
+    preset: dict | None     # cal.PRESETS -> Preset
+    vint_powerup_v: float | None    # vint when en rises after power-up (preset run)
     note: str = ""
-    t_preset_s: float = T_PRESET_S
     _slopes: np.ndarray = field(default=None, repr=False)   # [band, dvp_j, vint_i]
     _poly: np.ndarray = field(default=None, repr=False)     # [band, segment, term, power]
     _inv_h: np.ndarray = field(default=None, repr=False)
@@ -153,8 +171,9 @@ class Params:
     @property
     def complete(self) -> bool:
         """Every band measured and no field left null (what the rows need)."""
-        return (len(self.bands) == BANDS and self.wake is not None
-                and self.droop_v_per_s is not None and self.div_fmax_hz is not None)
+        return (len(self.bands) == BANDS and self.wake is not None and self.preset is not None
+                and self.droop_v_per_s is not None and self.div_fmax_hz is not None
+                and self.vint_powerup_v is not None)
 
     # ------------------------------------------------------------------ reading
     @classmethod
@@ -193,6 +212,8 @@ class Params:
                 kw[name] = _list(name, v, cal.TRIM_CODES, "num")
             elif kind == "wake":
                 kw[name] = cls._wake(v)
+            elif kind == "preset":
+                kw[name] = cls._preset(v)
             elif kind == "tuning":
                 kw["vint"], kw["dvp"], kw["f_hz"], kw["bands"] = cls._tuning(v)
         for name, kind in OPTIONAL.items():
@@ -231,6 +252,19 @@ class Params:
         if missing or extra:
             raise ParamsError(f"wake: missing {missing or 'none'}, unknown {extra or 'none'}")
         return Wake(**{k: _num(f"wake.{k}", v[k], kind) for k, kind in WAKE_FIELDS.items()})
+
+    @staticmethod
+    def _preset(v) -> dict:
+        if not isinstance(v, dict) or sorted(v) != sorted(cal.PRESETS):
+            raise ParamsError(f"preset: expected a dict of {', '.join(cal.PRESETS)}, got {v!r:.80}")
+        out = {}
+        for key in cal.PRESETS:
+            e = v[key]
+            if not isinstance(e, dict) or sorted(e) != sorted(PRESET_FIELDS):
+                raise ParamsError(f"preset.{key}: expected {', '.join(PRESET_FIELDS)}, got {e!r:.80}")
+            out[key] = Preset(**{k: _num(f"preset.{key}.{k}", e[k], kind)
+                                 for k, kind in PRESET_FIELDS.items()})
+        return out
 
     @staticmethod
     def _tuning(v):
@@ -279,7 +313,7 @@ class Params:
             raise ParamsError(f"div_first_cycles: {self.div_first_cycles} is not a first edge")
 
     def to_dict(self) -> dict:
-        d = {k: getattr(self, k) for k in FIELDS if k not in ("tuning", "wake")}
+        d = {k: getattr(self, k) for k in FIELDS if k not in ("tuning", "wake", "preset")}
         for k, v in d.items():
             if isinstance(v, np.ndarray):
                 d[k] = v.tolist()
@@ -287,11 +321,18 @@ class Params:
                        "f_hz": [self.f_hz[b].tolist() if b in self.bands else None
                                 for b in range(BANDS)]}
         d["wake"] = dict(vars(self.wake)) if self.wake is not None else None
+        d["preset"] = ({k: dict(vars(e)) for k, e in self.preset.items()}
+                       if self.preset is not None else None)
         if self.note:
             d["note"] = self.note
-        if self.t_preset_s != T_PRESET_S:
-            d["t_preset_s"] = self.t_preset_s
         return d
+
+    def preset_level(self, key: str) -> float:
+        """The level (V) of preset target key ("vmid", "lo", "hi")."""
+        levels = {"vmid": self.vmid, "lo": self.vcal_lo, "hi": self.vcal_hi}
+        if key not in levels:
+            raise ParamsError(f"preset target must be one of {', '.join(levels)}, got {key!r}")
+        return levels[key]
 
     # ------------------------------------------------------------------ oscillator
     def _check_band(self, band) -> int:

@@ -17,18 +17,20 @@ lock point of each band and channel):
     Ip = (Ip_up + Ip_dn)/2 at that code, Ii = (Ii_up + Ii_dn)/2: −3 dB bandwidth, crossover,
     phase margin; and the Ip for a −3 dB bandwidth of BW_TARGET (review L7), as a ratio to
     IP_NOMINAL;
-  - the band that the logic's band search keeps for each N (cal.band_search on counts at the
-    presets vmid, vcal_lo, vcal_hi with vp resting on vint); the rows (bw_min_mhz, bw_max_mhz,
+  - the band that the logic's band search keeps for each N (cal.band_search on counts over
+    vint's preset trajectory, vp resting on vint: count_over); the rows (bw_min_mhz, bw_max_mhz,
     pm_min_deg, trim_saturated) are taken over these kept cases, every channel at the band
     the logic puts it in; the same figures over every band that reaches a channel are printed
     with the suffix "_all_bands" and judge nothing. A trim beyond the DAC is clamped to its
     nearer end, as the logic does: the rows judge the clamped loop and count the saturated
     cases in trim_saturated.
   - the aim (the architecture's frequency plan, review M1): every band that reaches a channel
-    with the band search's margin (its counts at vcal_lo and vcal_hi hold the channel with 10 %
-    of their span to spare, cal.band_search step 3), after the trim, inside AIM_BW_MHZ with at
+    with the band search's margin (its counts at the settled vcal_lo and vcal_hi hold the channel
+    with 10 % of their span to spare, cal.band_search step 3), after the trim, inside AIM_BW_MHZ with at
     least AIM_PM_DEG; the table marks those cases and lists the ones that are not
     (aim_misses counts them; no row judges the aim).
+  - the band search's margins per channel (search_margins; unjudged): search_room_min_pct,
+    lock_above_clamp_min_mv, and the count furthest from its settled value (worst_count).
 Wake (architecture, "Control": seq; spec row wake): locked at the kept band and trim, then
 standby (cp_en 0, hold 1, pfd_rst 1, div_rst_b 0, ring_on 0) for STANDBY_S, in which vint
 droops by droop_v_per_s·STANDBY_S; the wake request turns the ring on (vint steps by
@@ -44,9 +46,11 @@ import math
 import sys
 import time
 
+import numpy as np
+
 from model import cal
 from model import linear as ml
-from model.loop import Loop
+from model.loop import GW, GX, Loop, _Scalar, preset_knee, preset_vint
 from model.params import BANDS, Params, ParamsError
 
 DCT = 40                 # the trim's target count difference (register default): fc ≈ 1.24 MHz
@@ -55,7 +59,7 @@ IP_NOMINAL = 64e-6       # cp_prop's nominal current (code NOMINAL_CODE)
 LOCK_LIMIT = 300e-12     # |phase error| counted as locked (spec rows lock_*, wake)
 LOCK_RUN = 32            # reference cycles in a row
 STANDBY_S = 1e-3         # the wake row's standby
-SETTLE_CYCLES = 100      # cycles in lock before the standby
+LOCKED_CYCLES = 100      # wake: cycles in lock before the standby
 WAKE_CYCLES = 1000       # comparisons after the wake before the row is a miss (20 µs)
 VREG_WITHIN = 1e-3       # vreg settled: vring back within 1 mV (architecture, budgets)
 AIM_BW_MHZ = (1.5, 2.5)  # the aim for every band with the band search's margin (review M1) ...
@@ -102,10 +106,81 @@ def aim_misses(cases: list[dict]) -> list[dict]:
     return out
 
 
-def kept_band(p: Params, ndiv: int):
-    """The logic's band search (cal.band_search) on the model's counts at the presets."""
-    level = {"vmid": p.vmid, "lo": p.vcal_lo, "hi": p.vcal_hi}
-    return _cal("band_search")(lambda band, preset: count(p, band, ndiv, level[preset]))
+COUNT_SUBSTEPS = 512     # Gauss–Legendre sub-intervals of a count window (each side of a knee)
+
+
+def _rate(p: Params, band: int, vint):
+    """The divider's counting rate (Hz) at vint (array), vp on vint: f, halved above div_fmax."""
+    f, _ = p.freq_fast(band, vint, np.zeros_like(vint))
+    return np.where(f > p.div_fmax_hz, 0.5 * f, f)
+
+
+def count_over(p: Params, band: int, ndiv: int, key: str, v0: float) -> tuple[int, float, float]:
+    """A count as the logic makes it: preset `key` set with vint at v0, cal.SETTLE_CYCLES
+    reference cycles of waiting, then WINDOW cycles counted: ⌊phase gained / N⌋, the phase the
+    integral of the counting rate over vint's preset trajectory (model.loop.preset_vint). It is
+    count()'s figure at the level plus the integral of (rate(vint) − rate(level)), so a vint at
+    its level counts exactly as count(). Returns (count, vint at the count's start, at its end)."""
+    if p.preset is None:
+        raise RowsError("the preset trajectory is not in these parameters")
+    level, e = p.preset_level(key), p.preset[key]
+    traj = (level, e.slew_up_v_per_s, e.slew_dn_v_per_s, e.tau_s)
+    a = cal.SETTLE_CYCLES / p.fref
+    b = a + cal.WINDOW / p.fref
+    knee = preset_knee(v0, *traj)[1]
+    cuts = [a] + ([knee] if a < knee < b else []) + [b]
+    g0 = _rate(p, band, np.array([level]))[0]
+    excess = 0.0
+    for lo, hi in zip(cuts, cuts[1:]):
+        h = (hi - lo) / COUNT_SUBSTEPS
+        u = lo + (np.arange(COUNT_SUBSTEPS)[:, None] + GX[None, :]) * h
+        g = _rate(p, band, preset_vint(v0, *traj, u.ravel())) - g0
+        excess += float(np.sum(g.reshape(COUNT_SUBSTEPS, 4) @ GW) * h)
+    f = p.freq(band, level)
+    if f > p.div_fmax_hz:
+        f /= 2
+    c = math.floor(cal.WINDOW * f / (ndiv * p.fref) + excess / ndiv)
+    return c, float(preset_vint(v0, *traj, a, _Scalar)), float(preset_vint(v0, *traj, b, _Scalar))
+
+
+def kept_band(p: Params, ndiv: int, log: list | None = None):
+    """The logic's band search (cal.band_search) on counts over vint's preset trajectory
+    (count_over), vint kept from one count to the next, settled at vmid before the first. With
+    log, each count is appended: band, preset, count, the settled count (count() at the
+    level), the level, vint before the preset and at the count's start."""
+    state = {"v": p.vmid}
+
+    def one(band, preset):
+        v0 = state["v"]
+        c, v_start, state["v"] = count_over(p, band, ndiv, preset, v0)
+        if log is not None:
+            level = p.preset_level(preset)
+            log.append(dict(ndiv=ndiv, band=band, preset=preset, count=c,
+                            settled=count(p, band, ndiv, level), level=level, v0=v0,
+                            v_start=v_start))
+        return c
+    return _cal("band_search")(one)
+
+
+def search_margins(p: Params, ndiv: int, res, log: list) -> dict:
+    """The kept band's margins at channel ndiv: its last counts at vcal_lo and vcal_hi (over
+    the trajectory, and settled), the room on each side as a share of the span (cal.has_margin's
+    10 % test), the lock point and its height above vint_min (cp_int's low clamp)."""
+    mine = [c for c in log if c["ndiv"] == ndiv and c["band"] == res.band]
+    lo = [c for c in mine if c["preset"] == "lo"]
+    hi = [c for c in mine if c["preset"] == "hi"]
+    if res.fail or not lo or not hi:
+        raise RowsError(f"N = {ndiv}: the band search kept no band with counts at both presets")
+    c_lo, c_hi = lo[-1]["count"], hi[-1]["count"]
+    span = c_hi - c_lo
+    vlock = p.vint_for(res.band, ndiv * p.fref)
+    return dict(ndiv=ndiv, band=res.band, c_lo=c_lo, c_hi=c_hi,
+                c_lo_settled=lo[-1]["settled"], c_hi_settled=hi[-1]["settled"],
+                room_lo_pct=100.0 * (cal.WINDOW - c_lo) / span if span > 0 else math.nan,
+                room_hi_pct=100.0 * (c_hi - cal.WINDOW) / span if span > 0 else math.nan,
+                margin=cal.has_margin(c_lo, c_hi),
+                vlock=math.nan if vlock is None else vlock,
+                above_clamp_mv=math.nan if vlock is None else (vlock - p.vint_min) * 1e3)
 
 
 def loop_values(p: Params, band: int, ndiv: int, vint: float, code: int) -> ml.LoopValues:
@@ -163,10 +238,10 @@ def wake_relock(p: Params, band: int, ndiv: int, trim: int, standby_s: float = S
         raise RowsError(f"wake: band {band} does not hold N = {ndiv}")
     tref = 1.0 / p.fref
     lp = Loop(p, ndiv, band, trim, vint0)
-    lp.advance(SETTLE_CYCLES * tref)                       # locked (a ref rising edge)
+    lp.advance(LOCKED_CYCLES * tref)                       # locked (a ref rising edge)
     lp.set_controls(cp_en=0, hold=1, pfd_rst=1, div_rst_b=0, ring_on=0)
     v_locked = lp.vint
-    k = SETTLE_CYCLES + round(standby_s / tref)
+    k = LOCKED_CYCLES + round(standby_s / tref)
     lp.advance(k * tref)                                   # the wake request, on a ref rise
     t_wake = lp.t
     n_before = len(lp.phase_errors)
@@ -216,9 +291,13 @@ def model_rows(p: Params, wake: bool = True) -> dict:
     t0 = time.monotonic()
     cases = []
     kept = {}
+    counts: list[dict] = []
+    margins = []
     for n in range(cal.N_MIN, cal.N_MAX + 1):
-        res = kept_band(p, n)
+        res = kept_band(p, n, counts)
         kept[n] = dict(band=res.band, fail=bool(res.fail), cause=int(res.cause))
+        if not res.fail:
+            margins.append(search_margins(p, n, res, counts))
         for b in range(BANDS):
             c = case(p, b, n)
             if c is not None:
@@ -243,7 +322,11 @@ def model_rows(p: Params, wake: bool = True) -> dict:
     rows["aim_cases"] = sum(c["search_margin"] for c in cases)
     rows["aim_misses"] = len(aim_misses(cases))
     rows["div_fmax_margin"] = p.div_fmax_hz / max(p.band_span(b)[1] for b in range(BANDS))
+    rows["search_room_min_pct"] = min(min(m["room_lo_pct"], m["room_hi_pct"]) for m in margins)
+    rows["lock_above_clamp_min_mv"] = min(m["above_clamp_mv"] for m in margins)
     rows["kept"] = kept
+    rows["margins"] = margins
+    rows["worst_count"] = max(counts, key=lambda c: abs(c["count"] - c["settled"]))
     rows["table"] = cases
     if wake:
         runs = []
@@ -277,6 +360,23 @@ def format_rows(rows: dict) -> str:
                + ("all inside" if not misses else f"{len(misses)} outside: " + ", ".join(
                    f"band {c['band']} N {c['ndiv']} ({c['bw_mhz']:.2f} MHz, {c['pm_deg']:.1f} deg)"
                    for c in misses)))
+    if "margins" in rows:
+        out.append("band search (counts over vint's preset trajectory, SETTLE "
+                   f"{cal.SETTLE_CYCLES} cycles; settled: at the level):")
+        out.append(" N  band  c_lo  c_hi  (settled c_lo c_hi)  room lo/hi (% of span)  10 % test  "
+                   "lock vint(V)  above vint_min (mV)")
+        for m in rows["margins"]:
+            out.append(f"{m['ndiv']:2d}  {m['band']:4d}  {m['c_lo']:4d}  {m['c_hi']:4d}  "
+                       f"({m['c_lo_settled']:4d} {m['c_hi_settled']:4d})"
+                       f"  {m['room_lo_pct']:9.1f} / {m['room_hi_pct']:5.1f}"
+                       f"  {'pass' if m['margin'] else 'miss':>10}  {m['vlock']:12.4f}"
+                       f"  {m['above_clamp_mv']:19.1f}")
+        w = rows["worst_count"]
+        out.append(f"worst count against its settled value: N {w['ndiv']} band {w['band']} at "
+                   f"{w['preset']} (vint {w['v0']:.4f} V before the preset, "
+                   f"{w['v_start']:.4f} V at the count's start, level {w['level']:.4f} V): "
+                   f"count {w['count']}, settled "
+                   f"{w['settled']} ({w['count'] - w['settled']:+d})")
     for r in rows.get("wake", []):
         out.append(f"wake band {r['band']} N {r['ndiv']} code {r['trim']}: relock "
                    f"{r['relock_us']:.3f} us, vint moved {r['droop_mv']:.2f} mV in standby, "

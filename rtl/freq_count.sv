@@ -7,21 +7,26 @@
 // whole cycle (about 13 ns at the slow corner: docs/failures/flow-half-cycle-count.md); only
 // one bit of a Gray code changes per div edge, so a sample taken during a change is the old or
 // the new count, never a third value (R6). The ref domain converts it to binary (div_cnt) for
-// lock_det and for the WINDOW-cycle measurements of the calibration. A count that stays still
-// for TIMEOUT reference cycles means no div clock (div_dead, R7).
+// lock_det and for the WINDOW-cycle measurements of the calibration. A measurement waits
+// `settle` reference cycles (register SETTLE, rtl/regs.sv) from its request, which comes with
+// the preset, band or calibration step it measures, so that vint has reached its preset before
+// the count starts (P1). A count that stays still for TIMEOUT reference cycles while the
+// divider runs means no div clock (div_dead, R7); while the divider is held in reset the wait
+// starts again, so the first count after a release is judged on the divider since then.
 `default_nettype none
 module freq_count #(
     parameter int W       = 12,   // 4095 edges: 8 x fref over a 512-cycle window does not wrap
     parameter int WINDOW  = 512,  // reference cycles a calibration count (model/cal.py WINDOW)
-    parameter int SETTLE  = 16,   // cycles after a band, preset or cal step before a count
     parameter int TIMEOUT = 64    // the slowest div (178 MHz / 16) changes every 4.5 cycles
 ) (
     input  wire           clk_ref,
     input  wire           rst_n,        // ref-domain reset, released synchronously
     input  wire           abort,        // drop the measurement in progress
     input  wire           div,          // divider output (its own clock domain)
+    input  wire           div_run,      // div_rst_b as driven: 0 holds the divider in reset
     output logic [W-1:0]  div_cnt,      // divider edges so far, binary, ref domain
-    output logic          div_dead,     // no divider edge for TIMEOUT cycles
+    output logic          div_dead,     // no divider edge for TIMEOUT cycles of div_run
+    input  wire  [7:0]    settle,       // register SETTLE: cycles from a request to its count
     input  wire           meas_start,   // pulse: settle, then count WINDOW cycles
     output logic          meas_busy,
     output logic          meas_done,    // pulse: meas_count / meas_timeout valid
@@ -69,7 +74,7 @@ module freq_count #(
             idle_q <= '0;
         end else begin
             last_q <= div_cnt;
-            if (div_cnt != last_q)      idle_q <= '0;
+            if (!div_run || div_cnt != last_q) idle_q <= '0;
             else if (idle_q < TIMEOUT)  idle_q <= idle_q + 1'b1;
         end
     assign div_dead = (idle_q >= TIMEOUT);
@@ -77,7 +82,7 @@ module freq_count #(
     // ---- WINDOW-cycle measurement ----
     localparam logic [1:0] M_IDLE = 2'd0, M_SETTLE = 2'd1, M_COUNT = 2'd2;
     logic [1:0]   mst_q;
-    logic [9:0]   mcyc_q;   // up to WINDOW
+    logic [9:0]   mcyc_q;   // up to WINDOW (and up to 255 while settling)
     logic [W-1:0] base_q;
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
@@ -96,8 +101,8 @@ module freq_count #(
                         mst_q  <= M_SETTLE;
                         mcyc_q <= '0;
                     end
-                M_SETTLE:
-                    if (mcyc_q == SETTLE - 1) begin
+                M_SETTLE:   // settle cycles from the request (0 and 1 both mean one)
+                    if (mcyc_q + 10'd1 >= {2'b00, settle}) begin
                         mst_q  <= M_COUNT;
                         mcyc_q <= '0;
                         base_q <= div_cnt;

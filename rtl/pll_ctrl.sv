@@ -3,11 +3,17 @@
 // Outputs drive pll_core's pins of the same names. Blocks: regs (register bus), seq
 // (start-up, calibration, lock, standby, wake), band_search and gain_trim (model/cal.py's
 // band_search and trim_code, bit for bit), lock_det (32-cycle windows, sticky `wide`) and
-// freq_count (Gray counter in the div domain, sampled on ref's falling edge).
+// freq_count (Gray counter in the div domain, sampled on ref's falling edge; each count waits
+// register SETTLE's cycles after its preset, band or calibration step).
 // rst_n resets every flop asynchronously (the div-domain counter too, R7: no unknown output
 // with the divider stopped); its release is synchronised to clk_ref.
 `default_nettype none
-module pll_ctrl (
+module pll_ctrl #(
+    // register SETTLE's reset value: reference cycles from a preset, band or calibration step
+    // to the start of a count; the one place it is set in the RTL, equal to model/cal.py
+    // SETTLE_CYCLES (tests/test_logic_settle.py)
+    parameter int SETTLE_RESET = 96
+) (
     input  wire        clk_ref,
     input  wire        rst_n,
     input  wire        div,
@@ -32,6 +38,8 @@ module pll_ctrl (
     output logic       cal_fail
 );
     localparam int W = 12;
+    if (SETTLE_RESET < 1 || SETTLE_RESET > 255)
+        $error("pll_ctrl: SETTLE_RESET does not fit register SETTLE (1 ... 255)");
 
     // ---- reset: asynchronous assertion, release on clk_ref ----
     logic rs1, rst_sync_n;
@@ -44,17 +52,17 @@ module pll_ctrl (
     logic [2:0] band_man;
     logic [3:0] trim_man;
     logic [1:0] tol;
-    logic [7:0] dct, vreg_wait;
+    logic [7:0] dct, vreg_wait, settle;
     logic       cal_done, lol_set, trim_sat_set;
     logic [2:0] cause;
     logic [3:0] state;
     logic [1:0] recal_cnt;
     logic signed [W:0] dc;
 
-    regs u_regs (
+    regs #(.SETTLE_RESET(8'(SETTLE_RESET))) u_regs (
         .clk_ref, .rst_n(rst_sync_n), .addr, .wdata, .wr, .rdata,
         .enable, .standby, .manual, .cal_req, .ndiv, .n_changed, .band_man, .trim_man,
-        .tol, .dct, .vreg_wait,
+        .tol, .dct, .vreg_wait, .settle,
         .lock, .lol_set, .trim_sat_set, .cal_done, .cal_fail, .cause, .state, .recal_cnt,
         .band_now(band), .trim_now(trim), .dc(dc)
     );
@@ -67,7 +75,8 @@ module pll_ctrl (
     assign meas_start = bs_meas_start | gt_meas_start;
 
     freq_count #(.W(W)) u_fc (
-        .clk_ref, .rst_n(rst_sync_n), .abort, .div, .div_cnt, .div_dead,
+        .clk_ref, .rst_n(rst_sync_n), .abort, .div, .div_run(div_rst_b), .div_cnt, .div_dead,
+        .settle,
         .meas_start, .meas_busy, .meas_done, .meas_count, .meas_timeout
     );
 

@@ -24,8 +24,14 @@
 //                          the regulator's 200 ns settling budget)
 //  0xA   DC        r       7:0 last calibration count difference, low byte (signed 13 bits)
 //  0xB   DCHI      r       4:0 its high bits
+//  0xC   SETTLE    rw      7:0 reference cycles from a preset, band or calibration step to the
+//                          start of its 512-cycle count, so that vint has reached its preset
+//                          (reset SETTLE_RESET, pll_ctrl's parameter: model/cal.py
+//                          SETTLE_CYCLES, 96 cycles, 1.92 us; 0 and 1 both wait one cycle)
 `default_nettype none
-module regs (
+module regs #(
+    parameter logic [7:0] SETTLE_RESET = 8'd0     // set by pll_ctrl (its SETTLE_RESET)
+) (
     input  wire        clk_ref,
     input  wire        rst_n,
     input  wire [3:0]  addr,
@@ -44,6 +50,7 @@ module regs (
     output logic [1:0] tol,
     output logic [7:0] dct,
     output logic [7:0] vreg_wait,
+    output logic [7:0] settle,
     // status in
     input  wire        lock,
     input  wire        lol_set,      // pulse from seq
@@ -73,6 +80,7 @@ module regs (
             tol       <= 2'd1;
             dct       <= 8'd40;
             vreg_wait <= 8'd10;
+            settle    <= SETTLE_RESET;
             lol_q     <= 1'b0;
             nerr_q    <= 1'b0;
             tsat_q    <= 1'b0;
@@ -106,6 +114,7 @@ module regs (
                     end
                     4'h8: dct       <= wdata;
                     4'h9: vreg_wait <= wdata;
+                    4'hC: settle    <= wdata;
                     default: ;
                 endcase
             case (addr)
@@ -121,6 +130,7 @@ module regs (
                 4'h9: rdata <= vreg_wait;
                 4'hA: rdata <= dc[7:0];
                 4'hB: rdata <= {3'b0, dc[12:8]};
+                4'hC: rdata <= settle;
                 default: rdata <= 8'h00;
             endcase
         end

@@ -1,6 +1,8 @@
 // seq: pll_ctrl's sequencer (start-up, calibration, lock, standby and wake, recalibration).
 //
-// off -> bias -> vreg -> ring -> band (band search, vint preset to vmid and to vcal_lo/hi)
+// off -> bias -> vreg -> ring (vint preset to vmid from the cycle en rises, so that it has
+//   left the level power-up left on Cint before the band search counts) -> band (band search,
+//   vint preset to vmid and to vcal_lo/hi)
 //   -> close_nom (divider and PFD reset, vint preset to vmid, trim at NOMINAL_CODE)
 //   -> lock_nom (loop closed, 4 good windows) -> trim (hold = 1, PFD in reset: vint stays at
 //   the lock point; cal_up then cal_dn, each WINDOW cycles: review L7; cp_en stays 1, since
@@ -24,11 +26,12 @@
 // not raised.
 `default_nettype none
 module seq #(
-    parameter int  BIAS_CYCLES  = 2000, // 40 us: the band search presets vint to vmid, whose
-                                        // 50 kHz filter reaches 1 mV of its end 21.6 ... 29.5 us
-                                        // after en (benches/blocks/bias_dc.sp at tt, ss, ff and
-                                        // ss -40 C; vref_reg 1 % by 3.3 us); cnt_q holds 2047
-    parameter int  VREG_CYCLES  = 32,   // 640 ns for vring from 0, ring stopped (an estimate:
+    parameter int  BIAS_CYCLES  = 2000, // 40 us (model/cal.py BIAS_CYCLES): vint, preset to vmid
+                                        // from en, follows vmid's 50 kHz filter, which reaches
+                                        // 1 mV of its end 21.6 ... 29.5 us after en
+                                        // (benches/blocks/bias_dc.sp at tt, ss, ff and ss -40 C;
+                                        // vref_reg 1 % by 3.3 us); cnt_q holds 2047
+    parameter int  VREG_CYCLES  = 32,   // (model/cal.py VREG_CYCLES) 640 ns for vring from 0, ring stopped (an estimate:
                                         // no regulator start-up bench yet)
     parameter int  ALIGN_CYCLES = 16,   // divider reset and vint preset before a close (320 ns)
     parameter int  RECAL_CLEAR  = 2047, // cycles in lock that clear the recalibration count
@@ -217,7 +220,11 @@ module seq #(
         band_c = manual ? band_man : band_q;
         trim_c = manual ? trim_man : trim_q;
         case (st_q)
-            S_OFF, S_BIAS, S_VREG, S_RING, S_STANDBY, S_WAKE: divr_c = 1'b0;
+            S_OFF, S_STANDBY, S_WAKE: divr_c = 1'b0;
+            S_BIAS, S_VREG, S_RING: begin   // vint to vmid from en on: the band search's
+                divr_c = 1'b0;              // first count starts at its preset (P1)
+                pre_c  = PRE_VMID;
+            end
             S_BAND: begin
                 pre_c  = bs_preset;
                 band_c = bs_band;

@@ -10,6 +10,9 @@ results.xml (which says whether each case ran to its end):
                     0 when that case did not record it;
   unknown_outputs   the reset case's figure (output bits at X or Z); reading fails when the
                     reset case did not record it, since 0 would be a pass.
+
+Other figures (the phase error at each lock flag, the preset counts, the drift) are measured
+notes: printed by the runner as comment lines, judged by no limit.
 """
 from __future__ import annotations
 
@@ -23,7 +26,7 @@ CASES = (
     "reset_unknown_outputs",
     "cold_start_n16_then_locked_cases",
     "cold_start_n12_ss",
-    "cold_start_n8_ff",
+    "cold_start_n8_ff_hot",
     "dead_divider",
     "divider_at_3x_rate",
     "no_band_holds_the_channel",
@@ -32,7 +35,13 @@ CASES = (
     "trim_out_of_range",
     "trim_below_the_dac",
     "three_failed_recalibrations",
+    "preset_settle_ss_cold",
+    "drift_ff_cold_to_hot",
 )
+
+
+MAIN_FIGURES = ("cal_fail_flagged", "unknown_outputs")   # the bench's judged figures;
+                                                         # every other figure is printed as a note
 
 
 class ResultsError(ValueError):
@@ -134,5 +143,7 @@ def figures(jsonl: Path, xml: Path, cases=CASES) -> dict:
         raise ResultsError(f"{jsonl}: the reset case recorded no unknown_outputs figure")
     if not all(isinstance(v, int) and not isinstance(v, bool) and v >= -1 for v in unknown):
         raise ResultsError(f"{jsonl}: unknown_outputs is not a count: {unknown}")
+    info = [f"{r['case']}: {r['figure']}: {json.dumps(r['value'])}" for r in recs
+            if "figure" in r and r["figure"] not in MAIN_FIGURES]
     return {"failures": failures, "cal_fail_flagged": cal_fail_flagged,
-            "unknown_outputs": max(unknown), "notes": notes}
+            "unknown_outputs": max(unknown), "notes": notes, "info": info}

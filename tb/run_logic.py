@@ -4,7 +4,9 @@
     python3 tb/run_logic.py [--case NAME ...]
 
 Builds rtl/*.sv with iverilog -g2012, runs every case of tb/test_pll_ctrl.py (tb/figures.py
-CASES), and prints exactly three figure lines at the end:
+CASES) on the parameter sets in tb/params/ (tools/gen_params.py), prints the measured notes
+(comment lines: the phase error at each lock flag, the preset counts, the drift), each failed
+check (FAILED lines, the listed misses among them), and exactly three figure lines at the end:
 
     failures = N            failed checks, plus cases that stopped or did not run
     cal_fail_flagged = 0|1  the no-band case ended with cal_fail set and the loop open
@@ -79,6 +81,8 @@ def main(argv=None) -> int:
     except ResultsError as exc:
         print(f"run_logic: {exc}; see {work / 'sim.log'}", file=sys.stderr)
         return 1
+    for line in fig["info"]:
+        print(f"# {line}")
     for note in fig["notes"]:
         print(f"FAILED {note}")
     print(f"failures = {fig['failures']}")

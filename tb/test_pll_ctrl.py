@@ -3,6 +3,12 @@
 Every check is recorded (tb/figures.py) and counted by tb/run_logic.py. Band and trim are
 checked against model/cal.py run on the very counts the logic made, and every count against
 the divider edges that the plant delivered in the same window.
+
+The loop parameter sets are the model bench's fits (tb/params/, written by tools/gen_params.py;
+each file's note names its fit and run): tt, ss (125 C), ff (-40 C), ss_cold (ss -40 C) and
+ff_hot (ff 125 C). Each case runs at the corners its purpose needs: the typical set for the
+register, fault and lock-detector cases; a cold start at each of the other four; the slow
+preset trajectory at ss -40 C (review P1); a temperature drift from ff -40 C to ff 125 C.
 """
 from __future__ import annotations
 
@@ -15,35 +21,47 @@ from cocotb.triggers import Timer
 
 from figures import Recorder
 from plant import (BAND, CAUSE, CTRL, DCLO, DCHI, DCT, EN, LOCKWIN, MANUAL, NDIV, S_BAND,
-                   S_FAIL, S_LOCKED, S_STANDBY, STATE, STATUS, ST_CAL_DONE, ST_CAL_FAIL, ST_LOCK,
-                   ST_LOL, ST_NERR, ST_TRIM_SAT, STBY, TRIM, VREGWAIT, Plant, div_rate_scale,
-                   freq_scale, kvp_scale, load_params)
+                   S_FAIL, S_LOCKED, S_STANDBY, SETTLE, STATE, STATUS, ST_CAL_DONE, ST_CAL_FAIL,
+                   ST_LOCK, ST_LOL, ST_NERR, ST_TRIM_SAT, STBY, TRIM, VREGWAIT, Plant,
+                   div_rate_scale, freq_scale, kvp_for_units, load_params, lock_point,
+                   settled_count)
 from model import cal
 from model.loop import WIDE_S
+from model.params import Params
 
 PARAMS = Path(__file__).resolve().parent / "params"
 LOCK_LIMIT = 30_000        # reference cycles allowed from enable to lock (600 us)
-LOCKED_ERR_PS = 500.0      # |phase error| of the last comparisons once lock is flagged: well
-                           # inside the 1.3 ns at which the tt set's PFD raises wide
-WAKE_ERR_PS = 300.0        # |phase error| 64 cycles after a wake (the wake row's window)
+SPEC_LOCK_PS = 300.0       # the specification's lock: |phase error| within 300 ps (wake row)
+SPEC_LOCK_CYCLES = 32      # ... held for 32 reference cycles
+SPEC_LOCK_AFTER = 1_000    # cycles after the lock flag in which the loop must reach it
+WAKE_ERR_PS = SPEC_LOCK_PS  # |phase error| 64 cycles after a wake (the wake row's window)
 OUTPUTS = ("rdata", "en", "ring_on", "pfd_rst", "cp_en", "hold", "preset", "cal_up", "cal_dn",
            "trim", "band", "ndiv", "div_rst_b", "lock", "cal_fail")
 
 
 # ------------------------------------------------------------------------ shared steps
-async def bring_up(dut, params: dict, ndiv: int = 16, dead: bool = False) -> Plant:
-    """Reset with the plant running, then N and enable."""
+async def bring_up(dut, params: dict, ndiv: int = 16, dead: bool = False,
+                   settle: int | None = None) -> Plant:
+    """Reset with the plant running, then N (and SETTLE when given) and enable. Every case
+    starts as a chip does after power-up: vint at the level the set's preset run found on Cint
+    at en (vint_powerup_v; a set without it cannot start a case)."""
     dut.rst_n.value = 0
     dut.addr.value = 0
     dut.wdata.value = 0
     dut.wr.value = 0
-    plant = Plant(dut, params, dead=dead)
+    vint0 = params.get("vint_powerup_v")
+    if vint0 is None:
+        raise ValueError(f"the parameter set holds no power-up level of vint (vint_powerup_v): "
+                         f"{params.get('note', '')[:100]}")
+    plant = Plant(dut, params, dead=dead, vint0=vint0)
     await plant.start()
     await plant.cycles(4)
     dut.rst_n.value = 1
     await plant.cycles(4)
     if ndiv != 16:
         await plant.write(NDIV, ndiv)
+    if settle is not None:
+        await plant.write(SETTLE, settle)
     await plant.write(CTRL, EN)
     return plant
 
@@ -55,6 +73,13 @@ def check_calibration(rec: Recorder, plant: Plant, since_k: int, label: str, dct
     rec.check(f"{label}: every count equals the plant's divider edges in its window (+-1)",
               meas and not bad,
               f"{len(meas)} counts" + (f"; first off: {bad[0]}" if bad else ""))
+    waits = plant.count_waits(since_k)
+    if waits:               # (none when every count timed out: the dead divider)
+        off = [(m.band, m.preset, w, m.settle) for m, w in waits if w != max(m.settle, 1)]
+        rec.check(f"{label}: every count takes its base SETTLE cycles after its band, preset "
+                  f"or calibration step reached the pins",
+                  not off, f"waits {sorted({w for _, w in waits})} cycles, SETTLE "
+                  f"{sorted({m.settle for m, _ in waits})}" + (f"; off: {off[:3]}" if off else ""))
     searches = [b for b in plant.bs_done if b[0] > since_k]
     if not rec.check(f"{label}: a band search ran", bool(searches)):
         return None
@@ -113,16 +138,69 @@ def check_calibration(rec: Recorder, plant: Plant, since_k: int, label: str, dct
     return result
 
 
-async def wait_lock(rec: Recorder, plant: Plant, label: str, limit: int = LOCK_LIMIT) -> bool:
+def params(name: str) -> dict:
+    """A parameter set of tb/params/ by name (tt, ss, ff, ss_cold, ff_hot)."""
+    return load_params(PARAMS / f"{name}.json")
+
+
+def flag_window_ps(plant: Plant) -> float:
+    """The phase window that the lock flag allows: a comparison whose up or dn pulse lasts
+    over WIDE_S raises `wide`, and a pulse lasts the phase error plus the PFD's reset delay,
+    so a good window holds no phase error over WIDE_S - t_reset (the loop model's PFD)."""
+    return (WIDE_S - plant.p.t_reset_s) * 1e12
+
+
+async def wait_lock(rec: Recorder, plant: Plant, label: str, limit: int = LOCK_LIMIT,
+                    spec_lock: bool = True) -> bool:
+    """Wait for the lock flag; check that the model's phase error lies within the window the
+    flag allows (flag_window_ps) at the flag, and record the largest |error| of the 16
+    comparisons before it (lock_flag_err_ps, the window as measured). With spec_lock, go on
+    until the specification's lock (|phase error| within 300 ps over 32 comparisons), which
+    must come within SPEC_LOCK_AFTER cycles of the flag, and record the cycles it took."""
     k0 = plant.k
     ok = await plant.until(lambda p: p.dut.lock.value == 1, limit)
     rec.check(f"{label}: lock flagged", ok, f"after {plant.k - k0} cycles (limit {limit})")
-    if ok:
-        errs = plant.phase_errors_ps(16)
-        rec.check(f"{label}: the model is in lock when lock is flagged",
-                  len(errs) == 16 and max(abs(e) for e in errs) < LOCKED_ERR_PS,
-                  f"last phase errors {[round(e) for e in errs]} ps")
+    if not ok:
+        return ok
+    errs = plant.phase_errors_ps(16)
+    worst = max(abs(e) for e in errs) if errs else float("nan")
+    window = flag_window_ps(plant)
+    state = plant.loop_state_text()
+    rec.check(f"{label}: the model's phase error lies within the window the lock flag allows "
+              f"(wide's threshold less the PFD's reset, {window:.0f} ps)",
+              len(errs) == 16 and worst < window,
+              f"last phase errors {[round(e) for e in errs]} ps; {state}")
+    rec.figure("lock_flag_err_ps", {"label": label, "set": f"{plant.p.corner} {plant.p.temp:g} C",
+                                    "worst_ps": round(worst, 1), "window_ps": round(window, 1),
+                                    "state": state})
+    if spec_lock:
+        n0 = len(plant.lp.phase_errors)
+
+        def in_spec(p):
+            e = p.lp.phase_errors[max(n0, len(p.lp.phase_errors) - SPEC_LOCK_CYCLES):]
+            return (len(e) == SPEC_LOCK_CYCLES
+                    and all(abs(x) * 1e12 <= SPEC_LOCK_PS for _, x in e))
+        k1 = plant.k
+        got = in_spec(plant) or await plant.until(in_spec, SPEC_LOCK_AFTER)
+        took = plant.k - k1
+        rec.check(f"{label}: the specification's lock (|phase error| within "
+                  f"{SPEC_LOCK_PS:.0f} ps for {SPEC_LOCK_CYCLES} cycles) follows the flag "
+                  f"within {SPEC_LOCK_AFTER} cycles", got,
+                  f"{took} cycles after the flag; at the flag: {state}")
+        rec.figure("spec_lock_after_flag_cycles", {"label": label, "cycles": took if got else None})
     return ok
+
+
+def check_settled_counts(rec: Recorder, plant: Plant, label: str, since_k: int = 0) -> list:
+    """Review P1: every band-search count equals the count with vint settled at its preset
+    (within 1.5 counts, the quantisation), so the wait SETTLE covered the preset's trajectory."""
+    errs = plant.preset_count_errors(since_k)
+    off = [e for e in errs if abs(e[2] - e[3]) >= 1.5]
+    rec.check(f"{label}: every band-search count equals the settled preset's (+-1.5)",
+              errs and not off,
+              f"SETTLE {int(plant.dut.u_fc.settle.value)}; off (band, preset, count, settled, "
+              f"vint - level mV): {off if off else 'none'}; {len(errs)} counts")
+    return errs
 
 
 def check_model(rec: Recorder, plant: Plant, label: str):
@@ -214,11 +292,11 @@ async def cold_start_n16_then_locked_cases(dut):
     (case 1); 1 ms of standby and a wake; a channel change to N = 8; the divider dying in
     lock (loss of lock, recalibration, cal_fail)."""
     rec = Recorder("cold_start_n16_then_locked_cases", dut._log)
-    params = load_params(PARAMS / "tt.json")
-    plant = await bring_up(dut, params, ndiv=16)
+    plant = await bring_up(dut, params("tt"), ndiv=16)
     try:
         locked = await wait_lock(rec, plant, "cold start N=16")
         check_calibration(rec, plant, 0, "cold start N=16")
+        check_settled_counts(rec, plant, "cold start N=16")
         st = await plant.read(STATUS)
         rec.check("cold start N=16: status lock and cal_done, no cal_fail",
                   st is not None and st & (ST_CAL_DONE | 1) == (ST_CAL_DONE | 1)
@@ -345,19 +423,20 @@ async def cold_start_n16_then_locked_cases(dut):
 
 
 async def cold_start(dut, case: str, corner: str, ndiv: int, early_standby: bool = False):
-    """Cold start; with early_standby, standby is requested with enable: it must wait for
-    lock (then standby, and a wake that relocks)."""
+    """Cold start on the set `corner` (tb/params/); with early_standby, standby is requested
+    with enable: it must wait for lock (then standby, and a wake that relocks)."""
     rec = Recorder(case, dut._log)
-    plant = await bring_up(dut, load_params(PARAMS / f"{corner}.json"), ndiv=ndiv)
+    plant = await bring_up(dut, params(corner), ndiv=ndiv)
     states = []
     plant.hooks.append(lambda p: states.append(p.state())
                        if not states or states[-1] != p.state() else None)
     try:
-        label = f"cold start N={ndiv} ({corner})"
+        label = f"cold start N={ndiv} ({plant.p.corner} {plant.p.temp:g} C)"
         if early_standby:
             await plant.write(CTRL, EN | STBY)
-        await wait_lock(rec, plant, label)
+        await wait_lock(rec, plant, label, spec_lock=not early_standby)
         check_calibration(rec, plant, 0, label)
+        check_settled_counts(rec, plant, label)
         st = await plant.read(STATUS)
         rec.check(f"{label}: cal_done, no cal_fail, no loss of lock",
                   st is not None and st & ST_CAL_DONE and not st & (ST_CAL_FAIL | ST_LOL),
@@ -384,14 +463,15 @@ async def cold_start(dut, case: str, corner: str, ndiv: int, early_standby: bool
 
 @cocotb.test()
 async def cold_start_n12_ss(dut):
-    """Cold start at N = 12 with the ss parameter set."""
+    """Cold start at N = 12 on the ss (125 C) set."""
     await cold_start(dut, "cold_start_n12_ss", "ss", 12)
 
 
 @cocotb.test()
-async def cold_start_n8_ff(dut):
-    """Cold start at N = 8 with the ff parameter set, standby requested from the start."""
-    await cold_start(dut, "cold_start_n8_ff", "ff", 8, early_standby=True)
+async def cold_start_n8_ff_hot(dut):
+    """Cold start at N = 8 (400 MHz, band 7 near cp_int's low clamp: review P2) on the ff
+    125 C set (the leakiest corner, the wake row's), standby requested from the start."""
+    await cold_start(dut, "cold_start_n8_ff_hot", "ff_hot", 8, early_standby=True)
 
 
 async def expect_cal_fail(dut, rec: Recorder, plant: Plant, cause: int, label: str) -> bool:
@@ -412,7 +492,7 @@ async def expect_cal_fail(dut, rec: Recorder, plant: Plant, cause: int, label: s
 async def dead_divider(dut):
     """The divider never toggles: the first count times out, cal_fail cause no div clock."""
     rec = Recorder("dead_divider", dut._log)
-    plant = await bring_up(dut, load_params(PARAMS / "tt.json"), ndiv=16, dead=True)
+    plant = await bring_up(dut, params("tt"), ndiv=16, dead=True)
     try:
         await expect_cal_fail(dut, rec, plant, cal.CAUSE_NO_DIV_CLOCK, "dead divider")
         check_calibration(rec, plant, 0, "dead divider")
@@ -426,7 +506,7 @@ async def divider_at_3x_rate(dut):
     """The divider's output at 3 x the rate the logic expects (N = 8): counts up to about
     2000 in a window must not wrap, the search must follow cal.py, and no band holds."""
     rec = Recorder("divider_at_3x_rate", dut._log)
-    plant = await bring_up(dut, div_rate_scale(load_params(PARAMS / "tt.json"), 3.0), ndiv=8)
+    plant = await bring_up(dut, div_rate_scale(params("tt"), 3.0), ndiv=8)
     try:
         await expect_cal_fail(dut, rec, plant, cal.CAUSE_NO_BAND, "divider at 3x")
         check_calibration(rec, plant, 0, "divider at 3x")
@@ -443,7 +523,7 @@ async def no_band_holds_the_channel(dut):
     """Every band 0.6 x as fast (band 0 tops out near 690 MHz): N = 16 (800 MHz) cannot be
     reached. cal_fail (cause no band) and the loop left open: the figure cal_fail_flagged."""
     rec = Recorder("no_band_holds_the_channel", dut._log)
-    plant = await bring_up(dut, freq_scale(load_params(PARAMS / "tt.json"), 0.6), ndiv=16)
+    plant = await bring_up(dut, freq_scale(params("tt"), 0.6), ndiv=16)
     try:
         flagged = await expect_cal_fail(dut, rec, plant, cal.CAUSE_NO_BAND, "no band")
         check_calibration(rec, plant, 0, "no band")
@@ -453,24 +533,38 @@ async def no_band_holds_the_channel(dut):
         plant.stop()
 
 
-def overlap_params(base: dict) -> dict:
-    """Bands linear in vint over vcal_lo ... vcal_hi, each 200 MHz wide, adjacent bands
-    overlapping by 30 MHz (15 % of a band's span): band 3 spans 787 ... 987 MHz and band 4
-    617 ... 817 MHz, so the channel at 800 MHz (N = 16) lies in their overlap with 13 and
-    17 MHz of room (6.5 % and 8.5 % of the span): neither has 10 % to spare, band 4 has the
-    most room (second review, case 2)."""
+def overlap_params(base: dict, ndiv: int = 16) -> dict:
+    """Bands linear in vint over the set's vcal_lo ... vcal_hi (the band search's presets),
+    adjacent bands 3 and 4 overlapping by 15 % of their span S, with the channel (N = 16,
+    800 MHz) in their overlap with 6.5 % of S to spare in band 3 (above its bottom) and 8.5 %
+    in band 4 (below its top): neither has the 10 % margin, band 4 has the most room (second
+    review, case 2). Each band's slope is the set's own Kvi at its 800 MHz lock point and vp
+    moves the frequency by the set's own Kvp there (relative to f), so the loop closes as the
+    fitted loop does; bands 0 ... 2 lie 0.85 S apart above band 3, bands 5 ... 7 at 0.6, 0.36,
+    0.22 of band 4 (positive and falling, far from the channel)."""
+    p = Params.from_dict(base)
+    f_ch = ndiv * p.fref
+    at = lock_point(p, ndiv)
+    kvi, kvp_rel = at["kvi"], at["kvp"] / f_ch
+    lo, hi = p.vcal_lo, p.vcal_hi
+    span = kvi * (hi - lo)
+    bottom = {3: f_ch - 0.065 * span, 4: f_ch + 0.085 * span - span}
+    for b in (2, 1, 0):
+        bottom[b] = bottom[b + 1] + 0.85 * span
+
+    def band_f(b, v):
+        if b <= 4:
+            return bottom[b] + kvi * (v - lo)
+        return (bottom[4] + kvi * (v - lo)) * 0.6 ** (b - 4)
     d = copy.deepcopy(base)
-    vint = d["tuning"]["vint"]
-    dvp = d["tuning"]["dvp"]
-    kvp_rel = 298e6 / 800e6
-    lo0 = 787e6 + 3 * 170e6                  # band 0's bottom; each band 170 MHz lower
-    f = []
-    for b in range(8):
-        lo = lo0 - 170e6 * b
-        f.append([[(lo + 200e6 * (v - 0.5) / 0.8) * (1 + x * kvp_rel) for x in dvp] for v in vint])
-    d["tuning"]["f_hz"] = f
-    d["div_fmax_hz"] = 2.5e9
-    d["note"] = "tb/test_pll_ctrl.py overlap_params: synthetic bands for case 2, not a fit"
+    vint, dvp = d["tuning"]["vint"], d["tuning"]["dvp"]
+    d["tuning"]["f_hz"] = [[[band_f(b, v) * (1 + x * kvp_rel) for x in dvp] for v in vint]
+                           for b in range(8)]
+    d["div_fmax_hz"] = 20 * f_ch
+    d["note"] = (f"tb/test_pll_ctrl.py overlap_params: synthetic bands for case 2 on the "
+                 f"{p.corner} {p.temp:g} C set (Kvi {kvi / 1e6:.0f}, Kvp {at['kvp'] / 1e6:.0f} "
+                 f"MHz/V at its {f_ch / 1e6:.0f} MHz lock point; span {span / 1e6:.0f} MHz), "
+                 f"not a fit")
     return d
 
 
@@ -479,7 +573,7 @@ async def case2_bands_overlap_15pct(dut):
     """Two bands overlap by 15 % with the channel in the overlap: no cal_fail, the band with
     the most room (band 4), lock."""
     rec = Recorder("case2_bands_overlap_15pct", dut._log)
-    plant = await bring_up(dut, overlap_params(load_params(PARAMS / "tt.json")), ndiv=16)
+    plant = await bring_up(dut, overlap_params(params("tt")), ndiv=16)
     try:
         await wait_lock(rec, plant, "case 2")
         res = check_calibration(rec, plant, 0, "case 2")
@@ -499,7 +593,7 @@ async def manual_mode_and_readback(dut):
     dut.addr.value = 0
     dut.wdata.value = 0
     dut.wr.value = 0
-    plant = Plant(dut, load_params(PARAMS / "tt.json"))
+    plant = Plant(dut, params("tt"))
     await plant.start()
     await plant.cycles(4)
     dut.rst_n.value = 1
@@ -508,16 +602,22 @@ async def manual_mode_and_readback(dut):
         got = {name: await plant.read(a) for name, a in
                (("CTRL", CTRL), ("NDIV", NDIV), ("BAND", BAND), ("TRIM", TRIM),
                 ("LOCKWIN", LOCKWIN), ("STATUS", STATUS), ("CAUSE", CAUSE), ("STATE", STATE),
-                ("DCT", DCT), ("VREGWAIT", VREGWAIT), ("DCLO", DCLO), ("DCHI", DCHI))}
+                ("DCT", DCT), ("VREGWAIT", VREGWAIT), ("DCLO", DCLO), ("DCHI", DCHI),
+                ("SETTLE", SETTLE))}
         want = dict(CTRL=0, NDIV=16, BAND=0, TRIM=cal.NOMINAL_CODE, LOCKWIN=1, STATUS=0,
-                    CAUSE=0, STATE=0, DCT=40, VREGWAIT=10, DCLO=0, DCHI=0)
-        rec.check("register defaults read back", got == want, f"read {got}")
+                    CAUSE=0, STATE=0, DCT=40, VREGWAIT=10, DCLO=0, DCHI=0,
+                    SETTLE=cal.SETTLE_CYCLES)
+        rec.check("register defaults read back (SETTLE = model/cal.py SETTLE_CYCLES)",
+                  got == want, f"read {got}")
         await plant.write(DCT, 0x5A)
         await plant.write(VREGWAIT, 0xA5)
-        d1, v1 = await plant.read(DCT), await plant.read(VREGWAIT)
-        rec.check("DCT and VREGWAIT written and read back", (d1, v1) == (0x5A, 0xA5), f"{d1} {v1}")
+        await plant.write(SETTLE, 0x3C)
+        d1, v1, s1 = await plant.read(DCT), await plant.read(VREGWAIT), await plant.read(SETTLE)
+        rec.check("DCT, VREGWAIT and SETTLE written and read back",
+                  (d1, v1, s1) == (0x5A, 0xA5, 0x3C), f"{d1} {v1} {s1}")
         await plant.write(DCT, 40)
         await plant.write(VREGWAIT, 10)
+        await plant.write(SETTLE, cal.SETTLE_CYCLES)
         await plant.write(BAND, 0)
         await plant.write(TRIM, 4)
         await plant.write(CTRL, EN | MANUAL)
@@ -568,11 +668,13 @@ async def trim_at_the_dacs_end(dut, rec: Recorder, plant: Plant, code: int, labe
 
 @cocotb.test()
 async def trim_out_of_range(dut):
-    """Kvp a fifth of tt's: the count difference is about 7 against 40, the code would need
-    about 34 units against the DAC's 18: the code is clamped to 15, the loop locks there,
-    trim_sat is set, no cal_fail."""
+    """Kvp scaled (tt set) so that the trim's aim lies at 24 units of Ip against the DAC's
+    top of 18 (the scale from the set's own count difference, recorded): the code is clamped to 15, the loop locks
+    there, trim_sat is set, no cal_fail."""
     rec = Recorder("trim_out_of_range", dut._log)
-    plant = await bring_up(dut, kvp_scale(load_params(PARAMS / "tt.json"), 0.2), ndiv=16)
+    d, k = kvp_for_units(params("tt"), 24.0)
+    rec.figure("kvp_scale", {"label": "trim out of range", "scale": round(k, 4), "aim_units": 24.0})
+    plant = await bring_up(dut, d, ndiv=16)
     try:
         await trim_at_the_dacs_end(dut, rec, plant, cal.TRIM_CODES - 1, "trim out of range")
         check_model(rec, plant, "trim out of range")
@@ -580,13 +682,21 @@ async def trim_out_of_range(dut):
         plant.stop()
 
 
+BELOW_DAC_UNITS = 2.2     # the trim's aim in units of Ip: the DAC spans 3 ... 18, saturating below 2.5
+
+
 @cocotb.test()
 async def trim_below_the_dac(dut):
-    """Kvp three times tt's: the count difference is about 100 against 40, the code would need
-    about 2.4 units against the DAC's lowest 3: the code is clamped to 0, the loop locks
-    there, trim_sat is set, no cal_fail."""
+    """Kvp scaled (tt set) so that the trim's aim lies at 2.2 units of Ip against the DAC's
+    lowest 3, past the half unit at which it saturates (the scale from the set's own count
+    difference, recorded; a larger scale makes the scaled table's lowest vp column fall with
+    vint in a band of the tt set): the code is clamped to 0, the loop locks there, trim_sat
+    is set, no cal_fail."""
     rec = Recorder("trim_below_the_dac", dut._log)
-    plant = await bring_up(dut, kvp_scale(load_params(PARAMS / "tt.json"), 3.0), ndiv=16)
+    d, k = kvp_for_units(params("tt"), BELOW_DAC_UNITS)
+    rec.figure("kvp_scale", {"label": "trim below the DAC", "scale": round(k, 4),
+                             "aim_units": BELOW_DAC_UNITS})
+    plant = await bring_up(dut, d, ndiv=16)
     try:
         await trim_at_the_dacs_end(dut, rec, plant, 0, "trim below the DAC")
         check_model(rec, plant, "trim below the DAC")
@@ -599,7 +709,7 @@ async def three_failed_recalibrations(dut):
     """The divider drops out each time lock is flagged (until the logic leaves lock): loss of
     lock, recalibration, lock again, three times; the fourth loss sets cal_fail, cause 4."""
     rec = Recorder("three_failed_recalibrations", dut._log)
-    plant = await bring_up(dut, load_params(PARAMS / "tt.json"), ndiv=16)
+    plant = await bring_up(dut, params("tt"), ndiv=16)
 
     def drop_out_in_lock(p):
         p.dead = p.state() == S_LOCKED and p.dut.lock.value == 1 or (p.dead and p.state() == S_LOCKED)
@@ -614,5 +724,133 @@ async def three_failed_recalibrations(dut):
                   f"{len(plant.bs_done)} band searches")
         check_calibration(rec, plant, 0, "three recalibrations")
         check_model(rec, plant, "three recalibrations")
+    finally:
+        plant.stop()
+
+
+# ------------------------------------------------------------------------ presets (review P1)
+SHORT_SETTLE = 16          # freq_count's wait before register SETTLE (its old parameter)
+
+
+async def run_to_outcome(plant: Plant, limit: int = LOCK_LIMIT) -> str:
+    ok = await plant.until(lambda p: p.dut.lock.value == 1 or p.state() == S_FAIL, limit)
+    return "lock" if ok and plant.dut.lock.value == 1 else "cal_fail" if ok else "neither"
+
+
+@cocotb.test()
+async def preset_settle_ss_cold(dut):
+    """Review P1: ss -40 C, 1.71 V, N = 16 (800 MHz, band 0 near the top of vint), a cold start
+    through band search, trim and lock on the fitted set, whose presets follow the fitted
+    trajectory (the follower's slew, then its time constant: model/loop.py). With SETTLE at
+    its reset value every band-search count must equal the count with vint settled at its
+    preset (within 1.5 counts, the quantisation) and the logic must lock. Then a second cold
+    start with SETTLE = 16 written first (the wait before the register): its counts at
+    vcal_lo and vcal_hi start with vint still on its way (over 1 mV off), and their counts and
+    the outcome (band, cal_fail) are recorded against the first run's."""
+    rec = Recorder("preset_settle_ss_cold", dut._log)
+    d = params("ss_cold")
+    if not rec.check("P1: the ss -40 C set holds a fitted preset trajectory",
+                     isinstance(d.get("preset"), dict), f"preset entry: {d.get('preset')!r:.120}"):
+        return
+    label = "P1 ss -40 C N=16, SETTLE reset value"
+    plant = await bring_up(dut, d, ndiv=16)
+    try:
+        locked = await wait_lock(rec, plant, label)
+        first = check_calibration(rec, plant, 0, label)
+        errs = check_settled_counts(rec, plant, label)
+        st = await plant.read(STATUS)
+        rec.check(f"{label}: lock, cal_done, no cal_fail",
+                  locked and st is not None and st & ST_CAL_DONE and not st & ST_CAL_FAIL,
+                  f"status {st}, band search {first}")
+        check_model(rec, plant, label)
+        rec.figure("preset_counts", {"label": label, "settle": int(dut.u_fc.settle.value),
+                                     "result": first, "counts": errs})
+    finally:
+        plant.stop()
+
+    label = f"P1 ss -40 C N=16, SETTLE = {SHORT_SETTLE}"
+    plant = await bring_up(dut, d, ndiv=16, settle=SHORT_SETTLE)
+    try:
+        outcome = await run_to_outcome(plant)
+        second = check_calibration(rec, plant, 0, label)
+        errs = plant.preset_count_errors()
+        worst = max((abs(e[4]) for e in errs if e[1] != "vmid"), default=0.0)
+        shift = max((abs(e[2] - e[3]) for e in errs if e[1] != "vmid"), default=0.0)
+        rec.check(f"{label}: the counts at vcal_lo and vcal_hi start on the preset's way (vint "
+                  f"over 1 mV from its level when the count starts: the wait SETTLE covers)",
+                  worst > 1.0,
+                  f"largest |vint - level| at a count's start {worst:.1f} mV, largest |count - "
+                  f"settled| {shift:.1f}; (band, preset, count, settled, vint - level mV): {errs}")
+        rec.figure("preset_counts", {"label": label, "settle": SHORT_SETTLE,
+                                     "result": second, "outcome": outcome,
+                                     "band_as_settled": first[0] if first else None,
+                                     "counts": errs})
+        check_model(rec, plant, label)
+    finally:
+        plant.stop()
+
+
+# ------------------------------------------------------------------------ temperature drift
+DRIFT_CYCLES = 50_000      # ff -40 C to ff 125 C in 1 ms (165 C/ms): far faster than a
+                           # receiver's die moves; the loop's tracking error grows with the rate
+DRIFT_STEP = 25            # a new parameter set every 25 cycles (0.08 C)
+
+
+@cocotb.test()
+async def drift_ff_cold_to_hot(dut):
+    """Calibrated cold (ff -40 C) at N = 8 (400 MHz in band 7, whose lock point moves toward
+    cp_int's low clamp as the process heats: 0.780 V cold, 0.768 V hot against a 0.755 V
+    clamp in the fits of the CI run of 7bc2c25), then held locked while the plant moves to
+    the ff 125 C fit in DRIFT_CYCLES (tb/plant.py Blend, a new set every DRIFT_STEP cycles).
+    The design promises lock held: the integral path tracks (no loss of lock, no
+    recalibration, every window good, the phase error within the specification's 300 ps,
+    vint off the clamp), and after the move the loop stays locked at the hot set."""
+    rec = Recorder("drift_ff_cold_to_hot", dut._log)
+    cold, hot = params("ff"), params("ff_hot")
+    label = "drift ff -40 C to 125 C, N=8"
+    plant = await bring_up(dut, cold, ndiv=8)
+    try:
+        if not await wait_lock(rec, plant, f"{label}: cold start"):
+            return
+        check_calibration(rec, plant, 0, f"{label}: cold start")
+        check_settled_counts(rec, plant, f"{label}: cold start")
+        k0, n_bs, n_err0 = plant.k, len(plant.bs_done), len(plant.lp.phase_errors)
+        lowest = {"margin": float("inf"), "at": None}
+        lost = []
+
+        def watch(p):
+            m = p.lp.vint - p.p.vint_min
+            if m < lowest["margin"]:
+                lowest.update(margin=m, at=(p.k - k0, p.lp.vint, p.p.temp))
+            if p.state() != S_LOCKED or p.dut.lock.value != 1:
+                lost.append((p.k - k0, p.state()))
+        plant.hooks.append(watch)
+        plant.drift(cold, hot, DRIFT_CYCLES, DRIFT_STEP)
+        await plant.cycles(DRIFT_CYCLES + 256)
+        plant.hooks.remove(watch)
+        errs = [e * 1e12 for _, e in plant.lp.phase_errors[n_err0:]]
+        wins = [g for k, g in plant.windows if k > k0]
+        st = await plant.read(STATUS)
+        rec.check(f"{label}: the plant reached the hot set",
+                  abs(plant.p.temp - hot["temp"]) < 0.5, f"temp {plant.p.temp:g} C")
+        rec.check(f"{label}: lock held throughout, no loss of lock, no recalibration",
+                  not lost and len(plant.bs_done) == n_bs and st is not None
+                  and not st & (ST_LOL | ST_CAL_FAIL) and all(wins) and len(wins) > 1000,
+                  f"left lock at {lost[:3]}, {len(plant.bs_done) - n_bs} band searches, "
+                  f"{wins.count(False)} bad windows of {len(wins)}, status {st}")
+        worst = max(abs(e) for e in errs) if errs else float("nan")
+        rec.check(f"{label}: phase error within the specification's {SPEC_LOCK_PS:.0f} ps "
+                  f"throughout", errs and worst <= SPEC_LOCK_PS,
+                  f"largest |phase error| {worst:.0f} ps over {len(errs)} comparisons")
+        rec.check(f"{label}: vint stays off cp_int's low clamp",
+                  lowest["margin"] > 1e-3,
+                  f"least vint - vint_min {1e3 * lowest['margin']:.2f} mV (cycle, vint, temp: "
+                  f"{lowest['at']})")
+        rec.figure("drift", {"label": label, "cycles": DRIFT_CYCLES,
+                             "worst_err_ps": round(worst, 1),
+                             "least_clamp_margin_mv": round(1e3 * lowest["margin"], 2),
+                             "vint_end_v": round(plant.lp.vint, 4),
+                             "state_end": plant.loop_state_text()})
+        check_model(rec, plant, label)
     finally:
         plant.stop()

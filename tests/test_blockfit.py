@@ -755,3 +755,345 @@ def test_osc_guess_leaves_out_the_feedback_divider_bodies(monkeypatch):
         "xpll.xosc.xvreg.xrft.t2": 0.77, "xpll.xosc.xvreg.g": 1.18})
     got = bf.osc_guess()
     assert got == {"xvreg.g": 1.18, "xvreg.fb": 0.785, "vring": 1.45}
+
+
+# ---------------------------------------------------------------- the preset run
+
+from model import cal  # noqa: E402
+from model.loop import preset_vint  # noqa: E402
+from model.params import Params  # noqa: E402
+
+PRE_LEVELS = {"vmid": 0.9, "lo": 0.752, "hi": 1.301}
+PRE_TRUE = {"vmid": (0.6e6, 0.6e6, 250e-9), "lo": (0.19e6, 0.19e6, 700e-9),
+            "hi": (0.2e6, 0.2e6, 750e-9)}
+POWERUP = 3e-3                 # vint before en in the synthetic runs
+VMID_TAU = 4e-6                # vmid's own start-up after en
+
+
+def _preset_run(path, fits=PRE_TRUE, ring=0.0, t_end=None, powerup=POWERUP, first_tau=VMID_TAU,
+                offset=None, levels=PRE_LEVELS, dt=20e-9):
+    """A preset run's wrdata file as PRESET_SCHEDULE makes it. vmid: 20 mV until en (its bias
+    off), then levels["vmid"] - levels["vmid"] exp(-(t - T_EN) / VMID_TAU); vcal_lo, vcal_hi
+    flat. vint: `powerup` until en, then levels["vmid"] - (levels["vmid"] - powerup)
+    exp(-(t - T_EN) / first_tau) until the second count's preset, then preset_vint from each
+    preset (fits: target -> (up, down, tau)). ring: an overshoot of that many volts decaying
+    with 0.5 us, added 1 us after each later preset; offset: (count index from 0, volts) added
+    to vint from 0.1 us before that count's start to 0.1 us after its end."""
+    counts = bf.PRESET_SCHEDULE.counts()
+    end = t_end if t_end is not None else counts[-1]["t_end"]
+    t = np.arange(0.0, end + dt / 2, dt)
+    on = t >= bf.T_EN
+    lv = levels["vmid"]
+    vmid = np.where(on, lv - lv * np.exp(-(t - bf.T_EN) / VMID_TAU), 0.02)
+    v = np.where(on, lv - (lv - powerup) * np.exp(-(t - bf.T_EN) / first_tau), powerup)
+    v0 = float(np.interp(counts[1]["t_preset"], t, v))
+    for c in counts[1:]:
+        m = t >= c["t_preset"]
+        u = t[m] - c["t_preset"]
+        up, dn, tau = fits[c["key"]]
+        lvl = levels[c["key"]]
+        v[m] = preset_vint(v0, lvl, up, dn, tau, u)
+        if ring:
+            s = 1.0 if lvl > v0 else -1.0
+            v[m] += s * ring * np.where(u > 1e-6, np.sin(2 * math.pi * (u - 1e-6) / 1e-6)
+                                        * np.exp(-(u - 1e-6) / 0.5e-6), 0.0)
+        nxt = c["t_end"] + bf.COUNT_GAP * bf.TREF
+        v0 = float(preset_vint(v0, lvl, up, dn, tau, nxt - c["t_preset"]))
+    if offset is not None:
+        c = counts[offset[0]]
+        v[(t >= c["t_start"] - 0.1e-6) & (t <= c["t_end"] + 0.1e-6)] += offset[1]
+    cols = [v, vmid] + [np.full_like(t, levels[k]) for k in ("lo", "hi")]
+    np.savetxt(path, np.column_stack([np.column_stack([t, c]) for c in cols]))
+
+
+@pytest.fixture
+def netlist(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_schedule_follows_the_sequencer_and_the_band_search():
+    # en -> band state: BIAS + VREG + VREGWAIT + 1 cycles (seq: S_RING lasts vreg_wait + 1);
+    # the first count's wait starts 2 cycles into the band state; each later preset 3 cycles
+    # after a count's end; every count SETTLE after its preset (or its wait's start), WINDOW long
+    startup = cal.BIAS_CYCLES + cal.VREG_CYCLES + cal.VREGWAIT_RESET + 1
+    s = bf.PresetSchedule("x", 50, True)
+    c = s.counts()
+    assert [x["key"] for x in c] == ["vmid", "lo", "hi", "lo", "hi", "vmid"]
+    assert [x["prev"] for x in c] == ["none", "vmid", "lo", "hi", "lo", "hi"]
+    assert c[0]["t_preset"] == bf.T_EN
+    assert c[0]["t_start"] == pytest.approx(bf.T_EN + (startup + 2 + 50) * bf.TREF, abs=1e-15)
+    for a, b in zip(c, c[1:]):
+        assert b["t_preset"] == pytest.approx(a["t_end"] + 3 * bf.TREF, abs=1e-15)
+        assert b["t_start"] == pytest.approx(b["t_preset"] + 50 * bf.TREF, abs=1e-15)
+    for x in c:
+        assert x["t_end"] - x["t_start"] == pytest.approx(cal.WINDOW * bf.TREF, abs=1e-15)
+    assert s.end() == c[-1]["t_end"]
+    # the landed sequence: no preset before the band state, 16 cycles' wait
+    c = bf.LANDED_SCHEDULE.counts()
+    assert c[0]["t_preset"] == pytest.approx(bf.T_EN + startup * bf.TREF, abs=1e-15)
+    assert c[0]["t_start"] == pytest.approx(c[0]["t_preset"] + (2 + 16) * bf.TREF, abs=1e-15)
+    assert c[1]["t_start"] - c[1]["t_preset"] == pytest.approx(16 * bf.TREF, abs=1e-15)
+    # the bench's: cal's wait; at today's constants the first count starts 2141 cycles after en
+    assert bf.PRESET_SCHEDULE.settle == cal.SETTLE_CYCLES and bf.PRESET_SCHEDULE.vmid_from_en
+    if (cal.BIAS_CYCLES, cal.VREG_CYCLES, cal.VREGWAIT_RESET, cal.SETTLE_CYCLES) == (2000, 32, 10, 96):
+        assert bf.PRESET_SCHEDULE.counts()[0]["t_start"] == pytest.approx(44.82e-6, abs=1e-12)
+    with pytest.raises(ValueError):
+        bf.PresetSchedule("x", 0, True)
+
+
+def test_measure_preset_recovers_a_known_trajectory(tmp_path, netlist):
+    _preset_run(tmp_path / "preset_x.txt")
+    notes = []
+    got = bf.measure_preset(tmp_path, "preset_x", notes)
+    assert got["vint_powerup_v"] == pytest.approx(POWERUP, abs=1e-9)
+    for key, (up, dn, tau) in PRE_TRUE.items():
+        assert got["preset"][key]["slew_up_v_per_s"] == pytest.approx(up, rel=0.01)  # not 2x, not 1/2
+        assert got["preset"][key]["slew_dn_v_per_s"] == pytest.approx(dn, rel=0.01)
+        assert got["preset"][key]["tau_s"] == pytest.approx(tau, rel=0.01)
+    text = "\n".join(notes)
+    assert "preset hi:" in text and "dn: not stepped in the run, the up rate taken" in text
+    assert "preset lo:" in text and "up: not stepped in the run, the dn rate taken" in text
+    # the five steps between presets are fitted, the rise from power-up is not
+    assert text.count("mV in the last 20 % of the way") == 5
+    assert "vcal_lo to vcal_hi at 67.34 us: 0.7520 -> 1.3010 V" in text
+    assert "vint at en 3.000 mV" in text
+    # vmid's start-up 42.82 us before the first count: 0.897 V x exp(-42.82 / 4) = 0.020 mV
+    assert "first count starts with vint -0.020 mV from vmid (0.9000 V against 0.9000 V): " \
+        "within 1 mV" in text
+
+
+def test_preset_run_errors_at_each_count(tmp_path, netlist):
+    # the first count: vint 10 us behind vmid's start-up; count 3 (vcal_hi) 2 mV above the same
+    # run without it
+    tau0 = 10e-6
+    _preset_run(tmp_path / "preset_y.txt", first_tau=tau0)
+    _preset_run(tmp_path / "preset_x.txt", first_tau=tau0, offset=(2, 2e-3))
+    ref = bf.preset_run(tmp_path, "preset_y")["counts"]
+    run = bf.preset_run(tmp_path, "preset_x")
+    c = run["counts"]
+    a, b = c[0]["t_start"] - bf.T_EN, c[0]["t_end"] - bf.T_EN
+    amp = PRE_LEVELS["vmid"] - POWERUP
+    # the level of the first count is vmid's before the last vmid preset (it was not up at en)
+    assert c[0]["level"] == pytest.approx(PRE_LEVELS["vmid"], abs=1e-9)
+    assert c[0]["err_start"] == pytest.approx(-amp * math.exp(-a / tau0), rel=1e-3)   # -12.4 mV
+    mean = -amp * tau0 * (math.exp(-a / tau0) - math.exp(-b / tau0)) / (b - a)
+    assert c[0]["err_mean"] == pytest.approx(mean, rel=2e-3)
+    assert c[2]["key"] == "hi"
+    assert c[2]["err_start"] - ref[2]["err_start"] == pytest.approx(2e-3, abs=1e-9)
+    assert c[2]["err_mean"] - ref[2]["err_mean"] == pytest.approx(2e-3, abs=1e-9)
+    assert c[3]["err_start"] == ref[3]["err_start"]
+    notes = []
+    bf.preset_run_notes(run, notes)
+    text = "\n".join(notes)
+    assert "NOT within 1 mV" in text
+    assert "count 1 at vmid by -12.39" in text
+    assert f"count 3 at vcal_hi by {(c[2]['err_start']) * 1e3:+.3f} mV" in text
+
+
+def _run_of(errs, means, powerup=1e-3):
+    return {"name": "preset_x", "vint_powerup": powerup,
+            "counts": [{"err_start": e, "err_mean": m} for e, m in zip(errs, means)]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_preset_figures_take_the_worst_in_either_order(order):
+    run = _run_of([0.3e-3, -0.5e-3, 0.1e-3][::order], [-0.02e-3, 0.01e-3, 0.04e-3][::order])
+    cases = [{"shift": s} for s in [1.5, -2.5, 0.25][::order]]
+    got = bf.preset_figures(run, cases)
+    assert got == pytest.approx({"preset_vint_powerup_mv": 1.0, "preset_err_start_mv": 0.5,
+                                 "preset_err_mean_mv": 0.04, "preset_count_shift": 2.5})
+    with pytest.raises(bf.FitError):
+        bf.preset_figures(run, [])
+
+
+LIN = Params.from_json(CASES / "model_params_linear.json")   # band b: (800 MHz + 1334 MHz/V
+                                                              # (vint - 0.9 V)) / (1 + 0.06 b)
+
+
+def _count_run(errs, levels=None, dt=5e-9, base=None):
+    """A run dict for preset_counts: vint at each count's level, plus A exp(-(t - start) / tau)
+    inside the counts given in errs (index -> (A, tau)); base: vint over count 1 instead."""
+    levels = levels or {"vmid": 0.9, "lo": 0.75, "hi": 1.25}
+    counts = [dict(c) for c in bf.PRESET_SCHEDULE.counts()]
+    t = np.arange(0.0, counts[-1]["t_end"] + dt, dt)
+    v = np.full_like(t, levels["vmid"])
+    for k, c in enumerate(counts):
+        c["level"] = levels[c["key"]]
+        c["err_start"] = c["err_mean"] = 0.0
+        m = (t >= c["t_preset"]) & (t <= c["t_end"] + dt)
+        v[m] = c["level"]
+        if k in errs:
+            a, tau = errs[k]
+            w = (t >= c["t_start"] - dt) & (t <= c["t_end"] + dt)
+            v[w] += a * np.exp(-(t[w] - c["t_start"]) / tau)
+    if base is not None:
+        c = counts[0]
+        v[(t >= c["t_start"]) & (t <= c["t_end"])] = base
+    return {"name": "preset_x", "t": t, "vint": v, "counts": counts, "vint_powerup": 1e-3,
+            "schedule": bf.PRESET_SCHEDULE}
+
+
+def test_preset_counts_known_shift_and_sign():
+    # count 3 (vcal_hi, band 0, N = 16): +5 mV decaying with 1 us: 1334 MHz/V x 5 mV x 1 us / 16
+    # = +0.4169; count 2 (vcal_lo, band 7, N = 8): -5 mV: -1334 / 1.42 x 5 mV x 1 us / 8
+    run = _count_run({2: (5e-3, 1e-6), 1: (-5e-3, 1e-6)})
+    got = bf.preset_counts(LIN, run)
+    by = {(x["index"], x["band"]): x for x in got}
+    assert sorted(by) == [(1, 0), (1, 7), (2, 7), (3, 0), (4, 7), (5, 0), (6, 0), (6, 7)]
+    w = cal.WINDOW * bf.TREF
+    decay = 1 - math.exp(-w / 1e-6)
+    assert by[(3, 0)]["shift"] == pytest.approx(1334e6 * 5e-3 * 1e-6 * decay / 16, rel=1e-3)
+    assert by[(2, 7)]["shift"] == pytest.approx(-1334e6 / 1.42 * 5e-3 * 1e-6 * decay / 8, rel=1e-3)
+    assert by[(3, 0)]["settled"] == pytest.approx((800e6 + 1334e6 * 0.35) * w / 16, rel=1e-9)
+    assert by[(2, 7)]["settled"] == pytest.approx((800e6 - 1334e6 * 0.15) / 1.42 * w / 8, rel=1e-9)
+    # the band's span from its settled counts at the run's vcal_lo and vcal_hi
+    assert by[(3, 0)]["c_hi"] - by[(3, 0)]["c_lo"] == pytest.approx(1334e6 * 0.5 * w / 16, rel=1e-9)
+    for k in ((1, 0), (4, 7), (5, 0), (6, 7)):
+        assert abs(by[k]["shift"]) < 1e-6 and by[k]["clipped"] == ""
+    assert bf.preset_figures(run, got)["preset_count_shift"] == pytest.approx(
+        1334e6 / 1.42 * 5e-3 * 1e-6 * decay / 8, rel=1e-3)
+
+
+def test_preset_counts_say_where_vint_left_the_table():
+    run = _count_run({}, base=0.4)             # count 1 at 0.4 V, under the table's 0.5 V
+    got = bf.preset_counts(LIN, run)
+    assert [x["clipped"] for x in got if x["index"] == 1] == ["below", "below"]
+    notes = []
+    bf.preset_count_notes(got, notes)
+    assert "the count is an upper bound" in notes[0]
+    run = _count_run({2: (0.1, 1e-6)}, levels={"vmid": 0.9, "lo": 0.75, "hi": 1.25})
+    x = next(x for x in bf.preset_counts(LIN, run) if x["index"] == 3)
+    assert x["clipped"] == "above"
+
+
+def test_preset_report_names_its_sources(tmp_path, netlist):
+    _preset_run(tmp_path / "preset_x.txt")
+    lines, fig, src = bf.preset_report(tmp_path, "preset_x", LIN, fitted_in="blockfit_tt27")
+    assert set(fig) == set(bf.PRESET_FIGURES)
+    assert fig["preset_vint_powerup_mv"] == pytest.approx(POWERUP * 1e3, abs=1e-6)
+    assert "transistors" in src["preset_err_start_mv"] and "run preset_x" in src["preset_err_start_mv"]
+    assert "model's tuning table (blockfit_tt27)" in src["preset_count_shift"]
+    text = "\n".join(lines)
+    assert text.count("#   count ") == 6 + 8          # each count, then each count's cases
+    assert "count 3 at vcal_hi, band 0, N = 16" in text and "count 2 at vcal_lo, band 7, N = 8" in text
+
+
+@pytest.mark.parametrize("kind, match", [
+    ("missing", "preset_x"), ("garbled", "preset_x"), ("short", "before its last count's end"),
+    ("negative", "below 0 V"), ("order", "out of order"), ("vmid", "non-physical"),
+    ("ring", "leaves"), ("slow", "never comes within"),
+])
+def test_measure_preset_refuses_a_missing_or_broken_run(tmp_path, netlist, kind, match):
+    path = tmp_path / "preset_x.txt"
+    if kind == "garbled":
+        path.write_text("0 0.9 0 0.9 0 0.75\n1e-9 junk 1e-9 0.9 1e-9 0.75 1e-9 1.3\n")
+    elif kind == "short":
+        _preset_run(path, t_end=100e-6)
+    elif kind == "negative":              # vint below 0 V at en: no level power-up leaves
+        _preset_run(path, powerup=-2e-3)
+    elif kind == "order":                 # vcal_lo above vmid
+        _preset_run(path, levels=dict(PRE_LEVELS, lo=0.95))
+    elif kind == "vmid":                  # vmid at 0.7 V: a non-physical state
+        _preset_run(path, levels=dict(PRE_LEVELS, vmid=0.7, lo=0.6))
+    elif kind == "ring":                  # a 30 mV ring after the knee: not this shape
+        _preset_run(path, ring=0.03)
+    elif kind == "slow":                  # vmid from vcal_hi at 0.01 V/us: 128 mV in the hold
+        _preset_run(path, fits=dict(PRE_TRUE, vmid=(0.01e6, 0.01e6, 250e-9)))
+    with pytest.raises(bf.FitError, match=match):
+        bf.measure_preset(tmp_path, "preset_x", [])
+
+
+def _steps(key, pairs, up, dn, tau):
+    u = np.linspace(0, 12e-6, bf.PRESET_GRID)
+    return [{"key": key, "what": f"{v0} to {lv}", "v0": v0, "level": lv, "u": u,
+             "v": preset_vint(v0, lv, up, dn, tau, u), "settle": 1e-6} for v0, lv in pairs]
+
+
+def test_fit_preset_keeps_up_and_down_apart():
+    # vmid reached from above at 0.5 V/us and from below at 0.2 V/us, tau 300 ns: each rate
+    # in its own field (swapped, or a factor of 2, is caught at 1 %)
+    steps = _steps("vmid", [(1.3, 0.9), (0.75, 0.9)], 0.2e6, 0.5e6, 300e-9)
+    steps += _steps("lo", [(0.9, 0.75)], 0.3e6, 0.3e6, 400e-9)
+    steps += _steps("hi", [(0.75, 1.3)], 0.25e6, 0.25e6, 500e-9)
+    got = bf.fit_preset(steps, [])
+    assert got["vmid"]["slew_up_v_per_s"] == pytest.approx(0.2e6, rel=0.01)
+    assert got["vmid"]["slew_dn_v_per_s"] == pytest.approx(0.5e6, rel=0.01)
+    assert got["vmid"]["tau_s"] == pytest.approx(300e-9, rel=0.01)
+    assert got["hi"]["tau_s"] == pytest.approx(500e-9, rel=0.01)
+
+
+def test_fit_preset_an_exponential_step_sets_the_slew_at_its_size():
+    # 150 mV with tau 1 us and a slew of 1 V/us: exponential all the way (slew·tau = 1 V)
+    steps = _steps("lo", [(0.9, 0.75)], 1e6, 1e6, 1e-6)
+    steps += _steps("vmid", [(1.3, 0.9)], 0.5e6, 0.5e6, 300e-9)
+    steps += _steps("hi", [(0.75, 1.3)], 0.25e6, 0.25e6, 500e-9)
+    notes = []
+    got = bf.fit_preset(steps, notes)
+    assert got["lo"]["tau_s"] == pytest.approx(1e-6, rel=0.01)
+    assert got["lo"]["slew_dn_v_per_s"] == pytest.approx(0.15 / got["lo"]["tau_s"], rel=1e-9)
+    assert any("exponential all the way" in n for n in notes)
+
+
+def test_fit_preset_refuses_a_target_without_a_step_or_a_step_too_small():
+    steps = _steps("lo", [(0.9, 0.75)], 0.3e6, 0.3e6, 400e-9)
+    steps += _steps("hi", [(0.75, 1.3)], 0.25e6, 0.25e6, 500e-9)
+    with pytest.raises(bf.FitError, match="no step into vmid"):
+        bf.fit_preset(steps, [])
+    steps += _steps("vmid", [(0.93, 0.9)], 0.5e6, 0.5e6, 300e-9)
+    with pytest.raises(bf.FitError, match="30.0 mV: no step"):
+        bf.fit_preset(steps, [])
+
+
+def _pwl_points(words, name):
+    w = next(w for w in words if w[0] == name)
+    txt = " ".join(w[3:]).replace("pwl(", "").replace(")", "").split()
+    return np.array(txt, dtype=float).reshape(-1, 2)
+
+
+def _code_at(words, t, vdd=1.8):
+    return tuple(round(float(np.interp(t, *_pwl_points(words, f"Vp{k}").T)) / vdd)
+                 for k in range(2))
+
+
+def test_preset_deck_runs_from_power_up_as_the_logic_steps_vint():
+    deck = bf.preset_deck(ENV_TT, "preset_x")
+    words = _lines(deck)
+    loop = next(w for w in words if w[-1] == "pll_loop")
+    pins = dict(zip(["ref", "en", "pfd_rst", "cp_en", "hold", "preset0", "preset1", "cal_up",
+                     "cal_dn", "t0", "t1", "t2", "t3", "div", "wide", "vint", "vp", "vcopy",
+                     "vref_reg"], loop[3:-1]))
+    # seq's outputs through the band search: PFD in reset, pumps parked, vint held off vcp
+    assert (pins["en"], pins["pfd_rst"], pins["cp_en"], pins["hold"]) == \
+        ("en", "code_hi", "code_lo", "code_hi")
+    assert (pins["t0"], pins["t1"], pins["t2"], pins["t3"]) == ("code_hi", "code_hi", "code_lo",
+                                                                "code_lo")   # code 3
+    assert "Vrefs refs 0 0" in deck and "Rref refs ref 50" in deck
+    assert "Cl_vint vint 0 150f" in deck and "Cl_vp vp 0 50f" in deck
+    # the supply from 0 V, the logic supply and the high codes following it; no operating point
+    supply = _pwl_points(words, "Vdd")
+    assert supply[0].tolist() == [0, 0] and supply[-1].tolist() == [pytest.approx(200e-9), 1.8]
+    assert "Vddl vddl vdd 0" in deck and "Vhi s_hi vdd 0" in deck
+    assert ".nodeset" not in deck and ".ic" not in deck
+    end = bf.PRESET_SCHEDULE.end()
+    assert f"tran 10n {end + 20e-9:.6g} 0 2e-08 uic" in deck
+    assert "save v(vint) v(xloop.vmid) v(xloop.vcal_lo) v(xloop.vcal_hi)" in deck
+    # en and vmid's preset rise together at T_EN; then each count's code from its preset on
+    en = _pwl_points(words, "Ven")
+    assert float(np.interp(bf.T_EN - 1e-9, *en.T)) == 0 and float(np.interp(bf.T_EN + 1e-9, *en.T)) == 1.8
+    assert _code_at(words, bf.T_EN - 1e-9) == (0, 0) and _code_at(words, bf.T_EN + 1e-9) == (1, 0)
+    codes = [_code_at(words, 0.5 * (c["t_start"] + c["t_end"])) for c in bf.PRESET_SCHEDULE.counts()]
+    assert codes == [(1, 0), (0, 1), (1, 1), (0, 1), (1, 1), (1, 0)]
+    for c in bf.PRESET_SCHEDULE.counts()[1:]:          # each preset reaches the pins at t_preset
+        assert _code_at(words, c["t_preset"] + 1e-9) == bf.PRESET_CODES[c["key"]]
+        assert _code_at(words, c["t_preset"] - 1e-9) == bf.PRESET_CODES[c["prev"]]
+
+
+def test_preset_deck_with_the_landed_schedule_presets_from_the_band_state():
+    deck = bf.preset_deck(ENV_TT, "preset_x", bf.LANDED_SCHEDULE)
+    words = _lines(deck)
+    first = bf.LANDED_SCHEDULE.counts()[0]
+    assert _code_at(words, bf.T_EN + 1e-9) == (0, 0)
+    assert _code_at(words, first["t_preset"] - 1e-9) == (0, 0)
+    assert _code_at(words, first["t_preset"] + 1e-9) == (1, 0)
+    assert f"tran 10n {bf.LANDED_SCHEDULE.end() + 20e-9:.6g} 0 2e-08 uic" in deck

@@ -21,6 +21,14 @@ def test_known_answer_counts_failed_checks_and_reads_both_figures():
     assert any("N = 7 refused" in n for n in f["notes"])
 
 
+def test_measured_notes_are_printed_not_judged():
+    f = fg.figures(GOOD, ALL_RAN)
+    assert len(f["info"]) == 2 and f["failures"] == 2
+    assert any(l.startswith("drift_ff_cold_to_hot: lock_flag_err_ps: ") and '"worst_ps": 5.5' in l
+               for l in f["info"])
+    assert all(" = " not in l for l in f["info"])     # never read as a figure line
+
+
 def test_a_case_that_stopped_and_a_case_that_did_not_run_each_count_one():
     f = fg.figures(GOOD, CASES / "logic_results_one_failed_one_missing.xml")
     assert f["failures"] == 2 + 2

@@ -13,7 +13,8 @@ import numpy as np
 import pytest
 
 from model import linear as ml
-from model.loop import Loop, LoopModelError, step_response
+from model.loop import (Loop, LoopModelError, preset_knee, preset_vint, preset_within,
+                        step_response)
 from model.params import Params
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -145,13 +146,17 @@ def test_calibration_mode_sets_vp():
 
 
 def test_presets_and_the_ring_start():
+    # the case's presets: 1 V/us both ways, tau 0.2 us: 0.9 -> 1.3 V reaches the knee
+    # (0.2 V short) at 0.2 us, then 1.3 − 0.2·exp(−1.8 us / 0.2 us) at 2 us
     lp = Loop(P, 16, 0, 3, 0.9)
     lp.set_controls(pfd_rst=1, hold=1, preset=3)
     lp.advance(2e-6)
-    assert lp.vint == pytest.approx(1.3, abs=1e-6)
+    assert lp.vint == pytest.approx(1.3 - 0.2 * math.exp(-9), abs=1e-9)
     lp.set_controls(preset=2)
     lp.advance(4e-6)
-    assert lp.vint == pytest.approx(0.5, abs=1e-6)
+    v = 1.3 - 0.2 * math.exp(-9)                 # down to 0.5 V: knee (0.2 V short) at 0.6 us
+    assert lp.vint == pytest.approx(0.5 + 0.2 * math.exp(-(2e-6 - (v - 0.7) / 1e6) / 0.2e-6),
+                                    abs=1e-9)
     lp.set_controls(preset=0, ring_on=0)
     lp.advance(5e-6)
     v = lp.vint
@@ -221,3 +226,122 @@ def test_integral_pump_mismatch_gives_the_static_phase_error():
     errs = [e for _, e in lp.phase_errors[-50:]]
     assert np.mean(errs) == pytest.approx(38.4e-12, abs=0.5e-12)
     assert np.ptp(errs) < 0.5e-12
+
+
+# ---------------------------------------------------------------- the preset trajectory
+
+def _preset_case(slew_up, slew_dn, tau):
+    d = copy.deepcopy(D)
+    d["preset"] = {k: {"slew_up_v_per_s": slew_up, "slew_dn_v_per_s": slew_dn, "tau_s": tau}
+                   for k in ("vmid", "lo", "hi")}
+    return Params.from_dict(d)
+
+
+def test_preset_closed_form_known_answer():
+    # 0.9 -> 1.3 V at 0.2 V/us with tau 100 ns: the knee where 20 mV are left, at
+    # (0.4 − 0.02) V / 0.2 V/us = 1.90 us; then 20 mV·exp(−t/tau): within 1 mV tau·ln 20 later
+    slew, knee = preset_knee(0.9, 1.3, 0.2e6, 0.5e6, 100e-9)
+    assert slew == 0.2e6 and knee == pytest.approx(1.90e-6, rel=1e-12)
+    assert preset_vint(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, 1.0e-6) == pytest.approx(1.1, abs=1e-12)
+    assert preset_vint(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, knee) == pytest.approx(1.28, abs=1e-12)
+    t1 = knee + 100e-9 * math.log(20)
+    assert 1.3 - preset_vint(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, t1) == pytest.approx(1e-3, rel=1e-9)
+    assert preset_within(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, 1e-3) == pytest.approx(t1, rel=1e-12)
+    # the derivative is continuous at the knee: the slew on both sides
+    h = 1e-12
+    for u in (knee - h, knee + h):
+        dv = (preset_vint(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, u + h)
+              - preset_vint(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, u - h)) / (2 * h)
+        assert dv == pytest.approx(0.2e6, rel=1e-3)
+    # a step that starts within slew·tau is exponential all the way
+    assert preset_knee(1.29, 1.3, 0.2e6, 0.5e6, 100e-9)[1] == 0.0
+    assert preset_vint(1.29, 1.3, 0.2e6, 0.5e6, 100e-9, 100e-9) == pytest.approx(1.3 - 0.01 / math.e)
+
+
+def test_preset_down_takes_the_down_rate_and_falls():
+    # 1.3 -> 0.9 V, up 0.2 and down 0.5 V/us, tau 100 ns: 0.5 us later 1.3 − 0.25 = 1.05 V
+    # (with the up rate: 1.2 V; with the wrong sign: above 1.3 V)
+    assert preset_vint(1.3, 0.9, 0.2e6, 0.5e6, 100e-9, 0.5e-6) == pytest.approx(1.05, abs=1e-12)
+    assert preset_knee(1.3, 0.9, 0.2e6, 0.5e6, 100e-9) == (0.5e6, pytest.approx(0.7e-6))
+    u = np.linspace(0, 5e-6, 501)
+    v = preset_vint(1.3, 0.9, 0.2e6, 0.5e6, 100e-9, u)
+    assert np.all(np.diff(v) <= 0) and v[-1] == pytest.approx(0.9, abs=1e-9) and v.min() >= 0.9
+
+
+def test_loop_follows_the_preset_across_its_knee():
+    p = _preset_case(0.2e6, 0.5e6, 100e-9)
+    lp = Loop(p, 16, 0, 3, 0.9)
+    lp.set_controls(pfd_rst=1, cp_en=0, preset=3)
+    phi0 = lp.phi                                # the phase at t = 0 (the divider's place)
+    knee = 1.90e-6
+    for t in (1.0e-6, knee, knee + 100e-9 * math.log(20), 4e-6):
+        lp.advance(t)
+        assert lp.vint == pytest.approx(preset_vint(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, t), abs=1e-12)
+    assert 1.3 - preset_vint(0.9, 1.3, 0.2e6, 0.5e6, 100e-9, knee + 100e-9 * math.log(20)) \
+        == pytest.approx(1e-3)
+    # the oscillator's phase over it (band 0: 800 MHz + 1334 MHz/V·(vint − 0.9 V)):
+    # ∫(vint − 0.9) = 0.2 V/us·(1.9 us)²/2 + 0.4 V·2.1 us − 20 mV·100 ns·(1 − e^−21)
+    #              = 0.361 + 0.840 − 0.002 = 1.199 V·us, so 3200 + 1334·1.199 = 4799.47 cycles
+    area = 0.2e6 * knee ** 2 / 2 + 0.4 * 2.1e-6 - 0.02 * 100e-9 * (1 - math.exp(-21))
+    assert lp.phi - phi0 == pytest.approx(800e6 * 4e-6 + 1334e6 * area, abs=1e-4)
+    # downward: the down rate (1.3 -> 0.9 V at 0.5 V/us: 1.05 V after 0.5 us)
+    lp.set_controls(preset=1)
+    v0 = lp.vint
+    lp.advance(4.5e-6)
+    assert lp.vint == pytest.approx(preset_vint(v0, 0.9, 0.2e6, 0.5e6, 100e-9, 0.5e-6), abs=1e-12)
+    assert lp.vint == pytest.approx(v0 - 0.25, abs=1e-9)
+
+
+def test_a_preset_without_its_trajectory_is_refused():
+    d = copy.deepcopy(D)
+    d["preset"] = None
+    lp = Loop(Params.from_dict(d), 16, 0, 3, 0.9)
+    lp.set_controls(pfd_rst=1, preset=1)
+    with pytest.raises(LoopModelError, match="no preset trajectory"):
+        lp.advance(1e-6)
+
+
+def test_the_preset_tail_in_closed_form_equals_the_integrated_phase(monkeypatch):
+    # the tt stand-in (a curved table): a preset's tail is taken as the table's cubic over
+    # vint's exponential (Loop._tail_poly); with it turned off the same span is integrated
+    tt = Params.from_json(CASES / "model_params_tt.json")
+
+    def run():
+        lp = Loop(tt, 16, 0, 3, tt.vmid)
+        lp.set_controls(pfd_rst=1, cp_en=0, preset=2)
+        phi0, ev = lp.phi, lp.advance(12.8e-6)
+        lp.set_controls(preset=3)
+        ev += lp.advance(25.6e-6)
+        return lp.phi - phi0, rising(ev, "div"), lp.vint
+    fast = run()
+    monkeypatch.setattr(Loop, "_tail_poly", lambda self, mode, v_inf: None)
+    slow = run()
+    assert fast[0] == pytest.approx(slow[0], abs=1e-8)
+    assert len(fast[1]) == len(slow[1]) > 1000
+    assert np.max(np.abs(np.array(fast[1]) - np.array(slow[1]))) < 1e-14       # 0.01 ps
+    assert fast[2] == slow[2]
+
+
+def test_the_ring_is_stopped_well_below_the_table():
+    # the case's table starts at 0.5 V: at 0.39 V (more than RING_STOP_BELOW_V under it) the
+    # running ring gives no phase and no divider edge, held or on its way up; at 0.41 V the
+    # table's first point stands (clipped); a preset from 0.001 V toward vmid starts the
+    # divider only once vint has passed 0.4 V
+    from model.loop import RING_STOP_BELOW_V
+    assert RING_STOP_BELOW_V == pytest.approx(0.1)
+    for v, runs in ((0.39, False), (0.41, True)):
+        lp = Loop(P, 16, 0, 3, 0.9)
+        lp.set_controls(pfd_rst=1, cp_en=0, hold=1)
+        lp.vint = v
+        edges = rising(lp.advance(40 * T), "div")
+        assert (lp.frequency() > 0) == runs
+        assert bool(edges) == runs
+        if runs:
+            assert lp.frequency() == pytest.approx(P.freq(0, 0.5)) and lp.clipped
+    lp = Loop(P, 16, 0, 3, 0.9)
+    lp.set_controls(pfd_rst=1, cp_en=0, hold=1, div_rst_b=0)
+    lp.vint = 0.001
+    lp.advance(2 * T)
+    lp.set_controls(div_rst_b=1, preset=1)           # 1 V/us up: 0.4 V at about 0.4 us
+    first = rising(lp.advance(100 * T), "div")[0]
+    assert first > 2 * T + (0.4 - 0.001) / 1e6

@@ -112,6 +112,19 @@ def _broken(path, value):
     (("cal_dvp_up_v",), [-x for x in LINEAR["cal_dvp_up_v"]], "cal_dvp_up_v must be > 0"),
     (("vint_min",), 1.4, "need vint_min < vint_max"),
     (("kvp_hz_per_v",), 348e6, "unknown field(s) kvp_hz_per_v"),
+    (("preset",), KeyError, "missing field(s) preset"),
+    (("preset", "hi", "tau_s"), -0.2e-6, "preset.hi.tau_s: must be > 0"),
+    (("preset", "lo", "slew_dn_v_per_s"), 0.0, "preset.lo.slew_dn_v_per_s: must be > 0"),
+    (("preset", "vmid", "slew_up_v_per_s"), "fast", "preset.vmid.slew_up_v_per_s: expected a number"),
+    (("preset", "hi", "slew_up_v_per_s"), KeyError, "preset.hi: expected"),
+    (("preset", "mid"), {"slew_up_v_per_s": 1e6, "slew_dn_v_per_s": 1e6, "tau_s": 1e-7},
+     "preset: expected a dict of vmid, lo, hi"),
+    (("preset",), [1e6, 1e6, 1e-7], "preset: expected a dict"),
+    (("t_preset_s",), 80e-9, "unknown field(s) t_preset_s"),
+    (("vint_powerup_v",), KeyError, "missing field(s) vint_powerup_v"),
+    (("vint_powerup_v",), -1e-3, "vint_powerup_v: must be >= 0"),
+    (("vint_powerup_v",), "2 mV", "vint_powerup_v: expected a number"),
+    (("vint_powerup_v",), float("inf"), "vint_powerup_v: not finite"),
 ])
 def test_missing_or_garbled_fields_fail_clearly(path, value, words):
     with pytest.raises(ParamsError) as exc:
@@ -147,3 +160,40 @@ def test_round_trip():
     q = Params.from_dict(json.loads(json.dumps(p.to_dict())))
     assert q.freq(3, 1.01, 0.05) == p.freq(3, 1.01, 0.05)
     assert q.note == p.note
+
+
+def test_preset_entry_read_and_kept():
+    p = Params.from_dict(LINEAR)
+    assert set(p.preset) == {"vmid", "lo", "hi"}
+    assert p.preset["hi"].tau_s == 0.2e-6 and p.preset["lo"].slew_dn_v_per_s == 1e6
+    assert (p.preset_level("vmid"), p.preset_level("lo"), p.preset_level("hi")) == (0.9, 0.5, 1.3)
+    with pytest.raises(ParamsError):
+        p.preset_level("mid")
+    q = Params.from_dict(json.loads(json.dumps(p.to_dict())))
+    assert q.preset == p.preset
+
+
+def test_a_partial_set_may_leave_the_preset_unmeasured():
+    d = copy.deepcopy(LINEAR)
+    d["preset"] = None
+    p = Params.from_dict(d)
+    assert p.preset is None and not p.complete
+    assert Params.from_dict(LINEAR).complete
+
+
+def test_vint_at_power_up_read_and_kept():
+    p = Params.from_dict(LINEAR)
+    assert p.vint_powerup_v == 0.002
+    q = Params.from_dict(json.loads(json.dumps(p.to_dict())))
+    assert q.vint_powerup_v == p.vint_powerup_v and q.complete
+    d = copy.deepcopy(LINEAR)
+    d["vint_powerup_v"] = 0                  # cint left at 0 V: a level, not a missing figure
+    assert Params.from_dict(d).vint_powerup_v == 0.0
+
+
+def test_a_partial_set_may_leave_vint_at_power_up_unmeasured():
+    d = copy.deepcopy(LINEAR)
+    d["vint_powerup_v"] = None
+    p = Params.from_dict(d)
+    assert p.vint_powerup_v is None and not p.complete
+    assert Params.from_dict(json.loads(json.dumps(p.to_dict()))).vint_powerup_v is None

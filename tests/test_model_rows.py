@@ -158,3 +158,112 @@ def test_table_lists_the_aims_misses():
     line = next(ln for ln in text.splitlines() if ln.startswith("aim "))
     assert f"over the {rows['aim_cases']} cases" in line
     assert ("all inside" in line) == (rows["aim_misses"] == 0)
+
+
+# ---------------------------------------------------------------- counts over the preset
+
+def _with_presets(slew, tau):
+    d = json.loads((CASES / "model_params_linear.json").read_text())
+    d["preset"] = {k: {"slew_up_v_per_s": slew, "slew_dn_v_per_s": slew, "tau_s": tau}
+                   for k in ("vmid", "lo", "hi")}
+    return Params.from_dict(d)
+
+
+def test_count_over_a_trajectory_by_hand(monkeypatch):
+    # band 0, N = 16, vcal_hi 1.3 V from 0.9 V at 0.1 V/us, tau 100 ns: the knee (10 mV
+    # short) at 3.9 us. With a wait of 128 cycles the count runs 2.56 … 12.80 us; below its
+    # level vint spends ∫(vint − 1.3) = −(10 mV·1.34 us + 0.1 V/us·(1.34 us)²/2) −
+    # 10 mV·100 ns = −0.1042 V·us, i.e. 1334 MHz/V·that / 16 = −8.686 counts off
+    # ⌊512·1333.6/800⌋ = ⌊853.504⌋: ⌊844.818⌋ = 844
+    monkeypatch.setattr(cal, "SETTLE_CYCLES", 128)
+    p = _with_presets(0.1e6, 100e-9)
+    c, v_start, v_end = mr.count_over(p, 0, 16, "hi", 0.9)
+    assert (c, mr.count(p, 0, 16, 1.3)) == (844, 853)
+    assert v_start == pytest.approx(0.9 + 0.256) and v_end == pytest.approx(1.3, abs=1e-12)
+    # twice the rate: the knee at 1.95 us, before the count: 1.3 V less 20 mV·e^(−6.1)
+    # at its start, ∫ = −20 mV·100 ns: −0.17 counts, ⌊853.33⌋
+    assert mr.count_over(_with_presets(0.2e6, 100e-9), 0, 16, "hi", 0.9)[0] == 853
+    # a longer wait settles it too
+    monkeypatch.setattr(cal, "SETTLE_CYCLES", 256)
+    assert mr.count_over(p, 0, 16, "hi", 0.9)[0] == 853
+
+
+def test_count_over_a_settled_vint_is_count():
+    for band, n, key in ((0, 16, "vmid"), (3, 12, "lo"), (7, 8, "hi")):
+        level = LIN.preset_level(key)
+        assert mr.count_over(LIN, band, n, key, level)[0] == mr.count(LIN, band, n, level)
+
+
+def test_kept_band_keeps_vint_between_counts():
+    p = _with_presets(0.05e6, 100e-9)        # 0.4 V takes 8 us: the wait of 2.56 us is short
+    log = []
+    res = mr.kept_band(p, 16, log)
+    assert log[0]["v0"] == p.vmid                                 # settled at vmid first
+    for a, b in zip(log, log[1:]):                                # each count starts where
+        assert b["v0"] == pytest.approx(mr.count_over(p, a["band"], 16, a["preset"],  # the last
+                                                       a["v0"])[2])                    # ended
+    hi = next(c for c in log if c["preset"] == "hi")
+    assert hi["count"] < hi["settled"] and hi["v_start"] < p.vcal_hi - 0.1
+    assert [(b, pre, c) for b, pre, c in res.trace] == [(c["band"], c["preset"], c["count"])
+                                                         for c in log]
+
+
+def test_search_margins_of_the_linear_case_by_hand():
+    # N = 16 keeps band 0: c_lo = ⌊512·266.4/800⌋ = 170, c_hi = ⌊512·1333.6/800⌋ = 853, span
+    # 683: room (512 − 170)/683 = 50.07 % below, (853 − 512)/683 = 49.93 % above; lock point
+    # 0.9 V, 400 mV above vint_min 0.5 V
+    r = mr.model_rows(LIN, wake=False)
+    m = next(m for m in r["margins"] if m["ndiv"] == 16)
+    assert (m["band"], m["c_lo"], m["c_hi"], m["c_lo_settled"], m["c_hi_settled"]) == \
+        (0, 170, 853, 170, 853)
+    assert m["room_lo_pct"] == pytest.approx(100 * 342 / 683)
+    assert m["room_hi_pct"] == pytest.approx(100 * 341 / 683) and m["margin"]
+    assert m["vlock"] == pytest.approx(0.9, abs=1e-8)
+    assert m["above_clamp_mv"] == pytest.approx(400.0, abs=1e-5)
+    assert r["search_room_min_pct"] == min(min(x["room_lo_pct"], x["room_hi_pct"])
+                                           for x in r["margins"])
+    assert r["lock_above_clamp_min_mv"] == min(x["above_clamp_mv"] for x in r["margins"])
+    assert len(r["margins"]) == 9
+    text = mr.format_rows(r)
+    assert "search_room_min_pct = " in text and "lock_above_clamp_min_mv = " in text
+    assert "16     0   170   853  ( 170  853)" in text
+
+
+def _old_kept_band(p, ndiv, log):
+    """The counts at the settled levels (the rows before the preset trajectory)."""
+    def one(band, pre):
+        level = p.preset_level(pre)
+        c = mr.count(p, band, ndiv, level)
+        log.append(dict(ndiv=ndiv, band=band, preset=pre, count=c, settled=c, level=level,
+                        v0=level, v_start=level))
+        return c
+    return cal.band_search(one)
+
+
+@pytest.mark.parametrize("case", ["linear", "tt"])
+def test_a_design_that_settles_within_the_wait_moves_no_row(monkeypatch, case):
+    p = LIN if case == "linear" else Params.from_dict(
+        dict(json.loads((CASES / "model_params_tt.json").read_text()),
+             preset={k: {"slew_up_v_per_s": 1e6, "slew_dn_v_per_s": 1e6, "tau_s": 0.1e-6}
+                     for k in ("vmid", "lo", "hi")}))
+    new = mr.model_rows(p, wake=False)
+    monkeypatch.setattr(mr, "kept_band", _old_kept_band)
+    old = mr.model_rows(p, wake=False)
+    new_only = {"search_room_min_pct", "lock_above_clamp_min_mv", "margins", "worst_count",
+                "seconds", "table"}
+    assert {k: v for k, v in new.items() if k not in new_only} == \
+        {k: v for k, v in old.items() if k not in new_only}
+    assert [dict(c) for c in new["table"]] == [dict(c) for c in old["table"]]
+
+
+def test_the_worst_count_shows_a_wait_too_short():
+    # 0.1 V/us: vcal_lo to vcal_hi (0.8 V) takes 8 us against the wait's 2.56 us
+    r = mr.model_rows(_with_presets(0.1e6, 100e-9), wake=False)
+    w = r["worst_count"]
+    assert w["preset"] == "hi" and w["v0"] == pytest.approx(0.5, abs=1e-6)
+    assert w["settled"] - w["count"] > 100
+    with pytest.raises(mr.RowsError, match="band search fails"):     # slower: no band
+        mr.model_rows(_with_presets(0.05e6, 100e-9), wake=False)
+    text = mr.format_rows(r)
+    line = next(l for l in text.splitlines() if l.startswith("worst count"))
+    assert f"count {w['count']}, settled {w['settled']}" in line

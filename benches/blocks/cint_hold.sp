@@ -25,7 +25,7 @@ xvco vdd 0 vring lo vint vp lo lo lo n0p n0n n1p n1n n2p n2n n3p n3n fo ring_vco
 * cp_prop: up = dn = 0 (the PFD held in reset), en = 0, cal off, trim code 3
 xvbuf vdd 0 hi vint vret vint_buf
 xcpp vdd 0 lo hi lo hi lo lo lo hi hi lo lo ibp vret vp cp_prop
-xcpi vdd 0 lo hi lo hi lo ibi vcp cp_int
+xcpi vdd 0 lo hi lo hi lo ibi vcal_lo vcp cp_int
 xcint vdd 0 vcp vint hi lo lo vmid vcal_lo vcal_hi fo cint
 * wire load estimates, as in pll_core
 Cw_vint vint 0 15f

@@ -1,9 +1,9 @@
 cp_mismatch: up/dn currents of cp_prop and cp_int vs output voltage, trim range, calibration
 * DC: the output is held by a source; a pump's current is the source current with up (or dn)
 * on minus the current with both off (that removes Rp's current in cp_prop). cp_prop takes a
-* 10 uA bench current into ibp; cp_int takes ibi from the bias, as in the loop (its low clamp
-* level is ibi / 5 into a resistor of Rref's kind, so only the bias's vx / Rref puts it at vlo
-* at every corner; a fixed 10 uA put it at 0.64 V at ff and 0.86 V at ss). Rp || Cp's return
+* 10 uA bench current into ibp; cp_int takes ibi and vcal_lo from the bias, as in the loop (its
+* low clamp is vcal_lo less an offset made by the reference current in a resistor of Rref's
+* kind, so it needs the bias's own vx / Rref). Rp || Cp's return
 * vret (vint_buf's output in the loop) is a 0.90 V bench source.
 *   prop: vp = 0.60 ... 1.35 V at codes 3 (nominal), 0 and 15 (the ends): vp rests on vint
 *         (Rp || Cp returns to vint_buf's vret), vint's usable range is vlo ... 1.30 V, and vp
@@ -17,7 +17,8 @@ cp_mismatch: up/dn currents of cp_prop and cp_int vs output voltage, trim range,
 *   int:  vcp = 0.30 ... 1.60 V; mismatch over 0.80 ... 1.30 V (vint's usable range vlo ...
 *         1.30 V, vlo = 0.75 V, less the clamp's own spread); the clamp: up current at 1.50 V
 *         and dn current at 0.70 V and 0.30 V (each should be about 0), and the clamp levels
-*         (the comparators' references vhi, vlo).
+*         (int_vhi_v: the high comparator's reference vhi; int_vlo_v: vcal_lo less the low
+*         comparator's designed offset).
 *   trim: Ip at vp = vret (0.90 V) for codes 0, 1, 3, 14, 15 (law (3 + k) x unit: expect 1/2,
 *         2/3, 1, 17/6, 3 x the code-3 current), each also as a ratio to the loop's 64 uA.
 *   cal:  a second cp_prop with vp free: cal_up, cal_dn -> vp - vret vs Ip*Rp/4 at codes 0, 3, 15.
@@ -45,7 +46,7 @@ Vcd cal_dn 0 {scd*vdd}
 Vvp vp 0 0.9
 Vvcp vcp 0 0.9
 XP vdd 0 up up_b dn dn_b en 0 0 t0 t1 t2 t3 ibp vret vp cp_prop
-XI vdd 0 up up_b dn dn_b en ibi vcp cp_int
+XI vdd 0 up up_b dn dn_b en ibi vcal_lob vcp cp_int
 * calibration copy: vp2 loaded only by its own Rp || Cp (and 20 fF of wire inside)
 XP2 vdd 0 0 vdd 0 vdd vdd cal_up cal_dn t0 t1 t2 t3 ibp2 vret vp2 cp_prop
 
@@ -215,9 +216,10 @@ reset
 op
 let cal_off_mv = 1000 * (v(vp2) - v(vret))
 echo "cal_off_mv = $&cal_off_mv"
-* ---- clamp levels (op at code 3, pumps off) ----
+* ---- clamp levels (op at code 3, pumps off, vcp 0.90 V): vhi, and vcal_lo less the drop on
+*      the low comparator's offset resistor (with vcp above the clamp, its designed offset) ----
 let int_vhi_v = v(xi.vhi)
-let int_vlo_v = v(xi.vlo)
+let int_vlo_v = v(vcal_lob) - (v(xi.lt) - v(xi.ltb))
 echo "int_vhi_v = $&int_vhi_v"
 echo "int_vlo_v = $&int_vlo_v"
 * ---- park: en = 0, up = 1 ----

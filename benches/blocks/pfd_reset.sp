@@ -35,7 +35,7 @@ Vret vret 0 0.9
 Vvp vp 0 0.9
 Vvcp vcp 0 0.9
 XP vdd 0 up upb dn dnb vdd 0 0 vdd vdd 0 0 ibp vret vp cp_prop
-XI vdd 0 up upb dn dnb vdd ibi vcp cp_int
+XI vdd 0 up upb dn dnb vdd ibi 0 vcp cp_int $ vcal_lo at 0 V: no bias here, the clamp far under vcp
 .ends pfd_load
 XLA vdd upa upba dna dnba pfd_load
 XLB vdd upb upbb dnb dnbb pfd_load

@@ -195,12 +195,13 @@ own run folder (`tests/test_bench_isolation.py`).
 | bench | what runs | rows |
 |---|---|---|
 | vco | `benches/vco.sp`, one transient a point: each band's two ends over vint's usable range, band 0 around 800 MHz and the lock runs there, which print Kvp and Kvi with the vint where they were taken | vco_low_end, vco_high_end, vco_high_end_cold, band_overlap |
-| model | `benches/pll.py --bench model`: the block benches of the fit (`benches/blockfit.py`: the tuning table of every band at six vint and three vp points, in passes at a fixed vp; pump currents per code and direction, calibration-mode steps, Rp, Cp, Cint, PFD reset, divider latency, first edge and limit, ctl_comp's pole, hold and wake benches), the loop model's rows with each case's trim code; at tt the jitter estimate (`benches/jitter.py`) | bandwidth_*, phase_margin*, wake, jitter, jitter_stretch |
-| loop | `benches/pll.py --bench loop --model`: supply ramp, characterisation (band scan, three vint points, refine runs), pll_core's operating point, the settling run until settled beside two drift runs, the step run in lock (16 steady cycles, then a 1 ns step and 10 cycles), each closed run placing its own reference; the model on the same step from the bench's own block runs (`benches/loop.py`) | lock_*, ref_spur, static_phase_error, power, model_agreement |
+| model | `benches/pll.py --bench model`: the block benches of the fit (`benches/blockfit.py`: the tuning table of every band at six vint and three vp points, in passes at a fixed vp; pump currents per code and direction, calibration-mode steps, Rp, Cp, Cint, PFD reset, divider latency, first edge and limit, ctl_comp's pole, hold and wake benches, and the preset run: pll_loop from power-up through the start-up states and the band search's presets, each count's vint error at its start and the counts of band 0 at 800 MHz and band 7 at 400 MHz over it), the loop model's rows with each case's trim code; at tt the jitter estimate (`benches/jitter.py`) | bandwidth_*, phase_margin*, wake, jitter, jitter_stretch; the project's preset_settled*, preset_count_shift* |
+| loop | `benches/pll.py --bench loop --model`: supply ramp, characterisation (band scan, three vint points, refine runs), pll_core's operating point, the settling run until settled beside two drift runs, the step run in lock (16 steady cycles, then a 1 ns step and 10 cycles), at tt beside it a pair of runs from the same preset, one with every reference edge 20 ps late from its 17th comparison, whose difference is the loop's response to the small step; each closed run placing its own reference; the model on the same steps from the bench's own block runs (`benches/loop.py`) | lock_*, ref_spur, static_phase_error, power, model_agreement; the project's model_agreement_small_step (tt) |
 | supply | `benches/supply.py`: the loop side locked between the pumps' pulses (bias, vint_buf, cp_prop with its Rp‖Cp, cp_int, cint; no source on vint or vp) and pll_osc less its divider (its kit clock buffer and dummies kept, its clock input as 7 fF) on the extracted core; its own search for vint at 800 MHz in band 0, then 10 mV peak at 10 MHz on vdd through 0.5 Ω and lo_i_p's time-interval error over four ripple periods at 200 steps a cycle, the mean frequency removed (`benches/supplymeas.py`) | supply_jitter, supply_jitter_cold |
 | pump | `benches/pump.sp`: pll_loop (reference buffer, PFD, both pumps, cint, vint_buf, bias) at detector offsets set by the divider source's edge, the offset at which the integral pump's net charge per cycle is zero (`benches/pumpmeas.py`), 8 mismatch samples at tt | static_phase_error_mismatch |
+| pfdgain | `benches/pfdgain.sp`: pump.sp's circuit at nine detector offsets (−400 … +400 ps), each pump's charge per reference cycle and the up and dn widths; the charge per ps through ±50 ps over that between 100 and 400 ps on either side (`benches/pfdgainmeas.py`) | the project's pfd_gain_linearity_int, pfd_gain_linearity_prop |
 | quad | `benches/quad.sp`: pll_osc at 800 MHz (its own vint search), the four outputs' rising edges over 36 periods, the largest error of their spacing from 90° (`benches/quadmeas.py`), 10 mismatch samples at tt | quadrature (stretch) |
-| logic | `tb/run_logic.py`: cocotb on Icarus, pll_ctrl closed around the loop model, 12 cases, one of them the reset test | logic_bench, logic_calibration_fail, logic_reset |
+| logic | `tb/run_logic.py`: cocotb on Icarus, pll_ctrl closed around the loop model on the sets fitted at the five corner-temperatures (`tb/params/`, `tools/gen_params.py`), every case from the vint power-up leaves, 14 cases, one of them the reset test | logic_bench, logic_calibration_fail, logic_reset |
 | flow | `flow/run_flow.py`: pll_ctrl through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/pll_ctrl.sdc`: ref 20 ns, div 10 ns, wide 20 ns; slow ss −40 °C 1.60 V and fast ff 1.95 V corners with a 5 % derate); violations from the router's DRC report, slack from the final stage's corner report | flow_routed, flow_setup, flow_hold |
 
 ## Tools
@@ -221,7 +222,9 @@ and what answers each: `doc/design_review.rst`. Design failures met: `docs/failu
 ## Open items
 
 Everything not met or not built stands in `signoff/pending` with its reason. In short: the
-jitter stretch row, the noise budgets of vreg and bias, vreg's ripple at ss −40 °C, vp's
-ripple near the top of cp_prop's range, the PFD's wide flag at ss, the band bank's floating
-off plates, the supply, pump and quadrature benches, the OpenROAD flow, the datasheet and the
-second circuit fault.
+jitter and quadrature stretch rows, the noise budgets of vreg and bias, the crossings that
+vreg and cp_prop's dump follower miss, vp's ripple near the top of cp_prop's range, the band
+search's 10 % margin for 400 MHz at ff, cp_int's low clamp under mismatch against the lowest
+lock point, cint's T-switch at ss −40 °C, the band bank's floating off plates, the channel
+change that recalibrates, pll_ctrl never run with pll_core's transistors, and the release
+check.

@@ -149,7 +149,7 @@ A write takes addr and wdata at the rising edge where wr = 1, so hold wr high fo
 write; a CTRL write with bit 2 set starts a recalibration on every cycle that wr stays high.
 Reads are registered: rdata shows the register that addr selected at the previous rising edge,
 from just after that edge. The logic bench drives the bus on falling edges, half a cycle (10 ns)
-before the edge that takes it. Addresses 0xC … 0xF read 0, and writes to them do nothing.
+before the edge that takes it. Addresses 0xD … 0xF read 0, and writes to them do nothing.
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
@@ -165,6 +165,7 @@ before the edge that takes it. Addresses 0xC … 0xF read 0, and writes to them 
 | 0x9 | VREGWAIT | rw | 7:0 reference cycles for vring to settle after the ring starts (section 4) | 10 |
 | 0xA | DC | r | 7:0 last calibration count difference, low byte (13-bit two's complement) | 0 |
 | 0xB | DCHI | r | 4:0 its high bits | 0 |
+| 0xC | SETTLE | rw | 7:0 reference cycles from a preset, band or calibration step to the start of its 512-cycle count, so that vint has reached its preset (section 4.2); 0 and 1 both wait one cycle | 96 |
 
 cal_done (STATUS bit 2) is set when a gain trim completes and cleared when a band search starts.
 It is never set in manual mode.
@@ -176,9 +177,11 @@ All times are in reference cycles (Tref = 20 ns at 50 MHz). Each one names where
 - a **parameter** of the RTL (`rtl/seq.sv`, `rtl/freq_count.sv`, `rtl/band_search.sv`,
   `rtl/lock_det.sv`);
 - a **register** default;
-- the **logic bench**: `tb/run_logic.py` in the CI run of 7bc2c25, with pll_ctrl in Icarus
-  around the loop model on parameter sets typed in from earlier runs (`tb/params/`), so these
-  are model figures;
+- the **logic bench**: `tb/run_logic.py` (2026-12-25), with pll_ctrl in Icarus around the loop
+  model on the parameter sets that the model bench fitted at tt, ss 125 °C, ff −40 °C, ss
+  −40 °C and ff 125 °C (`docs/runs/params_*.json`, made into `tb/params/` by
+  `tools/gen_params.py`), every case starting with vint where power-up leaves it (0.7 … 1.4 mV,
+  the model bench's preset run), so these are model figures;
 - the **wake row**: the model bench, fitted at that corner.
 
 Cycle counts of the sequence are read from the RTL. They count from the rising ref edge that
@@ -202,13 +205,13 @@ Icarus that no output is unknown after reset, including with the divider stopped
 | state (STATE) | what the core sees | duration | from |
 |---|---|---|---|
 | off (0) | everything off, loop open | until enable; en rises 2 cycles after the write | RTL |
-| bias (1) | en = 1: bias, vint_buf, vreg on; ring stopped (dummy load on) | 2000 cycles, 40 µs: vmid (the band search's preset) reaches 1 mV of its end 21.6 … 29.5 µs after en, vref_reg 1 % by 3.3 µs (`benches/blocks/bias_dc.sp` at tt, ss, ff and ss −40 °C, schematic, 2026-12-22) | parameter BIAS_CYCLES |
-| vreg (2) | as bias | 32 cycles, 0.64 µs (an estimate: no regulator start-up bench) | parameter VREG_CYCLES |
-| ring (3) | ring_on = 1 (162 cycles, 3.24 µs after the write) | VREGWAIT + 1 = 11 cycles, 0.22 µs | register VREGWAIT |
-| band (4) | band search: divider running, loop open, trim 3. vint is preset to vmid for a binary search over the bands with both neighbours compared, then to vcal_lo and vcal_hi for the margin test (the channel inside the band with 10 % of its span to spare; if no band has that margin, the band with most room) | 531 cycles (10.6 µs) a count: 16 cycles to settle, 512 counted, 3 of hand-over. At least 6 counts, 7 in the common case (74 µs), 2 more for each band the margin test steps to | parameters WINDOW, SETTLE |
+| bias (1) | en = 1: bias, vint_buf, vreg on; ring stopped (dummy load on); preset = 01 from the same edge: vint leaves the 0.7 … 1.4 mV that power-up left on Cint and follows vmid up | 2000 cycles, 40 µs: vmid (the band search's preset) reaches 1 mV of its end 21.6 … 29.3 µs after en, with vint on it (the model bench's preset run from power-up at tt, ss 125 °C, ff −40 °C, ss −40 °C, ff 125 °C, 2026-12-25, schematic); vref_reg 1 % by 3.3 µs (`benches/blocks/bias_dc.sp`) | parameter BIAS_CYCLES |
+| vreg (2) | as bias, preset 01 | 32 cycles, 0.64 µs (an estimate: no regulator start-up bench) | parameter VREG_CYCLES |
+| ring (3) | ring_on = 1, preset 01 | VREGWAIT + 1 = 11 cycles, 0.22 µs | register VREGWAIT |
+| band (4) | band search: divider running (released 2043 cycles, 40.9 µs, after en), loop open, trim 3. vint is preset to vmid for a binary search over the bands with both neighbours compared, then to vcal_lo and vcal_hi for the margin test (the channel inside the band with 10 % of its span to spare; if no band has that margin, the band with most room) | 611 cycles (12.2 µs) a count: SETTLE = 96 cycles (1.92 µs) for vint to reach its preset, 512 counted, 3 of hand-over. vint is within 0.066 mV of its preset when every count starts (at most 1.20 µs to 1 mV, the slowest step: vcal_hi → vmid at ss 125 °C; model bench's preset run, the same runs). At least 6 counts, 7 in the common case (86 µs), 2 more for each band the margin test steps to | parameters WINDOW; register SETTLE |
 | close_nom (5) | divider and PFD held, vint preset to vmid | 16 cycles, 0.32 µs | parameter ALIGN_CYCLES |
 | lock_nom (6) | loop closed at the nominal code 3 | until 4 good windows in a row (at least 128 cycles, 2.56 µs). With no lock in 64 windows (2048 cycles, 41 µs): recalibrate | lock_det parameters |
-| trim (7) | hold = 1, PFD in reset, cp_en = 1. cal_up, then cal_dn, each counted over 512 cycles; the code is set from the difference | about 1078 cycles, 21.6 µs | parameters WINDOW, SETTLE, 16-step search |
+| trim (7) | hold = 1, PFD in reset, cp_en = 1. cal_up, then cal_dn, each counted over 512 cycles; the code is set from the difference | about 1222 cycles, 24.4 µs (two counts of SETTLE + 512 + 3) | parameter WINDOW, register SETTLE, 16-step search |
 | close (8) | divider and PFD held, vint held at the lock point, trimmed code | 16 cycles, 0.32 µs | ALIGN_CYCLES |
 | wait_lock (9) | loop closed | until 4 good windows in a row (at least 128 cycles) | lock_det |
 | locked (10) | loop closed, lock = 1 | | |
@@ -218,17 +221,21 @@ was not seen. At cold start lock takes 4 good windows in a row, and after a wake
 is 2 bad windows in a row (64 cycles, 1.28 µs). It sets STATUS bit 1 and recalibrates from the
 band search, at most three times. The fourth failure sets cal_fail with cause 4. The count of
 recalibrations clears after 2047 cycles (41 µs) in lock. A divider that does not move for 64
-cycles (1.28 µs) during a count is "no divider clock" (cause 2).
+cycles (1.28 µs) while it runs is "no divider clock" (cause 2): the wait starts again while the
+divider is held, so the first count after its release is judged on the divider since then.
 
-**From enable to lock, logic bench (model):** 5392 cycles (107.8 µs) at N = 16 on the tt
-parameter set, 5392 cycles at N = 12 on the ss set, and 4987 cycles (99.7 µs) at N = 8 on the ff
-set, measured with the earlier bias wait of 128 cycles; the wait of 2000 cycles adds 1872
-(37.4 µs): about 7264 cycles (145 µs) at N = 16 (arithmetic, not a new run). A channel change from N = 16 to 8 in lock relocked in 4690 cycles (93.8 µs). In manual
-mode (band 0, trim 4), the band search and the trim are skipped (ring → close_nom → wait_lock),
-and lock came after 415 cycles (8.3 µs).
+**From enable to lock, logic bench (model), cycles from the reference edge that takes the
+CTRL write:** 8144 cycles (162.9 µs) at N = 16 on the tt set, 7920 (158.4 µs) at N = 12 on the
+ss 125 °C set, 8400 (168.0 µs) at N = 16 on the ss −40 °C set, 7435 (148.7 µs) at N = 8 on the
+ff 125 °C set and 7469 (149.4 µs) at N = 8 on the ff −40 °C set; of these, 2043 cycles are the
+start-up states and about 4300 the band search's seven counts. A channel change from N = 16 to 8
+in lock relocked in 5362 cycles (107.2 µs). In manual mode (band 0, trim 4), the band search and
+the trim are skipped (ring → close_nom → wait_lock), and lock came 2511 cycles (50.2 µs) after
+the write, 468 after the start-up states.
 
 A cold start on transistors (the sequence from enable to lock with pll_ctrl driving pll_core)
-has not been simulated. See section 7 on the bias's start-up.
+has not been simulated (section 7); the preset run of the model bench holds the loop side's
+part of it on transistors from power-up to the band search's last count.
 
 ### 4.3 Standby
 
@@ -247,9 +254,10 @@ grounded, with their PMOS gates at vring, so every gate is off and the park hold
 detector is frozen. A new N written in standby is taken at the wake and
 recalibrates.
 
-Hold droop at ff 125 °C: +4.41 mV/ms, and droop over 1 ms plus start error 4.56 mV against the
-8 mV budget (model bench's hold_ff125 and wake_ff125 runs, schematic with the ring core
-extracted).
+Hold droop at ff 125 °C: +0.13 mV/ms, and droop over 1 ms plus start error 0.27 mV against the
+8 mV budget (model bench's hold_ff125 and wake_ff125 runs, 2026-12-25, schematic with the ring
+core extracted; +4.41 mV/ms before cint's preset gates became lvt devices, whose off current
+from vmid, vcal_lo and vcal_hi is far smaller: `docs/failures/preset-slew.md`).
 
 Standby power has not been given a figure. The regulator's dummy load replaces the ring's
 current while the ring is stopped (about 2 mA from vring at tt, `analog/vreg.spice`), so standby
@@ -357,7 +365,9 @@ Notes on the rows:
 | core_fmax: band 0 at vint 1.3 V, ring core alone with four buffers (`signoff/ring_core.toml`) | 1091.7 MHz tt, 861.8 ss, 1391.1 ff | extracted core | CI run of 7bc2c25 |
 | extracted / schematic core frequency | 0.917 tt, 0.928 ss, 0.893 ff | extracted core against schematic | `docs/layout.md` |
 | full transistor lock at tt, N = 16, from 1209 ps out of lock, run until settled | settled in 150 cycles (last-16-cycle mean moved 0.4 ps); 140 of 150 cycles within ±300 ps; count error 0; correction 73.7 %; spur −68.8 dBc; static phase error 31.1 ps; power 5.98 mW (with the matched dummy buffers) | extracted core, whole loop on transistors | `make lock MOST=150` (`tools/record_lock.sh tt 150`), 2026-12-22 22:54Z, 60 min 51 s wall (55.3 CPU-minutes for the full run), beside other runs; `docs/runs/lock_tt.txt` |
-| PFD reset pulse (up / dn) | 195 / 196 ps tt, 245 / 249 ps ss, 151 / 151 ps ff | schematic | `benches/blocks/pfd_reset.sp`, development runs |
+| PFD reset pulse (up / dn) | 203 / 200 ps tt, 241 / 242 ps ss, 162 / 159 ps ff, 218 / 213 ps ss −40 °C, 186 / 188 ps ff 125 °C; `wide` set by a 2 ns offset and not by 1 ns at all five | schematic | `benches/blocks/pfd_reset.sp`, development runs of 2026-12-25 |
+| detector and pumps: charge per ps through ±50 ps over that away from zero (integral / proportional pump) | 1.13 / 1.10 tt, 1.13 / 1.10 ss, 1.15 / 1.09 ff, 1.08 / 1.16 ff 125 °C | schematic | pfdgain bench (project rows pfd_gain_linearity_*), `signoff sim` 2026-12-25 |
+| model against transistors, 20 ps reference delay in lock, tt | 8.3 % rms (limit 20 %, project row model_agreement_small_step); share corrected after 5 cycles 52.1 % (transistors), 43.2 % (model) | extracted core, whole loop on transistors, and the model on the loop bench's own block runs | loop bench at tt (`signoff sim`, 2026-12-25 00:42 … 01:05Z); 30.7 % before the detector's mend |
 | divider: clk to div, highest clock | 0.20 / 0.26 / 0.16 ns; 2.1 / 1.7 / 2.7 GHz (tt / ss / ff) | schematic | `analog/divider.spice` header, development runs |
 | vint's usable range | vlo 0.75 … 1.30 V. Stepped down from 0.85 V at five corners, no band stops. The highest vint at which any band falls under 12.5 MHz (the ring frequency under which freq_count's no-clock time-out can fire at N = 16) is 0.625 V, at ss −40 °C, so vlo keeps over 100 mV | extracted core | `benches/blocks/vint_low_end.sp`, development runs of 2026-12-22 |
 
@@ -435,31 +445,34 @@ buffer equal to the divider's clock buffer on lo_i_p, so that all four see the s
 
 | item | state |
 |---|---|
-| jitter_stretch | 10.89 ps rms at tt against 9 ps (stretch: printed, gates nothing). The largest shares are vreg (6.88 ps), the ring (6.45 ps) and the bias through vref_reg (4.77 ps); 9.76 ps before the mend of supply_jitter_cold raised vreg's noise gain. No attempt on this row has been recorded yet |
+| jitter_stretch | 10.10 ps rms at tt against 9 ps (stretch: printed, gates nothing; model bench at tt, 2026-12-25, extracted core). The largest shares are vreg (6.50 ps), the ring (5.83 ps) and the bias through vref_reg (4.37 ps). No attempt on this row has been recorded yet |
 | quadrature (stretch) | 9.14° worst of 10 mismatch samples at tt against 2° (stretch: printed, gates nothing): the four output buffers' delay mismatch (about 285 ps of delay, 4.9 ps sigma a buffer); the ring's own spacing stays within 0.57° (`docs/failures/quadrature-buffer-mismatch.md`) |
-| budget: vreg noise | 6.88 ps of the jitter at tt against the plan's 3 ps |
-| budget: bias noise | 4.77 ps at tt. With vreg and the ring the total is 10.89 ps against the plan's 8 ps |
+| budget: vreg noise | 6.50 ps of the jitter at tt against the plan's 3 ps |
+| budget: bias noise | 4.37 ps at tt. With vreg and the ring the total is 10.10 ps against the plan's 8 ps |
 | budget: vp ripple near the top of cp_prop's range | 1.88 mV at vint 1.35 V against 0.7 mV; not measured at 1.30 V |
+| band search's 10 % margin at 400 MHz, ff | the 400 MHz channel (N = 8) keeps band 7 by the band search's fallback, without its 10 % margin, at ff −40 °C (6.1 % of the span) and ff 125 °C (2.2 %): band 7's bottom is too high there (model bench, 2026-12-25). A larger bank that held it cost the 800 MHz channel its margin at ss and was not taken (`docs/failures/band7-low-end-hot.md`). At tt, ss 125 °C and ss −40 °C every channel has it (least 28.6, 12.6, 12.0 %) |
+| cp_int's low clamp against the lowest lock point | with the kit's mismatch the low clamp's σ is 41 … 67 mV (8 samples a corner), so some parts clamp vint above the 400 MHz lock point at ff (`docs/failures/clamp-offset.md`, `docs/runs/cp-int-clamp.md`) |
+| cint's T-switch at ss −40 °C | at vint 0.9 V, 1.71 V, −40 °C the T-switch between cp_int and Cint is nearly off: the integral pump's charge a cycle settles over more than 13 cycles (the detector and pumps bench refuses its figure there; `docs/failures/pfd-gain-near-zero.md`) |
+| the detector and pumps near lock | through ±50 ps of offset the pumps give 1.08 … 1.16 × their charge per ps away from zero (pfdgain bench; 2.1 … 2.8 × before the detector's mend), which is 0.92 … 1.03 × (proportional) and 1.02 … 1.07 × (integral) the pumps' DC currents that the model takes; with those gains the model's rows stay within 1.74 … 2.38 MHz and at least 58.8° (a model estimate, not a row). The dn side's charge per ps away from zero is 10 … 25 % above the up side's |
 | band bank's off plates | the switched-off bottom plates have no DC path, so the ring's frequency remembers their history (about 0.35 %, 2.8 MHz at 800 MHz, band 0, tt) |
-| PFD `wide` at ss | not set for a 2 ns divider offset at ss (`benches/blocks/pfd_reset.sp`). The lock detector also counts each window's divider edges |
-| bias start-up against the sequencer | the sequencer waits 2000 cycles (40 µs) in its bias state, over the 29.5 µs that vmid takes at the slowest of four corners; the whole start-up with pll_ctrl driving pll_core has not been simulated on transistors |
 | vreg start-up | VREG_CYCLES (32 cycles, 0.64 µs) is an estimate; no regulator start-up bench has been run |
-| full transistor lock | run at tt only (`make lock`, section 5.2); it takes over 30 minutes a corner, so CI uses the specification's two-run form at every corner |
+| full transistor lock | run at tt only (`make lock`, section 5.2), before the detector's mend; it takes over 30 minutes a corner, so CI uses the specification's two-run form at every corner |
 | layout | only the ring core is drawn. The rest of pll_core is simulated from its schematics with estimated wire loads. Density and antenna rules are not run on the core |
-| control logic on transistors | pll_ctrl has never driven pll_core's transistors in one run (section 2.3) |
+| control logic on transistors | pll_ctrl has never driven pll_core's transistors in one run (section 2.3); the start-up's loop side (bias, cint's presets, vint_buf, the parked pumps) has, from power-up through the band search's presets (the model bench's preset run) |
 
 ## 8. Plots
 
 ![tuning curves](plots/tuning_tt.png)
 
 *Tuning curves at tt: the eight bands' frequency against vint, vp at rest on vint, from the
-model bench's tuning runs at vint 0.75 … 1.30 V (clean-clone CI run of 7bc2c25; extracted core).
+model bench's tuning runs at vint 0.75 … 1.30 V (development run of 2026-12-25, `signoff sim signoff/pll.toml model --corner tt`; extracted core).
 The shaded strip is 400 … 800 MHz.*
 
 ![lock transient](plots/lock_tt.png)
 
 *Lock transient at tt, N = 16 (`make lock MOST=150`, 2026-12-22 22:54Z; extracted core,
-whole loop on transistors). The phase error starts at 1209 ps, falls through zero at cycle 18
+whole loop on transistors; the detector as it was before its mend of 2026-12-25, not run
+since). The phase error starts at 1209 ps, falls through zero at cycle 18
 to about −130 ps and returns over the integral path's slow zero to a settled −31 ps by cycle
 120 (the small dips at cycles 52 and 102 are the run's halts to set the reference's next
 piece, `docs/failures/full-run-halt-kicks.md`). vint stays near 1.0185 V; vp rides on it with
@@ -468,8 +481,8 @@ the pumps' kicks. 140 of 150 cycles lie within ±300 ps.*
 ![phase noise by source](plots/phase_noise_tt.png)
 
 *Phase noise by source at 800 MHz, tt, closed loop: the model bench's jitter estimate (runs
-op_tt, isf_tt, gain_tt, ring_tt, ctl_tt and pump_tt of the clean-clone CI run of 7bc2c25;
-extracted core). An estimate from .noise and the impulse sensitivity function, not a
+op_tt, isf_tt, gain_tt, ring_tt, ctl_tt and pump_tt of the development run of 2026-12-25,
+`signoff sim signoff/pll.toml model --corner tt`; extracted core; 10.10 ps rms in all). An estimate from .noise and the impulse sensitivity function, not a
 measured spectrum.*
 
 ![ring core layout](plots/ring_core_layout.png)

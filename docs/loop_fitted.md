@@ -2,16 +2,16 @@
 
 | corner | band | Kvp (MHz/V) | Kvi (MHz/V) | code | Ip (µA) | fc (MHz) | fz (kHz) | fp (MHz) | −3 dB (MHz) | margin (°) | −3 dB, rows (MHz) | least margin, row (°) | −3 dB, every band (MHz) | trim saturated, every band |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 °C) | 0 | 219 | 1195 | 7 | 107.0 | 1.32 | 88 | 7.20 | 1.99 | 70.2 | 1.80 … 2.25 | 65.9 | 1.71 … 2.31 | 0 of 72 |
-| ss (1.71 V, 125 °C) | 0 | 178 | 818 | 9 | 113.3 | 1.22 | 52 | 4.37 | 1.96 | 67.1 | 1.83 … 2.04 | 63.3 | 1.72 … 2.28 | 0 of 56 |
-| ff (1.89 V, -40 °C) | 0 | 457 | 2259 | 2 | 63.1 | 1.42 | 206 | 9.55 | 2.13 | 68.0 | 1.77 … 2.18 | 60.4 | 1.68 … 2.31 | 0 of 67 |
-| ff (1.89 V, 125 °C) | 0 | 315 | 1766 | 3 | 76.5 | 1.16 | 226 | 6.98 | 1.78 | 65.3 | 1.78 … 2.29 | 62.2 | 1.77 … 2.29 | 0 of 62 |
-| ss (1.71 V, -40 °C) | 0 | 209 | 812 | 7 | 95.7 | 1.28 | 46 | 5.60 | 1.99 | 69.5 | 1.92 … 2.27 | 63.6 | 1.86 … 2.27 | 0 of 55 |
+| tt (1.8 V, 27 °C) | 0 | 204 | 1228 | 7 | 107.0 | 1.24 | 97 | 7.20 | 1.83 | 70.5 | 1.78 … 2.18 | 65.5 | 1.66 … 2.36 | 0 of 72 |
+| ss (1.71 V, 125 °C) | 0 | 176 | 813 | 9 | 113.3 | 1.26 | 50 | 4.85 | 2.00 | 68.1 | 1.85 … 2.10 | 64.4 | 1.67 … 2.21 | 1 of 56 |
+| ff (1.89 V, -40 °C) | 0 | 457 | 2261 | 2 | 63.1 | 1.41 | 207 | 9.55 | 2.13 | 68.0 | 1.87 … 2.25 | 60.9 | 1.73 … 2.31 | 0 of 67 |
+| ff (1.89 V, 125 °C) | 0 | 310 | 1688 | 4 | 89.1 | 1.34 | 182 | 8.05 | 2.05 | 67.6 | 1.80 … 2.29 | 63.6 | 1.77 … 2.29 | 0 of 63 |
+| ss (1.71 V, -40 °C) | 0 | 215 | 765 | 7 | 95.7 | 1.31 | 42 | 5.60 | 2.05 | 69.2 | 1.91 … 2.34 | 63.4 | 1.86 … 2.34 | 0 of 55 |
 
 At 800 MHz (N = 16) in the band that the band search keeps, after the gain trim; the rows' extremes over every channel N = 8 … 16 at the band that the band search keeps for it, and the same over every band that reaches each channel (judged by no row). Source: model (model/rows.py with the parameters below).
 
-- tt: `docs/runs/params_tt.json`, from runs ramp_tt, tune_tt27_v0750, tune_tt27_v0900, tune_tt27_v1026, tune_tt27_v1050, tune_tt27_v1200, tune_tt27_v1300, pumps_tt27, filter_tt27, pfd_tt27, div_tt27, fmax_tt27, ctl_tt27, hold_tt27, wake_tt27
-- ss: `docs/runs/params_ss.json`, from runs ramp_ss, tune_ss125_v0750, tune_ss125_v0900, tune_ss125_v1050, tune_ss125_v1200, tune_ss125_v1250, tune_ss125_v1300, pumps_ss125, filter_ss125, pfd_ss125, div_ss125, fmax_ss125, ctl_ss125, hold_ss125, wake_ss125
-- ff: `docs/runs/params_ff.json`, from runs ramp_ff, tune_ff-40_v0750, tune_ff-40_v0900, tune_ff-40_v0975, tune_ff-40_v1050, tune_ff-40_v1200, tune_ff-40_v1300, pumps_ff-40, filter_ff-40, pfd_ff-40, div_ff-40, fmax_ff-40, ctl_ff-40, hold_ff-40, wake_ff-40
-- ff: `docs/runs/params_ff_temp_125.json`, from runs ramp_ff, tune_ff125_v0750, tune_ff125_v0900, tune_ff125_v0923, tune_ff125_v1050, tune_ff125_v1200, tune_ff125_v1300, pumps_ff125, filter_ff125, pfd_ff125, div_ff125, fmax_ff125, ctl_ff125, hold_ff125, wake_ff125
-- ss: `docs/runs/params_ss_temp_-40.json`, from runs ramp_ss, tune_ss-40_v0750, tune_ss-40_v0900, tune_ss-40_v1050, tune_ss-40_v1178, tune_ss-40_v1200, tune_ss-40_v1300, pumps_ss-40, filter_ss-40, pfd_ss-40, div_ss-40, fmax_ss-40, ctl_ss-40, hold_ss-40, wake_ss-40
+- tt: `docs/runs/params_tt.json`, from runs ramp_tt, tune_tt27_v0750, tune_tt27_v0900, tune_tt27_v1024, tune_tt27_v1050, tune_tt27_v1200, tune_tt27_v1300, pumps_tt27, filter_tt27, pfd_tt27, div_tt27, fmax_tt27, ctl_tt27, hold_tt27, wake_tt27, preset_tt27
+- ss: `docs/runs/params_ss.json`, from runs ramp_ss, tune_ss125_v0750, tune_ss125_v0900, tune_ss125_v1050, tune_ss125_v1200, tune_ss125_v1250, tune_ss125_v1300, pumps_ss125, filter_ss125, pfd_ss125, div_ss125, fmax_ss125, ctl_ss125, hold_ss125, wake_ss125, preset_ss125
+- ff: `docs/runs/params_ff.json`, from runs ramp_ff, tune_ff-40_v0750, tune_ff-40_v0900, tune_ff-40_v0975, tune_ff-40_v1050, tune_ff-40_v1200, tune_ff-40_v1300, pumps_ff-40, filter_ff-40, pfd_ff-40, div_ff-40, fmax_ff-40, ctl_ff-40, hold_ff-40, wake_ff-40, preset_ff-40
+- ff: `docs/runs/params_ff_temp_125.json`, from runs ramp_ff, tune_ff125_v0750, tune_ff125_v0900, tune_ff125_v0923, tune_ff125_v1050, tune_ff125_v1200, tune_ff125_v1300, pumps_ff125, filter_ff125, pfd_ff125, div_ff125, fmax_ff125, ctl_ff125, hold_ff125, wake_ff125, preset_ff125
+- ss: `docs/runs/params_ss_temp_-40.json`, from runs ramp_ss, tune_ss-40_v0750, tune_ss-40_v0900, tune_ss-40_v1050, tune_ss-40_v1179, tune_ss-40_v1200, tune_ss-40_v1300, pumps_ss-40, filter_ss-40, pfd_ss-40, div_ss-40, fmax_ss-40, ctl_ss-40, hold_ss-40, wake_ss-40, preset_ss-40

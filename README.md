@@ -53,88 +53,97 @@ that suited vp at vmid: the integral path's gain is now Kvi + Kvp).
 
 ## Results
 
-From the clean-clone CI run of commit 3d8d5c4 (2026-12-23 09:02Z, 8 cores, empty HOME, 41 min
-54 s, nothing else running): `pll.toml` **SIGNOFF PASS**, 32 of 32 spec items met (the two stretch
-rows missed, as printed), 3 of 3 faults caught; `ring_core.toml` SIGNOFF PASS. Every row comes
-from that run. Each figure names its source: **extracted** (transistors, with the ring core simulated
-from its drawn layout's extraction and every other block from its schematic), or **model**
-(the edge-by-edge loop model in `model/`, fitted at that corner to the model bench's own
-transistor block benches on the extracted core). Corners as `signoff/pll.limits.toml` sets
-them: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C), ff (1.89 V, −40 °C); the `_cold` rows at
-ss −40 °C and the `_hot` rows and wake at ff 125 °C. **Bold**: missed, listed in
-`signoff/pending`.
+From the clean-clone CI run of commit f302d5f (2026-12-25 01:16Z, 8 cores, empty HOME, 64 min
+59 s, nothing else running): every row of `pll.toml` met (41 of 42 spec items; the one other,
+the project's preset_settled_hot, was met at 0.0021 mV but refused by the sign-off as a figure
+that seemed to lack its unit's prefix, mended since by the model bench's `as_printed`, the
+design unchanged), 3 of 3 faults caught; `ring_core.toml` SIGNOFF PASS. Every row comes from
+that run. Each figure names its source: **extracted** (transistors, with the ring core
+simulated from its drawn layout's extraction and every other block from its schematic),
+**schematic** (transistors, no drawn block in the deck), or **model** (the edge-by-edge loop
+model in `model/`, fitted at that corner to the model bench's own transistor block benches on
+the extracted core). Corners as `signoff/pll.limits.toml` sets them: tt (1.8 V, 27 °C), ss
+(1.71 V, 125 °C), ff (1.89 V, −40 °C); the `_cold` rows at ss −40 °C and the `_hot` rows and
+wake at ff 125 °C. **Bold**: missed, listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | source (bench, runs) |
 |---|---|---|---|---|---|
 | core_fmax (MHz, `ring_core.toml`) | ≥ 800 | 1091.7 | 861.8 | 1391.1 | extracted (core) |
 | vco_low_end (MHz) | ≤ 400 | 232.9 | 172.5 | 342.8 | extracted (vco: band 7 at vlo 0.75 V) |
-| vco_high_end (MHz) | ≥ 800 | 1096.0 | 876.9 | 1401.2 | extracted (vco: band 0 at 1.30 V) |
+| vco_low_end_hot (MHz) | ≤ 400 | | | 373.2 (125 °C) | extracted (vco) |
+| vco_high_end (MHz) | ≥ 800 | 1095.8 | 876.9 | 1401.2 | extracted (vco: band 0 at 1.30 V) |
 | vco_high_end_cold (MHz) | ≥ 800 | | 887.3 (−40 °C) | | extracted (vco) |
-| band_overlap (%) | ≥ 15 | 97.3 | 97.1 | 97.5 | extracted (vco) |
-| bandwidth_low (MHz) | ≥ 1.5 | 1.79 | 1.80 | 1.76 | model (model) |
-| bandwidth_high (MHz) | ≤ 2.5 | 2.26 | 1.98 | 2.16 | model (model) |
-| phase_margin (°) | ≥ 55 | 65.9 | 63.3 | 60.5 | model (model) |
-| bandwidth_low_cold, _high_cold (MHz), phase_margin_cold (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | 1.96, 2.36, 63.4 (−40 °C) | | model (model) |
-| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.81, 2.24, 62.0 (125 °C) | model (model) |
-| wake (µs) | ≤ 3 | | | 1.74 (125 °C) | model with the hold and wake benches (model) |
-| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.35 ² | | | model estimate from .noise and the ISF (model) |
-| jitter_stretch (ps, stretch) | ≤ 9 | **10.35** ² | | | as jitter |
-| lock_typical, lock_corners (cycles) | ≥ 32 | 140 | 135 | 144 | extracted + behavioural oscillator, settle_<c> (loop) |
+| band_overlap (%) | ≥ 15 | 97.3 | 97.1 | 97.3 | extracted (vco) |
+| bandwidth_low (MHz) | ≥ 1.5 | 1.78 | 1.85 | 1.87 | model (model) |
+| bandwidth_high (MHz) | ≤ 2.5 | 2.18 | 2.10 | 2.25 | model (model) |
+| phase_margin (°) | ≥ 55 | 65.5 | 64.4 | 60.9 | model (model) |
+| bandwidth_low_cold, _high_cold (MHz), phase_margin_cold (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | 1.91, 2.34, 63.4 (−40 °C) | | model (model) |
+| bandwidth_low_hot, _high_hot (MHz), phase_margin_hot (°) | ≥ 1.5, ≤ 2.5, ≥ 55 | | | 1.80, 2.29, 63.6 (125 °C) | model (model) |
+| wake (µs) | ≤ 3 | | | 0.80 (125 °C) ¹ | model with the hold and wake benches (model) |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.10 ² | | | model estimate from .noise and the ISF (model) |
+| jitter_stretch (ps, stretch) | ≤ 9 | **10.10** ² | | | as jitter |
+| lock_typical, lock_corners (cycles) | ≥ 32 | 288 | 282 | 293 | extracted + behavioural oscillator, settle_<c> (loop) |
 | lock_count (cycles) | ≤ 0 | 0 | 0 | 0 | extracted, step_<c> (loop) |
-| lock_correction (%) | ≥ 10 | 76.1 | 68.8 | 102.4 | extracted, step_<c> (loop) |
-| ref_spur (dBc) | ≤ −33 | −68.5 | −57.6 | −61.1 | extracted, step_<c> (loop) |
-| static_phase_error (ps) | ≤ 150 | 24.1 | 47.4 | 1.3 | extracted + behavioural oscillator, settle_<c> (loop) |
-| power (mW) | ≤ 14 | 5.98 | | | extracted, step_tt (loop) |
-| model_agreement (%) | ≤ 20 | 2.7 | 13.9 | 7.2 | model against step_<c>, on the loop bench's own block runs (loop) |
-| supply_jitter (ps pk-pk) | ≤ 50 | 12.88 | 13.29 | 30.19 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω; the 10 MHz tone 0.80, 2.56, 8.72 ps peak, the rest mostly the open loop's drift) |
-| supply_jitter_cold (ps pk-pk) | ≤ 50 | | 35.98 (−40 °C) | | extracted (supply; tone 14.75 ps peak) |
-| static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 22.8 (1.2 … 22.8) | | | schematic (pump) |
-| quadrature (°, stretch, 10 samples) | ≤ 2 | **6.60** (1.57 … 6.60) | | | extracted (quad) |
-| logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model, 12 cases with the reset test (logic) |
+| lock_correction (%) | ≥ 10 | 65.3 | 53.5 | 94.0 | extracted, step_<c> (loop) |
+| ref_spur (dBc) | ≤ −33 | −66.9 | −61.4 | −70.7 | extracted, step_<c> (loop) |
+| static_phase_error (ps) | ≤ 150 | 23.7 | 58.1 | 1.8 | extracted + behavioural oscillator, settle_<c> (loop) |
+| power (mW) | ≤ 14 | 6.25 | | | extracted, step_tt (loop) |
+| model_agreement (%) | ≤ 20 | 9.1 | 4.8 | 9.2 | model against step_<c>, on the loop bench's own block runs (loop) |
+| supply_jitter (ps pk-pk) | ≤ 50 | 13.08 | 13.17 | 30.31 | extracted (supply: 10 mV at 10 MHz on vdd through 0.5 Ω; the 10 MHz tone 0.88, 2.20, 8.23 ps peak, the rest mostly the open loop's drift) |
+| supply_jitter_cold (ps pk-pk) | ≤ 50 | | 36.28 (−40 °C) | | extracted (supply; tone 14.92 ps peak) |
+| static_phase_error_mismatch (ps, 8 samples) | ≤ 150 | 87.5 (3.6 … 87.5) | | | schematic (pump) |
+| quadrature (°, stretch, 10 samples) | ≤ 2 | **6.68** (2.33 … 6.68) | | | extracted (quad) |
+| logic_bench (failed checks) | ≤ 0 | 0 | | | cocotb on Icarus around the model, 14 cases with the reset test (logic) |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | Icarus reset test (logic) |
 | flow_routed (violations) | ≤ 0 | 0 | | | routed logic (flow) |
-| flow_setup, flow_hold (ns) | ≥ 0 | 1.655, 0.157 | | | routed logic, worst of ss −40 °C 1.60 V and ff 1.95 V with a 5 % derate (flow) |
+| flow_setup, flow_hold (ns) | ≥ 0 | 1.451, 0.098 | | | routed logic, worst of ss −40 °C 1.60 V and ff 1.95 V with a 5 % derate (flow) |
+| *project:* model_agreement_small_step (%) | ≤ 20 | 8.3 | | | model against the difference of small_tt_step and small_tt_nostep, a 20 ps reference delay in lock (loop) |
+| *project:* pfd_gain_linearity_int, _prop | 0.8 … 1.2 | 1.134, 1.102 | 1.134, 1.098 | 1.146, 1.086 | schematic (pfdgain) |
+| *project:* preset_settled (mV) | ≤ 1 | 0.012 | 0.065 | 0.002 | schematic (the model bench's preset run); ss −40 °C 0.054, ff 125 °C 0.002 |
+| *project:* preset_count_shift (counts) | ≤ 1 | 0.007 | 0.022 | 0.002 | model's tuning over the preset run's vint; ss −40 °C 0.031, ff 125 °C 0.003 |
 
 Where the figures come from:
 - **vco rows**: vp rests on vint through vint_buf in the deck, as in the loop; band ends at
   vlo = 0.75 V and 1.30 V. The lock point's gains as the vco bench prints them (band 0,
-  800 MHz): Kvp / Kvi 239 / 1334 MHz/V at vint 1.018 V (tt), 146 / 858 at 1.212 V (ss),
-  441 / 2395 at 0.891 V (ff), 143 / 797 at 1.176 V (ss −40 °C): Kvp/Kvi 0.171 … 0.184, near
-  the small-to-large TG width ratio at every corner (review M1; with vp at vmid it ran from
-  0.04 at ss −40 °C to 0.23 at ff).
-- **model rows**: every channel N = 8 … 16 at the band the logic's band search keeps, after
-  the logic's trim: no trim saturated at any corner, and over every band that reaches a
-  channel with the band search's margin none misses the aim of 1.5 … 2.5 MHz and 55°
-  (`aim_misses` 0 at every corner).
-  cp_int's Ii is 2.4 µA, set from the model's least margin after trim (`analog/cp_int.spice`).
-  ¹ ff 125 °C: droop +4.41 mV/ms, droop over 1 ms plus start error 4.56 mV against 8 mV
-  (hold_ff125, wake_ff125). ² 10.35 ps rms: vreg 6.72, ring 5.86, bias 4.57 (through vref_reg
-  into vring), ctl_comp's vi copy 1.73, vint_buf 1.55, pumps 1.00, ctl_comp's vp copy 0.41 ps
-  (gain_tt, isf_tt, ring_tt, ctl_tt, pump_tt on the extracted core, its fingers merged); the
-  stretch limit of 9 ps is missed. With the unmerged extraction it read 10.89 ps (release run
-  of 06e5d95; the cause of the difference was not looked into), and 9.76 ps before vreg's error amplifier moved to 0.785 V inputs, the mend of
-  supply_jitter_cold: vring is 1.848 × vref_reg now against 1.622, so the amplifier's input
-  noise reaches vring 14 % larger (`docs/failures/supply-ripple-cold.md`).
+  800 MHz): Kvp / Kvi 146 / 857 MHz/V at ss, 442 / 2399 at ff, 310 / 1724 at ff 125 °C:
+  Kvp/Kvi 0.17 … 0.18, near the small-to-large TG width ratio (review M1).
+- **model rows**: every channel N = 8 … 16 at the band the logic's band search keeps (its
+  counts over vint's fitted preset trajectory), after the logic's trim: no trim saturated at
+  any corner, and over every band that reaches a channel with the band search's margin none
+  misses the aim of 1.5 … 2.5 MHz and 55° (`aim_misses` 0 at every corner). The band search's
+  10 % margin holds for every channel at tt, ss and ss −40 °C (least room 28.6, 12.6, 12.0 %),
+  not for 400 MHz at ff −40 °C (6.1 %) and ff 125 °C (2.2 %), where band 7 is kept by the
+  fallback (`signoff/pending`). The model takes the pumps' DC currents; through ±50 ps of
+  offset the detector and pumps give 0.92 … 1.03 (proportional) and 1.02 … 1.07 (integral) of
+  them (pfdgain bench), and the 20 ps step agrees within 8.3 % at tt.
+  ¹ ff 125 °C: droop +0.13 mV/ms, droop over 1 ms plus start error 0.27 mV against 8 mV
+  (hold_ff125, wake_ff125; cint's lvt preset gates). ² 10.10 ps rms: vreg 6.50, ring 5.83,
+  bias 4.37 (through vref_reg into vring), ctl_comp's vi copy 1.76, vint_buf 1.56, pumps
+  0.99, ctl_comp's vp copy 0.40 ps (gain_tt, isf_tt, ring_tt, ctl_tt, pump_tt on the
+  extracted core, its fingers merged); the stretch limit of 9 ps is missed.
 - **loop rows** (the specification's two-run form; `benches/loop.py`): every settling run
-  settled in its first 150 cycles (last-16-cycle means moved 0.8, 1.6 and 0.4 ps at tt, ss, ff); every step
-  run started in lock, its first error against the settled offset: tt −21 against −24 ps, ss
-  −46 against −47 ps, ff −8 against 1 ps (band 1); each preset took its drift runs' own
-  secant. power is judged at tt alone (5.82 mW at ss, 6.50 mW at ff; with the three matched
-  dummy buffers). The band bank's floating off plates can still turn a drift secant's sign
-  (it did at tt in the CI run of 7bc2c25; `docs/failures/cap-bank-off-plates.md`, pending).
-  Read from the bench's notes of each run (phase error by reference cycle); the waveforms
-  were not plotted.
-- **logic rows**: `tb/run_logic.py`, 12 cases (one of them the reset test in Icarus): cold
-  start at N = 8, 12, 16 on the tt, ss and ff parameter sets, channel change, 1 ms standby and
-  wake, N = 7 and 17 refused, dead and 3 × divider, no band, div edges within ±100 ps, `wide`
-  at its threshold, late and early divider, bands overlapping 15 %, manual mode, a trim above
-  the DAC and one below it (the loop locked at the clamped code, trim_sat set, cal_fail clear),
-  three failed recalibrations. Its parameter sets (`tb/params/`) are made from typed-in figures
-  of earlier runs (`tb/gen_params.py`), not from this run's fits.
+  settled in its first 300 cycles (last-16-cycle means moved −0.1, −0.3 and −0.6 ps at tt, ss,
+  ff; the integral path's tail after a dip to about −160 ps at tt needs more than 150); every
+  step run started in lock, its first error against the settled offset: tt 25 against 24 ps,
+  ss 58 against 58 ps, ff −20 against −2 ps (band 1); each preset took its drift runs' own
+  secant. power is judged at tt alone (6.05 mW at ss, 6.83 mW at ff). The 20 ps step at tt:
+  transistors −20.6, −19.5, −17.7, −15.5, −13.1, −9.9 ps over the first six comparisons, the
+  model −20.0, −18.7, −16.9, −15.0, −13.1, −11.4 (30.7 % apart before the detector's mend,
+  `docs/failures/pfd-gain-near-zero.md`). Read from the bench's notes of each run (phase
+  error by reference cycle); the waveforms were not plotted.
+- **logic rows**: `tb/run_logic.py`, 14 cases (one of them the reset test in Icarus), every
+  case starting from the vint power-up leaves (the preset run's vint_powerup_v): cold start at
+  N = 16 (tt), 12 (ss 125 °C), 8 (ff 125 °C), 16 (ss −40 °C) and 8 (ff −40 °C, then a drift
+  to 125 °C in lock), channel change, 1 ms standby and wake, N = 7 and 17 refused, dead and
+  3 × divider, no band, div edges within ±100 ps, `wide` at its threshold, late and early
+  divider, bands overlapping 15 %, manual mode, a trim above the DAC and one below it, three
+  failed recalibrations. Its parameter sets (`tb/params/`) are generated from the model
+  bench's development fits of 2026-12-25 (`docs/runs/params_*.json`, `tools/gen_params.py`),
+  which gave the same rows as this run's fits.
 
 **Full transistor lock at tt** (`make lock MOST=150`, 2026-12-22 22:54Z; `docs/runs/lock_tt.txt`,
-ring core extracted): preset from the closed loop's own drift (the drift runs' secant, Kvi
+ring core extracted; the detector as it was before its mend of 2026-12-25, not run since): preset from the closed loop's own drift (the drift runs' secant, Kvi
 1169 MHz/V), first error 1209 ps, through zero at cycle 18 to about −130 ps and back to a
 settled −31 ps: settled in 150 cycles (last-16-cycle mean moved 0.4 ps), **140** of 150 cycles
 locked (32 needed), count error 0, correction 73.7 %, spur −68.8 dBc, static phase error
@@ -146,24 +155,24 @@ the CI run of ee86447, so the full form would take about as long there). An earl
 progress report, and each halt kicked the loop by about 14 ps, so it could not settle; runs now
 halt every 50 cycles (`docs/failures/full-run-halt-kicks.md`).
 
-**Logic**: pll_ctrl synthesises to sky130_fd_sc_hd in Yosys with no latch: 2680 cells,
-23 927 µm² (typical Liberty; `make synth`). Two planted faults in `signoff/pll.toml`, both
-caught in the CI run: `tests/faults/logic_wide_level_sampled.patch` (by logic_bench) and
-`tests/faults/cint_follower_gate_on_vint.patch` (cint's follower gate on vint: vint runs off in
-standby, −820 mV/ms against the design's +4.4 mV/ms at ff 125 °C, and the loop does not relock
-within the wake row's 20 µs window).
+**Logic**: pll_ctrl synthesises to sky130_fd_sc_hd in Yosys with no latch: 2710 cells,
+24 124 µm² (typical Liberty; `make synth`). Three planted faults in `signoff/pll.toml`, each
+caught in the CI run: `tests/faults/logic_wide_level_sampled.patch` (by logic_bench, 7 failed
+checks), `tests/faults/cint_follower_gate_on_vint.patch` (cint's follower gate on vint: vint
+runs off in standby and the loop relocks 15.72 µs after the wake request at ff 125 °C, against
+the wake row's 3 µs) and `tests/faults/cp_int_sink_gate_on_cascode_bias.patch` (by
+static_phase_error_mismatch: 2950 … 3713 ps over the 8 samples).
 
 ## CI time
 
-The last clean-clone CI run, of commit 3d8d5c4 (2026-12-23 09:02Z, 8 cores, empty HOME, nothing
-else running), took **41 min 54 s** (240 CPU-minutes, `tools/ci_times.py`) and passed, within
-the plan's aim of 45 minutes. The runs before it took 72 min 55 s (6d2223e, 430 CPU-minutes) and
-71 min 48 s (f429990, SIGNOFF FAIL, with development runs beside it). What halved it
-(`docs/failures/ci-time.md` item 11): the ring core is simulated with its extracted fingers
-merged (84 transistor instances in place of 272), and the supply bench leaves the divider out of
-its oscillator side; the supply bench now takes 14.5 … 15.9 minutes a corner (35 … 39 before).
-The longest benches: the model bench at ss −40 °C and ff (23.3 minutes), the loop bench at ff
-(17.5), then the faults (583 s).
+The last clean-clone CI run, of commit f302d5f (2026-12-25 01:16Z, 8 cores, empty HOME, nothing
+else running), took **64 min 59 s** (433 CPU-minutes by `time`; 406 CPU-minutes in ngspice,
+`tools/ci_times.py`), over the aim of 30 minutes. Its longest benches: the model bench at
+ss −40 °C (39.9 minutes, its tuning runs beside the others') and ff (36.5), the loop bench at ff
+(31.2), the supply bench (25 … 28 a corner, started after the others' first runs), then the
+faults (796 s). The run before, of 3d8d5c4, took 41 min 54 s; this one adds the pfdgain
+bench (8 CPU-minutes a corner), the 20 ps pair at tt (22 CPU-minutes) and the preset run (1 a
+corner), and its settling runs settled at 300 cycles where they settled at 150 before.
 
 ## Two commands (all set-up included, on a fresh machine of this kind)
 

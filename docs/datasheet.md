@@ -15,22 +15,13 @@ on. Every figure names its run and its source:
   from the extraction of its drawn layout and every other block from its schematic. Every
   transistor bench of the sign-off simulates the extracted core.
 
-**Newer run, not yet carried into the table below:** the clean-clone CI run of commit 3d8d5c4
-(2026-12-23 09:02Z, 41 min 54 s) ended SIGNOFF PASS for `signoff/pll.toml` (32 of 32 rows, 3 of
-3 faults) and `signoff/ring_core.toml`. It simulates the ring core with its extracted fingers
-merged and the supply bench without the divider. Its figures are in the README's results table
-(for example supply_jitter 12.88 / 13.29 / 30.19 ps at tt / ss / ff, supply_jitter_cold
-35.98 ps, jitter 10.35 ps, quadrature 1.57 … 6.60°). The table here still gives the figures
-of the earlier runs named below, and has not been brought up to date with that run.
-
-Unless a line says otherwise, figures come from the clean-clone CI run of commit 1113a0f
-(2026-12-23 03:41Z, `make test`, 8 cores, empty HOME): SIGNOFF FAIL for `signoff/pll.toml`,
-30 of 32 rows met, the supply bench at ss and ss −40 °C without a value (non-physical operating
-points, mended in f9ed831; `docs/failures/nonphysical-operating-points.md`), all three faults
-caught; SIGNOFF PASS for `signoff/ring_core.toml`. The supply rows come from `signoff sim` runs
-of f9ed831's bench, named in their lines. Lines that name the CI run of 7bc2c25
-(2026-12-22 17:24Z) give that run's figures where the later run printed no table of them
-(the jitter by source, the logic bench's lock times).
+Unless a line says otherwise, figures come from the clean-clone CI run of commit f302d5f
+(2026-12-25 01:16Z, `make test`, 8 cores, empty HOME, 64 min 59 s): every row of
+`signoff/pll.toml` met, one project row (preset_settled_hot, met at 0.0021 mV) refused by the
+sign-off as a figure that seemed to lack its unit's prefix (mended by the model bench's
+`as_printed`, with no change to the design), all three faults caught; SIGNOFF PASS for
+`signoff/ring_core.toml`. Lines that name development runs of 2026-12-24 or 2026-12-25 give
+figures that run printed no table of (the logic bench's lock times, the detector's widths).
 
 Corners are those of the locked limits file `signoff/pll.limits.toml`:
 
@@ -76,10 +67,10 @@ The IP has two parts:
 | integral pump and capacitor | Ii 2.4 µA, Cint 40 pF (MIM) | `docs/loop.md` |
 | ring supply | vring ≈ 1.45 V from the on-chip regulator | `analog/vreg.spice` |
 | drawn | the ring core only: 65.6 × 72.0 µm (4727 µm²), DRC- and LVS-clean | `docs/layout.md` |
-| control logic | 2680 cells, 23 927 µm² cell area (Yosys, sky130_fd_sc_hd typical Liberty, no latch) | `make synth` in the CI run of 7bc2c25 |
+| control logic | 2710 cells, 24 124 µm² cell area (Yosys, sky130_fd_sc_hd typical Liberty, no latch) | `make synth`, 2026-12-24 |
 
 Not laid out: every block except the ring core. The whole macro's area and floorplan have not
-been drawn. The routed control logic is the flow's part (rows flow_*, pending).
+been drawn. The routed control logic is the flow's part (rows flow_*).
 
 ## 2. Pins
 
@@ -277,14 +268,14 @@ vint_buf off; the off-state current has not been simulated as a whole either.
 
 | figure | value | run, source |
 |---|---|---|
-| wake row: from the wake request to the end of 32 cycles in a row within 300 ps, after 1 ms of standby, ff 125 °C | **1.68 µs** (limit 3) | model bench at ff 125 °C, CI run of 7bc2c25; model with droop from the hold bench |
-| the same at tt (every channel, 0.66 … 0.80 µs) | 0.80 µs | model bench at tt, the same run (no row judges it) |
-| lock flag after 1 ms standby, logic bench | 80 cycles (1.60 µs) on the tt set, 81 cycles on the ff set | logic bench, the same run (model) |
+| wake row: from the wake request to the end of 32 cycles in a row within 300 ps, after 1 ms of standby, ff 125 °C | **0.80 µs** (limit 3) | model bench at ff 125 °C, CI run of f302d5f; model with droop from the hold bench |
+| the same at tt (every channel, 0.66 … 0.82 µs) | 0.82 µs | model bench at tt, the same run (no row judges it) |
+| lock flag after 1 ms standby, logic bench | 81 cycles (1.62 µs) on the ff 125 °C set | logic bench, 2026-12-25 (model) |
 
 ## 5. Electrical characteristics
 
 The output is at 800 MHz (N = 16) unless a row says otherwise. "Bench" is the sign-off bench of
-`signoff/pll.toml`, and the run is the clean-clone CI run of 6d2223e unless named. In the
+`signoff/pll.toml`, and the run is the clean-clone CI run of f302d5f (2026-12-25) unless named. In the
 loop rows, "settling run" is the specification's two-run form: the loop side on transistors
 from schematic and the oscillator side behavioural, fitted to that run's own characterisation on
 the extracted core, run until settled. "Step run" is the whole loop on transistors (extracted
@@ -294,64 +285,70 @@ core), started in lock, with 16 steady cycles, then a 1 ns step and 10 cycles.
 
 | row | limit | tt | ss | ff | ss −40 °C | ff 125 °C | source | bench, run |
 |---|---|---|---|---|---|---|---|---|
-| vco_low_end (MHz): slowest band at vint = vlo 0.75 V | ≤ 400 | 232.9 | 172.5 | 342.8 | | | extracted core | vco |
-| vco_high_end (MHz): fastest band at vint 1.30 V | ≥ 800 | 1095.8 | 876.9 | 1401.9 | | | extracted core | vco |
-| vco_high_end_cold (MHz) | ≥ 800 | | | | 887.4 | | extracted core | vco |
-| band_overlap (%, of the narrower band's span) | ≥ 15 | 97.3 | 97.1 | 97.4 | | | extracted core | vco |
-| bandwidth_low, bandwidth_low_cold, bandwidth_low_hot (MHz, least −3 dB over every band and channel after trim) | ≥ 1.5 | 1.70 | 1.75 | 1.89 | 1.95 | 1.79 | model | model |
-| bandwidth_high, _cold, _hot (MHz, greatest) | ≤ 2.5 | 2.12 | 1.98 | 2.17 | 2.32 | 2.08 | model | model |
-| phase_margin, _cold, _hot (°, least, with the sampling delay) | ≥ 55 | 66.3 | 63.2 | 60.3 | 63.5 | 59.9 | model | model |
-| wake (µs) | ≤ 3 | | | | | 1.70 | model, droop from the hold bench | model |
-| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.89 | | | | | model estimate from .noise and the impulse sensitivity function | model (jitter estimate) |
-| jitter_stretch (ps rms, stretch) | ≤ 9 | **10.89, not met** | | | | | as jitter | model |
-| lock_typical, lock_corners (cycles within ±300 ps at the end of the run) | ≥ 32 | 140 | 135 | 144 | | | settling run | loop (settle_<c>) |
+| vco_low_end (MHz): slowest band at vint = vlo 0.75 V | ≤ 400 | 232.9 | 172.5 | 342.8 | | 373.2 (vco_low_end_hot) | extracted core | vco |
+| vco_high_end (MHz): fastest band at vint 1.30 V | ≥ 800 | 1095.8 | 876.9 | 1401.2 | | | extracted core | vco |
+| vco_high_end_cold (MHz) | ≥ 800 | | | | 887.3 | | extracted core | vco |
+| band_overlap (%, of the narrower band's span) | ≥ 15 | 97.3 | 97.1 | 97.3 | | | extracted core | vco |
+| bandwidth_low, bandwidth_low_cold, bandwidth_low_hot (MHz, least −3 dB over every channel at its kept band after trim) | ≥ 1.5 | 1.78 | 1.85 | 1.87 | 1.91 | 1.80 | model | model |
+| bandwidth_high, _cold, _hot (MHz, greatest) | ≤ 2.5 | 2.18 | 2.10 | 2.25 | 2.34 | 2.29 | model | model |
+| phase_margin, _cold, _hot (°, least, with the sampling delay) | ≥ 55 | 65.5 | 64.4 | 60.9 | 63.4 | 63.6 | model | model |
+| wake (µs) | ≤ 3 | | | | | 0.80 | model, droop from the hold bench | model |
+| jitter (ps rms, 10 kHz … 25 MHz) | ≤ 12 | 10.10 | | | | | model estimate from .noise and the impulse sensitivity function | model (jitter estimate) |
+| jitter_stretch (ps rms, stretch) | ≤ 9 | **10.10, not met** | | | | | as jitter | model |
+| lock_typical, lock_corners (cycles within ±300 ps at the end of the run) | ≥ 32 | 288 | 282 | 293 | | | settling run | loop (settle_<c>) |
 | lock_count (cycles off N in one reference cycle, in lock) | ≤ 0 | 0 | 0 | 0 | | | extracted core | loop (step_<c>) |
-| lock_correction (% of the step removed in 10 cycles) | ≥ 10 | 76.1 | 68.4 | 100.6 | | | extracted core | loop (step_<c>) |
-| ref_spur (dBc) | ≤ −33 | −68.3 | −60.3 | −57.4 | | | extracted core | loop (step_<c>) |
-| static_phase_error (ps, no trim) | ≤ 150 | 24.1 | 47.5 | 1.4 | | | settling run | loop (settle_<c>) |
-| power (mW, in lock, 20 fF on each output) | ≤ 14 | 5.98 | (5.82, not judged) | (6.50, not judged) | | | extracted core | loop (step_tt) |
-| model_agreement (% rms, phase-step response) | ≤ 20 | 2.9 | 13.7 | 3.8 | | | model against the step run | loop |
-| supply_jitter (ps pk-pk, 10 mV peak at 10 MHz on vdd) | ≤ 50 | 11.29 | 13.87 | 27.89 | | | extracted core | supply, `signoff sim` of f9ed831's bench 2026-12-23 05:25 … 06:08Z (ss with cp_prop's clamps; tt and ff without them) |
-| supply_jitter_cold (ps pk-pk) | ≤ 50 | | | | 36.09 | | extracted core | supply, the same runs (without cp_prop's clamps) |
-| static_phase_error_mismatch (ps, 8 mismatch samples) | ≤ 150 | 25.9 (worst; 0.9 … 25.9) | (1.0, no mismatch, not judged) | (14.9, no mismatch, not judged) | | | schematic | pump, `signoff sim` 2026-12-22 (8 samples at tt; ss and ff without samples) |
-| quadrature (°, stretch, 10 mismatch samples) | ≤ 2 | **9.14, not met** (0.87 … 9.14; 0.61 without mismatch) | (0.64, no mismatch) | (0.39, no mismatch) | | | extracted core | quad, `signoff sim` 2026-12-22 |
+| lock_correction (% of the step removed in 10 cycles) | ≥ 10 | 65.3 | 53.5 | 94.0 | | | extracted core | loop (step_<c>) |
+| ref_spur (dBc) | ≤ −33 | −66.9 | −61.4 | −70.7 | | | extracted core | loop (step_<c>) |
+| static_phase_error (ps, no trim) | ≤ 150 | 23.7 | 58.1 | 1.8 | | | settling run | loop (settle_<c>) |
+| power (mW, in lock, 20 fF on each output) | ≤ 14 | 6.25 | (6.05, not judged) | (6.83, not judged) | | | extracted core | loop (step_tt) |
+| model_agreement (% rms, 1 ns phase-step response) | ≤ 20 | 9.1 | 4.8 | 9.2 | | | model against the step run | loop |
+| supply_jitter (ps pk-pk, 10 mV peak at 10 MHz on vdd) | ≤ 50 | 13.08 | 13.17 | 30.31 | | | extracted core | supply |
+| supply_jitter_cold (ps pk-pk) | ≤ 50 | | | | 36.28 | | extracted core | supply |
+| static_phase_error_mismatch (ps, 8 mismatch samples) | ≤ 150 | 87.5 (worst; 3.6 … 87.5) | | | | | schematic | pump (8 samples at tt) |
+| quadrature (°, stretch, 10 mismatch samples) | ≤ 2 | **6.68, not met** (2.33 … 6.68) | | | | | extracted core | quad |
 | logic_bench (failed checks) | ≤ 0 | 0 | | | | | logic, around the model | logic |
 | logic_calibration_fail (flag) | ≥ 1 | 1 | | | | | logic | logic |
 | logic_reset (unknown outputs) | ≤ 0 | 0 | | | | | Icarus | logic |
-| flow_routed (violations after detailed routing) | ≤ 0 | 0 | | | | | routed logic | flow, `signoff sim` 2026-12-22 21:4xZ (build of pll_ctrl with the 2000-cycle bias wait) |
-| flow_setup (ns, worst at slow and fast corners, 5 % derate) | ≥ 0 | 1.655 (slow: ss −40 °C 1.60 V) | | | | | routed logic | flow, the same run |
-| flow_hold (ns, worst at slow and fast corners, 5 % derate) | ≥ 0 | 0.157 | | | | | routed logic | flow, the same run |
+| flow_routed (violations after detailed routing) | ≤ 0 | 0 | | | | | routed logic | flow |
+| flow_setup (ns, worst at slow and fast corners, 5 % derate) | ≥ 0 | 1.451 (slow: ss −40 °C 1.60 V) | | | | | routed logic | flow |
+| flow_hold (ns, worst at slow and fast corners, 5 % derate) | ≥ 0 | 0.098 | | | | | routed logic | flow |
+| project row model_agreement_small_step (% rms, 20 ps reference delay in lock) | ≤ 20 | 8.3 | | | | | model against the whole loop on transistors (extracted core) | loop (small_tt_step less small_tt_nostep) |
+| project rows pfd_gain_linearity_int, _prop (charge per ps through ±50 ps over that away from zero) | 0.8 … 1.2 | 1.134, 1.102 | 1.134, 1.098 | 1.146, 1.086 | | | schematic | pfdgain |
+| project rows preset_settled, _cold, _hot (mV, largest vint − preset when a count starts) | ≤ 1 | 0.012 | 0.065 | 0.002 | 0.054 | 0.002 | schematic | model (preset run) |
+| project rows preset_count_shift, _cold, _hot (counts, band 0 at 800 MHz and band 7 at 400 MHz) | ≤ 1 | 0.007 | 0.022 | 0.002 | 0.031 | 0.003 | model over the preset run's vint | model |
 
 Notes on the rows:
 
 - **vco**: vp rests on vint through vint_buf in the deck, as in the loop. The band ends are at
   vlo = 0.75 V and 1.30 V. At the 800 MHz lock point (band 0) the vco bench printed Kvp / Kvi
-  of 239 / 1334 MHz/V at vint 1.018 V (tt), 146 / 858 at 1.212 V (ss), 441 / 2395 at 0.891 V
-  (ff) and 143 / 797 at 1.176 V (ss −40 °C).
-- **model rows**: every channel N = 8 … 16, at the band that the logic's band search keeps,
-  after the logic's trim. No trim saturated at any corner. Over every band that reaches a
-  channel with the band search's margin, none misses 1.5 … 2.5 MHz and 55° (1.68 … 2.31 MHz,
-  least margin 59.9° at ff 125 °C). The fitted loop per corner is in `docs/loop_fitted.md`, and
-  its parameters are in `docs/runs/params_*.json`.
+  of 146 / 857 MHz/V (ss), 442 / 2399 (ff) and 310 / 1724 (ff 125 °C).
+- **model rows**: every channel N = 8 … 16, at the band that the logic's band search keeps (its
+  counts over vint's fitted preset trajectory), after the logic's trim. No trim saturated at
+  any corner. Over every band that reaches a channel (the kept ones or not), the model gives
+  1.66 … 2.36 MHz and at least 60.4° (unjudged). The fitted loop per corner is in
+  `docs/loop_fitted.md`, and its parameters are in `docs/runs/params_*.json` (development runs
+  of 2026-12-25, whose rows equal this run's). The model takes the pumps' DC currents; through
+  ±50 ps of offset the detector and pumps give 0.92 … 1.03 (proportional) and 1.02 … 1.07
+  (integral) of them (pfdgain bench, section 7).
 - **jitter**: an estimate, because ngspice's devices are silent in a transient. The impulse
   sensitivity function comes from 20 small charge kicks in one transient, the device noise
   from .noise at the cycle's bias points, and the shaping from the loop fitted at tt. By
-  source (ps rms): vreg 6.88, ring 6.45, bias 4.77 (through vref_reg into vring), ctl_comp's
-  vi copy 1.78, vint_buf 1.59, pumps 1.03, ctl_comp's vp copy 0.39, reference 0.08, divider
-  0.02, PFD 0.02 (9.76 ps in all, vreg 5.70, before vreg's error amplifier moved to 0.785 V
-  inputs, the mend of supply_jitter_cold). The divider and PFD terms are kT/C edge estimates, not simulated. The
+  source (ps rms): vreg 6.50, ring 5.83, bias 4.37 (through vref_reg into vring), ctl_comp's
+  vi copy 1.76, vint_buf 1.56, pumps 0.99, ctl_comp's vp copy 0.40, reference 0.08, divider
+  0.02, PFD 0.02. The divider and PFD terms are kT/C edge estimates, not simulated. The
   reference term is the stated profile of section 6.1. Runs gain_tt, isf_tt, ring_tt, ctl_tt
   and pump_tt, extracted core.
-- **loop rows**: every settling run settled within its first 150 cycles. Every step run
-  started in lock, and its first error matched the settled offset (tt −32 against −24 ps, ss
-  −47 against −47 ps, ff −7 against 1 ps, band 1). At tt the loop bench's two drift runs read a
-  secant of the wrong sign, so the preset took the characterisation's Kvi. The cause is the
-  band bank's floating off plates (section 7).
+- **loop rows**: every settling run settled within its first 300 cycles (last-16-cycle means
+  moved −0.1, −0.3 and −0.6 ps). Every step run started in lock, and its first error matched
+  the settled offset (tt 25 against 24 ps, ss 58 against 58 ps, ff −20 against −2 ps, band 1).
+  Each preset took its drift runs' own secant.
 - **power** covers pll_core alone. The control logic's power has not been simulated; the plan's
   estimate is about 0.5 mW at 50 MHz.
-- **logic rows**: 12 cases in `tb/test_pll_ctrl.py`. They cover cold start at N = 8, 12 and 16
-  on the tt, ss and ff parameter sets; a channel change; 1 ms of standby and a wake; N = 7 and
-  17 refused; a dead divider and one at 3 × rate; no band for the channel; divider edges within
+- **logic rows**: 14 cases in `tb/test_pll_ctrl.py`, every one starting from the vint that
+  power-up leaves (the preset run's vint_powerup_v). They cover cold start at N = 16 (tt),
+  12 (ss 125 °C), 8 (ff 125 °C), 16 (ss −40 °C, also with SETTLE 16 written) and 8 (ff −40 °C,
+  then a drift to 125 °C in lock); a channel change; 1 ms of standby and a wake; N = 7 and 17
+  refused; a dead divider and one at 3 × rate; no band for the channel; divider edges within
   ±100 ps of ref; `wide` just above and below its threshold; a late and an early divider; bands
   overlapping by 15 %; manual mode with every register's reset value and readback; a trim above
   the DAC and one below it (locked at the clamped code, trim_sat set, cal_fail clear); three
@@ -362,7 +359,7 @@ Notes on the rows:
 
 | figure | value | source | run |
 |---|---|---|---|
-| core_fmax: band 0 at vint 1.3 V, ring core alone with four buffers (`signoff/ring_core.toml`) | 1091.7 MHz tt, 861.8 ss, 1391.1 ff | extracted core | CI run of 7bc2c25 |
+| core_fmax: band 0 at vint 1.3 V, ring core alone with four buffers (`signoff/ring_core.toml`) | 1091.7 MHz tt, 861.8 ss, 1391.1 ff | extracted core | CI run of f302d5f |
 | extracted / schematic core frequency | 0.917 tt, 0.928 ss, 0.893 ff | extracted core against schematic | `docs/layout.md` |
 | full transistor lock at tt, N = 16, from 1209 ps out of lock, run until settled | settled in 150 cycles (last-16-cycle mean moved 0.4 ps); 140 of 150 cycles within ±300 ps; count error 0; correction 73.7 %; spur −68.8 dBc; static phase error 31.1 ps; power 5.98 mW (with the matched dummy buffers) | extracted core, whole loop on transistors | `make lock MOST=150` (`tools/record_lock.sh tt 150`), 2026-12-22 22:54Z, 60 min 51 s wall (55.3 CPU-minutes for the full run), beside other runs; `docs/runs/lock_tt.txt` |
 | PFD reset pulse (up / dn) | 203 / 200 ps tt, 241 / 242 ps ss, 162 / 159 ps ff, 218 / 213 ps ss −40 °C, 186 / 188 ps ff 125 °C; `wide` set by a 2 ns offset and not by 1 ns at all five | schematic | `benches/blocks/pfd_reset.sp`, development runs of 2026-12-25 |
